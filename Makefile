@@ -1,0 +1,45 @@
+# Bract: `make lib` builds the tool, every cell and every view; `make test` checks them.
+# Each area keeps its own fragment beside its scripts; this file only ties them.
+ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+BUILD  := $(ROOT)/build
+BRACT  := $(ROOT)/target/release/bract
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+KIT    := $(ROOT)/scripts/kitcheck.sh
+
+# Logic cells (from cells/<name>.spice) and the physical-only cells.
+CELLS  := INV_X1
+PHYS   := TAP FILL1 FILL2 FILL4
+MAG    := $(BUILD)/mag
+
+export PYTHONPATH := $(ROOT)/scripts
+export OMP_NUM_THREADS := 1
+export TMPDIR := /tmp
+
+.PHONY: lib test tool mags
+.DEFAULT_GOAL := lib
+
+tool:
+	cargo build --release --locked -q
+
+$(BRACT): tool
+
+$(BUILD)/tech.tcl: $(ROOT)/tech/sky130_hs.toml tool
+	@mkdir -p $(BUILD)
+	$(BRACT) tech --tcl > $@
+
+mags: tool
+	@mkdir -p $(MAG)
+	for c in $(CELLS); do $(BRACT) cell $(ROOT)/cells/$$c.spice -o $(MAG) || exit 1; done
+	$(BRACT) tap -o $(MAG)
+	$(BRACT) fill -o $(MAG)
+
+-include $(ROOT)/signoff/signoff.mk
+-include $(ROOT)/extract/extract.mk
+-include $(ROOT)/char/char.mk
+-include $(ROOT)/flow/flow.mk
+
+# lib: every view of every cell, into build/lib (lib/ holds the committed copies).
+lib: mags $(LIB_VIEWS)
+
+test:
+	$(PYTHON) $(ROOT)/tests/run.py

@@ -1,0 +1,211 @@
+//! The cell template and rule values, read from `tech/sky130_hs.toml`.
+//!
+//! Every length leaves this crate as integer nanometres, so the generator
+//! never compares floats and every coordinate lands on the 5 nm grid.
+
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Rule ids that the tool reads; loading fails if one is missing.
+pub const REQUIRED_RULES: &[&str] = &[
+    "difftap.1", "difftap.3", "difftap.8", "difftap.9", "difftap.10", "difftap.11",
+    "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8",
+    "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a",
+    "licon.11", "licon.11a", "licon.14",
+    "li.1", "li.3", "li.5", "li.6",
+    "mcon.1", "mcon.2", "met1.1", "met1.2", "met1.4", "met1.5", "met1.6",
+    "nwell.1", "nwell.2a", "nsd.1", "nsd.2", "nsd.5a", "npc.1", "npc.4",
+];
+
+#[derive(Debug, thiserror::Error)]
+pub enum TechError {
+    #[error("{path}: cannot read: {source}")]
+    Io { path: PathBuf, source: std::io::Error },
+    #[error("{path}: {source}")]
+    Parse { path: PathBuf, source: toml::de::Error },
+    #[error("{path}: rule {id} is missing")]
+    MissingRule { path: PathBuf, id: String },
+    #[error("{path}: {what} = {value} um is not on the {grid} um grid")]
+    OffGrid { path: PathBuf, what: String, value: f64, grid: f64 },
+}
+
+#[derive(Debug, Deserialize)]
+struct RawTech {
+    process: RawProcess,
+    device: RawDevice,
+    template: BTreeMap<String, toml::Value>,
+    rules: BTreeMap<String, f64>,
+}
+
+#[derive(Debug, Deserialize)]
+struct RawProcess {
+    name: String,
+    grid: f64,
+    magic_units_per_um: i64,
+    vdd_nominal: f64,
+}
+
+#[derive(Debug, Deserialize)]
+struct RawDevice {
+    pmos: String,
+    nmos: String,
+    l: f64,
+    w_min: f64,
+}
+
+/// The loaded template. Lengths are nanometres.
+#[derive(Debug, Clone)]
+pub struct Tech {
+    pub path: PathBuf,
+    pub process: String,
+    pub grid_nm: i64,
+    pub magic_units_per_um: i64,
+    pub vdd_nominal: f64,
+    pub pmos: String,
+    pub nmos: String,
+    pub l_nm: i64,
+    pub w_min_nm: i64,
+    /// `[template]` lengths in nm, strings kept apart.
+    template_nm: BTreeMap<String, i64>,
+    template_str: BTreeMap<String, String>,
+    /// `[rules]` in nm (lengths) or nm^2 (areas, ids ending in .6).
+    rules_nm: BTreeMap<String, i64>,
+}
+
+/// Path of the template inside the workspace, or `$BRACT_TECH`.
+pub fn default_path() -> PathBuf {
+    if let Ok(p) = std::env::var("BRACT_TECH") {
+        return PathBuf::from(p);
+    }
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/sky130_hs.toml")
+}
+
+fn is_area(id: &str) -> bool {
+    matches!(id, "li.6" | "met1.6")
+}
+
+impl Tech {
+    pub fn load_default() -> Result<Tech, TechError> {
+        Tech::load(&default_path())
+    }
+
+    pub fn load(path: &Path) -> Result<Tech, TechError> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|source| TechError::Io { path: path.into(), source })?;
+        let raw: RawTech = toml::from_str(&text)
+            .map_err(|source| TechError::Parse { path: path.into(), source })?;
+        let grid = raw.process.grid;
+        let to_nm = |what: &str, v: f64| -> Result<i64, TechError> {
+            let nm = (v * 1000.0).round() as i64;
+            let grid_nm = (grid * 1000.0).round() as i64;
+            if ((v * 1000.0) - nm as f64).abs() > 1e-6 || nm % grid_nm != 0 {
+                return Err(TechError::OffGrid { path: path.into(), what: what.into(), value: v, grid });
+            }
+            Ok(nm)
+        };
+        let mut template_nm = BTreeMap::new();
+        let mut template_str = BTreeMap::new();
+        for (k, v) in &raw.template {
+            match v {
+                toml::Value::Float(f) => { template_nm.insert(k.clone(), to_nm(k, *f)?); }
+                toml::Value::Integer(i) => { template_nm.insert(k.clone(), to_nm(k, *i as f64)?); }
+                toml::Value::String(s) => { template_str.insert(k.clone(), s.clone()); }
+                _ => {}
+            }
+        }
+        let mut rules_nm = BTreeMap::new();
+        for (k, v) in &raw.rules {
+            // Areas (um^2) are kept in nm^2; they are not grid values.
+            let nm = if is_area(k) { (v * 1e6).round() as i64 } else { to_nm(k, *v)? };
+            rules_nm.insert(k.clone(), nm);
+        }
+        for id in REQUIRED_RULES {
+            if !rules_nm.contains_key(*id) {
+                return Err(TechError::MissingRule { path: path.into(), id: (*id).into() });
+            }
+        }
+        Ok(Tech {
+            path: path.into(),
+            process: raw.process.name,
+            grid_nm: to_nm("grid", grid)?,
+            magic_units_per_um: raw.process.magic_units_per_um,
+            vdd_nominal: raw.process.vdd_nominal,
+            pmos: raw.device.pmos,
+            nmos: raw.device.nmos,
+            l_nm: to_nm("device.l", raw.device.l)?,
+            w_min_nm: to_nm("device.w_min", raw.device.w_min)?,
+            template_nm,
+            template_str,
+            rules_nm,
+        })
+    }
+
+    /// A rule value in nm (nm^2 for areas). Ids are checked at load time
+    /// against [`REQUIRED_RULES`]; asking for another id is a programming error.
+    pub fn rule(&self, id: &str) -> i64 {
+        *self.rules_nm.get(id).unwrap_or_else(|| panic!("rule {id} not in {}", self.path.display()))
+    }
+
+    /// A `[template]` length in nm.
+    pub fn tmpl(&self, key: &str) -> i64 {
+        *self.template_nm.get(key).unwrap_or_else(|| panic!("template.{key} not in {}", self.path.display()))
+    }
+
+    /// A `[template]` string.
+    pub fn tmpl_str(&self, key: &str) -> &str {
+        self.template_str.get(key).map(String::as_str)
+            .unwrap_or_else(|| panic!("template.{key} not in {}", self.path.display()))
+    }
+
+    /// nm to Magic internal units (`magscale 1 2`: 5 nm).
+    pub fn to_magic(&self, nm: i64) -> i64 {
+        let per = 1000 / self.magic_units_per_um;
+        debug_assert_eq!(nm % per, 0, "{nm} nm is off the Magic grid");
+        nm / per
+    }
+
+    /// Every template length and rule as Tcl `set` lines (um), for the
+    /// Magic and OpenROAD scripts.
+    pub fn to_tcl(&self) -> String {
+        let um = |nm: i64| format!("{}", nm as f64 / 1000.0);
+        let mut s = String::from("# generated by `bract tech --tcl` from tech/sky130_hs.toml\n");
+        for (k, v) in &self.template_nm { s += &format!("set tech(template.{k}) {}\n", um(*v)); }
+        for (k, v) in &self.template_str { s += &format!("set tech(template.{k}) {{{v}}}\n"); }
+        for (k, v) in &self.rules_nm {
+            let val = if is_area(k) { format!("{}", *v as f64 / 1e6) } else { um(*v) };
+            s += &format!("set tech(rule.{k}) {val}\n");
+        }
+        s += &format!("set tech(device.l) {}\nset tech(device.w_min) {}\n", um(self.l_nm), um(self.w_min_nm));
+        s += &format!("set tech(device.pmos) {}\nset tech(device.nmos) {}\n", self.pmos, self.nmos);
+        s
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn loads_the_workspace_template() {
+        let t = Tech::load_default().unwrap();
+        assert_eq!(t.tmpl("row"), 3330);
+        assert_eq!(t.tmpl("site"), 480);
+        assert_eq!(t.rule("licon.1"), 170);
+        assert_eq!(t.rule("li.6"), 56100);
+        assert_eq!(t.to_magic(t.tmpl("row")), 666);
+    }
+
+    #[test]
+    fn rejects_missing_rule_and_off_grid() {
+        let dir = std::env::temp_dir().join(format!("bract-tech-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let text = std::fs::read_to_string(default_path()).unwrap();
+        let p = dir.join("missing.toml");
+        std::fs::write(&p, text.replace("\"li.3\" = 0.17", "")).unwrap();
+        assert!(matches!(Tech::load(&p), Err(TechError::MissingRule { id, .. }) if id == "li.3"));
+        let p = dir.join("offgrid.toml");
+        std::fs::write(&p, text.replace("\"li.3\" = 0.17", "\"li.3\" = 0.172")).unwrap();
+        assert!(matches!(Tech::load(&p), Err(TechError::OffGrid { .. })));
+    }
+}

@@ -1,0 +1,27 @@
+"""Shared helpers for the Python steps: the kit guard and the template.
+
+Every kit-dependent Python entry point calls require_kit() first, which
+runs scripts/kitcheck.sh so that the shell and Python guards say the same.
+"""
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TECH = Path(os.environ.get("BRACT_TECH", ROOT / "tech" / "sky130_hs.toml"))
+
+
+def require_kit(*extra):
+    """Exit with `nokit: ...` (status 3) unless $PDK_ROOT holds sky130A."""
+    r = subprocess.run([str(ROOT / "scripts" / "kitcheck.sh"), *extra])
+    if r.returncode != 0:
+        sys.exit(3)
+    return Path(os.environ["PDK_ROOT"]) / "sky130A"
+
+
+def tech():
+    """The template and rule values (um), as written in tech/sky130_hs.toml."""
+    with open(TECH, "rb") as f:
+        return tomllib.load(f)

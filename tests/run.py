@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Run every check of tests/plan.d/ in order, stop at the first failure.
+
+Each plan file holds lines `name :: shell command`, run from the repo root.
+Files run in name order (10-tool before 20-..., and so on), which puts the
+central cell's sign-off before the block. A check passes only by exit 0;
+its whole output goes to the log so that CI shows why a damage case failed.
+Ends with the plain line `N passed, N failed`.
+"""
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def plan(only):
+    for f in sorted((ROOT / "tests" / "plan.d").glob("*.txt")):
+        for n, line in enumerate(f.read_text().splitlines(), 1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            name, sep, cmd = line.partition("::")
+            if not sep:
+                sys.exit(f"{f}:{n}: expected `name :: command`")
+            if not only or any(o in name for o in only):
+                yield name.strip(), cmd.strip()
+
+
+def main():
+    only = sys.argv[1:]
+    passed = failed = 0
+    for name, cmd in plan(only):
+        print(f"=== {name}: {cmd}", flush=True)
+        t = time.monotonic()
+        r = subprocess.run(["bash", "-o", "pipefail", "-c", cmd], cwd=ROOT)
+        dt = time.monotonic() - t
+        if r.returncode == 0:
+            passed += 1
+            print(f"PASS {name} ({dt:.1f} s)", flush=True)
+        else:
+            failed += 1
+            print(f"FAIL {name} (exit {r.returncode}, {dt:.1f} s)", flush=True)
+            break
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed or not passed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
