@@ -16,6 +16,8 @@ pub const REQUIRED_RULES: &[&str] = &[
     "li.1", "li.3", "li.5", "li.6",
     "mcon.1", "mcon.2", "met1.1", "met1.2", "met1.4", "met1.5", "met1.6",
     "nwell.1", "nwell.2a", "nsd.1", "nsd.2", "nsd.5a", "npc.1", "npc.4",
+    // row template (layout helper)
+    "licon.4", "licon.9", "psd.5a", "nsd.10b", "lvtn.1a", "lvtn.2", "lvtn.3a", "lvtn.4b",
 ];
 
 #[derive(Debug, thiserror::Error)]
@@ -82,7 +84,7 @@ pub fn default_path() -> PathBuf {
 }
 
 fn is_area(id: &str) -> bool {
-    matches!(id, "li.6" | "met1.6")
+    matches!(id, "li.6" | "met1.6" | "nsd.10b")
 }
 
 impl Tech {

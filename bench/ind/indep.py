@@ -1,0 +1,635 @@
+#!/usr/bin/env python3
+"""Independent re-simulation of a Liberty library against its cells' netlists.
+
+    indep.py [--pex build/pex] [--cells C ...] LIB.lib [LIB.lib ...]
+    indep.py --gate-cases tests/cases/bench/indep_gate_cases.txt
+
+Shares no code with the characterizer in char/: own Liberty reader
+(liberty.py), own boolean reader (boolfn.py), own deck and measurements.
+The corner comes from the Liberty file itself (nom_voltage,
+nom_temperature, and the process from the library name), cross-checked
+against the name's temperature and voltage.
+
+Per library and cell, one ngspice process (models loaded once) runs one
+transient holding one instance of the extracted cell per table point, each
+with its own supply, input ramp and load, plus instances for the pin
+capacitance, the limits and one per input state for leakage. Each input
+edge's ramp is made so that its threshold-to-threshold time equals the
+table slew (slew thresholds and derate from the Liberty file). Compared:
+  timing_type (combinational), timing_sense (from the simulated direction),
+  function, cell_rise/cell_fall, rise/fall_transition (every table entry),
+  internal_power rise/fall_power (every entry), pin capacitance,
+  leakage (cell and per `when` state), max_capacitance/max_transition.
+The arc gate: one arc per cell at the middle table point within 5 % or
+2 ps (indep.toml [gate]). Prints `INDEP_CHECKS n` and `INDEP_FAILS n`.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import boolfn  # noqa: E402
+import liberty  # noqa: E402
+
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import bractkit  # noqa: E402  (the kit guard only)
+
+CONF = HERE / "indep.toml"
+POWER_HI = ("VPWR", "VPB")
+POWER_LO = ("VGND", "VNB")
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def conf():
+    with open(CONF, "rb") as f:
+        return tomllib.load(f)
+
+
+def within(sim, lib, rel, abs_):
+    """The gate: |sim - lib| <= max(rel*|lib|, abs_)."""
+    return abs(sim - lib) <= max(rel * abs(lib), abs_)
+
+
+# ---------------------------------------------------------------- corner
+def corner(lib, path):
+    name = lib.name()
+    m = re.search(r"_(tt|ss|ff|sf|fs)_(n?\d+)C_(\d+)v(\d+)", name)
+    if not m:
+        raise SystemExit(f"FAIL {path}: library name {name!r} carries no corner "
+                         "(like _tt_025C_1v80)")
+    process = m.group(1)
+    t_name = float(m.group(2).replace("n", "-"))
+    v_name = float(f"{m.group(3)}.{m.group(4)}")
+    ops = {g.name(): g for g in lib.sub("operating_conditions")}
+    op = ops.get(lib.attrs.get("default_operating_conditions", ""))
+    vdd = lib.attrs.get("nom_voltage") or (op.attrs.get("voltage") if op else None)
+    temp = lib.attrs.get("nom_temperature") or (op.attrs.get("temperature") if op else None)
+    if vdd is None or temp is None:
+        raise SystemExit(f"FAIL {path}: no nom_voltage/nom_temperature")
+    vdd, temp = float(vdd), float(temp)
+    why = []
+    if abs(vdd - v_name) > 1e-6:
+        why.append(f"nom_voltage {vdd} != name's {v_name}")
+    if abs(temp - t_name) > 1e-6:
+        why.append(f"nom_temperature {temp} != name's {t_name}")
+    if op is not None:
+        if abs(float(op.attrs.get("voltage", vdd)) - vdd) > 1e-6:
+            why.append(f"operating_conditions voltage {op.attrs['voltage']} != {vdd}")
+        if abs(float(op.attrs.get("temperature", temp)) - temp) > 1e-6:
+            why.append(f"operating_conditions temperature {op.attrs['temperature']} != {temp}")
+    return process, temp, vdd, why
+
+
+def thresholds(lib):
+    def pct(k, d):
+        return float(lib.attrs.get(k, d)) / 100.0
+    th = {}
+    for e in ("rise", "fall"):
+        th[f"in_{e}"] = pct(f"input_threshold_pct_{e}", 50)
+        th[f"out_{e}"] = pct(f"output_threshold_pct_{e}", 50)
+        th[f"lo_{e}"] = pct(f"slew_lower_threshold_pct_{e}", 20)
+        th[f"hi_{e}"] = pct(f"slew_upper_threshold_pct_{e}", 80)
+    th["derate"] = float(lib.attrs.get("slew_derate_from_library", 1.0))
+    return th
+
+
+# ---------------------------------------------------------------- cell model
+class Cell:
+    def __init__(self, lib, g, tmpl, u):
+        self.name = g.name()
+        self.g = g
+        self.pins = {p.name(): p for p in g.sub("pin")}
+        self.inputs = [n for n, p in self.pins.items() if p.attrs.get("direction") == "input"]
+        self.outputs = [n for n, p in self.pins.items() if p.attrs.get("direction") == "output"]
+        self.arcs = []       # (out, related, timing group, {kind: Table})
+        self.power = {}      # (out, related) -> {rise_power|fall_power: Table}
+        for o in self.outputs:
+            for t in self.pins[o].sub("timing"):
+                tabs = {x.kind: liberty.Table(x, tmpl) for x in t.groups
+                        if x.kind in ("cell_rise", "cell_fall", "rise_transition",
+                                      "fall_transition")}
+                self.arcs.append((o, t.attrs.get("related_pin", ""), t, tabs))
+            for ip in self.pins[o].sub("internal_power"):
+                tabs = {x.kind: liberty.Table(x, tmpl) for x in ip.groups
+                        if x.kind in ("rise_power", "fall_power")}
+                self.power[(o, ip.attrs.get("related_pin", ""))] = tabs
+        self.seq = bool(g.sub("ff") or g.sub("latch") or g.sub("statetable"))
+
+
+def sensitize(fn, rel, inputs, when=None):
+    """A side-input assignment under which the output follows `rel`."""
+    others = [p for p in inputs if p != rel]
+    for code in range(2 ** len(others)):
+        env = {p: (code >> i) & 1 for i, p in enumerate(others)}
+        if when is not None:
+            ok = all(when({**env, rel: b}) for b in (0, 1))
+            if not ok:
+                continue
+        if fn({**env, rel: 0}) != fn({**env, rel: 1}):
+            return env
+    return None
+
+
+# ---------------------------------------------------------------- bench
+class Bench:
+    """One instance of the cell, re-used for every point: `alter` sets its
+    input waveforms and loads, then a transient (or an op) runs and the
+    point's measurements are taken. One ngspice process, models loaded once."""
+
+    def __init__(self, title, cell, ports, netlist, model, process, temp, vdd, inputs, outputs):
+        self.vdd = vdd
+        self.node = {}
+        for p in ports:
+            self.node[p] = ("vd" if p in POWER_HI else "0" if p in POWER_LO else
+                            f"n_{p}".lower())
+        self.inputs, self.outputs = inputs, outputs
+        self.lines = [f"* independent bench: {title}",
+                      f".lib {model} {process}", f".temp {temp:g}", ".option nomod",
+                      f".include {netlist}",
+                      f"VDD vd 0 {vdd:g}",
+                      f"XDUT {' '.join(self.node[p] for p in ports)} {cell}"]
+        for p in inputs:
+            self.lines.append(f"VIN_{p} {self.node[p]} 0 PWL(0 0 1 0)")
+        for o in outputs:
+            self.lines.append(f"CL_{o} {self.node[o]} 0 1e-18")
+        self.ctl = ["set num_threads=1"]
+
+    def _set(self, waves, loads):
+        for p in self.inputs:
+            w = waves[p]
+            self.ctl.append(f"alter @vin_{p}[pwl] = [ " +
+                            " ".join(f"{t:.6g} {v:.6g}" for t, v in w) + " ]")
+        for o in self.outputs:
+            self.ctl.append(f"alter cl_{o} = {max(loads.get(o, 0.0), 1e-18):.6g}")
+
+    def tran(self, waves, loads, tstop, tmax, meas):
+        self._set(waves, loads)
+        self.ctl.append(f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}")
+        for name, text in meas:
+            self.ctl.append(f"meas tran {name} {text}")
+
+    def op(self, levels, lets):
+        self._set({p: [(0, v), (1, v)] for p, v in levels.items()}, {})
+        self.ctl.append("op")
+        for name, expr in lets:
+            self.ctl += [f"let {name} = {expr}", f"print {name}"]
+
+    def text(self):
+        return "\n".join(self.lines + [".control"] + self.ctl +
+                         ["echo INDEP_END", ".endc", ".end"]) + "\n"
+
+
+def run_ngspice(deck_text, work, name):
+    work.mkdir(parents=True, exist_ok=True)
+    sp = work / f"{name}.sp"
+    sp.write_text(deck_text)
+    r = subprocess.run(["ngspice", "-b", str(sp)], cwd=work, capture_output=True, text=True,
+                       env=dict(os.environ, OMP_NUM_THREADS="1"))
+    out = r.stdout + r.stderr
+    (work / f"{name}.out").write_text(out)
+    if "INDEP_END" not in out:
+        bad = [l for l in out.splitlines() if re.search(r"rror|fatal|abort", l, re.I)]
+        raise SystemExit(f"FAIL {name}: ngspice stopped early ({'; '.join(bad[:4])}); "
+                         f"see {work}/{name}.out")
+    vals = {}
+    for m in re.finditer(r"^(\w+)\s+=\s+(%s)" % NUM, out, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
+# ---------------------------------------------------------------- checks
+class Report:
+    def __init__(self):
+        self.n = self.fails = 0
+
+    def check(self, ok, what, detail):
+        self.n += 1
+        self.fails += not ok
+        print(f"{'ok  ' if ok else 'FAIL'} {what}: {detail}")
+        return ok
+
+
+def pick_points(tab, select):
+    pts = list(tab.points())
+    if select == "all":
+        return pts
+    n1 = max(p[3] for p in pts) + 1
+    n2 = max(p[4] for p in pts) + 1
+    keep = {(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)}
+    return [p for p in pts if (p[3], p[4]) in keep]
+
+
+def table_at(t, slew, load):
+    """Value of table t at (slew, load) if that is a grid point, else None."""
+    for s_, l_, v, i, j in t.points():
+        if (s_ is None or abs(s_ - slew) <= 1e-12 * max(1, abs(slew))) and \
+           (l_ is None or abs(l_ - load) <= 1e-12 * max(1, abs(load))):
+            return v
+    return None
+
+
+def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
+    process, temp, vdd, _ = corner_
+    ports = None
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) > 2 and f[0].lower() == ".subckt" and f[1] == cell.name:
+            ports = [p for p in f[2:] if "=" not in p]
+    tag = f"{Path(path).name} {cell.name}"
+    if ports is None:
+        rep.check(False, f"{tag} netlist", f"no .subckt {cell.name} in {netlist}")
+        return
+    missing = [p for p in cell.inputs + cell.outputs if p not in ports]
+    if missing:
+        rep.check(False, f"{tag} pins", f"Liberty pins {missing} are not netlist ports {ports}")
+        return
+    ts, tc = u["time"], u["cap"]
+    fns = {}
+    for o in cell.outputs:
+        ftxt = cell.pins[o].attrs.get("function")
+        if not ftxt:
+            rep.check(False, f"{tag} {o} function", "output has no function")
+            return
+        fns[o] = boolfn.compile(ftxt)
+    bench = Bench(tag, cell.name, ports, netlist, model, process, temp, vdd,
+                  cell.inputs, cell.outputs)
+    span = {e: (th[f"hi_{e}"] - th[f"lo_{e}"]) for e in ("rise", "fall")}
+    levels = sorted({th[x] for x in th if x[:3] in ("out", "lo_", "hi_")})
+    sdiv = c["points"].get("step_div", 20)
+    settle_mult = c["points"].get("settle_mult", 12)
+    points = {}   # n -> point data
+
+    def arc_point(o, r, side, slew, load, tabs, why):
+        """One simulated point: the related input rises, then falls."""
+        n = len(points)
+        full = {e: slew * ts * th["derate"] / span[e] for e in ("rise", "fall")}
+        # time scale of this point from the Liberty's own values (settling is checked)
+        here = [abs(v) for t in tabs.values() for v in [table_at(t, slew, load)] if v is not None]
+        if not here:
+            here = [abs(v) for t in tabs.values() for row in t.rows for v in row]
+        trans = [table_at(t, slew, load) for k, t in tabs.items() if k.endswith("transition")]
+        trans = [v for v in trans if v and v > 0] or [max(here)]
+        w = max(full.values()) + settle_mult * max(here) * ts
+        e0 = w / 10
+        e1 = e0 + w
+        tstop = e1 + w
+        tmax = min(min(trans) * ts, min(full.values()) or math.inf) / sdiv
+        waves = {p: [(0, vdd * v), (1, vdd * v)] for p, v in side.items()}
+        waves[r] = [(0, 0.0), (e0, 0.0), (e0 + full["rise"], vdd),
+                    (e1, vdd), (e1 + full["fall"], 0.0)]
+        out = bench.node[o]
+        meas = []
+        pre = [e0 - w / 100, e1 - w / 100, tstop - w / 100]
+        for i, t in enumerate(pre):
+            meas.append((f"p{n}_lv{i}", f"FIND v({out}) AT={t:.6g}"))
+            meas.append((f"p{n}_id{i}", f"FIND i(vdd) AT={t:.6g}"))
+        for j, lv in enumerate(levels):
+            for cr in (1, 2):
+                meas.append((f"p{n}_c{j}_{cr}", f"WHEN v({out})={vdd * lv:.6g} CROSS={cr}"))
+        for i, t in enumerate((e0, e1)):
+            meas.append((f"p{n}_q{i}", f"INTEG i(vdd) FROM={t:.6g} TO={t + w * 0.97:.6g}"))
+            meas.append((f"p{n}_qi{i}", f"INTEG i(vin_{r}) FROM={t:.6g} TO={t + w * 0.97:.6g}"))
+        bench.tran(waves, {o: load * tc}, tstop, tmax, meas)
+        points[n] = dict(o=o, r=r, slew=slew, load=load, full=full, edges=(e0, e1), w=w,
+                         why=why)
+        return n
+
+    sel = c["points"]["select"]
+    arcs_done = []
+    for o, r, tg, tabs in cell.arcs:
+        if r not in cell.inputs:
+            rep.check(False, f"{tag} {o}<-{r}", f"related_pin {r!r} is not an input")
+            continue
+        when = boolfn.compile(tg.attrs["when"]) if "when" in tg.attrs else None
+        side = sensitize(fns[o], r, cell.inputs, when)
+        if side is None:
+            rep.check(False, f"{tag} {o}<-{r}", "function does not depend on the related pin")
+            continue
+        pts = {}
+        for kind, t in tabs.items():
+            for slew, load, v, i, j in pick_points(t, sel):
+                pts.setdefault((slew or 0.0, load or 0.0), []).append((kind, v))
+        for kind, t in cell.power.get((o, r), {}).items():
+            for slew, load, v, i, j in pick_points(t, sel):
+                pts.setdefault((slew or 0.0, load or 0.0), []).append((kind, v))
+        ks = {key: arc_point(o, r, side, key[0], key[1], tabs, pts[key]) for key in sorted(pts)}
+        arcs_done.append((o, r, tg, tabs, ks))
+
+    # limits: the output at max_capacitance, driven by the largest legal input slew
+    limits = []
+    for o in cell.outputs:
+        pin = cell.pins[o]
+        if "max_capacitance" not in pin.attrs:
+            rep.check(False, f"{tag} {o} max_capacitance", "missing")
+            continue
+        maxcap = float(pin.attrs["max_capacitance"])
+        for o2, r, tg, tabs, ks in arcs_done:
+            if o2 != o:
+                continue
+            tab_slew = max(max(t.slews()) for t in tabs.values() if t.slews())
+            mt = cell.pins[r].attrs.get("max_transition", lib.attrs.get("default_max_transition"))
+            slew_in = min(float(mt), tab_slew) if mt else tab_slew
+            side = sensitize(fns[o], r, cell.inputs)
+            n = arc_point(o, r, side, slew_in, maxcap, tabs, [])
+            limits.append((o, r, maxcap, slew_in, n, tabs))
+            break
+
+    # pin capacitance: input ramp at the middle slew, output at the first load
+    capk = {}
+    for p in cell.inputs:
+        for o2, r, tg, tabs, ks in arcs_done:
+            if r == p and ks:
+                t = next(iter(tabs.values()))
+                sl = t.slews()[len(t.slews()) // 2] if t.slews() else 0.0
+                ld = t.loads()[0] if t.loads() else 0.0
+                capk[p] = (arc_point(o2, p, sensitize(fns[o2], p, cell.inputs), sl, ld, tabs, []),
+                           o2)
+                break
+
+    # leakage: DC operating point per input state
+    leakk = []
+    for code in range(2 ** len(cell.inputs)):
+        env = {p: (code >> i) & 1 for i, p in enumerate(cell.inputs)}
+        bench.op({p: vdd * v for p, v in env.items()},
+                 [(f"s{code}_leak", "i(vdd)")] +
+                 [(f"s{code}_{o}", f"v({bench.node[o]})") for o in cell.outputs])
+        leakk.append((code, env))
+
+    name = re.sub(r"\W", "_", f"{Path(path).stem}_{cell.name}")
+    vals = run_ngspice(bench.text(), work, name)
+
+    def val(key):
+        return vals.get(key.lower())
+
+    # ---- evaluate each point
+    res = {}
+    for n, d in points.items():
+        lv = [val(f"p{n}_lv{i}") for i in range(3)]
+        if None in lv:
+            res[n] = dict(err="no output levels")
+            continue
+        lvl = [1 if x >= 0.5 * vdd else 0 for x in lv]
+        settled = all(min(abs(x), abs(vdd - x)) <= 0.02 * vdd for x in lv)
+        r = dict(lv=lv, lvl=lvl, settled=settled)
+        for e, (in_edge, t_e) in enumerate((("rise", d["edges"][0]), ("fall", d["edges"][1]))):
+            before, after = lvl[e], lvl[e + 1]
+            if before == after:
+                r[f"e{e}"] = None
+                continue
+            oe = "rise" if after > before else "fall"
+            frac = th[f"in_{in_edge}"] if in_edge == "rise" else 1 - th[f"in_{in_edge}"]
+            t_in = t_e + d["full"][in_edge] * frac
+
+            def cross(level):
+                return val(f"p{n}_c{levels.index(level)}_{e + 1}")
+            t50 = cross(th[f"out_{oe}"])
+            tlo, thi = cross(th[f"lo_{oe}"]), cross(th[f"hi_{oe}"])
+            q, qi = val(f"p{n}_q{e}"), val(f"p{n}_qi{e}")
+            i_before, i_after = val(f"p{n}_id{e}"), val(f"p{n}_id{e + 1}")
+            if None in (t50, tlo, thi, q, qi, i_before, i_after):
+                r[f"e{e}"] = dict(err="a crossing or integral is missing")
+                continue
+            # supply energy less the static leakage: of the old state up to the
+            # output's 50 % crossing, of the new state after it
+            q_leak = i_before * (t50 - t_e) + i_after * (t_e + d["w"] * 0.97 - t50)
+            e_sup = -vdd * (q - q_leak)
+            e_int = e_sup - (d["load"] * tc * vdd * vdd if oe == "rise" else 0.0)
+            r[f"e{e}"] = dict(out_edge=oe, in_edge=in_edge,
+                              delay=(t50 - t_in) / ts,
+                              trans=abs(thi - tlo) / th["derate"] / ts,
+                              energy=e_int,
+                              cin=(-qi if in_edge == "rise" else qi) / vdd / tc)
+        res[n] = r
+
+    def by_out_edge(n, oe):
+        r = res.get(n, {})
+        for e in ("e0", "e1"):
+            x = r.get(e)
+            if x and x.get("out_edge") == oe:
+                return x
+        return None
+
+    tol = c["tol"]
+    gate = c["gate"]
+    min_load = min([min(t.loads() or [0]) for _, _, _, tabs in cell.arcs
+                    for t in tabs.values()] or [0])
+    e_floor = tol["power"]["abs_cv2"] * max(min_load * tc, 1e-16) * vdd * vdd
+
+    for o, r, tg, tabs, ks in arcs_done:
+        arc = f"{tag} {o}<-{r}"
+        tt = tg.attrs.get("timing_type", "combinational")
+        rep.check(tt == "combinational" and not cell.seq, f"{arc} timing_type",
+                  f"{tt!r} (cell has {'a' if cell.seq else 'no'} sequential group)")
+        n0 = ks[min(ks)]
+        r0 = res[n0]
+        if "err" in r0:
+            rep.check(False, f"{arc} simulation", r0["err"])
+            continue
+        unsettled = [key for key, n in ks.items() if not res[n].get("settled")]
+        rep.check(not unsettled, f"{arc} settled",
+                  f"{len(ks) - len(unsettled)} of {len(ks)} points reach the rails (2 %) "
+                  f"before each edge and at the end" +
+                  (f"; not: {unsettled[:3]}" if unsettled else ""))
+        lo_in, hi_in = r0["lvl"][0], r0["lvl"][1]
+        side = sensitize(fns[o], r, cell.inputs)
+        want = (fns[o]({**side, r: 0}), fns[o]({**side, r: 1}))
+        rep.check((lo_in, hi_in) == want, f"{arc} function",
+                  f"simulated {o}={lo_in} at {r}=0 and {hi_in} at {r}=1; "
+                  f"function {cell.pins[o].attrs.get('function')} gives {want[0]}, {want[1]}")
+        sim_sense = ("positive_unate" if hi_in > lo_in else
+                     "negative_unate" if hi_in < lo_in else "none")
+        lib_sense = tg.attrs.get("timing_sense", "(none)")
+        rep.check(lib_sense == sim_sense, f"{arc} timing_sense",
+                  f"Liberty {lib_sense}, simulation {sim_sense}")
+        for (slew, load), n in sorted(ks.items()):
+            for kind, v in points[n]["why"]:
+                oe = "rise" if kind in ("cell_rise", "rise_transition", "rise_power") else "fall"
+                x = by_out_edge(n, oe)
+                where = f"{arc} {kind}[slew {slew:g}, load {load:g}]"
+                if x is None or "err" in x:
+                    rep.check(False, where, f"no {oe} output edge in the simulation "
+                              f"({x['err'] if x else 'output does not ' + oe})")
+                    continue
+                if kind.startswith("cell_"):
+                    sim, t = x["delay"], tol["delay"]
+                    ok = within(sim * ts, v * ts, t["rel"], t["abs_s"])
+                elif kind.endswith("_transition"):
+                    sim, t = x["trans"], tol["transition"]
+                    ok = within(sim * ts, v * ts, t["rel"], t["abs_s"])
+                else:
+                    e_unit = tc * u["volt"] ** 2
+                    sim, t = x["energy"] / e_unit, tol["power"]
+                    ok = within(sim * e_unit, v * e_unit, t["rel"], e_floor)
+                rep.check(ok, where, f"Liberty {v:.5g}, simulation {sim:.5g} "
+                          f"({(sim - v) / v * 100 if v else float('inf'):+.1f}%)")
+        # the arc gate: middle point, cell_rise and cell_fall
+        ct = tabs.get("cell_rise") or tabs.get("cell_fall")
+        sl, ld = ct.slews(), ct.loads()
+        mid = (sl[len(sl) // 2] if sl else 0.0, ld[len(ld) // 2] if ld else 0.0)
+        for kind in ("cell_rise", "cell_fall"):
+            if kind not in tabs:
+                rep.check(False, f"ARC_GATE {arc} {kind}", "table missing")
+                continue
+            v = table_at(tabs[kind], *mid)
+            x = by_out_edge(ks[mid], kind.split("_")[1]) if mid in ks else None
+            ok = x is not None and "delay" in x and v is not None and within(
+                x["delay"] * ts, v * ts, gate["rel"], gate["abs_s"])
+            rep.check(ok, f"ARC_GATE {arc} {kind}[slew {mid[0]:g}, load {mid[1]:g}]",
+                      f"Liberty {v * ts * 1e12 if v is not None else float('nan'):.4g} ps, "
+                      f"simulation {x['delay'] * ts * 1e12 if x and 'delay' in x else float('nan'):.4g}"
+                      f" ps, limit max({gate['rel'] * 100:g}%, {gate['abs_s'] * 1e12:g} ps)")
+
+    for o, r, maxcap, slew_in, n, tabs in limits:
+        lim = f"{tag} {o} max_capacitance {maxcap:g}"
+        tabmax = min(max(t.loads()) for t in tabs.values() if t.loads())
+        rep.check(maxcap <= tabmax * (1 + 1e-9), f"{lim} within tables",
+                  f"largest table load {tabmax:g}")
+        maxtr = float(cell.pins[o].attrs.get("max_transition",
+                                             lib.attrs.get("default_max_transition", "inf")))
+        for oe in ("rise", "fall"):
+            x = by_out_edge(n, oe)
+            ok = x is not None and "trans" in x and x["trans"] <= maxtr
+            rep.check(ok, f"{lim} {oe} transition",
+                      f"{x['trans'] if x and 'trans' in x else float('nan'):.5g} at input slew "
+                      f"{slew_in:g} <= max_transition {maxtr:g}")
+    for p, (n, o) in capk.items():
+        pin = cell.pins[p]
+        cin = {}
+        for oe in ("rise", "fall"):
+            x = by_out_edge(n, oe)
+            if x and "cin" in x:
+                cin[x["in_edge"]] = x["cin"]
+        if len(cin) != 2:
+            rep.check(False, f"{tag} {p} capacitance", "input edges not simulated")
+            continue
+        t = tol["cap"]
+        avg = (cin["rise"] + cin["fall"]) / 2
+        for key, sim in (("capacitance", avg), ("rise_capacitance", cin["rise"]),
+                         ("fall_capacitance", cin["fall"])):
+            if key not in pin.attrs:
+                if key == "capacitance":
+                    rep.check(False, f"{tag} {p} capacitance", "missing")
+                continue
+            v = float(pin.attrs[key])
+            rep.check(within(sim, v, t["rel"], 0.0), f"{tag} {p} {key}",
+                      f"Liberty {v:.5g}, simulation {sim:.5g} ({(sim - v) / v * 100:+.1f}%)")
+        if "max_transition" in pin.attrs:
+            mt = float(pin.attrs["max_transition"])
+            tabmax = min(max(t.slews()) for _, r, _, tabs in cell.arcs if r == p
+                         for t in tabs.values() if t.slews())
+            rep.check(mt <= tabmax * (1 + 1e-9), f"{tag} {p} max_transition {mt:g} within tables",
+                      f"largest table slew {tabmax:g}")
+    # leakage
+    t = tol["leak"]
+    leaks = []
+    for code, env in leakk:
+        i = val(f"s{code}_leak")
+        if i is None:
+            rep.check(False, f"{tag} leakage", f"no DC result for state {env}")
+            return
+        leaks.append((env, -vdd * i / u["leak"]))
+    for g in cell.g.sub("leakage_power"):
+        v = float(g.attrs.get("value", "nan"))
+        if "when" in g.attrs:
+            w = boolfn.compile(g.attrs["when"])
+            st = [p for env, p in leaks if w(env)]
+            sim = sum(st) / len(st) if st else float("nan")
+            what = f"leakage_power when {g.attrs['when']}"
+        else:
+            sim = sum(p for _, p in leaks) / len(leaks)
+            what = "leakage_power"
+        rep.check(within(sim * u["leak"], v * u["leak"], t["rel"], t["abs_w"]), f"{tag} {what}",
+                  f"Liberty {v:.5g}, simulation {sim:.5g}")
+    if "cell_leakage_power" in cell.g.attrs:
+        v = float(cell.g.attrs["cell_leakage_power"])
+        sim = sum(p for _, p in leaks) / len(leaks)
+        rep.check(within(sim * u["leak"], v * u["leak"], t["rel"], t["abs_w"]),
+                  f"{tag} cell_leakage_power", f"Liberty {v:.5g}, simulation {sim:.5g} "
+                  f"(mean of {len(leaks)} states)")
+    else:
+        rep.check(False, f"{tag} cell_leakage_power", "missing")
+
+
+def gate_cases(path):
+    """Synthetic (lib, sim) pairs for the arc gate; each must get its expected verdict."""
+    g = conf()["gate"]
+    n = bad = 0
+    for line in Path(path).read_text().splitlines():
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        name, lib_v, sim_v, expect = f[0], float(f[1]), float(f[2]), f[3]
+        got = "pass" if within(sim_v, lib_v, g["rel"], g["abs_s"]) else "fail"
+        ok = got == expect
+        n += 1
+        bad += not ok
+        lim = max(g["rel"] * abs(lib_v), g["abs_s"])
+        print(f"{'ok ' if ok else 'BAD'} {name}: Liberty {lib_v * 1e12:.4f} ps, sim "
+              f"{sim_v * 1e12:.4f} ps, |diff| {abs(sim_v - lib_v) * 1e12:.4f} ps vs limit "
+              f"{lim * 1e12:.4f} ps -> {got} (expected {expect})")
+    print(f"ARC_GATE_CASES {n} BAD {bad}")
+    return 1 if bad or not n else 0
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("libs", nargs="*")
+    ap.add_argument("--pex", default=str(ROOT / "build" / "pex"))
+    ap.add_argument("--netlist", action="append", default=[],
+                    help="CELL=path: netlist of a cell (default PEX/CELL.spice)")
+    ap.add_argument("--cells", nargs="*")
+    ap.add_argument("--work", default=str(ROOT / "build" / "indep"))
+    ap.add_argument("--points", choices=("all", "corners"), help="override indep.toml")
+    ap.add_argument("--gate-cases")
+    a = ap.parse_args()
+    if a.gate_cases:
+        return gate_cases(a.gate_cases)
+    if not a.libs:
+        ap.error("no Liberty file")
+    kit = bractkit.require_kit()
+    model = kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    c = conf()
+    if a.points:
+        c["points"]["select"] = a.points
+    nets = dict(x.split("=", 1) for x in a.netlist)
+    rep = Report()
+    for path in a.libs:
+        if not Path(path).exists():
+            rep.check(False, path, "Liberty file does not exist")
+            continue
+        lib = liberty.parse(Path(path).read_text())
+        u = liberty.units(lib)
+        cor = corner(lib, path)
+        rep.check(not cor[3], f"{Path(path).name} corner",
+                  f"process {cor[0]}, {cor[1]:g} C, {cor[2]:g} V " + "; ".join(cor[3]))
+        th = thresholds(lib)
+        tmpl = liberty.templates(lib)
+        cells = [Cell(lib, g, tmpl, u) for g in lib.sub("cell")]
+        if a.cells:
+            cells = [x for x in cells if x.name in a.cells]
+        logic = [x for x in cells if x.outputs]
+        if not logic:
+            rep.check(False, Path(path).name, "no logic cell to bench")
+        for cell in logic:
+            net = nets.get(cell.name, str(Path(a.pex) / f"{cell.name}.spice"))
+            if not Path(net).exists():
+                rep.check(False, f"{Path(path).name} {cell.name}",
+                          f"netlist {net} does not exist (make pex)")
+                continue
+            bench_cell(lib, path, cell, str(Path(net).resolve()), model, cor, th, u, c,
+                       Path(a.work).resolve(), rep)
+    print(f"INDEP_CHECKS {rep.n}")
+    print(f"INDEP_FAILS {rep.fails}")
+    return 1 if rep.fails or not rep.n else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

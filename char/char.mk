@@ -1,0 +1,89 @@
+# Characterization area: ngspice characterization of the extracted cells, Liberty per corner,
+# Verilog models with delays from the tt Liberty, and the checks.
+#   make liberty     build/lib/bract__<corner>.lib for every corner of char/corners.toml,
+#                    from build/pex/<CELL>.spice (R+C); corners run CHAR_JOBS at a time
+#   make verilog     build/lib/bract.v (specify delays read from the tt Liberty)
+#   make char-check  regenerated Liberty vs lib/*.lib (1% or an absolute floor per kind),
+#                    Verilog vs Liberty, OpenSTA reads every Liberty and times INV_X1
+#   make char-converge  the tables do not move with 10x tighter tolerances
+#   make char-commit copy build/lib views of this area into lib/ (by hand, after review)
+CHAR        := $(ROOT)/char
+CHAR_OUT    := $(BUILD)/char
+CHAR_JOBS   ?= 2
+CHAR_LEF    ?= $(BUILD)/lib/bract.lef
+CORNERS     := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(CHAR)/corners.toml)
+CHAR_TT     := tt_025C_1v80
+CHAR_LIBS   := $(foreach k,$(CORNERS),$(BUILD)/lib/bract__$(k).lib)
+CHAR_VLOG   := $(BUILD)/lib/bract.v
+CHAR_JSON   := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(CHAR_OUT)/$(k)/$(c).json))
+CHAR_SIM    := $(CHAR)/characterize.py $(CHAR)/charlib.py $(CHAR)/corners.toml
+CHAR_PY      = $(PYTHON) $(CHAR)
+
+LIB_VIEWS += $(CHAR_LIBS) $(CHAR_VLOG)
+
+.PHONY: liberty verilog char-check char-regen char-json char-commit char-verilog char-sta \
+        char-edges char-converge
+
+# One characterization run per (corner, cell): models loaded once, the 7x7 sweep inside.
+$(CHAR_OUT)/%.json: $(CHAR_SIM)
+	@$(KIT)
+	@c=$(notdir $*); k=$(patsubst %/,%,$(dir $*)); \
+	  test -f $(BUILD)/pex/$$c.spice || { echo "char: $(BUILD)/pex/$$c.spice missing (make pex)"; exit 1; }; \
+	  $(CHAR_PY)/characterize.py --corner $$k --cell $$c --netlist $(BUILD)/pex/$$c.spice --out $@
+
+# The records depend on the extracted netlists (pattern rules cannot name two stems).
+$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(CHAR_OUT)/$(k)/$(c).json: $(BUILD)/pex/$(c).spice)))
+
+char-json: $(CHAR_JSON)
+
+$(BUILD)/lib/bract__%.lib: $(foreach c,$(CELLS),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py \
+                           $(CHAR)/charlib.py $(CHAR)/corners.toml | $(CHAR_LEF)
+	@$(CHAR_PY)/liberty.py --corner $* --char $(CHAR_OUT)/$* --cells $(CELLS) --lef $(CHAR_LEF) \
+	  --phys $(PHYS) --out $@
+
+# The corners in parallel (CHAR_JOBS at a time), then the Liberty files.
+liberty:
+	@$(KIT)
+	@$(MAKE) --no-print-directory -j$(CHAR_JOBS) char-json
+	@$(MAKE) --no-print-directory $(CHAR_LIBS)
+
+$(CHAR_VLOG): $(BUILD)/lib/bract__$(CHAR_TT).lib $(CHAR)/verilog.py $(CHAR)/libparse.py
+	@$(CHAR_PY)/verilog.py --lib $< --phys $(PHYS) --out $@
+
+verilog: liberty
+	@$(MAKE) --no-print-directory $(CHAR_VLOG)
+
+# Regeneration: every committed number within 1% (or the floor), structure exact.
+char-regen: liberty
+	@ok=0; for k in $(CORNERS); do \
+	  $(CHAR_PY)/libcompare.py $(ROOT)/lib/bract__$$k.lib $(BUILD)/lib/bract__$$k.lib || ok=1; \
+	done; exit $$ok
+
+# The models: committed lib/bract.v against the committed tt Liberty (and the same text as the
+# regenerated one but for the numbers), the regenerated one against the regenerated Liberty.
+char-verilog: verilog
+	@$(CHAR_PY)/check_verilog.py $(ROOT)/lib/bract.v $(ROOT)/lib/bract__$(CHAR_TT).lib \
+	  --work $(CHAR_OUT)/verilog_check --same-as $(CHAR_VLOG)
+	@$(CHAR_PY)/check_verilog.py $(CHAR_VLOG) $(BUILD)/lib/bract__$(CHAR_TT).lib \
+	  --work $(CHAR_OUT)/verilog_check
+
+# OpenSTA reads every committed Liberty without a warning and times INV_X1 as the table says.
+char-sta:
+	@$(CHAR_PY)/sta_check.py $(foreach k,$(CORNERS),$(ROOT)/lib/bract__$(k).lib) \
+	  --work $(CHAR_OUT)/sta
+
+# The regeneration gate's edge cases, from copies of the committed files.
+char-edges:
+	@$(CHAR_PY)/test_edges.py $(foreach k,$(CORNERS),$(ROOT)/lib/bract__$(k).lib) \
+	  --work $(CHAR_OUT)/edges
+
+# Ten times tighter simulator tolerances must give the same tables (extreme points).
+char-converge:
+	@$(KIT)
+	@$(CHAR_PY)/convergence.py --cells $(CELLS) --pex $(BUILD)/pex --work $(CHAR_OUT)/converge \
+	  --jobs $(CHAR_JOBS)
+
+char-check: char-regen char-verilog char-sta char-edges
+
+char-commit: verilog
+	cp $(CHAR_LIBS) $(CHAR_VLOG) $(ROOT)/lib/

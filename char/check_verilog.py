@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Check the Verilog models against the Liberty they were written from.
+
+    check_verilog.py bract.v bract__tt_025C_1v80.lib [--work DIR]
+
+1. Every logic cell of the Liberty has a module; every specify path
+   `(IN => OUT) = (rise, fall);` is parsed back from the Verilog text and
+   must equal the Liberty's cell_rise / cell_fall at the stated entry (the
+   `// ... input transition S ns, load L pF` line above the path must name
+   an index_1 / index_2 value pair of the table, and the delays must be the
+   table values there, to 1e-6 relative: the file prints 7 digits).
+   Every timing arc of the Liberty must have a specify path.
+2. Icarus Verilog compiles the file with and without USE_POWER_PINS and a
+   testbench toggles each logic cell's input: the output must follow the
+   Liberty function, and change exactly the specify delay after the input
+   (to the 1 ps timescale precision; iverilog -gspecify).
+3. With --same-as OTHER.v (the regenerated model): both files are the same
+   text once the numbers of the specify lines are masked (the numbers
+   themselves are checked through the Liberty regeneration gate and step 1).
+Prints VERILOG_CHECK <n paths> <faults>; exit 1 on any fault.
+"""
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import libparse  # noqa: E402
+
+PATH = re.compile(r"//\s*(\w+)\s*->\s*(\w+):\s*input transition\s+([-0-9.eE+]+)\s*ns,\s*"
+                  r"load\s+([-0-9.eE+]+)\s*pF\s*\n\s*\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*"
+                  r"\(\s*([-0-9.eE+]+)\s*,\s*([-0-9.eE+]+)\s*\)\s*;")
+
+
+def modules(text):
+    return {m.group(1): m.group(2) for m in
+            re.finditer(r"\bmodule\s+(\w+)\b(.*?)\bendmodule\b", text, re.S)}
+
+
+def close(a, b):
+    return abs(a - b) <= 1e-6 * max(abs(a), abs(b)) + 1e-12
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("verilog")
+    ap.add_argument("lib")
+    ap.add_argument("--work", default="build/char/verilog_check")
+    ap.add_argument("--same-as")
+    a = ap.parse_args()
+    text = Path(a.verilog).read_text()
+    lib = libparse.load(a.lib)
+    mods = modules(text)
+    faults, npaths, sims = [], 0, []
+    for cg in lib.groups("cell"):
+        cell = cg.args[0]
+        if cell not in mods:
+            faults.append(f"{cell}: no module in {a.verilog}")
+            continue
+        body = mods[cell]
+        found = {(m.group(5), m.group(6)): m for m in PATH.finditer(body)}
+        for pin in cg.groups("pin"):
+            for t in pin.groups("timing"):
+                inp, out = t.value("related_pin"), pin.args[0]
+                m = found.pop((inp, out), None)
+                if m is None:
+                    faults.append(f"{cell} {inp}->{out}: Liberty arc without a specify path")
+                    continue
+                npaths += 1
+                if (m.group(1), m.group(2)) != (inp, out):
+                    faults.append(f"{cell} {inp}->{out}: comment names {m.group(1)}->{m.group(2)}")
+                s, l = float(m.group(3)), float(m.group(4))
+                vr, vf = float(m.group(7)), float(m.group(8))
+                cr = libparse.table(t.group("cell_rise"))
+                cf = libparse.table(t.group("cell_fall"))
+                ii = [k for k, x in enumerate(cr[0]) if close(x, s)]
+                jj = [k for k, x in enumerate(cr[1]) if close(x, l)]
+                if not ii or not jj:
+                    faults.append(f"{cell} {inp}->{out}: stated slew {s} / load {l} is not an "
+                                  f"index_1 / index_2 value of the Liberty table")
+                    continue
+                i, j = ii[0], jj[0]
+                lr, lf = cr[2][i][j], cf[2][i][j]
+                ok = close(vr, lr) and close(vf, lf)
+                print(f"{'ok ' if ok else 'BAD'} {cell} ({inp} => {out}) = ({vr}, {vf}) ns; Liberty "
+                      f"cell_rise/cell_fall[{i}][{j}] at {s} ns, {l} pF = ({lr}, {lf}) ns")
+                if not ok:
+                    faults.append(f"{cell} {inp}->{out}: specify ({vr}, {vf}) != Liberty "
+                                  f"cell_rise/cell_fall[{i}][{j}] ({lr}, {lf})")
+                fn = pin.value("function")
+                sims.append((cell, inp, out, fn, vr, vf))
+        for k in found:
+            faults.append(f"{cell}: specify path {k} has no Liberty arc")
+    # Icarus: compile both ways, and simulate every path.
+    work = Path(a.work)
+    work.mkdir(parents=True, exist_ok=True)
+    for defs in ([], ["-DUSE_POWER_PINS"]):
+        r = subprocess.run(["iverilog", *defs, "-o", str(work / "models.vvp"), a.verilog],
+                           capture_output=True, text=True)
+        if r.returncode != 0:
+            faults.append(f"iverilog {' '.join(defs)} failed: {r.stderr.strip()[:300]}")
+    for cell, inp, out, fn, vr, vf in sims:
+        if fn != f"!{inp}":
+            faults.append(f"{cell}: function {fn} has no testbench here")
+            continue
+        tb = work / f"tb_{cell}.v"
+        tb.write_text(f"""`timescale 1ns / 1ps
+module tb;
+  reg a; wire y; realtime t0;
+  {cell} dut (.{inp}(a), .{out}(y));
+  initial begin
+    a = 0; #100;
+    if (y !== 1'b1) $display("BAD static a=0 y=%b", y);
+    a = 1; t0 = $realtime; @(y); $display("FALL %0.4f y=%b", $realtime - t0, y); #100;
+    a = 0; t0 = $realtime; @(y); $display("RISE %0.4f y=%b", $realtime - t0, y); #100;
+    $finish;
+  end
+endmodule
+""")
+        r = subprocess.run(["iverilog", "-gspecify", "-o", str(work / f"tb_{cell}.vvp"), str(tb), a.verilog],
+                           capture_output=True, text=True)
+        if r.returncode != 0:
+            faults.append(f"{cell}: testbench compile failed: {r.stderr.strip()[:300]}")
+            continue
+        r = subprocess.run(["vvp", "-n", str(work / f"tb_{cell}.vvp")], capture_output=True, text=True)
+        got = dict(re.findall(r"^(FALL|RISE) ([-0-9.]+) y=[01]", r.stdout, re.M))
+        vals = dict(re.findall(r"^(FALL|RISE) [-0-9.]+ y=([01xz])", r.stdout, re.M))
+        if "BAD" in r.stdout or set(got) != {"FALL", "RISE"}:
+            faults.append(f"{cell}: simulation output unexpected: {r.stdout.strip()[:300]}")
+            continue
+        want = {"FALL": round(vf * 1000) / 1000, "RISE": round(vr * 1000) / 1000}
+        for e in ("FALL", "RISE"):
+            d = float(got[e])
+            okv = vals[e] == ("0" if e == "FALL" else "1")
+            ok = okv and abs(d - want[e]) <= 0.0005 + 1e-9
+            print(f"{'ok ' if ok else 'BAD'} {cell} simulated {e.lower()} of {out}: {d} ns after "
+                  f"{inp}, y={vals[e]} (specify {want[e]} ns at 1 ps precision)")
+            if not ok:
+                faults.append(f"{cell}: simulated {e.lower()} delay {d} ns (y={vals[e]}), "
+                              f"specify {want[e]} ns")
+    if a.same_as:
+        def mask(t):
+            return [re.sub(r"[-0-9.eE+]+(?=[,)])|(?<=transition )[-0-9.eE+]+|(?<=load )[-0-9.eE+]+",
+                           "N", ln) if ("=>" in ln or "->" in ln) else ln for ln in t.splitlines()]
+        mine, other = mask(text), mask(Path(a.same_as).read_text())
+        if mine != other:
+            bad = [f"{x!r} vs {y!r}" for x, y in zip(mine, other) if x != y][:3]
+            faults.append(f"{a.verilog} and {a.same_as} differ beyond the specify numbers "
+                          f"({len(mine)} vs {len(other)} lines): {bad}")
+        else:
+            print(f"ok  {a.verilog} equals {a.same_as} except the specify numbers")
+    for f in faults:
+        print("FAULT", f)
+    print(f"VERILOG_CHECK {npaths} paths, {len(faults)} faults")
+    sys.exit(1 if faults or npaths == 0 else 0)
+
+
+if __name__ == "__main__":
+    main()

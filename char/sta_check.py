@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""OpenSTA reads every Liberty cleanly and times a path through INV_X1 with it.
+
+    sta_check.py LIB... [--netlist tests/cases/char/inv1.v] [--work DIR]
+
+For each Liberty file, one `sta` run:
+  - read_liberty, then the one-inverter netlist (module inv1: a -> INV_X1 -> y);
+    any output line with "Warning" or "Error" fails the file, and so does a
+    missing STA_CELLS marker or a cell count that differs from the file's;
+  - set_input_transition = index_1[I], set_load = index_2[J] (an exact table
+    point), report_checks to y rising and falling: the path must go through
+    u1 (INV_X1), and its delay and output slew must equal the Liberty's
+    cell_rise / rise_transition and cell_fall / fall_transition at [I][J]
+    (to 1e-5 relative: OpenSTA keeps single-precision tables).
+Prints STA_CHECK <files> <faults>; exit 1 on any fault.
+"""
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import libparse  # noqa: E402
+
+POINT = (3, 3)
+ROOT = HERE.parent
+
+
+def close(a, b, rel=1e-5, floor=1e-6):
+    return abs(a - b) <= max(rel * max(abs(a), abs(b)), floor)
+
+
+def check(lib_path, netlist, work):
+    faults = []
+    lib = libparse.load(lib_path)
+    cells = [c.args[0] for c in lib.groups("cell")]
+    inv = lib.group("cell", "INV_X1")
+    t = inv.group("pin", "Y").group("timing")
+    tabs = {k: libparse.table(t.group(k)) for k in
+            ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    i, j = POINT
+    slew, load = tabs["cell_rise"][0][i], tabs["cell_rise"][1][j]
+    tcl = work / (Path(lib_path).stem + ".tcl")
+    tcl.write_text(f"""read_liberty {lib_path}
+puts "STA_CELLS [llength [get_lib_cells */*]]"
+read_verilog {netlist}
+link_design inv1
+set_input_transition {slew!r} [get_ports a]
+set_load {load!r} [get_ports y]
+puts "STA_PATH rise"
+report_checks -unconstrained -rise_to [get_ports y] -digits 6 -fields {{slew cap}}
+puts "STA_PATH fall"
+report_checks -unconstrained -fall_to [get_ports y] -digits 6 -fields {{slew cap}}
+puts "STA_DONE"
+""")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
+                       capture_output=True, text=True, cwd=work)
+    out = r.stdout + r.stderr
+    (work / (Path(lib_path).stem + ".sta.log")).write_text(out)
+    bad = [ln for ln in out.splitlines() if re.search(r"warning|error", ln, re.I)]
+    for ln in bad:
+        faults.append(f"sta says: {ln.strip()}")
+    m = re.search(r"^STA_CELLS (\d+)", out, re.M)
+    if not m:
+        faults.append("no STA_CELLS marker: the Liberty was not read")
+    elif int(m.group(1)) != len(cells):
+        faults.append(f"sta sees {m.group(1)} cells, the file has {len(cells)}")
+    if "STA_DONE" not in out:
+        faults.append("sta did not finish the script")
+    for edge in ("rise", "fall"):
+        sec = re.search(rf"STA_PATH {edge}\n(.*?)(?=STA_PATH|STA_DONE|\Z)", out, re.S)
+        lines = sec.group(1).splitlines() if sec else []
+        row = [ln for ln in lines if "u1/Y (INV_X1)" in ln]
+        if not row:
+            faults.append(f"{edge}: no path through u1/Y (INV_X1) in the report")
+            continue
+        nums = [float(x) for x in re.findall(r"-?\d+\.\d+", row[0].split("u1/Y")[0])]
+        # columns: cap, slew, delay, time
+        if len(nums) < 4:
+            faults.append(f"{edge}: cannot read the INV_X1 row: {row[0].strip()}")
+            continue
+        cap, sl, de = nums[0], nums[1], nums[2]
+        want_d = tabs[f"cell_{edge}"][2][i][j]
+        want_s = tabs[f"{edge}_transition"][2][i][j]
+        ok = close(de, want_d) and close(sl, want_s) and close(cap, load)
+        print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} y {edge}: INV_X1 delay {de} slew {sl} "
+              f"load {cap}; Liberty cell_{edge}/{edge}_transition[{i}][{j}] at {slew} ns, "
+              f"{load} pF = {want_d} / {want_s}")
+        if not ok:
+            faults.append(f"{edge}: sta delay {de} / slew {sl} vs Liberty {want_d} / {want_s}")
+    return faults
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("libs", nargs="+")
+    ap.add_argument("--netlist", default=str(ROOT / "tests" / "cases" / "char" / "inv1.v"))
+    ap.add_argument("--work", default="build/char/sta")
+    a = ap.parse_args()
+    work = Path(a.work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    total = 0
+    for p in a.libs:
+        f = check(str(Path(p).resolve()), str(Path(a.netlist).resolve()), work)
+        for x in f:
+            print(f"FAULT {Path(p).name}: {x}")
+        total += len(f)
+    print(f"STA_CHECK {len(a.libs)} files, {total} faults")
+    sys.exit(1 if total or not a.libs else 0)
+
+
+if __name__ == "__main__":
+    main()

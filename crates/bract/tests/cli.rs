@@ -1,0 +1,96 @@
+//! The CLI's contract: one summary line on success; on any error one line on
+//! stderr, a non-zero exit, and nothing in the output folder written or
+//! overwritten.
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn bract() -> Command {
+    Command::new(env!("CARGO_BIN_EXE_bract"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let d = std::env::temp_dir().join(format!("bract-cli-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+fn listing(d: &Path) -> Vec<(String, String)> {
+    let mut v: Vec<(String, String)> = std::fs::read_dir(d)
+        .unwrap()
+        .map(|e| {
+            let e = e.unwrap();
+            (e.file_name().to_string_lossy().into_owned(), std::fs::read_to_string(e.path()).unwrap_or_default())
+        })
+        .collect();
+    v.sort();
+    v
+}
+
+fn repo() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+#[test]
+fn tap_and_fill_write_their_cells_and_say_one_line() {
+    let d = scratch("phys");
+    let o = bract().args(["tap", "-o"]).arg(&d).output().unwrap();
+    assert!(o.status.success());
+    assert_eq!(String::from_utf8_lossy(&o.stdout), "bract: TAP width_um=0.48\n");
+    let o = bract().args(["fill", "-o"]).arg(&d).output().unwrap();
+    assert!(o.status.success());
+    assert_eq!(String::from_utf8_lossy(&o.stdout), "bract: FILL1 width_um=0.48; FILL2 width_um=0.96; FILL4 width_um=1.92\n");
+    let names: Vec<String> = listing(&d).into_iter().map(|(n, _)| n).collect();
+    assert_eq!(names, ["FILL1.mag", "FILL2.mag", "FILL4.mag", "TAP.mag"]);
+    // deterministic: a second run gives the same bytes
+    let before = listing(&d);
+    assert!(bract().args(["fill", "-o"]).arg(&d).status().unwrap().success());
+    assert!(bract().args(["tap", "-o"]).arg(&d).status().unwrap().success());
+    assert_eq!(listing(&d), before);
+}
+
+#[test]
+fn tech_tcl() {
+    let o = bract().args(["tech", "--tcl"]).output().unwrap();
+    assert!(o.status.success());
+    let s = String::from_utf8_lossy(&o.stdout);
+    assert!(s.contains("set tech(template.row) 3.33\n"), "{s}");
+    assert!(s.contains("set tech(rule.licon.9) 0.11\n"), "{s}");
+}
+
+fn fails_cleanly(args: &[&str], d: &Path, want: &str) {
+    let before = listing(d);
+    let o = bract().args(args).output().unwrap();
+    let err = String::from_utf8_lossy(&o.stderr).into_owned();
+    println!("bract {args:?} -> exit {:?}, stderr: {err}", o.status.code());
+    assert_eq!(o.status.code(), Some(1), "{err}");
+    assert!(o.stdout.is_empty());
+    assert_eq!(err.trim_end().lines().count(), 1, "one line: {err}");
+    assert!(err.contains(want), "stderr {err:?} lacks {want:?}");
+    assert_eq!(listing(d), before, "the output folder changed");
+}
+
+#[test]
+fn errors_are_one_line_and_touch_nothing() {
+    let d = scratch("err");
+    std::fs::write(d.join("INV_X1.mag"), "old contents\n").unwrap();
+    let ds = d.to_str().unwrap();
+    fails_cleanly(&["cell", "/nonexistent/X.spice", "-o", ds], &d, "/nonexistent/X.spice");
+    let bad = d.join("bad.spice");
+    std::fs::write(&bad, "* bad\n.subckt BAD A Y VPWR VGND VPB VNB\nXMP Y A VPWR VPB nosuchmodel w=1 l=0.15\n.ends BAD\n").unwrap();
+    fails_cleanly(&["cell", bad.to_str().unwrap(), "-o", ds], &d, "bad.spice:");
+    fails_cleanly(&["cell", "-o", ds], &d, "usage");
+    fails_cleanly(&["tap"], &d, "-o DIR");
+    fails_cleanly(&["frobnicate", "-o", ds], &d, "unknown command");
+    fails_cleanly(&["tech"], &d, "usage");
+    // A template that does not load: nothing written either.
+    let t = d.join("broken.toml");
+    std::fs::write(&t, "not toml [").unwrap();
+    let before = listing(&d);
+    let o = bract().env("BRACT_TECH", &t).args(["tap", "-o", ds]).output().unwrap();
+    assert_eq!(o.status.code(), Some(1));
+    assert!(String::from_utf8_lossy(&o.stderr).contains("broken.toml"));
+    assert_eq!(listing(&d), before);
+    let _ = repo();
+}

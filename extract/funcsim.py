@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""Functional simulation of the extracted cells against their Verilog model.
+
+    funcsim.py [--cells INV_X1 ...] [--pex build/pex] [--model lib/bract.v]
+    funcsim.py --gate-cases tests/cases/bench/swing_cases.txt
+
+For every corner of extract/funcsim.toml (values from char/corners.toml),
+one ngspice process (models loaded once) simulates every cell's extracted
+netlist (build/pex/<CELL>.spice) through all input vectors in Gray-code
+order, holding each long enough to settle, with a capacitive load on each
+output. The settled output must be a valid level under the swing rule of
+extract/funcsim.toml ([swing]) and equal the Verilog model's output for the
+same vector (evaluated with iverilog). It prints one line per vector and
+corner, the measured VOH/VOL per corner, and `FUNCSIM_FAILS n`; it exits
+non-zero when n > 0 or nothing was checked.
+"""
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import bractkit
+import spicekit
+import vmodel
+
+ROOT = bractkit.ROOT
+HERE = Path(__file__).resolve().parent
+CONF = HERE / "funcsim.toml"
+
+
+def conf():
+    with open(CONF, "rb") as f:
+        return tomllib.load(f)
+
+
+def swing_gate(vdd, voh, vol, spec):
+    """Reasons (empty = pass) why measured VOH/VOL miss the required swing."""
+    why = []
+    if voh is not None and voh < spec["voh_min"] * vdd:
+        why.append(f"VOH {voh:.6g} V < {spec['voh_min']}*VDD = {spec['voh_min'] * vdd:.6g} V")
+    if vol is not None and vol > spec["vol_max"] * vdd:
+        why.append(f"VOL {vol:.6g} V > {spec['vol_max']}*VDD = {spec['vol_max'] * vdd:.6g} V")
+    return why
+
+
+def level(v, vdd, spec):
+    if v >= spec["voh_min"] * vdd:
+        return "1"
+    if v <= spec["vol_max"] * vdd:
+        return "0"
+    return "mid"
+
+
+def gray(n):
+    return [i ^ (i >> 1) for i in range(2 ** n)]
+
+
+def gate_cases(path):
+    """Feed synthetic VOH/VOL to swing_gate; every case must get its expected verdict.
+
+    Lines: name vdd voh vol expect(pass|fail) [reason-substring]. A value may
+    be written relative to the limit: `lim-0.0001` means the limit (voh_min
+    or vol_max times vdd) minus 0.1 mV.
+    """
+    spec = conf()["swing"]
+    bad = n = 0
+    for line in Path(path).read_text().splitlines():
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        name, vdd = f[0], float(f[1])
+
+        def val(tok, frac):
+            if tok.startswith("lim"):
+                return frac * vdd + float(tok[3:] or 0)
+            return float(tok)
+
+        voh, vol = val(f[2], spec["voh_min"]), val(f[3], spec["vol_max"])
+        expect, want_reason = f[4], (f[5] if len(f) > 5 else "")
+        why = swing_gate(vdd, voh, vol, spec)
+        got = "fail" if why else "pass"
+        ok = got == expect and (not want_reason or any(want_reason in w for w in why))
+        n += 1
+        bad += not ok
+        print(f"{'ok ' if ok else 'BAD'} {name}: vdd={vdd} voh={voh:.6f} vol={vol:.6f} "
+              f"-> {got} (expected {expect} {want_reason}) {'; '.join(why)}")
+    print(f"SWING_GATE_CASES {n} BAD {bad}")
+    return 1 if bad or n == 0 else 0
+
+
+def deck(cells, cname, process, temp, vdd, hold, c, work):
+    """One transient for all cells; returns (deck text, sample list)."""
+    lines = [spicekit.header(f"funcsim {cname}", process, temp).rstrip()]
+    edge = hold * c["edge_frac"]
+    lines += [f"VDD vdd 0 {vdd:g}"]
+    samples = []  # (cell, k, output, meas name, settle meas name)
+    tstop = 0.0
+    for ci, (cell, net, ins, outs, vecs) in enumerate(cells):
+        lines.append(f".include {net}")
+        pins = spicekit.subckt_ports(net, cell)
+        node = {}
+        for p in pins:
+            if p in spicekit.SUPPLIES:
+                node[p] = "vdd" if spicekit.SUPPLIES[p] else "0"
+            else:
+                node[p] = f"c{ci}_{p}"
+        missing = [p for p in ins + outs if p not in node]
+        if missing:
+            sys.exit(f"FAIL {cell}: model pins {missing} are not ports of {net}")
+        lines.append(f"X{ci} {' '.join(node[p] for p in pins)} {cell}")
+        for p in ins:
+            pts = []
+            for k, v in enumerate(vecs):
+                t0 = k * hold
+                lvl = vdd * v[p]
+                prev = vdd * vecs[k - 1][p] if k else lvl
+                pts.append(f"{t0:.6g} {prev:g} {t0 + edge:.6g} {lvl:g}")
+            lines.append(f"V{ci}_{p} {node[p]} 0 PWL({' '.join(pts)})")
+        for o in outs:
+            lines.append(f"CL{ci}_{o} {node[o]} 0 {c['load_ff']:g}f")
+            for k in range(len(vecs)):
+                ts = (k + 1) * hold * 0.999
+                m, s = f"v_{ci}_{o}_{k}", f"s_{ci}_{o}_{k}"
+                samples.append((ci, k, o, m, s, node[o], ts, ts - hold / 5))
+        tstop = max(tstop, len(vecs) * hold)
+    lines += [".control", "set num_threads=1",
+              f"tran {hold / 2000:.6g} {tstop:.6g}"]
+    for ci, k, o, m, s, nd, ts, tset in samples:
+        lines.append(f"meas tran {m} FIND v({nd}) AT={ts:.6g}")
+        lines.append(f"meas tran {s} FIND v({nd}) AT={tset:.6g}")
+    lines += ["echo BENCH_END", ".endc", ".end"]
+    return "\n".join(lines) + "\n", samples
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--cells", nargs="*")
+    ap.add_argument("--pex", default=str(ROOT / "build" / "pex"))
+    ap.add_argument("--model", default=str(ROOT / "lib" / "bract.v"))
+    ap.add_argument("--corners", help="comma list (default: funcsim.toml)")
+    ap.add_argument("--work", default=str(ROOT / "build" / "funcsim"))
+    ap.add_argument("--corners-toml", default=str(spicekit.CORNERS))
+    ap.add_argument("--gate-cases")
+    a = ap.parse_args()
+    if a.gate_cases:
+        return gate_cases(a.gate_cases)
+    bractkit.require_kit()
+    c = conf()
+    spec = c["swing"]
+    cells_names = a.cells or [p.stem for p in sorted((ROOT / "cells").glob("*.spice"))]
+    work = Path(a.work)
+    if not Path(a.model).exists():
+        sys.exit(f"FAIL: Verilog model {a.model} does not exist")
+    cells = []
+    for cell in cells_names:
+        net = Path(a.pex) / f"{cell}.spice"
+        if not net.exists():
+            sys.exit(f"FAIL {cell}: {net} does not exist (make pex)")
+        dirs = vmodel.ports(a.model, cell, work)
+        ins = [p for p, d in dirs.items() if d == "input" and p not in vmodel.SUPPLIES]
+        outs = [p for p, d in dirs.items() if d == "output"]
+        codes = gray(len(ins)) + [0]
+        vecs = [{p: (g >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)} for g in codes]
+        _, _, want = vmodel.evaluate(a.model, cell, vecs, work / cell)
+        print(f"{cell}: inputs {ins} outputs {outs}, {len(vecs)} vectors; "
+              f"model says " + ", ".join(
+                  "".join(str(v[p]) for p in ins) + "->" + "".join(w[o] for o in outs)
+                  for v, w in zip(vecs, want)))
+        cells.append((cell, net, ins, outs, vecs, want))
+    fails = checked = 0
+    corners = a.corners.split(",") if a.corners else c["corners"]
+    for cname in corners:
+        process, temp, vdd = spicekit.corner(cname, a.corners_toml)
+        hold = c["hold_s"][cname]
+        text, samples = deck([x[:5] for x in cells], cname, process, temp, vdd, hold, c, work)
+        vals = spicekit.run(text, work, f"funcsim_{cname}",
+                            [s[3] for s in samples] + [s[4] for s in samples])
+        highs, lows = [], []
+        for ci, k, o, m, s, nd, ts, tset in samples:
+            cell, _, ins, _, vecs, want = cells[ci]
+            v, vs = vals[m], vals[s]
+            got = level(v, vdd, spec)
+            exp = want[k][o]
+            drift = abs(v - vs) / vdd
+            why = []
+            if exp not in "01":
+                why.append(f"model gives {exp}")
+            if got != exp:
+                why.append(f"level {got} != model {exp}")
+            if drift > spec["settle_max"]:
+                why.append(f"not settled: moved {drift * 100:.2f}% of VDD in the last "
+                           f"{hold / 5:.3g} s")
+            (highs if exp == "1" else lows).append(v)
+            vec = "".join(str(vecs[k][p]) for p in ins)
+            checked += 1
+            fails += bool(why)
+            print(f"{'ok  ' if not why else 'FAIL'} {cname} {cell} {'/'.join(ins)}={vec} "
+                  f"{o}={v:.5g} V ({got}, model {exp}) {'; '.join(why)}")
+        voh = min(highs) if highs else None
+        vol = max(lows) if lows else None
+        why = swing_gate(vdd, voh, vol, spec)
+        fails += bool(why)
+        print(f"SWING {cname} VDD={vdd:g} VOH={voh:.5g} V ({voh / vdd * 100:.2f}%) "
+              f"VOL={vol:.5g} V ({vol / vdd * 100:.3f}%) need >= {spec['voh_min'] * 100:g}% "
+              f"and <= {spec['vol_max'] * 100:g}%: {'FAIL ' + '; '.join(why) if why else 'ok'}")
+    print(f"FUNCSIM_CHECKED {checked}")
+    print(f"FUNCSIM_FAILS {fails}")
+    return 1 if fails or not checked else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

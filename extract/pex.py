@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Extract a cell's layout into a simulation netlist with parasitics (Magic).
+
+    pex.py CELL --src build/mag --out build/pex [--schematic cells/CELL.spice]
+    pex.py sky130_fd_sc_hs__inv_1 --src KIT.gds --out build/pex/kit --ports "A Y VPWR VGND VPB VNB"
+
+Writes OUT/CELL.spice (R and C, extresist) and OUT/CELL.conly.spice (C only).
+The subcircuit keeps the cell's name; its ports are the cell's pins, in the
+order of the schematic's .subckt line (or --ports), so a bench may connect
+by position or by name. Fails, printing why, when Magic gives no PEX_OK
+marker, when the extracted ports differ from the pins, or when the
+transistor count or types differ from the schematic.
+Magic writes the capacitors in a different order on each run; the element
+lines are sorted so that the same layout gives the same file.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import bractkit
+
+HERE = Path(__file__).resolve().parent
+MODES = {"rc": "", "c": ".conly"}
+
+
+def subckt_ports(spice_text, cell):
+    """Ports of `.subckt cell ...` (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", spice_text)
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == cell:
+            return [p for p in f[2:] if "=" not in p]
+    return None
+
+
+def devices(spice_text):
+    """Sorted list of the transistor model names of X lines."""
+    out = []
+    for line in re.sub(r"\n\+", " ", spice_text).splitlines():
+        f = line.split()
+        if f and f[0][:1] in "xX":
+            models = [t for t in f[1:] if t.startswith("sky130_fd_pr__")]
+            if models:
+                out.append(models[0])
+    return sorted(out)
+
+
+def canonical(text, cell, ports):
+    """Reorder the .subckt ports and sort the parasitic element lines."""
+    head, body, tail, elems = [], [], [], {"C": [], "R": []}
+    state = "head"
+    for line in text.splitlines():
+        f = line.split()
+        if state == "head":
+            if f and f[0].lower() == ".subckt":
+                head.append(".subckt %s %s" % (cell, " ".join(ports)))
+                state = "body"
+            else:
+                head.append(line)
+        elif state == "body":
+            if f and f[0].lower() == ".ends":
+                tail.append(line)
+                state = "tail"
+            elif f and f[0][:1] in "CR" and len(f) >= 4:
+                a, b = sorted(f[1:3])
+                elems[f[0][0]].append((a, b, " ".join(f[3:])))
+            else:
+                body.append(line)
+        else:
+            tail.append(line)
+    lines = head + body
+    for kind in ("R", "C"):
+        for i, (a, b, rest) in enumerate(sorted(elems[kind])):
+            lines.append("%s%d %s %s %s" % (kind, i, a, b, rest))
+    return "\n".join(lines + tail) + "\n"
+
+
+def run_magic(cell, src, work, mode, out):
+    kit = bractkit.require_kit()
+    env = dict(os.environ, PEX_CELL=cell, PEX_SRC=str(src), PEX_WORK=str(work),
+               PEX_MODE=mode, PEX_OUT=str(out))
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile",
+           str(kit / "libs.tech/magic/sky130A.magicrc"), str(HERE / "pex.tcl")]
+    r = subprocess.run(cmd, env=env, cwd=work, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    (work / f"magic_{mode}.log").write_text(log)
+    ok = re.search(r"^PEX_OK %s %s " % (re.escape(cell), mode), log, re.M)
+    if not ok or not out.exists():
+        err = [l for l in log.splitlines() if "rror" in l or "PEX_ERROR" in l]
+        sys.exit(f"pex: FAIL {cell} {mode}: no PEX_OK marker from Magic "
+                 f"({'; '.join(err[-3:]) or 'no error text'}); log {work}/magic_{mode}.log")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cell")
+    ap.add_argument("--src", required=True, help="folder of .mag files, or a GDS file")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--schematic", help="the cell's schematic (pins and devices)")
+    ap.add_argument("--ports", help="pin order when there is no schematic")
+    ap.add_argument("--modes", default="rc,c")
+    a = ap.parse_args()
+    bractkit.require_kit()
+    src = Path(a.src).resolve()
+    if src.is_dir() and not (src / f"{a.cell}.mag").exists():
+        sys.exit(f"pex: FAIL {a.cell}: {src}/{a.cell}.mag does not exist (run `make mags`)")
+    if not src.exists():
+        sys.exit(f"pex: FAIL {a.cell}: {src} does not exist")
+    sch_devs = None
+    if a.schematic:
+        sch = Path(a.schematic).read_text()
+        ports = subckt_ports(sch, a.cell)
+        if not ports:
+            sys.exit(f"pex: FAIL no .subckt {a.cell} in {a.schematic}")
+        sch_devs = devices(sch)
+    elif a.ports:
+        ports = a.ports.split()
+    else:
+        sys.exit("pex: give --schematic or --ports")
+    outdir = Path(a.out).resolve()
+    work = outdir / "work" / a.cell
+    work.mkdir(parents=True, exist_ok=True)
+    for mode in a.modes.split(","):
+        raw = work / f"{a.cell}.{mode}.raw.spice"
+        if raw.exists():
+            raw.unlink()
+        run_magic(a.cell, src, work, mode, raw)
+        text = raw.read_text()
+        got = subckt_ports(text, a.cell)
+        if got is None:
+            sys.exit(f"pex: FAIL {a.cell} {mode}: no .subckt {a.cell} in Magic's netlist")
+        if sorted(got) != sorted(ports):
+            sys.exit(f"pex: FAIL {a.cell} {mode}: extracted ports {got} != pins {ports} "
+                     "(a pin label or port is missing or extra)")
+        devs = devices(text)
+        if not devs:
+            sys.exit(f"pex: FAIL {a.cell} {mode}: no transistors extracted")
+        if sch_devs is not None and devs != sch_devs:
+            sys.exit(f"pex: FAIL {a.cell} {mode}: devices {devs} != schematic {sch_devs}")
+        if re.search(r"^[^$*]*\*\*FLOATING", text, re.M):
+            sys.exit(f"pex: FAIL {a.cell} {mode}: **FLOATING note without `$` (not ngspice format)")
+        dst = outdir / f"{a.cell}{MODES[mode]}.spice"
+        dst.write_text(canonical(text, a.cell, ports))
+        nr = sum(1 for l in dst.read_text().splitlines() if l[:1] == "R")
+        nc = sum(1 for l in dst.read_text().splitlines() if l[:1] == "C")
+        print(f"PEX {a.cell} {mode}: {len(devs)} transistors, {nr} R, {nc} C, "
+              f"ports {' '.join(ports)} -> {dst}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""What the block flow actually used equals flow/spec.toml and the template.
+
+  check_spec.py OUTDIR
+
+Reads back, never the generator's own input:
+  - per corner, the timer's print-back (write_sdc after read_sdc, OUTDIR/<top>__<corner>.readback.sdc):
+    clock name and period, input/output delay and input transition on every
+    input/output port, output load, early/late derates, max transition /
+    capacitance / fanout; units (report_units) must be ns and pF as the SDC says;
+  - per corner, the Liberty, RC rules file and SDC the STA run printed it used;
+  - the routing run: utilization and aspect ratio (IFP log), placement density
+    (GPL log), the tracks and supply wire widths written into the routed DEF.
+Prints SPEC_USED lines and `SPEC_MISMATCH n`; exits 1 on any mismatch.
+"""
+import re
+import sys
+from pathlib import Path
+
+import bractkit
+
+ROOT = bractkit.ROOT
+
+
+def close(a, b):
+    return abs(float(a) - float(b)) <= 1e-6 * max(1.0, abs(float(b)))
+
+
+class Judge:
+    def __init__(self):
+        self.bad = []
+
+    def eq(self, what, used, want):
+        ok = close(used, want) if isinstance(want, (int, float)) and not isinstance(want, bool) else used == want
+        print(f"SPEC_USED {what}: {used} (spec {want}) {'ok' if ok else 'MISMATCH'}")
+        if not ok:
+            self.bad.append(f"{what}: used {used}, spec {want}")
+
+    def miss(self, what):
+        print(f"SPEC_USED {what}: MISSING")
+        self.bad.append(f"{what}: not found in the tool's print-back")
+
+
+def readback(j, sdc_text, tag, spec, mode):
+    s, m, d = spec["sdc"], spec["mode"][mode], spec["derate"]
+    ck = re.findall(r"^create_clock -name (\S+) -period (\S+)", sdc_text, re.M)
+    if len(ck) != 1:
+        j.miss(f"{tag} one create_clock (found {len(ck)})")
+    else:
+        j.eq(f"{tag} clock name", ck[0][0], s["clock"])
+        j.eq(f"{tag} clock period", float(ck[0][1]), m["period"])
+
+    def per_port(cmd, want, clocked):
+        pat = (rf"^{cmd} (\S+) -clock \[get_clocks {{(\S+)}}\] .*\[get_ports {{(\S+)}}\]" if clocked
+               else rf"^{cmd} (\S+) \[get_ports {{(\S+)}}\]")
+        rows = re.findall(pat, sdc_text, re.M)
+        if not rows:
+            j.miss(f"{tag} {cmd}")
+            return set()
+        vals = {r[0] for r in rows}
+        ports = {r[-1] for r in rows}
+        if clocked:
+            for c in {r[1] for r in rows}:
+                j.eq(f"{tag} {cmd} clock", c, s["clock"])
+        if len(vals) != 1:
+            j.eq(f"{tag} {cmd} (one value on every port)", sorted(vals), want)
+        else:
+            j.eq(f"{tag} {cmd} on {len(ports)} ports", float(vals.pop()), want)
+        return ports
+
+    ins = per_port("set_input_delay", m["input_delay"], True)
+    outs = per_port("set_output_delay", m["output_delay"], True)
+    tins = per_port("set_input_transition", m["input_transition"], False)
+    louts = per_port("set_load -pin_load", s["output_load"], False)
+    if ins != tins:
+        j.eq(f"{tag} ports with input transition", sorted(tins), sorted(ins))
+    if outs != louts:
+        j.eq(f"{tag} ports with output load", sorted(louts), sorted(outs))
+    for kind in ("early", "late"):
+        v = re.findall(rf"^set_timing_derate -{kind} (\S+)\s*$", sdc_text, re.M)
+        j.eq(f"{tag} derate {kind}", float(v[-1]), d[kind]) if v else j.miss(f"{tag} derate {kind}")
+    for cmd, want in (("set_max_transition", m["max_transition"]),
+                      ("set_max_capacitance", s["max_capacitance"]),
+                      ("set_max_fanout", s["max_fanout"])):
+        v = re.findall(rf"^{cmd} (\S+) \[current_design\]", sdc_text, re.M)
+        j.eq(f"{tag} {cmd}", float(v[-1]), want) if v else j.miss(f"{tag} {cmd}")
+    return ins, outs
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: check_spec.py OUTDIR")
+    out = Path(sys.argv[1])
+    kit = bractkit.require_kit()
+    import tomllib
+    spec = tomllib.loads((ROOT / "flow" / "spec.toml").read_text())
+    tech = bractkit.tech()["template"]
+    top = spec["block"]["top"]
+    j = Judge()
+
+    # ---- timing, per corner -------------------------------------------------
+    for c, p in spec["corner"].items():
+        tag = c
+        log = out / f"sta__{c}.log"
+        rb = out / f"{top}__{c}.readback.sdc"
+        if not log.exists() or not rb.exists():
+            j.miss(f"{tag} STA run ({log.name}, {rb.name})")
+            continue
+        t = log.read_text()
+        m = re.search(r"^STA_CORNER (\S+) lib=(\S+) rc=(\S+) mode=(\S+)", t, re.M)
+        if not m:
+            j.miss(f"{tag} STA_CORNER")
+            continue
+        j.eq(f"{tag} Liberty", Path(m.group(2)).name, f"bract__{c}.lib")
+        j.eq(f"{tag} rc corner", m.group(3), p["rc"])
+        j.eq(f"{tag} mode", m.group(4), p["mode"])
+        rcx = re.search(r"^STA_RCX (\S+) -> ", t, re.M)
+        want_rc = str(kit / "libs.tech" / "openlane" / f"rules.openrcx.sky130A.{p['rc']}.calibre")
+        j.eq(f"{tag} OpenRCX rules", rcx.group(1) if rcx else None, want_rc)
+        # OpenRCX says which file it read; it must be the same.
+        rd = re.findall(r"Reading extraction model file (\S+)", t)
+        j.eq(f"{tag} OpenRCX read", rd[-1] if rd else None, want_rc)
+        sdcf = re.search(r"^STA_SDC (\S+)", t, re.M)
+        j.eq(f"{tag} SDC file", Path(sdcf.group(1)).name if sdcf else None, f"{p['mode']}.sdc")
+        for q, unit in (("time", "1ns"), ("capacitance", "1pF")):
+            u = re.search(rf"^\s*{q} (\S+)\s*$", t, re.M)
+            j.eq(f"{tag} timer {q} unit", u.group(1) if u else None, unit)
+        readback(j, rb.read_text(), tag, spec, p["mode"])
+
+    # ---- placement and routing --------------------------------------------------
+    rl = out / "route.log"
+    d = out / f"{top}.def"
+    if not rl.exists() or not d.exists():
+        j.miss("route run (route.log, DEF)")
+    else:
+        t = rl.read_text()
+        m = re.search(r"Defining die area using utilization: ([\d.]+)% and aspect ratio: ([\d.]+)", t)
+        if m:
+            j.eq("floorplan utilization %", float(m.group(1)), spec["floorplan"]["utilization"])
+            j.eq("floorplan aspect ratio", float(m.group(2)), spec["floorplan"]["aspect_ratio"])
+        else:
+            j.miss("floorplan utilization (IFP-0107)")
+        m = re.search(r"Placement target density:\s+([\d.]+)", t)
+        j.eq("placement density", float(m.group(1)), spec["place"]["density"]) if m else j.miss("GPL density")
+        dt = d.read_text()
+        dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", dt).group(1))
+        tr = {(a, l): (int(s0) / dbu, int(st) / dbu)
+              for a, s0, st, l in re.findall(r"^TRACKS ([XY]) (-?\d+) DO \d+ STEP (\d+) LAYER (\S+)", dt, re.M)}
+        want = {("X", "li1"): ("li_x_offset", "li_x_pitch"), ("Y", "li1"): ("m1_offset", "m1_pitch"),
+                ("X", "met1"): ("m1_offset", "m1_pitch"), ("Y", "met1"): ("m1_offset", "m1_pitch")}
+        for n in (2, 3, 4, 5):
+            for a in "XY":
+                want[(a, f"met{n}")] = (f"m{n}_offset", f"m{n}_pitch")
+        for (a, l), (ko, kp) in want.items():
+            if (a, l) not in tr:
+                j.miss(f"DEF TRACKS {a} {l}")
+                continue
+            # make_tracks starts at the first track inside the die: offset modulo pitch.
+            s0, st = tr[(a, l)]
+            j.eq(f"DEF TRACKS {a} {l} pitch", st, tech[kp])
+            j.eq(f"DEF TRACKS {a} {l} offset (mod pitch)", round(s0 % st, 4), round(tech[ko] % tech[kp], 4))
+        sn = re.search(r"^SPECIALNETS.*?^END SPECIALNETS", dt, re.S | re.M).group(0)
+        widths = {}
+        for l, w in re.findall(r"(?:ROUTED|NEW) (met\d) (\d+)", sn):
+            if int(w):   # width 0: a via placement, not a wire
+                widths.setdefault(l, set()).add(int(w) / dbu)
+        j.eq("DEF follow-pin rail width (met1)", sorted(widths.get("met1", [])), [tech["rail_width"]])
+        pl = spec["pdn"]["strap_layer"]
+        j.eq(f"DEF strap width ({pl})", sorted(widths.get(pl, [])), [spec["pdn"]["strap_width"]])
+    for b in j.bad:
+        print(f"SPEC_FAULT {b}")
+    print(f"SPEC_MISMATCH {len(j.bad)}")
+    return 1 if j.bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

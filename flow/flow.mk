@@ -1,0 +1,72 @@
+# Block area: a routed block of INV_X1 chains on our cells, signed off.
+#   make block           everything below, then the block figures
+#   make block-spec      build/flow/spec.tcl + one SDC per mode, from flow/spec.toml
+#   make block-route     OpenROAD: floorplan, tracks, taps, PDN, place, fill, route -> DEF
+#                        (0 route violations, 0 unrouted nets, latch-up tap reach)
+#   make block-gds       Magic: routed DEF + our .mag cells -> build/flow/chains.gds
+#   make block-drc       Magic full DRC + KLayout kit deck on the merged GDS (signoff/ scripts)
+#   make block-lvs       Magic extraction vs the routed netlist + cells/*.spice in netgen
+#   make block-sta       OpenRCX + OpenSTA at every corner of flow/spec.toml
+#                        (block-sta-<corner>: one corner)
+#   make block-specback  the values the tools used == flow/spec.toml
+#   make block-damage    damaged copies must fail, each for its own reason
+#                        (BLOCK_DAMAGE="lvs sta ..." picks groups; runs on the outputs of
+#                        `make block`, which it only copies)
+# Inputs: build/tech.tcl, build/lib/bract.lef, $(MAG)/*.mag, build/lib/bract__<corner>.lib.
+# FLOW_DEPS=0 runs a step on what is already built, without its prerequisites (the test
+# plan builds once, then judges step by step).
+FLOW_OUT    ?= $(BUILD)/flow
+FLOW_LEF    ?= $(BUILD)/lib/bract.lef
+FLOW_LIBDIR ?= $(BUILD)/lib
+FLOW_TECH   ?= $(BUILD)/tech.tcl
+FLOW_DEPS   ?= 1
+FLOW_CORNERS = $(shell $(PYTHON) -c "import tomllib;print(' '.join(tomllib.load(open('$(ROOT)/flow/spec.toml','rb'))['corner']))")
+FLOW_ENV = FLOW_OUT=$(FLOW_OUT) FLOW_TECH_TCL=$(FLOW_TECH) FLOW_LEF=$(FLOW_LEF) FLOW_MAG=$(MAG) \
+           FLOW_LIBDIR=$(FLOW_LIBDIR) FLOW_LOGIC="$(CELLS)" FLOW_PHYS="$(PHYS)" PYTHON=$(PYTHON)
+FLOW_RUN = $(FLOW_ENV) $(PYTHON) $(ROOT)/flow/run.py
+flow_dep = $(if $(filter 1,$(FLOW_DEPS)),$(1))
+
+.PHONY: block block-spec block-route block-gds block-drc block-lvs block-sta block-specback \
+        block-damage block-figures $(addprefix block-sta-,$(FLOW_CORNERS))
+
+block: block-drc block-lvs block-specback
+	@$(FLOW_RUN) figures
+
+block-spec:
+	@$(KIT)
+	@$(FLOW_RUN) spec
+
+block-route: $(call flow_dep,block-spec $(FLOW_TECH) $(FLOW_LEF))
+	@$(KIT)
+	@$(FLOW_RUN) route
+
+block-gds: $(call flow_dep,block-route mags)
+	@$(KIT)
+	@$(FLOW_RUN) gds
+
+block-drc: $(call flow_dep,block-gds)
+	@$(KIT)
+	@$(FLOW_RUN) drc
+
+block-lvs: $(call flow_dep,block-gds)
+	@$(KIT)
+	@$(FLOW_RUN) lvs
+
+block-sta: $(call flow_dep,block-route $(foreach c,$(FLOW_CORNERS),$(FLOW_LIBDIR)/bract__$(c).lib))
+	@$(KIT)
+	@for c in $(FLOW_CORNERS); do $(FLOW_RUN) sta $$c || exit 1; done
+
+$(addprefix block-sta-,$(FLOW_CORNERS)): block-sta-%: $(call flow_dep,block-route $(FLOW_LIBDIR)/bract__%.lib)
+	@$(KIT)
+	@$(FLOW_RUN) sta $*
+
+block-specback: $(call flow_dep,block-sta)
+	@$(KIT)
+	@$(FLOW_RUN) specback
+
+block-figures:
+	@$(FLOW_RUN) figures
+
+block-damage:
+	@$(KIT)
+	@$(FLOW_ENV) $(PYTHON) $(ROOT)/tests/cases/block/damage.py $(BLOCK_DAMAGE)

@@ -1,0 +1,88 @@
+# Static timing of the routed block at one Liberty corner, with parasitics
+# extracted by OpenRCX with the RC corner the spec pairs with it.
+# openroad -no_init -exit flow/sta.tcl, with the environment:
+#   FLOW_SPEC_TCL  build/flow/spec.tcl        FLOW_CORNER  Liberty corner name
+#   FLOW_TLEF FLOW_LEF (tech and cell LEF)    FLOW_DEF     routed DEF
+#   FLOW_LIB       Liberty file of the corner FLOW_OUT     output folder (SPEF, print-back SDC)
+#   FLOW_SDC       (optional) an SDC instead of the corner's mode SDC (damage cases)
+# Markers: STA_CORNER, STA_RCX, STA_SDC, STA_ENDPOINT, STA_UNCONSTRAINED, STA_LIMIT_VIOLATIONS,
+# STA_WNS, STA_WHS, STA_DONE. flow/check_sta.py judges them.
+foreach v {FLOW_SPEC_TCL FLOW_CORNER FLOW_TLEF FLOW_LEF FLOW_DEF FLOW_LIB FLOW_OUT} {
+  if {![info exists ::env($v)]} { puts "STA_ERROR $v is not set"; exit 2 }
+}
+source $::env(FLOW_SPEC_TCL)
+set corner $::env(FLOW_CORNER)
+if {![info exists spec(corner.$corner.rc)]} { puts "STA_ERROR corner $corner is not in the spec"; exit 2 }
+set out $::env(FLOW_OUT)
+set top $spec(block.top)
+set rc $spec(corner.$corner.rc)
+set rcfile $spec(corner.$corner.rcfile)
+set mode $spec(corner.$corner.mode)
+set sdc $spec(mode.$mode.sdc)
+if {[info exists ::env(FLOW_SDC)]} { set sdc $::env(FLOW_SDC) }
+
+read_lef $::env(FLOW_TLEF)
+read_lef $::env(FLOW_LEF)
+read_liberty $::env(FLOW_LIB)
+read_def $::env(FLOW_DEF)
+puts "STA_CORNER $corner lib=$::env(FLOW_LIB) rc=$rc mode=$mode"
+
+# ---- parasitics: OpenRCX with the paired rules file --------------------------
+define_process_corner -ext_model_index 0 $rc
+extract_parasitics -ext_model_file $rcfile
+set spef $out/${top}__$corner.spef
+write_spef $spef
+puts "STA_RCX $rcfile -> $spef"
+read_spef $spef
+
+# ---- constraints -------------------------------------------------------------
+read_sdc $sdc
+puts "STA_SDC $sdc"
+# Print-back: what the timer holds after reading the SDC (check_spec.py compares it with the spec).
+write_sdc -no_timestamp $out/${top}__$corner.readback.sdc
+
+# ---- every endpoint must carry a constrained path ----------------------------
+# Worst setup (max) and hold (min) slack over the output endpoints; an output
+# with no path, or an unconstrained one, is counted and reported.
+set n_unc 0
+set wns 1e30
+set whs 1e30
+foreach p [get_ports -quiet [all_outputs]] {
+  set name [get_full_name $p]
+  foreach delay {max min} {
+    set path [find_timing_paths -to $p -path_delay $delay -group_path_count 1]
+    if {[llength $path] == 0} {
+      puts "STA_UNCONSTRAINED $name $delay (no timing path ends here)"; incr n_unc; continue
+    }
+    set s [get_property [lindex $path 0] slack]
+    if {$s eq "" || ![string is double -strict $s] || abs($s) > 1e29} {
+      puts "STA_UNCONSTRAINED $name $delay (slack $s)"; incr n_unc; continue
+    }
+    set sp [get_full_name [get_property [lindex $path 0] startpoint]]
+    puts "STA_ENDPOINT $name $delay from $sp slack [format %.4f $s]"
+    if {$delay eq "max" && $s < $wns} { set wns $s }
+    if {$delay eq "min" && $s < $whs} { set whs $s }
+  }
+}
+# Inputs that start no path (floating or dead logic) count as well.
+foreach p [get_ports -quiet [all_inputs]] {
+  set name [get_full_name $p]
+  if {[lsearch -exact [list $spec(block.power_net) $spec(block.ground_net)] $name] >= 0} continue
+  set path [find_timing_paths -from $p -path_delay max -group_path_count 1]
+  if {[llength $path] == 0} { puts "STA_UNCONSTRAINED $name (no timing path starts here)"; incr n_unc }
+}
+puts "STA_UNCONSTRAINED_COUNT $n_unc"
+
+# ---- design limits from the SDC (max transition, capacitance, fanout) ---------
+# (report_check_types first: it sets up the limit checks the counters read.)
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+set n_lim [sta::max_slew_violation_count]
+incr n_lim [sta::max_capacitance_violation_count]
+incr n_lim [sta::max_fanout_violation_count]
+puts "STA_LIMIT_VIOLATIONS $n_lim"
+report_units
+report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 4
+report_checks -path_delay min -digits 4
+puts "STA_WNS [format %.4f $wns]"
+puts "STA_WHS [format %.4f $whs]"
+puts "STA_DONE $corner"

@@ -1,0 +1,83 @@
+# Sign-off: GDS, arrays, Magic + KLayout DRC, LVS, LEF, damage suite, kit XOR.
+# Scripts take paths and the top cell as arguments; the BLOCK area reuses drc_magic.sh and
+# drc_klayout.sh on its merged GDS. Every check prints its evidence and fails on a parsed count.
+# Override MAG/CELLS/PHYS/SO_TAPCELL/SO_SCHEM to run the machinery on other cells (e.g. kit
+# cells in a run folder); nothing here writes outside $(BUILD). Variables are SO_-prefixed: all
+# fragments share one make namespace.
+SO        := $(ROOT)/signoff
+SO_GDSDIR   := $(BUILD)/gds
+SO_OUT      := $(BUILD)/signoff
+SO_ARRAYS   := $(SO_OUT)/arrays
+SO_TAPCELL  ?= TAP
+SO_FILLS    ?= $(filter-out $(SO_TAPCELL),$(PHYS))
+SO_SCHEM    ?= $(ROOT)/cells
+SO_LIBNAME  ?= bract
+SO_LEF_OUT  := $(BUILD)/lib/$(SO_LIBNAME).lef
+SO_LEF_REF  := $(ROOT)/lib/$(SO_LIBNAME).lef
+SO_ARRAY_N  ?= 3
+SO_KIT_GDS  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds \
+              $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
+SO_ENV      := PYTHON=$(PYTHON) PYTHONPATH=$(SO):$(ROOT)/scripts
+SO_LEF_ARGS = --gds $(SO_GDSDIR) --schem $(SO_SCHEM) --tap $(SO_TAPCELL) $(CELLS) --phys $(PHYS)
+
+LIB_VIEWS   += $(SO_LEF_OUT)
+
+.PHONY: gds arrays lef lef-check drc lvs ties signoff damage xor xor-control \
+        $(SO_LEF_OUT) $(addprefix drc-,$(CELLS) FILL) $(addprefix lvs-,$(CELLS) $(PHYS))
+
+# One GDS per cell and the library GDS, from build/mag.
+gds:
+	@$(KIT)
+	@$(SO_ENV) $(SO)/gds.sh $(MAG) $(SO_GDSDIR) $(SO_LIBNAME) $(CELLS) $(PHYS)
+
+# TAP|C|TAP, C x SO_ARRAY_N in two rows sharing the rail, and the fill array; .mag and .gds.
+arrays:
+	@$(KIT)
+	@rm -rf $(SO_ARRAYS); mkdir -p $(SO_ARRAYS)
+	@BRACT_MAG=$(MAG) BRACT_TAP=$(SO_TAPCELL) BRACT_CELLS="$(CELLS)" BRACT_FILLS="$(SO_FILLS)" \
+	  BRACT_OUT=$(SO_ARRAYS) BRACT_N=$(SO_ARRAY_N) $(SO)/run_magic.sh $(SO)/arrays.tcl > $(SO_ARRAYS)/arrays.log 2>&1; \
+	  grep -E '^(ARRAY|BRACT_ERROR)' $(SO_ARRAYS)/arrays.log; \
+	  grep -q '^ARRAYS_DONE' $(SO_ARRAYS)/arrays.log || { echo "FAIL arrays: Magic did not build them (log $(SO_ARRAYS)/arrays.log)"; exit 1; }
+
+# Both DRCs on the arrays of one logic cell (drc-FILL: the fill array).
+$(addprefix drc-,$(CELLS) FILL): drc-%: arrays
+	@ok=0; for a in $(if $(filter FILL,$*),FILL__array,$*__tcell $*__array); do \
+	  $(SO_ENV) $(SO)/drc_magic.sh $(SO_ARRAYS)/$$a.gds $$a $(SO_OUT)/drc/$$a.magic.log || ok=1; \
+	  $(SO_ENV) $(SO)/drc_klayout.sh $(SO_ARRAYS)/$$a.gds $$a $(SO_OUT)/drc/$$a.lyrdb || ok=1; \
+	done; exit $$ok
+
+drc: $(addprefix drc-,$(CELLS) FILL)
+
+# LVS of one cell against cells/<C>.spice (device-less cells by lvs_phys.py).
+$(addprefix lvs-,$(CELLS) $(PHYS)): lvs-%:
+	@$(SO_ENV) $(SO)/lvs.sh $(MAG)/$*.mag $* $(SO_SCHEM)/$*.spice $(SO_OUT)/lvs
+
+# The taps' ties where they act: every logic cell in every array sees VPB=VPWR, VNB=VGND.
+ties: arrays
+	@$(SO_ENV) $(SO)/ties.sh $(SO_ARRAYS) $(SO_OUT)/ties $(SO_ARRAY_N) $(words $(SO_FILLS)) $(CELLS)
+
+lvs: $(addprefix lvs-,$(CELLS) $(PHYS)) ties
+
+# The cell LEF into build/lib; `make lef-check` compares it with lib/ and checks its pins.
+lef: $(SO_LEF_OUT)
+$(SO_LEF_OUT): gds
+	@$(SO_ENV) $(PYTHON) $(SO)/lef.py write $@ $(SO_LEF_ARGS)
+
+lef-check: lef
+	@$(SO_ENV) $(PYTHON) $(SO)/lef.py check $(SO_LEF_OUT) --ref $(SO_LEF_REF) $(SO_LEF_ARGS)
+
+signoff: gds drc lvs lef-check
+
+# Damaged copies in build/signoff/damage, each caught by the named check for the named reason.
+damage: gds arrays lef
+	@$(SO_ENV) MAG=$(MAG) SCHEM=$(SO_SCHEM) TAPCELL=$(SO_TAPCELL) CELLS="$(CELLS)" PHYS="$(PHYS)" \
+	  GDSDIR=$(SO_GDSDIR) LEF=$(SO_LEF_OUT) OUT=$(SO_OUT)/damage $(SO)/damage.sh
+
+xor: gds
+	@$(KIT)
+	@$(SO_ENV) $(PYTHON) $(SO)/xor.py --ours $(SO_GDSDIR) $(CELLS) $(PHYS) --kit $(SO_KIT_GDS)
+
+xor-control:
+	@$(KIT)
+	@$(SO_ENV) $(PYTHON) $(SO)/xor.py --control sky130_fd_sc_hs__inv_1 --kit $(SO_KIT_GDS)
+	@$(SO_ENV) $(PYTHON) $(SO)/xor.py --control sky130_fd_sc_hs__inv_1 --shift 1.25 0.5 --kit $(SO_KIT_GDS)

@@ -1,0 +1,33 @@
+"""Just enough SPICE reading for the sign-off checks: subckt ports and element lines."""
+from pathlib import Path
+
+
+def logical_lines(text):
+    """Lines with '+' continuations joined, comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def subckts(path):
+    """{name: {"ports": [...], "elements": [[tokens], ...]}} of every .subckt in the file."""
+    res = {}
+    cur = None
+    for line in logical_lines(Path(path).read_text(errors="replace")):
+        tok = line.split()
+        head = tok[0].lower()
+        if head == ".subckt":
+            cur = tok[1]
+            res[cur] = {"ports": [t for t in tok[2:] if "=" not in t], "elements": []}
+        elif head == ".ends":
+            cur = None
+        elif cur is not None and not head.startswith("."):
+            res[cur]["elements"].append(tok)
+    return res

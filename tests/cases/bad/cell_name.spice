@@ -1,0 +1,6 @@
+* expect: 3: cell name `../INV_X1`: use letters, digits and _ (it names the .mag, LEF and Liberty cell)
+* a cell name that is a path: it would write outside the output folder
+.subckt ../INV_X1 A Y VPWR VGND VPB VNB
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
+.ends ../INV_X1

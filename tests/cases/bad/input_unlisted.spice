@@ -1,0 +1,6 @@
+* expect: 4: net `A` reaches only gates (XMP, XMN) and nothing drives it: an input missing from the pin list
+* the input A is used but not in the pin list
+.subckt INV_X1 Y VPWR VGND VPB VNB
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
+.ends INV_X1

@@ -1,0 +1,6 @@
+* expect: 3: `.subckt INV_X1` has an empty pin list: write the signal pins, then VPWR VGND VPB VNB
+* an empty pin list
+.subckt INV_X1
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
+.ends INV_X1

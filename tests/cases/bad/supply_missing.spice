@@ -1,0 +1,6 @@
+* expect: 3: supply port VPB is missing: the pin list is the signal pins, then VPWR VGND VPB VNB
+* a supply port missing from the pin list
+.subckt INV_X1 A Y VPWR VGND VNB
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
+.ends INV_X1

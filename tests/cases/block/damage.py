@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+"""Damage cases of the block flow: each damaged copy must fail its named check
+for the right reason, and the edge cases just inside a limit must pass.
+
+Runs on the outputs of `make block` in $FLOW_OUT (build/flow), which it only
+reads; every damaged copy goes to $FLOW_OUT/damage/<case>/. Arguments pick
+groups (spec route determinism latchup gds drc lvs sta specback); none = all. Each case prints the
+reason the check gave, so the CI log shows it. Exits 1 if any case is not
+caught (or an edge case inside the limit fails).
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "flow"))
+import bractkit  # noqa: E402
+import check_taps  # noqa: E402
+
+PY = os.environ.get("PYTHON", sys.executable)
+OUT = Path(os.environ.get("FLOW_OUT", ROOT / "build" / "flow")).resolve()
+DMG = OUT / "damage"
+LEF = Path(os.environ.get("FLOW_LEF", ROOT / "build" / "lib" / "bract.lef")).resolve()
+RUN = ROOT / "flow" / "run.py"
+results = []
+
+
+def spec():
+    import tomllib
+    return tomllib.loads((ROOT / "flow" / "spec.toml").read_text())
+
+
+TOP = spec()["block"]["top"]
+
+
+def fresh(name):
+    d = DMG / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+def run(args, env=None, what=""):
+    r = subprocess.run(args, capture_output=True, text=True, env=dict(os.environ, **(env or {})), cwd=ROOT)
+    return r.returncode, r.stdout + r.stderr
+
+
+def case(name, rc, text, must_fail, reasons):
+    """must_fail: the check must exit non-zero with every regex of reasons in its output;
+    otherwise (an edge case inside the limit) it must pass."""
+    hits = [l for l in text.splitlines()
+            if any(re.search(p, l) for p in reasons)] if reasons else []
+    if must_fail:
+        ok = rc != 0 and all(re.search(p, text, re.M) for p in reasons)
+        shown = hits[:4] or text.strip().splitlines()[-4:]
+    else:
+        ok = rc == 0 and all(re.search(p, text, re.M) for p in reasons)
+        shown = hits[:2] or text.strip().splitlines()[-2:]
+    print(f"{'CAUGHT' if must_fail and ok else 'PASSES' if ok else 'MISSED'} {name} "
+          f"(exit {rc}, expected {'failure' if must_fail else 'pass'})")
+    for l in shown:
+        print(f"    | {l}")
+    results.append((name, ok))
+
+
+# ---------------------------------------------------------------------------
+def spec_pairing():
+    base = (ROOT / "flow" / "spec.toml").read_text()
+    first = next(iter(spec()["corner"]))
+    d = fresh("spec")
+    cases = [
+        ("spec: a Liberty corner without RC pairing", re.sub(rf"\[corner\.{first}\][^\[]*", "", base),
+         [rf"SPEC_ERROR Liberty corner {first} .* has no \[corner\.{first}\]"]),
+        ("spec: RC corner not a kit rules file", base.replace('rc = "max"', 'rc = "typ"', 1),
+         [r"SPEC_ERROR \[corner\.\S+\] rc = 'typ', expected one of"]),
+        ("spec: a corner that char/corners.toml does not define",
+         base + '\n[corner.ff_n40C_1v95]\nrc = "min"\nmode = "v1v8"\n',
+         [r"SPEC_ERROR \[corner\.ff_n40C_1v95\] is not a corner of char/corners.toml"]),
+        ("spec: a corner naming no timing mode", base.replace('mode = "v0v3"', 'mode = "v9"', 1),
+         [r"SPEC_ERROR \[corner\.\S+\] mode = 'v9' is not a \[mode\.\*\] table"]),
+    ]
+    for i, (name, text, reasons) in enumerate(cases):
+        f = d / f"spec{i}.toml"
+        f.write_text(text)
+        rc, out = run([PY, str(ROOT / "flow" / "spec.py"), str(d / f"o{i}")], {"BRACT_SPEC": str(f)})
+        case(name, rc, out, True, reasons)
+
+
+def route_violations():
+    """A real routing run that cannot finish clean: signals on li1-met1 only, a
+    dense floorplan and one detailed-routing iteration."""
+    d = fresh("route_drv")
+    t = (OUT / "spec.tcl").read_text()
+    for k, v in (("floorplan.utilization", "70"), ("place.density", "0.9"), ("route.min_layer", "li1"),
+                 ("route.max_layer", "met1"), ("route.end_iter", "1")):
+        t, n = re.subn(rf"^set spec\({re.escape(k)}\) .*$", f"set spec({k}) {{{v}}}", t, flags=re.M)
+        assert n == 1, k
+    (d / "spec.tcl").write_text(t)
+    rc, out = run([PY, str(RUN), "route"], {"FLOW_OUT": str(d)})
+    case("route: violations left by the router", rc, out, True,
+         [r"^ROUTE_DRVS [1-9]\d* ", r"FAIL block-route: detailed routing left [1-9]\d* violation"])
+
+
+def route_log_markers():
+    for name, edit, reason in (
+            ("route: log without the DRV count", lambda t: re.sub(r"^FLOW_ROUTE_DRVS .*\n", "", t, flags=re.M),
+             r"no FLOW_ROUTE_DRVS line"),
+            ("route: log of a run that stopped", lambda t: re.sub(r"^FLOW_DONE\n", "", t, flags=re.M),
+             r"did not finish the flow"),
+            ("route: an unrouted signal net", lambda t: t.replace("FLOW_UNROUTED_COUNT 0", "FLOW_UNROUTED_COUNT 1"),
+             r"1 signal net\(s\) without routing")):
+        d = fresh("route_log")
+        for f in ("route_drc.rpt", f"{TOP}.def"):
+            shutil.copy(OUT / f, d / f)
+        (d / "route.log").write_text(edit((OUT / "route.log").read_text()))
+        rc, out = run([PY, str(RUN), "route_judge", str(d)])
+        case(name, rc, out, True, [reason])
+
+
+def determinism():
+    d = fresh("again")
+    shutil.copy(OUT / "spec.tcl", d / "spec.tcl")
+    rc, out = run([PY, str(RUN), "route"], {"FLOW_OUT": str(d)})
+    strip = lambda p: [l for l in p.read_text().splitlines() if not l.startswith(("# ", "DATE"))]
+    same = rc == 0 and strip(d / f"{TOP}.def") == strip(OUT / f"{TOP}.def")
+    print(f"{'PASSES' if same else 'MISSED'} determinism: a second routing run gives the same DEF "
+          f"({'identical' if same else 'DIFFERENT'})")
+    results.append(("determinism", same))
+
+
+# ---------------------------------------------------------------------------
+def synth_def(rows, comps, width_um=40.0):
+    """A minimal placed DEF: rows [(y_um, orient)], comps [(name, master, x_um, y_um, orient)]."""
+    u = 1000
+    lines = ["VERSION 5.8 ;", "DESIGN lu ;", f"UNITS DISTANCE MICRONS {u} ;",
+             f"DIEAREA ( 0 0 ) ( {int(width_um * u)} {int(len(rows) * 3.33 * u + 1)} ) ;"]
+    for i, (y, o) in enumerate(rows):
+        lines.append(f"ROW ROW_{i} bract_site 0 {round(y * u)} {o} DO {int(width_um / 0.48)} BY 1 STEP 480 0 ;")
+    lines.append(f"COMPONENTS {len(comps)} ;")
+    for n, m, x, y, o in comps:
+        lines.append(f"    - {n} {m} + PLACED ( {round(x * u)} {round(y * u)} ) {o} ;")
+    lines += ["END COMPONENTS", "END DESIGN"]
+    return "\n".join(lines) + "\n"
+
+
+def latchup():
+    macros = check_taps.lef_macros(LEF)
+    tap = next(m for m, v in macros.items() if v[0].endswith("WELLTAP"))
+    logic = next(m for m, v in macros.items() if v[0] == "CORE")
+    w = macros[logic][1]
+    h = macros[logic][2]
+    lim = bractkit.tech()["template"]["latchup_max"]
+    d = fresh("latchup")
+    # One row: a tap at x=0 and one logic cell whose far edge sits at x1. The
+    # tap contact may be anywhere in the tap cell, so the reach is x1 itself.
+    for x1, fail in ((lim - 0.005, False), (lim, True)):
+        f = d / f"row_{x1:.3f}.def"
+        f.write_text(synth_def([(0.0, "N")], [("t0", tap, 0.0, 0.0, "N"), ("u0", logic, x1 - w, 0.0, "N")]))
+        rc, out = run([PY, str(ROOT / "flow" / "check_taps.py"), str(LEF), str(f)])
+        reasons = [rf"LU_MISS LU\.2 u0: pwell diffusion up to {x1:.3f} um", rf"LU_MISS LU\.3 u0: nwell diffusion up to {x1:.3f} um"] \
+            if fail else [rf"LU_WORST LU\.2 {x1:.3f} um", r"LU_VIOLATIONS 0"]
+        case(f"latch-up: cell edge {x1:.3f} um from the tap (limit < {lim})", rc, out, fail, reasons)
+    # Three rows N / FS / N: the FS row's nwell is shared with the row below,
+    # its pwell with the row above. A tap on one side only reaches one well.
+    rows = [(0.0, "N"), (h, "FS"), (2 * h, "N")]
+    for name, ty, rule_bad, rule_ok in (("tap only in the row sharing the nwell", 0.0, "LU.2", "LU.3"),
+                                        ("tap only in the row sharing the pwell", 2 * h, "LU.3", "LU.2")):
+        f = d / f"rows_{rule_bad}.def"
+        f.write_text(synth_def(rows, [("t0", tap, 1.0, ty, rows[int(round(ty / h))][1]),
+                                      ("u0", logic, 2.0, h, "FS")]))
+        rc, out = run([PY, str(ROOT / "flow" / "check_taps.py"), str(LEF), str(f)])
+        case(f"latch-up: {name}", rc, out, True,
+             [rf"LU_MISS {re.escape(rule_bad)} u0: no tap reaches", rf"LU_WORST {re.escape(rule_ok)} \d+\.\d+ um"])
+    # The routed block with its taps taken out.
+    f = d / "no_taps.def"
+    t = (OUT / f"{TOP}.def").read_text()
+    t = re.sub(rf"^\s+- \S+ {tap} .*?;\n", "", t, flags=re.M)
+    f.write_text(t)
+    rc, out = run([PY, str(ROOT / "flow" / "check_taps.py"), str(LEF), str(f)])
+    case("latch-up: the routed block without its taps", rc, out, True, [r"LU_MISS LU\.\d \S+: no tap reaches"])
+
+
+# ---------------------------------------------------------------------------
+def gds_edit(src, dst, fn):
+    import klayout.db as db
+    lay = db.Layout()
+    lay.read(str(src))
+    fn(lay)
+    lay.write(str(dst))
+
+
+def gds_abstract():
+    """The INV_X1 of the merged GDS loses its diffusion (as a LEF abstract would)."""
+    d = fresh("gds")
+    logic = os.environ.get("FLOW_LOGIC", "INV_X1").split()[0]
+
+    def strip(lay):
+        c = lay.cell(logic)
+        li = lay.find_layer(65, 20)
+        c.shapes(li).clear()
+    gds_edit(OUT / f"{TOP}.gds", d / f"{TOP}.gds", strip)
+    ref = OUT / "cells"
+    phys = os.environ.get("FLOW_PHYS", "TAP FILL1 FILL2 FILL4").split()
+    rc, out = run([PY, str(ROOT / "flow" / "check_gds.py"), str(d / f"{TOP}.gds"), TOP, str(ref),
+                   logic, ",".join(phys)])
+    case("gds: logic cell without its diffusion", rc, out, True,
+         [rf"GDS_FAULT {logic} differs from its .mag layout on 65/20",
+          rf"GDS_FAULT {logic} has no diffusion/poly in the block"])
+
+
+def def_pins():
+    t = (OUT / f"{TOP}.def").read_text()
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", t).group(1))
+    pins = []
+    for m in re.finditer(r"^\s+- (\S+) \+ NET \S+ \+ DIRECTION (INPUT|OUTPUT).*?\+ LAYER (met\d) "
+                         r"\( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \).*?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)",
+                         t, re.S | re.M):
+        n, _, l, x0, y0, x1, y1, px, py, o = m.groups()
+        if o != "N":
+            continue
+        pins.append((n, l, int(px) + int(x0), int(py) + int(y0), int(px) + int(x1), int(py) + int(y1)))
+    return dbu, pins
+
+
+def drc_damage():
+    """A met1 sliver 0.07 um from the lower VGND rail, outside any cell."""
+    d = fresh("drc")
+    t = (OUT / f"{TOP}.def").read_text()
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", t).group(1))
+    m = re.search(r"^ROW \S+ \S+ (-?\d+) (-?\d+) ", t, re.M)
+    x0, y0 = int(m.group(1)), int(m.group(2))
+    half = round(bractkit.tech()["template"]["rail_width"] * dbu / 2)
+
+    def add(lay):
+        import klayout.db as db
+        top = lay.cell(TOP)
+        li = lay.layer(68, 20)
+        scale = round(1 / lay.dbu / dbu)   # DEF units to GDS database units
+        y_hi = (y0 - half - 70) * scale
+        top.shapes(li).insert(db.Box((x0 + 200) * scale, y_hi - 140 * scale, (x0 + 900) * scale, y_hi))
+    gds_edit(OUT / f"{TOP}.gds", d / f"{TOP}.gds", add)
+    rc, out = run([PY, str(RUN), "drc", "--gds", str(d / f"{TOP}.gds")], {"FLOW_OUT": str(d)})
+    case("drc: met1 sliver too close to a rail", rc, out, True,
+         [r"FAIL magic-drc \S+: [1-9]\d* error", r"DRC_RULE \d+ .*[Mm]etal1 spacing.*met1\.2",
+          r"FAIL klayout-drc \S+: [1-9]\d* item", r"KDRC_RULE \d+ m1\.2"])
+
+
+def lvs_cases():
+    # 1. The routed netlist with two nets swapped (the inputs of stage 3 of chains 0 and 1).
+    d = fresh("lvs_swap")
+    v = (OUT / f"{TOP}_lvs.v").read_text()
+    a, b = ".A(n0[2])", ".A(n1[2])"
+    assert v.count(a) == 1 and v.count(b) == 1, "netlist shape changed"
+    v2 = v.replace(a, "@@").replace(b, a).replace("@@", b)
+    (d / "swapped.v").write_text(v2)
+    rc, out = run([PY, str(RUN), "lvs", "--verilog", str(d / "swapped.v"), "--out", str(d / "lvs")])
+    case("lvs: netlist with two nets swapped", rc, out, True,
+         [r"LVS_FAULT chains: ", r"LVS_RESULT dirty chains", r"FAIL block-lvs"])
+
+    # 2. An open: the routing of one net removed from the DEF, then merged and extracted.
+    d = fresh("lvs_open")
+    t = (OUT / f"{TOP}.def").read_text()
+    net = "n3[3]"
+    t2, n = re.subn(rf"(^\s+- {re.escape(net)}(?=\s).*?)\n\s+\+ ROUTED.*?;", r"\1 ;", t, count=1, flags=re.S | re.M)
+    assert n == 1, "no routing found for " + net
+    (d / f"{TOP}.def").write_text(t2)
+    for f in ("spec.tcl", f"{TOP}_lvs.v"):
+        shutil.copy(OUT / f, d / f)
+    env = {"FLOW_OUT": str(d)}
+    rc, out = run([PY, str(RUN), "gds"], env)
+    rc, out = run([PY, str(RUN), "lvs"], env) if rc == 0 else (rc, out)
+    case(f"lvs: net {net} left unrouted (open)", rc, out, True,
+         [r"LVS_FAULT chains: ", r"LVS_RESULT dirty chains"])
+
+    # 3. A short: a met bar joining two neighbouring signal pins of the merged GDS.
+    d = fresh("lvs_short")
+    dbu, pins = def_pins()
+    best = None
+    for p in pins:
+        for q in pins:
+            if p[0] < q[0] and p[1] == q[1] and p[3] == q[3]:
+                gap = abs(p[2] - q[2])
+                if best is None or gap < best[0]:
+                    best = (gap, p, q)
+    _, p, q = best
+    layer = {"met2": (69, 20), "met3": (70, 20), "met4": (71, 20)}[p[1]]
+
+    def bar(lay):
+        import klayout.db as db
+        s = round(1 / lay.dbu / dbu)
+        lay.cell(TOP).shapes(lay.layer(*layer)).insert(
+            db.Box(min(p[2], q[2]) * s, p[3] * s, max(p[4], q[4]) * s, p[5] * s))
+    gds_edit(OUT / f"{TOP}.gds", d / f"{TOP}.gds", bar)
+    rc, out = run([PY, str(RUN), "lvs", "--gds", str(d / f"{TOP}.gds"), "--out", str(d / "lvs")])
+    case(f"lvs: pins {p[0]} and {q[0]} shorted on {p[1]}", rc, out, True,
+         [r"LVS_FAULT chains: ", r"LVS_RESULT dirty chains"])
+
+
+# ---------------------------------------------------------------------------
+def sta_cases():
+    s = spec()
+    c0 = next(iter(s["corner"]))
+    mode = s["corner"][c0]["mode"]
+    sdc = (OUT / f"{mode}.sdc").read_text()
+    log = (OUT / f"sta__{c0}.log").read_text()
+    wns = float(re.findall(r"^STA_WNS (\S+)", log, re.M)[-1])
+    period = s["mode"][mode]["period"]
+    ins = re.findall(r"^STA_ENDPOINT (\S+) max from (\S+)", log, re.M)
+    out_port, in_port = ins[3][0], ins[5][1]
+    ck = s["sdc"]["clock"]
+    variants = [
+        ("sta: an output without output delay", sdc.replace(
+            f"set_output_delay {s['mode'][mode]['output_delay']} -clock {ck} [all_outputs]",
+            f"set_output_delay {s['mode'][mode]['output_delay']} -clock {ck} [get_ports {{{' '.join(o for o, _ in ins if o != out_port)}}}]"),
+         True, [rf"STA_UNCONSTRAINED {re.escape(out_port)} max", r"FAIL block-sta: .*unconstrained"]),
+        ("sta: an input without input delay", sdc.replace(
+            f"set_input_delay {s['mode'][mode]['input_delay']} -clock {ck} [all_inputs]",
+            f"set_input_delay {s['mode'][mode]['input_delay']} -clock {ck} [get_ports {{{' '.join(i for _, i in ins if i != in_port)}}}]"),
+         True, [rf"STA_UNCONSTRAINED {re.escape(in_port)} \(no timing path starts here\)", r"FAIL block-sta: .*unconstrained"]),
+        ("sta: max transition below the block's slews", re.sub(r"^set_max_transition \S+", "set_max_transition 0.0001", sdc, flags=re.M),
+         True, [r"STA_LIMIT_VIOLATIONS [1-9]", r"max slew/capacitance/fanout violation"]),
+        (f"sta: period {period - wns - 0.002:.4f} (setup slack -0.002)", re.sub(r"-period \S+", f"-period {period - wns - 0.002:.4f}", sdc),
+         True, [r"wns=-0\.00[12]\d", r"FAIL block-sta: .*setup slack -0\.00"]),
+        (f"sta: period {period - wns + 0.002:.4f} (setup slack +0.002)", re.sub(r"-period \S+", f"-period {period - wns + 0.002:.4f}", sdc),
+         False, [r"wns=0\.00[12]\d", r"PASS block-sta"]),
+    ]
+    for i, (name, text, fail, reasons) in enumerate(variants):
+        d = fresh(f"sta{i}")
+        (d / "x.sdc").write_text(text)
+        rc, out = run([PY, str(RUN), "sta", c0, "--sdc", str(d / "x.sdc"), "--out", str(d)])
+        case(name, rc, out, fail, reasons)
+
+
+def specback_cases():
+    """The print-back check sees a value the tools used that is not the spec's."""
+    s = spec()
+    c0 = next(iter(s["corner"]))
+    mode = s["corner"][c0]["mode"]
+    d = fresh("specback")
+    for f in OUT.iterdir():
+        if f.is_file() and (f.suffix in (".log", ".sdc", ".def", ".tcl")):
+            shutil.copy(f, d / f.name)
+    want = s["mode"][mode]["input_delay"]
+    bad = round(want * 1.5, 6)
+    sdc = (OUT / f"{mode}.sdc").read_text().replace(f"set_input_delay {want} ", f"set_input_delay {bad} ")
+    (d / "x.sdc").write_text(sdc)
+    rc, out = run([PY, str(RUN), "sta", c0, "--sdc", str(d / "x.sdc"), "--out", str(d)])
+    rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)])
+    case("specback: an SDC with another input delay than the spec", rc, out, True,
+         [rf"SPEC_FAULT {c0} set_input_delay on \d+ ports: used {bad}", r"SPEC_MISMATCH [1-9]"])
+    # The RC corner pairing: run a corner with another corner's rules file.
+    other = next(r for r in ("min", "nom", "max") if r != s["corner"][c0]["rc"])
+    t = (d / "spec.tcl").read_text()
+    t = re.sub(rf"^set spec\(corner\.{c0}\.rcfile\) \{{(.*)\.\w+\.calibre\}}",
+               lambda m: f"set spec(corner.{c0}.rcfile) {{{m.group(1)}.{other}.calibre}}", t, flags=re.M)
+    (d / "spec.tcl").write_text(t)
+    rc, out = run([PY, str(RUN), "sta", c0], {"FLOW_OUT": str(d)})
+    rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)])
+    case(f"specback: corner {c0} extracted with the {other} rules", rc, out, True,
+         [rf"SPEC_FAULT {c0} OpenRCX rules: used \S+\.{other}\.calibre", rf"SPEC_FAULT {c0} OpenRCX read: used \S+\.{other}\.calibre"])
+
+
+def main():
+    bractkit.require_kit()
+    for need in (OUT / f"{TOP}.def", OUT / f"{TOP}.gds", OUT / f"{TOP}_lvs.v", OUT / "spec.tcl"):
+        if not need.exists():
+            print(f"FAIL block-damage: {need} is missing: run `make block` first")
+            return 1
+    groups = {"spec": [spec_pairing], "route": [route_violations, route_log_markers],
+              "determinism": [determinism], "latchup": [latchup], "gds": [gds_abstract],
+              "drc": [drc_damage], "lvs": [lvs_cases], "sta": [sta_cases], "specback": [specback_cases]}
+    pick = sys.argv[1:] or list(groups)
+    for g in pick:
+        if g not in groups:
+            print(f"FAIL block-damage: no group {g} (groups: {' '.join(groups)})")
+            return 2
+        for f in groups[g]:
+            f()
+    bad = [n for n, ok in results if not ok]
+    print(f"DAMAGE {len(results) - len(bad)} of {len(results)} as expected")
+    if not results:
+        print("FAIL block-damage: no case ran")
+        return 1
+    for n in bad:
+        print(f"DAMAGE_MISSED {n}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
