@@ -1,0 +1,45 @@
+# Bract
+
+A standard-cell library for SKY130 (sky130A) and `bract`, the Rust tool that
+makes it: a transistor netlist in, a DRC- and LVS-clean Magic layout out, in
+the row style of the kit's `sky130_fd_sc_hs` (rows 3.33 um, 0.48 um site,
+met1 rails, li1 pins on the track grid). Each cell comes with LEF, Liberty
+from our own ngspice characterization (tt 1.80 V, ss 1.60 V, tt 0.30 V), a
+Verilog model whose delays come from the Liberty file, and its SPICE schematic.
+
+## On a fresh machine
+
+```
+make lib     # the tool, every cell and every view, into build/ (the main job)
+make test    # every check, in order, fail-fast; ends with "N passed, N failed"
+```
+
+`.ci/run` installs what these use (Debian packages such as libz3-dev, Debian's
+Rust toolchain when `cargo` does not run), checks the preinstalled EDA tools,
+prints `UNMET.md` and runs `make test`. Both commands need the kit in
+`$PDK_ROOT/sky130A`; without it every kit-dependent step stops with `nokit`.
+
+## Where things are
+
+| folder | what |
+|---|---|
+| `tech/` | the template and the rule values (`sky130_hs.toml`, the one place a process number is written) and its note `TEMPLATE.md` |
+| `cells/` | hand-written schematics: the source for `bract` and for LVS |
+| `crates/` | the tool: `bract-tech` (template), `bract-spice` (netlist in), `bract-place` (folding, Euler orders, z3 placement and tracks), `bract-plan` (the solved cell), `bract-layout` (drawing), `bract-mag` (Magic writer), `bract` (CLI) |
+| `signoff/` | per-cell GDS, arrays, Magic and KLayout DRC, LVS (netgen JSON), LEF, damage suite, XOR against the kit, nokit harness |
+| `extract/` | extraction with parasitics, functional simulation after extraction |
+| `char/` | characterization, Liberty and Verilog writers, their checks |
+| `bench/` | the independent re-simulation bench (`bench/ind`) and the speed benchmark (`bench/bench.sh`) |
+| `flow/` | the routed block: spec file, OpenROAD, merged GDS, block DRC, LVS and STA |
+| `lib/` | the committed views: `bract.lef`, `bract__<corner>.lib`, `bract.v` |
+| `tests/` | the ordered check plan (`plan.d/`), inputs we wrote (`cases/`), files from elsewhere (`fixtures/`) |
+| `reports/` | short figures, e.g. `inv_x1.md` next to `sky130_fd_sc_hs__inv_1` |
+
+`UNMET.md` lists the figures not met yet; CI prints it on every run.
+
+## Packages
+
+Rust crates from crates.io (among them `z3` 0.22, which links Debian's
+`libz3` 4.13); Debian packages `libz3-dev`, and `rustc-web`/`cargo-web` where
+no Rust toolchain runs. The EDA tools (Magic, netgen, KLayout, ngspice,
+OpenROAD, OpenSTA, Yosys, Icarus) are the machine's own.
