@@ -46,6 +46,8 @@ import charlib  # noqa: E402
 # convergence test (char/convergence.py): ten times tighter must agree.
 SIM = {"reltol": 1e-5, "abstol": 1e-15, "vntol": 1e-7, "chgtol": 1e-18, "trtol": 1.0}
 STEPS_PER_WINDOW = 50          # tmax = window / 50; edges are resolved by LTE control
+METHOD = "gear"                # integration: trap rang in the input current at 0.3 V
+RAMP_SEGMENTS = 20             # the input ramp as 20 PWL pieces (breakpoints)
 
 
 def deck(cell, corner, netlist, kit, points, tight=1.0):
@@ -73,7 +75,14 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
     w(f'.include "{netlist}"')
     w(f".param vdd={vdd} v0=0 v1=0 t0=1e-9 tr=1e-9 cl=1e-15")
     w("VPWR vpwr 0 {vdd}")
-    w("VIN a 0 PWL(0 {v0} {t0} {v0} {t0+tr} {v1})")
+    # The linear ramp as RAMP_SEGMENTS equal pieces: each corner is a breakpoint,
+    # so the solver samples the whole ramp finely (the short-circuit current
+    # flows through no capacitor, so step control alone would not resolve it).
+    pts = ["0 {v0}", "{t0} {v0}"]
+    for k in range(1, RAMP_SEGMENTS + 1):
+        f = k / RAMP_SEGMENTS
+        pts.append(f"{{t0+tr*{f:g}}} {{v0+(v1-v0)*{f:g}}}")
+    w(f"VIN a 0 PWL({' '.join(pts)})")
     w(f"XDUT {' '.join(node[p] for p in ports)} {cell}")
     w("CL y 0 {cl}")
     # Tolerances as a .option card: `reset` (after every alterparam) discards
@@ -82,7 +91,7 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
     opts = dict(SIM)
     for k in ("reltol", "abstol", "vntol", "chgtol"):
         opts[k] = SIM[k] / tight
-    w(".option " + " ".join(f"{k}={v:g}" for k, v in opts.items()))
+    w(".option " + " ".join(f"{k}={v:g}" for k, v in opts.items()) + f" method={METHOD}")
     w(".control")
     w("set num_threads=1")
     w("set numdgt=12")
@@ -198,7 +207,9 @@ def run(args):
         d = res.get(("DC", f"{info['inputs'][0]}={a}"))
         if not d or "v(y)" not in d:
             sys.exit(f"char: DC result for {info['inputs'][0]}={a} missing")
-        want = 1 - a  # INV: Y = !A (the only function known so far)
+        if info["function"] != f"!{info['inputs'][0]}":
+            sys.exit(f"char: no DC function check for {info['function']} yet")
+        want = 1 - a  # Y = !A
         got = d["v(y)"] / vdd
         if abs(got - want) > 0.05:
             sys.exit(f"char: function check failed: {info['inputs'][0]}={a} gives "

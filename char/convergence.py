@@ -12,6 +12,8 @@ They must agree:
                      |E_internal| + C_load * vdd^2 (the internal part is a
                      small difference of large charges at big loads);
   pin capacitance:   within 0.5%;  leakage: within 0.1% (DC).
+The gate's own edge cases run on each corner's tight record: one value moved to 1.02x
+its limit (either sign) must fail, to 0.98x must pass, for each kind.
 Prints CONVERGE <points> <faults>; exit 1 on any fault.
 """
 import argparse
@@ -39,6 +41,74 @@ def run(job):
     return job, r
 
 
+def limits(rec, k, i, j, ref):
+    """Allowed |base - tight| for one measured value."""
+    if k.endswith("_power"):
+        return 0.005 * (abs(ref) + rec["index_2_pf"][j] * rec["vdd"] ** 2)
+    if k.endswith("_capacitance_pf"):
+        return 0.005 * abs(ref)
+    if k == "leakage":
+        return 0.001 * abs(ref)
+    return max(0.005 * abs(ref), 0.0005)
+
+
+def compare(base, fine):
+    """(faults, worst error/limit per kind, count) of base against the tight run."""
+    faults, worst, n = [], {}, 0
+    tag = f"{base['corner']} {base['cell']}"
+
+    def one(k, where, x, y, lim):
+        nonlocal n
+        n += 1
+        worst[k] = max(worst.get(k, 0.0), abs(x - y) / lim)
+        if abs(x - y) > lim:
+            faults.append(f"{tag} {k}{where}: {x:.7g} vs tight {y:.7g} (limit {lim:.3g})")
+
+    for k, tb in base["tables"].items():
+        for i, row in enumerate(tb):
+            for j, x in enumerate(row):
+                if x is not None:
+                    y = fine["tables"][k][i][j]
+                    one(k, f"[{i}][{j}]", x, y, limits(fine, k, i, j, y))
+    for k in ("rise_capacitance_pf", "fall_capacitance_pf"):
+        one(k, "", base[k], fine[k], limits(fine, k, 0, 0, fine[k]))
+    for st, x in base["leakage_nw"].items():
+        y = fine["leakage_nw"][st]
+        one("leakage", f" {st}", x, y, limits(fine, "leakage", 0, 0, y))
+    return faults, worst, n
+
+
+def selftest(rec):
+    """Edge cases of this gate on a real record: one value moved to 1.02 x its
+    limit must fail (both signs), to 0.98 x must pass; per kind."""
+    ok = True
+    i, j = 6, 0
+    cases = [("cell_rise", "table"), ("rise_transition", "table"), ("rise_power", "table"),
+             ("rise_capacitance_pf", "cap"), ("leakage", "leak")]
+    for k, how in cases:
+        for f, fail in ((1.02, True), (-1.02, True), (0.98, False), (-0.98, False)):
+            base = json.loads(json.dumps(rec))
+            if how == "table":
+                tb = base["tables"][k]
+                ii, jj = [(a, b) for a in range(len(tb)) for b in range(len(tb[a]))
+                          if tb[a][b] is not None][0]
+                y = rec["tables"][k][ii][jj]
+                tb[ii][jj] = y + f * limits(rec, k, ii, jj, y)
+            elif how == "cap":
+                y = rec[k]
+                base[k] = y + f * limits(rec, k, i, j, y)
+            else:
+                st = sorted(rec["leakage_nw"])[0]
+                y = rec["leakage_nw"][st]
+                base["leakage_nw"][st] = y + f * limits(rec, k, i, j, y)
+            faults, _, _ = compare(base, rec)
+            right = (len(faults) == 1 and k in faults[0]) if fail else not faults
+            ok &= right
+            print(f"EDGE {'ok ' if right else 'BAD'} {k} moved {f:+.2f} x limit: expect "
+                  f"{'FAIL' if fail else 'PASS'}: {faults[0] if faults else 'no fault'}")
+    return ok
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--cells", nargs="+", default=["INV_X1"])
@@ -61,42 +131,21 @@ def main():
         if r.returncode != 0:
             faults.append(f"{corner} {cell} tight={t:g}: characterize failed: "
                           f"{(r.stdout + r.stderr).strip()[-300:]}")
+    recs = []
     if not faults:
         for c in charlib.config()["corner"]:
-            vdd = c["vdd"]
             for cell in a.cells:
                 base = json.loads((work / "t1" / c["name"] / f"{cell}.json").read_text())
                 fine = json.loads((work / f"t{TIGHT:g}" / c["name"] / f"{cell}.json").read_text())
-                worst = {}
-                for k, tb in base["tables"].items():
-                    tf = fine["tables"][k]
-                    for i, row in enumerate(tb):
-                        for j, x in enumerate(row):
-                            if x is None:
-                                continue
-                            y = tf[i][j]
-                            npts += 1
-                            if k.endswith("_power"):
-                                scale = abs(y) + base["index_2_pf"][j] * vdd * vdd
-                                lim = 0.005 * scale
-                            else:
-                                lim = max(0.005 * abs(y), 0.0005)
-                            err = abs(x - y)
-                            worst[k] = max(worst.get(k, 0.0), err / lim)
-                            if err > lim:
-                                faults.append(f"{c['name']} {cell} {k}[{i}][{j}]: {x:.7g} vs "
-                                              f"tight {y:.7g} (limit {lim:.3g})")
-                for k in ("rise_capacitance_pf", "fall_capacitance_pf"):
-                    x, y = base[k], fine[k]
-                    worst[k] = abs(x - y) / (0.005 * abs(y))
-                    if abs(x - y) > 0.005 * abs(y):
-                        faults.append(f"{c['name']} {cell} {k}: {x:.7g} vs tight {y:.7g}")
-                for st, x in base["leakage_nw"].items():
-                    y = fine["leakage_nw"][st]
-                    if abs(x - y) > 0.001 * abs(y):
-                        faults.append(f"{c['name']} {cell} leakage {st}: {x:.7g} vs tight {y:.7g}")
+                f, worst, n = compare(base, fine)
+                faults += f
+                npts += n
+                recs.append(fine)
                 print(f"{c['name']} {cell}: worst error / limit: " +
                       ", ".join(f"{k} {v:.2f}" for k, v in sorted(worst.items())))
+    for rec in recs:   # every corner: at 1.8 V the [0][0] entries sit on the 0.5 ps floor
+        if not selftest(rec):
+            faults.append(f"{rec['corner']}: the gate's edge cases went wrong (see EDGE lines)")
     for f in faults:
         print("FAULT", f)
     print(f"CONVERGE {npts} points, {len(faults)} faults")

@@ -25,8 +25,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "scripts"))
+import bractkit  # noqa: E402
 import libparse  # noqa: E402
-import test_edges  # noqa: E402
 
 TT = "tt_025C_1v80"
 
@@ -43,9 +44,9 @@ def verdict(ok, what):
     return 0 if ok else 1
 
 
-def delay_halved(work):
+def delay_halved(work, build):
     src = ROOT / "lib" / f"bract__{TT}.lib"
-    derived = ROOT / "build" / "lib" / f"bract__{TT}.lib"
+    derived = Path(build) / "lib" / f"bract__{TT}.lib"
     if not derived.exists():
         print(f"FAIL: {derived} missing (make liberty)")
         return 1
@@ -67,7 +68,7 @@ def delay_halved(work):
     return verdict(ok, f"delay-halved by libcompare: {diffs[0] if diffs else 'no DIFF line'}")
 
 
-def sta_sense(work):
+def sta_sense(work, build):
     src = ROOT / "lib" / f"bract__{TT}.lib"
     dmg = work / f"bract__{TT}.sense.lib"
     text = src.read_text()
@@ -81,7 +82,8 @@ def sta_sense(work):
     return verdict(ok, f"sta-sense by sta_check: {why[0] if why else 'no timing_sense warning'}")
 
 
-def short_window(work):
+def short_window(work, build):
+    bractkit.require_kit()
     text = (HERE / "corners.toml").read_text()
     m = re.search(r'name = "%s".*?window_ns = ([0-9.]+)' % TT, text, re.S)
     w = float(m.group(1))
@@ -98,7 +100,8 @@ def short_window(work):
     return verdict(ok, f"short-window by characterize.py: {why[0] if why else 'no settle message'}")
 
 
-def not_inverter(work):
+def not_inverter(work, build):
+    bractkit.require_kit()
     net = ROOT / "tests" / "cases" / "char" / "inv_x1_buffer.spice"
     rc, out = sh([sys.executable, str(HERE / "characterize.py"), "--corner", TT,
                   "--netlist", str(net), "--points", "edges",
@@ -115,11 +118,12 @@ CASES = {"delay-halved": delay_halved, "sta-sense": sta_sense,
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("case", choices=sorted(CASES))
-    ap.add_argument("--work", default=str(ROOT / "build" / "char" / "damage"))
+    ap.add_argument("--build", default=str(ROOT / "build"))
+    ap.add_argument("--work")
     a = ap.parse_args()
-    work = Path(a.work)
+    work = Path(a.work or Path(a.build) / "char" / "damage")
     work.mkdir(parents=True, exist_ok=True)
-    sys.exit(CASES[a.case](work))
+    sys.exit(CASES[a.case](work, a.build))
 
 
 if __name__ == "__main__":

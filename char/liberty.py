@@ -170,6 +170,8 @@ def write(corner, records, sizes, phys_pins, meas):
         w('      related_power_pin : "VPWR";')
         w('      related_ground_pin : "VGND";')
         w(f"      max_capacitance : {num(l[-1])};")
+        # the table range (a fixed index value, so it compares exactly); every
+        # corner's slew index reaches past the transitions the cell drives
         w(f"      max_transition : {num(s[-1])};")
         w("      timing () {")
         w(f"        related_pin : \"{inp}\";")

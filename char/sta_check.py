@@ -11,7 +11,12 @@ For each Liberty file, one `sta` run:
     point), report_checks to y rising and falling: the path must go through
     u1 (INV_X1), and its delay and output slew must equal the Liberty's
     cell_rise / rise_transition and cell_fall / fall_transition at [I][J]
-    (to 1e-5 relative: OpenSTA keeps single-precision tables).
+    (to 1e-5 relative: OpenSTA keeps single-precision tables);
+  - report_power with the input toggling (activity 0.5 per clock period of
+    1000 x the input transition):
+    OpenSTA's internal power must be mean(rise_power, fall_power)[I][J] x
+    toggle rate (so it reads the tables as energy in pF*V^2 = pJ), switching
+    1/2 C V^2 x rate, leakage = cell_leakage_power (to 1e-4 relative).
 Prints STA_CHECK <files> <faults>; exit 1 on any fault.
 """
 import argparse
@@ -42,6 +47,7 @@ def check(lib_path, netlist, work):
             ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     i, j = POINT
     slew, load = tabs["cell_rise"][0][i], tabs["cell_rise"][1][j]
+    period = 1000 * slew   # long against the edges, so OpenSTA counts every toggle fully
     tcl = work / (Path(lib_path).stem + ".tcl")
     tcl.write_text(f"""read_liberty {lib_path}
 puts "STA_CELLS [llength [get_lib_cells */*]]"
@@ -53,6 +59,11 @@ puts "STA_PATH rise"
 report_checks -unconstrained -rise_to [get_ports y] -digits 6 -fields {{slew cap}}
 puts "STA_PATH fall"
 report_checks -unconstrained -fall_to [get_ports y] -digits 6 -fields {{slew cap}}
+create_clock -name clk -period {period!r}
+set_input_delay 0 -clock clk [get_ports a]
+set_power_activity -input -activity 0.5
+puts "STA_POWER"
+report_power -digits 7
 puts "STA_DONE"
 """)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
@@ -90,6 +101,26 @@ puts "STA_DONE"
               f"{load} pF = {want_d} / {want_s}")
         if not ok:
             faults.append(f"{edge}: sta delay {de} / slew {sl} vs Liberty {want_d} / {want_s}")
+    # power: OpenSTA's reading of the energy and leakage tables
+    ip = inv.group("pin", "Y").group("internal_power")
+    er = libparse.table(ip.group("rise_power"))[2][i][j]
+    ef = libparse.table(ip.group("fall_power"))[2][i][j]
+    vdd = float(lib.group("operating_conditions").value("voltage"))
+    rate = 0.5 / (period * 1e-9)                  # transitions per second (time unit 1ns)
+    want = {"internal": (er + ef) / 2 * 1e-12 * rate,
+            "switching": 0.5 * load * 1e-12 * vdd ** 2 * rate,
+            "leakage": float(inv.value("cell_leakage_power")) * 1e-9}
+    m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M)
+    if not m:
+        faults.append("no Total line in report_power")
+    else:
+        got = dict(zip(("internal", "switching", "leakage"), map(float, m.groups()[:3])))
+        for k in ("internal", "switching", "leakage"):
+            ok = close(got[k], want[k], rel=1e-4, floor=1e-20)
+            print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} report_power {k}: {got[k]:.6e} W, "
+                  f"expected {want[k]:.6e} W from the Liberty")
+            if not ok:
+                faults.append(f"report_power {k} {got[k]:.6e} W vs {want[k]:.6e} W from the tables")
     return faults
 
 

@@ -41,8 +41,24 @@ foreach l {2 3 4 5} {
 }
 place_pins -hor_layers $spec(route.io_hor_layer) -ver_layers $spec(route.io_ver_layer)
 
+# ---- physical-only cells, by their LEF class (CORE WELLTAP / CORE SPACER) --
+set taps {}; set fills {}
+foreach lib [[ord::get_db] getLibs] {
+  foreach m [$lib getMasters] {
+    switch -- [$m getType] {
+      CORE_WELLTAP { lappend taps [$m getName] }
+      CORE_SPACER  { lappend fills [$m getName] }
+    }
+  }
+}
+if {[llength $taps] != 1 || [llength $fills] == 0} {
+  puts "FLOW_ERROR expected one WELLTAP and some SPACER masters in $::env(FLOW_LEF): taps {$taps} fills {$fills}"
+  exit 2
+}
+set phys [lsort [concat $taps $fills]]
+
 # ---- taps: the template's distance (latch-up) ------------------------------
-tapcell -distance [T tap_distance] -tapcell_master TAP -tap_prefix TAP_
+tapcell -distance [T tap_distance] -tapcell_master [lindex $taps 0] -tap_prefix TAP_
 
 # ---- power: supplies by pin name, met1 follow-pins + straps ----------------
 set pwr $spec(block.power_net)
@@ -68,9 +84,9 @@ pdngen
 global_placement -density $spec(place.density) -skip_io
 detailed_placement
 optimize_mirroring
-filler_placement {FILL4 FILL2 FILL1}
+filler_placement $fills
 connect_supplies
-set cp [check_placement -verbose]
+check_placement -verbose
 puts "FLOW_PLACEMENT_OK"
 
 # ---- routing ----------------------------------------------------------------
@@ -85,15 +101,18 @@ puts "FLOW_ROUTE_DRVS $drt_count"
 # ---- figures and outputs ----------------------------------------------------
 set block [ord::get_db_block]
 set n_logic 0; set n_tap 0; set n_fill 0; set a_logic 0.0
+# utilization = logic cell area / core area (taps and fillers excluded)
 set dbu [$block getDbUnitsPerMicron]
 foreach inst [$block getInsts] {
   set m [$inst getMaster]
   set name [$m getName]
   set a [expr {double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
-  switch -glob -- $name {
-    TAP   { incr n_tap }
-    FILL* { incr n_fill }
-    default { incr n_logic; set a_logic [expr {$a_logic + $a}] }
+  if {[lsearch -exact $taps $name] >= 0} {
+    incr n_tap
+  } elseif {[lsearch -exact $fills $name] >= 0} {
+    incr n_fill
+  } else {
+    incr n_logic; set a_logic [expr {$a_logic + $a}]
   }
 }
 set core [$block getCoreArea]
@@ -113,12 +132,6 @@ write_def $out/$top.def
 # Netlists: the routed netlist (all instances) and the LVS reference, with
 # supply pins and without the physical-only cells (LEF CLASS CORE WELLTAP /
 # SPACER): they hold no devices, so Magic extracts no instance of them.
-set phys {}
-foreach lib [[ord::get_db] getLibs] {
-  foreach m [$lib getMasters] {
-    if {[lsearch -exact {CORE_WELLTAP CORE_SPACER} [$m getType]] >= 0} { lappend phys [$m getName] }
-  }
-}
 puts "FLOW_PHYSICAL_CELLS [lsort $phys]"
 write_verilog $out/${top}_routed.v
 write_verilog -include_pwr_gnd -remove_cells $phys $out/${top}_lvs.v

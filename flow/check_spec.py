@@ -125,7 +125,14 @@ def main():
         for q, unit in (("time", "1ns"), ("capacitance", "1pF")):
             u = re.search(rf"^\s*{q} (\S+)\s*$", t, re.M)
             j.eq(f"{tag} timer {q} unit", u.group(1) if u else None, unit)
-        readback(j, rb.read_text(), tag, spec, p["mode"])
+        ins, outs = readback(j, rb.read_text(), tag, spec, p["mode"])
+        # Every port the timer timed carries the spec's constraints.
+        ends = set(re.findall(r"^STA_ENDPOINT (\S+) max ", t, re.M))
+        starts = set(re.findall(r"^STA_ENDPOINT \S+ max from (\S+)", t, re.M))
+        if not ends or ends != outs:
+            j.eq(f"{tag} outputs with output delay = timed endpoints", sorted(outs), sorted(ends))
+        if not starts or not starts <= ins:
+            j.eq(f"{tag} timed startpoints have an input delay", sorted(starts - ins), [])
 
     # ---- placement and routing --------------------------------------------------
     rl = out / "route.log"

@@ -26,11 +26,11 @@ SECTIONS = ["FEOL section", "BEOL section", "OFFGRID-ANGLES section"]
 def judge(report, top, log=None):
     p = Path(report)
     if not p.is_file():
-        return [f"no report {report} (KLayout did not run)"], 0, {}
+        return [f"no report {report} (KLayout did not run)"], {}, {}
     try:
         root = ET.parse(p).getroot()
     except ET.ParseError as e:
-        return [f"report {report} unreadable: {e}"], 0, {}
+        return [f"report {report} unreadable: {e}"], {}, {}
     faults = []
     rtop = root.findtext("top-cell")
     if rtop != top:
@@ -56,7 +56,7 @@ def judge(report, top, log=None):
         cat = (it.findtext("category") or "?").strip("'")
         count[cat] = count.get(cat, 0) + 1
     print(f"KDRC_RULES_RUN {len(cats)}")
-    return faults, len(cats), count
+    return faults, cats, count
 
 
 def main():
@@ -64,15 +64,7 @@ def main():
         sys.exit("usage: lyrdb.py REPORT.lyrdb TOP [LOG]")
     report, top = sys.argv[1], sys.argv[2]
     log = sys.argv[3] if len(sys.argv) > 3 else None
-    faults, ncat, count = judge(report, top, log)
-    desc = {}
-    if Path(report).is_file() and not faults[:1] == [f"report {report} unreadable"]:
-        try:
-            root = ET.parse(report).getroot()
-            for c in root.iter("category"):
-                desc[c.findtext("name")] = c.findtext("description") or ""
-        except ET.ParseError:
-            pass
+    faults, desc, count = judge(report, top, log)
     for cat, n in sorted(count.items()):
         print(f"KDRC_RULE {n} {cat}: {desc.get(cat, '')}")
     total = sum(count.values())
@@ -85,7 +77,7 @@ def main():
     if total:
         print(f"FAIL klayout-drc {top}: {total} item(s)")
         return 1
-    print(f"PASS klayout-drc {top}: KDRC_COUNT 0 with {ncat} rules run")
+    print(f"PASS klayout-drc {top}: KDRC_COUNT 0 with {len(desc)} rules run")
     return 0
 
 

@@ -9,6 +9,8 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
 list=${1:-$root/tests/cases/nokit/commands.txt}
 [ -f "$list" ] || { echo "FAIL nokit: no command list $list"; exit 1; }
+# The project's environment, as the top Makefile exports it (only PDK_ROOT is taken away).
+export PYTHONPATH="$root/scripts${PYTHONPATH:+:$PYTHONPATH}" OMP_NUM_THREADS=1 TMPDIR=/tmp
 empty=$(mktemp -d /tmp/nokit.XXXXXX)
 trap 'rm -rf "$empty"' EXIT
 ok=0 bad=0

@@ -419,10 +419,12 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
 
     tol = c["tol"]
     gate = c["gate"]
-    min_load = min([min(t.loads() or [0]) for _, _, _, tabs in cell.arcs
-                    for t in tabs.values()] or [0])
-    e_floor = tol["power"]["abs_cv2"] * max(min_load * tc, 1e-16) * vdd * vdd
+    # the energy scale of the cell: its own (simulated) input capacitance * VDD^2
+    cins = [x["cin"] for n, _ in capk.values() for e in ("e0", "e1")
+            for x in [res.get(n, {}).get(e)] if x and "cin" in x]
+    e_floor = tol["power"]["abs_cinv2"] * max(cins + [0.0]) * tc * vdd * vdd
 
+    p_leak_max = max([-vdd * (val(f"s{code}_leak") or 0.0) for code, _ in leakk] + [0.0])
     for o, r, tg, tabs, ks in arcs_done:
         arc = f"{tag} {o}<-{r}"
         tt = tg.attrs.get("timing_type", "combinational")
@@ -465,9 +467,12 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
                     sim, t = x["trans"], tol["transition"]
                     ok = within(sim * ts, v * ts, t["rel"], t["abs_s"])
                 else:
+                    # floor: a share of the cell's C_in*VDD^2, plus the leakage energy
+                    # over the switching time, which no bench can split exactly
                     e_unit = tc * u["volt"] ** 2
                     sim, t = x["energy"] / e_unit, tol["power"]
-                    ok = within(sim * e_unit, v * e_unit, t["rel"], e_floor)
+                    fl = e_floor + p_leak_max * (abs(x["delay"]) + x["trans"]) * ts
+                    ok = within(sim * e_unit, v * e_unit, t["rel"], fl)
                 rep.check(ok, where, f"Liberty {v:.5g}, simulation {sim:.5g} "
                           f"({(sim - v) / v * 100 if v else float('inf'):+.1f}%)")
         # the arc gate: middle point, cell_rise and cell_fall

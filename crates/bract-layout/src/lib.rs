@@ -151,7 +151,8 @@ pub fn draw(plan: &Plan, t: &Tech) -> Result<String, LayoutError> {
     let mut pcs: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
     for rt in &plan.routes {
         if let (Some(tr), Some(ch)) = (rt.track, rt.poly_channel) {
-            pcs.insert(rt.net.as_str(), (g.pc_x(tr, plan.width_nm), g.channel_y(ch)));
+            let x = rt.poly_x_nm.unwrap_or_else(|| g.pc_x(tr, plan.width_nm));
+            pcs.insert(rt.net.as_str(), (x, g.channel_y(ch)));
         }
     }
     // Poly pad half-height: the cut plus licon.8a along y.

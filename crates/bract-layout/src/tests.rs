@@ -35,12 +35,54 @@ pub(crate) fn inv(g: &Geom) -> Plan {
         p_regions: vec![reg("VPWR", "Y")],
         n_regions: vec![reg("VGND", "Y")],
         routes: vec![
-            NetRoute { net: "A".into(), track: Some(0), channel: None, poly_channel: Some(0) },
-            NetRoute { net: "Y".into(), track: Some(1), channel: None, poly_channel: None },
+            NetRoute { net: "A".into(), track: Some(0), channel: None, poly_channel: Some(0), poly_x_nm: None },
+            NetRoute { net: "Y".into(), track: Some(1), channel: None, poly_channel: None, poly_x_nm: None },
         ],
         ties: vec![
             RailTie { row: Kind::P, region: 0, contact: 0, rail: Rail::Vpwr },
             RailTie { row: Kind::N, region: 0, contact: 0, rail: Rail::Vgnd },
+        ],
+    }
+}
+
+/// A hand-built NAND2 (3 sites): parallel P, series N; the output joins a P
+/// and an N contact at different x through channel 0, input A's poly contact
+/// sits on channel 1 above it. Exercises channels and pin shortening.
+pub(crate) fn nand2(g: &Geom) -> Plan {
+    let c = g.gate_contact_both();
+    let x0 = g.contact_edge();
+    let (xa, xm, xb, xr) = (x0 + c, x0 + 2 * c, x0 + 3 * c, x0 + 4 * c);
+    let e = g.contact_diff_edge();
+    let ct = |x: i64, n: &str| Contact { x_nm: x, net: n.into() };
+    let port = |n: &str, role| Port { name: n.into(), role };
+    let f = |d: &str, w| Some(Finger { device: d.into(), w_nm: w });
+    Plan {
+        cell: "NAND2_X1".into(),
+        ports: vec![
+            port("A", Role::Input),
+            port("B", Role::Input),
+            port("Y", Role::Output),
+            port("VPWR", Role::Supply),
+            port("VGND", Role::Supply),
+            port("VPB", Role::Supply),
+            port("VNB", Role::Supply),
+        ],
+        width_nm: 3 * g.site,
+        gates: vec![
+            Gate { x_nm: xa, net: "A".into(), p: f("XPA", 1120), n: f("XNA", 740) },
+            Gate { x_nm: xb, net: "B".into(), p: f("XPB", 1120), n: f("XNB", 740) },
+        ],
+        p_regions: vec![Region { x0_nm: x0 - e, x1_nm: xr + e, contacts: vec![ct(x0, "VPWR"), ct(xm, "Y"), ct(xr, "VPWR")] }],
+        n_regions: vec![Region { x0_nm: x0 - e, x1_nm: xr + e, contacts: vec![ct(x0, "Y"), ct(xr, "VGND")] }],
+        routes: vec![
+            NetRoute { net: "A".into(), track: Some(0), channel: None, poly_channel: Some(1), poly_x_nm: None },
+            NetRoute { net: "B".into(), track: Some(2), channel: None, poly_channel: Some(0), poly_x_nm: None },
+            NetRoute { net: "Y".into(), track: Some(1), channel: Some(0), poly_channel: None, poly_x_nm: None },
+        ],
+        ties: vec![
+            RailTie { row: Kind::P, region: 0, contact: 0, rail: Rail::Vpwr },
+            RailTie { row: Kind::P, region: 0, contact: 2, rail: Rail::Vpwr },
+            RailTie { row: Kind::N, region: 0, contact: 1, rail: Rail::Vgnd },
         ],
     }
 }
@@ -81,6 +123,13 @@ fn inv_golden() {
     let t = tech();
     let g = Geom::new(&t);
     golden("INV_X1.mag", &draw(&inv(&g), &t).unwrap());
+}
+
+#[test]
+fn nand2_golden() {
+    let t = tech();
+    let g = Geom::new(&t);
+    golden("NAND2_X1.mag", &draw(&nand2(&g), &t).unwrap());
 }
 
 #[test]
@@ -135,7 +184,7 @@ fn tap_and_fill_sit_on_the_site_grid() {
     // tap area >= nsd.10b (nm^2 -> Magic units^2: 25 nm^2 each)
     for l in ["psubdiff", "nsubdiff"] {
         let a: i64 = rects(&m, l).iter().map(|r| (r[2] - r[0]) * (r[3] - r[1])).sum::<i64>()
-            + rects(&m, &format!("{l}cont").replace("diffcont", "diffcont")).iter().map(|r| (r[2] - r[0]) * (r[3] - r[1])).sum::<i64>();
+            + rects(&m, &format!("{l}cont")).iter().map(|r| (r[2] - r[0]) * (r[3] - r[1])).sum::<i64>();
         assert!(a * 25 >= t.rule("nsd.10b"), "{l} area {a}");
     }
     for n in FILL_SITES {
@@ -156,8 +205,16 @@ fn dump_when_asked() {
     let g = Geom::new(&t);
     std::fs::create_dir_all(&dir).unwrap();
     let p = std::path::Path::new(&dir);
-    std::fs::write(p.join("INV_X1.mag"), draw(&inv(&g), &t).unwrap()).unwrap();
+    let mut plan = inv(&g);
+    if let Ok(w) = std::env::var("BRACT_DUMP_W") {
+        // e.g. "420,420": P and N finger widths, to draw the edge cases
+        let v: Vec<i64> = w.split(',').map(|x| x.parse().unwrap()).collect();
+        plan.gates[0].p.as_mut().unwrap().w_nm = v[0];
+        plan.gates[0].n.as_mut().unwrap().w_nm = v[1];
+    }
+    std::fs::write(p.join("INV_X1.mag"), draw(&plan, &t).unwrap()).unwrap();
     std::fs::write(p.join("TAP.mag"), tap(&t).unwrap()).unwrap();
+    std::fs::write(p.join("NAND2_X1.mag"), draw(&nand2(&g), &t).unwrap()).unwrap();
     for n in FILL_SITES {
         std::fs::write(p.join(format!("FILL{n}.mag")), fill(&t, n).unwrap()).unwrap();
     }

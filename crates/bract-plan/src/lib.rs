@@ -19,6 +19,31 @@
 //!  y = 0     ── VGND met1 rail + li1 band + mcon at every li1 x track ──
 //! ```
 
+//! # What the drawer (`bract-layout`) makes of a plan
+//!
+//! - Each gate: a poly stripe `device.l` wide at `x_nm`, from poly.8 below
+//!   its lowest finger to poly.8 above its highest, stretched to reach its
+//!   net's poly-contact pad; the finger areas become `nmoslvt` / `scpmos`.
+//! - Each region: one diffusion rectangle `[x0_nm, x1_nm]` ×
+//!   [`Geom::finger_y`] of its gates' common finger width (fingers of unequal
+//!   width in one region are refused for now: use separate regions).
+//! - Each contact: a column of cuts at `x_nm` over [`Geom::cuts_y`], with
+//!   li1 over it (li.5 along y). A [`RailTie`] runs that li1 on to the rail.
+//! - A gate net's poly contact sits at ([`Geom::pc_x`] of its track,
+//!   [`Geom::channel_y`] of its `poly_channel`); its poly pad runs along the
+//!   channel to every stripe of the net (keep other nets' stripes out of that
+//!   x span); its li1 pad is li.1 tall, 0.33 long; the pin column on the
+//!   track covers the free middle band [`Geom::middle_y`], shortened where
+//!   another net's channel crosses it.
+//! - A net with a `channel`: a li1 strip along that channel from its leftmost
+//!   to its rightmost piece (contact columns, track), each piece joined to it
+//!   by a vertical li1 strip. Without a channel, all pieces must lie within
+//!   one li1 column at most 2 li.1 + li.3 wide (e.g. an inverter output).
+//! - Pins: a label li.1 square on the track at the net's channel.
+//!
+//! [`Plan::check`] refuses plans that break the x arithmetic; li1 conflicts
+//! between nets are the placer's to avoid (Magic DRC finds them).
+
 pub use bract_spice::Kind;
 use bract_tech::Tech;
 
@@ -128,6 +153,11 @@ pub struct NetRoute {
     /// the track to the gate stripes of this net. `None` for a net that
     /// drives no gate.
     pub poly_channel: Option<usize>,
+    /// Centre x of the poly contact, when the placer sets it; `None` means
+    /// [`Geom::pc_x`] of `track` (the track's x, moved in from a cell edge
+    /// just enough for the contact's li1 pad). The li1 pad (li.5 along x)
+    /// must still cover the track's centre line.
+    pub poly_x_nm: Option<i64>,
 }
 
 /// One cell's solved placement and in-cell routing.
@@ -272,6 +302,15 @@ impl Plan {
             if rt.poly_channel.is_some() && rt.track.is_none() {
                 return err(format!("net {} has a poly contact but no track", rt.net));
             }
+            if let (Some(x), Some(i)) = (rt.poly_x_nm, rt.track) {
+                let pad = g.cut / 2 + g.li_enc;
+                if (x - g.track_x(i)).abs() > pad - g.li_w / 2 {
+                    return err(format!("net {} poly contact at x={x} does not cover its track at x={}", rt.net, g.track_x(i)));
+                }
+                if x - pad < g.li_edge || x + pad > self.width_nm - g.li_edge {
+                    return err(format!("net {} poly contact li1 pad at x={x} is closer than li.3/2 to the cell edge", rt.net));
+                }
+            }
         }
         Ok(())
     }
@@ -362,6 +401,8 @@ pub struct Geom {
     /// difftap.8 (nwell enclosure of P diff), difftap.10 (of N tap)
     pub nwell_enc_pdiff: i64,
     pub nwell_enc_ntap: i64,
+    /// nwell.1 (nwell width)
+    pub nwell_w: i64,
 }
 
 impl Geom {
@@ -402,13 +443,14 @@ impl Geom {
             implant_y: t.tmpl("implant_y"),
             nwell_enc_pdiff: t.rule("difftap.8"),
             nwell_enc_ntap: t.rule("difftap.10"),
+            nwell_w: t.rule("nwell.1"),
         }
     }
 
     // ---- x: along a row ----
 
     /// Min centre distance gate stripe ↔ diffusion contact column in `row`
-    /// (L/2 + licon.11[a] + licon.1/2).
+    /// (L/2 + licon.11 or licon.11a + licon.1/2).
     pub fn gate_contact(&self, row: Kind) -> i64 {
         let s = match row {
             Kind::N => self.gate_space_n,
@@ -475,11 +517,14 @@ impl Geom {
         self.li_x_offset + i as i64 * self.li_x_pitch
     }
 
-    /// How far the nwell reaches past the left and right cell edges, so that
-    /// diffusion or a tap at [`Geom::diff_edge`] keeps difftap.8 / difftap.10
-    /// even at the end of a row; abutting cells' nwells overlap.
+    /// How far the nwell reaches past the left and right cell edges: enough
+    /// that diffusion or a tap at [`Geom::diff_edge`] keeps difftap.8 /
+    /// difftap.10 even at the end of a row, and that a one-site cell alone
+    /// keeps nwell.1. Abutting cells' nwells overlap.
     pub fn nwell_overhang(&self) -> i64 {
-        (self.nwell_enc_pdiff.max(self.nwell_enc_ntap) - self.diff_edge).max(0)
+        let enc = self.nwell_enc_pdiff.max(self.nwell_enc_ntap) - self.diff_edge;
+        let width = (self.nwell_w - self.site + 1) / 2;
+        enc.max(width).max(0)
     }
 
     /// x of the poly contact of a net pinned on track `i`: the track's x,
@@ -666,7 +711,7 @@ mod tests {
         assert_eq!(g.track_x(0), 240);
         assert_eq!(g.track_x(1), 720);
         assert_eq!(g.tracks(960), 2);
-        assert_eq!(g.nwell_overhang(), 45);
+        assert_eq!(g.nwell_overhang(), 180);
         assert_eq!(g.pc_x(0, 960), 250);
         assert_eq!(g.pc_x(1, 960), 710);
         assert_eq!(g.pc_x(1, 1440), 720);
@@ -754,8 +799,8 @@ mod tests {
             p_regions: vec![reg("VPWR", "Y")],
             n_regions: vec![reg("VGND", "Y")],
             routes: vec![
-                NetRoute { net: "A".into(), track: Some(0), channel: None, poly_channel: Some(0) },
-                NetRoute { net: "Y".into(), track: Some(1), channel: None, poly_channel: None },
+                NetRoute { net: "A".into(), track: Some(0), channel: None, poly_channel: Some(0), poly_x_nm: None },
+                NetRoute { net: "Y".into(), track: Some(1), channel: None, poly_channel: None, poly_x_nm: None },
             ],
             ties: vec![
                 RailTie { row: Kind::P, region: 0, contact: 0, rail: Rail::Vpwr },
@@ -794,6 +839,14 @@ mod tests {
         let mut q = p.clone();
         q.ties[0].rail = Rail::Vgnd;
         assert!(q.check(&g).unwrap_err().to_string().contains("other row's rail"));
+        // poly contact x: at pc_x passes, 5 nm nearer the edge or off its track fails
+        let mut q = p.clone();
+        q.routes[0].poly_x_nm = Some(g.pc_x(0, q.width_nm));
+        q.check(&g).unwrap();
+        q.routes[0].poly_x_nm = Some(g.pc_x(0, q.width_nm) - 5);
+        assert!(q.check(&g).unwrap_err().to_string().contains("closer than li.3/2"));
+        q.routes[0].poly_x_nm = Some(g.track_x(0) + g.cut / 2 + g.li_enc - g.li_w / 2 + 5);
+        assert!(q.check(&g).unwrap_err().to_string().contains("does not cover its track"));
         // channel that does not exist
         let mut q = p;
         q.routes[0].poly_channel = Some(g.channels());

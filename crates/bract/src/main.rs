@@ -104,12 +104,13 @@ fn run(args: &[String]) -> Result<String, String> {
             let mag = bract_layout::draw(&placed.plan, &t).map_err(|e| e.to_string())?;
             write_all(&out, &[(format!("{}.mag", placed.plan.cell), mag)])?;
             Ok(format!(
-                "bract: {} width_um={} sites={} solver_ms={} conflicts={}",
+                "bract: {} width_um={} sites={} solver_ms={} conflicts={} candidates={}",
                 placed.plan.cell,
                 um(placed.plan.width_nm),
                 placed.plan.width_nm / bract_plan::Geom::new(&t).site,
                 placed.solver_ms,
-                placed.conflicts
+                placed.conflicts,
+                placed.candidates
             ))
         }
         _ => Err(format!("bract: unknown command {cmd}; {USAGE}")),

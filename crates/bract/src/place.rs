@@ -1,5 +1,4 @@
-//! The placer, behind one call. Until crate `bract-place` is in the
-//! workspace this refuses: the CLI never draws a plan that no solver made.
+//! The placer (`bract-place`), behind one call with its statistics.
 
 use bract_plan::Plan;
 use bract_spice::Subckt;
@@ -10,8 +9,11 @@ pub struct Placed {
     pub plan: Plan,
     pub solver_ms: u64,
     pub conflicts: u64,
+    pub candidates: usize,
 }
 
-pub fn place(ckt: &Subckt, _t: &Tech) -> Result<Placed, String> {
-    Err(format!("{}: {}: bract-place (the placer) is not in the workspace yet", ckt.path.display(), ckt.name))
+pub fn place(ckt: &Subckt, t: &Tech) -> Result<Placed, String> {
+    let p = bract_place::place_with_stats(ckt, t, &bract_place::SolveConfig::default())
+        .map_err(|e| format!("{}: {e}", ckt.path.display()))?;
+    Ok(Placed { plan: p.plan, solver_ms: p.stats.wall_ms, conflicts: p.stats.conflicts, candidates: p.stats.candidates })
 }

@@ -92,5 +92,25 @@ fn errors_are_one_line_and_touch_nothing() {
     assert_eq!(o.status.code(), Some(1));
     assert!(String::from_utf8_lossy(&o.stderr).contains("broken.toml"));
     assert_eq!(listing(&d), before);
-    let _ = repo();
+}
+
+#[test]
+fn cell_summary_and_determinism() {
+    let d1 = scratch("cell1");
+    let d2 = scratch("cell2");
+    let inv = repo().join("cells/INV_X1.spice");
+    let mut mags = Vec::new();
+    for d in [&d1, &d2] {
+        let o = bract().arg("cell").arg(&inv).arg("-o").arg(d).output().unwrap();
+        let out = String::from_utf8_lossy(&o.stdout).into_owned();
+        assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
+        assert_eq!(out.lines().count(), 1, "{out}");
+        assert!(out.starts_with("bract: INV_X1 width_um=0.96 sites=2 solver_ms="), "{out}");
+        assert!(out.contains(" conflicts="), "{out}");
+        let names: Vec<String> = listing(d).into_iter().map(|(n, _)| n).collect();
+        assert_eq!(names, ["INV_X1.mag"], "only the cell, no temporaries left");
+        mags.push(std::fs::read_to_string(d.join("INV_X1.mag")).unwrap());
+    }
+    assert_eq!(mags[0], mags[1], "two runs gave different layouts");
+    assert!(mags[0].contains("string FIXED_BBOX 0 0 192 666"));
 }

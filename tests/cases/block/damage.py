@@ -92,12 +92,11 @@ def spec_pairing():
 
 
 def route_violations():
-    """A real routing run that cannot finish clean: signals on li1-met1 only, a
-    dense floorplan and one detailed-routing iteration."""
+    """A real routing run that cannot finish clean: signals on li1-met1 only and
+    one detailed-routing iteration."""
     d = fresh("route_drv")
     t = (OUT / "spec.tcl").read_text()
-    for k, v in (("floorplan.utilization", "70"), ("place.density", "0.9"), ("route.min_layer", "li1"),
-                 ("route.max_layer", "met1"), ("route.end_iter", "1")):
+    for k, v in (("route.min_layer", "li1"), ("route.max_layer", "met1"), ("route.end_iter", "1")):
         t, n = re.subn(rf"^set spec\({re.escape(k)}\) .*$", f"set spec({k}) {{{v}}}", t, flags=re.M)
         assert n == 1, k
     (d / "spec.tcl").write_text(t)
@@ -183,6 +182,16 @@ def latchup():
     f.write_text(t)
     rc, out = run([PY, str(ROOT / "flow" / "check_taps.py"), str(LEF), str(f)])
     case("latch-up: the routed block without its taps", rc, out, True, [r"LU_MISS LU\.\d \S+: no tap reaches"])
+    # The same block merged: Magic's full DRC must agree (its LU.2 / LU.3 rules).
+    m = fresh("latchup_drc")
+    shutil.copy(f, m / f"{TOP}.def")
+    rc, out = run([PY, str(RUN), "gds"], {"FLOW_OUT": str(m)})
+    if rc == 0:
+        rc, out = run(["bash", str(ROOT / "signoff" / "drc_magic.sh"), str(m / f"{TOP}.gds"), TOP,
+                       str(m / "drc_magic.log")])
+    case("latch-up: the merged block without its taps, Magic DRC", rc, out, True,
+         [r"DRC_RULE \d+ N-diff distance to P-tap .*\(LU\.2\)", r"DRC_RULE \d+ P-diff distance to N-tap .*\(LU\.3\)",
+          r"FAIL magic-drc"])
 
 
 # ---------------------------------------------------------------------------
@@ -283,10 +292,20 @@ def lvs_cases():
     best = None
     for p in pins:
         for q in pins:
-            if p[0] < q[0] and p[1] == q[1] and p[3] == q[3]:
+            if p[0] >= q[0] or p[1] != q[1]:
+                continue
+            if (p[3], p[5]) == (q[3], q[5]):       # same row of pins along a horizontal edge
                 gap = abs(p[2] - q[2])
-                if best is None or gap < best[0]:
-                    best = (gap, p, q)
+            elif (p[2], p[4]) == (q[2], q[4]):     # same column along a vertical edge
+                gap = abs(p[3] - q[3])
+            else:
+                continue
+            if best is None or gap < best[0]:
+                best = (gap, p, q)
+    if best is None:
+        print("MISSED lvs short: no two signal pins on one edge and layer to join")
+        results.append(("lvs short", False))
+        return
     _, p, q = best
     layer = {"met2": (69, 20), "met3": (70, 20), "met4": (71, 20)}[p[1]]
 
@@ -294,7 +313,7 @@ def lvs_cases():
         import klayout.db as db
         s = round(1 / lay.dbu / dbu)
         lay.cell(TOP).shapes(lay.layer(*layer)).insert(
-            db.Box(min(p[2], q[2]) * s, p[3] * s, max(p[4], q[4]) * s, p[5] * s))
+            db.Box(min(p[2], q[2]) * s, min(p[3], q[3]) * s, max(p[4], q[4]) * s, max(p[5], q[5]) * s))
     gds_edit(OUT / f"{TOP}.gds", d / f"{TOP}.gds", bar)
     rc, out = run([PY, str(RUN), "lvs", "--gds", str(d / f"{TOP}.gds"), "--out", str(d / "lvs")])
     case(f"lvs: pins {p[0]} and {q[0]} shorted on {p[1]}", rc, out, True,

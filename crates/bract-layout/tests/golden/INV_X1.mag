@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect -9 300 201 666
+rect -36 300 228 666
 << pwell >>
 rect 0 0 192 300
 << nmoslvt >>

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Damage cases for the independent bench: each damaged Liberty copy must fail,
+for the named reason.
+
+    damage_cases.py CASES.txt LIB.lib [--from-other OTHER.lib]
+
+First the undamaged LIB must pass (same settings), so a damaged copy cannot
+fail for some other reason. Then for each case line
+    name | points | damage.py arguments | regex a FAIL line must match
+the copy is made with damage.py and benched with indep.py; the case holds
+when indep.py exits non-zero AND prints a `FAIL` line matching the regex.
+The matching lines are printed. `{other}` in the arguments is --from-other.
+Ends with `DAMAGE_CASES n CAUGHT m`; exits non-zero unless m == n > 0.
+"""
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+
+
+def bench(lib, points, work):
+    r = subprocess.run([sys.executable, str(HERE / "indep.py"), "--points", points,
+                        "--work", str(work), str(lib)], capture_output=True, text=True)
+    return r.returncode, r.stdout + r.stderr
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cases")
+    ap.add_argument("lib")
+    ap.add_argument("--from-other", default="")
+    ap.add_argument("--work", default=str(ROOT / "build" / "indep" / "damage"))
+    a = ap.parse_args()
+    work = Path(a.work)
+    work.mkdir(parents=True, exist_ok=True)
+    cases = []
+    for line in Path(a.cases).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, points, args, rx = [x.strip() for x in line.split("|")]
+        cases.append((name, points, args.replace("{other}", a.from_other).split(), rx))
+    for points in sorted({c[1] for c in cases}):
+        rc, out = bench(a.lib, points, work / "base")
+        tail = [l for l in out.splitlines() if l.startswith(("FAIL", "INDEP_"))]
+        print(f"baseline ({points} points) {a.lib}: exit {rc}; " + "; ".join(tail[-3:]))
+        if rc != 0:
+            print("DAMAGE_CASES: the undamaged Liberty fails; damage cases would prove nothing")
+            return 1
+    caught = 0
+    for name, points, args, rx in cases:
+        dst = work / f"{name}.lib"
+        r = subprocess.run([sys.executable, str(HERE / "damage.py"), a.lib, str(dst), *args],
+                           capture_output=True, text=True)
+        if r.returncode != 0:
+            print(f"BAD  {name}: damage.py failed: {(r.stdout + r.stderr).strip()}")
+            continue
+        rc, out = bench(dst, points, work / "w")
+        hits = [l for l in out.splitlines() if l.startswith("FAIL") and re.search(rx, l)]
+        ok = rc != 0 and bool(hits)
+        caught += ok
+        print(f"{'ok  ' if ok else 'BAD '} {name} ({' '.join(args)}): indep exit {rc}, "
+              f"{len(hits)} FAIL line(s) matching /{rx}/")
+        for l in hits[:3]:
+            print(f"       {l}")
+        if not ok:
+            print("       " + "\n       ".join(out.splitlines()[-6:]))
+    print(f"DAMAGE_CASES {len(cases)} CAUGHT {caught}")
+    return 0 if cases and caught == len(cases) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,7 +12,7 @@ mean. Lengths in um. The code derives everything not written in the toml
  1.975   lowest P diffusion edge (widest finger)
  1.85    implant_y: PSDM above, NSDM below (full-width MASKHINTS bands)
  1.62    channel 1 ─ li1 channels / poly contacts, li.1 + li.3 = 0.34 apart
- 1.5     nwell_y: nwell above (reaching 0.045 past both side edges), pwell and LVTN below
+ 1.5     nwell_y: nwell above (reaching 0.18 past both side edges), pwell and LVTN below
  1.28    channel 0 ─
  0.975   highest N diffusion edge (widest finger, n_w_max = 0.74)
  0.235   N diffusion bottom (fingers stand up)
@@ -31,9 +31,10 @@ mean. Lengths in um. The code derives everything not written in the toml
   poly contacts on adjacent x tracks need different channels.
 - **nwell_y = 1.5**: N diffusion 0.525 outside (difftap.9 0.34), P diffusion
   0.475 inside (difftap.8 0.18); the LVTN band [0, 1.5] encloses N gates
-  (lvtn.4b) and stays lvtn.3a from P gates. The nwell reaches
-  max(difftap.8, difftap.10) − difftap.3/2 = 0.045 past each side edge, so a
-  cell at a row end keeps its enclosure; neighbours' nwells overlap.
+  (lvtn.4b) and stays lvtn.3a from P gates. The nwell reaches 0.18 past
+  each side edge: the larger of max(difftap.8, difftap.10) − difftap.3/2
+  (0.045, enclosure at a row end) and (nwell.1 − site)/2 (0.18, a lone
+  one-site cell keeps nwell.1); neighbours' nwells overlap.
 - **implant_y = 1.85** = lowest P edge − psd.5a; the top channel's poly
   contact keeps licon.9 below it.
 - **Implants as full-width bands** (`MASKHINTS_NSDM/PSDM/LVTN/NPC`): Magic's
