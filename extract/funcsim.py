@@ -19,9 +19,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-import bractkit
-import spicekit
-import vmodel
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import bractkit  # noqa: E402
+import spicekit  # noqa: E402
+import vmodel  # noqa: E402
 
 ROOT = bractkit.ROOT
 HERE = Path(__file__).resolve().parent
@@ -134,12 +135,14 @@ def deck(cells, cname, process, temp, vdd, hold, c, work):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--cells", nargs="*")
+    ap.add_argument("--cells", nargs="+")
     ap.add_argument("--pex", default=str(ROOT / "build" / "pex"))
     ap.add_argument("--model", default=str(ROOT / "lib" / "bract.v"))
     ap.add_argument("--corners", help="comma list (default: funcsim.toml)")
     ap.add_argument("--work", default=str(ROOT / "build" / "funcsim"))
     ap.add_argument("--corners-toml", default=str(spicekit.CORNERS))
+    ap.add_argument("--hold-scale", type=float, default=1.0,
+                    help="scale the hold times (a damage case: too short to settle)")
     ap.add_argument("--gate-cases")
     a = ap.parse_args()
     if a.gate_cases:
@@ -147,13 +150,15 @@ def main():
     bractkit.require_kit()
     c = conf()
     spec = c["swing"]
-    cells_names = a.cells or [p.stem for p in sorted((ROOT / "cells").glob("*.spice"))]
-    work = Path(a.work)
+    if not a.cells:
+        ap.error("give --cells (the logic cells)")
+    cells_names = a.cells
+    work = Path(a.work).resolve()
     if not Path(a.model).exists():
         sys.exit(f"FAIL: Verilog model {a.model} does not exist")
     cells = []
     for cell in cells_names:
-        net = Path(a.pex) / f"{cell}.spice"
+        net = Path(a.pex).resolve() / f"{cell}.spice"
         if not net.exists():
             sys.exit(f"FAIL {cell}: {net} does not exist (make pex)")
         dirs = vmodel.ports(a.model, cell, work)
@@ -171,7 +176,7 @@ def main():
     corners = a.corners.split(",") if a.corners else c["corners"]
     for cname in corners:
         process, temp, vdd = spicekit.corner(cname, a.corners_toml)
-        hold = c["hold_s"][cname]
+        hold = c["hold_s"][cname] * a.hold_scale
         text, samples = deck([x[:5] for x in cells], cname, process, temp, vdd, hold, c, work)
         vals = spicekit.run(text, work, f"funcsim_{cname}",
                             [s[3] for s in samples] + [s[4] for s in samples])

@@ -20,7 +20,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import bractkit
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import bractkit  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 MODES = {"rc": "", "c": ".conly"}

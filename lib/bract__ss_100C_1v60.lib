@@ -174,9 +174,9 @@ library ("bract__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00298999;
-      rise_capacitance : 0.002956002;
-      fall_capacitance : 0.003023978;
+      capacitance : 0.00298995;
+      rise_capacitance : 0.002955936;
+      fall_capacitance : 0.003023963;
       max_transition : 2.2;
     }
     pin ("Y") {
@@ -194,52 +194,52 @@ library ("bract__ss_100C_1v60") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02899556, 0.03428094, 0.04731703, 0.0786772, 0.1572777, 0.347616, 0.8433083", \
-            "0.0362013, 0.041321, 0.0542429, 0.0857319, 0.1646056, 0.3551296, 0.8509538", \
-            "0.0517486, 0.0583422, 0.0718494, 0.1029878, 0.1819415, 0.3727329, 0.868641", \
-            "0.0728504, 0.0833499, 0.1052087, 0.1446202, 0.2232023, 0.4139229, 0.910006", \
-            "0.100943, 0.116574, 0.150149, 0.212292, 0.31742, 0.508226, 1.003747", \
-            "0.143144, 0.164805, 0.212648, 0.305976, 0.471291, 0.726646, 1.222135", \
-            "0.214878, 0.244371, 0.310082, 0.441645, 0.689496, 1.094726, 1.74589"\
+            "0.02899656, 0.03427924, 0.04732011, 0.0786752, 0.1572857, 0.34757, 0.8432886", \
+            "0.0362001, 0.0413191, 0.0542409, 0.085729, 0.1646044, 0.3551298, 0.8509214", \
+            "0.0517499, 0.0583422, 0.0718485, 0.1029865, 0.1819327, 0.3726754, 0.868685", \
+            "0.072862, 0.083358, 0.1052088, 0.1446209, 0.2232072, 0.4138327, 0.909854", \
+            "0.10095, 0.116583, 0.150164, 0.212291, 0.317417, 0.508183, 1.003677", \
+            "0.143156, 0.164809, 0.212677, 0.305965, 0.471288, 0.726644, 1.222077", \
+            "0.214892, 0.244387, 0.310106, 0.441703, 0.689579, 1.094713, 1.745848"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02390788, 0.03095375, 0.04910756, 0.09457615, 0.2107793, 0.4936598, 1.231009", \
-            "0.0244045, 0.0309431, 0.0491016, 0.0945542, 0.210782, 0.4936771, 1.230991", \
-            "0.0349608, 0.0394357, 0.0533351, 0.0947492, 0.2107771, 0.493656, 1.231156", \
-            "0.0563961, 0.0637227, 0.0789998, 0.1106022, 0.2124624, 0.4935679, 1.231244", \
-            "0.088571, 0.100453, 0.124995, 0.168342, 0.250793, 0.497686, 1.230828", \
-            "0.14035, 0.157949, 0.196288, 0.266867, 0.383064, 0.585263, 1.23701", \
-            "0.238714, 0.262369, 0.315952, 0.423013, 0.613575, 0.898718, 1.430655"\
+            "0.02390106, 0.03094706, 0.0491137, 0.09456198, 0.2107604, 0.4935815, 1.231005", \
+            "0.0243993, 0.0309368, 0.0491028, 0.0945696, 0.2107447, 0.493645, 1.23091", \
+            "0.0349606, 0.0394369, 0.0533285, 0.0947325, 0.21073, 0.4936543, 1.231", \
+            "0.0563905, 0.0637305, 0.079001, 0.1105733, 0.2124183, 0.49366, 1.23123", \
+            "0.088571, 0.100469, 0.124995, 0.168358, 0.250723, 0.497686, 1.231054", \
+            "0.140349, 0.157968, 0.196287, 0.266896, 0.38304, 0.585171, 1.23687", \
+            "0.238729, 0.262372, 0.315955, 0.42307, 0.613523, 0.898906, 1.430473"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02012565, 0.02306813, 0.03027629, 0.04762115, 0.0912181, 0.1969449, 0.4724365", \
-            "0.0267538, 0.0298781, 0.0371264, 0.0546182, 0.0983629, 0.2041694, 0.4796435", \
-            "0.0362766, 0.0412868, 0.0518029, 0.0711606, 0.1150303, 0.2209431, 0.4965383", \
-            "0.0480436, 0.0556913, 0.0719196, 0.1020081, 0.154118, 0.2600472, 0.5356256", \
-            "0.060409, 0.071916, 0.096376, 0.142153, 0.222119, 0.348871, 0.624189", \
-            "0.068075, 0.085366, 0.122222, 0.191342, 0.313077, 0.507424, 0.829434", \
-            "0.055053, 0.080813, 0.136264, 0.240983, 0.426514, 0.725057, 1.2216"\
+            "0.02012491, 0.0230675, 0.03027482, 0.04761787, 0.091213, 0.1969449, 0.4723919", \
+            "0.0267533, 0.0298778, 0.0371257, 0.0546171, 0.0983619, 0.2041572, 0.4796348", \
+            "0.0362793, 0.0412874, 0.0518042, 0.0711593, 0.1150333, 0.2209411, 0.4964518", \
+            "0.0480426, 0.055692, 0.0719303, 0.1020152, 0.1541169, 0.2600376, 0.5355948", \
+            "0.060415, 0.071921, 0.096385, 0.142156, 0.222145, 0.348872, 0.624125", \
+            "0.068082, 0.085374, 0.122243, 0.19133, 0.313081, 0.50741, 0.829428", \
+            "0.055055, 0.080819, 0.136257, 0.241038, 0.426586, 0.72512, 1.221521"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01206428, 0.01564131, 0.02482125, 0.04778942, 0.1065198, 0.2495448, 0.6223857", \
-            "0.014166, 0.0170142, 0.0251731, 0.0477917, 0.1065135, 0.2495195, 0.6223137", \
-            "0.0226491, 0.0260142, 0.0332279, 0.0511873, 0.1065177, 0.2495203, 0.6223898", \
-            "0.0370837, 0.0420488, 0.0526632, 0.0729359, 0.1172274, 0.2496272, 0.6224191", \
-            "0.062712, 0.069918, 0.08531, 0.114647, 0.167878, 0.275078, 0.622338", \
-            "0.11121, 0.121877, 0.144425, 0.186846, 0.263869, 0.392803, 0.674954", \
-            "0.208292, 0.22435, 0.258539, 0.322024, 0.434591, 0.622512, 0.951773"\
+            "0.01206286, 0.01564122, 0.02482419, 0.04779725, 0.1065174, 0.2495563, 0.6224063", \
+            "0.0141646, 0.0170174, 0.0251751, 0.0477902, 0.106532, 0.2495571, 0.6224583", \
+            "0.0226487, 0.0260128, 0.0332319, 0.0511893, 0.1065139, 0.2495505, 0.6224702", \
+            "0.0370882, 0.0420484, 0.0526662, 0.0729433, 0.1172257, 0.2496409, 0.6224468", \
+            "0.062715, 0.069924, 0.085318, 0.114642, 0.16787, 0.275128, 0.62245", \
+            "0.111223, 0.121885, 0.144424, 0.186869, 0.263887, 0.392775, 0.675055", \
+            "0.208288, 0.224377, 0.25855, 0.322052, 0.434663, 0.622591, 0.951933"\
           );
         }
       }
@@ -249,26 +249,26 @@ library ("bract__ss_100C_1v60") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.006916949, 0.007009659, 0.007155087, 0.007299225, 0.00739373, 0.007438863, 0.007458086", \
-            "0.00676507, 0.00683239, 0.006966501, 0.007150191, 0.007309383, 0.007399108, 0.00744129", \
-            "0.0067411, 0.006766443, 0.006834444, 0.006977798, 0.007172463, 0.00732265, 0.007407008", \
-            "0.006982161, 0.006962411, 0.006939534, 0.006950878, 0.007054375, 0.007216019, 0.007347449", \
-            "0.007825215, 0.007747707, 0.007607982, 0.007418689, 0.007254112, 0.007225148, 0.007306515", \
-            "0.01016031, 0.009987129, 0.009661221, 0.009162745, 0.008522497, 0.007934024, 0.007579583", \
-            "0.01632247, 0.01599414, 0.01533993, 0.01428823, 0.01282741, 0.01112511, 0.009453338"\
+            "0.006916527, 0.007009179, 0.007154403, 0.007298393, 0.007392274, 0.007440096, 0.007469126", \
+            "0.006764494, 0.006831731, 0.006965773, 0.007149103, 0.007307783, 0.007398852, 0.00744961", \
+            "0.006740893, 0.006765929, 0.006833052, 0.006976182, 0.007170127, 0.007323818, 0.007417248", \
+            "0.00698216, 0.006962551, 0.00693967, 0.006948462, 0.007051447, 0.007214772, 0.007354489", \
+            "0.007825179, 0.00774787, 0.007608344, 0.007419409, 0.007248688, 0.007222156, 0.007311635", \
+            "0.01016031, 0.009987363, 0.009661781, 0.009163561, 0.008524657, 0.007925768, 0.007580064", \
+            "0.01632242, 0.01599417, 0.01534019, 0.01429069, 0.01283086, 0.01113255, 0.009429498"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.0008295713, -0.0007509438, -0.0006401717, -0.0005440882, -0.0004876638, -0.0004622995, -0.0004515631", \
-            "-0.001047398, -0.0009599221, -0.0008124465, -0.0006528061, -0.0005411863, -0.0004860125, -0.000461278", \
-            "-0.001224227, -0.001159505, -0.001023082, -0.0008238529, -0.0006408484, -0.0005337084, -0.0004813737", \
-            "-0.001171747, -0.0011648, -0.001118046, -0.0009826098, -0.00077686, -0.0006111404, -0.0005162712", \
-            "-0.0005069151, -0.0005960956, -0.0007294805, -0.000828838, -0.0007931749, -0.0006610415, -0.0005454254", \
-            "0.001825145, 0.00159249, 0.001151937, 0.0005380134, -0.00009879718, -0.0003563786, -0.0004166538", \
-            "0.008213915, 0.007802621, 0.006947747, 0.005504219, 0.003596381, 0.001695804, 0.0006223639"\
+            "-0.0008297135, -0.0007510751, -0.0006403477, -0.0005443462, -0.000487963, -0.0004625916, -0.0004519067", \
+            "-0.001047569, -0.0009601054, -0.0008126102, -0.0006529875, -0.0005414476, -0.0004862624, -0.0004616149", \
+            "-0.00122421, -0.001159477, -0.001023145, -0.0008240199, -0.0006410327, -0.0005339767, -0.0004816574", \
+            "-0.001171649, -0.001164723, -0.001118031, -0.0009825691, -0.0007769976, -0.0006113014, -0.0005165252", \
+            "-0.0005068021, -0.0005959625, -0.0007293889, -0.0008287365, -0.0007931265, -0.000661103, -0.000545623", \
+            "0.001825399, 0.001592809, 0.001152294, 0.0005383681, -0.00009861729, -0.0003561375, -0.0004166009", \
+            "0.008213893, 0.007802681, 0.006947957, 0.005504674, 0.003596911, 0.001696415, 0.0006228637"\
           );
         }
       }

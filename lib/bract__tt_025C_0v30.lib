@@ -174,9 +174,9 @@ library ("bract__tt_025C_0v30") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002295245;
-      rise_capacitance : 0.002336153;
-      fall_capacitance : 0.002254337;
+      capacitance : 0.002295982;
+      rise_capacitance : 0.002336706;
+      fall_capacitance : 0.002255257;
       max_transition : 60000.0;
     }
     pin ("Y") {
@@ -194,52 +194,52 @@ library ("bract__tt_025C_0v30") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "370.6945, 434.9118, 599.301, 1008.178, 2052.801, 4593.172, 11216.0", \
-            "531.608, 595.84, 759.839, 1168.956, 2213.383, 4753.527, 11378.63", \
-            "898.496, 993.176, 1174.628, 1582.318, 2624.328, 5165.176, 11788.53", \
-            "1334.399, 1556.03, 1976.36, 2630.59, 3695.28, 6233.26, 12856.43", \
-            "1358.25, 1829.49, 2753.78, 4236.26, 6293.79, 9012.42, 15622.74", \
-            "-464.24, 415.66, 2218.83, 5299.52, 9857.75, 15470.46, 22822.19", \
-            "-7848.9, -6416.7, -3336.9, 2330.2, 11496.2, 23722.2, 39219.3"\
+            "370.5363, 434.8696, 599.126, 1008.161, 2051.369, 4591.44, 11209.69", \
+            "531.564, 595.698, 759.81, 1168.748, 2212.019, 4751.439, 11374.29", \
+            "898.433, 993.169, 1174.437, 1581.455, 2624.343, 5162.99, 11785.56", \
+            "1334.539, 1555.74, 1975.9, 2630.36, 3694.37, 6229.39, 12848.82", \
+            "1359.88, 1829.79, 2753.83, 4234.62, 6292.27, 9008.47, 15615.14", \
+            "-460.68, 415.33, 2218.54, 5301.61, 9856.37, 15468.49, 22813.3", \
+            "-7841.9, -6410.4, -3333.1, 2334.7, 11493.1, 23700.3, 39200.0"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "306.8363, 397.6071, 631.0276, 1214.366, 2705.335, 6335.861, 15805.42", \
-            "316.288, 399.876, 630.999, 1214.422, 2705.286, 6335.872, 15802.72", \
-            "551.919, 587.205, 729.174, 1224.592, 2705.244, 6334.805, 15810.31", \
-            "1338.797, 1398.929, 1504.282, 1709.9, 2796.26, 6335.43, 15803.72", \
-            "3043.73, 3215.73, 3511.75, 3893.29, 4354.24, 6711.39, 15805.07", \
-            "6345.22, 6800.11, 7643.45, 8800.33, 10051.21, 11199.39, 16938.67", \
-            "12634.4, 13576.3, 15492.5, 18526.0, 22315.2, 25810.9, 28962.9"\
+            "306.8099, 397.5338, 630.8485, 1214.261, 2704.992, 6335.201, 15799.19", \
+            "316.171, 399.609, 630.9, 1214.206, 2704.979, 6334.031, 15798.48", \
+            "551.985, 586.777, 729.158, 1224.326, 2704.953, 6334.964, 15797.92", \
+            "1338.344, 1399.01, 1503.978, 1709.04, 2795.8, 6333.92, 15800.16", \
+            "3044.35, 3217.38, 3511.14, 3893.71, 4353.17, 6710.68, 15798.29", \
+            "6343.09, 6800.78, 7647.68, 8801.27, 10048.82, 11196.83, 16928.14", \
+            "12630.8, 13577.5, 15485.6, 18521.7, 22305.3, 25820.8, 28962.6"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "993.623, 1210.34, 1758.124, 3109.355, 6555.797, 14912.23, 36775.46", \
-            "1168.773, 1385.583, 1936.493, 3297.539, 6748.843, 15115.92, 36944.0", \
-            "1654.303, 1870.055, 2419.16, 3781.101, 7237.96, 15630.91, 37435.03", \
-            "2964.06, 3173.72, 3712.48, 5065.13, 8513.99, 16915.5, 38774.75", \
-            "5927.28, 6330.81, 7105.12, 8468.78, 11890.77, 20283.51, 42138.68", \
-            "11725.5, 12536.36, 14186.65, 16868.94, 20746.49, 29034.85, 50817.8", \
-            "23835.2, 25267.6, 28261.4, 33575.4, 41739.5, 51973.2, 73614.7"\
+            "993.121, 1209.063, 1756.842, 3108.825, 6551.154, 14922.04, 36744.05", \
+            "1168.092, 1385.125, 1936.598, 3295.813, 6739.061, 15113.42, 36927.93", \
+            "1654.104, 1868.73, 2418.569, 3780.321, 7229.85, 15606.04, 37426.2", \
+            "2963.77, 3172.45, 3712.11, 5063.79, 8514.61, 16905.06, 38702.44", \
+            "5927.1, 6331.72, 7105.43, 8465.96, 11888.72, 20254.45, 42061.75", \
+            "11724.65, 12540.15, 14185.56, 16874.9, 20741.51, 29041.81, 50810.3", \
+            "23843.6, 25266.7, 28257.7, 33587.6, 41738.6, 51964.4, 73534.6"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "995.073, 1288.664, 2044.019, 3932.564, 8758.374, 20496.85, 51102.59", \
-            "995.242, 1288.847, 2044.139, 3932.202, 8757.051, 20497.47, 51093.37", \
-            "995.061, 1288.964, 2044.426, 3932.203, 8757.967, 20496.9, 51101.1", \
-            "1172.91, 1389.5, 2055.45, 3932.56, 8755.28, 20509.11, 51106.27", \
-            "2500.91, 2600.96, 2869.41, 4164.91, 8758.42, 20499.39, 51137.97", \
-            "5518.59, 5861.24, 6428.07, 7105.23, 9768.53, 20510.6, 51114.58", \
-            "11372.0, 12159.6, 13668.2, 15892.4, 18224.4, 23883.0, 51146.3"\
+            "995.0, 1288.818, 2044.033, 3932.516, 8757.156, 20499.39, 51133.01", \
+            "995.13, 1288.827, 2044.258, 3932.47, 8757.408, 20499.43, 51105.56", \
+            "995.015, 1288.826, 2044.088, 3932.44, 8757.465, 20503.58, 51118.63", \
+            "1172.96, 1389.53, 2054.7, 3932.39, 8757.22, 20502.79, 51117.05", \
+            "2499.83, 2600.35, 2869.7, 4164.41, 8758.82, 20504.5, 51116.16", \
+            "5518.63, 5857.3, 6428.44, 7100.54, 9767.62, 20508.88, 51108.77", \
+            "11373.5, 12159.0, 13672.7, 15911.2, 18231.5, 23862.6, 51139.0"\
           );
         }
       }
@@ -249,26 +249,26 @@ library ("bract__tt_025C_0v30") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.0002074748, 0.0002076515, 0.0002077327, 0.0002074053, 0.0002061681, 0.0002027749, 0.0001946242", \
-            "0.0002058892, 0.0002062785, 0.0002066696, 0.0002065854, 0.0002055687, 0.0002021122, 0.0001932026", \
-            "0.0002036874, 0.0002040963, 0.0002046573, 0.0002049126, 0.0002040325, 0.0002007985, 0.0001914902", \
-            "0.0002038479, 0.0002034405, 0.0002028659, 0.0002021788, 0.0002009621, 0.0001975683, 0.0001892943", \
-            "0.0002095624, 0.0002072297, 0.0002036847, 0.000203343, 0.0001972188, 0.0001913179, 0.0001811403", \
-            "0.0002467157, 0.0002407743, 0.0002292374, 0.0002157484, 0.0002064695, 0.0001861431, 0.0001671913", \
-            "0.0003947381, 0.000383626, 0.0003604503, 0.0003204626, 0.0002701488, 0.0002191228, 0.0001578826"\
+            "0.0002074541, 0.0002076246, 0.0002076991, 0.0002073434, 0.0002059389, 0.0002019246, 0.0001905355", \
+            "0.0002058663, 0.0002062484, 0.0002066178, 0.000206526, 0.0002052828, 0.0002013511, 0.0001898982", \
+            "0.0002036869, 0.0002040874, 0.0002046228, 0.0002047883, 0.0002037357, 0.0001999461, 0.0001886663", \
+            "0.0002038497, 0.00020344, 0.0002028657, 0.000202094, 0.000200642, 0.0001965911, 0.000185227", \
+            "0.0002096088, 0.000207266, 0.0002036395, 0.0002033231, 0.0001970097, 0.0001902718, 0.0001771062", \
+            "0.0002467186, 0.000240788, 0.000229201, 0.0002156906, 0.0002062189, 0.0001851918, 0.0001629303", \
+            "0.0003947621, 0.0003836209, 0.0003604333, 0.0003204125, 0.0002699205, 0.0002185824, 0.0001545309"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.00001135623, -0.00001033738, -0.00000884037, -0.000007603763, -0.000006690334, -0.000006971618, -0.000006494469", \
-            "-0.00001551536, -0.00001414197, -0.00001199303, -0.000009679585, -0.000007913906, -0.00000799157, -0.00000835606", \
-            "-0.00001872916, -0.00001774889, -0.00001573766, -0.0000128166, -0.00001010139, -0.000008314664, -0.000008819182", \
-            "-0.00001791693, -0.0000178029, -0.00001725588, -0.0000157474, -0.00001314324, -0.00001067401, -0.00000953627", \
-            "-0.000004614739, -0.000006086788, -0.000008516797, -0.00001140843, -0.00001308965, -0.00001272115, -0.00001178756", \
-            "0.00004570114, 0.00004105693, 0.00003255853, 0.00002061226, 0.000006715372, -0.000004434416, -0.00001083564", \
-            "0.0002024259, 0.0001924306, 0.0001724515, 0.0001402219, 0.00009935541, 0.00005678519, 0.00001898127"\
+            "-0.00001146748, -0.00001038623, -0.000008928368, -0.00000768743, -0.000007021428, -0.000006969166, -0.000007630403", \
+            "-0.00001546597, -0.00001411089, -0.0000119276, -0.000009607195, -0.000008022681, -0.000007455777, -0.000007879718", \
+            "-0.00001875999, -0.00001773969, -0.00001574478, -0.00001286194, -0.00001009656, -0.000008576887, -0.000008451163", \
+            "-0.00001792757, -0.00001781273, -0.0000172716, -0.00001576828, -0.0000131529, -0.00001072682, -0.00000975111", \
+            "-0.000004614717, -0.000006088626, -0.000008524202, -0.00001142267, -0.00001310875, -0.00001276638, -0.00001184849", \
+            "0.00004571095, 0.00004107814, 0.00003258039, 0.00002063579, 0.000006717265, -0.000004431534, -0.00001083101", \
+            "0.0002024846, 0.000192491, 0.0001725595, 0.0001403454, 0.00009944388, 0.00005688113, 0.00001897807"\
           );
         }
       }

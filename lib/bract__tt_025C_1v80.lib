@@ -174,9 +174,9 @@ library ("bract__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00301858;
-      rise_capacitance : 0.002972972;
-      fall_capacitance : 0.003064189;
+      capacitance : 0.003018525;
+      rise_capacitance : 0.002972897;
+      fall_capacitance : 0.003064152;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -194,52 +194,52 @@ library ("bract__tt_025C_1v80") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.0212715, 0.02552551, 0.03599973, 0.06106934, 0.1236857, 0.2750865, 0.6692507", \
-            "0.02595475, 0.03001519, 0.04030895, 0.0654435, 0.1282922, 0.2798864, 0.6741804", \
-            "0.0367224, 0.0416358, 0.0518536, 0.0765537, 0.1394096, 0.2911729, 0.6854996", \
-            "0.0521866, 0.0594798, 0.0748964, 0.1033444, 0.1653371, 0.316885, 0.711337", \
-            "0.0786838, 0.0888036, 0.1111538, 0.15418, 0.2300743, 0.380036, 0.773684", \
-            "0.129243, 0.14247, 0.172161, 0.23253, 0.345986, 0.530594, 0.920749", \
-            "0.231064, 0.248564, 0.287756, 0.367414, 0.524847, 0.7997, 1.267285"\
+            "0.02127167, 0.02552289, 0.03599371, 0.0610683, 0.1236842, 0.2750383, 0.6691966", \
+            "0.02595375, 0.03001576, 0.04030975, 0.0654398, 0.1282964, 0.2798665, 0.6741402", \
+            "0.0367228, 0.0416362, 0.0518528, 0.0765532, 0.139377, 0.2911746, 0.685618", \
+            "0.0521885, 0.0594806, 0.0748974, 0.1033447, 0.1653241, 0.3168816, 0.71139", \
+            "0.0786855, 0.088805, 0.1111724, 0.1541896, 0.2300765, 0.38004, 0.77374", \
+            "0.129247, 0.142471, 0.17216, 0.232554, 0.345997, 0.530604, 0.920745", \
+            "0.231077, 0.248577, 0.287764, 0.367434, 0.524849, 0.799705, 1.267286"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01815915, 0.02381405, 0.03836942, 0.07477557, 0.1677246, 0.3942348, 0.9846452", \
-            "0.01835221, 0.02379074, 0.03835604, 0.07477364, 0.1677314, 0.3942232, 0.9845567", \
-            "0.0251975, 0.0290846, 0.0407671, 0.0747705, 0.1677804, 0.3942322, 0.9842606", \
-            "0.0384356, 0.044298, 0.0564684, 0.083447, 0.1681755, 0.3941516, 0.9843576", \
-            "0.0580114, 0.0668555, 0.0857937, 0.1204709, 0.1903732, 0.3953252, 0.984207", \
-            "0.092628, 0.103937, 0.130106, 0.182653, 0.275014, 0.447046, 0.985721", \
-            "0.163825, 0.177282, 0.209225, 0.278495, 0.416359, 0.640427, 1.093392"\
+            "0.01815792, 0.02381247, 0.03836739, 0.0747636, 0.1677608, 0.394196, 0.9845457", \
+            "0.01834913, 0.02378796, 0.03835981, 0.07475423, 0.1677651, 0.3941656, 0.9844943", \
+            "0.0251976, 0.0290801, 0.0407604, 0.0747634, 0.1677469, 0.3941154, 0.9844673", \
+            "0.0384398, 0.0442974, 0.0564702, 0.0834377, 0.1681362, 0.3942001, 0.984406", \
+            "0.0580183, 0.0668543, 0.0857922, 0.120473, 0.1903975, 0.3953759, 0.984371", \
+            "0.092643, 0.103943, 0.130127, 0.182678, 0.275028, 0.446908, 0.986007", \
+            "0.163827, 0.177302, 0.209268, 0.278526, 0.416403, 0.640402, 1.093095"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.0130997, 0.01510725, 0.02001985, 0.03183492, 0.06155752, 0.133647, 0.321483", \
-            "0.01670094, 0.01904912, 0.02400343, 0.03590143, 0.0657023, 0.1378469, 0.325669", \
-            "0.0202651, 0.0239077, 0.0315339, 0.0455208, 0.0753685, 0.1475668, 0.3354502", \
-            "0.0216123, 0.0270122, 0.0385073, 0.0599161, 0.0971678, 0.169406, 0.3572733", \
-            "0.0159822, 0.0239094, 0.0408732, 0.0730648, 0.1302627, 0.2217798, 0.409704", \
-            "-0.009692, 0.001855, 0.02669, 0.07397, 0.159242, 0.298567, 0.531831", \
-            "-0.085614, -0.069263, -0.033609, 0.03514, 0.160103, 0.367033, 0.720468"\
+            "0.01309933, 0.01510674, 0.02001882, 0.03183458, 0.06155789, 0.1336571, 0.3214819", \
+            "0.01670117, 0.01904931, 0.02400303, 0.03589928, 0.0657012, 0.1378424, 0.3256879", \
+            "0.0202658, 0.0239112, 0.0315336, 0.0455206, 0.0753669, 0.1475586, 0.335427", \
+            "0.0216137, 0.0270111, 0.0385109, 0.0599168, 0.0971687, 0.1694066, 0.3572699", \
+            "0.015981, 0.0239097, 0.0408852, 0.0730679, 0.1302566, 0.2217859, 0.409683", \
+            "-0.009685, 0.001858, 0.02669, 0.07399, 0.159247, 0.298629, 0.531831", \
+            "-0.085603, -0.069251, -0.033591, 0.035162, 0.160109, 0.367039, 0.720369"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.00782703, 0.01025118, 0.01647292, 0.03199238, 0.07164739, 0.168194, 0.4199635", \
-            "0.00982813, 0.01165632, 0.01698684, 0.03197796, 0.07164922, 0.1682052, 0.4199562", \
-            "0.0157172, 0.0181818, 0.023518, 0.0353254, 0.071746, 0.1682144, 0.4199217", \
-            "0.0253001, 0.0288783, 0.0365546, 0.0511383, 0.0810149, 0.1686223, 0.4199493", \
-            "0.0435218, 0.0486279, 0.0595949, 0.0807778, 0.1194094, 0.1917352, 0.4205928", \
-            "0.078851, 0.086182, 0.10188, 0.131875, 0.187427, 0.281394, 0.470635", \
-            "0.150357, 0.160479, 0.182865, 0.225969, 0.304574, 0.439012, 0.67761"\
+            "0.00782649, 0.01025295, 0.01647392, 0.03199614, 0.07165593, 0.1682152, 0.4200009", \
+            "0.00982871, 0.01165536, 0.0169867, 0.03198138, 0.07165596, 0.1682274, 0.4199943", \
+            "0.0157187, 0.0181811, 0.0235197, 0.0353243, 0.0717488, 0.1682188, 0.4199819", \
+            "0.0253035, 0.0288825, 0.0365558, 0.0511403, 0.0810158, 0.1686291, 0.4200099", \
+            "0.043524, 0.0486311, 0.0596006, 0.0807772, 0.1194168, 0.19174, 0.4206086", \
+            "0.078857, 0.086191, 0.101888, 0.131885, 0.187438, 0.281397, 0.470665", \
+            "0.15036, 0.160489, 0.182887, 0.225995, 0.304569, 0.439083, 0.6776"\
           );
         }
       }
@@ -249,26 +249,26 @@ library ("bract__tt_025C_1v80") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.008489298, 0.008624175, 0.008845187, 0.009074856, 0.009230692, 0.009307074, 0.009341701", \
-            "0.008310016, 0.008394031, 0.008573278, 0.008841161, 0.00909173, 0.009240112, 0.009313421", \
-            "0.0083611, 0.008379229, 0.008444154, 0.008614424, 0.008885585, 0.009117523, 0.009256495", \
-            "0.008867656, 0.008819078, 0.008745158, 0.008695681, 0.008775017, 0.008978065, 0.009171074", \
-            "0.01050951, 0.01036774, 0.01010978, 0.009735826, 0.009339, 0.009136959, 0.00916309", \
-            "0.01492231, 0.01461289, 0.01404046, 0.0131756, 0.01200807, 0.01079849, 0.009910965", \
-            "0.02596333, 0.02541772, 0.02430793, 0.02252409, 0.0200864, 0.01711584, 0.01390206"\
+            "0.00848854, 0.008623181, 0.008843567, 0.009071868, 0.009223978, 0.009294852, 0.009321361", \
+            "0.00830913, 0.008392839, 0.00857155, 0.008837885, 0.009084602, 0.009228394, 0.009292721", \
+            "0.008360612, 0.008378207, 0.008441994, 0.008611166, 0.008878331, 0.009104833, 0.009236335", \
+            "0.008867831, 0.008819361, 0.008744582, 0.008691415, 0.008767961, 0.008966473, 0.009149654", \
+            "0.01050973, 0.01036787, 0.01011023, 0.009736222, 0.009330018, 0.009124647, 0.00914059", \
+            "0.01492247, 0.01461302, 0.01404141, 0.01317695, 0.0120108, 0.01078147, 0.009886485", \
+            "0.02596288, 0.02541767, 0.02430867, 0.02252568, 0.02009389, 0.01712029, 0.01386336"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.001208062, -0.001115578, -0.0009894635, -0.0008842179, -0.0008241166, -0.0007972831, -0.0007857492", \
-            "-0.00145068, -0.00134787, -0.001178739, -0.001001726, -0.0008813142, -0.0008226628, -0.0007962568", \
-            "-0.001640419, -0.00156531, -0.001407455, -0.001183902, -0.0009858607, -0.0008723817, -0.0008172169", \
-            "-0.00147594, -0.001497257, -0.001471213, -0.001330486, -0.001113144, -0.0009442555, -0.0008494983", \
-            "-0.0001189052, -0.0003340012, -0.0006815129, -0.0009841501, -0.001041952, -0.0009496073, -0.0008579025", \
-            "0.004420194, 0.003966966, 0.003067789, 0.00171411, 0.0003032793, -0.0003592199, -0.0005896589", \
-            "0.01578023, 0.0150746, 0.0135568, 0.0108333, 0.006926799, 0.003175158, 0.001094078"\
+            "-0.001208159, -0.001115691, -0.0009896292, -0.0008844684, -0.000824434, -0.0007976784, -0.0007861598", \
+            "-0.001450763, -0.001348047, -0.001178958, -0.001001949, -0.00088163, -0.0008230081, -0.0007965876", \
+            "-0.001640384, -0.001565232, -0.001407421, -0.001184044, -0.0009860358, -0.000872655, -0.0008175362", \
+            "-0.001475811, -0.001497174, -0.001471138, -0.001330385, -0.001113226, -0.0009443895, -0.0008497663", \
+            "-0.0001188487, -0.000333884, -0.0006814176, -0.0009840437, -0.001041801, -0.0009496484, -0.0008580462", \
+            "0.004420289, 0.003967137, 0.003068036, 0.001714413, 0.0003040752, -0.000358823, -0.0005895216", \
+            "0.01577986, 0.01507438, 0.01355678, 0.01083368, 0.006927406, 0.003175721, 0.001094536"\
           );
         }
       }

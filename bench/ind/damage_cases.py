@@ -13,6 +13,7 @@ The matching lines are printed. `{other}` in the arguments is --from-other.
 Ends with `DAMAGE_CASES n CAUGHT m`; exits non-zero unless m == n > 0.
 """
 import argparse
+import concurrent.futures
 import re
 import subprocess
 import sys
@@ -51,23 +52,29 @@ def main():
             print("DAMAGE_CASES: the undamaged Liberty fails; damage cases would prove nothing")
             return 1
     caught = 0
-    for name, points, args, rx in cases:
+
+    def one(case):
+        name, points, args, rx = case
         dst = work / f"{name}.lib"
         r = subprocess.run([sys.executable, str(HERE / "damage.py"), a.lib, str(dst), *args],
                            capture_output=True, text=True)
         if r.returncode != 0:
-            print(f"BAD  {name}: damage.py failed: {(r.stdout + r.stderr).strip()}")
-            continue
-        rc, out = bench(dst, points, work / "w")
+            return False, [f"BAD  {name}: damage.py failed: {(r.stdout + r.stderr).strip()}"]
+        rc, out = bench(dst, points, work / name)
         hits = [l for l in out.splitlines() if l.startswith("FAIL") and re.search(rx, l)]
         ok = rc != 0 and bool(hits)
-        caught += ok
-        print(f"{'ok  ' if ok else 'BAD '} {name} ({' '.join(args)}): indep exit {rc}, "
-              f"{len(hits)} FAIL line(s) matching /{rx}/")
-        for l in hits[:3]:
-            print(f"       {l}")
+        lines = [f"{'ok  ' if ok else 'BAD '} {name} ({' '.join(args)}): indep exit {rc}, "
+                 f"{len(hits)} FAIL line(s) matching /{rx}/"]
+        lines += [f"       {l}" for l in hits[:3]]
         if not ok:
-            print("       " + "\n       ".join(out.splitlines()[-6:]))
+            lines += ["       " + l for l in out.splitlines()[-6:]]
+        return ok, lines
+
+    # two benches at a time (each is one single-threaded ngspice)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+        for ok, lines in ex.map(one, cases):
+            caught += ok
+            print("\n".join(lines), flush=True)
     print(f"DAMAGE_CASES {len(cases)} CAUGHT {caught}")
     return 0 if cases and caught == len(cases) else 1
 
