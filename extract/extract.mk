@@ -1,10 +1,14 @@
 # Extraction area: parasitic netlists, functional simulation after extraction,
 # the independent re-simulation bench (bench/ind) and the INV_X1 report.
-#   make pex      build/pex/<CELL>.spice (R+C) and <CELL>.conly.spice (C only)
-#                 for each of $(CELLS), and the kit's inv_1 in build/pex/kit/
-#   make funcsim  extracted cells vs the Verilog model at every corner, swing at 0.3 V
-#   make indep    independent re-simulation of every Liberty entry type (bench/ind)
+#   make pex      build/pex/<CELL>.spice (R+C, extresist) and <CELL>.conly.spice (C only)
+#                 for each of $(CELLS); the kit's inv_1 in build/pex/kit/ (comparison only)
+#   make funcsim  extracted cells vs the Verilog model (lib/bract.v) at every corner,
+#                 settled output swing (extract/funcsim.toml [swing])
+#   make indep    independent re-simulation of lib/bract__*.lib (bench/ind)
 #   make report   reports/inv_x1.md
+#   make figures  the area's figures against UNMET.md
+# Each phony target runs the kit check first, so it stops with `nokit:` even
+# when its files are up to date.
 FLOW_HOME ?= /opt/orfs/flow
 PEX       := $(BUILD)/pex
 KIT_GDS   := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
@@ -15,8 +19,9 @@ KIT_NET   := $(PEX)/kit/$(KIT_INV).spice
 PEX_DEPS  := $(ROOT)/extract/pex.py $(ROOT)/extract/pex.tcl
 CORNER_LIBS := $(foreach k,tt_025C_1v80 ss_100C_1v60 tt_025C_0v30,$(ROOT)/lib/bract__$(k).lib)
 
-.PHONY: pex funcsim indep report
+.PHONY: pex funcsim indep report figures
 pex: $(PEX_NETS) $(KIT_NET)
+	@$(KIT)
 
 $(PEX_NETS): $(PEX)/%.spice: $(MAG)/%.mag $(ROOT)/cells/%.spice $(PEX_DEPS)
 	@$(KIT)
@@ -28,10 +33,17 @@ $(KIT_NET): $(PEX_DEPS)
 	$(PYTHON) $(ROOT)/extract/pex.py $(KIT_INV) --src $(KIT_GDS) --out $(PEX)/kit --ports "$(KIT_PINS)"
 
 funcsim: $(PEX_NETS)
+	@$(KIT)
 	$(PYTHON) $(ROOT)/extract/funcsim.py --cells $(CELLS) --pex $(PEX)
 
 indep: $(PEX_NETS)
+	@$(KIT)
 	$(PYTHON) $(ROOT)/bench/ind/indep.py --pex $(PEX) $(CORNER_LIBS)
 
 report: $(PEX)/INV_X1.spice $(KIT_NET)
-	$(PYTHON) $(ROOT)/extract/report.py --pex $(PEX) --kit-net $(KIT_NET) -o $(ROOT)/reports/inv_x1.md
+	@$(KIT)
+	$(PYTHON) $(ROOT)/extract/report.py -o $(ROOT)/reports/inv_x1.md
+
+figures: $(PEX)/INV_X1.spice $(KIT_NET)
+	@$(KIT)
+	$(PYTHON) $(ROOT)/extract/figures.py

@@ -36,13 +36,16 @@ def main():
     ap.add_argument("--from-other", default="")
     ap.add_argument("--work", default=str(ROOT / "build" / "indep" / "damage"))
     a = ap.parse_args()
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import bractkit
+    bractkit.require_kit()
     work = Path(a.work)
     work.mkdir(parents=True, exist_ok=True)
     cases = []
     for line in Path(a.cases).read_text().splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
             continue
-        name, points, args, rx = [x.strip() for x in line.split("|")]
+        name, points, args, rx = [x.strip() for x in line.split("|", 3)]
         cases.append((name, points, args.replace("{other}", a.from_other).split(), rx))
     for points in sorted({c[1] for c in cases}):
         rc, out = bench(a.lib, points, work / "base")

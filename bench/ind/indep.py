@@ -2,7 +2,7 @@
 """Independent re-simulation of a Liberty library against its cells' netlists.
 
     indep.py [--pex build/pex] [--cells C ...] LIB.lib [LIB.lib ...]
-    indep.py --gate-cases tests/cases/bench/indep_gate_cases.txt
+    indep.py --gate-cases tests/cases/bench/arc_gate_cases.txt
 
 Shares no code with the characterizer in char/: own Liberty reader
 (liberty.py), own boolean reader (boolfn.py), own deck and measurements.
@@ -10,16 +10,22 @@ The corner comes from the Liberty file itself (nom_voltage,
 nom_temperature, and the process from the library name), cross-checked
 against the name's temperature and voltage.
 
-Per library and cell, one ngspice process (models loaded once) runs one
-transient holding one instance of the extracted cell per table point, each
-with its own supply, input ramp and load, plus instances for the pin
-capacitance, the limits and one per input state for leakage. Each input
-edge's ramp is made so that its threshold-to-threshold time equals the
-table slew (slew thresholds and derate from the Liberty file). Compared:
-  timing_type (combinational), timing_sense (from the simulated direction),
-  function, cell_rise/cell_fall, rise/fall_transition (every table entry),
-  internal_power rise/fall_power (every entry), pin capacitance,
-  leakage (cell and per `when` state), max_capacitance/max_transition.
+Per library and cell, one ngspice process (models loaded once) holds one
+instance of the extracted cell (build/pex/<CELL>.spice) with its own supply
+source; for every table point a .control step sets the input ramps and the
+load with `alter`, runs a transient with a time frame and step scaled to that
+point, and measures. Each input edge's ramp is made so that its
+threshold-to-threshold time equals the table slew (thresholds and derate from
+the Liberty file); each output edge must reach the rail (settled) before the
+next. Leakage is an `op` per input state. Compared:
+  area (the .mag's FIXED_BBOX), timing_type (combinational), timing_sense
+  (from the simulated direction), function, cell_rise/cell_fall and
+  rise/fall_transition (every table entry), internal_power rise/fall_power
+  (every entry; energy from the supply over the edge less static leakage,
+  the rising edge also less C_load*VDD^2), pin capacitance (input charge over
+  an edge / VDD), leakage (cell and per `when` state), max_capacitance and
+  max_transition (the output at max_capacitance, driven at the largest legal
+  input slew, must meet max_transition; limits inside the tables).
 The arc gate: one arc per cell at the middle table point within 5 % or
 2 ps (indep.toml [gate]). Prints `INDEP_CHECKS n` and `INDEP_FAILS n`.
 """
@@ -259,6 +265,24 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
             rep.check(False, f"{tag} {o} function", "output has no function")
             return
         fns[o] = boolfn.compile(ftxt)
+    # area: the layout's boundary (FIXED_BBOX of the .mag beside the netlist's build)
+    mag = ROOT / "build" / "mag" / f"{cell.name}.mag"
+    if "area" not in cell.g.attrs:
+        rep.check(False, f"{tag} area", "missing")
+    elif not mag.exists():
+        rep.check(False, f"{tag} area", f"no layout {mag} to compare with (make mags)")
+    else:
+        bb = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)",
+                       mag.read_text(), re.M)
+        if not bb:
+            rep.check(False, f"{tag} area", f"{mag} has no FIXED_BBOX")
+        else:
+            upu = bractkit.tech()["process"]["magic_units_per_um"]
+            x1, y1, x2, y2 = map(int, bb.groups())
+            a_mag = (x2 - x1) / upu * (y2 - y1) / upu
+            a_lib = float(cell.g.attrs["area"])
+            rep.check(abs(a_mag - a_lib) <= c["area"]["abs_um2"], f"{tag} area",
+                      f"Liberty {a_lib:g} um^2, layout {a_mag:.6g} um^2 ({mag.name} FIXED_BBOX)")
     bench = Bench(tag, cell.name, ports, netlist, model, process, temp, vdd,
                   cell.inputs, cell.outputs)
     span = {e: (th[f"hi_{e}"] - th[f"lo_{e}"]) for e in ("rise", "fall")}

@@ -1,7 +1,5 @@
 //! The one error type of the placer. Every fault is typed; nothing panics on bad input.
 
-use std::path::PathBuf;
-
 #[derive(Debug, thiserror::Error)]
 pub enum PlaceError {
     #[error("{cell}: supply port {name} is missing (ports must end VPWR VGND VPB VNB)")]
@@ -16,8 +14,6 @@ pub enum PlaceError {
     NoOrder { cell: String, what: String },
     #[error("{cell}: placement is infeasible: {what}")]
     Infeasible { cell: String, what: String },
-    #[error("{cell}: solver gave up ({reason}); raise the conflict limit")]
+    #[error("{cell}: solver gave up ({reason}); raise SolveConfig::rlimit (a z3 resource count)")]
     SolverUnknown { cell: String, reason: String },
-    #[error("{path}: {what}")]
-    Io { path: PathBuf, what: String },
 }

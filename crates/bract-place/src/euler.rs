@@ -18,8 +18,9 @@ use crate::netlist::{Finger, NetId};
 /// One column of one row.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Slot {
-    /// Finger `finger` with net `left` on its left and `right` on its right.
-    Fet { finger: usize, gate: NetId, left: NetId, right: NetId },
+    /// Finger `finger` (width `w` nm) with net `left` on its left and
+    /// `right` on its right.
+    Fet { finger: usize, gate: NetId, left: NetId, right: NetId, w: i64 },
     /// No transistor in this row under this gate column.
     Empty { gate: NetId },
 }
@@ -34,17 +35,23 @@ impl Slot {
     /// The same slot mirrored left-right.
     pub fn mirrored(&self) -> Slot {
         match *self {
-            Slot::Fet { finger, gate, left, right } => Slot::Fet { finger, gate, left: right, right: left },
+            Slot::Fet { finger, gate, left, right, w } => Slot::Fet { finger, gate, left: right, right: left, w },
             e => e,
         }
     }
 }
 
+/// May fingers of unequal width share one diffusion region? Not yet: the
+/// drawer draws one finger width per region (see `bract_plan`'s "What the
+/// drawer makes of a plan"), so unequal neighbours break the diffusion.
+pub const SHARE_UNEQUAL_WIDTHS: bool = false;
+
 /// Do two fingers that follow each other in a row (empty slots between
-/// them aside) share one diffusion region?
+/// them aside) share one diffusion region? When the net between them is
+/// the same (and, see [`SHARE_UNEQUAL_WIDTHS`], so is their width).
 pub fn shares(a: &Slot, b: &Slot) -> bool {
     match (a, b) {
-        (Slot::Fet { right, .. }, Slot::Fet { left, .. }) => right == left,
+        (Slot::Fet { right, w: wa, .. }, Slot::Fet { left, w: wb, .. }) => right == left && (SHARE_UNEQUAL_WIDTHS || wa == wb),
         _ => false,
     }
 }
@@ -108,8 +115,8 @@ pub fn row_orders(all: &[Finger], fingers: &[usize], empties: &[NetId], max_brea
                 Item::Fet(f) => {
                     let fg = &all[f];
                     vec![
-                        Slot::Fet { finger: f, gate: fg.gate, left: fg.source, right: fg.drain },
-                        Slot::Fet { finger: f, gate: fg.gate, left: fg.drain, right: fg.source },
+                        Slot::Fet { finger: f, gate: fg.gate, left: fg.source, right: fg.drain, w: fg.w_nm },
+                        Slot::Fet { finger: f, gate: fg.gate, left: fg.drain, right: fg.source, w: fg.w_nm },
                     ]
                 }
                 Item::Empty(g) => vec![Slot::Empty { gate: g }],
@@ -181,6 +188,16 @@ mod tests {
         let o = row_orders(&all, &[0, 1, 2], &[], 1, 1000).unwrap();
         assert!(!o.is_empty());
         assert!(o.iter().all(|s| breaks(s) == 1));
+    }
+
+    #[test]
+    fn unequal_widths_break() {
+        // A series pair whose fingers differ in width: the shared node
+        // cannot be drawn as one region, so the only orders break once.
+        let all = vec![fet(0, 10, 1, 2), Finger { w_nm: 600, ..fet(1, 11, 2, 0) }];
+        assert!(row_orders(&all, &[0, 1], &[], 0, 100).unwrap().is_empty());
+        let o = row_orders(&all, &[0, 1], &[], 1, 100).unwrap();
+        assert!(!o.is_empty() && o.iter().all(|s| breaks(s) == 1));
     }
 
     #[test]

@@ -125,7 +125,7 @@ pub fn candidates(nl: &Netlist, fingers: &[Finger]) -> Result<Vec<Candidate>, Pl
 /// A finger-id-free signature: per slot (gate, left, right, width) or empty.
 fn sig(c: &Candidate, fingers: &[Finger]) -> Vec<(u8, NetId, NetId, NetId, i64)> {
     let s = |x: &Slot| match *x {
-        Slot::Fet { finger, gate, left, right } => (0u8, gate, left, right, fingers[finger].w_nm),
+        Slot::Fet { finger, gate, left, right, .. } => (0u8, gate, left, right, fingers[finger].w_nm),
         Slot::Empty { gate } => (1u8, gate, 0, 0, 0),
     };
     c.p.iter().map(s).chain(c.n.iter().map(s)).collect()

@@ -60,6 +60,9 @@ pub struct SolveStats {
     pub candidates: usize,
     pub posed: usize,
     pub batches: usize,
+    /// Most z3 resource units one batch used (`rlimit count`), against
+    /// the limit [`SolveConfig::rlimit`].
+    pub rlimit_used: u64,
 }
 
 /// The lexicographic cost, in nm (area in nm^2).
@@ -241,8 +244,7 @@ fn solve_batch(
     target: Option<(i64, i64)>, stats: &mut SolveStats,
 ) -> Result<Option<Solution>, PlaceError> {
     let cell = &nl.cell;
-    z3::set_global_param("smt.random_seed", &cfg.seed.to_string());
-    z3::set_global_param("sat.random_seed", &cfg.seed.to_string());
+    seed(cfg.seed);
     let opt = Optimize::new();
     let mut p = Params::new();
     p.set_u32("rlimit", cfg.rlimit);
@@ -610,6 +612,9 @@ fn solve_batch(
         if e.key == "decisions" || e.key.ends_with(" decisions") || e.key == "sat decisions" {
             stats.decisions += v;
         }
+        if e.key == "rlimit count" {
+            stats.rlimit_used = stats.rlimit_used.max(v);
+        }
     }
     stats.batches += 1;
     stats.posed += batch.len();
@@ -728,6 +733,18 @@ pub fn lower_bound(c: &Candidate, d: &Diffusion, nl: &Netlist, r: &Rules) -> (i6
         perim += 2 * ext + sides;
     }
     (area, perim, sites)
+}
+
+/// Set z3's random seeds (process-wide parameters) under a lock, only when
+/// they change, so that solves in several threads do not race on them.
+fn seed(v: u32) {
+    static SEED: std::sync::Mutex<Option<u32>> = std::sync::Mutex::new(None);
+    let mut cur = SEED.lock().unwrap_or_else(|e| e.into_inner());
+    if *cur != Some(v) {
+        z3::set_global_param("smt.random_seed", &v.to_string());
+        z3::set_global_param("sat.random_seed", &v.to_string());
+        *cur = Some(v);
+    }
 }
 
 /// Run `f` in a new z3 context, so that no state of an earlier solve in

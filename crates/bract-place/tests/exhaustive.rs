@@ -3,7 +3,8 @@
 //! For every case, every diffusion order is enumerated without the Euler
 //! step and without z3: all permutations of each row's fingers, both
 //! orientations of each finger, and for every pair of neighbours whose
-//! touching nets agree both choices (share the diffusion or break it); a P
+//! touching nets (and widths, while the drawer needs one width per region)
+//! agree both choices (share the diffusion or break it); a P
 //! order and an N order pair up when their gate sequences agree (one poly
 //! stripe per column). Each pair is measured with plain arithmetic from the
 //! row rules: cell width in sites, output diffusion area and perimeter. The
@@ -24,6 +25,7 @@
 //!
 //! To add a cell with up to four inputs: add one line to `CASES`.
 
+use bract_place::euler::SHARE_UNEQUAL_WIDTHS;
 use bract_place::netlist::{Finger, NetId, Netlist, Role};
 use bract_place::rules::Rules;
 use bract_place::{fold, place_with_rules, solve_cell, SolveConfig};
@@ -42,6 +44,8 @@ const CASES: &[(&str, i64, i64)] = &[
     ("tests/cases/place/NOR2_X1.spice", 3, 3),
     ("tests/cases/place/NAND3_X1.spice", 4, 5),
     ("tests/cases/place/AOI21_X1.spice", 4, 6),
+    ("tests/cases/place/NAND2_UNEQUAL.spice", 4, 5),
+    ("tests/cases/place/NAND4_X1.spice", 5, 7),
 ];
 
 fn root() -> PathBuf {
@@ -83,7 +87,9 @@ fn row_orders(fingers: &[Finger], idx: &[usize]) -> Vec<RowOrder> {
                 let f = &fingers[idx[p]];
                 if flips >> k & 1 == 1 { (idx[p], f.drain, f.source) } else { (idx[p], f.source, f.drain) }
             }).collect();
-            let can: Vec<usize> = (0..n.saturating_sub(1)).filter(|&k| fets[k].2 == fets[k + 1].1).collect();
+            // Sharing needs the same net, and (for the drawer) the same width.
+            let same_w = |k: usize| SHARE_UNEQUAL_WIDTHS || fingers[fets[k].0].w_nm == fingers[fets[k + 1].0].w_nm;
+            let can: Vec<usize> = (0..n.saturating_sub(1)).filter(|&k| fets[k].2 == fets[k + 1].1 && same_w(k)).collect();
             for choice in 0..(1u32 << can.len()) {
                 let mut shared = vec![false; n.saturating_sub(1)];
                 for (b, &k) in can.iter().enumerate() {
@@ -198,55 +204,71 @@ fn brute_force(nl: &Netlist, fingers: &[Finger], r: &Rules) -> ((i64, i64, i64),
     (best.expect("no P/N pair with one gate order"), pairs)
 }
 
-/// Run every case; return one line per disagreement.
+/// Run every case (in parallel threads; z3 contexts are per thread);
+/// return one line per disagreement, in case order.
 fn compare(r: &Rules, g: &Geom, t: &Tech) -> Vec<String> {
+    let results: Vec<(Vec<String>, Vec<String>)> = std::thread::scope(|s| {
+        let hs: Vec<_> = CASES.iter().map(|&case| s.spawn(move || one_case(case, r, g, t))).collect();
+        hs.into_iter().map(|h| h.join().expect("case thread")).collect()
+    });
     let mut bad = Vec::new();
-    for &(path, rows_sites, placed_sites) in CASES {
-        let ckt = bract_spice::read(&root().join(path), t).unwrap_or_else(|e| panic!("{e}"));
-        let nl = Netlist::from_subckt(&ckt).unwrap();
-        let lim = fold::FoldLimits { max_w_p: r.w_max[0], max_w_n: r.w_max[1], w_min: r.w_min, grid: r.grid };
-        let fingers = fold::fold(&nl, &lim).unwrap();
-        let ((area, perim, sites), pairs) = brute_force(&nl, &fingers, r);
-        let rows_cfg = SolveConfig { routing: false, ..Default::default() };
-        let (_, _, rows, rs) = match solve_cell(&ckt, r, &rows_cfg) {
-            Ok(x) => x,
-            Err(e) => {
-                bad.push(format!("{}: rows: {e}", nl.cell));
-                continue;
-            }
-        };
-        let c = rows.cost;
-        println!(
-            "{:<9} brute force {pairs:>5} orders: area {area} nm2 perim {perim} nm {sites} sites | z3 rows: area {} perim {} {} sites ({} candidates, {} ms)",
-            nl.cell, c.out_area, c.out_perim, c.sites, rs.candidates, rs.wall_ms
-        );
-        if (c.out_area, c.out_perim, c.sites) != (area, perim, sites) {
-            bad.push(format!("{}: rows: solver ({}, {}, {} sites) vs brute force ({area}, {perim}, {sites} sites)", nl.cell, c.out_area, c.out_perim, c.sites));
+    for (log, b) in results {
+        for l in log {
+            println!("{l}");
         }
-        if sites != rows_sites {
-            bad.push(format!("{}: rows: expected {rows_sites} sites, brute force {sites}", nl.cell));
-        }
-        let placed = match place_with_rules(&ckt, g, r, &SolveConfig::default()) {
-            Ok(p) => p,
-            Err(e) => {
-                bad.push(format!("{}: place: {e}", nl.cell));
-                continue;
-            }
-        };
-        let p = placed.cost;
-        println!(
-            "{:<9} placed and routed: area {} perim {} {} sites, output li1 {} nm ({} ms, {} conflicts, {} decisions, {} of {} candidates posed)",
-            nl.cell, p.out_area, p.out_perim, p.sites, p.out_wire, placed.stats.wall_ms, placed.stats.conflicts,
-            placed.stats.decisions, placed.stats.posed, placed.stats.candidates
-        );
-        if (p.out_area, p.out_perim, p.sites) < (area, perim, sites) || p.sites < sites {
-            bad.push(format!("{}: placed ({}, {}, {} sites) below the brute force ({area}, {perim}, {sites})", nl.cell, p.out_area, p.out_perim, p.sites));
-        }
-        if p.sites != placed_sites {
-            bad.push(format!("{}: placed in {} sites, expected {placed_sites}", nl.cell, p.sites));
-        }
+        bad.extend(b);
     }
     bad
+}
+
+/// One case: (log lines, disagreements).
+fn one_case((path, rows_sites, placed_sites): (&str, i64, i64), r: &Rules, g: &Geom, t: &Tech) -> (Vec<String>, Vec<String>) {
+    let mut log = Vec::new();
+    let mut bad = Vec::new();
+    let ckt = bract_spice::read(&root().join(path), t).unwrap_or_else(|e| panic!("{e}"));
+    let nl = Netlist::from_subckt(&ckt).unwrap();
+    let lim = fold::FoldLimits { max_w_p: r.w_max[0], max_w_n: r.w_max[1], w_min: r.w_min, grid: r.grid };
+    let fingers = fold::fold(&nl, &lim).unwrap();
+    let ((area, perim, sites), pairs) = brute_force(&nl, &fingers, r);
+    let rows_cfg = SolveConfig { routing: false, ..Default::default() };
+    let (_, _, rows, rs) = match solve_cell(&ckt, r, &rows_cfg) {
+        Ok(x) => x,
+        Err(e) => {
+            bad.push(format!("{}: rows: {e}", nl.cell));
+            return (log, bad);
+        }
+    };
+    let c = rows.cost;
+    log.push(format!(
+        "{:<9} brute force {pairs:>5} orders: area {area} nm2 perim {perim} nm {sites} sites | z3 rows: area {} perim {} {} sites ({} candidates, {} ms)",
+        nl.cell, c.out_area, c.out_perim, c.sites, rs.candidates, rs.wall_ms
+    ));
+    if (c.out_area, c.out_perim, c.sites) != (area, perim, sites) {
+        bad.push(format!("{}: rows: solver ({}, {}, {} sites) vs brute force ({area}, {perim}, {sites} sites)", nl.cell, c.out_area, c.out_perim, c.sites));
+    }
+    if sites != rows_sites {
+        bad.push(format!("{}: rows: expected {rows_sites} sites, brute force {sites}", nl.cell));
+    }
+    let placed = match place_with_rules(&ckt, g, r, &SolveConfig::default()) {
+        Ok(p) => p,
+        Err(e) => {
+            bad.push(format!("{}: place: {e}", nl.cell));
+            return (log, bad);
+        }
+    };
+    let p = placed.cost;
+    log.push(format!(
+        "{:<9} placed and routed: area {} perim {} {} sites, output li1 {} nm ({} ms, {} conflicts, {} decisions, {} of {} candidates posed)",
+        nl.cell, p.out_area, p.out_perim, p.sites, p.out_wire, placed.stats.wall_ms, placed.stats.conflicts,
+        placed.stats.decisions, placed.stats.posed, placed.stats.candidates
+    ));
+    if (p.out_area, p.out_perim, p.sites) < (area, perim, sites) || p.sites < sites {
+        bad.push(format!("{}: placed ({}, {}, {} sites) below the brute force ({area}, {perim}, {sites})", nl.cell, p.out_area, p.out_perim, p.sites));
+    }
+    if p.sites != placed_sites {
+        bad.push(format!("{}: placed in {} sites, expected {placed_sites}", nl.cell, p.sites));
+    }
+    (log, bad)
 }
 
 #[test]

@@ -1,0 +1,4 @@
+# Figures not yet met (test copy: no rows)
+
+| figure | target | now |
+|---|---|---|
