@@ -144,10 +144,15 @@ def sensitize(fn, rel, inputs, when=None):
 
 
 # ---------------------------------------------------------------- bench
+def deck_file(name):
+    return (HERE / name).read_text()
+
+
 class Bench:
     """One instance of the cell, re-used for every point: `alter` sets its
     input waveforms and loads, then a transient (or an op) runs and the
-    point's measurements are taken. One ngspice process, models loaded once."""
+    point's measurements are taken. One ngspice process, models loaded once.
+    The deck text comes from the hand-written deck_*.sp files beside this."""
 
     def __init__(self, title, cell, ports, netlist, model, process, temp, vdd, inputs, outputs):
         self.vdd = vdd
@@ -156,40 +161,30 @@ class Bench:
             self.node[p] = ("vd" if p in POWER_HI else "0" if p in POWER_LO else
                             f"n_{p}".lower())
         self.inputs, self.outputs = inputs, outputs
-        self.lines = [f"* independent bench: {title}",
-                      f".lib {model} {process}", f".temp {temp:g}", ".option nomod",
-                      f".include {netlist}",
-                      f"VDD vd 0 {vdd:g}",
-                      f"XDUT {' '.join(self.node[p] for p in ports)} {cell}"]
-        for p in inputs:
-            self.lines.append(f"VIN_{p} {self.node[p]} 0 PWL(0 0 1 0)")
-        for o in outputs:
-            self.lines.append(f"CL_{o} {self.node[o]} 0 1e-18")
-        self.ctl = ["set num_threads=1"]
+        self.parts = [deck_file("deck_head.sp").format(
+            title=title, model=model, process=process, temp=f"{temp:g}", netlist=netlist,
+            vdd=f"{vdd:g}", dut_nodes=" ".join(self.node[p] for p in ports), cell=cell,
+            input_sources="\n".join(f"VIN_{p} {self.node[p]} 0 PWL(0 0 1 0)" for p in inputs),
+            load_caps="\n".join(f"CL_{o} {self.node[o]} 0 1e-18" for o in outputs))]
 
-    def _set(self, waves, loads):
-        for p in self.inputs:
-            w = waves[p]
-            self.ctl.append(f"alter @vin_{p}[pwl] = [ " +
-                            " ".join(f"{t:.6g} {v:.6g}" for t, v in w) + " ]")
-        for o in self.outputs:
-            self.ctl.append(f"alter cl_{o} = {max(loads.get(o, 0.0), 1e-18):.6g}")
+    def alters(self, waves, loads):
+        lines = [f"alter @vin_{p}[pwl] = [ " +
+                 " ".join(f"{t:.6g} {v:.6g}" for t, v in waves[p]) + " ]" for p in self.inputs]
+        lines += [f"alter cl_{o} = {max(loads.get(o, 0.0), 1e-18):.6g}" for o in self.outputs]
+        return "\n".join(lines)
 
-    def tran(self, waves, loads, tstop, tmax, meas):
-        self._set(waves, loads)
-        self.ctl.append(f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}")
-        for name, text in meas:
-            self.ctl.append(f"meas tran {name} {text}")
+    def point(self, **f):
+        self.parts.append(deck_file("deck_point.sp").format(**f))
 
-    def op(self, levels, lets):
-        self._set({p: [(0, v), (1, v)] for p, v in levels.items()}, {})
-        self.ctl.append("op")
-        for name, expr in lets:
-            self.ctl += [f"let {name} = {expr}", f"print {name}"]
+    def dc(self, code, state, levels):
+        self.parts.append(deck_file("deck_dc.sp").format(
+            code=code, state=state,
+            alters=self.alters({p: [(0, v), (1, v)] for p, v in levels.items()}, {}),
+            output_lets="\n".join(f"let s{code}_{o} = v({self.node[o]})\nprint s{code}_{o}"
+                                   for o in self.outputs)))
 
     def text(self):
-        return "\n".join(self.lines + [".control"] + self.ctl +
-                         ["echo INDEP_END", ".endc", ".end"]) + "\n"
+        return "".join(self.parts) + deck_file("deck_tail.sp")
 
 
 def run_ngspice(deck_text, work, name):
@@ -286,7 +281,6 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
     bench = Bench(tag, cell.name, ports, netlist, model, process, temp, vdd,
                   cell.inputs, cell.outputs)
     span = {e: (th[f"hi_{e}"] - th[f"lo_{e}"]) for e in ("rise", "fall")}
-    levels = sorted({th[x] for x in th if x[:3] in ("out", "lo_", "hi_")})
     sdiv = c["points"].get("step_div", 20)
     settle_mult = c["points"].get("settle_mult", 12)
     points = {}   # n -> point data
@@ -309,19 +303,14 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
         waves = {p: [(0, vdd * v), (1, vdd * v)] for p, v in side.items()}
         waves[r] = [(0, 0.0), (e0, 0.0), (e0 + full["rise"], vdd),
                     (e1, vdd), (e1 + full["fall"], 0.0)]
-        out = bench.node[o]
-        meas = []
         pre = [e0 - w / 100, e1 - w / 100, tstop - w / 100]
-        for i, t in enumerate(pre):
-            meas.append((f"p{n}_lv{i}", f"FIND v({out}) AT={t:.6g}"))
-            meas.append((f"p{n}_id{i}", f"FIND i(vdd) AT={t:.6g}"))
-        for j, lv in enumerate(levels):
-            for cr in (1, 2):
-                meas.append((f"p{n}_c{j}_{cr}", f"WHEN v({out})={vdd * lv:.6g} CROSS={cr}"))
-        for i, t in enumerate((e0, e1)):
-            meas.append((f"p{n}_q{i}", f"INTEG i(vdd) FROM={t:.6g} TO={t + w * 0.97:.6g}"))
-            meas.append((f"p{n}_qi{i}", f"INTEG i(vin_{r}) FROM={t:.6g} TO={t + w * 0.97:.6g}"))
-        bench.tran(waves, {o: load * tc}, tstop, tmax, meas)
+        bench.point(n=n, what=f"{o}<-{r} slew {slew:g} load {load:g}", rel=r, out=bench.node[o],
+                    e0=f"{e0:.6g}", e1=f"{e1:.6g}", end0=f"{e0 + w * 0.97:.6g}",
+                    end1=f"{e1 + w * 0.97:.6g}", tmax=f"{tmax:.6g}", tstop=f"{tstop:.6g}",
+                    pre0=f"{pre[0]:.6g}", pre1=f"{pre[1]:.6g}", pre2=f"{pre[2]:.6g}",
+                    alters=bench.alters(waves, {o: load * tc}),
+                    **{f"v_{k}_{e}": f"{vdd * th[f'{k}_{e}']:.6g}"
+                       for k in ("out", "lo", "hi") for e in ("rise", "fall")})
         points[n] = dict(o=o, r=r, slew=slew, load=load, full=full, edges=(e0, e1), w=w,
                          why=why)
         return n
@@ -382,9 +371,8 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
     leakk = []
     for code in range(2 ** len(cell.inputs)):
         env = {p: (code >> i) & 1 for i, p in enumerate(cell.inputs)}
-        bench.op({p: vdd * v for p, v in env.items()},
-                 [(f"s{code}_leak", "i(vdd)")] +
-                 [(f"s{code}_{o}", f"v({bench.node[o]})") for o in cell.outputs])
+        bench.dc(code, " ".join(f"{p}={v}" for p, v in env.items()),
+                 {p: vdd * v for p, v in env.items()})
         leakk.append((code, env))
 
     name = re.sub(r"\W", "_", f"{Path(path).stem}_{cell.name}")
@@ -412,10 +400,9 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
             frac = th[f"in_{in_edge}"] if in_edge == "rise" else 1 - th[f"in_{in_edge}"]
             t_in = t_e + d["full"][in_edge] * frac
 
-            def cross(level):
-                return val(f"p{n}_c{levels.index(level)}_{e + 1}")
-            t50 = cross(th[f"out_{oe}"])
-            tlo, thi = cross(th[f"lo_{oe}"]), cross(th[f"hi_{oe}"])
+            x = oe[0]
+            t50 = val(f"p{n}_mid_{x}_{e + 1}")
+            tlo, thi = val(f"p{n}_lo_{x}_{e + 1}"), val(f"p{n}_hi_{x}_{e + 1}")
             q, qi = val(f"p{n}_q{e}"), val(f"p{n}_qi{e}")
             i_before, i_after = val(f"p{n}_id{e}"), val(f"p{n}_id{e + 1}")
             if None in (t50, tlo, thi, q, qi, i_before, i_after):

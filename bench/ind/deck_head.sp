@@ -1,0 +1,14 @@
+* Independent bench deck (bench/ind): {title}
+* One instance of the extracted cell, its own supply; every table point is
+* one step of the .control block below (alter the sources and the load, run,
+* measure). Written by hand; indep.py fills the {{braced}} fields.
+.lib {model} {process}
+.temp {temp}
+.option nomod
+.include {netlist}
+VDD vd 0 {vdd}
+XDUT {dut_nodes} {cell}
+{input_sources}
+{load_caps}
+.control
+set num_threads=1

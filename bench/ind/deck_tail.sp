@@ -1,0 +1,3 @@
+echo INDEP_END
+.endc
+.end
