@@ -15,7 +15,7 @@ export PYTHONPATH := $(ROOT)/scripts
 export OMP_NUM_THREADS := 1
 export TMPDIR := /tmp
 
-.PHONY: lib test tool mags
+.PHONY: lib test tool mags update-lib
 .DEFAULT_GOAL := lib
 
 tool:
@@ -40,6 +40,11 @@ mags: tool
 
 # lib: every view of every cell, into build/lib (lib/ holds the committed copies).
 lib: mags $(LIB_VIEWS)
+
+# update-lib: after a reviewed change of a cell, copy the fresh views into
+# lib/ for commit; the checks then compare every later build with them.
+update-lib: lib
+	cp $(BUILD)/lib/bract.lef $(BUILD)/lib/bract__*.lib $(BUILD)/lib/bract.v $(ROOT)/lib/
 
 test:
 	$(PYTHON) $(ROOT)/tests/run.py

@@ -6,7 +6,6 @@
 #   make char-check  regenerated Liberty vs lib/*.lib (1% or an absolute floor per kind),
 #                    Verilog vs Liberty, OpenSTA reads every Liberty and times INV_X1
 #   make char-converge  the tables do not move with 10x tighter tolerances
-#   make char-commit copy build/lib views of this area into lib/ (by hand, after review)
 CHAR        := $(ROOT)/char
 CHAR_OUT    := $(BUILD)/char
 CHAR_JOBS   ?= 2
@@ -21,7 +20,7 @@ CHAR_PY      = $(PYTHON) $(CHAR)
 
 LIB_VIEWS += $(CHAR_LIBS) $(CHAR_VLOG)
 
-.PHONY: liberty verilog char-check char-regen char-json char-commit char-verilog char-sta \
+.PHONY: liberty verilog char-check char-regen char-json char-verilog char-sta \
         char-edges char-converge
 
 # One characterization run per (corner, cell): models loaded once, the 7x7 sweep inside.
@@ -85,5 +84,3 @@ char-converge:
 
 char-check: char-regen char-verilog char-sta char-edges
 
-char-commit: verilog
-	cp $(CHAR_LIBS) $(CHAR_VLOG) $(ROOT)/lib/

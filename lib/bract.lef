@@ -22,9 +22,9 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 1.195 0.415 1.365 ;
-        RECT 0.155 1.165 0.325 1.195 ;
-        RECT 0.155 1.365 0.325 1.785 ;
+        RECT 0.545 1.535 0.875 1.705 ;
+        RECT 0.635 1.165 0.805 1.535 ;
+        RECT 0.635 1.705 0.805 1.785 ;
     END
   END A
   PIN Y
@@ -32,7 +32,7 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.610 0.290 0.805 3.020 ;
+        RECT 0.155 0.290 0.350 3.020 ;
     END
   END Y
   PIN VPWR
@@ -73,8 +73,8 @@ MACRO INV_X1
     LAYER li1 ;
       RECT 0.000 -0.085 0.960 0.085 ;
       RECT 0.000 3.245 0.960 3.415 ;
-      RECT 0.180 0.085 0.350 0.960 ;
-      RECT 0.180 2.010 0.350 3.245 ;
+      RECT 0.615 0.085 0.785 0.960 ;
+      RECT 0.615 2.010 0.785 3.245 ;
   END
 END INV_X1
 
