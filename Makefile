@@ -27,11 +27,14 @@ $(BUILD)/tech.tcl: $(ROOT)/tech/sky130_hs.toml tool
 	@mkdir -p $(BUILD)
 	$(BRACT) tech --tcl > $@
 
+# bract rewrites every file it makes; written to mag.new first, only a .mag whose text changed
+# is copied, so the views of an unchanged cell stay up to date.
 mags: tool
-	@mkdir -p $(MAG)
-	for c in $(CELLS); do $(BRACT) cell $(ROOT)/cells/$$c.spice -o $(MAG) || exit 1; done
-	$(BRACT) tap -o $(MAG)
-	$(BRACT) fill -o $(MAG)
+	@rm -rf $(MAG).new; mkdir -p $(MAG) $(MAG).new
+	for c in $(CELLS); do $(BRACT) cell $(ROOT)/cells/$$c.spice -o $(MAG).new || exit 1; done
+	$(BRACT) tap -o $(MAG).new
+	$(BRACT) fill -o $(MAG).new
+	@for f in $(MAG).new/*.mag; do cmp -s $$f $(MAG)/$${f##*/} || cp $$f $(MAG)/; done
 
 -include $(ROOT)/signoff/signoff.mk
 -include $(ROOT)/extract/extract.mk

@@ -15,7 +15,8 @@ CHAR_TT     := tt_025C_1v80
 CHAR_LIBS   := $(foreach k,$(CORNERS),$(BUILD)/lib/bract__$(k).lib)
 CHAR_VLOG   := $(BUILD)/lib/bract.v
 CHAR_JSON   := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(CHAR_OUT)/$(k)/$(c).json))
-CHAR_SIM    := $(CHAR)/characterize.py $(CHAR)/charlib.py $(CHAR)/corners.toml
+CHAR_SIM    := $(CHAR)/characterize.py $(CHAR)/charlib.py $(CHAR)/corners.toml \
+               $(ROOT)/scripts/spicenet.py
 CHAR_PY      = $(PYTHON) $(CHAR)
 
 LIB_VIEWS += $(CHAR_LIBS) $(CHAR_VLOG)
@@ -35,8 +36,9 @@ $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(CHAR_OUT)/$(k)/$(c).json: $
 
 char-json: $(CHAR_JSON)
 
+# The LEF gives each cell's area.
 $(BUILD)/lib/bract__%.lib: $(foreach c,$(CELLS),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py \
-                           $(CHAR)/charlib.py $(CHAR)/corners.toml | $(CHAR_LEF)
+                           $(CHAR)/charlib.py $(CHAR)/corners.toml $(CHAR_LEF) $(ROOT)/scripts/lefread.py
 	@$(CHAR_PY)/liberty.py --corner $* --char $(CHAR_OUT)/$* --cells $(CELLS) --lef $(CHAR_LEF) \
 	  --phys $(PHYS) --out $@
 

@@ -17,7 +17,10 @@ What is measured (thresholds from corners.toml [measure]):
   transition  output 20% -> 80% (rise) or 80% -> 20% (fall)
   energy      E_vpwr = vdd * charge drawn from VPWR (VPWR and VPB share the
               source) from t = 0 until the output has settled to within
-              settle_pct of vdd of its final DC level, minus the leakage energy over that time
+              settle_pct of vdd of its final DC level or the input ramp has
+              ended, whichever is later (at slow slews the rest of the ramp
+              pushes charge back into VPWR through the pFET gate), minus the
+              leakage energy over that time
               (the leakage of the starting input state before the output 50%
               crossing, of the final state after it).  Liberty internal
               energy: fall = E_vpwr; rise = E_vpwr - C_load * vdd * dV_out
@@ -48,6 +51,8 @@ SIM = {"reltol": 1e-5, "abstol": 1e-15, "vntol": 1e-7, "chgtol": 1e-18, "trtol":
 STEPS_PER_WINDOW = 50          # tmax = window / 50; edges are resolved by LTE control
 METHOD = "gear"                # integration: trap rang in the input current at 0.3 V
 RAMP_SEGMENTS = 20             # the input ramp as 20 PWL pieces (breakpoints)
+# Values printed per transient (ngspice `meas` results and the window end te).
+MEASURED = ("ta", "ty", "tlo", "thi", "ts", "te", "vy0", "vye", "q", "qin")
 
 
 def deck(cell, corner, netlist, kit, points, tight=1.0):
@@ -129,13 +134,19 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
             w(f"meas tran tlo when v(y)={vdd * lo:.9g} {oe}=1")
             w(f"meas tran thi when v(y)={vdd * hi:.9g} {oe}=1")
             w(f"meas tran ts when v(y)=$settle_{oe} {oe}=1")
-            w("meas tran ip find i(vpwr) at=0")
+            # The energy window ends when the output has settled or the input
+            # ramp has ended, whichever is later: at slow slews the rest of the
+            # ramp still moves charge (back into VPWR through the pFET gate).
+            w("let te = ts")
+            w(f"if te lt {t0 + ramp:.9e}")
+            w(f"let te = {t0 + ramp:.9e}")
+            w("end")
             w("meas tran vy0 find v(y) at=0")
-            w("meas tran vys find v(y) at=$&ts")
-            w("meas tran q integ i(vpwr) from=0 to=$&ts")
-            w("meas tran qin integ i(vin) from=0 to=$&ts")
+            w("meas tran vye find v(y) at=$&te")
+            w("meas tran q integ i(vpwr) from=0 to=$&te")
+            w("meas tran qin integ i(vin) from=0 to=$&te")
             w(f"echo @TR {i} {j} {edge}")
-            for v in ("ta", "ty", "tlo", "thi", "ts", "ip", "vy0", "vys", "q", "qin"):
+            for v in MEASURED:
                 w(f"print {v}")   # one by one: a missing vector voids a whole print
             w("echo @/")
     w("echo @END")
@@ -222,12 +233,11 @@ def run(args):
     T = {k: [[None] * n2 for _ in range(n1)] for k in
          ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     cap = {"rise": [], "fall": []}
-    need = ("ta", "ty", "tlo", "thi", "ts", "ip", "vy0", "vys", "q", "qin")
     settle_limit = meas["settle_pct"] / 100.0
     for (i, j, s, c) in pts:
         for edge in ("rise", "fall"):
             d = res.get(("TR", i, j, edge), {})
-            miss = [k for k in need if k not in d]
+            miss = [k for k in MEASURED if k not in d]
             if miss:
                 why = (f"the output did not settle within window_ns={corner['window_ns']}"
                        if "ts" in miss else "ngspice did not measure them")
@@ -246,9 +256,9 @@ def run(args):
                 sys.exit(f"char: bad transition at slew={s} load={c} output {oe}: {trans}")
             pre = leak[0] if edge == "rise" else leak[1]
             post = leak[1] if edge == "rise" else leak[0]
-            e_vpwr = -d["q"] * vdd - pre * d["ty"] - post * (d["ts"] - d["ty"])
+            e_vpwr = -d["q"] * vdd - pre * d["ty"] - post * (d["te"] - d["ty"])
             if oe == "rise":
-                e_int = e_vpwr - c * 1e-12 * vdd * (d["vys"] - d["vy0"])
+                e_int = e_vpwr - c * 1e-12 * vdd * (d["vye"] - d["vy0"])
             else:
                 e_int = e_vpwr
             qin = -d["qin"] if edge == "rise" else d["qin"]
@@ -273,7 +283,7 @@ def run(args):
         "index_2_pf": loads,
         "points": "edges" if args.points == "edges" else "all",
         "tables": T,
-        # pF; None when not measured (edges-only runs still fill these)
+        # pF: the mean over the simulated points (all, or the four extremes)
         "rise_capacitance_pf": sum(cap["rise"]) / len(cap["rise"]) * 1e12,
         "fall_capacitance_pf": sum(cap["fall"]) / len(cap["fall"]) * 1e12,
         "leakage_nw": {f"{info['inputs'][0]}={a}": leak[a] * 1e9 for a in (0, 1)},

@@ -5,7 +5,6 @@ checks.  Corner values come only from char/corners.toml.
 """
 import math
 import os
-import re
 import sys
 import tomllib
 from decimal import Decimal
@@ -13,6 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ROOT / "char" / "corners.toml"
+sys.path.insert(0, str(ROOT / "scripts"))
+import spicenet  # noqa: E402
 
 # Logic cells: pins and function.  The characterizer checks the function
 # against a DC simulation of the netlist before it characterizes anything.
@@ -55,35 +56,18 @@ def num(v, sig=7):
     return s
 
 
-def lef_sizes(path):
-    """{macro: (width, height)} from the MACRO ... SIZE w BY h lines of a LEF."""
-    sizes, cur = {}, None
-    for line in Path(path).read_text().splitlines():
-        t = line.split()
-        if len(t) >= 2 and t[0] == "MACRO":
-            cur = t[1]
-        elif cur and len(t) >= 4 and t[0] == "SIZE" and t[2] == "BY":
-            sizes[cur] = (float(t[1]), float(t[3].rstrip(";")))
-        elif cur and len(t) >= 2 and t[0] == "END" and t[1] == cur:
-            cur = None
-    return sizes
-
-
 def subckt_ports(netlist, cell):
-    """Port names of `.subckt cell ...` in a SPICE file (continuation lines too)."""
-    text = Path(netlist).read_text()
-    lines, buf = [], None
-    for raw in text.splitlines():
-        if raw.startswith("+") and buf is not None:
-            buf += " " + raw[1:]
-            continue
-        if buf is not None:
-            lines.append(buf)
-        buf = raw
-    if buf is not None:
-        lines.append(buf)
-    for ln in lines:
-        t = ln.split()
-        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
-            return [x for x in t[2:] if "=" not in x]
-    sys.exit(f"char: no .subckt {cell} in {netlist}")
+    """Port names of `.subckt cell ...` in a SPICE file."""
+    sub = spicenet.subckts(netlist).get(cell)
+    if sub is None:
+        sys.exit(f"char: no .subckt {cell} in {netlist}")
+    return sub["ports"]
+
+
+def finish(faults, summary, checked):
+    """The end of a characterization check: a `FAULT` line per fault, then the
+    summary marker; exit 1 on any fault or when nothing was checked."""
+    for f in faults:
+        print("FAULT", f)
+    print(summary)
+    sys.exit(1 if faults or not checked else 0)

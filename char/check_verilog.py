@@ -27,6 +27,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import charlib  # noqa: E402
 import libparse  # noqa: E402
 
 PATH = re.compile(r"//\s*(\w+)\s*->\s*(\w+):\s*input transition\s+([-0-9.eE+]+)\s*ns,\s*"
@@ -151,10 +152,7 @@ endmodule
                           f"({len(mine)} vs {len(other)} lines): {bad}")
         else:
             print(f"ok  {a.verilog} equals {a.same_as} except the specify numbers")
-    for f in faults:
-        print("FAULT", f)
-    print(f"VERILOG_CHECK {npaths} paths, {len(faults)} faults")
-    sys.exit(1 if faults or npaths == 0 else 0)
+    charlib.finish(faults, f"VERILOG_CHECK {npaths} paths, {len(faults)} faults", npaths)
 
 
 if __name__ == "__main__":

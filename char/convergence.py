@@ -146,10 +146,7 @@ def main():
     for rec in recs:   # every corner: at 1.8 V the [0][0] entries sit on the 0.5 ps floor
         if not selftest(rec):
             faults.append(f"{rec['corner']}: the gate's edge cases went wrong (see EDGE lines)")
-    for f in faults:
-        print("FAULT", f)
-    print(f"CONVERGE {npts} points, {len(faults)} faults")
-    sys.exit(1 if faults or npts == 0 else 0)
+    charlib.finish(faults, f"CONVERGE {npts} points, {len(faults)} faults", npts)
 
 
 if __name__ == "__main__":

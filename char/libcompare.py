@@ -26,7 +26,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import libparse  # noqa: E402
-from libparse import Attr, Group  # noqa: E402
+from libparse import Group  # noqa: E402
 
 REL = 0.01
 FLOOR = {"delay": 0.0005, "transition": 0.0005, "power": 1e-6,

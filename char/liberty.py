@@ -18,6 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import charlib  # noqa: E402
+import lefread  # noqa: E402
 from charlib import num  # noqa: E402
 
 PG = {  # pg_pin attributes per supply pin name
@@ -75,8 +76,9 @@ def write(corner, records, sizes, phys_pins, meas):
     w(f"   index_1 input transition (ns): {', '.join(num(x) for x in s)}")
     w(f"   index_2 output load (pF): {', '.join(num(x) for x in l)}")
     w("   Internal energy (pJ) per output edge: energy from VPWR (with VPB) until the output is")
-    w(f"   within {num(meas['settle_pct'])}% of VPWR of its DC level, less leakage; the rising edge")
-    w("   also less C_load * VPWR * dV (switching energy, which STA adds as 1/2 C V^2 per edge).")
+    w(f"   within {num(meas['settle_pct'])}% of VPWR of its DC level or the input ramp has ended,")
+    w("   whichever is later, less leakage; the rising edge also less C_load * VPWR * dV")
+    w("   (switching energy, which STA adds as 1/2 C V^2 per edge).")
     w("   Pin capacitance: input charge over the same window / VPWR, mean over the table.")
     w("   Leakage: VPWR * I(VPWR) at DC per input state; cell_leakage_power is their mean. */")
     w(f"library (\"bract__{name}\") {{")
@@ -214,7 +216,7 @@ def main():
         recs[cell] = r
     if not Path(a.lef).exists():
         sys.exit(f"liberty: LEF {a.lef} missing (make lef)")
-    sizes = charlib.lef_sizes(a.lef)
+    sizes = {m: (w, h) for m, (_, w, h) in lefread.macros(a.lef).items()}
     phys = {}
     for cell in a.phys:
         ports = charlib.subckt_ports(Path(a.schem) / f"{cell}.spice", cell)

@@ -27,6 +27,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import charlib  # noqa: E402
 import libparse  # noqa: E402
 
 POINT = (3, 3)
@@ -132,14 +133,11 @@ def main():
     a = ap.parse_args()
     work = Path(a.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    total = 0
+    faults = []
     for p in a.libs:
-        f = check(str(Path(p).resolve()), str(Path(a.netlist).resolve()), work)
-        for x in f:
-            print(f"FAULT {Path(p).name}: {x}")
-        total += len(f)
-    print(f"STA_CHECK {len(a.libs)} files, {total} faults")
-    sys.exit(1 if total or not a.libs else 0)
+        faults += [f"{Path(p).name}: {x}"
+                   for x in check(str(Path(p).resolve()), str(Path(a.netlist).resolve()), work)]
+    charlib.finish(faults, f"STA_CHECK {len(a.libs)} files, {len(faults)} faults", a.libs)
 
 
 if __name__ == "__main__":

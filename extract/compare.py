@@ -59,7 +59,7 @@ def bench(cname, cells, work):
             m.append(f"meas tran v{k}_{i} FIND v(y{i}) AT={t - w / 100:.6g}")
         lines += m
         want += [x.split()[2] for x in m]
-    lines += ["echo BENCH_END", ".endc", ".end"]
+    lines += [f"echo {spicekit.END}", ".endc", ".end"]
     vals = spicekit.run("\n".join(lines) + "\n", work, f"compare_{cname}", want)
     out = {}
     for i, (cell, net) in enumerate(cells):

@@ -16,8 +16,10 @@ KIT_INV   := sky130_fd_sc_hs__inv_1
 KIT_PINS  := A Y VPWR VGND VPB VNB
 PEX_NETS  := $(foreach c,$(CELLS),$(PEX)/$(c).spice)
 KIT_NET   := $(PEX)/kit/$(KIT_INV).spice
-PEX_DEPS  := $(ROOT)/extract/pex.py $(ROOT)/extract/pex.tcl
-CORNER_LIBS := $(foreach k,tt_025C_1v80 ss_100C_1v60 tt_025C_0v30,$(ROOT)/lib/bract__$(k).lib)
+PEX_DEPS  := $(ROOT)/extract/pex.py $(ROOT)/extract/pex.tcl $(ROOT)/signoff/run_magic.sh \
+             $(ROOT)/scripts/spicenet.py
+# The committed Liberty of every corner; CORNERS (char/char.mk) is read from char/corners.toml.
+CORNER_LIBS = $(foreach k,$(CORNERS),$(ROOT)/lib/bract__$(k).lib)
 
 .PHONY: pex funcsim indep report figures
 pex: $(PEX_NETS) $(KIT_NET)

@@ -24,6 +24,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
 import compare  # noqa: E402
+import lefread  # noqa: E402
 
 ROOT = bractkit.ROOT
 F_WIDTH_KIT = "INV_X1 width vs sky130_fd_sc_hs__inv_1"
@@ -40,12 +41,10 @@ def mag_width(path, units_per_um):
 
 
 def lef_width(path, macro):
-    text = Path(path).read_text()
-    m = re.search(r"MACRO\s+%s\s*\n(.*?)END\s+%s" % (re.escape(macro), re.escape(macro)), text, re.S)
-    if not m:
-        sys.exit(f"FAIL figures: no MACRO {macro} in {path}")
-    s = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1))
-    return float(s.group(1))
+    m = lefread.macros(path).get(macro)
+    if m is None:
+        sys.exit(f"FAIL figures: no MACRO {macro} with a SIZE in {path}")
+    return m[1]
 
 
 def unmet_rows(path):

@@ -4,7 +4,7 @@
     funcsim.py [--cells INV_X1 ...] [--pex build/pex] [--model lib/bract.v]
     funcsim.py --gate-cases tests/cases/bench/swing_cases.txt
 
-For every corner of extract/funcsim.toml (values from char/corners.toml),
+For every corner of char/corners.toml (hold times from extract/funcsim.toml),
 one ngspice process (models loaded once) simulates every cell's extracted
 netlist (build/pex/<CELL>.spice) through all input vectors in Gray-code
 order, holding each long enough to settle, with a capacitive load on each
@@ -129,7 +129,7 @@ def deck(cells, cname, process, temp, vdd, hold, c, work):
     for ci, k, o, m, s, nd, ts, tset in samples:
         lines.append(f"meas tran {m} FIND v({nd}) AT={ts:.6g}")
         lines.append(f"meas tran {s} FIND v({nd}) AT={tset:.6g}")
-    lines += ["echo BENCH_END", ".endc", ".end"]
+    lines += [f"echo {spicekit.END}", ".endc", ".end"]
     return "\n".join(lines) + "\n", samples
 
 
@@ -138,7 +138,7 @@ def main():
     ap.add_argument("--cells", nargs="+")
     ap.add_argument("--pex", default=str(ROOT / "build" / "pex"))
     ap.add_argument("--model", default=str(ROOT / "lib" / "bract.v"))
-    ap.add_argument("--corners", help="comma list (default: funcsim.toml)")
+    ap.add_argument("--corners", help="comma list (default: every corner of char/corners.toml)")
     ap.add_argument("--work", default=str(ROOT / "build" / "funcsim"))
     ap.add_argument("--corners-toml", default=str(spicekit.CORNERS))
     ap.add_argument("--hold-scale", type=float, default=1.0,
@@ -173,9 +173,11 @@ def main():
                   for v, w in zip(vecs, want)))
         cells.append((cell, net, ins, outs, vecs, want))
     fails = checked = 0
-    corners = a.corners.split(",") if a.corners else c["corners"]
+    corners = a.corners.split(",") if a.corners else spicekit.corner_names(a.corners_toml)
     for cname in corners:
         process, temp, vdd = spicekit.corner(cname, a.corners_toml)
+        if cname not in c["hold_s"]:
+            sys.exit(f"FAIL: corner {cname} has no hold time in {CONF} [hold_s]")
         hold = c["hold_s"][cname] * a.hold_scale
         text, samples = deck([x[:5] for x in cells], cname, process, temp, vdd, hold, c, work)
         vals = spicekit.run(text, work, f"funcsim_{cname}",

@@ -22,31 +22,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
+import spicenet  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+MAGIC = bractkit.ROOT / "signoff" / "run_magic.sh"   # Magic in batch with the kit's rc file
 MODES = {"rc": "", "c": ".conly"}
 
 
-def subckt_ports(spice_text, cell):
-    """Ports of `.subckt cell ...` (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", spice_text)
-    for line in text.splitlines():
-        f = line.split()
-        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == cell:
-            return [p for p in f[2:] if "=" not in p]
-    return None
-
-
-def devices(spice_text):
-    """Sorted list of the transistor model names of X lines."""
-    out = []
-    for line in re.sub(r"\n\+", " ", spice_text).splitlines():
-        f = line.split()
-        if f and f[0][:1] in "xX":
-            models = [t for t in f[1:] if t.startswith("sky130_fd_pr__")]
-            if models:
-                out.append(models[0])
-    return sorted(out)
+def ports_devices(spice_text, cell):
+    """(ports, sorted transistor model names) of `.subckt cell`, or (None, None)."""
+    sub = spicenet.parse(spice_text).get(cell)
+    if sub is None:
+        return None, None
+    models = [next((t for t in e[1:] if t.startswith("sky130_fd_pr__")), None)
+              for e in sub["elements"] if e[0][:1] in "xX"]
+    return sub["ports"], sorted(m for m in models if m)
 
 
 def canonical(text, cell, ports):
@@ -80,12 +70,10 @@ def canonical(text, cell, ports):
 
 
 def run_magic(cell, src, work, mode, out):
-    kit = bractkit.require_kit()
     env = dict(os.environ, PEX_CELL=cell, PEX_SRC=str(src), PEX_WORK=str(work),
                PEX_MODE=mode, PEX_OUT=str(out))
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile",
-           str(kit / "libs.tech/magic/sky130A.magicrc"), str(HERE / "pex.tcl")]
-    r = subprocess.run(cmd, env=env, cwd=work, capture_output=True, text=True)
+    r = subprocess.run([str(MAGIC), str(HERE / "pex.tcl")], env=env, cwd=work,
+                       capture_output=True, text=True)
     log = r.stdout + r.stderr
     (work / f"magic_{mode}.log").write_text(log)
     ok = re.search(r"^PEX_OK %s %s " % (re.escape(cell), mode), log, re.M)
@@ -112,11 +100,9 @@ def main():
         sys.exit(f"pex: FAIL {a.cell}: {src} does not exist")
     sch_devs = None
     if a.schematic:
-        sch = Path(a.schematic).read_text()
-        ports = subckt_ports(sch, a.cell)
+        ports, sch_devs = ports_devices(Path(a.schematic).read_text(), a.cell)
         if not ports:
             sys.exit(f"pex: FAIL no .subckt {a.cell} in {a.schematic}")
-        sch_devs = devices(sch)
     elif a.ports:
         ports = a.ports.split()
     else:
@@ -130,13 +116,12 @@ def main():
             raw.unlink()
         run_magic(a.cell, src, work, mode, raw)
         text = raw.read_text()
-        got = subckt_ports(text, a.cell)
+        got, devs = ports_devices(text, a.cell)
         if got is None:
             sys.exit(f"pex: FAIL {a.cell} {mode}: no .subckt {a.cell} in Magic's netlist")
         if sorted(got) != sorted(ports):
             sys.exit(f"pex: FAIL {a.cell} {mode}: extracted ports {got} != pins {ports} "
                      "(a pin label or port is missing or extra)")
-        devs = devices(text)
         if not devs:
             sys.exit(f"pex: FAIL {a.cell} {mode}: no transistors extracted")
         if sch_devs is not None and devs != sch_devs:

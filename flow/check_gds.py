@@ -14,7 +14,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-DIFF, POLY = (65, 20), (66, 20)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from bractkit import gds_layer  # noqa: E402
+
+DIFF, POLY = gds_layer("diff"), gds_layer("poly")
 
 
 def layer_regions(layout, cell):

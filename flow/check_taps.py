@@ -21,19 +21,7 @@ import sys
 from pathlib import Path
 
 import bractkit
-
-
-def lef_macros(path):
-    """{name: (class, width, height)} of a LEF's macros."""
-    text = Path(path).read_text()
-    out = {}
-    for m in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", text, re.S | re.M):
-        body = m.group(2)
-        cls = re.search(r"^\s*CLASS\s+([^;]+);", body, re.M)
-        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body, re.M)
-        out[m.group(1)] = (" ".join(cls.group(1).split()) if cls else "",
-                           float(size.group(1)), float(size.group(2)))
-    return out
+import lefread
 
 
 def def_placement(path):
@@ -51,7 +39,7 @@ def def_placement(path):
 
 
 def check(lef, deff, limit):
-    macros = lef_macros(lef)
+    macros = lefread.macros(lef)
     _, rows, comps = def_placement(deff)
     orient_of = {round(y, 4): o for y, o in rows}
     height = {round(macros[m][2], 4) for _, m, *_ in comps if m in macros}

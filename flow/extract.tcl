@@ -1,6 +1,6 @@
 # Extract the merged block GDS for LVS (devices and connectivity, no parasitics).
 # Run from the output folder (ext2spice reads the .ext files of the current folder):
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/extract.tcl
+# signoff/run_magic.sh flow/extract.tcl
 # Environment: FLOW_GDS (merged GDS), FLOW_TOP, FLOW_SPICE (output netlist).
 # Prints EXTRACT_OK / EXTRACT_ERROR.
 foreach v {FLOW_GDS FLOW_TOP FLOW_SPICE} {

@@ -69,4 +69,4 @@ block-figures:
 
 block-damage:
 	@$(KIT)
-	@$(FLOW_ENV) $(PYTHON) $(ROOT)/tests/cases/block/damage.py $(BLOCK_DAMAGE)
+	@$(FLOW_ENV) $(PYTHON) $(ROOT)/flow/damage.py $(BLOCK_DAMAGE)

@@ -1,5 +1,5 @@
 # Merge the routed DEF with the real cell layouts (.mag) into one GDS.
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/merge.tcl
+# signoff/run_magic.sh flow/merge.tcl
 # Environment: FLOW_TLEF (kit tech LEF: vias and layers of the routing),
 #   FLOW_MAG (folder of our .mag cells), FLOW_DEF (routed DEF), FLOW_TOP,
 #   FLOW_CELLS (cell names to load from FLOW_MAG), FLOW_GDS (output).

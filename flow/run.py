@@ -35,6 +35,7 @@ ROOT = bractkit.ROOT
 BUILD = ROOT / "build"
 FLOW = ROOT / "flow"
 SIGNOFF = ROOT / "signoff"
+MAGIC = SIGNOFF / "run_magic.sh"   # Magic in batch with the kit's rc file
 
 
 def env_path(name, default):
@@ -199,9 +200,7 @@ def step_gds(a):
     gds.unlink(missing_ok=True)
     env = {"FLOW_TLEF": str(tlef()), "FLOW_MAG": str(MAG), "FLOW_DEF": str(d), "FLOW_TOP": top(),
            "FLOW_CELLS": " ".join(cells), "FLOW_GDS": str(gds)}
-    text, _ = run(["magic", "-dnull", "-noconsole", "-rcfile",
-                   str(kit() / "libs.tech/magic/sky130A.magicrc"), str(FLOW / "merge.tcl")],
-                  OUT / "merge.log", env, cwd=OUT)
+    text, _ = run([str(MAGIC), str(FLOW / "merge.tcl")], OUT / "merge.log", env, cwd=OUT)
     for m in re.findall(r"^(MERGE_\w+ .*)$", text, re.M):
         print(m)
     if "MERGE_ERROR" in text or not re.search(r"^MERGE_OK ", text, re.M):
@@ -250,9 +249,8 @@ def step_lvs(a):
     for f in out.glob("*"):
         f.unlink()
     lay = out / f"{top()}.spice"
-    text, _ = run(["magic", "-dnull", "-noconsole", "-rcfile",
-                   str(kit() / "libs.tech/magic/sky130A.magicrc"), str(FLOW / "extract.tcl")],
-                  out / "extract.log", {"FLOW_GDS": str(gds), "FLOW_TOP": top(), "FLOW_SPICE": str(lay)}, cwd=out)
+    text, _ = run([str(MAGIC), str(FLOW / "extract.tcl")], out / "extract.log",
+                  {"FLOW_GDS": str(gds), "FLOW_TOP": top(), "FLOW_SPICE": str(lay)}, cwd=out)
     for m in re.findall(r"^(EXTRACT_\w+ .*)$", text, re.M):
         print(m)
     if "EXTRACT_ERROR" in text or not re.search(r"^EXTRACT_OK ", text, re.M) or not lay.exists():

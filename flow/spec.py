@@ -30,13 +30,7 @@ def corner_names():
     """Liberty corner names, as char/corners.toml defines them."""
     import tomllib
     with open(CORNERS, "rb") as f:
-        d = tomllib.load(f)
-    c = d.get("corner", d.get("corners"))
-    if isinstance(c, dict):
-        return list(c)
-    if isinstance(c, list):
-        return [e["name"] for e in c]
-    sys.exit(f"{CORNERS}: no [corner.<name>] tables or [[corner]] list with name keys")
+        return [c["name"] for c in tomllib.load(f)["corner"]]
 
 
 def rc_file(kit, rc):

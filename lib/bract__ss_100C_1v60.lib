@@ -6,8 +6,9 @@
    index_1 input transition (ns): 0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2
    index_2 output load (pF): 0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12
    Internal energy (pJ) per output edge: energy from VPWR (with VPB) until the output is
-   within 0.1% of VPWR of its DC level, less leakage; the rising edge
-   also less C_load * VPWR * dV (switching energy, which STA adds as 1/2 C V^2 per edge).
+   within 0.1% of VPWR of its DC level or the input ramp has ended,
+   whichever is later, less leakage; the rising edge also less C_load * VPWR * dV
+   (switching energy, which STA adds as 1/2 C V^2 per edge).
    Pin capacitance: input charge over the same window / VPWR, mean over the table.
    Leakage: VPWR * I(VPWR) at DC per input state; cell_leakage_power is their mean. */
 library ("bract__ss_100C_1v60") {
@@ -174,8 +175,8 @@ library ("bract__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00298995;
-      rise_capacitance : 0.002955936;
+      capacitance : 0.003024058;
+      rise_capacitance : 0.003024152;
       fall_capacitance : 0.003023963;
       max_transition : 2.2;
     }
@@ -267,8 +268,8 @@ library ("bract__ss_100C_1v60") {
             "-0.00122421, -0.001159477, -0.001023145, -0.0008240199, -0.0006410327, -0.0005339767, -0.0004816574", \
             "-0.001171649, -0.001164723, -0.001118031, -0.0009825691, -0.0007769976, -0.0006113014, -0.0005165252", \
             "-0.0005068021, -0.0005959625, -0.0007293889, -0.0008287365, -0.0007931265, -0.000661103, -0.000545623", \
-            "0.001825399, 0.001592809, 0.001152294, 0.0005383681, -0.00009861729, -0.0003561375, -0.0004166009", \
-            "0.008213893, 0.007802681, 0.006947957, 0.005504674, 0.003596911, 0.001696415, 0.0006228637"\
+            "0.001707963, 0.001477373, 0.001042072, 0.0004415502, -0.00009861729, -0.0003561375, -0.0004166009", \
+            "0.007811412, 0.007400681, 0.006547374, 0.005108023, 0.003231898, 0.001634125, 0.0006228637"\
           );
         }
       }

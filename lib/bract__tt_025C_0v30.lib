@@ -6,8 +6,9 @@
    index_1 input transition (ns): 200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0
    index_2 output load (pF): 0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12
    Internal energy (pJ) per output edge: energy from VPWR (with VPB) until the output is
-   within 0.1% of VPWR of its DC level, less leakage; the rising edge
-   also less C_load * VPWR * dV (switching energy, which STA adds as 1/2 C V^2 per edge).
+   within 0.1% of VPWR of its DC level or the input ramp has ended,
+   whichever is later, less leakage; the rising edge also less C_load * VPWR * dV
+   (switching energy, which STA adds as 1/2 C V^2 per edge).
    Pin capacitance: input charge over the same window / VPWR, mean over the table.
    Leakage: VPWR * I(VPWR) at DC per input state; cell_leakage_power is their mean. */
 library ("bract__tt_025C_0v30") {
@@ -174,9 +175,9 @@ library ("bract__tt_025C_0v30") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002295982;
-      rise_capacitance : 0.002336706;
-      fall_capacitance : 0.002255257;
+      capacitance : 0.002339235;
+      rise_capacitance : 0.00233919;
+      fall_capacitance : 0.00233928;
       max_transition : 60000.0;
     }
     pin ("Y") {
@@ -253,9 +254,9 @@ library ("bract__tt_025C_0v30") {
             "0.0002058663, 0.0002062484, 0.0002066178, 0.000206526, 0.0002052828, 0.0002013511, 0.0001898982", \
             "0.0002036869, 0.0002040874, 0.0002046228, 0.0002047883, 0.0002037357, 0.0001999461, 0.0001886663", \
             "0.0002038497, 0.00020344, 0.0002028657, 0.000202094, 0.000200642, 0.0001965911, 0.000185227", \
-            "0.0002096088, 0.000207266, 0.0002036395, 0.0002033231, 0.0001970097, 0.0001902718, 0.0001771062", \
-            "0.0002467186, 0.000240788, 0.000229201, 0.0002156906, 0.0002062189, 0.0001851918, 0.0001629303", \
-            "0.0003947621, 0.0003836209, 0.0003604333, 0.0003204125, 0.0002699205, 0.0002185824, 0.0001545309"\
+            "0.0002162592, 0.0002137337, 0.0002092524, 0.0002033231, 0.0001970097, 0.0001902718, 0.0001771062", \
+            "0.0002671864, 0.0002610838, 0.0002491011, 0.0002304168, 0.0002072937, 0.0001851918, 0.0001629303", \
+            "0.0004244054, 0.0004131595, 0.0003896908, 0.0003489749, 0.0002893158, 0.0002218344, 0.0001545309"\
           );
         }
         fall_power ("bract_energy_7x7") {
@@ -268,7 +269,7 @@ library ("bract__tt_025C_0v30") {
             "-0.00001792757, -0.00001781273, -0.0000172716, -0.00001576828, -0.0000131529, -0.00001072682, -0.00000975111", \
             "-0.000004614717, -0.000006088626, -0.000008524202, -0.00001142267, -0.00001310875, -0.00001276638, -0.00001184849", \
             "0.00004571095, 0.00004107814, 0.00003258039, 0.00002063579, 0.000006717265, -0.000004431534, -0.00001083101", \
-            "0.0002024846, 0.000192491, 0.0001725595, 0.0001403454, 0.00009944388, 0.00005688113, 0.00001897807"\
+            "0.0002013474, 0.0001913577, 0.0001715239, 0.0001400331, 0.00009944388, 0.00005688113, 0.00001897807"\
           );
         }
       }

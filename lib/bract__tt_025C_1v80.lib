@@ -6,8 +6,9 @@
    index_1 input transition (ns): 0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5
    index_2 output load (pF): 0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12
    Internal energy (pJ) per output edge: energy from VPWR (with VPB) until the output is
-   within 0.1% of VPWR of its DC level, less leakage; the rising edge
-   also less C_load * VPWR * dV (switching energy, which STA adds as 1/2 C V^2 per edge).
+   within 0.1% of VPWR of its DC level or the input ramp has ended,
+   whichever is later, less leakage; the rising edge also less C_load * VPWR * dV
+   (switching energy, which STA adds as 1/2 C V^2 per edge).
    Pin capacitance: input charge over the same window / VPWR, mean over the table.
    Leakage: VPWR * I(VPWR) at DC per input state; cell_leakage_power is their mean. */
 library ("bract__tt_025C_1v80") {
@@ -174,8 +175,8 @@ library ("bract__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003018525;
-      rise_capacitance : 0.002972897;
+      capacitance : 0.003064188;
+      rise_capacitance : 0.003064223;
       fall_capacitance : 0.003064152;
       max_transition : 1.5;
     }
@@ -267,8 +268,8 @@ library ("bract__tt_025C_1v80") {
             "-0.001640384, -0.001565232, -0.001407421, -0.001184044, -0.0009860358, -0.000872655, -0.0008175362", \
             "-0.001475811, -0.001497174, -0.001471138, -0.001330385, -0.001113226, -0.0009443895, -0.0008497663", \
             "-0.0001188487, -0.000333884, -0.0006814176, -0.0009840437, -0.001041801, -0.0009496484, -0.0008580462", \
-            "0.004420289, 0.003967137, 0.003068036, 0.001714413, 0.0003040752, -0.000358823, -0.0005895216", \
-            "0.01577986, 0.01507438, 0.01355678, 0.01083368, 0.006927406, 0.003175721, 0.001094536"\
+            "0.004161416, 0.003710874, 0.00281853, 0.001482588, 0.0002357535, -0.000358823, -0.0005895216", \
+            "0.01514003, 0.01443521, 0.01291941, 0.01020146, 0.006322745, 0.00296471, 0.001094536"\
           );
         }
       }

@@ -25,3 +25,13 @@ def tech():
     """The template and rule values (um), as written in tech/sky130_hs.toml."""
     with open(TECH, "rb") as f:
         return tomllib.load(f)
+
+
+def gds_layer(name):
+    """(layer, datatype) of a named GDS layer of the template's [gds] table,
+    e.g. gds_layer("li1") -> (67, 20)."""
+    layers = tech()["gds"]
+    if name not in layers:
+        raise KeyError(f"gds.{name} is not in {TECH}")
+    layer, datatype = layers[name].split("/")
+    return int(layer), int(datatype)

@@ -17,7 +17,7 @@ import klayout.db as kdb
 import layers as L
 from bractkit import tech
 
-LICON = (66, 44)
+LICON = L.LICON
 
 
 def load(gds, cell):

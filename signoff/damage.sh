@@ -37,10 +37,7 @@ C=${CELLS%% *}
 FILLS=$(for p in $PHYS; do [ "$p" = "$TAPCELL" ] || echo "$p"; done | xargs)
 FILL=${FILLS%% *}
 ALL="$CELLS $PHYS"
-tcl() { "$PY" - "$@" <<'PY'
-import sys; print("\n".join(sys.argv[1:]))
-PY
-}
+tcl() { printf '%s\n' "$@"; }   # one line of Magic Tcl per argument
 
 # copy CASE : a fresh copy of the cell .mag folder in $OUT/CASE/mag
 copy() {

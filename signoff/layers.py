@@ -1,13 +1,16 @@
-"""GDS layer/datatype pairs of sky130A that the sign-off Python reads (the kit's layer map,
-libs.tech/klayout/tech/sky130A.lyp; Magic writes these from the .mag). One place for them."""
-DIFF = (65, 20)        # diff and tap
-POLY = (66, 20)
-LI1 = (67, 20)
-LI1_LABEL = (67, 5)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-NWELL = (64, 20)
-NWELL_LABEL = (64, 5)
-PWELL_LABEL = (64, 59)
-PWELL_PIN = (122, 16)
-BOUNDARY_MAGIC = (235, 4)   # Magic's prBoundary (the kit uses 236/0)
+"""GDS layer/datatype pairs of sky130A that the sign-off Python reads, from
+the [gds] table of tech/sky130_hs.toml (the one place they are written)."""
+from bractkit import gds_layer
+
+DIFF = gds_layer("diff")        # diff and tap
+POLY = gds_layer("poly")
+LICON = gds_layer("licon")
+LI1 = gds_layer("li1")
+LI1_LABEL = gds_layer("li1_label")
+MET1 = gds_layer("met1")
+MET1_LABEL = gds_layer("met1_label")
+NWELL = gds_layer("nwell")
+NWELL_LABEL = gds_layer("nwell_label")
+PWELL_LABEL = gds_layer("pwell_label")
+PWELL_PIN = gds_layer("pwell_pin")
+BOUNDARY_MAGIC = gds_layer("boundary_magic")   # Magic's prBoundary (the kit uses boundary_kit)

@@ -25,7 +25,6 @@ check (each prints LEF_FAULT lines, exit 1 on any):
 """
 import argparse
 import difflib
-import re
 import sys
 from pathlib import Path
 

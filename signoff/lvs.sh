@@ -4,7 +4,7 @@
 # kit setup, judged from netgen's JSON by lvs_judge.py. Exits 1 unless LVS_RESULT clean.
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
-export PYTHONPATH="$here${PYTHONPATH:+:$PYTHONPATH}"
+export PYTHONPATH="$here:$here/../scripts${PYTHONPATH:+:$PYTHONPATH}"
 "$here/../scripts/kitcheck.sh" || exit 3
 command -v netgen >/dev/null || { echo "nokit: netgen is not on PATH" >&2; exit 3; }
 [ $# -eq 4 ] || { echo "usage: lvs.sh IN.mag|IN.gds TOP SCHEMATIC.spice OUTDIR" >&2; exit 2; }

@@ -60,6 +60,15 @@ def judge(data, top):
     return faults, summary
 
 
+def verdict(tag, faults, what):
+    """The end of every LVS-type check: `<tag>_FAULT` per fault, then
+    `<tag>_RESULT clean|dirty <what>`; returns the exit status."""
+    for f in faults:
+        print(f"{tag}_FAULT {f}")
+    print(f"{tag}_RESULT {'dirty' if faults else 'clean'} {what}")
+    return 1 if faults else 0
+
+
 def main():
     if len(sys.argv) < 3:
         sys.exit("usage: lvs_judge.py OUT.json TOP [OUT.txt]")
@@ -77,10 +86,7 @@ def main():
             faults.append("netgen: Top level cell failed pin matching")
     for s in summary:
         print(f"LVS_SUMMARY {s}")
-    for f in faults:
-        print(f"LVS_FAULT {f}")
-    print(f"LVS_RESULT {'dirty' if faults else 'clean'} {top}")
-    return 1 if faults else 0
+    return verdict("LVS", faults, top)
 
 
 if __name__ == "__main__":

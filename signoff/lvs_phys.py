@@ -12,6 +12,7 @@ Prints `LVS_FAULT` lines and `LVS_RESULT clean|dirty TOP`.
 import sys
 from collections import Counter
 
+from lvs_judge import verdict
 from spicenet import subckts
 
 
@@ -42,10 +43,7 @@ def main():
                 faults.append(f"pin {p} appears {n} times in the layout ports")
         print(f"LVS_SUMMARY {top}: devices {len(ls['elements'])}/{len(ss['elements'])} "
               f"pins layout {ls['ports']} schematic {ss['ports']}")
-    for f in faults:
-        print(f"LVS_FAULT {f}")
-    print(f"LVS_RESULT {'dirty' if faults else 'clean'} {top}")
-    return 1 if faults else 0
+    return verdict("LVS", faults, top)
 
 
 if __name__ == "__main__":

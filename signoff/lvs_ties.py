@@ -8,6 +8,7 @@ Prints `TIES <instance> VPWR=.. VPB=.. VGND=.. VNB=..` and `TIES_RESULT clean|di
 """
 import sys
 
+from lvs_judge import verdict
 from spicenet import subckts
 
 SUPPLY = ("VPWR", "VGND", "VPB", "VNB")
@@ -51,10 +52,7 @@ def main():
             faults.append(f"VPWR splits into {len(vpwr)} nets: {sorted(vpwr)}")
         if len(vgnd) > 1:
             faults.append(f"VGND splits into {len(vgnd)} nets: {sorted(vgnd)}")
-    for f in faults:
-        print(f"TIES_FAULT {f}")
-    print(f"TIES_RESULT {'dirty' if faults else 'clean'} {top} ({cell})")
-    return 1 if faults else 0
+    return verdict("TIES", faults, f"{top} ({cell})")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ SO_TAPCELL  ?= TAP
 SO_FILLS    ?= $(filter-out $(SO_TAPCELL),$(PHYS))
 SO_SCHEM    ?= $(ROOT)/cells
 SO_LIBNAME  ?= bract
+SO_GDSLIB   := $(SO_GDSDIR)/$(SO_LIBNAME).gds
 SO_LEF_OUT  := $(BUILD)/lib/$(SO_LIBNAME).lef
 SO_LEF_REF  := $(ROOT)/lib/$(SO_LIBNAME).lef
 SO_ARRAY_N  ?= 3
@@ -23,10 +24,15 @@ SO_LEF_ARGS = --gds $(SO_GDSDIR) --schem $(SO_SCHEM) --tap $(SO_TAPCELL) $(CELLS
 LIB_VIEWS   += $(SO_LEF_OUT)
 
 .PHONY: gds arrays lef lef-check drc lvs ties signoff damage xor xor-control \
-        $(SO_LEF_OUT) $(addprefix drc-,$(CELLS) FILL) $(addprefix lvs-,$(CELLS) $(PHYS))
+        $(addprefix drc-,$(CELLS) FILL) $(addprefix lvs-,$(CELLS) $(PHYS))
 
-# One GDS per cell and the library GDS, from build/mag.
-gds:
+# One GDS per cell and the library GDS, from build/mag; gds.sh writes them together, the
+# library GDS stands for all. The phony targets check the kit even when the files are fresh.
+gds: $(SO_GDSLIB)
+	@$(KIT)
+
+$(SO_GDSLIB): $(foreach c,$(CELLS) $(PHYS),$(MAG)/$(c).mag) \
+              $(addprefix $(SO)/,gds.sh gds.tcl common.tcl run_magic.sh gdslib.py)
 	@$(KIT)
 	@$(SO_ENV) $(SO)/gds.sh $(MAG) $(SO_GDSDIR) $(SO_LIBNAME) $(CELLS) $(PHYS)
 
@@ -60,7 +66,11 @@ lvs: $(addprefix lvs-,$(CELLS) $(PHYS)) ties
 
 # The cell LEF into build/lib; `make lef-check` compares it with lib/ and checks its pins.
 lef: $(SO_LEF_OUT)
-$(SO_LEF_OUT): gds
+	@$(KIT)
+
+$(SO_LEF_OUT): $(SO_GDSLIB) $(foreach c,$(CELLS) $(PHYS),$(SO_SCHEM)/$(c).spice) \
+               $(addprefix $(SO)/,lef.py layers.py) $(ROOT)/scripts/spicenet.py $(ROOT)/tech/sky130_hs.toml
+	@$(KIT)
 	@$(SO_ENV) $(PYTHON) $(SO)/lef.py write $@ $(SO_LEF_ARGS)
 
 lef-check: lef

@@ -5,7 +5,7 @@
 # (one logic cell beside each fill, the first CELL).
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
-export PYTHONPATH="$here${PYTHONPATH:+:$PYTHONPATH}"
+export PYTHONPATH="$here:$here/../scripts${PYTHONPATH:+:$PYTHONPATH}"
 "$here/../scripts/kitcheck.sh" || exit 3
 [ $# -ge 5 ] || { echo "usage: ties.sh ARRAYDIR OUTDIR NCOPY NFILL CELL..." >&2; exit 2; }
 arr=$1 out=$2 ncopy=$3 nfill=$4; shift 4

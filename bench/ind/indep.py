@@ -31,9 +31,7 @@ The arc gate: one arc per cell at the middle table point within 5 % or
 """
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -45,12 +43,12 @@ import liberty  # noqa: E402
 
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-import bractkit  # noqa: E402  (the kit guard only)
+import bractkit  # noqa: E402  (the kit guard and the template)
+import spicerun  # noqa: E402  (ngspice in batch; shared with extract/, not with char/)
 
 CONF = HERE / "indep.toml"
 POWER_HI = ("VPWR", "VPB")
 POWER_LO = ("VGND", "VNB")
-NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def conf():
@@ -185,24 +183,6 @@ class Bench:
 
     def text(self):
         return "".join(self.parts) + deck_file("deck_tail.sp")
-
-
-def run_ngspice(deck_text, work, name):
-    work.mkdir(parents=True, exist_ok=True)
-    sp = work / f"{name}.sp"
-    sp.write_text(deck_text)
-    r = subprocess.run(["ngspice", "-b", str(sp)], cwd=work, capture_output=True, text=True,
-                       env=dict(os.environ, OMP_NUM_THREADS="1"))
-    out = r.stdout + r.stderr
-    (work / f"{name}.out").write_text(out)
-    if "INDEP_END" not in out:
-        bad = [l for l in out.splitlines() if re.search(r"rror|fatal|abort", l, re.I)]
-        raise SystemExit(f"FAIL {name}: ngspice stopped early ({'; '.join(bad[:4])}); "
-                         f"see {work}/{name}.out")
-    vals = {}
-    for m in re.finditer(r"^(\w+)\s+=\s+(%s)" % NUM, out, re.M):
-        vals[m.group(1).lower()] = float(m.group(2))
-    return vals
 
 
 # ---------------------------------------------------------------- checks
@@ -376,7 +356,7 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
         leakk.append((code, env))
 
     name = re.sub(r"\W", "_", f"{Path(path).stem}_{cell.name}")
-    vals = run_ngspice(bench.text(), work, name)
+    vals = spicerun.run(bench.text(), work, name, "INDEP_END")
 
     def val(key):
         return vals.get(key.lower())

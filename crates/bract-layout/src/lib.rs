@@ -18,10 +18,9 @@
 //! - FIXED_BBOX = (0, 0, width, row): Magic writes it as the boundary
 //!   (prBoundary) and, in cells with `scpmos`, as areaid.sc.
 
-use bract_mag::{Label, Layer, Mag, MagError, PortUse, Rect};
-use bract_plan::{Geom, Kind, Plan, Rail, Role};
+use bract_mag::{Label, Layer, Mag, MagError, PortUse};
+use bract_plan::{Geom, Kind, Mat, Plan, Rect, Role, VGND, VNB, VPB, VPWR};
 use bract_tech::Tech;
-use std::collections::BTreeMap;
 
 #[derive(Debug, thiserror::Error)]
 pub enum LayoutError {
@@ -33,23 +32,9 @@ pub enum LayoutError {
     Draw { cell: String, what: String },
 }
 
-/// Supply port names of the template and what carries them.
-pub const VPWR: &str = "VPWR";
-pub const VGND: &str = "VGND";
-pub const VPB: &str = "VPB";
-pub const VNB: &str = "VNB";
-
-/// nm rectangle, converted to Magic units on paint.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-struct R {
-    x0: i64,
-    y0: i64,
-    x1: i64,
-    y1: i64,
-}
-
-fn r(x0: i64, y0: i64, x1: i64, y1: i64) -> R {
-    R { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+/// An nm rectangle (converted to Magic units on paint).
+fn r(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+    Rect::new(x0, y0, x1, y1)
 }
 
 /// A cell under construction: the Magic cell plus the template numbers.
@@ -65,23 +50,23 @@ impl<'a> Canvas<'a> {
         Canvas { t, g: Geom::new(t), w, mag: Mag::new(cell) }
     }
 
-    fn mr(&self, q: R) -> Rect {
-        Rect::new(self.t.to_magic(q.x0), self.t.to_magic(q.y0), self.t.to_magic(q.x1), self.t.to_magic(q.y1))
+    fn mr(&self, q: Rect) -> bract_mag::Rect {
+        bract_mag::Rect::new(self.t.to_magic(q.x0), self.t.to_magic(q.y0), self.t.to_magic(q.x1), self.t.to_magic(q.y1))
     }
 
-    fn paint(&mut self, l: Layer, q: R) -> Result<(), LayoutError> {
+    fn paint(&mut self, l: Layer, q: Rect) -> Result<(), LayoutError> {
         let m = self.mr(q);
         self.mag.paint(l, m)?;
         Ok(())
     }
 
-    fn hint(&mut self, layer: &str, q: R) -> Result<(), LayoutError> {
+    fn hint(&mut self, layer: &str, q: Rect) -> Result<(), LayoutError> {
         let m = self.mr(q);
         self.mag.mask_hint(layer, m)?;
         Ok(())
     }
 
-    fn label(&mut self, l: Layer, q: R, text: &str, port: u32, use_: PortUse, abutment: bool) {
+    fn label(&mut self, l: Layer, q: Rect, text: &str, port: u32, use_: PortUse, abutment: bool) {
         let rect = self.mr(q);
         self.mag.label(Label { layer: l, rect, text: text.into(), port, use_, abutment });
     }
@@ -118,17 +103,21 @@ impl<'a> Canvas<'a> {
         Ok(())
     }
 
-    fn rail_labels(&mut self, vpwr: u32, vgnd: u32) {
-        let (w, row) = (self.w, self.g.row);
+    /// The label of supply port `name` (number `port`) on what carries it:
+    /// VPWR/VGND on the met1 rails (abutment ports), VPB on the nwell, VNB
+    /// on the pwell. False for any other name.
+    fn supply_label(&mut self, name: &str, port: u32) -> bool {
+        let (w, row, ny) = (self.w, self.g.row, self.g.nwell_y);
         let rw = self.t.tmpl("rail_width") / 2;
-        self.label(Layer::Metal1, r(0, row - rw, w, row + rw), VPWR, vpwr, PortUse::Power, true);
-        self.label(Layer::Metal1, r(0, -rw, w, rw), VGND, vgnd, PortUse::Ground, true);
-    }
-
-    fn well_labels(&mut self, vpb: u32, vnb: u32) {
-        let (w, row) = (self.w, self.g.row);
-        self.label(Layer::Nwell, r(0, self.g.nwell_y, w, row), VPB, vpb, PortUse::Power, false);
-        self.label(Layer::Pwell, r(0, 0, w, self.g.nwell_y), VNB, vnb, PortUse::Ground, false);
+        let (layer, q, use_, abutment) = match name {
+            VPWR => (Layer::Metal1, r(0, row - rw, w, row + rw), PortUse::Power, true),
+            VGND => (Layer::Metal1, r(0, -rw, w, rw), PortUse::Ground, true),
+            VPB => (Layer::Nwell, r(0, ny, w, row), PortUse::Power, false),
+            VNB => (Layer::Pwell, r(0, 0, w, ny), PortUse::Ground, false),
+            _ => return false,
+        };
+        self.label(layer, q, name, port, use_, abutment);
+        true
     }
 
     fn render(self) -> Result<String, LayoutError> {
@@ -136,181 +125,41 @@ impl<'a> Canvas<'a> {
     }
 }
 
-/// The Magic `.mag` text of a logic cell.
+/// The Magic `.mag` text of a logic cell: the frame, then the plan's
+/// shapes ([`Plan::shapes`]) as Magic types, its pin labels and the NPC band.
 pub fn draw(plan: &Plan, t: &Tech) -> Result<String, LayoutError> {
     let g = Geom::new(t);
     plan.check(&g)?;
+    let drawn = plan.shapes(&g)?;
     let err = |what: String| LayoutError::Draw { cell: plan.cell.clone(), what };
     let mut c = Canvas::new(t, &plan.cell, plan.width_nm);
     c.frame(true)?;
     c.mag.prop("LEFclass", "CORE");
-    let (l2, cut2) = (g.l / 2, g.cut / 2);
-    let li2 = g.li_w / 2;
-
-    // Poly contacts of gate nets: (net) -> (x, channel y).
-    let mut pcs: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
-    for rt in &plan.routes {
-        if let (Some(tr), Some(ch)) = (rt.track, rt.poly_channel) {
-            let x = rt.poly_x_nm.unwrap_or_else(|| g.pc_x(tr, plan.width_nm));
-            pcs.insert(rt.net.as_str(), (x, g.channel_y(ch)));
-        }
-    }
-    // Poly pad half-height: the cut plus licon.8a along y.
-    let pad_y = cut2 + g.pc_enc_long;
-
-    // Gates: poly stripes and device types.
-    for gate in &plan.gates {
-        let mut ys: Vec<i64> = Vec::new();
-        for row in [Kind::N, Kind::P] {
-            if let Some(f) = plan.finger(gate, row) {
-                let (a, b) = g.finger_y(row, f.w_nm);
-                ys.extend([a - g.endcap, b + g.endcap]);
-            }
-        }
-        if let Some(&(_, cy)) = pcs.get(gate.net.as_str()) {
-            ys.extend([cy - pad_y, cy + pad_y]);
-        } else {
-            return Err(err(format!("gate net {} has no poly contact (route.poly_channel)", gate.net)));
-        }
-        let (y0, y1) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
-        c.paint(Layer::Poly, r(gate.x_nm - l2, y0, gate.x_nm + l2, y1))?;
-    }
-    // Poly pads and contacts: the pad runs along the channel from the contact
-    // to every gate stripe of its net.
-    for (net, &(x, cy)) in &pcs {
-        let mut xs = vec![x - cut2 - g.pc_enc, x + cut2 + g.pc_enc];
-        for gate in plan.gates.iter().filter(|gt| gt.net == *net) {
-            xs.extend([gate.x_nm - l2, gate.x_nm + l2]);
-        }
-        let (x0, x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
-        c.paint(Layer::Poly, r(x0, cy - pad_y, x1, cy + pad_y))?;
-    }
-
-    // Diffusion regions, then gates over them, then contact columns.
-    let mut contact_li: BTreeMap<String, Vec<R>> = BTreeMap::new();
-    for row in [Kind::N, Kind::P] {
-        let (diff, gate_l, cont) = match row {
-            Kind::N => (Layer::Ndiff, Layer::Nmoslvt, Layer::Ndiffc),
-            Kind::P => (Layer::Pdiff, Layer::Scpmos, Layer::Pdiffc),
+    for s in &drawn.shapes {
+        let layer = match s.mat {
+            Mat::Poly => Layer::Poly,
+            Mat::PolyCut => Layer::Polycont,
+            Mat::Li => Layer::Locali,
+            Mat::Diff(Kind::N) => Layer::Ndiff,
+            Mat::Diff(Kind::P) => Layer::Pdiff,
+            Mat::Fet(Kind::N) => Layer::Nmoslvt,
+            Mat::Fet(Kind::P) => Layer::Scpmos,
+            Mat::DiffCut(Kind::N) => Layer::Ndiffc,
+            Mat::DiffCut(Kind::P) => Layer::Pdiffc,
         };
-        for (ri, reg) in plan.regions(row).iter().enumerate() {
-            let gates = plan.gates_in(row, reg);
-            let ws: Vec<i64> = gates.iter().map(|&i| plan.finger(&plan.gates[i], row).unwrap().w_nm).collect();
-            let Some(&w) = ws.first() else {
-                return Err(err(format!("{row:?} region {ri} holds no gate")));
-            };
-            if ws.iter().any(|&x| x != w) {
-                return Err(err(format!("{row:?} region {ri}: fingers of unequal width in one region are not drawn yet")));
-            }
-            let (d0, d1) = g.finger_y(row, w);
-            c.paint(diff, r(reg.x0_nm, d0, reg.x1_nm, d1))?;
-            for &i in &gates {
-                let x = plan.gates[i].x_nm;
-                c.paint(gate_l, r(x - l2, d0, x + l2, d1))?;
-            }
-            let (c0, c1) = g.cuts_y(row, w).ok_or_else(|| err(format!("{row:?} region {ri}: no contact fits")))?;
-            for (ci, ct) in reg.contacts.iter().enumerate() {
-                let tie = plan.ties.iter().find(|t| t.row == row && t.region == ri && t.contact == ci);
-                let (mut y0, mut y1) = (c0 - g.li_enc, c1 + g.li_enc);
-                if let Some(t) = tie {
-                    match t.rail {
-                        Rail::Vgnd => y0 = 0,
-                        Rail::Vpwr => y1 = g.row,
-                    }
-                }
-                let li = r(ct.x_nm - cut2, y0, ct.x_nm + cut2, y1);
-                c.paint(Layer::Locali, li)?;
-                if tie.is_none() {
-                    contact_li.entry(ct.net.clone()).or_default().push(li);
-                }
-                c.paint(cont, r(ct.x_nm - cut2, c0, ct.x_nm + cut2, c1))?;
-            }
-        }
+        c.paint(layer, s.rect)?;
     }
-
-    // Signal nets on li1.
-    let (mid0, mid1) = g.middle_y();
-    let mut port_no: BTreeMap<&str, u32> = BTreeMap::new();
-    for (i, p) in plan.ports.iter().enumerate() {
-        port_no.insert(p.name.as_str(), i as u32 + 1);
+    // Ports are numbered in subckt order.
+    let port_no = |name: &str| plan.ports.iter().position(|p| p.name == name).map(|i| i as u32 + 1);
+    for &(net, q) in &drawn.pins {
+        let n = port_no(net).expect("pins are ports");
+        let use_ = match plan.ports[n as usize - 1].role {
+            Role::Input => PortUse::Input,
+            Role::Output => PortUse::Output,
+            Role::Supply => return Err(err(format!("supply {net} routed as a signal"))),
+        };
+        c.label(Layer::Locali, q, net, n, use_, false);
     }
-    // Channel strips of every net first, so pins can avoid the others'.
-    let mut chan: Vec<(&str, R)> = Vec::new();
-    for rt in &plan.routes {
-        if let Some(ch) = rt.channel {
-            let cy = g.channel_y(ch);
-            let mut xs: Vec<i64> = contact_li.get(&rt.net).map(|v| v.iter().flat_map(|q| [q.x0, q.x1]).collect()).unwrap_or_default();
-            if let Some(tr) = rt.track {
-                xs.extend([g.track_x(tr) - li2, g.track_x(tr) + li2]);
-            }
-            if xs.is_empty() {
-                return Err(err(format!("net {} has a channel but nothing to join", rt.net)));
-            }
-            chan.push((rt.net.as_str(), r(*xs.iter().min().unwrap(), cy - li2, *xs.iter().max().unwrap(), cy + li2)));
-        }
-    }
-    for rt in &plan.routes {
-        let mut pieces: Vec<R> = contact_li.get(&rt.net).cloned().unwrap_or_default();
-        let tx = rt.track.map(|t| g.track_x(t));
-        if let Some(&(px, cy)) = pcs.get(rt.net.as_str()) {
-            // The contact's li1 pad (li.5 along x), and the pin column on the
-            // track, grown over the free middle band but kept li.3 from other
-            // nets' channels.
-            let pad = g.cut / 2 + g.li_enc;
-            c.paint(Layer::Locali, r(px - pad, cy - li2, px + pad, cy + li2))?;
-            let x = tx.unwrap_or(px);
-            let (mut lo, mut hi) = (mid0, mid1);
-            for (net, q) in &chan {
-                if *net != rt.net && q.x0 < x + li2 + g.li_space && q.x1 > x - li2 - g.li_space {
-                    if q.y0 >= cy { hi = hi.min(q.y0 - g.li_space) } else { lo = lo.max(q.y1 + g.li_space) }
-                }
-            }
-            pieces.push(r(x - li2, lo.min(cy - li2), x + li2, hi.max(cy + li2)));
-            c.paint(Layer::Polycont, r(px - cut2, cy - cut2, px + cut2, cy + cut2))?;
-        }
-        if let Some((_, q)) = chan.iter().find(|(n, _)| *n == rt.net) {
-            let q = *q;
-            c.paint(Layer::Locali, q)?;
-            // Each piece joined to the channel by a vertical li1 strip.
-            let mut joins: Vec<R> = pieces.iter().map(|p| r(p.x0, p.y0.min(q.y0), p.x1, p.y1.max(q.y1))).collect();
-            if let Some(x) = tx {
-                if !pieces.iter().any(|p| p.x0 <= x - li2 && p.x1 >= x + li2) {
-                    joins.push(r(x - li2, q.y0, x + li2, q.y1));
-                }
-            }
-            for j in joins {
-                c.paint(Layer::Locali, j)?;
-            }
-        } else if !pieces.is_empty() || tx.is_some() {
-            // No channel: one li1 column over every piece and the track.
-            let mut xs: Vec<i64> = pieces.iter().flat_map(|p| [p.x0, p.x1]).collect();
-            let mut ys: Vec<i64> = pieces.iter().flat_map(|p| [p.y0, p.y1]).collect();
-            if let Some(x) = tx {
-                xs.extend([x - li2, x + li2]);
-                if ys.is_empty() {
-                    ys.extend([mid0, mid1]);
-                }
-            }
-            let (x0, x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
-            if x1 - x0 > 2 * g.li_w + g.li_space {
-                return Err(err(format!("net {} spans {} nm of li1 without a channel", rt.net, x1 - x0)));
-            }
-            c.paint(Layer::Locali, r(x0, *ys.iter().min().unwrap(), x1, *ys.iter().max().unwrap()))?;
-        }
-        // Pin label on the track, in the middle band.
-        if let (Some(x), Some(&n)) = (tx, port_no.get(rt.net.as_str())) {
-            let role = plan.ports[n as usize - 1].role;
-            let use_ = match role {
-                Role::Input => PortUse::Input,
-                Role::Output => PortUse::Output,
-                Role::Supply => return Err(err(format!("supply {} routed as a signal", rt.net))),
-            };
-            let cy = pcs.get(rt.net.as_str()).map(|p| p.1).or(rt.channel.map(|ch| g.channel_y(ch))).unwrap_or(g.channel_y(0));
-            c.label(Layer::Locali, r(x - li2, cy - li2, x + li2, cy + li2), &rt.net, n, use_, false);
-        }
-    }
-
-    // Supplies.
     for p in &plan.ports {
         if p.role != Role::Supply {
             if plan.route(&p.name).and_then(|rt| rt.track).is_none() {
@@ -318,15 +167,8 @@ pub fn draw(plan: &Plan, t: &Tech) -> Result<String, LayoutError> {
             }
             continue;
         }
-        let n = port_no[p.name.as_str()];
-        let (w, row) = (plan.width_nm, g.row);
-        let rw = t.tmpl("rail_width") / 2;
-        match p.name.as_str() {
-            VPWR => c.label(Layer::Metal1, r(0, row - rw, w, row + rw), VPWR, n, PortUse::Power, true),
-            VGND => c.label(Layer::Metal1, r(0, -rw, w, rw), VGND, n, PortUse::Ground, true),
-            VPB => c.label(Layer::Nwell, r(0, g.nwell_y, w, row), VPB, n, PortUse::Power, false),
-            VNB => c.label(Layer::Pwell, r(0, 0, w, g.nwell_y), VNB, n, PortUse::Ground, false),
-            other => return Err(err(format!("supply port {other} is not one of VPWR VGND VPB VNB"))),
+        if !c.supply_label(&p.name, port_no(&p.name).unwrap()) {
+            return Err(err(format!("supply port {} is not one of VPWR VGND VPB VNB", p.name)));
         }
     }
     let (n0, n1) = g.npc_y();
@@ -381,7 +223,8 @@ pub fn tap(t: &Tech) -> Result<String, LayoutError> {
     c.hint("PSDM", r(0, a, w, b))?;
     c.hint("NSDM", r(0, cc, w, d))?;
     c.hint("PSDM", r(0, d, w, g.row))?;
-    c.rail_labels(1, 2);
+    c.supply_label(VPWR, 1);
+    c.supply_label(VGND, 2);
     c.render()
 }
 
@@ -393,8 +236,9 @@ pub fn fill(t: &Tech, sites: i64) -> Result<String, LayoutError> {
     let mut c = Canvas::new(t, &name, sites * g.site);
     c.frame(true)?;
     c.mag.prop("LEFclass", "CORE SPACER");
-    c.rail_labels(1, 2);
-    c.well_labels(3, 4);
+    for (i, name) in bract_plan::SUPPLIES.into_iter().enumerate() {
+        c.supply_label(name, i as u32 + 1);
+    }
     c.render()
 }
 

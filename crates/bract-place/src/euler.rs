@@ -80,40 +80,52 @@ pub fn row_orders(all: &[Finger], fingers: &[usize], empties: &[NetId], max_brea
     let mut items: Vec<Item> = fingers.iter().map(|&f| Item::Fet(f)).collect();
     items.extend(empties.iter().map(|&g| Item::Empty(g)));
     // Interchangeable items share a class; only the first unused of a class is tried.
-    let class = |it: &Item| -> (u8, NetId, NetId, NetId, i64) {
-        match *it {
-            Item::Fet(f) => { let (g, a, b, w) = all[f].class(); (0, g, a, b, w) }
-            Item::Empty(g) => (1, g, 0, 0, 0),
-        }
-    };
-    let classes: Vec<_> = items.iter().map(class).collect();
-    let mut used = vec![false; items.len()];
-    let mut cur: Vec<Slot> = Vec::new();
-    let mut out = Vec::new();
-    let mut overflow = false;
-    fn rec(
-        items: &[Item], classes: &[(u8, NetId, NetId, NetId, i64)], all: &[Finger], used: &mut Vec<bool>,
-        cur: &mut Vec<Slot>, last: Option<Slot>, nbreaks: usize, max_breaks: usize, out: &mut Vec<Vec<Slot>>, cap: usize, overflow: &mut bool,
-    ) {
-        if *overflow {
-            return;
-        }
-        if cur.len() == items.len() {
-            out.push(cur.clone());
-            if out.len() > cap {
-                *overflow = true;
+    let classes = items
+        .iter()
+        .map(|it| match *it {
+            Item::Fet(f) => {
+                let (g, a, b, w) = all[f].class();
+                (0, g, a, b, w)
             }
-            return;
+            Item::Empty(g) => (1, g, 0, 0, 0),
+        })
+        .collect();
+    let mut e = Enumeration { all, used: vec![false; items.len()], items, classes, max_breaks, cap, cur: Vec::new(), out: Vec::new() };
+    if e.extend(None, 0) { Some(e.out) } else { None }
+}
+
+type Class = (u8, NetId, NetId, NetId, i64);
+
+/// The depth-first enumeration of [`row_orders`]: the items, which are in
+/// use, the order built so far and the orders found.
+struct Enumeration<'a> {
+    all: &'a [Finger],
+    items: Vec<Item>,
+    classes: Vec<Class>,
+    max_breaks: usize,
+    cap: usize,
+    used: Vec<bool>,
+    cur: Vec<Slot>,
+    out: Vec<Vec<Slot>>,
+}
+
+impl Enumeration<'_> {
+    /// Extend `cur` (whose last finger is `last`, with `nbreaks` breaks) in
+    /// every way; false once more than `cap` orders are found.
+    fn extend(&mut self, last: Option<Slot>, nbreaks: usize) -> bool {
+        if self.cur.len() == self.items.len() {
+            self.out.push(self.cur.clone());
+            return self.out.len() <= self.cap;
         }
-        let mut tried: Vec<(u8, NetId, NetId, NetId, i64)> = Vec::new();
-        for i in 0..items.len() {
-            if used[i] || tried.contains(&classes[i]) {
+        let mut tried: Vec<Class> = Vec::new();
+        for i in 0..self.items.len() {
+            if self.used[i] || tried.contains(&self.classes[i]) {
                 continue;
             }
-            tried.push(classes[i]);
-            let slots: Vec<Slot> = match items[i] {
+            tried.push(self.classes[i]);
+            let slots: Vec<Slot> = match self.items[i] {
                 Item::Fet(f) => {
-                    let fg = &all[f];
+                    let fg = &self.all[f];
                     vec![
                         Slot::Fet { finger: f, gate: fg.gate, left: fg.source, right: fg.drain, w: fg.w_nm },
                         Slot::Fet { finger: f, gate: fg.gate, left: fg.drain, right: fg.source, w: fg.w_nm },
@@ -123,20 +135,21 @@ pub fn row_orders(all: &[Finger], fingers: &[usize], empties: &[NetId], max_brea
             };
             for s in slots {
                 let b = match last { Some(p) if s.is_fet() && !shares(&p, &s) => 1, _ => 0 };
-                if nbreaks + b > max_breaks {
+                if nbreaks + b > self.max_breaks {
                     continue;
                 }
-                used[i] = true;
-                cur.push(s);
-                let next = if s.is_fet() { Some(s) } else { last };
-                rec(items, classes, all, used, cur, next, nbreaks + b, max_breaks, out, cap, overflow);
-                cur.pop();
-                used[i] = false;
+                self.used[i] = true;
+                self.cur.push(s);
+                let ok = self.extend(if s.is_fet() { Some(s) } else { last }, nbreaks + b);
+                self.cur.pop();
+                self.used[i] = false;
+                if !ok {
+                    return false;
+                }
             }
         }
+        true
     }
-    rec(&items, &classes, all, &mut used, &mut cur, None, 0, max_breaks, &mut out, cap, &mut overflow);
-    if overflow { None } else { Some(out) }
 }
 
 #[cfg(test)]

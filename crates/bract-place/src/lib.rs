@@ -9,9 +9,10 @@
 //! - [`order`]: P and N orders with one gate order (candidates);
 //! - [`diffusion`]: chains, nodes and contacts of a candidate;
 //! - [`rules`]: the distances of the model, from `bract_plan::Geom`;
-//! - [`solve`]: candidate choice, x positions and tracks posed to z3;
-//! - [`to_plan`]: the solution as a Plan;
-//! - [`shapes`]: the li1/poly shapes a Plan implies, checked for spacing.
+//! - [`solve`]: candidate choice, x positions and tracks posed to z3,
+//!   least output capacitance first, then width (see its notes);
+//! - [`to_plan`]: the solution as a Plan, checked by
+//!   [`bract_plan::Plan::spacing_faults`] before it is returned.
 
 pub mod diffusion;
 pub mod error;
@@ -20,7 +21,6 @@ pub mod fold;
 pub mod netlist;
 pub mod order;
 pub mod rules;
-pub mod shapes;
 pub mod solve;
 pub mod to_plan;
 
@@ -47,18 +47,27 @@ pub fn place(ckt: &Subckt, tech: &Tech) -> Result<Plan, PlaceError> {
 /// [`place`] with solver settings, returning the cost and solver statistics.
 pub fn place_with_stats(ckt: &Subckt, tech: &Tech, cfg: &SolveConfig) -> Result<Placed, PlaceError> {
     let g = Geom::new(tech);
-    let r = rules::Rules::new(&g, tech.grid_nm);
+    let r = rules::Rules::new(&g, tech);
     place_with_rules(ckt, &g, &r, cfg)
 }
 
+/// One cell through the steps before the plan.
+#[derive(Debug, Clone)]
+pub struct Solved {
+    pub netlist: netlist::Netlist,
+    pub fingers: Vec<netlist::Finger>,
+    pub solution: solve::Solution,
+    pub stats: SolveStats,
+}
+
 /// Netlist, fingers, candidate orders and the z3 solution of one cell.
-pub fn solve_cell(ckt: &Subckt, r: &rules::Rules, cfg: &SolveConfig) -> Result<(netlist::Netlist, Vec<netlist::Finger>, solve::Solution, SolveStats), PlaceError> {
-    let nl = netlist::Netlist::from_subckt(ckt)?;
+pub fn solve_cell(ckt: &Subckt, r: &rules::Rules, cfg: &SolveConfig) -> Result<Solved, PlaceError> {
+    let netlist = netlist::Netlist::from_subckt(ckt)?;
     let lim = fold::FoldLimits { max_w_p: r.w_max[0], max_w_n: r.w_max[1], w_min: r.w_min, grid: r.grid };
-    let fingers = fold::fold(&nl, &lim)?;
-    let cands = order::candidates(&nl, &fingers)?;
-    let (sol, stats) = solve::solve(&nl, &fingers, &cands, r, cfg)?;
-    Ok((nl, fingers, sol, stats))
+    let fingers = fold::fold(&netlist, &lim)?;
+    let cands = order::candidates(&netlist, &fingers)?;
+    let (solution, stats) = solve::solve(&netlist, &fingers, &cands, r, cfg)?;
+    Ok(Solved { netlist, fingers, solution, stats })
 }
 
 /// [`place_with_stats`] against given rules (tests use a changed template).
@@ -66,11 +75,11 @@ pub fn place_with_rules(ckt: &Subckt, g: &Geom, r: &rules::Rules, cfg: &SolveCon
     if !cfg.routing {
         return Err(PlaceError::Infeasible { cell: ckt.name.clone(), what: "a plan needs the routing; use solve_cell for rows only".into() });
     }
-    let (nl, fingers, sol, stats) = solve_cell(ckt, r, cfg)?;
+    let Solved { netlist: nl, fingers, solution: sol, stats } = solve_cell(ckt, r, cfg)?;
     let plan = to_plan::to_plan(&nl, &ckt.ports, &fingers, &sol, r)?;
     let bad = |what: String| PlaceError::Infeasible { cell: nl.cell.clone(), what };
     plan.check(g).map_err(|e| bad(format!("solved plan fails the template check: {e}")))?;
-    let faults = shapes::check(&plan, g);
+    let faults = plan.spacing_faults(g);
     if !faults.is_empty() {
         return Err(bad(format!("solved plan has {} spacing faults, first: {}", faults.len(), faults[0])));
     }

@@ -3,7 +3,7 @@
 //! (nets are nodes, transistor fingers are edges labelled by their gate).
 
 use crate::error::PlaceError;
-use bract_spice::{Kind, Subckt};
+use bract_spice::{Kind, Subckt, VGND, VNB, VPB, VPWR};
 use std::collections::BTreeMap;
 
 pub type NetId = usize;
@@ -57,7 +57,7 @@ pub struct Netlist {
 }
 
 pub const SUPPLIES: [(&str, Role); 4] =
-    [("VPWR", Role::Vpwr), ("VGND", Role::Vgnd), ("VPB", Role::Vpb), ("VNB", Role::Vnb)];
+    [(VPWR, Role::Vpwr), (VGND, Role::Vgnd), (VPB, Role::Vpb), (VNB, Role::Vnb)];
 
 impl Netlist {
     pub fn from_subckt(ckt: &Subckt) -> Result<Netlist, PlaceError> {

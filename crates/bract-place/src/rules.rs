@@ -5,6 +5,7 @@
 
 use bract_plan::Geom;
 use bract_spice::Kind;
+use bract_tech::Tech;
 
 /// Row-template distances of the placement model, nm.
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -34,6 +35,8 @@ pub struct Rules {
     /// Poly-contact li1 pad: half extent along x (cut/2 + li.5) and y (cut/2).
     pub li_pad_hx: i64,
     pub li_pad_hy: i64,
+    /// Least distance of a poly contact centre from a vertical cell edge.
+    pub pc_margin: i64,
     /// Poly-contact poly pad: half extent along x (cut/2 + licon.8) and y
     /// (cut/2 + licon.8a).
     pub poly_pad_hx: i64,
@@ -55,6 +58,14 @@ pub struct Rules {
     /// Widest finger per row (P, N) and the narrowest device.
     pub w_max: [i64; 2],
     pub w_min: i64,
+    /// The objective's capacitances in yF (1e-24 F), from `[caps]`: per
+    /// nm^2 of output diffusion and per nm of its perimeter away from the
+    /// gate, per row (P, N); per nm of output li1 length (li.1 wide: its
+    /// area plus both edges). yF/nm^2 = aF/um^2, so the area values are the
+    /// template's rounded to 1 aF/um^2; the others keep 0.001 aF/um.
+    pub cap_area: [i64; 2],
+    pub cap_perim: [i64; 2],
+    pub cap_li: i64,
 }
 
 pub fn row_index(k: Kind) -> usize {
@@ -62,9 +73,12 @@ pub fn row_index(k: Kind) -> usize {
 }
 
 impl Rules {
-    pub fn new(g: &Geom, grid: i64) -> Rules {
+    pub fn new(g: &Geom, t: &Tech) -> Rules {
+        let c = &t.caps;
+        let per_nm = |af_per_um: f64| (af_per_um * 1000.0).round() as i64;
+        let li_area = c.li_area.round() as i64;
         Rules {
-            grid,
+            grid: t.grid_nm,
             site: g.site,
             l: g.l,
             stripe_pitch: g.gate_gate_bare(),
@@ -77,21 +91,33 @@ impl Rules {
             li_space: g.li_space,
             li_edge: g.li_edge,
             contact_half: g.cut / 2,
-            li_pad_hx: g.cut / 2 + g.li_enc,
-            li_pad_hy: g.cut / 2,
-            poly_pad_hx: g.cut / 2 + g.pc_enc,
-            poly_pad_hy: g.cut / 2 + g.pc_enc_long,
+            li_pad_hx: g.li_pad_half().0,
+            li_pad_hy: g.li_pad_half().1,
+            pc_margin: g.pc_x_margin(),
+            poly_pad_hx: g.poly_pad_half().0,
+            poly_pad_hy: g.poly_pad_half().1,
             poly_space: g.poly_space,
             poly_edge: g.poly_edge,
             channel_y: (0..g.channels()).map(|i| g.channel_y(i)).collect(),
-            p_li_edge_y: g.p_diff_bot_min() + g.diff_enc_y - g.li_enc,
-            n_li_edge_y: g.n_diff_top_max() - g.diff_enc_y + g.li_enc,
+            p_li_edge_y: g.contact_li_band().1,
+            n_li_edge_y: g.contact_li_band().0,
             middle_y: g.middle_y(),
             track_offset: g.li_x_offset,
             track_pitch: g.li_x_pitch,
             w_max: [g.p_w_max, g.n_w_max],
             w_min: g.w_min,
+            cap_area: [c.pdiff_area.round() as i64, c.ndiff_area.round() as i64],
+            cap_perim: [per_nm(c.pdiff_perim), per_nm(c.ndiff_perim)],
+            cap_li: g.li_w * li_area + 2 * per_nm(c.li_perim),
         }
+    }
+
+    /// Capacitance (yF) of one output diffusion node in `row`: `ext` nm
+    /// along x by `h` nm, with `sides` nm of perimeter across x (the ends
+    /// of a node between fingers of unequal width, or a chain end's edge).
+    pub fn diff_cap(&self, row: Kind, ext: i64, h: i64, sides: i64) -> i64 {
+        let i = row_index(row);
+        self.cap_area[i] * ext * h + self.cap_perim[i] * (2 * ext + sides)
     }
 
     pub fn gc(&self, k: Kind) -> i64 {
@@ -125,7 +151,7 @@ impl Rules {
             ("gate_contact P", self.gate_contact[0]), ("gate_contact N", self.gate_contact[1]),
             ("contact_diff_edge", self.contact_diff_edge), ("diff_edge", self.diff_edge), ("diff_space", self.diff_space),
             ("li_w/2", self.li_w / 2), ("li_space", self.li_space), ("li_edge", self.li_edge), ("contact_half", self.contact_half),
-            ("li_pad_hx", self.li_pad_hx), ("li_pad_hy", self.li_pad_hy), ("poly_pad_hx", self.poly_pad_hx),
+            ("li_pad_hx", self.li_pad_hx), ("li_pad_hy", self.li_pad_hy), ("pc_margin", self.pc_margin), ("poly_pad_hx", self.poly_pad_hx),
             ("poly_pad_hy", self.poly_pad_hy), ("poly_space", self.poly_space), ("poly_edge", self.poly_edge),
             ("p_li_edge_y", self.p_li_edge_y), ("n_li_edge_y", self.n_li_edge_y),
             ("middle_y.0", self.middle_y.0), ("middle_y.1", self.middle_y.1),
@@ -146,7 +172,7 @@ mod tests {
     #[test]
     fn rules_from_the_template() {
         let t = Tech::load_default().unwrap();
-        let r = Rules::new(&Geom::new(&t), t.grid_nm);
+        let r = Rules::new(&Geom::new(&t), &t);
         // The measured numbers of TOOL-NOTES: contacted pitch 0.43 (N),
         // uncontacted 0.36; an inverter's gate sits 0.475 from the edge.
         assert_eq!(r.pitch_contacted(Kind::N), 430);
@@ -155,5 +181,8 @@ mod tests {
         assert_eq!(r.pitch_broken(Kind::N), 950);
         assert!(r.grid_values().iter().all(|(_, v)| v % t.grid_nm == 0));
         assert!(r.channel_y.len() >= 2);
+        // 1209.48 aF/um^2 and 32.3 aF/um for N diffusion; li1 87.7 aF/um.
+        assert_eq!((r.cap_area[1], r.cap_perim[1], r.cap_li), (1209, 32300, 87690));
+        assert_eq!(r.diff_cap(Kind::N, 1000, 1000, 0), 1209 * 1_000_000 + 32300 * 2000);
     }
 }

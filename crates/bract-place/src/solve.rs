@@ -5,11 +5,16 @@
 //! track, its horizontal channel (or none), its poly-contact channel and x.
 //! Constraints: the row rules of [`Rules`] (gate, contact and diffusion
 //! spacing, cell edges), pins on distinct li1 tracks, and no li1 or poly
-//! shape of one net within spacing of another net's (the drawer's shapes,
-//! see [`crate::shapes`]). Objective, lexicographic: output diffusion area,
-//! then its perimeter, then the width in sites, then the output li1
-//! bounding box (half perimeter) in the band. The li1 term comes after the
-//! width: placed before it, INV_X1 grew to 3 sites to save 20 nm of li1.
+//! shape of one net within spacing of another net's (the shapes of
+//! [`bract_plan::Plan::shapes`], posed symbolically).
+//!
+//! Objective, lexicographic ([`Cost`]; tech/TEMPLATE.md, "Placement
+//! objective", says why in this order): the output diffusion capacitance
+//! ([`Rules::diff_cap`] over every output node), the width in sites, the
+//! output li1 capacitance (its bounding box's half perimeter in the band
+//! times [`Rules::cap_li`]), then the fewest channel bars. The li1 comes
+//! after the width: before it, INV_X1 grew to 3 sites to save 20 nm
+//! (1.75 aF) of li1.
 //!
 //! All coordinates are in grid units (the manufacturing grid) so every
 //! solution lands on the grid. The solver is deterministic: fixed seeds and
@@ -19,7 +24,7 @@ use crate::diffusion::{diffusion, At, Diffusion};
 use crate::error::PlaceError;
 use crate::netlist::{Finger, NetId, Netlist, Role};
 use crate::order::Candidate;
-use crate::rules::Rules;
+use crate::rules::{row_index as ri, Rules};
 use bract_spice::Kind;
 use std::time::Instant;
 use z3::ast::{Bool, Int};
@@ -65,13 +70,20 @@ pub struct SolveStats {
     pub rlimit_used: u64,
 }
 
-/// The lexicographic cost, in nm (area in nm^2).
+/// The lexicographic cost (see the module notes): output diffusion
+/// capacitance, width, output li1 capacitance. Capacitances in yF (1e-24 F).
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct Cost {
-    pub out_area: i64,
-    pub out_perim: i64,
+    pub diff_cap: i64,
     pub sites: i64,
-    pub out_wire: i64,
+    pub li_cap: i64,
+}
+
+impl Cost {
+    /// A capacitance of this cost in aF.
+    pub fn af(yf: i64) -> f64 {
+        yf as f64 / 1e6
+    }
 }
 
 /// Routing of one signal net.
@@ -173,6 +185,7 @@ struct U {
     ch_half: i64,
     lpx: i64,
     lpy: i64,
+    pc_margin: i64,
     ppx: i64,
     ppy: i64,
     poly_space: i64,
@@ -185,6 +198,10 @@ struct U {
     li_w: i64,
     mid0: i64,
     mid1: i64,
+    /// Rules::cap_area per grid unit^2 and cap_perim per grid unit (P, N),
+    /// so that a capacitance from grid-unit lengths comes out in yF.
+    cap_area: [i64; 2],
+    cap_perim: [i64; 2],
 }
 
 fn units(r: &Rules, cell: &str) -> Result<U, PlaceError> {
@@ -209,6 +226,7 @@ fn units(r: &Rules, cell: &str) -> Result<U, PlaceError> {
         ch_half: g(r.contact_half),
         lpx: g(r.li_pad_hx),
         lpy: g(r.li_pad_hy),
+        pc_margin: g(r.pc_margin),
         ppx: g(r.poly_pad_hx),
         ppy: g(r.poly_pad_hy),
         poly_space: g(r.poly_space),
@@ -221,18 +239,16 @@ fn units(r: &Rules, cell: &str) -> Result<U, PlaceError> {
         li_w: g(r.li_w),
         mid0: g(r.middle_y.0),
         mid1: g(r.middle_y.1),
+        cap_area: r.cap_area.map(|c| c * r.grid * r.grid),
+        cap_perim: r.cap_perim.map(|c| c * r.grid),
     })
-}
-
-fn ri(k: Kind) -> usize {
-    crate::rules::row_index(k)
 }
 
 /// y of channel `c` (an Int in 0..H); out-of-range values map to the last.
 fn chan_y(u: &U, c: &Int) -> Int {
     let mut e = k(*u.ys.last().unwrap());
     for (i, &y) in u.ys.iter().enumerate().rev().skip(1) {
-        e = c.eq(&k(i as i64)).ite(&k(y), &e);
+        e = c.eq(k(i as i64)).ite(&k(y), &e);
     }
     e
 }
@@ -241,7 +257,7 @@ fn chan_y(u: &U, c: &Int) -> Int {
 #[allow(clippy::too_many_arguments)]
 fn solve_batch(
     nl: &Netlist, fingers: &[Finger], batch: &[(Candidate, Diffusion)], r: &Rules, u: &U, cfg: &SolveConfig,
-    target: Option<(i64, i64)>, stats: &mut SolveStats,
+    target: Option<i64>, stats: &mut SolveStats,
 ) -> Result<Option<Solution>, PlaceError> {
     let cell = &nl.cell;
     seed(cfg.seed);
@@ -278,7 +294,7 @@ fn solve_batch(
             // its li1 pad off the cell edge (Geom::pc_x).
             px: nd.gate.then(|| {
                 let xt = Int::new_const(format!("trk_{name}")) * u.t_pitch + u.t_off;
-                let m = u.li_edge + u.lpx;
+                let m = u.pc_margin;
                 let hi = &wu - m;
                 xt.lt(k(m)).ite(&k(m), &xt.gt(&hi).ite(&hi, &xt))
             }),
@@ -313,8 +329,7 @@ fn solve_batch(
     }
 
     let outputs = nl.outputs();
-    let mut area_terms: Vec<Int> = Vec::new();
-    let mut perim_terms: Vec<Int> = Vec::new();
+    let mut diff_terms: Vec<Int> = Vec::new();
     let mut wire_terms: Vec<Int> = Vec::new();
     let mut cxs: Vec<Vec<Option<Int>>> = Vec::new();
 
@@ -359,9 +374,8 @@ fn solve_batch(
                 }
             }
         }
-        // Output diffusion cost.
-        let mut area = k(0);
-        let mut perim = k(0);
+        // Output diffusion capacitance, yF (Rules::diff_cap in grid units).
+        let mut cap = k(0);
         for (j, jn) in dif.junctions.iter().enumerate() {
             if !outputs.contains(&jn.net) {
                 continue;
@@ -372,11 +386,10 @@ fn solve_batch(
                 At::Left(i) => (&x[i] - u.l2 - (cx[j].as_ref().unwrap() - u.ce), h),
                 At::Right(i) => (cx[j].as_ref().unwrap() + u.ce - (&x[i] + u.l2), h),
             };
-            area = area + &ext * h;
-            perim = perim + &ext * 2 + sides;
+            let (ca, cp) = (u.cap_area[ri(jn.row)], u.cap_perim[ri(jn.row)]);
+            cap = cap + &ext * (ca * h) + (&ext * 2 + sides) * cp;
         }
-        area_terms.push(on.ite(&area, &k(0)));
-        perim_terms.push(on.ite(&perim, &k(0)));
+        diff_terms.push(on.ite(&cap, &k(0)));
 
         // Routing shapes.
         let mut li: Vec<Sh> = Vec::new();
@@ -400,7 +413,7 @@ fn solve_batch(
         }
         let mut info: Vec<Option<Info>> = Vec::new();
         for n in 0..nl.nets.len() {
-            let Some((nd, v)) = &nets[n] else { info.push(None); continue };
+            let Some((_, v)) = &nets[n] else { info.push(None); continue };
             if !cfg.routing {
                 info.push(None);
                 continue;
@@ -433,7 +446,6 @@ fn solve_batch(
                 cs.push(Bool::or(&[chan.not(), Bool::and(&[lo.ge(k(u.li_edge)), hi.le(&wu - u.li_edge)])]));
                 (lo, hi)
             });
-            let _ = nd;
             info.push(Some(Info { contacts, has_p, has_n, xt, chan, yc, ypc, bar }));
         }
         let mut wire = k(0);
@@ -584,23 +596,19 @@ fn solve_batch(
         cxs.push(cx);
     }
 
-    let area = Int::add(&area_terms);
-    let perim = Int::add(&perim_terms);
+    let diff_cap = Int::add(&diff_terms);
     let wire = Int::add(&wire_terms);
     match target {
-        // The batch's least lower bound of (area, perimeter), in grid
-        // units, asked for outright: when it is met it is the minimum.
-        Some((a, p)) => {
-            opt.assert(area.eq(k(a)));
-            opt.assert(perim.eq(k(p)));
-        }
-        None => {
-            opt.minimize(&area);
-            opt.minimize(&perim);
-        }
+        // The batch's least lower bound of the diffusion capacitance, asked
+        // for outright: when it is met it is the minimum.
+        Some(c) => opt.assert(diff_cap.eq(k(c))),
+        None => opt.minimize(&diff_cap),
     }
     opt.minimize(&w);
     opt.minimize(&wire);
+    // Ties: fewest channel bars (a net that fits one li1 column keeps it).
+    let bars: Vec<Int> = nets.iter().flatten().map(|(_, v)| v.ch.ge(k(0)).ite(&k(1), &k(0))).collect();
+    opt.minimize(&Int::add(&bars));
 
     let res = opt.check(&[]);
     let st = opt.get_statistics();
@@ -651,7 +659,7 @@ fn solve_batch(
             poly_x: v.px.as_ref().map(|e| val(e) * g),
         });
     }
-    let cost = Cost { out_area: val(&area) * g * g, out_perim: val(&perim) * g, out_wire: val(&wire) * g, sites: val(&w) };
+    let cost = Cost { diff_cap: val(&diff_cap), sites: val(&w), li_cap: val(&wire) * g * r.cap_li };
     Ok(Some(Solution { cand, diff: dif, x: xs, cx, sites: cost.sites, routes, cost }))
 }
 
@@ -703,9 +711,9 @@ fn longest_from(a: usize, n: usize, cons: &[(usize, usize, i64)]) -> Vec<Option<
     dist
 }
 
-/// Diffusion-level lower bound of a candidate: (output area nm^2, output
-/// perimeter nm, sites). Routing can only add to each.
-pub fn lower_bound(c: &Candidate, d: &Diffusion, nl: &Netlist, r: &Rules) -> (i64, i64, i64) {
+/// Diffusion-level lower bound of a candidate: (output diffusion
+/// capacitance yF, sites). Routing can only add to each.
+pub fn lower_bound(c: &Candidate, d: &Diffusion, nl: &Netlist, r: &Rules) -> (i64, i64) {
     let n = c.columns();
     let (cons, left, right) = row_constraints(c, d, r);
     let mut x = left.clone();
@@ -719,7 +727,7 @@ pub fn lower_bound(c: &Candidate, d: &Diffusion, nl: &Netlist, r: &Rules) -> (i6
     let width = (0..n).map(|col| x[col] + right[col]).max().unwrap_or(0);
     let sites = (width + r.site - 1) / r.site;
     let outputs = nl.outputs();
-    let (mut area, mut perim) = (0, 0);
+    let mut cap = 0;
     for jn in &d.junctions {
         if !outputs.contains(&jn.net) {
             continue;
@@ -729,10 +737,9 @@ pub fn lower_bound(c: &Candidate, d: &Diffusion, nl: &Netlist, r: &Rules) -> (i6
             At::Between(a, b) => (longest_from(a, n, &cons)[b].unwrap() - r.l, (jn.w_left.unwrap() - jn.w_right.unwrap()).abs()),
             At::Left(_) | At::Right(_) => (r.end_extent(jn.row), h),
         };
-        area += ext * h;
-        perim += 2 * ext + sides;
+        cap += r.diff_cap(jn.row, ext, h, sides);
     }
-    (area, perim, sites)
+    (cap, sites)
 }
 
 /// Set z3's random seeds (process-wide parameters) under a lock, only when
@@ -762,7 +769,7 @@ pub fn solve(nl: &Netlist, fingers: &[Finger], cands: &[Candidate], r: &Rules, c
         return Err(PlaceError::Infeasible { cell: nl.cell.clone(), what: "the row template has no channel track between the rows".into() });
     }
     let mut stats = SolveStats { candidates: cands.len(), ..Default::default() };
-    let mut ranked: Vec<(Candidate, Diffusion, (i64, i64, i64))> = cands.iter().map(|c| {
+    let mut ranked: Vec<(Candidate, Diffusion, (i64, i64))> = cands.iter().map(|c| {
         let d = diffusion(c, nl, fingers);
         let lb = lower_bound(c, &d, nl, r);
         (c.clone(), d, lb)
@@ -773,19 +780,18 @@ pub fn solve(nl: &Netlist, fingers: &[Finger], cands: &[Candidate], r: &Rules, c
     let mut i = 0;
     while i < ranked.len() {
         if let Some(b) = &best {
-            // Later candidates cannot beat the best in (area, perimeter,
-            // sites); equal bounds may still route with less output li1.
-            if ranked[i].2 > (b.cost.out_area, b.cost.out_perim, b.cost.sites) {
+            // Later candidates cannot beat the best in (diffusion
+            // capacitance, sites); equal bounds may still route with less
+            // output li1.
+            if ranked[i].2 > (b.cost.diff_cap, b.cost.sites) {
                 break;
             }
         }
         let end = (i + cfg.batch.max(1)).min(ranked.len());
         let batch: Vec<(Candidate, Diffusion)> = ranked[i..end].iter().map(|(c, d, _)| (c.clone(), d.clone())).collect();
-        // First at the batch's least diffusion lower bound of (area,
-        // perimeter); when routing cannot meet it, minimise them instead.
-        let (a, p, _) = ranked[i..end].iter().map(|(_, _, lb)| *lb).min().unwrap();
-        let g2 = r.grid * r.grid;
-        let target = (a % g2 == 0 && p % r.grid == 0).then_some((a / g2, p / r.grid));
+        // First at the batch's least diffusion lower bound; when routing
+        // cannot meet it, minimise instead.
+        let target = ranked[i..end].iter().map(|(_, _, lb)| lb.0).min();
         let mut got = None;
         // Rows only (the brute-force comparison) always minimises outright,
         // so an encoding that allowed too little would show as a smaller cost.
@@ -820,7 +826,7 @@ mod tests {
 
     fn rules() -> Rules {
         let t = Tech::load_default().unwrap();
-        Rules::new(&Geom::new(&t), t.grid_nm)
+        Rules::new(&Geom::new(&t), &t)
     }
 
     fn prep(c: &bract_spice::Subckt, r: &Rules) -> (Netlist, Vec<Finger>, Vec<Candidate>) {
@@ -836,11 +842,16 @@ mod tests {
         let r = rules();
         let (nl, f, v) = prep(&inv(), &r);
         let d = diffusion(&v[0], &nl, &f);
-        // Output ends at their least extent: (gc - L/2 + contact to edge) x w.
-        let a = r.end_extent(Kind::P) * 1120 + r.end_extent(Kind::N) * 740;
-        assert_eq!(lower_bound(&v[0], &d, &nl, &r), (a, 2 * (r.end_extent(Kind::P) + r.end_extent(Kind::N)) + 1120 + 740, 2));
+        // Output ends at their least extent (gc - L/2 + contact to edge)
+        // by w: P 260 x 1120 nm, N 265 x 740 nm, edges 2 x 260 + 1120 and
+        // 2 x 265 + 740 nm; 215 + 162 + 237 + 41 aF.
+        let (ep, en) = (r.end_extent(Kind::P), r.end_extent(Kind::N));
+        assert_eq!((ep, en), (260, 265));
+        let c = r.diff_cap(Kind::P, ep, 1120, 1120) + r.diff_cap(Kind::N, en, 740, 740);
+        assert_eq!(c, 738 * 260 * 1120 + 98890 * 1640 + 1209 * 265 * 740 + 32300 * 1270);
+        assert_eq!(lower_bound(&v[0], &d, &nl, &r), (c, 2));
         let (s, st) = solve(&nl, &f, &v, &r, &SolveConfig::default()).unwrap();
-        assert_eq!((s.cost.out_area, s.cost.sites), (a, 2));
+        assert_eq!((s.cost.diff_cap, s.cost.sites), (c, 2));
         assert!(st.posed >= 1 && st.decisions > 0);
         // The gate sits where both rows' ends allow, on the grid.
         assert!(s.x[0] >= r.edge_fet(Kind::N) && s.x[0] % r.grid == 0);
@@ -862,7 +873,7 @@ mod tests {
         between.sort();
         assert_eq!(between, vec![r.pitch_bare(), r.pitch_bare(), r.pitch_contacted(Kind::P)]);
         assert_eq!((left[0], right[1]), (r.edge_fet(Kind::N), r.edge_fet(Kind::N)));
-        assert_eq!(lower_bound(c, &d, &nl, &r).2, 3);
+        assert_eq!(lower_bound(c, &d, &nl, &r).1, 3);
     }
 
     #[test]

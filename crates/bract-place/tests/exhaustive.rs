@@ -7,13 +7,14 @@
 //! agree both choices (share the diffusion or break it); a P
 //! order and an N order pair up when their gate sequences agree (one poly
 //! stripe per column). Each pair is measured with plain arithmetic from the
-//! row rules: cell width in sites, output diffusion area and perimeter. The
-//! solver, posed the same rows (`SolveConfig { routing: false }`), must reach
-//! the same least (area, perimeter) and, among orders with that, the same
-//! least width.
+//! row rules: cell width in sites, and the output diffusion's extent, height
+//! and edges, priced by the objective's one formula (`Rules::diff_cap`).
+//! The solver, posed the same rows (`SolveConfig { routing: false }`), must
+//! reach the same least output diffusion capacitance and, among orders with
+//! that, the same least width.
 //!
 //! Then each case is placed with its routing (tracks, channels, poly and li1
-//! shapes). Routing can only cost: the placed (area, perimeter, sites) must
+//! shapes). Routing can only cost: the placed (capacitance, sites) must
 //! not be below the brute force's, and the placed width must be the one
 //! listed (2 sites for INV_X1). Where the listed width exceeds the rows'
 //! minimum, the row template's two channels are the limit; the placed plan
@@ -102,8 +103,8 @@ fn row_orders(fingers: &[Finger], idx: &[usize]) -> Vec<RowOrder> {
     out
 }
 
-/// (output area nm^2, output perimeter nm, sites) of one P/N pair.
-fn measure(nl: &Netlist, fingers: &[Finger], p: &RowOrder, n: &RowOrder, r: &Rules) -> (i64, i64, i64) {
+/// (output diffusion capacitance yF, sites) of one P/N pair.
+fn measure(nl: &Netlist, fingers: &[Finger], p: &RowOrder, n: &RowOrder, r: &Rules) -> (i64, i64) {
     let cols = p.fets.len();
     let gates: Vec<NetId> = p.fets.iter().map(|f| fingers[f.0].gate).collect();
     // Nodes: (row, net, left col or None, right col or None).
@@ -151,32 +152,26 @@ fn measure(nl: &Netlist, fingers: &[Finger], p: &RowOrder, n: &RowOrder, r: &Rul
         let o = if row == Kind::P { p } else { n };
         fingers[o.fets[c].0].w_nm
     };
-    let (mut area, mut perim) = (0, 0);
+    let mut cap = 0;
     for &(row, net, l, rr) in &nodes {
         if nl.role(net) != Role::Output {
             continue;
         }
-        match (l, rr) {
+        cap += match (l, rr) {
             (Some(a), Some(b)) => {
-                let ext = gap[a] - r.l;
                 let (wl, wr) = (w(row, a), w(row, b));
-                area += ext * wl.max(wr);
-                perim += 2 * ext + (wl - wr).abs();
+                r.diff_cap(row, gap[a] - r.l, wl.max(wr), (wl - wr).abs())
             }
-            (Some(a), None) | (None, Some(a)) => {
-                let ext = gc(row) - r.l / 2 + r.contact_diff_edge;
-                area += ext * w(row, a);
-                perim += 2 * ext + w(row, a);
-            }
+            (Some(a), None) | (None, Some(a)) => r.diff_cap(row, gc(row) - r.l / 2 + r.contact_diff_edge, w(row, a), w(row, a)),
             (None, None) => unreachable!(),
-        }
+        };
     }
-    (area, perim, sites)
+    (cap, sites)
 }
 
-/// Least (area, perimeter) and least sites among the orders that reach it,
-/// plus how many pairs were measured.
-fn brute_force(nl: &Netlist, fingers: &[Finger], r: &Rules) -> ((i64, i64, i64), usize) {
+/// Least capacitance and least sites among the orders that reach it, plus
+/// how many pairs were measured.
+fn brute_force(nl: &Netlist, fingers: &[Finger], r: &Rules) -> ((i64, i64), usize) {
     let idx = |k: Kind| -> Vec<usize> { (0..fingers.len()).filter(|&i| fingers[i].kind == k).collect() };
     let (pi, ni) = (idx(Kind::P), idx(Kind::N));
     let mut count: BTreeMap<NetId, (usize, usize)> = BTreeMap::new();
@@ -189,7 +184,7 @@ fn brute_force(nl: &Netlist, fingers: &[Finger], r: &Rules) -> ((i64, i64, i64),
     for o in row_orders(fingers, &ni) {
         by_gates.entry(o.fets.iter().map(|f| fingers[f.0].gate).collect()).or_default().push(o);
     }
-    let mut best: Option<(i64, i64, i64)> = None;
+    let mut best: Option<(i64, i64)> = None;
     let mut pairs = 0;
     for p in row_orders(fingers, &pi) {
         let key: Vec<NetId> = p.fets.iter().map(|f| fingers[f.0].gate).collect();
@@ -229,10 +224,11 @@ fn one_case((path, rows_sites, placed_sites): (&str, i64, i64), r: &Rules, g: &G
     let nl = Netlist::from_subckt(&ckt).unwrap();
     let lim = fold::FoldLimits { max_w_p: r.w_max[0], max_w_n: r.w_max[1], w_min: r.w_min, grid: r.grid };
     let fingers = fold::fold(&nl, &lim).unwrap();
-    let ((area, perim, sites), pairs) = brute_force(&nl, &fingers, r);
+    let ((cap, sites), pairs) = brute_force(&nl, &fingers, r);
+    let af = bract_place::Cost::af;
     let rows_cfg = SolveConfig { routing: false, ..Default::default() };
-    let (_, _, rows, rs) = match solve_cell(&ckt, r, &rows_cfg) {
-        Ok(x) => x,
+    let (rows, rs) = match solve_cell(&ckt, r, &rows_cfg) {
+        Ok(x) => (x.solution, x.stats),
         Err(e) => {
             bad.push(format!("{}: rows: {e}", nl.cell));
             return (log, bad);
@@ -240,11 +236,11 @@ fn one_case((path, rows_sites, placed_sites): (&str, i64, i64), r: &Rules, g: &G
     };
     let c = rows.cost;
     log.push(format!(
-        "{:<9} brute force {pairs:>5} orders: area {area} nm2 perim {perim} nm {sites} sites | z3 rows: area {} perim {} {} sites ({} candidates, {} ms)",
-        nl.cell, c.out_area, c.out_perim, c.sites, rs.candidates, rs.wall_ms
+        "{:<9} brute force {pairs:>5} orders: output diffusion {} aF, {sites} sites | z3 rows: {} aF, {} sites ({} candidates, {} ms)",
+        nl.cell, af(cap), af(c.diff_cap), c.sites, rs.candidates, rs.wall_ms
     ));
-    if (c.out_area, c.out_perim, c.sites) != (area, perim, sites) {
-        bad.push(format!("{}: rows: solver ({}, {}, {} sites) vs brute force ({area}, {perim}, {sites} sites)", nl.cell, c.out_area, c.out_perim, c.sites));
+    if (c.diff_cap, c.sites) != (cap, sites) {
+        bad.push(format!("{}: rows: solver ({} yF, {} sites) vs brute force ({cap} yF, {sites} sites)", nl.cell, c.diff_cap, c.sites));
     }
     if sites != rows_sites {
         bad.push(format!("{}: rows: expected {rows_sites} sites, brute force {sites}", nl.cell));
@@ -258,12 +254,12 @@ fn one_case((path, rows_sites, placed_sites): (&str, i64, i64), r: &Rules, g: &G
     };
     let p = placed.cost;
     log.push(format!(
-        "{:<9} placed and routed: area {} perim {} {} sites, output li1 {} nm ({} ms, {} conflicts, {} decisions, {} of {} candidates posed)",
-        nl.cell, p.out_area, p.out_perim, p.sites, p.out_wire, placed.stats.wall_ms, placed.stats.conflicts,
+        "{:<9} placed and routed: output diffusion {} aF, {} sites, output li1 {} aF ({} ms, {} conflicts, {} decisions, {} of {} candidates posed)",
+        nl.cell, af(p.diff_cap), p.sites, af(p.li_cap), placed.stats.wall_ms, placed.stats.conflicts,
         placed.stats.decisions, placed.stats.posed, placed.stats.candidates
     ));
-    if (p.out_area, p.out_perim, p.sites) < (area, perim, sites) || p.sites < sites {
-        bad.push(format!("{}: placed ({}, {}, {} sites) below the brute force ({area}, {perim}, {sites})", nl.cell, p.out_area, p.out_perim, p.sites));
+    if (p.diff_cap, p.sites) < (cap, sites) || p.sites < sites {
+        bad.push(format!("{}: placed ({} yF, {} sites) below the brute force ({cap} yF, {sites} sites)", nl.cell, p.diff_cap, p.sites));
     }
     if p.sites != placed_sites {
         bad.push(format!("{}: placed in {} sites, expected {placed_sites}", nl.cell, p.sites));
@@ -275,7 +271,7 @@ fn one_case((path, rows_sites, placed_sites): (&str, i64, i64), r: &Rules, g: &G
 fn solver_matches_brute_force() {
     let t = Tech::load_default().unwrap();
     let g = Geom::new(&t);
-    let r = Rules::new(&g, t.grid_nm);
+    let r = Rules::new(&g, &t);
     let bad = compare(&r, &g, &t);
     for b in &bad {
         println!("MISMATCH {b}");

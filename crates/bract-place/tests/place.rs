@@ -1,7 +1,6 @@
 //! `place` end to end: INV_X1 from the repo's schematic, the plan's checks,
 //! determinism, and typed errors for inputs that cannot be placed.
 
-use bract_place::shapes;
 use bract_place::{place, place_with_rules, place_with_stats, PlaceError, SolveConfig};
 use bract_plan::{Geom, Plan};
 use bract_tech::Tech;
@@ -41,7 +40,7 @@ fn inv_x1_is_two_sites_and_clean() {
     // The output sits on one li1 column: no channel needed.
     assert_eq!(y.channel, None);
     p.check(&g).unwrap();
-    assert!(shapes::check(p, &g).is_empty());
+    assert!(p.spacing_faults(&g).is_empty());
     assert_eq!(p.ports.iter().map(|q| q.name.as_str()).collect::<Vec<_>>(), ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]);
 }
 
@@ -60,7 +59,7 @@ fn shape_check_catches_damage() {
     let mut p = good.clone();
     let ta = p.route("A").unwrap().track;
     p.routes.iter_mut().find(|r| r.net == "Y").unwrap().track = ta;
-    let bad = shapes::check(&p, &g);
+    let bad = p.spacing_faults(&g);
     assert!(bad.iter().any(|b| b.contains("share track")), "{bad:?}");
     // Y's contacts and its track are now too far apart for one column.
     assert!(bad.iter().any(|b| b.contains("without a channel")), "{bad:?}");
@@ -68,7 +67,7 @@ fn shape_check_catches_damage() {
     // within li.3 of Y's column.
     let mut p = good.clone();
     p.routes.iter_mut().find(|r| r.net == "A").unwrap().poly_x_nm = Some(p.width_nm / 2);
-    let bad = shapes::check(&p, &g);
+    let bad = p.spacing_faults(&g);
     assert!(bad.iter().any(|b| b.starts_with("Li of") && b.contains("closer than 170 nm") && b.contains(" A ") && b.contains(" Y ")), "{bad:?}");
     // A's poly contact 5 nm nearer the edge than pc_x allows.
     let mut p = good.clone();
@@ -76,14 +75,14 @@ fn shape_check_catches_damage() {
     let x = g.pc_x(a.track.unwrap(), p.width_nm);
     let toward_edge = if a.track == Some(0) { -5 } else { 5 };
     a.poly_x_nm = Some(x + toward_edge);
-    let bad = shapes::check(&p, &g);
+    let bad = p.spacing_faults(&g);
     assert!(bad.iter().any(|b| b.contains("to the cell edge")), "{bad:?}");
     // Just inside: at pc_x it is clean.
     a_clean(&good, &g);
 }
 
 fn a_clean(p: &Plan, g: &Geom) {
-    let bad = shapes::check(p, g);
+    let bad = p.spacing_faults(g);
     assert!(bad.is_empty(), "{bad:?}");
 }
 
@@ -100,7 +99,7 @@ fn nand2_poly_pads_are_checked() {
     b.track = ta;
     b.poly_channel = ca;
     b.poly_x_nm = None;
-    let bad = shapes::check(&p, &g);
+    let bad = p.spacing_faults(&g);
     assert!(bad.iter().any(|s| s.starts_with("Poly of") && s.contains("closer than 210 nm")), "{bad:?}");
 }
 
@@ -122,7 +121,7 @@ fn unequal_fingers_place_cleanly() {
 fn inputs_that_cannot_be_placed_are_typed_errors() {
     let t = tech();
     let g = Geom::new(&t);
-    let r = bract_place::rules::Rules::new(&g, t.grid_nm);
+    let r = bract_place::rules::Rules::new(&g, &t);
     // Too narrow a cell.
     let c = read("cells/INV_X1.spice");
     let e = place_with_rules(&c, &g, &r, &SolveConfig { max_sites: Some(1), ..Default::default() }).unwrap_err();

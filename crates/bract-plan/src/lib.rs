@@ -5,9 +5,11 @@
 //! left boundary (x = 0); y runs up from the VGND rail centre (y = 0) to the
 //! VPWR rail centre (y = `template.row`).
 //!
-//! The [`Geom`] half of this crate is the spacing arithmetic that both the
-//! placer and the drawer need. Every number in it is derived from
-//! `tech/sky130_hs.toml` through `bract-tech`; none is typed here.
+//! Besides the plan types: [`Geom`], the spacing arithmetic of the row
+//! template, and [`Plan::shapes`], the shapes a plan stands for; the placer
+//! and the drawer both use them, so a rule is written once. Every number is
+//! derived from `tech/sky130_hs.toml` through `bract-tech`; none is typed
+//! here.
 //!
 //! # Row template in one picture (N row at the bottom, P row at the top)
 //!
@@ -18,7 +20,7 @@
 //!            N diffusion stands up from `n_diff_bot` (width <= n_w_max)
 //!  y = 0     ── VGND met1 rail + li1 band + mcon at every li1 x track ──
 //! ```
-
+//!
 //! # What the drawer (`bract-layout`) makes of a plan
 //!
 //! - Each gate: a poly stripe `device.l` wide at `x_nm`, from poly.8 below
@@ -41,11 +43,17 @@
 //!   one li1 column at most 2 li.1 + li.3 wide (e.g. an inverter output).
 //! - Pins: a label li.1 square on the track at the net's channel.
 //!
-//! [`Plan::check`] refuses plans that break the x arithmetic; li1 conflicts
-//! between nets are the placer's to avoid (Magic DRC finds them).
+//! [`Plan::check`] refuses plans that break the x arithmetic;
+//! [`Plan::spacing_faults`] lists li1 and poly conflicts between nets (the
+//! placer runs it on every plan it returns; Magic DRC checks the drawing).
 
-pub use bract_spice::Kind;
-use bract_tech::Tech;
+mod geom;
+pub mod samples;
+mod shapes;
+
+pub use bract_spice::{Kind, SUPPLIES, VGND, VNB, VPB, VPWR};
+pub use geom::Geom;
+pub use shapes::{Mat, Rect, Shape, Shapes};
 
 /// What a port is for. Ports keep the subckt order: signal pins, then
 /// VPWR, VGND, VPB, VNB.
@@ -89,8 +97,8 @@ pub struct Gate {
     pub n: Option<Finger>,
 }
 
-/// One column of diffusion contacts (licon cuts stacked along y; how many is
-/// [`Geom::contacts_in`] of the narrower neighbouring finger).
+/// One column of diffusion contacts (licon cuts stacked along y over
+/// [`Geom::cuts_y`] of its region's finger width).
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Contact {
     /// Centre x of the contact column.
@@ -211,11 +219,6 @@ impl Plan {
         self.routes.iter().find(|r| r.net == net)
     }
 
-    /// Number of sites.
-    pub fn sites(&self, g: &Geom) -> i64 {
-        self.width_nm / g.site
-    }
-
     /// Check the plan against the spacing arithmetic: site multiple, gate
     /// order and pitch, contacts inside their regions and off the gates,
     /// regions inside the cell and apart, finger widths, indices in range.
@@ -331,488 +334,19 @@ pub struct PlanError {
     pub what: String,
 }
 
-/// Spacing arithmetic of the row template, in nm, all derived from the
-/// loaded [`Tech`]. Fields are the raw template/rule values the formulas use;
-/// the methods are the derived distances.
-#[derive(Debug, Clone)]
-pub struct Geom {
-    /// template.site
-    pub site: i64,
-    /// template.row
-    pub row: i64,
-    /// device.l (gate length = poly stripe width)
-    pub l: i64,
-    /// device.w_min
-    pub w_min: i64,
-    /// template.n_w_max / p_w_max
-    pub n_w_max: i64,
-    pub p_w_max: i64,
-    /// template.li_x_pitch / li_x_offset
-    pub li_x_pitch: i64,
-    pub li_x_offset: i64,
-    /// licon.1 (contact cut size)
-    pub cut: i64,
-    /// licon.2 (contact cut spacing)
-    pub cut_space: i64,
-    /// licon.5a (diff enclosure of contact, x)
-    pub diff_enc: i64,
-    /// licon.5c (diff enclosure of contact, the other direction: y)
-    pub diff_enc_y: i64,
-    /// licon.11 / licon.11a (contact to N gate / standard-cell P gate)
-    pub gate_space_n: i64,
-    pub gate_space_p: i64,
-    /// poly.7 (diffusion extension past a gate)
-    pub diff_ext: i64,
-    /// poly.8 (poly endcap past diffusion)
-    pub endcap: i64,
-    /// difftap.3 (diffusion spacing)
-    pub diff_space: i64,
-    /// difftap.3 / 2: diffusion to the cell boundary (two abutting cells
-    /// together keep difftap.3)
-    pub diff_edge: i64,
-    /// poly.2 / 2: poly to the cell boundary
-    pub poly_edge: i64,
-    /// poly.2 (poly spacing)
-    pub poly_space: i64,
-    /// li.1 (li1 width), li.3 (li1 spacing), li.5 (li1 enclosure of contact,
-    /// one direction: y for contact columns)
-    pub li_w: i64,
-    pub li_space: i64,
-    pub li_enc: i64,
-    /// li.3 / 2: non-rail li1 to a vertical cell boundary
-    pub li_edge: i64,
-    /// licon.14 (poly contact to diffusion)
-    pub pc_diff: i64,
-    /// licon.8 / licon.8a (poly enclosure of a poly contact; 8a along x, the
-    /// pad's length direction)
-    pub pc_enc: i64,
-    pub pc_enc_long: i64,
-    /// poly.4 (poly to diffusion spacing)
-    pub poly_diff: i64,
-    /// licon.9 (poly contact to PSDM), psd.5a (PSDM enclosure of P diff)
-    pub pc_psdm: i64,
-    pub psd_enc: i64,
-    /// npc.4 (NPC enclosure of a poly contact)
-    pub npc_enc: i64,
-    /// template.nwell_y (nwell, pwell and LVTN edge), template.implant_y
-    /// (NSDM below, PSDM above)
-    pub nwell_y: i64,
-    pub implant_y: i64,
-    /// difftap.8 (nwell enclosure of P diff), difftap.10 (of N tap)
-    pub nwell_enc_pdiff: i64,
-    pub nwell_enc_ntap: i64,
-    /// nwell.1 (nwell width)
-    pub nwell_w: i64,
-}
-
-impl Geom {
-    pub fn new(t: &Tech) -> Geom {
-        Geom {
-            site: t.tmpl("site"),
-            row: t.tmpl("row"),
-            l: t.l_nm,
-            w_min: t.w_min_nm,
-            n_w_max: t.tmpl("n_w_max"),
-            p_w_max: t.tmpl("p_w_max"),
-            li_x_pitch: t.tmpl("li_x_pitch"),
-            li_x_offset: t.tmpl("li_x_offset"),
-            cut: t.rule("licon.1"),
-            cut_space: t.rule("licon.2"),
-            diff_enc: t.rule("licon.5a"),
-            diff_enc_y: t.rule("licon.5c"),
-            gate_space_n: t.rule("licon.11"),
-            gate_space_p: t.rule("licon.11a"),
-            diff_ext: t.rule("poly.7"),
-            endcap: t.rule("poly.8"),
-            diff_space: t.rule("difftap.3"),
-            diff_edge: t.rule("difftap.3") / 2,
-            poly_edge: t.rule("poly.2") / 2,
-            poly_space: t.rule("poly.2"),
-            li_w: t.rule("li.1"),
-            li_space: t.rule("li.3"),
-            li_enc: t.rule("li.5"),
-            li_edge: t.rule("li.3") / 2,
-            pc_diff: t.rule("licon.14"),
-            pc_enc: t.rule("licon.8"),
-            pc_enc_long: t.rule("licon.8a"),
-            poly_diff: t.rule("poly.4"),
-            pc_psdm: t.rule("licon.9"),
-            psd_enc: t.rule("psd.5a"),
-            npc_enc: t.rule("npc.4"),
-            nwell_y: t.tmpl("nwell_y"),
-            implant_y: t.tmpl("implant_y"),
-            nwell_enc_pdiff: t.rule("difftap.8"),
-            nwell_enc_ntap: t.rule("difftap.10"),
-            nwell_w: t.rule("nwell.1"),
-        }
-    }
-
-    // ---- x: along a row ----
-
-    /// Min centre distance gate stripe ↔ diffusion contact column in `row`
-    /// (L/2 + licon.11 or licon.11a + licon.1/2).
-    pub fn gate_contact(&self, row: Kind) -> i64 {
-        let s = match row {
-            Kind::N => self.gate_space_n,
-            Kind::P => self.gate_space_p,
-        };
-        self.l / 2 + s + self.cut / 2
-    }
-
-    /// The gate ↔ contact distance that serves both rows (a stripe usually
-    /// crosses both rows and the contact columns line up).
-    pub fn gate_contact_both(&self) -> i64 {
-        self.gate_contact(Kind::N).max(self.gate_contact(Kind::P))
-    }
-
-    /// Min centre distance of two gates with a contact column between them
-    /// (contacted poly pitch).
-    pub fn gate_gate_contacted(&self) -> i64 {
-        2 * self.gate_contact_both()
-    }
-
-    /// Min centre distance of two gates with shared, uncontacted diffusion
-    /// between them, or any two stripes (L + poly.2).
-    pub fn gate_gate_bare(&self) -> i64 {
-        self.l + self.poly_space
-    }
-
-    /// Contact column centre to the diffusion edge beyond it
-    /// (licon.1/2 + licon.5a).
-    pub fn contact_diff_edge(&self) -> i64 {
-        self.cut / 2 + self.diff_enc
-    }
-
-    /// Gate centre to the diffusion end past it, uncontacted (L/2 + poly.7).
-    pub fn gate_diff_end(&self) -> i64 {
-        self.l / 2 + self.diff_ext
-    }
-
-    /// Min x of the first contact column centre (and max distance of the
-    /// last one from the right edge): diffusion edge margin + enclosure.
-    pub fn contact_edge(&self) -> i64 {
-        self.diff_edge + self.contact_diff_edge()
-    }
-
-    /// Min distance of a gate centre from the cell edge when a contact
-    /// column sits between the gate and that edge.
-    pub fn gate_edge_contacted(&self) -> i64 {
-        self.contact_edge() + self.gate_contact_both()
-    }
-
-    /// Min distance of a gate centre from the cell edge when the diffusion
-    /// ends uncontacted between them.
-    pub fn gate_edge_bare(&self) -> i64 {
-        (self.diff_edge + self.gate_diff_end()).max(self.poly_edge + self.l / 2)
-    }
-
-    /// Width of one contacted transistor across (contact, gate, contact),
-    /// diffusion edge to diffusion edge.
-    pub fn one_transistor_diff(&self) -> i64 {
-        2 * self.contact_diff_edge() + self.gate_gate_contacted()
-    }
-
-    /// x of li1 vertical track `i`.
-    pub fn track_x(&self, i: usize) -> i64 {
-        self.li_x_offset + i as i64 * self.li_x_pitch
-    }
-
-    /// How far the nwell reaches past the left and right cell edges: enough
-    /// that diffusion or a tap at [`Geom::diff_edge`] keeps difftap.8 /
-    /// difftap.10 even at the end of a row, and that a one-site cell alone
-    /// keeps nwell.1. Abutting cells' nwells overlap.
-    pub fn nwell_overhang(&self) -> i64 {
-        let enc = self.nwell_enc_pdiff.max(self.nwell_enc_ntap) - self.diff_edge;
-        let width = (self.nwell_w - self.site + 1) / 2;
-        enc.max(width).max(0)
-    }
-
-    /// x of the poly contact of a net pinned on track `i`: the track's x,
-    /// moved inward just enough that the contact's li1 pad (li.5 overhang
-    /// along x, so the pad is only li.1 tall and fits a channel) keeps li.3/2
-    /// from the cell edge. Two poly contacts on adjacent tracks need
-    /// different channels (their pads would be closer than li.3).
-    pub fn pc_x(&self, i: usize, width: i64) -> i64 {
-        let m = self.li_edge + self.cut / 2 + self.li_enc;
-        self.track_x(i).clamp(m, width - m)
-    }
-
-    /// Number of li1 x tracks in a cell of `width` nm.
-    pub fn tracks(&self, width: i64) -> usize {
-        ((width - self.li_x_offset) / self.li_x_pitch + 1).max(0) as usize
-    }
-
-    /// Smallest multiple of the site holding `w` nm.
-    pub fn round_to_site(&self, w: i64) -> i64 {
-        (w + self.site - 1) / self.site * self.site
-    }
-
-    // ---- y: the row template ----
-
-    /// Widest finger the row template allows in `row`.
-    pub fn w_max(&self, row: Kind) -> i64 {
-        match row {
-            Kind::N => self.n_w_max,
-            Kind::P => self.p_w_max,
-        }
-    }
-
-    /// Distance from a rail centre to the near edge of its row's diffusion:
-    /// the poly endcap (poly.8) past it plus poly.2/2 to the boundary, or
-    /// difftap.3/2, whichever is larger.
-    pub fn diff_from_rail(&self) -> i64 {
-        (self.poly_edge + self.endcap).max(self.diff_edge)
-    }
-
-    /// Distance from a rail centre to the nearest diffusion contact cut: the
-    /// rail's li1 band (li.1/2 wide each side of the rail centre), li.3, and
-    /// the contact's li1 overhang li.5.
-    pub fn cut_from_rail(&self) -> i64 {
-        self.li_w / 2 + self.li_space + self.li_enc
-    }
-
-    /// Bottom edge of every N finger.
-    pub fn n_diff_bot(&self) -> i64 {
-        self.diff_from_rail()
-    }
-
-    /// Top edge of every P finger.
-    pub fn p_diff_top(&self) -> i64 {
-        self.row - self.diff_from_rail()
-    }
-
-    /// y extent of a finger of width `w` in `row`.
-    pub fn finger_y(&self, row: Kind, w: i64) -> (i64, i64) {
-        match row {
-            Kind::N => (self.n_diff_bot(), self.n_diff_bot() + w),
-            Kind::P => (self.p_diff_top() - w, self.p_diff_top()),
-        }
-    }
-
-    /// y extent (bottom of the lowest cut, top of the highest) of the contact
-    /// column on a finger of width `w` in `row`, centred in the room that
-    /// licon.5c and [`Geom::cut_from_rail`] leave; `None` if no cut fits.
-    pub fn cuts_y(&self, row: Kind, w: i64) -> Option<(i64, i64)> {
-        let (d0, d1) = self.finger_y(row, w);
-        let (lo, hi) = match row {
-            Kind::N => ((d0 + self.diff_enc_y).max(self.cut_from_rail()), d1 - self.diff_enc_y),
-            Kind::P => (d0 + self.diff_enc_y, (d1 - self.diff_enc_y).min(self.row - self.cut_from_rail())),
-        };
-        let n = self.cuts_in(hi - lo);
-        if n == 0 {
-            return None;
-        }
-        let h = n * self.cut + (n - 1) * self.cut_space;
-        let y0 = lo + (hi - lo - h) / 2 / 5 * 5;
-        Some((y0, y0 + h))
-    }
-
-    /// Number of licon cuts (licon.1, licon.2) in `room` nm.
-    pub fn cuts_in(&self, room: i64) -> i64 {
-        if room < self.cut { 0 } else { (room + self.cut_space) / (self.cut + self.cut_space) }
-    }
-
-    /// Highest N diffusion edge / lowest P diffusion edge the template allows.
-    pub fn n_diff_top_max(&self) -> i64 {
-        self.n_diff_bot() + self.n_w_max
-    }
-    pub fn p_diff_bot_min(&self) -> i64 {
-        self.p_diff_top() - self.p_w_max
-    }
-
-    /// Distance from an N diffusion edge to the nearest channel centre: a
-    /// channel's li1 keeps li.3 from contact li1 (which overhangs the
-    /// diffusion by li.5 - licon.5c); a poly contact on it keeps licon.14
-    /// from the diffusion, its pad poly.4.
-    pub fn channel_from_ndiff(&self) -> i64 {
-        let li = self.li_enc - self.diff_enc_y + self.li_space + self.li_w / 2;
-        let pc = self.pc_diff + self.cut / 2;
-        let pad = self.poly_diff + self.cut / 2 + self.pc_enc_long;
-        li.max(pc).max(pad)
-    }
-
-    /// The same toward a P diffusion edge, where a poly contact also keeps
-    /// licon.9 from the PSDM that encloses the P diffusion by psd.5a.
-    pub fn channel_from_pdiff(&self) -> i64 {
-        self.channel_from_ndiff().max(self.pc_psdm + self.psd_enc + self.cut / 2)
-    }
-
-    /// Lowest and highest allowed channel centre: clear of the widest
-    /// fingers, and a poly contact on the top channel keeps licon.9 below
-    /// the PSDM band edge `implant_y`.
-    fn channel_range(&self) -> (i64, i64) {
-        let lo = self.n_diff_top_max() + self.channel_from_ndiff();
-        let hi = (self.p_diff_bot_min() - self.channel_from_pdiff()).min(self.implant_y - self.pc_psdm - self.cut / 2);
-        (lo, hi)
-    }
-
-    /// Channel pitch (li.1 + li.3).
-    pub fn channel_pitch(&self) -> i64 {
-        self.li_w + self.li_space
-    }
-
-    /// Number of channel tracks between the rows.
-    pub fn channels(&self) -> usize {
-        let (lo, hi) = self.channel_range();
-        if hi < lo { 0 } else { ((hi - lo) / self.channel_pitch() + 1) as usize }
-    }
-
-    /// y of channel track `i` (0 = lowest), spread so that the free space is
-    /// split evenly above and below, rounded down to the 5 nm grid.
-    pub fn channel_y(&self, i: usize) -> i64 {
-        let (lo, hi) = self.channel_range();
-        let n = self.channels() as i64;
-        let slack = hi - lo - (n - 1) * self.channel_pitch();
-        let off = slack / 2 / 5 * 5;
-        lo + off + i as i64 * self.channel_pitch()
-    }
-
-    /// Number of licon cuts in a contact column on a finger of width `w`
-    /// in `row`.
-    pub fn contacts_in(&self, row: Kind, w: i64) -> i64 {
-        self.cuts_y(row, w).map(|(a, b)| (b - a + self.cut_space) / (self.cut + self.cut_space)).unwrap_or(0)
-    }
-
-    /// The li1 band free for pins between the rows: above the highest N
-    /// contact li1 and below the lowest P contact li1 (li.3 clear).
-    pub fn middle_y(&self) -> (i64, i64) {
-        let over = self.li_enc - self.diff_enc_y;
-        (self.n_diff_top_max() + over + self.li_space, self.p_diff_bot_min() - over - self.li_space)
-    }
-
-    /// NPC band: every channel's poly contact enclosed by npc.4.
-    pub fn npc_y(&self) -> (i64, i64) {
-        let n = self.channels().max(1);
-        (self.channel_y(0) - self.cut / 2 - self.npc_enc, self.channel_y(n - 1) + self.cut / 2 + self.npc_enc)
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+    use bract_tech::Tech;
 
     fn geom() -> Geom {
         Geom::new(&Tech::load_default().unwrap())
     }
 
     #[test]
-    fn x_arithmetic_matches_the_measured_widths() {
-        let g = geom();
-        // TOOL-NOTES (measured by drawing): contacted poly pitch 0.43,
-        // uncontacted 0.36, one contacted transistor across 0.68.
-        assert_eq!(g.gate_gate_contacted(), 430);
-        assert_eq!(g.gate_gate_bare(), 360);
-        assert_eq!(g.one_transistor_diff(), 680);
-        assert_eq!(g.gate_contact(Kind::N), 215);
-        assert_eq!(g.gate_contact(Kind::P), 210);
-        assert_eq!(g.diff_edge, 135);
-        // An inverter: 0.135 + 0.68 + 0.135 = 0.95 fits two sites.
-        assert_eq!(g.round_to_site(2 * g.diff_edge + g.one_transistor_diff()), 960);
-        assert_eq!(g.track_x(0), 240);
-        assert_eq!(g.track_x(1), 720);
-        assert_eq!(g.tracks(960), 2);
-        assert_eq!(g.nwell_overhang(), 180);
-        assert_eq!(g.pc_x(0, 960), 250);
-        assert_eq!(g.pc_x(1, 960), 710);
-        assert_eq!(g.pc_x(1, 1440), 720);
-    }
-
-    #[test]
-    fn y_arithmetic() {
-        let g = geom();
-        assert_eq!(g.diff_from_rail(), 235);
-        assert_eq!(g.finger_y(Kind::N, 740), (235, 975));
-        assert_eq!(g.finger_y(Kind::P, 1120), (1975, 3095));
-        assert_eq!(g.cut_from_rail(), 335);
-        assert_eq!(g.cuts_y(Kind::N, 740), Some((370, 880)));
-        assert_eq!(g.cuts_y(Kind::P, 1120), Some((2090, 2940)));
-        assert_eq!(g.contacts_in(Kind::N, 740), 2);
-        assert_eq!(g.contacts_in(Kind::P, 1120), 3);
-        assert_eq!(g.contacts_in(Kind::N, g.w_min), 1);
-        assert_eq!(g.channel_from_ndiff(), 275);
-        assert_eq!(g.channel_from_pdiff(), 320);
-        assert_eq!(g.channels(), 2);
-        assert_eq!((g.channel_y(0), g.channel_y(1)), (1280, 1620));
-        assert_eq!(g.npc_y(), (1095, 1805));
-        assert_eq!(g.middle_y(), (1165, 1785));
-    }
-
-    /// Every template choice keeps the rules it is bound by.
-    #[test]
-    fn template_choices_keep_their_rules() {
-        let t = Tech::load_default().unwrap();
-        let g = Geom::new(&t);
-        let (nt, pb) = (g.n_diff_top_max(), g.p_diff_bot_min());
-        // nwell edge: N diff outside by difftap.9, P diff inside by difftap.8
-        assert!(g.nwell_y - nt >= t.rule("difftap.9"));
-        assert!(pb - g.nwell_y >= t.rule("difftap.8"));
-        // LVTN band [0, nwell_y]: encloses N gates (lvtn.4b), clear of P gates (lvtn.3a)
-        assert!(g.nwell_y - nt >= t.rule("lvtn.4b"));
-        assert!(pb - g.nwell_y >= t.rule("lvtn.3a"));
-        // implant edge: encloses both rows by nsd.5a / psd.5a
-        assert!(g.implant_y - nt >= t.rule("nsd.5a"));
-        assert!(pb - g.implant_y >= t.rule("psd.5a"));
-        // NPC band clear of diffusion contacts (licon.4)
-        let (n0, n1) = g.npc_y();
-        assert!(n0 - (nt - g.diff_enc_y) >= t.rule("licon.4"));
-        assert!((pb + g.diff_enc_y) - n1 >= t.rule("licon.4"));
-        assert!(n1 - n0 >= t.rule("npc.1"));
-        // top channel's poly contact clear of PSDM (licon.9), of P diff (licon.14)
-        let top = g.channel_y(g.channels() - 1);
-        assert!(g.implant_y - (top + g.cut / 2) >= t.rule("licon.9"));
-        assert!(pb - (top + g.cut / 2) >= t.rule("licon.14"));
-        // poly endcaps of mirrored rows keep poly.2
-        assert!(2 * (g.n_diff_bot() - g.endcap) >= t.rule("poly.2"));
-        // rows fit their widest fingers with at least one channel
-        assert!(g.channels() >= 1);
-    }
-
-    pub(crate) fn inv(g: &Geom) -> Plan {
-        // Hand-built INV_X1 plan, only for tests of the arithmetic.
-        let xg = 480;
-        let (xl, xr) = (xg - g.gate_contact_both(), xg + g.gate_contact_both());
-        let reg = |net_l: &str, net_r: &str| Region {
-            x0_nm: xl - g.contact_diff_edge(),
-            x1_nm: xr + g.contact_diff_edge(),
-            contacts: vec![
-                Contact { x_nm: xl, net: net_l.into() },
-                Contact { x_nm: xr, net: net_r.into() },
-            ],
-        };
-        Plan {
-            cell: "INV_X1".into(),
-            ports: vec![
-                Port { name: "A".into(), role: Role::Input },
-                Port { name: "Y".into(), role: Role::Output },
-                Port { name: "VPWR".into(), role: Role::Supply },
-                Port { name: "VGND".into(), role: Role::Supply },
-                Port { name: "VPB".into(), role: Role::Supply },
-                Port { name: "VNB".into(), role: Role::Supply },
-            ],
-            width_nm: 960,
-            gates: vec![Gate {
-                x_nm: xg,
-                net: "A".into(),
-                p: Some(Finger { device: "XMP".into(), w_nm: 1120 }),
-                n: Some(Finger { device: "XMN".into(), w_nm: 740 }),
-            }],
-            p_regions: vec![reg("VPWR", "Y")],
-            n_regions: vec![reg("VGND", "Y")],
-            routes: vec![
-                NetRoute { net: "A".into(), track: Some(0), channel: None, poly_channel: Some(0), poly_x_nm: None },
-                NetRoute { net: "Y".into(), track: Some(1), channel: None, poly_channel: None, poly_x_nm: None },
-            ],
-            ties: vec![
-                RailTie { row: Kind::P, region: 0, contact: 0, rail: Rail::Vpwr },
-                RailTie { row: Kind::N, region: 0, contact: 0, rail: Rail::Vgnd },
-            ],
-        }
-    }
-
-    #[test]
     fn check_accepts_a_good_plan_and_names_faults() {
         let g = geom();
-        let p = inv(&g);
+        let p = samples::inv(&g);
         p.check(&g).unwrap();
         // contact 5 nm too close to the gate
         let mut q = p.clone();

@@ -117,8 +117,15 @@ pub struct SpiceError {
     pub what: String,
 }
 
+/// The supply ports: the met1 rails VPWR and VGND, the bodies VPB (nwell)
+/// and VNB (pwell).
+pub const VPWR: &str = "VPWR";
+pub const VGND: &str = "VGND";
+pub const VPB: &str = "VPB";
+pub const VNB: &str = "VNB";
+
 /// The four supply ports, in the order they close the pin list.
-pub const SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
+pub const SUPPLIES: [&str; 4] = [VPWR, VGND, VPB, VNB];
 
 /// Read, parse and validate one netlist against the template.
 pub fn read(path: &Path, tech: &Tech) -> Result<Subckt, SpiceError> {

@@ -30,6 +30,8 @@ pub enum TechError {
     MissingRule { path: PathBuf, id: String },
     #[error("{path}: {what} = {value} um is not on the {grid} um grid")]
     OffGrid { path: PathBuf, what: String, value: f64, grid: f64 },
+    #[error("{path}: gds.{name} = {value:?} is not LAYER/DATATYPE")]
+    BadGds { path: PathBuf, name: String, value: String },
 }
 
 #[derive(Debug, Deserialize)]
@@ -38,6 +40,21 @@ struct RawTech {
     device: RawDevice,
     template: BTreeMap<String, toml::Value>,
     rules: BTreeMap<String, f64>,
+    caps: Caps,
+    gds: BTreeMap<String, String>,
+}
+
+/// Capacitance per unit of the output node's parts, as the placer
+/// estimates it (`[caps]`): aF/um^2 for areas, aF/um for perimeters.
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Caps {
+    pub ndiff_area: f64,
+    pub ndiff_perim: f64,
+    pub pdiff_area: f64,
+    pub pdiff_perim: f64,
+    pub li_area: f64,
+    pub li_perim: f64,
 }
 
 #[derive(Debug, Deserialize)]
@@ -73,6 +90,9 @@ pub struct Tech {
     template_str: BTreeMap<String, String>,
     /// `[rules]` in nm (lengths) or nm^2 (areas, ids ending in .6).
     rules_nm: BTreeMap<String, i64>,
+    pub caps: Caps,
+    /// `[gds]`: GDS layer and datatype of each named layer.
+    gds: BTreeMap<String, (u16, u16)>,
 }
 
 /// Path of the template inside the workspace, or `$BRACT_TECH`.
@@ -122,6 +142,12 @@ impl Tech {
             let nm = if is_area(k) { (v * 1e6).round() as i64 } else { to_nm(k, *v)? };
             rules_nm.insert(k.clone(), nm);
         }
+        let mut gds = BTreeMap::new();
+        for (name, value) in &raw.gds {
+            let bad = || TechError::BadGds { path: path.into(), name: name.clone(), value: value.clone() };
+            let (l, d) = value.split_once('/').ok_or_else(bad)?;
+            gds.insert(name.clone(), (l.trim().parse().map_err(|_| bad())?, d.trim().parse().map_err(|_| bad())?));
+        }
         for id in REQUIRED_RULES {
             if !rules_nm.contains_key(*id) {
                 return Err(TechError::MissingRule { path: path.into(), id: (*id).into() });
@@ -140,6 +166,8 @@ impl Tech {
             template_nm,
             template_str,
             rules_nm,
+            caps: raw.caps,
+            gds,
         })
     }
 
@@ -158,6 +186,11 @@ impl Tech {
     pub fn tmpl_str(&self, key: &str) -> &str {
         self.template_str.get(key).map(String::as_str)
             .unwrap_or_else(|| panic!("template.{key} not in {}", self.path.display()))
+    }
+
+    /// A `[gds]` layer as (layer, datatype).
+    pub fn gds(&self, name: &str) -> (u16, u16) {
+        *self.gds.get(name).unwrap_or_else(|| panic!("gds.{name} not in {}", self.path.display()))
     }
 
     /// nm to Magic internal units (`magscale 1 2`: 5 nm).
@@ -180,6 +213,7 @@ impl Tech {
         }
         s += &format!("set tech(device.l) {}\nset tech(device.w_min) {}\n", um(self.l_nm), um(self.w_min_nm));
         s += &format!("set tech(device.pmos) {}\nset tech(device.nmos) {}\n", self.pmos, self.nmos);
+        for (k, (l, d)) in &self.gds { s += &format!("set tech(gds.{k}) {{{l} {d}}}\n"); }
         s
     }
 }
@@ -196,6 +230,8 @@ mod tests {
         assert_eq!(t.rule("licon.1"), 170);
         assert_eq!(t.rule("li.6"), 56100);
         assert_eq!(t.to_magic(t.tmpl("row")), 666);
+        assert_eq!(t.gds("li1"), (67, 20));
+        assert!(t.to_tcl().contains("set tech(gds.li1) {67 20}\n"));
     }
 
     #[test]
@@ -209,5 +245,8 @@ mod tests {
         let p = dir.join("offgrid.toml");
         std::fs::write(&p, text.replace("\"li.3\" = 0.17", "\"li.3\" = 0.172")).unwrap();
         assert!(matches!(Tech::load(&p), Err(TechError::OffGrid { .. })));
+        let p = dir.join("badgds.toml");
+        std::fs::write(&p, text.replace("li1 = \"67/20\"", "li1 = \"67.20\"")).unwrap();
+        assert!(matches!(Tech::load(&p), Err(TechError::BadGds { name, .. }) if name == "li1"));
     }
 }

@@ -16,8 +16,6 @@ use bract_tech::Tech;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-mod place;
-
 const USAGE: &str = "usage: bract cell NETLIST.spice -o DIR | bract tap -o DIR | bract fill -o DIR | bract tech --tcl";
 
 fn main() -> ExitCode {
@@ -100,17 +98,19 @@ fn run(args: &[String]) -> Result<String, String> {
             let [netlist] = pos[..] else { return Err(format!("bract: cell takes one netlist; {USAGE}")) };
             let t = tech()?;
             let ckt = bract_spice::read(Path::new(netlist), &t).map_err(|e| e.to_string())?;
-            let placed = place::place(&ckt, &t)?;
-            let mag = bract_layout::draw(&placed.plan, &t).map_err(|e| e.to_string())?;
-            write_all(&out, &[(format!("{}.mag", placed.plan.cell), mag)])?;
+            let placed = bract_place::place_with_stats(&ckt, &t, &bract_place::SolveConfig::default())
+                .map_err(|e| format!("{}: {e}", ckt.path.display()))?;
+            let (plan, stats) = (&placed.plan, &placed.stats);
+            let mag = bract_layout::draw(plan, &t).map_err(|e| e.to_string())?;
+            write_all(&out, &[(format!("{}.mag", plan.cell), mag)])?;
             Ok(format!(
                 "bract: {} width_um={} sites={} solver_ms={} conflicts={} candidates={}",
-                placed.plan.cell,
-                um(placed.plan.width_nm),
-                placed.plan.width_nm / bract_plan::Geom::new(&t).site,
-                placed.solver_ms,
-                placed.conflicts,
-                placed.candidates
+                plan.cell,
+                um(plan.width_nm),
+                placed.cost.sites,
+                stats.wall_ms,
+                stats.conflicts,
+                stats.candidates
             ))
         }
         _ => Err(format!("bract: unknown command {cmd}; {USAGE}")),

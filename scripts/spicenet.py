@@ -1,4 +1,8 @@
-"""Just enough SPICE reading for the sign-off checks: subckt ports and element lines."""
+"""Just enough SPICE reading for the checks: subckt ports and element lines.
+
+Shared by signoff/, extract/ and char/. Not by bench/ind: the independent bench
+reads its netlists with its own code, as it shares nothing with char/.
+"""
 from pathlib import Path
 
 
@@ -16,11 +20,11 @@ def logical_lines(text):
     return out
 
 
-def subckts(path):
-    """{name: {"ports": [...], "elements": [[tokens], ...]}} of every .subckt in the file."""
+def parse(text):
+    """{name: {"ports": [...], "elements": [[tokens], ...]}} of every .subckt in the text."""
     res = {}
     cur = None
-    for line in logical_lines(Path(path).read_text(errors="replace")):
+    for line in logical_lines(text):
         tok = line.split()
         head = tok[0].lower()
         if head == ".subckt":
@@ -31,3 +35,8 @@ def subckts(path):
         elif cur is not None and not head.startswith("."):
             res[cur]["elements"].append(tok)
     return res
+
+
+def subckts(path):
+    """parse() of a file."""
+    return parse(Path(path).read_text(errors="replace"))

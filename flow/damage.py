@@ -15,11 +15,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[3]
+ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-sys.path.insert(0, str(ROOT / "flow"))
 import bractkit  # noqa: E402
-import check_taps  # noqa: E402
+import lefread  # noqa: E402
 
 PY = os.environ.get("PYTHON", sys.executable)
 OUT = Path(os.environ.get("FLOW_OUT", ROOT / "build" / "flow")).resolve()
@@ -45,7 +44,7 @@ def fresh(name):
     return d
 
 
-def run(args, env=None, what=""):
+def run(args, env=None):
     r = subprocess.run(args, capture_output=True, text=True, env=dict(os.environ, **(env or {})), cwd=ROOT)
     return r.returncode, r.stdout + r.stderr
 
@@ -148,7 +147,7 @@ def synth_def(rows, comps, width_um=40.0):
 
 
 def latchup():
-    macros = check_taps.lef_macros(LEF)
+    macros = lefread.macros(LEF)
     tap = next(m for m, v in macros.items() if v[0].endswith("WELLTAP"))
     logic = next(m for m, v in macros.items() if v[0] == "CORE")
     w = macros[logic][1]
@@ -210,7 +209,7 @@ def gds_abstract():
 
     def strip(lay):
         c = lay.cell(logic)
-        li = lay.find_layer(65, 20)
+        li = lay.find_layer(*bractkit.gds_layer("diff"))
         c.shapes(li).clear()
     gds_edit(OUT / f"{TOP}.gds", d / f"{TOP}.gds", strip)
     ref = OUT / "cells"
@@ -218,7 +217,7 @@ def gds_abstract():
     rc, out = run([PY, str(ROOT / "flow" / "check_gds.py"), str(d / f"{TOP}.gds"), TOP, str(ref),
                    logic, ",".join(phys)])
     case("gds: logic cell without its diffusion", rc, out, True,
-         [rf"GDS_FAULT {logic} differs from its .mag layout on 65/20",
+         [rf"GDS_FAULT {logic} differs from its .mag layout on {'/'.join(map(str, bractkit.gds_layer('diff')))}",
           rf"GDS_FAULT {logic} has no diffusion/poly in the block"])
 
 
@@ -248,7 +247,7 @@ def drc_damage():
     def add(lay):
         import klayout.db as db
         top = lay.cell(TOP)
-        li = lay.layer(68, 20)
+        li = lay.layer(*bractkit.gds_layer("met1"))
         scale = round(1 / lay.dbu / dbu)   # DEF units to GDS database units
         y_hi = (y0 - half - 70) * scale
         top.shapes(li).insert(db.Box((x0 + 200) * scale, y_hi - 140 * scale, (x0 + 900) * scale, y_hi))
@@ -307,7 +306,7 @@ def lvs_cases():
         results.append(("lvs short", False))
         return
     _, p, q = best
-    layer = {"met2": (69, 20), "met3": (70, 20), "met4": (71, 20)}[p[1]]
+    layer = bractkit.gds_layer(p[1])   # met2, met3 or met4
 
     def bar(lay):
         import klayout.db as db

@@ -19,4 +19,4 @@ They carry no devices, so Magic extracts no instance of them; the LVS netlist is
 without them (`write_verilog -include_pwr_gnd -remove_cells`). Their wiring stays in the
 layout: a tap that failed to tie a well would leave VPB/VNB apart from VPWR/VGND and fail LVS.
 
-Damage cases: tests/cases/block/damage.py (plan lines in tests/plan.d/50-block.txt).
+Damage cases: flow/damage.py (plan lines in tests/plan.d/50-block.txt).

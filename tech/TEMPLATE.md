@@ -48,9 +48,13 @@ mean. Lengths in um. The code derives everything not written in the toml
   (poly.2/2), non-rail li1 0.085 (li.3/2); a poly contact moves in from its
   track (x 0.25 on track 0) to keep its li1 pad there.
 - **Boundary**: `FIXED_BBOX` = (0, 0, width, 3.33). Magic writes it as
-  prBoundary 235/4 (`boundary_gds`; the kit's cells carry 236/0), and, in a
-  cell with `scpmos` P gates, as areaid.sc (81/4), which gives the P gates the
-  standard-cell contact-to-gate spacing licon.11a.
+  prBoundary 235/4 (`gds.boundary_magic`; the kit's cells carry 236/0,
+  `gds.boundary_kit`), and, in a cell with `scpmos` P gates, as areaid.sc
+  (81/4, `gds.areaid_sc`), which gives the P gates the standard-cell
+  contact-to-gate spacing licon.11a.
+- **GDS layers**: the `[gds]` table holds every layer/datatype pair a check
+  reads (the kit's layer map); Python asks `bractkit.gds_layer("li1")`, Tcl
+  reads `tech(gds.li1)`.
 
 ## Devices
 
@@ -59,6 +63,39 @@ pFETs are painted as `scpmos` (pfet_01v8 with areaid.sc), nFETs as `nmoslvt`
 Gate ↔ contact centre 0.215 (N) / 0.21 (P); contacted poly pitch 0.43,
 uncontacted 0.36; one contacted transistor is 0.68 across, so an inverter is
 0.95 → 2 sites.
+
+## Placement objective
+
+Among the placements that keep the rules, `bract-place` takes the least by,
+in this order (capacitances from `[caps]`, zero-bias, per unit):
+
+1. **Output diffusion capacitance**: over every diffusion node of an output
+   net, area × cjs + perimeter away from the gate × cjsws of its row (P 738
+   aF/um², 98.9 aF/um; N 1209 aF/um², 32.3 aF/um; the tt model cards our
+   extracted devices are simulated with). The sidewall along the gate is W
+   per finger whatever the order, so it is left out.
+2. **Width** in sites.
+3. **Output li1 capacitance**: the output's li1 between the rows, its length
+   estimated as the half perimeter of its bounding box, × (li.1 × 36.99 +
+   2 × 40.7) = 87.7 aF/um (Magic's li1 area and fringe values).
+4. Ties: fewest channel bars (a net that fits one li1 column keeps it).
+
+Why the li1 comes after the width: for a fixed diffusion the solutions'
+output li1 differ by tens of nm. INV_X1's output is 655 aF of diffusion and
+101 aF of li1; with the li1 before the width, INV_X1 came out 3 sites wide
+to save 20 nm of li1, 1.75 aF (0.2 % of the node, 0.04 % of a 5 fF load),
+for 50 % more area and a site more wire for every net that passes it in a
+row. The diffusion comes first, as the node's main part: at INV_X1's
+widths one nm more of output diffusion along the row costs about 1 aF
+(area and both edges), one nm of li1 0.09 aF.
+
+Why not one sum of both capacitances, quantised to a resolution below which
+extraction cannot tell two layouts apart: any quantisation puts two layouts
+1 aF apart into different steps when a step edge falls between them, so
+such a sum would still decide INV_X1's width by where the edge happens to
+lie. The order above needs no threshold, and for the rows (diffusion and
+width) the brute-force test (`crates/bract-place/tests/exhaustive.rs`)
+recomputes it exactly.
 
 ## Taps (LU.2 / LU.3 < 15 um)
 
