@@ -1,5 +1,5 @@
 # Bract cell LEF, written by signoff/lef.py; make lef. Do not edit.
-# source: /work/main/build/gds
+# source: build/gds
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -10,7 +10,7 @@ then one MACRO per cell: CLASS CORE (TAP: CORE WELLTAP, FILL: CORE SPACER), SYMM
 SIZE from the placement boundary; pins: signal pins = the li1 shapes under their label, VPWR/VGND
 = the met1 shapes under their label, VPB = the nwell under its label, VNB = the pwell pin; OBS =
 the other li1 and met1. Directions from the schematic: a pin that only drives gates is INPUT, one
-on a drain/source is OUTPUT. Deterministic; its only run-dependent line is the `# source:` comment.
+on a drain/source is OUTPUT. Deterministic; its only run-dependent line is the `# source:` comment (the GDS folder).
 
 check (each prints LEF_FAULT lines, exit 1 on any):
   - equality with REF after the normalisation: drop comment lines (`#` first), strip line ends;
@@ -189,11 +189,19 @@ def macro(gdsdir, schem, cell, tap, phys, t):
     return lines
 
 
+def source_name(gds):
+    """The GDS folder, relative to the repo when inside it, so the committed
+    LEF names no machine's path."""
+    p = Path(gds).resolve()
+    root = Path(__file__).resolve().parents[1]
+    return p.relative_to(root) if p.is_relative_to(root) else p
+
+
 def write(a):
     t = tech()
     tp = t["template"]
     out = ["# Bract cell LEF, written by signoff/lef.py; make lef. Do not edit.",
-           f"# source: {Path(a.gds).resolve()}",
+           f"# source: {source_name(a.gds)}",
            "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
            f"SITE {tp['site_name']}", "  CLASS CORE ;", f"  SYMMETRY {SITE_SYMMETRY} ;",
            f"  SIZE {um(tp['site'])} BY {um(tp['row'])} ;", f"END {tp['site_name']}", ""]
