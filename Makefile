@@ -36,10 +36,10 @@ mags: tool
 	$(BRACT) fill -o $(MAG).new
 	@for f in $(MAG).new/*.mag; do cmp -s $$f $(MAG)/$${f##*/} || cp $$f $(MAG)/; done
 
--include $(ROOT)/signoff/signoff.mk
--include $(ROOT)/extract/extract.mk
--include $(ROOT)/char/char.mk
--include $(ROOT)/flow/flow.mk
+include $(ROOT)/signoff/signoff.mk
+include $(ROOT)/extract/extract.mk
+include $(ROOT)/char/char.mk
+include $(ROOT)/flow/flow.mk
 
 # lib: every view of every cell, into build/lib (lib/ holds the committed copies).
 lib: mags $(LIB_VIEWS)

@@ -3,6 +3,7 @@
 
     funcsim.py [--cells INV_X1 ...] [--pex build/pex] [--model lib/bract.v]
     funcsim.py --gate-cases tests/cases/bench/swing_cases.txt
+    funcsim.py --settle-cases tests/cases/bench/settle_cases.txt
 
 For every corner of char/corners.toml (hold times from extract/funcsim.toml),
 one ngspice process (models loaded once) simulates every cell's extracted
@@ -42,6 +43,16 @@ def swing_gate(vdd, voh, vol, spec):
     if vol is not None and vol > spec["vol_max"] * vdd:
         why.append(f"VOL {vol:.6g} V > {spec['vol_max']}*VDD = {spec['vol_max'] * vdd:.6g} V")
     return why
+
+
+def settle_gate(v, v_before, vdd, span, spec):
+    """Reasons (empty = pass) why a sampled output has not settled: it moved more
+    than settle_max*VDD between v_before (span seconds earlier) and v."""
+    drift = (v - v_before) / vdd
+    if abs(drift) > spec["settle_max"]:
+        return [f"not settled: {'rose' if drift > 0 else 'fell'} {abs(drift) * 100:.4g}% of VDD "
+                f"in the last {span:.3g} s > {spec['settle_max'] * 100:g}%"]
+    return []
 
 
 def level(v, vdd, spec):
@@ -86,6 +97,30 @@ def gate_cases(path):
         print(f"{'ok ' if ok else 'BAD'} {name}: vdd={vdd} voh={voh:.6f} vol={vol:.6f} "
               f"-> {got} (expected {expect} {want_reason}) {'; '.join(why)}")
     print(f"SWING_GATE_CASES {n} BAD {bad}")
+    return 1 if bad or n == 0 else 0
+
+
+def settle_cases(path):
+    """Feed synthetic output samples to settle_gate; each case must get its expected
+    verdict for the expected reason. Lines: name vdd v v_before expect [reason-substring].
+    A v_before written `v-x` / `v+x` is v minus / plus x volts."""
+    spec = conf()["swing"]
+    bad = n = 0
+    for line in Path(path).read_text().splitlines():
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        name, vdd, v = f[0], float(f[1]), float(f[2])
+        vb = v + float(f[3][1:]) if f[3].startswith("v") else float(f[3])
+        expect, want_reason = f[4], (f[5] if len(f) > 5 else "")
+        why = settle_gate(v, vb, vdd, 1e-9, spec)
+        got = "fail" if why else "pass"
+        ok = got == expect and (not want_reason or any(want_reason in w for w in why))
+        n += 1
+        bad += not ok
+        print(f"{'ok ' if ok else 'BAD'} {name}: vdd={vdd} v={v:.6f} before={vb:.6f} "
+              f"-> {got} (expected {expect} {want_reason}) {'; '.join(why)}")
+    print(f"SETTLE_GATE_CASES {n} BAD {bad}")
     return 1 if bad or n == 0 else 0
 
 
@@ -144,9 +179,12 @@ def main():
     ap.add_argument("--hold-scale", type=float, default=1.0,
                     help="scale the hold times (a damage case: too short to settle)")
     ap.add_argument("--gate-cases")
+    ap.add_argument("--settle-cases")
     a = ap.parse_args()
     if a.gate_cases:
         return gate_cases(a.gate_cases)
+    if a.settle_cases:
+        return settle_cases(a.settle_cases)
     bractkit.require_kit()
     c = conf()
     spec = c["swing"]
@@ -188,15 +226,12 @@ def main():
             v, vs = vals[m], vals[s]
             got = level(v, vdd, spec)
             exp = want[k][o]
-            drift = abs(v - vs) / vdd
             why = []
             if exp not in "01":
                 why.append(f"model gives {exp}")
             if got != exp:
                 why.append(f"level {got} != model {exp}")
-            if drift > spec["settle_max"]:
-                why.append(f"not settled: moved {drift * 100:.2f}% of VDD in the last "
-                           f"{hold / 5:.3g} s")
+            why += settle_gate(v, vs, vdd, hold / 5, spec)
             (highs if exp == "1" else lows).append(v)
             vec = "".join(str(vecs[k][p]) for p in ins)
             checked += 1

@@ -347,11 +347,54 @@ def sta_cases():
         (f"sta: period {period - wns + 0.002:.4f} (setup slack +0.002)", re.sub(r"-period \S+", f"-period {period - wns + 0.002:.4f}", sdc),
          False, [r"wns=0\.00[12]\d", r"PASS block-sta"]),
     ]
+    # Hold slack: the minimum output delay moved so that the worst hold slack is -0.002 / +0.002.
+    od, whs = s["mode"][mode]["output_delay"], float(re.findall(r"^STA_WHS (\S+)", log, re.M)[-1])
+    for dh, fail, reasons in ((-0.002, True, [r"whs=-0\.00[12]\d", r"FAIL block-sta: .*hold slack -0\.00"]),
+                              (+0.002, False, [r"whs=0\.00[12]\d", r"PASS block-sta"])):
+        variants.append((f"sta: minimum output delay {od - whs + dh:.4f} (hold slack {dh:+.3f})",
+                         sdc + f"set_output_delay -min {od - whs + dh:.4f} -clock {ck} [all_outputs]\n",
+                         fail, reasons))
     for i, (name, text, fail, reasons) in enumerate(variants):
         d = fresh(f"sta{i}")
         (d / "x.sdc").write_text(text)
         rc, out = run([PY, str(RUN), "sta", c0, "--sdc", str(d / "x.sdc"), "--out", str(d)])
         case(name, rc, out, fail, reasons)
+    # Design limits: the worst slew, load and fanout the timer checks (the first violator
+    # when every pin violates; slew and load to 6 digits), then each limit a hair below
+    # the worst must fail on that pin, a hair above it (fanout: equal to it) must pass.
+    kinds = (("max slew", "set_max_transition", 0.0001, "{:.6f}", "0.1 ps", "ns"),
+             ("max capacitance", "set_max_capacitance", 0.0001, "{:.6f}", "0.1 fF", "pF"),
+             ("max fanout", "set_max_fanout", 1, "{:.0f}", "1", ""))
+    tight = sdc
+    for _, cmd, *_ in kinds:
+        tight = re.sub(rf"^{cmd} \S+", f"{cmd} {'0' if cmd.endswith('fanout') else '0.000001'}", tight,
+                       flags=re.M)
+    d = fresh("sta_limits")
+    (d / "x.sdc").write_text(tight)
+    rc, out = run([PY, str(RUN), "sta", c0, "--sdc", str(d / "x.sdc"), "--out", str(d)])
+    probe = (d / f"sta__{c0}.log").read_text()
+    for title, cmd, step, fmt, hair, unit in kinds:
+        m = re.search(rf"^{title}\s*\n\s*\nPin\s+Limit\s+\w+\s+Slack\s*\n-+\n(\S+)\s+\S+\s+(\S+)\s",
+                      probe, re.M)
+        if not m:
+            case(f"sta: worst {title} read back from the violator list", 1, out, False, [])
+            continue
+        pin, worst = m.group(1), float(m.group(2))
+        past, inside = worst - step, worst + (0 if cmd.endswith("fanout") else step)
+        for lim, fail in ((past, True), (inside, False)):
+            d = fresh(f"sta_{cmd}_{'past' if fail else 'inside'}")
+            (d / "x.sdc").write_text(re.sub(rf"^{cmd} \S+", f"{cmd} {fmt.format(lim)}", sdc, flags=re.M))
+            rc, out = run([PY, str(RUN), "sta", c0, "--sdc", str(d / "x.sdc"), "--out", str(d)])
+            log_ = (d / f"sta__{c0}.log").read_text()
+            sec = re.search(rf"^{title}\s*\n(.*?)(?:\n\s*\n\S|\Z)", log_, re.M | re.S)
+            out += "\n" + "\n".join(l for l in (sec.group(1) if sec else "").splitlines()
+                                     if "(VIOLATED)" in l)[:300]
+            where = "below" if fail else ("at" if lim == worst else "above")
+            key = title.replace(" ", "_")
+            case(f"sta: {cmd} {fmt.format(lim)} {unit}, {hair} {where} the worst {title} "
+                 f"{fmt.format(worst)} ({pin})", rc, out, fail,
+                 [rf"STA_LIMIT_SLACK {key} -", rf"FAIL block-sta: .*{key} worst slack -"] if fail else
+                 [r"STA_LIMIT_VIOLATIONS 0$", rf"STA_LIMIT_SLACK {key} [0-9]", r"PASS block-sta"])
 
 
 def specback_cases():

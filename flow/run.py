@@ -295,6 +295,7 @@ def step_sta(a):
     marker(text, "STA_DONE", log)
     n_unc = count(text, "STA_UNCONSTRAINED_COUNT", log)
     n_lim = count(text, "STA_LIMIT_VIOLATIONS", log)
+    lim_slack = dict(re.findall(r"^STA_LIMIT_SLACK (\S+) (\S+)$", text, re.M))
     n_end = len(set(re.findall(r"^STA_ENDPOINT (\S+) max ", text, re.M)))
     wns, whs = float(marker(text, "STA_WNS", log)), float(marker(text, "STA_WHS", log))
     print(f"STA_RESULT {corner} endpoints={n_end} unconstrained={n_unc} limit_violations={n_lim} "
@@ -306,6 +307,11 @@ def step_sta(a):
         faults.append(f"{n_unc} unconstrained endpoint(s) or missing path(s)")
     if n_lim:
         faults.append(f"{n_lim} max slew/capacitance/fanout violation(s)")
+    for k in ("max_slew", "max_capacitance", "max_fanout"):
+        if k not in lim_slack:
+            faults.append(f"no STA_LIMIT_SLACK {k} line in {log}")
+        elif float(lim_slack[k]) < 0:
+            faults.append(f"{k} worst slack {lim_slack[k]} < 0 (limit violated)")
     if wns < 0:
         faults.append(f"setup slack {wns:.4f} ns < 0")
     if whs < 0:

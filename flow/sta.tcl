@@ -6,7 +6,7 @@
 #   FLOW_LIB       Liberty file of the corner FLOW_OUT     output folder (SPEF, print-back SDC)
 #   FLOW_SDC       (optional) an SDC instead of the corner's mode SDC (damage cases)
 # Markers: STA_CORNER, STA_RCX, STA_SDC, STA_ENDPOINT, STA_UNCONSTRAINED, STA_LIMIT_VIOLATIONS,
-# STA_WNS, STA_WHS, STA_DONE. flow/check_sta.py judges them.
+# STA_LIMIT_SLACK, STA_WNS, STA_WHS, STA_DONE. flow/run.py (step sta) judges them.
 foreach v {FLOW_SPEC_TCL FLOW_CORNER FLOW_TLEF FLOW_LEF FLOW_DEF FLOW_LIB FLOW_OUT} {
   if {![info exists ::env($v)]} { puts "STA_ERROR $v is not set"; exit 2 }
 }
@@ -74,12 +74,20 @@ foreach p [get_ports -quiet [all_inputs]] {
 puts "STA_UNCONSTRAINED_COUNT $n_unc"
 
 # ---- design limits from the SDC (max transition, capacitance, fanout) ---------
-# (report_check_types first: it sets up the limit checks the counters read.)
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+# (report_check_types first: it sets up the limit checks the counters read; 6 digits, so
+# that the worst slew can be read back for the limit's edge cases in flow/damage.py.)
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 6
 set n_lim [sta::max_slew_violation_count]
 incr n_lim [sta::max_capacitance_violation_count]
 incr n_lim [sta::max_fanout_violation_count]
 puts "STA_LIMIT_VIOLATIONS $n_lim"
+# The counters can miss a violation the worst-slack check sees (measured on this block:
+# set_max_capacitance 0.0095 pF with c0_s7/Y at 0.010049 pF gave a count of 0 and an empty
+# -violators list, while the worst max capacitance slack was -0.000549). So the worst slack
+# of each limit is printed as well, and flow/run.py fails on a negative one.
+foreach k {slew capacitance fanout} {
+  puts "STA_LIMIT_SLACK max_$k [format %.6g [sta::max_${k}_check_slack]]"
+}
 report_units
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 4
 report_checks -path_delay min -digits 4

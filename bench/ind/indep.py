@@ -3,6 +3,7 @@
 
     indep.py [--pex build/pex] [--cells C ...] LIB.lib [LIB.lib ...]
     indep.py --gate-cases tests/cases/bench/arc_gate_cases.txt
+    indep.py --gate-cases tests/cases/bench/indep_gate_cases.txt [--gate power ...]
 
 Shares no code with the characterizer in char/: own Liberty reader
 (liberty.py), own boolean reader (boolfn.py), own deck and measurements.
@@ -28,6 +29,10 @@ next. Leakage is an `op` per input state. Compared:
   input slew, must meet max_transition; limits inside the tables).
 The arc gate: one arc per cell at the middle table point within 5 % or
 2 ps (indep.toml [gate]). Prints `INDEP_CHECKS n` and `INDEP_FAILS n`.
+Every limit is in indep.toml; every comparison is one gate function below
+(gate_arc, gate_time, gate_power, gate_cap, gate_leak, gate_area, gate_max,
+gate_in_tables, gate_settled), which --gate-cases feeds with synthetic values
+just past and just inside its limit (no simulation).
 """
 import argparse
 import math
@@ -59,6 +64,102 @@ def conf():
 def within(sim, lib, rel, abs_):
     """The gate: |sim - lib| <= max(rel*|lib|, abs_)."""
     return abs(sim - lib) <= max(rel * abs(lib), abs_)
+
+
+# ---------------------------------------------------------------- the gates
+# Each gate is one function, called by the bench (bench_cell) and by the
+# synthetic edge cases (--gate-cases, tests/cases/bench/indep_gate_cases.txt).
+# It returns (ok, why); why starts with a tag `in|OUT:side:regime`: on which
+# side of the reference the value lies (above, below, equal) and which term of
+# the limit ruled (rel = the relative tolerance, abs = the absolute floor; max
+# for an upper limit; low / high rail for the settled level). Values in SI.
+
+def tag(ok, side, regime):
+    return f"{'in' if ok else 'OUT'}:{side}:{regime}"
+
+
+def side_of(d):
+    return "above" if d > 0 else "below" if d < 0 else "equal"
+
+
+def judge(x, ref, rel, floor, unit, scale):
+    """x against ref: |x - ref| <= max(rel*|ref|, floor) (within()), with the reason."""
+    ok = within(x, ref, rel, floor)
+    d, r = x - ref, rel * abs(ref)
+    lim = max(r, floor)
+    return ok, (f"{tag(ok, side_of(d), 'rel' if r >= floor else 'abs')} |diff| "
+                f"{abs(d) / scale:.6g} {unit} {'<=' if ok else '>'} limit {lim / scale:.6g} "
+                f"{unit} = max({rel * 100:g} % of {abs(ref) / scale:.6g}, floor "
+                f"{floor / scale:.6g})")
+
+
+def gate_arc(c, sim_s, lib_s):
+    """The arc gate (indep.toml [gate]): a delay at the middle table point."""
+    g = c["gate"]
+    return judge(sim_s, lib_s, g["rel"], g["abs_s"], "ps", 1e-12)
+
+
+def gate_time(c, kind, sim_s, lib_s):
+    """Every delay (kind "delay") or transition (kind "transition") table entry."""
+    t = c["tol"][kind]
+    return judge(sim_s, lib_s, t["rel"], t["abs_s"], "ps", 1e-12)
+
+
+def gate_power(c, sim_j, lib_j, cin_f, vdd, p_leak_w, delay_s, trans_s):
+    """An internal_power entry (energy, J). The floor: abs_cinv2 of the cell's own
+    C_in * VDD^2, plus its largest leakage power over the point's |delay| + transition,
+    which no bench can split exactly from the switching energy."""
+    t = c["tol"]["power"]
+    f_cv2 = t["abs_cinv2"] * cin_f * vdd * vdd
+    f_leak = p_leak_w * (abs(delay_s) + trans_s)
+    ok, why = judge(sim_j, lib_j, t["rel"], f_cv2 + f_leak, "fJ", 1e-15)
+    return ok, (f"{why}; floor = {t['abs_cinv2']:g} x C_in VDD^2 {f_cv2 * 1e15:.6g} fJ "
+                f"+ P_leak x (|delay| + trans) {f_leak * 1e15:.6g} fJ")
+
+
+def gate_cap(c, sim_f, lib_f):
+    """Pin capacitance (capacitance, rise_ and fall_capacitance): relative only."""
+    return judge(sim_f, lib_f, c["tol"]["cap"]["rel"], 0.0, "fF", 1e-15)
+
+
+def gate_leak(c, sim_w, lib_w):
+    """Leakage power (cell_leakage_power, leakage_power per when)."""
+    t = c["tol"]["leak"]
+    return judge(sim_w, lib_w, t["rel"], t["abs_w"], "pW", 1e-12)
+
+
+def gate_area(c, mag_um2, lib_um2):
+    """Cell area: the layout's FIXED_BBOX area against the Liberty's, absolute."""
+    return judge(mag_um2, lib_um2, 0.0, c["area"]["abs_um2"], "um^2", 1.0)
+
+
+def gate_max(x, limit, say=""):
+    """An upper limit, x <= limit (the output transition at max_capacitance
+    against max_transition)."""
+    ok = x <= limit
+    return ok, (f"{tag(ok, side_of(x - limit), 'max')} {x:.12g} "
+                f"{'<=' if ok else '>'} {say or f'{limit:.12g}'}")
+
+
+TABLE_SLACK = 1e-9
+
+
+def gate_in_tables(x, tabmax):
+    """A limit attribute (max_capacitance, max_transition) inside its tables:
+    x <= the largest index value (relative slack TABLE_SLACK for the printed digits)."""
+    return gate_max(x, tabmax * (1 + TABLE_SLACK),
+                    f"{tabmax:.12g} x (1 + {TABLE_SLACK:g})")
+
+
+def gate_settled(c, v, vdd):
+    """An output level before an edge or at the end: within rail_frac * VDD of a rail."""
+    frac = c["points"]["rail_frac"]
+    rail, name = (0.0, "low") if abs(v) <= abs(vdd - v) else (vdd, "high")
+    d = v - rail
+    ok = abs(d) <= frac * vdd
+    return ok, (f"{tag(ok, side_of(d), name)} {v:.6g} V is {abs(d) * 1e3:.6g} mV from the "
+                f"{name} rail {rail:g} V, limit {frac * 100:g} % of VDD = "
+                f"{frac * vdd * 1e3:.6g} mV")
 
 
 # ---------------------------------------------------------------- corner
@@ -256,8 +357,10 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
             x1, y1, x2, y2 = map(int, bb.groups())
             a_mag = (x2 - x1) / upu * (y2 - y1) / upu
             a_lib = float(cell.g.attrs["area"])
-            rep.check(abs(a_mag - a_lib) <= c["area"]["abs_um2"], f"{tag} area",
-                      f"Liberty {a_lib:g} um^2, layout {a_mag:.6g} um^2 ({mag.name} FIXED_BBOX)")
+            ok, why = gate_area(c, a_mag, a_lib)
+            rep.check(ok, f"{tag} area",
+                      f"Liberty {a_lib:g} um^2, layout {a_mag:.6g} um^2 ({mag.name} FIXED_BBOX); "
+                      f"{why}")
     bench = Bench(tag, cell.name, ports, netlist, model, process, temp, vdd,
                   cell.inputs, cell.outputs)
     span = {e: (th[f"hi_{e}"] - th[f"lo_{e}"]) for e in ("rise", "fall")}
@@ -369,7 +472,7 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
             res[n] = dict(err="no output levels")
             continue
         lvl = [1 if x >= 0.5 * vdd else 0 for x in lv]
-        settled = all(min(abs(x), abs(vdd - x)) <= 0.02 * vdd for x in lv)
+        settled = all(gate_settled(c, x, vdd)[0] for x in lv)
         r = dict(lv=lv, lvl=lvl, settled=settled)
         for e, (in_edge, t_e) in enumerate((("rise", d["edges"][0]), ("fall", d["edges"][1]))):
             before, after = lvl[e], lvl[e + 1]
@@ -408,12 +511,11 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
                 return x
         return None
 
-    tol = c["tol"]
     gate = c["gate"]
     # the energy scale of the cell: its own (simulated) input capacitance * VDD^2
     cins = [x["cin"] for n, _ in capk.values() for e in ("e0", "e1")
             for x in [res.get(n, {}).get(e)] if x and "cin" in x]
-    e_floor = tol["power"]["abs_cinv2"] * max(cins + [0.0]) * tc * vdd * vdd
+    cin_max = max(cins + [0.0]) * tc
 
     p_leak_max = max([-vdd * (val(f"s{code}_leak") or 0.0) for code, _ in leakk] + [0.0])
     for o, r, tg, tabs, ks in arcs_done:
@@ -428,9 +530,12 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
             continue
         unsettled = [key for key, n in ks.items() if not res[n].get("settled")]
         rep.check(not unsettled, f"{arc} settled",
-                  f"{len(ks) - len(unsettled)} of {len(ks)} points reach the rails (2 %) "
-                  f"before each edge and at the end" +
-                  (f"; not: {unsettled[:3]}" if unsettled else ""))
+                  f"{len(ks) - len(unsettled)} of {len(ks)} points reach the rails "
+                  f"({c['points']['rail_frac'] * 100:g} % of VDD) before each edge and at the end" +
+                  (f"; not: {unsettled[:3]}: " + "; ".join(
+                      why for x in res[ks[unsettled[0]]].get("lv", [])
+                      for ok, why in [gate_settled(c, x, vdd)] if not ok)
+                   if unsettled else ""))
         lo_in, hi_in = r0["lvl"][0], r0["lvl"][1]
         side = sensitize(fns[o], r, cell.inputs)
         want = (fns[o]({**side, r: 0}), fns[o]({**side, r: 1}))
@@ -452,20 +557,18 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
                               f"({x['err'] if x else 'output does not ' + oe})")
                     continue
                 if kind.startswith("cell_"):
-                    sim, t = x["delay"], tol["delay"]
-                    ok = within(sim * ts, v * ts, t["rel"], t["abs_s"])
+                    sim = x["delay"]
+                    ok, why = gate_time(c, "delay", sim * ts, v * ts)
                 elif kind.endswith("_transition"):
-                    sim, t = x["trans"], tol["transition"]
-                    ok = within(sim * ts, v * ts, t["rel"], t["abs_s"])
+                    sim = x["trans"]
+                    ok, why = gate_time(c, "transition", sim * ts, v * ts)
                 else:
-                    # floor: a share of the cell's C_in*VDD^2, plus the leakage energy
-                    # over the switching time, which no bench can split exactly
                     e_unit = tc * u["volt"] ** 2
-                    sim, t = x["energy"] / e_unit, tol["power"]
-                    fl = e_floor + p_leak_max * (abs(x["delay"]) + x["trans"]) * ts
-                    ok = within(sim * e_unit, v * e_unit, t["rel"], fl)
+                    sim = x["energy"] / e_unit
+                    ok, why = gate_power(c, sim * e_unit, v * e_unit, cin_max, vdd, p_leak_max,
+                                         x["delay"] * ts, x["trans"] * ts)
                 rep.check(ok, where, f"Liberty {v:.5g}, simulation {sim:.5g} "
-                          f"({(sim - v) / v * 100 if v else float('inf'):+.1f}%)")
+                          f"({(sim - v) / v * 100 if v else float('inf'):+.1f}%); {why}")
         # the arc gate: middle point, cell_rise and cell_fall
         ct = tabs.get("cell_rise") or tabs.get("cell_fall")
         sl, ld = ct.slews(), ct.loads()
@@ -476,26 +579,28 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
                 continue
             v = table_at(tabs[kind], *mid)
             x = by_out_edge(ks[mid], kind.split("_")[1]) if mid in ks else None
-            ok = x is not None and "delay" in x and v is not None and within(
-                x["delay"] * ts, v * ts, gate["rel"], gate["abs_s"])
+            ok, why = (gate_arc(c, x["delay"] * ts, v * ts)
+                       if x is not None and "delay" in x and v is not None else
+                       (False, "no simulated delay or no Liberty entry at the middle point"))
             rep.check(ok, f"ARC_GATE {arc} {kind}[slew {mid[0]:g}, load {mid[1]:g}]",
                       f"Liberty {v * ts * 1e12 if v is not None else float('nan'):.4g} ps, "
                       f"simulation {x['delay'] * ts * 1e12 if x and 'delay' in x else float('nan'):.4g}"
-                      f" ps, limit max({gate['rel'] * 100:g}%, {gate['abs_s'] * 1e12:g} ps)")
+                      f" ps, limit max({gate['rel'] * 100:g}%, {gate['abs_s'] * 1e12:g} ps); {why}")
 
     for o, r, maxcap, slew_in, n, tabs in limits:
         lim = f"{tag} {o} max_capacitance {maxcap:g}"
         tabmax = min(max(t.loads()) for t in tabs.values() if t.loads())
-        rep.check(maxcap <= tabmax * (1 + 1e-9), f"{lim} within tables",
-                  f"largest table load {tabmax:g}")
+        ok, why = gate_in_tables(maxcap, tabmax)
+        rep.check(ok, f"{lim} within tables", f"largest table load {tabmax:g}; {why}")
         maxtr = float(cell.pins[o].attrs.get("max_transition",
                                              lib.attrs.get("default_max_transition", "inf")))
         for oe in ("rise", "fall"):
             x = by_out_edge(n, oe)
-            ok = x is not None and "trans" in x and x["trans"] <= maxtr
+            ok, why = (gate_max(x["trans"], maxtr) if x is not None and "trans" in x else
+                       (False, f"no {oe} output edge simulated"))
             rep.check(ok, f"{lim} {oe} transition",
                       f"{x['trans'] if x and 'trans' in x else float('nan'):.5g} at input slew "
-                      f"{slew_in:g} <= max_transition {maxtr:g}")
+                      f"{slew_in:g} <= max_transition {maxtr:g}; {why}")
     for p, (n, o) in capk.items():
         pin = cell.pins[p]
         cin = {}
@@ -506,7 +611,6 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
         if len(cin) != 2:
             rep.check(False, f"{tag} {p} capacitance", "input edges not simulated")
             continue
-        t = tol["cap"]
         avg = (cin["rise"] + cin["fall"]) / 2
         for key, sim in (("capacitance", avg), ("rise_capacitance", cin["rise"]),
                          ("fall_capacitance", cin["fall"])):
@@ -515,16 +619,18 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
                     rep.check(False, f"{tag} {p} capacitance", "missing")
                 continue
             v = float(pin.attrs[key])
-            rep.check(within(sim, v, t["rel"], 0.0), f"{tag} {p} {key}",
-                      f"Liberty {v:.5g}, simulation {sim:.5g} ({(sim - v) / v * 100:+.1f}%)")
+            ok, why = gate_cap(c, sim * tc, v * tc)
+            rep.check(ok, f"{tag} {p} {key}",
+                      f"Liberty {v:.5g}, simulation {sim:.5g} "
+                      f"({(sim - v) / v * 100 if v else float('inf'):+.1f}%); {why}")
         if "max_transition" in pin.attrs:
             mt = float(pin.attrs["max_transition"])
             tabmax = min(max(t.slews()) for _, r, _, tabs in cell.arcs if r == p
                          for t in tabs.values() if t.slews())
-            rep.check(mt <= tabmax * (1 + 1e-9), f"{tag} {p} max_transition {mt:g} within tables",
-                      f"largest table slew {tabmax:g}")
+            ok, why = gate_in_tables(mt, tabmax)
+            rep.check(ok, f"{tag} {p} max_transition {mt:g} within tables",
+                      f"largest table slew {tabmax:g}; {why}")
     # leakage
-    t = tol["leak"]
     leaks = []
     for code, env in leakk:
         i = val(f"s{code}_leak")
@@ -542,36 +648,81 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
         else:
             sim = sum(p for _, p in leaks) / len(leaks)
             what = "leakage_power"
-        rep.check(within(sim * u["leak"], v * u["leak"], t["rel"], t["abs_w"]), f"{tag} {what}",
-                  f"Liberty {v:.5g}, simulation {sim:.5g}")
+        ok, why = gate_leak(c, sim * u["leak"], v * u["leak"])
+        rep.check(ok, f"{tag} {what}", f"Liberty {v:.5g}, simulation {sim:.5g}; {why}")
     if "cell_leakage_power" in cell.g.attrs:
         v = float(cell.g.attrs["cell_leakage_power"])
         sim = sum(p for _, p in leaks) / len(leaks)
-        rep.check(within(sim * u["leak"], v * u["leak"], t["rel"], t["abs_w"]),
-                  f"{tag} cell_leakage_power", f"Liberty {v:.5g}, simulation {sim:.5g} "
-                  f"(mean of {len(leaks)} states)")
+        ok, why = gate_leak(c, sim * u["leak"], v * u["leak"])
+        rep.check(ok, f"{tag} cell_leakage_power", f"Liberty {v:.5g}, simulation {sim:.5g} "
+                  f"(mean of {len(leaks)} states); {why}")
     else:
         rep.check(False, f"{tag} cell_leakage_power", "missing")
 
 
-def gate_cases(path):
-    """Synthetic (lib, sim) pairs for the arc gate; each must get its expected verdict."""
-    g = conf()["gate"]
+# The synthetic edge cases: gate name -> (call, regimes every case file must cover).
+# Each call takes (conf, x, ref, params) and is the gate function the bench uses.
+GATES = {
+    "arc": (lambda c, x, ref, p: gate_arc(c, x, ref), ("rel", "abs")),
+    "delay": (lambda c, x, ref, p: gate_time(c, "delay", x, ref), ("rel", "abs")),
+    "transition": (lambda c, x, ref, p: gate_time(c, "transition", x, ref), ("rel", "abs")),
+    "power": (lambda c, x, ref, p: gate_power(c, x, ref, p["cin"], p["vdd"], p.get("pleak", 0.0),
+                                              p.get("delay", 0.0), p.get("trans", 0.0)),
+              ("rel", "abs")),
+    "cap": (lambda c, x, ref, p: gate_cap(c, x, ref), ("rel",)),
+    "leak": (lambda c, x, ref, p: gate_leak(c, x, ref), ("rel", "abs")),
+    "area": (lambda c, x, ref, p: gate_area(c, x, ref), ("abs",)),
+    "max_transition": (lambda c, x, ref, p: gate_max(x, ref), ("max",)),
+    "in_tables": (lambda c, x, ref, p: gate_in_tables(x, ref), ("max",)),
+    "settled": (lambda c, x, ref, p: gate_settled(c, x, ref), ("low", "high")),
+}
+
+
+def gate_cases(path, only=()):
+    """Synthetic values fed to the bench's gate functions; each case must get its
+    expected verdict for the expected reason (the tag `in|OUT:side:regime` that
+    starts the gate's answer). Lines:
+        name gate ref x expect tag [param=value ...]
+    (SI units; see the case file's header). Then every gate run must have, per
+    regime, a failing case on each side and a passing case on each side (an upper
+    limit: failing above, passing below)."""
+    c = conf()
     n = bad = 0
+    seen = {}
     for line in Path(path).read_text().splitlines():
         f = line.split("#")[0].split()
         if not f:
             continue
-        name, lib_v, sim_v, expect = f[0], float(f[1]), float(f[2]), f[3]
-        got = "pass" if within(sim_v, lib_v, g["rel"], g["abs_s"]) else "fail"
-        ok = got == expect
+        name, gate, ref, x, expect, want = f[:6]
+        if gate not in GATES:
+            print(f"BAD {name}: unknown gate {gate!r} (known: {', '.join(GATES)})")
+            n += 1
+            bad += 1
+            continue
+        if only and gate not in only:
+            continue
+        params = {k: float(v) for k, v in (kv.split("=", 1) for kv in f[6:])}
+        ok, why = GATES[gate][0](c, float(x), float(ref), params)
+        got = "pass" if ok else "fail"
+        right = got == expect and why.split()[0] == want
         n += 1
-        bad += not ok
-        lim = max(g["rel"] * abs(lib_v), g["abs_s"])
-        print(f"{'ok ' if ok else 'BAD'} {name}: Liberty {lib_v * 1e12:.4f} ps, sim "
-              f"{sim_v * 1e12:.4f} ps, |diff| {abs(sim_v - lib_v) * 1e12:.4f} ps vs limit "
-              f"{lim * 1e12:.4f} ps -> {got} (expected {expect})")
-    print(f"ARC_GATE_CASES {n} BAD {bad}")
+        bad += not right
+        seen.setdefault(gate, set()).add(why.split()[0] if right else "")
+        print(f"{'ok ' if right else 'BAD'} {name} [{gate}] ref {ref} x {x} -> {got} "
+              f"(expected {expect} {want}): {why}")
+    for gate, tags in seen.items():
+        for regime in GATES[gate][1]:
+            need = ([f"OUT:above:{regime}", "in:below:max"] if regime == "max" else
+                    [f"{v}:{s}:{regime}" for v in ("OUT", "in") for s in ("above", "below")])
+            missing = [t for t in need if t not in tags]
+            if missing:
+                bad += 1
+                print(f"BAD {gate}: no case for {', '.join(missing)} (each side, each kind)")
+    for g in only:
+        if g not in seen:
+            bad += 1
+            print(f"BAD {g}: no case in {path}")
+    print(f"GATE_CASES {n} BAD {bad}")
     return 1 if bad or not n else 0
 
 
@@ -584,10 +735,11 @@ def main():
     ap.add_argument("--cells", nargs="*")
     ap.add_argument("--work", default=str(ROOT / "build" / "indep"))
     ap.add_argument("--points", choices=("all", "corners"), help="override indep.toml")
-    ap.add_argument("--gate-cases")
+    ap.add_argument("--gate-cases", help="synthetic edge cases of the gates (no simulation)")
+    ap.add_argument("--gate", action="append", default=[], help="with --gate-cases: only this gate")
     a = ap.parse_args()
     if a.gate_cases:
-        return gate_cases(a.gate_cases)
+        return gate_cases(a.gate_cases, a.gate)
     if not a.libs:
         ap.error("no Liberty file")
     kit = bractkit.require_kit()
