@@ -45,9 +45,10 @@ include $(ROOT)/flow/flow.mk
 lib: mags $(LIB_VIEWS)
 
 # update-lib: after a reviewed change of a cell, copy the fresh views into
-# lib/ for commit; the checks then compare every later build with them.
+# lib/ and rewrite reports/inv_x1.md, for commit; the checks then compare every later build with them.
 update-lib: lib
 	cp $(BUILD)/lib/bract.lef $(BUILD)/lib/bract__*.lib $(BUILD)/lib/bract.v $(ROOT)/lib/
+	$(MAKE) -s report
 
 test:
 	$(PYTHON) $(ROOT)/tests/run.py

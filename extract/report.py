@@ -45,7 +45,11 @@ def bract_cell(cell):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("-o", "--out", default=str(ROOT / "reports" / "inv_x1.md"))
+    ap.add_argument("--compare", nargs=2, metavar=("DERIVED", "COMMITTED"),
+                    help="no simulation: fail unless COMMITTED has DERIVED's figures")
     a = ap.parse_args()
+    if a.compare:
+        return compare_reports(Path(a.compare[0]), Path(a.compare[1]))
     bractkit.require_kit()
     t = bractkit.tech()
     row = t["template"]["row"]
@@ -107,6 +111,29 @@ def main():
     Path(a.out).write_text("\n".join(L))
     print("\n".join(L))
     print(f"REPORT_WRITTEN {a.out}")
+    return 0
+
+
+# The times of the last section differ run to run; every figure above it is
+# from deterministic extraction and simulation, so it must match the text.
+TIMES = "## Layout and solver time"
+
+
+def figures_part(lines):
+    return lines[:lines.index(TIMES)] if TIMES in lines else lines
+
+
+def compare_reports(derived, ref):
+    old = figures_part(ref.read_text().split("\n"))
+    new = figures_part(derived.read_text().split("\n"))
+    diff = [f"  committed: {o}\n  derived:   {n}" for o, n in zip(old, new) if o != n]
+    if len(old) != len(new):
+        diff.append(f"  {len(old)} lines committed, {len(new)} derived")
+    if diff:
+        print(f"FAIL report: {ref} is stale against the derived figures "
+              f"(`make update-lib` rewrites it):\n" + "\n".join(diff))
+        return 1
+    print(f"REPORT_OK {ref} has the derived figures")
     return 0
 
 
