@@ -31,6 +31,13 @@ What is measured (thresholds from corners.toml [measure]):
               rise_capacitance from input-rising edges, fall_ from falling;
               the mean over all table points.
   leakage     vdd * I(VPWR) at DC, per input state.
+
+Stops (exit non-zero, reason printed): the DC output at either input state not within
+DC_LEVEL_FRAC (5 %) of VDD of its logic level (dc_function_gate); an edge whose output
+does not come within settle_pct of VDD of its final DC level inside window_ns (the
+deck's `ts` measure is missing); a transient not starting at its DC level
+(start_gate). `characterize.py --gate-cases FILE` feeds the two level gates synthetic
+levels; char/stop_edges.py runs the stops end to end on an ideal inverter.
 """
 import argparse
 import json
@@ -53,6 +60,32 @@ METHOD = "gear"                # integration: trap rang in the input current at 
 RAMP_SEGMENTS = 20             # the input ramp as 20 PWL pieces (breakpoints)
 # Values printed per transient (ngspice `meas` results and the window end te).
 MEASURED = ("ta", "ty", "tlo", "thi", "ts", "te", "vy0", "vye", "q", "qin")
+# The DC function check: at each input state the output's DC level must lie within
+# this fraction of VDD of its logic level (0 or VDD).
+DC_LEVEL_FRAC = 0.05
+
+
+def level_gate(v, level_v, vdd, frac, name):
+    """|v - level_v| <= frac x VDD, the output level against the level it must hold.
+    Returns (ok, why); why starts with the tag in|OUT:side:name (side of the level:
+    above, below, equal; name: which level)."""
+    d = v - level_v
+    ok = abs(d) <= frac * vdd
+    side = "above" if d > 0 else "below" if d < 0 else "equal"
+    return ok, (f"{'in' if ok else 'OUT'}:{side}:{name} {v:.6g} V is {abs(d) * 1e3:.6g} mV "
+                f"from {level_v:.6g} V, limit {frac * 100:g} % of {vdd:g} V = "
+                f"{frac * vdd * 1e3:.6g} mV")
+
+
+def dc_function_gate(v_y, want, vdd):
+    """The DC function check: the output at DC within DC_LEVEL_FRAC of VDD of its logic
+    level want (0 or 1)."""
+    return level_gate(v_y, want * vdd, vdd, DC_LEVEL_FRAC, "high" if want else "low")
+
+
+def start_gate(vy0, dc_v, vdd, settle_pct):
+    """A transient's output at t = 0 within settle_pct of VDD of the DC level."""
+    return level_gate(vy0, dc_v, vdd, settle_pct / 100.0, "dc")
 
 
 def deck(cell, corner, netlist, kit, points, tight=1.0):
@@ -221,10 +254,11 @@ def run(args):
         if info["function"] != f"!{info['inputs'][0]}":
             sys.exit(f"char: no DC function check for {info['function']} yet")
         want = 1 - a  # Y = !A
-        got = d["v(y)"] / vdd
-        if abs(got - want) > 0.05:
+        ok, why = dc_function_gate(d["v(y)"], want, vdd)
+        print(f"char: DC {info['inputs'][0]}={a}: Y={d['v(y)']:.6g} V: {why}")
+        if not ok:
             sys.exit(f"char: function check failed: {info['inputs'][0]}={a} gives "
-                     f"Y={d['v(y)']:.4g} V, expected {want * vdd:.4g} V ({info['function']})")
+                     f"Y={d['v(y)']:.4g} V, expected {want * vdd:.4g} V ({info['function']}): {why}")
         leak[a] = -d["i(vpwr)"] * vdd
         dc[a] = d["v(y)"]
         if leak[a] <= 0:
@@ -233,7 +267,6 @@ def run(args):
     T = {k: [[None] * n2 for _ in range(n1)] for k in
          ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
     cap = {"rise": [], "fall": []}
-    settle_limit = meas["settle_pct"] / 100.0
     for (i, j, s, c) in pts:
         for edge in ("rise", "fall"):
             d = res.get(("TR", i, j, edge), {})
@@ -245,8 +278,9 @@ def run(args):
                          f"{miss} missing: {why}; log {work}/{cell}.out")
             oe = "fall" if edge == "rise" else "rise"
             start = dc[0] if edge == "rise" else dc[1]   # output level before the edge
-            if abs(d["vy0"] - start) > settle_limit * vdd:
-                sys.exit(f"char: output not at its DC level at t=0 ({d['vy0']} V, DC {start} V)")
+            ok, why = start_gate(d["vy0"], start, vdd, meas["settle_pct"])
+            if not ok:
+                sys.exit(f"char: output not at its DC level at t=0 ({d['vy0']} V, DC {start} V): {why}")
             delay = d["ty"] - d["ta"]
             trans = (d["tlo"] - d["thi"]) if oe == "fall" else (d["thi"] - d["tlo"])
             # A delay may be negative (slow input, tiny load, switching point
@@ -295,7 +329,57 @@ def run(args):
     print(f"char: {cell} {corner['name']}: {len(pts)} points x 2 edges -> {out}")
 
 
+def gate_cases(path):
+    """Synthetic output levels through the characterizer's level gates (no simulation).
+    Lines: name gate vdd level v expect tag, gate dc (dc_function_gate: level = the
+    logic level, 0 or 1) or start (start_gate: level = the DC level in V, limit
+    settle_pct of char/corners.toml); v = the output level fed, V. Each gate needs a
+    failing and a passing case on each side of each level it was given."""
+    settle_pct = charlib.config()["measure"]["settle_pct"]
+    n = bad = 0
+    seen, need = set(), set()
+    for line in Path(path).read_text().splitlines():
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        name, gate, vdd, level, v, expect, tag = f
+        vdd, level, v = float(vdd), float(level), float(v)
+        if gate == "dc":
+            ok, why = dc_function_gate(v, int(level), vdd)
+        elif gate == "start":
+            ok, why = start_gate(v, level, vdd, settle_pct)
+        else:
+            print(f"BAD {name}: unknown gate {gate} (dc, start)")
+            n += 1
+            bad += 1
+            continue
+        right = ("pass" if ok else "fail") == expect and why.split()[0] == tag
+        n += 1
+        bad += not right
+        need.add((gate, tag.split(":")[2]))
+        if right:
+            seen.add((gate, tag))
+        print(f"{'ok ' if right else 'BAD'} {name} [{gate}] {v:.9g} V against "
+              f"{'logic level ' + str(int(level)) if gate == 'dc' else f'{level:g} V'}, VDD {vdd:g} "
+              f"-> {'pass' if ok else 'fail'} (expected {expect} {tag}): {why}")
+    for gate, term in sorted(need):
+        for t in (f"{v}:{s}:{term}" for v in ("OUT", "in") for s in ("above", "below")):
+            if (gate, t) not in seen:
+                n += 1
+                bad += 1
+                print(f"BAD {gate}: no right case {t} in {path}")
+    for gate in ("dc", "start"):
+        if not any(g == gate for g, _ in need):
+            n += 1
+            bad += 1
+            print(f"BAD {gate}: no case in {path}")
+    print(f"CHAR_GATE_CASES {n} BAD {bad}")
+    return 1 if bad or not n else 0
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--gate-cases":
+        sys.exit(gate_cases(sys.argv[2]))
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", required=True)
     ap.add_argument("--cell", default="INV_X1")

@@ -13,7 +13,11 @@
 2. Icarus Verilog compiles the file with and without USE_POWER_PINS and a
    testbench toggles each logic cell's input: the output must follow the
    Liberty function, and change exactly the specify delay after the input
-   (to the 1 ps timescale precision; iverilog -gspecify).
+   (iverilog -gspecify rounds a delay to the model's `timescale precision,
+   1 ps: the simulated delay must be within half of it of the specify delay
+   rounded to it, sim_gate()). With --simulate DAMAGED.v Icarus runs that
+   copy while step 1 and the expected delays come from VERILOG (the gate's
+   end-to-end edge cases, char/verilog_edges.py).
 3. With --same-as OTHER.v (the regenerated model): both files are the same
    text once the numbers of the specify lines are masked (the numbers
    themselves are checked through the Liberty regeneration gate and step 1).
@@ -44,14 +48,53 @@ def close(a, b):
     return abs(a - b) <= 1e-6 * max(abs(a), abs(b)) + 1e-12
 
 
+TIMESCALE = re.compile(r"^\s*`timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*/\s*(\d+)\s*(s|ms|us|ns|ps|fs)\s*$",
+                       re.M)
+NS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
+
+
+def timescale(text):
+    """(unit_ns, precision_ns, the directive's text) of a model's `timescale, or None."""
+    m = TIMESCALE.search(text)
+    if not m:
+        return None
+    return (int(m.group(1)) * NS[m.group(2)], int(m.group(3)) * NS[m.group(4)],
+            f"{m.group(1)}{m.group(2)} / {m.group(3)}{m.group(4)}")
+
+
+def sim_expected(v, unit_ns, prec_ns):
+    """A specify delay v (in the model's time unit) as the simulator schedules it:
+    rounded to the timescale precision, in ns."""
+    return round(v * unit_ns / prec_ns) * prec_ns
+
+
+def sim_gate(edge, got_ns, want_ns, prec_ns):
+    """The simulated-delay gate: |simulated - expected| <= half the timescale precision
+    (1e-9 ns for the printed digits). Returns (ok, why); why starts with the tag
+    in|OUT:side (above|below|equal the expected delay)."""
+    lim = prec_ns / 2
+    d = got_ns - want_ns
+    ok = abs(d) <= lim + 1e-9
+    side = "above" if d > 0 else "below" if d < 0 else "equal"
+    return ok, (f"{'in' if ok else 'OUT'}:{side} simulated {edge} {got_ns:.6g} ns, expected "
+                f"{want_ns:.6g} ns: |diff| {abs(d) * 1e3:.6g} ps {'<=' if ok else '>'} "
+                f"limit {lim * 1e3:.6g} ps (half the {prec_ns * 1e3:g} ps precision)")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("verilog")
     ap.add_argument("lib")
     ap.add_argument("--work", default="build/char/verilog_check")
     ap.add_argument("--same-as")
+    ap.add_argument("--simulate", help="simulate this copy instead (expectations from VERILOG)")
     a = ap.parse_args()
     text = Path(a.verilog).read_text()
+    simfile = a.simulate or a.verilog
+    ts = timescale(text)
+    if ts is None:
+        charlib.finish([f"{a.verilog}: no `timescale directive"], "VERILOG_CHECK 0 paths, 1 faults", 0)
+    unit_ns, prec_ns, ts_text = ts
     lib = libparse.load(a.lib)
     mods = modules(text)
     faults, npaths, sims = [], 0, []
@@ -98,7 +141,7 @@ def main():
     work = Path(a.work)
     work.mkdir(parents=True, exist_ok=True)
     for defs in ([], ["-DUSE_POWER_PINS"]):
-        r = subprocess.run(["iverilog", *defs, "-o", str(work / "models.vvp"), a.verilog],
+        r = subprocess.run(["iverilog", *defs, "-o", str(work / "models.vvp"), simfile],
                            capture_output=True, text=True)
         if r.returncode != 0:
             faults.append(f"iverilog {' '.join(defs)} failed: {r.stderr.strip()[:300]}")
@@ -107,20 +150,20 @@ def main():
             faults.append(f"{cell}: function {fn} has no testbench here")
             continue
         tb = work / f"tb_{cell}.v"
-        tb.write_text(f"""`timescale 1ns / 1ps
+        tb.write_text(f"""`timescale {ts_text}
 module tb;
   reg a; wire y; realtime t0;
   {cell} dut (.{inp}(a), .{out}(y));
   initial begin
     a = 0; #100;
     if (y !== 1'b1) $display("BAD static a=0 y=%b", y);
-    a = 1; t0 = $realtime; @(y); $display("FALL %0.4f y=%b", $realtime - t0, y); #100;
-    a = 0; t0 = $realtime; @(y); $display("RISE %0.4f y=%b", $realtime - t0, y); #100;
+    a = 1; t0 = $realtime; @(y); $display("FALL %0.6f y=%b", $realtime - t0, y); #100;
+    a = 0; t0 = $realtime; @(y); $display("RISE %0.6f y=%b", $realtime - t0, y); #100;
     $finish;
   end
 endmodule
 """)
-        r = subprocess.run(["iverilog", "-gspecify", "-o", str(work / f"tb_{cell}.vvp"), str(tb), a.verilog],
+        r = subprocess.run(["iverilog", "-gspecify", "-o", str(work / f"tb_{cell}.vvp"), str(tb), simfile],
                            capture_output=True, text=True)
         if r.returncode != 0:
             faults.append(f"{cell}: testbench compile failed: {r.stderr.strip()[:300]}")
@@ -131,16 +174,20 @@ endmodule
         if "BAD" in r.stdout or set(got) != {"FALL", "RISE"}:
             faults.append(f"{cell}: simulation output unexpected: {r.stdout.strip()[:300]}")
             continue
-        want = {"FALL": round(vf * 1000) / 1000, "RISE": round(vr * 1000) / 1000}
+        want = {"FALL": sim_expected(vf, unit_ns, prec_ns), "RISE": sim_expected(vr, unit_ns, prec_ns)}
         for e in ("FALL", "RISE"):
-            d = float(got[e])
+            d = float(got[e]) * unit_ns
             okv = vals[e] == ("0" if e == "FALL" else "1")
-            ok = okv and abs(d - want[e]) <= 0.0005 + 1e-9
-            print(f"{'ok ' if ok else 'BAD'} {cell} simulated {e.lower()} of {out}: {d} ns after "
-                  f"{inp}, y={vals[e]} (specify {want[e]} ns at 1 ps precision)")
-            if not ok:
-                faults.append(f"{cell}: simulated {e.lower()} delay {d} ns (y={vals[e]}), "
-                              f"specify {want[e]} ns")
+            okd, why = sim_gate(e.lower(), d, want[e], prec_ns)
+            ok = okv and okd
+            print(f"{'ok ' if ok else 'BAD'} {cell} simulated {e.lower()} of {out}: {d:.6g} ns after "
+                  f"{inp}, y={vals[e]} (specify {want[e]:.6g} ns at the {prec_ns * 1e3:g} ps "
+                  f"precision of {simfile}): {why}")
+            if not okv:
+                faults.append(f"{cell}: simulated {e.lower()} leaves y={vals[e]}")
+            if not okd:
+                faults.append(f"{cell}: simulated {e.lower()} delay {d:.6g} ns, specify "
+                              f"{want[e]:.6g} ns: {why}")
     if a.same_as:
         def mask(t):
             return [re.sub(r"[-0-9.eE+]+(?=[,)])|(?<=transition )[-0-9.eE+]+|(?<=load )[-0-9.eE+]+",

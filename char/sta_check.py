@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """OpenSTA reads every Liberty cleanly and times a path through INV_X1 with it.
 
-    sta_check.py LIB... [--netlist tests/cases/char/inv1.v] [--work DIR]
+    sta_check.py LIB... [--netlist tests/cases/char/inv1.v] [--work DIR] [--expect-from REF.lib]
+    sta_check.py --gate-cases tests/cases/char/sta_gate_cases.txt
 
 For each Liberty file, one `sta` run:
   - read_liberty, then the one-inverter netlist (module inv1: a -> INV_X1 -> y);
@@ -11,12 +12,17 @@ For each Liberty file, one `sta` run:
     point), report_checks to y rising and falling: the path must go through
     u1 (INV_X1), and its delay and output slew must equal the Liberty's
     cell_rise / rise_transition and cell_fall / fall_transition at [I][J]
-    (to 1e-5 relative: OpenSTA keeps single-precision tables);
+    (to 1e-5 relative or 1e-6 ns: OpenSTA keeps single-precision tables;
+    the report is read at 8 digits, finer than the floor);
   - report_power with the input toggling (activity 0.5 per clock period of
     1000 x the input transition):
     OpenSTA's internal power must be mean(rise_power, fall_power)[I][J] x
     toggle rate (so it reads the tables as energy in pF*V^2 = pJ), switching
     1/2 C V^2 x rate, leakage = cell_leakage_power (to 1e-4 relative).
+Every comparison is gate() with the limits of TOL (the one place). With
+--expect-from REF.lib the expected numbers come from REF.lib while OpenSTA reads
+LIB (a shifted copy: the gate's end-to-end edge cases, char/sta_edges.py);
+--gate-cases feeds gate() synthetic (reading, expected) pairs.
 Prints STA_CHECK <files> <faults>; exit 1 on any fault.
 """
 import argparse
@@ -34,13 +40,67 @@ POINT = (3, 3)
 ROOT = HERE.parent
 
 
-def close(a, b, rel=1e-5, floor=1e-6):
-    return abs(a - b) <= max(rel * max(abs(a), abs(b)), floor)
+# The read-back limits: (relative to the larger of reading and expectation, absolute
+# floor). time: path delay and output slew in ns, and the load in pF; power: W.
+TOL = {"time": (1e-5, 1e-6), "cap": (1e-5, 1e-6), "power": (1e-4, 1e-20)}
+UNIT = {"time": "ns", "cap": "pF", "power": "W"}
 
 
-def check(lib_path, netlist, work):
+def gate(kind, got, want):
+    """OpenSTA's reading against the Liberty's number: |got - want| <= max(rel x
+    max(|got|, |want|), floor), TOL[kind]. Returns (ok, why); why starts with the tag
+    in|OUT:side:term (side of the expectation: above, below, equal; term: rel when
+    the relative limit rules, abs when the floor does)."""
+    rel, floor = TOL[kind]
+    r = rel * max(abs(got), abs(want))
+    lim = max(r, floor)
+    d = got - want
+    ok = abs(d) <= lim
+    side = "above" if d > 0 else "below" if d < 0 else "equal"
+    return ok, (f"{'in' if ok else 'OUT'}:{side}:{'rel' if r >= floor else 'abs'} |diff| "
+                f"{abs(d):.6g} {'<=' if ok else '>'} limit {lim:.6g} {UNIT[kind]} = max({rel:g} x "
+                f"{max(abs(got), abs(want)):.9g}, floor {floor:g})")
+
+
+def gate_cases(path):
+    """Synthetic (reading, expected) pairs through gate(). Lines:
+        name kind expected reading expect tag
+    Per kind and term a failing and a passing case on each side must be there."""
+    n = bad = 0
+    seen = set()
+    for line in Path(path).read_text().splitlines():
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        name, kind, want, got, expect, tag = f
+        if kind not in TOL:
+            print(f"BAD {name}: unknown kind {kind} (known: {', '.join(TOL)})")
+            n += 1
+            bad += 1
+            continue
+        ok, why = gate(kind, float(got), float(want))
+        right = ("pass" if ok else "fail") == expect and why.split()[0] == tag
+        n += 1
+        bad += not right
+        if right:
+            seen.add((kind, tag))
+        print(f"{'ok ' if right else 'BAD'} {name} [{kind}] expected {want}, reading {got} "
+              f"-> {'pass' if ok else 'fail'} (expected {expect} {tag}): {why}")
+    for kind in TOL:
+        for term in ("rel", "abs"):
+            for t in (f"{v}:{s}:{term}" for v in ("OUT", "in") for s in ("above", "below")):
+                if (kind, t) not in seen:
+                    n += 1
+                    bad += 1
+                    print(f"BAD {kind}: no right case {t} in {path}")
+    print(f"STA_GATE_CASES {n} BAD {bad}")
+    return 1 if bad or not n else 0
+
+
+def check(lib_path, netlist, work, ref_path=None):
+    """OpenSTA reads lib_path; the expected numbers come from ref_path (default: the same)."""
     faults = []
-    lib = libparse.load(lib_path)
+    lib = libparse.load(ref_path or lib_path)
     cells = [c.args[0] for c in lib.groups("cell")]
     inv = lib.group("cell", "INV_X1")
     t = inv.group("pin", "Y").group("timing")
@@ -57,9 +117,9 @@ link_design inv1
 set_input_transition {slew!r} [get_ports a]
 set_load {load!r} [get_ports y]
 puts "STA_PATH rise"
-report_checks -unconstrained -rise_to [get_ports y] -digits 6 -fields {{slew cap}}
+report_checks -unconstrained -rise_to [get_ports y] -digits 8 -fields {{slew cap}}
 puts "STA_PATH fall"
-report_checks -unconstrained -fall_to [get_ports y] -digits 6 -fields {{slew cap}}
+report_checks -unconstrained -fall_to [get_ports y] -digits 8 -fields {{slew cap}}
 create_clock -name clk -period {period!r}
 set_input_delay 0 -clock clk [get_ports a]
 set_power_activity -input -activity 0.5
@@ -96,12 +156,14 @@ puts "STA_DONE"
         cap, sl, de = nums[0], nums[1], nums[2]
         want_d = tabs[f"cell_{edge}"][2][i][j]
         want_s = tabs[f"{edge}_transition"][2][i][j]
-        ok = close(de, want_d) and close(sl, want_s) and close(cap, load)
-        print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} y {edge}: INV_X1 delay {de} slew {sl} "
-              f"load {cap}; Liberty cell_{edge}/{edge}_transition[{i}][{j}] at {slew} ns, "
-              f"{load} pF = {want_d} / {want_s}")
-        if not ok:
-            faults.append(f"{edge}: sta delay {de} / slew {sl} vs Liberty {want_d} / {want_s}")
+        for what, kind, got, want in ((f"cell_{edge}[{i}][{j}] delay", "time", de, want_d),
+                                      (f"{edge}_transition[{i}][{j}] slew", "time", sl, want_s),
+                                      ("load", "cap", cap, load)):
+            ok, why = gate(kind, got, want)
+            print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} y {edge}: INV_X1 {what} {got} "
+                  f"vs Liberty {want} (at {slew} ns, {load} pF): {why}")
+            if not ok:
+                faults.append(f"{edge}: sta {what} {got} vs Liberty {want}: {why}")
     # power: OpenSTA's reading of the energy and leakage tables
     ip = inv.group("pin", "Y").group("internal_power")
     er = libparse.table(ip.group("rise_power"))[2][i][j]
@@ -117,26 +179,35 @@ puts "STA_DONE"
     else:
         got = dict(zip(("internal", "switching", "leakage"), map(float, m.groups()[:3])))
         for k in ("internal", "switching", "leakage"):
-            ok = close(got[k], want[k], rel=1e-4, floor=1e-20)
-            print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} report_power {k}: {got[k]:.6e} W, "
-                  f"expected {want[k]:.6e} W from the Liberty")
+            ok, why = gate("power", got[k], want[k])
+            print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} report_power {k}: {got[k]:.7e} W, "
+                  f"expected {want[k]:.7e} W from the Liberty: {why}")
             if not ok:
-                faults.append(f"report_power {k} {got[k]:.6e} W vs {want[k]:.6e} W from the tables")
+                faults.append(f"report_power {k} {got[k]:.7e} W vs {want[k]:.7e} W from the tables: {why}")
     return faults
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("libs", nargs="+")
+    ap.add_argument("libs", nargs="*")
     ap.add_argument("--netlist", default=str(ROOT / "tests" / "cases" / "char" / "inv1.v"))
     ap.add_argument("--work", default="build/char/sta")
+    ap.add_argument("--expect-from", help="expected numbers from this Liberty (one LIB only)")
+    ap.add_argument("--gate-cases", help="synthetic cases of gate() (no STA run)")
     a = ap.parse_args()
+    if a.gate_cases:
+        sys.exit(gate_cases(a.gate_cases))
+    if not a.libs:
+        ap.error("no Liberty file")
+    if a.expect_from and len(a.libs) != 1:
+        ap.error("--expect-from takes one LIB")
+    ref = str(Path(a.expect_from).resolve()) if a.expect_from else None
     work = Path(a.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     faults = []
     for p in a.libs:
         faults += [f"{Path(p).name}: {x}"
-                   for x in check(str(Path(p).resolve()), str(Path(a.netlist).resolve()), work)]
+                   for x in check(str(Path(p).resolve()), str(Path(a.netlist).resolve()), work, ref)]
     charlib.finish(faults, f"STA_CHECK {len(a.libs)} files, {len(faults)} faults", a.libs)
 
 

@@ -1,13 +1,28 @@
 #!/usr/bin/env python3
-"""Edge cases of the Verilog check's specify gate (char/check_verilog.py: every specify
-delay equals the Liberty's cell_rise / cell_fall entry to 1e-6 relative, close()).
+"""Edge cases of the Verilog check's gates (char/check_verilog.py).
 
     verilog_edges.py VERILOG.v LIB.lib [--work build/char/verilog_edges]
+    verilog_edges.py VERILOG.v LIB.lib --sim-cases tests/cases/char/verilog_sim_cases.txt
 
-In copies of VERILOG, one specify delay at a time (the rise and the fall number of the
-first path) is moved by +2e-6 and -2e-6 relative: check_verilog.py must fail, with the
-fault `specify (...) != Liberty cell_rise/cell_fall`; moved by +0.5e-6 and -0.5e-6
-relative it must pass (the simulated delay, rounded to the 1 ps timescale, is the same).
+Specify gate (every specify delay equals the Liberty's cell_rise / cell_fall entry to
+1e-6 relative, close()): in copies of VERILOG, one specify delay at a time (the rise
+and the fall number of the first path) is moved by +2e-6 and -2e-6 relative:
+check_verilog.py must fail, with the fault `specify (...) != Liberty
+cell_rise/cell_fall`; moved by +0.5e-6 and -0.5e-6 relative it must pass (the
+simulated delay, rounded to the 1 ps timescale, is the same).
+
+Simulated-delay gate (sim_gate(): the delay Icarus simulates within half the model's
+`timescale precision of the specify delay rounded to it), with --sim-cases:
+  synthetic: each line `name edge expected_ns reading_ns expect tag` feeds sim_gate()
+    the reading, with the precision of VERILOG's timescale; the verdict and the tag
+    (in|OUT:side) must be the expected ones, and a failing and a passing case on each
+    side of each edge must be there;
+  end-to-end: check_verilog.py VERILOG LIB --simulate COPY, where in COPY the first
+    path's rise (then fall) delay sits a hair (2 % of the limit) past or inside the
+    rounding boundaries below and above its expected value: Icarus then runs one
+    precision step early or late (must fail, the fault naming that simulated delay
+    and OUT:below / OUT:above) or on time (must pass), while the expectation comes
+    from the undamaged VERILOG.
 Prints one line per case and `VERILOG_EDGES n BAD m`; exit 1 if m > 0 or n == 0.
 """
 import argparse
@@ -20,11 +35,78 @@ sys.path.insert(0, str(HERE))
 import check_verilog  # noqa: E402  (its path pattern: the same parse as the check)
 
 
+def sim_cases(a, work, text, m):
+    """The simulated-delay gate: synthetic readings, then Icarus on shifted copies."""
+    ts = check_verilog.timescale(text)
+    if ts is None:
+        print(f"BAD no `timescale in {a.verilog}")
+        return 1, 1
+    unit_ns, prec_ns, _ = ts
+    lim = prec_ns / 2
+    n = bad = 0
+    seen = set()
+    for line in Path(a.sim_cases).read_text().splitlines():
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        name, edge, want, got, expect, tag = f
+        got = float(got)
+        ok, why = check_verilog.sim_gate(edge, got, float(want), prec_ns)
+        right = ("pass" if ok else "fail") == expect and why.split()[0] == tag
+        n += 1
+        bad += not right
+        if right:
+            seen.add((edge, tag))
+        print(f"{'ok ' if right else 'BAD'} {name}: expected {want} ns, reading {got:.9g} ns "
+              f"-> {'pass' if ok else 'fail'} (expected {expect} {tag}): {why}")
+    for edge in ("rise", "fall"):
+        for tag in ("OUT:above", "OUT:below", "in:above", "in:below"):
+            if (edge, tag) not in seen:
+                n += 1
+                bad += 1
+                print(f"BAD no synthetic case {edge} {tag} in {a.sim_cases}")
+    # end-to-end: Icarus reads a copy, the expectation comes from VERILOG
+    for grp, edge in ((7, "rise"), (8, "fall")):
+        v = float(m.group(grp))
+        step = prec_ns / unit_ns                       # one precision step in model units
+        want = check_verilog.sim_expected(v, unit_ns, prec_ns) / unit_ns
+        hair = 0.02 * lim / unit_ns
+        for side, at, f, fail in (("below", want - step / 2, -hair, True),
+                                  ("below", want - step / 2, +hair, False),
+                                  ("above", want + step / 2, -hair, False),
+                                  ("above", want + step / 2, +hair, True)):
+            new = f"{at + f:.9g}"
+            tagname = f"sim_{edge}_{side}_{'past' if fail else 'inside'}"
+            dst = work / f"{tagname}.v"
+            dst.write_text(text[:m.start(grp)] + new + text[m.end(grp):])
+            r = subprocess.run([sys.executable, str(HERE / "check_verilog.py"), a.verilog, a.lib,
+                                "--simulate", str(dst), "--work", str(work / f"w_{tagname}")],
+                               capture_output=True, text=True)
+            out = r.stdout + r.stderr
+            faults = [ln for ln in out.splitlines() if ln.startswith("FAULT")]
+            if fail:
+                ok = (r.returncode != 0 and len(faults) == 1
+                      and f"simulated {edge} delay" in faults[0]
+                      and f"OUT:{side} simulated {edge}" in faults[0])
+            else:
+                ok = r.returncode == 0 and not faults
+            n += 1
+            bad += not ok
+            shown = [ln for ln in out.splitlines() if f"simulated {edge} of" in ln]
+            why = faults[0] if faults else (shown or out.strip().splitlines() or ["(no output)"])[-1]
+            print(f"{'ok ' if ok else 'BAD'} {tagname}: specify {edge} {m.group(grp)} -> {new} in the "
+                  f"simulated copy (rounding boundary {at:.9g} {'+' if f > 0 else '-'} "
+                  f"{abs(f) * unit_ns * 1e3:g} ps): expect {'FAIL' if fail else 'PASS'}, "
+                  f"got exit {r.returncode}: {why}")
+    return n, bad
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("verilog")
     ap.add_argument("lib")
     ap.add_argument("--work", default="build/char/verilog_edges")
+    ap.add_argument("--sim-cases", help="the simulated-delay gate's cases instead")
     a = ap.parse_args()
     work = Path(a.work)
     work.mkdir(parents=True, exist_ok=True)
@@ -34,6 +116,10 @@ def main():
         print(f"BAD no specify path in {a.verilog}")
         print("VERILOG_EDGES 0 BAD 1")
         return 1
+    if a.sim_cases:
+        n, bad = sim_cases(a, work, text, m)
+        print(f"VERILOG_EDGES {n} BAD {bad}")
+        return 1 if bad or not n else 0
     n = bad = 0
     for grp, edge in ((7, "rise"), (8, "fall")):
         v = float(m.group(grp))

@@ -3,11 +3,15 @@
 
     compare.py [--corner tt_025C_1v80] [--ours build/pex/INV_X1.spice]
                [--kit build/pex/kit/sky130_fd_sc_hs__inv_1.spice]
+    compare.py --gate-cases tests/cases/bench/compare_settled_cases.txt
 
 One ngspice process per corner (models loaded once) holds both cells, each
 with its own supply, the same input ramp and the same load
 (extract/compare.toml). Prints, per cell, rise/fall delay, transition and
-energy, and `COMPARE <corner> <cell> tpd_s=.. e_s=..`.
+energy, and `COMPARE <corner> <cell> tpd_s=.. e_s=..`. A guard stops the bench
+(`FAIL compare ...: output not settled`) when an output is not within
+[settle] rail_frac of VDD of a rail before an edge or at the end (settled_gate();
+--gate-cases feeds it synthetic levels).
 """
 import argparse
 import sys
@@ -24,9 +28,56 @@ OURS = ("INV_X1", ROOT / "build" / "pex" / "INV_X1.spice")
 KIT = ("sky130_fd_sc_hs__inv_1", ROOT / "build" / "pex" / "kit" / "sky130_fd_sc_hs__inv_1.spice")
 
 
-def bench(cname, cells, work):
+def conf():
     with open(HERE / "compare.toml", "rb") as f:
-        cc = tomllib.load(f)["corner"][cname]
+        return tomllib.load(f)
+
+
+def settled_gate(v, vdd, frac):
+    """An output level within frac x VDD of the nearer rail. Returns (ok, why); why
+    starts with the tag in|OUT:side:rail (side of that rail: above, below, equal;
+    rail: low or high)."""
+    rail, name = (0.0, "low") if abs(v) <= abs(vdd - v) else (vdd, "high")
+    d = v - rail
+    ok = abs(d) <= frac * vdd
+    side = "above" if d > 0 else "below" if d < 0 else "equal"
+    return ok, (f"{'in' if ok else 'OUT'}:{side}:{name} {v:.6g} V is {abs(d) * 1e3:.6g} mV from "
+                f"the {name} rail, limit {frac * 100:g} % of {vdd:g} V = {frac * vdd * 1e3:.6g} mV")
+
+
+def gate_cases(path):
+    """Synthetic levels through settled_gate(). Lines: name vdd v expect tag (V). Each
+    rail needs a failing and a passing case on each side."""
+    frac = conf()["settle"]["rail_frac"]
+    n = bad = 0
+    seen = set()
+    for line in Path(path).read_text().splitlines():
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        name, vdd, v, expect, tag = f
+        ok, why = settled_gate(float(v), float(vdd), frac)
+        right = ("pass" if ok else "fail") == expect and why.split()[0] == tag
+        n += 1
+        bad += not right
+        if right:
+            seen.add(tag)
+        print(f"{'ok ' if right else 'BAD'} {name}: {v} V, VDD {vdd} -> {'pass' if ok else 'fail'} "
+              f"(expected {expect} {tag}): {why}")
+    for rail in ("low", "high"):
+        for t in (f"{v}:{s}:{rail}" for v in ("OUT", "in") for s in ("above", "below")):
+            if t not in seen:
+                n += 1
+                bad += 1
+                print(f"BAD no right case {t} in {path}")
+    print(f"COMPARE_GATE_CASES {n} BAD {bad}")
+    return 1 if bad or not n else 0
+
+
+def bench(cname, cells, work):
+    full_conf = conf()
+    cc = full_conf["corner"][cname]
+    frac = full_conf["settle"]["rail_frac"]
     process, temp, vdd = spicekit.corner(cname)
     slew, load = cc["slew_s"], cc["load_f"]
     full = slew / 0.6                      # 0-100 % of a linear ramp with 20-80 % = slew
@@ -65,10 +116,12 @@ def bench(cname, cells, work):
     for i, (cell, net) in enumerate(cells):
         g = {k[:-len(f"{i}")].rstrip("_"): v for k, v in vals.items() if k.endswith(f"{i}")}
         for k in range(3):
-            lvl = g[f"v{k}"] / vdd
-            if min(abs(lvl), abs(1 - lvl)) > 0.01:
-                sys.exit(f"FAIL compare {cname} {cell}: output not settled before edge {k} "
-                         f"({g[f'v{k}']:.4g} V)")
+            ok, why = settled_gate(g[f"v{k}"], vdd, frac)
+            where = f"before edge {k}" if k < 2 else "at the end"
+            print(f"compare {cname} {cell}: output {where}: {why}")
+            if not ok:
+                sys.exit(f"FAIL compare {cname} {cell}: output not settled {where} "
+                         f"({g[f'v{k}']:.4g} V): {why}")
         t50 = {0: e0 + full / 2 + g["tf"], 1: e1 + full / 2 + g["tr"]}
         e = []
         for k, t in enumerate((e0, e1)):
@@ -94,7 +147,10 @@ def main():
     ap.add_argument("--corner", default="tt_025C_1v80")
     ap.add_argument("--ours", default=str(OURS[1]))
     ap.add_argument("--kit", default=str(KIT[1]))
+    ap.add_argument("--gate-cases", help="synthetic cases of the settled guard (no simulation)")
     a = ap.parse_args()
+    if a.gate_cases:
+        return gate_cases(a.gate_cases)
     res = measure(a.corner, (OURS[0], a.ours), (KIT[0], a.kit))
     for cell, r in res.items():
         print(f"COMPARE {a.corner} {cell} tpd_s={r['tpd']:.5g} tf_s={r['tf']:.5g} "

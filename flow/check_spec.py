@@ -2,6 +2,7 @@
 """What the block flow actually used equals flow/spec.toml and the template.
 
   check_spec.py OUTDIR
+  check_spec.py --gate-cases tests/cases/block/spec_gate_cases.txt
 
 Reads back, never the generator's own input:
   - per corner, the timer's print-back (write_sdc after read_sdc, OUTDIR/<top>__<corner>.readback.sdc):
@@ -11,19 +12,67 @@ Reads back, never the generator's own input:
   - per corner, the Liberty, RC rules file and SDC the STA run printed it used;
   - the routing run: utilization and aspect ratio (IFP log), placement density
     (GPL log), the tracks and supply wire widths written into the routed DEF.
+A number is equal when |used - spec| <= max(REL x |spec|, FLOOR) (gate(), the one
+place of the limit); --gate-cases feeds gate() synthetic (used, spec) pairs.
 Prints SPEC_USED lines and `SPEC_MISMATCH n`; exits 1 on any mismatch.
 """
 import re
 import sys
 from pathlib import Path
 
-import bractkit
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import bractkit  # noqa: E402
 
 ROOT = bractkit.ROOT
 
 
-def close(a, b):
-    return abs(float(a) - float(b)) <= 1e-6 * max(1.0, abs(float(b)))
+# A number the tools used equals the spec's to 1e-6 relative, or 1e-6 (in the spec's
+# unit: ns, pF, um, %) under 1.
+REL = 1e-6
+FLOOR = 1e-6
+
+
+def gate(used, want):
+    """|used - want| <= max(REL x |want|, FLOOR). Returns (ok, why); why starts with the
+    tag in|OUT:side:term (side of the spec value: above, below, equal; term: rel when the
+    relative limit rules, abs when the floor does)."""
+    used, want = float(used), float(want)
+    r = REL * abs(want)
+    lim = max(r, FLOOR)
+    d = used - want
+    ok = abs(d) <= lim
+    side = "above" if d > 0 else "below" if d < 0 else "equal"
+    return ok, (f"{'in' if ok else 'OUT'}:{side}:{'rel' if r >= FLOOR else 'abs'} |diff| "
+                f"{abs(d):.6g} {'<=' if ok else '>'} limit {lim:.6g} = max({REL:g} x {abs(want):.9g}, "
+                f"floor {FLOOR:g})")
+
+
+def gate_cases(path):
+    """Synthetic (used, spec) pairs through gate(). Lines: name spec used expect tag.
+    Each term needs a failing and a passing case on each side."""
+    n = bad = 0
+    seen = set()
+    for line in Path(path).read_text().splitlines():
+        f = line.split("#")[0].split()
+        if not f:
+            continue
+        name, want, used, expect, tag = f
+        ok, why = gate(used, want)
+        right = ("pass" if ok else "fail") == expect and why.split()[0] == tag
+        n += 1
+        bad += not right
+        if right:
+            seen.add(tag)
+        print(f"{'ok ' if right else 'BAD'} {name}: spec {want}, used {used} "
+              f"-> {'pass' if ok else 'fail'} (expected {expect} {tag}): {why}")
+    for term in ("rel", "abs"):
+        for t in (f"{v}:{s}:{term}" for v in ("OUT", "in") for s in ("above", "below")):
+            if t not in seen:
+                n += 1
+                bad += 1
+                print(f"BAD no right case {t} in {path}")
+    print(f"SPEC_GATE_CASES {n} BAD {bad}")
+    return 1 if bad or not n else 0
 
 
 class Judge:
@@ -31,10 +80,15 @@ class Judge:
         self.bad = []
 
     def eq(self, what, used, want):
-        ok = close(used, want) if isinstance(want, (int, float)) and not isinstance(want, bool) else used == want
-        print(f"SPEC_USED {what}: {used} (spec {want}) {'ok' if ok else 'MISMATCH'}")
+        why = ""
+        if isinstance(want, (int, float)) and not isinstance(want, bool):
+            ok, why = gate(used, want)
+            why = f": {why}"
+        else:
+            ok = used == want
+        print(f"SPEC_USED {what}: {used} (spec {want}) {'ok' if ok else 'MISMATCH'}{why}")
         if not ok:
-            self.bad.append(f"{what}: used {used}, spec {want}")
+            self.bad.append(f"{what}: used {used}, spec {want}{why}")
 
     def miss(self, what):
         print(f"SPEC_USED {what}: MISSING")
@@ -88,8 +142,10 @@ def readback(j, sdc_text, tag, spec, mode):
 
 
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--gate-cases":
+        return gate_cases(sys.argv[2])
     if len(sys.argv) != 2:
-        sys.exit("usage: check_spec.py OUTDIR")
+        sys.exit("usage: check_spec.py OUTDIR | --gate-cases FILE")
     out = Path(sys.argv[1])
     kit = bractkit.require_kit()
     import tomllib

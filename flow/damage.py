@@ -4,7 +4,7 @@ for the right reason, and the edge cases just inside a limit must pass.
 
 Runs on the outputs of `make block` in $FLOW_OUT (build/flow), which it only
 reads; every damaged copy goes to $FLOW_OUT/damage/<case>/. Arguments pick
-groups (spec route determinism latchup gds drc lvs sta specback); none = all. Each case prints the
+groups (spec route determinism latchup gds drc lvs sta specback specedges); none = all. Each case prints the
 reason the check gave, so the CI log shows it. Exits 1 if any case is not
 caught (or an edge case inside the limit fails).
 """
@@ -426,6 +426,42 @@ def specback_cases():
          [rf"SPEC_FAULT {c0} OpenRCX rules: used \S+\.{other}\.calibre", rf"SPEC_FAULT {c0} OpenRCX read: used \S+\.{other}\.calibre"])
 
 
+def specback_period_edges():
+    """The print-back gate end to end (check_spec.py gate(): 1e-6 relative or 1e-6): the
+    timer reads an SDC whose clock period is moved a hair past / inside the limit, the
+    expectation is the undamaged spec. On the longest period (the 0.3 V mode, 30000 ns,
+    limit 0.03 ns), where the relative term rules and the 4-decimal print-back resolves
+    it. OpenSTA keeps times as float32, a step of 0.002 ns at 30000 ns (+-3 % of the
+    limit), so the hair is 5 % of the limit: x(1 +- 1.05e-6) fails, x(1 +- 0.95e-6) passes
+    (the 2 % hair of the synthetic cases could round across it)."""
+    s = spec()
+    c = max(s["corner"], key=lambda k: s["mode"][s["corner"][k]["mode"]]["period"])
+    mode = s["corner"][c]["mode"]
+    period = s["mode"][mode]["period"]
+    base = (OUT / f"{mode}.sdc").read_text()
+    for f, fail in ((+1.05e-6, True), (-1.05e-6, True), (+0.95e-6, False), (-0.95e-6, False)):
+        side = "above" if f > 0 else "below"
+        d = fresh(f"specback_period_{'past' if fail else 'inside'}_{side}")
+        for x in OUT.iterdir():
+            if x.is_file() and (x.suffix in (".log", ".sdc", ".def", ".tcl")):
+                shutil.copy(x, d / x.name)
+        p = period * (1 + f)
+        sdc, n = re.subn(r"-period \S+", f"-period {p:.4f}", base)
+        assert n == 1, "no create_clock -period in " + mode
+        (d / f"{mode}.sdc").write_text(sdc)       # the mode's own name: only the number differs
+        rc, out = run([PY, str(RUN), "sta", c, "--sdc", str(d / f"{mode}.sdc"), "--out", str(d)])
+        rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)])
+        name = f"specback: {c} clock period {p:.4f} ns in the SDC, spec {period:g} x (1 {f:+.3g})"
+        if fail:
+            case(name, rc, out, True,
+                 [rf"^SPEC_FAULT {c} clock period: used \S+, spec {period}: OUT:{side}:rel ",
+                  r"^SPEC_MISMATCH 1$"])
+        else:
+            case(name, rc, out, False,
+                 [rf"^SPEC_USED {c} clock period: \S+ \(spec {period}\) ok: in:{side}:rel ",
+                  r"^SPEC_MISMATCH 0$"])
+
+
 def main():
     bractkit.require_kit()
     for need in (OUT / f"{TOP}.def", OUT / f"{TOP}.gds", OUT / f"{TOP}_lvs.v", OUT / "spec.tcl"):
@@ -434,7 +470,8 @@ def main():
             return 1
     groups = {"spec": [spec_pairing], "route": [route_violations, route_log_markers],
               "determinism": [determinism], "latchup": [latchup], "gds": [gds_abstract],
-              "drc": [drc_damage], "lvs": [lvs_cases], "sta": [sta_cases], "specback": [specback_cases]}
+              "drc": [drc_damage], "lvs": [lvs_cases], "sta": [sta_cases], "specback": [specback_cases],
+              "specedges": [specback_period_edges]}
     pick = sys.argv[1:] or list(groups)
     for g in pick:
         if g not in groups:

@@ -9,7 +9,8 @@ Shares no code with the characterizer in char/: own Liberty reader
 (liberty.py), own boolean reader (boolfn.py), own deck and measurements.
 The corner comes from the Liberty file itself (nom_voltage,
 nom_temperature, and the process from the library name), cross-checked
-against the name's temperature and voltage.
+against the name's temperature and voltage (gate_corner, indep.toml [corner];
+--corner-only runs only that check, no simulation).
 
 Per library and cell, one ngspice process (models loaded once) holds one
 instance of the extracted cell (build/pex/<CELL>.spice) with its own supply
@@ -31,7 +32,7 @@ The arc gate: one arc per cell at the middle table point within 5 % or
 2 ps (indep.toml [gate]). Prints `INDEP_CHECKS n` and `INDEP_FAILS n`.
 Every limit is in indep.toml; every comparison is one gate function below
 (gate_arc, gate_time, gate_power, gate_cap, gate_leak, gate_area, gate_max,
-gate_in_tables, gate_settled), which --gate-cases feeds with synthetic values
+gate_in_tables, gate_settled, gate_corner), which --gate-cases feeds with synthetic values
 just past and just inside its limit (no simulation).
 """
 import argparse
@@ -162,6 +163,13 @@ def gate_settled(c, v, vdd):
                 f"{frac * vdd * 1e3:.6g} mV")
 
 
+def gate_corner(c, x, ref, unit):
+    """The corner cross-check: a voltage (V) or temperature (C) of the Liberty header
+    against the corner name's (or nom_ against operating_conditions), absolute
+    (indep.toml [corner])."""
+    return judge(x, ref, 0.0, c["corner"]["abs"], unit, 1.0)
+
+
 # ---------------------------------------------------------------- corner
 def corner(lib, path):
     name = lib.name()
@@ -179,16 +187,20 @@ def corner(lib, path):
     if vdd is None or temp is None:
         raise SystemExit(f"FAIL {path}: no nom_voltage/nom_temperature")
     vdd, temp = float(vdd), float(temp)
+    c = conf()
     why = []
-    if abs(vdd - v_name) > 1e-6:
-        why.append(f"nom_voltage {vdd} != name's {v_name}")
-    if abs(temp - t_name) > 1e-6:
-        why.append(f"nom_temperature {temp} != name's {t_name}")
+    for what, x, ref, unit in (("nom_voltage", vdd, v_name, "V"),
+                               ("nom_temperature", temp, t_name, "C")):
+        ok, w = gate_corner(c, x, ref, unit)
+        if not ok:
+            why.append(f"{what} {x} != name's {ref}: {w}")
     if op is not None:
-        if abs(float(op.attrs.get("voltage", vdd)) - vdd) > 1e-6:
-            why.append(f"operating_conditions voltage {op.attrs['voltage']} != {vdd}")
-        if abs(float(op.attrs.get("temperature", temp)) - temp) > 1e-6:
-            why.append(f"operating_conditions temperature {op.attrs['temperature']} != {temp}")
+        for what, k, ref, unit in (("operating_conditions voltage", "voltage", vdd, "V"),
+                                   ("operating_conditions temperature", "temperature", temp, "C")):
+            x = float(op.attrs.get(k, ref))
+            ok, w = gate_corner(c, x, ref, unit)
+            if not ok:
+                why.append(f"{what} {op.attrs[k]} != {ref}: {w}")
     return process, temp, vdd, why
 
 
@@ -675,6 +687,7 @@ GATES = {
     "max_transition": (lambda c, x, ref, p: gate_max(x, ref), ("max",)),
     "in_tables": (lambda c, x, ref, p: gate_in_tables(x, ref), ("max",)),
     "settled": (lambda c, x, ref, p: gate_settled(c, x, ref), ("low", "high")),
+    "corner": (lambda c, x, ref, p: gate_corner(c, x, ref, "V" if p.get("volt") else "C"), ("abs",)),
 }
 
 
@@ -737,6 +750,8 @@ def main():
     ap.add_argument("--points", choices=("all", "corners"), help="override indep.toml")
     ap.add_argument("--gate-cases", help="synthetic edge cases of the gates (no simulation)")
     ap.add_argument("--gate", action="append", default=[], help="with --gate-cases: only this gate")
+    ap.add_argument("--corner-only", action="store_true",
+                    help="only the corner cross-check of each Liberty (no simulation)")
     a = ap.parse_args()
     if a.gate_cases:
         return gate_cases(a.gate_cases, a.gate)
@@ -758,6 +773,8 @@ def main():
         cor = corner(lib, path)
         rep.check(not cor[3], f"{Path(path).name} corner",
                   f"process {cor[0]}, {cor[1]:g} C, {cor[2]:g} V " + "; ".join(cor[3]))
+        if a.corner_only:
+            continue
         th = thresholds(lib)
         tmpl = liberty.templates(lib)
         cells = [Cell(lib, g, tmpl, u) for g in lib.sub("cell")]

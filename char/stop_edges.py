@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""End-to-end edge cases of the characterizer's stops (char/characterize.py), on an
+ideal inverter (tests/cases/char/inv_ideal.spice) whose output levels are set a hair
+past or inside each limit.
+
+    stop_edges.py CASES.txt [--work build/char/stop_edges]
+
+Case lines `name corner param value expect tag` (value: a fraction of VDD):
+  hi, lo  the DC output at A=0 (logic 1) / A=1 (logic 0) (the DC function check,
+          dc_function_gate, limit DC_LEVEL_FRAC). A failing case must stop with
+          `function check failed: A=.. ...: <tag>`; a passing case must print
+          `char: DC A=..: ...: <tag>` and write its record.
+  df, dr  the falling (df) / rising (dr) output of the transients ends this far short
+          of its DC level: the deck's settle measure (`ts`, the output within settle_pct
+          (char/corners.toml [measure]) of VDD of the DC level) must then miss (stop with
+          `input rise|fall: measurement(s) [..'ts'..] missing: the output did not
+          settle`, tag = that input edge) or find it (the record is written; tag
+          `settled`).
+The characterizer runs at the case's corner with --points edges (the four extreme
+table points), two runs at a time. Prints one line per case and `STOP_EDGES n BAD m`;
+exit 1 if m > 0 or n == 0.
+"""
+import argparse
+import concurrent.futures
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "scripts"))
+import bractkit  # noqa: E402
+
+TEMPLATE = ROOT / "tests" / "cases" / "char" / "inv_ideal.spice"
+
+
+def netlist(params):
+    t = TEMPLATE.read_text()
+    for k in ("hi", "lo", "df", "dr"):
+        t = t.replace(f"@{k.upper()}@", repr(params[k]))
+    return t
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cases")
+    ap.add_argument("--work", default="build/char/stop_edges")
+    a = ap.parse_args()
+    bractkit.require_kit()
+    work = Path(a.work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    cases = []
+    for line in Path(a.cases).read_text().splitlines():
+        f = line.split("#")[0].split()
+        if f:
+            cases.append(f)
+
+    def one(c):
+        name, corner, param, value, expect, tag = c
+        p = {"hi": 1.0, "lo": 0.0, "df": 0.0, "dr": 0.0}
+        if param in ("hi", "lo"):
+            p[param] = float(value)
+            what = f"DC level {'A=0' if param == 'hi' else 'A=1'} {p[param]:.6g} x VDD"
+        elif param in ("df", "dr"):
+            p[param] = float(value)
+            what = (f"{'falling' if param == 'df' else 'rising'} output ends {p[param]:.6g} x VDD "
+                    f"short of its DC level")
+        else:
+            return False, f"BAD {name}: unknown param {param} (hi lo df dr)"
+        net = work / f"{name}.spice"
+        net.write_text(netlist(p))
+        out_json = work / name / "INV_X1.json"
+        if out_json.exists():
+            out_json.unlink()
+        r = subprocess.run([sys.executable, str(HERE / "characterize.py"), "--corner", corner,
+                            "--cell", "INV_X1", "--netlist", str(net), "--points", "edges",
+                            "--out", str(out_json)], capture_output=True, text=True,
+                           env=dict(os.environ, OMP_NUM_THREADS="1"))
+        out = r.stdout + r.stderr
+        lines = out.strip().splitlines() or ["(no output)"]
+        if param in ("hi", "lo"):
+            a_ = "A=0" if param == "hi" else "A=1"
+            if expect == "fail":
+                hits = [ln for ln in lines if f"function check failed: {a_} " in ln and f": {tag} " in ln]
+                ok = r.returncode != 0 and bool(hits) and not out_json.exists()
+            else:
+                hits = [ln for ln in lines if ln.startswith(f"char: DC {a_}: ") and f": {tag} " in ln]
+                ok = r.returncode == 0 and bool(hits) and out_json.exists()
+        else:
+            if expect == "fail":
+                hits = [ln for ln in lines if f"input {tag}: measurement(s)" in ln and "'ts'" in ln
+                        and "did not settle" in ln]
+                ok = r.returncode != 0 and bool(hits) and not out_json.exists()
+            else:
+                hits = [ln for ln in lines if ln.endswith(str(out_json))]
+                ok = r.returncode == 0 and tag == "settled" and bool(hits) and out_json.exists()
+        why = (hits or lines)[-1]
+        return ok, (f"{'ok ' if ok else 'BAD'} {name}: {corner} {what}: expect "
+                    f"{expect.upper()} {tag}, got exit {r.returncode}: {why}")
+
+    n = bad = 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+        for ok, text in ex.map(one, cases):
+            n += 1
+            bad += not ok
+            print(text, flush=True)
+    print(f"STOP_EDGES {n} BAD {bad}")
+    return 1 if bad or not n else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,9 +11,9 @@ limit; they prove the check runs, not where it cuts.
 | Liberty regeneration, every measured number | 1 % or a floor per kind: 0.5 ps delay and transition, 1e-6 pJ energy, 1e-6 pF capacitance, 1e-6 nW leakage (`char/libcompare.py` `REL`, `FLOOR`) | 40-char `char regen gate edges` (+-1.01 % fail, +-0.99 % pass, +-1.02 / +-0.98 x floor, 5 kinds); far: 62 `damage liberty delay halved` |
 | characterization convergence (10x tighter tolerances) | delay, transition 0.5 % or 0.5 ps; energy 0.5 % of \|E\| + C V^2; pin capacitance 0.5 %; leakage 0.1 % (`char/convergence.py` `limits()`) | 40-char `char convergence` (its `EDGE` lines: +-1.02 x limit fail, +-0.98 x pass, per kind, every corner: floor regime at 1.8 V, relative at 0.3 V) |
 | Verilog specify = Liberty entry | 1e-6 relative (`char/check_verilog.py` `close()`) | 40-char `char verilog gate edges` (rise and fall, +-2e-6 fail, +-0.5e-6 pass) |
-| Verilog simulated delay = specify | 0.5 ps = half the 1 ps timescale (`char/check_verilog.py`) | none (see below) |
-| OpenSTA reads the Liberty numbers back | 1e-5 relative or 1e-6 ns; power 1e-4 relative (`char/sta_check.py` `close()`) | none (see below); far: 62 `damage liberty timing_sense misspelled` |
-| characterizer stops: DC function, settled edge | output within 5 % of VDD of its level (`char/characterize.py`); settled within `settle_pct` (`char/corners.toml` `[measure]`) | none (see below); far: 62 `damage characterization window too short`, `damage buffer under the name INV_X1` |
+| Verilog simulated delay = specify | half the model's `` `timescale `` precision: 0.5 ps for `1ns / 1ps` (`char/check_verilog.py` `sim_gate()`; the precision is read from the model, as `char/verilog.py` writes it) | 40-char `char verilog simulated-delay gate edges` (synthetic: rise and fall, 0.51 ps off fails, 0.49 ps passes, `tests/cases/char/verilog_sim_cases.txt`; end to end: Icarus runs a copy whose specify delay sits 0.01 ps past / inside each rounding boundary, rise and fall, expectation from lib/bract.v, `--simulate`) |
+| OpenSTA reads the Liberty numbers back | delay, slew 1e-5 relative or 1e-6 ns; load 1e-5 or 1e-6 pF; power 1e-4 relative or 1e-20 W, relative to the larger number (`char/sta_check.py` `TOL`, `gate()`; the path report is read at 8 digits) | 40-char `char sta read-back gate edges` (synthetic, each kind and term, each side, `tests/cases/char/sta_gate_cases.txt`), `char sta read-back gate edges end to end` (OpenSTA reads a copy shifted 1.02 / 0.98 x the limit, expectation from lib/ via `--expect-from`: delay and slew on the floor at 1.8 V and relative at 0.3 V, internal power and leakage relative, `tests/cases/char/sta_edges.txt`); far: 62 `damage liberty timing_sense misspelled` |
+| characterizer stops: DC function, settled edge, start level | DC output within 5 % of VDD of its logic level (`char/characterize.py` `DC_LEVEL_FRAC`, `dc_function_gate()`); each edge's output comes within `settle_pct` of VDD of its DC level inside `window_ns` (the deck's `ts` measure) and starts within it (`start_gate()`) (`char/corners.toml` `[measure]`) | 40-char `char characterizer level gates` (synthetic, each level, each side, `tests/cases/char/char_gate_cases.txt`), `char characterizer stops end to end on an ideal inverter` (`tests/cases/char/inv_ideal.spice`: DC levels 1.02 / 0.98 x 5 % off each level, each side; falling and rising outputs ending 1.02 / 0.98 x `settle_pct` short of the DC level, `tests/cases/char/char_stop_cases.txt`); far: 62 `damage characterization window too short`, `damage buffer under the name INV_X1` |
 | independent bench arc gate | 5 % or 2 ps (`bench/ind/indep.toml` `[gate]`) | 45-indep `indep arc gate edges` |
 | independent bench delay, transition entries | 5 % or 2 ps each (`indep.toml` `[tol.delay]`, `[tol.transition]`) | 45-indep `indep tolerance edges: delay and transition entries` |
 | independent bench energy entries | 5 %, floor 0.05 x C_in VDD^2 + P_leak x (\|delay\| + transition) (`indep.toml` `[tol.power]`) | 45-indep `indep tolerance edges: power entries` (relative; C V^2 floor at 1.8 V; leakage floor at 0.3 V; the leakage term and \|delay\| shown to count) |
@@ -22,9 +22,12 @@ limit; they prove the check runs, not where it cuts.
 | independent bench area vs layout | 1e-6 um^2 (`indep.toml` `[area]`) | 45-indep `indep tolerance edges: area against the layout` |
 | independent bench limits | transition at max_capacitance <= max_transition (the Liberty's own values); limits inside the tables, slack 1e-9 relative (`bench/ind/indep.py` `TABLE_SLACK`) | 45-indep `indep limit edges`; far: 45 `indep damage` (double_max_cap, min_for_max_trans) |
 | independent bench settled levels | within 2 % of VDD of a rail (`indep.toml` `[points] rail_frac`) | 45-indep `indep settled edges` |
+| independent bench corner cross-check | nom_voltage, nom_temperature = the library name's; operating_conditions = nom_; 1e-6 V or C (`indep.toml` `[corner] abs`, `gate_corner()`) | 45-indep `indep corner edges` (synthetic, voltage and temperature, each side), `indep corner edges end to end` (`indep.py --corner-only` on copies with nom_voltage, nom_temperature, operating_conditions voltage 1.02 / 0.98 x 1e-6 off, `tests/cases/bench/indep_corner_cases.txt`); far: 45 `indep damage` (corner_label) |
+| inv_1 comparison bench guard | each output within 1 % of VDD of a rail before each edge and at the end (`extract/compare.toml` `[settle] rail_frac`, `extract/compare.py` `settled_gate()`) | 30-extract-sim `compare guard edges` (synthetic, each rail, each side, `tests/cases/bench/compare_settled_cases.txt`), `compare guard end to end` (the ideal inverter with its high level 1.02 / 0.98 x 1 % of VDD under VDD, its low level 1.02 / 0.98 x 1 % over 0) |
 | functional simulation swing | VOH >= 0.9 VDD, VOL <= 0.1 VDD (`extract/funcsim.toml` `[swing]`) | 30-extract-sim `funcsim swing gate edges`; far: `funcsim damage: a 100 Mohm leak` |
 | functional simulation settled | drift <= 0.5 % of VDD over the last hold/5 (`extract/funcsim.toml` `[swing] settle_max`) | 30-extract-sim `funcsim settle gate edges`; far: `funcsim damage: hold time 1/20` |
 | figures vs UNMET.md | width <= inv_1's LEF width, width <= 2 sites (`tech/sky130_hs.toml` `template.site`), delay <= inv_1's (`extract/figures.py`) | 90-figures `figures edge: ...` (5 nm over each width fails, equal passes; 0.01 ps slower fails, faster passes; listed-but-met fails) |
+| committed reports/inv_x1.md | exact text of every figure (all above the run times) (`extract/report.py` `compare_reports`) | 90-figures `report gate: INV_X1's 1.8 V fall delay with a digit put in front` fails, `report gate: only the run times differ` passes |
 | LEF equality with lib/bract.lef | exact after dropping comment lines (`signoff/lef.py`) | 25-lef `lef gate just past: ...` (5 nm, a pin name, a line), `lef gate just inside: only the comment line` |
 | li1 spacing in both DRC decks | li.3 (`tech/sky130_hs.toml` `rules."li.3"`; the decks' own li.3) | 60-damage-signoff `gate li1 gap = li.3 passes both DRCs`, `gate li1 gap = li.3 - 5 nm fails both DRCs on li.3`; far: `damage li1 gap li.3 - 5 nm in INV_X1` |
 | LVS device sizes | W, L exact (tolerance 0, `signoff/netgen_setup.tcl`) | 60-damage-signoff `damage W 5 nm off in the schematic` (fails); exact passes: 20-signoff `signoff lvs INV_X1` |
@@ -32,17 +35,29 @@ limit; they prove the check runs, not where it cuts.
 | block setup / hold slack | >= 0 (`flow/run.py`) | 50-block `block damage sta` (setup and hold slack -0.002 fail, +0.002 pass) |
 | block design limits | max_transition, max_capacitance, max_fanout (`flow/spec.toml` `[sdc]`, `[mode.*]`) | 50-block `block damage sta` (each limit a hair under the worst value on the block fails on that pin, a hair over / equal passes) |
 | counts that must be zero | DRC markers, router violations, unrouted nets, LVS mismatches, XOR-equal cells | one more than zero fails: 60-damage-signoff, 50-block `block damage drc / route / lvs`; XOR: 70-xor `xor positive control` |
-| spec print-back | equal to 1e-6 relative (`flow/check_spec.py` `close()`) | far only: 50-block `block damage print-back` (input delay x 1.5) |
+| spec print-back | equal to 1e-6 relative, or 1e-6 under 1 (`flow/check_spec.py` `REL`, `FLOOR`, `gate()`) | 50-block `block print-back gate edges` (synthetic, relative and floor, each side, `tests/cases/block/spec_gate_cases.txt`), `block print-back gate edges end to end` (the timer reads an SDC with the 0.3 V period x (1 +- 1.05e-6): fails, x (1 +- 0.95e-6): passes; a 5 % hair, as OpenSTA's float32 step at 30000 ns is 6.5 % of the 0.03 ns limit); far: `block damage print-back` (input delay x 1.5) |
 
 Not gates: `bench/bench.sh` reports run times only.
 
+## How the edge cases are written
+
+The synthetic cases feed the gate function that the check itself calls with a reading a hair
+past the limit (1.02 x, unless a line says otherwise) or a hair inside (0.98 x), written as
+numbers in the case file with the arithmetic in its comments, so that a changed limit makes
+a case fail. The end-to-end cases let the tool read a damaged copy (a Liberty file, a Verilog
+model, an SDC, a netlist) while the expectation comes from the undamaged file, and assert
+the printed reason (the tag `in|OUT:side:term` of the gate's answer). Where a tool's reading
+is coarser than 2 % of the limit, the end-to-end hair is wider and the case says why (the
+print-back's float32 period), or the copy is placed at the reading's own step (the Verilog
+simulation moves in whole 1 ps steps: the copy sits 0.01 ps past or inside a rounding
+boundary).
+
 ## Without edge cases yet
 
-- Verilog simulated delay (0.5 ps), OpenSTA read-back (`char/sta_check.py`) and the spec
-  print-back (`flow/check_spec.py`): they compare a tool's reading of a file with the file
-  itself at print precision; a just-past case needs the expectation taken from an undamaged
-  copy while the tool reads a damaged one (an option those scripts do not have yet).
-- The characterizer's stops (DC function 5 % of VDD, `settle_pct`) and the independent bench's
-  corner cross-check (nom_voltage = the name's, 1e-6): only far damage cases.
-- `extract/compare.py` stops when an output is not within 1 % of a rail before an edge
-  (a guard of the inv_1 comparison bench): no case.
+None. Covered by synthetic cases only, because the tool's reading cannot resolve them or
+no file number feeds them: the print-back's floor term (values under 1 print with 4
+decimals, coarser than the 1e-6 floor), OpenSTA's power floor (1e-20 W; no INV_X1 power is
+under 1e-16 W) and its switching power (1/2 C V^2 from the file's voltage and the load the
+script sets). The characterizer's settle stop is an entry test (the output crosses into the
+band around its DC level): an output ending beyond its DC level has crossed the band, which
+only a non-physical cell can do.
