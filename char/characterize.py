@@ -51,6 +51,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
 import charlib  # noqa: E402
+import gates  # noqa: E402
 
 # Simulator settings for every characterization transient.  Checked by the
 # convergence test (char/convergence.py): ten times tighter must agree.
@@ -65,27 +66,17 @@ MEASURED = ("ta", "ty", "tlo", "thi", "ts", "te", "vy0", "vye", "q", "qin")
 DC_LEVEL_FRAC = 0.05
 
 
-def level_gate(v, level_v, vdd, frac, name):
-    """|v - level_v| <= frac x VDD, the output level against the level it must hold.
-    Returns (ok, why); why starts with the tag in|OUT:side:name (side of the level:
-    above, below, equal; name: which level)."""
-    d = v - level_v
-    ok = abs(d) <= frac * vdd
-    side = "above" if d > 0 else "below" if d < 0 else "equal"
-    return ok, (f"{'in' if ok else 'OUT'}:{side}:{name} {v:.6g} V is {abs(d) * 1e3:.6g} mV "
-                f"from {level_v:.6g} V, limit {frac * 100:g} % of {vdd:g} V = "
-                f"{frac * vdd * 1e3:.6g} mV")
-
-
 def dc_function_gate(v_y, want, vdd):
     """The DC function check: the output at DC within DC_LEVEL_FRAC of VDD of its logic
-    level want (0 or 1)."""
-    return level_gate(v_y, want * vdd, vdd, DC_LEVEL_FRAC, "high" if want else "low")
+    level want (0 or 1), gates.level. Returns (ok, why); why starts with the tag
+    in|OUT:side:level (side of the level: above, below, equal; level: high or low)."""
+    return gates.level(v_y, want * vdd, vdd, DC_LEVEL_FRAC, "high" if want else "low")
 
 
 def start_gate(vy0, dc_v, vdd, settle_pct):
-    """A transient's output at t = 0 within settle_pct of VDD of the DC level."""
-    return level_gate(vy0, dc_v, vdd, settle_pct / 100.0, "dc")
+    """A transient's output at t = 0 within settle_pct of VDD of the DC level (gates.level;
+    tag in|OUT:side:dc)."""
+    return gates.level(vy0, dc_v, vdd, settle_pct / 100.0, "dc")
 
 
 def deck(cell, corner, netlist, kit, points, tight=1.0):
@@ -334,47 +325,23 @@ def gate_cases(path):
     Lines: name gate vdd level v expect tag, gate dc (dc_function_gate: level = the
     logic level, 0 or 1) or start (start_gate: level = the DC level in V, limit
     settle_pct of char/corners.toml); v = the output level fed, V. Each gate needs a
-    failing and a passing case on each side of each level it was given."""
+    failing and a passing case on each side of each of its levels (dc: high, low;
+    start: dc), gates.run_cases."""
     settle_pct = charlib.config()["measure"]["settle_pct"]
-    n = bad = 0
-    seen, need = set(), set()
-    for line in Path(path).read_text().splitlines():
-        f = line.split("#")[0].split()
-        if not f:
-            continue
-        name, gate, vdd, level, v, expect, tag = f
+
+    def judge(gate, vdd, level, v):
         vdd, level, v = float(vdd), float(level), float(v)
         if gate == "dc":
             ok, why = dc_function_gate(v, int(level), vdd)
         elif gate == "start":
             ok, why = start_gate(v, level, vdd, settle_pct)
         else:
-            print(f"BAD {name}: unknown gate {gate} (dc, start)")
-            n += 1
-            bad += 1
-            continue
-        right = ("pass" if ok else "fail") == expect and why.split()[0] == tag
-        n += 1
-        bad += not right
-        need.add((gate, tag.split(":")[2]))
-        if right:
-            seen.add((gate, tag))
-        print(f"{'ok ' if right else 'BAD'} {name} [{gate}] {v:.9g} V against "
-              f"{'logic level ' + str(int(level)) if gate == 'dc' else f'{level:g} V'}, VDD {vdd:g} "
-              f"-> {'pass' if ok else 'fail'} (expected {expect} {tag}): {why}")
-    for gate, term in sorted(need):
-        for t in (f"{v}:{s}:{term}" for v in ("OUT", "in") for s in ("above", "below")):
-            if (gate, t) not in seen:
-                n += 1
-                bad += 1
-                print(f"BAD {gate}: no right case {t} in {path}")
-    for gate in ("dc", "start"):
-        if not any(g == gate for g, _ in need):
-            n += 1
-            bad += 1
-            print(f"BAD {gate}: no case in {path}")
-    print(f"CHAR_GATE_CASES {n} BAD {bad}")
-    return 1 if bad or not n else 0
+            raise gates.Unknown(f"unknown gate {gate} (dc, start)")
+        return ok, why, (f" [{gate}] {v:.9g} V against "
+                         f"{'logic level ' + str(int(level)) if gate == 'dc' else f'{level:g} V'}, "
+                         f"VDD {vdd:g}"), gate
+    need = gates.each_side(("high", "low"), ("dc",)) + gates.each_side(("dc",), ("start",))
+    return gates.run_cases(path, "CHAR_GATE_CASES", 4, judge, need)
 
 
 def main():

@@ -31,7 +31,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "scripts"))
 import charlib  # noqa: E402
+import gates  # noqa: E402
 import libparse  # noqa: E402
 
 PATH = re.compile(r"//\s*(\w+)\s*->\s*(\w+):\s*input transition\s+([-0-9.eE+]+)\s*ns,\s*"
@@ -70,13 +72,11 @@ def sim_expected(v, unit_ns, prec_ns):
 
 def sim_gate(edge, got_ns, want_ns, prec_ns):
     """The simulated-delay gate: |simulated - expected| <= half the timescale precision
-    (1e-9 ns for the printed digits). Returns (ok, why); why starts with the tag
-    in|OUT:side (above|below|equal the expected delay)."""
+    (1e-9 ns for the printed digits), gates.band. Returns (ok, why); why starts with the
+    tag in|OUT:side (above|below|equal the expected delay; one limit, no term)."""
     lim = prec_ns / 2
-    d = got_ns - want_ns
-    ok = abs(d) <= lim + 1e-9
-    side = "above" if d > 0 else "below" if d < 0 else "equal"
-    return ok, (f"{'in' if ok else 'OUT'}:{side} simulated {edge} {got_ns:.6g} ns, expected "
+    ok, tag, d = gates.band(got_ns, want_ns, lim, slack=1e-9)
+    return ok, (f"{tag} simulated {edge} {got_ns:.6g} ns, expected "
                 f"{want_ns:.6g} ns: |diff| {abs(d) * 1e3:.6g} ps {'<=' if ok else '>'} "
                 f"limit {lim * 1e3:.6g} ps (half the {prec_ns * 1e3:g} ps precision)")
 

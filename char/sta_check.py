@@ -33,7 +33,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "scripts"))
 import charlib  # noqa: E402
+import gates  # noqa: E402
 import libparse  # noqa: E402
 
 POINT = (3, 3)
@@ -48,53 +50,24 @@ UNIT = {"time": "ns", "cap": "pF", "power": "W"}
 
 def gate(kind, got, want):
     """OpenSTA's reading against the Liberty's number: |got - want| <= max(rel x
-    max(|got|, |want|), floor), TOL[kind]. Returns (ok, why); why starts with the tag
-    in|OUT:side:term (side of the expectation: above, below, equal; term: rel when
-    the relative limit rules, abs when the floor does)."""
+    max(|got|, |want|), floor), TOL[kind] (gates.tolerance). Returns (ok, why); why starts
+    with the tag in|OUT:side:term (side of the expectation: above, below, equal; term: rel
+    when the relative limit rules, abs when the floor does)."""
     rel, floor = TOL[kind]
-    r = rel * max(abs(got), abs(want))
-    lim = max(r, floor)
-    d = got - want
-    ok = abs(d) <= lim
-    side = "above" if d > 0 else "below" if d < 0 else "equal"
-    return ok, (f"{'in' if ok else 'OUT'}:{side}:{'rel' if r >= floor else 'abs'} |diff| "
-                f"{abs(d):.6g} {'<=' if ok else '>'} limit {lim:.6g} {UNIT[kind]} = max({rel:g} x "
-                f"{max(abs(got), abs(want)):.9g}, floor {floor:g})")
+    return gates.tolerance(got, want, rel, floor, ref=max(abs(got), abs(want)), unit=UNIT[kind])
 
 
 def gate_cases(path):
     """Synthetic (reading, expected) pairs through gate(). Lines:
         name kind expected reading expect tag
-    Per kind and term a failing and a passing case on each side must be there."""
-    n = bad = 0
-    seen = set()
-    for line in Path(path).read_text().splitlines():
-        f = line.split("#")[0].split()
-        if not f:
-            continue
-        name, kind, want, got, expect, tag = f
+    Per kind and term a failing and a passing case on each side must be there
+    (gates.run_cases)."""
+    def judge(kind, want, got):
         if kind not in TOL:
-            print(f"BAD {name}: unknown kind {kind} (known: {', '.join(TOL)})")
-            n += 1
-            bad += 1
-            continue
+            raise gates.Unknown(f"unknown kind {kind} (known: {', '.join(TOL)})")
         ok, why = gate(kind, float(got), float(want))
-        right = ("pass" if ok else "fail") == expect and why.split()[0] == tag
-        n += 1
-        bad += not right
-        if right:
-            seen.add((kind, tag))
-        print(f"{'ok ' if right else 'BAD'} {name} [{kind}] expected {want}, reading {got} "
-              f"-> {'pass' if ok else 'fail'} (expected {expect} {tag}): {why}")
-    for kind in TOL:
-        for term in ("rel", "abs"):
-            for t in (f"{v}:{s}:{term}" for v in ("OUT", "in") for s in ("above", "below")):
-                if (kind, t) not in seen:
-                    n += 1
-                    bad += 1
-                    print(f"BAD {kind}: no right case {t} in {path}")
-    print(f"STA_GATE_CASES {n} BAD {bad}")
-    return 1 if bad or not n else 0
+        return ok, why, f" [{kind}] expected {want}, reading {got}", kind
+    return gates.run_cases(path, "STA_GATE_CASES", 3, judge, gates.each_side(("rel", "abs"), TOL))
 
 
 def check(lib_path, netlist, work, ref_path=None):

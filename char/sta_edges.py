@@ -19,7 +19,8 @@ A failing case holds only when the check exits 1 with exactly one FAULT, on that
 quantity, carrying the expected tag (OUT:above|below:rel|abs); a passing case only
 when the check passes with no FAULT. Per quantity kind (time, power) and term a
 failing and a passing case on each side must be present.
-Prints one line per case and `STA_EDGES n BAD m`; exit 1 if m > 0 or n == 0.
+Prints one line per case and `STA_EDGES n BAD m`; exit 1 if m > 0 or n == 0
+(scripts/gates.py: the case lines, the coverage, the count).
 """
 import argparse
 import subprocess
@@ -28,6 +29,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "scripts"))
+import gates  # noqa: E402
 import libparse  # noqa: E402
 import sta_check  # noqa: E402  (its gate limits and table point)
 
@@ -87,17 +90,10 @@ def main():
     a = ap.parse_args()
     work = Path(a.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    n = bad = 0
-    seen = set()
-    for line in Path(a.cases).read_text().splitlines():
-        f = line.split("#")[0].split()
-        if not f:
-            continue
-        name, corner, quantity, shift, expect, tag = f
+    t = gates.Tally("STA_EDGES")
+    for name, corner, quantity, shift, expect, tag in gates.cases(a.cases):
         if quantity not in QUANT:
-            print(f"BAD {name}: unknown quantity {quantity} (known: {', '.join(QUANT)})")
-            n += 1
-            bad += 1
+            t.add(False, f"{name}: unknown quantity {quantity} (known: {', '.join(QUANT)})")
             continue
         ref = Path(a.libdir) / f"bract__{corner}.lib"
         text, (old, new) = shifted(ref.read_text(), quantity, shift)
@@ -116,22 +112,11 @@ def main():
             shown = [ln for ln in out.splitlines() if okkey in ln and ln.startswith("ok ")]
             ok = r.returncode == 0 and not faults and bool(shown) and f": {tag} |diff|" in shown[0]
             why = shown[0] if shown else (faults or out.strip().splitlines() or ["(no output)"])[0]
-        n += 1
-        bad += not ok
-        if ok:
-            seen.add((QUANT[quantity][0], tag))
-        print(f"{'ok ' if ok else 'BAD'} {name}: {corner} {quantity} {old!r} -> {new!r} in the copy "
-              f"({shift}): expect {expect.upper()} {tag}, got exit {r.returncode}: {why}")
-    for kind, terms in (("time", ("rel", "abs")), ("power", ("rel",))):
-        for term in terms:
-            for t in (f"{v}:{s}:{term}" for v in ("OUT", "in") for s in ("above", "below")):
-                if (kind, t) not in seen:
-                    n += 1
-                    bad += 1
-                    print(f"BAD {kind}: no right case {t} in {a.cases}")
-    print(f"STA_EDGES {n} BAD {bad}")
-    return 1 if bad or not n else 0
-
+        t.add(ok, f"{name}: {corner} {quantity} {old!r} -> {new!r} in the copy "
+                  f"({shift}): expect {expect.upper()} {tag}, got exit {r.returncode}: {why}",
+              (QUANT[quantity][0], tag))
+    t.need(gates.each_side(("rel", "abs"), ("time",)) + gates.each_side(("rel",), ("power",)), a.cases)
+    return t.end()
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -17,8 +17,10 @@ Case lines `name corner param value expect tag` (value: a fraction of VDD):
           settle`, tag = that input edge) or find it (the record is written; tag
           `settled`).
 The characterizer runs at the case's corner with --points edges (the four extreme
-table points), two runs at a time. Prints one line per case and `STOP_EDGES n BAD m`;
-exit 1 if m > 0 or n == 0.
+table points), two runs at a time. Every param needs its cases (NEED: hi, lo a failing
+and a passing case on each side; df, dr one of each). Prints one line per case, a `BAD`
+line per missing case, and `STOP_EDGES n BAD m`; exit 1 if m > 0 or n == 0
+(scripts/gates.py: the case lines, the coverage, the count).
 """
 import argparse
 import concurrent.futures
@@ -32,8 +34,13 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "scripts"))
 import bractkit  # noqa: E402
+import gates  # noqa: E402
 
 TEMPLATE = ROOT / "tests" / "cases" / "char" / "inv_ideal.spice"
+# Coverage (param, tag): each DC level a hair past and inside on each side; each output
+# edge a hair short of settling (stops on its input edge) and a hair inside (settled).
+NEED = (gates.each_side(("high",), ("hi",)) + gates.each_side(("low",), ("lo",))
+        + [("df", "rise"), ("df", "settled"), ("dr", "fall"), ("dr", "settled")])
 
 
 def netlist(params):
@@ -51,11 +58,7 @@ def main():
     bractkit.require_kit()
     work = Path(a.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    cases = []
-    for line in Path(a.cases).read_text().splitlines():
-        f = line.split("#")[0].split()
-        if f:
-            cases.append(f)
+    cases = gates.cases(a.cases)
 
     def one(c):
         name, corner, param, value, expect, tag = c
@@ -68,7 +71,7 @@ def main():
             what = (f"{'falling' if param == 'df' else 'rising'} output ends {p[param]:.6g} x VDD "
                     f"short of its DC level")
         else:
-            return False, f"BAD {name}: unknown param {param} (hi lo df dr)"
+            return False, f"{name}: unknown param {param} (hi lo df dr)", None
         net = work / f"{name}.spice"
         net.write_text(netlist(p))
         out_json = work / name / "INV_X1.json"
@@ -97,17 +100,15 @@ def main():
                 hits = [ln for ln in lines if ln.endswith(str(out_json))]
                 ok = r.returncode == 0 and tag == "settled" and bool(hits) and out_json.exists()
         why = (hits or lines)[-1]
-        return ok, (f"{'ok ' if ok else 'BAD'} {name}: {corner} {what}: expect "
-                    f"{expect.upper()} {tag}, got exit {r.returncode}: {why}")
+        return ok, (f"{name}: {corner} {what}: expect "
+                    f"{expect.upper()} {tag}, got exit {r.returncode}: {why}"), (param, tag)
 
-    n = bad = 0
+    t = gates.Tally("STOP_EDGES")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
-        for ok, text in ex.map(one, cases):
-            n += 1
-            bad += not ok
-            print(text, flush=True)
-    print(f"STOP_EDGES {n} BAD {bad}")
-    return 1 if bad or not n else 0
+        for ok, text, key in ex.map(one, cases):
+            t.add(ok, text, key)
+    t.need(NEED, a.cases)
+    return t.end()
 
 
 if __name__ == "__main__":

@@ -23,7 +23,8 @@ Simulated-delay gate (sim_gate(): the delay Icarus simulates within half the mod
     precision step early or late (must fail, the fault naming that simulated delay
     and OUT:below / OUT:above) or on time (must pass), while the expectation comes
     from the undamaged VERILOG.
-Prints one line per case and `VERILOG_EDGES n BAD m`; exit 1 if m > 0 or n == 0.
+Prints one line per case and `VERILOG_EDGES n BAD m`; exit 1 if m > 0 or n == 0
+(scripts/gates.py: the case format, the coverage, the count).
 """
 import argparse
 import subprocess
@@ -32,39 +33,39 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "scripts"))
 import check_verilog  # noqa: E402  (its path pattern: the same parse as the check)
+import gates  # noqa: E402
 
 
-def sim_cases(a, work, text, m):
+def check(*args):
+    """check_verilog.py VERILOG LIB with args: (exit status, output, its FAULT lines)."""
+    r = subprocess.run([sys.executable, str(HERE / "check_verilog.py"), *args],
+                       capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    return r.returncode, out, [ln for ln in out.splitlines() if ln.startswith("FAULT")]
+
+
+def moved(text, m, grp, new):
+    """The model text with group grp of the specify match m replaced by new."""
+    return text[:m.start(grp)] + new + text[m.end(grp):]
+
+
+def sim_cases(a, t, work, text, m):
     """The simulated-delay gate: synthetic readings, then Icarus on shifted copies."""
     ts = check_verilog.timescale(text)
     if ts is None:
-        print(f"BAD no `timescale in {a.verilog}")
-        return 1, 1
+        t.add(False, f"no `timescale in {a.verilog}")
+        return
     unit_ns, prec_ns, _ = ts
     lim = prec_ns / 2
-    n = bad = 0
-    seen = set()
-    for line in Path(a.sim_cases).read_text().splitlines():
-        f = line.split("#")[0].split()
-        if not f:
-            continue
-        name, edge, want, got, expect, tag = f
+
+    def judge(edge, want, got):
         got = float(got)
         ok, why = check_verilog.sim_gate(edge, got, float(want), prec_ns)
-        right = ("pass" if ok else "fail") == expect and why.split()[0] == tag
-        n += 1
-        bad += not right
-        if right:
-            seen.add((edge, tag))
-        print(f"{'ok ' if right else 'BAD'} {name}: expected {want} ns, reading {got:.9g} ns "
-              f"-> {'pass' if ok else 'fail'} (expected {expect} {tag}): {why}")
-    for edge in ("rise", "fall"):
-        for tag in ("OUT:above", "OUT:below", "in:above", "in:below"):
-            if (edge, tag) not in seen:
-                n += 1
-                bad += 1
-                print(f"BAD no synthetic case {edge} {tag} in {a.sim_cases}")
+        return ok, why, f": expected {want} ns, reading {got:.9g} ns", edge
+    gates.judge_cases(t, a.sim_cases, 3, judge)
+    t.need(gates.each_side(("",), ("rise", "fall")), a.sim_cases)
     # end-to-end: Icarus reads a copy, the expectation comes from VERILOG
     for grp, edge in ((7, "rise"), (8, "fall")):
         v = float(m.group(grp))
@@ -78,27 +79,40 @@ def sim_cases(a, work, text, m):
             new = f"{at + f:.9g}"
             tagname = f"sim_{edge}_{side}_{'past' if fail else 'inside'}"
             dst = work / f"{tagname}.v"
-            dst.write_text(text[:m.start(grp)] + new + text[m.end(grp):])
-            r = subprocess.run([sys.executable, str(HERE / "check_verilog.py"), a.verilog, a.lib,
-                                "--simulate", str(dst), "--work", str(work / f"w_{tagname}")],
-                               capture_output=True, text=True)
-            out = r.stdout + r.stderr
-            faults = [ln for ln in out.splitlines() if ln.startswith("FAULT")]
+            dst.write_text(moved(text, m, grp, new))
+            rc, out, faults = check(a.verilog, a.lib, "--simulate", str(dst),
+                                    "--work", str(work / f"w_{tagname}"))
             if fail:
-                ok = (r.returncode != 0 and len(faults) == 1
+                ok = (rc != 0 and len(faults) == 1
                       and f"simulated {edge} delay" in faults[0]
                       and f"OUT:{side} simulated {edge}" in faults[0])
             else:
-                ok = r.returncode == 0 and not faults
-            n += 1
-            bad += not ok
+                ok = rc == 0 and not faults
             shown = [ln for ln in out.splitlines() if f"simulated {edge} of" in ln]
             why = faults[0] if faults else (shown or out.strip().splitlines() or ["(no output)"])[-1]
-            print(f"{'ok ' if ok else 'BAD'} {tagname}: specify {edge} {m.group(grp)} -> {new} in the "
-                  f"simulated copy (rounding boundary {at:.9g} {'+' if f > 0 else '-'} "
-                  f"{abs(f) * unit_ns * 1e3:g} ps): expect {'FAIL' if fail else 'PASS'}, "
-                  f"got exit {r.returncode}: {why}")
-    return n, bad
+            t.add(ok, f"{tagname}: specify {edge} {m.group(grp)} -> {new} in the "
+                      f"simulated copy (rounding boundary {at:.9g} {'+' if f > 0 else '-'} "
+                      f"{abs(f) * unit_ns * 1e3:g} ps): expect {'FAIL' if fail else 'PASS'}, "
+                      f"got exit {rc}: {why}")
+
+
+def specify_cases(a, t, work, text, m):
+    """The specify gate: copies with one specify delay moved 2e-6 (fail) / 0.5e-6 (pass)."""
+    for grp, edge in ((7, "rise"), (8, "fall")):
+        v = float(m.group(grp))
+        for f, fail in ((+2e-6, True), (-2e-6, True), (+0.5e-6, False), (-0.5e-6, False)):
+            new = f"{v * (1 + f):.10g}"
+            dst = work / f"{edge}_{f:+.1e}.v"
+            dst.write_text(moved(text, m, grp, new))
+            rc, out, faults = check(str(dst), a.lib, "--work", str(work / f"w_{edge}_{f:+.1e}"))
+            if fail:
+                ok = (rc != 0 and len(faults) == 1 and "specify (" in faults[0]
+                      and "!= Liberty cell_rise/cell_fall" in faults[0] and new in faults[0])
+            else:
+                ok = rc == 0 and not faults
+            why = faults[0] if faults else (out.strip().splitlines() or ["(no output)"])[-1]
+            t.add(ok, f"{edge} {m.group(grp)} -> {new} ({f:+.1e} relative): "
+                      f"expect {'FAIL' if fail else 'PASS'}, got exit {rc}: {why}")
 
 
 def main():
@@ -111,39 +125,15 @@ def main():
     work = Path(a.work)
     work.mkdir(parents=True, exist_ok=True)
     text = Path(a.verilog).read_text()
+    t = gates.Tally("VERILOG_EDGES")
     m = next(check_verilog.PATH.finditer(text), None)
     if m is None:
-        print(f"BAD no specify path in {a.verilog}")
-        print("VERILOG_EDGES 0 BAD 1")
-        return 1
-    if a.sim_cases:
-        n, bad = sim_cases(a, work, text, m)
-        print(f"VERILOG_EDGES {n} BAD {bad}")
-        return 1 if bad or not n else 0
-    n = bad = 0
-    for grp, edge in ((7, "rise"), (8, "fall")):
-        v = float(m.group(grp))
-        for f, fail in ((+2e-6, True), (-2e-6, True), (+0.5e-6, False), (-0.5e-6, False)):
-            new = f"{v * (1 + f):.10g}"
-            dst = work / f"{edge}_{f:+.1e}.v"
-            dst.write_text(text[:m.start(grp)] + new + text[m.end(grp):])
-            r = subprocess.run([sys.executable, str(HERE / "check_verilog.py"), str(dst), a.lib,
-                                "--work", str(work / f"w_{edge}_{f:+.1e}")],
-                               capture_output=True, text=True)
-            out = r.stdout + r.stderr
-            faults = [ln for ln in out.splitlines() if ln.startswith("FAULT")]
-            if fail:
-                ok = (r.returncode != 0 and len(faults) == 1 and "specify (" in faults[0]
-                      and "!= Liberty cell_rise/cell_fall" in faults[0] and new in faults[0])
-            else:
-                ok = r.returncode == 0 and not faults
-            n += 1
-            bad += not ok
-            why = faults[0] if faults else (out.strip().splitlines() or ["(no output)"])[-1]
-            print(f"{'ok ' if ok else 'BAD'} {edge} {m.group(grp)} -> {new} ({f:+.1e} relative): "
-                  f"expect {'FAIL' if fail else 'PASS'}, got exit {r.returncode}: {why}")
-    print(f"VERILOG_EDGES {n} BAD {bad}")
-    return 1 if bad or not n else 0
+        t.add(False, f"no specify path in {a.verilog}")
+    elif a.sim_cases:
+        sim_cases(a, t, work, text, m)
+    else:
+        specify_cases(a, t, work, text, m)
+    return t.end()
 
 
 if __name__ == "__main__":

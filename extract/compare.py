@@ -20,6 +20,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
+import gates  # noqa: E402
 import spicekit  # noqa: E402
 
 ROOT = bractkit.ROOT
@@ -34,44 +35,22 @@ def conf():
 
 
 def settled_gate(v, vdd, frac):
-    """An output level within frac x VDD of the nearer rail. Returns (ok, why); why
-    starts with the tag in|OUT:side:rail (side of that rail: above, below, equal;
-    rail: low or high)."""
+    """An output level within frac x VDD of the nearer rail (gates.level). Returns (ok,
+    why); why starts with the tag in|OUT:side:rail (side of that rail: above, below,
+    equal; rail: low or high)."""
     rail, name = (0.0, "low") if abs(v) <= abs(vdd - v) else (vdd, "high")
-    d = v - rail
-    ok = abs(d) <= frac * vdd
-    side = "above" if d > 0 else "below" if d < 0 else "equal"
-    return ok, (f"{'in' if ok else 'OUT'}:{side}:{name} {v:.6g} V is {abs(d) * 1e3:.6g} mV from "
-                f"the {name} rail, limit {frac * 100:g} % of {vdd:g} V = {frac * vdd * 1e3:.6g} mV")
+    return gates.level(v, rail, vdd, frac, name, f"the {name} rail")
 
 
 def gate_cases(path):
     """Synthetic levels through settled_gate(). Lines: name vdd v expect tag (V). Each
-    rail needs a failing and a passing case on each side."""
+    rail needs a failing and a passing case on each side (gates.run_cases)."""
     frac = conf()["settle"]["rail_frac"]
-    n = bad = 0
-    seen = set()
-    for line in Path(path).read_text().splitlines():
-        f = line.split("#")[0].split()
-        if not f:
-            continue
-        name, vdd, v, expect, tag = f
+
+    def judge(vdd, v):
         ok, why = settled_gate(float(v), float(vdd), frac)
-        right = ("pass" if ok else "fail") == expect and why.split()[0] == tag
-        n += 1
-        bad += not right
-        if right:
-            seen.add(tag)
-        print(f"{'ok ' if right else 'BAD'} {name}: {v} V, VDD {vdd} -> {'pass' if ok else 'fail'} "
-              f"(expected {expect} {tag}): {why}")
-    for rail in ("low", "high"):
-        for t in (f"{v}:{s}:{rail}" for v in ("OUT", "in") for s in ("above", "below")):
-            if t not in seen:
-                n += 1
-                bad += 1
-                print(f"BAD no right case {t} in {path}")
-    print(f"COMPARE_GATE_CASES {n} BAD {bad}")
-    return 1 if bad or not n else 0
+        return ok, why, f": {v} V, VDD {vdd}", None
+    return gates.run_cases(path, "COMPARE_GATE_CASES", 2, judge, gates.each_side(("low", "high")))
 
 
 def bench(cname, cells, work):

@@ -22,6 +22,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
+import gates  # noqa: E402
 import spicekit  # noqa: E402
 import vmodel  # noqa: E402
 
@@ -36,23 +37,29 @@ def conf():
 
 
 def swing_gate(vdd, voh, vol, spec):
-    """Reasons (empty = pass) why measured VOH/VOL miss the required swing."""
-    why = []
-    if voh is not None and voh < spec["voh_min"] * vdd:
-        why.append(f"VOH {voh:.6g} V < {spec['voh_min']}*VDD = {spec['voh_min'] * vdd:.6g} V")
-    if vol is not None and vol > spec["vol_max"] * vdd:
-        why.append(f"VOL {vol:.6g} V > {spec['vol_max']}*VDD = {spec['vol_max'] * vdd:.6g} V")
-    return why
+    """The settled swing: VOH >= voh_min x VDD and VOL <= vol_max x VDD (gates.bound;
+    a level not measured, None, is not judged). Returns (ok, why); why joins one answer
+    per level, each starting with its tag in|OUT:side:voh|vol (side of the limit)."""
+    parts = []
+    for x, name, key, at_least in ((voh, "VOH", "voh_min", True), (vol, "VOL", "vol_max", False)):
+        if x is None:
+            continue
+        lim = spec[key] * vdd
+        ok, t = gates.bound(x, lim, at_least, name.lower())
+        cmp = (">=" if ok else "<") if at_least else ("<=" if ok else ">")
+        parts.append((ok, f"{t} {name} {x:.6g} V {cmp} {spec[key]}*VDD = {lim:.6g} V"))
+    return gates.joined(parts)
 
 
 def settle_gate(v, v_before, vdd, span, spec):
-    """Reasons (empty = pass) why a sampled output has not settled: it moved more
-    than settle_max*VDD between v_before (span seconds earlier) and v."""
+    """A sampled output has settled: it moved at most settle_max x VDD between v_before
+    (span seconds earlier) and v (gates.band on the drift / VDD). Returns (ok, why); why
+    starts with the tag in|OUT:side (above: it rose, below: it fell; one limit, no term)."""
     drift = (v - v_before) / vdd
-    if abs(drift) > spec["settle_max"]:
-        return [f"not settled: {'rose' if drift > 0 else 'fell'} {abs(drift) * 100:.4g}% of VDD "
-                f"in the last {span:.3g} s > {spec['settle_max'] * 100:g}%"]
-    return []
+    ok, t, _ = gates.band(drift, 0.0, spec["settle_max"])
+    return ok, (f"{t} {'settled' if ok else 'not settled'}: "
+                f"{'rose' if drift > 0 else 'fell' if drift < 0 else 'held'} {abs(drift) * 100:.4g}% "
+                f"of VDD in the last {span:.3g} s {'<=' if ok else '>'} {spec['settle_max'] * 100:g}%")
 
 
 def level(v, vdd, spec):
@@ -68,60 +75,39 @@ def gray(n):
 
 
 def gate_cases(path):
-    """Feed synthetic VOH/VOL to swing_gate; every case must get its expected verdict.
-
-    Lines: name vdd voh vol expect(pass|fail) [reason-substring]. A value may
-    be written relative to the limit: `lim-0.0001` means the limit (voh_min
-    or vol_max times vdd) minus 0.1 mV.
-    """
+    """Feed synthetic VOH/VOL to swing_gate (gates.run_cases). Lines: name vdd voh vol
+    expect tag; the tag is one of the answer's (in|OUT:side:voh|vol). A value may be
+    written relative to the limit: `lim-0.0001` means the limit (voh_min or vol_max times
+    vdd) minus 0.1 mV. Each bound needs a case a hair past it and one inside it."""
     spec = conf()["swing"]
-    bad = n = 0
-    for line in Path(path).read_text().splitlines():
-        f = line.split("#")[0].split()
-        if not f:
-            continue
-        name, vdd = f[0], float(f[1])
+
+    def judge(vdd, voh, vol):
+        vdd = float(vdd)
 
         def val(tok, frac):
             if tok.startswith("lim"):
                 return frac * vdd + float(tok[3:] or 0)
             return float(tok)
 
-        voh, vol = val(f[2], spec["voh_min"]), val(f[3], spec["vol_max"])
-        expect, want_reason = f[4], (f[5] if len(f) > 5 else "")
-        why = swing_gate(vdd, voh, vol, spec)
-        got = "fail" if why else "pass"
-        ok = got == expect and (not want_reason or any(want_reason in w for w in why))
-        n += 1
-        bad += not ok
-        print(f"{'ok ' if ok else 'BAD'} {name}: vdd={vdd} voh={voh:.6f} vol={vol:.6f} "
-              f"-> {got} (expected {expect} {want_reason}) {'; '.join(why)}")
-    print(f"SWING_GATE_CASES {n} BAD {bad}")
-    return 1 if bad or n == 0 else 0
+        voh, vol = val(voh, spec["voh_min"]), val(vol, spec["vol_max"])
+        ok, why = swing_gate(vdd, voh, vol, spec)
+        return ok, why, f": vdd={vdd} voh={voh:.6f} vol={vol:.6f}", None
+    need = [(None, t) for t in ("OUT:below:voh", "in:above:voh", "OUT:above:vol", "in:below:vol")]
+    return gates.run_cases(path, "SWING_GATE_CASES", 3, judge, need)
 
 
 def settle_cases(path):
-    """Feed synthetic output samples to settle_gate; each case must get its expected
-    verdict for the expected reason. Lines: name vdd v v_before expect [reason-substring].
-    A v_before written `v-x` / `v+x` is v minus / plus x volts."""
+    """Feed synthetic output samples to settle_gate (gates.run_cases). Lines: name vdd v
+    v_before expect tag. A v_before written `v-x` / `v+x` is v minus / plus x volts.
+    A rising and a falling output each need a case a hair past and one inside."""
     spec = conf()["swing"]
-    bad = n = 0
-    for line in Path(path).read_text().splitlines():
-        f = line.split("#")[0].split()
-        if not f:
-            continue
-        name, vdd, v = f[0], float(f[1]), float(f[2])
-        vb = v + float(f[3][1:]) if f[3].startswith("v") else float(f[3])
-        expect, want_reason = f[4], (f[5] if len(f) > 5 else "")
-        why = settle_gate(v, vb, vdd, 1e-9, spec)
-        got = "fail" if why else "pass"
-        ok = got == expect and (not want_reason or any(want_reason in w for w in why))
-        n += 1
-        bad += not ok
-        print(f"{'ok ' if ok else 'BAD'} {name}: vdd={vdd} v={v:.6f} before={vb:.6f} "
-              f"-> {got} (expected {expect} {want_reason}) {'; '.join(why)}")
-    print(f"SETTLE_GATE_CASES {n} BAD {bad}")
-    return 1 if bad or n == 0 else 0
+
+    def judge(vdd, v, before):
+        vdd, v = float(vdd), float(v)
+        vb = v + float(before[1:]) if before.startswith("v") else float(before)
+        ok, why = settle_gate(v, vb, vdd, 1e-9, spec)
+        return ok, why, f": vdd={vdd} v={v:.6f} before={vb:.6f}", None
+    return gates.run_cases(path, "SETTLE_GATE_CASES", 3, judge, gates.each_side(("",)))
 
 
 def deck(cells, cname, process, temp, vdd, hold, c, work):
@@ -231,7 +217,9 @@ def main():
                 why.append(f"model gives {exp}")
             if got != exp:
                 why.append(f"level {got} != model {exp}")
-            why += settle_gate(v, vs, vdd, hold / 5, spec)
+            settled, w = settle_gate(v, vs, vdd, hold / 5, spec)
+            if not settled:
+                why.append(w)
             (highs if exp == "1" else lows).append(v)
             vec = "".join(str(vecs[k][p]) for p in ins)
             checked += 1
@@ -240,11 +228,11 @@ def main():
                   f"{o}={v:.5g} V ({got}, model {exp}) {'; '.join(why)}")
         voh = min(highs) if highs else None
         vol = max(lows) if lows else None
-        why = swing_gate(vdd, voh, vol, spec)
-        fails += bool(why)
+        ok, why = swing_gate(vdd, voh, vol, spec)
+        fails += not ok
         print(f"SWING {cname} VDD={vdd:g} VOH={voh:.5g} V ({voh / vdd * 100:.2f}%) "
               f"VOL={vol:.5g} V ({vol / vdd * 100:.3f}%) need >= {spec['voh_min'] * 100:g}% "
-              f"and <= {spec['vol_max'] * 100:g}%: {'FAIL ' + '; '.join(why) if why else 'ok'}")
+              f"and <= {spec['vol_max'] * 100:g}%: {'ok' if ok else 'FAIL'} {why}")
     print(f"FUNCSIM_CHECKED {checked}")
     print(f"FUNCSIM_FAILS {fails}")
     return 1 if fails or not checked else 0

@@ -22,6 +22,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
+import gates  # noqa: E402
 
 ROOT = bractkit.ROOT
 
@@ -33,46 +34,19 @@ FLOOR = 1e-6
 
 
 def gate(used, want):
-    """|used - want| <= max(REL x |want|, FLOOR). Returns (ok, why); why starts with the
-    tag in|OUT:side:term (side of the spec value: above, below, equal; term: rel when the
-    relative limit rules, abs when the floor does)."""
-    used, want = float(used), float(want)
-    r = REL * abs(want)
-    lim = max(r, FLOOR)
-    d = used - want
-    ok = abs(d) <= lim
-    side = "above" if d > 0 else "below" if d < 0 else "equal"
-    return ok, (f"{'in' if ok else 'OUT'}:{side}:{'rel' if r >= FLOOR else 'abs'} |diff| "
-                f"{abs(d):.6g} {'<=' if ok else '>'} limit {lim:.6g} = max({REL:g} x {abs(want):.9g}, "
-                f"floor {FLOOR:g})")
+    """|used - want| <= max(REL x |want|, FLOOR) (gates.tolerance). Returns (ok, why); why
+    starts with the tag in|OUT:side:term (side of the spec value: above, below, equal;
+    term: rel when the relative limit rules, abs when the floor does)."""
+    return gates.tolerance(used, want, REL, FLOOR)
 
 
 def gate_cases(path):
     """Synthetic (used, spec) pairs through gate(). Lines: name spec used expect tag.
-    Each term needs a failing and a passing case on each side."""
-    n = bad = 0
-    seen = set()
-    for line in Path(path).read_text().splitlines():
-        f = line.split("#")[0].split()
-        if not f:
-            continue
-        name, want, used, expect, tag = f
+    Each term needs a failing and a passing case on each side (gates.run_cases)."""
+    def judge(want, used):
         ok, why = gate(used, want)
-        right = ("pass" if ok else "fail") == expect and why.split()[0] == tag
-        n += 1
-        bad += not right
-        if right:
-            seen.add(tag)
-        print(f"{'ok ' if right else 'BAD'} {name}: spec {want}, used {used} "
-              f"-> {'pass' if ok else 'fail'} (expected {expect} {tag}): {why}")
-    for term in ("rel", "abs"):
-        for t in (f"{v}:{s}:{term}" for v in ("OUT", "in") for s in ("above", "below")):
-            if t not in seen:
-                n += 1
-                bad += 1
-                print(f"BAD no right case {t} in {path}")
-    print(f"SPEC_GATE_CASES {n} BAD {bad}")
-    return 1 if bad or not n else 0
+        return ok, why, f": spec {want}, used {used}", None
+    return gates.run_cases(path, "SPEC_GATE_CASES", 2, judge, gates.each_side(("rel", "abs")))
 
 
 class Judge:

@@ -24,8 +24,8 @@ limit; they prove the check runs, not where it cuts.
 | independent bench settled levels | within 2 % of VDD of a rail (`indep.toml` `[points] rail_frac`) | 45-indep `indep settled edges` |
 | independent bench corner cross-check | nom_voltage, nom_temperature = the library name's; operating_conditions = nom_; 1e-6 V or C (`indep.toml` `[corner] abs`, `gate_corner()`) | 45-indep `indep corner edges` (synthetic, voltage and temperature, each side), `indep corner edges end to end` (`indep.py --corner-only` on copies with nom_voltage, nom_temperature, operating_conditions voltage 1.02 / 0.98 x 1e-6 off, `tests/cases/bench/indep_corner_cases.txt`); far: 45 `indep damage` (corner_label) |
 | inv_1 comparison bench guard | each output within 1 % of VDD of a rail before each edge and at the end (`extract/compare.toml` `[settle] rail_frac`, `extract/compare.py` `settled_gate()`) | 30-extract-sim `compare guard edges` (synthetic, each rail, each side, `tests/cases/bench/compare_settled_cases.txt`), `compare guard end to end` (the ideal inverter with its high level 1.02 / 0.98 x 1 % of VDD under VDD, its low level 1.02 / 0.98 x 1 % over 0) |
-| functional simulation swing | VOH >= 0.9 VDD, VOL <= 0.1 VDD (`extract/funcsim.toml` `[swing]`) | 30-extract-sim `funcsim swing gate edges`; far: `funcsim damage: a 100 Mohm leak` |
-| functional simulation settled | drift <= 0.5 % of VDD over the last hold/5 (`extract/funcsim.toml` `[swing] settle_max`) | 30-extract-sim `funcsim settle gate edges`; far: `funcsim damage: hold time 1/20` |
+| functional simulation swing | VOH >= 0.9 VDD, VOL <= 0.1 VDD (`extract/funcsim.toml` `[swing]`, `extract/funcsim.py` `swing_gate()`) | 30-extract-sim `funcsim swing gate edges` (synthetic, each bound past and inside, `tests/cases/bench/swing_cases.txt`); far: `funcsim damage: a 100 Mohm leak` |
+| functional simulation settled | drift <= 0.5 % of VDD over the last hold/5 (`extract/funcsim.toml` `[swing] settle_max`, `extract/funcsim.py` `settle_gate()`) | 30-extract-sim `funcsim settle gate edges` (synthetic, rising and falling, each past and inside, `tests/cases/bench/settle_cases.txt`); far: `funcsim damage: hold time 1/20` |
 | figures vs UNMET.md | width <= inv_1's LEF width, width <= 2 sites (`tech/sky130_hs.toml` `template.site`), delay <= inv_1's (`extract/figures.py`) | 90-figures `figures edge: ...` (5 nm over each width fails, equal passes; 0.01 ps slower fails, faster passes; listed-but-met fails) |
 | committed reports/inv_x1.md | exact text of every figure (all above the run times) (`extract/report.py` `compare_reports`) | 90-figures `report gate: INV_X1's 1.8 V fall delay with a digit put in front` fails, `report gate: only the run times differ` passes |
 | LEF equality with lib/bract.lef | exact after dropping comment lines (`signoff/lef.py`) | 25-lef `lef gate just past: ...` (5 nm, a pin name, a line), `lef gate just inside: only the comment line` |
@@ -51,6 +51,15 @@ is coarser than 2 % of the limit, the end-to-end hair is wider and the case says
 print-back's float32 period), or the copy is placed at the reading's own step (the Verilog
 simulation moves in whole 1 ps steps: the copy sits 0.01 ps past or inside a rounding
 boundary).
+
+One module holds what these gates share (`scripts/gates.py`): the tolerance arithmetic
+(`tolerance()`, `level()`, `band()`, `bound()`), the tag grammar, the case-file format
+`name ... expect tag`, the coverage rule (per group and term a right case past and inside
+the limit on each side, `each_side()`) and the count `MARKER n BAD b` (`Tally`,
+`run_cases()`). The gate functions named in the table above call it and keep their names
+and limits. The independent bench (`bench/ind/`) shares no code with the characterizer,
+so it keeps its own gates and runners (`bench/ind/indep.py`,
+`bench/ind/corner_edges.py`).
 
 ## Without edge cases yet
 
