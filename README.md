@@ -31,6 +31,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `char/` | characterization, Liberty and Verilog writers, their checks |
 | `bench/` | the independent re-simulation bench (`bench/ind`) and the speed benchmark (`bench/bench.sh`) |
 | `flow/` | the routed block: spec file, OpenROAD, merged GDS, block DRC, LVS and STA |
+| `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
 | `lib/` | the committed views: `bract.lef`, `bract__<corner>.lib`, `bract.v` |
 | `tests/` | the ordered check plan (`plan.d/`), inputs we wrote (`cases/`), files from elsewhere (`fixtures/`) |
 | `reports/` | short figures, e.g. `inv_x1.md` next to `sky130_fd_sc_hs__inv_1` |
