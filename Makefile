@@ -6,8 +6,11 @@ BRACT  := $(ROOT)/target/release/bract
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 KIT    := $(ROOT)/scripts/kitcheck.sh
 
-# Logic cells (from cells/<name>.spice) and the physical-only cells.
-CELLS  := INV_X1
+# Logic cells (from cells/<name>.spice; laid out, signed off, in the LEF) and the physical-only cells.
+CELLS  := INV_X1 NAND2_X1 AOI21_X1 OAI21_X1
+# The logic cells that are also extracted, simulated, characterised (Liberty, Verilog), re-simulated
+# by the independent bench and used in the block: INV_X1 only until issue 6 generalises those steps.
+CHAR_CELLS := INV_X1
 PHYS   := TAP FILL1 FILL2 FILL4
 MAG    := $(BUILD)/mag
 
@@ -37,6 +40,7 @@ mags: tool
 	@for f in $(MAG).new/*.mag; do cmp -s $$f $(MAG)/$${f##*/} || cp $$f $(MAG)/; done
 
 include $(ROOT)/signoff/signoff.mk
+include $(ROOT)/signoff/route.mk
 include $(ROOT)/extract/extract.mk
 include $(ROOT)/char/char.mk
 include $(ROOT)/flow/flow.mk

@@ -1,7 +1,7 @@
 # Characterization area: ngspice characterization of the extracted cells, Liberty per corner,
 # Verilog models with delays from the tt Liberty, and the checks.
 #   make liberty     build/lib/bract__<corner>.lib for every corner of char/corners.toml,
-#                    from build/pex/<CELL>.spice (R+C); corners run CHAR_JOBS at a time
+#                    from build/pex/<CELL>.spice (R+C), CELL in $(CHAR_CELLS); corners run CHAR_JOBS at a time
 #   make verilog     build/lib/bract.v (specify delays read from the tt Liberty)
 #   make char-check  regenerated Liberty vs lib/*.lib (1% or an absolute floor per kind),
 #                    Verilog vs Liberty, OpenSTA reads every Liberty and times INV_X1
@@ -14,7 +14,7 @@ CORNERS     := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(CHAR)/corners.toml)
 CHAR_TT     := tt_025C_1v80
 CHAR_LIBS   := $(foreach k,$(CORNERS),$(BUILD)/lib/bract__$(k).lib)
 CHAR_VLOG   := $(BUILD)/lib/bract.v
-CHAR_JSON   := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(CHAR_OUT)/$(k)/$(c).json))
+CHAR_JSON   := $(foreach k,$(CORNERS),$(foreach c,$(CHAR_CELLS),$(CHAR_OUT)/$(k)/$(c).json))
 CHAR_SIM    := $(CHAR)/characterize.py $(CHAR)/charlib.py $(CHAR)/corners.toml \
                $(ROOT)/scripts/spicenet.py
 CHAR_PY      = $(PYTHON) $(CHAR)
@@ -32,14 +32,14 @@ $(CHAR_OUT)/%.json: $(CHAR_SIM)
 	  $(CHAR_PY)/characterize.py --corner $$k --cell $$c --netlist $(BUILD)/pex/$$c.spice --out $@
 
 # The records depend on the extracted netlists (pattern rules cannot name two stems).
-$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(CHAR_OUT)/$(k)/$(c).json: $(BUILD)/pex/$(c).spice)))
+$(foreach k,$(CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(CHAR_OUT)/$(k)/$(c).json: $(BUILD)/pex/$(c).spice)))
 
 char-json: $(CHAR_JSON)
 
 # The LEF gives each cell's area.
-$(BUILD)/lib/bract__%.lib: $(foreach c,$(CELLS),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py \
+$(BUILD)/lib/bract__%.lib: $(foreach c,$(CHAR_CELLS),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py \
                            $(CHAR)/charlib.py $(CHAR)/corners.toml $(CHAR_LEF) $(ROOT)/scripts/lefread.py
-	@$(CHAR_PY)/liberty.py --corner $* --char $(CHAR_OUT)/$* --cells $(CELLS) --lef $(CHAR_LEF) \
+	@$(CHAR_PY)/liberty.py --corner $* --char $(CHAR_OUT)/$* --cells $(CHAR_CELLS) --lef $(CHAR_LEF) \
 	  --phys $(PHYS) --out $@
 
 # The corners in parallel (CHAR_JOBS at a time), then the Liberty files.
@@ -81,7 +81,7 @@ char-edges:
 # Ten times tighter simulator tolerances must give the same tables (extreme points).
 char-converge:
 	@$(KIT)
-	@$(CHAR_PY)/convergence.py --cells $(CELLS) --pex $(BUILD)/pex --work $(CHAR_OUT)/converge \
+	@$(CHAR_PY)/convergence.py --cells $(CHAR_CELLS) --pex $(BUILD)/pex --work $(CHAR_OUT)/converge \
 	  --jobs $(CHAR_JOBS)
 
 char-check: char-regen char-verilog char-sta char-edges

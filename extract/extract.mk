@@ -1,7 +1,7 @@
 # Extraction area: parasitic netlists, functional simulation after extraction,
 # the independent re-simulation bench (bench/ind) and the INV_X1 report.
 #   make pex      build/pex/<CELL>.spice (R+C, extresist) and <CELL>.conly.spice (C only)
-#                 for each of $(CELLS); the kit's inv_1 in build/pex/kit/ (comparison only)
+#                 for each of $(CHAR_CELLS); the kit's inv_1 in build/pex/kit/ (comparison only)
 #   make funcsim  extracted cells vs the Verilog model (lib/bract.v) at every corner,
 #                 settled output swing (extract/funcsim.toml [swing])
 #   make indep    independent re-simulation of lib/bract__*.lib (bench/ind)
@@ -14,7 +14,7 @@ PEX       := $(BUILD)/pex
 KIT_GDS   := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 KIT_INV   := sky130_fd_sc_hs__inv_1
 KIT_PINS  := A Y VPWR VGND VPB VNB
-PEX_NETS  := $(foreach c,$(CELLS),$(PEX)/$(c).spice)
+PEX_NETS  := $(foreach c,$(CHAR_CELLS),$(PEX)/$(c).spice)
 KIT_NET   := $(PEX)/kit/$(KIT_INV).spice
 PEX_DEPS  := $(ROOT)/extract/pex.py $(ROOT)/extract/pex.tcl $(ROOT)/signoff/run_magic.sh \
              $(ROOT)/scripts/spicenet.py
@@ -36,7 +36,7 @@ $(KIT_NET): $(PEX_DEPS)
 
 funcsim: $(PEX_NETS)
 	@$(KIT)
-	$(PYTHON) $(ROOT)/extract/funcsim.py --cells $(CELLS) --pex $(PEX)
+	$(PYTHON) $(ROOT)/extract/funcsim.py --cells $(CHAR_CELLS) --pex $(PEX)
 
 indep: $(PEX_NETS)
 	@$(KIT)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The extraction area's figures, measured, against UNMET.md.
 
-    figures.py [--unmet UNMET.md] [--set NAME=VALUE ...]
+    figures.py [--unmet UNMET.md] [--set NAME=VALUE ...] [--only PREFIX ...]
 
 Figures (the UNMET.md row's first column must start with the name):
   "INV_X1 width vs sky130_fd_sc_hs__inv_1"   width <= the kit inv_1's LEF width
@@ -14,9 +14,18 @@ lib/bract.lef's SIZE. Fails when a figure is unmet but not listed in
 UNMET.md, or listed but met, so the list stays true. --set replaces a
 measurement (width_um, kit_width_um, tpd_ours_s, tpd_kit_s) for the gate's
 edge cases. Prints `FIGURES n WRONG m`.
+
+Width figures of the central cells and the router's proof cases (signoff/widths.py, the table
+reports/widths.md; INV_X1's own are the two above):
+  "<CELL> width <n> sites"        NAND2_X1 (3), AOI21_X1 (4), OAI21_X1 (4): width <= n sites
+  "<CELL> width vs <hs cell>"     NAND3, AOI22, XOR2: width <= the hs cell's LEF width
+A cell that does not route (`bract cell` stops, or no result within the time limit) misses its
+target. Measured by `bract cell` on the cell's netlist (signoff/widths.py run, cached); --set
+CELL.width_um=W (or =noroute) and CELL.kit_width_um=W replace a measurement.
+--only PREFIX (repeatable) judges only the figures whose name starts with PREFIX (and measures
+only what they need), e.g. --only INV_X1 or --only "AOI22 width".
 """
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -25,6 +34,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
 import compare  # noqa: E402
 import lefread  # noqa: E402
+
+sys.path.append(str(Path(__file__).resolve().parents[1] / "signoff"))
+import widths  # noqa: E402
 
 ROOT = bractkit.ROOT
 F_WIDTH_KIT = "INV_X1 width vs sky130_fd_sc_hs__inv_1"
@@ -57,45 +69,99 @@ def unmet_rows(path):
     return rows
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--unmet", default=str(ROOT / "UNMET.md"))
-    ap.add_argument("--set", action="append", default=[])
-    a = ap.parse_args()
-    bractkit.require_kit()
-    over = {k: float(v) for k, v in (x.split("=", 1) for x in a.set)}
-    t = bractkit.tech()
-    upu = t["process"]["magic_units_per_um"]
-    site = t["template"]["site"]
+def inv_figures(over, only, site, upu):
+    """The INV_X1 figures, measured unless --set: [(name, met, now)]."""
+    names = [n for n in (F_WIDTH_KIT, F_WIDTH_2, F_DELAY) if selected(n, only)]
+    if not names:
+        return []
     m = {}
-    if "width_um" not in over:
+    if "width_um" not in over and (F_WIDTH_KIT in names or F_WIDTH_2 in names):
         w = mag_width(ROOT / "build" / "mag" / "INV_X1.mag", upu)
         wl = lef_width(ROOT / "lib" / "bract.lef", "INV_X1")
         if abs(w - wl) > 1e-6:
             sys.exit(f"FAIL figures: build/mag/INV_X1.mag is {w} um wide, lib/bract.lef says {wl}")
         m["width_um"] = w
-    if "kit_width_um" not in over:
-        flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-        lef = flow / "platforms" / "sky130hs" / "lef" / "sky130_fd_sc_hs_merged.lef"
-        if not lef.exists():
-            sys.exit(f"nokit: {lef} is missing (FLOW_HOME)")
-        m["kit_width_um"] = lef_width(lef, "sky130_fd_sc_hs__inv_1")
-    if "tpd_ours_s" not in over or "tpd_kit_s" not in over:
+    if "kit_width_um" not in over and F_WIDTH_KIT in names:
+        m["kit_width_um"] = lef_width(widths.hs_lef(), "sky130_fd_sc_hs__inv_1")
+    if F_DELAY in names and ("tpd_ours_s" not in over or "tpd_kit_s" not in over):
         r = compare.measure("tt_025C_1v80")
         m["tpd_ours_s"] = r["INV_X1"]["tpd"]
         m["tpd_kit_s"] = r["sky130_fd_sc_hs__inv_1"]["tpd"]
-    m.update(over)
+    m.update({k: v for k, v in over.items() if "." not in k})
     for k, v in m.items():
         print(f"measured {k} = {v:.6g}" + (" (set)" if k in over else ""))
-    figs = [
-        (F_WIDTH_KIT, m["width_um"] <= m["kit_width_um"] + 1e-9,
-         f"{m['width_um']:.3f} um vs inv_1 {m['kit_width_um']:.3f} um"),
-        (F_WIDTH_2, m["width_um"] <= 2 * site + 1e-9,
-         f"{m['width_um']:.3f} um vs 2 sites {2 * site:.3f} um"),
-        (F_DELAY, m["tpd_ours_s"] <= m["tpd_kit_s"],
-         f"{m['tpd_ours_s'] * 1e12:.3f} ps vs inv_1 {m['tpd_kit_s'] * 1e12:.3f} ps "
-         "(mean of rise and fall, extracted R+C, tt 25 C 1.8 V)"),
-    ]
+    figs = []
+    if F_WIDTH_KIT in names:
+        figs.append((F_WIDTH_KIT, m["width_um"] <= m["kit_width_um"] + 1e-9,
+                     f"{m['width_um']:.3f} um vs inv_1 {m['kit_width_um']:.3f} um"))
+    if F_WIDTH_2 in names:
+        figs.append((F_WIDTH_2, m["width_um"] <= 2 * site + 1e-9,
+                     f"{m['width_um']:.3f} um vs 2 sites {2 * site:.3f} um"))
+    if F_DELAY in names:
+        figs.append((F_DELAY, m["tpd_ours_s"] <= m["tpd_kit_s"],
+                     f"{m['tpd_ours_s'] * 1e12:.3f} ps vs inv_1 {m['tpd_kit_s'] * 1e12:.3f} ps "
+                     "(mean of rise and fall, extracted R+C, tt 25 C 1.8 V)"))
+    return figs
+
+
+def width_figures(over, only, site):
+    """The width figures of the central cells (but INV_X1) and the proof cases."""
+    figs = []
+    kit = None
+    for cell, _, hs, sites in widths.ROWS:
+        name = widths.figure_name(cell)
+        if cell == "INV_X1" or not selected(name, only):
+            continue
+        if f"{cell}.width_um" in over:
+            w = over[f"{cell}.width_um"]
+            src = " (set)"
+        else:
+            r = widths.run(cell)
+            w = r["width_um"] if r["routed"] else "noroute"
+            src = "" if r["routed"] else f" ({r['reason']})"
+        if sites:
+            tgt, tdesc = sites * site, f"{sites} sites"
+        else:
+            if f"{cell}.kit_width_um" in over:
+                kw = over[f"{cell}.kit_width_um"]
+                print(f"measured {cell}.kit_width_um = {kw:.6g} (set)")
+            else:
+                kit = kit or widths.hs_widths()
+                kw = kit[hs]
+            tgt, tdesc = kw, hs
+        print(f"measured {cell}.width_um = {w if w == 'noroute' else f'{w:.6g}'}{src}")
+        if w == "noroute":
+            figs.append((name, False, f"does not route vs {tdesc} {tgt:.3f} um"))
+        else:
+            figs.append((name, w <= tgt + 1e-9, f"{w:.3f} um vs {tdesc} {tgt:.3f} um"))
+    return figs
+
+
+def selected(name, only):
+    return not only or any(name.lower().startswith(o.lower()) for o in only)
+
+
+def setting(kv):
+    k, v = kv.split("=", 1)
+    if k.endswith(".width_um") and v == "noroute":
+        return k, v
+    return k, float(v)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--unmet", default=str(ROOT / "UNMET.md"))
+    ap.add_argument("--set", action="append", default=[])
+    ap.add_argument("--only", action="append", default=[])
+    a = ap.parse_args()
+    bractkit.require_kit()
+    over = dict(setting(x) for x in a.set)
+    t = bractkit.tech()
+    upu = t["process"]["magic_units_per_um"]
+    site = t["template"]["site"]
+    figs = inv_figures(over, a.only, site, upu) + width_figures(over, a.only, site)
+    if not figs:
+        sys.exit(f"FAIL figures: no figure starts with {' or '.join(a.only)}")
     rows = unmet_rows(a.unmet)
     wrong = 0
     for name, met, now in figs:

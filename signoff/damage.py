@@ -6,6 +6,17 @@ units, 5 nm). The damage itself is applied by Magic to a copy of the .mag (damag
   damage.py cut GDS CELL PIN    cut PIN's li1 between its P-side and N-side diffusion contacts:
                                 erase a band of that shape only, between the two contact rows
 Prints `#` comment lines saying what and where, then Tcl lines.
+
+  damage.py lef HOW SRC.lef DST.lef CELL
+                                a damaged copy of the cell LEF for the LEF check's meaning gates
+                                (prints `#` lines saying what changed), HOW one of:
+    size-wide   CELL's SIZE one site (the template's) too wide
+    dir-swap    CELL's first INPUT pin made OUTPUT and its first OUTPUT pin made INPUT
+    no-obs      CELL's OBS section removed
+    obs-short   CELL's first OBS li1 RECT one grid step (5 nm) short on its right edge
+    obs-pin     an OBS li1 RECT added on CELL's first signal pin's first li1 RECT
+    same        (just inside: must pass) every macro's SIZE written without trailing zeros and
+                every OBS RECT split in two on the grid: the same meaning in other words
 """
 import sys
 from pathlib import Path
@@ -111,8 +122,114 @@ def cut(gds, cell, pin):
             print("erase locali")
 
 
+def lef(how, src, dst, cell):
+    t = tech()
+    site, grid = t["template"]["site"], t["process"]["grid"]
+    lines = Path(src).read_text().splitlines()
+    # The line span of CELL's MACRO and of its blocks.
+    m0 = next((k for k, l in enumerate(lines) if l.split() == ["MACRO", cell]), None)
+    if m0 is None:
+        sys.exit(f"damage.py: no MACRO {cell} in {src}")
+    m1 = next(k for k in range(m0, len(lines)) if lines[k].split() == ["END", cell])
+    ind = lambda l: l[:len(l) - len(l.lstrip())]
+    fmt = lambda v: f"{v:.3f}"
+
+    def block(head):
+        """(first, last) line of the block of CELL opened by a line whose words are head."""
+        b0 = next((k for k in range(m0, m1) if lines[k].split() == head), None)
+        if b0 is None:
+            sys.exit(f"damage.py: {cell} has no {' '.join(head)}")
+        end = ["END"] + head[1:]
+        return b0, next(k for k in range(b0 + 1, m1) if lines[k].split() == end)
+
+    def pins():
+        out = []
+        for k in range(m0, m1):
+            w = lines[k].split()
+            if w[:1] == ["PIN"]:
+                out.append((w[1], block(["PIN", w[1]])))
+        return out
+
+    def direction_line(span):
+        return next(k for k in range(*span) if lines[k].split()[:1] == ["DIRECTION"])
+
+    def obs_rects():
+        b0, b1 = block(["OBS"])
+        layer, out = None, []
+        for k in range(b0, b1):
+            w = lines[k].replace(";", " ").split()
+            if w[:1] == ["LAYER"]:
+                layer = w[1]
+            elif w[:1] == ["RECT"]:
+                out.append((k, layer, [float(v) for v in w[1:5]]))
+        return out
+
+    def rect(line, r):
+        return f"{ind(line)}RECT {' '.join(fmt(v) for v in r)} ;"
+
+    if how == "size-wide":
+        k = next(k for k in range(m0, m1) if lines[k].split()[:1] == ["SIZE"])
+        w = lines[k].replace(";", " ").split()
+        lines[k] = f"{ind(lines[k])}SIZE {fmt(float(w[1]) + site)} BY {w[3]} ;"
+        print(f"# {cell}: SIZE {w[1]} -> {fmt(float(w[1]) + site)} (one site, {site} um, too wide)")
+    elif how == "dir-swap":
+        sig = [(p, sp) for p, sp in pins() if p not in ("VPWR", "VGND", "VPB", "VNB")]
+        d = {p: lines[direction_line(sp)].replace(";", " ").split()[1] for p, sp in sig}
+        pi = next((p, sp) for p, sp in sig if d[p] == "INPUT")
+        po = next((p, sp) for p, sp in sig if d[p] == "OUTPUT")
+        for (p, sp), new in ((pi, "OUTPUT"), (po, "INPUT")):
+            k = direction_line(sp)
+            lines[k] = f"{ind(lines[k])}DIRECTION {new} ;"
+        print(f"# {cell}: pin {pi[0]} INPUT -> OUTPUT, pin {po[0]} OUTPUT -> INPUT")
+    elif how == "no-obs":
+        b0, b1 = block(["OBS"])
+        print(f"# {cell}: OBS section removed ({b1 - b0 + 1} lines)")
+        del lines[b0:b1 + 1]
+    elif how == "obs-short":
+        k, layer, r = next(x for x in obs_rects() if x[1] == "li1")
+        r2 = r[:2] + [r[2] - grid, r[3]]
+        lines[k] = rect(lines[k], r2)
+        print(f"# {cell}: OBS li1 RECT {' '.join(map(fmt, r))} -> {' '.join(map(fmt, r2))} "
+              f"({grid} um short on the right)")
+    elif how == "obs-pin":
+        p, (s0, s1) = next((p, sp) for p, sp in pins() if p not in ("VPWR", "VGND", "VPB", "VNB"))
+        k = next(k for k in range(s0, s1) if lines[k].split()[:1] == ["RECT"])
+        r = [float(v) for v in lines[k].replace(";", " ").split()[1:5]]
+        b0, _ = block(["OBS"])
+        lines[b0 + 1:b0 + 1] = ["    LAYER li1 ;", f"      RECT {' '.join(map(fmt, r))} ;"]
+        print(f"# {cell}: OBS li1 RECT {' '.join(map(fmt, r))} added: the first RECT of pin {p}")
+    elif how == "same":
+        g = round(1 / grid)
+        out, split, sized, inobs = [], 0, 0, False
+        for l in lines:
+            w = l.replace(";", " ").split()
+            if w[:1] == ["OBS"]:
+                inobs = True
+            elif w == ["END"]:
+                inobs = False
+            if w[:1] == ["SIZE"] and w[2:3] == ["BY"]:
+                l = f"{ind(l)}SIZE {float(w[1]):g} BY {float(w[3]):g} ;"
+                sized += 1
+            elif inobs and w[:1] == ["RECT"]:
+                x1, y1, x2, y2 = (float(v) for v in w[1:5])
+                xm = round((x1 + x2) / 2 * g) / g     # on the grid, strictly inside
+                if x1 < xm < x2:
+                    out += [rect(l, [x1, y1, xm, y2]), rect(l, [xm, y1, x2, y2])]
+                    split += 1
+                    continue
+            out.append(l)
+        lines = out
+        print(f"# every macro: {sized} SIZE line(s) without trailing zeros, {split} OBS RECT(s) "
+              f"split in two at a grid point")
+    else:
+        sys.exit(f"damage.py: no LEF damage {how}")
+    Path(dst).write_text("\n".join(lines) + "\n")
+
+
 def main():
-    if len(sys.argv) >= 4 and sys.argv[1] == "li-space":
+    if len(sys.argv) == 6 and sys.argv[1] == "lef":
+        lef(*sys.argv[2:6])
+    elif len(sys.argv) >= 4 and sys.argv[1] == "li-space":
         li_space(sys.argv[2], sys.argv[3])
     elif len(sys.argv) == 5 and sys.argv[1] == "cut":
         cut(sys.argv[2], sys.argv[3], sys.argv[4])

@@ -19,6 +19,14 @@
 #   lef-pinname   a LEF pin renamed                           -> LEF equality fails
 #   lef-extra     one extra LEF line                          -> LEF equality fails
 #   lef-comment   only the `# source:` comment differs        -> LEF equality passes
+# The LEF check's meaning gates (size, roles, obs), on every macro of $LEF (logic cells = its
+# macros that are not PHYS), a damaged copy made by damage.py lef:
+#   lef-size-wide C's SIZE one site (0.48 um) too wide         -> SIZE is not the boundary
+#   lef-dir-swap  C's INPUT pin made OUTPUT and OUTPUT made INPUT -> DIRECTION against the schematic
+#   lef-no-obs    C's OBS section removed                      -> li1 not covered by OBS
+#   lef-obs-short C's first OBS li1 rect 5 nm short            -> li1 not covered by OBS
+#   lef-obs-pin   an OBS li1 rect on C's first signal pin      -> OBS overlaps the pin
+#   lef-meaning-same  SIZE reworded, every OBS rect split in two -> the meaning gates pass
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
@@ -207,6 +215,35 @@ case_lef-extra() { lefvar lef-extra extra
 case_lef-comment() { lefvar lef-comment comment
   pass lef-comment lef-diff "$PY" "$here/lef.py" diff "$OUT/lef-comment/bract.lef" --ref "$LEF"; }
 
+# LEF meaning gates: damage.py lef HOW on a copy of $LEF, then lef.py check (the meaning gates only,
+# so that the exit status is theirs) on every macro of the LEF.
+lefmean() {  # case how
+  local n=$1; rm -rf "$OUT/$n"; mkdir -p "$OUT/$n"
+  "$PY" "$here/damage.py" lef "$2" "$LEF" "$OUT/$n/bract.lef" "$C" | sed "s|^|  $n: |"
+  [ "${PIPESTATUS[0]}" -eq 0 ] || { echo "FAIL damage $n: no damaged copy"; exit 1; }
+  diff "$LEF" "$OUT/$n/bract.lef" | head -20 | sed "s|^|  $n: |"
+}
+lefcells() {  # the logic macros of $LEF, in its order
+  awk '$1 == "MACRO" { print $2 }' "$LEF" | grep -vxF -f <(printf '%s\n' $PHYS) | xargs
+}
+lefmeaning() {  # LEF : the meaning gates on every macro
+  "$PY" "$here/lef.py" check "$1" --gates size,roles,obs --gds "$GDSDIR" --schem "$SCHEM" \
+    --tap "$TAPCELL" $(lefcells) --phys $PHYS
+}
+case_lef-size-wide() { lefmean lef-size-wide size-wide
+  expect lef-size-wide lef-check "^LEF_FAULT $C: SIZE .* is not the layout's boundary" lefmeaning "$OUT/lef-size-wide/bract.lef"; }
+case_lef-dir-swap() { lefmean lef-dir-swap dir-swap
+  expect lef-dir-swap lef-check-in "^LEF_FAULT $C: pin [A-Za-z0-9_]+ DIRECTION OUTPUT, the schematic gives INPUT" lefmeaning "$OUT/lef-dir-swap/bract.lef"
+  expect lef-dir-swap lef-check-out "^LEF_FAULT $C: pin [A-Za-z0-9_]+ DIRECTION INPUT, the schematic gives OUTPUT" lefmeaning "$OUT/lef-dir-swap/bract.lef"; }
+case_lef-no-obs() { lefmean lef-no-obs no-obs
+  expect lef-no-obs lef-check "^LEF_FAULT $C: li1 not part of a pin is not covered by OBS li1: .*\(the macro has no OBS\)" lefmeaning "$OUT/lef-no-obs/bract.lef"; }
+case_lef-obs-short() { lefmean lef-obs-short obs-short
+  expect lef-obs-short lef-check "^LEF_FAULT $C: li1 not part of a pin is not covered by OBS li1: 1 piece" lefmeaning "$OUT/lef-obs-short/bract.lef"; }
+case_lef-obs-pin() { lefmean lef-obs-pin obs-pin
+  expect lef-obs-pin lef-check "^LEF_FAULT $C: OBS li1 overlaps pin [A-Za-z0-9_]+'s shape" lefmeaning "$OUT/lef-obs-pin/bract.lef"; }
+case_lef-meaning-same() { lefmean lef-meaning-same same
+  pass lef-meaning-same lef-check lefmeaning "$OUT/lef-meaning-same/bract.lef"; }
+
 # Two li1 bars GAP um apart, in a cell of their own (li.1 wide, long enough for li.6).
 ligap() {
   local n=$1 gap=$2 cell=$3; rm -rf "$OUT/$n"; mkdir -p "$OUT/$n/mag"
@@ -239,7 +276,7 @@ case_li-gap-fail() {
   expect $n klayout-drc '^KDRC_RULE [0-9]+ li\.3:' "$here/drc_klayout.sh" "$OUT/$n/LIGAP_FAIL.gds" LIGAP_FAIL "$OUT/$n/kdrc.lyrdb"
 }
 
-cases=${*:-li-space no-contact cut-output lef-pin-off tap-no-tie fill-short kdrc-norules lvs-w li-gap-pass li-gap-fail lef-coord lef-pinname lef-extra lef-comment}
+cases=${*:-li-space no-contact cut-output lef-pin-off tap-no-tie fill-short kdrc-norules lvs-w li-gap-pass li-gap-fail lef-coord lef-pinname lef-extra lef-comment lef-size-wide lef-dir-swap lef-no-obs lef-obs-short lef-obs-pin lef-meaning-same}
 for k in $cases; do
   declare -F "case_$k" >/dev/null || { echo "damage.sh: no case $k" >&2; exit 2; }
   echo "--- $k"

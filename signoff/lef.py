@@ -2,7 +2,7 @@
 its check.
 
   lef.py write OUT.lef --gds DIR --schem DIR --tap TAP CELL... [--phys CELL...]
-  lef.py check LEF [--ref REF.lef] --gds DIR --schem DIR --tap TAP CELL... [--phys CELL...]
+  lef.py check LEF [--ref REF.lef] [--gates G,G...] --gds DIR --schem DIR --tap TAP CELL... [--phys CELL...]
   lef.py diff LEF --ref REF.lef      only the equality gate
 
 write: header (VERSION, BUSBITCHARS, DIVIDERCHAR, the SITE bract_site from tech/sky130_hs.toml),
@@ -12,16 +12,25 @@ SIZE from the placement boundary; pins: signal pins = the li1 shapes under their
 the other li1 and met1. Directions from the schematic: a pin that only drives gates is INPUT, one
 on a drain/source is OUTPUT. Deterministic; its only run-dependent line is the `# source:` comment (the GDS folder).
 
-check (each prints LEF_FAULT lines, exit 1 on any):
-  - equality with REF after the normalisation: drop comment lines (`#` first), strip line ends;
-    the diff is printed;
-  - SITE bract_site is declared with the template's size and every MACRO uses it, its SIZE is a
-    whole number of sites by one row, CLASS and SYMMETRY are as above;
-  - every pin rectangle lies on the layout shape of that pin (same layer, connected to the pin's
-    label in the GDS), and every pin has geometry;
-  - every signal pin has an access point on the track grid: a point on an li1 x-track
-    (li_x_offset + k li_x_pitch) and a met1 y-track (m1_offset + k m1_pitch) where an li.1-wide
-    square lies inside the pin.
+check (each prints LEF_FAULT lines, exit 1 on any); the gates, all by default (--gates picks some):
+  - equality with REF (only with --ref) after the normalisation: drop comment lines (`#` first),
+    strip line ends; the diff is printed;
+  form:   SITE bract_site is declared with the template's size and every MACRO uses it, its SIZE
+          is a whole number of sites by one row, CLASS and SYMMETRY are as above;
+  shapes: every schematic port is a pin, every pin rectangle lies on the layout shape of that pin
+          (same layer, connected to the pin's label in the GDS), and every pin has geometry;
+  access: every signal pin has an access point on the track grid: a point on an li1 x-track
+          (li_x_offset + k li_x_pitch) and a met1 y-track (m1_offset + k m1_pitch) where an
+          li.1-wide square lies inside the pin;
+  the meaning of the LEF, against the layout and the schematic:
+  size:   ORIGIN 0 0 and SIZE equal to the layout's boundary (Magic's prBoundary), exactly (to the
+          database unit), and the boundary starts at (0, 0);
+  roles:  each pin's DIRECTION and USE follow the schematic: a signal pin that only drives gates
+          is INPUT, one on a drain/source OUTPUT, USE SIGNAL; VPWR/VPB are INOUT POWER,
+          VGND/VNB INOUT GROUND;
+  obs:    on li1 and met1, every layout shape that is not a pin's shape (not connected to a pin's
+          label on that layer) is covered by the macro's OBS on that layer, and no OBS rectangle
+          overlaps a pin's shape.
 """
 import argparse
 import difflib
@@ -37,6 +46,9 @@ from bractkit import tech
 from spicenet import subckts
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+SUPPLY_USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
+GATES = ("form", "shapes", "access", "size", "roles", "obs")
+OBS_LAYERS = ("li1", "met1")   # the routing layers a cell may draw outside its pins
 SITE_SYMMETRY = "Y"
 SYMMETRY = "X Y"
 
@@ -100,7 +112,9 @@ def boundary(ly, c):
     return b
 
 
-def directions(schem, cell):
+def directions(schem, cell, why=False):
+    """The ports and {signal pin: DIRECTION} from the devices' terminals; with why, also
+    {pin: the role that sets it}."""
     sc = subckts(Path(schem) / f"{cell}.spice")
     if cell not in sc:
         raise SystemExit(f"LEF_FAULT no subckt {cell} in {schem}/{cell}.spice")
@@ -111,12 +125,14 @@ def directions(schem, cell):
             d, g, s = e[1], e[2], e[3]
             gate.add(g)
             chan.update((d, s))
-    out = {}
+    out, role = {}, {}
     for p in ports:
         if p in SUPPLIES:
             continue
         out[p] = "OUTPUT" if p in chan else "INPUT" if p in gate else "INOUT"
-    return ports, out
+        role[p] = ("on a drain/source" if p in chan else "drives gates only" if p in gate
+                   else "on no device")
+    return (ports, out, role) if why else (ports, out)
 
 
 def cell_class(cell, tap, phys):
@@ -164,7 +180,7 @@ def macro(gdsdir, schem, cell, tap, phys, t):
         if reg.is_empty():
             raise SystemExit(f"LEF_FAULT {cell} pin {p}: no {layer} shape under a label {p}")
         if p in SUPPLIES:
-            use = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}[p]
+            use = SUPPLY_USE[p]
             d = "INOUT"
         else:
             use, d = "SIGNAL", dirs[p]
@@ -221,7 +237,9 @@ def normalise(text):
 
 
 def parse(text):
-    """{macro: {"attrs": {...}, "pins": {pin: [(layer, (x1,y1,x2,y2)), ...]}}} and the SITE."""
+    """{macro: {"attrs": {...}, "pins": {pin: [(layer, (x1,y1,x2,y2)), ...]},
+    "pin_attrs": {pin: {"DIRECTION": .., "USE": ..}}, "obs": [(layer, (x1,y1,x2,y2)), ...],
+    "obs_sections": n}} and the SITE."""
     macros, site = {}, None
     cur = pin = layer = None
     in_site = None
@@ -243,18 +261,24 @@ def parse(text):
             continue
         if k == "MACRO":
             cur, pin = tok[1], None
-            macros[cur] = {"attrs": {}, "pins": {}}
+            macros[cur] = {"attrs": {}, "pins": {}, "pin_attrs": {}, "obs": [], "obs_sections": 0}
         elif cur is None:
             continue
         elif k == "PIN":
             pin = tok[1]
             macros[cur]["pins"][pin] = []
+            macros[cur]["pin_attrs"][pin] = {}
         elif k == "OBS":
             pin = "__OBS__"
+            macros[cur]["obs_sections"] += 1
         elif k == "LAYER":
             layer = tok[1]
         elif k == "RECT" and pin and pin != "__OBS__":
             macros[cur]["pins"][pin].append((layer, tuple(float(v) for v in tok[1:5])))
+        elif k == "RECT" and pin == "__OBS__":
+            macros[cur]["obs"].append((layer, tuple(float(v) for v in tok[1:5])))
+        elif k in ("DIRECTION", "USE") and pin and pin != "__OBS__":
+            macros[cur]["pin_attrs"][pin][k] = " ".join(tok[1:])
         elif k == "END" and len(tok) == 1 and pin == "__OBS__":
             pin = None
         elif k == "END" and len(tok) > 1 and tok[1] == pin:
@@ -298,17 +322,90 @@ def diff(a):
     return 1 if faults else 0
 
 
+def um_box(ly, rect):
+    """A LEF RECT (um) as a Box in the layout's database units."""
+    return kdb.Box(*(round(v / ly.dbu) for v in rect))
+
+
+def first_rects(reg, ly, n=3):
+    return ", ".join(" ".join(um(v * ly.dbu) for v in r) for r in rects(reg)[:n])
+
+
+def meaning(cell, m, ly, c, schem, gates):
+    """The size, roles and obs gates of one macro. Returns the faults."""
+    faults = []
+    dbu = ly.dbu
+    if "size" in gates:
+        b = boundary(ly, c)
+        at = m["attrs"]
+        try:
+            w, h = (float(v) for v in at.get("SIZE", "").split()[0::2])
+        except ValueError:
+            w = h = None
+        if at.get("ORIGIN", "").split() and any(abs(float(v)) > 1e-9 for v in at["ORIGIN"].split()):
+            faults.append(f"{cell}: ORIGIN {at['ORIGIN']}, expected 0 0 (the layout's origin)")
+        if b.left != 0 or b.bottom != 0:
+            faults.append(f"{cell}: the layout's boundary starts at ({um(b.left * dbu)}, "
+                          f"{um(b.bottom * dbu)}), not at the origin")
+        if w is None or round(w / dbu) != b.width() or round(h / dbu) != b.height():
+            faults.append(f"{cell}: SIZE {at.get('SIZE')} is not the layout's boundary (prBoundary) "
+                          f"{um(b.width() * dbu)} BY {um(b.height() * dbu)}")
+    ports, dirs, role = directions(schem, cell, why=True)
+    if "roles" in gates:
+        for p in ports:
+            pa = m["pin_attrs"].get(p)
+            if pa is None:
+                continue        # a missing pin is the shapes gate's fault
+            want_d = "INOUT" if p in SUPPLIES else dirs[p]
+            want_u = SUPPLY_USE.get(p, "SIGNAL")
+            why = "a supply" if p in SUPPLIES else role[p]
+            if pa.get("DIRECTION") != want_d:
+                faults.append(f"{cell}: pin {p} DIRECTION {pa.get('DIRECTION')}, the schematic gives "
+                              f"{want_d} ({p} {why})")
+            if pa.get("USE") != want_u:
+                faults.append(f"{cell}: pin {p} USE {pa.get('USE')}, the schematic gives {want_u} "
+                              f"({p} {why})")
+    if "obs" in gates:
+        shapes, li1, met1 = pin_shapes(ly, c, ports)
+        drawn = {"li1": li1, "met1": met1}
+        for layer in OBS_LAYERS:
+            pins = {p: reg for p, (lay, reg) in shapes.items() if lay == layer}
+            pin_all = kdb.Region()
+            for reg in pins.values():
+                pin_all += reg
+            other = drawn[layer] - pin_all.merged()
+            obs = kdb.Region([um_box(ly, r) for lay, r in m["obs"] if lay == layer]).merged()
+            bare = other - obs
+            if not bare.is_empty():
+                faults.append(f"{cell}: {layer} not part of a pin is not covered by OBS {layer}: "
+                              f"{bare.count()} piece(s), e.g. RECT {first_rects(bare, ly)}"
+                              + ("" if m["obs_sections"] else " (the macro has no OBS)"))
+            for p, reg in sorted(pins.items()):
+                hit = obs & reg
+                if not hit.is_empty():
+                    faults.append(f"{cell}: OBS {layer} overlaps pin {p}'s shape: RECT "
+                                  f"{first_rects(hit, ly)}")
+        print(f"LEF_OBS {cell} " + " ".join(
+            f"{lay}={sum(1 for l, _ in m['obs'] if l == lay)}" for lay in OBS_LAYERS) + " rect(s)")
+    return faults
+
+
 def check(a):
     t = tech()
     tp = t["template"]
+    gates = set(a.gates.split(",")) if a.gates else set(GATES)
+    if gates - set(GATES):
+        raise SystemExit(f"lef.py: unknown gate(s) {sorted(gates - set(GATES))}; gates are {GATES}")
+    print(f"LEF_GATES {' '.join(g for g in GATES if g in gates)}{' equality' if a.ref else ''}")
     text = Path(a.lef).read_text()
     faults = equality(a.ref, a.lef) if a.ref else []
     macros, site = parse(text)
     sname = tp["site_name"]
-    if not site or site.get("name") != sname:
-        faults.append(f"SITE {sname} is not declared")
-    elif site.get("size") != (tp["site"], tp["row"]) or site.get("CLASS") != "CORE":
-        faults.append(f"SITE {sname} is {site}, expected CLASS CORE SIZE {tp['site']} BY {tp['row']}")
+    if "form" in gates:
+        if not site or site.get("name") != sname:
+            faults.append(f"SITE {sname} is not declared")
+        elif site.get("size") != (tp["site"], tp["row"]) or site.get("CLASS") != "CORE":
+            faults.append(f"SITE {sname} is {site}, expected CLASS CORE SIZE {tp['site']} BY {tp['row']}")
     li_w = t["rules"]["li.1"]
     for cell in a.cells + a.phys:
         m = macros.get(cell)
@@ -316,45 +413,54 @@ def check(a):
             faults.append(f"no MACRO {cell}")
             continue
         at = m["attrs"]
-        want = cell_class(cell, a.tap, a.phys)
-        if at.get("CLASS") != want:
-            faults.append(f"{cell}: CLASS {at.get('CLASS')}, expected {want}")
-        if at.get("SYMMETRY") != SYMMETRY:
-            faults.append(f"{cell}: SYMMETRY {at.get('SYMMETRY')}, expected {SYMMETRY}")
-        if at.get("SITE") != sname:
-            faults.append(f"{cell}: SITE {at.get('SITE')}, expected {sname}")
-        try:
-            w, h = (float(v) for v in at.get("SIZE", "").split()[0::2])
-        except ValueError:
-            faults.append(f"{cell}: no SIZE")
-            w = h = 0
-        sites = w / tp["site"]
-        if w <= 0 or abs(sites - round(sites)) > 1e-6 or abs(h - tp["row"]) > 1e-6:
-            faults.append(f"{cell}: SIZE {w} BY {h} is not whole sites of {tp['site']} by {tp['row']}")
+        if "form" in gates:
+            want = cell_class(cell, a.tap, a.phys)
+            if at.get("CLASS") != want:
+                faults.append(f"{cell}: CLASS {at.get('CLASS')}, expected {want}")
+            if at.get("SYMMETRY") != SYMMETRY:
+                faults.append(f"{cell}: SYMMETRY {at.get('SYMMETRY')}, expected {SYMMETRY}")
+            if at.get("SITE") != sname:
+                faults.append(f"{cell}: SITE {at.get('SITE')}, expected {sname}")
+            try:
+                w, h = (float(v) for v in at.get("SIZE", "").split()[0::2])
+            except ValueError:
+                faults.append(f"{cell}: no SIZE")
+                w = h = 0
+            sites = w / tp["site"]
+            if w <= 0 or abs(sites - round(sites)) > 1e-6 or abs(h - tp["row"]) > 1e-6:
+                faults.append(f"{cell}: SIZE {w} BY {h} is not whole sites of {tp['site']} by {tp['row']}")
         ly, c = load(a.gds, cell)
+        faults += meaning(cell, m, ly, c, a.schem, gates)
+        if not gates & {"shapes", "access"}:
+            continue
         ports, _ = directions(a.schem, cell)
         shapes, _, _ = pin_shapes(ly, c, ports)
-        for p in ports:
-            if p not in m["pins"]:
-                faults.append(f"{cell}: pin {p} of the schematic is not in the LEF")
+        if "shapes" in gates:
+            for p in ports:
+                if p not in m["pins"]:
+                    faults.append(f"{cell}: pin {p} of the schematic is not in the LEF")
         for p, geo in sorted(m["pins"].items()):
             if p not in shapes:
-                faults.append(f"{cell}: LEF pin {p} is not a port of the schematic")
+                if "shapes" in gates:
+                    faults.append(f"{cell}: LEF pin {p} is not a port of the schematic")
                 continue
             if not geo:
-                faults.append(f"{cell}: pin {p} has no geometry")
+                if "shapes" in gates:
+                    faults.append(f"{cell}: pin {p} has no geometry")
                 continue
             layer, reg = shapes[p]
             pin_reg = kdb.Region()
             for lay, (x1, y1, x2, y2) in geo:
-                box = kdb.Box(*(round(v / ly.dbu) for v in (x1, y1, x2, y2)))
-                if lay != layer:
+                box = um_box(ly, (x1, y1, x2, y2))
+                if "shapes" not in gates:
+                    pass
+                elif lay != layer:
                     faults.append(f"{cell}: pin {p} rect on {lay}, its shape is on {layer}")
                 elif not (kdb.Region(box) - reg).is_empty():
                     faults.append(f"{cell}: pin {p} RECT {x1} {y1} {x2} {y2} is not on its {layer} "
                                   f"shape (the layout's {p} shape under label {p})")
                 pin_reg.insert(box)
-            if p in SUPPLIES:
+            if p in SUPPLIES or "access" not in gates:
                 continue
             # Access points: li1 x-track crossing a met1 y-track with a li.1 square inside the pin.
             pts = []
@@ -385,6 +491,7 @@ def main():
         s.add_argument("out" if name == "write" else "lef")
         if name == "check":
             s.add_argument("--ref")
+            s.add_argument("--gates", help=f"comma-separated, of {','.join(GATES)} (default all)")
         s.add_argument("--gds", required=True)
         s.add_argument("--schem", required=True)
         s.add_argument("--tap", required=True)

@@ -91,3 +91,19 @@ xor-control:
 	@$(KIT)
 	@$(SO_ENV) $(PYTHON) $(SO)/xor.py --control sky130_fd_sc_hs__inv_1 --kit $(SO_KIT_GDS)
 	@$(SO_ENV) $(PYTHON) $(SO)/xor.py --control sky130_fd_sc_hs__inv_1 --shift 1.25 0.5 --kit $(SO_KIT_GDS)
+
+# The mixed abutment array (abut.tcl): every ordered pair of TAP, $(CELLS) and the fills side by
+# side, each beside its own FN mirror on both sides, TAP every <= tap_distance, in two rows
+# sharing the rail; both DRCs on it, flattened. abut-damage: the template cases of
+# tests/cases/signoff/abut_tech_cases.txt (SO_ABUT_CASES picks some; empty = all).
+SO_ABUT       := $(SO_OUT)/abut
+SO_ABUT_CASES ?=
+.PHONY: abut abut-damage
+abut:
+	@$(KIT)
+	@rm -rf $(SO_ABUT)
+	@$(SO_ENV) $(SO)/abut.sh $(MAG) $(SO_ABUT) $(SO_TAPCELL) "$(CELLS)" "$(SO_FILLS)"
+
+abut-damage:
+	@$(SO_ENV) CELLS="$(CELLS)" PHYS="$(PHYS)" TAPCELL=$(SO_TAPCELL) BRACT=$(BRACT) \
+	  OUT=$(SO_OUT)/abut_damage $(SO)/abut_damage.sh $(SO_ABUT_CASES)

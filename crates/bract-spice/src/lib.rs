@@ -37,7 +37,8 @@
 //!   floating point) and must land on the template's grid (5 nm). `w` is the
 //!   total width over `nf` fingers (the BSIM convention the sky130 models
 //!   use); each finger `w/nf` must be on the grid and at least
-//!   `device.w_min`. `l` must equal `device.l`. `nf` and `m` are whole
+//!   `device.w_min`. `l` must be one of the template's gate lengths
+//!   `device.l_allowed` (on either device). `nf` and `m` are whole
 //!   numbers >= 1. Other parameters (`ad`, `as`, `mult`, ...) are refused, not
 //!   ignored. A value of a millimetre or more is refused with a hint: in the
 //!   kit's own netlists `w=650000u` means 0.65 um under `.option scale=1e-6`.
@@ -753,10 +754,10 @@ impl<'a> Parser<'a> {
                 )
             });
         }
-        if l_nm != tech.l_nm {
+        if !tech.l_allowed(l_nm) {
             return self.err(ltok.1.line, format!(
-                "{name}: {}={} is not the template's gate length {} (device.l)",
-                ltok.0.s, ltok.1.s, um_str(tech.l_nm)
+                "{name}: {}={} is not one of the template's gate lengths {} (device.l_allowed)",
+                ltok.0.s, ltok.1.s, tech.l_allowed_um()
             ));
         }
         let nets = [pos[0].clone(), pos[1].clone(), pos[2].clone(), pos[3].clone()];
@@ -900,16 +901,57 @@ mod tests {
         // A total that splits off the grid.
         let m = msg(ok(2 * wmin + g, l, 2));
         assert!(m.contains("does not split into nf=2 fingers on the 5 nm grid"), "{m}");
-        // L exactly the template's passes; one grid step either side fails.
-        assert_eq!(ok(wmin, l, 1).unwrap().devices[1].l_nm, l);
-        for bad in [l - g, l + g] {
-            let m = msg(ok(wmin, bad, 1));
-            assert!(m.ends_with(&format!("XMN: l={} is not the template's gate length {} (device.l)",
-                                         um_str(bad), um_str(l))), "{m}");
-        }
+        // L: the minimum is the first allowed length.
+        assert_eq!(t.l_allowed_nm.first(), Some(&l));
         // nf and m: 1 passes, 0 fails.
         let m = msg(p(&inv("w=0.74 l=0.15 m=0")));
         assert!(m.contains("XMN: m=0 is not a whole number from 1 to 1000"), "{m}");
+    }
+
+    /// Each allowed gate length passes on both devices, and is kept as
+    /// written; one grid step either side of each fails (unless that step is
+    /// itself allowed), with the one-line message naming the allowed set.
+    #[test]
+    fn gate_lengths() {
+        let t = tech();
+        let g = t.grid_nm;
+        assert!(t.l_allowed_nm.len() >= 2, "the test wants more than one length");
+        let set = t.l_allowed_um();
+        let cell = |lp: i64, ln: i64| format!(
+            ".subckt INV_X1 A Y VPWR VGND VPB VNB\n\
+             XMP Y A VPWR VPB {} w=1.12 l={}\n\
+             XMN Y A VGND VNB {} w=0.74 l={}\n\
+             .ends\n",
+            t.pmos, um_str(lp), t.nmos, um_str(ln));
+        for &l in &t.l_allowed_nm {
+            for (lp, ln) in [(l, t.l_nm), (t.l_nm, l), (l, l)] {
+                let s = p(&cell(lp, ln)).unwrap_or_else(|e| panic!("l={}: {e}", um_str(l)));
+                assert_eq!((s.devices[0].l_nm, s.devices[1].l_nm), (lp, ln));
+            }
+            for bad in [l - g, l + g] {
+                if t.l_allowed(bad) {
+                    continue;
+                }
+                let m = msg(p(&cell(bad, t.l_nm)));
+                assert_eq!(m, format!(
+                    "t.spice:2: XMP: l={} is not one of the template's gate lengths {set} (device.l_allowed)",
+                    um_str(bad)));
+                let m = msg(p(&cell(t.l_nm, bad)));
+                assert_eq!(m, format!(
+                    "t.spice:3: XMN: l={} is not one of the template's gate lengths {set} (device.l_allowed)",
+                    um_str(bad)));
+            }
+        }
+        // Between two allowed lengths, and the forms a length may take.
+        assert_eq!(set, "0.15, 0.16, 0.25, 0.35", "the cases below name the workspace's set");
+        for (v, nm) in [("0.25", 250), ("0.25u", 250), ("250n", 250), ("0.35um", 350), ("160nm", 160)] {
+            let s = p(&inv(&format!("w=0.74 l={v}"))).unwrap_or_else(|e| panic!("l={v}: {e}"));
+            assert_eq!(s.devices[1].l_nm, nm, "l={v}");
+        }
+        for v in ["0.2", "0.3", "0.5", "0.18", "0.1"] {
+            let m = msg(p(&inv(&format!("w=0.74 l={v}"))));
+            assert!(m.ends_with(&format!("XMN: l={v} is not one of the template's gate lengths {set} (device.l_allowed)")), "{m}");
+        }
     }
 
     /// The connectivity rules let real multi-device cells through.
@@ -991,7 +1033,7 @@ mod tests {
         before_subckt, body_nfet_vgnd, body_pfet_vnb, body_pfet_vpwr, cell_name,
         continuation_orphan, device_duplicate, device_duplicate_case, diff_nowhere, dot_command,
         drain_is_source, element_mos, element_other, ends_mismatch, gate_nowhere, input_unlisted,
-        l_long, l_short, model_unknown, net_case, net_global_ground, nf_malformed,
+        l_between, l_long, l_long_max, l_short, model_unknown, net_case, net_global_ground, nf_malformed,
         number_kit_scale, number_malformed, number_meters, number_milli, output_unlisted,
         param_twice, param_unknown, pins_empty, pins_no_signal, port_twice, port_unused,
         subckt_empty, subckt_end_before_ends, subckt_missing, subckt_nested, subckt_unterminated,

@@ -32,6 +32,12 @@ pub enum TechError {
     OffGrid { path: PathBuf, what: String, value: f64, grid: f64 },
     #[error("{path}: gds.{name} = {value:?} is not LAYER/DATATYPE")]
     BadGds { path: PathBuf, name: String, value: String },
+    #[error("{path}: device.l_allowed is empty: give at least the minimum gate length")]
+    NoGateLength { path: PathBuf },
+    #[error("{path}: device.l_allowed must be strictly increasing: {value} um follows {prev} um")]
+    GateLengthOrder { path: PathBuf, prev: f64, value: f64 },
+    #[error("{path}: device.l_allowed holds {value} um, below the minimum gate length {min} um (poly.1a)")]
+    GateLengthShort { path: PathBuf, value: f64, min: f64 },
 }
 
 #[derive(Debug, Deserialize)]
@@ -65,11 +71,14 @@ struct RawProcess {
     vdd_nominal: f64,
 }
 
+/// `[device]`. Unknown keys are refused: a leftover `l = ...` beside
+/// `l_allowed` would otherwise be read by nobody.
 #[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 struct RawDevice {
     pmos: String,
     nmos: String,
-    l: f64,
+    l_allowed: Vec<f64>,
     w_min: f64,
 }
 
@@ -83,7 +92,13 @@ pub struct Tech {
     pub vdd_nominal: f64,
     pub pmos: String,
     pub nmos: String,
+    /// The minimum allowed gate length (`device.l_allowed[0]`): the default
+    /// length of a drawn gate.
     pub l_nm: i64,
+    /// Every gate length a netlist may give a device (`device.l_allowed`),
+    /// strictly increasing, on the grid, each at least poly.1a; the first
+    /// is `l_nm`.
+    pub l_allowed_nm: Vec<i64>,
     pub w_min_nm: i64,
     /// `[template]` lengths in nm, strings kept apart.
     template_nm: BTreeMap<String, i64>,
@@ -153,6 +168,25 @@ impl Tech {
                 return Err(TechError::MissingRule { path: path.into(), id: (*id).into() });
             }
         }
+        let mut l_allowed_nm = Vec::with_capacity(raw.device.l_allowed.len());
+        for (i, &l) in raw.device.l_allowed.iter().enumerate() {
+            let nm = to_nm(&format!("device.l_allowed[{i}]"), l)?;
+            if let Some(&prev) = l_allowed_nm.last() {
+                if nm <= prev {
+                    return Err(TechError::GateLengthOrder {
+                        path: path.into(), prev: prev as f64 / 1000.0, value: l,
+                    });
+                }
+            }
+            let min = rules_nm["poly.1a"];
+            if nm < min {
+                return Err(TechError::GateLengthShort { path: path.into(), value: l, min: min as f64 / 1000.0 });
+            }
+            l_allowed_nm.push(nm);
+        }
+        let Some(&l_nm) = l_allowed_nm.first() else {
+            return Err(TechError::NoGateLength { path: path.into() });
+        };
         Ok(Tech {
             path: path.into(),
             process: raw.process.name,
@@ -161,7 +195,8 @@ impl Tech {
             vdd_nominal: raw.process.vdd_nominal,
             pmos: raw.device.pmos,
             nmos: raw.device.nmos,
-            l_nm: to_nm("device.l", raw.device.l)?,
+            l_nm,
+            l_allowed_nm,
             w_min_nm: to_nm("device.w_min", raw.device.w_min)?,
             template_nm,
             template_str,
@@ -193,6 +228,17 @@ impl Tech {
         *self.gds.get(name).unwrap_or_else(|| panic!("gds.{name} not in {}", self.path.display()))
     }
 
+    /// Whether `l_nm` is one of the allowed gate lengths.
+    pub fn l_allowed(&self, l_nm: i64) -> bool {
+        self.l_allowed_nm.binary_search(&l_nm).is_ok()
+    }
+
+    /// The allowed gate lengths in um, as written: `0.15, 0.16, 0.25, 0.35`.
+    pub fn l_allowed_um(&self) -> String {
+        let ls: Vec<String> = self.l_allowed_nm.iter().map(|&l| format!("{}", l as f64 / 1000.0)).collect();
+        ls.join(", ")
+    }
+
     /// nm to Magic internal units (`magscale 1 2`: 5 nm).
     pub fn to_magic(&self, nm: i64) -> i64 {
         let per = 1000 / self.magic_units_per_um;
@@ -211,7 +257,10 @@ impl Tech {
             let val = if is_area(k) { format!("{}", *v as f64 / 1e6) } else { um(*v) };
             s += &format!("set tech(rule.{k}) {val}\n");
         }
+        // device.l stays the minimum (the default length) for existing users.
         s += &format!("set tech(device.l) {}\nset tech(device.w_min) {}\n", um(self.l_nm), um(self.w_min_nm));
+        let ls: Vec<String> = self.l_allowed_nm.iter().map(|&l| um(l)).collect();
+        s += &format!("set tech(device.l_allowed) {{{}}}\n", ls.join(" "));
         s += &format!("set tech(device.pmos) {}\nset tech(device.nmos) {}\n", self.pmos, self.nmos);
         for (k, (l, d)) in &self.gds { s += &format!("set tech(gds.{k}) {{{l} {d}}}\n"); }
         s
@@ -232,6 +281,55 @@ mod tests {
         assert_eq!(t.to_magic(t.tmpl("row")), 666);
         assert_eq!(t.gds("li1"), (67, 20));
         assert!(t.to_tcl().contains("set tech(gds.li1) {67 20}\n"));
+        assert_eq!(t.l_allowed_nm, [150, 160, 250, 350]);
+        assert_eq!(t.l_nm, 150, "l_nm is the minimum allowed length");
+        assert!(t.l_allowed(250) && !t.l_allowed(245) && !t.l_allowed(155));
+        assert_eq!(t.l_allowed_um(), "0.15, 0.16, 0.25, 0.35");
+        let tcl = t.to_tcl();
+        assert!(tcl.contains("set tech(device.l) 0.15\n"), "{tcl}");
+        assert!(tcl.contains("set tech(device.l_allowed) {0.15 0.16 0.25 0.35}\n"), "{tcl}");
+    }
+
+    /// Each gate-length fault of `device.l_allowed`, next to a list just
+    /// inside it that loads.
+    #[test]
+    fn gate_length_list() {
+        let dir = std::env::temp_dir().join(format!("bract-tech-l-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let text = std::fs::read_to_string(default_path()).unwrap();
+        let line = "l_allowed = [0.15, 0.16, 0.25, 0.35]";
+        assert!(text.contains(line), "the workspace template spells its list as {line}");
+        let with = |name: &str, new: &str| {
+            let p = dir.join(format!("{name}.toml"));
+            std::fs::write(&p, text.replace(line, new)).unwrap();
+            Tech::load(&p)
+        };
+        // Just inside: one length, exactly poly.1a.
+        let t = with("one", "l_allowed = [0.15]").unwrap();
+        assert_eq!((t.l_nm, t.l_allowed_nm.clone()), (150, vec![150]));
+        // The minimum is the first, not a constant.
+        let t = with("longer", "l_allowed = [0.18, 0.5]").unwrap();
+        assert_eq!((t.l_nm, t.l_allowed_nm.clone()), (180, vec![180, 500]));
+        // Just past: below poly.1a by one grid step.
+        let e = with("short", "l_allowed = [0.145, 0.15]").unwrap_err();
+        assert!(matches!(e, TechError::GateLengthShort { value, min, .. } if value == 0.145 && min == 0.15), "{e}");
+        assert!(e.to_string().ends_with("device.l_allowed holds 0.145 um, below the minimum gate length 0.15 um (poly.1a)"), "{e}");
+        // Off the grid.
+        let e = with("offgrid", "l_allowed = [0.15, 0.252]").unwrap_err();
+        assert!(matches!(&e, TechError::OffGrid { what, .. } if what == "device.l_allowed[1]"), "{e}");
+        // Not sorted, duplicated, empty.
+        let e = with("unsorted", "l_allowed = [0.15, 0.25, 0.16]").unwrap_err();
+        assert!(matches!(e, TechError::GateLengthOrder { prev, value, .. } if prev == 0.25 && value == 0.16), "{e}");
+        let e = with("twice", "l_allowed = [0.15, 0.15]").unwrap_err();
+        assert!(matches!(e, TechError::GateLengthOrder { .. }), "{e}");
+        let e = with("empty", "l_allowed = []").unwrap_err();
+        assert!(matches!(e, TechError::NoGateLength { .. }), "{e}");
+        // The old single length is refused, not silently ignored.
+        let e = with("old", "l = 0.15").unwrap_err();
+        assert!(matches!(e, TechError::Parse { .. }), "{e}");
+        let e = with("both", &format!("{line}\nl = 0.18")).unwrap_err();
+        assert!(matches!(e, TechError::Parse { .. }), "{e}");
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 
     #[test]

@@ -68,6 +68,7 @@ fn bad_netlists_are_refused_in_one_line_and_write_nothing() {
     cases.sort();
     // The faults the brief names must each have their case.
     for must in ["model_unknown", "subckt_missing", "w_below_min", "l_long", "l_short",
+                 "l_between", "l_long_max",
                  "gate_nowhere", "diff_nowhere", "device_duplicate", "supply_missing",
                  "output_unlisted", "input_unlisted", "body_pfet_vpwr", "body_pfet_vnb",
                  "body_nfet_vgnd", "number_malformed", "subckt_unterminated", "pins_empty"] {
@@ -113,7 +114,9 @@ fn bad_netlists_are_refused_in_one_line_and_write_nothing() {
 
 /// The same run on good netlists writes the cell over the sentinel: the
 /// "nothing written" check above watches the right place. Includes the
-/// just-inside numeric cases (W = device.w_min, L = device.l).
+/// just-inside numeric cases (W = device.w_min, L = the minimum of
+/// device.l_allowed; every allowed L passes the netlist reader in
+/// bract-spice's unit tests).
 #[test]
 fn good_netlists_overwrite_the_sentinel() {
     let t = bract_tech::Tech::load_default().unwrap();

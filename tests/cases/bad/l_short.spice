@@ -1,5 +1,5 @@
-* expect: 7: XMN: l=0.145 is not the template's gate length 0.15 (device.l)
-* L just past the template's on the short side: 0.145, written on a continuation line (the error names that line)
+* expect: 7: XMN: l=0.145 is not one of the template's gate lengths 0.15, 0.16, 0.25, 0.35 (device.l_allowed)
+* L just below the minimum allowed: 0.145, written on a continuation line (the error names that line)
 .subckt INV_X1 A Y VPWR VGND VPB VNB
 XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt

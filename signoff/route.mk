@@ -1,0 +1,47 @@
+# The in-cell router's proof cases (issue 5): NAND3, AOI22, XOR2 from tests/cases/route/, and the
+# width table of the central cells and the proof cases (reports/widths.md).
+# The proof cases are not library cells: not in CELLS, not characterised, not in lib/.
+#   make route-proof       every proof case; make route-proof-<C> one
+#       `bract cell` (signoff/widths.py run: one result per bract binary, netlist, tech file and
+#       time limit, kept in build/route/runs), then the cell sign-off of signoff.mk in the case's
+#       own build folder (build/route/so/<C>, with MAG/CELLS/SO_SCHEM overridden): Magic full DRC
+#       and the KLayout mr deck on TAP|C|TAP and on the two-row array, flattened; LVS against the
+#       case's own netlist (in RT_SRC). A case that does not route (within RT_TIMEOUT s) is a
+#       result, not a crash: it passes only while RT_UNMET (UNMET.md) lists its width figure
+#       (extract/figures.py --only). RT (build/route) holds the results and the layouts.
+#   make widths            build/route/widths.md, compared with the committed reports/widths.md
+#   make widths-report     rewrite reports/widths.md (after a reviewed change, for commit)
+RT          ?= $(BUILD)/route
+RT_SRC      ?= $(ROOT)/tests/cases/route
+RT_CASES    := NAND3 AOI22 XOR2
+RT_TIMEOUT  ?= 120
+RT_UNMET    ?= $(ROOT)/UNMET.md
+RT_ENV       = PYTHONPATH=$(ROOT)/signoff:$(ROOT)/scripts RT_OUT=$(RT) RT_TIMEOUT=$(RT_TIMEOUT) BRACT=$(BRACT)
+
+.PHONY: route-proof widths widths-report $(addprefix route-proof-,$(RT_CASES))
+
+route-proof: $(addprefix route-proof-,$(RT_CASES))
+
+$(addprefix route-proof-,$(RT_CASES)): route-proof-%: tool
+	@$(KIT)
+	@$(RT_ENV) $(PYTHON) $(SO)/widths.py run $* --status $(RT)/status
+	@if [ "$$(cat $(RT)/status/$*)" = routed ]; then \
+	  d=$(RT)/so/$*; rm -rf $$d; mkdir -p $$d/mag; cp $(RT)/mag/$*.mag $$d/mag/; \
+	  $(BRACT) tap -o $$d/mag && $(BRACT) fill -o $$d/mag || exit 1; \
+	  $(MAKE) -s --no-print-directory BUILD=$$d MAG=$$d/mag CELLS=$* SO_SCHEM=$(RT_SRC) drc-$* lvs-$* \
+	    || { echo "FAIL route-proof $*: sign-off"; exit 1; }; \
+	  echo "PASS route-proof $*: routed, both DRCs 0, LVS clean"; \
+	else \
+	  $(RT_ENV) $(PYTHON) $(ROOT)/extract/figures.py --only "$* width" --unmet $(RT_UNMET) \
+	    || { echo "FAIL route-proof $*: does not route and UNMET.md does not list it"; exit 1; }; \
+	  echo "PASS route-proof $*: does not route; listed in UNMET.md"; \
+	fi
+
+widths: tool
+	@$(KIT)
+	@$(RT_ENV) $(PYTHON) $(SO)/widths.py table -o $(RT)/widths.md
+	@$(PYTHON) $(SO)/widths.py compare $(RT)/widths.md $(ROOT)/reports/widths.md
+
+widths-report: tool
+	@$(KIT)
+	@$(RT_ENV) $(PYTHON) $(SO)/widths.py table -o $(ROOT)/reports/widths.md

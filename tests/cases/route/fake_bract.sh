@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# A stand-in for `bract cell NETLIST -o DIR`, for the gate cases of bench/route.sh and
+# signoff/widths.py run (tests/plan.d/27-route-proof.txt). FAKE_MODE picks what it does:
+#   ok         the contract's success: one line `bract: <CELL> width_um=0.96 sites=2 solver_ms=7`, DIR/<CELL>.mag
+#   noroute    the contract's failure: one stderr line naming the cell, exit 1, nothing written
+#   malformed  exit 0 with a line that lacks solver_ms
+#   twolines   exit 1 with two stderr lines
+#   crash      killed by SIGSEGV
+# <CELL> is the netlist's file name without .spice.
+[ "$1" = cell ] && [ "$3" = -o ] || { echo "fake_bract: usage: cell NETLIST -o DIR" >&2; exit 2; }
+c=$(basename "$2" .spice)
+case ${FAKE_MODE:-ok} in
+  ok) mkdir -p "$4"; printf 'magic\ntech sky130A\nmagscale 1 2\n<< properties >>\nstring FIXED_BBOX 0 0 192 666\n<< end >>\n' >"$4/$c.mag"
+      echo "bract: $c width_um=0.96 sites=2 solver_ms=7 conflicts=1" ;;
+  noroute) echo "$2: $c: placement is infeasible (fake)" >&2; exit 1 ;;
+  malformed) echo "bract: $c width_um=0.96 sites=2" ;;
+  twolines) echo "$2: $c: first" >&2; echo "second" >&2; exit 1 ;;
+  crash) kill -SEGV $$ ;;
+esac

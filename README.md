@@ -29,7 +29,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `signoff/` | per-cell GDS, arrays, Magic and KLayout DRC, LVS (netgen JSON), LEF, damage suite, XOR against the kit, nokit harness |
 | `extract/` | extraction with parasitics, functional simulation after extraction |
 | `char/` | characterization, Liberty and Verilog writers, their checks |
-| `bench/` | the independent re-simulation bench (`bench/ind`) and the speed benchmark (`bench/bench.sh`) |
+| `bench/` | the independent re-simulation bench (`bench/ind`), the speed benchmark (`bench/bench.sh`) and the router benchmark (`bench/route.sh`: wall time, solver time and peak memory of `bract cell` per central cell and proof case, on one core, against the targets) |
 | `flow/` | the routed block: spec file, OpenROAD, merged GDS, block DRC, LVS and STA |
 | `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
 | `lib/` | the committed views: `bract.lef`, `bract__<corner>.lib`, `bract.v` |

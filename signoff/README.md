@@ -11,6 +11,7 @@ missing marker (Magic, KLayout and netgen exit 0 on errors). All are kit-depende
 | run_magic.sh + arrays.tcl | .mag | `ARRAYS_DONE` | a cell without FIXED_BBOX, unequal heights |
 | drc_magic.sh IN.gds\|IN.mag TOP [LOG] | any GDS + top cell | `DRC_COUNT n` | n > 0, no count, a missing/empty top |
 | drc_klayout.sh IN.gds TOP REPORT.lyrdb | any GDS + top cell | `KDRC_COUNT n` | an item, a report for another top, a run whose rule groups did not run |
+| abut.sh MAGDIR OUT TAP "CELLS" "FILLS" (+ abut.tcl) | .mag | `ABUT_DONE`, then `DRC_COUNT`/`KDRC_COUNT` | a missing ordered pair or FN neighbour, a TAP gap > tap_distance, any DRC item in the mixed array (TAP, cells, fills; each beside its FN mirror; two rows sharing the rail). `abut_damage.sh`: li.3 = 0.16 in a template copy must fail it on li.3 |
 | lvs.sh IN TOP SCHEMATIC OUTDIR | .mag or .gds | `LVS_RESULT clean` | see below |
 | ties.sh ARRAYDIR OUTDIR N NFILL CELL... | arrays | `TIES_RESULT clean` | a logic cell whose VPB/VNB are not the VPWR/VGND nets |
 | lef.py write / check / diff | GDS + schematic | `LEF_RESULT good` | see below |

@@ -62,7 +62,16 @@ pFETs are painted as `scpmos` (pfet_01v8 with areaid.sc), nFETs as `nmoslvt`
 (nfet_01v8_lvt; no standard-cell LVT type exists, so N keeps licon.11 0.055).
 Gate ↔ contact centre 0.215 (N) / 0.21 (P); contacted poly pitch 0.43,
 uncontacted 0.36; one contacted transistor is 0.68 across, so an inverter is
-0.95 → 2 sites.
+0.95 → 2 sites (all at the minimum gate length).
+
+**Gate lengths** (`device.l_allowed = [0.15, 0.16, 0.25, 0.35]`): a
+netlist's `l=` must be one of these, on either device; the first is the
+minimum (poly.1a) and the default (`Tech::l_nm`, Tcl `tech(device.l)`; the
+whole list is `tech(device.l_allowed)`). 0.16 (P) and 0.25 / 0.35 (N, 0.35 in
+series stacks) are the 0.3 V sizing's lengths (TOOL-NOTES "Longer N gates
+are stronger at 0.3 V"). The kit's model bins cover all four for both
+devices at every corner (0.15-0.18 and 0.25-0.5 bins; 0.25 is a bin's lower
+edge).
 
 ## Placement objective
 
