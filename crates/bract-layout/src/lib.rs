@@ -129,7 +129,7 @@ impl<'a> Canvas<'a> {
 /// shapes ([`Plan::shapes`]) as Magic types, its pin labels and the NPC band.
 pub fn draw(plan: &Plan, t: &Tech) -> Result<String, LayoutError> {
     let g = Geom::new(t);
-    plan.check(&g)?;
+    plan.check(&g, true)?;
     let drawn = plan.shapes(&g)?;
     let err = |what: String| LayoutError::Draw { cell: plan.cell.clone(), what };
     let mut c = Canvas::new(t, &plan.cell, plan.width_nm);
@@ -162,9 +162,6 @@ pub fn draw(plan: &Plan, t: &Tech) -> Result<String, LayoutError> {
     }
     for p in &plan.ports {
         if p.role != Role::Supply {
-            if plan.route(&p.name).and_then(|rt| rt.track).is_none() {
-                return Err(err(format!("pin {} has no li1 track", p.name)));
-            }
             continue;
         }
         if !c.supply_label(&p.name, port_no(&p.name).unwrap()) {

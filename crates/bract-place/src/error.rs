@@ -12,8 +12,4 @@ pub enum PlaceError {
     Netlist { cell: String, what: String },
     #[error("{cell}: no diffusion order with a consistent gate order was found ({what})")]
     NoOrder { cell: String, what: String },
-    #[error("{cell}: placement is infeasible: {what}")]
-    Infeasible { cell: String, what: String },
-    #[error("{cell}: solver gave up ({reason}); raise SolveConfig::rlimit (a z3 resource count)")]
-    SolverUnknown { cell: String, reason: String },
 }

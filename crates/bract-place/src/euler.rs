@@ -84,17 +84,17 @@ pub fn row_orders(all: &[Finger], fingers: &[usize], empties: &[NetId], max_brea
         .iter()
         .map(|it| match *it {
             Item::Fet(f) => {
-                let (g, a, b, w) = all[f].class();
-                (0, g, a, b, w)
+                let (g, a, b, w, l) = all[f].class();
+                (0, g, a, b, w, l)
             }
-            Item::Empty(g) => (1, g, 0, 0, 0),
+            Item::Empty(g) => (1, g, 0, 0, 0, 0),
         })
         .collect();
     let mut e = Enumeration { all, used: vec![false; items.len()], items, classes, max_breaks, cap, cur: Vec::new(), out: Vec::new() };
     if e.extend(None, 0) { Some(e.out) } else { None }
 }
 
-type Class = (u8, NetId, NetId, NetId, i64);
+type Class = (u8, NetId, NetId, NetId, i64, i64);
 
 /// The depth-first enumeration of [`row_orders`]: the items, which are in
 /// use, the order built so far and the orders found.
@@ -159,7 +159,7 @@ mod tests {
     use bract_spice::Kind;
 
     fn fet(dev: usize, gate: NetId, s: NetId, d: NetId) -> Finger {
-        Finger { dev, index: 0, kind: Kind::N, gate, source: s, drain: d, w_nm: 500 }
+        Finger { dev, index: 0, kind: Kind::N, gate, source: s, drain: d, w_nm: 500, l_nm: 150 }
     }
 
     // Nets: 0 = VGND, 1 = Y, 2 = mid, 3 = mid2; gates 10, 11, 12.

@@ -63,7 +63,7 @@ pub fn fold(nl: &Netlist, lim: &FoldLimits) -> Result<Vec<Finger>, PlaceError> {
         })?;
         let count = d.m * d.nf * k;
         for index in 0..count {
-            out.push(Finger { dev: di, index, kind: d.kind, gate: d.gate, source: d.source, drain: d.drain, w_nm: w });
+            out.push(Finger { dev: di, index, kind: d.kind, gate: d.gate, source: d.source, drain: d.drain, w_nm: w, l_nm: d.l_nm });
         }
     }
     Ok(out)

@@ -45,6 +45,8 @@ pub struct Dev {
     pub drain: NetId,
     /// Total width over the `nf` fingers of one multiplier, nm.
     pub w_nm: i64,
+    /// Gate length, nm.
+    pub l_nm: i64,
     pub nf: u32,
     pub m: u32,
 }
@@ -120,7 +122,7 @@ impl Netlist {
                     return Err(derr(format!("{} is a body supply, not a terminal net", nets[t].name)));
                 }
             }
-            devices.push(Dev { name: d.name.clone(), kind: d.kind, gate, source, drain, w_nm: d.w_nm, nf: d.nf, m: d.m });
+            devices.push(Dev { name: d.name.clone(), kind: d.kind, gate, source, drain, w_nm: d.w_nm, l_nm: d.l_nm, nf: d.nf, m: d.m });
         }
         // Signal ports: output if any diffusion touches them, else input.
         for (i, net) in nets.iter_mut().enumerate() {
@@ -163,14 +165,15 @@ pub struct Finger {
     pub source: NetId,
     pub drain: NetId,
     pub w_nm: i64,
+    pub l_nm: i64,
 }
 
 impl Finger {
     /// Fingers that can stand in for each other in any order (same gate,
-    /// nets and width) share this key.
-    pub fn class(&self) -> (NetId, NetId, NetId, i64) {
+    /// nets, width and length) share this key.
+    pub fn class(&self) -> (NetId, NetId, NetId, i64, i64) {
         let (a, b) = if self.source <= self.drain { (self.source, self.drain) } else { (self.drain, self.source) };
-        (self.gate, a, b, self.w_nm)
+        (self.gate, a, b, self.w_nm, self.l_nm)
     }
 }
 

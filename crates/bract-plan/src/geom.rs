@@ -77,6 +77,17 @@ pub struct Geom {
     pub nwell_enc_ntap: i64,
     /// nwell.1 (nwell width)
     pub nwell_w: i64,
+    /// template.m1_pitch / m1_offset: the met1 y tracks (pin access points)
+    pub m1_pitch: i64,
+    pub m1_offset: i64,
+    /// template.rail_width; mcon.1 (via size), met1.4 (its met1 enclosure),
+    /// met1.2 (met1 spacing): a via at a pin point keeps its met1 off the rails
+    pub rail_width: i64,
+    pub mcon: i64,
+    pub met1_enc: i64,
+    pub met1_space: i64,
+    /// poly.1a (poly width)
+    pub poly_w: i64,
 }
 
 impl Geom {
@@ -118,6 +129,13 @@ impl Geom {
             nwell_enc_pdiff: t.rule("difftap.8"),
             nwell_enc_ntap: t.rule("difftap.10"),
             nwell_w: t.rule("nwell.1"),
+            m1_pitch: t.tmpl("m1_pitch"),
+            m1_offset: t.tmpl("m1_offset"),
+            rail_width: t.tmpl("rail_width"),
+            mcon: t.rule("mcon.1"),
+            met1_enc: t.rule("met1.4"),
+            met1_space: t.rule("met1.2"),
+            poly_w: t.rule("poly.1a"),
         }
     }
 
@@ -131,6 +149,13 @@ impl Geom {
             Kind::P => self.gate_space_p,
         };
         self.l / 2 + s + self.cut / 2
+    }
+
+
+    /// [`Geom::gate_contact`] for a gate of length `l` (the netlist's, one of
+    /// `device.l_allowed`).
+    pub fn gate_contact_l(&self, row: Kind, l: i64) -> i64 {
+        self.gate_contact(row) - self.l / 2 + l / 2
     }
 
     /// The gate ↔ contact distance that serves both rows (a stripe usually
@@ -211,9 +236,90 @@ impl Geom {
         (self.cut / 2 + self.pc_enc, self.cut / 2 + self.pc_enc_long)
     }
 
+    /// Half extents (x, y) of a poly contact's poly pad long along x
+    /// (licon.8a along x, licon.8 along y): the pad lies in the band between
+    /// the rows, where its bar runs along x to the stripes it reaches, and
+    /// is as low as the rules allow so that two band levels can hold pads.
+    pub fn poly_pad_xlong(&self) -> (i64, i64) {
+        (self.cut / 2 + self.pc_enc_long, self.cut / 2 + self.pc_enc)
+    }
+
     /// Number of li1 x tracks in a cell of `width` nm.
     pub fn tracks(&self, width: i64) -> usize {
         ((width - self.li_x_offset) / self.li_x_pitch + 1).max(0) as usize
+    }
+
+
+    // ---- the routing grid's y levels ----
+
+    /// Pitch of the diffusion contact lattice: licon.1 + licon.2 (= li.1 +
+    /// li.3 here, so li1 runs on every cut level).
+    pub fn cut_pitch(&self) -> i64 {
+        self.cut + self.cut_space
+    }
+
+    /// Cut-centre levels of `row`, from its rail inward: the first as near
+    /// the rail as [`Geom::cut_from_rail`] and licon.5c allow, then one every
+    /// [`Geom::cut_pitch`] while the cut still fits the widest finger.
+    pub fn row_levels(&self, row: Kind) -> Vec<i64> {
+        let (c2, p) = (self.cut / 2, self.cut_pitch());
+        let mut out = Vec::new();
+        match row {
+            Kind::N => {
+                let mut y = (self.n_diff_bot() + self.diff_enc_y).max(self.cut_from_rail()) + c2;
+                while y + c2 <= self.n_diff_top_max() - self.diff_enc_y {
+                    out.push(y);
+                    y += p;
+                }
+            }
+            Kind::P => {
+                let mut y = (self.p_diff_top() - self.diff_enc_y).min(self.row - self.cut_from_rail()) - c2;
+                while y - c2 >= self.p_diff_bot_min() + self.diff_enc_y {
+                    out.push(y);
+                    y -= p;
+                }
+                out.reverse();
+            }
+        }
+        out
+    }
+
+    /// Every y level of the in-cell routing grid, bottom to top: the N cut
+    /// levels, the band levels between the rows (where poly contacts sit:
+    /// [`Geom::channel_y`]), the P cut levels.
+    pub fn levels(&self) -> Vec<i64> {
+        let mut v = self.row_levels(Kind::N);
+        v.extend((0..self.channels()).map(|i| self.channel_y(i)));
+        v.extend(self.row_levels(Kind::P));
+        v
+    }
+
+    /// The cut levels of `row` that fit a finger of width `w` (licon.5c).
+    pub fn cut_levels(&self, row: Kind, w: i64) -> Vec<i64> {
+        let (d0, d1) = self.finger_y(row, w);
+        let c2 = self.cut / 2;
+        self.row_levels(row).into_iter().filter(|&y| y - c2 >= d0 + self.diff_enc_y && y + c2 <= d1 - self.diff_enc_y).collect()
+    }
+
+    /// Half extents of an li1 pad over a cut: li.5 past the cut along the
+    /// pad's long direction, flush across it.
+    pub fn li_pad_long(&self) -> (i64, i64) {
+        (self.cut / 2 + self.li_enc, self.cut / 2)
+    }
+
+
+    /// The y of the met1 tracks a pin may be reached on: a via (mcon with
+    /// met1.4 around it) there keeps met1.2 from both rails.
+    pub fn pin_ys(&self) -> Vec<i64> {
+        let half = self.mcon / 2 + self.met1_enc;
+        let (lo, hi) = (self.rail_width / 2 + self.met1_space + half, self.row - self.rail_width / 2 - self.met1_space - half);
+        (0..).map(|k| self.m1_offset + k * self.m1_pitch).take_while(|&y| y <= hi).filter(|&y| y >= lo).collect()
+    }
+
+    /// The li1 x tracks of a cell `width` wide whose li.1 square keeps li.3/2
+    /// from the side edges.
+    pub fn pin_xs(&self, width: i64) -> Vec<i64> {
+        (0..self.tracks(width)).map(|i| self.track_x(i)).filter(|&x| x - self.li_w / 2 >= self.li_edge && x + self.li_w / 2 <= width - self.li_edge).collect()
     }
 
     // ---- y: the row template ----

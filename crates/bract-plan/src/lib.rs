@@ -1,51 +1,49 @@
-//! The typed interface between the placer (`bract-place`) and the drawer
-//! (`bract-layout`): one cell's solved placement and in-cell routing.
+//! The typed interface between the solver (`bract-place` places the rows,
+//! `bract-route` routes the cell) and the drawer (`bract-layout`): one
+//! cell's placement and in-cell routing, as explicit geometry.
 //!
 //! All lengths are integer nanometres. x runs left to right from the cell's
 //! left boundary (x = 0); y runs up from the VGND rail centre (y = 0) to the
 //! VPWR rail centre (y = `template.row`).
 //!
 //! Besides the plan types: [`Geom`], the spacing arithmetic of the row
-//! template, and [`Plan::shapes`], the shapes a plan stands for; the placer
-//! and the drawer both use them, so a rule is written once. Every number is
-//! derived from `tech/sky130_hs.toml` through `bract-tech`; none is typed
-//! here.
+//! template, and [`Plan::shapes`], the shapes a plan stands for; the router
+//! poses the same rules symbolically, [`Plan::spacing_faults`] checks its
+//! answer concretely. Every number is derived from `tech/sky130_hs.toml`
+//! through `bract-tech`; none is typed here.
 //!
 //! # Row template in one picture (N row at the bottom, P row at the top)
 //!
 //! ```text
 //!  y = row   ── VPWR met1 rail + li1 band + mcon at every li1 x track ──
-//!            P diffusion hangs down from `p_diff_top` (width <= p_w_max)
-//!            channel tracks (li1 horizontal + poly contacts), `channel_y(i)`
-//!            N diffusion stands up from `n_diff_bot` (width <= n_w_max)
+//!            P diffusion hangs down from `p_diff_top`; cut levels
+//!            band levels (`channel_y`): poly contacts, li1
+//!            N diffusion stands up from `n_diff_bot`; cut levels
 //!  y = 0     ── VGND met1 rail + li1 band + mcon at every li1 x track ──
 //! ```
 //!
 //! # What the drawer (`bract-layout`) makes of a plan
 //!
-//! - Each gate: a poly stripe `device.l` wide at `x_nm`, from poly.8 below
-//!   its lowest finger to poly.8 above its highest, stretched to reach its
-//!   net's poly-contact pad; the finger areas become `nmoslvt` / `scpmos`.
+//! - Each gate: in each row it crosses, a poly stripe its finger's length
+//!   wide from poly.8 below the finger to poly.8 above; between the rows a
+//!   stripe of the longer length from endcap to endcap, grown to cover the
+//!   poly contacts that reach it; the finger areas become `nmoslvt` /
+//!   `scpmos`.
 //! - Each region: one diffusion rectangle `[x0_nm, x1_nm]` ×
-//!   [`Geom::finger_y`] of its gates' common finger width (fingers of unequal
-//!   width in one region are refused for now: use separate regions).
-//! - Each contact: a column of cuts at `x_nm` over [`Geom::cuts_y`], with
-//!   li1 over it (li.5 along y). A [`RailTie`] runs that li1 on to the rail.
-//! - A gate net's poly contact sits at ([`Geom::pc_x`] of its track,
-//!   [`Geom::channel_y`] of its `poly_channel`); its poly pad runs along the
-//!   channel to every stripe of the net (keep other nets' stripes out of that
-//!   x span); its li1 pad is li.1 tall, 0.33 long; the pin column on the
-//!   track covers the free middle band [`Geom::middle_y`], shortened where
-//!   another net's channel crosses it.
-//! - A net with a `channel`: a li1 strip along that channel from its leftmost
-//!   to its rightmost piece (contact columns, track), each piece joined to it
-//!   by a vertical li1 strip. Without a channel, all pieces must lie within
-//!   one li1 column at most 2 li.1 + li.3 wide (e.g. an inverter output).
-//! - Pins: a label li.1 square on the track at the net's channel.
+//!   [`Geom::finger_y`] of its gates' common finger width.
+//! - Each contact: a licon cut at `x_nm` on each of its `cuts` levels.
+//! - Each poly contact: a cut, a poly pad (licon.8a past the cut along x or
+//!   along y) and a poly bar at the pad's height to every gate it reaches.
+//! - Every li1 rectangle of `li` as it is (the router writes the pads over
+//!   the cuts, the wires, the rail ties); the rails' li1 bands come from the
+//!   frame.
+//! - Pins: a label on the li.1 square `rect`, centred on a grid point (li1 x
+//!   track, met1 y track) inside its net's li1.
 //!
-//! [`Plan::check`] refuses plans that break the x arithmetic;
-//! [`Plan::spacing_faults`] lists li1 and poly conflicts between nets (the
-//! placer runs it on every plan it returns; Magic DRC checks the drawing).
+//! [`Plan::check`] refuses plans that break the x arithmetic or leave a
+//! contact, gate or pin unrouted; [`Plan::spacing_faults`] lists li1 and
+//! poly conflicts between nets (the router runs it on every plan it
+//! returns; Magic DRC checks the drawing).
 
 mod geom;
 pub mod samples;
@@ -53,7 +51,7 @@ mod shapes;
 
 pub use bract_spice::{Kind, SUPPLIES, VGND, VNB, VPB, VPWR};
 pub use geom::Geom;
-pub use shapes::{Mat, Rect, Shape, Shapes};
+pub use shapes::{near, Mat, Near, Rect, Shape, Shapes};
 
 /// What a port is for. Ports keep the subckt order: signal pins, then
 /// VPWR, VGND, VPB, VNB.
@@ -82,12 +80,14 @@ pub struct Finger {
     /// Finger width in nm (the diffusion height under this gate). At most
     /// [`Geom::w_max`] of its row and at least `device.w_min`.
     pub w_nm: i64,
+    /// Gate length in nm, the netlist's (one of `device.l_allowed`).
+    pub l_nm: i64,
 }
 
-/// One vertical poly stripe, crossing the P row, the N row, or both.
+/// One gate column: a poly stripe crossing the P row, the N row, or both.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Gate {
-    /// Centre x of the stripe (the stripe is `device.l` wide).
+    /// Centre x of the stripe.
     pub x_nm: i64,
     /// The net that drives this gate (an input pin or an internal node).
     pub net: String,
@@ -97,14 +97,23 @@ pub struct Gate {
     pub n: Option<Finger>,
 }
 
-/// One column of diffusion contacts (licon cuts stacked along y over
-/// [`Geom::cuts_y`] of its region's finger width).
+impl Gate {
+    /// The stripe's width between the rows: its longest finger's length.
+    pub fn l_max(&self) -> i64 {
+        self.p.iter().chain(&self.n).map(|f| f.l_nm).max().unwrap_or(0)
+    }
+}
+
+/// One column of diffusion contacts.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Contact {
     /// Centre x of the contact column.
     pub x_nm: i64,
     /// The net this diffusion node belongs to.
     pub net: String,
+    /// y of the centre of each licon cut drawn (levels of
+    /// [`Geom::cut_levels`]); empty until the cell is routed.
+    pub cuts: Vec<i64>,
 }
 
 /// One connected diffusion rectangle of a row (x extent; its y extent follows
@@ -121,54 +130,37 @@ pub struct Region {
     pub contacts: Vec<Contact>,
 }
 
-/// Which rail a diffusion contact is tied to with li1.
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
-pub enum Rail {
-    /// Top rail, y = row.
-    Vpwr,
-    /// Bottom rail, y = 0.
-    Vgnd,
-}
-
-/// A contact column that connects to a rail: li1 from the contacts straight
-/// to the rail's li1 band (P row to VPWR, N row to VGND).
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub struct RailTie {
-    pub row: Kind,
-    /// Index into `Plan::p_regions` or `Plan::n_regions`.
-    pub region: usize,
-    /// Index into that region's `contacts`.
-    pub contact: usize,
-    pub rail: Rail,
-}
-
-/// li1 routing of one signal net (pins and internal nodes that need li1).
+/// A poly contact between the rows and the gates its poly bar reaches.
 #[derive(Debug, Clone, PartialEq, Eq)]
-pub struct NetRoute {
+pub struct PolyContact {
     pub net: String,
-    /// li1 vertical track index: x = `li_x_offset + i * li_x_pitch`
-    /// ([`Geom::track_x`]). For a pin net the pin label sits on it; the
-    /// li1 of the net covers the track's centre line. `None` for an internal
-    /// net that only joins contacts.
-    pub track: Option<usize>,
-    /// Horizontal li1 channel index ([`Geom::channel_y`]) the net runs along
-    /// to join its contact columns and its track. `None` when all of them lie
-    /// within one li1 column (e.g. an inverter output: both drain contacts
-    /// under the Y track).
-    pub channel: Option<usize>,
-    /// For a gate net: the channel on which its poly contact sits, at the
-    /// track's x. The poly contact's poly pad runs along this channel from
-    /// the track to the gate stripes of this net. `None` for a net that
-    /// drives no gate.
-    pub poly_channel: Option<usize>,
-    /// Centre x of the poly contact, when the placer sets it; `None` means
-    /// [`Geom::pc_x`] of `track` (the track's x, moved in from a cell edge
-    /// just enough for the contact's li1 pad). The li1 pad (li.5 along x)
-    /// must still cover the track's centre line.
-    pub poly_x_nm: Option<i64>,
+    pub x_nm: i64,
+    pub y_nm: i64,
+    /// Poly pad long along x ([`Geom::poly_pad_xlong`]) or along y
+    /// ([`Geom::poly_pad_half`]).
+    pub long_x: bool,
+    /// Indices into `Plan::gates`, all driven by `net`.
+    pub gates: Vec<usize>,
 }
 
-/// One cell's solved placement and in-cell routing.
+/// A rectangle of li1 carrying `net` (a signal net, VPWR or VGND).
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Wire {
+    pub net: String,
+    pub rect: Rect,
+}
+
+/// The label of a signal port: an li.1 square centred on a grid point (li1
+/// x track, met1 y track) that lies inside its net's li1.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Pin {
+    pub net: String,
+    pub rect: Rect,
+}
+
+/// One cell's placement and in-cell routing. A plan straight from the placer
+/// has its rows only (no cuts, poly contacts, li1 or pins); the router fills
+/// those in.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Plan {
     /// Subckt name = cell name.
@@ -183,11 +175,11 @@ pub struct Plan {
     pub p_regions: Vec<Region>,
     /// Diffusion regions of the N row, left to right.
     pub n_regions: Vec<Region>,
-    /// li1 routing of every signal net (inputs, outputs, internal nodes with
-    /// more than one contact column).
-    pub routes: Vec<NetRoute>,
-    /// Contacts tied to a rail.
-    pub ties: Vec<RailTie>,
+    pub poly_contacts: Vec<PolyContact>,
+    /// Every li1 rectangle of the cell but the rails' bands.
+    pub li: Vec<Wire>,
+    /// One label per signal port.
+    pub pins: Vec<Pin>,
 }
 
 impl Plan {
@@ -215,35 +207,49 @@ impl Plan {
             .collect()
     }
 
-    pub fn route(&self, net: &str) -> Option<&NetRoute> {
-        self.routes.iter().find(|r| r.net == net)
+    /// The common finger width of a region's gates (the drawer draws one).
+    pub fn region_w(&self, row: Kind, region: &Region) -> Option<i64> {
+        let ws: Vec<i64> = self.gates_in(row, region).iter().map(|&i| self.finger(&self.gates[i], row).unwrap().w_nm).collect();
+        let &w = ws.first()?;
+        ws.iter().all(|&x| x == w).then_some(w)
     }
 
-    /// Check the plan against the spacing arithmetic: site multiple, gate
-    /// order and pitch, contacts inside their regions and off the gates,
-    /// regions inside the cell and apart, finger widths, indices in range.
-    /// The first violation is returned as one line.
-    pub fn check(&self, g: &Geom) -> Result<(), PlanError> {
+    pub fn signal_ports(&self) -> impl Iterator<Item = &Port> {
+        self.ports.iter().filter(|p| p.role != Role::Supply)
+    }
+
+    /// Check the plan against the spacing arithmetic of the rows (site
+    /// multiple, gate pitch, contacts inside their regions and off the
+    /// gates, regions inside the cell and apart, finger widths) and, when
+    /// `routed`, that every contact has a cut inside its diffusion, every
+    /// gate a poly contact, every signal port one pin on the grid. The first
+    /// violation is returned as one line.
+    pub fn check(&self, g: &Geom, routed: bool) -> Result<(), PlanError> {
         let err = |what: String| Err(PlanError { cell: self.cell.clone(), what });
         if self.width_nm <= 0 || self.width_nm % g.site != 0 {
             return err(format!("width {} nm is not a positive multiple of the site {} nm", self.width_nm, g.site));
         }
         for w in self.gates.windows(2) {
-            if w[1].x_nm - w[0].x_nm < g.gate_gate_bare() {
-                return err(format!("gates at x={} and x={} closer than {} nm", w[0].x_nm, w[1].x_nm, g.gate_gate_bare()));
+            let need = (w[0].l_max() + w[1].l_max()) / 2 + g.poly_space;
+            if w[1].x_nm - w[0].x_nm < need {
+                return err(format!("gates at x={} and x={} closer than {need} nm", w[0].x_nm, w[1].x_nm));
             }
         }
         for gate in &self.gates {
             if gate.p.is_none() && gate.n.is_none() {
                 return err(format!("gate at x={} has no finger", gate.x_nm));
             }
-            if gate.x_nm - g.l / 2 < g.poly_edge || gate.x_nm + g.l / 2 > self.width_nm - g.poly_edge {
+            let l2 = gate.l_max() / 2;
+            if gate.x_nm - l2 < g.poly_edge || gate.x_nm + l2 > self.width_nm - g.poly_edge {
                 return err(format!("gate at x={} too close to the cell edge", gate.x_nm));
             }
             for row in [Kind::P, Kind::N] {
                 if let Some(f) = self.finger(gate, row) {
                     if f.w_nm < g.w_min || f.w_nm > g.w_max(row) {
                         return err(format!("{} finger of {} is {} nm, outside [{}, {}]", row_name(row), f.device, f.w_nm, g.w_min, g.w_max(row)));
+                    }
+                    if f.l_nm < g.poly_w {
+                        return err(format!("{} finger of {} has L {} nm, under poly.1a", row_name(row), f.device, f.l_nm));
                     }
                     if !self.regions(row).iter().any(|r| gate.x_nm > r.x0_nm && gate.x_nm < r.x1_nm) {
                         return err(format!("{} finger of {} at x={} lies in no diffusion region", row_name(row), f.device, gate.x_nm));
@@ -261,57 +267,64 @@ impl Plan {
                     return err(format!("{} regions {} and {i} closer than {} nm", row_name(row), i - 1, g.diff_space));
                 }
                 let gates = self.gates_in(row, r);
+                let Some(w) = self.region_w(row, r) else {
+                    return err(format!("{} region {i} holds no gate or fingers of unequal width", row_name(row)));
+                };
+                let levels = g.cut_levels(row, w);
                 for c in &r.contacts {
                     if c.x_nm - g.contact_diff_edge() < r.x0_nm || c.x_nm + g.contact_diff_edge() > r.x1_nm {
                         return err(format!("{} contact at x={} not enclosed by its region", row_name(row), c.x_nm));
                     }
                     for &gi in &gates {
-                        if (self.gates[gi].x_nm - c.x_nm).abs() < g.gate_contact(row) {
-                            return err(format!("{} contact at x={} closer than {} nm to the gate at x={}", row_name(row), c.x_nm, g.gate_contact(row), self.gates[gi].x_nm));
+                        let f = self.finger(&self.gates[gi], row).unwrap();
+                        let d = g.gate_contact_l(row, f.l_nm);
+                        if (self.gates[gi].x_nm - c.x_nm).abs() < d {
+                            return err(format!("{} contact at x={} closer than {d} nm to the gate at x={}", row_name(row), c.x_nm, self.gates[gi].x_nm));
                         }
+                    }
+                    if routed && c.cuts.is_empty() {
+                        return err(format!("{} contact of {} at x={} has no cut", row_name(row), c.net, c.x_nm));
+                    }
+                    if let Some(y) = c.cuts.iter().find(|y| !levels.contains(y)) {
+                        return err(format!("{} contact of {} at x={} has a cut at y={y} off its finger's cut levels", row_name(row), c.net, c.x_nm));
                     }
                 }
                 for &gi in &gates {
-                    let x = self.gates[gi].x_nm;
-                    if x - r.x0_nm < g.gate_diff_end() || r.x1_nm - x < g.gate_diff_end() {
-                        return err(format!("{} diffusion ends less than {} nm past the gate at x={}", row_name(row), g.gate_diff_end(), x));
+                    let f = self.finger(&self.gates[gi], row).unwrap();
+                    let (x, end) = (self.gates[gi].x_nm, f.l_nm / 2 + g.diff_ext);
+                    if x - r.x0_nm < end || r.x1_nm - x < end {
+                        return err(format!("{} diffusion ends less than {end} nm past the gate at x={x}", row_name(row)));
                     }
                 }
             }
         }
-        for t in &self.ties {
-            let Some(r) = self.regions(t.row).get(t.region) else {
-                return err(format!("rail tie names {} region {} that does not exist", row_name(t.row), t.region));
-            };
-            if r.contacts.get(t.contact).is_none() {
-                return err(format!("rail tie names contact {} of {} region {} that does not exist", t.contact, row_name(t.row), t.region));
-            }
-            let ok = matches!((t.row, t.rail), (Kind::P, Rail::Vpwr) | (Kind::N, Rail::Vgnd));
-            if !ok {
-                return err(format!("a {} contact cannot be tied to {:?} (the other row's rail)", row_name(t.row), t.rail));
+        for pc in &self.poly_contacts {
+            for &gi in &pc.gates {
+                match self.gates.get(gi) {
+                    None => return err(format!("poly contact of {} names gate {gi} that does not exist", pc.net)),
+                    Some(gt) if gt.net != pc.net => return err(format!("poly contact of {} reaches the gate of {} at x={}", pc.net, gt.net, gt.x_nm)),
+                    _ => {}
+                }
             }
         }
-        for rt in &self.routes {
-            if let Some(i) = rt.track {
-                if g.track_x(i) + g.li_w / 2 > self.width_nm - g.li_edge {
-                    return err(format!("net {} track {i} is outside the cell", rt.net));
+        if routed {
+            for (i, gt) in self.gates.iter().enumerate() {
+                if !self.poly_contacts.iter().any(|pc| pc.gates.contains(&i)) {
+                    return err(format!("gate of {} at x={} has no poly contact", gt.net, gt.x_nm));
                 }
             }
-            for c in [rt.channel, rt.poly_channel].into_iter().flatten() {
-                if c >= g.channels() {
-                    return err(format!("net {} channel {c} does not exist (the template has {})", rt.net, g.channels()));
+            let (xs, ys) = (g.pin_xs(self.width_nm), g.pin_ys());
+            for p in self.signal_ports() {
+                let pins: Vec<&Pin> = self.pins.iter().filter(|q| q.net == p.name).collect();
+                let [pin] = pins[..] else {
+                    return err(format!("signal port {} has {} pin labels, not one", p.name, pins.len()));
+                };
+                let (cx, cy) = ((pin.rect.x0 + pin.rect.x1) / 2, (pin.rect.y0 + pin.rect.y1) / 2);
+                if !xs.contains(&cx) || !ys.contains(&cy) || pin.rect.x1 - pin.rect.x0 != g.li_w || pin.rect.y1 - pin.rect.y0 != g.li_w {
+                    return err(format!("pin {} at ({cx}, {cy}) is not an li.1 square on a grid point", p.name));
                 }
-            }
-            if rt.poly_channel.is_some() && rt.track.is_none() {
-                return err(format!("net {} has a poly contact but no track", rt.net));
-            }
-            if let (Some(x), Some(i)) = (rt.poly_x_nm, rt.track) {
-                let pad = g.cut / 2 + g.li_enc;
-                if (x - g.track_x(i)).abs() > pad - g.li_w / 2 {
-                    return err(format!("net {} poly contact at x={x} does not cover its track at x={}", rt.net, g.track_x(i)));
-                }
-                if x - pad < g.li_edge || x + pad > self.width_nm - g.li_edge {
-                    return err(format!("net {} poly contact li1 pad at x={x} is closer than li.3/2 to the cell edge", rt.net));
+                if !self.li.iter().any(|w| w.net == p.name && w.rect.contains(&pin.rect)) {
+                    return err(format!("pin {} at ({cx}, {cy}) does not lie inside one li1 rectangle of its net", p.name));
                 }
             }
         }
@@ -347,43 +360,50 @@ mod tests {
     fn check_accepts_a_good_plan_and_names_faults() {
         let g = geom();
         let p = samples::inv(&g);
-        p.check(&g).unwrap();
+        p.check(&g, true).unwrap();
         // contact 5 nm too close to the gate
         let mut q = p.clone();
         q.n_regions[0].contacts[1].x_nm -= 5;
-        let e = q.check(&g).unwrap_err().to_string();
+        let e = q.check(&g, true).unwrap_err().to_string();
         assert!(e.contains("closer than 215 nm to the gate"), "{e}");
+        // a longer gate needs the contact farther: L 0.25 at the same x fails
+        let mut q = p.clone();
+        q.gates[0].n.as_mut().unwrap().l_nm = 250;
+        assert!(q.check(&g, true).unwrap_err().to_string().contains("closer than 265 nm to the gate"));
         // diffusion 5 nm too close to the cell edge
         let mut q = p.clone();
         q.p_regions[0].x0_nm = g.diff_edge - 5;
-        assert!(q.check(&g).unwrap_err().to_string().contains("to the cell edge"));
+        assert!(q.check(&g, true).unwrap_err().to_string().contains("to the cell edge"));
         // exactly at the margin passes
         let mut q = p.clone();
         q.p_regions[0].x0_nm = g.diff_edge;
-        q.check(&g).unwrap();
+        q.check(&g, true).unwrap();
         // finger wider than the row allows
         let mut q = p.clone();
         q.gates[0].n.as_mut().unwrap().w_nm = g.n_w_max + 5;
-        assert!(q.check(&g).unwrap_err().to_string().contains("outside"));
+        assert!(q.check(&g, true).unwrap_err().to_string().contains("outside"));
         // width off the site grid
         let mut q = p.clone();
         q.width_nm = 965;
-        assert!(q.check(&g).unwrap_err().to_string().contains("multiple of the site"));
-        // tie to the wrong rail
+        assert!(q.check(&g, true).unwrap_err().to_string().contains("multiple of the site"));
+        // a cut off the lattice, a contact without cuts, a gate without a poly contact
         let mut q = p.clone();
-        q.ties[0].rail = Rail::Vgnd;
-        assert!(q.check(&g).unwrap_err().to_string().contains("other row's rail"));
-        // poly contact x: at pc_x passes, 5 nm nearer the edge or off its track fails
+        q.n_regions[0].contacts[0].cuts[0] += 5;
+        assert!(q.check(&g, true).unwrap_err().to_string().contains("off its finger's cut levels"));
         let mut q = p.clone();
-        q.routes[0].poly_x_nm = Some(g.pc_x(0, q.width_nm));
-        q.check(&g).unwrap();
-        q.routes[0].poly_x_nm = Some(g.pc_x(0, q.width_nm) - 5);
-        assert!(q.check(&g).unwrap_err().to_string().contains("closer than li.3/2"));
-        q.routes[0].poly_x_nm = Some(g.track_x(0) + g.cut / 2 + g.li_enc - g.li_w / 2 + 5);
-        assert!(q.check(&g).unwrap_err().to_string().contains("does not cover its track"));
-        // channel that does not exist
+        q.n_regions[0].contacts[0].cuts.clear();
+        assert!(q.check(&g, true).unwrap_err().to_string().contains("has no cut"));
+        q.check(&g, false).unwrap();
+        let mut q = p.clone();
+        q.poly_contacts.clear();
+        assert!(q.check(&g, true).unwrap_err().to_string().contains("has no poly contact"));
+        // a pin 5 nm off its grid point, a pin outside its net's li1
+        let mut q = p.clone();
+        q.pins[0].rect.x0 += 5;
+        q.pins[0].rect.x1 += 5;
+        assert!(q.check(&g, true).unwrap_err().to_string().contains("not an li.1 square on a grid point"));
         let mut q = p;
-        q.routes[0].poly_channel = Some(g.channels());
-        assert!(q.check(&g).unwrap_err().to_string().contains("does not exist"));
+        q.li.retain(|w| w.net != "A");
+        assert!(q.check(&g, true).unwrap_err().to_string().contains("inside one li1 rectangle"));
     }
 }

@@ -1,8 +1,8 @@
-//! Hand-built plans, for the tests of this crate and of the drawer (the
-//! CLI takes its plans from the placer). The drawer's golden files hold
-//! their drawings.
+//! A hand-built plan, for the tests of this crate and of the drawer (the
+//! CLI takes its plans from the router). The drawer's golden file holds its
+//! drawing.
 
-use crate::{Contact, Finger, Gate, Geom, Kind, NetRoute, Plan, Port, Rail, RailTie, Region, Role};
+use crate::{Contact, Finger, Gate, Geom, Kind, Pin, Plan, PolyContact, Port, Rect, Region, Role, Wire};
 
 /// The signal ports, then the four supplies in template order.
 fn ports(signals: &[(&str, Role)]) -> Vec<Port> {
@@ -10,63 +10,50 @@ fn ports(signals: &[(&str, Role)]) -> Vec<Port> {
     signals.iter().chain(&supplies).map(|&(name, role)| Port { name: name.into(), role }).collect()
 }
 
-fn finger(device: &str, w_nm: i64) -> Option<Finger> {
-    Some(Finger { device: device.into(), w_nm })
-}
-
-fn route(net: &str, track: usize, channel: Option<usize>, poly_channel: Option<usize>) -> NetRoute {
-    NetRoute { net: net.into(), track: Some(track), channel, poly_channel, poly_x_nm: None }
-}
-
-/// INV_X1 in two sites: one gate in the middle, VPWR/VGND contacts tied on
-/// the left, the output's two contacts under its track on the right.
+/// INV_X1 in two sites: one gate in the middle, VPWR/VGND contacts on the
+/// left tied to their rails, the output's contacts joined by one li1
+/// column that carries its pin on track 1, A's poly contact at the left
+/// with a pin column on track 0.
 pub fn inv(g: &Geom) -> Plan {
     let xg = g.site;
     let (xl, xr) = (xg - g.gate_contact_both(), xg + g.gate_contact_both());
-    let reg = |net_l: &str, net_r: &str| Region {
+    let (c2, h, enc) = (g.cut / 2, g.li_w / 2, g.li_enc);
+    let (nl, pl) = (g.cut_levels(Kind::N, 740), g.cut_levels(Kind::P, 1120));
+    let reg = |net_l: &str, net_r: &str, cuts: &[i64]| Region {
         x0_nm: xl - g.contact_diff_edge(),
         x1_nm: xr + g.contact_diff_edge(),
-        contacts: vec![Contact { x_nm: xl, net: net_l.into() }, Contact { x_nm: xr, net: net_r.into() }],
+        contacts: vec![
+            Contact { x_nm: xl, net: net_l.into(), cuts: cuts.to_vec() },
+            Contact { x_nm: xr, net: net_r.into(), cuts: cuts.to_vec() },
+        ],
     };
+    let (ax, ay) = (g.track_x(0), g.channel_y(0));
+    let pcx = g.poly_edge + g.poly_pad_xlong().0;
+    let (yx, ypin) = (g.track_x(1), g.pin_ys()[2]);
+    let wire = |net: &str, rect: Rect| Wire { net: net.into(), rect };
     Plan {
         cell: "INV_X1".into(),
         ports: ports(&[("A", Role::Input), ("Y", Role::Output)]),
         width_nm: 2 * g.site,
-        gates: vec![Gate { x_nm: xg, net: "A".into(), p: finger("XMP", 1120), n: finger("XMN", 740) }],
-        p_regions: vec![reg("VPWR", "Y")],
-        n_regions: vec![reg("VGND", "Y")],
-        routes: vec![route("A", 0, None, Some(0)), route("Y", 1, None, None)],
-        ties: vec![
-            RailTie { row: Kind::P, region: 0, contact: 0, rail: Rail::Vpwr },
-            RailTie { row: Kind::N, region: 0, contact: 0, rail: Rail::Vgnd },
+        gates: vec![Gate {
+            x_nm: xg,
+            net: "A".into(),
+            p: Some(Finger { device: "XMP".into(), w_nm: 1120, l_nm: g.l }),
+            n: Some(Finger { device: "XMN".into(), w_nm: 740, l_nm: g.l }),
+        }],
+        p_regions: vec![reg("VPWR", "Y", &pl)],
+        n_regions: vec![reg("VGND", "Y", &nl)],
+        poly_contacts: vec![PolyContact { net: "A".into(), x_nm: pcx, y_nm: ay, long_x: true, gates: vec![0] }],
+        li: vec![
+            wire("VGND", Rect::new(xl - c2, 0, xl + c2, nl[nl.len() - 1] + c2 + enc)),
+            wire("VPWR", Rect::new(xl - c2, pl[0] - c2 - enc, xl + c2, g.row)),
+            wire("Y", Rect::new(xr - c2, nl[0] - c2 - enc, yx + h, pl[pl.len() - 1] + c2 + enc)),
+            wire("A", Rect::new(pcx - c2, ay - c2 - enc, pcx + c2, ay + c2 + enc)),
+            wire("A", Rect::new(ax - h, ay - h, ax + h, g.channel_y(1) + h)),
         ],
-    }
-}
-
-/// NAND2 in three sites: parallel P, series N; the output joins a P and an
-/// N contact at different x through channel 0, input A's poly contact sits
-/// on channel 1 above it. Exercises channels and pin shortening.
-pub fn nand2(g: &Geom) -> Plan {
-    let c = g.gate_contact_both();
-    let x0 = g.contact_edge();
-    let (xa, xm, xb, xr) = (x0 + c, x0 + 2 * c, x0 + 3 * c, x0 + 4 * c);
-    let e = g.contact_diff_edge();
-    let ct = |x: i64, n: &str| Contact { x_nm: x, net: n.into() };
-    Plan {
-        cell: "NAND2_X1".into(),
-        ports: ports(&[("A", Role::Input), ("B", Role::Input), ("Y", Role::Output)]),
-        width_nm: 3 * g.site,
-        gates: vec![
-            Gate { x_nm: xa, net: "A".into(), p: finger("XPA", 1120), n: finger("XNA", 740) },
-            Gate { x_nm: xb, net: "B".into(), p: finger("XPB", 1120), n: finger("XNB", 740) },
-        ],
-        p_regions: vec![Region { x0_nm: x0 - e, x1_nm: xr + e, contacts: vec![ct(x0, "VPWR"), ct(xm, "Y"), ct(xr, "VPWR")] }],
-        n_regions: vec![Region { x0_nm: x0 - e, x1_nm: xr + e, contacts: vec![ct(x0, "Y"), ct(xr, "VGND")] }],
-        routes: vec![route("A", 0, None, Some(1)), route("B", 2, None, Some(0)), route("Y", 1, Some(0), None)],
-        ties: vec![
-            RailTie { row: Kind::P, region: 0, contact: 0, rail: Rail::Vpwr },
-            RailTie { row: Kind::P, region: 0, contact: 2, rail: Rail::Vpwr },
-            RailTie { row: Kind::N, region: 0, contact: 1, rail: Rail::Vgnd },
+        pins: vec![
+            Pin { net: "A".into(), rect: Rect::around(ax, ypin, h, h) },
+            Pin { net: "Y".into(), rect: Rect::around(yx, ypin, h, h) },
         ],
     }
 }

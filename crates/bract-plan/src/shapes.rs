@@ -1,13 +1,13 @@
 //! The shapes a plan stands for, built once for both users: the drawer
-//! (`bract-layout`) paints them, the placer (`bract-place`) checks their
+//! (`bract-layout`) paints them, the router (`bract-route`) checks their
 //! spacing before it returns a plan ([`Plan::spacing_faults`]). The z3
-//! model in `bract-place` poses the same shapes symbolically; this is the
-//! independent, concrete version that catches a mistake in that encoding.
+//! model poses the same rules symbolically; this is the independent,
+//! concrete version that catches a mistake in that encoding.
 
-use crate::{Geom, Kind, Plan, PlanError, Rail, Role};
+use crate::{Geom, Kind, Plan, PlanError, VGND, VPWR};
 
 /// A rectangle in nm.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct Rect {
     pub x0: i64,
     pub y0: i64,
@@ -21,26 +21,58 @@ impl Rect {
         Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
 
-    /// Gap to `o` along x and along y (negative: they overlap that way).
-    pub fn gaps(&self, o: &Rect) -> (i64, i64) {
-        ((self.x0 - o.x1).max(o.x0 - self.x1), (self.y0 - o.y1).max(o.y0 - self.y1))
+    /// The rectangle of half extents (hx, hy) around (x, y).
+    pub fn around(x: i64, y: i64, hx: i64, hy: i64) -> Rect {
+        Rect::new(x - hx, y - hy, x + hx, y + hy)
     }
 
-    /// Does it cover the vertical strip [x0, x1] at some height?
-    fn spans_x(&self, x0: i64, x1: i64) -> bool {
-        self.x0 <= x0 && self.x1 >= x1
+    /// Overlap with `o` along x and along y (negative: the gap that way).
+    pub fn overlaps(&self, o: &Rect) -> (i64, i64) {
+        (self.x1.min(o.x1) - self.x0.max(o.x0), self.y1.min(o.y1) - self.y0.max(o.y0))
+    }
+
+    pub fn contains(&self, o: &Rect) -> bool {
+        self.x0 <= o.x0 && self.y0 <= o.y0 && self.x1 >= o.x1 && self.y1 >= o.y1
+    }
+
+    pub fn hull(&self, o: &Rect) -> Rect {
+        Rect { x0: self.x0.min(o.x0), y0: self.y0.min(o.y0), x1: self.x1.max(o.x1), y1: self.y1.max(o.y1) }
+    }
+
+    pub fn area(&self) -> i64 {
+        (self.x1 - self.x0) * (self.y1 - self.y0)
     }
 }
 
-/// Bounding box of `rs`; `None` when empty.
-fn hull(rs: impl IntoIterator<Item = Rect>) -> Option<Rect> {
-    rs.into_iter().reduce(|a, b| Rect { x0: a.x0.min(b.x0), y0: a.y0.min(b.y0), x1: a.x1.max(b.x1), y1: a.y1.max(b.y1) })
+/// How two rectangles of one layer (spacing `space`, width `width`) may sit
+/// together.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Near {
+    /// At least `space` apart along x or y: any nets.
+    Apart,
+    /// Overlapping, abutting or closer than `space` side by side with a
+    /// common side at least `width` long: one net only (the gap, if any, is
+    /// filled as one shape).
+    Join,
+    /// Closer than `space` without such a side (a corner, a sliver): never
+    /// both, whatever their nets.
+    Clash,
+}
+
+/// [`Near`] of rectangles `a` and `b`.
+pub fn near(a: &Rect, b: &Rect, space: i64, width: i64) -> Near {
+    let (ox, oy) = a.overlaps(b);
+    if ox <= -space || oy <= -space {
+        return Near::Apart;
+    }
+    let joined = ox >= width || oy >= width;
+    if joined { Near::Join } else { Near::Clash }
 }
 
 /// What a shape is made of. The drawer maps each to a Magic type.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Mat {
-    /// A gate stripe (grown to its net's poly contact) or a poly contact's pad.
+    /// A gate stripe or a poly contact's pad and bar.
     Poly,
     /// A poly contact cut.
     PolyCut,
@@ -48,7 +80,7 @@ pub enum Mat {
     Diff(Kind),
     /// A transistor: where a stripe crosses its finger.
     Fet(Kind),
-    /// The cuts of a diffusion contact column.
+    /// A diffusion contact cut.
     DiffCut(Kind),
     Li,
 }
@@ -68,181 +100,136 @@ pub struct Shapes<'a> {
     /// within one plane: poly first, then diffusion over the stripes, then
     /// the transistors over both.
     pub shapes: Vec<Shape<'a>>,
-    /// Pin label squares of the signal ports: li.1 wide on the track, at
-    /// the poly contact's channel (a gate net) or the net's channel.
+    /// Pin label squares of the signal ports.
     pub pins: Vec<(&'a str, Rect)>,
 }
 
+impl crate::PolyContact {
+    /// Half extents of its poly pad.
+    pub fn pad_half(&self, g: &Geom) -> (i64, i64) {
+        if self.long_x { g.poly_pad_xlong() } else { g.poly_pad_half() }
+    }
+}
+
 impl Plan {
+    /// The poly of gate `i`: per row its finger's stripe (poly.8 past the
+    /// diffusion), between the rows the longest length from endcap to
+    /// endcap, grown over the poly contacts that reach it.
+    pub fn stripe(&self, g: &Geom, i: usize) -> Vec<Rect> {
+        let gt = &self.gates[i];
+        let mut out = Vec::new();
+        let mut ends: Vec<(Kind, i64)> = Vec::new();
+        for row in [Kind::N, Kind::P] {
+            if let Some(f) = self.finger(gt, row) {
+                let (a, b) = g.finger_y(row, f.w_nm);
+                out.push(Rect::around(gt.x_nm, (a + b) / 2, f.l_nm / 2, (b - a) / 2 + g.endcap));
+                ends.push((row, if row == Kind::N { b + g.endcap } else { a - g.endcap }));
+            }
+        }
+        let mut ys: Vec<i64> = ends.iter().map(|e| e.1).collect();
+        for pc in self.poly_contacts.iter().filter(|pc| pc.gates.contains(&i)) {
+            let hy = pc.pad_half(g).1;
+            ys.extend([pc.y_nm - hy, pc.y_nm + hy]);
+        }
+        if ys.len() > 1 {
+            let (lo, hi) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+            let l2 = gt.l_max() / 2;
+            out.push(Rect::new(gt.x_nm - l2, lo, gt.x_nm + l2, hi));
+        }
+        out
+    }
+
+    /// The pad and bars of a poly contact.
+    pub fn poly_contact_poly(&self, g: &Geom, k: usize) -> Vec<Rect> {
+        let pc = &self.poly_contacts[k];
+        let (hx, hy) = pc.pad_half(g);
+        let pad = Rect::around(pc.x_nm, pc.y_nm, hx, hy);
+        let mut out = vec![pad];
+        for &gi in &pc.gates {
+            let gt = &self.gates[gi];
+            let s = Rect::around(gt.x_nm, pc.y_nm, gt.l_max() / 2, hy);
+            out.push(pad.hull(&s));
+        }
+        out
+    }
+
     /// The shapes of this plan (see the crate notes, "What the drawer makes
-    /// of a plan"), for a plan that passes [`Plan::check`]. Fails on a plan
-    /// that cannot be drawn: a gate net without a poly contact, a region
-    /// without a gate or with fingers of unequal width, a net spread over
-    /// more li1 than one column without a channel.
+    /// of a plan"), for a plan that passes [`Plan::check`].
     pub fn shapes<'a>(&'a self, g: &Geom) -> Result<Shapes<'a>, PlanError> {
         let err = |what: String| PlanError { cell: self.cell.clone(), what };
         let mut out: Vec<Shape<'a>> = Vec::new();
-        let mut put = |mat: Mat, net: Option<&'a str>, rect: Rect| out.push(Shape { mat, net, rect });
-        let (l2, cut2, li2) = (g.l / 2, g.cut / 2, g.li_w / 2);
-        let (poly_hx, poly_hy) = g.poly_pad_half();
-        let (li_hx, li_hy) = g.li_pad_half();
-
-        // Poly contacts of the gate nets: (net, x, channel y).
-        let pcs: Vec<(&'a str, i64, i64)> = self
-            .routes
-            .iter()
-            .filter_map(|rt| {
-                let (tr, ch) = (rt.track?, rt.poly_channel?);
-                Some((rt.net.as_str(), rt.poly_x_nm.unwrap_or_else(|| g.pc_x(tr, self.width_nm)), g.channel_y(ch)))
-            })
-            .collect();
-        let pc_of = |net: &str| pcs.iter().find(|p| p.0 == net).map(|&(_, x, y)| (x, y));
-
-        // Gate stripes: poly.8 past the fingers, and on to the net's poly pad.
-        for gate in &self.gates {
-            let Some((_, cy)) = pc_of(&gate.net) else {
-                return Err(err(format!("gate net {} has no poly contact (route.poly_channel)", gate.net)));
-            };
-            let mut ys = vec![cy - poly_hy, cy + poly_hy];
-            for row in [Kind::N, Kind::P] {
-                if let Some(f) = self.finger(gate, row) {
-                    let (a, b) = g.finger_y(row, f.w_nm);
-                    ys.extend([a - g.endcap, b + g.endcap]);
-                }
+        let c2 = g.cut / 2;
+        for i in 0..self.gates.len() {
+            for q in self.stripe(g, i) {
+                out.push(Shape { mat: Mat::Poly, net: Some(&self.gates[i].net), rect: q });
             }
-            let (y0, y1) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
-            put(Mat::Poly, Some(&gate.net), Rect::new(gate.x_nm - l2, y0, gate.x_nm + l2, y1));
         }
-        // Poly pads: along the channel from the contact to every stripe of its net.
-        for &(net, x, cy) in &pcs {
-            let pad = Rect::new(x - poly_hx, cy - poly_hy, x + poly_hx, cy + poly_hy);
-            let stripes = self.gates.iter().filter(|gt| gt.net == net).map(|gt| Rect::new(gt.x_nm - l2, cy, gt.x_nm + l2, cy));
-            let h = hull(std::iter::once(pad).chain(stripes)).unwrap();
-            put(Mat::Poly, Some(net), Rect::new(h.x0, pad.y0, h.x1, pad.y1));
+        for (k, pc) in self.poly_contacts.iter().enumerate() {
+            for q in self.poly_contact_poly(g, k) {
+                out.push(Shape { mat: Mat::Poly, net: Some(&pc.net), rect: q });
+            }
         }
-
-        // Diffusion, transistors, contact columns (li1 over the cuts, li.5
-        // along y; a tied one runs on to its rail).
-        let mut contact_li: Vec<(&'a str, Rect)> = Vec::new();
         for row in [Kind::N, Kind::P] {
             for (ri, reg) in self.regions(row).iter().enumerate() {
-                let gates = self.gates_in(row, reg);
-                let ws: Vec<i64> = gates.iter().map(|&i| self.finger(&self.gates[i], row).unwrap().w_nm).collect();
-                let Some(&w) = ws.first() else {
-                    return Err(err(format!("{row:?} region {ri} holds no gate")));
-                };
-                if ws.iter().any(|&x| x != w) {
-                    return Err(err(format!("{row:?} region {ri}: fingers of unequal width in one region are not drawn yet")));
-                }
+                let w = self.region_w(row, reg).ok_or_else(|| err(format!("{row:?} region {ri} holds no gate or fingers of unequal width")))?;
                 let (d0, d1) = g.finger_y(row, w);
-                put(Mat::Diff(row), None, Rect::new(reg.x0_nm, d0, reg.x1_nm, d1));
-                for &i in &gates {
+                out.push(Shape { mat: Mat::Diff(row), net: None, rect: Rect::new(reg.x0_nm, d0, reg.x1_nm, d1) });
+                for i in self.gates_in(row, reg) {
                     let gt = &self.gates[i];
-                    put(Mat::Fet(row), Some(&gt.net), Rect::new(gt.x_nm - l2, d0, gt.x_nm + l2, d1));
+                    let l2 = self.finger(gt, row).unwrap().l_nm / 2;
+                    out.push(Shape { mat: Mat::Fet(row), net: Some(&gt.net), rect: Rect::new(gt.x_nm - l2, d0, gt.x_nm + l2, d1) });
                 }
-                let (c0, c1) = g.cuts_y(row, w).ok_or_else(|| err(format!("{row:?} region {ri}: no contact fits")))?;
-                for (ci, ct) in reg.contacts.iter().enumerate() {
-                    let tie = self.ties.iter().find(|t| t.row == row && t.region == ri && t.contact == ci);
-                    let (mut y0, mut y1) = (c0 - g.li_enc, c1 + g.li_enc);
-                    match tie.map(|t| t.rail) {
-                        Some(Rail::Vgnd) => y0 = 0,
-                        Some(Rail::Vpwr) => y1 = g.row,
-                        None => {}
+                for ct in &reg.contacts {
+                    for &y in &ct.cuts {
+                        out.push(Shape { mat: Mat::DiffCut(row), net: Some(&ct.net), rect: Rect::around(ct.x_nm, y, c2, c2) });
                     }
-                    let li = Rect::new(ct.x_nm - cut2, y0, ct.x_nm + cut2, y1);
-                    put(Mat::Li, Some(&ct.net), li);
-                    if tie.is_none() {
-                        contact_li.push((&ct.net, li));
-                    }
-                    put(Mat::DiffCut(row), Some(&ct.net), Rect::new(ct.x_nm - cut2, c0, ct.x_nm + cut2, c1));
                 }
             }
         }
-
-        // Channel bars of every net first: a pin column stops short of
-        // another net's bar.
-        let mut bars: Vec<(&'a str, Rect)> = Vec::new();
-        for rt in &self.routes {
-            let Some(ch) = rt.channel else { continue };
-            let cy = g.channel_y(ch);
-            let track = rt.track.map(|t| Rect::new(g.track_x(t) - li2, cy, g.track_x(t) + li2, cy));
-            let pieces = contact_li.iter().filter(|p| p.0 == rt.net).map(|p| p.1).chain(track);
-            let Some(h) = hull(pieces) else {
-                return Err(err(format!("net {} has a channel but nothing to join", rt.net)));
-            };
-            bars.push((&rt.net, Rect::new(h.x0, cy - li2, h.x1, cy + li2)));
+        for pc in &self.poly_contacts {
+            out.push(Shape { mat: Mat::PolyCut, net: Some(&pc.net), rect: Rect::around(pc.x_nm, pc.y_nm, c2, c2) });
         }
-        let mut pins = Vec::new();
-        for rt in &self.routes {
-            let net = rt.net.as_str();
-            let mut pieces: Vec<Rect> = contact_li.iter().filter(|p| p.0 == net).map(|p| p.1).collect();
-            let tx = rt.track.map(|t| g.track_x(t));
-            let pc = pc_of(net);
-            if let Some((px, cy)) = pc {
-                put(Mat::Li, Some(net), Rect::new(px - li_hx, cy - li_hy, px + li_hx, cy + li_hy));
-                pieces.push(pin_column(g, tx.unwrap_or(px), cy, net, &bars));
-                put(Mat::PolyCut, Some(net), Rect::new(px - cut2, cy - cut2, px + cut2, cy + cut2));
-            }
-            if let Some(&(_, q)) = bars.iter().find(|b| b.0 == net) {
-                // Each piece joined to the bar by a vertical strip, and the
-                // track where no piece covers it.
-                put(Mat::Li, Some(net), q);
-                for p in &pieces {
-                    put(Mat::Li, Some(net), Rect::new(p.x0, p.y0.min(q.y0), p.x1, p.y1.max(q.y1)));
-                }
-                if let Some(x) = tx {
-                    if !pieces.iter().any(|p| p.spans_x(x - li2, x + li2)) {
-                        put(Mat::Li, Some(net), Rect::new(x - li2, q.y0, x + li2, q.y1));
-                    }
-                }
-            } else if !pieces.is_empty() || tx.is_some() {
-                // No channel: one li1 column over every piece and the track
-                // (the middle band when the track joins nothing else).
-                let (y0, y1) = hull(pieces.iter().copied()).map_or(g.middle_y(), |h| (h.y0, h.y1));
-                let track = tx.map(|x| Rect::new(x - li2, y0, x + li2, y1));
-                let h = hull(pieces.iter().copied().chain(track)).unwrap();
-                if h.x1 - h.x0 > 2 * g.li_w + g.li_space {
-                    return Err(err(format!("net {} spans {} nm of li1 without a channel", net, h.x1 - h.x0)));
-                }
-                put(Mat::Li, Some(net), h);
-            }
-            if let Some(x) = tx {
-                if self.ports.iter().any(|p| p.name == net) {
-                    let cy = pc.map(|p| p.1).or(rt.channel.map(|ch| g.channel_y(ch))).unwrap_or(g.channel_y(0));
-                    pins.push((net, Rect::new(x - li2, cy - li2, x + li2, cy + li2)));
-                }
-            }
+        for w in &self.li {
+            out.push(Shape { mat: Mat::Li, net: Some(&w.net), rect: w.rect });
         }
+        let pins = self.pins.iter().map(|p| (p.net.as_str(), p.rect)).collect();
         Ok(Shapes { shapes: out, pins })
     }
 
+    /// The rails' li1 bands (VGND at y = 0, VPWR at y = row), full width.
+    pub fn rail_bands(&self, g: &Geom) -> [(&'static str, Rect); 2] {
+        let h = g.li_w / 2;
+        [(VGND, Rect::new(0, -h, self.width_nm, h)), (VPWR, Rect::new(0, g.row - h, self.width_nm, g.row + h))]
+    }
+
     /// Spacing of the plan's li1 and poly: shapes of different nets keep
-    /// li.3 / poly.2 (apart along x or along y), every shape keeps half that
-    /// from the vertical cell edges, signal pins sit on distinct tracks.
-    /// Every violation, one line each; a plan that cannot be drawn at all
-    /// gives that one reason.
+    /// li.3 / poly.2 (apart along x or along y; the rails' li1 bands count
+    /// as VPWR and VGND), every shape keeps half that from the vertical cell
+    /// edges, every cut lies under li1 of its net. Every violation, one line
+    /// each; a plan that cannot be drawn at all gives that one reason.
     pub fn spacing_faults(&self, g: &Geom) -> Vec<String> {
         let mut bad = Vec::new();
-        let shapes = match self.shapes(g) {
+        let mut shapes = match self.shapes(g) {
             Ok(s) => s.shapes,
-            Err(e) => {
-                bad.push(e.to_string());
-                Vec::new()
-            }
+            Err(e) => return vec![e.to_string()],
         };
+        for (net, rect) in self.rail_bands(g) {
+            shapes.push(Shape { mat: Mat::Li, net: Some(net), rect });
+        }
         let wires: Vec<&Shape> = shapes.iter().filter(|s| matches!(s.mat, Mat::Li | Mat::Poly)).collect();
         for (i, a) in wires.iter().enumerate() {
             let (sp, edge) = if a.mat == Mat::Li { (g.li_space, g.li_edge) } else { (g.poly_space, g.poly_edge) };
             let (net, q) = (a.net.unwrap_or("-"), a.rect);
-            if q.x0 < edge || q.x1 > self.width_nm - edge {
+            let rail = a.mat == Mat::Li && (q.x1 - q.x0 == self.width_nm) && (net == VPWR || net == VGND);
+            if !rail && (q.x0 < edge || q.x1 > self.width_nm - edge) {
                 bad.push(format!("{:?} of {net} [{}, {}] closer than {edge} nm to the cell edge", a.mat, q.x0, q.x1));
             }
             for b in &wires[i + 1..] {
                 if b.mat != a.mat || b.net == a.net {
                     continue;
                 }
-                let (dx, dy) = q.gaps(&b.rect);
-                if dx < sp && dy < sp {
+                let (ox, oy) = q.overlaps(&b.rect);
+                if ox > -sp && oy > -sp {
                     let o = b.rect;
                     bad.push(format!(
                         "{:?} of {net} [{},{}]-[{},{}] and of {} [{},{}]-[{},{}] closer than {sp} nm",
@@ -251,44 +238,19 @@ impl Plan {
                 }
             }
         }
-        let mut tracks: Vec<(usize, &str)> = Vec::new();
-        for p in self.ports.iter().filter(|p| p.role != Role::Supply) {
-            match self.route(&p.name).and_then(|r| r.track) {
-                None => bad.push(format!("pin {} has no track", p.name)),
-                Some(t) => {
-                    if let Some((_, other)) = tracks.iter().find(|(u, _)| *u == t) {
-                        bad.push(format!("pins {} and {} share track {t}", other, p.name));
-                    }
-                    tracks.push((t, &p.name));
-                }
+        for s in shapes.iter().filter(|s| matches!(s.mat, Mat::DiffCut(_) | Mat::PolyCut)) {
+            if !self.li.iter().any(|w| Some(w.net.as_str()) == s.net && w.rect.contains(&s.rect)) {
+                bad.push(format!("{:?} of {} at ({}, {}) has no li1 of its net over it", s.mat, s.net.unwrap_or("-"), s.rect.x0, s.rect.y0));
             }
         }
         bad
     }
 }
 
-/// The pin column of a gate net on its track at `x`: li1 over the free
-/// middle band, stopped li.3 short of any other net's channel bar that
-/// crosses the track, and always covering the poly contact's pad at `cy`.
-fn pin_column(g: &Geom, x: i64, cy: i64, net: &str, bars: &[(&str, Rect)]) -> Rect {
-    let li2 = g.li_w / 2;
-    let (mut lo, mut hi) = g.middle_y();
-    for (other, q) in bars {
-        if *other != net && q.x0 < x + li2 + g.li_space && q.x1 > x - li2 - g.li_space {
-            if q.y0 >= cy {
-                hi = hi.min(q.y0 - g.li_space)
-            } else {
-                lo = lo.max(q.y1 + g.li_space)
-            }
-        }
-    }
-    Rect::new(x - li2, lo.min(cy - li2), x + li2, hi.max(cy + li2))
-}
-
 #[cfg(test)]
 mod tests {
-    use crate::samples::{inv, nand2};
-    use crate::{Geom, Mat};
+    use super::*;
+    use crate::samples::inv;
     use bract_tech::Tech;
 
     fn geom() -> Geom {
@@ -296,35 +258,52 @@ mod tests {
     }
 
     #[test]
-    fn samples_are_clean_and_drawn_whole() {
-        let g = geom();
-        for p in [inv(&g), nand2(&g)] {
-            assert_eq!(p.spacing_faults(&g), Vec::<String>::new(), "{}", p.cell);
-            let s = p.shapes(&g).unwrap();
-            let count = |m: Mat| s.shapes.iter().filter(|x| x.mat == m).count();
-            let contacts: usize = p.p_regions.iter().chain(&p.n_regions).map(|r| r.contacts.len()).sum();
-            let gates = p.gates.len();
-            assert_eq!(count(Mat::Fet(crate::Kind::N)) + count(Mat::Fet(crate::Kind::P)), 2 * gates);
-            assert_eq!(count(Mat::DiffCut(crate::Kind::N)) + count(Mat::DiffCut(crate::Kind::P)), contacts);
-            assert_eq!(s.pins.len(), p.ports.len() - 4, "one label per signal port");
-        }
+    fn near_classifies_at_the_limits() {
+        let (s, w) = (170, 170);
+        let a = Rect::new(0, 0, 170, 170);
+        // side by side: 170 apart is apart, 165 joins (a common side of 170)
+        assert_eq!(near(&a, &Rect::new(340, 0, 510, 170), s, w), Near::Apart);
+        assert_eq!(near(&a, &Rect::new(335, 0, 505, 170), s, w), Near::Join);
+        // the common side 5 nm short of li.1: a sliver, clash
+        assert_eq!(near(&a, &Rect::new(335, 5, 505, 175), s, w), Near::Clash);
+        // diagonal, closer than 170 both ways: clash; 170 one way: apart
+        assert_eq!(near(&a, &Rect::new(200, 200, 370, 370), s, w), Near::Clash);
+        assert_eq!(near(&a, &Rect::new(200, 340, 370, 510), s, w), Near::Apart);
+        // overlapping a corner by less than li.1 both ways: clash; crossing: join
+        assert_eq!(near(&a, &Rect::new(100, 100, 270, 270), s, w), Near::Clash);
+        assert_eq!(near(&a, &Rect::new(50, -100, 120, 400), s, 70), Near::Join);
     }
 
     #[test]
-    fn pin_column_stops_li3_short_of_another_nets_bar() {
-        // NAND2: A's poly contact sits on channel 1 above Y's bar on channel
-        // 0 that crosses A's track; A's pin column ends li.3 above that bar.
+    fn sample_is_clean_and_drawn_whole() {
         let g = geom();
-        let p = nand2(&g);
+        let p = inv(&g);
+        assert_eq!(p.spacing_faults(&g), Vec::<String>::new());
         let s = p.shapes(&g).unwrap();
-        let x = g.track_x(0);
-        let col = s.shapes.iter().find(|q| q.net == Some("A") && q.mat == Mat::Li && q.rect.x0 == x - g.li_w / 2).unwrap();
-        assert_eq!(col.rect.y0, g.channel_y(0) + g.li_w / 2 + g.li_space);
-        // A's poly contact moved down onto Y's channel: its pad meets the bar.
+        let count = |m: Mat| s.shapes.iter().filter(|x| x.mat == m).count();
+        let cuts: usize = p.p_regions.iter().chain(&p.n_regions).flat_map(|r| &r.contacts).map(|c| c.cuts.len()).sum();
+        assert_eq!(count(Mat::Fet(Kind::N)) + count(Mat::Fet(Kind::P)), 2);
+        assert_eq!(count(Mat::DiffCut(Kind::N)) + count(Mat::DiffCut(Kind::P)), cuts);
+        assert_eq!(s.pins.len(), 2, "one label per signal port");
+    }
+
+    #[test]
+    fn faults_are_named() {
+        let g = geom();
+        let p = inv(&g);
+        // Y's li1 moved onto A's pad
         let mut q = p.clone();
-        q.routes.iter_mut().find(|r| r.net == "A").unwrap().poly_channel = Some(0);
-        q.routes.iter_mut().find(|r| r.net == "B").unwrap().poly_channel = Some(1);
+        let a = q.li.iter().find(|w| w.net == "A").unwrap().rect;
+        q.li.push(crate::Wire { net: "Y".into(), rect: Rect::new(a.x1 + g.li_space - 5, a.y0, a.x1 + g.li_space - 5 + g.li_w, a.y1) });
         let bad = q.spacing_faults(&g);
         assert!(bad.iter().any(|b| b.starts_with("Li of") && b.contains("closer than 170 nm")), "{bad:?}");
+        // ... 170 nm away is clean
+        let mut q = p.clone();
+        q.li.push(crate::Wire { net: "Y".into(), rect: Rect::new(a.x1 + g.li_space, a.y0, a.x1 + g.li_space + g.li_w, a.y1) });
+        assert!(q.spacing_faults(&g).iter().all(|b| !b.contains("closer than 170")), "{:?}", q.spacing_faults(&g));
+        // a cut whose li1 is gone
+        let mut q = p;
+        q.li.retain(|w| w.net != "VGND");
+        assert!(q.spacing_faults(&g).iter().any(|b| b.contains("has no li1 of its net over it")));
     }
 }

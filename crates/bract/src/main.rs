@@ -1,7 +1,9 @@
 //! `bract`: transistor netlist in, Magic layout out.
 //!
 //! ```text
-//! bract cell NETLIST.spice -o DIR   DIR/<SUBCKT>.mag (parse, place, draw)
+//! bract cell NETLIST.spice -o DIR [--sites N]
+//!                                   DIR/<SUBCKT>.mag (parse, place, route,
+//!                                   draw); --sites: exactly N sites wide
 //! bract tap -o DIR                  DIR/TAP.mag
 //! bract fill -o DIR                 DIR/FILL1.mag DIR/FILL2.mag DIR/FILL4.mag
 //! bract tech --tcl                  the template as Tcl `set tech(...)` lines
@@ -16,7 +18,7 @@ use bract_tech::Tech;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: bract cell NETLIST.spice -o DIR | bract tap -o DIR | bract fill -o DIR | bract tech --tcl";
+const USAGE: &str = "usage: bract cell NETLIST.spice -o DIR [--sites N] | bract tap -o DIR | bract fill -o DIR | bract tech --tcl";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -35,22 +37,27 @@ fn main() -> ExitCode {
     }
 }
 
-/// Split `args` into positional arguments and the `-o DIR` value.
-fn parse_out(args: &[String]) -> Result<(Vec<&str>, Option<PathBuf>), String> {
+/// Split `args` into positional arguments, the `-o DIR` value and the
+/// `--sites N` value.
+fn parse_out(args: &[String]) -> Result<(Vec<&str>, Option<PathBuf>, Option<i64>), String> {
     let mut pos = Vec::new();
     let mut out = None;
+    let mut sites = None;
     let mut it = args.iter();
     while let Some(a) = it.next() {
         if a == "-o" {
             let d = it.next().ok_or_else(|| format!("bract: -o needs a folder; {USAGE}"))?;
             out = Some(PathBuf::from(d));
+        } else if a == "--sites" {
+            let n = it.next().and_then(|v| v.parse::<i64>().ok()).filter(|&n| n > 0);
+            sites = Some(n.ok_or_else(|| format!("bract: --sites needs a positive whole number; {USAGE}"))?);
         } else if a.starts_with('-') {
             return Err(format!("bract: unknown option {a}; {USAGE}"));
         } else {
             pos.push(a.as_str());
         }
     }
-    Ok((pos, out))
+    Ok((pos, out, sites))
 }
 
 fn tech() -> Result<Tech, String> {
@@ -72,8 +79,11 @@ fn run(args: &[String]) -> Result<String, String> {
             Ok(String::new())
         }
         "tap" | "fill" => {
-            let (pos, out) = parse_out(rest)?;
+            let (pos, out, sites) = parse_out(rest)?;
             let out = out.ok_or_else(|| format!("bract: {cmd} needs -o DIR"))?;
+            if sites.is_some() {
+                return Err(format!("bract: {cmd} takes no --sites; {USAGE}"));
+            }
             if !pos.is_empty() {
                 return Err(format!("bract: {cmd} takes no file; {USAGE}"));
             }
@@ -93,24 +103,28 @@ fn run(args: &[String]) -> Result<String, String> {
             Ok(format!("bract: {}", parts.join("; ")))
         }
         "cell" => {
-            let (pos, out) = parse_out(rest)?;
+            let (pos, out, sites) = parse_out(rest)?;
             let out = out.ok_or_else(|| "bract: cell needs -o DIR".to_string())?;
             let [netlist] = pos[..] else { return Err(format!("bract: cell takes one netlist; {USAGE}")) };
             let t = tech()?;
             let ckt = bract_spice::read(Path::new(netlist), &t).map_err(|e| e.to_string())?;
-            let placed = bract_place::place_with_stats(&ckt, &t, &bract_place::SolveConfig::default())
-                .map_err(|e| format!("{}: {e}", ckt.path.display()))?;
-            let (plan, stats) = (&placed.plan, &placed.stats);
+            let cfg = bract_route::SearchConfig { sites, ..Default::default() };
+            let routed = bract_route::search(&ckt, &t, &cfg).map_err(|e| format!("{}: {e}", ckt.path.display()))?;
+            let (plan, stats) = (&routed.plan, &routed.stats);
             let mag = bract_layout::draw(plan, &t).map_err(|e| e.to_string())?;
             write_all(&out, &[(format!("{}.mag", plan.cell), mag)])?;
+            let site = bract_plan::Geom::new(&t).site;
             Ok(format!(
-                "bract: {} width_um={} sites={} solver_ms={} conflicts={} candidates={}",
+                "bract: {} width_um={} sites={} solver_ms={} conflicts={} candidates={} routed={} row_bound_um={} out_af={:.1}",
                 plan.cell,
                 um(plan.width_nm),
-                placed.cost.sites,
+                routed.cost.sites,
                 stats.wall_ms,
-                stats.conflicts,
-                stats.candidates
+                stats.model.conflicts,
+                stats.candidates,
+                stats.routed,
+                um(stats.row_bound * site),
+                routed.cost.out_af
             ))
         }
         _ => Err(format!("bract: unknown command {cmd}; {USAGE}")),

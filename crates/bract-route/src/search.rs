@@ -1,0 +1,215 @@
+//! The staged search for a cell's layout (tech/TEMPLATE.md, "Objective"):
+//!
+//! 1. Every candidate order's rows give a lower bound in sites
+//!    ([`Rows::sites`]); the search starts at the least.
+//! 2. At each width, from the least up to `extra_sites` more (a count), the
+//!    orders whose bound fits are placed (each [`Spread`]) and sorted by
+//!    their output diffusion capacitance; each is routed for feasibility
+//!    alone, one z3 solver per placement, until `survivors` route or
+//!    `tries` have been posed (counts).
+//! 3. The survivors of the first width where any routes are routed again,
+//!    optimising the li1; the least (output diffusion + output li1
+//!    capacitance, total li1) wins.
+//!
+//! A netlist that routes at no width up to the limit is an error naming the
+//! cell and what blocked it.
+
+use crate::clean::finish;
+use crate::grid::Grid;
+use crate::model::{self, ModelConfig, ModelStats};
+use crate::RouteError;
+use bract_place::place::{Rows, Spread, SPREADS};
+use bract_place::rules::Rules;
+use bract_plan::{Geom, Plan, Rect};
+use bract_spice::Subckt;
+use bract_tech::Tech;
+use std::time::Instant;
+
+/// Search settings. Limits are counts, never seconds.
+#[derive(Debug, Clone, Copy)]
+pub struct SearchConfig {
+    pub model: ModelConfig,
+    /// Widths tried past the least row bound.
+    pub extra_sites: i64,
+    /// Placements that must route at one width before the search stops
+    /// trying more there.
+    pub survivors: usize,
+    /// Most placements routed for feasibility at one width.
+    pub tries: usize,
+    /// Farthest a poly contact sits from its gate along x, nm.
+    pub reach_nm: i64,
+    /// Route at exactly this many sites (None: the least that routes).
+    pub sites: Option<i64>,
+}
+
+impl Default for SearchConfig {
+    fn default() -> Self {
+        SearchConfig { model: ModelConfig::default(), extra_sites: 4, survivors: 2, tries: 400, reach_nm: 720, sites: None }
+    }
+}
+
+/// The objective, least first: width, then output capacitance (diffusion
+/// and li1), then total li1. Capacitances in aF, li1 in nm^2.
+#[derive(Debug, Clone, Copy, PartialEq, PartialOrd)]
+pub struct Cost {
+    pub sites: i64,
+    pub out_af: f64,
+    pub li_nm2: i64,
+}
+
+/// What the search did.
+#[derive(Debug, Clone, Default, PartialEq, Eq)]
+pub struct SearchStats {
+    pub wall_ms: u64,
+    pub candidates: usize,
+    /// Least row bound over the candidates, sites.
+    pub row_bound: i64,
+    /// Placements posed to z3 (feasibility and optimisation).
+    pub routed: usize,
+    pub model: ModelStats,
+}
+
+#[derive(Debug, Clone)]
+pub struct Routed {
+    pub plan: Plan,
+    pub cost: Cost,
+    pub stats: SearchStats,
+}
+
+/// Area (nm^2) and perimeter (nm) of the union of `rects`.
+pub fn union_area_perim(rects: &[Rect]) -> (i64, i64) {
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    let mut ys: Vec<i64> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+    xs.sort();
+    xs.dedup();
+    ys.sort();
+    ys.dedup();
+    if xs.len() < 2 || ys.len() < 2 {
+        return (0, 0);
+    }
+    let (nx, ny) = (xs.len() - 1, ys.len() - 1);
+    let mut cell = vec![false; nx * ny];
+    for r in rects {
+        let (i0, i1) = (xs.binary_search(&r.x0).unwrap(), xs.binary_search(&r.x1).unwrap());
+        let (j0, j1) = (ys.binary_search(&r.y0).unwrap(), ys.binary_search(&r.y1).unwrap());
+        for i in i0..i1 {
+            for j in j0..j1 {
+                cell[i * ny + j] = true;
+            }
+        }
+    }
+    let on = |i: isize, j: isize| i >= 0 && j >= 0 && (i as usize) < nx && (j as usize) < ny && cell[i as usize * ny + j as usize];
+    let (mut area, mut perim) = (0, 0);
+    for i in 0..nx {
+        for j in 0..ny {
+            if !cell[i * ny + j] {
+                continue;
+            }
+            let (w, h) = (xs[i + 1] - xs[i], ys[j + 1] - ys[j]);
+            area += w * h;
+            let (ii, jj) = (i as isize, j as isize);
+            perim += if on(ii - 1, jj) { 0 } else { h } + if on(ii + 1, jj) { 0 } else { h };
+            perim += if on(ii, jj - 1) { 0 } else { w } + if on(ii, jj + 1) { 0 } else { w };
+        }
+    }
+    (area, perim)
+}
+
+/// Output li1 capacitance of a plan, aF: the union of every output net's
+/// li1, area and edge priced by `[caps]` (Magic's li1 values).
+pub fn output_li_af(plan: &Plan, t: &Tech) -> f64 {
+    let mut af = 0.0;
+    for p in plan.ports.iter().filter(|p| p.role == bract_plan::Role::Output) {
+        let rects: Vec<Rect> = plan.li.iter().filter(|w| w.net == p.name).map(|w| w.rect).collect();
+        let (a, per) = union_area_perim(&rects);
+        af += a as f64 * 1e-6 * t.caps.li_area + per as f64 * 1e-3 * t.caps.li_perim;
+    }
+    af
+}
+
+/// Lay out one cell: the staged search of the module notes.
+pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, RouteError> {
+    let t0 = Instant::now();
+    let g = Geom::new(t);
+    let r = Rules::new(&g, t);
+    let prep = bract_place::prepare(ckt, &r)?;
+    let (nl, fingers) = (&prep.netlist, &prep.fingers);
+    let rows: Vec<Rows> = prep.candidates.iter().map(|c| Rows::new(c, nl, fingers, &g)).collect();
+    let row_bound = rows.iter().map(|x| x.sites(&g)).min().unwrap_or(1);
+    let mut stats = SearchStats { candidates: rows.len(), row_bound, ..Default::default() };
+    let cell = ckt.name.clone();
+    let (first, last) = match cfg.sites {
+        Some(s) => (s, s),
+        None => (row_bound, row_bound + cfg.extra_sites),
+    };
+    let mut why = String::from("no order fits");
+    for sites in first..=last {
+        let w = sites * g.site;
+        // Every placement that fits this width, least output diffusion first.
+        let mut pool: Vec<(i64, usize, Spread, Plan)> = Vec::new();
+        for (k, rw) in rows.iter().enumerate() {
+            if rw.sites(&g) > sites {
+                continue;
+            }
+            for s in SPREADS {
+                let Some((x, cx)) = rw.positions(w, s, &g, fingers, r.grid) else { continue };
+                let cap = rw.output_cap(nl, fingers, &r, &x, &cx);
+                let plan = rw.plan(nl, &ckt.ports, fingers, w, &x, &cx, g.contact_diff_edge());
+                if pool.iter().any(|q| q.3 == plan) {
+                    continue;
+                }
+                pool.push((cap, k, s, plan));
+            }
+        }
+        pool.sort_by_key(|q| (q.0, q.1, q.2));
+        let mut survivors: Vec<(i64, Plan, Grid)> = Vec::new();
+        for (cap, _, _, plan) in pool.into_iter().take(cfg.tries) {
+            let grid = Grid::new(&plan, &g, cfg.reach_nm);
+            stats.routed += 1;
+            let t1 = Instant::now();
+            let before = stats.model;
+            let res = model::route(&grid, &cell, false, &cfg.model, &mut stats.model);
+            if std::env::var("BRACT_DEBUG").is_ok() {
+                eprintln!("feasible {sites} sites cap {cap}: {:?} in {} ms, checks {} cuts {} elems {} conflicts {}", res.as_ref().map(|r| r.is_some()), t1.elapsed().as_millis(), stats.model.checks - before.checks, stats.model.cuts - before.cuts, grid.elems.len(), grid.conflicts.len());
+            }
+            match res {
+                Ok(Some(_)) => survivors.push((cap, plan, grid)),
+                Ok(None) => why = format!("no placement routes at {sites} sites or fewer"),
+                Err(RouteError::Unroutable { what, .. }) => why = what,
+                Err(e) => return Err(e),
+            }
+            if survivors.len() >= cfg.survivors {
+                break;
+            }
+        }
+        let mut best: Option<(Cost, Plan)> = None;
+        for (cap, plan, grid) in survivors {
+            stats.routed += 1;
+            let t1 = Instant::now();
+            let before = stats.model;
+            let res = model::route(&grid, &cell, true, &cfg.model, &mut stats.model)?;
+            if std::env::var("BRACT_DEBUG").is_ok() {
+                eprintln!("optimise {sites} sites: {} ms, checks {} cuts {}", t1.elapsed().as_millis(), stats.model.checks - before.checks, stats.model.cuts - before.cuts);
+            }
+            let Some(rt) = res else {
+                return Err(RouteError::SolverUnknown { cell, reason: "a feasible placement failed to optimise".into() });
+            };
+            let done = finish(&plan, &grid, &rt, &g);
+            let li_nm2 = union_area_perim(&done.li.iter().map(|w| w.rect).collect::<Vec<_>>()).0;
+            let cost = Cost { sites, out_af: cap as f64 / 1e6 + output_li_af(&done, t), li_nm2 };
+            if best.as_ref().is_none_or(|b| cost < b.0) {
+                best = Some((cost, done));
+            }
+        }
+        if let Some((cost, plan)) = best {
+            plan.check(&g, true).map_err(|e| RouteError::Check { cell: cell.clone(), what: e.to_string() })?;
+            let faults = plan.spacing_faults(&g);
+            if let Some(f) = faults.first() {
+                return Err(RouteError::Check { cell: cell.clone(), what: format!("{} spacing faults, first: {f}", faults.len()) });
+            }
+            stats.wall_ms = t0.elapsed().as_millis() as u64;
+            return Ok(Routed { plan, cost, stats });
+        }
+    }
+    Err(RouteError::Unroutable { cell, what: format!("does not route at {first} to {last} sites: {why}") })
+}
