@@ -1,5 +1,5 @@
 use super::*;
-use bract_plan::samples::{inv, nand2};
+use bract_plan::samples::inv;
 
 fn tech() -> Tech {
     Tech::load_default().unwrap()
@@ -44,13 +44,6 @@ fn inv_golden() {
 }
 
 #[test]
-fn nand2_golden() {
-    let t = tech();
-    let g = Geom::new(&t);
-    golden("NAND2_X1.mag", &draw(&nand2(&g), &t).unwrap());
-}
-
-#[test]
 fn inv_geometry_numbers() {
     let t = tech();
     let g = Geom::new(&t);
@@ -74,9 +67,9 @@ fn bad_plans_are_refused_with_a_reason() {
     let t = tech();
     let g = Geom::new(&t);
     let mut p = inv(&g);
-    p.routes[0].poly_channel = None;
+    p.poly_contacts.clear();
     let e = draw(&p, &t).unwrap_err().to_string();
-    assert!(e.contains("no poly contact"), "{e}");
+    assert!(e.contains("has no poly contact"), "{e}");
     let mut p = inv(&g);
     p.ports[2].name = "VDD".into();
     let e = draw(&p, &t).unwrap_err().to_string();

@@ -3,7 +3,7 @@
 //!
 //! One Boolean per (element, net it may carry). Clauses: an element carries
 //! at most one net; a link carries a net only where its nodes do; every
-//! diffusion contact has a cut, every gate a poly contact, every signal
+//! diffusion contact has a cut, every gate one poly contact, every signal
 //! port a pin element; the conflicts of the grid (one net only, or never
 //! both); a used node that carries no pin has two used links of its net
 //! and one that does has one (no dead ends: a routing with them stays one
@@ -43,11 +43,16 @@ pub struct ModelConfig {
     /// count of each.
     pub descents: usize,
     pub probe_rlimit: u32,
+    /// Most lazy rounds of one probe.
+    pub probe_rounds: usize,
+    /// z3 resource count of the tree model; a placement it cannot decide
+    /// within it is taken as not routing ([`ModelStats::undecided`]).
+    pub tree_rlimit: u32,
 }
 
 impl Default for ModelConfig {
     fn default() -> Self {
-        ModelConfig { seed: 0, rlimit: 200_000_000, lazy_rounds: 150, tree_rounds: 50, descents: 8, probe_rlimit: 20_000_000 }
+        ModelConfig { seed: 0, rlimit: 200_000_000, lazy_rounds: 150, tree_rounds: 50, descents: 6, probe_rlimit: 20_000_000, probe_rounds: 20, tree_rlimit: 20_000_000 }
     }
 }
 
@@ -57,6 +62,8 @@ pub struct ModelStats {
     pub checks: u64,
     pub conflicts: u64,
     pub cuts: u64,
+    /// Placements the tree model could not decide within its count.
+    pub undecided: u64,
 }
 
 /// A routing: the net of every element (None: unused).
@@ -68,14 +75,32 @@ pub struct Routing {
 /// Route `grid`: `Ok(None)` when it cannot be routed; with `optimise` the
 /// routing of least output li1, then least li1 in all (module notes).
 pub fn route(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
+    // A new z3 context per routing, so that nothing of an earlier one in
+    // this thread (term ids, caches) can change the answer.
+    z3::with_z3_config(&z3::Config::new(), || route_in_context(grid, cell, optimise, cfg, stats))
+}
+
+fn route_in_context(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
     for tree in [false, true] {
         let m = Model::new(grid, cell, tree, cfg)?;
         let Some(m) = m else { return Ok(None) };
         let rounds = if tree { cfg.tree_rounds } else { cfg.lazy_rounds };
-        let first = match m.settle(&[], rounds, stats)? {
-            Answer::Unsat => return Ok(None),
-            Answer::Unsettled => continue,
-            Answer::Routed(r) => r,
+        if tree {
+            // The whole tree is large: its own resource count.
+            let mut p = Params::new();
+            p.set_u32("rlimit", cfg.tree_rlimit);
+            m.solver.set_params(&p);
+        }
+        let first = match m.settle(&[], rounds, stats) {
+            Ok(Answer::Unsat) => return Ok(None),
+            Ok(Answer::Unsettled) => continue,
+            Ok(Answer::Routed(r)) => r,
+            // Undecided within the count: taken as not routing, and counted.
+            Err(RouteError::SolverUnknown { .. }) if tree => {
+                stats.undecided += 1;
+                return Ok(None);
+            }
+            Err(e) => return Err(e),
         };
         if !optimise {
             return Ok(Some(first));
@@ -96,7 +121,7 @@ pub fn route(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: 
                 }
                 let lit = Bool::new_const(format!("bound{}_{k}", level as u8));
                 m.solver.assert(&lit.implies(m.cost_below(level, bound)));
-                match m.settle(&[lit], rounds, stats) {
+                match m.settle(&[lit], cfg.probe_rounds, stats) {
                     Ok(Answer::Routed(r)) => {
                         bound = m.cost(&r, level);
                         best = r;
@@ -194,6 +219,14 @@ impl<'a> Model<'a> {
                 return Ok(false);
             }
             s.assert(&Bool::or(&opts));
+            // One poly contact per gate (two gates may share one).
+            if matches!(term.kind, crate::grid::TermKind::Gate(_)) {
+                for a in 0..opts.len() {
+                    for b in a + 1..opts.len() {
+                        s.assert(&Bool::or(&[opts[a].not(), opts[b].not()]));
+                    }
+                }
+            }
         }
         for (n, net) in grid.nets.iter().enumerate() {
             if net.pin {

@@ -166,13 +166,7 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
         for (cap, _, _, plan) in pool.into_iter().take(cfg.tries) {
             let grid = Grid::new(&plan, &g, cfg.reach_nm);
             stats.routed += 1;
-            let t1 = Instant::now();
-            let before = stats.model;
-            let res = model::route(&grid, &cell, false, &cfg.model, &mut stats.model);
-            if std::env::var("BRACT_DEBUG").is_ok() {
-                eprintln!("feasible {sites} sites cap {cap}: {:?} in {} ms, checks {} cuts {} elems {} conflicts {}", res.as_ref().map(|r| r.is_some()), t1.elapsed().as_millis(), stats.model.checks - before.checks, stats.model.cuts - before.cuts, grid.elems.len(), grid.conflicts.len());
-            }
-            match res {
+            match model::route(&grid, &cell, false, &cfg.model, &mut stats.model) {
                 Ok(Some(_)) => survivors.push((cap, plan, grid)),
                 Ok(None) => why = format!("no placement routes at {sites} sites or fewer"),
                 Err(RouteError::Unroutable { what, .. }) => why = what,
@@ -185,13 +179,7 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
         let mut best: Option<(Cost, Plan)> = None;
         for (cap, plan, grid) in survivors {
             stats.routed += 1;
-            let t1 = Instant::now();
-            let before = stats.model;
-            let res = model::route(&grid, &cell, true, &cfg.model, &mut stats.model)?;
-            if std::env::var("BRACT_DEBUG").is_ok() {
-                eprintln!("optimise {sites} sites: {} ms, checks {} cuts {}", t1.elapsed().as_millis(), stats.model.checks - before.checks, stats.model.cuts - before.cuts);
-            }
-            let Some(rt) = res else {
+            let Some(rt) = model::route(&grid, &cell, true, &cfg.model, &mut stats.model)? else {
                 return Err(RouteError::SolverUnknown { cell, reason: "a feasible placement failed to optimise".into() });
             };
             let done = finish(&plan, &grid, &rt, &g);
@@ -211,5 +199,5 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
             return Ok(Routed { plan, cost, stats });
         }
     }
-    Err(RouteError::Unroutable { cell, what: format!("does not route at {first} to {last} sites: {why}") })
+    Err(RouteError::Unroutable { cell, what: format!("tried {first} to {last} sites: {why}") })
 }

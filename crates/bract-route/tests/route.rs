@@ -1,0 +1,92 @@
+//! The router on real netlists: the result, its determinism, its checks and
+//! its typed refusals.
+
+use bract_plan::{Geom, Rect, Wire};
+use bract_route::{search, RouteError, SearchConfig};
+use bract_tech::Tech;
+use std::path::Path;
+
+fn tech() -> Tech {
+    Tech::load_default().unwrap()
+}
+
+fn read(rel: &str) -> bract_spice::Subckt {
+    let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").join(rel);
+    bract_spice::read(&p, &tech()).unwrap()
+}
+
+#[test]
+fn inv_x1_is_two_sites_clean_and_deterministic() {
+    let t = tech();
+    let g = Geom::new(&t);
+    let a = search(&read("cells/INV_X1.spice"), &t, &SearchConfig::default()).unwrap();
+    let p = &a.plan;
+    assert_eq!(p.width_nm, 2 * g.site);
+    assert_eq!((a.cost.sites, a.stats.row_bound), (2, 2));
+    assert_eq!(p.gates.len(), 1);
+    assert_eq!(p.ports.iter().map(|q| q.name.as_str()).collect::<Vec<_>>(), ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]);
+    p.check(&g, true).unwrap();
+    assert!(p.spacing_faults(&g).is_empty());
+    assert_eq!(p.pins.len(), 2);
+    // every contact has a cut, every gate a poly contact, no met1 anywhere
+    assert!(p.p_regions.iter().chain(&p.n_regions).flat_map(|r| &r.contacts).all(|c| !c.cuts.is_empty()));
+    assert_eq!(p.poly_contacts.len(), 1);
+    assert_eq!(p.poly_contacts[0].gates, [0]);
+    let b = search(&read("cells/INV_X1.spice"), &t, &SearchConfig::default()).unwrap();
+    assert_eq!(a.plan, b.plan, "same input, same plan");
+    assert_eq!(a.stats.model.conflicts, b.stats.model.conflicts, "same solver work");
+}
+
+#[test]
+fn the_independent_check_catches_damage() {
+    let t = tech();
+    let g = Geom::new(&t);
+    let p = search(&read("cells/NAND2_X1.spice"), &t, &SearchConfig::default()).unwrap().plan;
+    // An li1 square of Y put 5 nm inside li.3 of one of A's shapes: caught;
+    // at li.3 exactly: clean.
+    let a = p.li.iter().find(|w| w.net == "A").unwrap().rect;
+    for (gap, caught) in [(g.li_space - 5, true), (g.li_space, false)] {
+        let mut q = p.clone();
+        let x0 = a.x1 + gap;
+        q.li.push(Wire { net: "Y".into(), rect: Rect::new(x0, a.y0, x0 + g.li_w, a.y0 + g.li_w) });
+        let bad = q.spacing_faults(&g);
+        let hit = bad.iter().any(|b| b.starts_with("Li of") && b.contains("closer than 170 nm") && b.contains(" A ") && b.contains(" Y "));
+        assert_eq!(hit, caught, "gap {gap}: {bad:?}");
+    }
+    // A poly contact moved onto the other gate's stripe.
+    let mut q = p.clone();
+    let other = q.gates.iter().find(|gt| gt.net != q.poly_contacts[0].net).unwrap().x_nm;
+    q.poly_contacts[0].x_nm = other;
+    assert!(q.spacing_faults(&g).iter().any(|b| b.starts_with("Poly of")), "{:?}", q.spacing_faults(&g));
+}
+
+#[test]
+fn refusals_are_typed_and_name_the_cell() {
+    let t = tech();
+    // Too narrow: one site is below INV_X1's rows.
+    let e = search(&read("cells/INV_X1.spice"), &t, &SearchConfig { sites: Some(1), ..Default::default() }).unwrap_err();
+    assert!(matches!(e, RouteError::Unroutable { .. }), "{e}");
+    assert!(e.to_string().starts_with("INV_X1: does not route: tried 1 to 1 sites"), "{e}");
+    // Just inside: two sites route.
+    assert!(search(&read("cells/INV_X1.spice"), &t, &SearchConfig { sites: Some(2), ..Default::default() }).is_ok());
+    // A z3 resource count of 1 gives up, typed.
+    let mut cfg = SearchConfig::default();
+    cfg.model.rlimit = 1;
+    let e = search(&read("cells/INV_X1.spice"), &t, &cfg).unwrap_err();
+    assert!(matches!(e, RouteError::SolverUnknown { .. }), "{e}");
+}
+
+#[test]
+fn unequal_fingers_and_longer_gates_route_cleanly() {
+    let t = tech();
+    let g = Geom::new(&t);
+    let p = search(&read("tests/cases/place/NAND2_UNEQUAL.spice"), &t, &SearchConfig::default()).unwrap().plan;
+    p.check(&g, true).unwrap();
+    assert!(p.spacing_faults(&g).is_empty());
+    let mut c = read("cells/INV_X1.spice");
+    c.devices.iter_mut().find(|d| d.kind == bract_spice::Kind::N).unwrap().l_nm = 250;
+    let p = search(&c, &t, &SearchConfig::default()).unwrap().plan;
+    p.check(&g, true).unwrap();
+    assert_eq!(p.gates[0].n.as_ref().unwrap().l_nm, 250);
+    assert!(p.spacing_faults(&g).is_empty());
+}
