@@ -22,9 +22,10 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.545 1.535 0.875 1.705 ;
-        RECT 0.635 1.165 0.805 1.535 ;
-        RECT 0.635 1.705 0.805 1.785 ;
+        RECT 0.530 1.535 0.860 1.705 ;
+        RECT 0.610 1.705 0.780 2.145 ;
+        RECT 0.610 2.145 0.805 2.315 ;
+        RECT 0.635 2.315 0.805 2.655 ;
     END
   END A
   PIN Y
@@ -32,7 +33,12 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 0.290 0.350 3.020 ;
+        RECT 0.105 2.145 0.435 2.315 ;
+        RECT 0.185 1.195 0.355 2.145 ;
+        RECT 0.185 2.315 0.355 3.075 ;
+        RECT 0.355 1.195 0.805 1.365 ;
+        RECT 0.530 0.675 0.860 0.845 ;
+        RECT 0.635 0.845 0.805 1.195 ;
     END
   END Y
   PIN VPWR
@@ -73,8 +79,12 @@ MACRO INV_X1
     LAYER li1 ;
       RECT 0.000 -0.085 0.960 0.085 ;
       RECT 0.000 3.245 0.960 3.415 ;
-      RECT 0.615 0.085 0.785 0.960 ;
-      RECT 0.615 2.010 0.785 3.245 ;
+      RECT 0.100 0.335 0.775 0.505 ;
+      RECT 0.155 0.085 0.325 0.335 ;
+      RECT 0.155 0.505 0.325 0.845 ;
+      RECT 0.525 2.825 0.855 2.995 ;
+      RECT 0.605 0.085 0.775 0.335 ;
+      RECT 0.635 2.995 0.805 3.245 ;
   END
 END INV_X1
 
@@ -90,8 +100,8 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 1.535 0.415 1.705 ;
-        RECT 0.155 1.705 0.325 1.785 ;
+        RECT 0.120 1.535 0.450 1.705 ;
+        RECT 0.155 1.705 0.325 2.315 ;
     END
   END A
   PIN B
@@ -99,9 +109,8 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.025 1.535 1.355 1.705 ;
-        RECT 1.115 1.165 1.285 1.535 ;
-        RECT 1.115 1.705 1.285 1.785 ;
+        RECT 0.980 1.535 1.310 1.705 ;
+        RECT 1.115 1.705 1.285 2.315 ;
     END
   END B
   PIN Y
@@ -109,9 +118,14 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.210 0.290 0.380 1.365 ;
-        RECT 0.380 1.195 0.805 1.365 ;
-        RECT 0.635 1.365 0.805 3.020 ;
+        RECT 0.120 0.335 0.800 0.505 ;
+        RECT 0.550 2.145 0.880 2.315 ;
+        RECT 0.550 2.825 0.880 2.995 ;
+        RECT 0.630 0.505 0.800 0.845 ;
+        RECT 0.630 1.535 0.800 2.145 ;
+        RECT 0.630 2.315 0.800 2.825 ;
+        RECT 0.635 0.845 0.800 1.535 ;
+        RECT 0.800 0.675 0.805 1.705 ;
     END
   END Y
   PIN VPWR
@@ -152,9 +166,18 @@ MACRO NAND2_X1
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.175 2.010 0.345 3.245 ;
-      RECT 1.055 2.010 1.225 3.245 ;
-      RECT 1.060 0.085 1.230 0.960 ;
+      RECT 0.125 2.485 0.455 2.655 ;
+      RECT 0.200 0.675 0.375 1.365 ;
+      RECT 0.200 2.825 0.375 3.075 ;
+      RECT 0.200 3.075 0.370 3.245 ;
+      RECT 0.205 2.655 0.375 2.825 ;
+      RECT 0.980 2.485 1.310 2.655 ;
+      RECT 0.985 0.335 1.315 0.505 ;
+      RECT 0.985 0.675 1.315 0.845 ;
+      RECT 1.060 0.085 1.285 0.335 ;
+      RECT 1.060 0.505 1.285 0.675 ;
+      RECT 1.060 0.845 1.285 1.365 ;
+      RECT 1.065 2.655 1.235 3.245 ;
   END
 END NAND2_X1
 
@@ -162,7 +185,7 @@ MACRO AOI21_X1
   CLASS CORE ;
   FOREIGN AOI21_X1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.880 BY 3.330 ;
+  SIZE 2.400 BY 3.330 ;
   SYMMETRY X Y ;
   SITE bract_site ;
   PIN A1
@@ -170,8 +193,10 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035 1.195 1.365 1.365 ;
-        RECT 1.115 1.165 1.285 1.195 ;
+        RECT 0.155 1.535 0.215 2.315 ;
+        RECT 0.215 1.195 1.165 1.365 ;
+        RECT 0.215 1.365 0.385 2.315 ;
+        RECT 1.165 1.115 1.335 1.445 ;
     END
   END A1
   PIN A2
@@ -179,8 +204,10 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 1.195 0.415 1.365 ;
-        RECT 0.155 1.165 0.325 1.195 ;
+        RECT 0.560 1.535 0.890 1.705 ;
+        RECT 0.635 1.705 0.805 2.315 ;
+        RECT 0.805 2.145 1.590 2.315 ;
+        RECT 1.590 2.145 1.765 2.655 ;
     END
   END A2
   PIN B1
@@ -188,9 +215,8 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.465 1.535 2.795 1.705 ;
-        RECT 2.555 1.165 2.725 1.535 ;
-        RECT 2.555 1.705 2.725 1.785 ;
+        RECT 1.940 1.195 2.270 1.365 ;
+        RECT 2.015 0.675 2.245 1.195 ;
     END
   END B1
   PIN Y
@@ -198,9 +224,14 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.700 0.290 1.870 1.365 ;
-        RECT 1.870 1.195 2.295 1.365 ;
-        RECT 2.125 1.365 2.295 3.020 ;
+        RECT 1.510 0.675 1.840 0.845 ;
+        RECT 1.595 0.845 1.765 1.705 ;
+        RECT 1.765 1.535 2.245 1.705 ;
+        RECT 1.935 2.145 2.265 2.315 ;
+        RECT 1.935 2.485 2.265 2.655 ;
+        RECT 2.015 2.655 2.245 2.995 ;
+        RECT 2.075 1.705 2.245 2.145 ;
+        RECT 2.075 2.315 2.245 2.485 ;
     END
   END Y
   PIN VPWR
@@ -209,7 +240,7 @@ MACRO AOI21_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.090 2.880 3.570 ;
+        RECT 0.000 3.090 2.400 3.570 ;
     END
   END VPWR
   PIN VGND
@@ -218,7 +249,7 @@ MACRO AOI21_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 2.880 0.240 ;
+        RECT 0.000 -0.240 2.400 0.240 ;
     END
   END VGND
   PIN VPB
@@ -226,7 +257,7 @@ MACRO AOI21_X1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.180 1.500 3.060 3.330 ;
+        RECT -0.180 1.500 2.580 3.330 ;
     END
   END VPB
   PIN VNB
@@ -234,19 +265,23 @@ MACRO AOI21_X1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.880 1.500 ;
+        RECT 0.000 0.000 2.400 1.500 ;
     END
   END VNB
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 2.880 0.085 ;
-      RECT 0.000 3.245 2.880 3.415 ;
-      RECT 0.225 0.085 0.395 0.960 ;
-      RECT 0.230 1.535 1.705 1.705 ;
-      RECT 0.230 1.705 0.400 3.020 ;
-      RECT 1.275 2.010 1.445 3.245 ;
-      RECT 1.705 1.535 1.875 3.020 ;
-      RECT 2.535 0.085 2.705 0.960 ;
+      RECT 0.000 -0.085 2.400 0.085 ;
+      RECT 0.000 3.245 2.400 3.415 ;
+      RECT 0.130 0.675 1.160 0.845 ;
+      RECT 0.135 2.485 1.415 2.655 ;
+      RECT 0.215 2.655 0.385 3.245 ;
+      RECT 0.425 0.085 0.595 0.505 ;
+      RECT 0.555 2.825 1.840 2.995 ;
+      RECT 0.595 0.335 0.890 0.505 ;
+      RECT 1.080 0.335 1.410 0.505 ;
+      RECT 1.160 0.505 1.330 0.925 ;
+      RECT 1.805 0.085 1.975 0.505 ;
+      RECT 1.975 0.335 2.270 0.505 ;
   END
 END AOI21_X1
 
@@ -254,7 +289,7 @@ MACRO OAI21_X1
   CLASS CORE ;
   FOREIGN OAI21_X1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.880 BY 3.330 ;
+  SIZE 2.400 BY 3.330 ;
   SYMMETRY X Y ;
   SITE bract_site ;
   PIN A1
@@ -262,8 +297,8 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.085 1.535 0.415 1.705 ;
-        RECT 0.155 1.705 0.325 1.785 ;
+        RECT 0.555 1.535 0.885 1.705 ;
+        RECT 0.635 1.195 0.805 1.535 ;
     END
   END A1
   PIN A2
@@ -271,8 +306,8 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035 1.535 1.365 1.705 ;
-        RECT 1.115 1.705 1.285 1.785 ;
+        RECT 1.080 1.535 1.410 1.705 ;
+        RECT 1.115 1.195 1.330 1.535 ;
     END
   END A2
   PIN B1
@@ -280,9 +315,8 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.465 1.535 2.795 1.705 ;
-        RECT 2.555 1.165 2.725 1.535 ;
-        RECT 2.555 1.705 2.725 1.785 ;
+        RECT 1.935 1.535 2.265 1.705 ;
+        RECT 2.075 1.705 2.245 2.315 ;
     END
   END B1
   PIN Y
@@ -290,9 +324,13 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.675 1.535 1.845 3.020 ;
-        RECT 1.845 1.535 2.270 1.705 ;
-        RECT 2.100 0.290 2.270 1.535 ;
+        RECT 1.510 2.485 1.840 2.655 ;
+        RECT 1.590 1.535 1.765 1.705 ;
+        RECT 1.590 1.705 1.760 2.485 ;
+        RECT 1.595 1.195 1.765 1.535 ;
+        RECT 1.765 1.195 2.190 1.365 ;
+        RECT 1.940 0.335 2.270 0.505 ;
+        RECT 2.020 0.505 2.190 1.195 ;
     END
   END Y
   PIN VPWR
@@ -301,7 +339,7 @@ MACRO OAI21_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.090 2.880 3.570 ;
+        RECT 0.000 3.090 2.400 3.570 ;
     END
   END VPWR
   PIN VGND
@@ -310,7 +348,7 @@ MACRO OAI21_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 2.880 0.240 ;
+        RECT 0.000 -0.240 2.400 0.240 ;
     END
   END VGND
   PIN VPB
@@ -318,7 +356,7 @@ MACRO OAI21_X1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.180 1.500 3.060 3.330 ;
+        RECT -0.180 1.500 2.580 3.330 ;
     END
   END VPB
   PIN VNB
@@ -326,19 +364,32 @@ MACRO OAI21_X1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.880 1.500 ;
+        RECT 0.000 0.000 2.400 1.500 ;
     END
   END VNB
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 2.880 0.085 ;
-      RECT 0.000 3.245 2.880 3.415 ;
-      RECT 0.175 0.290 0.345 1.195 ;
-      RECT 0.175 1.195 1.670 1.365 ;
-      RECT 0.175 2.010 0.345 3.245 ;
-      RECT 1.240 0.085 1.410 0.960 ;
-      RECT 1.670 0.290 1.840 1.365 ;
-      RECT 2.535 2.010 2.705 3.245 ;
+      RECT 0.000 -0.085 2.400 0.085 ;
+      RECT 0.000 3.245 2.400 3.415 ;
+      RECT 0.130 0.335 0.460 0.505 ;
+      RECT 0.135 2.145 1.330 2.315 ;
+      RECT 0.135 2.485 1.115 2.655 ;
+      RECT 0.135 2.825 0.810 2.995 ;
+      RECT 0.155 0.085 0.325 0.335 ;
+      RECT 0.155 0.675 0.385 1.705 ;
+      RECT 0.155 2.315 0.810 2.485 ;
+      RECT 0.155 2.995 0.805 3.245 ;
+      RECT 0.215 1.705 0.385 2.145 ;
+      RECT 0.425 2.655 0.810 2.825 ;
+      RECT 0.560 0.675 1.840 0.845 ;
+      RECT 0.640 0.255 0.810 0.675 ;
+      RECT 1.080 0.335 1.765 0.505 ;
+      RECT 1.115 2.485 1.330 2.825 ;
+      RECT 1.115 2.825 2.265 2.995 ;
+      RECT 1.160 2.315 1.330 2.485 ;
+      RECT 1.160 2.995 2.190 3.245 ;
+      RECT 1.375 0.085 1.765 0.335 ;
+      RECT 2.015 2.485 2.245 2.825 ;
   END
 END OAI21_X1
 

@@ -41,7 +41,7 @@ module INV_X1 (
   not g0 (Y, A);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0748974, 0.0385109);
+    (A => Y) = (0.0814963, 0.0410211);
   endspecify
 endmodule
 `endcelldefine

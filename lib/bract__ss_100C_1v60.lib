@@ -142,14 +142,14 @@ library ("bract__ss_100C_1v60") {
 
   cell ("INV_X1") {
     area : 3.1968;
-    cell_leakage_power : 1.43096;
+    cell_leakage_power : 1.430924;
     leakage_power () {
       when : "!A";
-      value : 0.02956912;
+      value : 0.02956874;
     }
     leakage_power () {
       when : "A";
-      value : 2.83235;
+      value : 2.832279;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -175,9 +175,9 @@ library ("bract__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003024058;
-      rise_capacitance : 0.003024152;
-      fall_capacitance : 0.003023963;
+      capacitance : 0.003255626;
+      rise_capacitance : 0.003255778;
+      fall_capacitance : 0.003255474;
       max_transition : 2.2;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__ss_100C_1v60") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02899656, 0.03427924, 0.04732011, 0.0786752, 0.1572857, 0.34757, 0.8432886", \
-            "0.0362001, 0.0413191, 0.0542409, 0.085729, 0.1646044, 0.3551298, 0.8509214", \
-            "0.0517499, 0.0583422, 0.0718485, 0.1029865, 0.1819327, 0.3726754, 0.868685", \
-            "0.072862, 0.083358, 0.1052088, 0.1446209, 0.2232072, 0.4138327, 0.909854", \
-            "0.10095, 0.116583, 0.150164, 0.212291, 0.317417, 0.508183, 1.003677", \
-            "0.143156, 0.164809, 0.212677, 0.305965, 0.471288, 0.726644, 1.222077", \
-            "0.214892, 0.244387, 0.310106, 0.441703, 0.689579, 1.094713, 1.745848"\
+            "0.03355403, 0.03965728, 0.05465907, 0.0905976, 0.1805105, 0.3981712, 0.964987", \
+            "0.0403054, 0.046224, 0.0611201, 0.0972597, 0.1875523, 0.4054678, 0.972334", \
+            "0.0564602, 0.0634224, 0.0780203, 0.1138008, 0.2042345, 0.4224494, 0.98957", \
+            "0.0788182, 0.0897831, 0.1127698, 0.1545879, 0.2442423, 0.4624173, 1.029843", \
+            "0.108523, 0.124818, 0.159936, 0.225417, 0.337398, 0.55424, 1.121116", \
+            "0.153221, 0.175674, 0.225558, 0.323394, 0.497882, 0.770194, 1.334039", \
+            "0.229736, 0.260169, 0.328274, 0.465467, 0.725698, 1.153809, 1.848867"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02390106, 0.03094706, 0.0491137, 0.09456198, 0.2107604, 0.4935815, 1.231005", \
-            "0.0243993, 0.0309368, 0.0491028, 0.0945696, 0.2107447, 0.493645, 1.23091", \
-            "0.0349606, 0.0394369, 0.0533285, 0.0947325, 0.21073, 0.4936543, 1.231", \
-            "0.0563905, 0.0637305, 0.079001, 0.1105733, 0.2124183, 0.49366, 1.23123", \
-            "0.088571, 0.100469, 0.124995, 0.168358, 0.250723, 0.497686, 1.231054", \
-            "0.140349, 0.157968, 0.196287, 0.266896, 0.38304, 0.585171, 1.23687", \
-            "0.238729, 0.262372, 0.315955, 0.42307, 0.613523, 0.898906, 1.430473"\
+            "0.02841667, 0.03643325, 0.05710783, 0.1088051, 0.2409294, 0.5625769, 1.401227", \
+            "0.0283954, 0.0364131, 0.0570972, 0.1087961, 0.2409245, 0.5625315, 1.400964", \
+            "0.0377072, 0.0432858, 0.0600063, 0.108816, 0.2409184, 0.5625718, 1.400996", \
+            "0.0604624, 0.0683711, 0.0847962, 0.1219378, 0.2414505, 0.5626125, 1.401141", \
+            "0.093564, 0.106093, 0.132162, 0.179141, 0.274694, 0.564185, 1.401152", \
+            "0.146321, 0.164793, 0.205087, 0.280132, 0.405745, 0.640325, 1.40274", \
+            "0.245574, 0.270245, 0.326341, 0.43923, 0.641623, 0.950165, 1.568779"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02012491, 0.0230675, 0.03027482, 0.04761787, 0.091213, 0.1969449, 0.4723919", \
-            "0.0267533, 0.0298778, 0.0371257, 0.0546171, 0.0983619, 0.2041572, 0.4796348", \
-            "0.0362793, 0.0412874, 0.0518042, 0.0711593, 0.1150333, 0.2209411, 0.4964518", \
-            "0.0480426, 0.055692, 0.0719303, 0.1020152, 0.1541169, 0.2600376, 0.5355948", \
-            "0.060415, 0.071921, 0.096385, 0.142156, 0.222145, 0.348872, 0.624125", \
-            "0.068082, 0.085374, 0.122243, 0.19133, 0.313081, 0.50741, 0.829428", \
-            "0.055055, 0.080819, 0.136257, 0.241038, 0.426586, 0.72512, 1.221521"\
+            "0.02175387, 0.02484679, 0.03240012, 0.05051695, 0.0960069, 0.2062818, 0.4935522", \
+            "0.0284527, 0.0315374, 0.0391684, 0.0574642, 0.1031201, 0.2134835, 0.5007903", \
+            "0.038392, 0.0434489, 0.0540988, 0.0738745, 0.1196966, 0.2301978, 0.5175771", \
+            "0.0506491, 0.058369, 0.0748323, 0.1054154, 0.1585682, 0.2691216, 0.556571", \
+            "0.063636, 0.075234, 0.100005, 0.146517, 0.228025, 0.357567, 0.644784", \
+            "0.071923, 0.089377, 0.126705, 0.196917, 0.320914, 0.519186, 0.849277", \
+            "0.05884, 0.084936, 0.14121, 0.24781, 0.436831, 0.74132, 1.24804"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01206286, 0.01564122, 0.02482419, 0.04779725, 0.1065174, 0.2495563, 0.6224063", \
-            "0.0141646, 0.0170174, 0.0251751, 0.0477902, 0.106532, 0.2495571, 0.6224583", \
-            "0.0226487, 0.0260128, 0.0332319, 0.0511893, 0.1065139, 0.2495505, 0.6224702", \
-            "0.0370882, 0.0420484, 0.0526662, 0.0729433, 0.1172257, 0.2496409, 0.6224468", \
-            "0.062715, 0.069924, 0.085318, 0.114642, 0.16787, 0.275128, 0.62245", \
-            "0.111223, 0.121885, 0.144424, 0.186869, 0.263887, 0.392775, 0.675055", \
-            "0.208288, 0.224377, 0.25855, 0.322052, 0.434663, 0.622591, 0.951933"\
+            "0.01311276, 0.01686679, 0.02653029, 0.05072902, 0.1125952, 0.263295, 0.6561843", \
+            "0.0147525, 0.0178659, 0.026667, 0.0507287, 0.1126038, 0.2632856, 0.6561558", \
+            "0.0233499, 0.0267962, 0.03416, 0.0536, 0.1126039, 0.2632511, 0.656152", \
+            "0.0380606, 0.0430852, 0.0539239, 0.0749024, 0.1222738, 0.2632934, 0.6561538", \
+            "0.064175, 0.071454, 0.087091, 0.117081, 0.172197, 0.286808, 0.656171", \
+            "0.113535, 0.1243, 0.147144, 0.190367, 0.269272, 0.402813, 0.704677", \
+            "0.211888, 0.228205, 0.262902, 0.327482, 0.442336, 0.635115, 0.97682"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__ss_100C_1v60") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.006916527, 0.007009179, 0.007154403, 0.007298393, 0.007392274, 0.007440096, 0.007469126", \
-            "0.006764494, 0.006831731, 0.006965773, 0.007149103, 0.007307783, 0.007398852, 0.00744961", \
-            "0.006740893, 0.006765929, 0.006833052, 0.006976182, 0.007170127, 0.007323818, 0.007417248", \
-            "0.00698216, 0.006962551, 0.00693967, 0.006948462, 0.007051447, 0.007214772, 0.007354489", \
-            "0.007825179, 0.00774787, 0.007608344, 0.007419409, 0.007248688, 0.007222156, 0.007311635", \
-            "0.01016031, 0.009987363, 0.009661781, 0.009163561, 0.008524657, 0.007925768, 0.007580064", \
-            "0.01632242, 0.01599417, 0.01534019, 0.01429069, 0.01283086, 0.01113255, 0.009429498"\
+            "0.007379186, 0.007482296, 0.007641624, 0.007796731, 0.007897098, 0.007946168, 0.007973803", \
+            "0.007203439, 0.007280778, 0.007432641, 0.007635665, 0.007807823, 0.007905421, 0.007956367", \
+            "0.00715779, 0.007189549, 0.007272208, 0.007439435, 0.007656841, 0.007821877, 0.007919687", \
+            "0.007375149, 0.007360518, 0.00734824, 0.007377365, 0.007511957, 0.007701442, 0.007856451", \
+            "0.008175313, 0.008104226, 0.007975763, 0.007804671, 0.007663745, 0.007675489, 0.007798084", \
+            "0.01041395, 0.01025137, 0.009943299, 0.009470316, 0.00886496, 0.008310517, 0.008018848", \
+            "0.01635008, 0.01603533, 0.01540908, 0.01440332, 0.01299956, 0.01136558, 0.009750068"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.0008297135, -0.0007510751, -0.0006403477, -0.0005443462, -0.000487963, -0.0004625916, -0.0004519067", \
-            "-0.001047569, -0.0009601054, -0.0008126102, -0.0006529875, -0.0005414476, -0.0004862624, -0.0004616149", \
-            "-0.00122421, -0.001159477, -0.001023145, -0.0008240199, -0.0006410327, -0.0005339767, -0.0004816574", \
-            "-0.001171649, -0.001164723, -0.001118031, -0.0009825691, -0.0007769976, -0.0006113014, -0.0005165252", \
-            "-0.0005068021, -0.0005959625, -0.0007293889, -0.0008287365, -0.0007931265, -0.000661103, -0.000545623", \
-            "0.001707963, 0.001477373, 0.001042072, 0.0004415502, -0.00009861729, -0.0003561375, -0.0004166009", \
-            "0.007811412, 0.007400681, 0.006547374, 0.005108023, 0.003231898, 0.001634125, 0.0006228637"\
+            "-0.0009349489, -0.0008482719, -0.0007267704, -0.0006230229, -0.0005632185, -0.0005363495, -0.0005248091", \
+            "-0.001171013, -0.001073441, -0.0009099053, -0.0007350529, -0.0006148882, -0.0005562697, -0.0005300471", \
+            "-0.001380572, -0.001304414, -0.001147195, -0.0009227232, -0.0007211776, -0.0006052519, -0.0005491771", \
+            "-0.00136886, -0.001351828, -0.001284067, -0.00111545, -0.000876529, -0.0006910709, -0.0005868641", \
+            "-0.0007553477, -0.0008342271, -0.0009478301, -0.001013996, -0.0009326182, -0.0007626303, -0.0006254325", \
+            "0.001363238, 0.001146141, 0.000736032, 0.0001743845, -0.0003107536, -0.0005087068, -0.0005229567", \
+            "0.00725116, 0.006859392, 0.006043356, 0.004663594, 0.0028688, 0.001362561, 0.0004412416"\
           );
         }
       }

@@ -142,14 +142,14 @@ library ("bract__tt_025C_0v30") {
 
   cell ("INV_X1") {
     area : 3.1968;
-    cell_leakage_power : 0.0007879241;
+    cell_leakage_power : 0.0007879167;
     leakage_power () {
       when : "!A";
-      value : 0.00017825;
+      value : 0.0001782362;
     }
     leakage_power () {
       when : "A";
-      value : 0.001397598;
+      value : 0.001397597;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -175,9 +175,9 @@ library ("bract__tt_025C_0v30") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002339235;
-      rise_capacitance : 0.00233919;
-      fall_capacitance : 0.00233928;
+      capacitance : 0.002570739;
+      rise_capacitance : 0.002570726;
+      fall_capacitance : 0.002570753;
       max_transition : 60000.0;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__tt_025C_0v30") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "370.5363, 434.8696, 599.126, 1008.161, 2051.369, 4591.44, 11209.69", \
-            "531.564, 595.698, 759.81, 1168.748, 2212.019, 4751.439, 11374.29", \
-            "898.433, 993.169, 1174.437, 1581.455, 2624.343, 5162.99, 11785.56", \
-            "1334.539, 1555.74, 1975.9, 2630.36, 3694.37, 6229.39, 12848.82", \
-            "1359.88, 1829.79, 2753.83, 4234.62, 6292.27, 9008.47, 15615.14", \
-            "-460.68, 415.33, 2218.54, 5301.61, 9856.37, 15468.49, 22813.3", \
-            "-7841.9, -6410.4, -3333.1, 2334.7, 11493.1, 23700.3, 39200.0"\
+            "387.4667, 452.0562, 616.506, 1026.037, 2069.827, 4609.89, 11233.02", \
+            "548.33, 612.624, 777.264, 1186.56, 2230.24, 4770.757, 11392.77", \
+            "923.357, 1014.836, 1191.847, 1599.567, 2642.11, 5182.268, 11803.9", \
+            "1383.11, 1597.57, 2008.33, 2651.22, 3712.25, 6246.84, 12867.16", \
+            "1447.38, 1905.27, 2810.54, 4274.29, 6316.76, 9025.97, 15632.84", \
+            "-323.06, 537.45, 2317.15, 5377.84, 9901.62, 15494.62, 22828.7", \
+            "-7646.5, -6231.4, -3185.5, 2448.3, 11570.0, 23749.7, 39228.1"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "306.8099, 397.5338, 630.8485, 1214.261, 2704.992, 6335.201, 15799.19", \
-            "316.171, 399.609, 630.9, 1214.206, 2704.979, 6334.031, 15798.48", \
-            "551.985, 586.777, 729.158, 1224.326, 2704.953, 6334.964, 15797.92", \
-            "1338.344, 1399.01, 1503.978, 1709.04, 2795.8, 6333.92, 15800.16", \
-            "3044.35, 3217.38, 3511.14, 3893.71, 4353.17, 6710.68, 15798.29", \
-            "6343.09, 6800.78, 7647.68, 8801.27, 10048.82, 11196.83, 16928.14", \
-            "12630.8, 13577.5, 15485.6, 18521.7, 22305.3, 25820.8, 28962.6"\
+            "315.7441, 406.5046, 639.8415, 1223.195, 2713.812, 6344.555, 15810.96", \
+            "321.118, 406.756, 639.878, 1223.271, 2713.923, 6344.294, 15810.62", \
+            "540.29, 578.996, 728.015, 1230.914, 2714.049, 6344.605, 15806.74", \
+            "1323.907, 1383.567, 1488.465, 1700.28, 2799.65, 6344.4, 15806.96", \
+            "3041.75, 3208.22, 3496.14, 3874.72, 4339.33, 6712.66, 15809.45", \
+            "6379.55, 6826.95, 7651.19, 8790.36, 10030.66, 11181.53, 16936.57", \
+            "12722.8, 13656.9, 15545.3, 18549.6, 22296.0, 25804.2, 28945.4"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "993.121, 1209.063, 1756.842, 3108.825, 6551.154, 14922.04, 36744.05", \
-            "1168.092, 1385.125, 1936.598, 3295.813, 6739.061, 15113.42, 36927.93", \
-            "1654.104, 1868.73, 2418.569, 3780.321, 7229.85, 15606.04, 37426.2", \
-            "2963.77, 3172.45, 3712.11, 5063.79, 8514.61, 16905.06, 38702.44", \
-            "5927.1, 6331.72, 7105.43, 8465.96, 11888.72, 20254.45, 42061.75", \
-            "11724.65, 12540.15, 14185.56, 16874.9, 20741.51, 29041.81, 50810.3", \
-            "23843.6, 25266.7, 28257.7, 33587.6, 41738.6, 51964.4, 73534.6"\
+            "1045.774, 1263.706, 1813.329, 3167.743, 6608.42, 14971.35, 36800.8", \
+            "1216.25, 1435.308, 1989.303, 3350.423, 6797.647, 15171.46, 36967.29", \
+            "1697.924, 1914.285, 2467.168, 3831.216, 7288.67, 15661.16, 37481.28", \
+            "3004.76, 3214.45, 3756.1, 5112.08, 8567.44, 16948.8, 38747.12", \
+            "6002.49, 6396.52, 7152.95, 8508.19, 11932.8, 20317.23, 42120.04", \
+            "11852.98, 12655.43, 14274.33, 16935.54, 20785.09, 29092.74, 50840.2", \
+            "24039.2, 25442.9, 28400.6, 33684.1, 41805.8, 52007.3, 73594.9"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "995.0, 1288.818, 2044.033, 3932.516, 8757.156, 20499.39, 51133.01", \
-            "995.13, 1288.827, 2044.258, 3932.47, 8757.408, 20499.43, 51105.56", \
-            "995.015, 1288.826, 2044.088, 3932.44, 8757.465, 20503.58, 51118.63", \
-            "1172.96, 1389.53, 2054.7, 3932.39, 8757.22, 20502.79, 51117.05", \
-            "2499.83, 2600.35, 2869.7, 4164.41, 8758.82, 20504.5, 51116.16", \
-            "5518.63, 5857.3, 6428.44, 7100.54, 9767.62, 20508.88, 51108.77", \
-            "11373.5, 12159.0, 13672.7, 15911.2, 18231.5, 23862.6, 51139.0"\
+            "1024.033, 1317.897, 2073.119, 3961.528, 8786.545, 20529.48, 51154.46", \
+            "1024.119, 1317.889, 2073.092, 3961.504, 8786.584, 20533.35, 51137.14", \
+            "1024.129, 1317.969, 2073.301, 3961.48, 8787.63, 20529.24, 51134.0", \
+            "1178.38, 1401.72, 2079.12, 3961.71, 8786.14, 20532.33, 51135.9", \
+            "2484.38, 2581.89, 2863.42, 4177.9, 8787.41, 20531.18, 51145.95", \
+            "5536.86, 5862.22, 6419.21, 7083.04, 9774.5, 20537.51, 51144.3", \
+            "11446.4, 12216.4, 13700.9, 15905.9, 18211.1, 23876.7, 51170.1"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__tt_025C_0v30") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.0002074541, 0.0002076246, 0.0002076991, 0.0002073434, 0.0002059389, 0.0002019246, 0.0001905355", \
-            "0.0002058663, 0.0002062484, 0.0002066178, 0.000206526, 0.0002052828, 0.0002013511, 0.0001898982", \
-            "0.0002036869, 0.0002040874, 0.0002046228, 0.0002047883, 0.0002037357, 0.0001999461, 0.0001886663", \
-            "0.0002038497, 0.00020344, 0.0002028657, 0.000202094, 0.000200642, 0.0001965911, 0.000185227", \
-            "0.0002162592, 0.0002137337, 0.0002092524, 0.0002033231, 0.0001970097, 0.0001902718, 0.0001771062", \
-            "0.0002671864, 0.0002610838, 0.0002491011, 0.0002304168, 0.0002072937, 0.0001851918, 0.0001629303", \
-            "0.0004244054, 0.0004131595, 0.0003896908, 0.0003489749, 0.0002893158, 0.0002218344, 0.0001545309"\
+            "0.0002249184, 0.0002251453, 0.0002252892, 0.0002249851, 0.0002236265, 0.0002197042, 0.0002086208", \
+            "0.000223067, 0.0002235595, 0.0002240715, 0.0002241013, 0.0002229493, 0.000219116, 0.0002079837", \
+            "0.0002204518, 0.000221018, 0.0002217994, 0.0002221995, 0.0002213353, 0.0002176366, 0.0002062614", \
+            "0.0002200586, 0.000219834, 0.000219555, 0.0002191832, 0.0002180381, 0.0002142865, 0.0002026971", \
+            "0.0002318519, 0.0002294966, 0.0002253212, 0.0002198588, 0.0002140607, 0.0002076778, 0.0001948849", \
+            "0.0002821884, 0.0002762563, 0.0002645614, 0.0002463015, 0.0002237743, 0.0002021356, 0.0001805442", \
+            "0.0004387565, 0.0004276971, 0.0004045532, 0.0003642597, 0.0003051713, 0.0002382938, 0.0001716097"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.00001146748, -0.00001038623, -0.000008928368, -0.00000768743, -0.000007021428, -0.000006969166, -0.000007630403", \
-            "-0.00001546597, -0.00001411089, -0.0000119276, -0.000009607195, -0.000008022681, -0.000007455777, -0.000007879718", \
-            "-0.00001875999, -0.00001773969, -0.00001574478, -0.00001286194, -0.00001009656, -0.000008576887, -0.000008451163", \
-            "-0.00001792757, -0.00001781273, -0.0000172716, -0.00001576828, -0.0000131529, -0.00001072682, -0.00000975111", \
-            "-0.000004614717, -0.000006088626, -0.000008524202, -0.00001142267, -0.00001310875, -0.00001276638, -0.00001184849", \
-            "0.00004571095, 0.00004107814, 0.00003258039, 0.00002063579, 0.000006717265, -0.000004431534, -0.00001083101", \
-            "0.0002013474, 0.0001913577, 0.0001715239, 0.0001400331, 0.00009944388, 0.00005688113, 0.00001897807"\
+            "-0.0000172073, -0.00001589012, -0.00001410789, -0.00001258194, -0.00001174718, -0.00001162571, -0.0000122426", \
+            "-0.00002204057, -0.00002039162, -0.00001773246, -0.00001489932, -0.00001294277, -0.00001218897, -0.00001255047", \
+            "-0.00002617959, -0.00002489782, -0.00002241509, -0.00001885739, -0.00001543854, -0.00001352119, -0.0000131932", \
+            "-0.0000260466, -0.00002573218, -0.00002479969, -0.0000226664, -0.00001924403, -0.00001613305, -0.00001471902", \
+            "-0.00001331906, -0.00001463546, -0.00001677298, -0.00001917641, -0.00002013495, -0.00001892398, -0.00001725713", \
+            "0.00003640321, 0.00003194211, 0.00002372714, 0.0000121994, -0.000001152434, -0.00001152749, -0.00001705726", \
+            "0.0001912833, 0.0001815181, 0.0001620218, 0.0001309633, 0.00009091105, 0.00004889645, 0.00001182676"\
           );
         }
       }

@@ -142,14 +142,14 @@ library ("bract__tt_025C_1v80") {
 
   cell ("INV_X1") {
     area : 3.1968;
-    cell_leakage_power : 0.266794;
+    cell_leakage_power : 0.2667924;
     leakage_power () {
       when : "!A";
-      value : 0.00676398;
+      value : 0.006763522;
     }
     leakage_power () {
       when : "A";
-      value : 0.5268239;
+      value : 0.5268213;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -175,9 +175,9 @@ library ("bract__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003064188;
-      rise_capacitance : 0.003064223;
-      fall_capacitance : 0.003064152;
+      capacitance : 0.003295767;
+      rise_capacitance : 0.003295898;
+      fall_capacitance : 0.003295635;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__tt_025C_1v80") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02127167, 0.02552289, 0.03599371, 0.0610683, 0.1236842, 0.2750383, 0.6691966", \
-            "0.02595375, 0.03001576, 0.04030975, 0.0654398, 0.1282964, 0.2798665, 0.6741402", \
-            "0.0367228, 0.0416362, 0.0518528, 0.0765532, 0.139377, 0.2911746, 0.685618", \
-            "0.0521885, 0.0594806, 0.0748974, 0.1033447, 0.1653241, 0.3168816, 0.71139", \
-            "0.0786855, 0.088805, 0.1111724, 0.1541896, 0.2300765, 0.38004, 0.77374", \
-            "0.129247, 0.142471, 0.17216, 0.232554, 0.345997, 0.530604, 0.920745", \
-            "0.231077, 0.248577, 0.287764, 0.367434, 0.524849, 0.799705, 1.267286"\
+            "0.02519244, 0.03021639, 0.0425303, 0.07186185, 0.1449541, 0.3216328, 0.7816055", \
+            "0.02949844, 0.03430877, 0.0464468, 0.0759072, 0.149346, 0.3262812, 0.7863401", \
+            "0.0407434, 0.045878, 0.0574503, 0.0864681, 0.1599642, 0.3372324, 0.797503", \
+            "0.0571538, 0.064944, 0.0814963, 0.1124323, 0.1850413, 0.362127, 0.822683", \
+            "0.0849, 0.0957357, 0.1197345, 0.1660266, 0.2483449, 0.423588, 0.883419", \
+            "0.137682, 0.151695, 0.183392, 0.248306, 0.370569, 0.571202, 1.026866", \
+            "0.244066, 0.262494, 0.303929, 0.388843, 0.558099, 0.854615, 1.366428"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01815792, 0.02381247, 0.03836739, 0.0747636, 0.1677608, 0.394196, 0.9845457", \
-            "0.01834913, 0.02378796, 0.03835981, 0.07475423, 0.1677651, 0.3941656, 0.9844943", \
-            "0.0251976, 0.0290801, 0.0407604, 0.0747634, 0.1677469, 0.3941154, 0.9844673", \
-            "0.0384398, 0.0442974, 0.0564702, 0.0834377, 0.1681362, 0.3942001, 0.984406", \
-            "0.0580183, 0.0668543, 0.0857922, 0.120473, 0.1903975, 0.3953759, 0.984371", \
-            "0.092643, 0.103943, 0.130127, 0.182678, 0.275028, 0.446908, 0.986007", \
-            "0.163827, 0.177302, 0.209268, 0.278526, 0.416403, 0.640402, 1.093095"\
+            "0.02217167, 0.02873837, 0.04564723, 0.08789954, 0.1958452, 0.458673, 1.144014", \
+            "0.02214838, 0.02872391, 0.04564136, 0.08791335, 0.1958828, 0.4586704, 1.144006", \
+            "0.0278783, 0.0327663, 0.0470566, 0.087903, 0.1958631, 0.4586322, 1.143992", \
+            "0.0422864, 0.0487405, 0.0614806, 0.0944891, 0.195879, 0.4586376, 1.143927", \
+            "0.0623443, 0.0719471, 0.0925621, 0.1308304, 0.2138612, 0.4587401, 1.143797", \
+            "0.097049, 0.109344, 0.137852, 0.195115, 0.296666, 0.500875, 1.144022", \
+            "0.167958, 0.182522, 0.217122, 0.292517, 0.442846, 0.689246, 1.229558"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01309933, 0.01510674, 0.02001882, 0.03183458, 0.06155789, 0.1336571, 0.3214819", \
-            "0.01670117, 0.01904931, 0.02400303, 0.03589928, 0.0657012, 0.1378424, 0.3256879", \
-            "0.0202658, 0.0239112, 0.0315336, 0.0455206, 0.0753669, 0.1475586, 0.335427", \
-            "0.0216137, 0.0270111, 0.0385109, 0.0599168, 0.0971687, 0.1694066, 0.3572699", \
-            "0.015981, 0.0239097, 0.0408852, 0.0730679, 0.1302566, 0.2217859, 0.409683", \
-            "-0.009685, 0.001858, 0.02669, 0.07399, 0.159247, 0.298629, 0.531831", \
-            "-0.085603, -0.069251, -0.033591, 0.035162, 0.160109, 0.367039, 0.720369"\
+            "0.01439132, 0.01652848, 0.02173524, 0.0342189, 0.06558877, 0.1416479, 0.3397946", \
+            "0.01814357, 0.02043512, 0.02566836, 0.03825482, 0.0697156, 0.1458263, 0.3439922", \
+            "0.0220728, 0.0257667, 0.0335217, 0.0477851, 0.0793247, 0.1555043, 0.3537044", \
+            "0.0237777, 0.029274, 0.0410211, 0.0629078, 0.1010783, 0.1772425, 0.3754578", \
+            "0.0185287, 0.026601, 0.0439518, 0.0769498, 0.1356167, 0.2296077, 0.427643", \
+            "-0.007004, 0.004804, 0.030262, 0.07882, 0.166412, 0.309581, 0.549319", \
+            "-0.08392, -0.067063, -0.030301, 0.040558, 0.169189, 0.382008, 0.745189"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.00782649, 0.01025295, 0.01647392, 0.03199614, 0.07165593, 0.1682152, 0.4200009", \
-            "0.00982871, 0.01165536, 0.0169867, 0.03198138, 0.07165596, 0.1682274, 0.4199943", \
-            "0.0157187, 0.0181811, 0.0235197, 0.0353243, 0.0717488, 0.1682188, 0.4199819", \
-            "0.0253035, 0.0288825, 0.0365558, 0.0511403, 0.0810158, 0.1686291, 0.4200099", \
-            "0.043524, 0.0486311, 0.0596006, 0.0807772, 0.1194168, 0.19174, 0.4206086", \
-            "0.078857, 0.086191, 0.101888, 0.131885, 0.187438, 0.281397, 0.470665", \
-            "0.15036, 0.160489, 0.182887, 0.225995, 0.304569, 0.439083, 0.6776"\
+            "0.00868311, 0.0112642, 0.01790882, 0.03452161, 0.07698453, 0.1803874, 0.4500052", \
+            "0.01024107, 0.01230288, 0.01818775, 0.03451343, 0.07698658, 0.1803967, 0.4499977", \
+            "0.0162821, 0.0188307, 0.0244087, 0.0373358, 0.0769863, 0.1803994, 0.450008", \
+            "0.0260605, 0.0297197, 0.0376224, 0.0528776, 0.0853822, 0.1805698, 0.4500073", \
+            "0.0446345, 0.0498502, 0.0610976, 0.0829375, 0.1233043, 0.2019227, 0.4502252", \
+            "0.080488, 0.088013, 0.104129, 0.13495, 0.19232, 0.290549, 0.496434", \
+            "0.152314, 0.162893, 0.186111, 0.230567, 0.311458, 0.450457, 0.700321"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__tt_025C_1v80") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.00848854, 0.008623181, 0.008843567, 0.009071868, 0.009223978, 0.009294852, 0.009321361", \
-            "0.00830913, 0.008392839, 0.00857155, 0.008837885, 0.009084602, 0.009228394, 0.009292721", \
-            "0.008360612, 0.008378207, 0.008441994, 0.008611166, 0.008878331, 0.009104833, 0.009236335", \
-            "0.008867831, 0.008819361, 0.008744582, 0.008691415, 0.008767961, 0.008966473, 0.009149654", \
-            "0.01050973, 0.01036787, 0.01011023, 0.009736222, 0.009330018, 0.009124647, 0.00914059", \
-            "0.01492247, 0.01461302, 0.01404141, 0.01317695, 0.0120108, 0.01078147, 0.009886485", \
-            "0.02596288, 0.02541767, 0.02430867, 0.02252568, 0.02009389, 0.01712029, 0.01386336"\
+            "0.009070915, 0.009222746, 0.009465518, 0.009708847, 0.009867144, 0.009941427, 0.009966972", \
+            "0.008853083, 0.00895333, 0.009161389, 0.009459006, 0.009723395, 0.009871838, 0.009938693", \
+            "0.008864318, 0.008893343, 0.008982207, 0.009191715, 0.009498404, 0.009743974, 0.009879967", \
+            "0.009315901, 0.009276671, 0.009220876, 0.009205509, 0.009337112, 0.009580127, 0.009785546", \
+            "0.01083559, 0.01070846, 0.01047492, 0.01013652, 0.009792646, 0.009663188, 0.009742823", \
+            "0.01495237, 0.01466843, 0.01414343, 0.01334038, 0.01224776, 0.01112971, 0.01036398", \
+            "0.02532351, 0.02480393, 0.02375764, 0.02209367, 0.01980791, 0.01699295, 0.01396556"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.001208159, -0.001115691, -0.0009896292, -0.0008844684, -0.000824434, -0.0007976784, -0.0007861598", \
-            "-0.001450763, -0.001348047, -0.001178958, -0.001001949, -0.00088163, -0.0008230081, -0.0007965876", \
-            "-0.001640384, -0.001565232, -0.001407421, -0.001184044, -0.0009860358, -0.000872655, -0.0008175362", \
-            "-0.001475811, -0.001497174, -0.001471138, -0.001330385, -0.001113226, -0.0009443895, -0.0008497663", \
-            "-0.0001188487, -0.000333884, -0.0006814176, -0.0009840437, -0.001041801, -0.0009496484, -0.0008580462", \
-            "0.004161416, 0.003710874, 0.00281853, 0.001482588, 0.0002357535, -0.000358823, -0.0005895216", \
-            "0.01514003, 0.01443521, 0.01291941, 0.01020146, 0.006322745, 0.00296471, 0.001094536"\
+            "-0.001323281, -0.001220614, -0.001081625, -0.0009678199, -0.000904193, -0.0008755263, -0.0008629845", \
+            "-0.001579519, -0.001464393, -0.00127653, -0.001082728, -0.0009536379, -0.0008916417, -0.0008634589", \
+            "-0.001808772, -0.001717788, -0.001533033, -0.00128004, -0.00106201, -0.0009396071, -0.0008807062", \
+            "-0.001719769, -0.001719978, -0.001656556, -0.001467831, -0.001209946, -0.001019306, -0.0009147534", \
+            "-0.0005017585, -0.0006911055, -0.000988779, -0.001217065, -0.001198144, -0.001053964, -0.0009351677", \
+            "0.003490391, 0.003074026, 0.002249272, 0.001023062, -0.00007900623, -0.0005537822, -0.0007105325", \
+            "0.01382209, 0.01316045, 0.01173773, 0.009186948, 0.005560547, 0.002486427, 0.0008215467"\
           );
         }
       }

@@ -52,7 +52,7 @@ pub struct ModelConfig {
 
 impl Default for ModelConfig {
     fn default() -> Self {
-        ModelConfig { seed: 0, rlimit: 200_000_000, lazy_rounds: 150, tree_rounds: 50, descents: 6, probe_rlimit: 20_000_000, probe_rounds: 20, tree_rlimit: 20_000_000 }
+        ModelConfig { seed: 0, rlimit: 200_000_000, lazy_rounds: 80, tree_rounds: 50, descents: 6, probe_rlimit: 20_000_000, probe_rounds: 20, tree_rlimit: 20_000_000 }
     }
 }
 

@@ -44,7 +44,7 @@ pub struct SearchConfig {
 
 impl Default for SearchConfig {
     fn default() -> Self {
-        SearchConfig { model: ModelConfig::default(), extra_sites: 4, survivors: 2, tries: 400, reach_nm: 720, sites: None }
+        SearchConfig { model: ModelConfig::default(), extra_sites: 3, survivors: 2, tries: 24, reach_nm: 720, sites: None }
     }
 }
 
