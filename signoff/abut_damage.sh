@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
-# abut_damage.sh [CASE...] : template cases for the mixed abutment array, from
-# tests/cases/signoff/abut_tech_cases.txt (`case rule value pass|fail`). Per case, under $OUT/<case>:
+# abut_damage.sh [CASE...] : damage cases for the mixed abutment array, from
+# tests/cases/signoff/abut_tech_cases.txt (`case rule value pass|fail`). A rule `li1-left` is a
+# layout case: the first logic cell's leftmost li1 (not a rail band) extended to VALUE um from the
+# cell's left edge, the template unchanged. Otherwise, per case, under $OUT/<case>:
 #   tech.toml   a copy of tech/sky130_hs.toml with the one rule changed (checked: every other
 #               value equal, the rule equal to the value);
 #   mag/        the first logic cell, TAP and the fills regenerated from it by
@@ -31,7 +33,32 @@ good=0 bad=0
 runcase() {  # name rule value expect
   local n=$1 rule=$2 val=$3 want=$4 d=$OUT/$1
   rm -rf "$d"; mkdir -p "$d/mag"
-  "$PY" - "$root/tech/sky130_hs.toml" "$d/tech.toml" "$rule" "$val" <<'PY' || { echo "FAIL abut-damage $n: template copy"; bad=$((bad + 1)); return; }
+  if [ "$rule" = li1-left ]; then
+    cp "$root/tech/sky130_hs.toml" "$d/tech.toml"
+    for job in "cell $root/cells/$C.spice" tap fill; do
+      "$BRACT" $job -o "$d/mag" >>"$d/bract.log" 2>&1 || { echo "FAIL abut-damage $n: bract $job"; bad=$((bad + 1)); return; }
+    done
+    "$PY" - "$d/mag/$C.mag" "$val" "$d/tech.toml" <<'PY' || { echo "FAIL abut-damage $n: li1 edit"; bad=$((bad + 1)); return; }
+import re, sys, tomllib
+path, val, techf = sys.argv[1], float(sys.argv[2]), sys.argv[3]
+t = tomllib.load(open(techf, "rb"))
+upu, row = t["process"]["magic_units_per_um"], t["template"]["row"]
+lines = open(path).read().split("\n")
+sec, best = None, None
+for i, l in enumerate(lines):
+    if l.startswith("<< "):
+        sec = l
+    elif sec == "<< locali >>" and l.startswith("rect "):
+        x0, y0, x1, y1 = map(int, l.split()[1:])
+        if y0 > 0 and y1 < round(row * upu) and (best is None or x0 < best[1]):
+            best = (i, x0, y0, x1, y1)
+i, x0, y0, x1, y1 = best
+lines[i] = f"rect {round(val * upu)} {y0} {x1} {y1}"
+open(path, "w").write("\n".join(lines))
+print(f"  li1 rect at x0={x0 / upu} um moved to x0={val} um from the left edge")
+PY
+  else
+    "$PY" - "$root/tech/sky130_hs.toml" "$d/tech.toml" "$rule" "$val" <<'PY' || { echo "FAIL abut-damage $n: template copy"; bad=$((bad + 1)); return; }
 import re, sys, tomllib
 src, dst, rule, val = sys.argv[1:5]
 text = open(src).read()
@@ -46,16 +73,19 @@ a["rules"][rule] = float(val)
 assert a == b, "the copy differs from the template in more than the one rule"
 print(f"  template copy {dst}: {rule} {old} -> {val}")
 PY
-  for job in "cell $root/cells/$C.spice" tap fill; do
-    BRACT_TECH=$d/tech.toml "$BRACT" $job -o "$d/mag" >>"$d/bract.log" 2>&1 \
-      || { sed "s|^|  $n: |" "$d/bract.log"; echo "FAIL abut-damage $n: bract $job refused the template"; bad=$((bad + 1)); return; }
-  done
-  sed "s|^|  $n: |" "$d/bract.log"
+    for job in "cell $root/cells/$C.spice" tap fill; do
+      BRACT_TECH=$d/tech.toml "$BRACT" $job -o "$d/mag" >>"$d/bract.log" 2>&1 \
+        || { sed "s|^|  $n: |" "$d/bract.log"; echo "FAIL abut-damage $n: bract $job refused the template"; bad=$((bad + 1)); return; }
+    done
+    sed "s|^|  $n: |" "$d/bract.log"
+  fi
   local log=$d/abut.out
   BRACT_TECH=$d/tech.toml "$here/abut.sh" "$d/mag" "$d/abut" "$TAPCELL" "$C" "$FILLS" >"$log" 2>&1; local rc=$?
   grep -E '^(ABUT_PAIRS|ARRAY|DRC_RULE|DRC_AT|DRC_COUNT|KDRC_RULE |KDRC_COUNT|PASS|FAIL|BRACT_ERROR)' "$log" | head -20 | sed "s|^|  $n: |"
   if ! grep -q '^ABUT_DONE' "$log"; then echo "ABUT_WRONG $n: the mixed array was not built"; bad=$((bad + 1)); return; fi
-  local re=${rule//./\\.}
+  # A layout case is judged on li.3, the rule its edit breaks.
+  local judged=$rule; [ "$rule" = li1-left ] && judged=li.3
+  local re=${judged//./\\.}
   if [ "$want" = fail ]; then
     local m k
     m=$(grep -E -m1 "^DRC_RULE [0-9]+ .*\($re\)" "$log")
@@ -63,7 +93,7 @@ PY
     if [ $rc -ne 0 ] && [ -n "$m" ] && [ -n "$k" ]; then
       echo "ABUT_CAUGHT $n: Magic: $m; KLayout: $k"; good=$((good + 1))
     else
-      echo "ABUT_MISSED $n: exit $rc, Magic ${m:-without $rule}, KLayout ${k:-without $rule}"; bad=$((bad + 1))
+      echo "ABUT_MISSED $n: exit $rc, Magic ${m:-without $judged}, KLayout ${k:-without $judged}"; bad=$((bad + 1))
     fi
   else
     if [ $rc -eq 0 ]; then echo "ABUT_PASS $n: both DRCs zero"; good=$((good + 1))

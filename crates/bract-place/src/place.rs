@@ -289,8 +289,10 @@ mod tests {
         c.sort();
         assert_eq!(c, vec![265, 270, 690, 695]);
         assert!(rows.positions(945, Spread::Packed, &g, &f, 5).is_none());
-        // Output ends at their least extent, as the rules price them.
-        let (ep, en) = (r.end_extent(Kind::P), r.end_extent(Kind::N));
+        // Output ends at their least extent (gate to contact, less half the
+        // gate, plus the contact's diffusion enclosure), as the rules price them.
+        let end = |row: Kind| g.gate_contact(row) - g.l / 2 + g.contact_diff_edge();
+        let (ep, en) = (end(Kind::P), end(Kind::N));
         let want = r.diff_cap(Kind::P, ep, 1120, 1120) + r.diff_cap(Kind::N, en, 740, 740);
         assert_eq!(rows.output_cap(&nl, &f, &r, &x, &cx), want);
     }

@@ -164,11 +164,6 @@ impl Geom {
         self.gate_contact(Kind::N).max(self.gate_contact(Kind::P))
     }
 
-    /// Min centre distance of two gates with a contact column between them
-    /// (contacted poly pitch).
-    pub fn gate_gate_contacted(&self) -> i64 {
-        2 * self.gate_contact_both()
-    }
 
     /// Min centre distance of two gates with shared, uncontacted diffusion
     /// between them, or any two stripes (L + poly.2).
@@ -182,16 +177,7 @@ impl Geom {
         self.cut / 2 + self.diff_enc
     }
 
-    /// Gate centre to the diffusion end past it, uncontacted (L/2 + poly.7).
-    pub fn gate_diff_end(&self) -> i64 {
-        self.l / 2 + self.diff_ext
-    }
 
-    /// Min x of the first contact column centre (and max distance of the
-    /// last one from the right edge): diffusion edge margin + enclosure.
-    pub fn contact_edge(&self) -> i64 {
-        self.diff_edge + self.contact_diff_edge()
-    }
 
     /// x of li1 vertical track `i`.
     pub fn track_x(&self, i: usize) -> i64 {
@@ -208,21 +194,7 @@ impl Geom {
         enc.max(width).max(0)
     }
 
-    /// x of the poly contact of a net pinned on track `i`: the track's x,
-    /// moved inward just enough that the contact's li1 pad (li.5 overhang
-    /// along x, so the pad is only li.1 tall and fits a channel) keeps li.3/2
-    /// from the cell edge. Two poly contacts on adjacent tracks need
-    /// different channels (their pads would be closer than li.3).
-    pub fn pc_x(&self, i: usize, width: i64) -> i64 {
-        let m = self.pc_x_margin();
-        self.track_x(i).clamp(m, width - m)
-    }
 
-    /// Least distance of a poly contact centre from a vertical cell edge:
-    /// li.3/2 plus the half length of its li1 pad.
-    pub fn pc_x_margin(&self) -> i64 {
-        self.li_edge + self.li_pad_half().0
-    }
 
     /// Half extents (x, y) of a poly contact's li1 pad: the cut with li.5
     /// along x only, so the pad is li.1 tall and fits a channel.
@@ -401,11 +373,6 @@ impl Geom {
         self.li_enc - self.diff_enc_y
     }
 
-    /// Highest N and lowest P contact li1 edge, on the widest fingers.
-    pub fn contact_li_band(&self) -> (i64, i64) {
-        let over = self.contact_li_overhang();
-        (self.n_diff_top_max() + over, self.p_diff_bot_min() - over)
-    }
 
     /// Distance from an N diffusion edge to the nearest channel centre: a
     /// channel's li1 keeps li.3 from contact li1 (which overhangs the
@@ -454,12 +421,6 @@ impl Geom {
         lo + off + i as i64 * self.channel_pitch()
     }
 
-    /// The li1 band free for pins between the rows: above the highest N
-    /// contact li1 and below the lowest P contact li1 (li.3 clear).
-    pub fn middle_y(&self) -> (i64, i64) {
-        let (n, p) = self.contact_li_band();
-        (n + self.li_space, p - self.li_space)
-    }
 
     /// NPC band: every channel's poly contact enclosed by npc.4.
     pub fn npc_y(&self) -> (i64, i64) {
@@ -481,10 +442,10 @@ mod tests {
         let g = geom();
         // TOOL-NOTES (measured by drawing): contacted poly pitch 0.43,
         // uncontacted 0.36, one contacted transistor across 0.68.
-        assert_eq!(g.gate_gate_contacted(), 430);
+        assert_eq!(2 * g.gate_contact_both(), 430);
         assert_eq!(g.gate_gate_bare(), 360);
         // One contacted transistor across, diffusion edge to edge.
-        assert_eq!(2 * g.contact_diff_edge() + g.gate_gate_contacted(), 680);
+        assert_eq!(2 * g.contact_diff_edge() + 2 * g.gate_contact_both(), 680);
         assert_eq!(g.gate_contact(Kind::N), 215);
         assert_eq!(g.gate_contact(Kind::P), 210);
         assert_eq!(g.diff_edge, 135);
@@ -494,9 +455,6 @@ mod tests {
         assert_eq!(g.track_x(1), 720);
         assert_eq!(g.tracks(960), 2);
         assert_eq!(g.nwell_overhang(), 180);
-        assert_eq!(g.pc_x(0, 960), 250);
-        assert_eq!(g.pc_x(1, 960), 710);
-        assert_eq!(g.pc_x(1, 1440), 720);
     }
 
     #[test]
@@ -515,8 +473,12 @@ mod tests {
         assert_eq!(g.channels(), 2);
         assert_eq!((g.channel_y(0), g.channel_y(1)), (1280, 1620));
         assert_eq!(g.npc_y(), (1095, 1805));
-        assert_eq!(g.middle_y(), (1165, 1785));
-        assert_eq!(g.contact_li_band(), (995, 1955));
+        assert_eq!(g.levels(), vec![420, 760, 1280, 1620, 2230, 2570, 2910]);
+        assert_eq!(g.cut_levels(Kind::N, g.w_min), vec![420]);
+        assert_eq!(g.cut_levels(Kind::P, 1120), vec![2230, 2570, 2910]);
+        assert_eq!(g.pin_ys(), vec![555, 925, 1295, 1665, 2035, 2405, 2775]);
+        assert_eq!(g.pin_xs(960), vec![240, 720]);
+        assert_eq!(g.gate_contact_l(Kind::N, 250), 265);
     }
 
     /// Every template choice keeps the rules it is bound by.

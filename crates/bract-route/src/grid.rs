@@ -133,7 +133,7 @@ impl Grid {
         // Nets: signal ports first (their order), then the other nets in
         // the order the plan names them, VPWR and VGND last.
         let mut nets: Vec<Net> = Vec::new();
-        let mut add = |name: &str, nets: &mut Vec<Net>| {
+        let add = |name: &str, nets: &mut Vec<Net>| {
             if !nets.iter().any(|n| n.name == name) {
                 let role = plan.ports.iter().find(|p| p.name == name).map(|p| p.role);
                 nets.push(Net { name: name.into(), pin: matches!(role, Some(Role::Input | Role::Output)), output: role == Some(Role::Output) });

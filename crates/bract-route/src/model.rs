@@ -83,7 +83,6 @@ pub fn route(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: 
 fn route_in_context(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
     for tree in [false, true] {
         let m = Model::new(grid, cell, tree, cfg)?;
-        let Some(m) = m else { return Ok(None) };
         let rounds = if tree { cfg.tree_rounds } else { cfg.lazy_rounds };
         if tree {
             // The whole tree is large: its own resource count.
@@ -158,9 +157,8 @@ impl<'a> Model<'a> {
         self.grid.elems[e].nets.iter().position(|&m| m == n).map(|k| &self.u[e][k])
     }
 
-    /// The model of the module notes; `None` when a terminal or pin has no
-    /// element at all (unroutable before any solving).
-    fn new(grid: &'a Grid, cell: &'a str, tree: bool, cfg: &ModelConfig) -> Result<Option<Model<'a>>, RouteError> {
+    /// The model of the module notes.
+    fn new(grid: &'a Grid, cell: &'a str, tree: bool, cfg: &ModelConfig) -> Result<Model<'a>, RouteError> {
         crate::seed(cfg.seed);
         let mut p = Params::new();
         p.set_u32("rlimit", cfg.rlimit);
@@ -183,14 +181,13 @@ impl<'a> Model<'a> {
             }
         }).collect();
         let m = Model { grid, cell, solver, u, used };
-        if !m.pose(tree)? {
-            return Ok(None);
-        }
-        Ok(Some(m))
+        m.pose(tree)?;
+        Ok(m)
     }
 
-    /// Pose every clause; false when some terminal or pin has no element.
-    fn pose(&self, tree: bool) -> Result<bool, RouteError> {
+    /// Pose every clause; unroutable when some terminal or pin has no
+    /// element at all.
+    fn pose(&self, tree: bool) -> Result<(), RouteError> {
         let (grid, s) = (self.grid, &self.solver);
         let u = &self.u;
         // Links use their nodes.
@@ -216,7 +213,8 @@ impl<'a> Model<'a> {
             }
             let opts: Vec<Bool> = grid.elems.iter().enumerate().filter(|(_, el)| el.b == Some(Vertex::Term(t))).filter_map(|(e, _)| self.var(e, term.net).cloned()).collect();
             if opts.is_empty() {
-                return Ok(false);
+                let what = format!("{} of {} has no cut or poly contact position", term_name(grid, t), grid.nets[term.net].name);
+                return Err(RouteError::Unroutable { cell: self.cell.into(), what });
             }
             s.assert(&Bool::or(&opts));
             // One poly contact per gate (two gates may share one).
@@ -232,7 +230,7 @@ impl<'a> Model<'a> {
             if net.pin {
                 let opts: Vec<Bool> = grid.elems.iter().enumerate().filter(|(_, el)| !el.pins.is_empty()).filter_map(|(e, _)| self.var(e, n).cloned()).collect();
                 if opts.is_empty() {
-                    return Ok(false);
+                    return Err(RouteError::Unroutable { cell: self.cell.into(), what: format!("pin {} has no li1 over a grid point", net.name) });
                 }
                 s.assert(&Bool::or(&opts));
             }
@@ -315,7 +313,7 @@ impl<'a> Model<'a> {
                 }
             }
         }
-        Ok(true)
+        Ok(())
     }
 
     /// Check under `assume`, adding lazy cuts until the answer is connected.
@@ -400,7 +398,7 @@ fn weight(grid: &Grid, e: usize) -> i64 {
     }
 }
 
-pub(crate) fn term_name(grid: &Grid, t: usize) -> String {
+fn term_name(grid: &Grid, t: usize) -> String {
     match grid.terms[t].kind {
         crate::grid::TermKind::Contact(row, ri, ci) => format!("{row:?} contact {ci} of region {ri}"),
         crate::grid::TermKind::Gate(i) => format!("gate {i}"),

@@ -25,10 +25,9 @@ mean. Lengths in um. The code derives everything not written in the toml
 - **Rail li1 band and mcons on the global track grid** (x = 0.24 + 0.48 k):
   mcons of abutting rows coincide exactly, in any orientation, so mcon.2
   holds across every abutment.
-- **Channels** are derived: clear of the widest fingers by li.3 from contact
-  li1 (N side) and by licon.9 + psd.5a from PSDM/P diffusion (P side). A poly
-  contact's li1 pad overhangs along x (li.5), so it is one channel tall; two
-  poly contacts on adjacent x tracks need different channels.
+- **Channels** (the band levels) are derived: clear of the widest fingers by
+  li.3 from contact li1 (N side) and by licon.9 + psd.5a from PSDM/P
+  diffusion (P side).
 - **nwell_y = 1.5**: N diffusion 0.525 outside (difftap.9 0.34), P diffusion
   0.475 inside (difftap.8 0.18); the LVTN band [0, 1.5] encloses N gates
   (lvtn.4b) and stays lvtn.3a from P gates. The nwell reaches 0.18 past
@@ -73,38 +72,61 @@ are stronger at 0.3 V"). The kit's model bins cover all four for both
 devices at every corner (0.15-0.18 and 0.25-0.5 bins; 0.25 is a bin's lower
 edge).
 
-## Placement objective
+## The routing grid (crate `bract-route`)
 
-Among the placements that keep the rules, `bract-place` takes the least by,
-in this order (capacitances from `[caps]`, zero-bias, per unit):
+- **y levels** (`Geom::levels`): the diffusion cut lattice of each row
+  (licon.1 + licon.2 = 0.34 apart, starting as near its rail as
+  `cut_from_rail` and licon.5c allow: N 0.42, 0.76; P 2.23, 2.57, 2.91) and
+  the band levels between the rows (the channels, 1.28 and 1.62, where poly
+  contacts keep licon.14, licon.9 and poly.4). The pitch equals li.1 + li.3,
+  so li1 runs along every level, over the diffusion too.
+- **x lines**: every gate column, every diffusion contact column, every li1
+  pin track (0.24 + 0.48 k).
+- **Elements**: nodes, edges between neighbouring nodes, one cut per cut
+  level of a contact (its li1 pad li.5 long along x or y; a contact uses only
+  the cuts it needs, so other nets pass over the diffusion beside it), a poly
+  contact per gate at any band level within 0.72 of its stripe (poly pad
+  licon.8a long along x or y, a poly bar to the stripe), a rail tie from the
+  top (bottom) level to the VPWR (VGND) li1 band.
+- **Pins**: a signal pin is any li1 of its net that covers an li.1 square
+  around a grid point (li1 x track, met1 y track 0.185 + 0.37 k whose via
+  keeps met1.2 from the rails); pins of different nets may share an x track.
+  No met1 is drawn in a cell.
+- **Rules**: every pair of elements closer than li.3 (poly.2, licon.2 for
+  poly cuts) is either one-net-only (they overlap or face each other along a
+  side at least li.1 long: the cleaner fills the gap) or never-both (a corner
+  or sliver); `bract_plan::near` decides, from the values in
+  `sky130_hs.toml`.
 
-1. **Output diffusion capacitance**: over every diffusion node of an output
-   net, area × cjs + perimeter away from the gate × cjsws of its row (P 738
-   aF/um², 98.9 aF/um; N 1209 aF/um², 32.3 aF/um; the tt model cards our
-   extracted devices are simulated with). The sidewall along the gate is W
-   per finger whatever the order, so it is left out.
-2. **Width** in sites.
-3. **Output li1 capacitance**: the output's li1 between the rows, its length
-   estimated as the half perimeter of its bounding box, × (li.1 × 36.99 +
-   2 × 40.7) = 87.7 aF/um (Magic's li1 area and fringe values).
-4. Ties: fewest channel bars (a net that fits one li1 column keeps it).
+## Objective
 
-Why the li1 comes after the width: for a fixed diffusion the solutions'
-output li1 differ by tens of nm. INV_X1's output is 655 aF of diffusion and
-101 aF of li1; with the li1 before the width, INV_X1 came out 3 sites wide
-to save 20 nm of li1, 1.75 aF (0.2 % of the node, 0.04 % of a 5 fF load),
-for 50 % more area and a site more wire for every net that passes it in a
-row. The diffusion comes first, as the node's main part: at INV_X1's
-widths one nm more of output diffusion along the row costs about 1 aF
-(area and both edges), one nm of li1 0.09 aF.
+Among the layouts that keep the rules, `bract-route` takes the least by, in
+this order (capacitances from `[caps]`):
 
-Why not one sum of both capacitances, quantised to a resolution below which
-extraction cannot tell two layouts apart: any quantisation puts two layouts
-1 aF apart into different steps when a step edge falls between them, so
-such a sum would still decide INV_X1's width by where the edge happens to
-lie. The order above needs no threshold, and for the rows (diffusion and
-width) the brute-force test (`crates/bract-place/tests/exhaustive.rs`)
-recomputes it exactly.
+1. **Width** in sites. Area is what a library is bought for, and a site
+   saved in every instance shortens every wire of a block; the capacitance
+   terms below differ by a few percent between layouts of one width.
+2. **Output node capacitance**: the output diffusion (area × cjs + perimeter
+   away from the gate × cjsws of its row; the sidewall along the gate is W per
+   finger whatever the order, so it is left out) plus the output li1 (area
+   and edge at Magic's li1 values). The diffusion is known once the rows are
+   placed, so the placements of one width are tried least diffusion first.
+3. **Total li1** (and poly bar length): less wire, less coupling between
+   nets, fewer places for a defect.
+
+The spine placed output diffusion before width and chose AOI21 at 6 sites
+where 5 route; with width first it is 5.
+
+How the search finds it (`crates/bract-route/src/search.rs`): the rows of
+every candidate order give a lower bound in sites, which prunes orders before
+any solver runs; at each width from the least bound up (at most 3 more,
+a count), each placement that fits is routed for feasibility alone, one z3
+solver each, least output diffusion first, until 2 route or 24 were tried
+(counts); the survivors are routed again, lowering output li1 then total li1
+below each answer (at most 6 probes a level, each with a z3 resource count).
+The exhaustive test (`crates/bract-route/tests/exhaustive.rs`) routes every
+diffusion order of the cells with up to four inputs at every width and must
+find the search's width.
 
 ## Taps (LU.2 / LU.3 < 15 um)
 
