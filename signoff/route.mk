@@ -45,3 +45,17 @@ widths: tool
 widths-report: tool
 	@$(KIT)
 	@$(RT_ENV) $(PYTHON) $(SO)/widths.py table -o $(ROOT)/reports/widths.md
+
+# The width trade (extract/trade.py): the central cells whose width target is not met, the layout
+# bract chooses against `bract cell --sites n+1`, extracted and simulated; reports/width_trade.md.
+#   make trade          build/trade/width_trade.md, compared with the committed reports/width_trade.md
+#   make trade-report   rewrite reports/width_trade.md (after a reviewed change, for commit)
+.PHONY: trade trade-report
+trade: tool
+	@$(KIT)
+	@$(PYTHON) $(ROOT)/extract/trade.py run -o $(BUILD)/trade/width_trade.md
+	@$(PYTHON) $(ROOT)/extract/trade.py compare $(BUILD)/trade/width_trade.md $(ROOT)/reports/width_trade.md
+
+trade-report: tool
+	@$(KIT)
+	@$(PYTHON) $(ROOT)/extract/trade.py run -o $(ROOT)/reports/width_trade.md

@@ -330,8 +330,13 @@ impl<'a> Model<'a> {
                 SatResult::Sat => {}
             }
             let m = self.solver.get_model().ok_or_else(|| RouteError::SolverUnknown { cell: self.cell.into(), reason: "no model".into() })?;
+            let on = |b: &Bool| m.eval(b, true).and_then(|v| v.as_bool()) == Some(true);
+            // An element's nets are asked only when it is used.
             let net: Vec<Option<usize>> = (0..self.u.len()).map(|e| {
-                self.u[e].iter().position(|b| m.eval(b, true).and_then(|v| v.as_bool()) == Some(true)).map(|k| self.grid.elems[e].nets[k])
+                if self.u[e].is_empty() || !on(&self.used[e]) {
+                    return None;
+                }
+                self.u[e].iter().position(on).map(|k| self.grid.elems[e].nets[k])
             }).collect();
             let cuts = connectivity_cuts(self.grid, &net);
             if cuts.is_empty() {

@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""The width trade of the router's objective (tech/TEMPLATE.md, "Objective": width first):
+the extracted delay of the layout bract chooses next to the best layout one site wider.
+
+    trade.py run -o OUT.md [CELL...]     lay out, extract, simulate; write the table
+    trade.py compare DERIVED COMMITTED   fail unless COMMITTED equals DERIVED
+
+Per cell (default: CELLS below): bract's layout (`bract cell`, the least width that routes) and
+`bract cell --sites n+1`, each extracted with R and C (extract/pex.py). Every input arc is
+simulated with every side-input vector that makes the output follow the input (found by a
+switch-level evaluation of the schematic: a P conducts at 0, an N at 1), both edges, at the
+corner CORNER of char/corners.toml, with a linear input ramp of RAMP_PS and LOAD_FF on the
+output; delay is 50 % in to 50 % out. The table gives the width, the output node's extracted
+capacitance of its wiring (every capacitor on it in the C-only netlist; the junctions are in the
+device models), the mean delay and the worst arc.
+Deterministic (bract, Magic's sorted netlists and ngspice are), so CI compares it exactly.
+"""
+import argparse
+import itertools
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bractkit  # noqa: E402
+import spicekit  # noqa: E402
+import spicenet  # noqa: E402
+
+ROOT = bractkit.ROOT
+CELLS = ("AOI21_X1", "OAI21_X1")   # the central cells whose width target is not met
+CORNER = "tt_025C_1v80"
+RAMP_PS = 50.0
+LOAD_FF = 5.0
+SUPPLY = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def schematic(cell):
+    sub = spicenet.subckts(ROOT / "cells" / f"{cell}.spice")[cell]
+    fets = []
+    for e in sub["elements"]:
+        model = next((t for t in e[1:] if t.startswith("sky130_fd_pr__")), "")
+        d, g, s = e[1], e[2], e[3]
+        fets.append(("p" if "pfet" in model else "n", d, g, s))
+    signals = [p for p in sub["ports"] if p not in SUPPLY]
+    outs = [p for p in signals if any(p in (d, s) for _, d, _, s in fets)]
+    ins = [p for p in signals if p not in outs]
+    return fets, ins, outs
+
+
+def evaluate(fets, vec, out):
+    """Switch level: 1 when only a P path joins out to VPWR, 0 when only an N path joins it to
+    VGND, None otherwise."""
+    def reach(kind, src):
+        seen, todo = {src}, [src]
+        while todo:
+            n = todo.pop()
+            for k, d, g, s in fets:
+                on = k == kind and vec.get(g) == (0 if kind == "p" else 1)
+                for a, b in ((d, s), (s, d)):
+                    if on and a == n and b not in seen:
+                        seen.add(b)
+                        todo.append(b)
+        return seen
+    up, down = out in reach("p", "VPWR"), out in reach("n", "VGND")
+    return 1 if up and not down else 0 if down and not up else None
+
+
+def arcs(fets, ins, out):
+    """(input, side vector) pairs where out follows the input."""
+    found = []
+    for i in ins:
+        others = [p for p in ins if p != i]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            lo, hi = evaluate(fets, {**side, i: 0}, out), evaluate(fets, {**side, i: 1}, out)
+            if lo is not None and hi is not None and lo != hi:
+                found.append((i, side))
+    return found
+
+
+def bract(cell, out, sites=None):
+    cmd = [str(ROOT / "target" / "release" / "bract"), "cell", str(ROOT / "cells" / f"{cell}.spice"), "-o", str(out)]
+    if sites:
+        cmd += ["--sites", str(sites)]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    m = re.search(r"sites=(\d+)", r.stdout)
+    if r.returncode or not m:
+        sys.exit(f"FAIL trade {cell}: bract {' '.join(cmd[2:])}: {r.stderr.strip() or r.stdout.strip()}")
+    return int(m.group(1))
+
+
+def pex(cell, src, out):
+    r = subprocess.run([sys.executable, str(ROOT / "extract" / "pex.py"), cell, "--src", str(src), "--out", str(out),
+                        "--schematic", str(ROOT / "cells" / f"{cell}.spice")], capture_output=True, text=True)
+    if r.returncode:
+        sys.exit(f"FAIL trade {cell}: pex: {(r.stdout + r.stderr).strip()[-400:]}")
+    return Path(out) / f"{cell}.spice", Path(out) / f"{cell}.conly.spice"
+
+
+def out_cap_ff(conly, cell, out):
+    sub = spicenet.subckts(conly)[cell]
+    total = 0.0
+    for e in sub["elements"]:
+        if e[0][:1] in "cC" and out in (e[1], e[2]):
+            v = e[3].lower()
+            scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}.get(v[-1], 1.0)
+            total += float(v.rstrip("fap")) * scale
+    return total * 1e15
+
+
+def delay(net, cell, ins, out, arc, work, name):
+    process, temp, vdd = spicekit.corner(CORNER)
+    i, side = arc
+    ports = spicekit.subckt_ports(net, cell)
+    node = {p: ("vdd" if spicekit.SUPPLIES[p] else "0") if p in spicekit.SUPPLIES else p.lower() for p in ports}
+    ramp = RAMP_PS * 1e-12
+    t1, t2, stop = 0.2e-9, 1.2e-9, 2.2e-9
+    lines = [spicekit.header(f"trade {name}", process, temp).rstrip(), ".option method=gear",
+             f".include {net}", f"VDD vdd 0 {vdd:g}", f"X1 {' '.join(node[p] for p in ports)} {cell}",
+             f"CL {node[out]} 0 {LOAD_FF:g}f",
+             f"VIN {node[i]} 0 PWL(0 0 {t1:.6g} 0 {t1 + ramp:.6g} {vdd:g} {t2:.6g} {vdd:g} {t2 + ramp:.6g} 0)"]
+    for p, v in side.items():
+        lines.append(f"V{p} {node[p]} 0 {vdd * v:g}")
+    h = vdd / 2
+    lines += [".control", "set num_threads=1", f"tran 0.5p {stop:.6g}",
+              f"meas tran d_in_rise TRIG v({node[i]}) VAL={h:g} RISE=1 TARG v({node[out]}) VAL={h:g} CROSS=1",
+              f"meas tran d_in_fall TRIG v({node[i]}) VAL={h:g} FALL=1 TARG v({node[out]}) VAL={h:g} CROSS=2",
+              f"echo {spicekit.END}", ".endc", ".end"]
+    v = spicekit.run("\n".join(lines) + "\n", work, name, ["d_in_rise", "d_in_fall"])
+    return v["d_in_rise"], v["d_in_fall"]
+
+
+def measure(cell, work):
+    fets, ins, outs = schematic(cell)
+    out = outs[0]
+    found = arcs(fets, ins, out)
+    if not found:
+        sys.exit(f"FAIL trade {cell}: no sensitized arc")
+    rows = []
+    n = bract(cell, work / "chosen")
+    bract(cell, work / "wider", n + 1)
+    for tag, lay in (("chosen", work / "chosen"), ("one site wider", work / "wider")):
+        sites = n if tag == "chosen" else n + 1
+        net, conly = pex(cell, lay, work / f"pex_{sites}")
+        jobs = [(a, f"{cell}_{sites}_{a[0]}_{''.join(f'{k}{b}' for k, b in a[1].items())}") for a in found]
+        with ThreadPoolExecutor(max_workers=2) as ex:
+            res = list(ex.map(lambda j: (j[0], delay(net, cell, ins, out, j[0], work / "sim", j[1])), jobs))
+        ds = [(d, a, edge) for a, (r, f) in res for d, edge in ((r, "in rise"), (f, "in fall"))]
+        if any(d <= 0 for d, _, _ in ds):
+            sys.exit(f"FAIL trade {cell}: a non-positive delay {ds}")
+        worst = max(ds, key=lambda x: x[0])
+        side = " ".join(f"{k}={b}" for k, b in worst[1][1].items())
+        rows.append((cell, tag, sites, out_cap_ff(conly, cell, out), sum(d for d, _, _ in ds) / len(ds),
+                     worst[0], f"{worst[1][0]} {worst[2]} ({side})", len(ds)))
+    return rows
+
+
+def table(cells, work):
+    site = bractkit.tech()["template"]["site"]
+    lines = ["# The width trade: chosen layout against one site wider", "",
+             "Written by `make trade-report` (extract/trade.py); do not edit. CI writes it again",
+             "(`make trade`) and compares. The router puts width first (tech/TEMPLATE.md, \"Objective\");",
+             "this is what that costs or saves in delay. Each layout is extracted with R and C",
+             f"(extract/pex.py) and every sensitized arc simulated at {CORNER}, input ramp {RAMP_PS:g} ps,",
+             f"load {LOAD_FF:g} fF, delay 50 % to 50 %, both edges.", "",
+             "| cell | layout | width | output wiring C | mean delay | worst delay | worst arc | edges |",
+             "|---|---|---|---|---|---|---|---|"]
+    for c in cells:
+        for cell, tag, sites, cap, mean, worst, arc, n in measure(c, work / c):
+            lines.append(f"| {cell} | {tag} | {sites * site:.2f} um ({sites} sites) | {cap:.2f} fF | "
+                         f"{mean * 1e12:.1f} ps | {worst * 1e12:.1f} ps | {arc} | {n} |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    r = sub.add_parser("run")
+    r.add_argument("-o", required=True)
+    r.add_argument("cells", nargs="*")
+    c = sub.add_parser("compare")
+    c.add_argument("derived")
+    c.add_argument("committed")
+    a = ap.parse_args()
+    if a.cmd == "compare":
+        d, k = Path(a.derived).read_text(), Path(a.committed).read_text()
+        if d != k:
+            for x, y in zip(d.splitlines(), k.splitlines()):
+                if x != y:
+                    print(f"  derived:   {x}\n  committed: {y}")
+            sys.exit(f"FAIL trade: {a.committed} is stale against {a.derived} (make trade-report)")
+        print(f"PASS trade: {a.committed} equals the derived table")
+        return
+    bractkit.require_kit()
+    work = Path(os.environ.get("TRADE_OUT", ROOT / "build" / "trade"))
+    text = table(a.cells or CELLS, work)
+    Path(a.o).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.o).write_text(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()

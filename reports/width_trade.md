@@ -1,0 +1,14 @@
+# The width trade: chosen layout against one site wider
+
+Written by `make trade-report` (extract/trade.py); do not edit. CI writes it again
+(`make trade`) and compares. The router puts width first (tech/TEMPLATE.md, "Objective");
+this is what that costs or saves in delay. Each layout is extracted with R and C
+(extract/pex.py) and every sensitized arc simulated at tt_025C_1v80, input ramp 50 ps,
+load 5 fF, delay 50 % to 50 %, both edges.
+
+| cell | layout | width | output wiring C | mean delay | worst delay | worst arc | edges |
+|---|---|---|---|---|---|---|---|
+| AOI21_X1 | chosen | 2.40 um (5 sites) | 0.44 fF | 82.7 ps | 158.4 ps | A2 in fall (A1=1 B1=0) | 10 |
+| AOI21_X1 | one site wider | 2.88 um (6 sites) | 0.34 fF | 81.9 ps | 155.5 ps | A2 in fall (A1=1 B1=0) | 10 |
+| OAI21_X1 | chosen | 2.40 um (5 sites) | 0.46 fF | 70.1 ps | 133.7 ps | A1 in fall (A2=0 B1=1) | 10 |
+| OAI21_X1 | one site wider | 2.88 um (6 sites) | 0.42 fF | 70.4 ps | 134.8 ps | A1 in fall (A2=0 B1=1) | 10 |
