@@ -41,7 +41,7 @@ module INV_X1 (
   not g0 (Y, A);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0814963, 0.0410211);
+    (A => Y) = (0.07458, 0.0382533);
   endspecify
 endmodule
 `endcelldefine

@@ -142,14 +142,14 @@ library ("bract__ss_100C_1v60") {
 
   cell ("INV_X1") {
     area : 3.1968;
-    cell_leakage_power : 1.430924;
+    cell_leakage_power : 1.430961;
     leakage_power () {
       when : "!A";
-      value : 0.02956874;
+      value : 0.02956899;
     }
     leakage_power () {
       when : "A";
-      value : 2.832279;
+      value : 2.832353;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -175,9 +175,9 @@ library ("bract__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003255626;
-      rise_capacitance : 0.003255778;
-      fall_capacitance : 0.003255474;
+      capacitance : 0.002912158;
+      rise_capacitance : 0.002912261;
+      fall_capacitance : 0.002912054;
       max_transition : 2.2;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__ss_100C_1v60") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.03355403, 0.03965728, 0.05465907, 0.0905976, 0.1805105, 0.3981712, 0.964987", \
-            "0.0403054, 0.046224, 0.0611201, 0.0972597, 0.1875523, 0.4054678, 0.972334", \
-            "0.0564602, 0.0634224, 0.0780203, 0.1138008, 0.2042345, 0.4224494, 0.98957", \
-            "0.0788182, 0.0897831, 0.1127698, 0.1545879, 0.2442423, 0.4624173, 1.029843", \
-            "0.108523, 0.124818, 0.159936, 0.225417, 0.337398, 0.55424, 1.121116", \
-            "0.153221, 0.175674, 0.225558, 0.323394, 0.497882, 0.770194, 1.334039", \
-            "0.229736, 0.260169, 0.328274, 0.465467, 0.725698, 1.153809, 1.848867"\
+            "0.02879653, 0.03403559, 0.04696851, 0.0781009, 0.1562004, 0.3453784, 0.8380152", \
+            "0.0360093, 0.0410883, 0.0539156, 0.0851861, 0.1635479, 0.3529151, 0.8456324", \
+            "0.0514779, 0.0580663, 0.0715561, 0.1024883, 0.1809197, 0.3705261, 0.863531", \
+            "0.072468, 0.0829654, 0.1048017, 0.144139, 0.2222764, 0.4117612, 0.904871", \
+            "0.100407, 0.116039, 0.149593, 0.211634, 0.316519, 0.506219, 0.998718", \
+            "0.142405, 0.16406, 0.211893, 0.305051, 0.470057, 0.724742, 1.217364", \
+            "0.213795, 0.24329, 0.30897, 0.440396, 0.687875, 1.092093, 1.741431"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02841667, 0.03643325, 0.05710783, 0.1088051, 0.2409294, 0.5625769, 1.401227", \
-            "0.0283954, 0.0364131, 0.0570972, 0.1087961, 0.2409245, 0.5625315, 1.400964", \
-            "0.0377072, 0.0432858, 0.0600063, 0.108816, 0.2409184, 0.5625718, 1.400996", \
-            "0.0604624, 0.0683711, 0.0847962, 0.1219378, 0.2414505, 0.5626125, 1.401141", \
-            "0.093564, 0.106093, 0.132162, 0.179141, 0.274694, 0.564185, 1.401152", \
-            "0.146321, 0.164793, 0.205087, 0.280132, 0.405745, 0.640325, 1.40274", \
-            "0.245574, 0.270245, 0.326341, 0.43923, 0.641623, 0.950165, 1.568779"\
+            "0.02367374, 0.0306812, 0.04873342, 0.09392856, 0.2094138, 0.4906087, 1.223982", \
+            "0.0242331, 0.0306897, 0.0487281, 0.0939319, 0.2094514, 0.4906859, 1.224034", \
+            "0.0348677, 0.0392872, 0.0530527, 0.0941295, 0.2094377, 0.4906844, 1.223744", \
+            "0.0562023, 0.0635331, 0.0787461, 0.1101245, 0.211202, 0.4906188, 1.223853", \
+            "0.088318, 0.100208, 0.124691, 0.167916, 0.249764, 0.494917, 1.223885", \
+            "0.140011, 0.157623, 0.195888, 0.266355, 0.382132, 0.582957, 1.229919", \
+            "0.238301, 0.261943, 0.315442, 0.422398, 0.612403, 0.896721, 1.424536"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02175387, 0.02484679, 0.03240012, 0.05051695, 0.0960069, 0.2062818, 0.4935522", \
-            "0.0284527, 0.0315374, 0.0391684, 0.0574642, 0.1031201, 0.2134835, 0.5007903", \
-            "0.038392, 0.0434489, 0.0540988, 0.0738745, 0.1196966, 0.2301978, 0.5175771", \
-            "0.0506491, 0.058369, 0.0748323, 0.1054154, 0.1585682, 0.2691216, 0.556571", \
-            "0.063636, 0.075234, 0.100005, 0.146517, 0.228025, 0.357567, 0.644784", \
-            "0.071923, 0.089377, 0.126705, 0.196917, 0.320914, 0.519186, 0.849277", \
-            "0.05884, 0.084936, 0.14121, 0.24781, 0.436831, 0.74132, 1.24804"\
+            "0.01984641, 0.02278268, 0.02998537, 0.04732815, 0.0909396, 0.1967029, 0.4722771", \
+            "0.0264666, 0.0296143, 0.0368495, 0.0543354, 0.0980926, 0.2039331, 0.4795114", \
+            "0.0359647, 0.0409815, 0.0515112, 0.0708888, 0.1147656, 0.2207187, 0.4963416", \
+            "0.0477002, 0.0553624, 0.0716123, 0.1017201, 0.153858, 0.259799, 0.5354716", \
+            "0.060029, 0.071557, 0.096045, 0.14184, 0.221854, 0.348642, 0.623994", \
+            "0.067651, 0.084969, 0.121881, 0.191009, 0.31278, 0.507155, 0.82929", \
+            "0.054615, 0.080413, 0.135892, 0.240699, 0.426266, 0.724845, 1.221335"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01311276, 0.01686679, 0.02653029, 0.05072902, 0.1125952, 0.263295, 0.6561843", \
-            "0.0147525, 0.0178659, 0.026667, 0.0507287, 0.1126038, 0.2632856, 0.6561558", \
-            "0.0233499, 0.0267962, 0.03416, 0.0536, 0.1126039, 0.2632511, 0.656152", \
-            "0.0380606, 0.0430852, 0.0539239, 0.0749024, 0.1222738, 0.2632934, 0.6561538", \
-            "0.064175, 0.071454, 0.087091, 0.117081, 0.172197, 0.286808, 0.656171", \
-            "0.113535, 0.1243, 0.147144, 0.190367, 0.269272, 0.402813, 0.704677", \
-            "0.211888, 0.228205, 0.262902, 0.327482, 0.442336, 0.635115, 0.97682"\
+            "0.0120027, 0.01558991, 0.0247914, 0.04779771, 0.1066213, 0.2498862, 0.6234053", \
+            "0.0141625, 0.0170111, 0.0251679, 0.0477925, 0.1066272, 0.2498866, 0.6233516", \
+            "0.0226146, 0.0259953, 0.0332541, 0.051224, 0.1066114, 0.2498806, 0.6234192", \
+            "0.0370165, 0.0419954, 0.0526457, 0.0729783, 0.1173617, 0.2499653, 0.6234262", \
+            "0.062598, 0.069829, 0.085255, 0.114627, 0.168006, 0.275471, 0.623434", \
+            "0.111031, 0.121728, 0.144306, 0.186805, 0.263928, 0.393057, 0.675975", \
+            "0.20801, 0.224114, 0.258319, 0.321916, 0.434629, 0.622742, 0.952603"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__ss_100C_1v60") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.007379186, 0.007482296, 0.007641624, 0.007796731, 0.007897098, 0.007946168, 0.007973803", \
-            "0.007203439, 0.007280778, 0.007432641, 0.007635665, 0.007807823, 0.007905421, 0.007956367", \
-            "0.00715779, 0.007189549, 0.007272208, 0.007439435, 0.007656841, 0.007821877, 0.007919687", \
-            "0.007375149, 0.007360518, 0.00734824, 0.007377365, 0.007511957, 0.007701442, 0.007856451", \
-            "0.008175313, 0.008104226, 0.007975763, 0.007804671, 0.007663745, 0.007675489, 0.007798084", \
-            "0.01041395, 0.01025137, 0.009943299, 0.009470316, 0.00886496, 0.008310517, 0.008018848", \
-            "0.01635008, 0.01603533, 0.01540908, 0.01440332, 0.01299956, 0.01136558, 0.009750068"\
+            "0.006794342, 0.006883913, 0.007023253, 0.007160139, 0.007249511, 0.007293592, 0.007320028", \
+            "0.006642609, 0.006708245, 0.006838326, 0.007015313, 0.007167195, 0.007253885, 0.007303712", \
+            "0.006619203, 0.006643471, 0.006708696, 0.006847672, 0.007035314, 0.007181443, 0.00727007", \
+            "0.006860831, 0.00684086, 0.006816951, 0.00682368, 0.006921675, 0.00707838, 0.00721243", \
+            "0.007705078, 0.007627401, 0.007487024, 0.007297011, 0.00712466, 0.00709218, 0.007174056", \
+            "0.01004367, 0.009870075, 0.009543352, 0.009043452, 0.00840239, 0.007800208, 0.007447924", \
+            "0.01621436, 0.01588526, 0.01522966, 0.01417734, 0.01271341, 0.01101074, 0.009302637"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.0009349489, -0.0008482719, -0.0007267704, -0.0006230229, -0.0005632185, -0.0005363495, -0.0005248091", \
-            "-0.001171013, -0.001073441, -0.0009099053, -0.0007350529, -0.0006148882, -0.0005562697, -0.0005300471", \
-            "-0.001380572, -0.001304414, -0.001147195, -0.0009227232, -0.0007211776, -0.0006052519, -0.0005491771", \
-            "-0.00136886, -0.001351828, -0.001284067, -0.00111545, -0.000876529, -0.0006910709, -0.0005868641", \
-            "-0.0007553477, -0.0008342271, -0.0009478301, -0.001013996, -0.0009326182, -0.0007626303, -0.0006254325", \
-            "0.001363238, 0.001146141, 0.000736032, 0.0001743845, -0.0003107536, -0.0005087068, -0.0005229567", \
-            "0.00725116, 0.006859392, 0.006043356, 0.004663594, 0.0028688, 0.001362561, 0.0004412416"\
+            "-0.0007546121, -0.0006783746, -0.0005707619, -0.0004769758, -0.000421595, -0.0003965656, -0.000386015", \
+            "-0.0009662042, -0.0008813431, -0.0007380752, -0.0005827147, -0.0004738272, -0.0004198097, -0.0003956586", \
+            "-0.001137007, -0.001074472, -0.0009423532, -0.0007489029, -0.0005707421, -0.0004662809, -0.000415262", \
+            "-0.001079026, -0.001073836, -0.001030623, -0.0009008722, -0.000701982, -0.0005411323, -0.0004490436", \
+            "-0.0004086993, -0.0004994473, -0.0006358715, -0.0007400268, -0.0007113584, -0.00058637, -0.0004757647", \
+            "0.001812682, 0.001580558, 0.001142278, 0.0005373475, -0.000009115606, -0.0002743299, -0.0003422883", \
+            "0.00792631, 0.007513926, 0.006657422, 0.005213134, 0.00333051, 0.001725252, 0.0007048529"\
           );
         }
       }

@@ -142,14 +142,14 @@ library ("bract__tt_025C_0v30") {
 
   cell ("INV_X1") {
     area : 3.1968;
-    cell_leakage_power : 0.0007879167;
+    cell_leakage_power : 0.0007879215;
     leakage_power () {
       when : "!A";
-      value : 0.0001782362;
+      value : 0.0001782453;
     }
     leakage_power () {
       when : "A";
-      value : 0.001397597;
+      value : 0.001397598;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -175,9 +175,9 @@ library ("bract__tt_025C_0v30") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002570739;
-      rise_capacitance : 0.002570726;
-      fall_capacitance : 0.002570753;
+      capacitance : 0.002227366;
+      rise_capacitance : 0.002227329;
+      fall_capacitance : 0.002227404;
       max_transition : 60000.0;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__tt_025C_0v30") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "387.4667, 452.0562, 616.506, 1026.037, 2069.827, 4609.89, 11233.02", \
-            "548.33, 612.624, 777.264, 1186.56, 2230.24, 4770.757, 11392.77", \
-            "923.357, 1014.836, 1191.847, 1599.567, 2642.11, 5182.268, 11803.9", \
-            "1383.11, 1597.57, 2008.33, 2651.22, 3712.25, 6246.84, 12867.16", \
-            "1447.38, 1905.27, 2810.54, 4274.29, 6316.76, 9025.97, 15632.84", \
-            "-323.06, 537.45, 2317.15, 5377.84, 9901.62, 15494.62, 22828.7", \
-            "-7646.5, -6231.4, -3185.5, 2448.3, 11570.0, 23749.7, 39228.1"\
+            "366.8101, 431.0715, 595.177, 1004.176, 2047.254, 4586.956, 11210.03", \
+            "527.971, 591.942, 755.939, 1164.858, 2207.521, 4748.237, 11369.39", \
+            "893.038, 988.638, 1170.734, 1577.649, 2620.194, 5158.526, 11778.86", \
+            "1325.322, 1547.04, 1969.24, 2625.81, 3689.59, 6224.96, 12846.34", \
+            "1343.9, 1816.01, 2739.53, 4227.71, 6286.99, 9004.33, 15611.13", \
+            "-483.01, 394.03, 2200.25, 5284.62, 9847.14, 15462.87, 22809.18", \
+            "-7872.9, -6438.7, -3359.1, 2314.9, 11478.2, 23690.6, 39194.1"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "315.7441, 406.5046, 639.8415, 1223.195, 2713.812, 6344.555, 15810.96", \
-            "321.118, 406.756, 639.878, 1223.271, 2713.923, 6344.294, 15810.62", \
-            "540.29, 578.996, 728.015, 1230.914, 2714.049, 6344.605, 15806.74", \
-            "1323.907, 1383.567, 1488.465, 1700.28, 2799.65, 6344.4, 15806.96", \
-            "3041.75, 3208.22, 3496.14, 3874.72, 4339.33, 6712.66, 15809.45", \
-            "6379.55, 6826.95, 7651.19, 8790.36, 10030.66, 11181.53, 16936.57", \
-            "12722.8, 13656.9, 15545.3, 18549.6, 22296.0, 25804.2, 28945.4"\
+            "305.6837, 396.4293, 629.7928, 1213.169, 2704.054, 6332.828, 15798.92", \
+            "316.21, 399.074, 629.8, 1213.126, 2703.883, 6333.323, 15795.01", \
+            "555.755, 589.856, 730.518, 1223.892, 2703.851, 6333.654, 15800.31", \
+            "1342.978, 1403.735, 1508.748, 1712.0, 2795.77, 6333.58, 15797.16", \
+            "3047.41, 3221.28, 3516.15, 3898.9, 4357.07, 6710.88, 15797.18", \
+            "6340.61, 6799.31, 7649.43, 8806.39, 10055.12, 11201.25, 16929.21", \
+            "12619.7, 13568.5, 15481.4, 18522.3, 22309.5, 25826.7, 28966.5"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "1045.774, 1263.706, 1813.329, 3167.743, 6608.42, 14971.35, 36800.8", \
-            "1216.25, 1435.308, 1989.303, 3350.423, 6797.647, 15171.46, 36967.29", \
-            "1697.924, 1914.285, 2467.168, 3831.216, 7288.67, 15661.16, 37481.28", \
-            "3004.76, 3214.45, 3756.1, 5112.08, 8567.44, 16948.8, 38747.12", \
-            "6002.49, 6396.52, 7152.95, 8508.19, 11932.8, 20317.23, 42120.04", \
-            "11852.98, 12655.43, 14274.33, 16935.54, 20785.09, 29092.74, 50840.2", \
-            "24039.2, 25442.9, 28400.6, 33684.1, 41805.8, 52007.3, 73594.9"\
+            "982.065, 1197.905, 1745.01, 3096.448, 6537.373, 14913.2, 36734.67", \
+            "1158.132, 1375.021, 1925.253, 3282.358, 6729.713, 15099.28, 36927.02", \
+            "1645.404, 1860.0, 2407.781, 3769.193, 7217.53, 15605.29, 37416.62", \
+            "2955.77, 3164.24, 3702.55, 5054.19, 8502.75, 16893.02, 38707.99", \
+            "5912.53, 6319.36, 7094.75, 8455.38, 11879.05, 20244.19, 42070.19", \
+            "11702.35, 12519.99, 14168.08, 16862.45, 20732.85, 29036.0, 50802.4", \
+            "23812.0, 25237.7, 28233.3, 33568.0, 41725.9, 51955.9, 73525.4"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "1024.033, 1317.897, 2073.119, 3961.528, 8786.545, 20529.48, 51154.46", \
-            "1024.119, 1317.889, 2073.092, 3961.504, 8786.584, 20533.35, 51137.14", \
-            "1024.129, 1317.969, 2073.301, 3961.48, 8787.63, 20529.24, 51134.0", \
-            "1178.38, 1401.72, 2079.12, 3961.71, 8786.14, 20532.33, 51135.9", \
-            "2484.38, 2581.89, 2863.42, 4177.9, 8787.41, 20531.18, 51145.95", \
-            "5536.86, 5862.22, 6419.21, 7083.04, 9774.5, 20537.51, 51144.3", \
-            "11446.4, 12216.4, 13700.9, 15905.9, 18211.1, 23876.7, 51170.1"\
+            "991.358, 1285.196, 2040.486, 3928.854, 8754.692, 20496.44, 51131.37", \
+            "991.444, 1285.205, 2040.438, 3928.854, 8754.111, 20501.5, 51134.64", \
+            "991.444, 1285.211, 2040.358, 3928.843, 8753.853, 20499.05, 51104.03", \
+            "1174.63, 1389.75, 2052.07, 3928.98, 8753.81, 20498.93, 51117.1", \
+            "2505.7, 2606.19, 2874.54, 4163.37, 8755.16, 20501.32, 51119.54", \
+            "5521.15, 5860.48, 6433.01, 7106.96, 9769.2, 20504.62, 51108.29", \
+            "11365.9, 12153.6, 13672.1, 15915.5, 18238.2, 23864.4, 51135.4"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__tt_025C_0v30") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.0002249184, 0.0002251453, 0.0002252892, 0.0002249851, 0.0002236265, 0.0002197042, 0.0002086208", \
-            "0.000223067, 0.0002235595, 0.0002240715, 0.0002241013, 0.0002229493, 0.000219116, 0.0002079837", \
-            "0.0002204518, 0.000221018, 0.0002217994, 0.0002221995, 0.0002213353, 0.0002176366, 0.0002062614", \
-            "0.0002200586, 0.000219834, 0.000219555, 0.0002191832, 0.0002180381, 0.0002142865, 0.0002026971", \
-            "0.0002318519, 0.0002294966, 0.0002253212, 0.0002198588, 0.0002140607, 0.0002076778, 0.0001948849", \
-            "0.0002821884, 0.0002762563, 0.0002645614, 0.0002463015, 0.0002237743, 0.0002021356, 0.0001805442", \
-            "0.0004387565, 0.0004276971, 0.0004045532, 0.0003642597, 0.0003051713, 0.0002382938, 0.0001716097"\
+            "0.0002024858, 0.0002026389, 0.0002026941, 0.0002023247, 0.000200915, 0.0001968917, 0.0001855814", \
+            "0.0002009725, 0.0002013217, 0.0002016505, 0.0002015241, 0.0002002855, 0.0001962981, 0.0001847503", \
+            "0.0001989116, 0.0001992648, 0.0001997285, 0.0001998329, 0.0001987354, 0.0001949168, 0.0001837683", \
+            "0.0001992084, 0.0001987556, 0.0001981039, 0.0001972276, 0.0001957163, 0.0001916206, 0.0001801287", \
+            "0.0002117505, 0.0002091879, 0.0002046405, 0.0001985882, 0.0001921552, 0.0001853435, 0.0001721054", \
+            "0.0002627863, 0.0002566492, 0.0002446139, 0.0002258485, 0.0002025815, 0.0001802544, 0.0001579825", \
+            "0.0004200972, 0.0004088305, 0.0003853147, 0.0003445231, 0.0002847649, 0.0002171471, 0.00014948"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.0000172073, -0.00001589012, -0.00001410789, -0.00001258194, -0.00001174718, -0.00001162571, -0.0000122426", \
-            "-0.00002204057, -0.00002039162, -0.00001773246, -0.00001489932, -0.00001294277, -0.00001218897, -0.00001255047", \
-            "-0.00002617959, -0.00002489782, -0.00002241509, -0.00001885739, -0.00001543854, -0.00001352119, -0.0000131932", \
-            "-0.0000260466, -0.00002573218, -0.00002479969, -0.0000226664, -0.00001924403, -0.00001613305, -0.00001471902", \
-            "-0.00001331906, -0.00001463546, -0.00001677298, -0.00001917641, -0.00002013495, -0.00001892398, -0.00001725713", \
-            "0.00003640321, 0.00003194211, 0.00002372714, 0.0000121994, -0.000001152434, -0.00001152749, -0.00001705726", \
-            "0.0001912833, 0.0001815181, 0.0001620218, 0.0001309633, 0.00009091105, 0.00004889645, 0.00001182676"\
+            "-0.000008744061, -0.000007731641, -0.000006366848, -0.00000520466, -0.000004586927, -0.000004550205, -0.00000522203", \
+            "-0.00001251426, -0.00001124263, -0.000009195029, -0.000007019182, -0.000005530011, -0.0000050198, -0.000005450685", \
+            "-0.00001558666, -0.00001463783, -0.0000127796, -0.00001008181, -0.000007493143, -0.00000606822, -0.000006012005", \
+            "-0.00001457715, -0.00001451492, -0.00001408085, -0.00001274503, -0.00001034925, -0.000008110788, -0.000007233438", \
+            "-0.000001133282, -0.00000264151, -0.000005151806, -0.00000818019, -0.00001005526, -0.000009940908, -0.000009204548", \
+            "0.00004930953, 0.00004464634, 0.00003609128, 0.00002404606, 0.000009987549, -0.00000134997, -0.000007996725", \
+            "0.0002050579, 0.0001950401, 0.0001751458, 0.0001435768, 0.0001028863, 0.00006017718, 0.00002205933"\
           );
         }
       }

@@ -142,14 +142,14 @@ library ("bract__tt_025C_1v80") {
 
   cell ("INV_X1") {
     area : 3.1968;
-    cell_leakage_power : 0.2667924;
+    cell_leakage_power : 0.2667939;
     leakage_power () {
       when : "!A";
-      value : 0.006763522;
+      value : 0.006763833;
     }
     leakage_power () {
       when : "A";
-      value : 0.5268213;
+      value : 0.526824;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -175,9 +175,9 @@ library ("bract__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.003295767;
-      rise_capacitance : 0.003295898;
-      fall_capacitance : 0.003295635;
+      capacitance : 0.002952289;
+      rise_capacitance : 0.002952339;
+      fall_capacitance : 0.00295224;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__tt_025C_1v80") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02519244, 0.03021639, 0.0425303, 0.07186185, 0.1449541, 0.3216328, 0.7816055", \
-            "0.02949844, 0.03430877, 0.0464468, 0.0759072, 0.149346, 0.3262812, 0.7863401", \
-            "0.0407434, 0.045878, 0.0574503, 0.0864681, 0.1599642, 0.3372324, 0.797503", \
-            "0.0571538, 0.064944, 0.0814963, 0.1124323, 0.1850413, 0.362127, 0.822683", \
-            "0.0849, 0.0957357, 0.1197345, 0.1660266, 0.2483449, 0.423588, 0.883419", \
-            "0.137682, 0.151695, 0.183392, 0.248306, 0.370569, 0.571202, 1.026866", \
-            "0.244066, 0.262494, 0.303929, 0.388843, 0.558099, 0.854615, 1.366428"\
+            "0.02115322, 0.02536344, 0.03573896, 0.06059803, 0.1227321, 0.27304, 0.6644504", \
+            "0.02582666, 0.02985605, 0.04006589, 0.0649943, 0.1273756, 0.2778865, 0.6693555", \
+            "0.0365253, 0.0414327, 0.0516235, 0.0761424, 0.1385024, 0.2892013, 0.6808815", \
+            "0.0518976, 0.0591876, 0.07458, 0.1029602, 0.164495, 0.3149547, 0.706734", \
+            "0.0782658, 0.0883766, 0.1107054, 0.1536291, 0.2292771, 0.378184, 0.769168", \
+            "0.12864, 0.141856, 0.171497, 0.231749, 0.344871, 0.528847, 0.916265", \
+            "0.230132, 0.247623, 0.286771, 0.366277, 0.523264, 0.797248, 1.263173"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02217167, 0.02873837, 0.04564723, 0.08789954, 0.1958452, 0.458673, 1.144014", \
-            "0.02214838, 0.02872391, 0.04564136, 0.08791335, 0.1958828, 0.4586704, 1.144006", \
-            "0.0278783, 0.0327663, 0.0470566, 0.087903, 0.1958631, 0.4586322, 1.143992", \
-            "0.0422864, 0.0487405, 0.0614806, 0.0944891, 0.195879, 0.4586376, 1.143927", \
-            "0.0623443, 0.0719471, 0.0925621, 0.1308304, 0.2138612, 0.4587401, 1.143797", \
-            "0.097049, 0.109344, 0.137852, 0.195115, 0.296666, 0.500875, 1.144022", \
-            "0.167958, 0.182522, 0.217122, 0.292517, 0.442846, 0.689246, 1.229558"\
+            "0.01795738, 0.02357256, 0.03803074, 0.07418046, 0.1665373, 0.3914421, 0.9777189", \
+            "0.01819484, 0.02356426, 0.03802637, 0.07417847, 0.1665504, 0.3914343, 0.9776438", \
+            "0.0250937, 0.028931, 0.0404914, 0.0741873, 0.1665618, 0.3914582, 0.9775864", \
+            "0.0382666, 0.0441023, 0.0562591, 0.0829798, 0.1669672, 0.3913832, 0.9778056", \
+            "0.0578177, 0.0666326, 0.0855227, 0.1200571, 0.1894093, 0.3926708, 0.977792", \
+            "0.092422, 0.103707, 0.129805, 0.182193, 0.274165, 0.444698, 0.979247", \
+            "0.163618, 0.177075, 0.208966, 0.278003, 0.415351, 0.638415, 1.087674"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01439132, 0.01652848, 0.02173524, 0.0342189, 0.06558877, 0.1416479, 0.3397946", \
-            "0.01814357, 0.02043512, 0.02566836, 0.03825482, 0.0697156, 0.1458263, 0.3439922", \
-            "0.0220728, 0.0257667, 0.0335217, 0.0477851, 0.0793247, 0.1555043, 0.3537044", \
-            "0.0237777, 0.029274, 0.0410211, 0.0629078, 0.1010783, 0.1772425, 0.3754578", \
-            "0.0185287, 0.026601, 0.0439518, 0.0769498, 0.1356167, 0.2296077, 0.427643", \
-            "-0.007004, 0.004804, 0.030262, 0.07882, 0.166412, 0.309581, 0.549319", \
-            "-0.08392, -0.067063, -0.030301, 0.040558, 0.169189, 0.382008, 0.745189"\
+            "0.01287125, 0.01487413, 0.01978203, 0.03160078, 0.06134297, 0.133482, 0.3214145", \
+            "0.01646063, 0.01881256, 0.02377626, 0.03567078, 0.065485, 0.1376629, 0.3256327", \
+            "0.0200061, 0.0236567, 0.0312901, 0.0452994, 0.0751554, 0.1473852, 0.3353808", \
+            "0.0213475, 0.0267495, 0.0382533, 0.0596711, 0.0969517, 0.1692316, 0.3572169", \
+            "0.0157045, 0.0236426, 0.0406278, 0.0728212, 0.1300258, 0.2216014, 0.409611", \
+            "-0.009962, 0.001596, 0.026447, 0.073751, 0.159011, 0.298415, 0.531729", \
+            "-0.085805, -0.069441, -0.033768, 0.034994, 0.159929, 0.36685, 0.720258"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.00868311, 0.0112642, 0.01790882, 0.03452161, 0.07698453, 0.1803874, 0.4500052", \
-            "0.01024107, 0.01230288, 0.01818775, 0.03451343, 0.07698658, 0.1803967, 0.4499977", \
-            "0.0162821, 0.0188307, 0.0244087, 0.0373358, 0.0769863, 0.1803994, 0.450008", \
-            "0.0260605, 0.0297197, 0.0376224, 0.0528776, 0.0853822, 0.1805698, 0.4500073", \
-            "0.0446345, 0.0498502, 0.0610976, 0.0829375, 0.1233043, 0.2019227, 0.4502252", \
-            "0.080488, 0.088013, 0.104129, 0.13495, 0.19232, 0.290549, 0.496434", \
-            "0.152314, 0.162893, 0.186111, 0.230567, 0.311458, 0.450457, 0.700321"\
+            "0.00778199, 0.01021504, 0.01645166, 0.03201055, 0.07175584, 0.1685448, 0.4208731", \
+            "0.0098337, 0.01165739, 0.0169888, 0.03199298, 0.07175736, 0.1685458, 0.4209057", \
+            "0.0156866, 0.0181631, 0.0235239, 0.0353646, 0.0718623, 0.1685505, 0.4209041", \
+            "0.025241, 0.0288314, 0.0365313, 0.0511652, 0.0811389, 0.1689515, 0.4209058", \
+            "0.0434305, 0.048552, 0.0595454, 0.0807628, 0.1194847, 0.1920684, 0.4215211", \
+            "0.078724, 0.086067, 0.101795, 0.131831, 0.187463, 0.281611, 0.471545", \
+            "0.150199, 0.160339, 0.182752, 0.225912, 0.304556, 0.439206, 0.678222"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__tt_025C_1v80") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.009070915, 0.009222746, 0.009465518, 0.009708847, 0.009867144, 0.009941427, 0.009966972", \
-            "0.008853083, 0.00895333, 0.009161389, 0.009459006, 0.009723395, 0.009871838, 0.009938693", \
-            "0.008864318, 0.008893343, 0.008982207, 0.009191715, 0.009498404, 0.009743974, 0.009879967", \
-            "0.009315901, 0.009276671, 0.009220876, 0.009205509, 0.009337112, 0.009580127, 0.009785546", \
-            "0.01083559, 0.01070846, 0.01047492, 0.01013652, 0.009792646, 0.009663188, 0.009742823", \
-            "0.01495237, 0.01466843, 0.01414343, 0.01334038, 0.01224776, 0.01112971, 0.01036398", \
-            "0.02532351, 0.02480393, 0.02375764, 0.02209367, 0.01980791, 0.01699295, 0.01396556"\
+            "0.008341033, 0.008471721, 0.008683295, 0.008899879, 0.009043925, 0.009109309, 0.009132724", \
+            "0.00815784, 0.0082401, 0.0084145, 0.008671799, 0.008908059, 0.009043356, 0.009107685", \
+            "0.008206694, 0.008223921, 0.008286249, 0.008450858, 0.00871023, 0.008926976, 0.009050399", \
+            "0.008713087, 0.008664291, 0.008588972, 0.008534078, 0.00860544, 0.008794628, 0.008968937", \
+            "0.01035718, 0.01021491, 0.009956364, 0.009580774, 0.009171799, 0.008959318, 0.008967254", \
+            "0.01477935, 0.01446873, 0.01389495, 0.01302739, 0.01185708, 0.01062172, 0.009718549", \
+            "0.02584392, 0.0252971, 0.02418492, 0.02239545, 0.01995301, 0.01697105, 0.01370605"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.001323281, -0.001220614, -0.001081625, -0.0009678199, -0.000904193, -0.0008755263, -0.0008629845", \
-            "-0.001579519, -0.001464393, -0.00127653, -0.001082728, -0.0009536379, -0.0008916417, -0.0008634589", \
-            "-0.001808772, -0.001717788, -0.001533033, -0.00128004, -0.00106201, -0.0009396071, -0.0008807062", \
-            "-0.001719769, -0.001719978, -0.001656556, -0.001467831, -0.001209946, -0.001019306, -0.0009147534", \
-            "-0.0005017585, -0.0006911055, -0.000988779, -0.001217065, -0.001198144, -0.001053964, -0.0009351677", \
-            "0.003490391, 0.003074026, 0.002249272, 0.001023062, -0.00007900623, -0.0005537822, -0.0007105325", \
-            "0.01382209, 0.01316045, 0.01173773, 0.009186948, 0.005560547, 0.002486427, 0.0008215467"\
+            "-0.001114737, -0.001025626, -0.0009035461, -0.0008007979, -0.0007415734, -0.0007150476, -0.000703599", \
+            "-0.001348829, -0.001249798, -0.001086381, -0.0009146717, -0.0007973603, -0.0007399685, -0.0007141034", \
+            "-0.001530331, -0.001458594, -0.001306812, -0.001090796, -0.0008986312, -0.0007883064, -0.0007345858", \
+            "-0.001355562, -0.001380622, -0.00136092, -0.001228682, -0.001020213, -0.0008571536, -0.000765587", \
+            "0.00001359491, -0.0002047742, -0.0005587689, -0.0008708924, -0.0009394788, -0.0008565734, -0.0007709885", \
+            "0.004309134, 0.003855376, 0.002956815, 0.001610974, 0.000351446, -0.0002557045, -0.0004965939", \
+            "0.01531425, 0.01460612, 0.01308357, 0.01035402, 0.006458838, 0.00308435, 0.001199029"\
           );
         }
       }

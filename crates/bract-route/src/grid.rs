@@ -113,6 +113,7 @@ pub struct Grid {
 }
 
 impl Grid {
+    /// Element (and vertex) index of the node at line x, level y.
     pub fn node(&self, x: usize, y: usize) -> usize {
         x * self.ys.len() + y
     }
@@ -124,215 +125,150 @@ impl Grid {
         (0..self.terms.len()).filter(move |&t| self.terms[t].net == n)
     }
 
-    /// The grid of a placed plan (rows only).
+    /// The grid of a placed plan (rows only): nets, terminals, lines, every
+    /// element, then the rules with the fixed shapes, costs and conflicts.
     pub fn new(plan: &Plan, g: &Geom, reach: i64) -> Grid {
-        let w = plan.width_nm;
-        let h = g.li_w / 2;
-        let c2 = g.cut / 2;
-        let (pl, ps) = (g.li_pad_long().0, g.li_pad_long().1);
-        // Nets: signal ports first (their order), then the other nets in
-        // the order the plan names them, VPWR and VGND last.
-        let mut nets: Vec<Net> = Vec::new();
-        let add = |name: &str, nets: &mut Vec<Net>| {
-            if !nets.iter().any(|n| n.name == name) {
-                let role = plan.ports.iter().find(|p| p.name == name).map(|p| p.role);
-                nets.push(Net { name: name.into(), pin: matches!(role, Some(Role::Input | Role::Output)), output: role == Some(Role::Output) });
-            }
-        };
-        for p in plan.signal_ports() {
-            add(&p.name, &mut nets);
-        }
-        for gt in &plan.gates {
-            add(&gt.net, &mut nets);
-        }
-        for row in [Kind::P, Kind::N] {
-            for r in plan.regions(row) {
-                for c in &r.contacts {
-                    if c.net != VPWR && c.net != VGND {
-                        add(&c.net, &mut nets);
-                    }
-                }
-            }
-        }
-        add(VPWR, &mut nets);
-        add(VGND, &mut nets);
-        let nid = |name: &str| nets.iter().position(|n| n.name == name).unwrap();
-
-        // Terminals.
-        let mut terms: Vec<Term> = Vec::new();
-        for row in [Kind::P, Kind::N] {
-            for (ri, r) in plan.regions(row).iter().enumerate() {
-                for (ci, c) in r.contacts.iter().enumerate() {
-                    terms.push(Term { net: nid(&c.net), kind: TermKind::Contact(row, ri, ci) });
-                }
-            }
-        }
-        for (i, gt) in plan.gates.iter().enumerate() {
-            terms.push(Term { net: nid(&gt.net), kind: TermKind::Gate(i) });
-        }
-        let rail_term = |terms: &mut Vec<Term>, net: usize| {
-            terms.push(Term { net, kind: TermKind::Rail });
-            terms.len() - 1
-        };
-        let vpwr_t = rail_term(&mut terms, nid(VPWR));
-        let vgnd_t = rail_term(&mut terms, nid(VGND));
-
-        // Lines and levels.
-        let mut xs: Vec<i64> = plan.gates.iter().map(|gt| gt.x_nm).collect();
-        for row in [Kind::P, Kind::N] {
-            xs.extend(plan.regions(row).iter().flat_map(|r| r.contacts.iter().map(|c| c.x_nm)));
-        }
-        xs.extend(g.pin_xs(w));
-        xs.retain(|&x| x - h >= g.li_edge && x + h <= w - g.li_edge);
-        xs.sort();
-        xs.dedup();
+        let nets = nets_of(plan);
+        let terms = terms_of(plan, &nets);
+        let xs = lines(plan, g);
         let ys = g.levels();
-        let (nx, ny) = (xs.len(), ys.len());
-        let pin_pts: Vec<(i64, i64)> = g.pin_xs(w).into_iter().flat_map(|x| g.pin_ys().into_iter().map(move |y| (x, y))).collect();
-        let signal_and_rails: Vec<usize> = (0..nets.len()).collect();
-        let rails = plan.rail_bands(g).map(|(n, r)| (nid(n), r));
+        let mut grid = Grid { xs, ys, nets, terms, elems: Vec::new(), conflicts: Vec::new() };
+        grid.nodes_and_edges(g);
+        for t in 0..grid.terms.len() {
+            grid.terminal_links(plan, g, t, reach);
+        }
+        grid.keep_rules(plan, g);
+        grid.set_costs(g);
+        grid.conflicts = conflicts(&grid.elems, g);
+        grid
+    }
 
-        let mut elems: Vec<Elem> = Vec::new();
-        let node_v = |x: usize, y: usize| Vertex::Node(x * ny + y);
-        // Nodes first, so that element i < nx*ny is node i.
+    fn node_v(&self, x: usize, y: usize) -> Vertex {
+        Vertex::Node(self.node(x, y))
+    }
+
+    fn link(kind: ElemKind, li: Rect, nets: Vec<usize>, a: Vertex, b: Vertex) -> Elem {
+        Elem { kind, li, poly: None, pcut: None, nets, a, b: Some(b), pins: Vec::new(), cost: 0 }
+    }
+
+    /// Nodes first, so that element i < nx * ny is node i; then the edges.
+    /// Every routed net may use them.
+    fn nodes_and_edges(&mut self, g: &Geom) {
+        let h = g.li_w / 2;
+        let (nx, ny) = (self.xs.len(), self.ys.len());
+        let all: Vec<usize> = (0..self.nets.len()).collect();
         for x in 0..nx {
             for y in 0..ny {
-                elems.push(Elem {
-                    kind: ElemKind::Node { x, y },
-                    li: Rect::around(xs[x], ys[y], h, h),
-                    poly: None,
-                    pcut: None,
-                    nets: signal_and_rails.clone(),
-                    a: node_v(x, y),
-                    b: None,
-                    pins: Vec::new(),
-                    cost: 0,
-                });
+                let (a, li) = (self.node_v(x, y), Rect::around(self.xs[x], self.ys[y], h, h));
+                self.elems.push(Elem { kind: ElemKind::Node { x, y }, li, poly: None, pcut: None, nets: all.clone(), a, b: None, pins: Vec::new(), cost: 0 });
             }
         }
-        let link = |kind: ElemKind, li: Rect, nets: Vec<usize>, a: Vertex, b: Vertex| Elem { kind, li, poly: None, pcut: None, nets, a, b: Some(b), pins: Vec::new(), cost: 0 };
         for y in 0..ny {
             for x in 0..nx {
                 if x + 1 < nx {
-                    let li = Rect::new(xs[x] - h, ys[y] - h, xs[x + 1] + h, ys[y] + h);
-                    elems.push(link(ElemKind::HEdge { x, y }, li, signal_and_rails.clone(), node_v(x, y), node_v(x + 1, y)));
+                    let li = Rect::new(self.xs[x] - h, self.ys[y] - h, self.xs[x + 1] + h, self.ys[y] + h);
+                    let e = Grid::link(ElemKind::HEdge { x, y }, li, all.clone(), self.node_v(x, y), self.node_v(x + 1, y));
+                    self.elems.push(e);
                 }
                 if y + 1 < ny {
-                    let li = Rect::new(xs[x] - h, ys[y] - h, xs[x] + h, ys[y + 1] + h);
-                    elems.push(link(ElemKind::VEdge { x, y }, li, signal_and_rails.clone(), node_v(x, y), node_v(x, y + 1)));
+                    let li = Rect::new(self.xs[x] - h, self.ys[y] - h, self.xs[x] + h, self.ys[y + 1] + h);
+                    let e = Grid::link(ElemKind::VEdge { x, y }, li, all.clone(), self.node_v(x, y), self.node_v(x, y + 1));
+                    self.elems.push(e);
                 }
             }
         }
-        let xi = |x: i64| xs.binary_search(&x).ok();
-        let yi = |y: i64| ys.binary_search(&y).ok();
-        for (t, term) in terms.iter().enumerate() {
-            match term.kind {
-                TermKind::Contact(row, ri, ci) => {
-                    let r = &plan.regions(row)[ri];
-                    let Some(fw) = plan.region_w(row, r) else { continue };
-                    let Some(x) = xi(r.contacts[ci].x_nm) else { continue };
-                    for ly in g.cut_levels(row, fw) {
-                        let Some(y) = yi(ly) else { continue };
-                        for long_x in [true, false] {
-                            let li = if long_x { Rect::around(xs[x], ys[y], pl, ps) } else { Rect::around(xs[x], ys[y], ps, pl) };
-                            elems.push(link(ElemKind::Cut { term: t, y, long_x }, li, vec![term.net], node_v(x, y), Vertex::Term(t)));
-                        }
-                    }
-                }
-                TermKind::Gate(gi) => {
-                    let gt = &plan.gates[gi];
-                    let l2 = gt.l_max() / 2;
-                    for ci in 0..g.channels() {
-                        let Some(y) = yi(g.channel_y(ci)) else { continue };
-                        for (x, poly_long_x) in (0..nx).flat_map(|x| [(x, true), (x, false)]) {
-                            if (xs[x] - gt.x_nm).abs() > reach {
-                                continue;
-                            }
-                            let (phx, phy) = if poly_long_x { g.poly_pad_xlong() } else { g.poly_pad_half() };
-                            let pad = Rect::around(xs[x], ys[y], phx, phy);
-                            let poly = pad.hull(&Rect::around(gt.x_nm, ys[y], l2, phy));
-                            if poly.x0 < g.poly_edge || poly.x1 > w - g.poly_edge {
-                                continue;
-                            }
-                            // Clear of every other gate's stripe (poly.2), and
-                            // of this net's other stripes unless joined.
-                            let blocked = plan.gates.iter().enumerate().any(|(k, o)| {
-                                k != gi && plan.stripe(g, k).iter().any(|s| match near(&poly, s, g.poly_space, g.poly_w) {
-                                    Near::Apart => false,
-                                    Near::Join => o.net != gt.net,
-                                    Near::Clash => true,
-                                })
-                            });
-                            if blocked {
-                                continue;
-                            }
-                            for long_x in [true, false] {
-                                let li = if long_x { Rect::around(xs[x], ys[y], pl, ps) } else { Rect::around(xs[x], ys[y], ps, pl) };
-                                let mut e = link(ElemKind::Poly { term: t, x, y, long_x, poly_long_x }, li, vec![term.net], node_v(x, y), Vertex::Term(t));
-                                e.poly = Some(poly);
-                                e.pcut = Some(Rect::around(xs[x], ys[y], c2, c2));
-                                elems.push(e);
-                            }
-                        }
-                    }
-                }
-                TermKind::Rail => {
-                    let top = t == vpwr_t;
-                    let y = if top { ny - 1 } else { 0 };
-                    for x in 0..nx {
-                        let li = if top { Rect::new(xs[x] - h, ys[y] - h, xs[x] + h, g.row) } else { Rect::new(xs[x] - h, 0, xs[x] + h, ys[y] + h) };
-                        elems.push(link(ElemKind::Tie { term: t, x, y }, li, vec![term.net], node_v(x, y), Vertex::Term(t)));
-                    }
-                }
-            }
-        }
-        let _ = vgnd_t;
+    }
 
-        // Keep the rules with the fixed shapes: cell edges, rail bands.
-        let mut keep = vec![true; elems.len()];
-        for (i, e) in elems.iter_mut().enumerate() {
+    /// The links of terminal `t`: the cuts of a contact, the poly contacts
+    /// of a gate, the ties of a rail.
+    fn terminal_links(&mut self, plan: &Plan, g: &Geom, t: usize, reach: i64) {
+        let term = self.terms[t];
+        let (pl, ps) = g.li_pad_long();
+        let pad = |x: i64, y: i64, long_x: bool| if long_x { Rect::around(x, y, pl, ps) } else { Rect::around(x, y, ps, pl) };
+        let xi = |x: i64| self.xs.binary_search(&x).ok();
+        let yi = |y: i64| self.ys.binary_search(&y).ok();
+        let mut out = Vec::new();
+        match term.kind {
+            TermKind::Contact(row, ri, ci) => {
+                let r = &plan.regions(row)[ri];
+                let (Some(fw), Some(x)) = (plan.region_w(row, r), xi(r.contacts[ci].x_nm)) else { return };
+                for y in g.cut_levels(row, fw).into_iter().filter_map(yi) {
+                    for long_x in [true, false] {
+                        let li = pad(self.xs[x], self.ys[y], long_x);
+                        out.push(Grid::link(ElemKind::Cut { term: t, y, long_x }, li, vec![term.net], self.node_v(x, y), Vertex::Term(t)));
+                    }
+                }
+            }
+            TermKind::Gate(gi) => {
+                let gt = &plan.gates[gi];
+                let c2 = g.cut / 2;
+                for y in (0..g.channels()).filter_map(|ci| yi(g.channel_y(ci))) {
+                    for x in (0..self.xs.len()).filter(|&x| (self.xs[x] - gt.x_nm).abs() <= reach) {
+                        for poly_long_x in [true, false] {
+                            let Some(poly) = poly_contact_poly(plan, g, gi, self.xs[x], self.ys[y], poly_long_x) else { continue };
+                            for long_x in [true, false] {
+                                let li = pad(self.xs[x], self.ys[y], long_x);
+                                let mut e = Grid::link(ElemKind::Poly { term: t, x, y, long_x, poly_long_x }, li, vec![term.net], self.node_v(x, y), Vertex::Term(t));
+                                e.poly = Some(poly);
+                                e.pcut = Some(Rect::around(self.xs[x], self.ys[y], c2, c2));
+                                out.push(e);
+                            }
+                        }
+                    }
+                }
+            }
+            TermKind::Rail => {
+                let h = g.li_w / 2;
+                let top = self.nets[term.net].name == VPWR;
+                let y = if top { self.ys.len() - 1 } else { 0 };
+                for x in 0..self.xs.len() {
+                    let (cx, cy) = (self.xs[x], self.ys[y]);
+                    let li = if top { Rect::new(cx - h, cy - h, cx + h, g.row) } else { Rect::new(cx - h, 0, cx + h, cy + h) };
+                    out.push(Grid::link(ElemKind::Tie { term: t, x, y }, li, vec![term.net], self.node_v(x, y), Vertex::Term(t)));
+                }
+            }
+        }
+        self.elems.extend(out);
+    }
+
+    /// Keep the rules with the fixed shapes (cell edges, rail bands), note
+    /// the pin points each element covers. Nodes stay (element i = node i)
+    /// but may carry no net; other elements that break a rule, or whose node
+    /// carries none, go.
+    fn keep_rules(&mut self, plan: &Plan, g: &Geom) {
+        let (w, h) = (plan.width_nm, g.li_w / 2);
+        let rails = plan.rail_bands(g).map(|(n, r)| (self.net(n).unwrap(), r));
+        let pin_pts: Vec<(i64, i64)> = g.pin_xs(w).into_iter().flat_map(|x| g.pin_ys().into_iter().map(move |y| (x, y))).collect();
+        for e in self.elems.iter_mut() {
             if e.li.x0 < g.li_edge || e.li.x1 > w - g.li_edge {
-                keep[i] = false;
+                e.nets.clear();
             }
             for &(rn, band) in &rails {
                 match near(&e.li, &band, g.li_space, g.li_w) {
                     Near::Apart => {}
                     Near::Join => e.nets.retain(|&n| n == rn),
-                    Near::Clash => keep[i] = false,
+                    Near::Clash => e.nets.clear(),
                 }
-            }
-            if e.nets.is_empty() {
-                keep[i] = false;
             }
             e.pins = pin_pts.iter().copied().filter(|&(px, py)| e.li.contains(&Rect::around(px, py, h, h))).collect();
         }
-        // Nodes stay (element i = node i) but may carry no net; links whose
-        // node is unusable go.
-        let node_ok: Vec<bool> = (0..nx * ny).map(|i| keep[i]).collect();
-        for (i, e) in elems.iter().enumerate().skip(nx * ny) {
-            let on = |v: Vertex| match v {
-                Vertex::Node(k) => node_ok[k],
-                Vertex::Term(_) => true,
-            };
-            if !on(e.a) || !e.b.is_some_and(on) {
-                keep[i] = false;
-            }
-        }
-        let mut out = Vec::with_capacity(elems.len());
-        for (i, mut e) in elems.into_iter().enumerate() {
-            if i < nx * ny {
-                if !keep[i] {
-                    e.nets.clear();
-                }
-                out.push(e);
-            } else if keep[i] {
-                out.push(e);
-            }
-        }
-        let mut elems = out;
-        // Cost: li1 added beyond the node squares it covers.
+        let nn = self.xs.len() * self.ys.len();
+        let node_ok: Vec<bool> = (0..nn).map(|k| !self.elems[k].nets.is_empty()).collect();
+        let on = |v: Vertex| match v {
+            Vertex::Node(k) => node_ok[k],
+            Vertex::Term(_) => true,
+        };
+        let mut k = 0;
+        self.elems.retain(|e| {
+            k += 1;
+            k <= nn || (!e.nets.is_empty() && on(e.a) && e.b.is_some_and(on))
+        });
+    }
+
+    /// Cost: the li1 each element adds beyond the node squares it covers.
+    fn set_costs(&mut self, g: &Geom) {
         let sq = g.li_w * g.li_w;
-        for e in elems.iter_mut() {
+        for e in self.elems.iter_mut() {
             let nodes = match e.kind {
                 ElemKind::Node { .. } => 0,
                 ElemKind::HEdge { .. } | ElemKind::VEdge { .. } => 2,
@@ -340,30 +276,102 @@ impl Grid {
             };
             e.cost = (e.li.area() - nodes * sq).max(0);
         }
+    }
+}
 
-        // Conflicts between pairs, by li1, poly and poly cuts.
-        let mut conflicts = Vec::new();
-        let mut order: Vec<usize> = (0..elems.len()).filter(|&i| !elems[i].nets.is_empty()).collect();
-        let bbox = |e: &Elem| e.poly.map_or(e.li, |p| p.hull(&e.li));
-        order.sort_by_key(|&i| bbox(&elems[i]).x0);
-        let reach_x = g.li_space.max(g.poly_space).max(g.cut_space);
-        for (k, &i) in order.iter().enumerate() {
-            let bi = bbox(&elems[i]);
-            for &j in &order[k + 1..] {
-                let bj = bbox(&elems[j]);
-                if bj.x0 >= bi.x1 + reach_x {
-                    break;
-                }
-                if let Some(same_net_ok) = relation(&elems[i], &elems[j], g) {
-                    let (a, b) = (i.min(j), i.max(j));
-                    conflicts.push(Conflict { a, b, same_net_ok });
-                }
+/// Nets: signal ports first (their order), then the other nets in the
+/// order the plan names them, VPWR and VGND last.
+fn nets_of(plan: &Plan) -> Vec<Net> {
+    let mut names: Vec<&str> = plan.signal_ports().map(|p| p.name.as_str()).collect();
+    names.extend(plan.gates.iter().map(|gt| gt.net.as_str()));
+    for row in [Kind::P, Kind::N] {
+        names.extend(plan.regions(row).iter().flat_map(|r| r.contacts.iter().map(|c| c.net.as_str())).filter(|n| *n != VPWR && *n != VGND));
+    }
+    names.extend([VPWR, VGND]);
+    let mut nets: Vec<Net> = Vec::new();
+    for name in names {
+        if !nets.iter().any(|n| n.name == name) {
+            let role = plan.ports.iter().find(|p| p.name == name).map(|p| p.role);
+            nets.push(Net { name: name.into(), pin: matches!(role, Some(Role::Input | Role::Output)), output: role == Some(Role::Output) });
+        }
+    }
+    nets
+}
+
+/// Terminals: every diffusion contact, every gate, the two rails.
+fn terms_of(plan: &Plan, nets: &[Net]) -> Vec<Term> {
+    let nid = |name: &str| nets.iter().position(|n| n.name == name).unwrap();
+    let mut terms = Vec::new();
+    for row in [Kind::P, Kind::N] {
+        for (ri, r) in plan.regions(row).iter().enumerate() {
+            for (ci, c) in r.contacts.iter().enumerate() {
+                terms.push(Term { net: nid(&c.net), kind: TermKind::Contact(row, ri, ci) });
             }
         }
-        conflicts.sort_by_key(|c| (c.a, c.b));
-        elems.shrink_to_fit();
-        Grid { xs, ys, nets, terms, elems, conflicts }
     }
+    for (i, gt) in plan.gates.iter().enumerate() {
+        terms.push(Term { net: nid(&gt.net), kind: TermKind::Gate(i) });
+    }
+    terms.push(Term { net: nid(VPWR), kind: TermKind::Rail });
+    terms.push(Term { net: nid(VGND), kind: TermKind::Rail });
+    terms
+}
+
+/// The x lines: gate columns, contact columns and pin tracks whose li1
+/// keeps li.3/2 from the side edges.
+fn lines(plan: &Plan, g: &Geom) -> Vec<i64> {
+    let (w, h) = (plan.width_nm, g.li_w / 2);
+    let mut xs: Vec<i64> = plan.gates.iter().map(|gt| gt.x_nm).collect();
+    for row in [Kind::P, Kind::N] {
+        xs.extend(plan.regions(row).iter().flat_map(|r| r.contacts.iter().map(|c| c.x_nm)));
+    }
+    xs.extend(g.pin_xs(w));
+    xs.retain(|&x| x - h >= g.li_edge && x + h <= w - g.li_edge);
+    xs.sort();
+    xs.dedup();
+    xs
+}
+
+/// The poly (pad and bar) of a poly contact at (x, y) for gate `gi`, when it
+/// keeps poly.2 from every other gate's stripe (and is joined to, or clear
+/// of, this net's other stripes) and from the cell edges.
+fn poly_contact_poly(plan: &Plan, g: &Geom, gi: usize, x: i64, y: i64, long_x: bool) -> Option<Rect> {
+    let gt = &plan.gates[gi];
+    let (phx, phy) = if long_x { g.poly_pad_xlong() } else { g.poly_pad_half() };
+    let poly = Rect::around(x, y, phx, phy).hull(&Rect::around(gt.x_nm, y, gt.l_max() / 2, phy));
+    if poly.x0 < g.poly_edge || poly.x1 > plan.width_nm - g.poly_edge {
+        return None;
+    }
+    let blocked = plan.gates.iter().enumerate().any(|(k, o)| {
+        k != gi && plan.stripe(g, k).iter().any(|s| match near(&poly, s, g.poly_space, g.poly_w) {
+            Near::Apart => false,
+            Near::Join => o.net != gt.net,
+            Near::Clash => true,
+        })
+    });
+    (!blocked).then_some(poly)
+}
+
+/// Conflicts between pairs of usable elements, by li1, poly and poly cuts.
+fn conflicts(elems: &[Elem], g: &Geom) -> Vec<Conflict> {
+    let mut out = Vec::new();
+    let mut order: Vec<usize> = (0..elems.len()).filter(|&i| !elems[i].nets.is_empty()).collect();
+    let bbox = |e: &Elem| e.poly.map_or(e.li, |p| p.hull(&e.li));
+    order.sort_by_key(|&i| bbox(&elems[i]).x0);
+    let reach_x = g.li_space.max(g.poly_space).max(g.cut_space);
+    for (k, &i) in order.iter().enumerate() {
+        let bi = bbox(&elems[i]);
+        for &j in &order[k + 1..] {
+            if bbox(&elems[j]).x0 >= bi.x1 + reach_x {
+                break;
+            }
+            if let Some(same_net_ok) = relation(&elems[i], &elems[j], g) {
+                out.push(Conflict { a: i.min(j), b: i.max(j), same_net_ok });
+            }
+        }
+    }
+    out.sort_by_key(|c| (c.a, c.b));
+    out
 }
 
 /// How two elements may be used together: `None` any nets, `Some(true)`

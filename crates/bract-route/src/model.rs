@@ -18,9 +18,10 @@
 //! `lazy_rounds` rounds do not settle it, a second model poses it whole:
 //! per net a tree of parent links of rising rank to a root.
 //!
-//! Objective ([`route`] with `optimise`): the li1 each element adds,
-//! first summed over the output nets (their capacitance), then over every
-//! element (with the poly bars): each bound lowered below the last answer
+//! Objective ([`route`] with `optimise`): first the cut levels of the
+//! diffusion contacts left without a cut (contact resistance), then the li1
+//! each element adds summed over the output nets (their capacitance), then
+//! over every element (with the poly bars): each bound lowered below the last answer
 //! until a probe is unsat (the least), runs out of its resource count, or
 //! `descents` probes were made (counts); the best answer found stands.
 
@@ -52,7 +53,7 @@ pub struct ModelConfig {
 
 impl Default for ModelConfig {
     fn default() -> Self {
-        ModelConfig { seed: 0, rlimit: 200_000_000, lazy_rounds: 80, tree_rounds: 50, descents: 6, probe_rlimit: 20_000_000, probe_rounds: 20, tree_rlimit: 20_000_000 }
+        ModelConfig { seed: 0, rlimit: 200_000_000, lazy_rounds: 80, tree_rounds: 50, descents: 6, probe_rlimit: 20_000_000, probe_rounds: 20, tree_rlimit: 5_000_000 }
     }
 }
 
@@ -112,13 +113,13 @@ fn route_in_context(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, 
         p.set_u32("rlimit", cfg.probe_rlimit);
         m.solver.set_params(&p);
         let mut best = first;
-        for level in [true, false] {
+        for level in [Level::Cuts, Level::Output, Level::Total] {
             let mut bound = m.cost(&best, level);
             for k in 0..cfg.descents {
                 if bound == 0 {
                     break;
                 }
-                let lit = Bool::new_const(format!("bound{}_{k}", level as u8));
+                let lit = Bool::new_const(format!("bound{}_{k}", level as usize));
                 m.solver.assert(&lit.implies(m.cost_below(level, bound)));
                 match m.settle(&[lit], cfg.probe_rounds, stats) {
                     Ok(Answer::Routed(r)) => {
@@ -352,31 +353,90 @@ impl<'a> Model<'a> {
         Ok(Answer::Unsettled)
     }
 
-    /// Weighted terms of an objective level: (element, net, weight).
-    fn terms(&self, output: bool) -> Vec<(usize, usize, i32)> {
+    /// Weighted literals of an objective level, each counted when true.
+    fn terms(&self, level: Level) -> Vec<(Bool, i32)> {
         let mut v = Vec::new();
-        for (e, el) in self.grid.elems.iter().enumerate() {
-            let w = weight(self.grid, e) + if output { 0 } else { el.poly.map_or(0, |p| p.area() / UNIT) };
-            for &n in &el.nets {
-                if (!output || self.grid.nets[n].output) && w > 0 {
-                    v.push((e, n, w as i32));
+        match level {
+            Level::Cuts => {
+                // A cut level of a contact that none of its pads uses.
+                let mut slots: Vec<(usize, usize)> = Vec::new();
+                for el in &self.grid.elems {
+                    if let ElemKind::Cut { term, y, .. } = el.kind {
+                        if !slots.contains(&(term, y)) {
+                            slots.push((term, y));
+                        }
+                    }
+                }
+                for (term, y) in slots {
+                    let n = self.grid.terms[term].net;
+                    let pads: Vec<Bool> = self.grid.elems.iter().enumerate()
+                        .filter(|(_, el)| matches!(el.kind, ElemKind::Cut { term: t, y: l, .. } if t == term && l == y))
+                        .filter_map(|(e, _)| self.var(e, n).cloned()).collect();
+                    v.push((Bool::or(&pads).not(), 1));
+                }
+            }
+            Level::Output | Level::Total => {
+                for (e, el) in self.grid.elems.iter().enumerate() {
+                    let poly = if level == Level::Total { el.poly.map_or(0, |p| p.area() / UNIT) } else { 0 };
+                    let w = weight(self.grid, e) + poly;
+                    for &n in &el.nets {
+                        if (level == Level::Total || self.grid.nets[n].output) && w > 0 {
+                            v.push((self.var(e, n).unwrap().clone(), w as i32));
+                        }
+                    }
                 }
             }
         }
         v
     }
 
-    fn cost(&self, r: &Routing, output: bool) -> i64 {
-        self.terms(output).iter().filter(|&&(e, n, _)| r.net[e] == Some(n)).map(|t| t.2 as i64).sum()
+    fn cost(&self, r: &Routing, level: Level) -> i64 {
+        match level {
+            Level::Cuts => missing_cuts(self.grid, &r.net) as i64,
+            _ => {
+                let mut c = 0;
+                for (e, el) in self.grid.elems.iter().enumerate() {
+                    let Some(n) = r.net[e] else { continue };
+                    let poly = if level == Level::Total { el.poly.map_or(0, |p| p.area() / UNIT) } else { 0 };
+                    if level == Level::Total || self.grid.nets[n].output {
+                        c += weight(self.grid, e) + poly;
+                    }
+                }
+                c
+            }
+        }
     }
 
     /// The level's weighted sum below `bound`.
-    fn cost_below(&self, output: bool, bound: i64) -> Bool {
-        let terms = self.terms(output);
-        let lits: Vec<(Bool, i32)> = terms.iter().map(|&(e, n, w)| (self.var(e, n).unwrap().clone(), w)).collect();
-        let refs: Vec<(&Bool, i32)> = lits.iter().map(|(b, w)| (b, *w)).collect();
+    fn cost_below(&self, level: Level, bound: i64) -> Bool {
+        let terms = self.terms(level);
+        let refs: Vec<(&Bool, i32)> = terms.iter().map(|(b, w)| (b, *w)).collect();
         Bool::pb_le(&refs, (bound - 1).clamp(0, i32::MAX as i64) as i32)
     }
+}
+
+/// The objective's levels, in order: cut levels left empty, output li1,
+/// total li1 (with the poly bars).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Level {
+    Cuts,
+    Output,
+    Total,
+}
+
+/// Cut levels of the contacts that no used pad covers.
+pub fn missing_cuts(grid: &Grid, net: &[Option<usize>]) -> usize {
+    let mut slots: Vec<((usize, usize), bool)> = Vec::new();
+    for (e, el) in grid.elems.iter().enumerate() {
+        if let ElemKind::Cut { term, y, .. } = el.kind {
+            let on = net[e].is_some();
+            match slots.iter_mut().find(|s| s.0 == (term, y)) {
+                Some(s) => s.1 |= on,
+                None => slots.push(((term, y), on)),
+            }
+        }
+    }
+    slots.iter().filter(|s| !s.1).count()
 }
 
 fn conflicts(s: &Solver) -> u64 {

@@ -5,11 +5,11 @@
 //! 2. At each width, from the least up to `extra_sites` more (a count), the
 //!    orders whose bound fits are placed (each [`Spread`]) and sorted by
 //!    their output diffusion capacitance; each is routed for feasibility
-//!    alone, one z3 solver per placement, until `survivors` route or
-//!    `tries` have been posed (counts).
+//!    alone, one z3 solver per placement, until `survivors` distinct orders
+//!    route or `tries` have been posed (counts).
 //! 3. The survivors of the first width where any routes are routed again,
-//!    optimising the li1; the least (output diffusion + output li1
-//!    capacitance, total li1) wins.
+//!    optimising cuts and li1; the least (empty cut levels, output
+//!    diffusion + output li1 capacitance, total li1) wins.
 //!
 //! A netlist that routes at no width up to the limit is an error naming the
 //! cell and what blocked it.
@@ -48,13 +48,28 @@ impl Default for SearchConfig {
     }
 }
 
-/// The objective, least first: width, then output capacitance (diffusion
-/// and li1), then total li1. Capacitances in aF, li1 in nm^2.
+/// The objective, least first: width, then the cut levels left empty in
+/// the diffusion contacts (each a cut's resistance in series with a
+/// device), then output capacitance (diffusion and li1), then total li1.
+/// Capacitances in aF, li1 in nm^2.
 #[derive(Debug, Clone, Copy, PartialEq, PartialOrd)]
 pub struct Cost {
     pub sites: i64,
+    pub missing_cuts: usize,
     pub out_af: f64,
     pub li_nm2: i64,
+}
+
+/// Cut levels of a plan's contacts (those their finger holds) without a cut.
+pub fn missing_cuts(plan: &Plan, g: &Geom) -> usize {
+    let mut n = 0;
+    for row in [bract_plan::Kind::P, bract_plan::Kind::N] {
+        for r in plan.regions(row) {
+            let levels = plan.region_w(row, r).map_or(0, |w| g.cut_levels(row, w).len());
+            n += r.contacts.iter().map(|c| levels.saturating_sub(c.cuts.len())).sum::<usize>();
+        }
+    }
+    n
 }
 
 /// What the search did.
@@ -162,12 +177,21 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
             }
         }
         pool.sort_by_key(|q| (q.0, q.1, q.2));
+        // Survivors are distinct orders: the spreads of one order differ by
+        // little, other orders by where their output sits.
         let mut survivors: Vec<(i64, Plan, Grid)> = Vec::new();
-        for (cap, _, _, plan) in pool.into_iter().take(cfg.tries) {
+        let mut survived: Vec<usize> = Vec::new();
+        for (cap, k, _, plan) in pool.into_iter().take(cfg.tries) {
+            if survived.contains(&k) {
+                continue;
+            }
             let grid = Grid::new(&plan, &g, cfg.reach_nm);
             stats.routed += 1;
             match model::route(&grid, &cell, false, &cfg.model, &mut stats.model) {
-                Ok(Some(_)) => survivors.push((cap, plan, grid)),
+                Ok(Some(_)) => {
+                    survivors.push((cap, plan, grid));
+                    survived.push(k);
+                }
                 Ok(None) => why = format!("no placement routes at {sites} sites or fewer"),
                 Err(RouteError::Unroutable { what, .. }) => why = what,
                 Err(e) => return Err(e),
@@ -184,7 +208,7 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
             };
             let done = finish(&plan, &grid, &rt, &g);
             let li_nm2 = union_area_perim(&done.li.iter().map(|w| w.rect).collect::<Vec<_>>()).0;
-            let cost = Cost { sites, out_af: cap as f64 / 1e6 + output_li_af(&done, t), li_nm2 };
+            let cost = Cost { sites, missing_cuts: missing_cuts(&done, &g), out_af: cap as f64 / 1e6 + output_li_af(&done, t), li_nm2 };
             if best.as_ref().is_none_or(|b| cost < b.0) {
                 best = Some((cost, done));
             }

@@ -42,6 +42,8 @@ const CASES: &[(&str, i64)] = &[
     ("tests/cases/place/NAND3_X1.spice", 5),
     ("cells/AOI21_X1.spice", 5),
     ("cells/OAI21_X1.spice", 5),
+    ("tests/cases/place/NAND4_X1.spice", 6),
+    ("tests/cases/route/AOI22.spice", 6),
 ];
 
 fn root() -> PathBuf {

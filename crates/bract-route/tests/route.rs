@@ -28,8 +28,12 @@ fn inv_x1_is_two_sites_clean_and_deterministic() {
     p.check(&g, true).unwrap();
     assert!(p.spacing_faults(&g).is_empty());
     assert_eq!(p.pins.len(), 2);
-    // every contact has a cut, every gate a poly contact, no met1 anywhere
-    assert!(p.p_regions.iter().chain(&p.n_regions).flat_map(|r| &r.contacts).all(|c| !c.cuts.is_empty()));
+    // every contact has every cut its finger holds (P 3, N 2), every gate a
+    // poly contact
+    assert_eq!(bract_route::search::missing_cuts(p, &g), 0);
+    assert_eq!(a.cost.missing_cuts, 0);
+    let cuts: Vec<usize> = p.p_regions.iter().chain(&p.n_regions).flat_map(|r| &r.contacts).map(|c| c.cuts.len()).collect();
+    assert_eq!(cuts, [3, 3, 2, 2]);
     assert_eq!(p.poly_contacts.len(), 1);
     assert_eq!(p.poly_contacts[0].gates, [0]);
     let b = search(&read("cells/INV_X1.spice"), &t, &SearchConfig::default()).unwrap();

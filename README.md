@@ -34,7 +34,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
 | `lib/` | the committed views: `bract.lef`, `bract__<corner>.lib`, `bract.v` |
 | `tests/` | the ordered check plan (`plan.d/`), inputs we wrote (`cases/`), files from elsewhere (`fixtures/`) |
-| `reports/` | short figures, e.g. `inv_x1.md` next to `sky130_fd_sc_hs__inv_1` |
+| `reports/` | short figures, each written again and compared in CI: `inv_x1.md` next to `sky130_fd_sc_hs__inv_1`, `widths.md` (every routed cell next to the nearest hs cell), `width_trade.md` (AOI21_X1 and OAI21_X1 as chosen against one site wider, extracted delay) |
 
 `UNMET.md` lists the figures not met yet; CI prints it on every run.
 

@@ -106,12 +106,18 @@ this order (capacitances from `[caps]`):
 1. **Width** in sites. Area is what a library is bought for, and a site
    saved in every instance shortens every wire of a block; the capacitance
    terms below differ by a few percent between layouts of one width.
-2. **Output node capacitance**: the output diffusion (area × cjs + perimeter
+2. **Whole contacts**: every cut level a diffusion contact's finger holds
+   carries a cut (the router may leave one out to let another net pass over
+   the diffusion; it does so only when nothing else routes). Each missing
+   cut puts a licon's resistance in series with a device: on INV_X1, one
+   cut per source contact made the extracted delay 54.5 ps, all cuts 49.4 ps
+   (hs inv_1: 49.9 ps), far more than any li1 a missing cut saves.
+3. **Output node capacitance**: the output diffusion (area × cjs + perimeter
    away from the gate × cjsws of its row; the sidewall along the gate is W per
    finger whatever the order, so it is left out) plus the output li1 (area
    and edge at Magic's li1 values). The diffusion is known once the rows are
    placed, so the placements of one width are tried least diffusion first.
-3. **Total li1** (and poly bar length): less wire, less coupling between
+4. **Total li1** (and poly bar length): less wire, less coupling between
    nets, fewer places for a defect.
 
 The spine placed output diffusion before width and chose AOI21 at 6 sites
@@ -122,8 +128,9 @@ every candidate order give a lower bound in sites, which prunes orders before
 any solver runs; at each width from the least bound up (at most 3 more,
 a count), each placement that fits is routed for feasibility alone, one z3
 solver each, least output diffusion first, until 2 route or 24 were tried
-(counts); the survivors are routed again, lowering output li1 then total li1
-below each answer (at most 6 probes a level, each with a z3 resource count).
+(counts); the survivors (distinct orders) are routed again, lowering the empty cut
+levels, then output li1, then total li1 below each answer (at most 6 probes a
+level, each with a z3 resource count).
 The exhaustive test (`crates/bract-route/tests/exhaustive.rs`) routes every
 diffusion order of the cells with up to four inputs at every width and must
 find the search's width.
