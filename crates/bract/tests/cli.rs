@@ -84,6 +84,11 @@ fn errors_are_one_line_and_touch_nothing() {
     fails_cleanly(&["tap"], &d, "-o DIR");
     fails_cleanly(&["frobnicate", "-o", ds], &d, "unknown command");
     fails_cleanly(&["tech"], &d, "usage");
+    // A cell that does not route at the widths allowed: one line naming it.
+    let inv = repo().join("cells/INV_X1.spice");
+    fails_cleanly(&["cell", inv.to_str().unwrap(), "-o", ds, "--sites", "1"], &d, "INV_X1: does not route: tried 1 to 1 sites");
+    fails_cleanly(&["cell", inv.to_str().unwrap(), "-o", ds, "--sites", "0"], &d, "--sites needs a positive whole number");
+    fails_cleanly(&["tap", "-o", ds, "--sites", "2"], &d, "takes no --sites");
     // A template that does not load: nothing written either.
     let t = d.join("broken.toml");
     std::fs::write(&t, "not toml [").unwrap();
@@ -113,4 +118,8 @@ fn cell_summary_and_determinism() {
     }
     assert_eq!(mags[0], mags[1], "two runs gave different layouts");
     assert!(mags[0].contains("string FIXED_BBOX 0 0 192 666"));
+    // --sites widens the cell to exactly that many sites.
+    let d3 = scratch("cell3");
+    let o = bract().arg("cell").arg(&inv).arg("-o").arg(&d3).args(["--sites", "3"]).output().unwrap();
+    assert!(String::from_utf8_lossy(&o.stdout).starts_with("bract: INV_X1 width_um=1.44 sites=3 "), "{o:?}");
 }
