@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Router benchmark (not a timed test): `bract cell` on the central cells and the router's proof
 # cases (the rows of signoff/widths.py: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NAND3 AOI22 XOR2), one at
-# a time, pinned to one core (taskset -c 0), each with a time limit of $RT_TIMEOUT s (default 400).
+# a time, pinned to one core (taskset -c 0), each with a time limit of $RT_TIMEOUT s (default 900).
 # Per cell: status (routed / noroute / timeout), wall time, solver time (bract's solver_ms=),
 # peak memory (GNU time's %M: the largest resident set of the run). Then the median and maximum
 # wall time and the peak memory against the targets of issue 5 (one core: median < 0.5 s,
@@ -14,7 +14,7 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 ROOT=$PWD
 BRACT=${BRACT:-$ROOT/target/release/bract}
-LIMIT=${RT_TIMEOUT:-400}
+LIMIT=${RT_TIMEOUT:-900}
 PY=${PYTHON_EXE:-python3}
 MEDIAN_MAX_S=0.5 MAX_S=10 PEAK_MAX_MB=500
 

@@ -142,14 +142,14 @@ library ("bract__ss_100C_1v60") {
 
   cell ("INV_X1") {
     area : 3.1968;
-    cell_leakage_power : 1.430961;
+    cell_leakage_power : 1.43096;
     leakage_power () {
       when : "!A";
-      value : 0.02956899;
+      value : 0.02956893;
     }
     leakage_power () {
       when : "A";
-      value : 2.832353;
+      value : 2.832352;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -175,9 +175,9 @@ library ("bract__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002912158;
-      rise_capacitance : 0.002912261;
-      fall_capacitance : 0.002912054;
+      capacitance : 0.002923935;
+      rise_capacitance : 0.002924042;
+      fall_capacitance : 0.002923828;
       max_transition : 2.2;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__ss_100C_1v60") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02879653, 0.03403559, 0.04696851, 0.0781009, 0.1562004, 0.3453784, 0.8380152", \
-            "0.0360093, 0.0410883, 0.0539156, 0.0851861, 0.1635479, 0.3529151, 0.8456324", \
-            "0.0514779, 0.0580663, 0.0715561, 0.1024883, 0.1809197, 0.3705261, 0.863531", \
-            "0.072468, 0.0829654, 0.1048017, 0.144139, 0.2222764, 0.4117612, 0.904871", \
-            "0.100407, 0.116039, 0.149593, 0.211634, 0.316519, 0.506219, 0.998718", \
-            "0.142405, 0.16406, 0.211893, 0.305051, 0.470057, 0.724742, 1.217364", \
-            "0.213795, 0.24329, 0.30897, 0.440396, 0.687875, 1.092093, 1.741431"\
+            "0.02927663, 0.03451178, 0.04745199, 0.0786282, 0.1568343, 0.3462592, 0.8395789", \
+            "0.0364647, 0.0415491, 0.0543914, 0.0857026, 0.1641858, 0.3537942, 0.8472223", \
+            "0.0520956, 0.0586122, 0.0720124, 0.1029897, 0.1815406, 0.3713853, 0.865002", \
+            "0.0734148, 0.0838017, 0.1054771, 0.1446644, 0.2228756, 0.4126078, 0.906349", \
+            "0.101769, 0.11727, 0.150608, 0.21242, 0.317149, 0.507017, 1.000183", \
+            "0.144247, 0.165743, 0.213325, 0.306219, 0.470984, 0.725612, 1.218764", \
+            "0.21627, 0.245557, 0.310938, 0.442036, 0.689211, 1.093351, 1.742928"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02367374, 0.0306812, 0.04873342, 0.09392856, 0.2094138, 0.4906087, 1.223982", \
-            "0.0242331, 0.0306897, 0.0487281, 0.0939319, 0.2094514, 0.4906859, 1.224034", \
-            "0.0348677, 0.0392872, 0.0530527, 0.0941295, 0.2094377, 0.4906844, 1.223744", \
-            "0.0562023, 0.0635331, 0.0787461, 0.1101245, 0.211202, 0.4906188, 1.223853", \
-            "0.088318, 0.100208, 0.124691, 0.167916, 0.249764, 0.494917, 1.223885", \
-            "0.140011, 0.157623, 0.195888, 0.266355, 0.382132, 0.582957, 1.229919", \
-            "0.238301, 0.261943, 0.315442, 0.422398, 0.612403, 0.896721, 1.424536"\
+            "0.02424136, 0.03125904, 0.0493396, 0.0945887, 0.2102166, 0.4917847, 1.225746", \
+            "0.024728, 0.0312514, 0.0493361, 0.0945936, 0.2102021, 0.4917717, 1.225718", \
+            "0.0351831, 0.0396685, 0.0535515, 0.0947521, 0.2102203, 0.4917298, 1.225706", \
+            "0.0568363, 0.0640778, 0.0791952, 0.1106062, 0.2119324, 0.4917274, 1.22573", \
+            "0.089333, 0.1011, 0.125377, 0.168449, 0.250361, 0.495904, 1.225778", \
+            "0.14148, 0.158951, 0.196978, 0.267168, 0.382728, 0.58376, 1.231834", \
+            "0.24027, 0.263759, 0.317035, 0.423691, 0.613541, 0.897618, 1.426242"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01984641, 0.02278268, 0.02998537, 0.04732815, 0.0909396, 0.1967029, 0.4722771", \
-            "0.0264666, 0.0296143, 0.0368495, 0.0543354, 0.0980926, 0.2039331, 0.4795114", \
-            "0.0359647, 0.0409815, 0.0515112, 0.0708888, 0.1147656, 0.2207187, 0.4963416", \
-            "0.0477002, 0.0553624, 0.0716123, 0.1017201, 0.153858, 0.259799, 0.5354716", \
-            "0.060029, 0.071557, 0.096045, 0.14184, 0.221854, 0.348642, 0.623994", \
-            "0.067651, 0.084969, 0.121881, 0.191009, 0.31278, 0.507155, 0.82929", \
-            "0.054615, 0.080413, 0.135892, 0.240699, 0.426266, 0.724845, 1.221335"\
+            "0.02012547, 0.02305905, 0.03026499, 0.04763004, 0.0913115, 0.1972381, 0.473194", \
+            "0.0267828, 0.0298838, 0.0371282, 0.0546381, 0.0984573, 0.2044625, 0.4804553", \
+            "0.0364382, 0.0414014, 0.0518634, 0.071188, 0.1151277, 0.2212406, 0.4972893", \
+            "0.048394, 0.0559818, 0.0721373, 0.1021389, 0.1542189, 0.260326, 0.5364178", \
+            "0.061056, 0.072468, 0.096806, 0.142453, 0.222381, 0.349162, 0.624939", \
+            "0.069173, 0.086334, 0.123004, 0.191903, 0.313536, 0.507902, 0.830211", \
+            "0.056863, 0.08243, 0.137584, 0.242049, 0.427372, 0.725965, 1.222715"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.0120027, 0.01558991, 0.0247914, 0.04779771, 0.1066213, 0.2498862, 0.6234053", \
-            "0.0141625, 0.0170111, 0.0251679, 0.0477925, 0.1066272, 0.2498866, 0.6233516", \
-            "0.0226146, 0.0259953, 0.0332541, 0.051224, 0.1066114, 0.2498806, 0.6234192", \
-            "0.0370165, 0.0419954, 0.0526457, 0.0729783, 0.1173617, 0.2499653, 0.6234262", \
-            "0.062598, 0.069829, 0.085255, 0.114627, 0.168006, 0.275471, 0.623434", \
-            "0.111031, 0.121728, 0.144306, 0.186805, 0.263928, 0.393057, 0.675975", \
-            "0.20801, 0.224114, 0.258319, 0.321916, 0.434629, 0.622742, 0.952603"\
+            "0.01230236, 0.01589031, 0.02510565, 0.04815266, 0.1070699, 0.2505573, 0.6245993", \
+            "0.0143791, 0.0172558, 0.0254552, 0.0481473, 0.1070742, 0.2505511, 0.6246414", \
+            "0.0229027, 0.0262531, 0.033459, 0.0515258, 0.1070616, 0.2505645, 0.6245814", \
+            "0.0374394, 0.042373, 0.0529625, 0.0732418, 0.1177211, 0.2506214, 0.6245914", \
+            "0.063216, 0.070373, 0.085708, 0.115004, 0.168341, 0.276048, 0.624642", \
+            "0.111951, 0.122536, 0.144969, 0.187345, 0.264391, 0.393541, 0.677039", \
+            "0.209372, 0.225327, 0.25934, 0.322704, 0.435317, 0.623417, 0.953643"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__ss_100C_1v60") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.006794342, 0.006883913, 0.007023253, 0.007160139, 0.007249511, 0.007293592, 0.007320028", \
-            "0.006642609, 0.006708245, 0.006838326, 0.007015313, 0.007167195, 0.007253885, 0.007303712", \
-            "0.006619203, 0.006643471, 0.006708696, 0.006847672, 0.007035314, 0.007181443, 0.00727007", \
-            "0.006860831, 0.00684086, 0.006816951, 0.00682368, 0.006921675, 0.00707838, 0.00721243", \
-            "0.007705078, 0.007627401, 0.007487024, 0.007297011, 0.00712466, 0.00709218, 0.007174056", \
-            "0.01004367, 0.009870075, 0.009543352, 0.009043452, 0.00840239, 0.007800208, 0.007447924", \
-            "0.01621436, 0.01588526, 0.01522966, 0.01417734, 0.01271341, 0.01101074, 0.009302637"\
+            "0.006922659, 0.007010851, 0.007148418, 0.007284106, 0.007371349, 0.00741039, 0.007421145", \
+            "0.006767359, 0.006832756, 0.006962315, 0.007138447, 0.00729001, 0.007370523, 0.007404669", \
+            "0.006739718, 0.006764394, 0.006830387, 0.006969223, 0.007155889, 0.007295841, 0.007371347", \
+            "0.006977138, 0.006957891, 0.006935207, 0.006943374, 0.00704129, 0.007192858, 0.007312747", \
+            "0.007815823, 0.007739713, 0.007601452, 0.007412993, 0.007243122, 0.007204642, 0.007273093", \
+            "0.01014502, 0.009974437, 0.009651604, 0.009155705, 0.008516147, 0.00791491, 0.007547281", \
+            "0.01630007, 0.01597527, 0.01532652, 0.01428087, 0.01282163, 0.01111662, 0.009414314"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.0007546121, -0.0006783746, -0.0005707619, -0.0004769758, -0.000421595, -0.0003965656, -0.000386015", \
-            "-0.0009662042, -0.0008813431, -0.0007380752, -0.0005827147, -0.0004738272, -0.0004198097, -0.0003956586", \
-            "-0.001137007, -0.001074472, -0.0009423532, -0.0007489029, -0.0005707421, -0.0004662809, -0.000415262", \
-            "-0.001079026, -0.001073836, -0.001030623, -0.0009008722, -0.000701982, -0.0005411323, -0.0004490436", \
-            "-0.0004086993, -0.0004994473, -0.0006358715, -0.0007400268, -0.0007113584, -0.00058637, -0.0004757647", \
-            "0.001812682, 0.001580558, 0.001142278, 0.0005373475, -0.000009115606, -0.0002743299, -0.0003422883", \
-            "0.00792631, 0.007513926, 0.006657422, 0.005213134, 0.00333051, 0.001725252, 0.0007048529"\
+            "-0.0007239725, -0.0006493662, -0.0005434811, -0.0004504877, -0.0003951525, -0.0003700834, -0.0003595222", \
+            "-0.0009363185, -0.0008524852, -0.000710753, -0.0005563517, -0.0004475425, -0.0003934016, -0.0003690845", \
+            "-0.001110509, -0.001047961, -0.0009161456, -0.0007231131, -0.0005448978, -0.0004401028, -0.0003888197", \
+            "-0.001058489, -0.001052141, -0.001007526, -0.0008767543, -0.0006770945, -0.0005155139, -0.0004228671", \
+            "-0.0003971922, -0.000485435, -0.0006183061, -0.0007192439, -0.0006884007, -0.0005618645, -0.0004501842", \
+            "0.001811219, 0.001582755, 0.00115031, 0.0005518254, 0.00001023027, -0.0002520398, -0.0003180077", \
+            "0.00790738, 0.007499511, 0.006650571, 0.005215722, 0.003342172, 0.001743079, 0.0007264585"\
           );
         }
       }

@@ -142,14 +142,14 @@ library ("bract__tt_025C_0v30") {
 
   cell ("INV_X1") {
     area : 3.1968;
-    cell_leakage_power : 0.0007879215;
+    cell_leakage_power : 0.0007879209;
     leakage_power () {
       when : "!A";
-      value : 0.0001782453;
+      value : 0.0001782445;
     }
     leakage_power () {
       when : "A";
-      value : 0.001397598;
+      value : 0.001397597;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -175,9 +175,9 @@ library ("bract__tt_025C_0v30") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002227366;
-      rise_capacitance : 0.002227329;
-      fall_capacitance : 0.002227404;
+      capacitance : 0.002239119;
+      rise_capacitance : 0.002239101;
+      fall_capacitance : 0.002239136;
       max_transition : 60000.0;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__tt_025C_0v30") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "366.8101, 431.0715, 595.177, 1004.176, 2047.254, 4586.956, 11210.03", \
-            "527.971, 591.942, 755.939, 1164.858, 2207.521, 4748.237, 11369.39", \
-            "893.038, 988.638, 1170.734, 1577.649, 2620.194, 5158.526, 11778.86", \
-            "1325.322, 1547.04, 1969.24, 2625.81, 3689.59, 6224.96, 12846.34", \
-            "1343.9, 1816.01, 2739.53, 4227.71, 6286.99, 9004.33, 15611.13", \
-            "-483.01, 394.03, 2200.25, 5284.62, 9847.14, 15462.87, 22809.18", \
-            "-7872.9, -6438.7, -3359.1, 2314.9, 11478.2, 23690.6, 39194.1"\
+            "372.4891, 436.6811, 600.763, 1009.644, 2052.664, 4593.469, 11213.03", \
+            "533.54, 597.564, 761.555, 1170.133, 2213.619, 4752.253, 11376.67", \
+            "902.107, 996.046, 1176.285, 1583.277, 2625.931, 5163.948, 11786.95", \
+            "1344.716, 1563.85, 1981.53, 2632.68, 3696.07, 6231.93, 12848.79", \
+            "1386.42, 1849.31, 2765.65, 4242.06, 6295.42, 9010.35, 15619.43", \
+            "-409.16, 458.2, 2249.22, 5322.13, 9864.82, 15471.79, 22815.29", \
+            "-7754.1, -6335.4, -3277.7, 2369.8, 11514.0, 23712.8, 39204.3"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "305.6837, 396.4293, 629.7928, 1213.169, 2704.054, 6332.828, 15798.92", \
-            "316.21, 399.074, 629.8, 1213.126, 2703.883, 6333.323, 15795.01", \
-            "555.755, 589.856, 730.518, 1223.892, 2703.851, 6333.654, 15800.31", \
-            "1342.978, 1403.735, 1508.748, 1712.0, 2795.77, 6333.58, 15797.16", \
-            "3047.41, 3221.28, 3516.15, 3898.9, 4357.07, 6710.88, 15797.18", \
-            "6340.61, 6799.31, 7649.43, 8806.39, 10055.12, 11201.25, 16929.21", \
-            "12619.7, 13568.5, 15481.4, 18522.3, 22309.5, 25826.7, 28966.5"\
+            "312.5873, 403.3337, 636.6437, 1219.911, 2710.697, 6341.246, 15805.38", \
+            "322.087, 405.517, 636.659, 1219.934, 2710.722, 6341.16, 15807.52", \
+            "556.736, 592.31, 734.906, 1230.173, 2710.742, 6341.176, 15810.19", \
+            "1346.929, 1406.261, 1510.033, 1714.45, 2801.42, 6341.37, 15804.02", \
+            "3059.99, 3230.5, 3521.47, 3900.6, 4357.38, 6716.5, 15804.53", \
+            "6376.47, 6830.45, 7664.23, 8814.25, 10057.12, 11202.6, 16939.08", \
+            "12696.7, 13635.6, 15536.0, 18556.7, 22316.6, 25831.0, 28967.7"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "982.065, 1197.905, 1745.01, 3096.448, 6537.373, 14913.2, 36734.67", \
-            "1158.132, 1375.021, 1925.253, 3282.358, 6729.713, 15099.28, 36927.02", \
-            "1645.404, 1860.0, 2407.781, 3769.193, 7217.53, 15605.29, 37416.62", \
-            "2955.77, 3164.24, 3702.55, 5054.19, 8502.75, 16893.02, 38707.99", \
-            "5912.53, 6319.36, 7094.75, 8455.38, 11879.05, 20244.19, 42070.19", \
-            "11702.35, 12519.99, 14168.08, 16862.45, 20732.85, 29036.0, 50802.4", \
-            "23812.0, 25237.7, 28233.3, 33568.0, 41725.9, 51955.9, 73525.4"\
+            "1000.779, 1216.115, 1763.121, 3115.868, 6554.428, 14930.77, 36757.25", \
+            "1176.135, 1393.44, 1943.271, 3300.03, 6748.278, 15111.75, 36934.86", \
+            "1663.005, 1877.797, 2425.82, 3787.069, 7239.59, 15623.7, 37411.64", \
+            "2972.94, 3181.33, 3720.9, 5072.2, 8522.38, 16910.88, 38711.7", \
+            "5949.32, 6349.84, 7116.08, 8473.34, 11897.37, 20269.51, 42094.18", \
+            "11772.96, 12580.39, 14213.03, 16890.89, 20752.46, 29052.47, 50817.8", \
+            "23929.7, 25342.4, 28319.7, 33619.8, 41754.0, 51973.0, 73523.9"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "991.358, 1285.196, 2040.486, 3928.854, 8754.692, 20496.44, 51131.37", \
-            "991.444, 1285.205, 2040.438, 3928.854, 8754.111, 20501.5, 51134.64", \
-            "991.444, 1285.211, 2040.358, 3928.843, 8753.853, 20499.05, 51104.03", \
-            "1174.63, 1389.75, 2052.07, 3928.98, 8753.81, 20498.93, 51117.1", \
-            "2505.7, 2606.19, 2874.54, 4163.37, 8755.16, 20501.32, 51119.54", \
-            "5521.15, 5860.48, 6433.01, 7106.96, 9769.2, 20504.62, 51108.29", \
-            "11365.9, 12153.6, 13672.1, 15915.5, 18238.2, 23864.4, 51135.4"\
+            "1014.045, 1307.87, 2063.105, 3951.216, 8778.186, 20526.12, 51143.0", \
+            "1013.835, 1307.529, 2063.107, 3951.852, 8777.395, 20523.8, 51147.78", \
+            "1013.975, 1307.739, 2062.999, 3951.192, 8777.347, 20526.91, 51137.57", \
+            "1188.8, 1406.78, 2073.45, 3951.16, 8777.5, 20527.73, 51138.67", \
+            "2512.85, 2610.99, 2884.4, 4182.3, 8777.61, 20525.03, 51150.4", \
+            "5549.27, 5881.06, 6444.93, 7111.2, 9784.69, 20526.64, 51135.19", \
+            "11432.6, 12207.5, 13707.4, 15932.3, 18241.9, 23885.0, 51163.9"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__tt_025C_0v30") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.0002024858, 0.0002026389, 0.0002026941, 0.0002023247, 0.000200915, 0.0001968917, 0.0001855814", \
-            "0.0002009725, 0.0002013217, 0.0002016505, 0.0002015241, 0.0002002855, 0.0001962981, 0.0001847503", \
-            "0.0001989116, 0.0001992648, 0.0001997285, 0.0001998329, 0.0001987354, 0.0001949168, 0.0001837683", \
-            "0.0001992084, 0.0001987556, 0.0001981039, 0.0001972276, 0.0001957163, 0.0001916206, 0.0001801287", \
-            "0.0002117505, 0.0002091879, 0.0002046405, 0.0001985882, 0.0001921552, 0.0001853435, 0.0001721054", \
-            "0.0002627863, 0.0002566492, 0.0002446139, 0.0002258485, 0.0002025815, 0.0001802544, 0.0001579825", \
-            "0.0004200972, 0.0004088305, 0.0003853147, 0.0003445231, 0.0002847649, 0.0002171471, 0.00014948"\
+            "0.0002068232, 0.000206965, 0.0002070038, 0.0002066159, 0.0002051756, 0.0002013388, 0.000190511", \
+            "0.0002053162, 0.0002056512, 0.0002059625, 0.0002058192, 0.0002045268, 0.000200785, 0.0001896944", \
+            "0.0002032252, 0.0002035786, 0.0002040325, 0.0002041206, 0.0002030058, 0.000199375, 0.0001886433", \
+            "0.0002034217, 0.0002029948, 0.0002023505, 0.0002015004, 0.0001999413, 0.0001960314, 0.0001848716", \
+            "0.0002157552, 0.0002132511, 0.0002087835, 0.0002027848, 0.0001963661, 0.0001896778, 0.0001773856", \
+            "0.0002664812, 0.0002604452, 0.0002485377, 0.0002299126, 0.0002068012, 0.0001846517, 0.000162881", \
+            "0.0004233827, 0.0004122508, 0.0003889376, 0.0003483838, 0.0002888396, 0.0002215189, 0.0001544623"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.000008744061, -0.000007731641, -0.000006366848, -0.00000520466, -0.000004586927, -0.000004550205, -0.00000522203", \
-            "-0.00001251426, -0.00001124263, -0.000009195029, -0.000007019182, -0.000005530011, -0.0000050198, -0.000005450685", \
-            "-0.00001558666, -0.00001463783, -0.0000127796, -0.00001008181, -0.000007493143, -0.00000606822, -0.000006012005", \
-            "-0.00001457715, -0.00001451492, -0.00001408085, -0.00001274503, -0.00001034925, -0.000008110788, -0.000007233438", \
-            "-0.000001133282, -0.00000264151, -0.000005151806, -0.00000818019, -0.00001005526, -0.000009940908, -0.000009204548", \
-            "0.00004930953, 0.00004464634, 0.00003609128, 0.00002404606, 0.000009987549, -0.00000134997, -0.000007996725", \
-            "0.0002050579, 0.0001950401, 0.0001751458, 0.0001435768, 0.0001028863, 0.00006017718, 0.00002205933"\
+            "-0.000007828565, -0.000006833259, -0.000005480902, -0.000004316558, -0.000003693933, -0.000003646381, -0.000004298851", \
+            "-0.00001163454, -0.00001037171, -0.000008330443, -0.00000614983, -0.000004645323, -0.000004126591, -0.000004550319", \
+            "-0.00001478849, -0.00001383554, -0.00001196568, -0.000009248588, -0.00000662715, -0.000005180281, -0.000005131402", \
+            "-0.00001389385, -0.00001381237, -0.00001334698, -0.000011973, -0.000009530832, -0.000007250061, -0.000006358893", \
+            "-0.0000006083267, -0.000002077027, -0.000004530492, -0.000007495355, -0.000009307344, -0.000009120312, -0.000008332282", \
+            "0.00004954807, 0.00004496782, 0.00003653116, 0.00002461627, 0.00001064952, -0.0000006157618, -0.000007192798", \
+            "0.0002048346, 0.0001949608, 0.0001752859, 0.0001439218, 0.0001034296, 0.00006079798, 0.00002276155"\
           );
         }
       }

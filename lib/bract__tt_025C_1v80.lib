@@ -145,7 +145,7 @@ library ("bract__tt_025C_1v80") {
     cell_leakage_power : 0.2667939;
     leakage_power () {
       when : "!A";
-      value : 0.006763833;
+      value : 0.006763781;
     }
     leakage_power () {
       when : "A";
@@ -175,9 +175,9 @@ library ("bract__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002952289;
-      rise_capacitance : 0.002952339;
-      fall_capacitance : 0.00295224;
+      capacitance : 0.002964064;
+      rise_capacitance : 0.002964117;
+      fall_capacitance : 0.00296401;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__tt_025C_1v80") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02115322, 0.02536344, 0.03573896, 0.06059803, 0.1227321, 0.27304, 0.6644504", \
-            "0.02582666, 0.02985605, 0.04006589, 0.0649943, 0.1273756, 0.2778865, 0.6693555", \
-            "0.0365253, 0.0414327, 0.0516235, 0.0761424, 0.1385024, 0.2892013, 0.6808815", \
-            "0.0518976, 0.0591876, 0.07458, 0.1029602, 0.164495, 0.3149547, 0.706734", \
-            "0.0782658, 0.0883766, 0.1107054, 0.1536291, 0.2292771, 0.378184, 0.769168", \
-            "0.12864, 0.141856, 0.171497, 0.231749, 0.344871, 0.528847, 0.916265", \
-            "0.230132, 0.247623, 0.286771, 0.366277, 0.523264, 0.797248, 1.263173"\
+            "0.02153774, 0.02574787, 0.03613046, 0.06103149, 0.1232715, 0.2738073, 0.6657845", \
+            "0.02618759, 0.03022364, 0.04044844, 0.0654202, 0.1279047, 0.2786444, 0.6707301", \
+            "0.0369873, 0.0418465, 0.0519888, 0.076553, 0.1390202, 0.289959, 0.682222", \
+            "0.0525567, 0.0597785, 0.0750712, 0.1033537, 0.1649964, 0.3157192, 0.708058", \
+            "0.0791452, 0.0891893, 0.1114112, 0.1542057, 0.2297757, 0.378923, 0.77046", \
+            "0.129769, 0.142902, 0.172423, 0.232555, 0.345579, 0.529568, 0.91757", \
+            "0.2316, 0.248984, 0.287961, 0.367324, 0.52422, 0.798277, 1.264422"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01795738, 0.02357256, 0.03803074, 0.07418046, 0.1665373, 0.3914421, 0.9777189", \
-            "0.01819484, 0.02356426, 0.03802637, 0.07417847, 0.1665504, 0.3914343, 0.9776438", \
-            "0.0250937, 0.028931, 0.0404914, 0.0741873, 0.1665618, 0.3914582, 0.9775864", \
-            "0.0382666, 0.0441023, 0.0562591, 0.0829798, 0.1669672, 0.3913832, 0.9778056", \
-            "0.0578177, 0.0666326, 0.0855227, 0.1200571, 0.1894093, 0.3926708, 0.977792", \
-            "0.092422, 0.103707, 0.129805, 0.182193, 0.274165, 0.444698, 0.979247", \
-            "0.163618, 0.177075, 0.208966, 0.278003, 0.415351, 0.638415, 1.087674"\
+            "0.01841615, 0.02403764, 0.0385147, 0.07472107, 0.1672103, 0.3924124, 0.9794018", \
+            "0.01859913, 0.02402815, 0.03851216, 0.07472114, 0.1671887, 0.3924037, 0.9794294", \
+            "0.0253789, 0.0292669, 0.0409049, 0.0747245, 0.1672025, 0.392411, 0.9794494", \
+            "0.0387798, 0.0445589, 0.0565858, 0.0834166, 0.1676134, 0.3923986, 0.9794568", \
+            "0.0585711, 0.0673203, 0.0860842, 0.120493, 0.1899588, 0.3936412, 0.979402", \
+            "0.09336, 0.104599, 0.130606, 0.182845, 0.274668, 0.445398, 0.981046", \
+            "0.164737, 0.178141, 0.209967, 0.278903, 0.416133, 0.639191, 1.0889"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01287125, 0.01487413, 0.01978203, 0.03160078, 0.06134297, 0.133482, 0.3214145", \
-            "0.01646063, 0.01881256, 0.02377626, 0.03567078, 0.065485, 0.1376629, 0.3256327", \
-            "0.0200061, 0.0236567, 0.0312901, 0.0452994, 0.0751554, 0.1473852, 0.3353808", \
-            "0.0213475, 0.0267495, 0.0382533, 0.0596711, 0.0969517, 0.1692316, 0.3572169", \
-            "0.0157045, 0.0236426, 0.0406278, 0.0728212, 0.1300258, 0.2216014, 0.409611", \
-            "-0.009962, 0.001596, 0.026447, 0.073751, 0.159011, 0.298415, 0.531729", \
-            "-0.085805, -0.069441, -0.033768, 0.034994, 0.159929, 0.36685, 0.720258"\
+            "0.01306584, 0.01506768, 0.0199808, 0.03181963, 0.06161949, 0.1338995, 0.322206", \
+            "0.01669621, 0.01902483, 0.02397325, 0.03588891, 0.0657628, 0.1380859, 0.3264082", \
+            "0.0203572, 0.0239698, 0.031554, 0.045515, 0.0754294, 0.147804, 0.3361616", \
+            "0.0218443, 0.027199, 0.0386358, 0.0599921, 0.0972373, 0.1696454, 0.3579928", \
+            "0.0164236, 0.0242911, 0.0411758, 0.0732823, 0.1304411, 0.2220343, 0.410385", \
+            "-0.008924, 0.002534, 0.027242, 0.07442, 0.159611, 0.299069, 0.532527", \
+            "-0.084343, -0.0681, -0.032614, 0.035959, 0.160806, 0.367757, 0.721489"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.00778199, 0.01021504, 0.01645166, 0.03201055, 0.07175584, 0.1685448, 0.4208731", \
-            "0.0098337, 0.01165739, 0.0169888, 0.03199298, 0.07175736, 0.1685458, 0.4209057", \
-            "0.0156866, 0.0181631, 0.0235239, 0.0353646, 0.0718623, 0.1685505, 0.4209041", \
-            "0.025241, 0.0288314, 0.0365313, 0.0511652, 0.0811389, 0.1689515, 0.4209058", \
-            "0.0434305, 0.048552, 0.0595454, 0.0807628, 0.1194847, 0.1920684, 0.4215211", \
-            "0.078724, 0.086067, 0.101795, 0.131831, 0.187463, 0.281611, 0.471545", \
-            "0.150199, 0.160339, 0.182752, 0.225912, 0.304556, 0.439206, 0.678222"\
+            "0.00798801, 0.01042601, 0.0166752, 0.0322615, 0.07209656, 0.1690804, 0.4219664", \
+            "0.00997128, 0.01181812, 0.01718581, 0.03224564, 0.07209406, 0.1690875, 0.4219519", \
+            "0.0159014, 0.018355, 0.0236938, 0.0355722, 0.0721862, 0.1690797, 0.4219598", \
+            "0.0255509, 0.0291094, 0.0367665, 0.0513652, 0.0814127, 0.1694866, 0.4219668", \
+            "0.0438729, 0.0489494, 0.059883, 0.0810457, 0.1197565, 0.1925032, 0.4225597", \
+            "0.079354, 0.086639, 0.102277, 0.132234, 0.187833, 0.282029, 0.472414", \
+            "0.151037, 0.161119, 0.183437, 0.226479, 0.305062, 0.439748, 0.679052"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__tt_025C_1v80") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.008341033, 0.008471721, 0.008683295, 0.008899879, 0.009043925, 0.009109309, 0.009132724", \
-            "0.00815784, 0.0082401, 0.0084145, 0.008671799, 0.008908059, 0.009043356, 0.009107685", \
-            "0.008206694, 0.008223921, 0.008286249, 0.008450858, 0.00871023, 0.008926976, 0.009050399", \
-            "0.008713087, 0.008664291, 0.008588972, 0.008534078, 0.00860544, 0.008794628, 0.008968937", \
-            "0.01035718, 0.01021491, 0.009956364, 0.009580774, 0.009171799, 0.008959318, 0.008967254", \
-            "0.01477935, 0.01446873, 0.01389495, 0.01302739, 0.01185708, 0.01062172, 0.009718549", \
-            "0.02584392, 0.0252971, 0.02418492, 0.02239545, 0.01995301, 0.01697105, 0.01370605"\
+            "0.008504264, 0.008633398, 0.008842757, 0.009057757, 0.009199732, 0.009260185, 0.009266824", \
+            "0.008314849, 0.008397327, 0.008571622, 0.008828651, 0.009064425, 0.009195707, 0.009239444", \
+            "0.008357255, 0.008375503, 0.008439222, 0.008604866, 0.008863553, 0.009075854, 0.009183959", \
+            "0.008857103, 0.00880981, 0.008736608, 0.008684647, 0.008757197, 0.008942426, 0.009101417", \
+            "0.01049145, 0.01035207, 0.01009723, 0.009725242, 0.009319993, 0.00910447, 0.009098113", \
+            "0.01489516, 0.01459019, 0.01402409, 0.01316293, 0.01199574, 0.01076491, 0.009847248", \
+            "0.02593158, 0.02539126, 0.02429036, 0.0225139, 0.02007904, 0.01710062, 0.01383295"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.001114737, -0.001025626, -0.0009035461, -0.0008007979, -0.0007415734, -0.0007150476, -0.000703599", \
-            "-0.001348829, -0.001249798, -0.001086381, -0.0009146717, -0.0007973603, -0.0007399685, -0.0007141034", \
-            "-0.001530331, -0.001458594, -0.001306812, -0.001090796, -0.0008986312, -0.0007883064, -0.0007345858", \
-            "-0.001355562, -0.001380622, -0.00136092, -0.001228682, -0.001020213, -0.0008571536, -0.000765587", \
-            "0.00001359491, -0.0002047742, -0.0005587689, -0.0008708924, -0.0009394788, -0.0008565734, -0.0007709885", \
-            "0.004309134, 0.003855376, 0.002956815, 0.001610974, 0.000351446, -0.0002557045, -0.0004965939", \
-            "0.01531425, 0.01460612, 0.01308357, 0.01035402, 0.006458838, 0.00308435, 0.001199029"\
+            "-0.001075998, -0.0009888998, -0.000868861, -0.0007669131, -0.000707752, -0.0006811461, -0.0006696921", \
+            "-0.001311008, -0.001213221, -0.001051602, -0.0008809423, -0.0007636827, -0.0007061246, -0.0006801075", \
+            "-0.001496733, -0.001424856, -0.001273304, -0.001057753, -0.0008654369, -0.000754678, -0.0007006999", \
+            "-0.001332494, -0.001354561, -0.001331728, -0.001197719, -0.0009881709, -0.0008241762, -0.0007319845", \
+            "0.00001825666, -0.0001950568, -0.0005410963, -0.0008456301, -0.0009102083, -0.0008251241, -0.0007381229", \
+            "0.004290625, 0.003843018, 0.002954607, 0.001621633, 0.0003737583, -0.0002277411, -0.0004656311", \
+            "0.01526613, 0.01456454, 0.01305343, 0.01033944, 0.006461855, 0.003102774, 0.001225198"\
           );
         }
       }

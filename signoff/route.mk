@@ -14,7 +14,7 @@
 RT          ?= $(BUILD)/route
 RT_SRC      ?= $(ROOT)/tests/cases/route
 RT_CASES    := NAND3 AOI22 XOR2
-RT_TIMEOUT  ?= 400
+RT_TIMEOUT  ?= 900
 RT_UNMET    ?= $(ROOT)/UNMET.md
 RT_ENV       = PYTHONPATH=$(ROOT)/signoff:$(ROOT)/scripts RT_OUT=$(RT) RT_TIMEOUT=$(RT_TIMEOUT) BRACT=$(BRACT)
 

@@ -6,7 +6,7 @@
     widths.py compare DERIVED COMMITTED    fail unless COMMITTED equals DERIVED
 
 Every cell goes through `bract cell NETLIST -o $RT_OUT/mag` from the repo root, alone, with
-a time limit of $RT_TIMEOUT s (default 400). Its contract: on success exit 0, one stdout line
+a time limit of $RT_TIMEOUT s (default 900). Its contract: on success exit 0, one stdout line
 `bract: <CELL> width_um=<w> sites=<n> solver_ms=<ms> ...` and <CELL>.mag written; on failure one
 stderr line naming the cell, exit 1, nothing written. A failure that keeps that contract (or the
 time limit) is a cell that does not route: a result, recorded as such. Anything else (a crash,
@@ -77,7 +77,7 @@ def figure_name(cell):
 
 
 def timeout_s():
-    return float(os.environ.get("RT_TIMEOUT", "400"))
+    return float(os.environ.get("RT_TIMEOUT", "900"))
 
 
 def netlist(cell):

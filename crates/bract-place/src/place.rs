@@ -27,9 +27,13 @@ pub enum Spread {
     /// Every column moved right by its rank's share of the slack: the most
     /// room between columns for li1 and poly contacts.
     Even,
+    /// The slack shared out between the gates alone, the first at the left,
+    /// the last at the right: the most room between stripes in the band,
+    /// for poly contacts between them.
+    Gates,
 }
 
-pub const SPREADS: [Spread; 2] = [Spread::Packed, Spread::Even];
+pub const SPREADS: [Spread; 3] = [Spread::Packed, Spread::Even, Spread::Gates];
 
 /// One variable: a gate column or a contacted junction.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -162,6 +166,14 @@ impl Rows {
                 let mut x = self.asap.clone();
                 for (k, &v) in rank.iter().enumerate() {
                     x[v] += snap(slack * (k as i64 + 1) / (nv as i64 + 1));
+                }
+                x
+            }
+            Spread::Gates => {
+                let n = self.cand.columns() as i64;
+                let mut x = self.asap.clone();
+                for (i, v) in x.iter_mut().enumerate().take(n as usize) {
+                    *v += if n > 1 { snap(slack * i as i64 / (n - 1)) } else { snap(slack / 2) };
                 }
                 x
             }

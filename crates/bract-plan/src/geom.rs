@@ -10,6 +10,8 @@ use bract_tech::Tech;
 /// the methods are the derived distances.
 #[derive(Debug, Clone)]
 pub struct Geom {
+    /// process.grid (manufacturing grid)
+    pub grid: i64,
     /// template.site
     pub site: i64,
     /// template.row
@@ -93,6 +95,7 @@ pub struct Geom {
 impl Geom {
     pub fn new(t: &Tech) -> Geom {
         Geom {
+            grid: t.grid_nm,
             site: t.tmpl("site"),
             row: t.tmpl("row"),
             l: t.l_nm,

@@ -125,12 +125,13 @@ impl Grid {
         (0..self.terms.len()).filter(move |&t| self.terms[t].net == n)
     }
 
-    /// The grid of a placed plan (rows only): nets, terminals, lines, every
-    /// element, then the rules with the fixed shapes, costs and conflicts.
-    pub fn new(plan: &Plan, g: &Geom, reach: i64) -> Grid {
+    /// The grid of a placed plan (rows only): nets, terminals, lines (with
+    /// `midlines`, see [`lines`]), every element, then the rules with the
+    /// fixed shapes, costs and conflicts.
+    pub fn new(plan: &Plan, g: &Geom, reach: i64, midlines: bool) -> Grid {
         let nets = nets_of(plan);
         let terms = terms_of(plan, &nets);
-        let xs = lines(plan, g);
+        let xs = lines(plan, g, midlines);
         let ys = g.levels();
         let mut grid = Grid { xs, ys, nets, terms, elems: Vec::new(), conflicts: Vec::new() };
         grid.nodes_and_edges(g);
@@ -151,8 +152,9 @@ impl Grid {
         Elem { kind, li, poly: None, pcut: None, nets, a, b: Some(b), pins: Vec::new(), cost: 0 }
     }
 
-    /// Nodes first, so that element i < nx * ny is node i; then the edges.
-    /// Every routed net may use them.
+    /// Nodes first, so that element i < nx * ny is node i; then the edges
+    /// between neighbouring nodes of a line or a level. Every routed net may
+    /// use them.
     fn nodes_and_edges(&mut self, g: &Geom) {
         let h = g.li_w / 2;
         let (nx, ny) = (self.xs.len(), self.ys.len());
@@ -164,17 +166,19 @@ impl Grid {
             }
         }
         for y in 0..ny {
-            for x in 0..nx {
-                if x + 1 < nx {
-                    let li = Rect::new(self.xs[x] - h, self.ys[y] - h, self.xs[x + 1] + h, self.ys[y] + h);
-                    let e = Grid::link(ElemKind::HEdge { x, y }, li, all.clone(), self.node_v(x, y), self.node_v(x + 1, y));
-                    self.elems.push(e);
-                }
-                if y + 1 < ny {
-                    let li = Rect::new(self.xs[x] - h, self.ys[y] - h, self.xs[x] + h, self.ys[y + 1] + h);
-                    let e = Grid::link(ElemKind::VEdge { x, y }, li, all.clone(), self.node_v(x, y), self.node_v(x, y + 1));
-                    self.elems.push(e);
-                }
+            for x in 0..nx.saturating_sub(1) {
+                let x2 = x + 1;
+                let li = Rect::new(self.xs[x] - h, self.ys[y] - h, self.xs[x2] + h, self.ys[y] + h);
+                let e = Grid::link(ElemKind::HEdge { x, y }, li, all.clone(), self.node_v(x, y), self.node_v(x2, y));
+                self.elems.push(e);
+            }
+        }
+        for x in 0..nx {
+            for y in 0..ny.saturating_sub(1) {
+                let y2 = y + 1;
+                let li = Rect::new(self.xs[x] - h, self.ys[y] - h, self.xs[x] + h, self.ys[y2] + h);
+                let e = Grid::link(ElemKind::VEdge { x, y }, li, all.clone(), self.node_v(x, y), self.node_v(x, y2));
+                self.elems.push(e);
             }
         }
     }
@@ -318,8 +322,9 @@ fn terms_of(plan: &Plan, nets: &[Net]) -> Vec<Term> {
 }
 
 /// The x lines: gate columns, contact columns and pin tracks whose li1
-/// keeps li.3/2 from the side edges.
-fn lines(plan: &Plan, g: &Geom) -> Vec<i64> {
+/// keeps li.3/2 from the side edges, and with `midlines` a line midway in
+/// every gap between those wider than li.1 + li.3/5.
+fn lines(plan: &Plan, g: &Geom, midlines: bool) -> Vec<i64> {
     let (w, h) = (plan.width_nm, g.li_w / 2);
     let mut xs: Vec<i64> = plan.gates.iter().map(|gt| gt.x_nm).collect();
     for row in [Kind::P, Kind::N] {
@@ -329,8 +334,20 @@ fn lines(plan: &Plan, g: &Geom) -> Vec<i64> {
     xs.retain(|&x| x - h >= g.li_edge && x + h <= w - g.li_edge);
     xs.sort();
     xs.dedup();
+    if !midlines {
+        return xs;
+    }
+    // A line midway in every gap wider than li.1 + li.3/5 (0.204 um):
+    // li1 there can pass between two poly contacts, or leave a contact
+    // column sideways, where the columns and tracks alone leave no room.
+    let gap = g.li_w + g.li_space / 5;
+    let mids: Vec<i64> = xs.windows(2).filter(|p| p[1] - p[0] >= gap).map(|p| (p[0] + p[1]) / 2 / g.grid * g.grid).collect();
+    xs.extend(mids);
+    xs.sort();
+    xs.dedup();
     xs
 }
+
 
 /// The poly (pad and bar) of a poly contact at (x, y) for gate `gi`, when it
 /// keeps poly.2 from every other gate's stripe (and is joined to, or clear

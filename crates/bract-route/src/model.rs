@@ -73,8 +73,10 @@ pub struct Routing {
     pub net: Vec<Option<usize>>,
 }
 
-/// Route `grid`: `Ok(None)` when it cannot be routed; with `optimise` the
-/// routing of least output li1, then least li1 in all (module notes).
+/// Route `grid`: `Ok(None)` when it cannot be routed (or the tree model
+/// cannot decide within its count); with `optimise` the routing of fewest
+/// empty cut levels, then least output li1, then least li1 in all (module
+/// notes).
 pub fn route(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
     // A new z3 context per routing, so that nothing of an earlier one in
     // this thread (term ids, caches) can change the answer.

@@ -6,7 +6,7 @@
 //!    orders whose bound fits are placed (each [`Spread`]) and sorted by
 //!    their output diffusion capacitance; each is routed for feasibility
 //!    alone, one z3 solver per placement, until `survivors` distinct orders
-//!    route or `tries` have been posed (counts).
+//!    route, `tries` have been posed or `checks` z3 checks spent (counts).
 //! 3. The survivors of the first width where any routes are routed again,
 //!    optimising cuts and li1; the least (empty cut levels, output
 //!    diffusion + output li1 capacitance, total li1) wins.
@@ -34,8 +34,10 @@ pub struct SearchConfig {
     /// Placements that must route at one width before the search stops
     /// trying more there.
     pub survivors: usize,
-    /// Most placements routed for feasibility at one width.
+    /// Most placements routed for feasibility at one width, and most z3
+    /// checks spent on them there (counts).
     pub tries: usize,
+    pub checks: u64,
     /// Farthest a poly contact sits from its gate along x, nm.
     pub reach_nm: i64,
     /// Route at exactly this many sites (None: the least that routes).
@@ -44,7 +46,7 @@ pub struct SearchConfig {
 
 impl Default for SearchConfig {
     fn default() -> Self {
-        SearchConfig { model: ModelConfig::default(), extra_sites: 3, survivors: 2, tries: 24, reach_nm: 720, sites: None }
+        SearchConfig { model: ModelConfig::default(), extra_sites: 3, survivors: 2, tries: 32, checks: 2000, reach_nm: 720, sites: None }
     }
 }
 
@@ -149,7 +151,18 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
     let r = Rules::new(&g, t);
     let prep = bract_place::prepare(ckt, &r)?;
     let (nl, fingers) = (&prep.netlist, &prep.fingers);
-    let rows: Vec<Rows> = prep.candidates.iter().map(|c| Rows::new(c, nl, fingers, &g)).collect();
+    // Each order and its mirror image: the rows are symmetric, but the
+    // spreads, the pin tracks and the 5 nm grid are not quite, so either
+    // may route where the other does not.
+    let mut orders = Vec::new();
+    for c in &prep.candidates {
+        let m = c.mirrored();
+        orders.push(c.clone());
+        if m != *c {
+            orders.push(m);
+        }
+    }
+    let rows: Vec<Rows> = orders.iter().map(|c| Rows::new(c, nl, fingers, &g)).collect();
     let row_bound = rows.iter().map(|x| x.sites(&g)).min().unwrap_or(1);
     let mut stats = SearchStats { candidates: rows.len(), row_bound, ..Default::default() };
     let cell = ckt.name.clone();
@@ -181,11 +194,16 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
         // little, other orders by where their output sits.
         let mut survivors: Vec<(i64, Plan, Grid)> = Vec::new();
         let mut survived: Vec<usize> = Vec::new();
+        let spent = stats.model.checks;
         for (cap, k, _, plan) in pool.into_iter().take(cfg.tries) {
             if survived.contains(&k) {
                 continue;
             }
-            let grid = Grid::new(&plan, &g, cfg.reach_nm);
+            if stats.model.checks - spent >= cfg.checks {
+                why = format!("{} z3 checks spent at {sites} sites", cfg.checks);
+                break;
+            }
+            let grid = Grid::new(&plan, &g, cfg.reach_nm, sites == row_bound);
             stats.routed += 1;
             match model::route(&grid, &cell, false, &cfg.model, &mut stats.model) {
                 Ok(Some(_)) => {
@@ -203,9 +221,9 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
         let mut best: Option<(Cost, Plan)> = None;
         for (cap, plan, grid) in survivors {
             stats.routed += 1;
-            let Some(rt) = model::route(&grid, &cell, true, &cfg.model, &mut stats.model)? else {
-                return Err(RouteError::SolverUnknown { cell, reason: "a feasible placement failed to optimise".into() });
-            };
+            // A survivor the optimising model cannot settle within its
+            // counts drops out; the others compete.
+            let Some(rt) = model::route(&grid, &cell, true, &cfg.model, &mut stats.model)? else { continue };
             let done = finish(&plan, &grid, &rt, &g);
             let li_nm2 = union_area_perim(&done.li.iter().map(|w| w.rect).collect::<Vec<_>>()).0;
             let cost = Cost { sites, missing_cuts: missing_cuts(&done, &g), out_af: cap as f64 / 1e6 + output_li_af(&done, t), li_nm2 };

@@ -39,11 +39,11 @@ const CASES: &[(&str, i64)] = &[
     ("tests/cases/place/NAND2_X1.spice", 3),
     ("tests/cases/place/NOR2_X1.spice", 3),
     ("tests/cases/place/NAND2_UNEQUAL.spice", 4),
-    ("tests/cases/place/NAND3_X1.spice", 5),
-    ("cells/AOI21_X1.spice", 5),
+    ("tests/cases/place/NAND3_X1.spice", 4),
+    ("cells/AOI21_X1.spice", 4),
     ("cells/OAI21_X1.spice", 5),
-    ("tests/cases/place/NAND4_X1.spice", 6),
-    ("tests/cases/route/AOI22.spice", 6),
+    ("tests/cases/place/NAND4_X1.spice", 5),
+    ("tests/cases/route/AOI22.spice", 5),
 ];
 
 fn root() -> PathBuf {
@@ -136,7 +136,7 @@ fn brute_force(ckt: &bract_spice::Subckt, nl: &Netlist, fingers: &[Finger], g: &
                     continue;
                 }
                 routed += 1;
-                let grid = Grid::new(&plan, g, cfg.reach_nm);
+                let grid = Grid::new(&plan, g, cfg.reach_nm, sites == low);
                 let mut st = ModelStats::default();
                 if let Ok(Some(_)) = model::route(&grid, &nl.cell, false, &cfg.model, &mut st) {
                     return (Some(sites), routed);

@@ -115,12 +115,13 @@ fn run(args: &[String]) -> Result<String, String> {
             write_all(&out, &[(format!("{}.mag", plan.cell), mag)])?;
             let site = bract_plan::Geom::new(&t).site;
             Ok(format!(
-                "bract: {} width_um={} sites={} solver_ms={} conflicts={} candidates={} routed={} row_bound_um={} out_af={:.1}",
+                "bract: {} width_um={} sites={} solver_ms={} conflicts={} checks={} candidates={} routed={} row_bound_um={} out_af={:.1}",
                 plan.cell,
                 um(plan.width_nm),
                 routed.cost.sites,
                 stats.wall_ms,
                 stats.model.conflicts,
+                stats.model.checks,
                 stats.candidates,
                 stats.routed,
                 um(stats.row_bound * site),

@@ -8,14 +8,14 @@ prints one. hs width: the LEF SIZE of the kit's cell
 in sites of 0.48 um, proof cases their hs cell's width. An unmet target, or a
 cell that does not route, is a row of UNMET.md (the figures check, extract/figures.py,
 holds that). Why a cell does not route: `make route-proof` prints bract's line
-(time limit 400 s per cell).
+(time limit 900 s per cell).
 
 | cell | netlist | devices | our width | row bound | nearest hs cell | hs width | target | |
 |---|---|---|---|---|---|---|---|---|
 | INV_X1 | cells/INV_X1.spice | 2 | 0.96 um (2 sites) | 0.96 | sky130_fd_sc_hs__inv_1 | 1.44 um | <= 0.96 um (2 sites) | met |
 | NAND2_X1 | cells/NAND2_X1.spice | 4 | 1.44 um (3 sites) | 1.44 | sky130_fd_sc_hs__nand2_1 | 1.44 um | <= 1.44 um (3 sites) | met |
-| AOI21_X1 | cells/AOI21_X1.spice | 6 | 2.40 um (5 sites) | 1.92 | sky130_fd_sc_hs__a21oi_1 | 1.92 um | <= 1.92 um (4 sites) | UNMET |
+| AOI21_X1 | cells/AOI21_X1.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__a21oi_1 | 1.92 um | <= 1.92 um (4 sites) | met |
 | OAI21_X1 | cells/OAI21_X1.spice | 6 | 2.40 um (5 sites) | 1.92 | sky130_fd_sc_hs__o21ai_1 | 2.40 um | <= 1.92 um (4 sites) | UNMET |
-| NAND3 | tests/cases/route/NAND3.spice | 6 | 2.40 um (5 sites) | 1.92 | sky130_fd_sc_hs__nand3_1 | 2.40 um | <= 2.40 um (hs) | met |
-| AOI22 | tests/cases/route/AOI22.spice | 8 | 2.88 um (6 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
+| NAND3 | tests/cases/route/NAND3.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nand3_1 | 2.40 um | <= 2.40 um (hs) | met |
+| AOI22 | tests/cases/route/AOI22.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
 | XOR2 | tests/cases/route/XOR2.spice | 10 | 3.84 um (8 sites) | 3.36 | sky130_fd_sc_hs__xor2_1 | 3.84 um | <= 3.84 um (hs) | met |

@@ -81,7 +81,11 @@ edge).
   contacts keep licon.14, licon.9 and poly.4). The pitch equals li.1 + li.3,
   so li1 runs along every level, over the diffusion too.
 - **x lines**: every gate column, every diffusion contact column, every li1
-  pin track (0.24 + 0.48 k).
+  pin track (0.24 + 0.48 k); at the row bound's width also a line midway in
+  every gap between those wider than li.1 + li.3/5 (0.204): li1 there passes
+  between two poly contacts or leaves a contact column sideways (AOI21_X1
+  needs one to fit 4 sites). Wider cells have room without them, and they
+  double the grid (XOR2 routed in minutes with them at every width).
 - **Elements**: nodes, edges between neighbouring nodes, one cut per cut
   level of a contact (its li1 pad li.5 long along x or y; a contact uses only
   the cuts it needs, so other nets pass over the diffusion beside it), a poly
@@ -121,16 +125,24 @@ this order (capacitances from `[caps]`):
    nets, fewer places for a defect.
 
 The spine placed output diffusion before width and chose AOI21 at 6 sites
-where 5 route; with width first it is 5.
+where fewer route; with width first (and the grid above) it is 4.
 
-How the search finds it (`crates/bract-route/src/search.rs`): the rows of
-every candidate order give a lower bound in sites, which prunes orders before
-any solver runs; at each width from the least bound up (at most 3 more,
-a count), each placement that fits is routed for feasibility alone, one z3
-solver each, least output diffusion first, until 2 route or 24 were tried
-(counts); the survivors (distinct orders) are routed again, lowering the empty cut
-levels, then output li1, then total li1 below each answer (at most 6 probes a
-level, each with a z3 resource count).
+How the search finds it (`crates/bract-route/src/search.rs`):
+
+- every candidate order (the Euler orders and their mirror images: the pin
+  tracks, the spreads and the 5 nm grid are not quite symmetric) gives a
+  lower bound in sites from its rows alone, which prunes orders before any
+  solver runs;
+- at each width from the least bound up (at most 3 more, a count), each order
+  that fits is placed packed, evenly spread, or with the slack between its
+  gates (room for poly contacts between the stripes), and each placement is
+  routed for feasibility alone, one z3 solver each, least output diffusion
+  first, until 2 orders route, 32 placements were tried or 2000 z3 checks
+  spent (counts);
+- the survivors are routed again, lowering the empty cut levels, then the
+  output li1, then the total li1 below each answer (at most 6 probes a
+  level, each with a z3 resource count).
+
 The exhaustive test (`crates/bract-route/tests/exhaustive.rs`) routes every
 diffusion order of the cells with up to four inputs at every width and must
 find the search's width.
