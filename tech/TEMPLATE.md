@@ -110,12 +110,13 @@ this order (capacitances from `[caps]`):
 1. **Width** in sites. Area is what a library is bought for, and a site
    saved in every instance shortens every wire of a block; the capacitance
    terms below differ by a few percent between layouts of one width.
-2. **Whole contacts**: every cut level a diffusion contact's finger holds
-   carries a cut (the router may leave one out to let another net pass over
-   the diffusion; it does so only when nothing else routes). Each missing
-   cut puts a licon's resistance in series with a device: on INV_X1, one
-   cut per source contact made the extracted delay 54.5 ps, all cuts 49.4 ps
-   (hs inv_1: 49.9 ps), far more than any li1 a missing cut saves.
+2. **Whole contacts**: the fewest cut levels left empty (a level of a
+   diffusion contact's finger without its cut; the router leaves one out to
+   let another net pass over the diffusion). Each missing cut puts a licon's
+   resistance in series with a device: on INV_X1, one cut per source contact
+   made the extracted delay 54.5 ps, every cut 49.4 to 49.7 ps in the layouts
+   tried (hs inv_1: 49.9 ps; reports/inv_x1.md), far more than any li1 a
+   missing cut saves.
 3. **Output node capacitance**: the output diffusion (area × cjs + perimeter
    away from the gate × cjsws of its row; the sidewall along the gate is W per
    finger whatever the order, so it is left out) plus the output li1 (area
