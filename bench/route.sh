@@ -42,7 +42,8 @@ while read -r cell net; do
   rc=0
   /usr/bin/time -f "%e %M" -o "$tmp/time" taskset -c 0 timeout "$LIMIT" \
     "$BRACT" cell "$net" -o "$tmp/out" >"$tmp/stdout" 2>"$tmp/stderr" || rc=$?
-  read -r wall kb < <(tail -1 "$tmp/time") || true
+  wall= kb=
+  read -r wall kb < <(tail -1 "$tmp/time")   # an empty file leaves both empty: the next line fails
   if ! [[ "${wall:-}" =~ ^[0-9]+(\.[0-9]+)?$ && "${kb:-}" =~ ^[0-9]+$ ]]; then
     echo "FAIL route bench $cell: GNU time gave no \"wall kB\" line: $(tr '\n' ' ' <"$tmp/time")"; broken=1; continue
   fi

@@ -2,13 +2,13 @@
 """The width trade of the router's objective (tech/TEMPLATE.md, "Objective": width first):
 the extracted delay of the layout bract chooses next to the best layout one site wider.
 
-    trade.py run -o OUT.md [CELL...]     lay out, extract, simulate; write the table
-    trade.py compare DERIVED COMMITTED   fail unless COMMITTED equals DERIVED
+    trade.py run -o OUT.md [--mag DIR] [CELL...]   extract, simulate; write the table
+    trade.py compare DERIVED COMMITTED               fail unless COMMITTED equals DERIVED
 
-Per cell (default: CELLS below): bract's layout (`bract cell`, the least width that routes) and
-`bract cell --sites n+1`, each extracted with R and C (extract/pex.py). Every input arc is
-simulated with every side-input vector that makes the output follow the input (found by a
-switch-level evaluation of the schematic: a P conducts at 0, an N at 1), both edges, at the
+Per cell (default: CELLS below): bract's layout as `make mags` wrote it (--mag, the least width
+that routes; its width from FIXED_BBOX) and `bract cell --sites n+1`, each extracted with R and C
+(extract/pex.py). Every input arc is simulated with every side-input vector that makes the output
+follow the input (found by a switch-level evaluation of the schematic: a P conducts at 0, an N at 1), both edges, at the
 corner CORNER of char/corners.toml, with a linear input ramp of RAMP_PS and LOAD_FF on the
 output; delay is 50 % in to 50 % out. The table gives the width, the output node's extracted
 capacitance of its wiring (every capacitor on it in the C-only netlist; the junctions are in the
@@ -82,15 +82,25 @@ def arcs(fets, ins, out):
     return found
 
 
-def bract(cell, out, sites=None):
-    cmd = [str(ROOT / "target" / "release" / "bract"), "cell", str(ROOT / "cells" / f"{cell}.spice"), "-o", str(out)]
-    if sites:
-        cmd += ["--sites", str(sites)]
+def mag_sites(mag, cell):
+    """Width in sites of a .mag from its FIXED_BBOX."""
+    t = bractkit.tech()
+    m = re.search(r"^string FIXED_BBOX (-?\d+) -?\d+ (-?\d+) -?\d+$", (Path(mag) / f"{cell}.mag").read_text(), re.M)
+    if not m:
+        sys.exit(f"FAIL trade {cell}: {mag}/{cell}.mag has no FIXED_BBOX")
+    um = (int(m.group(2)) - int(m.group(1))) / t["process"]["magic_units_per_um"]
+    sites = round(um / t["template"]["site"])
+    if abs(sites * t["template"]["site"] - um) > 1e-9:
+        sys.exit(f"FAIL trade {cell}: {mag}/{cell}.mag is {um} um wide, not whole sites")
+    return sites
+
+
+def bract_wider(cell, out, sites):
+    cmd = [str(ROOT / "target" / "release" / "bract"), "cell", str(ROOT / "cells" / f"{cell}.spice"), "-o", str(out),
+           "--sites", str(sites)]
     r = subprocess.run(cmd, capture_output=True, text=True)
-    m = re.search(r"sites=(\d+)", r.stdout)
-    if r.returncode or not m:
+    if r.returncode or f"sites={sites} " not in r.stdout:
         sys.exit(f"FAIL trade {cell}: bract {' '.join(cmd[2:])}: {r.stderr.strip() or r.stdout.strip()}")
-    return int(m.group(1))
 
 
 def pex(cell, src, out):
@@ -134,16 +144,16 @@ def delay(net, cell, ins, out, arc, work, name):
     return v["d_in_rise"], v["d_in_fall"]
 
 
-def measure(cell, work):
+def measure(cell, mag, work):
     fets, ins, outs = schematic(cell)
     out = outs[0]
     found = arcs(fets, ins, out)
     if not found:
         sys.exit(f"FAIL trade {cell}: no sensitized arc")
     rows = []
-    n = bract(cell, work / "chosen")
-    bract(cell, work / "wider", n + 1)
-    for tag, lay in (("chosen", work / "chosen"), ("one site wider", work / "wider")):
+    n = mag_sites(mag, cell)
+    bract_wider(cell, work / "wider", n + 1)
+    for tag, lay in (("chosen", Path(mag)), ("one site wider", work / "wider")):
         sites = n if tag == "chosen" else n + 1
         net, conly = pex(cell, lay, work / f"pex_{sites}")
         jobs = [(a, f"{cell}_{sites}_{a[0]}_{''.join(f'{k}{b}' for k, b in a[1].items())}") for a in found]
@@ -159,7 +169,7 @@ def measure(cell, work):
     return rows
 
 
-def table(cells, work):
+def table(cells, mag, work):
     site = bractkit.tech()["template"]["site"]
     lines = ["# The width trade: chosen layout against one site wider", "",
              "Written by `make trade-report` (extract/trade.py); do not edit. CI writes it again",
@@ -170,7 +180,7 @@ def table(cells, work):
              "| cell | layout | width | output wiring C | mean delay | worst delay | worst arc | edges |",
              "|---|---|---|---|---|---|---|---|"]
     for c in cells:
-        for cell, tag, sites, cap, mean, worst, arc, n in measure(c, work / c):
+        for cell, tag, sites, cap, mean, worst, arc, n in measure(c, mag, work / c):
             lines.append(f"| {cell} | {tag} | {sites * site:.2f} um ({sites} sites) | {cap:.2f} fF | "
                          f"{mean * 1e12:.1f} ps | {worst * 1e12:.1f} ps | {arc} | {n} |")
     return "\n".join(lines) + "\n"
@@ -181,23 +191,18 @@ def main():
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run")
     r.add_argument("-o", required=True)
+    r.add_argument("--mag", default=str(ROOT / "build" / "mag"), help="the layouts of `make mags`")
     r.add_argument("cells", nargs="*")
     c = sub.add_parser("compare")
     c.add_argument("derived")
     c.add_argument("committed")
     a = ap.parse_args()
     if a.cmd == "compare":
-        d, k = Path(a.derived).read_text(), Path(a.committed).read_text()
-        if d != k:
-            for x, y in zip(d.splitlines(), k.splitlines()):
-                if x != y:
-                    print(f"  derived:   {x}\n  committed: {y}")
-            sys.exit(f"FAIL trade: {a.committed} is stale against {a.derived} (make trade-report)")
-        print(f"PASS trade: {a.committed} equals the derived table")
+        bractkit.same_report(a.derived, a.committed, "trade", "trade-report")
         return
     bractkit.require_kit()
     work = Path(os.environ.get("TRADE_OUT", ROOT / "build" / "trade"))
-    text = table(a.cells or CELLS, work)
+    text = table(a.cells or CELLS, a.mag, work)
     Path(a.o).parent.mkdir(parents=True, exist_ok=True)
     Path(a.o).write_text(text)
     print(text, end="")

@@ -35,3 +35,18 @@ def gds_layer(name):
         raise KeyError(f"gds.{name} is not in {TECH}")
     layer, datatype = layers[name].split("/")
     return int(layer), int(datatype)
+
+
+def same_report(derived, committed, tag, remake):
+    """The gate of a generated report: COMMITTED must equal DERIVED byte for byte. Prints
+    `PASS <tag>: ...`, or the unified diff and `FAIL <tag>: COMMITTED is stale ...` and exits 1."""
+    d, c = Path(derived), Path(committed)
+    for f in (d, c):
+        if not f.exists():
+            print(f"FAIL {tag}: {f} does not exist", flush=True)
+            sys.exit(1)
+    if d.read_text() != c.read_text():
+        subprocess.run(["diff", "-u", str(c), str(d)])
+        print(f"FAIL {tag}: {c} is stale: it differs from the derived {d} (make {remake})", flush=True)
+        sys.exit(1)
+    print(f"PASS {tag}: {c} equals the derived {d}")

@@ -51,11 +51,11 @@ widths-report: tool
 #   make trade          build/trade/width_trade.md, compared with the committed reports/width_trade.md
 #   make trade-report   rewrite reports/width_trade.md (after a reviewed change, for commit)
 .PHONY: trade trade-report
-trade: tool
+trade: mags
 	@$(KIT)
-	@$(PYTHON) $(ROOT)/extract/trade.py run -o $(BUILD)/trade/width_trade.md
+	@$(PYTHON) $(ROOT)/extract/trade.py run -o $(BUILD)/trade/width_trade.md --mag $(MAG)
 	@$(PYTHON) $(ROOT)/extract/trade.py compare $(BUILD)/trade/width_trade.md $(ROOT)/reports/width_trade.md
 
-trade-report: tool
+trade-report: mags
 	@$(KIT)
-	@$(PYTHON) $(ROOT)/extract/trade.py run -o $(ROOT)/reports/width_trade.md
+	@$(PYTHON) $(ROOT)/extract/trade.py run -o $(ROOT)/reports/width_trade.md --mag $(MAG)

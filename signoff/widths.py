@@ -248,14 +248,7 @@ def main():
     p.add_argument("committed")
     a = ap.parse_args()
     if a.cmd == "compare":
-        d, c = Path(a.derived), Path(a.committed)
-        for f in (d, c):
-            if not f.exists():
-                die(f"{f} does not exist")
-        if d.read_text() != c.read_text():
-            subprocess.run(["diff", "-u", str(c), str(d)])
-            die(f"{c} is stale: it differs from the derived {d} (make widths-report)")
-        print(f"PASS widths: {c} equals the derived {d}")
+        bractkit.same_report(a.derived, a.committed, "widths", "widths-report")
         return 0
     bractkit.require_kit()
     if a.cmd == "run":

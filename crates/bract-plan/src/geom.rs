@@ -168,11 +168,6 @@ impl Geom {
     }
 
 
-    /// Min centre distance of two gates with shared, uncontacted diffusion
-    /// between them, or any two stripes (L + poly.2).
-    pub fn gate_gate_bare(&self) -> i64 {
-        self.l + self.poly_space
-    }
 
     /// Contact column centre to the diffusion edge beyond it
     /// (licon.1/2 + licon.5a).
@@ -199,11 +194,6 @@ impl Geom {
 
 
 
-    /// Half extents (x, y) of a poly contact's li1 pad: the cut with li.5
-    /// along x only, so the pad is li.1 tall and fits a channel.
-    pub fn li_pad_half(&self) -> (i64, i64) {
-        (self.cut / 2 + self.li_enc, self.cut / 2)
-    }
 
     /// Half extents (x, y) of a poly contact's poly pad: licon.8 along x,
     /// licon.8a along y.
@@ -446,7 +436,7 @@ mod tests {
         // TOOL-NOTES (measured by drawing): contacted poly pitch 0.43,
         // uncontacted 0.36, one contacted transistor across 0.68.
         assert_eq!(2 * g.gate_contact_both(), 430);
-        assert_eq!(g.gate_gate_bare(), 360);
+        assert_eq!(g.l + g.poly_space, 360);
         // One contacted transistor across, diffusion edge to edge.
         assert_eq!(2 * g.contact_diff_edge() + 2 * g.gate_contact_both(), 680);
         assert_eq!(g.gate_contact(Kind::N), 215);

@@ -135,8 +135,9 @@ impl Grid {
         let ys = g.levels();
         let mut grid = Grid { xs, ys, nets, terms, elems: Vec::new(), conflicts: Vec::new() };
         grid.nodes_and_edges(g);
+        let stripes: Vec<Vec<Rect>> = (0..plan.gates.len()).map(|k| plan.stripe(g, k)).collect();
         for t in 0..grid.terms.len() {
-            grid.terminal_links(plan, g, t, reach);
+            grid.terminal_links(plan, g, &stripes, t, reach);
         }
         grid.keep_rules(plan, g);
         grid.set_costs(g);
@@ -185,7 +186,7 @@ impl Grid {
 
     /// The links of terminal `t`: the cuts of a contact, the poly contacts
     /// of a gate, the ties of a rail.
-    fn terminal_links(&mut self, plan: &Plan, g: &Geom, t: usize, reach: i64) {
+    fn terminal_links(&mut self, plan: &Plan, g: &Geom, stripes: &[Vec<Rect>], t: usize, reach: i64) {
         let term = self.terms[t];
         let (pl, ps) = g.li_pad_long();
         let pad = |x: i64, y: i64, long_x: bool| if long_x { Rect::around(x, y, pl, ps) } else { Rect::around(x, y, ps, pl) };
@@ -209,7 +210,7 @@ impl Grid {
                 for y in (0..g.channels()).filter_map(|ci| yi(g.channel_y(ci))) {
                     for x in (0..self.xs.len()).filter(|&x| (self.xs[x] - gt.x_nm).abs() <= reach) {
                         for poly_long_x in [true, false] {
-                            let Some(poly) = poly_contact_poly(plan, g, gi, self.xs[x], self.ys[y], poly_long_x) else { continue };
+                            let Some(poly) = poly_contact_poly(plan, g, stripes, gi, self.xs[x], self.ys[y], poly_long_x) else { continue };
                             for long_x in [true, false] {
                                 let li = pad(self.xs[x], self.ys[y], long_x);
                                 let mut e = Grid::link(ElemKind::Poly { term: t, x, y, long_x, poly_long_x }, li, vec![term.net], self.node_v(x, y), Vertex::Term(t));
@@ -350,9 +351,9 @@ fn lines(plan: &Plan, g: &Geom, midlines: bool) -> Vec<i64> {
 
 
 /// The poly (pad and bar) of a poly contact at (x, y) for gate `gi`, when it
-/// keeps poly.2 from every other gate's stripe (and is joined to, or clear
+/// keeps poly.2 from every other gate's stripe (`stripes`, per gate) (and is joined to, or clear
 /// of, this net's other stripes) and from the cell edges.
-fn poly_contact_poly(plan: &Plan, g: &Geom, gi: usize, x: i64, y: i64, long_x: bool) -> Option<Rect> {
+fn poly_contact_poly(plan: &Plan, g: &Geom, stripes: &[Vec<Rect>], gi: usize, x: i64, y: i64, long_x: bool) -> Option<Rect> {
     let gt = &plan.gates[gi];
     let (phx, phy) = if long_x { g.poly_pad_xlong() } else { g.poly_pad_half() };
     let poly = Rect::around(x, y, phx, phy).hull(&Rect::around(gt.x_nm, y, gt.l_max() / 2, phy));
@@ -360,7 +361,7 @@ fn poly_contact_poly(plan: &Plan, g: &Geom, gi: usize, x: i64, y: i64, long_x: b
         return None;
     }
     let blocked = plan.gates.iter().enumerate().any(|(k, o)| {
-        k != gi && plan.stripe(g, k).iter().any(|s| match near(&poly, s, g.poly_space, g.poly_w) {
+        k != gi && stripes[k].iter().any(|s| match near(&poly, s, g.poly_space, g.poly_w) {
             Near::Apart => false,
             Near::Join => o.net != gt.net,
             Near::Clash => true,
