@@ -341,8 +341,11 @@ fn lines(plan: &Plan, g: &Geom, midlines: bool) -> Vec<i64> {
     // A line midway in every gap wider than li.1 + li.3/5 (0.204 um):
     // li1 there can pass between two poly contacts, or leave a contact
     // column sideways, where the columns and tracks alone leave no room.
+    // Snapped toward the cell's centre, so that the lines of a mirrored
+    // placement are the mirror of its lines.
     let gap = g.li_w + g.li_space / 5;
-    let mids: Vec<i64> = xs.windows(2).filter(|p| p[1] - p[0] >= gap).map(|p| (p[0] + p[1]) / 2 / g.grid * g.grid).collect();
+    let snap = |m2: i64| if m2 <= w { (m2 / 2).div_euclid(g.grid) * g.grid } else { w - ((2 * w - m2) / 2).div_euclid(g.grid) * g.grid };
+    let mids: Vec<i64> = xs.windows(2).filter(|p| p[1] - p[0] >= gap).map(|p| snap(p[0] + p[1])).collect();
     xs.extend(mids);
     xs.sort();
     xs.dedup();
@@ -383,13 +386,25 @@ fn conflicts(elems: &[Elem], g: &Geom) -> Vec<Conflict> {
             if bbox(&elems[j]).x0 >= bi.x1 + reach_x {
                 break;
             }
-            if let Some(same_net_ok) = relation(&elems[i], &elems[j], g) {
-                out.push(Conflict { a: i.min(j), b: i.max(j), same_net_ok });
+            match relation(&elems[i], &elems[j], g) {
+                // One net only, where the model holds it already: both on
+                // one node (links carry their nodes' net), or both for the
+                // same single net.
+                Some(true) if shares_node(&elems[i], &elems[j]) || (elems[i].nets.len() == 1 && elems[i].nets == elems[j].nets) => {}
+                Some(same_net_ok) => out.push(Conflict { a: i.min(j), b: i.max(j), same_net_ok }),
+                None => {}
             }
         }
     }
     out.sort_by_key(|c| (c.a, c.b));
     out
+}
+
+/// Whether two elements sit on one node (a node is its own vertex).
+fn shares_node(a: &Elem, b: &Elem) -> bool {
+    let nodes = |e: &Elem| [Some(e.a), e.b].into_iter().flatten().filter(|v| matches!(v, Vertex::Node(_))).collect::<Vec<_>>();
+    let nb = nodes(b);
+    nodes(a).iter().any(|v| nb.contains(v))
 }
 
 /// How two elements may be used together: `None` any nets, `Some(true)`

@@ -1,33 +1,37 @@
 //! The routing of one [`Grid`] posed to z3 (its SAT core: the model is
-//! Boolean, the optional ranks bit-vectors).
+//! Boolean throughout).
 //!
 //! One Boolean per (element, net it may carry). Clauses: an element carries
 //! at most one net; a link carries a net only where its nodes do; every
 //! diffusion contact has a cut, every gate one poly contact, every signal
 //! port a pin element; the conflicts of the grid (one net only, or never
-//! both); a used node that carries no pin has two used links of its net
-//! and one that does has one (no dead ends: a routing with them stays one
-//! without them).
+//! both).
 //!
-//! Connectivity is exact, first by lazy cuts (as for the Steiner tree
-//! problem): after each answer every net's used links are joined into
-//! components; a component that holds some of the net's terminals but not
-//! all must be left by a used link of that net, and one that holds none but
-//! carries the net's pin must either drop that pin or be left. Each such
-//! clause holds for every connected routing, so an unsat is final. When
-//! `lazy_rounds` rounds do not settle it, a second model poses it whole:
-//! per net a tree of parent links of rising rank to a root.
+//! Connectivity is exact and local, as paths of commodities: each net has a
+//! root (its first terminal) and one commodity per other terminal, plus one
+//! for its pin. A commodity is a set of links of its net in which its two
+//! ends have degree one and every other vertex degree zero or two, so it
+//! holds a path from the root to its sink (a pin commodity ends through a
+//! virtual link at either end of a used pin element). An element carries a
+//! net only on some path of that net's commodities, so a net is the union
+//! of paths from its root: connected, with no dead end but its terminals
+//! and pin. Every connected routing contains such paths, so an unsat is
+//! final. Paths may pass through a diffusion contact (its cuts join in the
+//! diffusion) or a rail.
 //!
 //! Objective ([`route`] with `optimise`): first the cut levels of the
 //! diffusion contacts left without a cut (contact resistance), then the li1
 //! each element adds summed over the output nets (their capacitance), then
-//! over every element (with the poly bars): each bound lowered below the last answer
-//! until a probe is unsat (the least), runs out of its resource count, or
-//! `descents` probes were made (counts); the best answer found stands.
+//! over every element (with the poly bars): each level by bisection
+//! between the best answer's cost and the least not yet ruled out, a probe
+//! that is unsat or runs out of its resource count ruling out its half,
+//! for at most `descents` probes (counts); the best answer found stands.
+//! Pieces of a net that reach none of its terminals (cycles the paths
+//! allow) are dropped from every answer.
 
 use crate::grid::{ElemKind, Grid, Vertex};
 use crate::RouteError;
-use z3::ast::{Bool, BV};
+use z3::ast::Bool;
 use z3::{Params, SatResult, Solver};
 
 /// Solver settings. Limits are counts, never seconds.
@@ -35,25 +39,18 @@ use z3::{Params, SatResult, Solver};
 pub struct ModelConfig {
     /// `smt.random_seed` and `sat.random_seed`.
     pub seed: u32,
-    /// z3 resource limit of one model (`rlimit`).
+    /// z3 resource limit of the first check (`rlimit`); a placement it
+    /// cannot decide within it is [`RouteError::SolverUnknown`].
     pub rlimit: u32,
-    /// Most rounds of lazy cuts before the tree is posed, and with it.
-    pub lazy_rounds: usize,
-    pub tree_rounds: usize,
     /// Most improving probes per objective level, and the z3 resource
     /// count of each.
     pub descents: usize,
     pub probe_rlimit: u32,
-    /// Most lazy rounds of one probe.
-    pub probe_rounds: usize,
-    /// z3 resource count of the tree model; a placement it cannot decide
-    /// within it is taken as not routing ([`ModelStats::undecided`]).
-    pub tree_rlimit: u32,
 }
 
 impl Default for ModelConfig {
     fn default() -> Self {
-        ModelConfig { seed: 0, rlimit: 200_000_000, lazy_rounds: 80, tree_rounds: 50, descents: 6, probe_rlimit: 20_000_000, probe_rounds: 20, tree_rlimit: 5_000_000 }
+        ModelConfig { seed: 0, rlimit: 200_000_000, descents: 6, probe_rlimit: 300_000 }
     }
 }
 
@@ -62,8 +59,7 @@ impl Default for ModelConfig {
 pub struct ModelStats {
     pub checks: u64,
     pub conflicts: u64,
-    pub cuts: u64,
-    /// Placements the tree model could not decide within its count.
+    /// Placements the solver could not decide within its count.
     pub undecided: u64,
 }
 
@@ -73,10 +69,9 @@ pub struct Routing {
     pub net: Vec<Option<usize>>,
 }
 
-/// Route `grid`: `Ok(None)` when it cannot be routed (or the tree model
-/// cannot decide within its count); with `optimise` the routing of fewest
-/// empty cut levels, then least output li1, then least li1 in all (module
-/// notes).
+/// Route `grid`: `Ok(None)` when it cannot be routed; with `optimise` the
+/// routing of fewest empty cut levels, then least output li1, then least
+/// li1 in all (module notes).
 pub fn route(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
     // A new z3 context per routing, so that nothing of an earlier one in
     // this thread (term ids, caches) can change the answer.
@@ -84,66 +79,55 @@ pub fn route(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: 
 }
 
 fn route_in_context(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
-    for tree in [false, true] {
-        let m = Model::new(grid, cell, tree, cfg)?;
-        let rounds = if tree { cfg.tree_rounds } else { cfg.lazy_rounds };
-        if tree {
-            // The whole tree is large: its own resource count.
-            let mut p = Params::new();
-            p.set_u32("rlimit", cfg.tree_rlimit);
-            m.solver.set_params(&p);
+    let m = Model::new(grid, cell, cfg)?;
+    let first = match m.check(&[], stats) {
+        Ok(Some(r)) => r,
+        Ok(None) => return Ok(None),
+        Err(e) => {
+            stats.undecided += 1;
+            return Err(e);
         }
-        let first = match m.settle(&[], rounds, stats) {
-            Ok(Answer::Unsat) => return Ok(None),
-            Ok(Answer::Unsettled) => continue,
-            Ok(Answer::Routed(r)) => r,
-            // Undecided within the count: taken as not routing, and counted.
-            Err(RouteError::SolverUnknown { .. }) if tree => {
-                stats.undecided += 1;
-                return Ok(None);
-            }
-            Err(e) => return Err(e),
-        };
-        if !optimise {
-            return Ok(Some(first));
-        }
-        // Each level lowered below the last answer's cost, each probe with
-        // the smaller resource count `probe_rlimit`: a probe that routes
-        // gives the new best, one that is unsat (the least is reached) or
-        // runs out ends the level; at most `descents` probes.
-        let mut p = Params::new();
-        p.set_u32("rlimit", cfg.probe_rlimit);
-        m.solver.set_params(&p);
-        let mut best = first;
-        for level in [Level::Cuts, Level::Output, Level::Total] {
-            let mut bound = m.cost(&best, level);
-            for k in 0..cfg.descents {
-                if bound == 0 {
-                    break;
-                }
-                let lit = Bool::new_const(format!("bound{}_{k}", level as usize));
-                m.solver.assert(&lit.implies(m.cost_below(level, bound)));
-                match m.settle(&[lit], cfg.probe_rounds, stats) {
-                    Ok(Answer::Routed(r)) => {
-                        bound = m.cost(&r, level);
-                        best = r;
-                    }
-                    Ok(_) | Err(RouteError::SolverUnknown { .. }) => break,
-                    Err(e) => return Err(e),
-                }
-            }
-            // Keep this level's least while the next is lowered.
-            m.solver.assert(&m.cost_below(level, bound + 1));
-        }
-        return Ok(Some(best));
+    };
+    if !optimise {
+        return Ok(Some(first));
     }
-    Err(RouteError::SolverUnknown { cell: cell.into(), reason: format!("connectivity not settled after {} + {} rounds", cfg.lazy_rounds, cfg.tree_rounds) })
+    // Each level by bisection between the cost of the best answer (hi) and
+    // the least not ruled out (lo), each probe with the smaller resource
+    // count `probe_rlimit`: a probe that routes lowers hi to its cost, one
+    // that is unsat or runs out raises lo; at most `descents` probes.
+    let mut p = Params::new();
+    p.set_u32("rlimit", cfg.probe_rlimit);
+    m.solver.set_params(&p);
+    let mut best = first;
+    for level in [Level::Cuts, Level::Output, Level::Total] {
+        let (mut lo, mut hi) = (0, m.cost(&best, level));
+        for k in 0..cfg.descents {
+            if lo >= hi {
+                break;
+            }
+            let mid = (lo + hi) / 2;
+            let lit = Bool::new_const(format!("bound{}_{k}", level as usize));
+            m.solver.assert(&lit.implies(m.cost_below(level, mid + 1)));
+            match m.check(&[lit], stats) {
+                Ok(Some(r)) => {
+                    hi = m.cost(&r, level);
+                    best = r;
+                }
+                Ok(None) | Err(RouteError::SolverUnknown { .. }) => lo = mid + 1,
+                Err(e) => return Err(e),
+            }
+        }
+        // Keep this level's least while the next is lowered.
+        m.solver.assert(&m.cost_below(level, hi + 1));
+    }
+    Ok(Some(best))
 }
 
-enum Answer {
-    Unsat,
-    Routed(Routing),
-    Unsettled,
+/// A commodity of a net: a path from the net's root to `sink`.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Sink {
+    Term(usize),
+    Pin,
 }
 
 struct Model<'a> {
@@ -161,11 +145,11 @@ impl<'a> Model<'a> {
     }
 
     /// The model of the module notes.
-    fn new(grid: &'a Grid, cell: &'a str, tree: bool, cfg: &ModelConfig) -> Result<Model<'a>, RouteError> {
+    fn new(grid: &'a Grid, cell: &'a str, cfg: &ModelConfig) -> Result<Model<'a>, RouteError> {
         crate::seed(cfg.seed);
         let mut p = Params::new();
         p.set_u32("rlimit", cfg.rlimit);
-        let solver = Solver::new_for_logic(if tree { "QF_BV" } else { "QF_FD" }).unwrap_or_default();
+        let solver = Solver::new_for_logic("QF_FD").unwrap_or_default();
         solver.set_params(&p);
         let ne = grid.elems.len();
         let u: Vec<Vec<Bool>> = (0..ne).map(|e| grid.elems[e].nets.iter().map(|n| Bool::new_const(format!("u{e}_{n}"))).collect()).collect();
@@ -184,13 +168,13 @@ impl<'a> Model<'a> {
             }
         }).collect();
         let m = Model { grid, cell, solver, u, used };
-        m.pose(tree)?;
+        m.pose()?;
         Ok(m)
     }
 
     /// Pose every clause; unroutable when some terminal or pin has no
     /// element at all.
-    fn pose(&self, tree: bool) -> Result<(), RouteError> {
+    fn pose(&self) -> Result<(), RouteError> {
         let (grid, s) = (self.grid, &self.solver);
         let u = &self.u;
         // Links use their nodes.
@@ -249,110 +233,136 @@ impl<'a> Model<'a> {
                 s.assert(&Bool::or(&[self.used[c.a].not(), self.used[c.b].not()]));
             }
         }
-        let nn = grid.xs.len() * grid.ys.len();
-        let nv = nn + grid.terms.len();
-        let vid = |v: Vertex| match v {
-            Vertex::Node(k) => k,
-            Vertex::Term(t) => nn + t,
-        };
-        let mut links_at: Vec<Vec<usize>> = vec![Vec::new(); nv];
-        for (e, el) in grid.elems.iter().enumerate() {
-            if let Some(b) = el.b {
-                links_at[vid(el.a)].push(e);
-                links_at[vid(b)].push(e);
-            }
-        }
-        // No dead ends: a used node has two used links of its net, or one
-        // when one of its links carries the net's pin.
-        for k in 0..nn {
-            for (i, &n) in grid.elems[k].nets.iter().enumerate() {
-                let links: Vec<(usize, Bool)> = links_at[k].iter().filter_map(|&e| self.var(e, n).map(|b| (e, b.clone()))).collect();
-                let all: Vec<Bool> = links.iter().map(|l| l.1.clone()).collect();
-                s.assert(&u[k][i].implies(Bool::or(&all)));
-                let pin_here: Vec<Bool> = links.iter().filter(|(e, _)| !grid.elems[*e].pins.is_empty()).map(|l| l.1.clone()).chain(
-                    (!grid.elems[k].pins.is_empty()).then(|| u[k][i].clone())).collect();
-                for (j, (_, b)) in links.iter().enumerate() {
-                    let mut cl = vec![u[k][i].not(), b.not()];
-                    cl.extend(links.iter().enumerate().filter(|&(q, _)| q != j).map(|(_, l)| l.1.clone()));
-                    cl.extend(pin_here.iter().cloned());
-                    s.assert(&Bool::or(&cl));
-                }
-            }
-        }
-        if tree {
-            let rank_bits = (usize::BITS - nv.leading_zeros()).max(1);
-            for n in 0..grid.nets.len() {
-                let Some(root_t) = grid.terms_of(n).next() else { continue };
-                let root = nn + root_t;
-                let rank: Vec<Option<BV>> = (0..nv).map(|v| {
-                    let mine = if v < nn { grid.elems[v].nets.contains(&n) } else { grid.terms[v - nn].net == n };
-                    mine.then(|| BV::new_const(format!("r{n}_{v}"), rank_bits))
-                }).collect();
-                let mut into: Vec<Vec<Bool>> = vec![Vec::new(); nv];
-                for (e, el) in grid.elems.iter().enumerate() {
-                    let (Some(b), Some(ue)) = (el.b, self.var(e, n)) else { continue };
-                    let (va, vb) = (vid(el.a), vid(b));
-                    for (from, to) in [(va, vb), (vb, va)] {
-                        let (Some(rf), Some(rt)) = (&rank[from], &rank[to]) else { continue };
-                        if to == root {
-                            continue;
-                        }
-                        let d = Bool::new_const(format!("d{n}_{e}_{to}"));
-                        s.assert(&d.implies(ue));
-                        s.assert(&d.implies(rf.bvult(rt)));
-                        into[to].push(d);
-                    }
-                }
-                for v in 0..nv {
-                    if v == root || rank[v].is_none() {
-                        continue;
-                    }
-                    let used_v = if v < nn { self.var(v, n).cloned().unwrap() } else { Bool::from_bool(true) };
-                    if into[v].is_empty() {
-                        s.assert(&used_v.not());
-                    } else {
-                        s.assert(&used_v.implies(Bool::or(&into[v])));
-                    }
-                }
-            }
+        for n in 0..grid.nets.len() {
+            self.pose_paths(n);
         }
         Ok(())
     }
 
-    /// Check under `assume`, adding lazy cuts until the answer is connected.
-    fn settle(&self, assume: &[Bool], rounds: usize, stats: &mut ModelStats) -> Result<Answer, RouteError> {
-        for _ in 0..rounds {
-            stats.checks += 1;
-            let res = self.solver.check_assumptions(assume);
-            stats.conflicts += conflicts(&self.solver);
-            match res {
-                SatResult::Unsat => return Ok(Answer::Unsat),
-                SatResult::Unknown => {
-                    return Err(RouteError::SolverUnknown { cell: self.cell.into(), reason: self.solver.get_reason_unknown().unwrap_or_default() });
-                }
-                SatResult::Sat => {}
+    /// The commodities of net `n` (module notes): per commodity, a Boolean
+    /// per link of the net, degree one at its two ends and zero or two
+    /// elsewhere; the net's elements are the union of its paths.
+    fn pose_paths(&self, n: usize) {
+        let (grid, s) = (self.grid, &self.solver);
+        let terms: Vec<usize> = grid.terms_of(n).collect();
+        let Some(&root) = terms.first() else { return };
+        let mut sinks: Vec<Sink> = terms[1..].iter().map(|&t| Sink::Term(t)).collect();
+        if grid.nets[n].pin {
+            sinks.push(Sink::Pin);
+        }
+        if sinks.is_empty() {
+            return;
+        }
+        let nn = grid.xs.len() * grid.ys.len();
+        let vid = |v: Vertex| match v {
+            Vertex::Node(k) => k,
+            Vertex::Term(t) => nn + t,
+        };
+        let nv = nn + grid.terms.len();
+        let mine: Vec<usize> = (0..grid.elems.len()).filter(|&e| grid.elems[e].nets.contains(&n)).collect();
+        // carriers[e]: the commodity Booleans that put net n on element e.
+        let mut carriers: Vec<Vec<Bool>> = vec![Vec::new(); grid.elems.len()];
+        for (c, &sink) in sinks.iter().enumerate() {
+            let mut inc: Vec<Vec<Bool>> = vec![Vec::new(); nv];
+            for &e in &mine {
+                let el = &grid.elems[e];
+                let Some(b) = el.b else { continue };
+                let f = Bool::new_const(format!("f{n}_{c}_{e}"));
+                s.assert(&f.implies(self.var(e, n).unwrap()));
+                inc[vid(el.a)].push(f.clone());
+                inc[vid(b)].push(f.clone());
+                carriers[e].push(f);
             }
-            let m = self.solver.get_model().ok_or_else(|| RouteError::SolverUnknown { cell: self.cell.into(), reason: "no model".into() })?;
-            let on = |b: &Bool| m.eval(b, true).and_then(|v| v.as_bool()) == Some(true);
-            // An element's nets are asked only when it is used.
-            let net: Vec<Option<usize>> = (0..self.u.len()).map(|e| {
-                if self.u[e].is_empty() || !on(&self.used[e]) {
-                    return None;
+            // A pin commodity ends through a virtual link at either end of
+            // a pin element it uses (or at a pin node it passes).
+            let mut ends: Vec<Bool> = Vec::new();
+            if sink == Sink::Pin {
+                for &e in &mine {
+                    let el = &grid.elems[e];
+                    if el.pins.is_empty() {
+                        continue;
+                    }
+                    let here: Vec<Vertex> = match el.b {
+                        Some(b) => vec![el.a, b],
+                        None => vec![el.a],
+                    };
+                    for (i, v) in here.into_iter().enumerate() {
+                        let z = Bool::new_const(format!("z{n}_{e}_{i}"));
+                        if el.b.is_some() {
+                            let f = carriers[e].last().unwrap();
+                            s.assert(&z.implies(f));
+                        }
+                        inc[vid(v)].push(z.clone());
+                        ends.push(z);
+                    }
                 }
-                self.u[e].iter().position(on).map(|k| self.grid.elems[e].nets[k])
-            }).collect();
-            let cuts = connectivity_cuts(self.grid, &net);
-            if cuts.is_empty() {
-                return Ok(Answer::Routed(Routing { net }));
+                exactly_one(s, &ends);
             }
-            for (n, leave, drop) in cuts {
-                stats.cuts += 1;
-                let mut cl: Vec<Bool> = leave.iter().filter_map(|&e| self.var(e, n).cloned()).collect();
-                cl.extend(drop.iter().filter_map(|&e| self.var(e, n).map(|b| b.not())));
-                self.solver.assert(&Bool::or(&cl));
+            for v in 0..nv {
+                let links = &inc[v];
+                let is_end = v == nn + root || (v >= nn && sink == Sink::Term(v - nn));
+                if is_end {
+                    exactly_one(s, links);
+                    continue;
+                }
+                if links.is_empty() {
+                    continue;
+                }
+                // Degree zero or two: no link alone, at most two.
+                for (i, l) in links.iter().enumerate() {
+                    let mut cl = vec![l.not()];
+                    cl.extend(links.iter().enumerate().filter(|&(j, _)| j != i).map(|(_, o)| o.clone()));
+                    s.assert(&Bool::or(&cl));
+                }
+                if links.len() > 2 {
+                    s.assert(&z3::ast::atmost(links.iter(), 2));
+                }
+                // A node carries the net when a path passes it.
+                if v < nn {
+                    if let Some(nu) = self.var(v, n) {
+                        for l in links {
+                            s.assert(&l.implies(nu));
+                        }
+                        carriers[v].push(Bool::or(links));
+                    }
+                }
             }
         }
-        Ok(Answer::Unsettled)
+        // Net n only on its paths.
+        for &e in &mine {
+            let nu = self.var(e, n).unwrap();
+            s.assert(&nu.implies(Bool::or(&carriers[e])));
+        }
+    }
+
+    /// One check under `assume`: the routing (pieces off every terminal
+    /// dropped), None when unsat.
+    fn check(&self, assume: &[Bool], stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
+        stats.checks += 1;
+        let res = self.solver.check_assumptions(assume);
+        stats.conflicts += conflicts(&self.solver);
+        match res {
+            SatResult::Unsat => return Ok(None),
+            SatResult::Unknown => {
+                return Err(RouteError::SolverUnknown { cell: self.cell.into(), reason: self.solver.get_reason_unknown().unwrap_or_default() });
+            }
+            SatResult::Sat => {}
+        }
+        let m = self.solver.get_model().ok_or_else(|| RouteError::SolverUnknown { cell: self.cell.into(), reason: "no model".into() })?;
+        let on = |b: &Bool| m.eval(b, true).and_then(|v| v.as_bool()) == Some(true);
+        // An element's nets are asked only when it is used.
+        let mut net: Vec<Option<usize>> = (0..self.u.len()).map(|e| {
+            if self.u[e].is_empty() || !on(&self.used[e]) {
+                return None;
+            }
+            self.u[e].iter().position(on).map(|k| self.grid.elems[e].nets[k])
+        }).collect();
+        drop_islands(self.grid, &mut net);
+        if let Some((n, _)) = disconnected(self.grid, &net).first() {
+            let what = format!("the model's answer leaves net {} disconnected", self.grid.nets[*n].name);
+            return Err(RouteError::Check { cell: self.cell.into(), what });
+        }
+        Ok(Some(Routing { net }))
     }
 
     /// Weighted literals of an objective level, each counted when true.
@@ -441,6 +451,16 @@ pub fn missing_cuts(grid: &Grid, net: &[Option<usize>]) -> usize {
     slots.iter().filter(|s| !s.1).count()
 }
 
+/// Exactly one of `xs` (none given: unsat).
+fn exactly_one(s: &Solver, xs: &[Bool]) {
+    s.assert(&Bool::or(xs));
+    for a in 0..xs.len() {
+        for b in a + 1..xs.len() {
+            s.assert(&Bool::or(&[xs[a].not(), xs[b].not()]));
+        }
+    }
+}
+
 fn conflicts(s: &Solver) -> u64 {
     s.get_statistics()
         .entries()
@@ -473,68 +493,82 @@ fn term_name(grid: &Grid, t: usize) -> String {
     }
 }
 
-/// The cut clauses of one answer: (net, links of which one must be used,
-/// elements of which one must be dropped). Empty when every net is
-/// connected and carries its pin on its terminals' component.
-pub fn connectivity_cuts(grid: &Grid, net: &[Option<usize>]) -> Vec<(usize, Vec<usize>, Vec<usize>)> {
+/// The component (a root vertex id) of every vertex that the used links of
+/// net `n` join, and which vertices the net touches.
+fn components(grid: &Grid, net: &[Option<usize>], n: usize) -> (Vec<usize>, Vec<bool>) {
     let nn = grid.ys.len() * grid.xs.len();
     let nv = nn + grid.terms.len();
     let vid = |v: Vertex| match v {
         Vertex::Node(k) => k,
         Vertex::Term(t) => nn + t,
     };
+    fn find(p: &mut [usize], mut x: usize) -> usize {
+        while p[x] != x {
+            p[x] = p[p[x]];
+            x = p[x];
+        }
+        x
+    }
+    let mut parent: Vec<usize> = (0..nv).collect();
+    let mut on = vec![false; nv];
+    for t in grid.terms_of(n) {
+        on[nn + t] = true;
+    }
+    for (e, el) in grid.elems.iter().enumerate() {
+        if net[e] != Some(n) {
+            continue;
+        }
+        on[vid(el.a)] = true;
+        if let Some(b) = el.b {
+            on[vid(b)] = true;
+            let (ra, rb) = (find(&mut parent, vid(el.a)), find(&mut parent, vid(b)));
+            if ra != rb {
+                parent[ra] = rb;
+            }
+        }
+    }
+    let roots = (0..nv).map(|v| find(&mut parent, v)).collect();
+    (roots, on)
+}
+
+fn first_vertex(grid: &Grid, e: usize) -> usize {
+    let nn = grid.ys.len() * grid.xs.len();
+    match grid.elems[e].a {
+        Vertex::Node(k) => k,
+        Vertex::Term(t) => nn + t,
+    }
+}
+
+/// Drop every used element of a net whose piece reaches none of the net's
+/// terminals (a cycle the paths allow; it only adds li1).
+pub fn drop_islands(grid: &Grid, net: &mut [Option<usize>]) {
+    let nn = grid.ys.len() * grid.xs.len();
+    for n in 0..grid.nets.len() {
+        let (roots, _) = components(grid, net, n);
+        let keep: Vec<usize> = grid.terms_of(n).map(|t| roots[nn + t]).collect();
+        for e in 0..grid.elems.len() {
+            if net[e] == Some(n) && !keep.contains(&roots[first_vertex(grid, e)]) {
+                net[e] = None;
+            }
+        }
+    }
+}
+
+/// Nets of a routing that are not one piece with their pin on it, each with
+/// what is wrong (empty for a good routing).
+pub fn disconnected(grid: &Grid, net: &[Option<usize>]) -> Vec<(usize, String)> {
+    let nn = grid.ys.len() * grid.xs.len();
     let mut out = Vec::new();
     for n in 0..grid.nets.len() {
-        let mut parent: Vec<usize> = (0..nv).collect();
-        fn find(p: &mut [usize], mut x: usize) -> usize {
-            while p[x] != x {
-                p[x] = p[p[x]];
-                x = p[x];
+        let (roots, _) = components(grid, net, n);
+        let terms: Vec<usize> = grid.terms_of(n).map(|t| roots[nn + t]).collect();
+        if terms.windows(2).any(|w| w[0] != w[1]) {
+            out.push((n, "terminals in more than one piece".into()));
+        } else if grid.nets[n].pin {
+            let pinned = (0..grid.elems.len()).any(|e| net[e] == Some(n) && !grid.elems[e].pins.is_empty() && terms.first() == Some(&roots[first_vertex(grid, e)]));
+            if !pinned {
+                out.push((n, "no pin on the piece of its terminals".into()));
             }
-            x
-        }
-        let mut on = vec![false; nv];
-        for t in grid.terms_of(n) {
-            on[nn + t] = true;
-        }
-        for (e, el) in grid.elems.iter().enumerate() {
-            if net[e] != Some(n) {
-                continue;
-            }
-            on[vid(el.a)] = true;
-            if let Some(b) = el.b {
-                on[vid(b)] = true;
-                let (ra, rb) = (find(&mut parent, vid(el.a)), find(&mut parent, vid(b)));
-                if ra != rb {
-                    parent[ra] = rb;
-                }
-            }
-        }
-        let terms: Vec<usize> = grid.terms_of(n).map(|t| nn + t).collect();
-        let roots: Vec<usize> = (0..nv).map(|v| find(&mut parent, v)).collect();
-        let mut comps: Vec<usize> = (0..nv).filter(|&v| on[v]).map(|v| roots[v]).collect();
-        comps.sort();
-        comps.dedup();
-        let term_roots: Vec<usize> = terms.iter().map(|&t| roots[t]).collect();
-        for &c in &comps {
-            let has_term = term_roots.contains(&c);
-            let all_terms = term_roots.iter().all(|&r| r == c);
-            let pins: Vec<usize> = (0..grid.elems.len())
-                .filter(|&e| net[e] == Some(n) && !grid.elems[e].pins.is_empty() && roots[vid(grid.elems[e].a)] == c)
-                .collect();
-            let need = (has_term && !all_terms) || (!has_term && !pins.is_empty());
-            if !need {
-                continue;
-            }
-            let leave: Vec<usize> = grid.elems.iter().enumerate()
-                .filter(|(_, el)| el.nets.contains(&n))
-                .filter_map(|(e, el)| {
-                    let b = el.b?;
-                    let (ia, ib) = (roots[vid(el.a)] == c && on[vid(el.a)], roots[vid(b)] == c && on[vid(b)]);
-                    (ia != ib).then_some(e)
-                })
-                .collect();
-            out.push((n, leave, if has_term { Vec::new() } else { pins }));
         }
     }
     out

@@ -18,6 +18,7 @@ use crate::clean::finish;
 use crate::grid::Grid;
 use crate::model::{self, ModelConfig, ModelStats};
 use crate::RouteError;
+use bract_place::order::Candidate;
 use bract_place::place::{Rows, Spread, SPREADS};
 use bract_place::rules::Rules;
 use bract_plan::{Geom, Plan, Rect};
@@ -151,15 +152,15 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
     let r = Rules::new(&g, t);
     let prep = bract_place::prepare(ckt, &r)?;
     let (nl, fingers) = (&prep.netlist, &prep.fingers);
-    // Each order and its mirror image: the rows are symmetric, but the
-    // spreads, the pin tracks and the 5 nm grid are not quite, so either
-    // may route where the other does not.
-    let mut orders = Vec::new();
+    // One order of each mirror pair: the grid is mirror-symmetric
+    // ([`Grid::new`]), so an order's mirror image routes exactly when its
+    // own placement mirrored does.
+    let mut seen = std::collections::BTreeSet::new();
+    let mut orders: Vec<Candidate> = Vec::new();
     for c in &prep.candidates {
-        let m = c.mirrored();
-        orders.push(c.clone());
-        if m != *c {
-            orders.push(m);
+        let key = c.clone().min(c.mirrored());
+        if seen.insert(key.clone()) {
+            orders.push(key);
         }
     }
     let rows: Vec<Rows> = orders.iter().map(|c| Rows::new(c, nl, fingers, &g)).collect();
@@ -171,6 +172,8 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
         None => (row_bound, row_bound + cfg.extra_sites),
     };
     let mut why = String::from("no order fits");
+    // The last placement the solver could not decide within its count.
+    let mut gave_up: Option<RouteError> = None;
     for sites in first..=last {
         let w = sites * g.site;
         // Every placement that fits this width, least output diffusion first.
@@ -194,8 +197,9 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
         }
         pool.sort_by_key(|q| (q.0, q.1, q.2));
         // Survivors are distinct orders: the spreads of one order differ by
-        // little, other orders by where their output sits.
-        let mut survivors: Vec<(i64, Plan, Grid)> = Vec::new();
+        // little, other orders by where their output sits. Each placement
+        // that routes is optimised in the same model at once.
+        let mut best: Option<(Cost, Plan)> = None;
         let mut survived: Vec<usize> = Vec::new();
         let spent = stats.model.checks;
         for (cap, k, _, plan) in pool.into_iter().take(cfg.tries) {
@@ -208,30 +212,31 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
             }
             let grid = Grid::new(&plan, &g, cfg.reach_nm, sites == row_bound);
             stats.routed += 1;
-            match model::route(&grid, &cell, false, &cfg.model, &mut stats.model) {
-                Ok(Some(_)) => {
-                    survivors.push((cap, plan, grid));
-                    survived.push(k);
+            let rt = match model::route(&grid, &cell, true, &cfg.model, &mut stats.model) {
+                Ok(Some(rt)) => rt,
+                Ok(None) => {
+                    why = format!("no placement routes at {sites} sites or fewer");
+                    continue;
                 }
-                Ok(None) => why = format!("no placement routes at {sites} sites or fewer"),
-                Err(RouteError::Unroutable { what, .. }) => why = what,
+                Err(RouteError::Unroutable { what, .. }) => {
+                    why = what;
+                    continue;
+                }
+                Err(e @ RouteError::SolverUnknown { .. }) => {
+                    gave_up = Some(e);
+                    continue;
+                }
                 Err(e) => return Err(e),
-            }
-            if survivors.len() >= cfg.survivors {
-                break;
-            }
-        }
-        let mut best: Option<(Cost, Plan)> = None;
-        for (cap, plan, grid) in survivors {
-            stats.routed += 1;
-            // A survivor the optimising model cannot settle within its
-            // counts drops out; the others compete.
-            let Some(rt) = model::route(&grid, &cell, true, &cfg.model, &mut stats.model)? else { continue };
+            };
+            survived.push(k);
             let done = finish(&plan, &grid, &rt, &g);
             let li_nm2 = union_area_perim(&done.li.iter().map(|w| w.rect).collect::<Vec<_>>()).0;
             let cost = Cost { sites, missing_cuts: missing_cuts(&done, &g), out_af: cap as f64 / 1e6 + output_li_af(&done, t), li_nm2 };
             if best.as_ref().is_none_or(|b| cost < b.0) {
                 best = Some((cost, done));
+            }
+            if survived.len() >= cfg.survivors {
+                break;
             }
         }
         if let Some((cost, plan)) = best {
@@ -244,5 +249,7 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
             return Ok(Routed { plan, cost, stats });
         }
     }
-    Err(RouteError::Unroutable { cell, what: format!("tried {first} to {last} sites: {why}") })
+    // Where nothing routed and the solver gave up on some placement, the
+    // refusal says so: raising its count may route the cell.
+    Err(gave_up.unwrap_or(RouteError::Unroutable { cell, what: format!("tried {first} to {last} sites: {why}") }))
 }

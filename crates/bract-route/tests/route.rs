@@ -94,3 +94,59 @@ fn unequal_fingers_and_longer_gates_route_cleanly() {
     assert_eq!(p.gates[0].n.as_ref().unwrap().l_nm, 250);
     assert!(p.spacing_faults(&g).is_empty());
 }
+
+/// A plan mirrored about the cell's centre line (x -> width - x).
+fn mirrored(p: &bract_plan::Plan) -> bract_plan::Plan {
+    let w = p.width_nm;
+    let mut q = p.clone();
+    q.gates.reverse();
+    for gt in q.gates.iter_mut() {
+        gt.x_nm = w - gt.x_nm;
+    }
+    for regs in [&mut q.p_regions, &mut q.n_regions] {
+        regs.reverse();
+        for r in regs.iter_mut() {
+            (r.x0_nm, r.x1_nm) = (w - r.x1_nm, w - r.x0_nm);
+            r.contacts.reverse();
+            for c in r.contacts.iter_mut() {
+                c.x_nm = w - c.x_nm;
+            }
+        }
+    }
+    q
+}
+
+#[test]
+fn a_placement_and_its_mirror_image_route_alike() {
+    // The search routes one order of each mirror pair; that holds only
+    // while the grid of a mirrored placement is the mirror of its grid.
+    // At 4 sites AOI21_X1 routes, OAI21_X1 does not.
+    use bract_place::place::{Rows, Spread};
+    use bract_route::grid::Grid;
+    use bract_route::model::{self, ModelStats};
+    let t = tech();
+    let g = Geom::new(&t);
+    let r = bract_place::rules::Rules::new(&g, &t);
+    let cfg = SearchConfig::default();
+    let mut seen = Vec::new();
+    for cell in ["cells/AOI21_X1.spice", "cells/OAI21_X1.spice"] {
+        let ckt = read(cell);
+        let prep = bract_place::prepare(&ckt, &r).unwrap();
+        let w = 4 * g.site;
+        let fit = prep.candidates.iter().map(|c| Rows::new(c, &prep.netlist, &prep.fingers, &g)).filter(|rw| rw.sites(&g) <= 4);
+        for rows in fit.take(2) {
+            let (x, cx) = rows.positions(w, Spread::Even, &g, &prep.fingers, r.grid).unwrap();
+            let plan = rows.plan(&prep.netlist, &ckt.ports, &prep.fingers, w, &x, &cx, g.contact_diff_edge());
+            let (a, b) = (Grid::new(&plan, &g, cfg.reach_nm, true), Grid::new(&mirrored(&plan), &g, cfg.reach_nm, true));
+            let back: Vec<i64> = a.xs.iter().rev().map(|x| w - x).collect();
+            assert_eq!(b.xs, back, "{cell}: x lines of the mirror image");
+            assert_eq!((a.elems.len(), a.conflicts.len()), (b.elems.len(), b.conflicts.len()), "{cell}");
+            let (mut sa, mut sb) = (ModelStats::default(), ModelStats::default());
+            let ra = model::route(&a, &ckt.name, false, &cfg.model, &mut sa).unwrap().is_some();
+            let rb = model::route(&b, &ckt.name, false, &cfg.model, &mut sb).unwrap().is_some();
+            assert_eq!(ra, rb, "{cell}: one routes, its mirror image does not");
+            seen.push(ra);
+        }
+    }
+    assert_eq!(seen, [true, true, false, false], "both outcomes covered");
+}
