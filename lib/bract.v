@@ -41,7 +41,7 @@ module INV_X1 (
   not g0 (Y, A);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0750712, 0.0386358);
+    (A => Y) = (0.0748769, 0.0386281);
   endspecify
 endmodule
 `endcelldefine

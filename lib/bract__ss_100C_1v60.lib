@@ -142,10 +142,10 @@ library ("bract__ss_100C_1v60") {
 
   cell ("INV_X1") {
     area : 3.1968;
-    cell_leakage_power : 1.43096;
+    cell_leakage_power : 1.430961;
     leakage_power () {
       when : "!A";
-      value : 0.02956893;
+      value : 0.02956904;
     }
     leakage_power () {
       when : "A";
@@ -175,9 +175,9 @@ library ("bract__ss_100C_1v60") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002923935;
-      rise_capacitance : 0.002924042;
-      fall_capacitance : 0.002923828;
+      capacitance : 0.002921117;
+      rise_capacitance : 0.00292121;
+      fall_capacitance : 0.002921024;
       max_transition : 2.2;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__ss_100C_1v60") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02927663, 0.03451178, 0.04745199, 0.0786282, 0.1568343, 0.3462592, 0.8395789", \
-            "0.0364647, 0.0415491, 0.0543914, 0.0857026, 0.1641858, 0.3537942, 0.8472223", \
-            "0.0520956, 0.0586122, 0.0720124, 0.1029897, 0.1815406, 0.3713853, 0.865002", \
-            "0.0734148, 0.0838017, 0.1054771, 0.1446644, 0.2228756, 0.4126078, 0.906349", \
-            "0.101769, 0.11727, 0.150608, 0.21242, 0.317149, 0.507017, 1.000183", \
-            "0.144247, 0.165743, 0.213325, 0.306219, 0.470984, 0.725612, 1.218764", \
-            "0.21627, 0.245557, 0.310938, 0.442036, 0.689211, 1.093351, 1.742928"\
+            "0.02901397, 0.03426142, 0.04723114, 0.0784583, 0.1567673, 0.3463989, 0.8403002", \
+            "0.0362254, 0.0413169, 0.0541746, 0.0855288, 0.1641253, 0.3539588, 0.8479868", \
+            "0.05182, 0.0583621, 0.0718021, 0.1028123, 0.1814561, 0.3715023, 0.865747", \
+            "0.0730671, 0.0834877, 0.1052168, 0.1444721, 0.2227779, 0.4127139, 0.906974", \
+            "0.101342, 0.116876, 0.150284, 0.212177, 0.317015, 0.507133, 1.000891", \
+            "0.143727, 0.165272, 0.212931, 0.305919, 0.470815, 0.725612, 1.219384", \
+            "0.215634, 0.244992, 0.310453, 0.441696, 0.689016, 1.093379, 1.743253"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02424136, 0.03125904, 0.0493396, 0.0945887, 0.2102166, 0.4917847, 1.225746", \
-            "0.024728, 0.0312514, 0.0493361, 0.0945936, 0.2102021, 0.4917717, 1.225718", \
-            "0.0351831, 0.0396685, 0.0535515, 0.0947521, 0.2102203, 0.4917298, 1.225706", \
-            "0.0568363, 0.0640778, 0.0791952, 0.1106062, 0.2119324, 0.4917274, 1.22573", \
-            "0.089333, 0.1011, 0.125377, 0.168449, 0.250361, 0.495904, 1.225778", \
-            "0.14148, 0.158951, 0.196978, 0.267168, 0.382728, 0.58376, 1.231834", \
-            "0.24027, 0.263759, 0.317035, 0.423691, 0.613541, 0.897618, 1.426242"\
+            "0.02409224, 0.03112484, 0.0492411, 0.09458499, 0.2104787, 0.4927601, 1.22843", \
+            "0.0246002, 0.0311088, 0.049239, 0.0946029, 0.2105097, 0.4926736, 1.228497", \
+            "0.0350972, 0.0395876, 0.053468, 0.0947741, 0.210477, 0.4927576, 1.228284", \
+            "0.0566225, 0.0639136, 0.0791043, 0.1106393, 0.2122194, 0.492705, 1.228622", \
+            "0.088975, 0.10078, 0.125172, 0.168397, 0.250628, 0.496905, 1.228464", \
+            "0.140977, 0.158489, 0.196621, 0.266975, 0.382877, 0.584594, 1.234316", \
+            "0.239621, 0.263152, 0.316504, 0.423294, 0.613347, 0.898158, 1.428467"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02012547, 0.02305905, 0.03026499, 0.04763004, 0.0913115, 0.1972381, 0.473194", \
-            "0.0267828, 0.0298838, 0.0371282, 0.0546381, 0.0984573, 0.2044625, 0.4804553", \
-            "0.0364382, 0.0414014, 0.0518634, 0.071188, 0.1151277, 0.2212406, 0.4972893", \
-            "0.048394, 0.0559818, 0.0721373, 0.1021389, 0.1542189, 0.260326, 0.5364178", \
-            "0.061056, 0.072468, 0.096806, 0.142453, 0.222381, 0.349162, 0.624939", \
-            "0.069173, 0.086334, 0.123004, 0.191903, 0.313536, 0.507902, 0.830211", \
-            "0.056863, 0.08243, 0.137584, 0.242049, 0.427372, 0.725965, 1.222715"\
+            "0.02015121, 0.023086, 0.0302901, 0.04764217, 0.0912894, 0.1971493, 0.4729149", \
+            "0.0267959, 0.0299046, 0.0371487, 0.0546521, 0.0984341, 0.204361, 0.4801793", \
+            "0.0364089, 0.0413889, 0.0518675, 0.071199, 0.1151127, 0.2211464, 0.4970101", \
+            "0.0482968, 0.0559081, 0.0720945, 0.1021267, 0.1542081, 0.2602605, 0.536177", \
+            "0.060856, 0.072303, 0.096692, 0.142391, 0.222346, 0.349094, 0.624682", \
+            "0.068821, 0.086028, 0.122779, 0.191765, 0.313449, 0.507812, 0.829989", \
+            "0.056279, 0.081914, 0.137175, 0.241752, 0.4272, 0.725809, 1.222422"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01230236, 0.01589031, 0.02510565, 0.04815266, 0.1070699, 0.2505573, 0.6245993", \
-            "0.0143791, 0.0172558, 0.0254552, 0.0481473, 0.1070742, 0.2505511, 0.6246414", \
-            "0.0229027, 0.0262531, 0.033459, 0.0515258, 0.1070616, 0.2505645, 0.6245814", \
-            "0.0374394, 0.042373, 0.0529625, 0.0732418, 0.1177211, 0.2506214, 0.6245914", \
-            "0.063216, 0.070373, 0.085708, 0.115004, 0.168341, 0.276048, 0.624642", \
-            "0.111951, 0.122536, 0.144969, 0.187345, 0.264391, 0.393541, 0.677039", \
-            "0.209372, 0.225327, 0.25934, 0.322704, 0.435317, 0.623417, 0.953643"\
+            "0.01222554, 0.01580163, 0.02499002, 0.04796973, 0.1067181, 0.2498082, 0.6228715", \
+            "0.0143108, 0.0171737, 0.0253408, 0.0479657, 0.1067257, 0.249804, 0.6228699", \
+            "0.02283, 0.0261756, 0.0333675, 0.0513533, 0.1067163, 0.2497774, 0.6228649", \
+            "0.0373461, 0.0422839, 0.0528676, 0.0731028, 0.1173987, 0.2498969, 0.6228155", \
+            "0.063086, 0.070256, 0.085604, 0.114872, 0.168083, 0.275319, 0.622875", \
+            "0.11176, 0.12237, 0.144833, 0.18721, 0.26419, 0.393006, 0.675356", \
+            "0.209096, 0.225081, 0.25914, 0.322557, 0.435104, 0.623042, 0.95226"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__ss_100C_1v60") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.006922659, 0.007010851, 0.007148418, 0.007284106, 0.007371349, 0.00741039, 0.007421145", \
-            "0.006767359, 0.006832756, 0.006962315, 0.007138447, 0.00729001, 0.007370523, 0.007404669", \
-            "0.006739718, 0.006764394, 0.006830387, 0.006969223, 0.007155889, 0.007295841, 0.007371347", \
-            "0.006977138, 0.006957891, 0.006935207, 0.006943374, 0.00704129, 0.007192858, 0.007312747", \
-            "0.007815823, 0.007739713, 0.007601452, 0.007412993, 0.007243122, 0.007204642, 0.007273093", \
-            "0.01014502, 0.009974437, 0.009651604, 0.009155705, 0.008516147, 0.00791491, 0.007547281", \
-            "0.01630007, 0.01597527, 0.01532652, 0.01428087, 0.01282163, 0.01111662, 0.009414314"\
+            "0.006908205, 0.006997655, 0.007138324, 0.007278138, 0.007369827, 0.007415682, 0.007442892", \
+            "0.006756644, 0.006822209, 0.006952752, 0.007131663, 0.007287944, 0.007376358, 0.007427215", \
+            "0.006732266, 0.00675663, 0.006822156, 0.006961943, 0.007151551, 0.007301501, 0.007391974", \
+            "0.006972644, 0.006952954, 0.006929627, 0.006936878, 0.007036856, 0.007196518, 0.007333055", \
+            "0.00781439, 0.007737595, 0.007598479, 0.007409393, 0.007238097, 0.007208446, 0.00729308", \
+            "0.01014761, 0.009975819, 0.009651684, 0.009154745, 0.008515938, 0.007914154, 0.007564388", \
+            "0.0163077, 0.01598148, 0.0153306, 0.0142836, 0.01282467, 0.01112686, 0.009419422"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("0.015, 0.034, 0.078, 0.18, 0.41, 0.94, 2.2");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.0007239725, -0.0006493662, -0.0005434811, -0.0004504877, -0.0003951525, -0.0003700834, -0.0003595222", \
-            "-0.0009363185, -0.0008524852, -0.000710753, -0.0005563517, -0.0004475425, -0.0003934016, -0.0003690845", \
-            "-0.001110509, -0.001047961, -0.0009161456, -0.0007231131, -0.0005448978, -0.0004401028, -0.0003888197", \
-            "-0.001058489, -0.001052141, -0.001007526, -0.0008767543, -0.0006770945, -0.0005155139, -0.0004228671", \
-            "-0.0003971922, -0.000485435, -0.0006183061, -0.0007192439, -0.0006884007, -0.0005618645, -0.0004501842", \
-            "0.001811219, 0.001582755, 0.00115031, 0.0005518254, 0.00001023027, -0.0002520398, -0.0003180077", \
-            "0.00790738, 0.007499511, 0.006650571, 0.005215722, 0.003342172, 0.001743079, 0.0007264585"\
+            "-0.0007598038, -0.0006844966, -0.0005783721, -0.0004860229, -0.000431526, -0.0004069051, -0.0003965479", \
+            "-0.0009742595, -0.0008895623, -0.0007468843, -0.0005923831, -0.0004840648, -0.0004304196, -0.0004063793", \
+            "-0.001148983, -0.001085872, -0.0009531499, -0.0007594684, -0.0005814302, -0.0004770948, -0.0004261092", \
+            "-0.001096734, -0.001090181, -0.001045018, -0.0009134363, -0.0007135084, -0.0005522865, -0.0004600525", \
+            "-0.0004345472, -0.0005230269, -0.0006560045, -0.0007564912, -0.0007249613, -0.0005983825, -0.0004871378", \
+            "0.001776044, 0.001546759, 0.001113236, 0.0005140423, -0.00002712875, -0.0002887397, -0.0003547162", \
+            "0.007875689, 0.007466561, 0.006615621, 0.005178607, 0.003303784, 0.001704905, 0.0006892289"\
           );
         }
       }

@@ -142,14 +142,14 @@ library ("bract__tt_025C_0v30") {
 
   cell ("INV_X1") {
     area : 3.1968;
-    cell_leakage_power : 0.0007879209;
+    cell_leakage_power : 0.0007879221;
     leakage_power () {
       when : "!A";
-      value : 0.0001782445;
+      value : 0.0001782468;
     }
     leakage_power () {
       when : "A";
-      value : 0.001397597;
+      value : 0.001397598;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -175,9 +175,9 @@ library ("bract__tt_025C_0v30") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002239119;
-      rise_capacitance : 0.002239101;
-      fall_capacitance : 0.002239136;
+      capacitance : 0.002236322;
+      rise_capacitance : 0.002236281;
+      fall_capacitance : 0.002236363;
       max_transition : 60000.0;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__tt_025C_0v30") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "372.4891, 436.6811, 600.763, 1009.644, 2052.664, 4593.469, 11213.03", \
-            "533.54, 597.564, 761.555, 1170.133, 2213.619, 4752.253, 11376.67", \
-            "902.107, 996.046, 1176.285, 1583.277, 2625.931, 5163.948, 11786.95", \
-            "1344.716, 1563.85, 1981.53, 2632.68, 3696.07, 6231.93, 12848.79", \
-            "1386.42, 1849.31, 2765.65, 4242.06, 6295.42, 9010.35, 15619.43", \
-            "-409.16, 458.2, 2249.22, 5322.13, 9864.82, 15471.79, 22815.29", \
-            "-7754.1, -6335.4, -3277.7, 2369.8, 11514.0, 23712.8, 39204.3"\
+            "371.0412, 435.2729, 599.465, 1008.418, 2051.315, 4590.864, 11214.07", \
+            "532.082, 596.104, 760.093, 1169.023, 2211.692, 4752.273, 11373.64", \
+            "899.691, 994.139, 1174.823, 1581.847, 2623.891, 5163.02, 11782.71", \
+            "1339.39, 1559.18, 1977.49, 2630.9, 3693.8, 6228.67, 12850.27", \
+            "1373.18, 1839.67, 2757.39, 4238.65, 6293.07, 9008.94, 15615.47", \
+            "-431.5, 438.85, 2235.24, 5307.42, 9859.78, 15469.28, 22813.51", \
+            "-7791.3, -6367.5, -3298.6, 2355.3, 11503.5, 23704.3, 39200.9"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "312.5873, 403.3337, 636.6437, 1219.911, 2710.697, 6341.246, 15805.38", \
-            "322.087, 405.517, 636.659, 1219.934, 2710.722, 6341.16, 15807.52", \
-            "556.736, 592.31, 734.906, 1230.173, 2710.742, 6341.176, 15810.19", \
-            "1346.929, 1406.261, 1510.033, 1714.45, 2801.42, 6341.37, 15804.02", \
-            "3059.99, 3230.5, 3521.47, 3900.6, 4357.38, 6716.5, 15804.53", \
-            "6376.47, 6830.45, 7664.23, 8814.25, 10057.12, 11202.6, 16939.08", \
-            "12696.7, 13635.6, 15536.0, 18556.7, 22316.6, 25831.0, 28967.7"\
+            "310.3966, 401.1687, 634.5098, 1217.879, 2708.669, 6338.559, 15803.4", \
+            "320.094, 403.449, 634.546, 1217.853, 2708.714, 6337.761, 15799.93", \
+            "555.968, 591.053, 733.312, 1228.182, 2708.692, 6338.519, 15805.29", \
+            "1345.298, 1405.163, 1508.903, 1713.41, 2799.58, 6338.08, 15803.31", \
+            "3056.4, 3227.66, 3519.27, 3899.65, 4357.37, 6714.16, 15801.7", \
+            "6366.33, 6820.3, 7661.84, 8810.94, 10055.54, 11201.56, 16932.23", \
+            "12672.3, 13613.4, 15512.3, 18539.0, 22316.3, 25827.7, 28967.1"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "1000.779, 1216.115, 1763.121, 3115.868, 6554.428, 14930.77, 36757.25", \
-            "1176.135, 1393.44, 1943.271, 3300.03, 6748.278, 15111.75, 36934.86", \
-            "1663.005, 1877.797, 2425.82, 3787.069, 7239.59, 15623.7, 37411.64", \
-            "2972.94, 3181.33, 3720.9, 5072.2, 8522.38, 16910.88, 38711.7", \
-            "5949.32, 6349.84, 7116.08, 8473.34, 11897.37, 20269.51, 42094.18", \
-            "11772.96, 12580.39, 14213.03, 16890.89, 20752.46, 29052.47, 50817.8", \
-            "23929.7, 25342.4, 28319.7, 33619.8, 41754.0, 51973.0, 73523.9"\
+            "996.022, 1211.678, 1758.592, 3110.472, 6551.58, 14925.16, 36740.74", \
+            "1171.585, 1388.361, 1938.772, 3296.861, 6741.088, 15123.02, 36942.47", \
+            "1658.165, 1873.004, 2421.615, 3782.48, 7231.51, 15616.11, 37442.56", \
+            "2968.17, 3176.79, 3715.81, 5066.06, 8516.21, 16887.64, 38691.37", \
+            "5938.61, 6341.57, 7110.6, 8469.73, 11892.41, 20257.36, 42084.19", \
+            "11751.92, 12562.03, 14198.39, 16882.47, 20744.75, 29045.68, 50815.2", \
+            "23894.9, 25310.5, 28290.0, 33608.4, 41746.9, 51968.2, 73537.9"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "1014.045, 1307.87, 2063.105, 3951.216, 8778.186, 20526.12, 51143.0", \
-            "1013.835, 1307.529, 2063.107, 3951.852, 8777.395, 20523.8, 51147.78", \
-            "1013.975, 1307.739, 2062.999, 3951.192, 8777.347, 20526.91, 51137.57", \
-            "1188.8, 1406.78, 2073.45, 3951.16, 8777.5, 20527.73, 51138.67", \
-            "2512.85, 2610.99, 2884.4, 4182.3, 8777.61, 20525.03, 51150.4", \
-            "5549.27, 5881.06, 6444.93, 7111.2, 9784.69, 20526.64, 51135.19", \
-            "11432.6, 12207.5, 13707.4, 15932.3, 18241.9, 23885.0, 51163.9"\
+            "1006.844, 1300.566, 2055.685, 3944.298, 8768.897, 20511.28, 51139.44", \
+            "1006.852, 1300.577, 2055.808, 3944.39, 8769.247, 20514.29, 51149.63", \
+            "1006.861, 1300.572, 2055.804, 3944.265, 8769.097, 20517.27, 51140.88", \
+            "1183.92, 1400.73, 2066.55, 3944.05, 8769.11, 20512.22, 51123.62", \
+            "2509.79, 2608.19, 2880.34, 4176.22, 8770.57, 20516.6, 51135.23", \
+            "5538.76, 5873.47, 6440.37, 7109.01, 9779.57, 20520.26, 51123.15", \
+            "11411.6, 12191.3, 13696.1, 15925.6, 18240.0, 23873.9, 51150.6"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__tt_025C_0v30") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.0002068232, 0.000206965, 0.0002070038, 0.0002066159, 0.0002051756, 0.0002013388, 0.000190511", \
-            "0.0002053162, 0.0002056512, 0.0002059625, 0.0002058192, 0.0002045268, 0.000200785, 0.0001896944", \
-            "0.0002032252, 0.0002035786, 0.0002040325, 0.0002041206, 0.0002030058, 0.000199375, 0.0001886433", \
-            "0.0002034217, 0.0002029948, 0.0002023505, 0.0002015004, 0.0001999413, 0.0001960314, 0.0001848716", \
-            "0.0002157552, 0.0002132511, 0.0002087835, 0.0002027848, 0.0001963661, 0.0001896778, 0.0001773856", \
-            "0.0002664812, 0.0002604452, 0.0002485377, 0.0002299126, 0.0002068012, 0.0001846517, 0.000162881", \
-            "0.0004233827, 0.0004122508, 0.0003889376, 0.0003483838, 0.0002888396, 0.0002215189, 0.0001544623"\
+            "0.0002065586, 0.0002067097, 0.0002067627, 0.0002063954, 0.0002049866, 0.0002010108, 0.0001898249", \
+            "0.0002050374, 0.0002053848, 0.0002057141, 0.0002055917, 0.0002043371, 0.0002003653, 0.0001888136", \
+            "0.0002029411, 0.0002033022, 0.0002037751, 0.000203887, 0.0002028072, 0.0001989999, 0.0001878442", \
+            "0.000203156, 0.000202723, 0.0002020959, 0.0002012602, 0.0001997585, 0.0001957274, 0.0001843506", \
+            "0.0002155465, 0.0002130269, 0.0002085398, 0.0002025602, 0.0001961718, 0.0001893736, 0.0001761855", \
+            "0.0002663701, 0.0002602954, 0.0002483541, 0.0002296994, 0.0002065309, 0.0001843308, 0.0001620416", \
+            "0.0004233937, 0.0004122142, 0.000388829, 0.0003481961, 0.0002885787, 0.0002210792, 0.000153552"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("200.0, 520.0, 1340.0, 3460.0, 8960.0, 23200.0, 60000.0");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.000007828565, -0.000006833259, -0.000005480902, -0.000004316558, -0.000003693933, -0.000003646381, -0.000004298851", \
-            "-0.00001163454, -0.00001037171, -0.000008330443, -0.00000614983, -0.000004645323, -0.000004126591, -0.000004550319", \
-            "-0.00001478849, -0.00001383554, -0.00001196568, -0.000009248588, -0.00000662715, -0.000005180281, -0.000005131402", \
-            "-0.00001389385, -0.00001381237, -0.00001334698, -0.000011973, -0.000009530832, -0.000007250061, -0.000006358893", \
-            "-0.0000006083267, -0.000002077027, -0.000004530492, -0.000007495355, -0.000009307344, -0.000009120312, -0.000008332282", \
-            "0.00004954807, 0.00004496782, 0.00003653116, 0.00002461627, 0.00001064952, -0.0000006157618, -0.000007192798", \
-            "0.0002048346, 0.0001949608, 0.0001752859, 0.0001439218, 0.0001034296, 0.00006079798, 0.00002276155"\
+            "-0.000009059775, -0.000008051344, -0.000006684534, -0.000005513198, -0.000004886634, -0.000004847615, -0.000005523799", \
+            "-0.00001288115, -0.00001160662, -0.000009547295, -0.000007350882, -0.000005845926, -0.000005309378, -0.000005745226", \
+            "-0.00001603515, -0.00001507522, -0.00001319301, -0.00001046145, -0.000007834705, -0.000006388025, -0.000006300098", \
+            "-0.00001512438, -0.00001504272, -0.00001457511, -0.00001319619, -0.00001074448, -0.000008481591, -0.00000758654", \
+            "-0.000001800967, -0.000003278412, -0.000005741877, -0.000008710394, -0.00001052352, -0.00001034591, -0.000009553245", \
+            "0.00004843847, 0.00004383417, 0.00003536629, 0.00002341161, 0.000009431136, -0.00000183606, -0.000008407211", \
+            "0.0002038864, 0.0001939584, 0.0001742012, 0.0001427927, 0.0001022188, 0.00005960694, 0.00002157596"\
           );
         }
       }

@@ -145,7 +145,7 @@ library ("bract__tt_025C_1v80") {
     cell_leakage_power : 0.2667939;
     leakage_power () {
       when : "!A";
-      value : 0.006763781;
+      value : 0.006763885;
     }
     leakage_power () {
       when : "A";
@@ -175,9 +175,9 @@ library ("bract__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.002964064;
-      rise_capacitance : 0.002964117;
-      fall_capacitance : 0.00296401;
+      capacitance : 0.002961247;
+      rise_capacitance : 0.002961282;
+      fall_capacitance : 0.002961212;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -195,52 +195,52 @@ library ("bract__tt_025C_1v80") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.02153774, 0.02574787, 0.03613046, 0.06103149, 0.1232715, 0.2738073, 0.6657845", \
-            "0.02618759, 0.03022364, 0.04044844, 0.0654202, 0.1279047, 0.2786444, 0.6707301", \
-            "0.0369873, 0.0418465, 0.0519888, 0.076553, 0.1390202, 0.289959, 0.682222", \
-            "0.0525567, 0.0597785, 0.0750712, 0.1033537, 0.1649964, 0.3157192, 0.708058", \
-            "0.0791452, 0.0891893, 0.1114112, 0.1542057, 0.2297757, 0.378923, 0.77046", \
-            "0.129769, 0.142902, 0.172423, 0.232555, 0.345579, 0.529568, 0.91757", \
-            "0.2316, 0.248984, 0.287961, 0.367324, 0.52422, 0.798277, 1.264422"\
+            "0.02129421, 0.02551525, 0.03592763, 0.06088381, 0.1232252, 0.2740225, 0.6665819", \
+            "0.02597584, 0.03001481, 0.04025428, 0.0652696, 0.1278742, 0.2788431, 0.6715472", \
+            "0.036766, 0.0416414, 0.0518091, 0.0764062, 0.1389623, 0.2901596, 0.6830277", \
+            "0.0523133, 0.0595519, 0.0748769, 0.1032088, 0.164928, 0.315861, 0.708839", \
+            "0.0788984, 0.0889566, 0.1112057, 0.1540493, 0.2297003, 0.379079, 0.77117", \
+            "0.129513, 0.142666, 0.172226, 0.23241, 0.345516, 0.529657, 0.918244", \
+            "0.231321, 0.248735, 0.287775, 0.367215, 0.524235, 0.798414, 1.264954"\
           );
         }
         rise_transition ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01841615, 0.02403764, 0.0385147, 0.07472107, 0.1672103, 0.3924124, 0.9794018", \
-            "0.01859913, 0.02402815, 0.03851216, 0.07472114, 0.1671887, 0.3924037, 0.9794294", \
-            "0.0253789, 0.0292669, 0.0409049, 0.0747245, 0.1672025, 0.392411, 0.9794494", \
-            "0.0387798, 0.0445589, 0.0565858, 0.0834166, 0.1676134, 0.3923986, 0.9794568", \
-            "0.0585711, 0.0673203, 0.0860842, 0.120493, 0.1899588, 0.3936412, 0.979402", \
-            "0.09336, 0.104599, 0.130606, 0.182845, 0.274668, 0.445398, 0.981046", \
-            "0.164737, 0.178141, 0.209967, 0.278903, 0.416133, 0.639191, 1.0889"\
+            "0.01830321, 0.02394038, 0.03845861, 0.07476356, 0.1675333, 0.39332, 0.9822041", \
+            "0.01850544, 0.02392171, 0.03845482, 0.07476748, 0.1674992, 0.39332, 0.9822176", \
+            "0.0252998, 0.0291951, 0.0408588, 0.0747655, 0.1675012, 0.3933143, 0.9821306", \
+            "0.0385916, 0.0444147, 0.0565315, 0.0834607, 0.1679031, 0.3933392, 0.9820811", \
+            "0.0582914, 0.0670694, 0.0859021, 0.1204627, 0.1902112, 0.3946047, 0.982139", \
+            "0.093035, 0.104276, 0.130333, 0.182691, 0.274829, 0.446281, 0.983655", \
+            "0.164358, 0.177769, 0.209616, 0.278632, 0.416114, 0.639708, 1.091381"\
           );
         }
         cell_fall ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.01306584, 0.01506768, 0.0199808, 0.03181963, 0.06161949, 0.1338995, 0.322206", \
-            "0.01669621, 0.01902483, 0.02397325, 0.03588891, 0.0657628, 0.1380859, 0.3264082", \
-            "0.0203572, 0.0239698, 0.031554, 0.045515, 0.0754294, 0.147804, 0.3361616", \
-            "0.0218443, 0.027199, 0.0386358, 0.0599921, 0.0972373, 0.1696454, 0.3579928", \
-            "0.0164236, 0.0242911, 0.0411758, 0.0732823, 0.1304411, 0.2220343, 0.410385", \
-            "-0.008924, 0.002534, 0.027242, 0.07442, 0.159611, 0.299069, 0.532527", \
-            "-0.084343, -0.0681, -0.032614, 0.035959, 0.160806, 0.367757, 0.721489"\
+            "0.01310996, 0.01511311, 0.02002311, 0.03184807, 0.0616158, 0.1338141, 0.3219322", \
+            "0.01672899, 0.01906369, 0.02401241, 0.03591786, 0.0657604, 0.1380072, 0.3261395", \
+            "0.0203585, 0.0239822, 0.0315791, 0.0455451, 0.0754286, 0.1477236, 0.3358853", \
+            "0.0217944, 0.0271656, 0.0386281, 0.0600038, 0.0972437, 0.1695712, 0.3577301", \
+            "0.0163, 0.0241909, 0.0411107, 0.0732531, 0.1304255, 0.221985, 0.41014", \
+            "-0.009146, 0.002342, 0.027098, 0.074329, 0.159549, 0.298975, 0.53233", \
+            "-0.084696, -0.068422, -0.032876, 0.035764, 0.160655, 0.367645, 0.721294"\
           );
         }
         fall_transition ("bract_delay_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.00798801, 0.01042601, 0.0166752, 0.0322615, 0.07209656, 0.1690804, 0.4219664", \
-            "0.00997128, 0.01181812, 0.01718581, 0.03224564, 0.07209406, 0.1690875, 0.4219519", \
-            "0.0159014, 0.018355, 0.0236938, 0.0355722, 0.0721862, 0.1690797, 0.4219598", \
-            "0.0255509, 0.0291094, 0.0367665, 0.0513652, 0.0814127, 0.1694866, 0.4219668", \
-            "0.0438729, 0.0489494, 0.059883, 0.0810457, 0.1197565, 0.1925032, 0.4225597", \
-            "0.079354, 0.086639, 0.102277, 0.132234, 0.187833, 0.282029, 0.472414", \
-            "0.151037, 0.161119, 0.183437, 0.226479, 0.305062, 0.439748, 0.679052"\
+            "0.00793663, 0.0103629, 0.01658643, 0.03211267, 0.07178622, 0.1683926, 0.4202784", \
+            "0.00992488, 0.01176035, 0.01709902, 0.03209717, 0.07178906, 0.1683882, 0.4202678", \
+            "0.015853, 0.0183019, 0.0236215, 0.0354336, 0.0718837, 0.1683935, 0.4202502", \
+            "0.0254926, 0.0290542, 0.0367037, 0.0512584, 0.0811317, 0.1687978, 0.4202647", \
+            "0.0437916, 0.0488735, 0.0598109, 0.0809598, 0.1195602, 0.191856, 0.4208479", \
+            "0.079243, 0.086542, 0.102186, 0.132146, 0.187679, 0.281588, 0.470811", \
+            "0.15091, 0.161005, 0.183337, 0.226384, 0.304944, 0.439458, 0.677916"\
           );
         }
       }
@@ -250,26 +250,26 @@ library ("bract__tt_025C_1v80") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "0.008504264, 0.008633398, 0.008842757, 0.009057757, 0.009199732, 0.009260185, 0.009266824", \
-            "0.008314849, 0.008397327, 0.008571622, 0.008828651, 0.009064425, 0.009195707, 0.009239444", \
-            "0.008357255, 0.008375503, 0.008439222, 0.008604866, 0.008863553, 0.009075854, 0.009183959", \
-            "0.008857103, 0.00880981, 0.008736608, 0.008684647, 0.008757197, 0.008942426, 0.009101417", \
-            "0.01049145, 0.01035207, 0.01009723, 0.009725242, 0.009319993, 0.00910447, 0.009098113", \
-            "0.01489516, 0.01459019, 0.01402409, 0.01316293, 0.01199574, 0.01076491, 0.009847248", \
-            "0.02593158, 0.02539126, 0.02429036, 0.0225139, 0.02007904, 0.01710062, 0.01383295"\
+            "0.008482907, 0.008613569, 0.008827799, 0.009050773, 0.00920092, 0.009270264, 0.009297962", \
+            "0.008302476, 0.008384354, 0.008558932, 0.008819975, 0.009063074, 0.009205282, 0.009268062", \
+            "0.008352046, 0.008369138, 0.008431284, 0.008596748, 0.008859161, 0.009082693, 0.009211316", \
+            "0.008857877, 0.008809603, 0.008734664, 0.008680003, 0.008752481, 0.008944765, 0.009126434", \
+            "0.01049849, 0.0103577, 0.01010099, 0.009727348, 0.009319182, 0.009108195, 0.009120971", \
+            "0.01491017, 0.01460299, 0.01403399, 0.01317146, 0.01200575, 0.01077284, 0.009871186", \
+            "0.02595411, 0.02541187, 0.02430777, 0.02252884, 0.02009744, 0.01712506, 0.0138639"\
           );
         }
         fall_power ("bract_energy_7x7") {
           index_1 ("0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.0075, 0.019, 0.047, 0.12");
           values ( \
-            "-0.001075998, -0.0009888998, -0.000868861, -0.0007669131, -0.000707752, -0.0006811461, -0.0006696921", \
-            "-0.001311008, -0.001213221, -0.001051602, -0.0008809423, -0.0007636827, -0.0007061246, -0.0006801075", \
-            "-0.001496733, -0.001424856, -0.001273304, -0.001057753, -0.0008654369, -0.000754678, -0.0007006999", \
-            "-0.001332494, -0.001354561, -0.001331728, -0.001197719, -0.0009881709, -0.0008241762, -0.0007319845", \
-            "0.00001825666, -0.0001950568, -0.0005410963, -0.0008456301, -0.0009102083, -0.0008251241, -0.0007381229", \
-            "0.004290625, 0.003843018, 0.002954607, 0.001621633, 0.0003737583, -0.0002277411, -0.0004656311", \
-            "0.01526613, 0.01456454, 0.01305343, 0.01033944, 0.006461855, 0.003102774, 0.001225198"\
+            "-0.001121516, -0.001033338, -0.0009130318, -0.000812337, -0.0007545679, -0.0007287304, -0.0007175672", \
+            "-0.001360632, -0.001261429, -0.001098322, -0.0009274813, -0.000811067, -0.0007541769, -0.0007285487", \
+            "-0.001548206, -0.001475114, -0.001321853, -0.001105168, -0.0009130268, -0.000802861, -0.0007492788", \
+            "-0.001385148, -0.001406434, -0.001381971, -0.001246133, -0.001035911, -0.0008722746, -0.0007805526", \
+            "-0.00003375665, -0.0002473664, -0.0005931651, -0.0008960417, -0.0009587558, -0.000873216, -0.0007865861", \
+            "0.004241455, 0.003792634, 0.002902659, 0.00156904, 0.0003224895, -0.000276921, -0.0005142261", \
+            "0.0152209, 0.01451764, 0.0130038, 0.01028683, 0.006407947, 0.003049796, 0.001174677"\
           );
         }
       }

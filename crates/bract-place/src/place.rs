@@ -31,9 +31,33 @@ pub enum Spread {
     /// the last at the right: the most room between stripes in the band,
     /// for poly contacts between them.
     Gates,
+    /// Each row placed on its own, the N row packed to the left and the P
+    /// row to the right (`ShearRight`) or the other way: every gate's P part
+    /// sits right (left) of its N part, the jogs kept within `jog_max` by
+    /// moving the rows toward each other. Where one row packs tighter than
+    /// the other, its contacts and stripes leave room the other's do not.
+    ShearRight,
+    ShearLeft,
 }
 
-pub const SPREADS: [Spread; 3] = [Spread::Packed, Spread::Even, Spread::Gates];
+pub const SPREADS: [Spread; 5] = [Spread::Packed, Spread::Even, Spread::Gates, Spread::ShearRight, Spread::ShearLeft];
+
+/// A placement of a candidate's rows: every gate column's x (its N part,
+/// or its only part) and jog (its P part's x less its N part's), every
+/// junction's contact x (None: uncontacted).
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Placement {
+    pub x: Vec<i64>,
+    pub jog: Vec<i64>,
+    pub cx: Vec<Option<i64>>,
+}
+
+impl Placement {
+    /// x of column `col`'s part in `row`.
+    pub fn x_in(&self, col: usize, row: Kind) -> i64 {
+        if row == Kind::P { self.x[col] + self.jog[col] } else { self.x[col] }
+    }
+}
 
 /// One variable: a gate column or a contacted junction.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -55,8 +79,11 @@ pub struct Rows {
     right: Vec<i64>,
     /// Tightest positions from the left edge.
     asap: Vec<i64>,
-    /// Width the rows need, nm.
+    /// Width the rows need, nm, with straight stripes.
     pub need_nm: i64,
+    /// Width each row needs on its own, nm: the most either needs, the
+    /// least width a shear (jogged stripes) may reach.
+    pub row_need_nm: i64,
 }
 
 /// A finger's gate length in `row` under column `col`, if it has one.
@@ -140,26 +167,38 @@ impl Rows {
             }
         }
         let need_nm = (0..nv).map(|v| asap[v] + right[v]).max().unwrap_or(0);
-        Rows { cand: c.clone(), diff, vars, cons, left, right, asap, need_nm }
+        let mut rows = Rows { cand: c.clone(), diff, vars, cons, left, right, asap, need_nm, row_need_nm: need_nm };
+        rows.row_need_nm = [Kind::N, Kind::P].iter().map(|&r| {
+            let a = rows.row_asap(r);
+            (0..nv).filter(|&v| rows.of_row(v, r)).map(|v| a[v] + rows.right[v]).max().unwrap_or(0)
+        }).max().unwrap_or(0);
+        rows
     }
 
-    /// The least width of these rows in sites.
+    /// The least width of these rows in sites (with jogs where the rows
+    /// alone need less than straight stripes).
     pub fn sites(&self, g: &Geom) -> i64 {
-        (self.need_nm + g.site - 1) / g.site
+        (self.need_nm.min(self.row_need_nm) + g.site - 1) / g.site
     }
 
-    /// Positions at `width` nm spent by `spread`, on the `grid`: gate
-    /// columns, then per junction its contact's x (None: uncontacted).
-    /// `None` when the rows do not fit.
-    pub fn positions(&self, width: i64, spread: Spread, g: &Geom, fingers: &[Finger], grid: i64) -> Option<(Vec<i64>, Vec<Option<i64>>)> {
+    /// The placement at `width` nm spent by `spread`, on the `grid`. `None`
+    /// when the rows do not fit (or a shear's jogs cannot be kept within
+    /// `g.jog_max`).
+    pub fn positions(&self, width: i64, spread: Spread, g: &Geom, fingers: &[Finger], grid: i64) -> Option<Placement> {
+        let shear = matches!(spread, Spread::ShearRight | Spread::ShearLeft);
         let slack = width - self.need_nm;
-        if slack < 0 {
+        if width < if shear { self.row_need_nm } else { self.need_nm } {
             return None;
         }
         let snap = |v: i64| v.div_euclid(grid) * grid;
         let nv = self.vars.len();
-        let mut x: Vec<i64> = match spread {
-            Spread::Packed => self.asap.iter().map(|&a| a + snap(slack / 2)).collect(),
+        let n = self.cand.columns();
+        // Gate columns per row (N, P); both rows alike but for a shear.
+        let (gn, gp): (Vec<i64>, Vec<i64>) = match spread {
+            Spread::Packed => {
+                let x: Vec<i64> = self.asap.iter().take(n).map(|&a| a + snap(slack / 2)).collect();
+                (x.clone(), x)
+            }
             Spread::Even => {
                 let mut rank: Vec<usize> = (0..nv).collect();
                 rank.sort_by_key(|&v| (self.asap[v], v));
@@ -167,44 +206,138 @@ impl Rows {
                 for (k, &v) in rank.iter().enumerate() {
                     x[v] += snap(slack * (k as i64 + 1) / (nv as i64 + 1));
                 }
-                x
+                x.truncate(n);
+                (x.clone(), x)
             }
             Spread::Gates => {
-                let n = self.cand.columns() as i64;
-                let mut x = self.asap.clone();
-                for (i, v) in x.iter_mut().enumerate().take(n as usize) {
-                    *v += if n > 1 { snap(slack * i as i64 / (n - 1)) } else { snap(slack / 2) };
-                }
-                x
+                let nn = n as i64;
+                let x: Vec<i64> = (0..n).map(|i| self.asap[i] + if nn > 1 { snap(slack * i as i64 / (nn - 1)) } else { snap(slack / 2) }).collect();
+                (x.clone(), x)
             }
+            Spread::ShearRight | Spread::ShearLeft => self.shear(width, spread == Spread::ShearRight, g, grid)?,
         };
-        let n = self.cand.columns();
         let c = &self.cand;
-        for (v, var) in self.vars.iter().enumerate() {
+        let has = |row: Kind, col: usize| l_at(c, fingers, row, col).is_some();
+        let x: Vec<i64> = (0..n).map(|i| if has(Kind::N, i) { gn[i] } else { gp[i] }).collect();
+        let jog: Vec<i64> = (0..n).map(|i| if has(Kind::N, i) && has(Kind::P, i) { gp[i] - gn[i] } else { 0 }).collect();
+        let at = |row: Kind, col: usize| if row == Kind::P { gp[col] } else { gn[col] };
+        let mut cx = vec![None; self.diff.junctions.len()];
+        for var in &self.vars[n..] {
             let Var::Contact(j) = *var else { continue };
             let jn = &self.diff.junctions[j];
             let gc = |col: usize| g.gate_contact_l(jn.row, l_at(c, fingers, jn.row, col).unwrap());
-            x[v] = match jn.at {
-                At::Left(i) => x[i] - gc(i),
-                At::Right(i) => x[i] + gc(i),
-                At::Between(a, b) => snap((x[a] + gc(a) + x[b] - gc(b)) / 2),
-            };
+            cx[j] = Some(match jn.at {
+                At::Left(i) => at(jn.row, i) - gc(i),
+                At::Right(i) => at(jn.row, i) + gc(i),
+                At::Between(a, b) => snap((at(jn.row, a) + gc(a) + at(jn.row, b) - gc(b)) / 2),
+            });
         }
-        debug_assert!(self.cons.iter().all(|&(a, b, d)| x[b] - x[a] >= d));
-        debug_assert!((0..nv).all(|v| x[v] >= self.left[v] && x[v] + self.right[v] <= width));
-        let mut cx = vec![None; self.diff.junctions.len()];
-        for (v, var) in self.vars.iter().enumerate().skip(n) {
-            if let Var::Contact(j) = *var {
-                cx[j] = Some(x[v]);
+        let p = Placement { x, jog, cx };
+        debug_assert!(self.fits(&p, width, &gn, &gp));
+        Some(p)
+    }
+
+    /// Whether positions keep every constraint of their rows.
+    fn fits(&self, p: &Placement, width: i64, gn: &[i64], gp: &[i64]) -> bool {
+        let n = self.cand.columns();
+        self.cons.iter().all(|&(a, b, d)| {
+            let pos = |v: usize, row: Kind| if v < n { if row == Kind::P { gp[v] } else { gn[v] } } else { let Var::Contact(j) = self.vars[v] else { unreachable!() }; p.cx[j].unwrap() };
+            let row = [a, b].iter().find_map(|&v| if v >= n { let Var::Contact(j) = self.vars[v] else { unreachable!() }; Some(self.diff.junctions[j].row) } else { None });
+            match row {
+                Some(r) => pos(b, r) - pos(a, r) >= d,
+                None => gn[b] - gn[a] >= d && gp[b] - gp[a] >= d,
+            }
+        }) && (0..n).all(|i| gn[i].min(gp[i]) >= self.left[i] && gn[i].max(gp[i]) + self.right[i] <= width)
+    }
+
+    /// Gate columns (N, P) of a shear at `width`: each row's columns from
+    /// its own constraints, N packed left and P right (`p_right`) or the
+    /// other way, the two rows moved toward each other until no jog exceeds
+    /// `g.jog_max`; None when their slack cannot do that.
+    fn shear(&self, width: i64, p_right: bool, g: &Geom, grid: i64) -> Option<(Vec<i64>, Vec<i64>)> {
+        let n = self.cand.columns();
+        let (lo_n, hi_n) = (self.row_asap(Kind::N), self.row_alap(Kind::N, width));
+        let (lo_p, hi_p) = (self.row_asap(Kind::P), self.row_alap(Kind::P, width));
+        // The row packed right moves left by `b`, the one packed left moves
+        // right by `a`: each jog shrinks by a + b.
+        let (l, r, slack_l, slack_r) = if p_right { (&lo_n, &hi_p, self.row_slack(Kind::N, width), self.row_slack(Kind::P, width)) } else { (&lo_p, &hi_n, self.row_slack(Kind::P, width), self.row_slack(Kind::N, width)) };
+        let over = (0..n).map(|i| r[i] - l[i]).max()? - g.jog_max;
+        let take = over.max(0);
+        if take > slack_l + slack_r {
+            return None;
+        }
+        let a = (take / 2).min(slack_l);
+        let a = (a + grid - 1).div_euclid(grid) * grid;
+        let b = take - a;
+        let left: Vec<i64> = l.iter().take(n).map(|&v| v + a).collect();
+        let right: Vec<i64> = r.iter().take(n).map(|&v| v - b).collect();
+        if (0..n).any(|i| (right[i] - left[i]).abs() > g.jog_max) {
+            return None;
+        }
+        Some(if p_right { (left, right) } else { (right, left) })
+    }
+
+    /// Whether constraint `(a, b, d)` binds row `row` (its contact ends lie
+    /// in that row, or it joins two gate columns).
+    fn in_row(&self, c: &(usize, usize, i64), row: Kind) -> bool {
+        self.of_row(c.0, row) && self.of_row(c.1, row)
+    }
+
+    /// Whether variable `v` places something of `row` (a gate column places
+    /// both rows).
+    fn of_row(&self, v: usize, row: Kind) -> bool {
+        v < self.cand.columns() || matches!(self.vars[v], Var::Contact(j) if self.diff.junctions[j].row == row)
+    }
+
+    /// Tightest positions of `row`'s variables from the left edge, that row
+    /// alone.
+    fn row_asap(&self, row: Kind) -> Vec<i64> {
+        let mut x = self.left.clone();
+        for _ in 0..self.vars.len() {
+            let mut moved = false;
+            for c in self.cons.iter().filter(|c| self.in_row(c, row)) {
+                if x[c.0] + c.2 > x[c.1] {
+                    x[c.1] = x[c.0] + c.2;
+                    moved = true;
+                }
+            }
+            if !moved {
+                break;
             }
         }
-        x.truncate(n);
-        Some((x, cx))
+        x
+    }
+
+    /// Tightest positions of `row`'s variables from the right edge of a
+    /// cell `width` wide, that row alone.
+    fn row_alap(&self, row: Kind, width: i64) -> Vec<i64> {
+        let mut d = self.right.clone();
+        for _ in 0..self.vars.len() {
+            let mut moved = false;
+            for c in self.cons.iter().filter(|c| self.in_row(c, row)) {
+                if d[c.1] + c.2 > d[c.0] {
+                    d[c.0] = d[c.1] + c.2;
+                    moved = true;
+                }
+            }
+            if !moved {
+                break;
+            }
+        }
+        d.iter().map(|&v| width - v).collect()
+    }
+
+    /// Room `row` alone leaves in a cell `width` wide.
+    fn row_slack(&self, row: Kind, width: i64) -> i64 {
+        let (lo, hi) = (self.row_asap(row), self.row_alap(row, width));
+        let vars = (0..self.vars.len()).filter(|&v| self.of_row(v, row));
+        vars.map(|v| hi[v] - lo[v]).min().unwrap_or(0).max(0)
     }
 
     /// Output diffusion capacitance (yF) at these positions: every diffusion
     /// node of an output net priced by [`Rules::diff_cap`].
-    pub fn output_cap(&self, nl: &Netlist, fingers: &[Finger], r: &Rules, x: &[i64], cx: &[Option<i64>]) -> i64 {
+    pub fn output_cap(&self, nl: &Netlist, fingers: &[Finger], r: &Rules, p: &Placement) -> i64 {
+        let cx = &p.cx;
         let outputs = nl.outputs();
         let mut cap = 0;
         for (j, jn) in self.diff.junctions.iter().enumerate() {
@@ -215,9 +348,9 @@ impl Rows {
             let h = jn.height();
             let ce = r.contact_diff_edge;
             let (ext, sides) = match jn.at {
-                At::Between(a, b) => (x[b] - x[a] - (l(a) + l(b)) / 2, (jn.w_left.unwrap() - jn.w_right.unwrap()).abs()),
-                At::Left(i) => (x[i] - l(i) / 2 - (cx[j].unwrap() - ce), h),
-                At::Right(i) => (cx[j].unwrap() + ce - (x[i] + l(i) / 2), h),
+                At::Between(a, b) => (p.x_in(b, jn.row) - p.x_in(a, jn.row) - (l(a) + l(b)) / 2, (jn.w_left.unwrap() - jn.w_right.unwrap()).abs()),
+                At::Left(i) => (p.x_in(i, jn.row) - l(i) / 2 - (cx[j].unwrap() - ce), h),
+                At::Right(i) => (cx[j].unwrap() + ce - (p.x_in(i, jn.row) + l(i) / 2), h),
             };
             cap += r.diff_cap(jn.row, ext, h, sides);
         }
@@ -225,7 +358,8 @@ impl Rows {
     }
 
     /// The plan of these rows at the given positions, rows only.
-    pub fn plan(&self, nl: &Netlist, ports: &[String], fingers: &[Finger], width: i64, x: &[i64], cx: &[Option<i64>], ce: i64) -> Plan {
+    pub fn plan(&self, nl: &Netlist, ports: &[String], fingers: &[Finger], width: i64, p: &Placement, ce: i64) -> Plan {
+        let cx = &p.cx;
         let name = |n: NetId| nl.nets[n].name.clone();
         let finger = |slot: &Slot| match *slot {
             Slot::Fet { finger, .. } => Some(bract_plan::Finger {
@@ -236,7 +370,7 @@ impl Rows {
             Slot::Empty { .. } => None,
         };
         let c = &self.cand;
-        let gates = (0..c.columns()).map(|i| Gate { x_nm: x[i], net: name(c.gate(i)), p: finger(&c.p[i]), n: finger(&c.n[i]) }).collect();
+        let gates = (0..c.columns()).map(|i| Gate { x_nm: p.x[i], jog_nm: p.jog[i], net: name(c.gate(i)), p: finger(&c.p[i]), n: finger(&c.n[i]) }).collect();
         let regions = |row: Kind| -> Vec<Region> {
             self.diff.chains(row).iter().map(|ch| {
                 let contacts: Vec<Contact> = ch.junctions.iter().filter_map(|&j| {
@@ -295,9 +429,9 @@ mod tests {
         let rows = Rows::new(&v[0], &nl, &f, &g);
         // 0.135 + 0.125 + 0.215 on each side of the gate: 0.95 um, 2 sites.
         assert_eq!((rows.need_nm, rows.sites(&g)), (950, 2));
-        let (x, cx) = rows.positions(960, Spread::Packed, &g, &f, 5).unwrap();
-        assert_eq!(x, vec![480], "centred: half the 10 nm slack on each side");
-        let mut c: Vec<i64> = cx.iter().flatten().copied().collect();
+        let pl = rows.positions(960, Spread::Packed, &g, &f, 5).unwrap();
+        assert_eq!((pl.x.clone(), pl.jog.clone()), (vec![480], vec![0]), "centred: half the 10 nm slack on each side");
+        let mut c: Vec<i64> = pl.cx.iter().flatten().copied().collect();
         c.sort();
         assert_eq!(c, vec![265, 270, 690, 695]);
         assert!(rows.positions(945, Spread::Packed, &g, &f, 5).is_none());
@@ -306,7 +440,7 @@ mod tests {
         let end = |row: Kind| g.gate_contact(row) - g.l / 2 + g.contact_diff_edge();
         let (ep, en) = (end(Kind::P), end(Kind::N));
         let want = r.diff_cap(Kind::P, ep, 1120, 1120) + r.diff_cap(Kind::N, en, 740, 740);
-        assert_eq!(rows.output_cap(&nl, &f, &r, &x, &cx), want);
+        assert_eq!(rows.output_cap(&nl, &f, &r, &pl), want);
     }
 
     #[test]
@@ -317,10 +451,14 @@ mod tests {
         assert_eq!(rows.sites(&g), 3);
         for w in [1440, 1920, 2400] {
             for s in SPREADS {
-                let (x, cx) = rows.positions(w, s, &g, &f, 5).unwrap();
-                let p = rows.plan(&nl, &["A".into(), "B".into(), "Y".into(), "VPWR".into(), "VGND".into(), "VPB".into(), "VNB".into()], &f, w, &x, &cx, g.contact_diff_edge());
+                let Some(pl) = rows.positions(w, s, &g, &f, 5) else {
+                    assert!(matches!(s, Spread::ShearRight | Spread::ShearLeft), "{s:?} at {w}");
+                    continue;
+                };
+                let p = rows.plan(&nl, &["A".into(), "B".into(), "Y".into(), "VPWR".into(), "VGND".into(), "VPB".into(), "VNB".into()], &f, w, &pl, g.contact_diff_edge());
                 p.check(&g, false).unwrap_or_else(|e| panic!("{s:?} at {w}: {e}"));
-                assert!(x.iter().chain(cx.iter().flatten()).all(|v| v % 5 == 0));
+                assert!(pl.x.iter().chain(&pl.jog).chain(pl.cx.iter().flatten()).all(|v| v % 5 == 0));
+                assert!(pl.jog.iter().all(|j| j.abs() <= g.jog_max));
             }
         }
     }

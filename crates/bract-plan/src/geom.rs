@@ -14,6 +14,8 @@ pub struct Geom {
     pub grid: i64,
     /// template.site
     pub site: i64,
+    /// template.jog_max: farthest a gate's P part sits from its N part
+    pub jog_max: i64,
     /// template.row
     pub row: i64,
     /// device.l (gate length = poly stripe width)
@@ -102,6 +104,7 @@ impl Geom {
             w_min: t.w_min_nm,
             n_w_max: t.tmpl("n_w_max"),
             p_w_max: t.tmpl("p_w_max"),
+            jog_max: t.tmpl("jog_max"),
             li_x_pitch: t.tmpl("li_x_pitch"),
             li_x_offset: t.tmpl("li_x_offset"),
             cut: t.rule("licon.1"),

@@ -85,10 +85,17 @@ pub struct Finger {
 }
 
 /// One gate column: a poly stripe crossing the P row, the N row, or both.
+/// Its P part may sit `jog_nm` right of its N part, the two joined in the
+/// band at its poly contact. A gate with one finger leaves the other row to
+/// another gate at the same x (a transmission-gate column: P and N driven
+/// by different nets).
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Gate {
-    /// Centre x of the stripe.
+    /// Centre x of the stripe's N part (of the P part when it has no N
+    /// finger).
     pub x_nm: i64,
+    /// x of the P part less x of the N part (0: a straight stripe).
+    pub jog_nm: i64,
     /// The net that drives this gate (an input pin or an internal node).
     pub net: String,
     /// The P finger under this stripe, if the stripe crosses the P row.
@@ -101,6 +108,35 @@ impl Gate {
     /// The stripe's width between the rows: its longest finger's length.
     pub fn l_max(&self) -> i64 {
         self.p.iter().chain(&self.n).map(|f| f.l_nm).max().unwrap_or(0)
+    }
+
+    /// Centre x of the stripe's part in `row`.
+    pub fn x_in(&self, row: Kind) -> i64 {
+        match row {
+            Kind::P if self.n.is_some() => self.x_nm + self.jog_nm,
+            _ => self.x_nm,
+        }
+    }
+
+    /// Both fingers on one straight stripe: its band part is fixed, from
+    /// endcap to endcap. Any other gate is joined in the band only at its
+    /// poly contact ([`Plan::stripe`]).
+    pub fn straight(&self) -> bool {
+        self.p.is_some() && self.n.is_some() && self.jog_nm == 0
+    }
+
+    /// The distinct x of its parts (N first).
+    pub fn xs(&self) -> Vec<i64> {
+        let mut xs: Vec<i64> = [Kind::N, Kind::P].into_iter().filter(|&r| self.finger_in(r).is_some()).map(|r| self.x_in(r)).collect();
+        xs.dedup();
+        xs
+    }
+
+    pub fn finger_in(&self, row: Kind) -> Option<&Finger> {
+        match row {
+            Kind::P => self.p.as_ref(),
+            Kind::N => self.n.as_ref(),
+        }
     }
 }
 
@@ -202,7 +238,7 @@ impl Plan {
         self.gates
             .iter()
             .enumerate()
-            .filter(|(_, g)| self.finger(g, row).is_some() && g.x_nm > region.x0_nm && g.x_nm < region.x1_nm)
+            .filter(|(_, g)| self.finger(g, row).is_some() && g.x_in(row) > region.x0_nm && g.x_in(row) < region.x1_nm)
             .map(|(i, _)| i)
             .collect()
     }
@@ -229,10 +265,17 @@ impl Plan {
         if self.width_nm <= 0 || self.width_nm % g.site != 0 {
             return err(format!("width {} nm is not a positive multiple of the site {} nm", self.width_nm, g.site));
         }
-        for w in self.gates.windows(2) {
-            let need = (w[0].l_max() + w[1].l_max()) / 2 + g.poly_space;
-            if w[1].x_nm - w[0].x_nm < need {
-                return err(format!("gates at x={} and x={} closer than {need} nm", w[0].x_nm, w[1].x_nm));
+        // Per row, the parts of neighbouring gates at least poly.2 apart
+        // (the band part of two straight neighbours is as wide as their
+        // longest finger).
+        for row in [Kind::P, Kind::N] {
+            let parts: Vec<&Gate> = self.gates.iter().filter(|gt| self.finger(gt, row).is_some()).collect();
+            for w in parts.windows(2) {
+                let l = |gt: &Gate| if w[0].straight() && w[1].straight() { gt.l_max() } else { self.finger(gt, row).unwrap().l_nm };
+                let need = (l(w[0]) + l(w[1])) / 2 + g.poly_space;
+                if w[1].x_in(row) - w[0].x_in(row) < need {
+                    return err(format!("{} parts of the gates at x={} and x={} closer than {need} nm", row_name(row), w[0].x_in(row), w[1].x_in(row)));
+                }
             }
         }
         for gate in &self.gates {
@@ -240,7 +283,7 @@ impl Plan {
                 return err(format!("gate at x={} has no finger", gate.x_nm));
             }
             let l2 = gate.l_max() / 2;
-            if gate.x_nm - l2 < g.poly_edge || gate.x_nm + l2 > self.width_nm - g.poly_edge {
+            if gate.xs().iter().any(|&x| x - l2 < g.poly_edge || x + l2 > self.width_nm - g.poly_edge) {
                 return err(format!("gate at x={} too close to the cell edge", gate.x_nm));
             }
             for row in [Kind::P, Kind::N] {
@@ -251,8 +294,9 @@ impl Plan {
                     if f.l_nm < g.poly_w {
                         return err(format!("{} finger of {} has L {} nm, under poly.1a", row_name(row), f.device, f.l_nm));
                     }
-                    if !self.regions(row).iter().any(|r| gate.x_nm > r.x0_nm && gate.x_nm < r.x1_nm) {
-                        return err(format!("{} finger of {} at x={} lies in no diffusion region", row_name(row), f.device, gate.x_nm));
+                    let x = gate.x_in(row);
+                    if !self.regions(row).iter().any(|r| x > r.x0_nm && x < r.x1_nm) {
+                        return err(format!("{} finger of {} at x={x} lies in no diffusion region", row_name(row), f.device));
                     }
                 }
             }
@@ -278,8 +322,8 @@ impl Plan {
                     for &gi in &gates {
                         let f = self.finger(&self.gates[gi], row).unwrap();
                         let d = g.gate_contact_l(row, f.l_nm);
-                        if (self.gates[gi].x_nm - c.x_nm).abs() < d {
-                            return err(format!("{} contact at x={} closer than {d} nm to the gate at x={}", row_name(row), c.x_nm, self.gates[gi].x_nm));
+                        if (self.gates[gi].x_in(row) - c.x_nm).abs() < d {
+                            return err(format!("{} contact at x={} closer than {d} nm to the gate at x={}", row_name(row), c.x_nm, self.gates[gi].x_in(row)));
                         }
                     }
                     if routed && c.cuts.is_empty() {
@@ -291,7 +335,7 @@ impl Plan {
                 }
                 for &gi in &gates {
                     let f = self.finger(&self.gates[gi], row).unwrap();
-                    let (x, end) = (self.gates[gi].x_nm, f.l_nm / 2 + g.diff_ext);
+                    let (x, end) = (self.gates[gi].x_in(row), f.l_nm / 2 + g.diff_ext);
                     if x - r.x0_nm < end || r.x1_nm - x < end {
                         return err(format!("{} diffusion ends less than {end} nm past the gate at x={x}", row_name(row)));
                     }

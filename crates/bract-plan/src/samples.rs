@@ -37,6 +37,7 @@ pub fn inv(g: &Geom) -> Plan {
         width_nm: 2 * g.site,
         gates: vec![Gate {
             x_nm: xg,
+            jog_nm: 0,
             net: "A".into(),
             p: Some(Finger { device: "XMP".into(), w_nm: 1120, l_nm: g.l }),
             n: Some(Finger { device: "XMN".into(), w_nm: 740, l_nm: g.l }),

@@ -113,33 +113,56 @@ impl crate::PolyContact {
 
 impl Plan {
     /// The poly of gate `i`: per row its finger's stripe (poly.8 past the
-    /// diffusion), between the rows the longest length from endcap to
-    /// endcap, grown over the poly contacts that reach it.
+    /// diffusion) and, between the rows, a straight gate's longest length
+    /// from endcap to endcap, grown over the poly contacts that reach it;
+    /// any other gate rises from each finger's endcap to its poly contact
+    /// ([`Plan::risers`]), where the contact's bar joins the parts.
     pub fn stripe(&self, g: &Geom, i: usize) -> Vec<Rect> {
         let gt = &self.gates[i];
         let mut out = Vec::new();
-        let mut ends: Vec<(Kind, i64)> = Vec::new();
+        let mut ends: Vec<i64> = Vec::new();
         for row in [Kind::N, Kind::P] {
             if let Some(f) = self.finger(gt, row) {
                 let (a, b) = g.finger_y(row, f.w_nm);
-                out.push(Rect::around(gt.x_nm, (a + b) / 2, f.l_nm / 2, (b - a) / 2 + g.endcap));
-                ends.push((row, if row == Kind::N { b + g.endcap } else { a - g.endcap }));
+                out.push(Rect::around(gt.x_in(row), (a + b) / 2, f.l_nm / 2, (b - a) / 2 + g.endcap));
+                ends.push(if row == Kind::N { b + g.endcap } else { a - g.endcap });
             }
         }
-        let mut ys: Vec<i64> = ends.iter().map(|e| e.1).collect();
-        for pc in self.poly_contacts.iter().filter(|pc| pc.gates.contains(&i)) {
+        let pcs = self.poly_contacts.iter().filter(|pc| pc.gates.contains(&i));
+        if !gt.straight() {
+            for pc in pcs.take(1) {
+                out.extend(Plan::risers(g, gt, pc.y_nm));
+            }
+            return out;
+        }
+        let mut ys = ends;
+        for pc in pcs {
             let hy = pc.pad_half(g).1;
             ys.extend([pc.y_nm - hy, pc.y_nm + hy]);
         }
-        if ys.len() > 1 {
-            let (lo, hi) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
-            let l2 = gt.l_max() / 2;
-            out.push(Rect::new(gt.x_nm - l2, lo, gt.x_nm + l2, hi));
+        let (lo, hi) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+        let l2 = gt.l_max() / 2;
+        out.push(Rect::new(gt.x_nm - l2, lo, gt.x_nm + l2, hi));
+        out
+    }
+
+    /// The band poly of a gate that is not straight, for a poly contact at
+    /// height `y`: from each finger's endcap to `y`, its finger's length
+    /// wide (the contact's bar joins them there).
+    pub fn risers(g: &Geom, gt: &crate::Gate, y: i64) -> Vec<Rect> {
+        let mut out = Vec::new();
+        for row in [Kind::N, Kind::P] {
+            if let Some(f) = gt.finger_in(row) {
+                let (a, b) = g.finger_y(row, f.w_nm);
+                let (x, l2) = (gt.x_in(row), f.l_nm / 2);
+                out.push(if row == Kind::N { Rect::new(x - l2, b + g.endcap, x + l2, y.max(b + g.endcap)) } else { Rect::new(x - l2, y.min(a - g.endcap), x + l2, a - g.endcap) });
+            }
         }
         out
     }
 
-    /// The pad and bars of a poly contact.
+    /// The pad and bars of a poly contact: the pad, grown to every part of
+    /// each gate it reaches.
     pub fn poly_contact_poly(&self, g: &Geom, k: usize) -> Vec<Rect> {
         let pc = &self.poly_contacts[k];
         let (hx, hy) = pc.pad_half(g);
@@ -147,8 +170,9 @@ impl Plan {
         let mut out = vec![pad];
         for &gi in &pc.gates {
             let gt = &self.gates[gi];
-            let s = Rect::around(gt.x_nm, pc.y_nm, gt.l_max() / 2, hy);
-            out.push(pad.hull(&s));
+            for x in gt.xs() {
+                out.push(pad.hull(&Rect::around(x, pc.y_nm, gt.l_max() / 2, hy)));
+            }
         }
         out
     }
@@ -177,7 +201,8 @@ impl Plan {
                 for i in self.gates_in(row, reg) {
                     let gt = &self.gates[i];
                     let l2 = self.finger(gt, row).unwrap().l_nm / 2;
-                    out.push(Shape { mat: Mat::Fet(row), net: Some(&gt.net), rect: Rect::new(gt.x_nm - l2, d0, gt.x_nm + l2, d1) });
+                    let x = gt.x_in(row);
+                    out.push(Shape { mat: Mat::Fet(row), net: Some(&gt.net), rect: Rect::new(x - l2, d0, x + l2, d1) });
                 }
                 for ct in &reg.contacts {
                     for &y in &ct.cuts {

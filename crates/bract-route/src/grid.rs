@@ -69,8 +69,9 @@ pub enum ElemKind {
 pub struct Elem {
     pub kind: ElemKind,
     pub li: Rect,
-    /// Poly pad and bar of a poly contact.
-    pub poly: Option<Rect>,
+    /// Poly of a poly contact: its pad and bars and, for a gate that is not
+    /// straight, the risers from its fingers ([`Plan::risers`]).
+    pub poly: Vec<Rect>,
     /// Poly contact cut.
     pub pcut: Option<Rect>,
     /// Nets that may use it (indices into `Grid::nets`).
@@ -150,7 +151,7 @@ impl Grid {
     }
 
     fn link(kind: ElemKind, li: Rect, nets: Vec<usize>, a: Vertex, b: Vertex) -> Elem {
-        Elem { kind, li, poly: None, pcut: None, nets, a, b: Some(b), pins: Vec::new(), cost: 0 }
+        Elem { kind, li, poly: Vec::new(), pcut: None, nets, a, b: Some(b), pins: Vec::new(), cost: 0 }
     }
 
     /// Nodes first, so that element i < nx * ny is node i; then the edges
@@ -163,7 +164,7 @@ impl Grid {
         for x in 0..nx {
             for y in 0..ny {
                 let (a, li) = (self.node_v(x, y), Rect::around(self.xs[x], self.ys[y], h, h));
-                self.elems.push(Elem { kind: ElemKind::Node { x, y }, li, poly: None, pcut: None, nets: all.clone(), a, b: None, pins: Vec::new(), cost: 0 });
+                self.elems.push(Elem { kind: ElemKind::Node { x, y }, li, poly: Vec::new(), pcut: None, nets: all.clone(), a, b: None, pins: Vec::new(), cost: 0 });
             }
         }
         for y in 0..ny {
@@ -208,13 +209,13 @@ impl Grid {
                 let gt = &plan.gates[gi];
                 let c2 = g.cut / 2;
                 for y in (0..g.channels()).filter_map(|ci| yi(g.channel_y(ci))) {
-                    for x in (0..self.xs.len()).filter(|&x| (self.xs[x] - gt.x_nm).abs() <= reach) {
+                    for x in (0..self.xs.len()).filter(|&x| gt.xs().iter().any(|&gx| (self.xs[x] - gx).abs() <= reach)) {
                         for poly_long_x in [true, false] {
                             let Some(poly) = poly_contact_poly(plan, g, stripes, gi, self.xs[x], self.ys[y], poly_long_x) else { continue };
                             for long_x in [true, false] {
                                 let li = pad(self.xs[x], self.ys[y], long_x);
                                 let mut e = Grid::link(ElemKind::Poly { term: t, x, y, long_x, poly_long_x }, li, vec![term.net], self.node_v(x, y), Vertex::Term(t));
-                                e.poly = Some(poly);
+                                e.poly = poly.clone();
                                 e.pcut = Some(Rect::around(self.xs[x], self.ys[y], c2, c2));
                                 out.push(e);
                             }
@@ -327,7 +328,7 @@ fn terms_of(plan: &Plan, nets: &[Net]) -> Vec<Term> {
 /// every gap between those wider than li.1 + li.3/5.
 fn lines(plan: &Plan, g: &Geom, midlines: bool) -> Vec<i64> {
     let (w, h) = (plan.width_nm, g.li_w / 2);
-    let mut xs: Vec<i64> = plan.gates.iter().map(|gt| gt.x_nm).collect();
+    let mut xs: Vec<i64> = plan.gates.iter().flat_map(|gt| gt.xs()).collect();
     for row in [Kind::P, Kind::N] {
         xs.extend(plan.regions(row).iter().flat_map(|r| r.contacts.iter().map(|c| c.x_nm)));
     }
@@ -353,22 +354,27 @@ fn lines(plan: &Plan, g: &Geom, midlines: bool) -> Vec<i64> {
 }
 
 
-/// The poly (pad and bar) of a poly contact at (x, y) for gate `gi`, when it
-/// keeps poly.2 from every other gate's stripe (`stripes`, per gate) (and is joined to, or clear
-/// of, this net's other stripes) and from the cell edges.
-fn poly_contact_poly(plan: &Plan, g: &Geom, stripes: &[Vec<Rect>], gi: usize, x: i64, y: i64, long_x: bool) -> Option<Rect> {
+/// The poly of a poly contact at (x, y) for gate `gi` (pad, bars to each
+/// part of the gate, risers of a gate that is not straight), when it keeps
+/// poly.2 from every other gate's stripe (`stripes`, per gate; joined to,
+/// or clear of, this net's other stripes) and from the cell edges.
+fn poly_contact_poly(plan: &Plan, g: &Geom, stripes: &[Vec<Rect>], gi: usize, x: i64, y: i64, long_x: bool) -> Option<Vec<Rect>> {
     let gt = &plan.gates[gi];
     let (phx, phy) = if long_x { g.poly_pad_xlong() } else { g.poly_pad_half() };
-    let poly = Rect::around(x, y, phx, phy).hull(&Rect::around(gt.x_nm, y, gt.l_max() / 2, phy));
-    if poly.x0 < g.poly_edge || poly.x1 > plan.width_nm - g.poly_edge {
+    let pad = Rect::around(x, y, phx, phy);
+    let mut poly: Vec<Rect> = gt.xs().into_iter().map(|gx| pad.hull(&Rect::around(gx, y, gt.l_max() / 2, phy))).collect();
+    if !gt.straight() {
+        poly.extend(Plan::risers(g, gt, y));
+    }
+    if poly.iter().any(|p| p.x0 < g.poly_edge || p.x1 > plan.width_nm - g.poly_edge) {
         return None;
     }
     let blocked = plan.gates.iter().enumerate().any(|(k, o)| {
-        k != gi && stripes[k].iter().any(|s| match near(&poly, s, g.poly_space, g.poly_w) {
+        k != gi && stripes[k].iter().any(|s| poly.iter().any(|p| match near(p, s, g.poly_space, g.poly_w) {
             Near::Apart => false,
             Near::Join => o.net != gt.net,
             Near::Clash => true,
-        })
+        }))
     });
     (!blocked).then_some(poly)
 }
@@ -377,7 +383,7 @@ fn poly_contact_poly(plan: &Plan, g: &Geom, stripes: &[Vec<Rect>], gi: usize, x:
 fn conflicts(elems: &[Elem], g: &Geom) -> Vec<Conflict> {
     let mut out = Vec::new();
     let mut order: Vec<usize> = (0..elems.len()).filter(|&i| !elems[i].nets.is_empty()).collect();
-    let bbox = |e: &Elem| e.poly.map_or(e.li, |p| p.hull(&e.li));
+    let bbox = |e: &Elem| e.poly.iter().fold(e.li, |b, p| b.hull(p));
     order.sort_by_key(|&i| bbox(&elems[i]).x0);
     let reach_x = g.li_space.max(g.poly_space).max(g.cut_space);
     for (k, &i) in order.iter().enumerate() {
@@ -411,8 +417,10 @@ fn shares_node(a: &Elem, b: &Elem) -> bool {
 /// one net only, `Some(false)` never both.
 fn relation(a: &Elem, b: &Elem, g: &Geom) -> Option<bool> {
     let mut rel = near(&a.li, &b.li, g.li_space, g.li_w);
-    if let (Some(p), Some(q)) = (a.poly, b.poly) {
-        rel = worse(rel, near(&p, &q, g.poly_space, g.poly_w));
+    for p in &a.poly {
+        for q in &b.poly {
+            rel = worse(rel, near(p, q, g.poly_space, g.poly_w));
+        }
     }
     if let (Some(p), Some(q)) = (a.pcut, b.pcut) {
         let (ox, oy) = p.overlaps(&q);

@@ -389,7 +389,7 @@ impl<'a> Model<'a> {
             }
             Level::Output | Level::Total => {
                 for (e, el) in self.grid.elems.iter().enumerate() {
-                    let poly = if level == Level::Total { el.poly.map_or(0, |p| p.area() / UNIT) } else { 0 };
+                    let poly = if level == Level::Total { el.poly.iter().map(|p| p.area()).sum::<i64>() / UNIT } else { 0 };
                     let w = weight(self.grid, e) + poly;
                     for &n in &el.nets {
                         if (level == Level::Total || self.grid.nets[n].output) && w > 0 {
@@ -409,7 +409,7 @@ impl<'a> Model<'a> {
                 let mut c = 0;
                 for (e, el) in self.grid.elems.iter().enumerate() {
                     let Some(n) = r.net[e] else { continue };
-                    let poly = if level == Level::Total { el.poly.map_or(0, |p| p.area() / UNIT) } else { 0 };
+                    let poly = if level == Level::Total { el.poly.iter().map(|p| p.area()).sum::<i64>() / UNIT } else { 0 };
                     if level == Level::Total || self.grid.nets[n].output {
                         c += weight(self.grid, e) + poly;
                     }

@@ -186,9 +186,9 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
             // differ at least by their devices' names.
             let first = pool.len();
             for s in SPREADS {
-                let Some((x, cx)) = rw.positions(w, s, &g, fingers, r.grid) else { continue };
-                let cap = rw.output_cap(nl, fingers, &r, &x, &cx);
-                let plan = rw.plan(nl, &ckt.ports, fingers, w, &x, &cx, g.contact_diff_edge());
+                let Some(pl) = rw.positions(w, s, &g, fingers, r.grid) else { continue };
+                let cap = rw.output_cap(nl, fingers, &r, &pl);
+                let plan = rw.plan(nl, &ckt.ports, fingers, w, &pl, g.contact_diff_edge());
                 if pool[first..].iter().any(|q| q.3 == plan) {
                     continue;
                 }

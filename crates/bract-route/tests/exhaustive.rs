@@ -130,8 +130,8 @@ fn brute_force(ckt: &bract_spice::Subckt, nl: &Netlist, fingers: &[Finger], g: &
     for sites in low..=limit {
         for rw in rows.iter().filter(|r| r.sites(g) <= sites) {
             for s in SPREADS {
-                let Some((x, cx)) = rw.positions(sites * g.site, s, g, fingers, 5) else { continue };
-                let plan = rw.plan(nl, &ckt.ports, fingers, sites * g.site, &x, &cx, g.contact_diff_edge());
+                let Some(pl) = rw.positions(sites * g.site, s, g, fingers, 5) else { continue };
+                let plan = rw.plan(nl, &ckt.ports, fingers, sites * g.site, &pl, g.contact_diff_edge());
                 if !seen.insert(format!("{plan:?}")) {
                     continue;
                 }

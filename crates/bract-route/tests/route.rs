@@ -103,6 +103,11 @@ fn mirrored(p: &bract_plan::Plan) -> bract_plan::Plan {
     for gt in q.gates.iter_mut() {
         gt.x_nm = w - gt.x_nm;
     }
+    for gt in q.gates.iter_mut() {
+        // The N part stays the reference: mirrored, the P part is on the
+        // other side of it.
+        gt.jog_nm = -gt.jog_nm;
+    }
     for regs in [&mut q.p_regions, &mut q.n_regions] {
         regs.reverse();
         for r in regs.iter_mut() {
@@ -135,8 +140,8 @@ fn a_placement_and_its_mirror_image_route_alike() {
         let w = 4 * g.site;
         let fit = prep.candidates.iter().map(|c| Rows::new(c, &prep.netlist, &prep.fingers, &g)).filter(|rw| rw.sites(&g) <= 4);
         for rows in fit.take(2) {
-            let (x, cx) = rows.positions(w, Spread::Even, &g, &prep.fingers, r.grid).unwrap();
-            let plan = rows.plan(&prep.netlist, &ckt.ports, &prep.fingers, w, &x, &cx, g.contact_diff_edge());
+            let pl = rows.positions(w, Spread::Even, &g, &prep.fingers, r.grid).unwrap();
+            let plan = rows.plan(&prep.netlist, &ckt.ports, &prep.fingers, w, &pl, g.contact_diff_edge());
             let (a, b) = (Grid::new(&plan, &g, cfg.reach_nm, true), Grid::new(&mirrored(&plan), &g, cfg.reach_nm, true));
             let back: Vec<i64> = a.xs.iter().rev().map(|x| w - x).collect();
             assert_eq!(b.xs, back, "{cell}: x lines of the mirror image");
@@ -149,4 +154,68 @@ fn a_placement_and_its_mirror_image_route_alike() {
         }
     }
     assert_eq!(seen, [true, true, false, false], "both outcomes covered");
+}
+
+/// Whether `rects` form one connected piece (touching or overlapping).
+fn one_piece(rects: &[Rect]) -> bool {
+    let mut reached = vec![false; rects.len()];
+    let mut todo = vec![0];
+    reached[0] = true;
+    while let Some(i) = todo.pop() {
+        for j in 0..rects.len() {
+            let (ox, oy) = rects[i].overlaps(&rects[j]);
+            if !reached[j] && ox >= 0 && oy >= 0 && (ox > 0 || oy > 0) {
+                reached[j] = true;
+                todo.push(j);
+            }
+        }
+    }
+    reached.iter().all(|&r| r)
+}
+
+#[test]
+fn jogged_stripes_route_into_a_clean_plan() {
+    // A shear places each row on its own: NAND2_X1's P part of every gate
+    // sits right (left) of its N part; routed and finished, the plan keeps
+    // every rule its checks know, and each jogged gate's poly (fingers,
+    // risers, the contact's bars) is one piece.
+    use bract_place::place::{Rows, Spread};
+    use bract_route::grid::Grid;
+    use bract_route::model::{self, ModelStats};
+    let t = tech();
+    let g = Geom::new(&t);
+    let r = bract_place::rules::Rules::new(&g, &t);
+    let cfg = SearchConfig::default();
+    let ckt = read("cells/NAND2_X1.spice");
+    let prep = bract_place::prepare(&ckt, &r).unwrap();
+    let rows = Rows::new(&prep.candidates[0], &prep.netlist, &prep.fingers, &g);
+    let w = 4 * g.site;
+    let mut jogged = 0;
+    for spread in [Spread::ShearRight, Spread::ShearLeft] {
+        let pl = rows.positions(w, spread, &g, &prep.fingers, r.grid).unwrap();
+        assert!(pl.jog.iter().all(|&j| j != 0 && j.abs() <= g.jog_max), "{spread:?}: {:?}", pl.jog);
+        let plan = rows.plan(&prep.netlist, &ckt.ports, &prep.fingers, w, &pl, g.contact_diff_edge());
+        let grid = Grid::new(&plan, &g, cfg.reach_nm, false);
+        let rt = model::route(&grid, &ckt.name, true, &cfg.model, &mut ModelStats::default()).unwrap().expect("a shear of NAND2_X1 routes at 4 sites");
+        let done = bract_route::clean::finish(&plan, &grid, &rt, &g);
+        done.check(&g, true).unwrap();
+        assert_eq!(done.spacing_faults(&g), Vec::<String>::new(), "{spread:?}");
+        for (i, gt) in done.gates.iter().enumerate() {
+            assert_ne!(gt.jog_nm, 0);
+            let mut poly = done.stripe(&g, i);
+            for (k, pc) in done.poly_contacts.iter().enumerate() {
+                if pc.gates.contains(&i) {
+                    poly.extend(done.poly_contact_poly(&g, k));
+                }
+            }
+            assert!(one_piece(&poly), "{spread:?}: gate {i} poly in pieces: {poly:?}");
+            jogged += 1;
+        }
+    }
+    assert_eq!(jogged, 4);
+    // Cut off from its contact (the risers gone), a jogged gate's poly is
+    // in pieces: the test above can fail.
+    let mut p = bract_plan::Plan { poly_contacts: Vec::new(), ..rows.plan(&prep.netlist, &ckt.ports, &prep.fingers, w, &rows.positions(w, Spread::ShearRight, &g, &prep.fingers, r.grid).unwrap(), g.contact_diff_edge()) };
+    p.gates.truncate(1);
+    assert!(!one_piece(&p.stripe(&g, 0)));
 }

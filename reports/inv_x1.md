@@ -22,22 +22,22 @@ INV_X1 is 67 % of inv_1's area (2 sites).
 
 | cell | fall delay | rise delay | mean delay | energy/transition (rise, fall) |
 |---|---|---|---|---|
-| INV_X1 | 37.6 ps | 61.7 ps | 49.7 ps | 11.79 fJ (24.73 fJ, -1.14 fJ) |
+| INV_X1 | 37.6 ps | 61.6 ps | 49.6 ps | 11.77 fJ (24.72 fJ, -1.19 fJ) |
 | sky130_fd_sc_hs__inv_1 | 37.8 ps | 62.0 ps | 49.9 ps | 11.99 fJ (25.14 fJ, -1.16 fJ) |
 
-INV_X1 / inv_1: delay 0.995, energy 0.984.
+INV_X1 / inv_1: delay 0.993, energy 0.981.
 
 ## tt_025C_0v30: tt, 25 C, 0.3 V; input slew (20-80 %) 2.000 us, load 5 fF
 
 | cell | fall delay | rise delay | mean delay | energy/transition (rise, fall) |
 |---|---|---|---|---|
-| INV_X1 | 3.433 us | 1.693 us | 2.563 us | 320.5 aJ (652.7 aJ, -11.7 aJ) |
+| INV_X1 | 3.428 us | 1.692 us | 2.560 us | 319.7 aJ (652.4 aJ, -12.9 aJ) |
 | sky130_fd_sc_hs__inv_1 | 3.475 us | 1.706 us | 2.591 us | 326.3 aJ (664.8 aJ, -12.2 aJ) |
 
-INV_X1 / inv_1: delay 0.989, energy 0.982.
+INV_X1 / inv_1: delay 0.988, energy 0.980.
 
 ## Layout and solver time
 
-`bract cell cells/INV_X1.spice` printed `bract: INV_X1 width_um=0.96 sites=2 solver_ms=814 conflicts=65910 checks=59 candidates=4 routed=4 row_bound_um=0.96 out_af=949.3`;
-the whole run (netlist to .mag) took 823 ms wall, of which the
-placement solver 814 ms. Width from the run: 0.96 um.
+`bract cell cells/INV_X1.spice` printed `bract: INV_X1 width_um=0.96 sites=2 solver_ms=1752 conflicts=23023 checks=30 candidates=2 routed=2 row_bound_um=0.96 out_af=975.1`;
+the whole run (netlist to .mag) took 1779 ms wall, of which the
+placement solver 1752 ms. Width from the run: 0.96 um.
