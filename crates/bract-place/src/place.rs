@@ -237,16 +237,23 @@ impl Rows {
         Some(p)
     }
 
-    /// Whether positions keep every constraint of their rows.
+    /// Whether positions keep every constraint of their rows: a contact's
+    /// constraint in its own row, a constraint between two gate columns in
+    /// both.
     fn fits(&self, p: &Placement, width: i64, gn: &[i64], gp: &[i64]) -> bool {
         let n = self.cand.columns();
-        self.cons.iter().all(|&(a, b, d)| {
-            let pos = |v: usize, row: Kind| if v < n { if row == Kind::P { gp[v] } else { gn[v] } } else { let Var::Contact(j) = self.vars[v] else { unreachable!() }; p.cx[j].unwrap() };
-            let row = [a, b].iter().find_map(|&v| if v >= n { let Var::Contact(j) = self.vars[v] else { unreachable!() }; Some(self.diff.junctions[j].row) } else { None });
-            match row {
-                Some(r) => pos(b, r) - pos(a, r) >= d,
-                None => gn[b] - gn[a] >= d && gp[b] - gp[a] >= d,
-            }
+        let row_of = |v: usize| match self.vars[v] {
+            Var::Contact(j) => Some(self.diff.junctions[j].row),
+            Var::Gate(_) => None,
+        };
+        let pos = |v: usize, row: Kind| match self.vars[v] {
+            Var::Gate(i) if row == Kind::P => gp[i],
+            Var::Gate(i) => gn[i],
+            Var::Contact(j) => p.cx[j].unwrap(),
+        };
+        self.cons.iter().all(|&(a, b, d)| match row_of(a).or(row_of(b)) {
+            Some(r) => pos(b, r) - pos(a, r) >= d,
+            None => gn[b] - gn[a] >= d && gp[b] - gp[a] >= d,
         }) && (0..n).all(|i| gn[i].min(gp[i]) >= self.left[i] && gn[i].max(gp[i]) + self.right[i] <= width)
     }
 

@@ -6,7 +6,7 @@
 //! route (this crate) → draw (`bract-layout`):
 //! - [`grid`]: the routing grid of one placement, its elements and the
 //!   pairs that conflict, all from the rule values in `tech/`;
-//! - [`model`]: the z3 encoding, exact connectivity by lazy cuts;
+//! - [`model`]: the z3 encoding, exact connectivity as commodity paths;
 //! - [`clean`]: the routing as a finished plan (more cuts, gap fills, pins);
 //! - [`search`]: row lower bound, feasibility at increasing width, the
 //!   objective on the survivors.

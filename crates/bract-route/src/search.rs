@@ -3,13 +3,15 @@
 //! 1. Every candidate order's rows give a lower bound in sites
 //!    ([`Rows::sites`]); the search starts at the least.
 //! 2. At each width, from the least up to `extra_sites` more (a count), the
-//!    orders whose bound fits are placed (each [`Spread`]) and sorted by
-//!    their output diffusion capacitance; each is routed for feasibility
-//!    alone, one z3 solver per placement, until `survivors` distinct orders
-//!    route, `tries` have been posed or `checks` z3 checks spent (counts).
-//! 3. The survivors of the first width where any routes are routed again,
-//!    optimising cuts and li1; the least (empty cut levels, output
-//!    diffusion + output li1 capacitance, total li1) wins.
+//!    orders whose bound fits (one of each mirror pair) are placed (each
+//!    [`Spread`]) and sorted by their output diffusion capacitance; each is
+//!    routed, one z3 solver per placement, until `survivors` distinct
+//!    orders route, `tries` have been posed or `checks` z3 checks spent
+//!    (counts).
+//! 3. A placement that routes is optimised in the same solver (empty cut
+//!    levels, output li1, total li1); the least (empty cut levels, output
+//!    diffusion + output li1 capacitance, total li1) of the first width
+//!    where any routes wins.
 //!
 //! A netlist that routes at no width up to the limit is an error naming the
 //! cell and what blocked it.

@@ -219,3 +219,4 @@ fn jogged_stripes_route_into_a_clean_plan() {
     p.gates.truncate(1);
     assert!(!one_piece(&p.stripe(&g, 0)));
 }
+

@@ -38,6 +38,6 @@ INV_X1 / inv_1: delay 0.988, energy 0.980.
 
 ## Layout and solver time
 
-`bract cell cells/INV_X1.spice` printed `bract: INV_X1 width_um=0.96 sites=2 solver_ms=1752 conflicts=23023 checks=30 candidates=2 routed=2 row_bound_um=0.96 out_af=975.1`;
-the whole run (netlist to .mag) took 1779 ms wall, of which the
-placement solver 1752 ms. Width from the run: 0.96 um.
+`bract cell cells/INV_X1.spice` printed `bract: INV_X1 width_um=0.96 sites=2 solver_ms=2298 conflicts=23023 checks=30 candidates=2 routed=2 row_bound_um=0.96 out_af=975.1`;
+the whole run (netlist to .mag) took 2312 ms wall, of which the
+placement solver 2298 ms. Width from the run: 0.96 um.

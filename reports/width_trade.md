@@ -8,7 +8,7 @@ load 5 fF, delay 50 % to 50 %, both edges.
 
 | cell | layout | width | output wiring C | mean delay | worst delay | worst arc | edges |
 |---|---|---|---|---|---|---|---|
-| AOI21_X1 | chosen | 1.92 um (4 sites) | 0.44 fF | 78.9 ps | 145.6 ps | A2 in fall (A1=1 B1=0) | 10 |
-| AOI21_X1 | one site wider | 2.40 um (5 sites) | 0.45 fF | 77.6 ps | 144.2 ps | A2 in fall (A1=1 B1=0) | 10 |
-| OAI21_X1 | chosen | 2.40 um (5 sites) | 0.48 fF | 69.8 ps | 143.1 ps | A1 in fall (A2=0 B1=1) | 10 |
-| OAI21_X1 | one site wider | 2.88 um (6 sites) | 0.63 fF | 71.9 ps | 137.4 ps | A1 in fall (A2=0 B1=1) | 10 |
+| AOI21_X1 | chosen | 1.92 um (4 sites) | 0.40 fF | 79.8 ps | 143.8 ps | A2 in fall (A1=1 B1=0) | 10 |
+| AOI21_X1 | one site wider | 2.40 um (5 sites) | 0.50 fF | 79.4 ps | 151.0 ps | A2 in fall (A1=1 B1=0) | 10 |
+| OAI21_X1 | chosen | 2.40 um (5 sites) | 0.46 fF | 68.3 ps | 134.7 ps | A1 in fall (A2=0 B1=1) | 10 |
+| OAI21_X1 | one site wider | 2.88 um (6 sites) | 0.54 fF | 68.8 ps | 136.1 ps | A1 in fall (A2=0 B1=1) | 10 |

@@ -90,8 +90,20 @@ edge).
   level of a contact (its li1 pad li.5 long along x or y; a contact uses only
   the cuts it needs, so other nets pass over the diffusion beside it), a poly
   contact per gate at any band level within 0.72 of its stripe (poly pad
-  licon.8a long along x or y, a poly bar to the stripe), a rail tie from the
-  top (bottom) level to the VPWR (VGND) li1 band.
+  licon.8a long along x or y, a poly bar to each part of the stripe), a rail
+  tie from the top (bottom) level to the VPWR (VGND) li1 band.
+- **Poly jogs**: a gate's P part may sit up to `jog_max` (0.24, half a site)
+  from its N part; the two rise from their endcaps to the gate's poly
+  contact, whose bar joins them, so the band poly of a jogged gate (and of a
+  gate with one finger) is part of its poly contact. A transmission-gate
+  column is two one-finger gates at one x, each with its own contact; the
+  plan and its checks take it, but the two band levels (0.34 apart) leave
+  no room for both risers' ends with poly.2 between them, so the router
+  does not route one yet.
+- **Connectivity** (`model.rs`): each net is a union of paths from its
+  first terminal to each other terminal and to its pin, each path a set of
+  links with degree one at its ends and zero or two elsewhere. The clauses
+  are local, so an unsat answer proves that a placement does not route.
 - **Pins**: a signal pin is any li1 of its net that covers an li.1 square
   around a grid point (li1 x track, met1 y track 0.185 + 0.37 k whose via
   keeps met1.2 from the rails); pins of different nets may share an x track.
@@ -130,19 +142,22 @@ where fewer route; with width first (and the grid above) it is 4.
 
 How the search finds it (`crates/bract-route/src/search.rs`):
 
-- every candidate order (the Euler orders and their mirror images: the pin
-  tracks, the spreads and the 5 nm grid are not quite symmetric) gives a
-  lower bound in sites from its rows alone, which prunes orders before any
-  solver runs;
+- every candidate order (one of each mirror pair: the grid of a mirrored
+  placement is the mirror of its grid, midlines snapped toward the centre)
+  gives a lower bound in sites from its rows alone (the least of straight
+  stripes and of each row on its own, jogged), which prunes orders before
+  any solver runs;
 - at each width from the least bound up (at most 3 more, a count), each order
-  that fits is placed packed, evenly spread, or with the slack between its
-  gates (room for poly contacts between the stripes), and each placement is
-  routed for feasibility alone, one z3 solver each, least output diffusion
-  first, until 2 orders route, 32 placements were tried or 2000 z3 checks
-  spent (counts);
-- the survivors are routed again, lowering the empty cut levels, then the
-  output li1, then the total li1 below each answer (at most 6 probes a
-  level, each with a z3 resource count).
+  that fits is placed packed, evenly spread, with the slack between its
+  gates (room for poly contacts between the stripes), or sheared (each row
+  on its own, N packed left and P right or the other way, jogs within
+  `jog_max`); each placement is routed, one z3 solver each, least output
+  diffusion first, until 2 orders route, 32 placements were tried or 2000
+  z3 checks spent (counts);
+- a placement that routes is optimised in the same solver: the empty cut
+  levels, then the output li1, then the total li1, each by bisection between
+  the best answer and the least not ruled out (at most 6 probes a level,
+  each with a z3 resource count).
 
 The exhaustive test (`crates/bract-route/tests/exhaustive.rs`) routes every
 diffusion order of the cells with up to four inputs at every width and must
