@@ -92,10 +92,11 @@ def spec_pairing():
 
 def route_violations():
     """A real routing run that cannot finish clean: signals on li1-met1 only and
-    one detailed-routing iteration."""
+    detailed routing stopped after its first pass (iteration 0, no repair;
+    with one repair iteration the chains now route clean)."""
     d = fresh("route_drv")
     t = (OUT / "spec.tcl").read_text()
-    for k, v in (("route.min_layer", "li1"), ("route.max_layer", "met1"), ("route.end_iter", "1")):
+    for k, v in (("route.min_layer", "li1"), ("route.max_layer", "met1"), ("route.end_iter", "0")):
         t, n = re.subn(rf"^set spec\({re.escape(k)}\) .*$", f"set spec({k}) {{{v}}}", t, flags=re.M)
         assert n == 1, k
     (d / "spec.tcl").write_text(t)
