@@ -267,7 +267,8 @@ impl Rows {
         let (lo_p, hi_p) = (self.row_asap(Kind::P), self.row_alap(Kind::P, width));
         // The row packed right moves left by `b`, the one packed left moves
         // right by `a`: each jog shrinks by a + b.
-        let (l, r, slack_l, slack_r) = if p_right { (&lo_n, &hi_p, self.row_slack(Kind::N, width), self.row_slack(Kind::P, width)) } else { (&lo_p, &hi_n, self.row_slack(Kind::P, width), self.row_slack(Kind::N, width)) };
+        let (slack_n, slack_p) = (self.row_slack(Kind::N, &lo_n, &hi_n), self.row_slack(Kind::P, &lo_p, &hi_p));
+        let (l, r, slack_l, slack_r) = if p_right { (&lo_n, &hi_p, slack_n, slack_p) } else { (&lo_p, &hi_n, slack_p, slack_n) };
         let over = (0..n).map(|i| r[i] - l[i]).max()? - g.jog_max;
         let take = over.max(0);
         if take > slack_l + slack_r {
@@ -334,9 +335,9 @@ impl Rows {
         d.iter().map(|&v| width - v).collect()
     }
 
-    /// Room `row` alone leaves in a cell `width` wide.
-    fn row_slack(&self, row: Kind, width: i64) -> i64 {
-        let (lo, hi) = (self.row_asap(row), self.row_alap(row, width));
+    /// Room `row` alone leaves between its packings `lo` (from the left)
+    /// and `hi` (from the right).
+    fn row_slack(&self, row: Kind, lo: &[i64], hi: &[i64]) -> i64 {
         let vars = (0..self.vars.len()).filter(|&v| self.of_row(v, row));
         vars.map(|v| hi[v] - lo[v]).min().unwrap_or(0).max(0)
     }

@@ -86,9 +86,9 @@ pub struct Finger {
 
 /// One gate column: a poly stripe crossing the P row, the N row, or both.
 /// Its P part may sit `jog_nm` right of its N part, the two joined in the
-/// band at its poly contact. A gate with one finger leaves the other row to
-/// another gate at the same x (a transmission-gate column: P and N driven
-/// by different nets).
+/// band at its poly contact. A gate with one finger leaves the other row
+/// free: the plan accepts another one-finger gate at the same x (P and N
+/// driven by different nets, as in a transmission gate).
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Gate {
     /// Centre x of the stripe's N part (of the P part when it has no N

@@ -97,9 +97,15 @@ edge).
   contact, whose bar joins them, so the band poly of a jogged gate (and of a
   gate with one finger) is part of its poly contact. A transmission-gate
   column is two one-finger gates at one x, each with its own contact; the
-  plan and its checks take it, but the two band levels (0.34 apart) leave
-  no room for both risers' ends with poly.2 between them, so the router
-  does not route one yet.
+  plan and its checks take it, but the router does not route one yet. At
+  the two band levels (0.34 apart) a contact's poly pad keeps only 0.19 from
+  the other gate's riser, so each pad must sit poly.2 clear of the column
+  sideways (about 0.45 off it), where the diffusion nets cross the band:
+  a TGINV (a gate of 0.42 um fingers, then an inverter) routed no placement
+  with the column shared at 4 to 6 sites, even with the bar of a one-finger
+  gate drawn along the pad's outer edge. The way on is poly contacts at
+  the row levels beside narrow fingers (the TG devices of a flip-flop are
+  0.42 um, which leaves the band 2.0 um tall), with their own NPC.
 - **Connectivity** (`model.rs`): each net is a union of paths from its
   first terminal to each other terminal and to its pin, each path a set of
   links with degree one at its ends and zero or two elsewhere. The clauses
