@@ -6,12 +6,14 @@ BRACT  := $(ROOT)/target/release/bract
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 KIT    := $(ROOT)/scripts/kitcheck.sh
 
-# Logic cells (from cells/<name>.spice; laid out, signed off, in the LEF) and the physical-only cells.
-CELLS  := INV_X1 NAND2_X1 AOI21_X1 OAI21_X1
-# The logic cells that are also extracted, simulated, characterised (Liberty, Verilog), re-simulated
-# by the independent bench and used in the block: INV_X1 only until issue 6 generalises those steps.
-CHAR_CELLS := INV_X1
-PHYS   := TAP FILL1 FILL2 FILL4
+# The cells, as their schematics declare them (`*@ function` / `*@ physical`, scripts/cells.py):
+# logic cells are laid out, signed off, extracted, characterised and modelled; physical-only
+# cells (tap, fills) are laid out and signed off.
+CELLS  := $(shell python3 $(ROOT)/scripts/cells.py list logic)
+PHYS   := $(shell python3 $(ROOT)/scripts/cells.py list physical)
+ifeq ($(strip $(CELLS)),)
+$(error no logic cell declared: python3 scripts/cells.py list logic)
+endif
 MAG    := $(BUILD)/mag
 
 export PYTHONPATH := $(ROOT)/scripts
@@ -49,7 +51,7 @@ include $(ROOT)/flow/flow.mk
 lib: mags $(LIB_VIEWS)
 
 # update-lib: after a reviewed change of a cell, copy the fresh views into
-# lib/ and rewrite reports/inv_x1.md, for commit; the checks then compare every later build with them.
+# lib/ and rewrite reports/library.md, for commit; the checks then compare every later build with them.
 update-lib: lib
 	cp $(BUILD)/lib/bract.lef $(BUILD)/lib/bract__*.lib $(BUILD)/lib/bract.v $(ROOT)/lib/
 	$(MAKE) -s report

@@ -1,4 +1,7 @@
 * AOI21_X1: Y = !((A1 & A2) | B1). The schematic is the source: bract reads it, LVS compares with it.
+*@ function Y = !((A1 & A2) | B1)
+*@ kit sky130_fd_sc_hs__a21oi_1
+*@ sites 4
 * Ports: signal pins, then VPWR VGND VPB VNB. W and L in um.
 * P: A1 and A2 in parallel from VPWR to n1, then B1 from n1 to Y.
 * N: A1 (at Y) in series with A2 (at VGND), inner node n2; B1 from Y to VGND.

@@ -1,4 +1,7 @@
 * NAND2_X1: Y = !(A & B). The schematic is the source: bract reads it, LVS compares with it.
+*@ function Y = !(A & B)
+*@ kit sky130_fd_sc_hs__nand2_1
+*@ sites 3
 * Ports: signal pins, then VPWR VGND VPB VNB. W and L in um.
 * P: A and B in parallel from VPWR to Y. N: A (at Y) in series with B (at VGND), inner node n1.
 * Widths as the kit's sky130_fd_sc_hs__nand2_1 (measured: every P 1.12, every N 0.74, L 0.15).

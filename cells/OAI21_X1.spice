@@ -1,4 +1,7 @@
 * OAI21_X1: Y = !((A1 | A2) & B1). The schematic is the source: bract reads it, LVS compares with it.
+*@ function Y = !((A1 | A2) & B1)
+*@ kit sky130_fd_sc_hs__o21ai_1
+*@ sites 4
 * Ports: signal pins, then VPWR VGND VPB VNB. W and L in um.
 * P: A1 (at VPWR) in series with A2 (at Y), inner node n1; B1 from VPWR to Y.
 * N: A1 and A2 in parallel from VGND to n2, then B1 from n2 to Y.

@@ -1,4 +1,5 @@
 * TAP: well and substrate tie, no devices. The N tap ties the nwell (the cells' VPB) to VPWR and
+*@ physical tap
 * the P tap ties the substrate/pwell (VNB) to VGND inside the cell, so VPB and VNB are not separate
 * pins: a tap whose well is not on VPWR extracts VPB as its own net and fails LVS.
 * LVS of a device-less cell (signoff/lvs_phys.py): no devices on either side, and the extracted

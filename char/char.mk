@@ -1,22 +1,23 @@
 # Characterization area: ngspice characterization of the extracted cells, Liberty per corner,
 # Verilog models with delays from the tt Liberty, and the checks.
 #   make liberty     build/lib/bract__<corner>.lib for every corner of char/corners.toml,
-#                    from build/pex/<CELL>.spice (R+C), CELL in $(CHAR_CELLS); corners run CHAR_JOBS at a time
+#                    from build/pex/<CELL>.spice (R+C), CELL in $(CELLS); one run per cell x corner,
+#                    CHAR_JOBS (the cores) at a time
 #   make verilog     build/lib/bract.v (specify delays read from the tt Liberty)
 #   make char-check  regenerated Liberty vs lib/*.lib (1% or an absolute floor per kind),
 #                    Verilog vs Liberty, OpenSTA reads every Liberty and times INV_X1
 #   make char-converge  the tables do not move with 10x tighter tolerances
 CHAR        := $(ROOT)/char
 CHAR_OUT    := $(BUILD)/char
-CHAR_JOBS   ?= 2
+CHAR_JOBS   ?= $(shell env -u OMP_NUM_THREADS nproc)
 CHAR_LEF    ?= $(BUILD)/lib/bract.lef
 CORNERS     := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(CHAR)/corners.toml)
 CHAR_TT     := tt_025C_1v80
 CHAR_LIBS   := $(foreach k,$(CORNERS),$(BUILD)/lib/bract__$(k).lib)
 CHAR_VLOG   := $(BUILD)/lib/bract.v
-CHAR_JSON   := $(foreach k,$(CORNERS),$(foreach c,$(CHAR_CELLS),$(CHAR_OUT)/$(k)/$(c).json))
+CHAR_JSON   := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(CHAR_OUT)/$(k)/$(c).json))
 CHAR_SIM    := $(CHAR)/characterize.py $(CHAR)/charlib.py $(CHAR)/corners.toml \
-               $(ROOT)/scripts/spicenet.py
+               $(ROOT)/scripts/spicenet.py $(ROOT)/scripts/cells.py
 CHAR_PY      = $(PYTHON) $(CHAR)
 
 LIB_VIEWS += $(CHAR_LIBS) $(CHAR_VLOG)
@@ -24,31 +25,32 @@ LIB_VIEWS += $(CHAR_LIBS) $(CHAR_VLOG)
 .PHONY: liberty verilog char-check char-regen char-json char-verilog char-sta \
         char-edges char-converge
 
-# One characterization run per (corner, cell): models loaded once, the 7x7 sweep inside.
+# One characterization run per (corner, cell): models loaded once, every arc's 7x7 sweep inside.
 $(CHAR_OUT)/%.json: $(CHAR_SIM)
 	@$(KIT)
 	@c=$(notdir $*); k=$(patsubst %/,%,$(dir $*)); \
 	  test -f $(BUILD)/pex/$$c.spice || { echo "char: $(BUILD)/pex/$$c.spice missing (make pex)"; exit 1; }; \
 	  $(CHAR_PY)/characterize.py --corner $$k --cell $$c --netlist $(BUILD)/pex/$$c.spice --out $@
 
-# The records depend on the extracted netlists (pattern rules cannot name two stems).
-$(foreach k,$(CORNERS),$(foreach c,$(CHAR_CELLS),$(eval $(CHAR_OUT)/$(k)/$(c).json: $(BUILD)/pex/$(c).spice)))
+# The records depend on the extracted netlists and the declarations (pattern rules cannot name two stems).
+$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(CHAR_OUT)/$(k)/$(c).json: $(BUILD)/pex/$(c).spice $(ROOT)/cells/$(c).spice)))
 
 char-json: $(CHAR_JSON)
 
 # The LEF gives each cell's area.
-$(BUILD)/lib/bract__%.lib: $(foreach c,$(CHAR_CELLS),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py \
+$(BUILD)/lib/bract__%.lib: $(foreach c,$(CELLS),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py \
                            $(CHAR)/charlib.py $(CHAR)/corners.toml $(CHAR_LEF) $(ROOT)/scripts/lefread.py
-	@$(CHAR_PY)/liberty.py --corner $* --char $(CHAR_OUT)/$* --cells $(CHAR_CELLS) --lef $(CHAR_LEF) \
+	@$(CHAR_PY)/liberty.py --corner $* --char $(CHAR_OUT)/$* --cells $(CELLS) --lef $(CHAR_LEF) \
 	  --phys $(PHYS) --out $@
 
-# The corners in parallel (CHAR_JOBS at a time), then the Liberty files.
+# The cell x corner runs in parallel (CHAR_JOBS at a time), then the Liberty files.
 liberty:
 	@$(KIT)
 	@$(MAKE) --no-print-directory -j$(CHAR_JOBS) char-json
 	@$(MAKE) --no-print-directory $(CHAR_LIBS)
 
-$(CHAR_VLOG): $(BUILD)/lib/bract__$(CHAR_TT).lib $(CHAR)/verilog.py $(CHAR)/libparse.py
+$(CHAR_VLOG): $(BUILD)/lib/bract__$(CHAR_TT).lib $(CHAR)/verilog.py $(CHAR)/libparse.py $(ROOT)/scripts/cells.py \
+             $(foreach c,$(CELLS) $(PHYS),$(ROOT)/cells/$(c).spice)
 	@$(CHAR_PY)/verilog.py --lib $< --phys $(PHYS) --out $@
 
 verilog: liberty
@@ -68,7 +70,7 @@ char-verilog: verilog
 	@$(CHAR_PY)/check_verilog.py $(CHAR_VLOG) $(BUILD)/lib/bract__$(CHAR_TT).lib \
 	  --work $(CHAR_OUT)/verilog_check
 
-# OpenSTA reads every committed Liberty without a warning and times INV_X1 as the table says.
+# OpenSTA reads every committed Liberty without a warning and times every arc as the tables say.
 char-sta:
 	@$(CHAR_PY)/sta_check.py $(foreach k,$(CORNERS),$(ROOT)/lib/bract__$(k).lib) \
 	  --work $(CHAR_OUT)/sta
@@ -81,7 +83,7 @@ char-edges:
 # Ten times tighter simulator tolerances must give the same tables (extreme points).
 char-converge:
 	@$(KIT)
-	@$(CHAR_PY)/convergence.py --cells $(CHAR_CELLS) --pex $(BUILD)/pex --work $(CHAR_OUT)/converge \
+	@$(CHAR_PY)/convergence.py --cells $(CELLS) --pex $(BUILD)/pex --work $(CHAR_OUT)/converge \
 	  --jobs $(CHAR_JOBS)
 
 char-check: char-regen char-verilog char-sta char-edges

@@ -1,4 +1,4 @@
-"""Shared pieces of the Bract characterizer: corners, cells, number format.
+"""Shared pieces of the Bract characterizer: corners, supplies, number format.
 
 Read by characterize.py (simulation), liberty.py (writer), verilog.py and the
 checks.  Corner values come only from char/corners.toml.
@@ -13,19 +13,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ROOT / "char" / "corners.toml"
 sys.path.insert(0, str(ROOT / "scripts"))
+import cells  # noqa: E402  (the cell declarations)
 import spicenet  # noqa: E402
 
-# Logic cells: pins and function.  The characterizer checks the function
-# against a DC simulation of the netlist before it characterizes anything.
-LOGIC = {
-    "INV_X1": {
-        "inputs": ["A"],
-        "output": "Y",
-        "function": "!A",
-        "sense": "negative_unate",
-    },
-}
-SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
+SUPPLIES = list(cells.SUPPLIES)
+# The energy window of an edge ends this many times its time scale (the larger of its delay
+# and transition) past the end of the input ramp (characterize.py; stated in the Liberty).
+ENERGY_SPANS = 12
 
 
 def config():

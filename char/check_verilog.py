@@ -5,19 +5,27 @@
 
 1. Every logic cell of the Liberty has a module; every specify path
    `(IN => OUT) = (rise, fall);` is parsed back from the Verilog text and
-   must equal the Liberty's cell_rise / cell_fall at the stated entry (the
-   `// ... input transition S ns, load L pF` line above the path must name
-   an index_1 / index_2 value pair of the table, and the delays must be the
-   table values there, to 1e-6 relative: the file prints 7 digits).
-   Every timing arc of the Liberty must have a specify path.
-2. Icarus Verilog compiles the file with and without USE_POWER_PINS and a
-   testbench toggles each logic cell's input: the output must follow the
-   Liberty function, and change exactly the specify delay after the input
-   (iverilog -gspecify rounds a delay to the model's `timescale precision,
-   1 ps: the simulated delay must be within half of it of the specify delay
-   rounded to it, sim_gate()). With --simulate DAMAGED.v Icarus runs that
-   copy while step 1 and the expected delays come from VERILOG (the gate's
-   end-to-end edge cases, char/verilog_edges.py).
+   must equal the Liberty's cell_rise / cell_fall of the timing group with
+   related_pin IN at the stated entry (the `// ... input transition S ns,
+   load L pF` line above the path must name an index_1 / index_2 value pair
+   of that table, and the delays must be the table values there, to 1e-6
+   relative: the file prints 7 digits). Every timing arc of the Liberty must
+   have a specify path, every path an arc, every input of a logic cell an arc.
+2. Icarus Verilog compiles the file with and without USE_POWER_PINS. Per
+   logic cell a testbench
+   a. applies every input vector (binary order) and holds it long past every
+      specify delay: the output must be the Liberty function of that vector
+      (parsed with scripts/cells.py, Liberty precedence ! ^ & |), 0 or 1;
+   b. per arc IN -> OUT and per side vector of IN (the other inputs' values
+      under which the Liberty function follows IN), toggles IN up and down:
+      the output must change once, to the function's value, exactly the
+      specify delay of that arc and output edge after IN (iverilog -gspecify
+      rounds a delay to the model's `timescale precision, 1 ps: the simulated
+      delay must be within half of it of the specify delay rounded to it,
+      sim_gate()).
+   With --simulate DAMAGED.v Icarus runs that copy while step 1 and the
+   expected delays come from VERILOG (the gates' end-to-end edge cases,
+   char/verilog_edges.py).
 3. With --same-as OTHER.v (the regenerated model): both files are the same
    text once the numbers of the specify lines are masked (the numbers
    themselves are checked through the Liberty regeneration gate and step 1).
@@ -32,6 +40,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "scripts"))
+import cells  # noqa: E402
 import charlib  # noqa: E402
 import gates  # noqa: E402
 import libparse  # noqa: E402
@@ -81,6 +90,105 @@ def sim_gate(edge, got_ns, want_ns, prec_ns):
                 f"limit {lim * 1e3:.6g} ps (half the {prec_ns * 1e3:g} ps precision)")
 
 
+def logic_cell(cg):
+    """A Liberty cell as a cells.Cell (inputs in file order, the output with a function),
+    or None for a cell without a function (physical)."""
+    ins = [p.args[0] for p in cg.groups("pin") if p.value("direction") == "input"]
+    outs = [p for p in cg.groups("pin") if p.value("function") is not None]
+    if not outs:
+        return None
+    y = outs[0]
+    return cells.Cell(name=cg.args[0], path=None, ports=ins + [y.args[0]], devices=0,
+                      output=y.args[0], function=y.value("function"), inputs=ins)
+
+
+def bits(cell, v):
+    return " ".join(f"{p}={v[p]}" for p in cell.inputs)
+
+
+def testbench(cell, arcs, ts_text, hold):
+    """A testbench for one cell: every vector (VEC lines), then per arc and side vector
+    the two toggles of the input (EDGE lines: arc index, side index, direction of the
+    input, number of output changes, delay since the input edge, output value)."""
+    reg = ", ".join(f"t_{p}" for p in cell.inputs)
+    conns = ", ".join([f".{p}(t_{p})" for p in cell.inputs] + [f".{cell.output}(y)"])
+    L = [f"`timescale {ts_text}", "module tb;", f"  reg {reg};", "  wire y;",
+         "  realtime t0, tc; integer n;",
+         f"  {cell.name} dut ({conns});",
+         "  always @(y) begin n = n + 1; tc = $realtime; end",
+         "  initial begin", "    n = 0; tc = 0;"]
+    for k, v in enumerate(cell.vectors()):
+        L.append("    " + " ".join(f"t_{p} = 1'b{v[p]};" for p in cell.inputs) + f" #{hold};")
+        L.append(f'    $display("VEC {k} y=%b", y);')
+    for ai, (inp, sides) in enumerate(arcs):
+        for si, side in enumerate(sides):
+            L.append("    " + " ".join(f"t_{p} = 1'b{b};" for p, b in side.items())
+                     + f" t_{inp} = 1'b0; #{hold};")
+            for lvl in (1, 0):
+                L.append(f"    n = 0; t0 = $realtime; t_{inp} = 1'b{lvl}; #{hold};")
+                L.append(f'    $display("EDGE {ai} {si} {lvl} %0d %0.6f y=%b", n, tc - t0, y);')
+    L += ['    $display("TB_END");', "    $finish;", "  end", "endmodule", ""]
+    return "\n".join(L)
+
+
+def simulate(cell, arcs, delays, simfile, work, ts, faults):
+    """Run the testbench of one cell on simfile; check function and delays (step 2)."""
+    unit_ns, prec_ns, ts_text = ts
+    hold = int(max([1.0] + [x for rf in delays.values() for x in rf]) * 20) + 100
+    tb = work / f"tb_{cell.name}.v"
+    tb.write_text(testbench(cell, arcs, ts_text, hold))
+    exe = work / f"tb_{cell.name}.vvp"
+    r = subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(tb), simfile],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        faults.append(f"{cell.name}: testbench compile failed: {r.stderr.strip()[:300]}")
+        return
+    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
+    if "TB_END" not in r.stdout:
+        faults.append(f"{cell.name}: simulation did not finish: {(r.stdout + r.stderr).strip()[:300]}")
+        return
+    vecs = list(cell.vectors())
+    got = dict(re.findall(r"^VEC (\d+) y=(\S+)", r.stdout, re.M))
+    wrong = []
+    for k, v in enumerate(vecs):
+        want = str(cell.value(v))
+        y = got.get(str(k), "none")
+        if y != want:
+            wrong.append(f"{bits(cell, v)}: model {cell.output}={y}, Liberty {want}")
+    print(f"{'ok ' if not wrong else 'BAD'} {cell.name} function: {len(vecs) - len(wrong)} of "
+          f"{len(vecs)} input vectors give the Liberty's {cell.output} = {cell.function}")
+    for w in wrong:
+        faults.append(f"{cell.name} function at {w} ({cell.function})")
+    edges = {(int(a), int(s), int(lv)): (int(n), float(d), y) for a, s, lv, n, d, y in
+             re.findall(r"^EDGE (\d+) (\d+) ([01]) (\d+) ([-0-9.]+) y=(\S+)", r.stdout, re.M)}
+    for ai, (inp, sides) in enumerate(arcs):
+        vr, vf = delays[inp]
+        for si, side in enumerate(sides):
+            where = " ".join(f"{p}={b}" for p, b in side.items())
+            for lvl in (1, 0):
+                arc = f"{cell.name} {inp}->{cell.output}" + (f" [{where}]" if where else "")
+                rec = edges.get((ai, si, lvl))
+                want_y = str(cell.value({**side, inp: lvl}))
+                if rec is None:
+                    faults.append(f"{arc}: no simulated edge for {inp}={lvl}")
+                    continue
+                n, d_units, y = rec
+                e = "rise" if want_y == "1" else "fall"
+                if n != 1 or y != want_y:
+                    faults.append(f"{arc}: {inp}={lvl} changed {cell.output} {n} times, ending "
+                                  f"{y} (want once, to {want_y})")
+                    continue
+                want = sim_expected(vr if e == "rise" else vf, unit_ns, prec_ns)
+                d = d_units * unit_ns
+                okd, why = sim_gate(e, d, want, prec_ns)
+                print(f"{'ok ' if okd else 'BAD'} {arc} simulated {e} of {cell.output}: {d:.6g} ns "
+                      f"after {inp}, y={y} (specify {want:.6g} ns at the {prec_ns * 1e3:g} ps "
+                      f"precision of {simfile}): {why}")
+                if not okd:
+                    faults.append(f"{arc}: simulated {e} delay {d:.6g} ns, specify "
+                                  f"{want:.6g} ns: {why}")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("verilog")
@@ -94,27 +202,38 @@ def main():
     ts = timescale(text)
     if ts is None:
         charlib.finish([f"{a.verilog}: no `timescale directive"], "VERILOG_CHECK 0 paths, 1 faults", 0)
-    unit_ns, prec_ns, ts_text = ts
     lib = libparse.load(a.lib)
     mods = modules(text)
     faults, npaths, sims = [], 0, []
     for cg in lib.groups("cell"):
-        cell = cg.args[0]
-        if cell not in mods:
-            faults.append(f"{cell}: no module in {a.verilog}")
+        name = cg.args[0]
+        if name not in mods:
+            faults.append(f"{name}: no module in {a.verilog}")
             continue
-        body = mods[cell]
+        try:
+            cell = logic_cell(cg)
+            if cell is not None:
+                cells.parse_function(cell.function)
+        except cells.DeclError as e:
+            faults.append(f"{name}: Liberty {e}")
+            continue
+        body = mods[name]
         found = {(m.group(5), m.group(6)): m for m in PATH.finditer(body)}
+        delays, arced = {}, []
         for pin in cg.groups("pin"):
             for t in pin.groups("timing"):
                 inp, out = t.value("related_pin"), pin.args[0]
+                if inp in arced:
+                    faults.append(f"{name} {inp}->{out}: a second Liberty arc from {inp}")
+                    continue
+                arced.append(inp)
                 m = found.pop((inp, out), None)
                 if m is None:
-                    faults.append(f"{cell} {inp}->{out}: Liberty arc without a specify path")
+                    faults.append(f"{name} {inp}->{out}: Liberty arc without a specify path")
                     continue
                 npaths += 1
                 if (m.group(1), m.group(2)) != (inp, out):
-                    faults.append(f"{cell} {inp}->{out}: comment names {m.group(1)}->{m.group(2)}")
+                    faults.append(f"{name} {inp}->{out}: comment names {m.group(1)}->{m.group(2)}")
                 s, l = float(m.group(3)), float(m.group(4))
                 vr, vf = float(m.group(7)), float(m.group(8))
                 cr = libparse.table(t.group("cell_rise"))
@@ -122,22 +241,28 @@ def main():
                 ii = [k for k, x in enumerate(cr[0]) if close(x, s)]
                 jj = [k for k, x in enumerate(cr[1]) if close(x, l)]
                 if not ii or not jj:
-                    faults.append(f"{cell} {inp}->{out}: stated slew {s} / load {l} is not an "
+                    faults.append(f"{name} {inp}->{out}: stated slew {s} / load {l} is not an "
                                   f"index_1 / index_2 value of the Liberty table")
                     continue
                 i, j = ii[0], jj[0]
                 lr, lf = cr[2][i][j], cf[2][i][j]
                 ok = close(vr, lr) and close(vf, lf)
-                print(f"{'ok ' if ok else 'BAD'} {cell} ({inp} => {out}) = ({vr}, {vf}) ns; Liberty "
+                print(f"{'ok ' if ok else 'BAD'} {name} ({inp} => {out}) = ({vr}, {vf}) ns; Liberty "
                       f"cell_rise/cell_fall[{i}][{j}] at {s} ns, {l} pF = ({lr}, {lf}) ns")
                 if not ok:
-                    faults.append(f"{cell} {inp}->{out}: specify ({vr}, {vf}) != Liberty "
+                    faults.append(f"{name} {inp}->{out}: specify ({vr}, {vf}) != Liberty "
                                   f"cell_rise/cell_fall[{i}][{j}] ({lr}, {lf})")
-                fn = pin.value("function")
-                sims.append((cell, inp, out, fn, vr, vf))
+                delays[inp] = (vr, vf)
         for k in found:
-            faults.append(f"{cell}: specify path {k} has no Liberty arc")
-    # Icarus: compile both ways, and simulate every path.
+            faults.append(f"{name}: specify path {k} has no Liberty arc")
+        if cell is None:
+            continue
+        for p in cell.inputs:
+            if p not in arced:
+                faults.append(f"{name}: input {p} has no Liberty arc to {cell.output}")
+        arcs = [(p, cell.side_vectors(p)) for p in cell.inputs if p in delays]
+        sims.append((cell, arcs, delays))
+    # Icarus: compile both ways, then per cell its function and every arc.
     work = Path(a.work)
     work.mkdir(parents=True, exist_ok=True)
     for defs in ([], ["-DUSE_POWER_PINS"]):
@@ -145,49 +270,8 @@ def main():
                            capture_output=True, text=True)
         if r.returncode != 0:
             faults.append(f"iverilog {' '.join(defs)} failed: {r.stderr.strip()[:300]}")
-    for cell, inp, out, fn, vr, vf in sims:
-        if fn != f"!{inp}":
-            faults.append(f"{cell}: function {fn} has no testbench here")
-            continue
-        tb = work / f"tb_{cell}.v"
-        tb.write_text(f"""`timescale {ts_text}
-module tb;
-  reg a; wire y; realtime t0;
-  {cell} dut (.{inp}(a), .{out}(y));
-  initial begin
-    a = 0; #100;
-    if (y !== 1'b1) $display("BAD static a=0 y=%b", y);
-    a = 1; t0 = $realtime; @(y); $display("FALL %0.6f y=%b", $realtime - t0, y); #100;
-    a = 0; t0 = $realtime; @(y); $display("RISE %0.6f y=%b", $realtime - t0, y); #100;
-    $finish;
-  end
-endmodule
-""")
-        r = subprocess.run(["iverilog", "-gspecify", "-o", str(work / f"tb_{cell}.vvp"), str(tb), simfile],
-                           capture_output=True, text=True)
-        if r.returncode != 0:
-            faults.append(f"{cell}: testbench compile failed: {r.stderr.strip()[:300]}")
-            continue
-        r = subprocess.run(["vvp", "-n", str(work / f"tb_{cell}.vvp")], capture_output=True, text=True)
-        got = dict(re.findall(r"^(FALL|RISE) ([-0-9.]+) y=[01]", r.stdout, re.M))
-        vals = dict(re.findall(r"^(FALL|RISE) [-0-9.]+ y=([01xz])", r.stdout, re.M))
-        if "BAD" in r.stdout or set(got) != {"FALL", "RISE"}:
-            faults.append(f"{cell}: simulation output unexpected: {r.stdout.strip()[:300]}")
-            continue
-        want = {"FALL": sim_expected(vf, unit_ns, prec_ns), "RISE": sim_expected(vr, unit_ns, prec_ns)}
-        for e in ("FALL", "RISE"):
-            d = float(got[e]) * unit_ns
-            okv = vals[e] == ("0" if e == "FALL" else "1")
-            okd, why = sim_gate(e.lower(), d, want[e], prec_ns)
-            ok = okv and okd
-            print(f"{'ok ' if ok else 'BAD'} {cell} simulated {e.lower()} of {out}: {d:.6g} ns after "
-                  f"{inp}, y={vals[e]} (specify {want[e]:.6g} ns at the {prec_ns * 1e3:g} ps "
-                  f"precision of {simfile}): {why}")
-            if not okv:
-                faults.append(f"{cell}: simulated {e.lower()} leaves y={vals[e]}")
-            if not okd:
-                faults.append(f"{cell}: simulated {e.lower()} delay {d:.6g} ns, specify "
-                              f"{want[e]:.6g} ns: {why}")
+    for cell, arcs, delays in sims:
+        simulate(cell, arcs, delays, simfile, work, ts, faults)
     if a.same_as:
         def mask(t):
             return [re.sub(r"[-0-9.eE+]+(?=[,)])|(?<=transition )[-0-9.eE+]+|(?<=load )[-0-9.eE+]+",

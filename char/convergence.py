@@ -64,14 +64,16 @@ def compare(base, fine):
         if abs(x - y) > lim:
             faults.append(f"{tag} {k}{where}: {x:.7g} vs tight {y:.7g} (limit {lim:.3g})")
 
-    for k, tb in base["tables"].items():
-        for i, row in enumerate(tb):
-            for j, x in enumerate(row):
-                if x is not None:
-                    y = fine["tables"][k][i][j]
-                    one(k, f"[{i}][{j}]", x, y, limits(fine, k, i, j, y))
-    for k in ("rise_capacitance_pf", "fall_capacitance_pf"):
-        one(k, "", base[k], fine[k], limits(fine, k, 0, 0, fine[k]))
+    for ab, af in zip(base["arcs"], fine["arcs"], strict=True):
+        arc = f" {ab['pin']} ({ab['side'] or 'no side inputs'})"
+        for k, tb in ab["tables"].items():
+            for i, row in enumerate(tb):
+                for j, x in enumerate(row):
+                    if x is not None:
+                        y = af["tables"][k][i][j]
+                        one(k, f"{arc}[{i}][{j}]", x, y, limits(fine, k, i, j, y))
+        for k in ("rise_capacitance_pf", "fall_capacitance_pf"):
+            one(k, arc, ab[k], af[k], limits(fine, k, 0, 0, af[k]))
     for st, x in base["leakage_nw"].items():
         y = fine["leakage_nw"][st]
         one("leakage", f" {st}", x, y, limits(fine, "leakage", 0, 0, y))
@@ -79,8 +81,8 @@ def compare(base, fine):
 
 
 def selftest(rec):
-    """Edge cases of this gate on a real record: one value moved to 1.02 x its
-    limit must fail (both signs), to 0.98 x must pass; per kind."""
+    """Edge cases of this gate on a real record (its last arc): one value moved to
+    1.02 x its limit must fail (both signs), to 0.98 x must pass; per kind."""
     ok = True
     i, j = 6, 0
     cases = [("cell_rise", "table"), ("rise_transition", "table"), ("rise_power", "table"),
@@ -89,14 +91,14 @@ def selftest(rec):
         for f, fail in ((1.02, True), (-1.02, True), (0.98, False), (-0.98, False)):
             base = json.loads(json.dumps(rec))
             if how == "table":
-                tb = base["tables"][k]
+                tb = base["arcs"][-1]["tables"][k]
                 ii, jj = [(a, b) for a in range(len(tb)) for b in range(len(tb[a]))
                           if tb[a][b] is not None][0]
-                y = rec["tables"][k][ii][jj]
+                y = rec["arcs"][-1]["tables"][k][ii][jj]
                 tb[ii][jj] = y + f * limits(rec, k, ii, jj, y)
             elif how == "cap":
-                y = rec[k]
-                base[k] = y + f * limits(rec, k, i, j, y)
+                y = rec["arcs"][-1][k]
+                base["arcs"][-1][k] = y + f * limits(rec, k, i, j, y)
             else:
                 st = sorted(rec["leakage_nw"])[0]
                 y = rec["leakage_nw"][st]
@@ -111,7 +113,7 @@ def selftest(rec):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--cells", nargs="+", default=["INV_X1"])
+    ap.add_argument("--cells", nargs="+", required=True)
     ap.add_argument("--pex", default="build/pex")
     ap.add_argument("--work", default="build/char/converge")
     ap.add_argument("--jobs", type=int, default=2)

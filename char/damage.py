@@ -4,10 +4,11 @@ by the named check, for the named reason (the reason is printed).
 
     damage.py CASE [--work build/char/damage]
 
-  delay-halved   lib/bract__tt_025C_1v80.lib with INV_X1 cell_rise[3][3] halved,
-                 against the regenerated build/lib copy: the regeneration gate
-                 (libcompare.py) must fail with exactly one DIFF, a delay, at
-                 cell_rise values[3][3], derived about +100% of committed.
+  delay-halved   lib/bract__tt_025C_1v80.lib with NAND2_X1's cell_fall table of pin
+                 B halved, against the regenerated build/lib copy: the regeneration
+                 gate (libcompare.py) must fail with one DIFF per entry of that
+                 table whose half exceeds the gate's limit and no other, each a delay
+                 derived about +100% of committed.
   sta-sense      timing_sense misspelled in a copy of the tt Liberty: the STA
                  check must fail on OpenSTA's warning about timing_sense.
   short-window   corners.toml copy with window_ns = 1/1000 of the tt one: the
@@ -27,6 +28,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "scripts"))
 import bractkit  # noqa: E402
+import libcompare  # noqa: E402  (its limits)
 import libparse  # noqa: E402
 
 TT = "tt_025C_1v80"
@@ -51,21 +53,35 @@ def delay_halved(work, build):
         print(f"FAIL: {derived} missing (make liberty)")
         return 1
     text = src.read_text()
-    lib = libparse.parse(text)
-    t = lib.group("cell", "INV_X1").group("pin", "Y").group("timing").group("cell_rise")
-    attr = t.attr("values")
-    v = libparse.floats(attr.args[3])[3]
-    bad = libparse.replace_number(text, attr, 3, 3, v / 2)
+    rows, want = None, 0
+    for i in range(64):   # every row of the table, re-parsed after each edit (the spans move)
+        timing = [t for t in libparse.parse(text).group("cell", "NAND2_X1").group("pin", "Y").groups("timing")
+                  if t.value("related_pin") == "B"]
+        attr = timing[0].group("cell_fall").attr("values")
+        rows = len(attr.args)
+        if i == rows:
+            break
+        vals = libparse.floats(attr.args[i])
+        # an entry is caught when half of it exceeds the gate's limit on the halved value
+        want += sum(abs(v / 2) > max(libcompare.REL * abs(v / 2), libcompare.FLOOR["delay"]) for v in vals)
+        for j, v in enumerate(vals):
+            attr = [t for t in libparse.parse(text).group("cell", "NAND2_X1").group("pin", "Y").groups("timing")
+                    if t.value("related_pin") == "B"][0].group("cell_fall").attr("values")
+            text = libparse.replace_number(text, attr, i, j, v / 2)
+    n = rows * len(vals)
     dmg = work / f"bract__{TT}.delay_halved.lib"
-    dmg.write_text(bad)
-    print(f"damaged copy {dmg}: INV_X1 cell_rise[3][3] {v} -> {v / 2} ns")
+    dmg.write_text(text)
+    print(f"damaged copy {dmg}: NAND2_X1 B -> Y cell_fall, all {n} entries halved")
     rc, out = sh([sys.executable, str(HERE / "libcompare.py"), str(dmg), str(derived)])
     diffs = [ln for ln in out.splitlines() if ln.startswith("DIFF ")]
-    m = re.search(r"\(([-+0-9.]+)%\)", diffs[0]) if len(diffs) == 1 else None
-    ok = (rc == 1 and len(diffs) == 1 and diffs[0].startswith("DIFF delay ")
-          and "/cell_rise(" in diffs[0] and "values[3][3]" in diffs[0]
-          and m is not None and 90 < float(m.group(1)) < 110)
-    return verdict(ok, f"delay-halved by libcompare: {diffs[0] if diffs else 'no DIFF line'}")
+    pct = [re.search(r"\(([-+0-9.]+)%\)", d) for d in diffs]
+    ok = (rc == 1 and len(diffs) == want
+          and all(d.startswith("DIFF delay ") and "cell(NAND2_X1)" in d and "[related_pin=B]" in d
+                  and "/cell_fall(" in d for d in diffs)
+          and all(m is not None and 90 < abs(float(m.group(1))) < 110 for m in pct))
+    return verdict(ok, f"delay-halved by libcompare: {len(diffs)} DIFF lines (want {want} of {n}: "
+                       f"the rest halve under the floor), first: "
+                       f"{diffs[0] if diffs else 'none'}")
 
 
 def sta_sense(work, build):
@@ -92,7 +108,7 @@ def short_window(work, build):
     cfg.write_text(new)
     print(f"{cfg}: {TT} window_ns {w} -> {w / 1000}")
     env = dict(os.environ, BRACT_CORNERS=str(cfg))
-    rc, out = sh([sys.executable, str(HERE / "characterize.py"), "--corner", TT,
+    rc, out = sh([sys.executable, str(HERE / "characterize.py"), "--corner", TT, "--cell", "INV_X1",
                   "--netlist", str(ROOT / "cells" / "INV_X1.spice"), "--points", "edges",
                   "--out", str(work / "short" / "INV_X1.json")], env=env)
     why = [ln for ln in out.splitlines() if "did not settle" in ln]
@@ -103,7 +119,7 @@ def short_window(work, build):
 def not_inverter(work, build):
     bractkit.require_kit()
     net = ROOT / "tests" / "cases" / "char" / "inv_x1_buffer.spice"
-    rc, out = sh([sys.executable, str(HERE / "characterize.py"), "--corner", TT,
+    rc, out = sh([sys.executable, str(HERE / "characterize.py"), "--corner", TT, "--cell", "INV_X1",
                   "--netlist", str(net), "--points", "edges",
                   "--out", str(work / "buffer" / "INV_X1.json")])
     why = [ln for ln in out.splitlines() if "function check failed" in ln]

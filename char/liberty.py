@@ -13,6 +13,7 @@ cells in name order, numbers with 7 significant digits.
 """
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -56,6 +57,53 @@ def pg_pins(out, pins):
         out.append("    }")
 
 
+def worst_arcs(r):
+    """Per input pin of a record, the unconditional arc: every table entry the worst
+    (largest) over the side vectors that make the output follow that input, and
+    each pin capacitance the largest of the side vectors' means."""
+    out = {}
+    for a in r["arcs"]:
+        w = out.get(a["pin"])
+        if w is None:
+            out[a["pin"]] = {**a, "tables": {k: [row[:] for row in t] for k, t in a["tables"].items()}}
+            continue
+        if w["sense"] != a["sense"]:
+            sys.exit(f"liberty: {r['cell']} pin {a['pin']}: side vectors disagree on the sense")
+        for k, t in a["tables"].items():
+            w["tables"][k] = [[max(x, y) for x, y in zip(rw, ra)] for rw, ra in zip(w["tables"][k], t)]
+        for k in ("rise_capacitance_pf", "fall_capacitance_pf"):
+            w[k] = max(w[k], a[k])
+    missing = [p for p in r["inputs"] if p not in out]
+    if missing:
+        sys.exit(f"liberty: {r['cell']} record has no arc from {missing}")
+    return out
+
+
+MAX_CAP_MARGIN = 0.95   # max_capacitance: this share of the load where a transition reaches the limit
+
+
+def max_capacitance(arcs, loads, limit):
+    """The output's max_capacitance: MAX_CAP_MARGIN of the load at which the slowest output
+    transition of any arc, at any input transition of the table, reaches `limit`
+    (max_transition), linear between the load points; rounded down to two significant
+    digits; at most the largest load point."""
+    worst = [max(t[i][j] for a in arcs.values() for k in ("rise_transition", "fall_transition")
+                 for t in [a["tables"][k]] for i in range(len(t))) for j in range(len(loads))]
+    if worst[0] > limit:
+        sys.exit(f"liberty: even the smallest load {loads[0]} pF gives a transition {worst[0]} ns "
+                 f"over max_transition {limit} ns")
+    reach = loads[-1]
+    for j in range(1, len(loads)):
+        if worst[j] > limit:
+            reach = loads[j - 1] + (limit - worst[j - 1]) * (loads[j] - loads[j - 1]) / (worst[j] - worst[j - 1])
+            break
+    else:
+        return loads[-1]
+    c = MAX_CAP_MARGIN * reach
+    e = math.floor(math.log10(c)) - 1
+    return math.floor(c / 10 ** e) * 10 ** e
+
+
 def write(corner, records, sizes, phys_pins, meas):
     c = corner
     name = c["name"]
@@ -75,12 +123,20 @@ def write(corner, records, sizes, phys_pins, meas):
       "slew_derate 1.0; inputs are linear ramps.")
     w(f"   index_1 input transition (ns): {', '.join(num(x) for x in s)}")
     w(f"   index_2 output load (pF): {', '.join(num(x) for x in l)}")
-    w("   Internal energy (pJ) per output edge: energy from VPWR (with VPB) until the output is")
-    w(f"   within {num(meas['settle_pct'])}% of VPWR of its DC level or the input ramp has ended,")
-    w("   whichever is later, less leakage; the rising edge also less C_load * VPWR * dV")
+    w("   Each edge is a transient from the DC state of its starting input vector; every edge's")
+    w(f"   output settles to within {num(meas['settle_pct'])}% of VPWR of its DC level inside the window.")
+    w(f"   Internal energy (pJ) per output edge: energy from VPWR (with VPB) from the start to {charlib.ENERGY_SPANS} x")
+    w("   the larger of the edge's delay and transition past the end of the input ramp (internal")
+    w("   nodes settle too), less leakage; the rising edge also less C_load * VPWR * dV")
     w("   (switching energy, which STA adds as 1/2 C V^2 per edge).")
     w("   Pin capacitance: input charge over the same window / VPWR, mean over the table.")
-    w("   Leakage: VPWR * I(VPWR) at DC per input state; cell_leakage_power is their mean. */")
+    w("   Arcs: one unconditional timing and internal_power group per input; every entry is the")
+    w("   worst (largest) over the side-input vectors that make the output follow that input (the")
+    w("   side inputs held at their levels), each pin capacitance the largest of those vectors'.")
+    w("   Leakage: VPWR * I(VPWR) at DC per input vector; cell_leakage_power is their mean.")
+    w("   Limits: max_transition is the largest index_1 value; an output's max_capacitance is")
+    w(f"   {num(MAX_CAP_MARGIN * 100)}% of the load (linear between index_2 points) at which its slowest transition,")
+    w("   at any input transition, reaches max_transition, rounded down to two digits. */")
     w(f"library (\"bract__{name}\") {{")
     w('  technology ("cmos");')
     w('  delay_model : "table_lookup";')
@@ -143,50 +199,52 @@ def write(corner, records, sizes, phys_pins, meas):
         r = records[cell]
         if r["index_1_ns"] != s or r["index_2_pf"] != l or r["points"] != "all":
             sys.exit(f"liberty: {cell} record does not match corner {name} index (or is partial)")
-        inp, out = r["input"], r["output"]
+        out = r["output"]
         lk = r["leakage_nw"]
-        states = sorted(lk)
         w(f"    cell_leakage_power : {num(sum(lk.values()) / len(lk))};")
-        for st in states:
-            pin, val = st.split("=")
-            when = pin if val == "1" else f"!{pin}"
+        for st in lk:                      # the record's order: every input vector, binary
             w("    leakage_power () {")
-            w(f"      when : \"{when}\";")
+            w(f"      when : \"{st}\";")
             w(f"      value : {num(lk[st])};")
             w("    }")
         pg_pins(o, charlib.SUPPLIES)
-        rc, fc = r["rise_capacitance_pf"], r["fall_capacitance_pf"]
-        w(f"    pin (\"{inp}\") {{")
-        w('      direction : "input";')
-        w('      related_power_pin : "VPWR";')
-        w('      related_ground_pin : "VGND";')
-        w(f"      capacitance : {num((rc + fc) / 2)};")
-        w(f"      rise_capacitance : {num(rc)};")
-        w(f"      fall_capacitance : {num(fc)};")
-        w(f"      max_transition : {num(s[-1])};")
-        w("    }")
-        T = r["tables"]
+        arcs = worst_arcs(r)
+        for inp in r["inputs"]:
+            a = arcs[inp]
+            rc, fc = a["rise_capacitance_pf"], a["fall_capacitance_pf"]
+            w(f"    pin (\"{inp}\") {{")
+            w('      direction : "input";')
+            w('      related_power_pin : "VPWR";')
+            w('      related_ground_pin : "VGND";')
+            w(f"      capacitance : {num((rc + fc) / 2)};")
+            w(f"      rise_capacitance : {num(rc)};")
+            w(f"      fall_capacitance : {num(fc)};")
+            w(f"      max_transition : {num(s[-1])};")
+            w("    }")
         w(f"    pin (\"{out}\") {{")
         w('      direction : "output";')
         w(f"      function : \"{r['function']}\";")
         w('      related_power_pin : "VPWR";')
         w('      related_ground_pin : "VGND";')
-        w(f"      max_capacitance : {num(l[-1])};")
+        w(f"      max_capacitance : {num(max_capacitance(arcs, l, s[-1]))};")
         # the table range (a fixed index value, so it compares exactly); every
         # corner's slew index reaches past the transitions the cell drives
         w(f"      max_transition : {num(s[-1])};")
-        w("      timing () {")
-        w(f"        related_pin : \"{inp}\";")
-        w(f"        timing_sense : \"{r['sense']}\";")
-        w('        timing_type : "combinational";')
-        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            table(o, "        ", k, tmpl, s, l, T[k])
-        w("      }")
-        w("      internal_power () {")
-        w(f"        related_pin : \"{inp}\";")
-        for k in ("rise_power", "fall_power"):
-            table(o, "        ", k, ptmpl, s, l, T[k])
-        w("      }")
+        for inp in r["inputs"]:
+            a = arcs[inp]
+            w("      timing () {")
+            w(f"        related_pin : \"{inp}\";")
+            w(f"        timing_sense : \"{a['sense']}\";")
+            w('        timing_type : "combinational";')
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                table(o, "        ", k, tmpl, s, l, a["tables"][k])
+            w("      }")
+        for inp in r["inputs"]:
+            w("      internal_power () {")
+            w(f"        related_pin : \"{inp}\";")
+            for k in ("rise_power", "fall_power"):
+                table(o, "        ", k, ptmpl, s, l, arcs[inp]["tables"][k])
+            w("      }")
         w("    }")
         w("  }")
     w("}")
@@ -197,7 +255,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", required=True)
     ap.add_argument("--char", required=True, help="folder with <CELL>.json records")
-    ap.add_argument("--cells", nargs="+", default=sorted(charlib.LOGIC))
+    ap.add_argument("--cells", nargs="+", required=True)
     ap.add_argument("--lef", required=True)
     ap.add_argument("--phys", nargs="*", default=[])
     ap.add_argument("--schem", default=str(charlib.ROOT / "cells"))

@@ -1,21 +1,22 @@
 #!/usr/bin/env python3
-"""OpenSTA reads every Liberty cleanly and times a path through INV_X1 with it.
+"""OpenSTA reads every Liberty cleanly and times every arc of every logic cell with it.
 
-    sta_check.py LIB... [--netlist tests/cases/char/inv1.v] [--work DIR] [--expect-from REF.lib]
+    sta_check.py LIB... [--work DIR] [--expect-from REF.lib]
     sta_check.py --gate-cases tests/cases/char/sta_gate_cases.txt
 
 For each Liberty file, one `sta` run:
-  - read_liberty, then the one-inverter netlist (module inv1: a -> INV_X1 -> y);
-    any output line with "Warning" or "Error" fails the file, and so does a
-    missing STA_CELLS marker or a cell count that differs from the file's;
+  - read_liberty, then a netlist written here with one instance of every logic
+    cell of the file, each pin on a port of its own; any output line with
+    "Warning" or "Error" fails the file, and so does a missing STA_CELLS marker
+    or a cell count that differs from the file's;
   - set_input_transition = index_1[I], set_load = index_2[J] (an exact table
-    point), report_checks to y rising and falling: the path must go through
-    u1 (INV_X1), and its delay and output slew must equal the Liberty's
-    cell_rise / rise_transition and cell_fall / fall_transition at [I][J]
+    point), report_checks from each input to the output, rising and falling:
+    the path must go through the cell, and its delay and output slew must equal
+    that arc's cell_rise / rise_transition and cell_fall / fall_transition at [I][J]
     (to 1e-5 relative or 1e-6 ns: OpenSTA keeps single-precision tables;
     the report is read at 8 digits, finer than the floor);
-  - report_power with the input toggling (activity 0.5 per clock period of
-    1000 x the input transition):
+  - report_power of the INV_X1 instance with its input toggling (activity 0.5
+    per clock period of 1000 x the input transition):
     OpenSTA's internal power must be mean(rise_power, fall_power)[I][J] x
     toggle rate (so it reads the tables as energy in pF*V^2 = pJ), switching
     1/2 C V^2 x rate, leakage = cell_leakage_power (to 1e-4 relative).
@@ -39,6 +40,7 @@ import gates  # noqa: E402
 import libparse  # noqa: E402
 
 POINT = (3, 3)
+POWER_CELL = "INV_X1"   # the instance whose report_power is read back
 ROOT = HERE.parent
 
 
@@ -70,34 +72,75 @@ def gate_cases(path):
     return gates.run_cases(path, "STA_GATE_CASES", 3, judge, gates.each_side(("rel", "abs"), TOL))
 
 
-def check(lib_path, netlist, work, ref_path=None):
+def logic_cells(lib):
+    """[(cell, inputs, output)] of every cell of a Liberty with an output pin."""
+    out = []
+    for c in lib.groups("cell"):
+        pins = c.groups("pin")
+        outs = [p.args[0] for p in pins if p.value("direction") == "output"]
+        if outs:
+            out.append((c.args[0], [p.args[0] for p in pins if p.value("direction") == "input"], outs[0]))
+    return out
+
+
+def netlist(cells):
+    """One instance of every logic cell, each input and its output on ports of their
+    own (<cell>_<pin>): a path per arc, and the power of one instance on its own."""
+    ports = [f"{c}_{p}" for c, ins, out in cells for p in ins + [out]]
+    lines = ["// Written by char/sta_check.py: one instance per logic cell, every pin a port.",
+             f"module all_cells ({', '.join(ports)});"]
+    for c, ins, out in cells:
+        lines.append(f"  input {', '.join(f'{c}_{p}' for p in ins)};")
+        lines.append(f"  output {c}_{out};")
+    for c, ins, out in cells:
+        conns = ", ".join(f".{p}({c}_{p})" for p in ins + [out])
+        lines.append(f"  {c} u_{c} ({conns});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def check(lib_path, work, ref_path=None):
     """OpenSTA reads lib_path; the expected numbers come from ref_path (default: the same)."""
     faults = []
     lib = libparse.load(ref_path or lib_path)
-    cells = [c.args[0] for c in lib.groups("cell")]
-    inv = lib.group("cell", "INV_X1")
-    t = inv.group("pin", "Y").group("timing")
-    tabs = {k: libparse.table(t.group(k)) for k in
-            ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    ncells = len(lib.groups("cell"))
+    logic = logic_cells(lib)
+    if not any(c == POWER_CELL for c, _, _ in logic):
+        return [f"no {POWER_CELL} in the Liberty (the power read-back's cell)"]
     i, j = POINT
-    slew, load = tabs["cell_rise"][0][i], tabs["cell_rise"][1][j]
+    idx = libparse.table(lib.group("cell", POWER_CELL).group("pin", "Y").group("timing").group("cell_rise"))
+    slew, load = idx[0][i], idx[1][j]
     period = 1000 * slew   # long against the edges, so OpenSTA counts every toggle fully
+    v = work / (Path(lib_path).stem + ".v")
+    v.write_text(netlist(logic))
+    paths = []
+    for c, ins, out in logic:
+        for p in ins:
+            # The output pin's slew is the worst over the arcs that reach it: time this arc
+            # with the cell's other arcs disabled, so the slew is this arc's own.
+            for q in ins:
+                if q != p:
+                    paths.append(f"set_disable_timing -from {q} -to {out} [get_cells u_{c}]")
+            for edge in ("rise", "fall"):
+                paths.append(f'puts "STA_PATH {c} {p} {edge}"')
+                paths.append(f"report_checks -unconstrained -from [get_ports {c}_{p}] "
+                             f"-{edge}_to [get_ports {c}_{out}] -digits 8 -fields {{slew cap}}")
+            for q in ins:
+                if q != p:
+                    paths.append(f"unset_disable_timing -from {q} -to {out} [get_cells u_{c}]")
     tcl = work / (Path(lib_path).stem + ".tcl")
     tcl.write_text(f"""read_liberty {lib_path}
 puts "STA_CELLS [llength [get_lib_cells */*]]"
-read_verilog {netlist}
-link_design inv1
-set_input_transition {slew!r} [get_ports a]
-set_load {load!r} [get_ports y]
-puts "STA_PATH rise"
-report_checks -unconstrained -rise_to [get_ports y] -digits 8 -fields {{slew cap}}
-puts "STA_PATH fall"
-report_checks -unconstrained -fall_to [get_ports y] -digits 8 -fields {{slew cap}}
+read_verilog {v}
+link_design all_cells
+set_input_transition {slew!r} [all_inputs]
+set_load {load!r} [all_outputs]
+{chr(10).join(paths)}
 create_clock -name clk -period {period!r}
-set_input_delay 0 -clock clk [get_ports a]
+set_input_delay 0 -clock clk [all_inputs]
 set_power_activity -input -activity 0.5
 puts "STA_POWER"
-report_power -digits 7
+report_power -instances [get_cells u_{POWER_CELL}] -digits 7
 puts "STA_DONE"
 """)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
@@ -110,34 +153,41 @@ puts "STA_DONE"
     m = re.search(r"^STA_CELLS (\d+)", out, re.M)
     if not m:
         faults.append("no STA_CELLS marker: the Liberty was not read")
-    elif int(m.group(1)) != len(cells):
-        faults.append(f"sta sees {m.group(1)} cells, the file has {len(cells)}")
+    elif int(m.group(1)) != ncells:
+        faults.append(f"sta sees {m.group(1)} cells, the file has {ncells}")
     if "STA_DONE" not in out:
         faults.append("sta did not finish the script")
-    for edge in ("rise", "fall"):
-        sec = re.search(rf"STA_PATH {edge}\n(.*?)(?=STA_PATH|STA_DONE|\Z)", out, re.S)
-        lines = sec.group(1).splitlines() if sec else []
-        row = [ln for ln in lines if "u1/Y (INV_X1)" in ln]
-        if not row:
-            faults.append(f"{edge}: no path through u1/Y (INV_X1) in the report")
-            continue
-        nums = [float(x) for x in re.findall(r"-?\d+\.\d+", row[0].split("u1/Y")[0])]
-        # columns: cap, slew, delay, time
-        if len(nums) < 4:
-            faults.append(f"{edge}: cannot read the INV_X1 row: {row[0].strip()}")
-            continue
-        cap, sl, de = nums[0], nums[1], nums[2]
-        want_d = tabs[f"cell_{edge}"][2][i][j]
-        want_s = tabs[f"{edge}_transition"][2][i][j]
-        for what, kind, got, want in ((f"cell_{edge}[{i}][{j}] delay", "time", de, want_d),
-                                      (f"{edge}_transition[{i}][{j}] slew", "time", sl, want_s),
-                                      ("load", "cap", cap, load)):
-            ok, why = gate(kind, got, want)
-            print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} y {edge}: INV_X1 {what} {got} "
-                  f"vs Liberty {want} (at {slew} ns, {load} pF): {why}")
-            if not ok:
-                faults.append(f"{edge}: sta {what} {got} vs Liberty {want}: {why}")
-    # power: OpenSTA's reading of the energy and leakage tables
+    for c, ins, y in logic:
+        timing = {t.value("related_pin"): t for t in lib.group("cell", c).group("pin", y).groups("timing")}
+        for p in ins:
+            tabs = {k: libparse.table(timing[p].group(k)) for k in
+                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            for edge in ("rise", "fall"):
+                arc = f"{c}/{p} {edge}"
+                sec = re.search(rf"STA_PATH {c} {p} {edge}\n(.*?)(?=STA_PATH|STA_POWER|STA_DONE|\Z)", out, re.S)
+                lines = sec.group(1).splitlines() if sec else []
+                row = [ln for ln in lines if f"u_{c}/{y} ({c})" in ln]
+                if not row:
+                    faults.append(f"{arc}: no path through u_{c}/{y} ({c}) in the report")
+                    continue
+                nums = [float(x) for x in re.findall(r"-?\d+\.\d+", row[0].split(f"u_{c}/{y}")[0])]
+                # columns: cap, slew, delay, time
+                if len(nums) < 4:
+                    faults.append(f"{arc}: cannot read the {c} row: {row[0].strip()}")
+                    continue
+                cap, sl, de = nums[0], nums[1], nums[2]
+                want_d = tabs[f"cell_{edge}"][2][i][j]
+                want_s = tabs[f"{edge}_transition"][2][i][j]
+                for what, kind, got, want in ((f"cell_{edge}[{i}][{j}] delay", "time", de, want_d),
+                                              (f"{edge}_transition[{i}][{j}] slew", "time", sl, want_s),
+                                              ("load", "cap", cap, load)):
+                    ok, why = gate(kind, got, want)
+                    print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} {arc}: {what} {got} "
+                          f"vs Liberty {want} (at {slew} ns, {load} pF): {why}")
+                    if not ok:
+                        faults.append(f"{arc}: sta {what} {got} vs Liberty {want}: {why}")
+    # power: OpenSTA's reading of the energy and leakage tables of one inverter
+    inv = lib.group("cell", POWER_CELL)
     ip = inv.group("pin", "Y").group("internal_power")
     er = libparse.table(ip.group("rise_power"))[2][i][j]
     ef = libparse.table(ip.group("fall_power"))[2][i][j]
@@ -146,15 +196,15 @@ puts "STA_DONE"
     want = {"internal": (er + ef) / 2 * 1e-12 * rate,
             "switching": 0.5 * load * 1e-12 * vdd ** 2 * rate,
             "leakage": float(inv.value("cell_leakage_power")) * 1e-9}
-    m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M)
+    m = re.search(rf"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+u_{POWER_CELL}\s*$", out, re.M)
     if not m:
-        faults.append("no Total line in report_power")
+        faults.append(f"no u_{POWER_CELL} line in report_power")
     else:
         got = dict(zip(("internal", "switching", "leakage"), map(float, m.groups()[:3])))
         for k in ("internal", "switching", "leakage"):
             ok, why = gate("power", got[k], want[k])
-            print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} report_power {k}: {got[k]:.7e} W, "
-                  f"expected {want[k]:.7e} W from the Liberty: {why}")
+            print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} report_power {POWER_CELL} {k}: "
+                  f"{got[k]:.7e} W, expected {want[k]:.7e} W from the Liberty: {why}")
             if not ok:
                 faults.append(f"report_power {k} {got[k]:.7e} W vs {want[k]:.7e} W from the tables: {why}")
     return faults
@@ -163,7 +213,6 @@ puts "STA_DONE"
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("libs", nargs="*")
-    ap.add_argument("--netlist", default=str(ROOT / "tests" / "cases" / "char" / "inv1.v"))
     ap.add_argument("--work", default="build/char/sta")
     ap.add_argument("--expect-from", help="expected numbers from this Liberty (one LIB only)")
     ap.add_argument("--gate-cases", help="synthetic cases of gate() (no STA run)")
@@ -180,7 +229,7 @@ def main():
     faults = []
     for p in a.libs:
         faults += [f"{Path(p).name}: {x}"
-                   for x in check(str(Path(p).resolve()), str(Path(a.netlist).resolve()), work, ref)]
+                   for x in check(str(Path(p).resolve()), work, ref)]
     charlib.finish(faults, f"STA_CHECK {len(a.libs)} files, {len(faults)} faults", a.libs)
 
 

@@ -37,15 +37,15 @@ import sta_check  # noqa: E402  (its gate limits and table point)
 # quantity -> (gate kind, the Liberty attributes moved, the text naming it in a FAULT
 # line, in the check's own line)
 QUANT = {
-    "cell_rise": ("time", ["cell_rise"], "rise: sta cell_rise[", "INV_X1 cell_rise["),
-    "cell_fall": ("time", ["cell_fall"], "fall: sta cell_fall[", "INV_X1 cell_fall["),
-    "rise_transition": ("time", ["rise_transition"], "rise: sta rise_transition[",
-                        "INV_X1 rise_transition["),
-    "fall_transition": ("time", ["fall_transition"], "fall: sta fall_transition[",
-                        "INV_X1 fall_transition["),
+    "cell_rise": ("time", ["cell_rise"], "INV_X1/A rise: sta cell_rise[", "INV_X1/A rise: cell_rise["),
+    "cell_fall": ("time", ["cell_fall"], "INV_X1/A fall: sta cell_fall[", "INV_X1/A fall: cell_fall["),
+    "rise_transition": ("time", ["rise_transition"], "INV_X1/A rise: sta rise_transition[",
+                        "INV_X1/A rise: rise_transition["),
+    "fall_transition": ("time", ["fall_transition"], "INV_X1/A fall: sta fall_transition[",
+                        "INV_X1/A fall: fall_transition["),
     "internal": ("power", ["rise_power", "fall_power"], "report_power internal",
-                 "report_power internal:"),
-    "leakage": ("power", ["leakage_power"], "report_power leakage", "report_power leakage:"),
+                 "report_power INV_X1 internal:"),
+    "leakage": ("power", ["leakage_power"], "report_power leakage", "report_power INV_X1 leakage:"),
 }
 
 

@@ -84,7 +84,7 @@ def main():
         out = r.stdout + r.stderr
         lines = out.strip().splitlines() or ["(no output)"]
         if param in ("hi", "lo"):
-            a_ = "A=0" if param == "hi" else "A=1"
+            a_ = "!A" if param == "hi" else "A"   # the input vector, as a Liberty when
             if expect == "fail":
                 hits = [ln for ln in lines if f"function check failed: {a_} " in ln and f": {tag} " in ln]
                 ok = r.returncode != 0 and bool(hits) and not out_json.exists()

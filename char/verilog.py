@@ -2,31 +2,45 @@
 """Write the Verilog models (lib/bract.v) with specify delays read from Liberty.
 
     verilog.py --lib build/lib/bract__tt_025C_1v80.lib \
-        --phys TAP FILL1 FILL2 FILL4 --out build/lib/bract.v
+        [--phys TAP FILL1 FILL2 FILL4] --out build/lib/bract.v
 
-Logic cells: a gate primitive for the function and a specify path
-(IN => OUT) = (rise, fall) whose delays are the Liberty's cell_rise and
-cell_fall at the table entry POINT = (index_1 position, index_2 position),
-stated with its slew and load in the file.  Physical cells: empty modules.
-Supply pins appear only with `define USE_POWER_PINS (as the kit's models).
-The check (check_verilog.py) parses the specify values back and compares
-them with the Liberty.
+Logic cells (every cell of the Liberty declared `*@ function OUT = EXPR` in
+cells/<CELL>.spice, read by scripts/cells.py): ports in the schematic's order,
+the output as a continuous assign of the declared function written with
+Verilog operators and fully parenthesised (cells.Cell.verilog_function():
+Liberty binds ! over ^ over & over |, Verilog & over ^ over |, so the text of a
+Liberty function is not a Verilog expression of the same function), and one
+specify path (IN => OUT) = (rise, fall) per input (one arc per input), whose
+delays are the Liberty's cell_rise and cell_fall of the timing group with
+related_pin IN at the table entry POINT = (index_1 position, index_2 position),
+the same entry for every arc, stated with its slew and load above each path.
+The Liberty must agree with the declaration (pins; function on every input
+vector; one unconditional combinational timing group per input), or nothing
+is written. Physical cells (declared `*@ physical`, or named by --phys): empty
+modules. Supply pins appear only with `define USE_POWER_PINS (as the kit's
+models). The check (check_verilog.py) parses the specify values back, compares
+them with the Liberty and simulates function and delays with Icarus.
 """
 import argparse
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import charlib  # noqa: E402
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "scripts"))
+import cells  # noqa: E402
 import libparse  # noqa: E402
 from charlib import num  # noqa: E402
 
 POINT = (3, 2)   # index_1[3], index_2[2]: a mid-table slew, a fan-out-of-one-ish load
-PRIM = {"!A": ("not", ["A"])}
+
+
+class LibError(ValueError):
+    pass
 
 
 def arcs(lib, cell):
-    """[(in, out, sense, cell_rise table, cell_fall table)] of a Liberty cell."""
+    """[(in, out, sense, cell_rise table, cell_fall table)] of a Liberty cell, in file order."""
     c = lib.group("cell", cell)
     out = []
     for pin in c.groups("pin"):
@@ -37,34 +51,88 @@ def arcs(lib, cell):
 
 
 def specify_values(lib, cell, point=POINT):
-    """{(in, out): (rise, fall, slew, load)} at the stated table entry."""
+    """{(in, out): (rise, fall, slew, load)} at the stated table entry; an arc named twice
+    is an error (the model has one path per arc)."""
     i, j = point
     res = {}
     for a, y, sense, cr, cf in arcs(lib, cell):
+        if (a, y) in res:
+            raise LibError(f"{cell}: two timing groups {a} -> {y}")
         res[(a, y)] = (cr[2][i][j], cf[2][i][j], cr[0][i], cr[1][j])
     return res
 
 
-def write(lib, libpath, phys, corner):
+def agree(lib, decl):
+    """Faults of the Liberty cell against its declaration (pins, directions, function on
+    every vector, one unconditional combinational arc per input)."""
+    cg = lib.group("cell", decl.name)
+    bad = []
+    pins = {p.args[0]: p for p in cg.groups("pin")}
+    if set(pins) != set(decl.inputs + [decl.output]):
+        return [f"{decl.name}: Liberty pins {sorted(pins)} vs declared "
+                f"{decl.inputs + [decl.output]} ({decl.path.name})"]
+    for p in decl.inputs:
+        if pins[p].value("direction") != "input":
+            bad.append(f"{decl.name}: Liberty pin {p} is not an input")
+    yp = pins[decl.output]
+    if yp.value("direction") != "output":
+        bad.append(f"{decl.name}: Liberty pin {decl.output} is not an output")
+    fn = yp.value("function")
+    if fn is None:
+        return bad + [f"{decl.name}: Liberty pin {decl.output} has no function"]
+    tree = cells.parse_function(fn)
+    for v in decl.vectors():
+        if cells.evaluate(tree, v) != decl.value(v):
+            bad.append(f"{decl.name}: Liberty function {fn!r} gives {cells.evaluate(tree, v)} at "
+                       f"{cells.when(v)}, the declared {decl.function!r} {decl.value(v)}")
+    seen = {}
+    for pin in cg.groups("pin"):
+        for t in pin.groups("timing"):
+            a = t.value("related_pin")
+            if pin.args[0] != decl.output:
+                bad.append(f"{decl.name}: timing group on {pin.args[0]}, not the output")
+            if t.attr("when") is not None or (t.value("timing_type") or "combinational") != "combinational":
+                bad.append(f"{decl.name}: arc {a} -> {pin.args[0]} is not one unconditional "
+                           f"combinational timing group")
+            seen[a] = seen.get(a, 0) + 1
+    for p in decl.inputs:
+        if seen.get(p, 0) != 1:
+            bad.append(f"{decl.name}: {seen.get(p, 0)} timing groups with related_pin {p} (want 1)")
+    return bad
+
+
+def supply_ports(cg):
+    pg = [p.args[0] for p in cg.groups("pg_pin")]
+    return [p for p in cells.SUPPLIES if p in pg]
+
+
+def write(lib, libpath, phys, corner, folder=cells.CELLS):
     o = []
     w = o.append
     tu = lib.value("time_unit")
     if tu != "1ns":
-        sys.exit(f"verilog: time_unit {tu}, expected 1ns")
+        raise LibError(f"time_unit {tu}, expected 1ns")
+    decls = {c.name: c for c in cells.declared(folder)}
     i, j = POINT
     w(f"// Bract cell models. Written by char/verilog.py from {Path(libpath).name}; make verilog.")
-    w(f"// specify delays: the Liberty's cell_rise / cell_fall at index_1[{i}], index_2[{j}]")
-    w(f"// (0-based: the input transition and output load given at each path), corner {corner}.")
+    w("// Function: the cell's declaration (cells/<CELL>.spice `*@ function`) as a continuous")
+    w("// assign, fully parenthesised (Liberty binds ! ^ & |, Verilog & ^ |).")
+    w(f"// specify: one path per arc (every input -> the output); its delays are the Liberty's")
+    w(f"// cell_rise / cell_fall of the timing group with that related_pin, at index_1[{i}],")
+    w(f"// index_2[{j}] (0-based, the same entry for every arc: the input transition and output")
+    w(f"// load given at each path), corner {corner}.")
     w("// Supply pins exist only with `define USE_POWER_PINS; the logic does not use them.")
     w("`timescale 1ns / 1ps")
     w("")
-    cells = sorted([c.args[0] for c in lib.groups("cell")])
-    for cell in cells:
+    names = sorted(c.args[0] for c in lib.groups("cell"))
+    faults = []
+    for cell in names:
         cg = lib.group("cell", cell)
-        pins = [p.args[0] for p in cg.groups("pin")]
-        pg = [p.args[0] for p in cg.groups("pg_pin")]
-        order = [p for p in charlib.SUPPLIES if p in pg]
-        if cell in phys:
+        order = supply_ports(cg)
+        d = decls.get(cell)
+        if cell in phys or (d is not None and d.physical):
+            if cg.groups("pin"):
+                faults.append(f"{cell}: a physical cell with signal pins in the Liberty")
             w("`celldefine")
             w(f"module {cell} (")
             w("`ifdef USE_POWER_PINS")
@@ -75,10 +143,16 @@ def write(lib, libpath, phys, corner):
             w("`endcelldefine")
             w("")
             continue
-        info = charlib.LOGIC[cell]
-        prim, ins = PRIM[info["function"]]
-        outp = info["output"]
-        sig = info["inputs"] + [outp]
+        if d is None:
+            faults.append(f"{cell}: in the Liberty, not declared in {folder}")
+            continue
+        bad = agree(lib, d)
+        if bad:
+            faults += bad
+            continue
+        outp = d.output
+        sig = d.inputs + [outp]
+        vals = specify_values(lib, cell)
         w("`celldefine")
         w(f"module {cell} (")
         w("  " + ", ".join(f"{'output' if p == outp else 'input'} {p}" for p in sig))
@@ -86,17 +160,18 @@ def write(lib, libpath, phys, corner):
         w("  , " + ", ".join(f"inout {p}" for p in order))
         w("`endif")
         w(");")
-        w(f"  {prim} g0 ({outp}, {', '.join(ins)});")
+        w(f"  assign {outp} = {d.verilog_function()};")
         w("  specify")
-        for (a, y), (r, f, s, l) in sorted(specify_values(lib, cell).items()):
-            w(f"    // {a} -> {y}: input transition {num(s)} ns, load {num(l)} pF")
-            w(f"    ({a} => {y}) = ({num(r)}, {num(f)});")
+        for a in d.inputs:
+            r, f, s, ld = vals[(a, outp)]
+            w(f"    // {a} -> {outp}: input transition {num(s)} ns, load {num(ld)} pF")
+            w(f"    ({a} => {outp}) = ({num(r)}, {num(f)});")
         w("  endspecify")
         w("endmodule")
         w("`endcelldefine")
         w("")
-        if set(pins) != set(sig):
-            sys.exit(f"verilog: {cell} Liberty pins {pins} vs model {sig}")
+    if faults:
+        raise LibError("; ".join(faults))
     return "\n".join(o)
 
 
@@ -104,11 +179,15 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--lib", required=True)
     ap.add_argument("--phys", nargs="*", default=[])
+    ap.add_argument("--cells-dir", default=str(cells.CELLS), help="the declarations (cells/)")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     lib = libparse.load(a.lib)
     corner = lib.value("default_operating_conditions")
-    text = write(lib, a.lib, set(a.phys), corner)
+    try:
+        text = write(lib, a.lib, set(a.phys), corner, Path(a.cells_dir))
+    except (LibError, cells.DeclError) as e:
+        sys.exit(f"verilog: {a.lib}: {e}")
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text(text)
     print(f"verilog: {a.out} from {a.lib}")

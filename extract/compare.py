@@ -1,37 +1,87 @@
 #!/usr/bin/env python3
-"""Extracted INV_X1 next to the kit's sky130_fd_sc_hs__inv_1 on one bench.
+"""Our extracted logic cells next to their nearest sky130_fd_sc_hs cells, on one bench.
 
-    compare.py [--corner tt_025C_1v80] [--ours build/pex/INV_X1.spice]
-               [--kit build/pex/kit/sky130_fd_sc_hs__inv_1.spice]
+    compare.py [--corner tt_025C_1v80] [--cells INV_X1 ... | --cells all]
+               [--ours NETLIST] [--kit NETLIST]
+    compare.py --pairs                 CELL:HS_CELL of every logic cell (for extract.mk)
+    compare.py --kit-ports HS_CELL     the pins of an hs cell, as its counterpart declares them
     compare.py --gate-cases tests/cases/bench/compare_settled_cases.txt
 
-One ngspice process per corner (models loaded once) holds both cells, each
-with its own supply, the same input ramp and the same load
-(extract/compare.toml). Prints, per cell, rise/fall delay, transition and
-energy, and `COMPARE <corner> <cell> tpd_s=.. e_s=..`. A guard stops the bench
-(`FAIL compare ...: output not settled`) when an output is not within
-[settle] rail_frac of VDD of a rail before an edge or at the end (settled_gate();
---gate-cases feeds it synthetic levels).
+The logic cells and their functions come from scripts/cells.py, the nearest hs cell of each
+from the cell's declaration (`*@ kit`, scripts/cells.py). Our netlists are build/pex/<CELL>.spice, the kit's
+build/pex/kit/<HS_CELL>.spice, both extracted from layout (R+C); --ours / --kit replace them
+when one cell is benched (--cells defaults to INV_X1).
+
+One ngspice process per corner (models loaded once) holds every instance, each with its own
+supply (VPWR and VPB), so the same deck measures ours and the kit's; the two corners run side
+by side (measure_corners), one thread each.
+  - one instance per arc: an input (the same linear ramp for all, up then down) to the output,
+    the other inputs held at a side vector under which the output follows it (every side
+    vector of every input); a capacitive load. Delay: input 50 % to output 50 %, for the
+    rising and the falling output edge. Energy per output transition: energy drawn from the
+    supply over the edge less static leakage.
+  - after the transient, every input state is held on those instances (`alter` of their
+    input sources, `op`): leakage = VDD x the supply current; solved again at a lower gmin
+    to show that gmin does not move it.
+Slew, load, the time frame, options (a low gmin, the integration method) and the settle limit:
+extract/compare.toml. The measured values are kept (WORK/compare_<corner>.json, WORK =
+build/compare or $COMPARE_WORK) and reused while the deck and its netlists are unchanged.
+Prints per instance what the guard judged and, per cell,
+`COMPARE <corner> <cell> tpd_mean_s=.. tpd_worst_s=.. worst_arc=.. e_j=.. leak_w=..`.
+A guard stops the bench (`FAIL compare ...: output not settled`) when an output is not
+within [settle] rail_frac of VDD of a rail before an edge, at the end, or in a held state
+(settled_gate(); --gate-cases feeds it synthetic levels).
 """
 import argparse
+import concurrent.futures
+import hashlib
+import json
+import os
 import sys
+import time
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
+import cells  # noqa: E402
 import gates  # noqa: E402
 import spicekit  # noqa: E402
 
 ROOT = bractkit.ROOT
 HERE = Path(__file__).resolve().parent
-OURS = ("INV_X1", ROOT / "build" / "pex" / "INV_X1.spice")
-KIT = ("sky130_fd_sc_hs__inv_1", ROOT / "build" / "pex" / "kit" / "sky130_fd_sc_hs__inv_1.spice")
+PEX = ROOT / "build" / "pex"
+# the bench's folder (decks, ngspice output, the kept values); $COMPARE_WORK moves it
+WORK = Path(os.environ.get("COMPARE_WORK", ROOT / "build" / "compare"))
+CORNERS = ("tt_025C_1v80", "tt_025C_0v30")
 
 
 def conf():
     with open(HERE / "compare.toml", "rb") as f:
         return tomllib.load(f)
+
+
+def hs_of(name):
+    """The nearest hs cell of a logic cell (its declaration, `*@ kit`)."""
+    return cells.by_name(name).kit
+
+
+def logic_cells():
+    return [c.name for c in cells.declared() if c.logic]
+
+
+def pairs(names=None):
+    """[(our cell, its hs cell)] of the named logic cells (default every one), in the
+    order of the cell declarations."""
+    return [(n, hs_of(n)) for n in (names or logic_cells())]
+
+
+def kit_ports(hs):
+    """An hs cell's pins: those of our cell that it is the nearest to (same names)."""
+    for cell, h in pairs():
+        if h == hs:
+            return cells.by_name(cell).ports
+    sys.exit(f"FAIL compare: {hs} is the nearest hs cell of no logic cell")
 
 
 def settled_gate(v, vdd, frac):
@@ -53,88 +103,257 @@ def gate_cases(path):
     return gates.run_cases(path, "COMPARE_GATE_CASES", 2, judge, gates.each_side(("low", "high")))
 
 
-def bench(cname, cells, work):
+def label(vector):
+    """A side vector or a state as text: "A1=1 A2=0" ("" for none)."""
+    return " ".join(f"{p}={v}" for p, v in vector.items())
+
+
+def arcs(cell):
+    """[(input, side vector)] of a cell: every input, every sensitizing side vector."""
+    return [(p, s) for p in cell.inputs for s in cell.side_vectors(p)]
+
+
+def deck(cname, units):
+    """The bench deck of a corner for units [(decl, name, netlist)] (decl: the cells.py
+    declaration whose function and pins the netlist has). Returns (deck text, the wanted
+    measurements, the plan: per unit its arc instances and where each input state is held,
+    and the time frame).
+
+    Every input of an instance has its own source: the arc's input rides on the shared ramp
+    (a 0 V source in series), the side inputs are held. After the transient, the input
+    states are set with `alter` on those sources, a few instances of a unit at a time, and
+    each held state is solved with `op` (no extra instances in the transient)."""
     full_conf = conf()
     cc = full_conf["corner"][cname]
-    frac = full_conf["settle"]["rail_frac"]
+    opts, fr = full_conf["options"], full_conf["frame"]
     process, temp, vdd = spicekit.corner(cname)
     slew, load = cc["slew_s"], cc["load_f"]
     full = slew / 0.6                      # 0-100 % of a linear ramp with 20-80 % = slew
-    # time frame from a first-order estimate: 40 ramps, at least
-    w = 40 * full
+    # time frame from a first-order estimate: a number of ramps per edge
+    w = fr["ramps"] * full
     e0, e1 = w / 4, w / 4 + w
     tstop = e1 + w
-    lines = [spicekit.header(f"compare {cname}", process, temp).rstrip()]
-    lines.append(f"VIN a 0 PWL(0 0 {e0:.6g} 0 {e0 + full:.6g} {vdd:g} "
-                 f"{e1:.6g} {vdd:g} {e1 + full:.6g} 0)")
-    want = []
-    for i, (cell, net) in enumerate(cells):
-        pins = spicekit.subckt_ports(net, cell)
-        node = {"A": "a", "Y": f"y{i}", "VPWR": f"vd{i}", "VPB": f"vd{i}",
-                "VGND": "0", "VNB": "0"}
-        lines += [f".include {Path(net).resolve()}", f"VDD{i} vd{i} 0 {vdd:g}",
-                  f"X{i} {' '.join(node[p] for p in pins)} {cell}", f"CL{i} y{i} 0 {load:g}"]
+    lines = [spicekit.header(f"compare {cname}", process, temp).rstrip(),
+             f".option gmin={opts['gmin']:g} method={opts['method']}",
+             f"VIN in 0 PWL(0 0 {e0:.6g} 0 {e0 + full:.6g} {vdd:g} "
+             f"{e1:.6g} {vdd:g} {e1 + full:.6g} 0)"]
+    for net in dict.fromkeys(str(Path(n).resolve()) for _, _, n in units):
+        lines.append(f".include {net}")
+    plan, meas, ops = [], [], []
+    k = 0
+    for decl, name, net in units:
+        pins = spicekit.subckt_ports(net, name)
+        want = sorted(decl.ports)
+        if sorted(pins) != want:
+            sys.exit(f"FAIL compare: {net}: .subckt {name} has pins {pins}, "
+                     f"{decl.name} has {decl.ports}")
+        u = dict(decl=decl, name=name, arcs=[], states=[])
+        for pin, side in arcs(decl):
+            i = k
+            k += 1
+            node = {"VPWR": f"vd{i}", "VPB": f"vd{i}", "VGND": "0", "VNB": "0",
+                    decl.output: f"y{i}", **{p: f"a{i}_{p}" for p in decl.inputs}}
+            lines.append(f"VDD{i} vd{i} 0 {vdd:g}")
+            for p in decl.inputs:
+                ref, dc = ("in", 0) if p == pin else ("0", side[p] * vdd)
+                lines.append(f"VA{i}_{p} a{i}_{p} {ref} DC {dc:g}")
+            lines += [f"X{i} {' '.join(node[p] for p in pins)} {name}", f"CL{i} y{i} 0 {load:g}"]
+            # the output after the input's rise (edge 0) and after its fall (edge 1)
+            y_up = decl.value({**side, pin: 1})
+            out0, out1 = ("RISE", "FALL") if y_up else ("FALL", "RISE")
+            half = f"VAL={vdd / 2:g}"
+            m = [f"meas tran d0_{i} TRIG v(in) {half} RISE=1 TARG v(y{i}) {half} {out0}=1",
+                 f"meas tran d1_{i} TRIG v(in) {half} FALL=1 TARG v(y{i}) {half} {out1}=1"]
+            for j, t in enumerate((e0, e1)):
+                m.append(f"meas tran q{j}_{i} INTEG i(vdd{i}) FROM={t:.6g} TO={t + 0.97 * w:.6g}")
+            for j, t in enumerate((e0, e1, tstop)):
+                m.append(f"meas tran i{j}_{i} FIND i(vdd{i}) AT={t - w / 100:.6g}")
+                m.append(f"meas tran v{j}_{i} FIND v(y{i}) AT={t - w / 100:.6g}")
+            meas += m
+            u["arcs"].append(dict(i=i, pin=pin, side=side, up=y_up))
+        # the input states, dealt out over the unit's arc instances: round r holds state
+        # number n on instance n mod (number of arcs)
+        n_arcs = len(u["arcs"])
+        for n, state in enumerate(decl.vectors()):
+            i, r = u["arcs"][n % n_arcs]["i"], n // n_arcs
+            u["states"].append(dict(i=i, r=r, state=state))
+        plan.append(u)
+    rounds = max(s["r"] for u in plan for s in u["states"]) + 1
+    # every held state at the bench's gmin (l: supply current, o: output), then again at
+    # gmin_check (m: supply current), which shows that gmin no longer moves the leakage
+    for g, names in ((None, "lo"), (opts["gmin_check"], "m")):
+        if g is not None:
+            ops.append(f"option gmin={g:g}")
+        for r in range(rounds):
+            held = [(s["i"], s["state"]) for u in plan for s in u["states"] if s["r"] == r]
+            for i, state in held:
+                ops += [f"alter @va{i}_{p.lower()}[dc] = {v * vdd:g}" for p, v in state.items()]
+            ops.append("op")
+            for i, _ in held:
+                for c in names:
+                    ops += [f"let {c}{r}_{i} = {'v(y' if c == 'o' else 'i(vdd'}{i})",
+                            f"print {c}{r}_{i}"]
+    want = [x.split()[2] for x in meas]
+    want += [f"{c}{s['r']}_{s['i']}" for u in plan for s in u["states"] for c in "lom"]
+    step = full * fr["max_step_ramps"]
     lines += [".control", "set num_threads=1",
-              f"tran {full / 50:.6g} {tstop:.6g} 0 {full / 50:.6g}"]
-    for i in range(len(cells)):
-        m = []
-        m.append(f"meas tran tf{i} TRIG v(a) VAL={vdd / 2:g} RISE=1 TARG v(y{i}) VAL={vdd / 2:g} FALL=1")
-        m.append(f"meas tran tr{i} TRIG v(a) VAL={vdd / 2:g} FALL=1 TARG v(y{i}) VAL={vdd / 2:g} RISE=1")
-        m.append(f"meas tran sf{i} TRIG v(y{i}) VAL={0.8 * vdd:g} FALL=1 TARG v(y{i}) VAL={0.2 * vdd:g} FALL=1")
-        m.append(f"meas tran sr{i} TRIG v(y{i}) VAL={0.2 * vdd:g} RISE=1 TARG v(y{i}) VAL={0.8 * vdd:g} RISE=1")
-        for k, t in enumerate((e0, e1)):
-            m.append(f"meas tran q{k}_{i} INTEG i(vdd{i}) FROM={t:.6g} TO={t + 0.97 * w:.6g}")
-        for k, t in enumerate((e0, e1, tstop)):
-            m.append(f"meas tran i{k}_{i} FIND i(vdd{i}) AT={t - w / 100:.6g}")
-            m.append(f"meas tran v{k}_{i} FIND v(y{i}) AT={t - w / 100:.6g}")
-        lines += m
-        want += [x.split()[2] for x in m]
-    lines += [f"echo {spicekit.END}", ".endc", ".end"]
-    vals = spicekit.run("\n".join(lines) + "\n", work, f"compare_{cname}", want)
+              f"tran {step:.6g} {tstop:.6g} 0 {step:.6g}", *meas, *ops,
+              f"echo {spicekit.END}", ".endc", ".end"]
+    frame = dict(vdd=vdd, temp=temp, process=process, slew=slew, load=load, full=full,
+                 w=w, e0=e0, e1=e1, tstop=tstop)
+    return "\n".join(lines) + "\n", want, plan, frame
+
+
+def judge(cname, plan, frame, vals):
+    """Settle checks and the figures of each unit from the measured values."""
+    frac = conf()["settle"]["rail_frac"]
+    vdd, w, e0, e1, full = (frame[k] for k in ("vdd", "w", "e0", "e1", "full"))
+
+    def g(key, i):
+        return vals[f"{key}_{i}"]
+
+    def check(name, where, v, what):
+        ok, why = settled_gate(v, vdd, frac)
+        print(f"compare {cname} {name}: output {where}: {why} [{what}]")
+        if not ok:
+            sys.exit(f"FAIL compare {cname} {name}: output not settled {where} "
+                     f"({v:.4g} V; {what}): {why}")
+
+    for u in plan:
+        for a in u["arcs"]:
+            for j in range(3):
+                check(u["name"], f"before edge {j}" if j < 2 else "at the end",
+                      g(f"v{j}", a["i"]), f"arc {a['pin']} {label(a['side'])}".rstrip())
+    for u in plan:
+        for s in u["states"]:
+            check(u["name"], "in a held state", vals[f"o{s['r']}_{s['i']}"],
+                  f"state {label(s['state'])}")
     out = {}
-    for i, (cell, net) in enumerate(cells):
-        g = {k[:-len(f"{i}")].rstrip("_"): v for k, v in vals.items() if k.endswith(f"{i}")}
-        for k in range(3):
-            ok, why = settled_gate(g[f"v{k}"], vdd, frac)
-            where = f"before edge {k}" if k < 2 else "at the end"
-            print(f"compare {cname} {cell}: output {where}: {why}")
-            if not ok:
-                sys.exit(f"FAIL compare {cname} {cell}: output not settled {where} "
-                         f"({g[f'v{k}']:.4g} V): {why}")
-        t50 = {0: e0 + full / 2 + g["tf"], 1: e1 + full / 2 + g["tr"]}
-        e = []
-        for k, t in enumerate((e0, e1)):
-            leak = g[f"i{k}"] * (t50[k] - t) + g[f"i{k + 1}"] * (t + 0.97 * w - t50[k])
-            e.append(-vdd * (g[f"q{k}"] - leak))
-        out[cell] = dict(tf=g["tf"], tr=g["tr"], sf=g["sf"], sr=g["sr"],
-                         tpd=(g["tf"] + g["tr"]) / 2, e_fall=e[0], e_rise=e[1],
-                         e=(e[0] + e[1]) / 2, vdd=vdd, slew=slew, load=load, temp=temp,
-                         process=process)
+    for u in plan:
+        res_arcs = []
+        for a in u["arcs"]:
+            i = a["i"]
+            d = [g("d0", i), g("d1", i)]
+            t50 = {0: e0 + full / 2 + d[0], 1: e1 + full / 2 + d[1]}
+            e = []
+            for j, t in enumerate((e0, e1)):
+                leak = g(f"i{j}", i) * (t50[j] - t) + g(f"i{j + 1}", i) * (t + 0.97 * w - t50[j])
+                e.append(-vdd * (g(f"q{j}", i) - leak))
+            # edge 0 moves the output up when a["up"], edge 1 the other way
+            r, f = (0, 1) if a["up"] else (1, 0)
+            res_arcs.append(dict(pin=a["pin"], side=a["side"], t_rise=d[r], t_fall=d[f],
+                                 tpd=(d[0] + d[1]) / 2, e_rise=e[r], e_fall=e[f],
+                                 e=(e[0] + e[1]) / 2))
+        leaks = [dict(state=s["state"], p=-vdd * vals[f"l{s['r']}_{s['i']}"],
+                      p_check=-vdd * vals[f"m{s['r']}_{s['i']}"]) for s in u["states"]]
+        worst = max(res_arcs, key=lambda x: x["tpd"])    # the first of equals, in arc order
+        out[u["name"]] = dict(
+            cell=u["decl"].name, arcs=res_arcs, states=leaks,
+            tpd_mean=sum(x["tpd"] for x in res_arcs) / len(res_arcs),
+            tpd_worst=worst["tpd"], worst=worst,
+            e=sum(x["e"] for x in res_arcs) / len(res_arcs),
+            leak=sum(x["p"] for x in leaks) / len(leaks),
+            leak_check=sum(x["p_check"] for x in leaks) / len(leaks),
+            vdd=vdd, slew=frame["slew"], load=frame["load"], temp=frame["temp"],
+            process=frame["process"], gmin=conf()["options"]["gmin"],
+            gmin_check=conf()["options"]["gmin_check"])
     return out
 
 
-def measure(cname, ours=OURS, kit=KIT, work=ROOT / "build" / "compare"):
-    bractkit.require_kit()
-    for cell, net in (ours, kit):
-        if not Path(net).exists():
+# {corner: (seconds, cached)} of the last simulate() of each corner in this process
+RUNS = {}
+
+
+def simulate(cname, units, work):
+    """(plan, frame, values) of the corner's deck. The measured values are kept in
+    WORK/compare_<corner>.json under the sha256 of the deck and of every netlist it
+    includes, and taken from there while that key holds (the figures check and the report
+    share one run)."""
+    text, want, plan, frame = deck(cname, units)
+    h = hashlib.sha256(text.encode())
+    for line in text.splitlines():
+        if line.startswith(".include "):
+            h.update(Path(line.split(None, 1)[1]).read_bytes())
+    key = h.hexdigest()
+    cache = Path(work) / f"compare_{cname}.json"
+    old = json.loads(cache.read_text()) if cache.exists() else {}
+    if old.get("key") == key:
+        vals = old["vals"]
+        RUNS[cname] = (old["seconds"], True)
+    else:
+        cache.unlink(missing_ok=True)
+        t0 = time.monotonic()
+        vals = spicekit.run(text, work, f"compare_{cname}", want)
+        RUNS[cname] = (time.monotonic() - t0, False)
+        cache.write_text(json.dumps(dict(key=key, seconds=RUNS[cname][0], vals=vals),
+                                    indent=0, sort_keys=True) + "\n")
+    return plan, frame, vals
+
+
+def bench(cname, units, work):
+    return judge(cname, *simulate(cname, units, work))
+
+
+def units_of(names, ours=None, kit=None, pex=PEX):
+    """[(decl, name, netlist)]: each named cell's and its hs cell's, ours first (from
+    PEX/<CELL>.spice and PEX/kit/<HS_CELL>.spice unless --ours / --kit)."""
+    if (ours or kit) and len(names) != 1:
+        sys.exit("FAIL compare: --ours / --kit need exactly one cell")
+    units = []
+    for cell, hs in pairs(names):
+        decl = cells.by_name(cell)
+        units.append((decl, cell, Path(ours or Path(pex) / f"{cell}.spice")))
+        units.append((decl, hs, Path(kit or Path(pex) / "kit" / f"{hs}.spice")))
+    for _, _, net in units:
+        if not net.exists():
             sys.exit(f"FAIL compare: {net} does not exist (make pex)")
-    return bench(cname, [ours, kit], Path(work).resolve())
+    return units
+
+
+def measure(cname, names=("INV_X1",), ours=None, kit=None, work=WORK, pex=PEX):
+    """{cell or hs cell: figures} at one corner (see judge())."""
+    bractkit.require_kit()
+    return bench(cname, units_of(list(names), ours, kit, pex), Path(work).resolve())
+
+
+def measure_corners(corners=CORNERS, names=None, work=WORK, jobs=2, pex=PEX):
+    """{corner: measure(corner)} for every logic cell, the corners run side by side (one
+    ngspice process each, one thread)."""
+    bractkit.require_kit()
+    units = units_of(names or logic_cells(), pex=pex)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {c: ex.submit(simulate, c, units, Path(work).resolve()) for c in corners}
+        sims = {c: futs[c].result() for c in corners}
+    return {c: judge(c, *sims[c]) for c in corners}
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt_025C_1v80")
-    ap.add_argument("--ours", default=str(OURS[1]))
-    ap.add_argument("--kit", default=str(KIT[1]))
+    ap.add_argument("--cells", nargs="+", default=["INV_X1"], help="logic cells, or `all`")
+    ap.add_argument("--ours", help="our netlist of the one cell benched")
+    ap.add_argument("--kit", help="the kit's netlist of its hs cell")
+    ap.add_argument("--pex", default=str(PEX), help="folder of our netlists (the kit's in kit/)")
+    ap.add_argument("--work", default=str(WORK))
+    ap.add_argument("--pairs", action="store_true")
+    ap.add_argument("--kit-ports")
     ap.add_argument("--gate-cases", help="synthetic cases of the settled guard (no simulation)")
     a = ap.parse_args()
     if a.gate_cases:
         return gate_cases(a.gate_cases)
-    res = measure(a.corner, (OURS[0], a.ours), (KIT[0], a.kit))
-    for cell, r in res.items():
-        print(f"COMPARE {a.corner} {cell} tpd_s={r['tpd']:.5g} tf_s={r['tf']:.5g} "
-              f"tr_s={r['tr']:.5g} e_j={r['e']:.5g} e_rise_j={r['e_rise']:.5g} "
-              f"e_fall_j={r['e_fall']:.5g}")
+    if a.pairs:
+        print(" ".join(f"{c}:{h}" for c, h in pairs()))
+        return 0
+    if a.kit_ports:
+        print(" ".join(kit_ports(a.kit_ports)))
+        return 0
+    names = logic_cells() if a.cells == ["all"] else a.cells
+    res = measure(a.corner, names, a.ours, a.kit, a.work, a.pex)
+    for name, r in res.items():
+        w = r["worst"]
+        print(f"COMPARE {a.corner} {name} tpd_mean_s={r['tpd_mean']:.5g} "
+              f"tpd_worst_s={r['tpd_worst']:.5g} worst_arc={w['pin']}[{label(w['side']).replace(' ', ',')}] "
+              f"e_j={r['e']:.5g} leak_w={r['leak']:.5g}")
     return 0
 
 

@@ -8,7 +8,8 @@ Figures (the UNMET.md row's first column must start with the name):
   "INV_X1 width 2 sites"                      width <= 2 sites (tech/sky130_hs.toml)
   "INV_X1 delay at 1.8 V vs sky130_fd_sc_hs__inv_1"
         extracted (R+C) mean of rise and fall delay <= the kit inv_1's, both
-        extracted from layout and simulated on one bench (extract/compare.toml)
+        extracted from layout and simulated on one bench: the library bench of
+        reports/library.md (extract/compare.py, every logic cell and its hs cell)
 The width is read from build/mag/INV_X1.mag (FIXED_BBOX) and must equal
 lib/bract.lef's SIZE. Fails when a figure is unmet but not listed in
 UNMET.md, or listed but met, so the list stays true. --set replaces a
@@ -84,9 +85,11 @@ def inv_figures(over, only, site, upu):
     if "kit_width_um" not in over and F_WIDTH_KIT in names:
         m["kit_width_um"] = lef_width(widths.hs_lef(), "sky130_fd_sc_hs__inv_1")
     if F_DELAY in names and ("tpd_ours_s" not in over or "tpd_kit_s" not in over):
-        r = compare.measure("tt_025C_1v80")
-        m["tpd_ours_s"] = r["INV_X1"]["tpd"]
-        m["tpd_kit_s"] = r["sky130_fd_sc_hs__inv_1"]["tpd"]
+        # the library bench (reports/library.md): both corners side by side, so that the
+        # report reads the same run from compare.py's cache
+        r = compare.measure_corners(compare.CORNERS)["tt_025C_1v80"]
+        m["tpd_ours_s"] = r["INV_X1"]["tpd_mean"]
+        m["tpd_kit_s"] = r[compare.hs_of("INV_X1")]["tpd_mean"]
     m.update({k: v for k, v in over.items() if "." not in k})
     for k, v in m.items():
         print(f"measured {k} = {v:.6g}" + (" (set)" if k in over else ""))

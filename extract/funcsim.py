@@ -1,22 +1,33 @@
 #!/usr/bin/env python3
 """Functional simulation of the extracted cells against their Verilog model.
 
-    funcsim.py [--cells INV_X1 ...] [--pex build/pex] [--model lib/bract.v]
+    funcsim.py --cells INV_X1 NAND2_X1 ... [--pex build/pex] [--model lib/bract.v] [--jobs 2]
     funcsim.py --gate-cases tests/cases/bench/swing_cases.txt
     funcsim.py --settle-cases tests/cases/bench/settle_cases.txt
+    funcsim.py --gmin-cases tests/cases/bench/gmin_cases.txt
 
 For every corner of char/corners.toml (hold times from extract/funcsim.toml),
-one ngspice process (models loaded once) simulates every cell's extracted
-netlist (build/pex/<CELL>.spice) through all input vectors in Gray-code
-order, holding each long enough to settle, with a capacitive load on each
-output. The settled output must be a valid level under the swing rule of
-extract/funcsim.toml ([swing]) and equal the Verilog model's output for the
-same vector (evaluated with iverilog). It prints one line per vector and
-corner, the measured VOH/VOL per corner, and `FUNCSIM_FAILS n`; it exits
-non-zero when n > 0 or nothing was checked.
+one ngspice process (models loaded once; --jobs corners at a time, one thread
+each) simulates every cell's extracted netlist (build/pex/<CELL>.spice)
+through all input vectors in Gray-code order, holding each long enough to
+settle, with a capacitive load on each output, at the deck's own gmin
+(extract/funcsim.toml `gmin`; ngspice's default 1e-12 S is as large as the
+leakage it has to resolve). The settled output must be a valid level under the
+swing rule of extract/funcsim.toml ([swing]) and equal the Verilog model's
+output for the same vector (evaluated with iverilog).
+In the same process, after the transient, DC operating points with the
+input sources' DC values set to each input vector in turn (every cell on its
+own VPWR source) give each cell's leakage (the VPWR current) per input state
+at gmin and again at gmin / 1000: the gmin gate (gmin_gate(), [gmin]
+leak_change_max) requires every leakage to move by at most that fraction, so
+gmin does not bias the levels or the leakage.
+It prints one line per vector and corner, one per leakage state, the measured
+VOH/VOL per corner, and `FUNCSIM_FAILS n`; it exits non-zero when n > 0 or
+nothing was checked.
 """
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 import tomllib
 from pathlib import Path
 
@@ -60,6 +71,21 @@ def settle_gate(v, v_before, vdd, span, spec):
     return ok, (f"{t} {'settled' if ok else 'not settled'}: "
                 f"{'rose' if drift > 0 else 'fell' if drift < 0 else 'held'} {abs(drift) * 100:.4g}% "
                 f"of VDD in the last {span:.3g} s {'<=' if ok else '>'} {spec['settle_max'] * 100:g}%")
+
+
+def gmin_gate(i_gmin, i_low, spec):
+    """Leakage does not depend on gmin: the leakage at gmin moves at most
+    leak_change_max (a fraction) from the one at gmin / 1000 (gates.band on the relative
+    change). Returns (ok, why); why starts with the tag in|OUT:side (above: the leakage
+    at gmin is larger; one limit, no term). A leakage at gmin / 1000 that is not
+    positive fails (OUT:below)."""
+    lim = spec["leak_change_max"]
+    if not i_low > 0:
+        return False, f"OUT:below leakage at gmin/1000 {i_low:.6g} A is not positive"
+    d = (i_gmin - i_low) / i_low
+    ok, t, _ = gates.band(d, 0.0, lim)
+    return ok, (f"{t} leakage {i_gmin:.6g} A at gmin vs {i_low:.6g} A at gmin/1000: "
+                f"{d * 100:+.4g}%, |change| {'<=' if ok else '>'} {lim * 100:g}%")
 
 
 def level(v, vdd, spec):
@@ -110,12 +136,31 @@ def settle_cases(path):
     return gates.run_cases(path, "SETTLE_GATE_CASES", 3, judge, gates.each_side(("",)))
 
 
-def deck(cells, cname, process, temp, vdd, hold, c, work):
-    """One transient for all cells; returns (deck text, sample list)."""
-    lines = [spicekit.header(f"funcsim {cname}", process, temp).rstrip()]
+def gmin_cases(path):
+    """Feed synthetic leakage pairs to gmin_gate (gates.run_cases). Lines: name i_gmin
+    i_low expect tag (amperes). A larger and a smaller leakage at gmin each need a case a
+    hair past the limit and one inside."""
+    spec = conf()["gmin"]
+
+    def judge(ig, il):
+        ok, why = gmin_gate(float(ig), float(il), spec)
+        return ok, why, f": at gmin {float(ig):.6g} A, at gmin/1000 {float(il):.6g} A", None
+    return gates.run_cases(path, "GMIN_GATE_CASES", 2, judge, gates.each_side(("",)))
+
+
+def leak_name(ci, k, run):
+    return f"lk{run}_{ci}_{k}"
+
+
+def deck(cells, cname, process, temp, vdd, hold, c, work, gmin):
+    """One transient for all cells, then the leakage operating points at gmin and
+    gmin / 1000; returns (deck text, sample list, leak list [(cell index, vector index)])."""
+    lines = [spicekit.header(f"funcsim {cname}", process, temp).rstrip(),
+             f".option gmin={gmin:g}"]
     edge = hold * c["edge_frac"]
     lines += [f"VDD vdd 0 {vdd:g}"]
     samples = []  # (cell, k, output, meas name, settle meas name)
+    leaks = []    # (cell, k): the leakage states, each vector once
     tstop = 0.0
     for ci, (cell, net, ins, outs, vecs) in enumerate(cells):
         lines.append(f".include {net}")
@@ -129,7 +174,13 @@ def deck(cells, cname, process, temp, vdd, hold, c, work):
         missing = [p for p in ins + outs if p not in node]
         if missing:
             sys.exit(f"FAIL {cell}: model pins {missing} are not ports of {net}")
+        if "VPWR" not in pins:
+            sys.exit(f"FAIL {cell}: no VPWR port in {net}")
+        node["VPWR"] = f"p{ci}"        # its own VPWR source: the leakage is its current
+        lines.append(f"VP{ci} p{ci} 0 {vdd:g}")
         lines.append(f"X{ci} {' '.join(node[p] for p in pins)} {cell}")
+        # the leakage states: every distinct vector once (the Gray walk ends where it began)
+        leaks += [(ci, k) for k, v in enumerate(vecs) if v not in vecs[:k]]
         for p in ins:
             pts = []
             for k, v in enumerate(vecs):
@@ -137,7 +188,8 @@ def deck(cells, cname, process, temp, vdd, hold, c, work):
                 lvl = vdd * v[p]
                 prev = vdd * vecs[k - 1][p] if k else lvl
                 pts.append(f"{t0:.6g} {prev:g} {t0 + edge:.6g} {lvl:g}")
-            lines.append(f"V{ci}_{p} {node[p]} 0 PWL({' '.join(pts)})")
+            # DC: the operating points' value (altered per leakage state); PWL: the transient's
+            lines.append(f"V{ci}_{p} {node[p]} 0 DC 0 PWL({' '.join(pts)})")
         for o in outs:
             lines.append(f"CL{ci}_{o} {node[o]} 0 {c['load_ff']:g}f")
             for k in range(len(vecs)):
@@ -150,8 +202,34 @@ def deck(cells, cname, process, temp, vdd, hold, c, work):
     for ci, k, o, m, s, nd, ts, tset in samples:
         lines.append(f"meas tran {m} FIND v({nd}) AT={ts:.6g}")
         lines.append(f"meas tran {s} FIND v({nd}) AT={tset:.6g}")
+    # leakage: after the transient, DC operating points with the inputs set (alter of the
+    # sources' DC values) to each state in turn, every cell at once; the VPWR current of
+    # each cell, at gmin, then at gmin / 1000
+    for run, g in (("a", gmin), ("b", gmin / 1000)):
+        lines.append(f"option gmin={g:g}")
+        for k in sorted({k for _, k in leaks}):
+            now = [(ci, kk) for ci, kk in leaks if kk == k]
+            for ci, _ in now:
+                _, _, ins, _, vecs = cells[ci]
+                lines += [f"alter @v{ci}_{p.lower()}[dc] = {vdd * vecs[k][p]:g}" for p in ins]
+            lines.append("op")
+            for ci, _ in now:
+                lines += [f"let {leak_name(ci, k, run)} = -i(vp{ci})", f"print {leak_name(ci, k, run)}"]
     lines += [f"echo {spicekit.END}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", samples
+    return "\n".join(lines) + "\n", samples, leaks
+
+
+def run_corner(cname, cells, a, c, work):
+    """The deck of one corner, run; returns (vdd, hold, gmin, samples, leaks, values)."""
+    process, temp, vdd = spicekit.corner(cname, a.corners_toml)
+    hold = c["hold_s"][cname] * a.hold_scale
+    gmin = a.gmin if a.gmin is not None else c["gmin"]["gmin"]
+    text, samples, leaks = deck([x[:5] for x in cells], cname, process, temp, vdd, hold, c,
+                                work, gmin)
+    want = ([s[3] for s in samples] + [s[4] for s in samples]
+            + [leak_name(ci, k, r) for ci, k in leaks for r in "ab"])
+    vals = spicekit.run(text, work, f"funcsim_{cname}", want)
+    return vdd, hold, gmin, samples, leaks, vals
 
 
 def main():
@@ -162,15 +240,22 @@ def main():
     ap.add_argument("--corners", help="comma list (default: every corner of char/corners.toml)")
     ap.add_argument("--work", default=str(ROOT / "build" / "funcsim"))
     ap.add_argument("--corners-toml", default=str(spicekit.CORNERS))
+    ap.add_argument("--jobs", type=int, default=2,
+                    help="corners simulated at once (one ngspice each, one thread each)")
     ap.add_argument("--hold-scale", type=float, default=1.0,
                     help="scale the hold times (a damage case: too short to settle)")
+    ap.add_argument("--gmin", type=float,
+                    help="the deck's gmin instead of funcsim.toml's (a damage case)")
     ap.add_argument("--gate-cases")
     ap.add_argument("--settle-cases")
+    ap.add_argument("--gmin-cases")
     a = ap.parse_args()
     if a.gate_cases:
         return gate_cases(a.gate_cases)
     if a.settle_cases:
         return settle_cases(a.settle_cases)
+    if a.gmin_cases:
+        return gmin_cases(a.gmin_cases)
     bractkit.require_kit()
     c = conf()
     spec = c["swing"]
@@ -199,13 +284,12 @@ def main():
     fails = checked = 0
     corners = a.corners.split(",") if a.corners else spicekit.corner_names(a.corners_toml)
     for cname in corners:
-        process, temp, vdd = spicekit.corner(cname, a.corners_toml)
         if cname not in c["hold_s"]:
             sys.exit(f"FAIL: corner {cname} has no hold time in {CONF} [hold_s]")
-        hold = c["hold_s"][cname] * a.hold_scale
-        text, samples = deck([x[:5] for x in cells], cname, process, temp, vdd, hold, c, work)
-        vals = spicekit.run(text, work, f"funcsim_{cname}",
-                            [s[3] for s in samples] + [s[4] for s in samples])
+    # the corners at once (--jobs ngspice processes), then judged in corner order
+    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        runs = list(ex.map(lambda k: run_corner(k, cells, a, c, work), corners))
+    for cname, (vdd, hold, gmin, samples, leaks, vals) in zip(corners, runs):
         highs, lows = [], []
         for ci, k, o, m, s, nd, ts, tset in samples:
             cell, _, ins, _, vecs, want = cells[ci]
@@ -226,6 +310,21 @@ def main():
             fails += bool(why)
             print(f"{'ok  ' if not why else 'FAIL'} {cname} {cell} {'/'.join(ins)}={vec} "
                   f"{o}={v:.5g} V ({got}, model {exp}) {'; '.join(why)}")
+        worst = None
+        for ci, k in leaks:
+            cell, _, ins, _, vecs, _ = cells[ci]
+            ia, ib = vals[leak_name(ci, k, "a")], vals[leak_name(ci, k, "b")]
+            ok, why = gmin_gate(ia, ib, c["gmin"])
+            checked += 1
+            fails += not ok
+            vec = "".join(str(vecs[k][p]) for p in ins)
+            print(f"{'ok  ' if ok else 'FAIL'} {cname} {cell} {'/'.join(ins)}={vec} leakage "
+                  f"I(VPWR) at gmin {gmin:g} S: {why}")
+            ch = abs(ia - ib) / ib if ib > 0 else float("inf")
+            worst = ch if worst is None or ch > worst else worst
+        if worst is not None:
+            print(f"GMIN {cname} gmin={gmin:g} S: largest leakage change at gmin/1000 "
+                  f"{worst * 100:.4g}% (limit {c['gmin']['leak_change_max'] * 100:g}%)")
         voh = min(highs) if highs else None
         vol = max(lows) if lows else None
         ok, why = swing_gate(vdd, voh, vol, spec)

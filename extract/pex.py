@@ -12,6 +12,14 @@ marker, when the extracted ports differ from the pins, or when the
 transistor count or types differ from the schematic.
 Magic writes the capacitors in a different order on each run; the element
 lines are sorted so that the same layout gives the same file.
+
+Magic's extresist counts each coupling capacitance twice (once as the coupling,
+once moved to the substrate over the net's resistor nodes) and drops the net's
+own capacitance to the substrate; the R+C netlist's capacitors are therefore
+written again from Magic's .ext/.res.ext files (extract/extcaps.py: each net's
+substrate capacitance spread by the resistor nodes' area weights, each coupling
+once), so that every net's total equals the C-only extraction's
+(extract/capcheck.py checks it).
 """
 import argparse
 import os
@@ -23,6 +31,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
 import spicenet  # noqa: E402
+import extcaps  # noqa: E402  (extract/, beside this file)
 
 HERE = Path(__file__).resolve().parent
 MAGIC = bractkit.ROOT / "signoff" / "run_magic.sh"   # Magic in batch with the kit's rc file
@@ -116,6 +125,12 @@ def main():
             raw.unlink()
         run_magic(a.cell, src, work, mode, raw)
         text = raw.read_text()
+        if mode == "rc":
+            # extresist's double-counted coupling capacitance out: every capacitance once.
+            try:
+                text, _ = extcaps.rebuild(text, work / f"{a.cell}.ext", work / f"{a.cell}.res.ext")
+            except extcaps.CapError as e:
+                sys.exit(f"pex: FAIL {a.cell} rc: capacitors not rebuilt: {e}")
         got, devs = ports_devices(text, a.cell)
         if got is None:
             sys.exit(f"pex: FAIL {a.cell} {mode}: no .subckt {a.cell} in Magic's netlist")

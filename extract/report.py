@@ -1,122 +1,181 @@
 #!/usr/bin/env python3
-"""Write reports/inv_x1.md: INV_X1 next to sky130_fd_sc_hs__inv_1.
+"""Write reports/library.md: every logic cell next to its nearest sky130_fd_sc_hs cell.
 
-    report.py [-o reports/inv_x1.md]
+    report.py [-o reports/library.md] [--pex build/pex] [--work build/compare ($COMPARE_WORK)]
+    report.py --compare DERIVED COMMITTED
 
-Area from the layouts (build/mag/INV_X1.mag FIXED_BBOX; the kit cell's LEF
-SIZE); delay and energy per transition of both extracted (R+C) netlists on
-one bench (extract/compare.py) at tt 25 C 1.8 V and 0.3 V; the layout time
-and the solver time of `bract cell` (its stdout line
-`bract: <CELL> width_um=.. solver_ms=..`, and the wall time of the run).
+One row per logic cell (scripts/cells.py; the nearest hs cell from its declaration, `*@ kit`).
+Width from the layouts (build/mag/<CELL>.mag FIXED_BBOX, which must equal lib/bract.lef's
+SIZE; the hs cell's LEF SIZE); delay (mean over the arcs and the worst arc), energy per
+transition and leakage of both extracted (R+C) netlists on one bench (extract/compare.py) at
+tt 25 C 1.8 V and 0.3 V; then every arc. The last section holds the run times (the bench's,
+and the solver time of `bract cell` from signoff/widths.py's run); --compare checks every
+line above it.
 """
 import argparse
-import os
-import re
-import subprocess
 import sys
-import tempfile
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
 import compare  # noqa: E402
 import figures  # noqa: E402
+import lefread  # noqa: E402
+import widths  # noqa: E402
 
 ROOT = bractkit.ROOT
+OUT = ROOT / "reports" / "library.md"
+
+# The times of the last section differ run to run; every figure above it is
+# from deterministic extraction and simulation, so it must match the text.
+TIMES = "## Run times"
 
 
-def bract_cell(cell):
-    exe = ROOT / "target" / "release" / "bract"
-    if not exe.exists():
-        sys.exit(f"FAIL report: {exe} does not exist (make tool)")
-    with tempfile.TemporaryDirectory() as d:
-        t0 = time.monotonic()
-        r = subprocess.run([str(exe), "cell", str(ROOT / "cells" / f"{cell}.spice"), "-o", d],
-                           capture_output=True, text=True)
-        wall = time.monotonic() - t0
-    m = re.search(r"^bract: %s width_um=(\S+) .*?solver_ms=(\d+).*$" % cell, r.stdout, re.M)
-    if r.returncode != 0 or not m:
-        sys.exit(f"FAIL report: `bract cell` gave no `bract: {cell} width_um=.. solver_ms=..` "
-                 f"line (exit {r.returncode}): {(r.stdout + r.stderr).strip()[:300]}")
-    return float(m.group(1)), int(m.group(2)), wall, m.group(0)
+def t_fmt(s):
+    return f"{s * 1e12:.1f} ps" if s < 1e-9 else f"{s * 1e6:.3f} us"
+
+
+def e_fmt(j):
+    return f"{j * 1e15:.2f} fJ" if abs(j) >= 1e-15 else f"{j * 1e18:.1f} aJ"
+
+
+def p_fmt(w):
+    """A power with four significant digits in fW, pW or nW."""
+    for scale, unit in ((1e-9, "nW"), (1e-12, "pW"), (1e-15, "fW")):
+        if abs(w) >= scale or unit == "fW":
+            x = w / scale
+            return f"{x:.{max(0, 4 - len(str(int(abs(x)))))}f} {unit}"
+
+
+def short(hs):
+    return hs.replace("sky130_fd_sc_hs__", "")
+
+
+def pair(ours, kit, fmt):
+    return f"{fmt(ours)} / {fmt(kit)} ({ours / kit:.3f})"
+
+
+def side(vector):
+    return compare.label(vector) or "-"
+
+
+def widths_of(pairs):
+    """{cell: (our width, hs width)} in um; our width from build/mag and lib/bract.lef,
+    which must agree."""
+    t = bractkit.tech()
+    upu = t["process"]["magic_units_per_um"]
+    lef = lefread.macros(ROOT / "lib" / "bract.lef")
+    hs = lefread.macros(widths.hs_lef())
+    out = {}
+    for cell, h in pairs:
+        w = figures.mag_width(ROOT / "build" / "mag" / f"{cell}.mag", upu)
+        if cell not in lef or abs(lef[cell][1] - w) > 1e-6:
+            sys.exit(f"FAIL report: build/mag/{cell}.mag is {w} um wide, lib/bract.lef says "
+                     f"{lef[cell][1] if cell in lef else 'nothing'} (make update-lib)")
+        if h not in hs:
+            sys.exit(f"FAIL report: no MACRO {h} with a SIZE in {widths.hs_lef()}")
+        out[cell] = (w, hs[h][1])
+    return out
+
+
+def write(pairs, wid, res, site):
+    L = ["# The logic cells next to the nearest sky130_fd_sc_hs cells",
+         "",
+         "Written by `make report` (extract/report.py); do not edit. Every cell is extracted",
+         "from layout with Magic (R and C, extresist, each capacitance once; extract/pex.py):",
+         "ours from build/mag, the kit's from the sky130hs GDS (comparison only). One deck per",
+         "corner holds ours and the kit's (extract/compare.py, extract/compare.toml): linear",
+         "input ramp, capacitive load, one supply (VPWR with VPB) per instance, gmin 1e-15 S,",
+         "gear integration. An arc is an input to Y with the other inputs at one side vector",
+         "under which Y follows it; every side vector of every input is an arc. Delay: input",
+         "50 % to output 50 %, per arc the mean of the rising and the falling output edge;",
+         "mean: over every arc; worst arc: the slowest arc (the worst side vector of the",
+         "slowest input). Energy per transition: energy drawn from the supply over the edge",
+         "less static leakage, mean of the rising and falling output edge over every arc",
+         "(includes the load's share). Leakage: VDD x the supply current with the inputs held,",
+         "mean over every input state. Ratio: ours / hs.",
+         "",
+         "## Width",
+         "",
+         "| cell | function | nearest hs cell | width | hs width | ratio |",
+         "|---|---|---|---|---|---|"]
+    for cell, hs in pairs:
+        w, kw = wid[cell]
+        fn = compare.cells.by_name(cell)
+        L.append(f"| {cell} | {fn.output} = {fn.function.replace('|', chr(92) + '|')} | {hs} | {w:.2f} um "
+                 f"({round(w / site)} sites) | {kw:.2f} um ({round(kw / site)} sites) | "
+                 f"{w / kw:.3f} |")
+    L.append("")
+    for c, r in res.items():
+        o0 = r[pairs[0][0]]
+        L += [f"## {c}: {o0['process']}, {o0['temp']:g} C, {o0['vdd']:g} V; input slew "
+              f"(20-80 %) {t_fmt(o0['slew'])}, load {o0['load'] * 1e15:g} fF",
+              "",
+              "Each entry: ours / the hs cell's (ratio).",
+              "",
+              "| cell | hs cell | mean delay | worst arc | energy/transition | leakage |",
+              "|---|---|---|---|---|---|"]
+        for cell, hs in pairs:
+            o, k = r[cell], r[hs]
+            L.append(f"| {cell} | {short(hs)} | {pair(o['tpd_mean'], k['tpd_mean'], t_fmt)} | "
+                     f"{pair(o['tpd_worst'], k['tpd_worst'], t_fmt)} | "
+                     f"{pair(o['e'], k['e'], e_fmt)} | {pair(o['leak'], k['leak'], p_fmt)} |")
+        moved = max(abs(x["leak_check"] / x["leak"] - 1) for x in r.values())
+        L += ["", f"Leakage at gmin {o0['gmin_check']:g} S instead of {o0['gmin']:g} S: "
+              f"at most {moved * 100:.3f} % apart.",
+              "", f"### Arcs at {o0['vdd']:g} V", "",
+              "| cell | arc | side vector | rise | fall | mean | hs rise | hs fall | hs mean | "
+              "ratio |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for cell, hs in pairs:
+            o, k = r[cell], r[hs]
+            for a, b in zip(o["arcs"], k["arcs"]):
+                if (a["pin"], a["side"]) != (b["pin"], b["side"]):
+                    sys.exit(f"FAIL report: {cell} and {hs} arcs differ")
+                mark = (" (worst)" if a is o["worst"] else "") + \
+                    (" (hs worst)" if b is k["worst"] else "")
+                L.append(f"| {cell} | {a['pin']} -> Y{mark} | {side(a['side'])} | "
+                         f"{t_fmt(a['t_rise'])} | {t_fmt(a['t_fall'])} | {t_fmt(a['tpd'])} | "
+                         f"{t_fmt(b['t_rise'])} | {t_fmt(b['t_fall'])} | {t_fmt(b['tpd'])} | "
+                         f"{a['tpd'] / b['tpd']:.3f} |")
+        L.append("")
+    return L
+
+
+def times(pairs):
+    L = [TIMES, ""]
+    for c, (sec, cached) in sorted(compare.RUNS.items(), key=lambda kv: compare.CORNERS.index(kv[0])):
+        L.append(f"- bench {c}: {sec:.1f} s wall (ngspice, one thread, the two corners side by "
+                 f"side){', measured when first run (cached)' if cached else ''}")
+    for cell, _ in pairs:
+        r = widths.run(cell)
+        took = f"placement solver {r['solver_ms']} ms" if r["routed"] else \
+            f"does not route ({r['reason']})"
+        L.append(f"- `bract cell cells/{cell}.spice`: {took} (signoff/widths.py run)")
+    return L + [""]
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("-o", "--out", default=str(ROOT / "reports" / "inv_x1.md"))
+    ap.add_argument("-o", "--out", default=str(OUT))
+    ap.add_argument("--pex", default=str(compare.PEX))
+    ap.add_argument("--work", default=str(compare.WORK))
     ap.add_argument("--compare", nargs=2, metavar=("DERIVED", "COMMITTED"),
                     help="no simulation: fail unless COMMITTED has DERIVED's figures")
     a = ap.parse_args()
     if a.compare:
         return compare_reports(Path(a.compare[0]), Path(a.compare[1]))
     bractkit.require_kit()
-    t = bractkit.tech()
-    row = t["template"]["row"]
-    upu = t["process"]["magic_units_per_um"]
-    w = figures.mag_width(ROOT / "build" / "mag" / "INV_X1.mag", upu)
-    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    kw = figures.lef_width(flow / "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef",
-                           "sky130_fd_sc_hs__inv_1")
-    bw, solver_ms, wall, line = bract_cell("INV_X1")
-    res = {c: compare.measure(c) for c in ("tt_025C_1v80", "tt_025C_0v30")}
-    ours, kit = "INV_X1", "sky130_fd_sc_hs__inv_1"
-
-    def t_fmt(s):
-        return f"{s * 1e12:.1f} ps" if s < 1e-9 else f"{s * 1e6:.3f} us"
-
-    def e_fmt(j):
-        return f"{j * 1e15:.2f} fJ" if abs(j) >= 1e-15 else f"{j * 1e18:.1f} aJ"
-
-    L = ["# INV_X1 next to sky130_fd_sc_hs__inv_1",
-         "",
-         "Written by `make report` (extract/report.py); do not edit. Both cells are extracted",
-         "from layout with Magic (R and C, extresist; extract/pex.tcl): ours from",
-         "build/mag/INV_X1.mag, the kit's from the sky130hs GDS (comparison only). Same bench",
-         "for both (extract/compare.toml): linear input ramp, capacitive load, one supply per",
-         "cell. Delay: input 50 % to output 50 %. Energy per transition: energy drawn from",
-         "VPWR over the edge less static leakage, mean of the rising and falling output edge",
-         "(includes the load's share; the falling output edge is slightly negative: the",
-         "rising input returns charge to VPWR through the pFET's gate capacitance).",
-         "",
-         "## Area",
-         "",
-         "| cell | width | height | area |",
-         "|---|---|---|---|",
-         f"| {ours} | {w:.2f} um | {row:.2f} um | {w * row:.4f} um^2 |",
-         f"| {kit} | {kw:.2f} um | {row:.2f} um | {kw * row:.4f} um^2 |",
-         "",
-         f"INV_X1 is {w / kw * 100:.0f} % of inv_1's area ({round(w / t['template']['site'])} sites).",
-         ""]
-    for c, r in res.items():
-        o, k = r[ours], r[kit]
-        L += [f"## {c}: {o['process']}, {o['temp']:g} C, {o['vdd']:g} V; input slew (20-80 %) "
-              f"{t_fmt(o['slew'])}, load {o['load'] * 1e15:g} fF",
-              "",
-              "| cell | fall delay | rise delay | mean delay | energy/transition "
-              "(rise, fall) |",
-              "|---|---|---|---|---|"]
-        for name, x in ((ours, o), (kit, k)):
-            L.append(f"| {name} | {t_fmt(x['tf'])} | {t_fmt(x['tr'])} | {t_fmt(x['tpd'])} | "
-                     f"{e_fmt(x['e'])} ({e_fmt(x['e_rise'])}, {e_fmt(x['e_fall'])}) |")
-        L += ["", f"INV_X1 / inv_1: delay {o['tpd'] / k['tpd']:.3f}, energy {o['e'] / k['e']:.3f}.",
-              ""]
-    L += ["## Layout and solver time",
-          "",
-          f"`bract cell cells/INV_X1.spice` printed `{line}`;",
-          f"the whole run (netlist to .mag) took {wall * 1000:.0f} ms wall, of which the",
-          f"placement solver {solver_ms} ms. Width from the run: {bw:.2f} um.",
-          ""]
+    site = bractkit.tech()["template"]["site"]
+    pairs = compare.pairs()
+    wid = widths_of(pairs)
+    res = compare.measure_corners(compare.CORNERS, work=a.work, pex=a.pex)
+    L = write(pairs, wid, res, site) + times(pairs)
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text("\n".join(L))
     print("\n".join(L))
     print(f"REPORT_WRITTEN {a.out}")
     return 0
-
-
-# The times of the last section differ run to run; every figure above it is
-# from deterministic extraction and simulation, so it must match the text.
-TIMES = "## Layout and solver time"
 
 
 def figures_part(lines):

@@ -8,7 +8,7 @@ the extracted delay of the layout bract chooses next to the best layout one site
 Per cell (default: CELLS below): bract's layout as `make mags` wrote it (--mag, the least width
 that routes; its width from FIXED_BBOX) and `bract cell --sites n+1`, each extracted with R and C
 (extract/pex.py). Every input arc is simulated with every side-input vector that makes the output
-follow the input (found by a switch-level evaluation of the schematic: a P conducts at 0, an N at 1), both edges, at the
+follow the input (from the cell's declaration, scripts/cells.py), both edges, at the
 corner CORNER of char/corners.toml, with a linear input ramp of RAMP_PS and LOAD_FF on the
 output; delay is 50 % in to 50 % out. The table gives the width, the output node's extracted
 capacitance of its wiring (every capacitor on it in the C-only netlist; the junctions are in the
@@ -16,7 +16,6 @@ device models), the mean delay and the worst arc.
 Deterministic (bract, Magic's sorted netlists and ngspice are), so CI compares it exactly.
 """
 import argparse
-import itertools
 import os
 import re
 import subprocess
@@ -27,6 +26,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bractkit  # noqa: E402
+import cells  # noqa: E402  (the declarations: pins, arcs, side vectors)
 import spicekit  # noqa: E402
 import spicenet  # noqa: E402
 
@@ -35,51 +35,6 @@ CELLS = ("AOI21_X1", "OAI21_X1")   # the central cells whose width target is not
 CORNER = "tt_025C_1v80"
 RAMP_PS = 50.0
 LOAD_FF = 5.0
-SUPPLY = ("VPWR", "VGND", "VPB", "VNB")
-
-
-def schematic(cell):
-    sub = spicenet.subckts(ROOT / "cells" / f"{cell}.spice")[cell]
-    fets = []
-    for e in sub["elements"]:
-        model = next((t for t in e[1:] if t.startswith("sky130_fd_pr__")), "")
-        d, g, s = e[1], e[2], e[3]
-        fets.append(("p" if "pfet" in model else "n", d, g, s))
-    signals = [p for p in sub["ports"] if p not in SUPPLY]
-    outs = [p for p in signals if any(p in (d, s) for _, d, _, s in fets)]
-    ins = [p for p in signals if p not in outs]
-    return fets, ins, outs
-
-
-def evaluate(fets, vec, out):
-    """Switch level: 1 when only a P path joins out to VPWR, 0 when only an N path joins it to
-    VGND, None otherwise."""
-    def reach(kind, src):
-        seen, todo = {src}, [src]
-        while todo:
-            n = todo.pop()
-            for k, d, g, s in fets:
-                on = k == kind and vec.get(g) == (0 if kind == "p" else 1)
-                for a, b in ((d, s), (s, d)):
-                    if on and a == n and b not in seen:
-                        seen.add(b)
-                        todo.append(b)
-        return seen
-    up, down = out in reach("p", "VPWR"), out in reach("n", "VGND")
-    return 1 if up and not down else 0 if down and not up else None
-
-
-def arcs(fets, ins, out):
-    """(input, side vector) pairs where out follows the input."""
-    found = []
-    for i in ins:
-        others = [p for p in ins if p != i]
-        for bits in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, bits))
-            lo, hi = evaluate(fets, {**side, i: 0}, out), evaluate(fets, {**side, i: 1}, out)
-            if lo is not None and hi is not None and lo != hi:
-                found.append((i, side))
-    return found
 
 
 def mag_sites(mag, cell):
@@ -145,9 +100,9 @@ def delay(net, cell, ins, out, arc, work, name):
 
 
 def measure(cell, mag, work):
-    fets, ins, outs = schematic(cell)
-    out = outs[0]
-    found = arcs(fets, ins, out)
+    decl = cells.by_name(cell)
+    out = decl.output
+    found = [(p, side) for p in decl.inputs for side in decl.side_vectors(p)]
     if not found:
         sys.exit(f"FAIL trade {cell}: no sensitized arc")
     rows = []
@@ -158,7 +113,7 @@ def measure(cell, mag, work):
         net, conly = pex(cell, lay, work / f"pex_{sites}")
         jobs = [(a, f"{cell}_{sites}_{a[0]}_{''.join(f'{k}{b}' for k, b in a[1].items())}") for a in found]
         with ThreadPoolExecutor(max_workers=2) as ex:
-            res = list(ex.map(lambda j: (j[0], delay(net, cell, ins, out, j[0], work / "sim", j[1])), jobs))
+            res = list(ex.map(lambda j: (j[0], delay(net, cell, decl.inputs, out, j[0], work / "sim", j[1])), jobs))
         ds = [(d, a, edge) for a, (r, f) in res for d, edge in ((r, "in rise"), (f, "in fall"))]
         if any(d <= 0 for d, _, _ in ds):
             sys.exit(f"FAIL trade {cell}: a non-positive delay {ds}")

@@ -22,7 +22,7 @@ FLOW_TECH   ?= $(BUILD)/tech.tcl
 FLOW_DEPS   ?= 1
 FLOW_CORNERS = $(shell $(PYTHON) -c "import tomllib;print(' '.join(tomllib.load(open('$(ROOT)/flow/spec.toml','rb'))['corner']))")
 FLOW_ENV = FLOW_OUT=$(FLOW_OUT) FLOW_TECH_TCL=$(FLOW_TECH) FLOW_LEF=$(FLOW_LEF) FLOW_MAG=$(MAG) \
-           FLOW_LIBDIR=$(FLOW_LIBDIR) FLOW_LOGIC="$(CHAR_CELLS)" FLOW_PHYS="$(PHYS)" PYTHON=$(PYTHON)
+           FLOW_LIBDIR=$(FLOW_LIBDIR) FLOW_LOGIC="$(CELLS)" FLOW_PHYS="$(PHYS)" PYTHON=$(PYTHON)
 FLOW_RUN = $(FLOW_ENV) $(PYTHON) $(ROOT)/flow/run.py
 flow_dep = $(if $(filter 1,$(FLOW_DEPS)),$(1))
 

@@ -383,40 +383,6 @@ MACRO OAI21_X1
   END
 END OAI21_X1
 
-MACRO TAP
-  CLASS CORE WELLTAP ;
-  FOREIGN TAP ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 0.480 BY 3.330 ;
-  SYMMETRY X Y ;
-  SITE bract_site ;
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 0.480 3.570 ;
-    END
-  END VPWR
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 0.480 0.240 ;
-    END
-  END VGND
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 0.480 0.085 ;
-      RECT 0.000 3.245 0.480 3.415 ;
-      RECT 0.155 0.085 0.325 0.875 ;
-      RECT 0.155 2.395 0.325 3.245 ;
-  END
-END TAP
-
 MACRO FILL1
   CLASS CORE SPACER ;
   FOREIGN FILL1 ;
@@ -560,5 +526,39 @@ MACRO FILL4
       RECT 0.000 3.245 1.920 3.415 ;
   END
 END FILL4
+
+MACRO TAP
+  CLASS CORE WELLTAP ;
+  FOREIGN TAP ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.480 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE bract_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 0.480 3.570 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.480 0.240 ;
+    END
+  END VGND
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.480 0.085 ;
+      RECT 0.000 3.245 0.480 3.415 ;
+      RECT 0.155 0.085 0.325 0.875 ;
+      RECT 0.155 2.395 0.325 3.245 ;
+  END
+END TAP
 
 END LIBRARY

@@ -1,8 +1,31 @@
 // Bract cell models. Written by char/verilog.py from bract__tt_025C_1v80.lib; make verilog.
-// specify delays: the Liberty's cell_rise / cell_fall at index_1[3], index_2[2]
-// (0-based: the input transition and output load given at each path), corner tt_025C_1v80.
+// Function: the cell's declaration (cells/<CELL>.spice `*@ function`) as a continuous
+// assign, fully parenthesised (Liberty binds ! ^ & |, Verilog & ^ |).
+// specify: one path per arc (every input -> the output); its delays are the Liberty's
+// cell_rise / cell_fall of the timing group with that related_pin, at index_1[3],
+// index_2[2] (0-based, the same entry for every arc: the input transition and output
+// load given at each path), corner tt_025C_1v80.
 // Supply pins exist only with `define USE_POWER_PINS; the logic does not use them.
 `timescale 1ns / 1ps
+
+`celldefine
+module AOI21_X1 (
+  input A1, input A2, input B1, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~((A1 & A2) | B1);
+  specify
+    // A1 -> Y: input transition 0.12 ns, load 0.003 pF
+    (A1 => Y) = (0.1253841, 0.0675517);
+    // A2 -> Y: input transition 0.12 ns, load 0.003 pF
+    (A2 => Y) = (0.1463237, 0.0652519);
+    // B1 -> Y: input transition 0.12 ns, load 0.003 pF
+    (B1 => Y) = (0.1247589, 0.0465509);
+  endspecify
+endmodule
+`endcelldefine
 
 `celldefine
 module FILL1 (
@@ -38,10 +61,46 @@ module INV_X1 (
   , inout VPWR, inout VGND, inout VPB, inout VNB
 `endif
 );
-  not g0 (Y, A);
+  assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0748769, 0.0386281);
+    (A => Y) = (0.0728128, 0.0370822);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module NAND2_X1 (
+  input A, input B, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~(A & B);
+  specify
+    // A -> Y: input transition 0.12 ns, load 0.003 pF
+    (A => Y) = (0.0760512, 0.0510054);
+    // B -> Y: input transition 0.12 ns, load 0.003 pF
+    (B => Y) = (0.0842337, 0.0506134);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module OAI21_X1 (
+  input A1, input A2, input B1, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~((A1 | A2) & B1);
+  specify
+    // A1 -> Y: input transition 0.12 ns, load 0.003 pF
+    (A1 => Y) = (0.1385512, 0.066893);
+    // A2 -> Y: input transition 0.12 ns, load 0.003 pF
+    (A2 => Y) = (0.1218266, 0.0588912);
+    // B1 -> Y: input transition 0.12 ns, load 0.003 pF
+    (B1 => Y) = (0.0760157, 0.0692168);
   endspecify
 endmodule
 `endcelldefine

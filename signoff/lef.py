@@ -9,8 +9,8 @@ write: header (VERSION, BUSBITCHARS, DIVIDERCHAR, the SITE bract_site from tech/
 then one MACRO per cell: CLASS CORE (TAP: CORE WELLTAP, FILL: CORE SPACER), SYMMETRY X Y, SITE,
 SIZE from the placement boundary; pins: signal pins = the li1 shapes under their label, VPWR/VGND
 = the met1 shapes under their label, VPB = the nwell under its label, VNB = the pwell pin; OBS =
-the other li1 and met1. Directions from the schematic: a pin that only drives gates is INPUT, one
-on a drain/source is OUTPUT. Deterministic; its only run-dependent line is the `# source:` comment (the GDS folder).
+the other li1 and met1. Directions from the cell's declaration in its schematic (scripts/cells.py):
+the declared output is OUTPUT, every other signal pin INPUT. Deterministic; its only run-dependent line is the `# source:` comment (the GDS folder).
 
 check (each prints LEF_FAULT lines, exit 1 on any); the gates, all by default (--gates picks some):
   - equality with REF (only with --ref) after the normalisation: drop comment lines (`#` first),
@@ -25,8 +25,8 @@ check (each prints LEF_FAULT lines, exit 1 on any); the gates, all by default (-
   the meaning of the LEF, against the layout and the schematic:
   size:   ORIGIN 0 0 and SIZE equal to the layout's boundary (Magic's prBoundary), exactly (to the
           database unit), and the boundary starts at (0, 0);
-  roles:  each pin's DIRECTION and USE follow the schematic: a signal pin that only drives gates
-          is INPUT, one on a drain/source OUTPUT, USE SIGNAL; VPWR/VPB are INOUT POWER,
+  roles:  each pin's DIRECTION and USE follow the declaration: the declared output OUTPUT, the
+          other signal pins INPUT, USE SIGNAL; VPWR/VPB are INOUT POWER,
           VGND/VNB INOUT GROUND;
   obs:    on li1 and met1, every layout shape that is not a pin's shape (not connected to a pin's
           label on that layer) is covered by the macro's OBS on that layer, and no OBS rectangle
@@ -44,6 +44,7 @@ import klayout.db as kdb
 import layers as L
 from bractkit import tech
 from spicenet import subckts
+import cells  # the cell declarations
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 SUPPLY_USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
@@ -113,12 +114,18 @@ def boundary(ly, c):
 
 
 def directions(schem, cell, why=False):
-    """The ports and {signal pin: DIRECTION} from the devices' terminals; with why, also
-    {pin: the role that sets it}."""
-    sc = subckts(Path(schem) / f"{cell}.spice")
+    """The ports and {signal pin: DIRECTION} from the cell's declaration (scripts/cells.py: the
+    declared output is OUTPUT, every other signal pin INPUT); with why, also {pin: the role
+    that sets it}. A declaration the devices contradict stops: an input on a drain/source and
+    no gate, or an output on no drain/source."""
+    path = Path(schem) / f"{cell}.spice"
+    sc = subckts(path)
     if cell not in sc:
-        raise SystemExit(f"LEF_FAULT no subckt {cell} in {schem}/{cell}.spice")
-    ports = sc[cell]["ports"]
+        raise SystemExit(f"LEF_FAULT no subckt {cell} in {path}")
+    try:
+        decl = cells.read(path)
+    except cells.DeclError as e:
+        raise SystemExit(f"LEF_FAULT {e}")
     gate, chan = set(), set()
     for e in sc[cell]["elements"]:
         if e[0][0] in "xXmM" and len(e) >= 6:
@@ -126,12 +133,15 @@ def directions(schem, cell, why=False):
             gate.add(g)
             chan.update((d, s))
     out, role = {}, {}
-    for p in ports:
-        if p in SUPPLIES:
-            continue
-        out[p] = "OUTPUT" if p in chan else "INPUT" if p in gate else "INOUT"
-        role[p] = ("on a drain/source" if p in chan else "drives gates only" if p in gate
-                   else "on no device")
+    for p in decl.inputs:
+        if p not in gate:
+            raise SystemExit(f"LEF_FAULT {cell}: declared input {p} drives no gate")
+        out[p], role[p] = "INPUT", "a declared input"
+    if decl.logic:
+        if decl.output not in chan:
+            raise SystemExit(f"LEF_FAULT {cell}: declared output {decl.output} is on no drain/source")
+        out[decl.output], role[decl.output] = "OUTPUT", "the declared output"
+    ports = sc[cell]["ports"]
     return (ports, out, role) if why else (ports, out)
 
 

@@ -35,6 +35,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
+import cells  # noqa: E402  (the declarations: nearest kit cell, width target)
 import lefread  # noqa: E402
 import spicenet  # noqa: E402
 
@@ -42,13 +43,9 @@ ROOT = bractkit.ROOT
 OUT = Path(os.environ.get("RT_OUT", ROOT / "build" / "route"))
 BRACT = Path(os.environ.get("BRACT", ROOT / "target" / "release" / "bract"))
 
-# (cell, netlist folder, nearest sky130_fd_sc_hs cell, target in sites or None: the hs width)
-CENTRAL = [
-    ("INV_X1", "cells", "sky130_fd_sc_hs__inv_1", 2),
-    ("NAND2_X1", "cells", "sky130_fd_sc_hs__nand2_1", 3),
-    ("AOI21_X1", "cells", "sky130_fd_sc_hs__a21oi_1", 4),
-    ("OAI21_X1", "cells", "sky130_fd_sc_hs__o21ai_1", 4),
-]
+# (cell, netlist folder, nearest sky130_fd_sc_hs cell, target in sites or None: the hs width);
+# the library's logic cells as they declare themselves (scripts/cells.py), then the proof cases
+CENTRAL = [(c.name, "cells", c.kit, c.sites) for c in cells.declared() if c.logic]
 PROOF = [
     ("NAND3", "tests/cases/route", "sky130_fd_sc_hs__nand3_1", None),
     ("AOI22", "tests/cases/route", "sky130_fd_sc_hs__a22oi_1", None),

@@ -6,6 +6,10 @@ Files run in name order (10-tool before 20-..., and so on), which puts the
 central cell's sign-off before the block. A check passes only by exit 0;
 its whole output goes to the log so that CI shows why a damage case failed.
 Ends with the plain line `N passed, N failed`.
+
+A line holding `{cell}` stands for one line per logic cell and `{phys}` for
+one per physical-only cell, in the order of the cell declarations
+(scripts/cells.py): the per-cell checks are generated, not typed.
 """
 import subprocess
 import sys
@@ -13,6 +17,16 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import cells  # noqa: E402
+
+
+def expand(line):
+    """The plan lines a line stands for: one per cell for `{cell}` / `{phys}`."""
+    for key, kind in (("{cell}", "logic"), ("{phys}", "physical")):
+        if key in line:
+            return [line.replace(key, c.name) for c in cells.declared() if (c.logic if kind == "logic" else not c.logic)]
+    return [line]
 
 
 def plan(only):
@@ -21,11 +35,12 @@ def plan(only):
             line = line.strip()
             if not line or line.startswith("#"):
                 continue
-            name, sep, cmd = line.partition("::")
-            if not sep:
+            if "::" not in line:
                 sys.exit(f"{f}:{n}: expected `name :: command`")
-            if not only or any(o in name for o in only):
-                yield name.strip(), cmd.strip()
+            for one in expand(line):
+                name, _, cmd = one.partition("::")
+                if not only or any(o in name for o in only):
+                    yield name.strip(), cmd.strip()
 
 
 def main():

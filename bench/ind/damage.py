@@ -14,6 +14,14 @@ Kinds (each acts on every cell of the file; only logic cells have tables):
   reverse TABLE       reverse every row of every TABLE group (small-load values at large loads)
   relabel FROM.lib    the tables of FROM.lib under IN.lib's corner header (a table from
                       another corner)
+One arc of one cell (the timing () / internal_power () groups of CELL whose related_pin
+is PIN):
+  arc CELL PIN TABLE F        multiply every entry of TABLE (cell_fall, rise_power, ...) by F
+  arcset CELL PIN ATTR VALUE  set ATTR (timing_sense, ...) of the arc's timing () group
+  bestvec CELL PIN DUMP.json  the min-for-max copy: every entry of the arc's tables that the
+                      bench simulated (indep.py --dump of the same Liberty and points) set to
+                      the BEST (smallest) value over the arc's side vectors instead of the
+                      worst; the entries the bench did not simulate stay as they are
 Fails when the damage changed nothing.
 """
 import re
@@ -34,7 +42,44 @@ def groups(text, kind):
             yield body_start + v.start(1), body_start + v.end(1)
 
 
-def edit_values(text, kind, fn):
+def span(text, start):
+    """(start, end) of the brace group whose header begins at `start` (end after '}')."""
+    i = text.index("{", start) + 1
+    depth = 1
+    while depth:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+    return start, i
+
+
+def cell_span(text, cell):
+    m = re.search(r'\bcell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), text)
+    if not m:
+        sys.exit(f"damage: no cell {cell}")
+    return span(text, m.start())
+
+
+def arc_spans(text, cell, pin):
+    """Spans of the timing () and internal_power () groups of `cell` related to `pin`."""
+    c0, c1 = cell_span(text, cell)
+    out = []
+    for m in re.finditer(r"\b(timing|internal_power)\s*\([^)]*\)\s*\{", text[c0:c1]):
+        a, b = span(text, c0 + m.start())
+        if re.search(r'\brelated_pin\s*:\s*"?%s"?\s*;' % re.escape(pin), text[a:b]):
+            out.append((a, b))
+    if not out:
+        sys.exit(f"damage: no arc of {cell} related to {pin}")
+    return out
+
+
+def in_spans(text, spans, fn):
+    """Apply fn to each span's text (last first, so the offsets hold)."""
+    for a, b in sorted(spans, reverse=True):
+        text = text[:a] + fn(text[a:b]) + text[b:]
+    return text
+
+
+def edit_values(text, kind, fn, quiet=False):
     out, last, n = [], 0, 0
     for a, b in list(groups(text, kind)):
         rows = re.findall(r'"([^"]*)"', text[a:b])
@@ -45,9 +90,44 @@ def edit_values(text, kind, fn):
         last = b
         n += 1
     out.append(text[last:])
-    if not n:
+    if not n and not quiet:
         sys.exit(f"damage: no {kind} table")
     return "".join(out)
+
+
+def index_of(group_text, k):
+    m = re.search(r'\bindex_%d\s*\(\s*"([^"]*)"' % k, group_text)
+    return [float(x) for x in m.group(1).split(",")] if m else None
+
+
+def best_vector(text, kind, entries):
+    """Set the entries of every `kind` table in text to their best (smallest) value over the
+    side vectors, at the points of `entries` ([{slew, load, per: {vector: value}}])."""
+    n = 0
+    out, last = [], 0
+    for m in re.finditer(r"\b%s\s*\([^)]*\)\s*\{" % re.escape(kind), text):
+        a, b = span(text, m.start())
+        g = text[a:b]
+        i1, i2 = index_of(g, 1), index_of(g, 2)
+        if i1 is None or i2 is None:
+            sys.exit(f"damage: {kind} table without index_1/index_2")
+
+        def at(ix, x):
+            hit = [k for k, v in enumerate(ix) if abs(v - x) <= 1e-9 * max(1.0, abs(x))]
+            if not hit:
+                sys.exit(f"damage: {x} is not an index value of {kind} ({ix})")
+            return hit[0]
+
+        def fn(vals):
+            nonlocal n
+            for e in entries:
+                vals[at(i1, e["slew"])][at(i2, e["load"])] = min(e["per"].values())
+                n += 1
+            return vals
+        out += [text[last:a], edit_values(g, kind, fn)]
+        last = b
+    out.append(text[last:])
+    return "".join(out), n
 
 
 def main():
@@ -83,6 +163,38 @@ def main():
         # keep IN's header (name, nominal corner, thresholds), take FROM's cells
         cut_in, cut_other = text.index("  cell ("), other.index("  cell (")
         new = text[:cut_in] + other[cut_other:]
+    elif kind == "arc":
+        cell, pin, tab, f = args[0], args[1], args[2], float(args[3])
+        new = in_spans(text, arc_spans(text, cell, pin),
+                       lambda g: edit_values(g, tab, lambda v: [[x * f for x in r] for r in v],
+                                             quiet=True))
+    elif kind == "arcset":
+        cell, pin, attr, value = args
+        new = in_spans(text, [s_ for s_ in arc_spans(text, cell, pin)
+                              if text[s_[0]:s_[0] + 6] == "timing"],
+                       lambda g: re.sub(r'(\b%s\s*:\s*)("?)[^;"]*("?)\s*;' % re.escape(attr),
+                                        lambda m: f"{m.group(1)}{m.group(2)}{value}{m.group(3)};",
+                                        g))
+    elif kind == "bestvec":
+        cell, pin, dump = args
+        import json
+        d = json.loads(Path(dump).read_text())
+        arcs = [v for name, cells in d.items() if name.endswith("_" + cell)
+                for arc, v in cells.items() if arc.endswith("<-" + pin)]
+        if len(arcs) != 1:
+            sys.exit(f"damage: {len(arcs)} dumped arcs of {cell} related to {pin} in {dump}")
+        total = 0
+
+        def fn(g):
+            nonlocal total
+            for tab, entries in arcs[0].items():
+                g, n = best_vector(g, tab, entries)
+                total += n
+            return g
+        new = in_spans(text, arc_spans(text, cell, pin), fn)
+        nvec = {len(e["per"]) for es in arcs[0].values() for e in es}
+        print(f"damage: {total} entries of {cell} <- {pin} set to the best of {nvec} side "
+              "vectors")
     else:
         sys.exit(f"damage: unknown kind {kind}")
     if new == text:

@@ -4,12 +4,14 @@ for the named reason.
 
     damage_cases.py CASES.txt LIB.lib [--from-other OTHER.lib]
 
-First the undamaged LIB must pass (same settings), so a damaged copy cannot
-fail for some other reason. Then for each case line
-    name | points | damage.py arguments | regex a FAIL line must match
-the copy is made with damage.py and benched with indep.py; the case holds
-when indep.py exits non-zero AND prints a `FAIL` line matching the regex.
-The matching lines are printed. `{other}` in the arguments is --from-other.
+First the undamaged LIB must pass (same settings: points and cells), so a damaged
+copy cannot fail for some other reason. Then for each case line
+    name | points [CELL ...] | damage.py arguments | regex a FAIL line must match
+the copy is made with damage.py and benched with indep.py (only the named cells, if
+any); the case holds when indep.py exits non-zero AND prints a `FAIL` line matching
+the regex. The matching lines are printed. `{other}` in the arguments is --from-other;
+`{dump}` is the baseline's per-side-vector values at the same points (indep.py --dump),
+from which damage.py bestvec builds a copy.
 Ends with `DAMAGE_CASES n CAUGHT m`; exits non-zero unless m == n > 0.
 """
 import argparse
@@ -23,9 +25,14 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 
 
-def bench(lib, points, work):
-    r = subprocess.run([sys.executable, str(HERE / "indep.py"), "--points", points,
-                        "--work", str(work), str(lib)], capture_output=True, text=True)
+def bench(lib, points, cells, work, jobs, dump=None):
+    cmd = [sys.executable, str(HERE / "indep.py"), "--points", points, "--jobs", str(jobs),
+           "--work", str(work), str(lib)]
+    if cells:
+        cmd += ["--cells", *cells]
+    if dump:
+        cmd += ["--dump", str(dump)]
+    r = subprocess.run(cmd, capture_output=True, text=True)
     return r.returncode, r.stdout + r.stderr
 
 
@@ -45,29 +52,37 @@ def main():
     for line in Path(a.cases).read_text().splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
             continue
-        name, points, args, rx = [x.strip() for x in line.split("|", 3)]
-        cases.append((name, points, args.replace("{other}", a.from_other).split(), rx))
+        name, sel, args, rx = [x.strip() for x in line.split("|", 3)]
+        points, *cells = sel.split()
+        args = args.replace("{other}", a.from_other).replace(
+            "{dump}", str(work / f"base_{points}.json"))
+        cases.append((name, points, tuple(cells), args.split(), rx))
     for points in sorted({c[1] for c in cases}):
-        rc, out = bench(a.lib, points, work / "base")
+        sets = {c[2] for c in cases if c[1] == points}
+        cells = () if () in sets else tuple(sorted(set().union(*sets)))
+        rc, out = bench(a.lib, points, cells, work / "base", 2, work / f"base_{points}.json")
         tail = [l for l in out.splitlines() if l.startswith(("FAIL", "INDEP_"))]
-        print(f"baseline ({points} points) {a.lib}: exit {rc}; " + "; ".join(tail[-3:]))
+        print(f"baseline ({points} points{', ' + ' '.join(cells) if cells else ''}) {a.lib}: "
+              f"exit {rc}; " + "; ".join(tail[-3:]))
         if rc != 0:
             print("DAMAGE_CASES: the undamaged Liberty fails; damage cases would prove nothing")
             return 1
     caught = 0
 
     def one(case):
-        name, points, args, rx = case
+        name, points, cells, args, rx = case
         dst = work / f"{name}.lib"
         r = subprocess.run([sys.executable, str(HERE / "damage.py"), a.lib, str(dst), *args],
                            capture_output=True, text=True)
         if r.returncode != 0:
             return False, [f"BAD  {name}: damage.py failed: {(r.stdout + r.stderr).strip()}"]
-        rc, out = bench(dst, points, work / name)
+        made = (r.stdout or "").strip().splitlines()[-1:]
+        rc, out = bench(dst, points, cells, work / name, 1)
         hits = [l for l in out.splitlines() if l.startswith("FAIL") and re.search(rx, l)]
         ok = rc != 0 and bool(hits)
         lines = [f"{'ok  ' if ok else 'BAD '} {name} ({' '.join(args)}): indep exit {rc}, "
                  f"{len(hits)} FAIL line(s) matching /{rx}/"]
+        lines += [f"       {l}" for l in made]
         lines += [f"       {l}" for l in hits[:3]]
         if not ok:
             lines += ["       " + l for l in out.splitlines()[-6:]]

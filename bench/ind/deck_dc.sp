@@ -1,6 +1,6 @@
 * --- input state {code}: {state}
 {alters}
 op
-let s{code}_leak = i(vdd)
-print s{code}_leak
+let {tag}{code}_leak = i(vdd)
+print {tag}{code}_leak
 {output_lets}

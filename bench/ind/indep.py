@@ -1,42 +1,61 @@
 #!/usr/bin/env python3
-"""Independent re-simulation of a Liberty library against its cells' netlists.
+"""Independent re-simulation of a Liberty library against its cells' layouts.
 
-    indep.py [--pex build/pex] [--cells C ...] LIB.lib [LIB.lib ...]
+    indep.py [--cells C ...] [--points grid3|all|corners] [--jobs 2] LIB.lib [LIB.lib ...]
     indep.py --gate-cases tests/cases/bench/arc_gate_cases.txt
     indep.py --gate-cases tests/cases/bench/indep_gate_cases.txt [--gate power ...]
+    indep.py --logic-cases tests/cases/bench/indep_logic_cases.txt
 
-Shares no code with the characterizer in char/: own Liberty reader
-(liberty.py), own boolean reader (boolfn.py), own deck and measurements.
-The corner comes from the Liberty file itself (nom_voltage,
-nom_temperature, and the process from the library name), cross-checked
+Shares no code with the characterizer in char/ (nor with scripts/cells.py, which it
+uses): own Liberty reader (liberty.py), own boolean reader (boolfn.py), own decks and
+measurements, own extraction. The corner comes from the Liberty file itself
+(nom_voltage, nom_temperature, and the process from the library name), cross-checked
 against the name's temperature and voltage (gate_corner, indep.toml [corner];
 --corner-only runs only that check, no simulation).
 
-Per library and cell, one ngspice process (models loaded once) holds one
-instance of the extracted cell (build/pex/<CELL>.spice) with its own supply
-source; for every table point a .control step sets the input ramps and the
-load with `alter`, runs a transient with a time frame and step scaled to that
-point, and measures. Each input edge's ramp is made so that its
-threshold-to-threshold time equals the table slew (thresholds and derate from
-the Liberty file); each output edge must reach the rail (settled) before the
-next. Leakage is an `op` per input state. Compared:
-  area (the .mag's FIXED_BBOX), timing_type (combinational), timing_sense
-  (from the simulated direction), function, cell_rise/cell_fall and
-  rise/fall_transition (every table entry), internal_power rise/fall_power
-  (every entry; energy from the supply over the edge less static leakage,
-  the rising edge also less C_load*VDD^2), pin capacitance (input charge over
-  an edge / VDD), leakage (cell and per `when` state), max_capacitance and
-  max_transition (the output at max_capacitance, driven at the largest legal
-  input slew, must meet max_transition; limits inside the tables).
-The arc gate: one arc per cell at the middle table point within 5 % or
-2 ps (indep.toml [gate]). Prints `INDEP_CHECKS n` and `INDEP_FAILS n`.
+The netlist: the bench extracts each cell's layout itself (extract.py, its own Magic
+script, from build/mag/<CELL>.mag, R+C with extresist's double-counted capacitance
+replaced by the C-only run's) and checks every net's capacitance in what it simulates
+against the C-only run (gate_netcap). --netlist CELL=path or --pex DIR simulate another
+netlist instead (a comparison only; printed as a note).
+
+Per library and cell, one ngspice process (models loaded once; --jobs at a time, one
+thread each) holds one instance of the cell with its own supply source and the bench's
+own gmin and options (indep.toml [sim]). Every arc (input -> output) is simulated under
+EVERY side vector (the other inputs' levels under which the Liberty function makes the
+output follow the input, from boolfn), at the table points of [points] select: per point
+two transients, the related input rising and falling, each from the DC operating point of
+its starting input vector with the side inputs held at their levels. Each input ramp's
+threshold-to-threshold time equals the table slew (thresholds and derate from the
+Liberty); each output edge must reach the rail (settled). Leakage is an `op` per input
+state at gmin and again at gmin / gmin_drop (gate_gmin). Compared:
+  area (the .mag's FIXED_BBOX), timing_type (combinational), timing_sense (the simulated
+  direction under every side vector, and the function's), function (per side vector),
+  cell_rise/cell_fall, rise/fall_transition and internal_power rise/fall_power (every
+  simulated entry against the WORST, largest, over the side vectors, each vector's value
+  printed; a failing entry says which vector the Liberty matches, e.g. the best; energy
+  from the supply over the edge less static leakage, the rising edge also less
+  C_load*VDD^2), pin capacitance (input charge over an edge / VDD, per side vector the
+  mean over its simulated points, the worst over the pin's vectors; capacitance the mean
+  of rise and fall), leakage (each `when` group, which must cover every input state once,
+  and cell_leakage_power, the mean of the groups), max_capacitance and max_transition (the
+  output at max_capacitance, driven at the largest legal input slew, under every arc and
+  side vector, must meet max_transition; limits inside the tables).
+The arc gate: every arc at the middle table point, worst over the vectors, within 5 % or
+2 ps (indep.toml [gate]). Prints `INDEP_CHECKS n` and `INDEP_FAILS n`; --dump writes the
+per-vector values (JSON; damage.py bestvec builds a best-vector copy from it).
 Every limit is in indep.toml; every comparison is one gate function below
 (gate_arc, gate_time, gate_power, gate_cap, gate_leak, gate_area, gate_max,
-gate_in_tables, gate_settled, gate_corner), which --gate-cases feeds with synthetic values
-just past and just inside its limit (no simulation).
+gate_in_tables, gate_settled, gate_corner, gate_gmin, gate_netcap), which --gate-cases
+feeds with synthetic values just past and just inside its limit (no simulation);
+--logic-cases does the same for the side-vector logic (side_vectors, sense_of,
+when_partition, worst_of).
 """
 import argparse
-import math
+import concurrent.futures
+import hashlib
+import json
+import os
 import re
 import sys
 import tomllib
@@ -45,6 +64,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import boolfn  # noqa: E402
+import extract  # noqa: E402  (the bench's own extraction)
 import liberty  # noqa: E402
 
 ROOT = HERE.parents[1]
@@ -53,8 +73,30 @@ import bractkit  # noqa: E402  (the kit guard and the template)
 import spicerun  # noqa: E402  (ngspice in batch; shared with extract/, not with char/)
 
 CONF = HERE / "indep.toml"
+MAG_DIR = ROOT / "build" / "mag"   # the layouts (make mags); --mag sets it
 POWER_HI = ("VPWR", "VPB")
 POWER_LO = ("VGND", "VNB")
+
+
+SIM_CACHE = ROOT / "build" / "indep" / "simcache"
+
+
+def cached_run(deck, work, name):
+    """spicerun.run of a deck, its values kept under SIM_CACHE by the deck's text and the
+    netlists it includes: the damage cases bench many Liberty copies whose decks are the
+    same, and a deck's results are a function of it (the kit's models aside)."""
+    h = hashlib.sha256(deck.encode())
+    for inc in re.findall(r"^\.include\s+(\S+)", deck, re.M):
+        h.update(Path(inc.strip('"')).read_bytes())
+    f = SIM_CACHE / f"{h.hexdigest()}.json"
+    if f.exists():
+        return json.loads(f.read_text())
+    vals = spicerun.run(deck, work, name, "INDEP_END")
+    SIM_CACHE.mkdir(parents=True, exist_ok=True)
+    tmp = f.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(vals))
+    tmp.replace(f)
+    return vals
 
 
 def conf():
@@ -163,6 +205,19 @@ def gate_settled(c, v, vdd):
                 f"{frac * vdd * 1e3:.6g} mV")
 
 
+def gate_gmin(c, x_low, x):
+    """Leakage must not move with gmin: the leakage of a state at gmin / gmin_drop (x_low)
+    against the one at the bench's gmin (x), relative only (indep.toml [sim] gmin_rel)."""
+    return judge(x_low, x, c["sim"]["gmin_rel"], 0.0, "pW", 1e-12)
+
+
+def gate_netcap(c, sim_f, conly_f):
+    """The bench's own extraction: a net's total capacitance (or a net pair's coupling) in
+    the netlist it simulates against the C-only run (indep.toml [extract])."""
+    t = c["extract"]
+    return judge(sim_f, conly_f, t["rel"], t["abs_f"], "fF", 1e-15)
+
+
 def gate_corner(c, x, ref, unit):
     """The corner cross-check: a voltage (V) or temperature (C) of the Liberty header
     against the corner name's (or nom_ against operating_conditions), absolute
@@ -240,18 +295,56 @@ class Cell:
         self.seq = bool(g.sub("ff") or g.sub("latch") or g.sub("statetable"))
 
 
-def sensitize(fn, rel, inputs, when=None):
-    """A side-input assignment under which the output follows `rel`."""
+def side_vectors(fn, rel, inputs, when=None):
+    """Every assignment of the other inputs (side vector) under which the output follows
+    `rel` (the function differs between rel = 0 and rel = 1), restricted to `when` if the
+    arc has one; in binary order, the first other input the most significant bit."""
     others = [p for p in inputs if p != rel]
+    out = []
     for code in range(2 ** len(others)):
-        env = {p: (code >> i) & 1 for i, p in enumerate(others)}
-        if when is not None:
-            ok = all(when({**env, rel: b}) for b in (0, 1))
-            if not ok:
-                continue
+        env = {p: (code >> (len(others) - 1 - i)) & 1 for i, p in enumerate(others)}
+        if when is not None and not all(when({**env, rel: b}) for b in (0, 1)):
+            continue
         if fn({**env, rel: 0}) != fn({**env, rel: 1}):
-            return env
-    return None
+            out.append(env)
+    return out
+
+
+def sensitize(fn, rel, inputs, when=None):
+    """The first side vector under which the output follows `rel` (None if there is none)."""
+    v = side_vectors(fn, rel, inputs, when)
+    return v[0] if v else None
+
+
+def vec_name(env):
+    return " ".join(f"{p}={v}" for p, v in env.items()) or "(no side input)"
+
+
+def sense_of(fn, rel, vectors):
+    """timing_sense from the function over the arc's side vectors."""
+    dirs = {fn({**e, rel: 1}) - fn({**e, rel: 0}) for e in vectors}
+    return ("positive_unate" if dirs == {1} else "negative_unate" if dirs == {-1} else
+            "non_unate")
+
+
+def worst_of(values):
+    """The Liberty's rule for an unconditional arc: the worst (largest) value over the
+    side vectors. values: {vector name: value}. Returns (value, vector name)."""
+    k = max(values, key=lambda n: (values[n], n))
+    return values[k], k
+
+
+def when_partition(whens, inputs):
+    """The leakage_power groups' `when` conditions must cover every input state exactly
+    once. Returns [(state env, [indices of the whens it satisfies])] of the states that
+    do not satisfy exactly one."""
+    bad = []
+    for code in range(2 ** len(inputs)):
+        env = {p: (code >> (len(inputs) - 1 - i)) & 1 for i, p in enumerate(inputs)}
+        hit = [i for i, w in enumerate(whens) if w(env)]
+        if len(hit) != 1:
+            bad.append((env, hit))
+    return bad
 
 
 # ---------------------------------------------------------------- bench
@@ -265,7 +358,8 @@ class Bench:
     point's measurements are taken. One ngspice process, models loaded once.
     The deck text comes from the hand-written deck_*.sp files beside this."""
 
-    def __init__(self, title, cell, ports, netlist, model, process, temp, vdd, inputs, outputs):
+    def __init__(self, title, cell, ports, netlist, model, process, temp, vdd, inputs, outputs,
+                 gmin, options):
         self.vdd = vdd
         self.node = {}
         for p in ports:
@@ -274,7 +368,8 @@ class Bench:
         self.inputs, self.outputs = inputs, outputs
         self.parts = [deck_file("deck_head.sp").format(
             title=title, model=model, process=process, temp=f"{temp:g}", netlist=netlist,
-            vdd=f"{vdd:g}", dut_nodes=" ".join(self.node[p] for p in ports), cell=cell,
+            vdd=f"{vdd:g}", gmin=f"{gmin:g}", options=options, dut_nodes=" ".join(self.node[p] for p in ports),
+            cell=cell,
             input_sources="\n".join(f"VIN_{p} {self.node[p]} 0 PWL(0 0 1 0)" for p in inputs),
             load_caps="\n".join(f"CL_{o} {self.node[o]} 0 1e-18" for o in outputs))]
 
@@ -287,11 +382,14 @@ class Bench:
     def point(self, **f):
         self.parts.append(deck_file("deck_point.sp").format(**f))
 
-    def dc(self, code, state, levels):
+    def gmin(self, g):
+        self.parts.append(deck_file("deck_gmin.sp").format(gmin=f"{g:g}"))
+
+    def dc(self, tag, code, state, levels):
         self.parts.append(deck_file("deck_dc.sp").format(
-            code=code, state=state,
+            tag=tag, code=code, state=state,
             alters=self.alters({p: [(0, v), (1, v)] for p, v in levels.items()}, {}),
-            output_lets="\n".join(f"let s{code}_{o} = v({self.node[o]})\nprint s{code}_{o}"
+            output_lets="\n".join(f"let {tag}{code}_{o} = v({self.node[o]})\nprint {tag}{code}_{o}"
                                    for o in self.outputs)))
 
     def text(self):
@@ -300,23 +398,44 @@ class Bench:
 
 # ---------------------------------------------------------------- checks
 class Report:
+    """Check lines, buffered per cell (cells simulate in parallel, print in order)."""
+
     def __init__(self):
         self.n = self.fails = 0
+        self.lines = []
 
     def check(self, ok, what, detail):
         self.n += 1
         self.fails += not ok
-        print(f"{'ok  ' if ok else 'FAIL'} {what}: {detail}")
+        self.lines.append(f"{'ok  ' if ok else 'FAIL'} {what}: {detail}")
         return ok
+
+    def note(self, text):
+        self.lines.append(text)
+
+    def flush(self):
+        for ln in self.lines:
+            print(ln)
+        self.lines = []
+        sys.stdout.flush()
 
 
 def pick_points(tab, select):
+    """The table points simulated (indep.toml [points] select): all; corners = first,
+    middle, last of the diagonal; grid3 = every combination of the first, middle and last
+    index of each axis (9 points: both extremes of slew and load, their crossings with the
+    middle, and the middle point of the arc gate)."""
     pts = list(tab.points())
     if select == "all":
         return pts
     n1 = max(p[3] for p in pts) + 1
     n2 = max(p[4] for p in pts) + 1
-    keep = {(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)}
+    if select == "corners":
+        keep = {(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)}
+    elif select == "grid3":
+        keep = {(i, j) for i in {0, n1 // 2, n1 - 1} for j in {0, n2 // 2, n2 - 1}}
+    else:
+        raise SystemExit(f"indep: unknown [points] select {select!r}")
     return [p for p in pts if (p[3], p[4]) in keep]
 
 
@@ -329,7 +448,36 @@ def table_at(t, slew, load):
     return None
 
 
-def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
+def extraction_checks(c, tag, ext, netlist, cellname, rep):
+    """The bench's own extraction: every net's total and every net pair's coupling in the
+    netlist it simulates against the C-only run (gate_netcap)."""
+    pair = extract.written_caps(netlist, cellname)
+    sub = ext["sub"]
+    tot = {}
+    for (x, y), v in pair.items():
+        for n in (x, y):
+            if n != sub:
+                tot[n] = tot.get(n, 0.0) + v
+    for d in ext["nets"]:
+        sim = tot.get(d["net"], 0.0)
+        ok, why = gate_netcap(c, sim, d["conly"])
+        rep.check(ok and d["conly"] > 0, f"{tag} extraction net {d['net']} total capacitance",
+                  f"simulated netlist {sim * 1e15:.5f} fF, C-only {d['conly'] * 1e15:.5f} fF "
+                  f"(R+C as extracted {d['rc_raw'] * 1e15:.5f} fF, "
+                  f"{(d['rc_raw'] - d['conly']) * 1e15:+.5f} fF: extresist's double count); {why}")
+    bad = []
+    for d in ext["pairs"]:
+        sim = pair.get(tuple(d["pair"]), 0.0)
+        ok, why = gate_netcap(c, sim, d["conly"])
+        if not ok:
+            bad.append(f"{'-'.join(d['pair'])} {sim * 1e15:.5f} vs {d['conly'] * 1e15:.5f} fF: {why}")
+    rep.check(not bad, f"{tag} extraction couplings",
+              f"{len(ext['pairs'])} net pairs of the simulated netlist against the C-only run"
+              + (": " + "; ".join(bad[:4]) if bad else " (each within [extract])"))
+
+
+def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, ext=None):
+    """Build the cell's deck; returns (deck text, run name, evaluate(vals)) or None."""
     process, temp, vdd, _ = corner_
     ports = None
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
@@ -340,21 +488,30 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
     tag = f"{Path(path).name} {cell.name}"
     if ports is None:
         rep.check(False, f"{tag} netlist", f"no .subckt {cell.name} in {netlist}")
-        return
+        return None
     missing = [p for p in cell.inputs + cell.outputs if p not in ports]
     if missing:
         rep.check(False, f"{tag} pins", f"Liberty pins {missing} are not netlist ports {ports}")
-        return
+        return None
+    if ext is not None:
+        extraction_checks(c, tag, ext, netlist, cell.name, rep)
+    else:
+        rep.note(f"note {tag}: simulating the given netlist {netlist} (not the bench's own "
+                 "extraction)")
     ts, tc = u["time"], u["cap"]
     fns = {}
     for o in cell.outputs:
         ftxt = cell.pins[o].attrs.get("function")
         if not ftxt:
             rep.check(False, f"{tag} {o} function", "output has no function")
-            return
+            return None
         fns[o] = boolfn.compile(ftxt)
-    # area: the layout's boundary (FIXED_BBOX of the .mag beside the netlist's build)
-    mag = ROOT / "build" / "mag" / f"{cell.name}.mag"
+        extra = sorted(fns[o].names - set(cell.inputs))
+        if extra:
+            rep.check(False, f"{tag} {o} function", f"{ftxt!r} names {extra}, not input pins")
+            return None
+    # area: the layout's boundary (FIXED_BBOX of the .mag the bench extracted)
+    mag = MAG_DIR / f"{cell.name}.mag"
     if "area" not in cell.g.attrs:
         rep.check(False, f"{tag} area", "missing")
     elif not mag.exists():
@@ -373,15 +530,18 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
             rep.check(ok, f"{tag} area",
                       f"Liberty {a_lib:g} um^2, layout {a_mag:.6g} um^2 ({mag.name} FIXED_BBOX); "
                       f"{why}")
+    gmin = c["sim"]["gmin"]
     bench = Bench(tag, cell.name, ports, netlist, model, process, temp, vdd,
-                  cell.inputs, cell.outputs)
+                  cell.inputs, cell.outputs, gmin, c["sim"]["options"])
     span = {e: (th[f"hi_{e}"] - th[f"lo_{e}"]) for e in ("rise", "fall")}
     sdiv = c["points"].get("step_div", 20)
     settle_mult = c["points"].get("settle_mult", 12)
     points = {}   # n -> point data
 
     def arc_point(o, r, side, slew, load, tabs, why):
-        """One simulated point: the related input rises, then falls."""
+        """One simulated point: two transients, each from the DC operating point of its
+        starting input vector: the related input rises (edge 0), and falls (edge 1); the
+        side inputs hold their levels."""
         n = len(points)
         full = {e: slew * ts * th["derate"] / span[e] for e in ("rise", "fall")}
         # time scale of this point from the Liberty's own values (settling is checked)
@@ -392,22 +552,25 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
         trans = [v for v in trans if v and v > 0] or [max(here)]
         w = max(full.values()) + settle_mult * max(here) * ts
         e0 = w / 10
-        e1 = e0 + w
-        tstop = e1 + w
-        tmax = min(min(trans) * ts, min(full.values()) or math.inf) / sdiv
-        waves = {p: [(0, vdd * v), (1, vdd * v)] for p, v in side.items()}
-        waves[r] = [(0, 0.0), (e0, 0.0), (e0 + full["rise"], vdd),
-                    (e1, vdd), (e1 + full["fall"], 0.0)]
-        pre = [e0 - w / 100, e1 - w / 100, tstop - w / 100]
-        bench.point(n=n, what=f"{o}<-{r} slew {slew:g} load {load:g}", rel=r, out=bench.node[o],
-                    e0=f"{e0:.6g}", e1=f"{e1:.6g}", end0=f"{e0 + w * 0.97:.6g}",
-                    end1=f"{e1 + w * 0.97:.6g}", tmax=f"{tmax:.6g}", tstop=f"{tstop:.6g}",
-                    pre0=f"{pre[0]:.6g}", pre1=f"{pre[1]:.6g}", pre2=f"{pre[2]:.6g}",
-                    alters=bench.alters(waves, {o: load * tc}),
-                    **{f"v_{k}_{e}": f"{vdd * th[f'{k}_{e}']:.6g}"
-                       for k in ("out", "lo", "hi") for e in ("rise", "fall")})
-        points[n] = dict(o=o, r=r, slew=slew, load=load, full=full, edges=(e0, e1), w=w,
-                         why=why)
+        tstop = e0 + w
+        tmax = min(trans) * ts / sdiv
+        for k, (ie, v0, v1) in enumerate((("rise", 0.0, vdd), ("fall", vdd, 0.0))):
+            waves = {p: [(0, vdd * v), (1, vdd * v)] for p, v in side.items()}
+            # the ramp as sdiv straight pieces: each corner is a breakpoint, so the
+            # transient takes a time point there (the ramp resolved without a small tmax
+            # over the whole window)
+            waves[r] = [(0, v0)] + [(e0 + full[ie] * i / sdiv, v0 + (v1 - v0) * i / sdiv)
+                                    for i in range(sdiv + 1)]
+            bench.point(n=n, k=k, what=f"{o}<-{r} [{vec_name(side)}] slew {slew:g} load {load:g}, "
+                        f"{r} {ie}s", rel=r, out=bench.node[o], v0=f"{v0:g}", v1=f"{v1:g}",
+                        e=f"{e0:.6g}", end=f"{e0 + w * 0.97:.6g}", tmax=f"{tmax:.6g}",
+                        tstop=f"{tstop:.6g}", pre=f"{e0 - w / 100:.6g}",
+                        post=f"{tstop - w / 100:.6g}",
+                        alters=bench.alters(waves, {o: load * tc}),
+                        **{f"v_{q}_{e}": f"{vdd * th[f'{q}_{e}']:.6g}"
+                           for q in ("out", "lo", "hi") for e in ("rise", "fall")})
+        points[n] = dict(o=o, r=r, slew=slew, load=load, full=full, edge=e0, w=w,
+                         why=why, side=side)
         return n
 
     sel = c["points"]["select"]
@@ -417,8 +580,8 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
             rep.check(False, f"{tag} {o}<-{r}", f"related_pin {r!r} is not an input")
             continue
         when = boolfn.compile(tg.attrs["when"]) if "when" in tg.attrs else None
-        side = sensitize(fns[o], r, cell.inputs, when)
-        if side is None:
+        vecs = side_vectors(fns[o], r, cell.inputs, when)
+        if not vecs:
             rep.check(False, f"{tag} {o}<-{r}", "function does not depend on the related pin")
             continue
         pts = {}
@@ -428,10 +591,18 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
         for kind, t in cell.power.get((o, r), {}).items():
             for slew, load, v, i, j in pick_points(t, sel):
                 pts.setdefault((slew or 0.0, load or 0.0), []).append((kind, v))
-        ks = {key: arc_point(o, r, side, key[0], key[1], tabs, pts[key]) for key in sorted(pts)}
-        arcs_done.append((o, r, tg, tabs, ks))
+        by_vec = []
+        for env in vecs:
+            ks = {key: arc_point(o, r, env, key[0], key[1], tabs, pts[key]) for key in sorted(pts)}
+            by_vec.append((vec_name(env), env, ks))
+        arcs_done.append(dict(o=o, r=r, tg=tg, tabs=tabs, keys=sorted(pts), pts=pts,
+                              vecs=by_vec))
+        rep.note(f"arc {tag} {o}<-{r}: {len(vecs)} side vector(s) [{'; '.join(vec_name(e) for e in vecs)}]"
+                 f" x {len(pts)} table points ({sel}) simulated; each entry judged against the "
+                 "worst (largest) over the vectors")
 
-    # limits: the output at max_capacitance, driven by the largest legal input slew
+    # limits: the output at max_capacitance, driven by the largest legal input slew, for
+    # every arc and side vector (a simulated table point is re-used when it is that point)
     limits = []
     for o in cell.outputs:
         pin = cell.pins[o]
@@ -439,39 +610,44 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
             rep.check(False, f"{tag} {o} max_capacitance", "missing")
             continue
         maxcap = float(pin.attrs["max_capacitance"])
-        for o2, r, tg, tabs, ks in arcs_done:
-            if o2 != o:
+        for a in arcs_done:
+            if a["o"] != o:
                 continue
+            r, tabs = a["r"], a["tabs"]
             tab_slew = max(max(t.slews()) for t in tabs.values() if t.slews())
             mt = cell.pins[r].attrs.get("max_transition", lib.attrs.get("default_max_transition"))
             slew_in = min(float(mt), tab_slew) if mt else tab_slew
-            side = sensitize(fns[o], r, cell.inputs)
-            n = arc_point(o, r, side, slew_in, maxcap, tabs, [])
-            limits.append((o, r, maxcap, slew_in, n, tabs))
-            break
+            ns = []
+            for vn, env, ks in a["vecs"]:
+                hit = [n for (s_, l_), n in ks.items()
+                       if abs(s_ - slew_in) <= 1e-12 * max(1, slew_in) and
+                       abs(l_ - maxcap) <= 1e-12 * max(1, maxcap)]
+                ns.append((vn, hit[0] if hit else arc_point(o, r, env, slew_in, maxcap, tabs, [])))
+            limits.append((o, r, maxcap, slew_in, ns, tabs))
 
-    # pin capacitance: input ramp at the middle slew, output at the first load
-    capk = {}
-    for p in cell.inputs:
-        for o2, r, tg, tabs, ks in arcs_done:
-            if r == p and ks:
-                t = next(iter(tabs.values()))
-                sl = t.slews()[len(t.slews()) // 2] if t.slews() else 0.0
-                ld = t.loads()[0] if t.loads() else 0.0
-                capk[p] = (arc_point(o2, p, sensitize(fns[o2], p, cell.inputs), sl, ld, tabs, []),
-                           o2)
-                break
-
-    # leakage: DC operating point per input state
-    leakk = []
+    # leakage: DC operating point per input state, at gmin and at gmin / gmin_drop
+    states = []
     for code in range(2 ** len(cell.inputs)):
-        env = {p: (code >> i) & 1 for i, p in enumerate(cell.inputs)}
-        bench.dc(code, " ".join(f"{p}={v}" for p, v in env.items()),
-                 {p: vdd * v for p, v in env.items()})
-        leakk.append((code, env))
+        env = {p: (code >> (len(cell.inputs) - 1 - i)) & 1 for i, p in enumerate(cell.inputs)}
+        states.append((code, env))
+    drop = c["sim"]["gmin_drop"]
+    for tagdc, g in (("s", None), ("g", gmin / drop)):
+        if g is not None:
+            bench.gmin(g)
+        for code, env in states:
+            bench.dc(tagdc, code, vec_name(env), {p: vdd * v for p, v in env.items()})
 
     name = re.sub(r"\W", "_", f"{Path(path).stem}_{cell.name}")
-    vals = spicerun.run(bench.text(), work, name, "INDEP_END")
+
+    def evaluate(vals):
+        return evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits, states,
+                      vals, rep)
+    return bench.text(), name, evaluate
+
+
+def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits, states,
+                  vals, rep):
+    ts, tc = u["time"], u["cap"]
 
     def val(key):
         return vals.get(key.lower())
@@ -479,29 +655,33 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
     # ---- evaluate each point
     res = {}
     for n, d in points.items():
-        lv = [val(f"p{n}_lv{i}") for i in range(3)]
+        lv = [val(f"p{n}e{k}_lv{i}") for k in (0, 1) for i in (0, 1)]
         if None in lv:
             res[n] = dict(err="no output levels")
             continue
         lvl = [1 if x >= 0.5 * vdd else 0 for x in lv]
         settled = all(gate_settled(c, x, vdd)[0] for x in lv)
+        # lvl: [at rel=0 (DC), after it rose, at rel=1 (DC), after it fell]
         r = dict(lv=lv, lvl=lvl, settled=settled)
-        for e, (in_edge, t_e) in enumerate((("rise", d["edges"][0]), ("fall", d["edges"][1]))):
-            before, after = lvl[e], lvl[e + 1]
+        t_e = d["edge"]
+        for e, in_edge in enumerate(("rise", "fall")):
+            before, after = lvl[2 * e], lvl[2 * e + 1]
+            qi = val(f"p{n}e{e}_qi")
+            cin = None if qi is None else (-qi if in_edge == "rise" else qi) / vdd / tc
             if before == after:
-                r[f"e{e}"] = None
+                r[f"e{e}"] = dict(out_edge=None, in_edge=in_edge, cin=cin)
                 continue
             oe = "rise" if after > before else "fall"
             frac = th[f"in_{in_edge}"] if in_edge == "rise" else 1 - th[f"in_{in_edge}"]
             t_in = t_e + d["full"][in_edge] * frac
 
             x = oe[0]
-            t50 = val(f"p{n}_mid_{x}_{e + 1}")
-            tlo, thi = val(f"p{n}_lo_{x}_{e + 1}"), val(f"p{n}_hi_{x}_{e + 1}")
-            q, qi = val(f"p{n}_q{e}"), val(f"p{n}_qi{e}")
-            i_before, i_after = val(f"p{n}_id{e}"), val(f"p{n}_id{e + 1}")
+            t50 = val(f"p{n}e{e}_mid_{x}")
+            tlo, thi = val(f"p{n}e{e}_lo_{x}"), val(f"p{n}e{e}_hi_{x}")
+            q = val(f"p{n}e{e}_q")
+            i_before, i_after = val(f"p{n}e{e}_id0"), val(f"p{n}e{e}_id1")
             if None in (t50, tlo, thi, q, qi, i_before, i_after):
-                r[f"e{e}"] = dict(err="a crossing or integral is missing")
+                r[f"e{e}"] = dict(err="a crossing or integral is missing", out_edge=oe)
                 continue
             # supply energy less the static leakage: of the old state up to the
             # output's 50 % crossing, of the new state after it
@@ -511,8 +691,7 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
             r[f"e{e}"] = dict(out_edge=oe, in_edge=in_edge,
                               delay=(t50 - t_in) / ts,
                               trans=abs(thi - tlo) / th["derate"] / ts,
-                              energy=e_int,
-                              cin=(-qi if in_edge == "rise" else qi) / vdd / tc)
+                              energy=e_int, cin=cin)
         res[n] = r
 
     def by_out_edge(n, oe):
@@ -523,65 +702,123 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
                 return x
         return None
 
+    def by_in_edge(n, ie):
+        r = res.get(n, {})
+        for e in ("e0", "e1"):
+            x = r.get(e)
+            if x and x.get("in_edge") == ie:
+                return x
+        return None
+
     gate = c["gate"]
     # the energy scale of the cell: its own (simulated) input capacitance * VDD^2
-    cins = [x["cin"] for n, _ in capk.values() for e in ("e0", "e1")
-            for x in [res.get(n, {}).get(e)] if x and "cin" in x]
+    cins = [x["cin"] for r in res.values() for e in ("e0", "e1")
+            for x in [r.get(e)] if x and x.get("cin") is not None]
     cin_max = max(cins + [0.0]) * tc
 
-    p_leak_max = max([-vdd * (val(f"s{code}_leak") or 0.0) for code, _ in leakk] + [0.0])
-    for o, r, tg, tabs, ks in arcs_done:
+    leak_w = {}
+    for code, env in states:
+        i1, i2 = val(f"s{code}_leak"), val(f"g{code}_leak")
+        leak_w[code] = (None if i1 is None else -vdd * i1, None if i2 is None else -vdd * i2)
+    p_leak_max = max([p for p, _ in leak_w.values() if p is not None] + [0.0])
+    dump = {}
+
+    def fmt(v):
+        return f"{v:.5g}"
+
+    for a in arcs_done:
+        o, r, tg, tabs = a["o"], a["r"], a["tg"], a["tabs"]
         arc = f"{tag} {o}<-{r}"
         tt = tg.attrs.get("timing_type", "combinational")
         rep.check(tt == "combinational" and not cell.seq, f"{arc} timing_type",
                   f"{tt!r} (cell has {'a' if cell.seq else 'no'} sequential group)")
-        n0 = ks[min(ks)]
-        r0 = res[n0]
-        if "err" in r0:
-            rep.check(False, f"{arc} simulation", r0["err"])
+        errs = [(vn, res[n]["err"]) for vn, env, ks in a["vecs"] for n in ks.values()
+                if "err" in res[n]]
+        if errs:
+            rep.check(False, f"{arc} simulation", f"[{errs[0][0]}] {errs[0][1]}")
             continue
-        unsettled = [key for key, n in ks.items() if not res[n].get("settled")]
+        unsettled = [(vn, key) for vn, env, ks in a["vecs"] for key, n in ks.items()
+                     if not res[n].get("settled")]
+        n_all = sum(len(ks) for _, _, ks in a["vecs"])
+        first_bad = ""
+        if unsettled:
+            vn, key = unsettled[0]
+            ks = next(k for v, _, k in a["vecs"] if v == vn)
+            first_bad = (f"; not: {unsettled[:3]}: " + "; ".join(
+                why for x in res[ks[key]].get("lv", [])
+                for ok, why in [gate_settled(c, x, vdd)] if not ok))
         rep.check(not unsettled, f"{arc} settled",
-                  f"{len(ks) - len(unsettled)} of {len(ks)} points reach the rails "
-                  f"({c['points']['rail_frac'] * 100:g} % of VDD) before each edge and at the end" +
-                  (f"; not: {unsettled[:3]}: " + "; ".join(
-                      why for x in res[ks[unsettled[0]]].get("lv", [])
-                      for ok, why in [gate_settled(c, x, vdd)] if not ok)
-                   if unsettled else ""))
-        lo_in, hi_in = r0["lvl"][0], r0["lvl"][1]
-        side = sensitize(fns[o], r, cell.inputs)
-        want = (fns[o]({**side, r: 0}), fns[o]({**side, r: 1}))
-        rep.check((lo_in, hi_in) == want, f"{arc} function",
-                  f"simulated {o}={lo_in} at {r}=0 and {hi_in} at {r}=1; "
-                  f"function {cell.pins[o].attrs.get('function')} gives {want[0]}, {want[1]}")
-        sim_sense = ("positive_unate" if hi_in > lo_in else
-                     "negative_unate" if hi_in < lo_in else "none")
+                  f"{n_all - len(unsettled)} of {n_all} points (all side vectors) reach the rails "
+                  f"({c['points']['rail_frac'] * 100:g} % of VDD) before each edge and at the end"
+                  + first_bad)
+        sims = {}
+        for vn, env, ks in a["vecs"]:
+            r0 = res[ks[min(ks)]]
+            lo_in, hi_in = r0["lvl"][0], r0["lvl"][2]
+            want = (fns[o]({**env, r: 0}), fns[o]({**env, r: 1}))
+            rep.check((lo_in, hi_in) == want, f"{arc} [{vn}] function",
+                      f"simulated {o}={lo_in} at {r}=0 and {hi_in} at {r}=1; "
+                      f"function {cell.pins[o].attrs.get('function')} gives {want[0]}, {want[1]}")
+            sims[vn] = ("positive_unate" if hi_in > lo_in else
+                        "negative_unate" if hi_in < lo_in else "none")
+        kinds = set(sims.values())
+        sim_sense = (kinds.pop() if len(kinds) == 1 else "non_unate")
+        fn_sense = sense_of(fns[o], r, [env for _, env, _ in a["vecs"]])
         lib_sense = tg.attrs.get("timing_sense", "(none)")
-        rep.check(lib_sense == sim_sense, f"{arc} timing_sense",
-                  f"Liberty {lib_sense}, simulation {sim_sense}")
-        for (slew, load), n in sorted(ks.items()):
-            for kind, v in points[n]["why"]:
+        rep.check(lib_sense == sim_sense == fn_sense, f"{arc} timing_sense",
+                  f"Liberty {lib_sense}, simulation {sim_sense} "
+                  f"({'; '.join(f'[{vn}] {s}' for vn, s in sims.items())}), function {fn_sense}")
+        multi = len(a["vecs"]) > 1
+        for key in a["keys"]:
+            slew, load = key
+            for kind, v in a["pts"][key]:
                 oe = "rise" if kind in ("cell_rise", "rise_transition", "rise_power") else "fall"
-                x = by_out_edge(n, oe)
                 where = f"{arc} {kind}[slew {slew:g}, load {load:g}]"
-                if x is None or "err" in x:
-                    rep.check(False, where, f"no {oe} output edge in the simulation "
-                              f"({x['err'] if x else 'output does not ' + oe})")
+                per, xs, missing = {}, {}, []
+                for vn, env, ks in a["vecs"]:
+                    x = by_out_edge(ks[key], oe)
+                    if x is None or "err" in x:
+                        missing.append(f"[{vn}] {x['err'] if x else 'output does not ' + oe}")
+                        continue
+                    xs[vn] = x
+                    if kind.startswith("cell_"):
+                        per[vn] = x["delay"]
+                    elif kind.endswith("_transition"):
+                        per[vn] = x["trans"]
+                    else:
+                        per[vn] = x["energy"] / (tc * u["volt"] ** 2)
+                if missing:
+                    rep.check(False, where, f"no {oe} output edge in the simulation: "
+                              + "; ".join(missing))
                     continue
-                if kind.startswith("cell_"):
-                    sim = x["delay"]
-                    ok, why = gate_time(c, "delay", sim * ts, v * ts)
-                elif kind.endswith("_transition"):
-                    sim = x["trans"]
-                    ok, why = gate_time(c, "transition", sim * ts, v * ts)
-                else:
+                sim, wv = worst_of(per)
+                x = xs[wv]
+
+                def judge_kind(s):
+                    if kind.startswith("cell_"):
+                        return gate_time(c, "delay", s * ts, v * ts)
+                    if kind.endswith("_transition"):
+                        return gate_time(c, "transition", s * ts, v * ts)
                     e_unit = tc * u["volt"] ** 2
-                    sim = x["energy"] / e_unit
-                    ok, why = gate_power(c, sim * e_unit, v * e_unit, cin_max, vdd, p_leak_max,
-                                         x["delay"] * ts, x["trans"] * ts)
-                rep.check(ok, where, f"Liberty {v:.5g}, simulation {sim:.5g} "
-                          f"({(sim - v) / v * 100 if v else float('inf'):+.1f}%); {why}")
-        # the arc gate: middle point, cell_rise and cell_fall
+                    return gate_power(c, s * e_unit, v * e_unit, cin_max, vdd, p_leak_max,
+                                      x["delay"] * ts, x["trans"] * ts)
+                ok, why = judge_kind(sim)
+                vecs_txt = ""
+                if multi:
+                    vecs_txt = (" over " + "; ".join(f"[{vn}{'*' if vn == wv else ''}] {fmt(s)}"
+                                                     for vn, s in per.items()))
+                    if not ok:
+                        near = [vn for vn, s in per.items() if vn != wv and judge_kind(s)[0]]
+                        best = min(per, key=lambda k: (per[k], k))
+                        if near:
+                            vecs_txt += (f"; the Liberty matches [{', '.join(near)}]"
+                                         f"{' (the best vector)' if best in near else ''}, "
+                                         f"not the worst [{wv}]")
+                rep.check(ok, where, f"Liberty {fmt(v)}, worst {fmt(sim)} "
+                          f"({(sim - v) / v * 100 if v else float('inf'):+.1f}%){vecs_txt}; {why}")
+                dump.setdefault(f"{o}<-{r}", {}).setdefault(kind, []).append(
+                    dict(slew=slew, load=load, lib=v, per=per))
+        # the arc gate: middle point, cell_rise and cell_fall, worst over the vectors
         ct = tabs.get("cell_rise") or tabs.get("cell_fall")
         sl, ld = ct.slews(), ct.loads()
         mid = (sl[len(sl) // 2] if sl else 0.0, ld[len(ld) // 2] if ld else 0.0)
@@ -590,51 +827,74 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
                 rep.check(False, f"ARC_GATE {arc} {kind}", "table missing")
                 continue
             v = table_at(tabs[kind], *mid)
-            x = by_out_edge(ks[mid], kind.split("_")[1]) if mid in ks else None
-            ok, why = (gate_arc(c, x["delay"] * ts, v * ts)
-                       if x is not None and "delay" in x and v is not None else
+            per = {}
+            for vn, env, ks in a["vecs"]:
+                x = by_out_edge(ks[mid], kind.split("_")[1]) if mid in ks else None
+                if x is not None and "delay" in x:
+                    per[vn] = x["delay"]
+            sim, wv = worst_of(per) if len(per) == len(a["vecs"]) else (None, None)
+            ok, why = (gate_arc(c, sim * ts, v * ts) if sim is not None and v is not None else
                        (False, "no simulated delay or no Liberty entry at the middle point"))
             rep.check(ok, f"ARC_GATE {arc} {kind}[slew {mid[0]:g}, load {mid[1]:g}]",
                       f"Liberty {v * ts * 1e12 if v is not None else float('nan'):.4g} ps, "
-                      f"simulation {x['delay'] * ts * 1e12 if x and 'delay' in x else float('nan'):.4g}"
-                      f" ps, limit max({gate['rel'] * 100:g}%, {gate['abs_s'] * 1e12:g} ps); {why}")
+                      f"worst {sim * ts * 1e12 if sim is not None else float('nan'):.4g}"
+                      f" ps [{wv}], limit max({gate['rel'] * 100:g}%, {gate['abs_s'] * 1e12:g} ps); "
+                      f"{why}")
 
-    for o, r, maxcap, slew_in, n, tabs in limits:
-        lim = f"{tag} {o} max_capacitance {maxcap:g}"
+    for o, r, maxcap, slew_in, ns, tabs in limits:
+        lim = f"{tag} {o}<-{r} max_capacitance {maxcap:g}"
         tabmax = min(max(t.loads()) for t in tabs.values() if t.loads())
         ok, why = gate_in_tables(maxcap, tabmax)
         rep.check(ok, f"{lim} within tables", f"largest table load {tabmax:g}; {why}")
         maxtr = float(cell.pins[o].attrs.get("max_transition",
                                              lib.attrs.get("default_max_transition", "inf")))
         for oe in ("rise", "fall"):
-            x = by_out_edge(n, oe)
-            ok, why = (gate_max(x["trans"], maxtr) if x is not None and "trans" in x else
-                       (False, f"no {oe} output edge simulated"))
+            per = {}
+            for vn, n in ns:
+                x = by_out_edge(n, oe)
+                if x is not None and "trans" in x:
+                    per[vn] = x["trans"]
+            if len(per) != len(ns):
+                rep.check(False, f"{lim} {oe} transition", f"no {oe} output edge simulated")
+                continue
+            sim, wv = worst_of(per)
+            ok, why = gate_max(sim, maxtr)
             rep.check(ok, f"{lim} {oe} transition",
-                      f"{x['trans'] if x and 'trans' in x else float('nan'):.5g} at input slew "
-                      f"{slew_in:g} <= max_transition {maxtr:g}; {why}")
-    for p, (n, o) in capk.items():
+                      f"{sim:.5g} [{wv}] at input slew {slew_in:g} <= max_transition {maxtr:g}; "
+                      f"{why}")
+    # pin capacitance: per side vector the mean over its simulated points, worst over vectors
+    for p in cell.inputs:
         pin = cell.pins[p]
-        cin = {}
-        for oe in ("rise", "fall"):
-            x = by_out_edge(n, oe)
-            if x and "cin" in x:
-                cin[x["in_edge"]] = x["cin"]
-        if len(cin) != 2:
-            rep.check(False, f"{tag} {p} capacitance", "input edges not simulated")
+        per = {"rise": {}, "fall": {}}
+        for a in arcs_done:
+            if a["r"] != p:
+                continue
+            for vn, env, ks in a["vecs"]:
+                for ie in ("rise", "fall"):
+                    xs = [by_in_edge(n, ie) for n in ks.values()]
+                    xs = [x["cin"] for x in xs if x and x.get("cin") is not None]
+                    if len(xs) == len(ks) and xs:
+                        per[ie][f"{a['o']}<-{p} [{vn}]"] = sum(xs) / len(xs)
+        if not per["rise"] or not per["fall"]:
+            rep.check(False, f"{tag} {p} capacitance", "no arc of this pin simulated")
             continue
-        avg = (cin["rise"] + cin["fall"]) / 2
-        for key, sim in (("capacitance", avg), ("rise_capacitance", cin["rise"]),
-                         ("fall_capacitance", cin["fall"])):
+        wr, wf = worst_of(per["rise"]), worst_of(per["fall"])
+        sims = {"rise_capacitance": (wr[0], per["rise"], wr[1]),
+                "fall_capacitance": (wf[0], per["fall"], wf[1]),
+                "capacitance": ((wr[0] + wf[0]) / 2, None, None)}
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            sim, pv, wv = sims[key]
             if key not in pin.attrs:
-                if key == "capacitance":
-                    rep.check(False, f"{tag} {p} capacitance", "missing")
+                rep.check(False, f"{tag} {p} {key}", "missing")
                 continue
             v = float(pin.attrs[key])
             ok, why = gate_cap(c, sim * tc, v * tc)
+            how = ("mean of the worst rise and fall" if pv is None else
+                   "worst of the per-vector means: " +
+                   "; ".join(f"{k}{'*' if k == wv else ''} {fmt(s)}" for k, s in pv.items()))
             rep.check(ok, f"{tag} {p} {key}",
-                      f"Liberty {v:.5g}, simulation {sim:.5g} "
-                      f"({(sim - v) / v * 100 if v else float('inf'):+.1f}%); {why}")
+                      f"Liberty {fmt(v)}, simulation {fmt(sim)} "
+                      f"({(sim - v) / v * 100 if v else float('inf'):+.1f}%, {how}); {why}")
         if "max_transition" in pin.attrs:
             mt = float(pin.attrs["max_transition"])
             tabmax = min(max(t.slews()) for _, r, _, tabs in cell.arcs if r == p
@@ -642,21 +902,37 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
             ok, why = gate_in_tables(mt, tabmax)
             rep.check(ok, f"{tag} {p} max_transition {mt:g} within tables",
                       f"largest table slew {tabmax:g}; {why}")
-    # leakage
+    # leakage: the gmin check per state, then each `when` group and the cell's mean
     leaks = []
-    for code, env in leakk:
-        i = val(f"s{code}_leak")
-        if i is None:
-            rep.check(False, f"{tag} leakage", f"no DC result for state {env}")
-            return
-        leaks.append((env, -vdd * i / u["leak"]))
-    for g in cell.g.sub("leakage_power"):
+    for code, env in states:
+        p1, p2 = leak_w[code]
+        if p1 is None or p2 is None:
+            rep.check(False, f"{tag} leakage", f"no DC result for state {vec_name(env)}")
+            return dump
+        ok, why = gate_gmin(c, p2, p1)
+        rep.check(ok, f"{tag} leakage gmin [{vec_name(env)}]",
+                  f"{p1 / u['leak']:.6g} at gmin {c['sim']['gmin']:g}, {p2 / u['leak']:.6g} at "
+                  f"gmin / {c['sim']['gmin_drop']:g}; {why}")
+        leaks.append((env, p1 / u["leak"]))
+    groups = cell.g.sub("leakage_power")
+    whens = [g for g in groups if "when" in g.attrs]
+    if whens:
+        wf = [boolfn.compile(g.attrs["when"]) for g in whens]
+        bad = when_partition(wf, cell.inputs)
+        rep.check(not bad, f"{tag} leakage_power when groups",
+                  f"{len(whens)} groups over {2 ** len(cell.inputs)} input states" +
+                  ("; each state in exactly one" if not bad else
+                   "; not exactly one group: " + "; ".join(
+                       f"[{vec_name(e)}] in {len(h)}" for e, h in bad[:4])))
+    means = []
+    for g in groups:
         v = float(g.attrs.get("value", "nan"))
         if "when" in g.attrs:
             w = boolfn.compile(g.attrs["when"])
             st = [p for env, p in leaks if w(env)]
             sim = sum(st) / len(st) if st else float("nan")
             what = f"leakage_power when {g.attrs['when']}"
+            means.append(sim)
         else:
             sim = sum(p for _, p in leaks) / len(leaks)
             what = "leakage_power"
@@ -664,12 +940,18 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep):
         rep.check(ok, f"{tag} {what}", f"Liberty {v:.5g}, simulation {sim:.5g}; {why}")
     if "cell_leakage_power" in cell.g.attrs:
         v = float(cell.g.attrs["cell_leakage_power"])
-        sim = sum(p for _, p in leaks) / len(leaks)
+        if means:
+            sim = sum(means) / len(means)
+            how = f"mean of the {len(means)} when groups"
+        else:
+            sim = sum(p for _, p in leaks) / len(leaks)
+            how = f"mean of {len(leaks)} states"
         ok, why = gate_leak(c, sim * u["leak"], v * u["leak"])
         rep.check(ok, f"{tag} cell_leakage_power", f"Liberty {v:.5g}, simulation {sim:.5g} "
-                  f"(mean of {len(leaks)} states); {why}")
+                  f"({how}); {why}")
     else:
         rep.check(False, f"{tag} cell_leakage_power", "missing")
+    return dump
 
 
 # The synthetic edge cases: gate name -> (call, regimes every case file must cover).
@@ -688,6 +970,8 @@ GATES = {
     "in_tables": (lambda c, x, ref, p: gate_in_tables(x, ref), ("max",)),
     "settled": (lambda c, x, ref, p: gate_settled(c, x, ref), ("low", "high")),
     "corner": (lambda c, x, ref, p: gate_corner(c, x, ref, "V" if p.get("volt") else "C"), ("abs",)),
+    "gmin": (lambda c, x, ref, p: gate_gmin(c, x, ref), ("rel",)),
+    "netcap": (lambda c, x, ref, p: gate_netcap(c, x, ref), ("rel", "abs")),
 }
 
 
@@ -739,22 +1023,64 @@ def gate_cases(path, only=()):
     return 1 if bad or not n else 0
 
 
+def logic_cases(path):
+    """Synthetic cases of the bench's arc logic (no simulation): side_vectors, sense_of,
+    when_partition, worst_of. Lines `kind :: function(s) :: inputs :: argument :: expected`
+    (see tests/cases/bench/indep_logic_cases.txt). Prints each; `LOGIC_CASES n BAD m`."""
+    n = bad = 0
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        kind, fn, ins, arg, want = [x.strip() for x in line.split("::", 4)]
+        inputs = ins.split()
+        if kind == "vectors":
+            got = "; ".join(vec_name(e) for e in side_vectors(boolfn.compile(fn), arg, inputs))
+            got = got or "(none)"
+        elif kind == "sense":
+            f = boolfn.compile(fn)
+            got = sense_of(f, arg, side_vectors(f, arg, inputs))
+        elif kind == "partition":
+            b = when_partition([boolfn.compile(w) for w in fn.split(";")], inputs)
+            got = "; ".join(f"{vec_name(e)} in {len(h)}" for e, h in b) or "ok"
+        elif kind == "worst":
+            v, k = worst_of({x.split("=")[0]: float(x.split("=")[1]) for x in arg.split()})
+            got = f"{v:g} {k}"
+        else:
+            got = f"unknown kind {kind}"
+        n += 1
+        ok = got == want
+        bad += not ok
+        print(f"{'ok ' if ok else 'BAD'} {kind} {fn} [{ins}] {arg}: got {got!r}, expected {want!r}")
+    print(f"LOGIC_CASES {n} BAD {bad}")
+    return 1 if bad or not n else 0
+
+
 def main():
+    global MAG_DIR
     ap = argparse.ArgumentParser()
     ap.add_argument("libs", nargs="*")
-    ap.add_argument("--pex", default=str(ROOT / "build" / "pex"))
+    ap.add_argument("--mag", default=str(MAG_DIR),
+                    help="folder of the layouts the bench extracts itself (build/mag)")
+    ap.add_argument("--pex", help="simulate PEX/<CELL>.spice instead of the bench's own "
+                    "extraction (a comparison only: nothing checks those netlists)")
     ap.add_argument("--netlist", action="append", default=[],
-                    help="CELL=path: netlist of a cell (default PEX/CELL.spice)")
-    ap.add_argument("--cells", nargs="*")
+                    help="CELL=path: simulate this netlist of a cell instead")
+    ap.add_argument("--cells", nargs="*", help="only these cells (each must be in the Liberty)")
     ap.add_argument("--work", default=str(ROOT / "build" / "indep"))
-    ap.add_argument("--points", choices=("all", "corners"), help="override indep.toml")
+    ap.add_argument("--points", choices=("all", "corners", "grid3"), help="override indep.toml")
+    ap.add_argument("--jobs", type=int, default=2,
+                    help="ngspice runs at once (each one thread; default 2)")
+    ap.add_argument("--dump", help="write the simulated values per side vector (JSON)")
     ap.add_argument("--gate-cases", help="synthetic edge cases of the gates (no simulation)")
     ap.add_argument("--gate", action="append", default=[], help="with --gate-cases: only this gate")
+    ap.add_argument("--logic-cases", help="synthetic cases of the side-vector logic (no simulation)")
     ap.add_argument("--corner-only", action="store_true",
                     help="only the corner cross-check of each Liberty (no simulation)")
     a = ap.parse_args()
     if a.gate_cases:
         return gate_cases(a.gate_cases, a.gate)
+    if a.logic_cases:
+        return logic_cases(a.logic_cases)
     if not a.libs:
         ap.error("no Liberty file")
     kit = bractkit.require_kit()
@@ -762,16 +1088,20 @@ def main():
     c = conf()
     if a.points:
         c["points"]["select"] = a.points
+    MAG_DIR = Path(a.mag).resolve()
     nets = dict(x.split("=", 1) for x in a.netlist)
-    rep = Report()
+    work = Path(a.work).resolve()
+    top = Report()
+    jobs = []          # (Report, deck, name, evaluate) in print order
+    extracted = {}     # cell -> (netlist, report) of the bench's own extraction, once per run
     for path in a.libs:
         if not Path(path).exists():
-            rep.check(False, path, "Liberty file does not exist")
+            top.check(False, path, "Liberty file does not exist")
             continue
         lib = liberty.parse(Path(path).read_text())
         u = liberty.units(lib)
         cor = corner(lib, path)
-        rep.check(not cor[3], f"{Path(path).name} corner",
+        top.check(not cor[3], f"{Path(path).name} corner",
                   f"process {cor[0]}, {cor[1]:g} C, {cor[2]:g} V " + "; ".join(cor[3]))
         if a.corner_only:
             continue
@@ -779,21 +1109,69 @@ def main():
         tmpl = liberty.templates(lib)
         cells = [Cell(lib, g, tmpl, u) for g in lib.sub("cell")]
         if a.cells:
+            absent = sorted(set(a.cells) - {x.name for x in cells})
+            if absent:
+                top.check(False, Path(path).name, f"cells {absent} are not in the Liberty")
             cells = [x for x in cells if x.name in a.cells]
         logic = [x for x in cells if x.outputs]
         if not logic:
-            rep.check(False, Path(path).name, "no logic cell to bench")
+            top.check(False, Path(path).name, "no logic cell to bench")
         for cell in logic:
-            net = nets.get(cell.name, str(Path(a.pex) / f"{cell.name}.spice"))
-            if not Path(net).exists():
-                rep.check(False, f"{Path(path).name} {cell.name}",
-                          f"netlist {net} does not exist (make pex)")
-                continue
-            bench_cell(lib, path, cell, str(Path(net).resolve()), model, cor, th, u, c,
-                       Path(a.work).resolve(), rep)
-    print(f"INDEP_CHECKS {rep.n}")
-    print(f"INDEP_FAILS {rep.fails}")
-    return 1 if rep.fails or not rep.n else 0
+            rep = Report()
+            ext = None
+            if cell.name in nets or a.pex:
+                net = nets.get(cell.name) or str(Path(a.pex) / f"{cell.name}.spice")
+                if not Path(net).exists():
+                    rep.check(False, f"{Path(path).name} {cell.name}",
+                              f"netlist {net} does not exist")
+                    jobs.append((rep, None, None, None))
+                    continue
+            else:
+                if cell.name not in extracted:
+                    try:
+                        ext = extract.extract(cell.name, MAG_DIR, work / "pex")
+                        extracted[cell.name] = (ext["netlist"], ext)
+                    except SystemExit as e:
+                        extracted[cell.name] = (None, str(e))
+                net, ext = extracted[cell.name]
+                if net is None:
+                    rep.check(False, f"{Path(path).name} {cell.name} extraction", ext)
+                    jobs.append((rep, None, None, None))
+                    continue
+            job = bench_cell(lib, path, cell, str(Path(net).resolve()), model, cor, th, u, c,
+                             work, rep, ext)
+            jobs.append((rep, *(job or (None, None, None))))
+    top.flush()
+
+    def run(job):
+        rep, deck, name, _ = job
+        if deck is None:
+            return None
+        try:
+            return cached_run(deck, work, name)
+        except SystemExit as e:
+            return str(e)
+    dumps = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        # the longest decks first (two cores stay busy), the results in the Liberty's order
+        futs = {i: ex.submit(run, jobs[i]) for i in
+                sorted(range(len(jobs)), key=lambda i: -len(jobs[i][1] or ""))}
+        for i, job in enumerate(jobs):
+            vals = futs[i].result()
+            rep, deck, name, evaluate = job
+            if isinstance(vals, str):
+                rep.check(False, f"{name} simulation", vals)
+            elif evaluate is not None:
+                dumps[name] = evaluate(vals)
+            rep.flush()
+            top.n += rep.n
+            top.fails += rep.fails
+    if a.dump:
+        Path(a.dump).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.dump).write_text(json.dumps(dumps, indent=1, sort_keys=True) + "\n")
+    print(f"INDEP_CHECKS {top.n}")
+    print(f"INDEP_FAILS {top.fails}")
+    return 1 if top.fails or not top.n else 0
 
 
 if __name__ == "__main__":

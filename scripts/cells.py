@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""The cell declarations: one schematic per cell in cells/, declared by its header.
+
+A logic cell's schematic carries one line
+
+    *@ function Y = !((A1 & A2) | B1)
+
+naming its output and its Liberty function (operators ! & | ^, parentheses,
+the constants 0 and 1); every other signal port of its .subckt is an input.
+A physical-only cell (tap, fill) has only supply ports and carries
+
+    *@ physical tap        (or: *@ physical fill)
+
+A logic cell names its nearest cell of the kit's sky130_fd_sc_hs, the one
+the reports compare it with (`*@ kit sky130_fd_sc_hs__a21oi_1`), and may set
+its width target in sites (`*@ sites 4`; default: the kit cell's width). A
+cell may carry `*@ stage N` (default 1; 1 = the central cells): the cell list
+runs by stage, then device count, then name, so CI signs off the central
+cells first. Everything that walks the cells (the Makefile, the
+characterizer, the Liberty and Verilog writers, the reports, the test plan)
+takes them from here; adding a cell is adding its schematic.
+
+    cells.py list [logic|physical|all]     names, space-separated, in order
+    cells.py show CELL                     its declaration, arcs and side vectors
+"""
+import itertools
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+sys.path.insert(0, str(ROOT / "scripts"))
+import spicenet  # noqa: E402
+
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+DECL = re.compile(r"^\*@\s*(\w+)\s*(.*?)\s*$")
+
+
+class DeclError(ValueError):
+    pass
+
+
+# ---- the boolean functions (Liberty syntax) ----
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+def parse_function(text):
+    """A Liberty function as a tree: ('var', name) | ('const', b) | ('not', t) |
+    (op, a, b) with op in & | ^. Precedence as Liberty's: ! over ^ over & over |."""
+    toks = []
+    for m in TOKEN.finditer(text):
+        name, const, op = m.groups()
+        if name:
+            toks.append(("var", name))
+        elif const:
+            toks.append(("const", int(const)))
+        elif op and op.strip():
+            if op not in "!&|^()":
+                raise DeclError(f"function {text!r}: unknown operator {op!r}")
+            toks.append(("op", op))
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else ("end", None)
+
+    def take(op):
+        nonlocal pos
+        if peek() == ("op", op):
+            pos += 1
+            return True
+        return False
+
+    def binary(level):
+        ops = ["|", "&", "^"]
+        if level == len(ops):
+            return unary()
+        t = binary(level + 1)
+        while take(ops[level]):
+            t = (ops[level], t, binary(level + 1))
+        return t
+
+    def unary():
+        nonlocal pos
+        if take("!"):
+            return ("not", unary())
+        if take("("):
+            t = binary(0)
+            if not take(")"):
+                raise DeclError(f"function {text!r}: missing )")
+            return t
+        kind, v = peek()
+        if kind in ("var", "const"):
+            pos += 1
+            return (kind, v)
+        raise DeclError(f"function {text!r}: unexpected {v!r}")
+
+    tree = binary(0)
+    if pos != len(toks):
+        raise DeclError(f"function {text!r}: trailing {toks[pos][1]!r}")
+    return tree
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "var":
+        return values[tree[1]]
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], values)
+    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"&": a & b, "|": a | b, "^": a ^ b}[kind]
+
+
+def variables(tree):
+    if tree[0] == "var":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(variables(t) for t in tree[1:]))
+
+
+def verilog(tree):
+    kind = tree[0]
+    if kind == "var":
+        return tree[1]
+    if kind == "const":
+        return f"1'b{tree[1]}"
+    if kind == "not":
+        return f"~{verilog(tree[1])}"
+    return f"({verilog(tree[1])} {kind} {verilog(tree[2])})"
+
+
+# ---- one cell ----
+
+@dataclass
+class Cell:
+    name: str
+    path: Path
+    ports: list
+    devices: int
+    stage: int = 1
+    physical: str = ""              # "tap" or "fill" for a physical-only cell
+    output: str = ""
+    function: str = ""
+    inputs: list = field(default_factory=list)
+    kit: str = ""                   # the nearest sky130_fd_sc_hs cell
+    sites: int | None = None        # the width target, sites (None: the kit cell's width)
+
+    @property
+    def logic(self):
+        return not self.physical
+
+    def value(self, vector):
+        """The output for an input vector {pin: 0|1}."""
+        return evaluate(parse_function(self.function), vector)
+
+    def vectors(self):
+        """Every input vector, in binary order of the inputs as declared (first input
+        most significant)."""
+        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, bits))
+
+    def side_vectors(self, pin):
+        """The vectors of the other inputs under which the output follows `pin`
+        (it changes when `pin` does), in binary order."""
+        others = [p for p in self.inputs if p != pin]
+        out = []
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            if self.value({**side, pin: 0}) != self.value({**side, pin: 1}):
+                out.append(side)
+        return out
+
+    def sense(self, pin):
+        """Liberty timing_sense of the arc pin -> output over its side vectors."""
+        senses = {self.value({**s, pin: 1}) - self.value({**s, pin: 0}) for s in self.side_vectors(pin)}
+        if senses == {1}:
+            return "positive_unate"
+        if senses == {-1}:
+            return "negative_unate"
+        return "non_unate"
+
+    def verilog_function(self):
+        """The function as a Verilog expression, parenthesised (Verilog binds & over ^,
+        Liberty ^ over &)."""
+        return verilog(parse_function(self.function))
+
+
+def when(vector):
+    """A Liberty `when` condition for a vector {pin: 0|1}: "A&!B"."""
+    return "&".join(p if v else f"!{p}" for p, v in vector.items())
+
+
+def read(path):
+    path = Path(path)
+    sub = spicenet.subckts(path)
+    if len(sub) != 1:
+        raise DeclError(f"{path}: expected one .subckt, found {len(sub)}")
+    name, s = next(iter(sub.items()))
+    if name != path.stem:
+        raise DeclError(f"{path}: the .subckt is {name}, the file {path.stem}")
+    devices = sum(1 for e in s["elements"] if e[0][:1] in "xXmM")
+    decl = {}
+    for line in path.read_text().splitlines():
+        m = DECL.match(line)
+        if m:
+            if m.group(1) in decl:
+                raise DeclError(f"{path}: `*@ {m.group(1)}` twice")
+            decl[m.group(1)] = m.group(2)
+    unknown = set(decl) - {"function", "physical", "stage", "kit", "sites"}
+    if unknown:
+        raise DeclError(f"{path}: unknown declaration(s) {sorted(unknown)}")
+    ports = list(s["ports"])
+    signals = [p for p in ports if p not in SUPPLIES]
+    cell = Cell(name=name, path=path, ports=ports, devices=devices, stage=int(decl.get("stage", 1)))
+    if ("function" in decl) == ("physical" in decl):
+        raise DeclError(f"{path}: declare exactly one of `*@ function OUT = EXPR` and `*@ physical tap|fill`")
+    if "physical" in decl:
+        if decl["physical"] not in ("tap", "fill") or signals or {"kit", "sites"} & set(decl):
+            raise DeclError(f"{path}: a physical cell is `tap` or `fill`, has supply ports only, "
+                            "no kit cell and no width target")
+        cell.physical = decl["physical"]
+        return cell
+    cell.kit = decl.get("kit", "")
+    if not re.fullmatch(r"sky130_fd_sc_hs__\w+", cell.kit):
+        raise DeclError(f"{path}: a logic cell names its nearest kit cell: `*@ kit sky130_fd_sc_hs__...`")
+    if "sites" in decl:
+        if not decl["sites"].isdigit() or int(decl["sites"]) < 1:
+            raise DeclError(f"{path}: `*@ sites {decl['sites']}`: a whole number of sites")
+        cell.sites = int(decl["sites"])
+    out, eq, expr = decl["function"].partition("=")
+    cell.output, cell.function = out.strip(), expr.strip()
+    if not eq or cell.output not in signals:
+        raise DeclError(f"{path}: `*@ function {decl['function']}`: the output must be a signal port")
+    cell.inputs = [p for p in signals if p != cell.output]
+    used = variables(parse_function(cell.function))
+    if used != set(cell.inputs):
+        raise DeclError(f"{path}: the function uses {sorted(used)}, the inputs are {cell.inputs}")
+    for p in cell.inputs:
+        if not cell.side_vectors(p):
+            raise DeclError(f"{path}: the output never follows input {p}")
+    return cell
+
+
+def declared(folder=CELLS):
+    """Every declared cell of `folder`, in the order described above."""
+    cells = [read(p) for p in sorted(Path(folder).glob("*.spice"))]
+    return sorted(cells, key=lambda c: (c.stage, c.devices, c.name))
+
+
+def by_name(name, folder=CELLS):
+    return read(Path(folder) / f"{name}.spice")
+
+
+def main():
+    args = sys.argv[1:]
+    try:
+        if args[:1] == ["list"]:
+            kind = args[1] if len(args) > 1 else "all"
+            pick = {"logic": lambda c: c.logic, "physical": lambda c: not c.logic, "all": lambda c: True}[kind]
+            print(" ".join(c.name for c in declared() if pick(c)))
+        elif args[:1] == ["show"] and len(args) == 2:
+            c = by_name(args[1])
+            print(f"{c.name}: stage {c.stage}, {c.devices} devices, ports {' '.join(c.ports)}")
+            if c.logic:
+                print(f"  nearest kit cell {c.kit}, width target {c.sites or 'its width'} sites")
+            if c.physical:
+                print(f"  physical {c.physical}")
+            for p in c.inputs:
+                sides = ", ".join(when(s) or "(none)" for s in c.side_vectors(p))
+                print(f"  {p} -> {c.output}: {c.sense(p)}; side vectors {sides}")
+        else:
+            sys.exit(__doc__)
+    except DeclError as e:
+        sys.exit(f"cells: {e}")
+
+
+if __name__ == "__main__":
+    main()

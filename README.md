@@ -24,7 +24,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | folder | what |
 |---|---|
 | `tech/` | the template and the rule values (`sky130_hs.toml`, the one place a process number is written) and its note `TEMPLATE.md` |
-| `cells/` | hand-written schematics: the source for `bract` and for LVS |
+| `cells/` | hand-written schematics, one per cell: the source for `bract` and for LVS, and the cell's declaration (below) |
 | `crates/` | the tool, in pipeline order: `bract-spice` (netlist in), `bract-place` (folding, Euler orders, row placement of a candidate at a width, its row bound), `bract-route` (the routing grid over and between the rows, the z3 model with exact connectivity, the cleaner, the staged width search), `bract-plan` (the cell as explicit geometry, the row arithmetic and the independent shape check), `bract-layout` (drawing), `bract-mag` (Magic writer), `bract-tech` (template), `bract` (CLI: `bract cell NETLIST -o DIR [--sites N]`) |
 | `signoff/` | per-cell GDS, arrays, Magic and KLayout DRC, LVS (netgen JSON), LEF, damage suite, XOR against the kit, nokit harness |
 | `extract/` | extraction with parasitics, functional simulation after extraction, the width trade of the router's objective (`trade.py`) |
@@ -34,9 +34,23 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
 | `lib/` | the committed views: `bract.lef`, `bract__<corner>.lib`, `bract.v` |
 | `tests/` | the ordered check plan (`plan.d/`), inputs we wrote (`cases/`), files from elsewhere (`fixtures/`) |
-| `reports/` | short figures, each written again and compared in CI: `inv_x1.md` next to `sky130_fd_sc_hs__inv_1`, `widths.md` (every routed cell next to the nearest hs cell), `width_trade.md` (AOI21_X1 and OAI21_X1 as chosen against one site wider, extracted delay) |
+| `reports/` | short figures, each written again and compared in CI: `library.md` (every logic cell next to the nearest hs cell on one bench: width, extracted delay as the mean over the arcs and the worst arc, energy per transition and leakage at 1.8 V and 0.3 V, and the ratios), `widths.md` (every routed cell next to the nearest hs cell), `width_trade.md` (AOI21_X1 and OAI21_X1 as chosen against one site wider, extracted delay) |
 
 `UNMET.md` lists the figures not met yet; CI prints it on every run.
+
+## Adding a cell
+
+A cell is its schematic, `cells/<NAME>.spice`, with its declaration in the
+header: `*@ function Y = !((A1 & A2) | B1)` for a logic cell (the output and
+its Liberty function; every other signal port is an input) with
+`*@ kit sky130_fd_sc_hs__a21oi_1` (the nearest hs cell, for the reports) and
+optionally `*@ sites 4` (its width target); or `*@ physical tap` /
+`*@ physical fill`. `scripts/cells.py` reads the declarations
+(`python3 scripts/cells.py show NAME` prints one); the Makefile, the
+characterizer (every arc, every side vector), the Liberty, Verilog and LEF
+writers, the reports and the test plan (a plan line holding `{cell}` runs
+once per logic cell) take the cell list, pins and functions from there. Then
+`make update-lib` regenerates the committed views.
 
 ## Packages
 

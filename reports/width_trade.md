@@ -8,7 +8,7 @@ load 5 fF, delay 50 % to 50 %, both edges.
 
 | cell | layout | width | output wiring C | mean delay | worst delay | worst arc | edges |
 |---|---|---|---|---|---|---|---|
-| AOI21_X1 | chosen | 1.92 um (4 sites) | 0.40 fF | 79.8 ps | 143.8 ps | A2 in fall (A1=1 B1=0) | 10 |
-| AOI21_X1 | one site wider | 2.40 um (5 sites) | 0.50 fF | 79.4 ps | 151.0 ps | A2 in fall (A1=1 B1=0) | 10 |
-| OAI21_X1 | chosen | 2.40 um (5 sites) | 0.46 fF | 68.3 ps | 134.7 ps | A1 in fall (A2=0 B1=1) | 10 |
-| OAI21_X1 | one site wider | 2.88 um (6 sites) | 0.54 fF | 68.8 ps | 136.1 ps | A1 in fall (A2=0 B1=1) | 10 |
+| AOI21_X1 | chosen | 1.92 um (4 sites) | 0.40 fF | 77.6 ps | 140.3 ps | A2 in fall (A1=1 B1=0) | 10 |
+| AOI21_X1 | one site wider | 2.40 um (5 sites) | 0.50 fF | 76.4 ps | 145.3 ps | A2 in fall (A1=1 B1=0) | 10 |
+| OAI21_X1 | chosen | 2.40 um (5 sites) | 0.46 fF | 65.9 ps | 130.0 ps | A1 in fall (A2=0 B1=1) | 10 |
+| OAI21_X1 | one site wider | 2.88 um (6 sites) | 0.54 fF | 66.2 ps | 131.0 ps | A1 in fall (A2=0 B1=1) | 10 |

@@ -133,7 +133,8 @@ this order (capacitances from `[caps]`):
    let another net pass over the diffusion). Each missing cut puts a licon's
    resistance in series with a device: on INV_X1, one cut per source contact
    made the extracted delay 54.5 ps, every cut 49.4 to 49.7 ps in the layouts
-   tried (hs inv_1: 49.9 ps; reports/inv_x1.md), far more than any li1 a
+   tried (hs inv_1: 49.9 ps on the same bench, before the extraction counted
+   each coupling once), far more than any li1 a
    missing cut saves.
 3. **Output node capacitance**: the output diffusion (area × cjs + perimeter
    away from the gate × cjsws of its row; the sidewall along the gate is W per
