@@ -829,8 +829,11 @@ mod tests {
         assert_eq!((mn.name.as_str(), mn.kind, mn.model.as_str()), ("XMN", Kind::N, t.nmos.as_str()));
         assert_eq!([&mp.drain, &mp.gate, &mp.source, &mp.body], ["Y", "A", "VPWR", "VPB"]);
         assert_eq!([&mn.drain, &mn.gate, &mn.source, &mn.body], ["Y", "A", "VGND", "VNB"]);
-        assert_eq!((mp.w_nm, mp.l_nm, mp.nf, mp.m, mp.line), (1120, t.l_nm, 1, 1, 4));
-        assert_eq!((mn.w_nm, mn.l_nm, mn.nf, mn.m, mn.line), (740, t.l_nm, 1, 1, 5));
+        // the line each device stands on in the file (its header may grow)
+        let text = std::fs::read_to_string(root().join("cells/INV_X1.spice")).unwrap();
+        let line_of = |dev: &str| text.lines().position(|l| l.starts_with(dev)).unwrap() + 1;
+        assert_eq!((mp.w_nm, mp.l_nm, mp.nf, mp.m, mp.line), (1120, t.l_nm, 1, 1, line_of("XMP ")));
+        assert_eq!((mn.w_nm, mn.l_nm, mn.nf, mn.m, mn.line), (740, t.l_nm, 1, 1, line_of("XMN ")));
     }
 
     #[test]
