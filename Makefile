@@ -33,10 +33,14 @@ $(BUILD)/tech.tcl: $(ROOT)/tech/sky130_hs.toml tool
 	$(BRACT) tech --tcl > $@
 
 # bract rewrites every file it makes; written to mag.new first, only a .mag whose text changed
-# is copied, so the views of an unchanged cell stay up to date.
+# is copied, so the views of an unchanged cell stay up to date. A cell is laid out again only
+# when its schematic, the template or the tool is newer than its last run (mag.new/<cell>.done).
+MAG_INPUTS = $(BRACT) $(ROOT)/tech/sky130_hs.toml
 mags: tool
-	@rm -rf $(MAG).new; mkdir -p $(MAG) $(MAG).new
-	for c in $(CELLS); do $(BRACT) cell $(ROOT)/cells/$$c.spice -o $(MAG).new || exit 1; done
+	@mkdir -p $(MAG) $(MAG).new
+	@for c in $(CELLS); do d=$(MAG).new/$$c.done; \
+	  if [ -f $$d ] && [ -z "$$(find $(ROOT)/cells/$$c.spice $(MAG_INPUTS) -newer $$d)" ]; then continue; fi; \
+	  $(BRACT) cell $(ROOT)/cells/$$c.spice -o $(MAG).new || exit 1; touch $$d; done
 	$(BRACT) tap -o $(MAG).new
 	$(BRACT) fill -o $(MAG).new
 	@for f in $(MAG).new/*.mag; do cmp -s $$f $(MAG)/$${f##*/} || cp $$f $(MAG)/; done

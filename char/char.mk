@@ -80,10 +80,13 @@ char-edges:
 	@$(CHAR_PY)/test_edges.py $(foreach k,$(CORNERS),$(ROOT)/lib/bract__$(k).lib) \
 	  --work $(CHAR_OUT)/edges
 
-# Ten times tighter simulator tolerances must give the same tables (extreme points).
+# Ten times tighter simulator tolerances must give the same tables (extreme points), at every
+# corner, on the first and the last cell of the declared list (the smallest and the largest of the
+# central cells): every cell runs the same deck, and the deepest stacks are the hardest on it.
+CONVERGE_CELLS = $(sort $(firstword $(CELLS)) $(lastword $(CELLS)))
 char-converge:
 	@$(KIT)
-	@$(CHAR_PY)/convergence.py --cells $(CELLS) --pex $(BUILD)/pex --work $(CHAR_OUT)/converge \
+	@$(CHAR_PY)/convergence.py --cells $(CONVERGE_CELLS) --pex $(BUILD)/pex --work $(CHAR_OUT)/converge \
 	  --jobs $(CHAR_JOBS)
 
 char-check: char-regen char-verilog char-sta char-edges

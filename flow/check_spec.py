@@ -3,19 +3,30 @@
 
   check_spec.py OUTDIR
   check_spec.py --gate-cases tests/cases/block/spec_gate_cases.txt
+  check_spec.py --timing-cases tests/cases/block/timing_gate_cases.txt
+  check_spec.py --write-timing OUTDIR      rewrite flow/timing.toml from OUTDIR's STA logs
 
 Reads back, never the generator's own input:
-  - per corner, the timer's print-back (write_sdc after read_sdc, OUTDIR/<top>__<corner>.readback.sdc):
-    clock name and period, input/output delay and input transition on every
-    input/output port, output load, early/late derates, max transition /
-    capacitance / fanout; units (report_units) must be ns and pF as the SDC says;
+  - per corner, the timer's print-back, written by the LAST commands of flow/sta.tcl (after
+    every timing, limit and power command, so that a constraint changed late in the script
+    shows): write_sdc (OUTDIR/<top>__<corner>.readback.sdc): clock name and period,
+    input/output delay and input transition on every input/output port, output load,
+    early/late derates, max transition / capacitance / fanout; the Liberty library the
+    timer holds (STA_HELD_LIB); its parasitics: no unannotated driver
+    (report_parasitic_annotation) and the wire capacitance it holds, summed over the nets
+    (STA_HELD_WIRECAP), equal to the SPEF that OpenRCX wrote with the paired rules file;
+    units (report_units) must be ns and pF as the SDC says;
   - per corner, the Liberty, RC rules file and SDC the STA run printed it used;
+  - per corner, the worst setup slack and the critical-path delay against the committed
+    flow/timing.toml (timing_gate(): TIMING_REL, TIMING_FLOOR);
   - the routing run: utilization and aspect ratio (IFP log), placement density
     (GPL log), the tracks and supply wire widths written into the routed DEF.
 A number is equal when |used - spec| <= max(REL x |spec|, FLOOR) (gate(), the one
-place of the limit); --gate-cases feeds gate() synthetic (used, spec) pairs.
+place of the limit); --gate-cases feeds gate() synthetic (used, spec) pairs,
+--timing-cases feeds timing_gate() synthetic ones.
 Prints SPEC_USED lines and `SPEC_MISMATCH n`; exits 1 on any mismatch.
 """
+import os
 import re
 import sys
 from pathlib import Path
@@ -31,6 +42,75 @@ ROOT = bractkit.ROOT
 # unit: ns, pF, um, %) under 1.
 REL = 1e-6
 FLOOR = 1e-6
+
+
+# The committed timing (flow/timing.toml, BRACT_TIMING for a test copy): a corner's
+# critical-path delay and worst setup slack may move by max(TIMING_REL x the committed
+# critical-path delay, TIMING_FLOOR). The flow is deterministic (one thread, fixed seed), so
+# a rerun gives the same figures to the printed digit (0.1 ps); 0.5 % of the path (23 ps at
+# tt 1.8 V, 1.35 us at 0.3 V) is far under one stage on the path (about 100 ps at 1.8 V),
+# so a changed cell, route or constraint on the path shows. The floor (1 ps, ten times the
+# printed resolution) rules only for a path under 0.2 ns.
+TIMING_REL = 0.005
+TIMING_FLOOR = 0.001
+TIMING = Path(os.environ.get("BRACT_TIMING", ROOT / "flow" / "timing.toml"))
+
+
+def timing_gate(got, want, crit):
+    """|got - want| <= max(TIMING_REL x crit, TIMING_FLOOR), crit the committed critical-path
+    delay of the corner (the scale of both its figures). Returns (ok, why)."""
+    return gates.tolerance(got, want, TIMING_REL, TIMING_FLOOR, ref=abs(crit), unit="ns")
+
+
+def timing_cases(path):
+    """Synthetic cases through timing_gate(). Lines: name kind committed crit got expect tag
+    (kind: critical or slack; crit: the committed critical-path delay, the limit's scale).
+    Each kind and term needs a failing and a passing case on each side."""
+    def judge(kind, want, crit, got):
+        if kind not in ("critical", "slack"):
+            raise gates.Unknown(f"kind {kind!r} (critical, slack)")
+        ok, why = timing_gate(float(got), float(want), float(crit))
+        return ok, why, f": {kind} committed {want} (critical {crit}), got {got}", kind
+    return gates.run_cases(path, "TIMING_GATE_CASES", 4, judge,
+                           gates.each_side(("rel", "abs"), ("critical", "slack")))
+
+
+def sta_figures(log):
+    """(worst setup slack, critical-path delay) of an STA log, ns, or None."""
+    t = log.read_text()
+    w = re.findall(r"^STA_WNS (\S+)", t, re.M)
+    c = re.findall(r"^STA_CRITICAL (\S+)", t, re.M)
+    return (float(w[-1]), float(c[-1])) if w and c else None
+
+
+def write_timing(out, spec):
+    top = spec["block"]["top"]
+    lines = ["# The routed block's timing, committed: per corner the worst setup slack and the",
+             "# critical-path delay (input port to output port, late derate included), ns, as",
+             "# flow/sta.tcl found them. flow/check_spec.py compares every run with them",
+             "# (timing_gate: TIMING_REL, TIMING_FLOOR there).",
+             "# Written by `make block-timing-update` (check_spec.py --write-timing) after a",
+             "# reviewed change of the cells, the flow or the spec.",
+             f'top = "{top}"', ""]
+    for c in spec["corner"]:
+        f = sta_figures(out / f"sta__{c}.log")
+        if f is None:
+            print(f"FAIL timing: no STA_WNS / STA_CRITICAL in {out / f'sta__{c}.log'}")
+            return 1
+        lines += [f"[corner.{c}]", f"wns = {f[0]:.4f}", f"critical = {f[1]:.4f}", ""]
+    TIMING.write_text("\n".join(lines))
+    print(f"TIMING_WRITTEN {TIMING}")
+    return 0
+
+
+def spef_wirecap(path):
+    """The SPEF's capacitance summed over its nets (*D_NET totals), pF (C_UNIT 1 PF), and
+    the count of nets with a capacitance."""
+    t = path.read_text()
+    if not re.search(r"^\*C_UNIT 1 PF", t, re.M):
+        raise ValueError(f"{path}: C_UNIT is not 1 PF")
+    caps = [float(v) for v in re.findall(r"^\*D_NET \S+ (\S+)", t, re.M)]
+    return sum(caps), sum(1 for c in caps if c > 0)
 
 
 def gate(used, want):
@@ -63,6 +143,11 @@ class Judge:
         print(f"SPEC_USED {what}: {used} (spec {want}) {'ok' if ok else 'MISMATCH'}{why}")
         if not ok:
             self.bad.append(f"{what}: used {used}, spec {want}{why}")
+
+    def judged(self, what, used, want, ok, why):
+        print(f"SPEC_USED {what}: {used} (spec {want}) {'ok' if ok else 'MISMATCH'}: {why}")
+        if not ok:
+            self.bad.append(f"{what}: used {used}, spec {want}: {why}")
 
     def miss(self, what):
         print(f"SPEC_USED {what}: MISSING")
@@ -118,8 +203,13 @@ def readback(j, sdc_text, tag, spec, mode):
 def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--gate-cases":
         return gate_cases(sys.argv[2])
+    if len(sys.argv) == 3 and sys.argv[1] == "--timing-cases":
+        return timing_cases(sys.argv[2])
+    if len(sys.argv) == 3 and sys.argv[1] == "--write-timing":
+        import tomllib
+        return write_timing(Path(sys.argv[2]), tomllib.loads((ROOT / "flow" / "spec.toml").read_text()))
     if len(sys.argv) != 2:
-        sys.exit("usage: check_spec.py OUTDIR | --gate-cases FILE")
+        sys.exit("usage: check_spec.py OUTDIR | --gate-cases FILE | --timing-cases FILE | --write-timing OUTDIR")
     out = Path(sys.argv[1])
     kit = bractkit.require_kit()
     import tomllib
@@ -155,6 +245,25 @@ def main():
         for q, unit in (("time", "1ns"), ("capacitance", "1pF")):
             u = re.search(rf"^\s*{q} (\S+)\s*$", t, re.M)
             j.eq(f"{tag} timer {q} unit", u.group(1) if u else None, unit)
+        # What the timer holds at the end of the script: its library and its parasitics.
+        libs = re.findall(r"^STA_HELD_LIB (\S+) (\S+)$", t, re.M)
+        j.eq(f"{tag} Liberty held at the end", [Path(f).name for _, f in libs], [f"bract__{c}.lib"])
+        pa = re.findall(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$", t, re.M)
+        if len(pa) < 2:
+            j.miss(f"{tag} report_parasitic_annotation")
+        else:
+            j.eq(f"{tag} drivers without parasitics held at the end", [int(n) for n, _ in pa[-2:]], [0, 0])
+        held = re.findall(r"^STA_HELD_WIRECAP (\S+) pF over (\d+) nets$", t, re.M)
+        sp = re.search(r"^STA_RCX \S+ -> (\S+)$", t, re.M)
+        spef = Path(sp.group(1)) if sp else None
+        if not held:
+            j.miss(f"{tag} STA_HELD_WIRECAP")
+        elif spef is None or not spef.exists():
+            j.miss(f"{tag} SPEF written by OpenRCX ({spef})")
+        else:
+            cap, nets = spef_wirecap(spef)
+            j.eq(f"{tag} wire capacitance held at the end = SPEF {spef.name}, pF", float(held[-1][0]), cap)
+            j.eq(f"{tag} nets with wire capacitance held = SPEF nets with capacitance", int(held[-1][1]), nets)
         ins, outs = readback(j, rb.read_text(), tag, spec, p["mode"])
         # Every port the timer timed carries the spec's constraints.
         ends = set(re.findall(r"^STA_ENDPOINT (\S+) max ", t, re.M))
@@ -163,6 +272,25 @@ def main():
             j.eq(f"{tag} outputs with output delay = timed endpoints", sorted(outs), sorted(ends))
         if not starts or not starts <= ins:
             j.eq(f"{tag} timed startpoints have an input delay", sorted(starts - ins), [])
+
+    # ---- timing against the committed figures ------------------------------------
+    import tomllib
+    if not TIMING.exists():
+        j.miss(f"committed timing {TIMING}")
+    else:
+        tm = tomllib.loads(TIMING.read_text())
+        if tm.get("top") != top:
+            j.eq(f"{TIMING.name} top", tm.get("top"), top)
+        for c in spec["corner"]:
+            want = tm.get("corner", {}).get(c)
+            got = sta_figures(out / f"sta__{c}.log") if (out / f"sta__{c}.log").exists() else None
+            if want is None or got is None:
+                j.miss(f"{c} timing ({'not in ' + TIMING.name if want is None else 'no STA figures'})")
+                continue
+            for k, g in (("wns", got[0]), ("critical", got[1])):
+                ok, why = timing_gate(g, want[k], want["critical"])
+                j.judged(f"{c} {'worst setup slack' if k == 'wns' else 'critical-path delay'} "
+                         f"vs {TIMING.name}, ns", g, want[k], ok, why)
 
     # ---- placement and routing --------------------------------------------------
     rl = out / "route.log"

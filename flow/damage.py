@@ -4,7 +4,7 @@ for the right reason, and the edge cases just inside a limit must pass.
 
 Runs on the outputs of `make block` in $FLOW_OUT (build/flow), which it only
 reads; every damaged copy goes to $FLOW_OUT/damage/<case>/. Arguments pick
-groups (spec route determinism latchup gds drc lvs sta specback specedges); none = all. Each case prints the
+groups (spec route determinism latchup gds drc lvs sta specback specedges speclate timing); none = all. Each case prints the
 reason the check gave, so the CI log shows it. Exits 1 if any case is not
 caught (or an edge case inside the limit fails).
 """
@@ -91,12 +91,13 @@ def spec_pairing():
 
 
 def route_violations():
-    """A real routing run that cannot finish clean: signals on li1-met1 only and
-    detailed routing stopped after its first pass (iteration 0, no repair;
-    with one repair iteration the chains now route clean)."""
+    """A real routing run that cannot finish clean: detailed routing stopped after its
+    first pass (iteration 0, no repair). On alu16 that pass leaves about 45 violations, the
+    repair iterations clear them. (Signals on li1-met1 only no longer get that far: global
+    routing stops on congestion.)"""
     d = fresh("route_drv")
     t = (OUT / "spec.tcl").read_text()
-    for k, v in (("route.min_layer", "li1"), ("route.max_layer", "met1"), ("route.end_iter", "0")):
+    for k, v in (("route.end_iter", "0"),):
         t, n = re.subn(rf"^set spec\({re.escape(k)}\) .*$", f"set spec({k}) {{{v}}}", t, flags=re.M)
         assert n == 1, k
     (d / "spec.tcl").write_text(t)
@@ -259,32 +260,84 @@ def drc_damage():
           r"FAIL klayout-drc \S+: [1-9]\d* item", r"KDRC_RULE \d+ m1\.2"])
 
 
+def def_segments(layer):
+    """The straight two-point wires of one layer in the routed DEF, per signal net:
+    [(net, x1, y1, x2, y2)] in DEF units, and every point (wire end, via) of each net."""
+    t = (OUT / f"{TOP}.def").read_text()
+    nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", t, re.S | re.M).group(1)
+    segs, points = [], {}
+    for m in re.finditer(r"^\s+- (\S+) .*?;\s*$", nets, re.S | re.M):
+        net = m.group(1)
+        body = m.group(0)
+        for lay, x1, y1, rest in re.findall(r"(?:ROUTED|NEW) (\S+) \( (-?\d+) (-?\d+)(?: \S+)? \)(.*)", body):
+            x1, y1 = int(x1), int(y1)
+            points.setdefault(net, set()).add((lay, x1, y1))
+            m2 = re.match(r" \( (\S+) (\S+)(?: \S+)? \)", rest)
+            if not m2:
+                continue
+            x2 = x1 if m2.group(1) == "*" else int(m2.group(1))
+            y2 = y1 if m2.group(2) == "*" else int(m2.group(2))
+            points[net].add((lay, x2, y2))
+            if lay == layer:
+                segs.append((net, x1, y1, x2, y2))
+    return segs, points
+
+
 def lvs_cases():
-    # 1. The routed netlist with two nets swapped (the inputs of stage 3 of chains 0 and 1).
+    # 1. The routed netlist with two nets swapped: the inputs of the first two INV_X1 whose
+    #    input nets differ and appear once each as an INV_X1 input.
     d = fresh("lvs_swap")
     v = (OUT / f"{TOP}_lvs.v").read_text()
-    a, b = ".A(n0[2])", ".A(n1[2])"
-    assert v.count(a) == 1 and v.count(b) == 1, "netlist shape changed"
+    ins = re.findall(r"^\s*INV_X1 \S+ \((\.A\([^)]+\)),", v, re.M)
+    once = [a for a in dict.fromkeys(ins) if v.count(a) == 1]
+    assert len(once) >= 2, "no two INV_X1 inputs to swap"
+    a, b = once[0], once[1]
     v2 = v.replace(a, "@@").replace(b, a).replace("@@", b)
     (d / "swapped.v").write_text(v2)
     rc, out = run([PY, str(RUN), "lvs", "--verilog", str(d / "swapped.v"), "--out", str(d / "lvs")])
-    case("lvs: netlist with two nets swapped", rc, out, True,
-         [r"LVS_FAULT chains: ", r"LVS_RESULT dirty chains", r"FAIL block-lvs"])
+    case(f"lvs: netlist with two INV_X1 inputs swapped ({a} <-> {b})", rc, out, True,
+         [rf"LVS_FAULT {TOP}: ", rf"LVS_RESULT dirty {TOP}", r"FAIL block-lvs"])
 
-    # 2. An open: the routing of one net removed from the DEF, then merged and extracted.
-    d = fresh("lvs_open")
-    t = (OUT / f"{TOP}.def").read_text()
-    net = "n3[3]"
-    t2, n = re.subn(rf"(^\s+- {re.escape(net)}(?=\s).*?)\n\s+\+ ROUTED.*?;", r"\1 ;", t, count=1, flags=re.S | re.M)
-    assert n == 1, "no routing found for " + net
-    (d / f"{TOP}.def").write_text(t2)
-    for f in ("spec.tcl", f"{TOP}_lvs.v"):
-        shutil.copy(OUT / f, d / f)
-    env = {"FLOW_OUT": str(d)}
-    rc, out = run([PY, str(RUN), "gds"], env)
-    rc, out = run([PY, str(RUN), "lvs"], env) if rc == 0 else (rc, out)
-    case(f"lvs: net {net} left unrouted (open)", rc, out, True,
-         [r"LVS_FAULT chains: ", r"LVS_RESULT dirty chains"])
+    # 2. An open: one routed net cut in the merged GDS. The longest straight met2 wire of a
+    #    signal net (no via or wire end of its net within 1 um of its middle) loses 0.4 um of
+    #    metal across its middle, 0.03 um wider than the wire on each side (a neighbour sits
+    #    0.14 um or more away). The extracted layout has that net in two pieces, one net
+    #    more than the netlist.
+    d = fresh("lvs_cut")
+    segs, points = def_segments("met2")
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", (OUT / f"{TOP}.def").read_text()).group(1))
+    best = None
+    for net, x1, y1, x2, y2 in segs:
+        if x1 != x2 and y1 != y2:
+            continue
+        mx, my = (x1 + x2) // 2, (y1 + y2) // 2
+        if any(abs(px - mx) + abs(py - my) < dbu for _, px, py in points[net]):
+            continue
+        ln = abs(x2 - x1) + abs(y2 - y1)
+        if best is None or ln > best[0]:
+            best = (ln, net, x1, y1, x2, y2, mx, my)
+    assert best, "no straight met2 wire to cut"
+    ln, net, x1, y1, x2, y2, mx, my = best
+    w = round(0.14 * dbu / 2 + 0.03 * dbu)      # half the cut across the wire
+    h = round(0.2 * dbu)                         # half the cut along it
+
+    def cut(lay):
+        import klayout.db as db
+        s = round(1 / lay.dbu / dbu)
+        top = lay.cell(TOP)
+        li = lay.layer(*bractkit.gds_layer("met2"))
+        box = db.Box((mx - w) * s, (my - h) * s, (mx + w) * s, (my + h) * s) if x1 == x2 else \
+            db.Box((mx - h) * s, (my - w) * s, (mx + h) * s, (my + w) * s)
+        before = db.Region(top.shapes(li))
+        after = before - db.Region(box)
+        assert after.area() < before.area(), "the cut removed no metal"
+        top.shapes(li).clear()
+        top.shapes(li).insert(after)
+    gds_edit(OUT / f"{TOP}.gds", d / f"{TOP}.gds", cut)
+    rc, out = run([PY, str(RUN), "lvs", "--gds", str(d / f"{TOP}.gds"), "--out", str(d / "lvs")])
+    case(f"lvs: net {net} cut in the merged GDS (met2 wire of {ln / dbu:.2f} um at "
+         f"{mx / dbu:.3f}, {my / dbu:.3f})", rc, out, True,
+         [rf"LVS_FAULT {TOP}: net count differs: layout (\d+) schematic (?!\1)\d+", rf"LVS_RESULT dirty {TOP}"])
 
     # 3. A short: a met bar joining two neighbouring signal pins of the merged GDS.
     d = fresh("lvs_short")
@@ -317,7 +370,7 @@ def lvs_cases():
     gds_edit(OUT / f"{TOP}.gds", d / f"{TOP}.gds", bar)
     rc, out = run([PY, str(RUN), "lvs", "--gds", str(d / f"{TOP}.gds"), "--out", str(d / "lvs")])
     case(f"lvs: pins {p[0]} and {q[0]} shorted on {p[1]}", rc, out, True,
-         [r"LVS_FAULT chains: ", r"LVS_RESULT dirty chains"])
+         [rf"LVS_FAULT {TOP}: ", rf"LVS_RESULT dirty {TOP}"])
 
 
 # ---------------------------------------------------------------------------
@@ -427,32 +480,41 @@ def specback_cases():
          [rf"SPEC_FAULT {c0} OpenRCX rules: used \S+\.{other}\.calibre", rf"SPEC_FAULT {c0} OpenRCX read: used \S+\.{other}\.calibre"])
 
 
+def f32(x):
+    """x as OpenSTA holds a time: a 32-bit float."""
+    import struct
+    return struct.unpack("f", struct.pack("f", x))[0]
+
+
 def specback_period_edges():
     """The print-back gate end to end (check_spec.py gate(): 1e-6 relative or 1e-6): the
     timer reads an SDC whose clock period is moved a hair past / inside the limit, the
-    expectation is the undamaged spec. On the longest period (the 0.3 V mode, 30000 ns,
-    limit 0.03 ns), where the relative term rules and the 4-decimal print-back resolves
-    it. OpenSTA keeps times as float32, a step of 0.002 ns at 30000 ns (+-3 % of the
-    limit), so the hair is 5 % of the limit: x(1 +- 1.05e-6) fails, x(1 +- 0.95e-6) passes
-    (the 2 % hair of the synthetic cases could round across it)."""
+    expectation is the undamaged spec. On the longest period (the 0.3 V mode), where the
+    relative term rules and the 6-decimal print-back resolves it. OpenSTA keeps times as
+    float32: at 400000 ns its step is 0.03125 ns, 7.8 % of the 0.4 ns limit, so the hair is
+    10 % of the limit: x(1 +- 1.1e-6) fails, x(1 +- 0.9e-6) passes; each period is checked
+    to stay on its side of the limit once rounded to float32 before the run."""
     s = spec()
     c = max(s["corner"], key=lambda k: s["mode"][s["corner"][k]["mode"]]["period"])
     mode = s["corner"][c]["mode"]
     period = s["mode"][mode]["period"]
     base = (OUT / f"{mode}.sdc").read_text()
-    for f, fail in ((+1.05e-6, True), (-1.05e-6, True), (+0.95e-6, False), (-0.95e-6, False)):
+    for f, fail in ((+1.1e-6, True), (-1.1e-6, True), (+0.9e-6, False), (-0.9e-6, False)):
         side = "above" if f > 0 else "below"
         d = fresh(f"specback_period_{'past' if fail else 'inside'}_{side}")
         for x in OUT.iterdir():
-            if x.is_file() and (x.suffix in (".log", ".sdc", ".def", ".tcl")):
+            if x.is_file() and (x.suffix in (".log", ".sdc", ".def", ".tcl", ".spef")):
                 shutil.copy(x, d / x.name)
         p = period * (1 + f)
+        held = f32(float(f"{p:.4f}"))
+        assert (abs(held - period) > 1e-6 * period) == fail, f"float32 {held} crosses the limit"
         sdc, n = re.subn(r"-period \S+", f"-period {p:.4f}", base)
         assert n == 1, "no create_clock -period in " + mode
         (d / f"{mode}.sdc").write_text(sdc)       # the mode's own name: only the number differs
         rc, out = run([PY, str(RUN), "sta", c, "--sdc", str(d / f"{mode}.sdc"), "--out", str(d)])
         rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)])
-        name = f"specback: {c} clock period {p:.4f} ns in the SDC, spec {period:g} x (1 {f:+.3g})"
+        name = (f"specback: {c} clock period {p:.4f} ns in the SDC (float32 {held:.5f}), spec {period:g} "
+                f"x (1 {f:+.3g})")
         if fail:
             case(name, rc, out, True,
                  [rf"^SPEC_FAULT {c} clock period: used \S+, spec {period}: OUT:{side}:rel ",
@@ -461,6 +523,86 @@ def specback_period_edges():
             case(name, rc, out, False,
                  [rf"^SPEC_USED {c} clock period: \S+ \(spec {period}\) ok: in:{side}:rel ",
                   r"^SPEC_MISMATCH 0$"])
+
+
+def copy_run(d):
+    """The logs, SDCs, SPEFs, DEF and spec.tcl of the block run into d (check_spec.py reads them)."""
+    for x in OUT.iterdir():
+        if x.is_file() and (x.suffix in (".log", ".sdc", ".def", ".tcl", ".spef")):
+            shutil.copy(x, d / x.name)
+
+
+def specback_late():
+    """A constraint changed late in flow/sta.tcl, after every timing command, just before the
+    print-back: the print-back (the script's last commands) must show it. Each case runs a
+    copy of sta.tcl with one line put in front of its print-back section."""
+    s = spec()
+    c0 = next(iter(s["corner"]))
+    other = next(c for c, p in s["corner"].items() if p["rc"] != s["corner"][c0]["rc"])
+    src = (ROOT / "flow" / "sta.tcl").read_text()
+    mark = "# ---- print-back: the last commands"
+    assert src.count(mark) == 1, "no print-back section in flow/sta.tcl"
+    cases = [
+        ("a late derate of 1.0", "set_timing_derate -late 1.0",
+         [rf"SPEC_FAULT {c0} derate late: "]),
+        ("a late zero load on every output", "set_load 0 [all_outputs]",
+         [rf"SPEC_FAULT {c0} set_load -pin_load on \d+ ports: used 0\.0, spec "]),
+        (f"the {other} corner's parasitics read late", f"read_spef $out/${{top}}__{other}.spef",
+         [rf"SPEC_FAULT {c0} wire capacitance held at the end = SPEF \S+, pF: used "]),
+        ("a late max transition twice the spec's", "set_max_transition [expr {2 * "
+         f"{s['mode'][s['corner'][c0]['mode']]['max_transition']}}}] [current_design]",
+         [rf"SPEC_FAULT {c0} set_max_transition: used "]),
+    ]
+    for i, (name, line, reasons) in enumerate(cases):
+        d = fresh(f"specback_late{i}")
+        copy_run(d)
+        (d / "sta.tcl").write_text(src.replace(mark, f"{line}\n{mark}"))
+        rc, out = run([PY, str(RUN), "sta", c0, "--tcl", str(d / "sta.tcl"), "--out", str(d)])
+        rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)])
+        case(f"specback: {name} in sta.tcl before its print-back ({c0})", rc, out, True,
+             reasons + [r"^SPEC_MISMATCH [1-9]"])
+    # The same copy with the line moved after the print-back would pass unseen: the
+    # print-back must stay the script's last section (nothing but STA_DONE after it).
+    tail = src[src.index(mark):]
+    cmds = [l for l in tail.splitlines()[1:] if l.strip() and not l.lstrip().startswith("#")]
+    ok = cmds and cmds[-1].startswith('puts "STA_DONE') and \
+        not any(re.match(r"\s*(set_|read_|report_checks|create_|remove_)", l) for l in cmds)
+    print(f"{'PASSES' if ok else 'MISSED'} specback: nothing but the print-back and STA_DONE "
+          f"follows `{mark}` in flow/sta.tcl")
+    results.append(("specback: print-back last", bool(ok)))
+
+
+def timing_edges():
+    """The committed timing (flow/timing.toml) against the block run, end to end: a copy with
+    the first corner's critical-path delay (then its slack) moved 1.02 x the limit past it
+    fails, 0.98 x inside passes (check_spec.py timing_gate(): 0.5 % of the path, 1 ps floor)."""
+    import tomllib
+    sys.path.insert(0, str(ROOT / "flow"))
+    import check_spec
+    s = spec()
+    base = (ROOT / "flow" / "timing.toml").read_text()
+    tm = tomllib.loads(base)
+    for c in list(s["corner"])[:1]:   # one corner end to end; every term and side: the synthetic cases
+        crit = tm["corner"][c]["critical"]
+        lim = max(check_spec.TIMING_REL * crit, check_spec.TIMING_FLOOR)
+        for key, what in (("critical", "critical-path delay"), ("wns", "worst setup slack")):
+            want = tm["corner"][c][key]
+            for f, fail in ((1.02, True), (-1.02, True), (0.98, False), (-0.98, False)):
+                # the committed value moved: the run then lies on the other side of it
+                moved = want - f * lim
+                side = "above" if f > 0 else "below"
+                d = fresh(f"timing_{c}_{key}_{'past' if fail else 'inside'}_{side}")
+                txt, n = re.subn(rf"(\[corner\.{c}\]\n(?:.*\n)*?{key} = )\S+", rf"\g<1>{moved:.6f}", base, count=1)
+                assert n == 1, f"{key} of {c} not in timing.toml"
+                (d / "timing.toml").write_text(txt)
+                rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(OUT)], {"BRACT_TIMING": str(d / "timing.toml")})
+                label = f"timing: {c} committed {what} {moved:.6f} ns, the run {f:+.2f} x the limit from it"
+                pat = rf"{c} {what} vs timing\.toml, ns: \S+ \(spec \S+\) "
+                if fail:
+                    case(label, rc, out, True, [rf"^SPEC_FAULT {c} {what} vs timing\.toml, ns: used .*OUT:{side}:",
+                                                r"^SPEC_MISMATCH 1$"])
+                else:
+                    case(label, rc, out, False, [rf"^SPEC_USED {pat}ok: in:{side}:", r"^SPEC_MISMATCH 0$"])
 
 
 def main():
@@ -472,7 +614,7 @@ def main():
     groups = {"spec": [spec_pairing], "route": [route_violations, route_log_markers],
               "determinism": [determinism], "latchup": [latchup], "gds": [gds_abstract],
               "drc": [drc_damage], "lvs": [lvs_cases], "sta": [sta_cases], "specback": [specback_cases],
-              "specedges": [specback_period_edges]}
+              "specedges": [specback_period_edges], "speclate": [specback_late], "timing": [timing_edges]}
     pick = sys.argv[1:] or list(groups)
     for g in pick:
         if g not in groups:

@@ -1,18 +1,27 @@
-# Block area: a routed block of INV_X1 chains on our cells, signed off.
-#   make block           everything below, then the block figures
+# Block area: the routed block (alu16, synthesized onto our cells) signed off, and the same RTL
+# on the kit's hs cells for comparison.
+#   make block           everything below for ours, then the block figures
+#   make block-synth     flow/synth.py: the RTL onto our cells -> build/synth/alu16.v
 #   make block-spec      build/flow/spec.tcl + one SDC per mode, from flow/spec.toml
-#   make block-route     OpenROAD: floorplan, tracks, taps, PDN, place, fill, route -> DEF
-#                        (0 route violations, 0 unrouted nets, latch-up tap reach)
-#   make block-gds       Magic: routed DEF + our .mag cells -> build/flow/chains.gds
+#   make block-route     OpenROAD: floorplan, tracks, taps, PDN, place, IO pins, fanout repair,
+#                        place, fill, route -> DEF (0 route violations, 0 unrouted nets,
+#                        latch-up tap reach)
+#   make block-gds       Magic: routed DEF + our .mag cells -> build/flow/alu16.gds
 #   make block-drc       Magic full DRC + KLayout kit deck on the merged GDS (signoff/ scripts)
 #   make block-lvs       Magic extraction vs the routed netlist + cells/*.spice in netgen
 #   make block-sta       OpenRCX + OpenSTA at every corner of flow/spec.toml
 #                        (block-sta-<corner>: one corner)
-#   make block-specback  the values the tools used == flow/spec.toml
+#   make block-specback  the values the tools used == flow/spec.toml; timing == flow/timing.toml
+#   make block-timing-update  rewrite flow/timing.toml from the last block-sta (after review)
+#   make block-kit       the same RTL on the kit's hs cells (flow/synth.py --target hs):
+#                        place, route, OpenRCX + STA at tt 1.80 V, power -> build/flow_hs
+#                        (comparison only: no DRC, no LVS, nothing committed)
+#   make block-report    reports/block.md from build/flow and build/flow_hs (after both)
 #   make block-damage    damaged copies must fail, each for its own reason
 #                        (BLOCK_DAMAGE="lvs sta ..." picks groups; runs on the outputs of
 #                        `make block`, which it only copies)
-# Inputs: build/tech.tcl, build/lib/bract.lef, $(MAG)/*.mag, build/lib/bract__<corner>.lib.
+# Inputs: build/tech.tcl, build/lib/bract.lef, $(MAG)/*.mag, build/lib/bract__<corner>.lib,
+# build/synth/alu16.v (block-synth).
 # FLOW_DEPS=0 runs a step on what is already built, without its prerequisites (the test
 # plan builds once, then judges step by step).
 FLOW_OUT    ?= $(BUILD)/flow
@@ -24,19 +33,28 @@ FLOW_CORNERS = $(shell $(PYTHON) -c "import tomllib;print(' '.join(tomllib.load(
 FLOW_ENV = FLOW_OUT=$(FLOW_OUT) FLOW_TECH_TCL=$(FLOW_TECH) FLOW_LEF=$(FLOW_LEF) FLOW_MAG=$(MAG) \
            FLOW_LIBDIR=$(FLOW_LIBDIR) FLOW_LOGIC="$(CELLS)" FLOW_PHYS="$(PHYS)" PYTHON=$(PYTHON)
 FLOW_RUN = $(FLOW_ENV) $(PYTHON) $(ROOT)/flow/run.py
+FLOW_SPEC = $(shell $(PYTHON) -c "import tomllib;b=tomllib.load(open('$(ROOT)/flow/spec.toml','rb'))['block'];print(b['rtl'],b['top'])")
+FLOW_SYNTH = $(PYTHON) $(ROOT)/flow/synth.py --rtl $(ROOT)/$(word 1,$(FLOW_SPEC)) --top $(word 2,$(FLOW_SPEC))
 flow_dep = $(if $(filter 1,$(FLOW_DEPS)),$(1))
 
-.PHONY: block block-spec block-route block-gds block-drc block-lvs block-sta block-specback \
-        block-damage block-figures $(addprefix block-sta-,$(FLOW_CORNERS))
+.PHONY: block block-synth block-synth-hs block-spec block-route block-gds block-drc block-lvs \
+        block-sta block-specback block-timing-update block-kit block-report block-damage \
+        block-figures $(addprefix block-sta-,$(FLOW_CORNERS))
 
 block: block-drc block-lvs block-specback
 	@$(FLOW_RUN) figures
+
+block-synth:
+	@$(FLOW_SYNTH) --target ours
+
+block-synth-hs:
+	@$(FLOW_SYNTH) --target hs
 
 block-spec:
 	@$(KIT)
 	@$(FLOW_RUN) spec
 
-block-route: $(call flow_dep,block-spec $(FLOW_TECH) $(FLOW_LEF))
+block-route: $(call flow_dep,block-spec block-synth $(FLOW_TECH) $(FLOW_LEF))
 	@$(KIT)
 	@$(FLOW_RUN) route
 
@@ -63,6 +81,16 @@ $(addprefix block-sta-,$(FLOW_CORNERS)): block-sta-%: $(call flow_dep,block-rout
 block-specback: $(call flow_dep,block-sta)
 	@$(KIT)
 	@$(FLOW_RUN) specback
+
+block-timing-update:
+	@$(PYTHON) $(ROOT)/flow/check_spec.py --write-timing $(FLOW_OUT)
+
+block-kit: $(call flow_dep,block-spec block-synth-hs $(FLOW_TECH))
+	@$(KIT)
+	@$(FLOW_RUN) kit
+
+block-report:
+	@$(FLOW_ENV) $(PYTHON) $(ROOT)/flow/report.py -o $(ROOT)/reports/block.md
 
 block-figures:
 	@$(FLOW_RUN) figures

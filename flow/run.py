@@ -11,10 +11,12 @@ exits non-zero on a miss (never on the tools' exit codes alone: they lie).
   run.py drc             Magic full DRC and the KLayout kit deck (signoff/ scripts)
   run.py lvs [--verilog V] [--out DIR]
                          Magic extraction + netgen against the routed netlist
-  run.py sta CORNER [--sdc F] [--def F] [--out DIR]
-                         OpenRCX + OpenSTA at one corner
-  run.py specback        what the tools used == flow/spec.toml
+  run.py sta CORNER [--sdc F] [--def F] [--out DIR] [--tcl F]
+                         OpenRCX + OpenSTA at one corner (critical path, power, print-back)
+  run.py specback        what the tools used == flow/spec.toml; timing == flow/timing.toml
   run.py figures         the block figures, from the logs of the steps above
+  run.py kit             the same RTL on the kit's hs cells (build/synth/<top>_hs.v): route
+                         and STA at tt 1.80 V into FLOW_KIT_OUT (build/flow_hs); comparison only
 
 Paths (environment, defaults under build/): FLOW_OUT (build/flow), FLOW_TECH_TCL
 (build/tech.tcl), FLOW_LEF (build/lib/bract.lef), FLOW_MAG (build/mag),
@@ -130,30 +132,49 @@ def step_spec(a):
         raise Fail("flow/spec.toml does not pair every corner (see SPEC_ERROR)")
 
 
+def inverter():
+    """Our inverter: the logic cell declared with the function !A of its one input."""
+    import cells
+    for c in cells.declared():
+        if c.logic and len(c.inputs) == 1 and [c.value({c.inputs[0]: b}) for b in (0, 1)] == [1, 0]:
+            return c
+    raise Fail("no logic cell is declared as an inverter (*@ function Y = !A)")
+
+
 def or_env(extra=None):
+    inv = inverter()
     e = {"FLOW_TECH_TCL": str(TECH_TCL), "FLOW_SPEC_TCL": str(OUT / "spec.tcl"),
-         "FLOW_TLEF": str(tlef()), "FLOW_LEF": str(LEF), "FLOW_OUT": str(OUT)}
+         "FLOW_TLEF": str(tlef()), "FLOW_LEF": str(LEF), "FLOW_OUT": str(OUT),
+         "FLOW_INVERTER": f"{inv.name} {inv.inputs[0]} {inv.output}"}
     e.update(extra or {})
     return e
 
 
 def step_route(a):
-    for p, w in ((TECH_TCL, "template Tcl (make build/tech.tcl)"), (LEF, "cell LEF (make lef)"),
+    out = Path(a.out).resolve() if a.out else OUT
+    route(out, Path(a.verilog).resolve() if a.verilog else None)
+
+
+def route(out, verilog=None, lef=LEF, extra=None):
+    """OpenROAD, flow/block.tcl: netlist (the spec's unless given) -> routed DEF in out, judged."""
+    for p, w in ((TECH_TCL, "template Tcl (make build/tech.tcl)"), (lef, "cell LEF (make lef)"),
                  (OUT / "spec.tcl", "spec Tcl (run.py spec)")):
         need(p, w)
-    out = Path(a.out).resolve() if a.out else OUT
     out.mkdir(parents=True, exist_ok=True)
-    extra = {"FLOW_OUT": str(out)}
-    if a.verilog:
-        extra["FLOW_VERILOG"] = str(Path(a.verilog).resolve())
+    extra = dict({"FLOW_OUT": str(out), "FLOW_LEF": str(lef)}, **(extra or {}))
+    if verilog:
+        need(verilog, "netlist")
+        extra["FLOW_VERILOG"] = str(verilog)
+    else:
+        need(ROOT / spec()["block"]["verilog"], "synthesized netlist (flow/synth.py)")
     log = out / "route.log"
     rpt = out / "route_drc.rpt"
     rpt.unlink(missing_ok=True)
     run(["openroad", "-no_init", "-exit", str(FLOW / "block.tcl")], log, or_env(extra))
-    judge_route(out)
+    judge_route(out, lef)
 
 
-def judge_route(out):
+def judge_route(out, lef=LEF):
     """Judge a routing run from its log, the router's DRC report and the DEF."""
     log = out / "route.log"
     rpt = out / "route_drc.rpt"
@@ -170,7 +191,7 @@ def judge_route(out):
     n_rpt = len(re.findall(r"^\s*violation type:", rpt.read_text(), re.M)) if rpt.exists() else None
     unrouted = count(text, "FLOW_UNROUTED_COUNT", log)
     figs = marker(text, "FLOW_FIGURES", log)
-    print(f"ROUTE_FIGURES {figs}")
+    print(f"ROUTE_FIGURES {figs} wirelength={wirelength(text, log)}")
     print(f"ROUTE_DRVS {drvs} (detailed_route_num_drvs); report entries {n_rpt}")
     print(f"ROUTE_UNROUTED {unrouted}")
     if n_rpt is None:
@@ -181,9 +202,17 @@ def judge_route(out):
         raise Fail(f"{unrouted} signal net(s) without routing")
     d = out / f"{top()}.def"
     need(d, "routed DEF")
-    r = subprocess.run([PYTHON, str(FLOW / "check_taps.py"), str(LEF), str(d)])
+    r = subprocess.run([PYTHON, str(FLOW / "check_taps.py"), str(lef), str(d)])
     if r.returncode:
         raise Fail("latch-up: a logic cell is out of reach of a tap (LU_MISS above)")
+
+
+def wirelength(text, log):
+    """The routed wirelength in um: the detailed router's own total after its last pass."""
+    v = re.findall(r"^Total wire length = (\d+) um\.", text, re.M)
+    if not v:
+        raise Fail(f"no `Total wire length` line of the detailed router in {log}")
+    return int(v[-1])
 
 
 def step_route_judge(a):
@@ -277,29 +306,41 @@ def lib_path(corner):
 
 def step_sta(a):
     corner = a.corner
+    d = Path(a.def_).resolve() if a.def_ else OUT / f"{top()}.def"
+    out = Path(a.out).resolve() if a.out else OUT
+    need(lib_path(corner), "Liberty (make liberty)")
+    sta(corner, d, out, lib_path(corner), LEF, Path(a.sdc).resolve() if a.sdc else None,
+        Path(a.tcl).resolve() if a.tcl else FLOW / "sta.tcl")
+
+
+def sta(corner, d, out, lib, lef, sdc=None, script=FLOW / "sta.tcl"):
+    """OpenRCX + OpenSTA at one corner of the spec on the routed DEF d, judged."""
     s = spec()
     if corner not in s["corner"]:
         raise Fail(f"corner {corner} is not paired in flow/spec.toml")
-    d = Path(a.def_).resolve() if a.def_ else OUT / f"{top()}.def"
-    out = Path(a.out).resolve() if a.out else OUT
     out.mkdir(parents=True, exist_ok=True)
     need(d, "routed DEF (run.py route)")
-    need(lib_path(corner), "Liberty (make liberty)")
-    extra = {"FLOW_CORNER": corner, "FLOW_DEF": str(d), "FLOW_LIB": str(lib_path(corner)), "FLOW_OUT": str(out)}
-    if a.sdc:
-        extra["FLOW_SDC"] = str(Path(a.sdc).resolve())
+    extra = {"FLOW_CORNER": corner, "FLOW_DEF": str(d), "FLOW_LIB": str(lib), "FLOW_OUT": str(out),
+             "FLOW_LEF": str(lef)}
+    if sdc:
+        extra["FLOW_SDC"] = str(sdc)
     log = out / f"sta__{corner}.log"
-    text, _ = run(["openroad", "-no_init", "-exit", str(FLOW / "sta.tcl")], log, or_env(extra))
-    for m in re.findall(r"^(STA_(?:CORNER|RCX|SDC|ENDPOINT|UNCONSTRAINED|LIMIT|ERROR)\S* .*|\[ERROR .*)$", text, re.M):
+    text, _ = run(["openroad", "-no_init", "-exit", str(script)], log, or_env(extra))
+    for m in re.findall(r"^(STA_(?:CORNER|RCX|SDC|ENDPOINT|UNCONSTRAINED|LIMIT|CRITICAL|POWER|HELD|ERROR)\S* .*|\[ERROR .*)$",
+                        text, re.M):
         print(m)
     marker(text, "STA_DONE", log)
+    crit = critical(text, log)
+    pw = power(text, log)
+    print(f"STA_POWER_TOTAL {corner} {pw['total']:.6e} W (internal {pw['internal']:.6e}, switching "
+          f"{pw['switching']:.6e}, leakage {pw['leakage']:.6e})")
     n_unc = count(text, "STA_UNCONSTRAINED_COUNT", log)
     n_lim = count(text, "STA_LIMIT_VIOLATIONS", log)
     lim_slack = dict(re.findall(r"^STA_LIMIT_SLACK (\S+) (\S+)$", text, re.M))
     n_end = len(set(re.findall(r"^STA_ENDPOINT (\S+) max ", text, re.M)))
     wns, whs = float(marker(text, "STA_WNS", log)), float(marker(text, "STA_WHS", log))
     print(f"STA_RESULT {corner} endpoints={n_end} unconstrained={n_unc} limit_violations={n_lim} "
-          f"wns={wns:.4f} whs={whs:.4f} ns")
+          f"wns={wns:.4f} whs={whs:.4f} critical={crit:.4f} ns")
     faults = []
     if n_end == 0:
         faults.append("no constrained endpoint at all")
@@ -320,6 +361,92 @@ def step_sta(a):
         raise Fail(f"STA {corner}: " + "; ".join(faults))
 
 
+def critical(text, log):
+    """The critical-path delay (ns) an STA log printed (STA_CRITICAL)."""
+    v = marker(text, "STA_CRITICAL", log).split()[0]
+    try:
+        return float(v)
+    except ValueError:
+        raise Fail(f"STA_CRITICAL is {v!r} in {log}, not a delay")
+
+
+def power(text, log):
+    """report_power's Total row (W): internal, switching, leakage, total."""
+    m = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$", text, re.M)
+    if not m:
+        raise Fail(f"no report_power Total row in {log}")
+    return dict(zip(("internal", "switching", "leakage", "total"), map(float, m[-1])))
+
+
+# ---------------------------------------------------------------------------
+# The comparison run: the same RTL on the kit's hs cells (never signed off, never committed).
+KIT_OUT = env_path("FLOW_KIT_OUT", BUILD / "flow_hs")
+
+
+def hs_platform():
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hs"
+
+
+def hs_config():
+    """The hs platform's site, tap and fill cells (its config.mk)."""
+    cfg = (hs_platform() / "config.mk").read_text()
+    def val(k):
+        m = re.search(rf"^export {k}\s*\??=\s*(.*)$", cfg, re.M)
+        if not m:
+            raise Fail(f"{k} not in {hs_platform() / 'config.mk'}")
+        return m.group(1).split()
+    return {"site": val("PLACE_SITE")[0], "tap": val("TAP_CELL_NAME")[0], "fill": val("FILL_CELLS")}
+
+
+def lef_blocks(text, kind, names):
+    """The `kind NAME ... END NAME` blocks of a LEF text, for each name (Fail when one is missing)."""
+    out = []
+    for n in names:
+        m = re.search(rf"^{kind} {re.escape(n)}\s*$.*?^END {re.escape(n)}\s*$", text, re.M | re.S)
+        if not m:
+            raise Fail(f"no {kind} {n} in the hs LEF")
+        out.append(m.group(0))
+    return out
+
+
+def kit_lef(out, logic):
+    """A LEF of the hs cells the run uses: the platform's site, the four logic cells, its tap
+    and fills (so that block.tcl finds one WELLTAP, as with ours)."""
+    plat = hs_platform()
+    cfg = hs_config()
+    site = lef_blocks((plat / "lef" / "sky130_fd_sc_hs.tlef").read_text(), "SITE", [cfg["site"]])
+    macros = lef_blocks((plat / "lef" / "sky130_fd_sc_hs_merged.lef").read_text(), "MACRO",
+                        logic + [cfg["tap"]] + cfg["fill"])
+    f = out / "hs_cells.lef"
+    f.write_text("# generated by flow/run.py kit from the hs platform LEFs\nVERSION 5.7 ;\n"
+                 "BUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + "\n\n".join(site + macros) +
+                 "\n\nEND LIBRARY\n")
+    return f, cfg
+
+
+def step_kit(a):
+    """The hs comparison run: place, route, OpenRCX + STA at tt 1.80 V, power."""
+    import cells
+    s = spec()
+    plat = hs_platform()
+    lib = plat / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
+    need(lib, "hs Liberty")
+    inv = inverter()
+    logic = [c.kit for c in cells.declared() if c.logic]
+    KIT_OUT.mkdir(parents=True, exist_ok=True)
+    for f in KIT_OUT.glob("time__*.txt"):
+        f.unlink()
+    lef, cfg = kit_lef(KIT_OUT, logic)
+    t0 = time.monotonic()
+    route(KIT_OUT, ROOT / s["block"]["kit_verilog"], lef,
+          {"FLOW_SITE": cfg["site"], "FLOW_INVERTER": f"{inv.kit} {inv.inputs[0]} {inv.output}"})
+    (KIT_OUT / "time__route.txt").write_text(f"{time.monotonic() - t0:.2f}\n")
+    t0 = time.monotonic()
+    corner = "tt_025C_1v80"
+    sta(corner, KIT_OUT / f"{top()}.def", KIT_OUT, lib, lef)
+    (KIT_OUT / f"time__sta__{corner}.txt").write_text(f"{time.monotonic() - t0:.2f}\n")
+
+
 def step_specback(a):
     r = subprocess.run([PYTHON, str(FLOW / "check_spec.py"), str(OUT)])
     if r.returncode:
@@ -329,7 +456,8 @@ def step_specback(a):
 def step_figures(a):
     route = (OUT / "route.log").read_text()
     figs = marker(route, "FLOW_FIGURES", OUT / "route.log")
-    print(f"BLOCK_FIGURES {figs}")
+    print(f"BLOCK_FIGURES {figs} wirelength={wirelength(route, OUT / 'route.log')}")
+    print(f"BLOCK_FANOUT_REPAIR {marker(route, 'FLOW_FANOUT_REPAIRED', OUT / 'route.log')}")
     for name, f, pat in (("magic_drc", OUT / f"{top()}.drc_magic.log", r"^DRC_COUNT (\d+)"),
                          ("klayout_drc", OUT / f"{top()}.klayout.lyrdb", None)):
         if pat and f.exists():
@@ -350,7 +478,10 @@ def step_figures(a):
             t = f.read_text()
             w = re.findall(r"^STA_WNS (\S+)", t, re.M)
             h = re.findall(r"^STA_WHS (\S+)", t, re.M)
-            print(f"BLOCK_SLACK {c} setup={w[-1] if w else '?'} hold={h[-1] if h else '?'} ns")
+            cp = re.findall(r"^STA_CRITICAL (\S+)", t, re.M)
+            pw = re.findall(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%$", t, re.M)
+            print(f"BLOCK_SLACK {c} setup={w[-1] if w else '?'} hold={h[-1] if h else '?'} "
+                  f"critical={cp[-1] if cp else '?'} ns power={pw[-1] if pw else '?'} W")
     times = {f.stem[6:]: float(f.read_text()) for f in OUT.glob("time__*.txt")}
     if times:
         print(f"BLOCK_TIME {sum(times.values()):.1f} s (" +
@@ -368,6 +499,8 @@ def main():
     p = sub.add_parser("lvs"); p.add_argument("--gds"); p.add_argument("--verilog"); p.add_argument("--out")
     p = sub.add_parser("sta"); p.add_argument("corner"); p.add_argument("--sdc")
     p.add_argument("--def", dest="def_"); p.add_argument("--out")
+    p.add_argument("--tcl", help="another STA script (damage cases: a late command)")
+    sub.add_parser("kit")
     sub.add_parser("specback")
     sub.add_parser("figures")
     a = ap.parse_args()

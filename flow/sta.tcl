@@ -6,7 +6,9 @@
 #   FLOW_LIB       Liberty file of the corner FLOW_OUT     output folder (SPEF, print-back SDC)
 #   FLOW_SDC       (optional) an SDC instead of the corner's mode SDC (damage cases)
 # Markers: STA_CORNER, STA_RCX, STA_SDC, STA_ENDPOINT, STA_UNCONSTRAINED, STA_LIMIT_VIOLATIONS,
-# STA_LIMIT_SLACK, STA_WNS, STA_WHS, STA_DONE. flow/run.py (step sta) judges them.
+# STA_LIMIT_SLACK, STA_WNS, STA_WHS, STA_CRITICAL, STA_POWER_ACTIVITY, then the print-back
+# (STA_HELD_*, the SDC written back) and STA_DONE. flow/run.py (step sta) judges them,
+# flow/check_spec.py the print-back.
 foreach v {FLOW_SPEC_TCL FLOW_CORNER FLOW_TLEF FLOW_LEF FLOW_DEF FLOW_LIB FLOW_OUT} {
   if {![info exists ::env($v)]} { puts "STA_ERROR $v is not set"; exit 2 }
 }
@@ -38,8 +40,10 @@ read_spef $spef
 # ---- constraints -------------------------------------------------------------
 read_sdc $sdc
 puts "STA_SDC $sdc"
-# Print-back: what the timer holds after reading the SDC (check_spec.py compares it with the spec).
-write_sdc -no_timestamp $out/${top}__$corner.readback.sdc
+# Switching activity for report_power: every input toggles `input_activity` times per
+# period of the mode's clock (the virtual clock) with duty 0.5; OpenSTA propagates it.
+set_power_activity -input -activity $spec(power.input_activity) -duty 0.5
+puts "STA_POWER_ACTIVITY input $spec(power.input_activity) per clock period"
 
 # ---- every endpoint must carry a constrained path ----------------------------
 # Worst setup (max) and hold (min) slack over the output endpoints; an output
@@ -93,4 +97,40 @@ report_checks -path_delay max -format full_clock_expanded -fields {slew cap inpu
 report_checks -path_delay min -digits 4
 puts "STA_WNS [format %.4f $wns]"
 puts "STA_WHS [format %.4f $whs]"
+# The critical path: the worst setup path, its delay from the input port to the output
+# port (arrival at the end less arrival at the start, i.e. without the IO delays; the late
+# derate of the SDC included), and its cell count.
+set cp [find_timing_paths -path_delay max -group_path_count 1]
+if {[llength $cp] == 1} {
+  set pts [get_property $cp points]
+  set a0 [get_property [lindex $pts 0] arrival]
+  set a1 [get_property [lindex $pts end] arrival]
+  set cells {}
+  foreach q $pts {
+    set pin [get_property $q pin]
+    if {![get_property $pin is_port]} { lappend cells [get_full_name [get_cells -of_objects $pin]] }
+  }
+  puts "STA_CRITICAL [format %.4f [expr {$a1 - $a0}]] from [get_full_name [get_property [lindex $pts 0] pin]] to [get_full_name [get_property [lindex $pts end] pin]] cells [llength [lsort -unique $cells]]"
+}
+report_power -digits 6
+
+# ---- print-back: the last commands -------------------------------------------------
+# What the timer holds after every command above (check_spec.py compares it with the spec):
+# the constraints (write_sdc: clock, IO delays, transitions, loads, derates, limits), the
+# Liberty library its cells come from, and the parasitics (annotated drivers; the wire
+# capacitance summed over the nets, against the SPEF that OpenRCX wrote with the paired
+# rules file). Nothing may follow it but STA_DONE.
+foreach lib [get_libs *] { puts "STA_HELD_LIB [get_full_name $lib] [get_property $lib filename]" }
+report_parasitic_annotation
+# (the capacitance the timer holds per net, as report_net reads it; farads)
+array set nokeys {}
+set scene [sta::parse_scene_or_default nokeys]
+set cw 0.0
+set nn 0
+foreach n [get_nets *] {
+  set c [$n wire_capacitance $scene max]
+  if {$c > 0} { set cw [expr {$cw + $c}]; incr nn }
+}
+puts "STA_HELD_WIRECAP [format %.8g [expr {$cw * 1e12}]] pF over $nn nets"
+write_sdc -no_timestamp -digits 6 $out/${top}__$corner.readback.sdc
 puts "STA_DONE $corner"

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Synthesis of the block's RTL onto four cells (issue 7).
+
+    synth.py [--target ours|hs|all] [--rtl FILE --top NAME] [--out DIR]
+    synth.py --check NETLIST [--target ours|hs]      judge a netlist only
+
+Yosys (flow/synth.ys, ABC script flow/synth.abc) maps tests/cases/block/alu16.v onto
+  ours  INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 of lib/bract__tt_025C_1v80.lib
+        -> build/synth/alu16.v
+  hs    their nearest kit cells (the `*@ kit` declarations: sky130_fd_sc_hs__inv_1,
+        nand2_1, a21oi_1, o21ai_1) of the hs tt Liberty in
+        $FLOW_HOME/platforms/sky130hs/lib/   -> build/synth/alu16_hs.v
+Every other cell of the Liberty is dont_use. The netlist is then judged (check()):
+  SYNTH_CELL      an instance of a cell outside the target's four
+  SYNTH_ASSIGN    an `assign` (no buffer cell: an output must be a cell's output)
+  SYNTH_CONST     a pin tied to a constant (no tie cell yet)
+  SYNTH_PIN       a cell pin left open, or a pin the cell does not have
+  SYNTH_DRIVER    a net read but not driven, or driven twice; an output port undriven
+  SYNTH_COUNT     logic cells outside [MIN_CELLS, MAX_CELLS] (count_gate())
+and prints `SYNTH_CELLS <top> <target> total N <cell> n ... area A` (also written to
+build/synth/<top>[_hs].cells; area in um^2 from the Liberty) and SYNTH_OK.
+Deterministic: Yosys and ABC take no seed; flow/synth_damage.py determinism runs it twice.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "flow"))
+import cells  # noqa: E402
+import gates  # noqa: E402
+import vnet  # noqa: E402
+
+RTL = ROOT / "tests" / "cases" / "block" / "alu16.v"
+TOP = "alu16"
+OUT = ROOT / "build" / "synth"
+CENTRAL = ("INV_X1", "NAND2_X1", "AOI21_X1", "OAI21_X1")
+# The count the block is sized for: at least 300 logic cells (a real design, issue 7),
+# at most 450 (the block flow finishes in minutes on 2 cores).
+MIN_CELLS = 300
+MAX_CELLS = 450
+
+
+def hs_liberty():
+    home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    return Path(home) / "platforms" / "sky130hs" / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
+
+
+def target(name):
+    """(Liberty, cell list, netlist suffix) of a target."""
+    if name == "ours":
+        return ROOT / "lib" / "bract__tt_025C_1v80.lib", list(CENTRAL), ""
+    if name == "hs":
+        return hs_liberty(), [cells.by_name(c).kit for c in CENTRAL], "_hs"
+    raise SystemExit(f"unknown target {name!r} (ours, hs)")
+
+
+def physical(name):
+    """Name patterns (fnmatch) of a target's physical-only cells (tap, fill, decap): they
+    carry no logic and, in a netlist without supply pins, no connection."""
+    if name == "ours":
+        return [c.name for c in cells.declared() if not c.logic]
+    return ["sky130_fd_sc_hs__tap*", "sky130_fd_sc_hs__fill*", "sky130_fd_sc_hs__decap*"]
+
+
+def nokit(path):
+    print(f"nokit: {path} is missing (the kit's hs Liberty, under $FLOW_HOME)", file=sys.stderr)
+    sys.exit(3)
+
+
+def library(lib, names):
+    """The chosen cells' pins, output functions and areas; stops when one is missing or
+    has no single output with a function."""
+    text = lib.read_text()
+    info = vnet.liberty_cells(lib, names, text)
+    for n in names:
+        if info[n] is None:
+            sys.exit(f"SYNTH_LIBRARY {n} is not in {lib}")
+        outs = [p for p, d in info[n]["pins"].items() if d == "output"]
+        if len(outs) != 1 or outs[0] not in info[n]["functions"]:
+            sys.exit(f"SYNTH_LIBRARY {n}: not one output with a function ({outs})")
+        if info[n]["area"] is None:
+            sys.exit(f"SYNTH_LIBRARY {n}: no area")
+        info[n]["output"] = outs[0]
+    return info, vnet.liberty_cell_names(text)
+
+
+def count_gate(n):
+    """The logic-cell count against [MIN_CELLS, MAX_CELLS]: (ok, why), why the two bounds'
+    answers joined (gates.joined), each with its tag."""
+    lo = gates.bound(n, MIN_CELLS, True, "min")
+    hi = gates.bound(n, MAX_CELLS, False, "max")
+    return gates.joined([(lo[0], f"{lo[1]} logic cells {n} >= {MIN_CELLS}"),
+                         (hi[0], f"{hi[1]} logic cells {n} <= {MAX_CELLS}")])
+
+
+def check(mod, info):
+    """Faults of a mapped netlist, each `SYNTH_<KIND> text`; [] when clean."""
+    faults = []
+    drivers = {}
+    for b in vnet.port_bits(mod, ("input",)):
+        drivers.setdefault(b, []).append("input port")
+    reads = {}
+    const = re.compile(r"^\s*\d*'[sS]?[bBhHdDoO][0-9a-fA-FxXzZ_]+\s*$|^\s*\d+\s*$")
+    for inst in mod.instances:
+        if inst.cell not in info:
+            faults.append(f"SYNTH_CELL {inst.name}: cell {inst.cell} is not one of {' '.join(info)}")
+            continue
+        pins = info[inst.cell]["pins"]
+        for p in pins:
+            if p not in inst.pins or not inst.pins[p].strip():
+                faults.append(f"SYNTH_PIN {inst.name} ({inst.cell}): pin {p} open")
+        for p, net in inst.pins.items():
+            if p not in pins:
+                faults.append(f"SYNTH_PIN {inst.name} ({inst.cell}): no pin {p}")
+                continue
+            if const.match(net):
+                faults.append(f"SYNTH_CONST {inst.name}.{p} tied to {net.strip()}")
+                continue
+            if not net.strip():
+                continue
+            key = vnet.norm(net)
+            if pins[p] == "output":
+                drivers.setdefault(key, []).append(f"{inst.name}.{p}")
+            else:
+                reads.setdefault(key, []).append(f"{inst.name}.{p}")
+    for lhs, rhs in mod.assigns:
+        faults.append(f"SYNTH_ASSIGN assign {lhs.strip()} = {rhs.strip()}")
+    for net, who in sorted(reads.items()):
+        if net not in drivers:
+            faults.append(f"SYNTH_DRIVER {net} read by {who[0]} is not driven")
+    for net, d in sorted(drivers.items()):
+        if len(d) > 1:
+            faults.append(f"SYNTH_DRIVER {net} driven {len(d)} times: {' '.join(d)}")
+    for b in vnet.port_bits(mod, ("output",)):
+        if b not in drivers:
+            faults.append(f"SYNTH_DRIVER output {b} is not driven")
+    return faults
+
+
+def counts(mod, info):
+    c = {n: 0 for n in info}
+    for inst in mod.instances:
+        if inst.cell in c:
+            c[inst.cell] += 1
+    return c
+
+
+def judge(netlist, info, top, tname, cells_file=None):
+    """Print the faults, the cell-count line (also into cells_file) and the verdict; the exit
+    status."""
+    try:
+        mod = vnet.read(Path(netlist).read_text())
+    except vnet.NetlistError as e:
+        print(f"SYNTH_FAIL netlist not read: {e}")
+        return 1
+    faults = check(mod, info)
+    c = counts(mod, info)
+    total = sum(c.values())
+    area = sum(c[n] * info[n]["area"] for n in c)
+    ok, why = count_gate(total)
+    if not ok:
+        faults.append(f"SYNTH_COUNT {why}")
+    line = (f"SYNTH_CELLS {mod.name} {tname} total {total} "
+            + " ".join(f"{n} {c[n]}" for n in info) + f" area {area:.4f}")
+    print(line)
+    if cells_file:
+        Path(cells_file).write_text(line + "\n")
+    for f in faults:
+        print(f)
+    if mod.name != top:
+        print(f"SYNTH_FAIL module {mod.name}, expected {top}")
+        return 1
+    if faults:
+        print(f"SYNTH_FAIL {len(faults)} faults in {netlist}")
+        return 1
+    print(f"SYNTH_OK {netlist}")
+    return 0
+
+
+def run(tname, rtl, top, out):
+    lib, names, suffix = target(tname)
+    if not lib.exists():
+        nokit(lib)
+    info, all_cells = library(lib, names)
+    out.mkdir(parents=True, exist_ok=True)
+    stem = out / f"{top}{suffix}"
+    dont = " ".join(f"-dont_use {c}" for c in all_cells if c not in names)
+    script = (ROOT / "flow" / "synth.ys").read_text().format(
+        rtl=rtl, top=top, lib=lib, dont_use=dont, abc_script=ROOT / "flow" / "synth.abc",
+        stat=f"{stem}.stat", netlist=f"{stem}.v")
+    ys = Path(f"{stem}.ys")
+    ys.write_text(script)
+    env = dict(os.environ, TMPDIR="/tmp")
+    t0 = time.time()
+    r = subprocess.run(["yosys", "-q", "-l", f"{stem}.log", "-s", str(ys)], env=env,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)
+    dt = time.time() - t0
+    if r.returncode != 0 or "ERROR" in Path(f"{stem}.log").read_text():
+        print(r.stdout[-3000:])
+        print(f"SYNTH_FAIL yosys exit {r.returncode}, log {stem}.log")
+        return 1
+    print(f"SYNTH_TIME {tname} {dt:.2f} s")
+    return judge(f"{stem}.v", info, top, tname, f"{stem}.cells")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--target", default="ours", choices=["ours", "hs", "all"])
+    ap.add_argument("--rtl", default=str(RTL))
+    ap.add_argument("--top", default=TOP)
+    ap.add_argument("--out", default=str(OUT))
+    ap.add_argument("--check", metavar="NETLIST")
+    a = ap.parse_args()
+    if a.check:
+        if a.target == "all":
+            sys.exit("--check takes one target")
+        lib, names, _ = target(a.target)
+        if not lib.exists():
+            nokit(lib)
+        info, _ = library(lib, names)
+        return judge(a.check, info, a.top, a.target)
+    rc = 0
+    for t in (["ours", "hs"] if a.target == "all" else [a.target]):
+        rc |= run(t, Path(a.rtl).resolve(), a.top, Path(a.out).resolve())
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

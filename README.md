@@ -30,13 +30,22 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `extract/` | extraction with parasitics, functional simulation after extraction, the width trade of the router's objective (`trade.py`) |
 | `char/` | characterization, Liberty and Verilog writers, their checks |
 | `bench/` | the independent re-simulation bench (`bench/ind`), the speed benchmark (`bench/bench.sh`) and the router benchmark (`bench/route.sh`: wall time, solver time and peak memory of `bract cell` per central cell and proof case, on one core, against the targets) |
-| `flow/` | the routed block: spec file, OpenROAD, merged GDS, block DRC, LVS and STA |
+| `flow/` | the routed block: synthesis of its RTL, spec file, OpenROAD, merged GDS, block DRC, LVS and STA, the hs comparison run |
 | `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
 | `lib/` | the committed views: `bract.lef`, `bract__<corner>.lib`, `bract.v` |
 | `tests/` | the ordered check plan (`plan.d/`), inputs we wrote (`cases/`), files from elsewhere (`fixtures/`) |
-| `reports/` | short figures, each written again and compared in CI: `library.md` (every logic cell next to the nearest hs cell on one bench: width, extracted delay as the mean over the arcs and the worst arc, energy per transition and leakage at 1.8 V and 0.3 V, and the ratios), `widths.md` (every routed cell next to the nearest hs cell), `width_trade.md` (AOI21_X1 and OAI21_X1 as chosen against one site wider, extracted delay) |
+| `reports/` | short figures, each written again and compared in CI: `library.md` (every logic cell next to the nearest hs cell on one bench: width, extracted delay as the mean over the arcs and the worst arc, energy per transition and leakage at 1.8 V and 0.3 V, and the ratios), `widths.md` (every routed cell next to the nearest hs cell), `width_trade.md` (AOI21_X1 and OAI21_X1 as chosen against one site wider, extracted delay), `block.md` (the routed block alu16 on our cells against the same RTL on the hs cells: cell and core area, wirelength, critical path and power at 1.8 V; ours at every corner) |
 
 `UNMET.md` lists the figures not met yet; CI prints it on every run.
+
+## Time
+
+`.ci/run` on 2 cores (`taskset -c 0,1` on this machine, a clean clone, empty HOME):
+52 minutes (3107 s, 183 checks, before the synthesized block). The largest steps: the
+characterization of the four cells at three corners, 11.2 minutes (`make liberty`, one
+ngspice run per cell and corner, two at a time; UNMET.md keeps its 10-minute target), the
+Rust tests 5 minutes, the convergence check, the width trade and XOR2's route proof about
+3 minutes each.
 
 ## Adding a cell
 
