@@ -41,13 +41,14 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 ## Time
 
 `.ci/run` on 2 cores (`taskset -c 0,1` on this machine, a clean clone, empty HOME): 44
-minutes (2640 s, 202 checks). The largest steps: the characterization of the four cells
-at three corners, 9.6 minutes (`make liberty`, one ngspice run per cell and corner, two at
-a time), the Rust tests 4.7 minutes, XOR2's route proof 2.8 minutes, the independent
-bench's damage cases 2.6 minutes. The block flow (synthesis, placement and routing, merged
-GDS, both DRCs, LVS, STA at three corners) takes about 2 minutes on 2 cores (`make block`
-under `taskset -c 2,3`: 1 minute 57 s, of which route 30 s, DRC 19 s, LVS 2 s, STA 2.4 s);
-the same RTL on the hs cells (`make block-kit`) 46 s.
+to 48 minutes (2640 s and 2907 s in the last two runs, 202 checks). The largest steps: the
+characterization of the four cells at three corners, 9.6 to 11.1 minutes (`make liberty`,
+one ngspice run per cell and corner, two at a time; UNMET.md keeps its 10-minute target),
+the Rust tests 4.7 minutes, XOR2's route proof 2.8 minutes, the independent bench's damage
+cases 2.6 minutes. The block flow (synthesis, placement and routing, merged GDS, both DRCs,
+LVS, STA at three corners) takes about 2 minutes on 2 cores (`make block` under
+`taskset -c 2,3`: 1 minute 57 s, of which route 30 s, DRC 19 s, LVS 2 s, STA 2.4 s); the
+same RTL on the hs cells (`make block-kit`) 46 s.
 
 ## Adding a cell
 
