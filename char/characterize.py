@@ -12,7 +12,9 @@ inputs) that makes the output follow the input; the side inputs are DC sources
 at their levels, the switching input a linear ramp.
 
 One ngspice process per (cell, corner): the models are loaded once and every
-table point is a transient inside the same .control block (alterparam + reset).
+table point is a transient inside the same .control block (the DC checks use
+alterparam + reset; each transient only `alter`s the input sources and the load,
+see TRAN_NOTE).
 Each point of each arc is two transients, each started from the DC operating
 point of its starting input vector: the input ramps 0 -> vdd and vdd -> 0.  The ramp's 20%-80% time is the
 index_1 value (full ramp = slew / 0.6 for 20/80 thresholds).
@@ -148,7 +150,7 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
         w(f"V_{q} {nodes[p]} 0 PWL({' '.join(pts)})")
     w(f"XDUT {' '.join(nodes[p] for p in ports)} {cell.name}")
     w("CL y 0 {cl}")
-    # Tolerances as a .option card: `reset` (after every alterparam) discards
+    # Tolerances as a .option card: `reset` (after an alterparam) discards
     # options given with the .control `option` command and falls back to the
     # defaults (reltol 1e-3), which moved slow-input delays by up to 60%.
     opts = dict(SIM)
@@ -185,6 +187,25 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
         w(f"echo @DCG {k}")
         w("print i(vpwr)")
         w("echo @/")
+
+    def alter_sources(vec0, vec1, t0, tr, c):
+        """The same PWL ramps and load as the parameterised cards, set by `alter`."""
+        for p in cell.inputs:
+            v0, v1 = vdd * vec0[p], vdd * vec1[p]
+            pts = [0.0, v0, t0, v0]
+            for k in range(1, RAMP_SEGMENTS + 1):
+                f = k / RAMP_SEGMENTS
+                pts += [t0 + tr * f, v0 + (v1 - v0) * f]
+            w(f"alter @v_{p.lower()}[pwl] = [ {' '.join(f'{x:.12g}' for x in pts)} ]")
+        w(f"alter @cl[capacitance] = {c * 1e-12:.12g}")
+
+    # TRAN_NOTE: one reset here restores the .option card (the gmin check above set a
+    # lower gmin); the transients then use alter, not alterparam + reset (a reset re-parses
+    # the deck: 0.09 s per transient on AOI21_X1 at 1.8 V, as long as its simulation), and
+    # each drops its plot after printing (`destroy all`: kept plots made each further
+    # transient slower, 0.13 s -> 0.37 s over AOI21_X1's 490). The tables agree with the
+    # reset deck within 0.1 % (simulator noise; make char-converge judges the deck).
+    w("reset")
     for a, (pin, side) in enumerate(arcs(cell)):
         q = pin.lower()
         for (i, j, s, c) in points:
@@ -194,11 +215,7 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
                 v0, v1 = (0, 1) if edge == "rise" else (1, 0)
                 start, end = {**side, pin: v0}, {**side, pin: v1}
                 oe = "rise" if cell.value(end) else "fall"
-                levels_of(start, end)
-                w(f"alterparam t0={t0:.9e}")
-                w(f"alterparam tr={ramp:.9e}")
-                w(f"alterparam cl={c * 1e-12:.9e}")
-                w("reset")
+                alter_sources(start, end, t0, ramp, c)
                 w(f"tran {win / 1000 / tight:.6e} {win:.6e} 0 {win / STEPS_PER_WINDOW / tight:.6e}")
                 w(f"meas tran ta when v({nodes[pin]})={vdd * mid:.9g} {edge}=1")
                 w(f"meas tran ty when v(y)={vdd * mid:.9g} {oe}=1")
@@ -227,6 +244,7 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
                 for v in MEASURED:
                     w(f"print {v}")   # one by one: a missing vector voids a whole print
                 w("echo @/")
+                w("destroy all")   # TRAN_NOTE
     w("echo @END")
     w(".endc")
     w(".end")
