@@ -135,6 +135,43 @@ def parse(text):
     return libs[0]
 
 
+# A cell group's head (led by a literal, which re searches fast; `test_cell` and the like
+# are told apart by the character before it, in _cell_heads).
+CELL_HEAD = re.compile(r'cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{')
+BRACE = re.compile(r'[{}]|"(?:[^"\\]|\\.)*"|/\*.*?\*/', re.S)
+
+
+def _cell_heads(text):
+    return (m for m in CELL_HEAD.finditer(text) if m.start() == 0 or not (text[m.start() - 1].isalnum() or text[m.start() - 1] == "_"))
+
+
+def cell_names(text):
+    """Every cell group's name, in file order, without parsing the groups."""
+    return [m.group(1) for m in _cell_heads(text)]
+
+
+def cells(text, names):
+    """{name: cell Group} for the named cells of a Liberty text, each group found by its
+    head and matching brace (strings and comments passed over) and parsed alone: the
+    kit's 72 MB hs library takes 16 s to tokenize whole, for the handful a netlist uses.
+    The spans of these groups count from the cell's own text, not the file's."""
+    out = {}
+    for m in _cell_heads(text):
+        name = m.group(1)
+        if name not in names:
+            continue
+        depth, end = 0, None
+        for b in BRACE.finditer(text, m.end() - 1):
+            depth += {"{": 1, "}": -1}.get(b.group(), 0)
+            if depth == 0:
+                end = b.end()
+                break
+        if end is None:
+            raise ValueError(f"liberty: cell {name}: missing '}}'")
+        out[name] = parse("library (cell) {\n" + text[m.start():end] + "\n}").group("cell", name)
+    return out
+
+
 def floats(s):
     """'1.0, 2.5' -> [1.0, 2.5]."""
     return [float(x) for x in s.replace(",", " ").split()]

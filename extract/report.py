@@ -164,7 +164,8 @@ def main():
                     help="no simulation: fail unless COMMITTED has DERIVED's figures")
     a = ap.parse_args()
     if a.compare:
-        return compare_reports(Path(a.compare[0]), Path(a.compare[1]))
+        bractkit.same_figures(a.compare[0], a.compare[1], "report", "update-lib", TIMES)
+        return 0
     bractkit.require_kit()
     site = bractkit.tech()["template"]["site"]
     pairs = compare.pairs()
@@ -175,24 +176,6 @@ def main():
     Path(a.out).write_text("\n".join(L))
     print("\n".join(L))
     print(f"REPORT_WRITTEN {a.out}")
-    return 0
-
-
-def figures_part(lines):
-    return lines[:lines.index(TIMES)] if TIMES in lines else lines
-
-
-def compare_reports(derived, ref):
-    old = figures_part(ref.read_text().split("\n"))
-    new = figures_part(derived.read_text().split("\n"))
-    diff = [f"  committed: {o}\n  derived:   {n}" for o, n in zip(old, new) if o != n]
-    if len(old) != len(new):
-        diff.append(f"  {len(old)} lines committed, {len(new)} derived")
-    if diff:
-        print(f"FAIL report: {ref} is stale against the derived figures "
-              f"(`make update-lib` rewrites it):\n" + "\n".join(diff))
-        return 1
-    print(f"REPORT_OK {ref} has the derived figures")
     return 0
 
 

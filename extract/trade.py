@@ -7,12 +7,13 @@ the extracted delay of the layout bract chooses next to the best layout one site
 
 Per cell (default: CELLS below): bract's layout as `make mags` wrote it (--mag, the least width
 that routes; its width from FIXED_BBOX) and `bract cell --sites n+1`, each extracted with R and C
-(extract/pex.py). Every input arc is simulated with every side-input vector that makes the output
-follow the input (from the cell's declaration, scripts/cells.py), both edges, at the
-corner CORNER of char/corners.toml, with a linear input ramp of RAMP_PS and LOAD_FF on the
-output; delay is 50 % in to 50 % out. The table gives the width, the output node's extracted
-capacitance of its wiring (every capacitor on it in the C-only netlist; the junctions are in the
-device models), the mean delay and the worst arc.
+(extract/pex.py). Every input arc, with every side-input vector that makes the output follow
+the input (from the cell's declaration, scripts/cells.py), is simulated on the bench of
+reports/library.md (extract/compare.py: one deck per layout; slew, load and options from
+extract/compare.toml) at the corner CORNER, both edges; delay is 50 % in to 50 % out. The
+table gives the width, the output node's extracted capacitance of its wiring (every capacitor
+on it in the C-only netlist; the junctions are in the device models), the mean delay and the
+worst arc.
 Deterministic (bract, Magic's sorted netlists and ngspice are), so CI compares it exactly.
 """
 import argparse
@@ -27,14 +28,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bractkit  # noqa: E402
 import cells  # noqa: E402  (the declarations: pins, arcs, side vectors)
-import spicekit  # noqa: E402
+import compare  # noqa: E402  (the bench: deck, ngspice run, settle guard)
 import spicenet  # noqa: E402
 
 ROOT = bractkit.ROOT
 CELLS = ("AOI21_X1", "OAI21_X1")   # the central cells whose width target is not met
-CORNER = "tt_025C_1v80"
-RAMP_PS = 50.0
-LOAD_FF = 5.0
+CORNER = "tt_025C_1v80"   # its slew and load: extract/compare.toml
 
 
 def mag_sites(mag, cell):
@@ -77,61 +76,45 @@ def out_cap_ff(conly, cell, out):
     return total * 1e15
 
 
-def delay(net, cell, ins, out, arc, work, name):
-    process, temp, vdd = spicekit.corner(CORNER)
-    i, side = arc
-    ports = spicekit.subckt_ports(net, cell)
-    node = {p: ("vdd" if spicekit.SUPPLIES[p] else "0") if p in spicekit.SUPPLIES else p.lower() for p in ports}
-    ramp = RAMP_PS * 1e-12
-    t1, t2, stop = 0.2e-9, 1.2e-9, 2.2e-9
-    lines = [spicekit.header(f"trade {name}", process, temp).rstrip(), ".option method=gear",
-             f".include {net}", f"VDD vdd 0 {vdd:g}", f"X1 {' '.join(node[p] for p in ports)} {cell}",
-             f"CL {node[out]} 0 {LOAD_FF:g}f",
-             f"VIN {node[i]} 0 PWL(0 0 {t1:.6g} 0 {t1 + ramp:.6g} {vdd:g} {t2:.6g} {vdd:g} {t2 + ramp:.6g} 0)"]
-    for p, v in side.items():
-        lines.append(f"V{p} {node[p]} 0 {vdd * v:g}")
-    h = vdd / 2
-    lines += [".control", "set num_threads=1", f"tran 0.5p {stop:.6g}",
-              f"meas tran d_in_rise TRIG v({node[i]}) VAL={h:g} RISE=1 TARG v({node[out]}) VAL={h:g} CROSS=1",
-              f"meas tran d_in_fall TRIG v({node[i]}) VAL={h:g} FALL=1 TARG v({node[out]}) VAL={h:g} CROSS=2",
-              f"echo {spicekit.END}", ".endc", ".end"]
-    v = spicekit.run("\n".join(lines) + "\n", work, name, ["d_in_rise", "d_in_fall"])
-    return v["d_in_rise"], v["d_in_fall"]
-
-
 def measure(cell, mag, work):
     decl = cells.by_name(cell)
     out = decl.output
-    found = [(p, side) for p in decl.inputs for side in decl.side_vectors(p)]
-    if not found:
+    if not compare.arcs(decl):
         sys.exit(f"FAIL trade {cell}: no sensitized arc")
-    rows = []
     n = mag_sites(mag, cell)
     bract_wider(cell, work / "wider", n + 1)
-    for tag, lay in (("chosen", Path(mag)), ("one site wider", work / "wider")):
-        sites = n if tag == "chosen" else n + 1
+
+    def layout(tag, lay, sites):
         net, conly = pex(cell, lay, work / f"pex_{sites}")
-        jobs = [(a, f"{cell}_{sites}_{a[0]}_{''.join(f'{k}{b}' for k, b in a[1].items())}") for a in found]
-        with ThreadPoolExecutor(max_workers=2) as ex:
-            res = list(ex.map(lambda j: (j[0], delay(net, cell, decl.inputs, out, j[0], work / "sim", j[1])), jobs))
-        ds = [(d, a, edge) for a, (r, f) in res for d, edge in ((r, "in rise"), (f, "in fall"))]
+        # the library bench (extract/compare.py); one deck per layout, as both define .subckt <cell>
+        r = compare.bench(CORNER, [(decl, cell, net)], work / f"sim_{sites}")[cell]
+        ds = []
+        for a in r["arcs"]:
+            # the output rises on the input's rise when the function says so at that side vector
+            up = decl.value({**a["side"], a["pin"]: 1})
+            ds += [(a["t_rise"] if up else a["t_fall"], a, "in rise"),
+                   (a["t_fall"] if up else a["t_rise"], a, "in fall")]
         if any(d <= 0 for d, _, _ in ds):
             sys.exit(f"FAIL trade {cell}: a non-positive delay {ds}")
         worst = max(ds, key=lambda x: x[0])
-        side = " ".join(f"{k}={b}" for k, b in worst[1][1].items())
-        rows.append((cell, tag, sites, out_cap_ff(conly, cell, out), sum(d for d, _, _ in ds) / len(ds),
-                     worst[0], f"{worst[1][0]} {worst[2]} ({side})", len(ds)))
-    return rows
+        return (cell, tag, sites, out_cap_ff(conly, cell, out), sum(d for d, _, _ in ds) / len(ds),
+                worst[0], f"{worst[1]['pin']} {worst[2]} ({compare.label(worst[1]['side'])})", len(ds))
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        return list(ex.map(lambda j: layout(*j), (("chosen", Path(mag), n),
+                                                   ("one site wider", work / "wider", n + 1))))
 
 
 def table(cells, mag, work):
     site = bractkit.tech()["template"]["site"]
+    cc = compare.conf()["corner"][CORNER]
     lines = ["# The width trade: chosen layout against one site wider", "",
              "Written by `make trade-report` (extract/trade.py); do not edit. CI writes it again",
              "(`make trade`) and compares. The router puts width first (tech/TEMPLATE.md, \"Objective\");",
              "this is what that costs or saves in delay. Each layout is extracted with R and C",
-             f"(extract/pex.py) and every sensitized arc simulated at {CORNER}, input ramp {RAMP_PS:g} ps,",
-             f"load {LOAD_FF:g} fF, delay 50 % to 50 %, both edges.", "",
+             "(extract/pex.py) and every sensitized arc simulated on the bench of reports/library.md",
+             f"(extract/compare.py) at {CORNER}: input slew (20-80 %) {cc['slew_s'] * 1e12:g} ps, "
+             f"load {cc['load_f'] * 1e15:g} fF,",
+             "delay 50 % to 50 %, both edges.", "",
              "| cell | layout | width | output wiring C | mean delay | worst delay | worst arc | edges |",
              "|---|---|---|---|---|---|---|---|"]
     for c in cells:

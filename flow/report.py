@@ -188,32 +188,16 @@ def write():
     return "\n".join(L)
 
 
-def figures_part(text):
-    lines = text.split("\n")
-    return lines[:lines.index(TIMES)] if TIMES in lines else lines
-
-
-def compare_reports(derived, ref):
-    old, new = figures_part(ref.read_text()), figures_part(derived.read_text())
-    diff = [f"  committed: {o}\n  derived:   {n}" for o, n in zip(old, new) if o != n]
-    if len(old) != len(new):
-        diff.append(f"  {len(old)} lines committed, {len(new)} derived")
-    if diff:
-        print(f"FAIL block-report: {ref} is stale against the derived figures "
-              f"(`make block-report` rewrites it):\n" + "\n".join(diff))
-        return 1
-    print(f"REPORT_OK {ref} has the derived figures")
-    return 0
-
-
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("-o", "--out", default=str(OUT))
     ap.add_argument("--compare", nargs=2, metavar=("DERIVED", "COMMITTED"))
     a = ap.parse_args()
-    if a.compare:
-        return compare_reports(Path(a.compare[0]), Path(a.compare[1]))
     sys.path.insert(0, str(ROOT / "scripts"))
+    if a.compare:
+        import bractkit
+        bractkit.same_figures(a.compare[0], a.compare[1], "block-report", "block-report", TIMES)
+        return 0
     try:
         text = write()
     except Missing as e:

@@ -8,11 +8,18 @@ place in the text (start, end), so that a damage case can replace one instance a
 every other byte. A statement it cannot read raises NetlistError: a netlist is judged only
 when every statement of it was read.
 
-liberty_cells(path, names) reads, for the named cells of a Liberty file, each pin's
-direction and an output's function (None for a cell that is not there).
+liberty_cells(path, names) gives, for the named cells of a Liberty file, each pin's
+direction and an output's function (None for a cell that is not there), from the
+project's one Liberty reader, char/libparse.py.
 """
 import re
+import sys
 from dataclasses import dataclass, field
+from pathlib import Path
+
+# char/ after flow/ and scripts/ on the path, so that its names (damage.py) shadow none of theirs
+sys.path.append(str(Path(__file__).resolve().parents[1] / "char"))
+import libparse  # noqa: E402
 
 IDENT = r"(?:\\\S+\s|[A-Za-z_][A-Za-z0-9_$]*)"
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
@@ -198,53 +205,25 @@ def fanout_outputs(mod, inst_name, outputs_of):
     return sorted(seen & outs)
 
 
-# ---- Liberty: pins and functions of named cells ----
-
-def _group_body(text, open_brace):
-    """The text between the brace at open_brace and its partner."""
-    depth = 0
-    for i in range(open_brace, len(text)):
-        c = text[i]
-        if c == "{":
-            depth += 1
-        elif c == "}":
-            depth -= 1
-            if depth == 0:
-                return text[open_brace + 1:i]
-    raise ValueError("unbalanced braces")
-
-
-CELL = re.compile(r'cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{')
-
-
-def liberty_index(text):
-    """{cell name: offset of its opening brace} for every cell group of a Liberty text."""
-    return {m.group(1): m.end() - 1 for m in CELL.finditer(text)
-            if m.start() == 0 or not (text[m.start() - 1].isalnum() or text[m.start() - 1] == "_")}
-
+# ---- Liberty: pins and functions of named cells, read by char/libparse.py ----
 
 def liberty_cell_names(text):
-    return list(liberty_index(text))
+    return libparse.cell_names(text)
 
 
 def liberty_cells(path, names, text=None):
     """{name: {"pins": {pin: direction}, "functions": {out: function}, "area": a} or None}."""
     text = open(path).read() if text is None else text
-    index = liberty_index(text)
+    found = libparse.cells(text, set(names))
     out = {}
     for name in names:
-        if name not in index:
+        c = found.get(name)
+        if c is None:
             out[name] = None
             continue
-        body = _group_body(text, index[name])
-        pins, funcs = {}, {}
-        for pm in re.finditer(r'\bpin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', body):
-            pb = _group_body(body, pm.end() - 1)
-            d = re.search(r'\bdirection\s*:\s*"?(\w+)"?\s*;', pb)
-            pins[pm.group(1)] = d.group(1) if d else None
-            f = re.search(r'\bfunction\s*:\s*"([^"]*)"\s*;', pb)
-            if f:
-                funcs[pm.group(1)] = f.group(1)
-        a = re.search(r"\barea\s*:\s*([0-9.eE+-]+)\s*;", body)
-        out[name] = {"pins": pins, "functions": funcs, "area": float(a.group(1)) if a else None}
+        pins = c.groups("pin")
+        a = c.value("area")
+        out[name] = {"pins": {p.args[0]: p.value("direction") for p in pins},
+                     "functions": {p.args[0]: p.value("function") for p in pins if p.attr("function")},
+                     "area": None if a is None else float(a)}
     return out

@@ -50,3 +50,27 @@ def same_report(derived, committed, tag, remake):
         print(f"FAIL {tag}: {c} is stale: it differs from the derived {d} (make {remake})", flush=True)
         sys.exit(1)
     print(f"PASS {tag}: {c} equals the derived {d}")
+
+
+def same_figures(derived, committed, tag, remake, times="## Run times"):
+    """The gate of a report whose last section (from the line `times`) holds run times:
+    every line above it must be equal. Prints `REPORT_OK ...`, or each differing line and
+    `FAIL <tag>: COMMITTED is stale ...` and exits 1."""
+    d, c = Path(derived), Path(committed)
+    for f in (d, c):
+        if not f.exists():
+            print(f"FAIL {tag}: {f} does not exist", flush=True)
+            sys.exit(1)
+
+    def figures(f):
+        lines = f.read_text().split("\n")
+        return lines[:lines.index(times)] if times in lines else lines
+    old, new = figures(c), figures(d)
+    diff = [f"  committed: {o}\n  derived:   {n}" for o, n in zip(old, new) if o != n]
+    if len(old) != len(new):
+        diff.append(f"  {len(old)} lines committed, {len(new)} derived")
+    if diff:
+        print(f"FAIL {tag}: {c} is stale against the derived figures "
+              f"(`make {remake}` rewrites it):\n" + "\n".join(diff), flush=True)
+        sys.exit(1)
+    print(f"REPORT_OK {c} has the derived figures")
