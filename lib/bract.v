@@ -18,11 +18,11 @@ module AOI21_X1 (
   assign Y = ~((A1 & A2) | B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1253841, 0.0675517);
+    (A1 => Y) = (0.1255216, 0.0645193);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1463237, 0.0652519);
+    (A2 => Y) = (0.1471779, 0.0618658);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1247589, 0.0465509);
+    (B1 => Y) = (0.1263293, 0.0426419);
   endspecify
 endmodule
 `endcelldefine
@@ -64,7 +64,7 @@ module INV_X1 (
   assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0728128, 0.0370822);
+    (A => Y) = (0.0727886, 0.036914);
   endspecify
 endmodule
 `endcelldefine
@@ -79,9 +79,9 @@ module NAND2_X1 (
   assign Y = ~(A & B);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0760512, 0.0510054);
+    (A => Y) = (0.0753147, 0.0506699);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.0842337, 0.0506134);
+    (B => Y) = (0.0845115, 0.0508131);
   endspecify
 endmodule
 `endcelldefine
@@ -96,11 +96,11 @@ module OAI21_X1 (
   assign Y = ~((A1 | A2) & B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1385512, 0.066893);
+    (A1 => Y) = (0.1332358, 0.066262);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1218266, 0.0588912);
+    (A2 => Y) = (0.1214141, 0.0563198);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.0760157, 0.0692168);
+    (B1 => Y) = (0.0819739, 0.068118);
   endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,9 @@
 //! From a routing to the finished plan (the cleaner): every used element
 //! becomes li1, cuts and poly contacts; then
 //! - more cuts: every contact takes each further cut level whose pad keeps
-//!   clear of the other nets and joins its own (lower contact resistance);
+//!   clear of the other nets (lower contact resistance), and li1 between
+//!   the pads of neighbouring levels where it fits, so that each cut
+//!   reaches the net's li1;
 //! - fills: two li1 shapes of one net closer than li.3 side by side are
 //!   joined by the gap between them (a notch is a spacing fault too);
 //! - pins: each signal port's label on its first grid point, in the order
@@ -9,7 +11,7 @@
 
 use crate::grid::{ElemKind, Grid, TermKind};
 use crate::model::Routing;
-use bract_plan::{near, Geom, Near, Pin, Plan, PolyContact, Rect, Wire};
+use bract_plan::{Geom, Pin, Plan, PolyContact, Rect, Wire};
 
 pub fn finish(plan: &Plan, grid: &Grid, routing: &Routing, g: &Geom) -> Plan {
     let mut net = routing.net.clone();
@@ -24,27 +26,28 @@ pub fn finish(plan: &Plan, grid: &Grid, routing: &Routing, g: &Geom) -> Plan {
         let taken = (0..grid.elems.len()).any(|f| {
             net[f] == Some(n) && matches!(grid.elems[f].kind, ElemKind::Cut { term: t2, y: y2, .. } if t2 == term && y2 == y)
         });
-        if taken || grid.elems[e].nets != [n] {
+        if taken || grid.elems[e].nets != [n] || !grid.pad_fits(&net, e) {
             continue;
         }
-        let node = match el.a {
-            crate::grid::Vertex::Node(k) => k,
-            _ => continue,
-        };
-        if net[node].is_some_and(|m| m != n) {
-            continue;
+        net[e] = Some(n);
+        if let crate::grid::Vertex::Node(k) = el.a {
+            net[k] = Some(n);
         }
-        let ok = |f: usize, net: &[Option<usize>]| match net[f] {
-            None => true,
-            Some(m) => match near(&el.li, &grid.elems[f].li, g.li_space, g.li_w) {
-                Near::Apart => true,
-                Near::Join => m == n,
-                Near::Clash => false,
-            },
-        };
-        if (0..grid.elems.len()).all(|f| f == e || f == node || ok(f, &net)) && ok(node, &net) {
-            net[e] = Some(n);
-            net[node] = Some(n);
+    }
+    // Joins: li1 between the pads of neighbouring cut levels of one
+    // contact wherever it fits, so that every cut reaches the net's li1
+    // (a pad alone feeds its cut only through the diffusion).
+    for e in 0..grid.elems.len() {
+        let ElemKind::VEdge { x, y } = grid.elems[e].kind else { continue };
+        let pad_of = |yy: usize| (0..grid.elems.len()).find_map(|f| match grid.elems[f].kind {
+            ElemKind::Cut { term, y: l, .. } if l == yy && net[f].is_some() && grid.elems[f].a == crate::grid::Vertex::Node(grid.node(x, yy)) => Some(term),
+            _ => None,
+        });
+        if let (None, Some(t0), Some(t1)) = (net[e], pad_of(y), pad_of(y + 1)) {
+            let n = grid.terms[t0].net;
+            if t0 == t1 && grid.elems[e].nets.contains(&n) && grid.fits(&net, e, n) {
+                net[e] = Some(n);
+            }
         }
     }
 

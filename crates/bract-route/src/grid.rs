@@ -111,6 +111,10 @@ pub struct Grid {
     pub terms: Vec<Term>,
     pub elems: Vec<Elem>,
     pub conflicts: Vec<Conflict>,
+    /// Per element, every element it conflicts with and whether one net
+    /// may use both (none dropped as implied): whether an unused element
+    /// could still be drawn beside a routing ([`Grid::fits`]).
+    pub near: Vec<Vec<(usize, bool)>>,
 }
 
 impl Grid {
@@ -134,7 +138,7 @@ impl Grid {
         let terms = terms_of(plan, &nets);
         let xs = lines(plan, g, midlines);
         let ys = g.levels();
-        let mut grid = Grid { xs, ys, nets, terms, elems: Vec::new(), conflicts: Vec::new() };
+        let mut grid = Grid { xs, ys, nets, terms, elems: Vec::new(), conflicts: Vec::new(), near: Vec::new() };
         grid.nodes_and_edges(g);
         let stripes: Vec<Vec<Rect>> = (0..plan.gates.len()).map(|k| plan.stripe(g, k)).collect();
         for t in 0..grid.terms.len() {
@@ -142,8 +146,34 @@ impl Grid {
         }
         grid.keep_rules(plan, g);
         grid.set_costs(g);
-        grid.conflicts = conflicts(&grid.elems, g);
+        let all = conflicts(&grid.elems, g);
+        grid.near = vec![Vec::new(); grid.elems.len()];
+        for c in &all {
+            grid.near[c.a].push((c.b, c.same_net_ok));
+            grid.near[c.b].push((c.a, c.same_net_ok));
+        }
+        grid.conflicts = drop_implied(all, &grid.elems);
         grid
+    }
+
+    /// Whether element `e` can be drawn for net `n` beside routing `net`:
+    /// its nodes free or on n, and every element it conflicts with unused,
+    /// or on n where one net may use both.
+    pub fn fits(&self, net: &[Option<usize>], e: usize, n: usize) -> bool {
+        let el = &self.elems[e];
+        [Some(el.a), el.b].into_iter().flatten().all(|v| match v {
+            Vertex::Node(k) => net[k].is_none_or(|m| m == n),
+            Vertex::Term(_) => true,
+        }) && self.near[e].iter().all(|&(f, same)| net[f].is_none_or(|m| same && m == n))
+    }
+
+    /// Whether the pad of cut element `e` fits its contact's net: what the
+    /// cleaner draws, and what the objective counts as a whole contact.
+    pub fn pad_fits(&self, net: &[Option<usize>], e: usize) -> bool {
+        match self.elems[e].kind {
+            ElemKind::Cut { term, .. } => self.fits(net, e, self.terms[term].net),
+            _ => false,
+        }
     }
 
     fn node_v(&self, x: usize, y: usize) -> Vertex {
@@ -404,6 +434,32 @@ fn conflicts(elems: &[Elem], g: &Geom) -> Vec<Conflict> {
     }
     out.sort_by_key(|c| (c.a, c.b));
     out
+}
+
+/// The conflicts less those another one implies: a link carries only its
+/// nodes' net and is used only with them, so a pair is implied by a pair
+/// of the same kind or a never-both pair between the two elements or
+/// their nodes (a node carries at most one net). Each step toward the
+/// nodes is strict, so every dropped pair rests on one kept.
+fn drop_implied(all: Vec<Conflict>, elems: &[Elem]) -> Vec<Conflict> {
+    let kind: std::collections::HashMap<(usize, usize), bool> = all.iter().map(|c| ((c.a, c.b), c.same_net_ok)).collect();
+    let ends = |e: usize| -> Vec<usize> {
+        let mut v = vec![e];
+        v.extend([Some(elems[e].a), elems[e].b].into_iter().flatten().filter_map(|x| match x {
+            Vertex::Node(k) if k != e => Some(k),
+            _ => None,
+        }));
+        v
+    };
+    all.iter()
+        .filter(|c| {
+            let (ea, eb) = (ends(c.a), ends(c.b));
+            !ea.iter().any(|&x| eb.iter().any(|&y| {
+                (x, y) != (c.a, c.b) && x != y && kind.get(&(x.min(y), x.max(y))).is_some_and(|&same| !same || c.same_net_ok)
+            }))
+        })
+        .copied()
+        .collect()
 }
 
 /// Whether two elements sit on one node (a node is its own vertex).

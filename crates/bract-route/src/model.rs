@@ -22,12 +22,19 @@
 //! Objective ([`route`] with `optimise`): first the cut levels of the
 //! diffusion contacts left without a cut (contact resistance), then the li1
 //! each element adds summed over the output nets (their capacitance), then
-//! over every element (with the poly bars): each level by bisection
-//! between the best answer's cost and the least not yet ruled out, a probe
-//! that is unsat or runs out of its resource count ruling out its half,
-//! for at most `descents` probes (counts); the best answer found stands.
+//! over every element (with the poly bars): each level by descent from the
+//! best answer's cost toward the least not yet ruled out, a quarter of the
+//! gap per probe, a probe that is unsat or runs out of its resource count
+//! ruling out what it asked, for at most `descents` probes and two that run
+//! out (counts); the best answer found stands.
 //! Pieces of a net that reach none of its terminals (cycles the paths
 //! allow) are dropped from every answer.
+//!
+//! Two solvers: whether a placement routes is asked of z3's SAT tactic
+//! after a simplify pass (most placements tried do not route, and the
+//! incremental solver's preprocessing costs several times the search);
+//! the objective of one that routes is lowered on the incremental QF_FD
+//! solver, where each probe adds only its bound.
 
 use crate::grid::{ElemKind, Grid, Vertex};
 use crate::RouteError;
@@ -50,7 +57,7 @@ pub struct ModelConfig {
 
 impl Default for ModelConfig {
     fn default() -> Self {
-        ModelConfig { seed: 0, rlimit: 200_000_000, descents: 6, probe_rlimit: 300_000 }
+        ModelConfig { seed: 0, rlimit: 200_000_000, descents: 8, probe_rlimit: 150_000 }
     }
 }
 
@@ -79,41 +86,54 @@ pub fn route(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: 
 }
 
 fn route_in_context(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
-    let m = Model::new(grid, cell, cfg)?;
-    let first = match m.check(&[], stats) {
-        Ok(Some(r)) => r,
-        Ok(None) => return Ok(None),
-        Err(e) => {
-            stats.undecided += 1;
-            return Err(e);
+    // Feasibility on z3's SAT tactic after one simplify pass: most
+    // placements tried do not route, and the incremental solver's
+    // preprocessing costs several times the search that proves it.
+    let first = {
+        let m = Model::new(grid, cell, cfg, Engine::Once)?;
+        match m.check(&[], stats) {
+            Ok(Some(r)) => r,
+            Ok(None) => return Ok(None),
+            Err(e) => {
+                stats.undecided += 1;
+                return Err(e);
+            }
         }
     };
     if !optimise {
         return Ok(Some(first));
     }
-    // Each level by bisection between the cost of the best answer (hi) and
-    // the least not ruled out (lo), each probe with the smaller resource
-    // count `probe_rlimit`: a probe that routes lowers hi to its cost, one
-    // that is unsat or runs out raises lo; at most `descents` probes.
+    // The objective on the incremental solver: its first check (known
+    // to route) takes the preprocessing, each probe then only its bound.
+    let m = Model::new(grid, cell, cfg, Engine::Incremental)?;
+    let mut best = m.check(&[], stats)?.unwrap_or(first);
+    // Each level descends from the best answer's cost (hi) toward the
+    // least not ruled out (lo), asking a quarter of the gap at a time (at
+    // least 1), each probe with the resource count `probe_rlimit`: a
+    // probe that routes lowers hi to its cost, an unsat one raises lo; a
+    // level ends after `descents` probes or the second that runs out.
     let mut p = Params::new();
     p.set_u32("rlimit", cfg.probe_rlimit);
     m.solver.set_params(&p);
-    let mut best = first;
     for level in [Level::Cuts, Level::Output, Level::Total] {
-        let (mut lo, mut hi) = (0, m.cost(&best, level));
+        let (mut lo, mut hi, mut gave_up) = (0, m.cost(&best, level), 0);
         for k in 0..cfg.descents {
-            if lo >= hi {
+            if lo >= hi || gave_up == 2 {
                 break;
             }
-            let mid = (lo + hi) / 2;
+            let ask = hi - ((hi - lo) / 4).max(1);
             let lit = Bool::new_const(format!("bound{}_{k}", level as usize));
-            m.solver.assert(&lit.implies(m.cost_below(level, mid + 1)));
+            m.solver.assert(&lit.implies(m.cost_below(level, ask + 1)));
             match m.check(&[lit], stats) {
                 Ok(Some(r)) => {
                     hi = m.cost(&r, level);
                     best = r;
                 }
-                Ok(None) | Err(RouteError::SolverUnknown { .. }) => lo = mid + 1,
+                Ok(None) => lo = ask + 1,
+                Err(RouteError::SolverUnknown { .. }) => {
+                    lo = ask + 1;
+                    gave_up += 1;
+                }
                 Err(e) => return Err(e),
             }
         }
@@ -121,6 +141,15 @@ fn route_in_context(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, 
         m.solver.assert(&m.cost_below(level, hi + 1));
     }
     Ok(Some(best))
+}
+
+/// Which z3 solver a model is posed to.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Engine {
+    /// `simplify` then `sat`, solved afresh at each check.
+    Once,
+    /// The incremental QF_FD solver (checks under assumptions).
+    Incremental,
 }
 
 /// A commodity of a net: a path from the net's root to `sink`.
@@ -145,11 +174,14 @@ impl<'a> Model<'a> {
     }
 
     /// The model of the module notes.
-    fn new(grid: &'a Grid, cell: &'a str, cfg: &ModelConfig) -> Result<Model<'a>, RouteError> {
+    fn new(grid: &'a Grid, cell: &'a str, cfg: &ModelConfig, engine: Engine) -> Result<Model<'a>, RouteError> {
         crate::seed(cfg.seed);
         let mut p = Params::new();
         p.set_u32("rlimit", cfg.rlimit);
-        let solver = Solver::new_for_logic("QF_FD").unwrap_or_default();
+        let solver = match engine {
+            Engine::Once => z3::Tactic::new("simplify").and_then(&z3::Tactic::new("sat")).solver(),
+            Engine::Incremental => Solver::new_for_logic("QF_FD").unwrap_or_default(),
+        };
         solver.set_params(&p);
         let ne = grid.elems.len();
         let u: Vec<Vec<Bool>> = (0..ne).map(|e| grid.elems[e].nets.iter().map(|n| Bool::new_const(format!("u{e}_{n}"))).collect()).collect();
@@ -159,10 +191,10 @@ impl<'a> Model<'a> {
             _ => {
                 let v = Bool::new_const(format!("used{e}"));
                 solver.assert(&v.iff(Bool::or(&u[e])));
-                for a in 0..u[e].len() {
-                    for b in a + 1..u[e].len() {
-                        solver.assert(&Bool::or(&[u[e][a].not(), u[e][b].not()]));
-                    }
+                // At most one net on a node; a link carries only nets of
+                // both its nodes, so at most one follows for it.
+                if grid.elems[e].b.is_none() {
+                    at_most_one(&solver, &u[e]);
                 }
                 v
             }
@@ -222,21 +254,27 @@ impl<'a> Model<'a> {
                 s.assert(&Bool::or(&opts));
             }
         }
-        for c in &grid.conflicts {
-            if c.same_net_ok {
-                for (i, &n) in grid.elems[c.a].nets.iter().enumerate() {
-                    let mut cl = vec![u[c.a][i].not(), self.used[c.b].not()];
-                    cl.extend(self.var(c.b, n).cloned());
-                    s.assert(&Bool::or(&cl));
-                }
-            } else {
-                s.assert(&Bool::or(&[self.used[c.a].not(), self.used[c.b].not()]));
-            }
+        for c in grid.conflicts.iter().filter(|c| !c.same_net_ok) {
+            s.assert(&Bool::or(&[self.used[c.a].not(), self.used[c.b].not()]));
         }
+        self.pose_one_net();
         for n in 0..grid.nets.len() {
             self.pose_paths(n);
         }
         Ok(())
+    }
+
+    /// Pairs that one net only may use: a member carrying net n keeps the
+    /// other unused or on n.
+    fn pose_one_net(&self) {
+        let (grid, s) = (self.grid, &self.solver);
+        for c in grid.conflicts.iter().filter(|c| c.same_net_ok) {
+            for (i, &n) in grid.elems[c.a].nets.iter().enumerate() {
+                let mut cl = vec![self.u[c.a][i].not(), self.used[c.b].not()];
+                cl.extend(self.var(c.b, n).cloned());
+                s.assert(&Bool::or(&cl));
+            }
+        }
     }
 
     /// The commodities of net `n` (module notes): per commodity, a Boolean
@@ -365,6 +403,22 @@ impl<'a> Model<'a> {
         Ok(Some(Routing { net }))
     }
 
+    /// The pad of cut `e` fits net `n` ([`Grid::fits`], as a formula).
+    fn pad_fits(&self, e: usize, n: usize) -> Bool {
+        let free_or_n = |f: usize| match self.var(f, n) {
+            Some(v) => Bool::or(&[self.used[f].not(), v.clone()]),
+            None => self.used[f].not(),
+        };
+        let mut all = Vec::new();
+        if let Vertex::Node(k) = self.grid.elems[e].a {
+            all.push(free_or_n(k));
+        }
+        for &(f, same) in &self.grid.near[e] {
+            all.push(if same { free_or_n(f) } else { self.used[f].not() });
+        }
+        Bool::and(&all)
+    }
+
     /// Weighted literals of an objective level, each counted when true.
     fn terms(&self, level: Level) -> Vec<(Bool, i32)> {
         let mut v = Vec::new();
@@ -379,12 +433,15 @@ impl<'a> Model<'a> {
                         }
                     }
                 }
+                // Empty unless a pad there is used or fits (the cleaner
+                // draws it then, [`Grid::pad_fits`]).
                 for (term, y) in slots {
                     let n = self.grid.terms[term].net;
-                    let pads: Vec<Bool> = self.grid.elems.iter().enumerate()
-                        .filter(|(_, el)| matches!(el.kind, ElemKind::Cut { term: t, y: l, .. } if t == term && l == y))
-                        .filter_map(|(e, _)| self.var(e, n).cloned()).collect();
-                    v.push((Bool::or(&pads).not(), 1));
+                    let pads: Vec<usize> = (0..self.grid.elems.len())
+                        .filter(|&e| matches!(self.grid.elems[e].kind, ElemKind::Cut { term: t, y: l, .. } if t == term && l == y))
+                        .collect();
+                    let whole: Vec<Bool> = pads.iter().filter_map(|&e| self.var(e, n).cloned()).chain(pads.iter().map(|&e| self.pad_fits(e, n))).collect();
+                    v.push((Bool::or(&whole).not(), 1));
                 }
             }
             Level::Output | Level::Total => {
@@ -436,12 +493,13 @@ enum Level {
     Total,
 }
 
-/// Cut levels of the contacts that no used pad covers.
+/// Cut levels of the contacts where no pad is used or fits
+/// ([`Grid::pad_fits`]): what the cleaner leaves without a cut.
 pub fn missing_cuts(grid: &Grid, net: &[Option<usize>]) -> usize {
     let mut slots: Vec<((usize, usize), bool)> = Vec::new();
     for (e, el) in grid.elems.iter().enumerate() {
         if let ElemKind::Cut { term, y, .. } = el.kind {
-            let on = net[e].is_some();
+            let on = net[e].is_some() || grid.pad_fits(net, e);
             match slots.iter_mut().find(|s| s.0 == (term, y)) {
                 Some(s) => s.1 |= on,
                 None => slots.push(((term, y), on)),
@@ -454,6 +512,11 @@ pub fn missing_cuts(grid: &Grid, net: &[Option<usize>]) -> usize {
 /// Exactly one of `xs` (none given: unsat).
 fn exactly_one(s: &Solver, xs: &[Bool]) {
     s.assert(&Bool::or(xs));
+    at_most_one(s, xs);
+}
+
+/// At most one of `xs`, pairwise (a handful of nets).
+fn at_most_one(s: &Solver, xs: &[Bool]) {
     for a in 0..xs.len() {
         for b in a + 1..xs.len() {
             s.assert(&Bool::or(&[xs[a].not(), xs[b].not()]));

@@ -36,6 +36,17 @@ fn inv_x1_is_two_sites_clean_and_deterministic() {
     assert_eq!(cuts, [3, 3, 2, 2]);
     assert_eq!(p.poly_contacts.len(), 1);
     assert_eq!(p.poly_contacts[0].gates, [0]);
+    // and every cut reaches its net's li1 in li1: the column between two
+    // cuts of a contact is covered (a pad alone feeds its cut only through
+    // the diffusion; on INV_X1 that made VGND 300 ohm against 167)
+    for c in p.p_regions.iter().chain(&p.n_regions).flat_map(|r| &r.contacts) {
+        for w in c.cuts.windows(2) {
+            for y in (w[0]..=w[1]).step_by(5) {
+                let on = p.li.iter().any(|l| l.net == c.net && l.rect.x0 <= c.x_nm && c.x_nm <= l.rect.x1 && l.rect.y0 <= y && y <= l.rect.y1);
+                assert!(on, "{} contact at x {}: no li1 at y {y} between its cuts {w:?}", c.net, c.x_nm);
+            }
+        }
+    }
     let b = search(&read("cells/INV_X1.spice"), &t, &SearchConfig::default()).unwrap();
     assert_eq!(a.plan, b.plan, "same input, same plan");
     assert_eq!(a.stats.model.conflicts, b.stats.model.conflicts, "same solver work");

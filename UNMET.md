@@ -10,4 +10,3 @@ a row remains.
 | OAI21_X1 width 4 sites | <= 1.92 um (4 sites, its row bound; hs o21ai_1 is 2.40 um) | 2.40 um (5 sites, the hs width); reports/widths.md |
 | route bench median wall time | < 0.5 s per cell on one core (bench/route.sh) | 8.8 s (AOI21_X1) |
 | route bench maximum wall time | < 10 s per cell on one core (bench/route.sh) | XOR2 about 170 s |
-| characterization time, four cells at three corners | < 10 min on 2 cores (issue 6) | 9.6 to 11.1 min (`make liberty` in CI under `taskset -c 0,1`, the last two runs; 12 ngspice runs, two at a time) |

@@ -110,6 +110,11 @@ edge).
   first terminal to each other terminal and to its pin, each path a set of
   links with degree one at its ends and zero or two elsewhere. The clauses
   are local, so an unsat answer proves that a placement does not route.
+- **Size of the model**: a link carries only its nodes' net, so at most
+  one net is posed on nodes alone, and a conflict that a pair between the
+  two elements or their nodes implies is left out (OAI21_X1: 1044 of 6624
+  conflicts remain, 31 k of 79 k clauses; z3's preprocessing, not its
+  search, was most of the time of a placement that does not route).
 - **Pins**: a signal pin is any li1 of its net that covers an li.1 square
   around a grid point (li1 x track, met1 y track 0.185 + 0.37 k whose via
   keeps met1.2 from the rails); pins of different nets may share an x track.
@@ -130,7 +135,10 @@ this order (capacitances from `[caps]`):
    terms below differ by a few percent between layouts of one width.
 2. **Whole contacts**: the fewest cut levels left empty (a level of a
    diffusion contact's finger without its cut; the router leaves one out to
-   let another net pass over the diffusion). Each missing cut puts a licon's
+   let another net pass over the diffusion). A level counts as whole when
+   a pad there is used, or fits beside the routing (its node free or of its
+   net, nothing of another net near it), since the cleaner draws every pad
+   that fits. Each missing cut puts a licon's
    resistance in series with a device: on INV_X1, one cut per source contact
    made the extracted delay 54.5 ps, every cut 49.4 to 49.7 ps in the layouts
    tried (hs inv_1: 49.9 ps on the same bench, before the extraction counted
@@ -158,13 +166,16 @@ How the search finds it (`crates/bract-route/src/search.rs`):
   that fits is placed packed, evenly spread, with the slack between its
   gates (room for poly contacts between the stripes), or sheared (each row
   on its own, N packed left and P right or the other way, jogs within
-  `jog_max`); each placement is routed, one z3 solver each, least output
-  diffusion first, until 2 orders route, 32 placements were tried or 2000
-  z3 checks spent (counts);
-- a placement that routes is optimised in the same solver: the empty cut
-  levels, then the output li1, then the total li1, each by bisection between
-  the best answer and the least not ruled out (at most 6 probes a level,
-  each with a z3 resource count).
+  `jog_max`); each placement is routed, least output diffusion first, until
+  2 orders route, 32 placements were tried or 2000 z3 checks spent (counts);
+  whether one routes is asked of z3's SAT tactic after one simplify pass,
+  solved afresh (most placements tried do not route, and on them the
+  incremental solver's preprocessing took several times the search);
+- a placement that routes is posed again to the incremental QF_FD solver
+  and optimised there: the empty cut levels, then the output li1, then the
+  total li1, each by descent from the best answer toward the least not
+  ruled out, a quarter of the gap per probe (at most 8 probes a level and
+  2 that run out of their z3 resource count).
 
 The exhaustive test (`crates/bract-route/tests/exhaustive.rs`) routes every
 diffusion order of the cells with up to four inputs at every width and must
