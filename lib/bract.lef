@@ -22,7 +22,7 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.115 0.805 1.445 ;
+        RECT 0.635 1.455 0.805 1.785 ;
     END
   END A
   PIN Y
@@ -32,10 +32,10 @@ MACRO INV_X1
       LAYER li1 ;
         RECT 0.105 2.485 0.435 2.655 ;
         RECT 0.155 1.195 0.350 1.365 ;
-        RECT 0.155 1.365 0.325 1.535 ;
-        RECT 0.155 1.535 0.355 1.705 ;
+        RECT 0.155 1.365 0.325 2.065 ;
+        RECT 0.155 2.065 0.355 2.315 ;
         RECT 0.180 0.255 0.350 1.195 ;
-        RECT 0.185 1.705 0.355 2.485 ;
+        RECT 0.185 2.315 0.355 2.485 ;
         RECT 0.185 2.655 0.355 3.075 ;
     END
   END Y
@@ -100,7 +100,7 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.115 0.325 1.445 ;
+        RECT 0.155 1.115 0.325 1.705 ;
     END
   END A
   PIN B
@@ -108,7 +108,7 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 1.455 1.285 1.785 ;
+        RECT 1.115 1.115 1.285 1.445 ;
     END
   END B
   PIN Y
@@ -117,15 +117,13 @@ MACRO NAND2_X1
     PORT
       LAYER li1 ;
         RECT 0.130 0.335 0.460 0.505 ;
-        RECT 0.130 0.675 0.700 0.845 ;
-        RECT 0.155 0.505 0.380 0.675 ;
-        RECT 0.530 0.845 0.700 1.195 ;
-        RECT 0.530 1.195 0.910 1.365 ;
+        RECT 0.210 0.505 0.380 0.675 ;
+        RECT 0.210 0.675 0.700 0.925 ;
+        RECT 0.530 0.925 0.700 1.195 ;
+        RECT 0.530 1.195 0.805 1.365 ;
         RECT 0.555 2.485 0.885 2.655 ;
-        RECT 0.635 1.535 0.910 1.705 ;
-        RECT 0.635 1.705 0.805 2.485 ;
+        RECT 0.635 1.365 0.805 2.485 ;
         RECT 0.635 2.655 0.805 3.075 ;
-        RECT 0.740 1.365 0.910 1.535 ;
     END
   END Y
   PIN VPWR
@@ -166,16 +164,16 @@ MACRO NAND2_X1
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.135 2.145 0.465 2.315 ;
       RECT 0.135 2.825 0.465 2.995 ;
-      RECT 0.215 2.315 0.385 2.825 ;
+      RECT 0.215 2.065 0.385 2.825 ;
       RECT 0.215 2.995 0.385 3.245 ;
-      RECT 0.975 2.145 1.305 2.315 ;
-      RECT 0.980 0.335 1.310 0.505 ;
+      RECT 0.950 0.085 1.120 0.335 ;
+      RECT 0.950 0.335 1.310 0.505 ;
+      RECT 0.975 2.825 1.305 2.995 ;
       RECT 0.980 0.675 1.310 0.845 ;
-      RECT 1.055 2.315 1.225 3.245 ;
-      RECT 1.060 0.085 1.230 0.335 ;
-      RECT 1.060 0.505 1.230 0.675 ;
+      RECT 1.055 2.065 1.225 2.825 ;
+      RECT 1.055 2.995 1.225 3.245 ;
+      RECT 1.060 0.505 1.285 0.675 ;
   END
 END NAND2_X1
 
@@ -191,10 +189,8 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.335 0.805 0.675 ;
-        RECT 0.635 0.675 0.810 0.845 ;
-        RECT 0.640 0.845 0.810 1.115 ;
-        RECT 0.640 1.115 0.860 1.365 ;
+        RECT 0.635 0.335 0.805 1.115 ;
+        RECT 0.635 1.115 0.860 1.365 ;
         RECT 0.860 1.115 1.030 1.445 ;
     END
   END A1
@@ -203,7 +199,8 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.115 0.325 1.445 ;
+        RECT 0.155 1.195 0.325 1.535 ;
+        RECT 0.155 1.535 0.565 1.705 ;
     END
   END A2
   PIN B1
@@ -211,7 +208,7 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.595 1.455 1.765 1.785 ;
+        RECT 1.595 1.115 1.765 1.445 ;
     END
   END B1
   PIN Y
@@ -271,11 +268,11 @@ MACRO AOI21_X1
       RECT 0.205 0.085 0.375 0.335 ;
       RECT 0.205 0.505 0.375 0.675 ;
       RECT 0.210 2.315 0.380 2.485 ;
-      RECT 0.560 2.825 0.920 2.995 ;
-      RECT 0.750 2.995 0.920 3.245 ;
+      RECT 0.560 2.825 0.890 2.995 ;
+      RECT 0.640 2.995 0.810 3.245 ;
       RECT 1.455 2.825 1.785 2.995 ;
       RECT 1.460 0.335 1.790 0.505 ;
-      RECT 1.540 0.085 1.710 0.335 ;
+      RECT 1.535 0.085 1.705 0.335 ;
   END
 END AOI21_X1
 
@@ -291,7 +288,10 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.115 0.325 1.445 ;
+        RECT 0.560 1.195 0.890 1.365 ;
+        RECT 0.640 1.365 0.810 2.825 ;
+        RECT 0.640 2.825 1.595 2.995 ;
+        RECT 1.595 2.485 1.765 2.995 ;
     END
   END A1
   PIN A2
@@ -299,10 +299,8 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.195 1.285 1.365 ;
-        RECT 0.635 1.365 0.855 1.705 ;
-        RECT 1.035 1.535 1.365 1.705 ;
-        RECT 1.115 1.365 1.285 1.535 ;
+        RECT 1.080 1.195 1.410 1.365 ;
+        RECT 1.115 1.365 1.285 1.705 ;
     END
   END A2
   PIN B1
@@ -310,7 +308,8 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.595 1.115 1.765 1.445 ;
+        RECT 1.940 1.535 2.270 1.705 ;
+        RECT 2.020 1.705 2.245 2.315 ;
     END
   END B1
   PIN Y
@@ -318,15 +317,13 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.250 2.145 2.245 2.315 ;
-        RECT 1.250 2.485 1.580 2.655 ;
-        RECT 1.250 2.825 1.580 2.995 ;
-        RECT 1.330 2.315 1.500 2.485 ;
-        RECT 1.330 2.655 1.500 2.825 ;
-        RECT 1.680 0.335 2.010 0.505 ;
-        RECT 1.760 0.505 1.930 0.925 ;
-        RECT 1.930 0.675 2.245 0.925 ;
-        RECT 2.075 0.925 2.245 2.145 ;
+        RECT 1.510 2.145 1.840 2.315 ;
+        RECT 1.590 1.195 1.765 1.705 ;
+        RECT 1.590 1.705 1.760 2.145 ;
+        RECT 1.765 1.195 2.190 1.365 ;
+        RECT 1.940 0.335 2.270 0.505 ;
+        RECT 2.020 0.505 2.245 0.845 ;
+        RECT 2.020 0.845 2.190 1.195 ;
     END
   END Y
   PIN VPWR
@@ -367,17 +364,25 @@ MACRO OAI21_X1
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.245 2.400 3.415 ;
-      RECT 0.395 2.145 0.725 2.315 ;
-      RECT 0.395 2.485 0.725 2.655 ;
-      RECT 0.395 2.825 0.725 2.995 ;
-      RECT 0.470 0.595 0.640 0.925 ;
-      RECT 0.475 2.315 0.645 2.485 ;
-      RECT 0.475 2.655 0.645 2.825 ;
-      RECT 0.475 2.995 0.645 3.245 ;
-      RECT 0.640 0.675 1.580 0.845 ;
-      RECT 0.820 0.335 1.115 0.505 ;
-      RECT 1.115 0.085 1.285 0.505 ;
-      RECT 1.755 2.745 1.925 3.245 ;
+      RECT 0.130 0.335 0.460 0.505 ;
+      RECT 0.130 0.675 0.460 0.845 ;
+      RECT 0.135 2.145 0.465 2.315 ;
+      RECT 0.135 2.485 0.465 2.655 ;
+      RECT 0.135 2.825 0.465 2.995 ;
+      RECT 0.155 0.085 0.325 0.335 ;
+      RECT 0.210 0.505 0.380 0.675 ;
+      RECT 0.215 2.315 0.385 2.485 ;
+      RECT 0.215 2.655 0.385 2.825 ;
+      RECT 0.215 2.995 0.385 3.245 ;
+      RECT 0.640 0.255 0.810 0.925 ;
+      RECT 0.810 0.675 1.840 0.845 ;
+      RECT 1.080 0.335 1.410 0.505 ;
+      RECT 1.160 0.085 1.330 0.335 ;
+      RECT 1.935 2.485 2.265 2.655 ;
+      RECT 1.935 2.825 2.265 2.995 ;
+      RECT 2.015 2.655 2.185 2.825 ;
+      RECT 2.015 2.995 2.190 3.075 ;
+      RECT 2.020 3.075 2.190 3.245 ;
   END
 END OAI21_X1
 

@@ -18,11 +18,11 @@ module AOI21_X1 (
   assign Y = ~((A1 & A2) | B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1255216, 0.0645193);
+    (A1 => Y) = (0.1254335, 0.0645033);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1471779, 0.0618658);
+    (A2 => Y) = (0.1472332, 0.0621548);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1263293, 0.0426419);
+    (B1 => Y) = (0.1262304, 0.0424868);
   endspecify
 endmodule
 `endcelldefine
@@ -64,7 +64,7 @@ module INV_X1 (
   assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0727886, 0.036914);
+    (A => Y) = (0.0726578, 0.0370135);
   endspecify
 endmodule
 `endcelldefine
@@ -79,9 +79,9 @@ module NAND2_X1 (
   assign Y = ~(A & B);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0753147, 0.0506699);
+    (A => Y) = (0.0752769, 0.0508307);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.0845115, 0.0508131);
+    (B => Y) = (0.0843676, 0.0507321);
   endspecify
 endmodule
 `endcelldefine
@@ -96,11 +96,11 @@ module OAI21_X1 (
   assign Y = ~((A1 | A2) & B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1332358, 0.066262);
+    (A1 => Y) = (0.1396607, 0.066674);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1214141, 0.0563198);
+    (A2 => Y) = (0.1215005, 0.0567641);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.0819739, 0.068118);
+    (B1 => Y) = (0.0772099, 0.0675886);
   endspecify
 endmodule
 `endcelldefine

@@ -51,7 +51,7 @@ mod shapes;
 
 pub use bract_spice::{Kind, SUPPLIES, VGND, VNB, VPB, VPWR};
 pub use geom::Geom;
-pub use shapes::{near, Mat, Near, Rect, Shape, Shapes};
+pub use shapes::{near, unfilled_gap, Mat, Near, Rect, Shape, Shapes};
 
 /// What a port is for. Ports keep the subckt order: signal pins, then
 /// VPWR, VGND, VPB, VNB.

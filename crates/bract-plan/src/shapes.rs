@@ -69,6 +69,25 @@ pub fn near(a: &Rect, b: &Rect, space: i64, width: i64) -> Near {
     if joined { Near::Join } else { Near::Clash }
 }
 
+/// Whether `a` and `b` face each other across a gap narrower than `space`
+/// that no rects of `cover` fill: a notch of one net is a spacing error
+/// too (the DRC does not look at nets), and only li1 gaps are filled. Two
+/// rects offset at a corner face nothing: of one polygon they make a bend.
+pub fn unfilled_gap(a: &Rect, b: &Rect, space: i64, cover: &[Rect]) -> bool {
+    let (ox, oy) = a.overlaps(b);
+    let facing = (ox < 0 && ox > -space && oy > 0) || (oy < 0 && oy > -space && ox > 0);
+    if !facing {
+        return false;
+    }
+    let span = |a0: i64, a1: i64, b0: i64, b1: i64, o: i64| if o < 0 { (a1.min(b1), a0.max(b0)) } else { (a0.max(b0), a1.min(b1)) };
+    let (x0, x1) = span(a.x0, a.x1, b.x0, b.x1, ox);
+    let (y0, y1) = span(a.y0, a.y1, b.y0, b.y1, oy);
+    // Filled when the union of `cover` holds every 5 nm cell of the gap
+    // (every shape sits on the 5 nm grid).
+    let cell = |x: i64, y: i64| Rect { x0: x, y0: y, x1: x + 5, y1: y + 5 };
+    !(x0..x1).step_by(5).all(|x| (y0..y1).step_by(5).all(|y| cover.iter().any(|c| c.contains(&cell(x, y)))))
+}
+
 /// What a shape is made of. The drawer maps each to a Magic type.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Mat {
@@ -250,7 +269,16 @@ impl Plan {
                 bad.push(format!("{:?} of {net} [{}, {}] closer than {edge} nm to the cell edge", a.mat, q.x0, q.x1));
             }
             for b in &wires[i + 1..] {
-                if b.mat != a.mat || b.net == a.net {
+                if b.mat != a.mat {
+                    continue;
+                }
+                if b.net == a.net {
+                    // Poly of one net: no gap closer than poly.2 (li1 gaps are filled).
+                    let cover: Vec<Rect> = wires.iter().filter(|c| c.mat == Mat::Poly && c.net == a.net).map(|c| c.rect).collect();
+                    if a.mat == Mat::Poly && unfilled_gap(&q, &b.rect, sp, &cover) {
+                        let o = b.rect;
+                        bad.push(format!("Poly of {net} [{},{}]-[{},{}] and [{},{}]-[{},{}]: a gap closer than {sp} nm", q.x0, q.y0, q.x1, q.y1, o.x0, o.y0, o.x1, o.y1));
+                    }
                     continue;
                 }
                 let (ox, oy) = q.overlaps(&b.rect);
@@ -280,6 +308,25 @@ mod tests {
 
     fn geom() -> Geom {
         Geom::new(&Tech::load_default().unwrap())
+    }
+
+    #[test]
+    fn unfilled_gap_at_the_limits() {
+        let (s, a) = (210, Rect::new(0, 0, 100, 100));
+        // side by side: 205 apart is a gap, 210 is apart; touching or overlapping is none
+        assert!(unfilled_gap(&a, &Rect::new(305, 0, 405, 100), s, &[]));
+        assert!(!unfilled_gap(&a, &Rect::new(310, 0, 410, 100), s, &[]));
+        assert!(!unfilled_gap(&a, &Rect::new(100, 0, 200, 100), s, &[]));
+        assert!(!unfilled_gap(&a, &Rect::new(50, 50, 150, 150), s, &[]));
+        // offset at a corner: no facing edges (a bend of one polygon)
+        assert!(!unfilled_gap(&a, &Rect::new(150, 150, 250, 250), s, &[]));
+        // a gap filled by a bar over it or by two that meet over it (not by
+        // one 5 nm short of it)
+        let b = Rect::new(150, 50, 250, 150);
+        assert!(unfilled_gap(&a, &b, s, &[]));
+        assert!(!unfilled_gap(&a, &b, s, &[Rect::new(0, 0, 250, 150)]));
+        assert!(!unfilled_gap(&a, &b, s, &[Rect::new(0, 0, 125, 150), Rect::new(125, 0, 250, 150)]));
+        assert!(unfilled_gap(&a, &b, s, &[Rect::new(0, 0, 145, 150)]));
     }
 
     #[test]

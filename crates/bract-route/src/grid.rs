@@ -22,7 +22,7 @@
 //!   break a rule with the rails' li1 bands, a cell edge or another net's
 //!   gate are not made.
 
-use bract_plan::{near, Geom, Kind, Near, Plan, Rect, Role, VGND, VPWR};
+use bract_plan::{near, unfilled_gap, Geom, Kind, Near, Plan, Rect, Role, VGND, VPWR};
 
 /// A vertex of the connection graph.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -402,7 +402,7 @@ fn poly_contact_poly(plan: &Plan, g: &Geom, stripes: &[Vec<Rect>], gi: usize, x:
     let blocked = plan.gates.iter().enumerate().any(|(k, o)| {
         k != gi && stripes[k].iter().any(|s| poly.iter().any(|p| match near(p, s, g.poly_space, g.poly_w) {
             Near::Apart => false,
-            Near::Join => o.net != gt.net,
+            Near::Join => o.net != gt.net || unfilled_gap(p, s, g.poly_space, &[poly.as_slice(), stripes[k].as_slice()].concat()),
             Near::Clash => true,
         }))
     });
@@ -473,9 +473,12 @@ fn shares_node(a: &Elem, b: &Elem) -> bool {
 /// one net only, `Some(false)` never both.
 fn relation(a: &Elem, b: &Elem, g: &Geom) -> Option<bool> {
     let mut rel = near(&a.li, &b.li, g.li_space, g.li_w);
+    let cover: Vec<Rect> = a.poly.iter().chain(&b.poly).copied().collect();
     for p in &a.poly {
         for q in &b.poly {
-            rel = worse(rel, near(p, q, g.poly_space, g.poly_w));
+            // Poly gaps are not filled: one closer than poly.2 rules out both.
+            let n = if unfilled_gap(p, q, g.poly_space, &cover) { Near::Clash } else { near(p, q, g.poly_space, g.poly_w) };
+            rel = worse(rel, n);
         }
     }
     if let (Some(p), Some(q)) = (a.pcut, b.pcut) {

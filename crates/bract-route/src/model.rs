@@ -105,8 +105,13 @@ fn route_in_context(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, 
     }
     // The objective on the incremental solver: its first check (known
     // to route) takes the preprocessing, each probe then only its bound.
+    // Should it not decide within its count, the first answer stands.
     let m = Model::new(grid, cell, cfg, Engine::Incremental)?;
-    let mut best = m.check(&[], stats)?.unwrap_or(first);
+    let mut best = match m.check(&[], stats) {
+        Ok(Some(r)) => r,
+        Ok(None) | Err(RouteError::SolverUnknown { .. }) => return Ok(Some(first)),
+        Err(e) => return Err(e),
+    };
     // Each level descends from the best answer's cost (hi) toward the
     // least not ruled out (lo), asking a quarter of the gap at a time (at
     // least 1), each probe with the resource count `probe_rlimit`: a

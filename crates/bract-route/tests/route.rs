@@ -68,6 +68,17 @@ fn the_independent_check_catches_damage() {
         let hit = bad.iter().any(|b| b.starts_with("Li of") && b.contains("closer than 170 nm") && b.contains(" A ") && b.contains(" Y "));
         assert_eq!(hit, caught, "gap {gap}: {bad:?}");
     }
+    // A second pad of a poly contact's net beside its pad, poly.2 less 5 nm
+    // away: a notch of one net, caught; poly.2 away: clean of notches.
+    let pc = p.poly_contacts[0].clone();
+    let (hx, _) = if pc.long_x { g.poly_pad_xlong() } else { g.poly_pad_half() };
+    for (gap, caught) in [(g.poly_space - 5, true), (g.poly_space, false)] {
+        let mut q = p.clone();
+        q.poly_contacts.push(bract_plan::PolyContact { x_nm: pc.x_nm - 2 * hx - gap, gates: vec![], ..pc.clone() });
+        let bad = q.spacing_faults(&g);
+        let hit = bad.iter().any(|b| b.starts_with(&format!("Poly of {}", pc.net)) && b.contains("a gap closer than 210 nm"));
+        assert_eq!(hit, caught, "gap {gap}: {bad:?}");
+    }
     // A poly contact moved onto the other gate's stripe.
     let mut q = p.clone();
     let other = q.gates.iter().find(|gt| gt.net != q.poly_contacts[0].net).unwrap().x_nm;

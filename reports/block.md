@@ -17,23 +17,23 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 | core area | 3653.94 um2 | 4039.16 um2 | 0.905 |
 | die | 67.94x67.94 um | 70.91x70.91 um | - |
 | utilization (cell area / core area) | 0.469 | 0.469 | 1.000 |
-| routed wirelength | 3564 um | 3666 um | 0.972 |
-| critical-path delay | 4.629 ns | 3.979 ns | 1.163 |
-| critical path | sub to nz, 42 cells | sub to nz, 41 cells | - |
-| worst setup slack at 10 ns | 3.371 ns | 4.021 ns | - |
-| worst hold slack | 2.127 ns | 2.125 ns | - |
-| power, total | 116.76 uW | 185.76 uW | 0.629 |
-| power, internal | 38.62 uW | 105.13 uW | 0.367 |
-| power, switching | 78.03 uW | 80.59 uW | 0.968 |
+| routed wirelength | 3651 um | 3666 um | 0.996 |
+| critical-path delay | 4.634 ns | 3.979 ns | 1.164 |
+| critical path | sub to par, 40 cells | sub to nz, 41 cells | - |
+| worst setup slack at 10 ns | 3.366 ns | 4.021 ns | - |
+| worst hold slack | 2.126 ns | 2.125 ns | - |
+| power, total | 119.64 uW | 185.76 uW | 0.644 |
+| power, internal | 39.19 uW | 105.13 uW | 0.373 |
+| power, switching | 80.36 uW | 80.59 uW | 0.997 |
 | power, leakage | 96.70 nW | 32.28 nW | 2.996 |
 
 ## Ours at every corner
 
 | corner | mode, clock | critical-path delay | worst setup slack | worst hold slack | power | leakage |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 4.629 ns | 3.371 ns | 2.127 ns | 116.76 uW | 96.70 nW |
-| ss_100C_1v60 (RC max) | v1v8, 10 ns | 6.645 ns | 1.355 ns | 2.195 ns | 94.71 uW | 547.31 nW |
-| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 276.50 us | 43.50 us | 83.66 us | 346.07 pW | 279.48 pW |
+| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 4.634 ns | 3.366 ns | 2.126 ns | 119.64 uW | 96.70 nW |
+| ss_100C_1v60 (RC max) | v1v8, 10 ns | 6.652 ns | 1.348 ns | 2.196 ns | 97.14 uW | 547.35 nW |
+| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 274.32 us | 45.68 us | 83.79 us | 348.23 pW | 279.48 pW |
 
 ## Sign-off of ours
 
@@ -43,7 +43,7 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 
 ## Run times
 
-- ours, `make block` steps: 54.8 s (drc 19.9 s, gds 4.3 s, lvs 2.7 s, route 25.2 s, sta__ss_100C_1v60 0.8 s, sta__tt_025C_0v30 1.0 s, sta__tt_025C_1v80 0.9 s)
-- ours, route + STA at tt_025C_1v80 (the hs run's steps): 26.1 s
-- hs, `make block-kit`: 43.6 s (route 39.7 s, sta__tt_025C_1v80 3.9 s)
-- route + STA at tt_025C_1v80, ours / hs: 0.60
+- ours, `make block` steps: 63.7 s (drc 19.9 s, gds 4.3 s, lvs 2.7 s, route 34.4 s, sta__ss_100C_1v60 0.8 s, sta__tt_025C_0v30 0.7 s, sta__tt_025C_1v80 0.9 s)
+- ours, route + STA at tt_025C_1v80 (the hs run's steps): 35.3 s
+- hs, `make block-kit`: 40.4 s (route 35.9 s, sta__tt_025C_1v80 4.5 s)
+- route + STA at tt_025C_1v80, ours / hs: 0.87

@@ -123,7 +123,11 @@ edge).
   poly cuts) is either one-net-only (they overlap or face each other along a
   side at least li.1 long: the cleaner fills the gap) or never-both (a corner
   or sliver); `bract_plan::near` decides, from the values in
-  `sky130_hs.toml`.
+  `sky130_hs.toml`. Only li1 gaps are filled: two poly shapes that face each
+  other across less than poly.2 rule each other out even for one net, and
+  the independent check (`Plan::spacing_faults`) reports such a notch of
+  one net (`bract_plan::unfilled_gap`; two rects offset at a corner face
+  nothing). XOR2 drew one (two pads of A 0.17 apart) that only Magic caught.
 
 ## Objective
 
@@ -176,6 +180,12 @@ How the search finds it (`crates/bract-route/src/search.rs`):
   total li1, each by descent from the best answer toward the least not
   ruled out, a quarter of the gap per probe (at most 8 probes a level and
   2 that run out of their z3 resource count).
+
+The limits are counts, so the search is not a proof for larger cells: XOR2
+routes at 7 sites (3.36 um), but only 2 of the 200 placements of its orders
+whose rows fit 7 sites do (both with the slack between the gates, and 194th
+and 195th of 200 by output diffusion); the search tries 32 there and returns
+8 sites, the hs width. Routing all 200 takes about 12 CPU-minutes.
 
 The exhaustive test (`crates/bract-route/tests/exhaustive.rs`) routes every
 diffusion order of the cells with up to four inputs at every width and must
