@@ -40,17 +40,16 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 
 ## Time
 
-`.ci/run` on 2 cores (`taskset -c 0,1` on this machine, a clean clone, empty HOME): 44
-to 48 minutes before the characterization and router changes below (2640 s and 2907 s,
-202 checks). The characterization of the four cells at three corners (`make liberty`, one
-ngspice run per cell and corner, two at a time) takes 3.6 to 3.9 minutes on 2 cores
-(215 s and 237 s; it took 9.6 to 11.1 minutes while every transient re-parsed the deck and
-kept its plot). Other large steps: the Rust tests about 4 minutes, XOR2's route proof
-about 2.5 minutes, the independent bench's damage cases 2.6 minutes. The block flow
-(synthesis, placement and routing, merged GDS, both DRCs, LVS, STA at three corners) takes
-about 2 minutes on 2 cores (`make block` under `taskset -c 2,3`: 1 minute 57 s, of which
-route 30 s, DRC 19 s, LVS 2 s, STA 2.4 s); the same RTL on the hs cells (`make block-kit`)
-46 s.
+`.ci/run` on 2 cores (`taskset -c 0,1` on this machine, a clean clone, empty HOME): 37
+minutes (2204 s, 202 checks; 44 to 48 minutes before the faster characterization and
+router). The largest steps: the characterization of the four cells at
+three corners, 3.6 minutes (`make liberty`, one ngspice run per cell and corner, two at a
+time; 9.6 to 11.1 minutes while every transient re-parsed the deck and kept its plot), the
+Rust tests 3.5 minutes, XOR2's route proof 3.2 minutes, the independent bench's damage
+cases 2.7 minutes. The block flow (synthesis, placement and routing, merged GDS, both DRCs,
+LVS, STA at three corners) takes about 2 minutes on 2 cores (`make block` under
+`taskset -c 2,3`: 1 minute 57 s, of which route 30 s, DRC 19 s, LVS 2 s, STA 2.4 s); the
+same RTL on the hs cells (`make block-kit`) 46 s.
 
 ## Adding a cell
 
