@@ -261,6 +261,7 @@ impl Plan {
             shapes.push(Shape { mat: Mat::Li, net: Some(net), rect });
         }
         let wires: Vec<&Shape> = shapes.iter().filter(|s| matches!(s.mat, Mat::Li | Mat::Poly)).collect();
+        let poly_of = |net: Option<&str>| -> Vec<Rect> { wires.iter().filter(|c| c.mat == Mat::Poly && c.net == net).map(|c| c.rect).collect() };
         for (i, a) in wires.iter().enumerate() {
             let (sp, edge) = if a.mat == Mat::Li { (g.li_space, g.li_edge) } else { (g.poly_space, g.poly_edge) };
             let (net, q) = (a.net.unwrap_or("-"), a.rect);
@@ -273,9 +274,9 @@ impl Plan {
                     continue;
                 }
                 if b.net == a.net {
-                    // Poly of one net: no gap closer than poly.2 (li1 gaps are filled).
-                    let cover: Vec<Rect> = wires.iter().filter(|c| c.mat == Mat::Poly && c.net == a.net).map(|c| c.rect).collect();
-                    if a.mat == Mat::Poly && unfilled_gap(&q, &b.rect, sp, &cover) {
+                    // Poly of one net: no gap closer than poly.2 (li1 gaps are filled);
+                    // the net's poly gathered only for a pair that faces across one.
+                    if a.mat == Mat::Poly && unfilled_gap(&q, &b.rect, sp, &[]) && unfilled_gap(&q, &b.rect, sp, &poly_of(a.net)) {
                         let o = b.rect;
                         bad.push(format!("Poly of {net} [{},{}]-[{},{}] and [{},{}]-[{},{}]: a gap closer than {sp} nm", q.x0, q.y0, q.x1, q.y1, o.x0, o.y0, o.x1, o.y1));
                     }

@@ -37,13 +37,16 @@ pub fn finish(plan: &Plan, grid: &Grid, routing: &Routing, g: &Geom) -> Plan {
     // Joins: li1 between the pads of neighbouring cut levels of one
     // contact wherever it fits, so that every cut reaches the net's li1
     // (a pad alone feeds its cut only through the diffusion).
+    // The contact of the used pad on each node, if any (pads are added no more).
+    let mut pad_on: Vec<Option<usize>> = vec![None; grid.xs.len() * grid.ys.len()];
+    for (f, el) in grid.elems.iter().enumerate() {
+        if let (ElemKind::Cut { term, .. }, crate::grid::Vertex::Node(k), Some(_)) = (el.kind, el.a, net[f]) {
+            pad_on[k] = Some(term);
+        }
+    }
     for e in 0..grid.elems.len() {
         let ElemKind::VEdge { x, y } = grid.elems[e].kind else { continue };
-        let pad_of = |yy: usize| (0..grid.elems.len()).find_map(|f| match grid.elems[f].kind {
-            ElemKind::Cut { term, y: l, .. } if l == yy && net[f].is_some() && grid.elems[f].a == crate::grid::Vertex::Node(grid.node(x, yy)) => Some(term),
-            _ => None,
-        });
-        if let (None, Some(t0), Some(t1)) = (net[e], pad_of(y), pad_of(y + 1)) {
+        if let (None, Some(t0), Some(t1)) = (net[e], pad_on[grid.node(x, y)], pad_on[grid.node(x, y + 1)]) {
             let n = grid.terms[t0].net;
             if t0 == t1 && grid.elems[e].nets.contains(&n) && grid.fits(&net, e, n) {
                 net[e] = Some(n);

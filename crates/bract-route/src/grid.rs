@@ -473,7 +473,7 @@ fn shares_node(a: &Elem, b: &Elem) -> bool {
 /// one net only, `Some(false)` never both.
 fn relation(a: &Elem, b: &Elem, g: &Geom) -> Option<bool> {
     let mut rel = near(&a.li, &b.li, g.li_space, g.li_w);
-    let cover: Vec<Rect> = a.poly.iter().chain(&b.poly).copied().collect();
+    let cover: Vec<Rect> = if a.poly.is_empty() || b.poly.is_empty() { Vec::new() } else { a.poly.iter().chain(&b.poly).copied().collect() };
     for p in &a.poly {
         for q in &b.poly {
             // Poly gaps are not filled: one closer than poly.2 rules out both.
