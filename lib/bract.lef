@@ -30,13 +30,17 @@ MACRO INV_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 0.100 0.335 0.430 0.505 ;
+        RECT 0.100 0.675 0.430 0.845 ;
+        RECT 0.105 2.145 0.435 2.315 ;
         RECT 0.105 2.485 0.435 2.655 ;
-        RECT 0.155 1.195 0.350 1.365 ;
-        RECT 0.155 1.365 0.325 2.065 ;
-        RECT 0.155 2.065 0.355 2.315 ;
-        RECT 0.180 0.255 0.350 1.195 ;
+        RECT 0.105 2.825 0.435 2.995 ;
+        RECT 0.155 0.505 0.350 0.675 ;
+        RECT 0.155 0.845 0.325 1.535 ;
+        RECT 0.155 1.535 0.350 1.705 ;
+        RECT 0.180 1.705 0.350 2.145 ;
         RECT 0.185 2.315 0.355 2.485 ;
-        RECT 0.185 2.655 0.355 3.075 ;
+        RECT 0.185 2.655 0.355 2.825 ;
     END
   END Y
   PIN VPWR
@@ -77,14 +81,10 @@ MACRO INV_X1
     LAYER li1 ;
       RECT 0.000 -0.085 0.960 0.085 ;
       RECT 0.000 3.245 0.960 3.415 ;
-      RECT 0.525 2.145 0.855 2.315 ;
-      RECT 0.525 2.825 0.855 2.995 ;
-      RECT 0.530 0.335 0.860 0.505 ;
-      RECT 0.530 0.675 0.860 0.845 ;
-      RECT 0.605 2.315 0.775 2.825 ;
-      RECT 0.605 2.995 0.775 3.245 ;
-      RECT 0.610 0.085 0.780 0.335 ;
-      RECT 0.610 0.505 0.780 0.675 ;
+      RECT 0.605 2.065 0.775 2.825 ;
+      RECT 0.605 2.825 0.805 3.075 ;
+      RECT 0.610 0.085 0.780 0.925 ;
+      RECT 0.635 3.075 0.805 3.245 ;
   END
 END INV_X1
 
@@ -100,7 +100,7 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.115 0.325 1.705 ;
+        RECT 0.155 1.115 0.325 1.445 ;
     END
   END A
   PIN B
@@ -108,7 +108,8 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 1.115 1.285 1.445 ;
+        RECT 0.975 1.535 1.305 1.705 ;
+        RECT 1.115 1.195 1.285 1.535 ;
     END
   END B
   PIN Y
@@ -116,14 +117,15 @@ MACRO NAND2_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.130 0.335 0.460 0.505 ;
-        RECT 0.210 0.505 0.380 0.675 ;
-        RECT 0.210 0.675 0.700 0.925 ;
-        RECT 0.530 0.925 0.700 1.195 ;
+        RECT 0.130 0.335 0.490 0.505 ;
+        RECT 0.130 0.675 0.700 0.845 ;
+        RECT 0.210 0.505 0.490 0.675 ;
+        RECT 0.530 0.845 0.700 1.195 ;
         RECT 0.530 1.195 0.805 1.365 ;
-        RECT 0.555 2.485 0.885 2.655 ;
-        RECT 0.635 1.365 0.805 2.485 ;
-        RECT 0.635 2.655 0.805 3.075 ;
+        RECT 0.530 1.535 0.805 1.705 ;
+        RECT 0.530 1.705 0.700 2.145 ;
+        RECT 0.530 2.145 0.885 2.315 ;
+        RECT 0.635 1.365 0.805 1.535 ;
     END
   END Y
   PIN VPWR
@@ -164,16 +166,18 @@ MACRO NAND2_X1
     LAYER li1 ;
       RECT 0.000 -0.085 1.440 0.085 ;
       RECT 0.000 3.245 1.440 3.415 ;
-      RECT 0.135 2.825 0.465 2.995 ;
-      RECT 0.215 2.065 0.385 2.825 ;
-      RECT 0.215 2.995 0.385 3.245 ;
+      RECT 0.135 2.485 0.465 2.655 ;
+      RECT 0.210 2.825 0.385 3.075 ;
+      RECT 0.210 3.075 0.380 3.245 ;
+      RECT 0.215 2.655 0.385 2.825 ;
+      RECT 0.555 2.825 0.885 2.995 ;
       RECT 0.950 0.085 1.120 0.335 ;
       RECT 0.950 0.335 1.310 0.505 ;
-      RECT 0.975 2.825 1.305 2.995 ;
-      RECT 0.980 0.675 1.310 0.845 ;
-      RECT 1.055 2.065 1.225 2.825 ;
-      RECT 1.055 2.995 1.225 3.245 ;
-      RECT 1.060 0.505 1.285 0.675 ;
+      RECT 0.950 0.505 1.230 0.675 ;
+      RECT 0.950 0.675 1.310 0.845 ;
+      RECT 0.975 2.485 1.305 2.655 ;
+      RECT 1.055 2.065 1.225 2.485 ;
+      RECT 1.055 2.655 1.225 3.245 ;
   END
 END NAND2_X1
 
@@ -189,7 +193,7 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.335 0.805 1.115 ;
+        RECT 0.635 0.675 0.805 1.115 ;
         RECT 0.635 1.115 0.860 1.365 ;
         RECT 0.860 1.115 1.030 1.445 ;
     END
@@ -199,7 +203,7 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.195 0.325 1.535 ;
+        RECT 0.155 1.195 0.375 1.535 ;
         RECT 0.155 1.535 0.565 1.705 ;
     END
   END A2
@@ -208,7 +212,7 @@ MACRO AOI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.595 1.115 1.765 1.445 ;
+        RECT 1.595 1.115 1.765 1.705 ;
     END
   END B1
   PIN Y
@@ -218,9 +222,8 @@ MACRO AOI21_X1
       LAYER li1 ;
         RECT 1.010 0.675 1.390 0.845 ;
         RECT 1.115 0.335 1.285 0.675 ;
-        RECT 1.220 0.845 1.390 2.065 ;
-        RECT 1.220 2.065 1.535 2.315 ;
-        RECT 1.535 2.065 1.705 2.395 ;
+        RECT 1.220 0.845 1.390 2.145 ;
+        RECT 1.220 2.145 1.785 2.315 ;
     END
   END Y
   PIN VPWR
@@ -265,11 +268,12 @@ MACRO AOI21_X1
       RECT 0.125 0.675 0.455 0.845 ;
       RECT 0.130 2.145 0.460 2.315 ;
       RECT 0.130 2.485 1.340 2.655 ;
+      RECT 0.155 2.825 0.325 3.245 ;
       RECT 0.205 0.085 0.375 0.335 ;
       RECT 0.205 0.505 0.375 0.675 ;
+      RECT 0.205 0.845 0.375 0.925 ;
       RECT 0.210 2.315 0.380 2.485 ;
-      RECT 0.560 2.825 0.890 2.995 ;
-      RECT 0.640 2.995 0.810 3.245 ;
+      RECT 0.325 2.825 0.890 2.995 ;
       RECT 1.455 2.825 1.785 2.995 ;
       RECT 1.460 0.335 1.790 0.505 ;
       RECT 1.535 0.085 1.705 0.335 ;
@@ -288,10 +292,8 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.560 1.195 0.890 1.365 ;
-        RECT 0.640 1.365 0.810 2.825 ;
-        RECT 0.640 2.825 1.595 2.995 ;
-        RECT 1.595 2.485 1.765 2.995 ;
+        RECT 0.155 1.195 0.325 1.705 ;
+        RECT 0.325 1.195 0.720 1.365 ;
     END
   END A1
   PIN A2
@@ -299,7 +301,9 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.080 1.195 1.410 1.365 ;
+        RECT 0.635 1.535 0.855 2.315 ;
+        RECT 0.855 1.535 1.115 1.705 ;
+        RECT 1.035 1.195 1.365 1.365 ;
         RECT 1.115 1.365 1.285 1.705 ;
     END
   END A2
@@ -308,8 +312,7 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.940 1.535 2.270 1.705 ;
-        RECT 2.020 1.705 2.245 2.315 ;
+        RECT 1.595 1.115 1.765 1.445 ;
     END
   END B1
   PIN Y
@@ -317,13 +320,16 @@ MACRO OAI21_X1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.510 2.145 1.840 2.315 ;
-        RECT 1.590 1.195 1.765 1.705 ;
-        RECT 1.590 1.705 1.760 2.145 ;
-        RECT 1.765 1.195 2.190 1.365 ;
-        RECT 1.940 0.335 2.270 0.505 ;
-        RECT 2.020 0.505 2.245 0.845 ;
-        RECT 2.020 0.845 2.190 1.195 ;
+        RECT 1.250 2.145 1.580 2.315 ;
+        RECT 1.250 2.485 1.930 2.655 ;
+        RECT 1.330 2.315 1.500 2.485 ;
+        RECT 1.680 0.335 2.010 0.505 ;
+        RECT 1.680 0.675 2.245 0.845 ;
+        RECT 1.755 2.145 1.930 2.485 ;
+        RECT 1.760 0.505 1.930 0.675 ;
+        RECT 1.760 0.845 2.245 0.925 ;
+        RECT 1.930 2.145 2.245 2.315 ;
+        RECT 2.075 0.925 2.245 2.145 ;
     END
   END Y
   PIN VPWR
@@ -364,25 +370,17 @@ MACRO OAI21_X1
     LAYER li1 ;
       RECT 0.000 -0.085 2.400 0.085 ;
       RECT 0.000 3.245 2.400 3.415 ;
-      RECT 0.130 0.335 0.460 0.505 ;
-      RECT 0.130 0.675 0.460 0.845 ;
-      RECT 0.135 2.145 0.465 2.315 ;
-      RECT 0.135 2.485 0.465 2.655 ;
-      RECT 0.135 2.825 0.465 2.995 ;
-      RECT 0.155 0.085 0.325 0.335 ;
-      RECT 0.210 0.505 0.380 0.675 ;
-      RECT 0.215 2.315 0.385 2.485 ;
-      RECT 0.215 2.655 0.385 2.825 ;
-      RECT 0.215 2.995 0.385 3.245 ;
-      RECT 0.640 0.255 0.810 0.925 ;
-      RECT 0.810 0.675 1.840 0.845 ;
-      RECT 1.080 0.335 1.410 0.505 ;
-      RECT 1.160 0.085 1.330 0.335 ;
-      RECT 1.935 2.485 2.265 2.655 ;
-      RECT 1.935 2.825 2.265 2.995 ;
-      RECT 2.015 2.655 2.185 2.825 ;
-      RECT 2.015 2.995 2.190 3.075 ;
-      RECT 2.020 3.075 2.190 3.245 ;
+      RECT 0.390 0.675 1.330 0.845 ;
+      RECT 0.395 2.485 0.725 2.655 ;
+      RECT 0.395 2.825 0.725 2.995 ;
+      RECT 0.470 0.335 0.645 0.675 ;
+      RECT 0.475 2.655 0.645 2.825 ;
+      RECT 0.475 2.995 0.645 3.245 ;
+      RECT 0.820 0.335 1.150 0.505 ;
+      RECT 0.900 0.085 1.070 0.335 ;
+      RECT 1.330 0.595 1.500 0.925 ;
+      RECT 1.675 2.825 2.245 2.995 ;
+      RECT 2.075 2.995 2.245 3.245 ;
   END
 END OAI21_X1
 

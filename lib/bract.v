@@ -18,11 +18,11 @@ module AOI21_X1 (
   assign Y = ~((A1 & A2) | B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1254335, 0.0645033);
+    (A1 => Y) = (0.1257449, 0.0643553);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1472332, 0.0621548);
+    (A2 => Y) = (0.1478774, 0.0621688);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1262304, 0.0424868);
+    (B1 => Y) = (0.1267662, 0.0425951);
   endspecify
 endmodule
 `endcelldefine
@@ -64,7 +64,7 @@ module INV_X1 (
   assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0726578, 0.0370135);
+    (A => Y) = (0.0745746, 0.0371465);
   endspecify
 endmodule
 `endcelldefine
@@ -79,9 +79,9 @@ module NAND2_X1 (
   assign Y = ~(A & B);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0752769, 0.0508307);
+    (A => Y) = (0.0758668, 0.0500786);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.0843676, 0.0507321);
+    (B => Y) = (0.0844286, 0.0503566);
   endspecify
 endmodule
 `endcelldefine
@@ -96,11 +96,11 @@ module OAI21_X1 (
   assign Y = ~((A1 | A2) & B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1396607, 0.066674);
+    (A1 => Y) = (0.134804, 0.0661292);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1215005, 0.0567641);
+    (A2 => Y) = (0.1225741, 0.0561335);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.0772099, 0.0675886);
+    (B1 => Y) = (0.0820046, 0.0677488);
   endspecify
 endmodule
 `endcelldefine

@@ -7,6 +7,7 @@
 //! - [`fold`]: wide devices split into equal fingers the row can hold;
 //! - [`euler`]: row orders from Euler trails (fewest diffusion breaks);
 //! - [`order`]: P and N orders with one gate order (candidates);
+//! - [`group`]: a large cell's orders, group by group;
 //! - [`diffusion`]: chains, nodes and contacts of a candidate;
 //! - [`rules`]: the placer's distances and capacitances, from `bract_plan::Geom`;
 //! - [`place`]: x positions of a candidate at a width, its row lower bound
@@ -16,6 +17,7 @@ pub mod diffusion;
 pub mod error;
 pub mod euler;
 pub mod fold;
+pub mod group;
 pub mod netlist;
 pub mod order;
 pub mod place;

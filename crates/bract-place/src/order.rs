@@ -64,8 +64,18 @@ fn empties(fingers: &[Finger]) -> (Vec<NetId>, Vec<NetId>) {
     (ep, en)
 }
 
-/// Every candidate order of the cell, as described in the module notes.
+/// Every candidate order of the cell: of the whole cell as described in
+/// the module notes, or of a large one by groups ([`crate::group`]).
 pub fn candidates(nl: &Netlist, fingers: &[Finger]) -> Result<Vec<Candidate>, PlaceError> {
+    if crate::group::whole(nl, fingers) {
+        whole_candidates(nl, fingers)
+    } else {
+        crate::group::grouped_candidates(nl, fingers)
+    }
+}
+
+/// Every candidate order of `fingers` as one group (module notes).
+pub fn whole_candidates(nl: &Netlist, fingers: &[Finger]) -> Result<Vec<Candidate>, PlaceError> {
     let no = |what: String| PlaceError::NoOrder { cell: nl.cell.clone(), what };
     let gp = DiffGraph::new(Kind::P, fingers);
     let gn = DiffGraph::new(Kind::N, fingers);

@@ -8,14 +8,14 @@
 //! both).
 //!
 //! Connectivity is exact and local, as paths of commodities: each net has a
-//! root (its first terminal) and one commodity per other terminal, plus one
-//! for its pin. A commodity is a set of links of its net in which its two
-//! ends have degree one and every other vertex degree zero or two, so it
-//! holds a path from the root to its sink (a pin commodity ends through a
-//! virtual link at either end of a used pin element). An element carries a
-//! net only on some path of that net's commodities, so a net is the union
-//! of paths from its root: connected, with no dead end but its terminals
-//! and pin. Every connected routing contains such paths, so an unsat is
+//! root (a supply net its rail, another its first terminal) and one
+//! commodity per other terminal, plus one for its pin. A commodity is a
+//! set of links of its net in which its two ends have degree one and every
+//! other vertex degree zero or two, so it holds a path from the root to its
+//! sink (a pin commodity ends through a virtual link at either end of a
+//! used pin element). An element carries a net only on some path of that
+//! net's commodities, so a net is the union of paths from its root:
+//! connected, with no dead end but its terminals and pin. Every connected routing contains such paths, so an unsat is
 //! final. Paths may pass through a diffusion contact (its cuts join in the
 //! diffusion) or a rail.
 //!
@@ -23,10 +23,10 @@
 //! diffusion contacts left without a cut (contact resistance), then the li1
 //! each element adds summed over the output nets (their capacitance), then
 //! over every element (with the poly bars): each level by descent from the
-//! best answer's cost toward the least not yet ruled out, a quarter of the
-//! gap per probe, a probe that is unsat or runs out of its resource count
-//! ruling out what it asked, for at most `descents` probes and two that run
-//! out (counts); the best answer found stands.
+//! best answer's cost, each probe asking for any answer below it (the cut
+//! levels first ask for none empty), a probe that is unsat or runs out of
+//! its resource count ending the level, for at most `descents` probes
+//! (counts); the best answer found stands.
 //! Pieces of a net that reach none of its terminals (cycles the paths
 //! allow) are dropped from every answer.
 //!
@@ -34,7 +34,9 @@
 //! after a simplify pass (most placements tried do not route, and the
 //! incremental solver's preprocessing costs several times the search);
 //! the objective of one that routes is lowered on the incremental QF_FD
-//! solver, where each probe adds only its bound.
+//! solver, where each probe adds only its bound. Each solver has a z3
+//! context of its own: z3 counts resources per context, and a shared one
+//! let the feasibility check's work change the probes' answers.
 
 use crate::grid::{ElemKind, Grid, Vertex};
 use crate::RouteError;
@@ -53,11 +55,17 @@ pub struct ModelConfig {
     /// count of each.
     pub descents: usize,
     pub probe_rlimit: u32,
+    /// Conflicts before the feasibility check's SAT solver first
+    /// simplifies its clauses (`simplify.delay`): a placement is decided
+    /// in a few thousand, and the simplification cost more than it saved
+    /// (an AOI21_X1 placement that does not route: 0.32 s against 0.10 s).
+    /// Not on the incremental solver: there it left the objective worse.
+    pub simplify_delay: u32,
 }
 
 impl Default for ModelConfig {
     fn default() -> Self {
-        ModelConfig { seed: 0, rlimit: 200_000_000, descents: 8, probe_rlimit: 150_000 }
+        ModelConfig { seed: 0, rlimit: 200_000_000, descents: 8, probe_rlimit: 1_000_000, simplify_delay: 100_000 }
     }
 }
 
@@ -80,53 +88,55 @@ pub struct Routing {
 /// routing of fewest empty cut levels, then least output li1, then least
 /// li1 in all (module notes).
 pub fn route(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
-    // A new z3 context per routing, so that nothing of an earlier one in
-    // this thread (term ids, caches) can change the answer.
-    z3::with_z3_config(&z3::Config::new(), || route_in_context(grid, cell, optimise, cfg, stats))
-}
-
-fn route_in_context(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
-    // Feasibility on z3's SAT tactic after one simplify pass: most
-    // placements tried do not route, and the incremental solver's
-    // preprocessing costs several times the search that proves it.
-    let first = {
-        let m = Model::new(grid, cell, cfg, Engine::Once)?;
-        match m.check(&[], stats) {
-            Ok(Some(r)) => r,
-            Ok(None) => return Ok(None),
-            Err(e) => {
-                stats.undecided += 1;
-                return Err(e);
-            }
-        }
-    };
+    // A new z3 context for each solver, so that nothing of an earlier one
+    // in this thread (term ids, caches, the resource count, which z3 keeps
+    // per context) can change the answer.
+    let fresh = || z3::Config::new();
+    let Some(first) = z3::with_z3_config(&fresh(), || feasible(grid, cell, cfg, stats))? else { return Ok(None) };
     if !optimise {
         return Ok(Some(first));
     }
+    z3::with_z3_config(&fresh(), || optimised(grid, cell, cfg, stats, first)).map(Some)
+}
+
+/// Whether `grid` routes, on z3's SAT tactic after one simplify pass:
+/// most placements tried do not route, and the incremental solver's
+/// preprocessing costs several times the search that proves it.
+fn feasible(grid: &Grid, cell: &str, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
+    let m = Model::new(grid, cell, cfg, Engine::Once)?;
+    m.check(&[], stats).inspect_err(|_| stats.undecided += 1)
+}
+
+/// The objective's least from `first` (a routing of `grid`), on the
+/// incremental solver.
+fn optimised(grid: &Grid, cell: &str, cfg: &ModelConfig, stats: &mut ModelStats, first: Routing) -> Result<Routing, RouteError> {
     // The objective on the incremental solver: its first check (known
     // to route) takes the preprocessing, each probe then only its bound.
     // Should it not decide within its count, the first answer stands.
     let m = Model::new(grid, cell, cfg, Engine::Incremental)?;
     let mut best = match m.check(&[], stats) {
         Ok(Some(r)) => r,
-        Ok(None) | Err(RouteError::SolverUnknown { .. }) => return Ok(Some(first)),
+        Ok(None) | Err(RouteError::SolverUnknown { .. }) => return Ok(first),
         Err(e) => return Err(e),
     };
-    // Each level descends from the best answer's cost (hi) toward the
-    // least not ruled out (lo), asking a quarter of the gap at a time (at
-    // least 1), each probe with the resource count `probe_rlimit`: a
-    // probe that routes lowers hi to its cost, an unsat one raises lo; a
-    // level ends after `descents` probes or the second that runs out.
+    // Each level descends from the best answer's cost (hi), every probe
+    // with the resource count `probe_rlimit`. The first probe of the cut
+    // levels asks for every level whole (the least, and most often met);
+    // every other asks for any answer below hi, which z3 most often finds
+    // well below it (asking a fraction of the gap at once mostly ran out).
+    // A probe that routes lowers hi to its cost; one that is unsat or runs
+    // out rules out what it asked (lo); a level ends after `descents`
+    // probes or when lo reaches hi.
     let mut p = Params::new();
     p.set_u32("rlimit", cfg.probe_rlimit);
     m.solver.set_params(&p);
     for level in [Level::Cuts, Level::Output, Level::Total] {
-        let (mut lo, mut hi, mut gave_up) = (0, m.cost(&best, level), 0);
+        let (mut lo, mut hi) = (0, m.cost(&best, level));
         for k in 0..cfg.descents {
-            if lo >= hi || gave_up == 2 {
+            if lo >= hi {
                 break;
             }
-            let ask = hi - ((hi - lo) / 4).max(1);
+            let ask = if k == 0 && level == Level::Cuts { lo } else { hi - 1 };
             let lit = Bool::new_const(format!("bound{}_{k}", level as usize));
             m.solver.assert(&lit.implies(m.cost_below(level, ask + 1)));
             match m.check(&[lit], stats) {
@@ -134,18 +144,14 @@ fn route_in_context(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, 
                     hi = m.cost(&r, level);
                     best = r;
                 }
-                Ok(None) => lo = ask + 1,
-                Err(RouteError::SolverUnknown { .. }) => {
-                    lo = ask + 1;
-                    gave_up += 1;
-                }
+                Ok(None) | Err(RouteError::SolverUnknown { .. }) => lo = ask + 1,
                 Err(e) => return Err(e),
             }
         }
         // Keep this level's least while the next is lowered.
         m.solver.assert(&m.cost_below(level, hi + 1));
     }
-    Ok(Some(best))
+    Ok(best)
 }
 
 /// Which z3 solver a model is posed to.
@@ -184,7 +190,11 @@ impl<'a> Model<'a> {
         let mut p = Params::new();
         p.set_u32("rlimit", cfg.rlimit);
         let solver = match engine {
-            Engine::Once => z3::Tactic::new("simplify").and_then(&z3::Tactic::new("sat")).solver(),
+            Engine::Once => {
+                let mut sp = Params::new();
+                sp.set_u32("simplify.delay", cfg.simplify_delay);
+                z3::Tactic::new("simplify").and_then(&z3::Tactic::new("sat").with(&sp)).solver()
+            }
             Engine::Incremental => Solver::new_for_logic("QF_FD").unwrap_or_default(),
         };
         solver.set_params(&p);
@@ -287,7 +297,10 @@ impl<'a> Model<'a> {
     /// elsewhere; the net's elements are the union of its paths.
     fn pose_paths(&self, n: usize) {
         let (grid, s) = (self.grid, &self.solver);
-        let terms: Vec<usize> = grid.terms_of(n).collect();
+        // The rail is a supply net's root: each contact's path to it is
+        // short, where paths between contacts cross the cell.
+        let mut terms: Vec<usize> = grid.terms_of(n).collect();
+        terms.sort_by_key(|&t| !matches!(grid.terms[t].kind, crate::grid::TermKind::Rail));
         let Some(&root) = terms.first() else { return };
         let mut sinks: Vec<Sink> = terms[1..].iter().map(|&t| Sink::Term(t)).collect();
         if grid.nets[n].pin {
@@ -357,9 +370,7 @@ impl<'a> Model<'a> {
                     cl.extend(links.iter().enumerate().filter(|&(j, _)| j != i).map(|(_, o)| o.clone()));
                     s.assert(&Bool::or(&cl));
                 }
-                if links.len() > 2 {
-                    s.assert(&z3::ast::atmost(links.iter(), 2));
-                }
+                at_most_two(s, links);
                 // A node carries the net when a path passes it.
                 if v < nn {
                     if let Some(nu) = self.var(v, n) {
@@ -525,6 +536,19 @@ fn at_most_one(s: &Solver, xs: &[Bool]) {
     for a in 0..xs.len() {
         for b in a + 1..xs.len() {
             s.assert(&Bool::or(&[xs[a].not(), xs[b].not()]));
+        }
+    }
+}
+
+/// At most two of `xs`, as a clause per three: z3's own cardinality
+/// constraint propagated far less (the hardest XOR2 placement took 73 s
+/// with it, 10 s with the clauses).
+fn at_most_two(s: &Solver, xs: &[Bool]) {
+    for a in 0..xs.len() {
+        for b in a + 1..xs.len() {
+            for c in b + 1..xs.len() {
+                s.assert(&Bool::or(&[xs[a].not(), xs[b].not(), xs[c].not()]));
+            }
         }
     }
 }

@@ -242,3 +242,23 @@ fn jogged_stripes_route_into_a_clean_plan() {
     assert!(!one_piece(&p.stripe(&g, 0)));
 }
 
+
+#[test]
+fn twenty_devices_place_by_groups_and_route_cleanly() {
+    // Ten inverters in a chain: past the whole-cell enumeration, placed
+    // group by group (bract_place::group), routed and checked. Neighbours
+    // share their supply diffusion, so the cell is narrower than ten
+    // two-site inverters side by side.
+    let t = tech();
+    let g = Geom::new(&t);
+    let ckt = read("tests/cases/route/DLY10.spice");
+    assert_eq!(ckt.devices.len(), 20);
+    let a = search(&ckt, &t, &SearchConfig::default()).unwrap();
+    let p = &a.plan;
+    assert!(a.stats.candidates <= bract_place::group::GROUP_ORDERS * bract_place::group::BEAM, "{} candidates", a.stats.candidates);
+    assert_eq!(p.gates.len(), 10);
+    assert!(a.cost.sites < 20, "{} sites", a.cost.sites);
+    p.check(&g, true).unwrap();
+    assert!(p.spacing_faults(&g).is_empty());
+    assert_eq!(p.pins.len(), 2);
+}

@@ -25,7 +25,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 |---|---|
 | `tech/` | the template and the rule values (`sky130_hs.toml`, the one place a process number is written) and its note `TEMPLATE.md` |
 | `cells/` | hand-written schematics, one per cell: the source for `bract` and for LVS, and the cell's declaration (below) |
-| `crates/` | the tool, in pipeline order: `bract-spice` (netlist in), `bract-place` (folding, Euler orders, row placement of a candidate at a width, its row bound), `bract-route` (the routing grid over and between the rows, the z3 model with exact connectivity, the cleaner, the staged width search), `bract-plan` (the cell as explicit geometry, the row arithmetic and the independent shape check), `bract-layout` (drawing), `bract-mag` (Magic writer), `bract-tech` (template), `bract` (CLI: `bract cell NETLIST -o DIR [--sites N]`) |
+| `crates/` | the tool, in pipeline order: `bract-spice` (netlist in), `bract-place` (folding, Euler orders, a large cell's orders group by group, row placement of a candidate at a width, its row bound), `bract-route` (the routing grid over and between the rows, the z3 model with exact connectivity, the cleaner, the staged width search), `bract-plan` (the cell as explicit geometry, the row arithmetic and the independent shape check), `bract-layout` (drawing), `bract-mag` (Magic writer), `bract-tech` (template), `bract` (CLI: `bract cell NETLIST -o DIR [--sites N]`) |
 | `signoff/` | per-cell GDS, arrays, Magic and KLayout DRC, LVS (netgen JSON), LEF, damage suite, XOR against the kit, nokit harness |
 | `extract/` | extraction with parasitics, functional simulation after extraction, the width trade of the router's objective (`trade.py`) |
 | `char/` | characterization, Liberty and Verilog writers, their checks |

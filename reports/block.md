@@ -17,23 +17,23 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 | core area | 3653.94 um2 | 4039.16 um2 | 0.905 |
 | die | 67.94x67.94 um | 70.91x70.91 um | - |
 | utilization (cell area / core area) | 0.469 | 0.469 | 1.000 |
-| routed wirelength | 3651 um | 3666 um | 0.996 |
-| critical-path delay | 4.634 ns | 3.979 ns | 1.164 |
-| critical path | sub to par, 40 cells | sub to nz, 41 cells | - |
-| worst setup slack at 10 ns | 3.366 ns | 4.021 ns | - |
-| worst hold slack | 2.126 ns | 2.125 ns | - |
-| power, total | 119.64 uW | 185.76 uW | 0.644 |
-| power, internal | 39.19 uW | 105.13 uW | 0.373 |
-| power, switching | 80.36 uW | 80.59 uW | 0.997 |
+| routed wirelength | 3618 um | 3666 um | 0.987 |
+| critical-path delay | 4.592 ns | 3.979 ns | 1.154 |
+| critical path | sub to nz, 42 cells | sub to nz, 41 cells | - |
+| worst setup slack at 10 ns | 3.408 ns | 4.021 ns | - |
+| worst hold slack | 2.121 ns | 2.125 ns | - |
+| power, total | 116.61 uW | 185.76 uW | 0.628 |
+| power, internal | 38.72 uW | 105.13 uW | 0.368 |
+| power, switching | 77.80 uW | 80.59 uW | 0.965 |
 | power, leakage | 96.70 nW | 32.28 nW | 2.996 |
 
 ## Ours at every corner
 
 | corner | mode, clock | critical-path delay | worst setup slack | worst hold slack | power | leakage |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 4.634 ns | 3.366 ns | 2.126 ns | 119.64 uW | 96.70 nW |
-| ss_100C_1v60 (RC max) | v1v8, 10 ns | 6.652 ns | 1.348 ns | 2.196 ns | 97.14 uW | 547.35 nW |
-| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 274.32 us | 45.68 us | 83.79 us | 348.23 pW | 279.48 pW |
+| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 4.592 ns | 3.408 ns | 2.121 ns | 116.61 uW | 96.70 nW |
+| ss_100C_1v60 (RC max) | v1v8, 10 ns | 6.579 ns | 1.421 ns | 2.185 ns | 94.57 uW | 547.31 nW |
+| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 274.44 us | 45.56 us | 83.44 us | 345.97 pW | 279.48 pW |
 
 ## Sign-off of ours
 
@@ -43,7 +43,7 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 
 ## Run times
 
-- ours, `make block` steps: 63.7 s (drc 19.9 s, gds 4.3 s, lvs 2.7 s, route 34.4 s, sta__ss_100C_1v60 0.8 s, sta__tt_025C_0v30 0.7 s, sta__tt_025C_1v80 0.9 s)
-- ours, route + STA at tt_025C_1v80 (the hs run's steps): 35.3 s
-- hs, `make block-kit`: 40.4 s (route 35.9 s, sta__tt_025C_1v80 4.5 s)
-- route + STA at tt_025C_1v80, ours / hs: 0.87
+- ours, `make block` steps: 51.0 s (drc 19.9 s, gds 4.3 s, lvs 2.7 s, route 22.1 s, sta__ss_100C_1v60 0.7 s, sta__tt_025C_0v30 0.5 s, sta__tt_025C_1v80 0.7 s)
+- ours, route + STA at tt_025C_1v80 (the hs run's steps): 22.8 s
+- hs, `make block-kit`: 31.2 s (route 27.4 s, sta__tt_025C_1v80 3.8 s)
+- route + STA at tt_025C_1v80, ours / hs: 0.73

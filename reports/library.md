@@ -29,30 +29,30 @@ Each entry: ours / the hs cell's (ratio).
 
 | cell | hs cell | mean delay | worst arc | energy/transition | leakage |
 |---|---|---|---|---|---|
-| INV_X1 | inv_1 | 48.3 ps / 48.6 ps (0.995) | 48.3 ps / 48.6 ps (0.995) | 11.31 fJ / 11.46 fJ (0.986) | 263.6 pW / 263.6 pW (1.000) |
-| NAND2_X1 | nand2_1 | 57.5 ps / 57.5 ps (1.000) | 59.6 ps / 59.5 ps (1.000) | 12.67 fJ / 12.77 fJ (0.993) | 263.5 pW / 263.5 pW (1.000) |
-| AOI21_X1 | a21oi_1 | 82.4 ps / 79.7 ps (1.033) | 103.7 ps / 99.8 ps (1.039) | 13.78 fJ / 14.08 fJ (0.978) | 251.0 pW / 251.0 pW (1.000) |
-| OAI21_X1 | o21ai_1 | 72.2 ps / 74.5 ps (0.968) | 101.5 ps / 103.3 ps (0.982) | 13.81 fJ / 14.66 fJ (0.942) | 292.1 pW / 292.1 pW (1.000) |
+| INV_X1 | inv_1 | 48.4 ps / 48.6 ps (0.997) | 48.4 ps / 48.6 ps (0.997) | 11.33 fJ / 11.46 fJ (0.988) | 263.6 pW / 263.6 pW (1.000) |
+| NAND2_X1 | nand2_1 | 57.7 ps / 57.5 ps (1.003) | 59.9 ps / 59.5 ps (1.005) | 12.72 fJ / 12.77 fJ (0.996) | 263.5 pW / 263.5 pW (1.000) |
+| AOI21_X1 | a21oi_1 | 82.6 ps / 79.7 ps (1.035) | 104.3 ps / 99.8 ps (1.045) | 13.79 fJ / 14.08 fJ (0.980) | 251.0 pW / 251.0 pW (1.000) |
+| OAI21_X1 | o21ai_1 | 73.1 ps / 74.5 ps (0.981) | 98.5 ps / 103.3 ps (0.953) | 13.69 fJ / 14.66 fJ (0.934) | 292.1 pW / 292.1 pW (1.000) |
 
-Leakage at gmin 1e-17 S instead of 1e-15 S: at most 0.002 % apart.
+Leakage at gmin 1e-17 S instead of 1e-15 S: at most 0.003 % apart.
 
 ### Arcs at 1.8 V
 
 | cell | arc | side vector | rise | fall | mean | hs rise | hs fall | hs mean | ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| INV_X1 | A -> Y (worst) (hs worst) | - | 59.9 ps | 36.8 ps | 48.3 ps | 60.3 ps | 36.9 ps | 48.6 ps | 0.995 |
-| NAND2_X1 | A -> Y | B=1 | 62.5 ps | 48.4 ps | 55.4 ps | 62.5 ps | 48.5 ps | 55.5 ps | 0.999 |
-| NAND2_X1 | B -> Y (worst) (hs worst) | A=1 | 69.0 ps | 50.1 ps | 59.6 ps | 68.9 ps | 50.1 ps | 59.5 ps | 1.000 |
-| AOI21_X1 | A1 -> Y | A2=1 B1=0 | 125.5 ps | 56.7 ps | 91.1 ps | 122.1 ps | 57.6 ps | 89.9 ps | 1.014 |
-| AOI21_X1 | A2 -> Y (worst) (hs worst) | A1=1 B1=0 | 149.2 ps | 58.2 ps | 103.7 ps | 140.7 ps | 58.9 ps | 99.8 ps | 1.039 |
-| AOI21_X1 | B1 -> Y | A1=0 A2=0 | 85.5 ps | 39.2 ps | 62.3 ps | 82.1 ps | 38.6 ps | 60.3 ps | 1.033 |
-| AOI21_X1 | B1 -> Y | A1=0 A2=1 | 101.3 ps | 39.4 ps | 70.4 ps | 98.9 ps | 38.8 ps | 68.9 ps | 1.022 |
-| AOI21_X1 | B1 -> Y | A1=1 A2=0 | 128.3 ps | 40.2 ps | 84.2 ps | 120.3 ps | 39.5 ps | 79.9 ps | 1.055 |
-| OAI21_X1 | A1 -> Y (worst) (hs worst) | A2=0 B1=1 | 138.7 ps | 64.2 ps | 101.5 ps | 140.0 ps | 66.6 ps | 103.3 ps | 0.982 |
-| OAI21_X1 | A2 -> Y | A1=0 B1=1 | 120.4 ps | 55.3 ps | 87.9 ps | 126.9 ps | 57.6 ps | 92.3 ps | 0.952 |
-| OAI21_X1 | B1 -> Y | A1=0 A2=1 | 63.6 ps | 48.7 ps | 56.2 ps | 65.1 ps | 50.5 ps | 57.8 ps | 0.972 |
-| OAI21_X1 | B1 -> Y | A1=1 A2=0 | 64.6 ps | 59.7 ps | 62.1 ps | 65.9 ps | 62.0 ps | 64.0 ps | 0.971 |
-| OAI21_X1 | B1 -> Y | A1=1 A2=1 | 63.2 ps | 43.2 ps | 53.2 ps | 64.8 ps | 45.7 ps | 55.3 ps | 0.963 |
+| INV_X1 | A -> Y (worst) (hs worst) | - | 60.1 ps | 36.7 ps | 48.4 ps | 60.3 ps | 36.9 ps | 48.6 ps | 0.997 |
+| NAND2_X1 | A -> Y | B=1 | 62.6 ps | 48.3 ps | 55.5 ps | 62.5 ps | 48.5 ps | 55.5 ps | 1.000 |
+| NAND2_X1 | B -> Y (worst) (hs worst) | A=1 | 69.3 ps | 50.4 ps | 59.9 ps | 68.9 ps | 50.1 ps | 59.5 ps | 1.005 |
+| AOI21_X1 | A1 -> Y | A2=1 B1=0 | 125.3 ps | 58.4 ps | 91.8 ps | 122.1 ps | 57.6 ps | 89.9 ps | 1.022 |
+| AOI21_X1 | A2 -> Y (worst) (hs worst) | A1=1 B1=0 | 148.4 ps | 60.2 ps | 104.3 ps | 140.7 ps | 58.9 ps | 99.8 ps | 1.045 |
+| AOI21_X1 | B1 -> Y | A1=0 A2=0 | 85.2 ps | 39.4 ps | 62.3 ps | 82.1 ps | 38.6 ps | 60.3 ps | 1.033 |
+| AOI21_X1 | B1 -> Y | A1=0 A2=1 | 101.2 ps | 39.6 ps | 70.4 ps | 98.9 ps | 38.8 ps | 68.9 ps | 1.023 |
+| AOI21_X1 | B1 -> Y | A1=1 A2=0 | 127.4 ps | 40.5 ps | 83.9 ps | 120.3 ps | 39.5 ps | 79.9 ps | 1.051 |
+| OAI21_X1 | A1 -> Y (worst) (hs worst) | A2=0 B1=1 | 133.0 ps | 64.0 ps | 98.5 ps | 140.0 ps | 66.6 ps | 103.3 ps | 0.953 |
+| OAI21_X1 | A2 -> Y | A1=0 B1=1 | 119.0 ps | 54.3 ps | 86.7 ps | 126.9 ps | 57.6 ps | 92.3 ps | 0.940 |
+| OAI21_X1 | B1 -> Y | A1=0 A2=1 | 68.8 ps | 48.4 ps | 58.6 ps | 65.1 ps | 50.5 ps | 57.8 ps | 1.013 |
+| OAI21_X1 | B1 -> Y | A1=1 A2=0 | 69.9 ps | 60.6 ps | 65.3 ps | 65.9 ps | 62.0 ps | 64.0 ps | 1.020 |
+| OAI21_X1 | B1 -> Y | A1=1 A2=1 | 68.5 ps | 44.2 ps | 56.3 ps | 64.8 ps | 45.7 ps | 55.3 ps | 1.019 |
 
 ## tt_025C_0v30: tt, 25 C, 0.3 V; input slew (20-80 %) 2.000 us, load 5 fF
 
@@ -60,10 +60,10 @@ Each entry: ours / the hs cell's (ratio).
 
 | cell | hs cell | mean delay | worst arc | energy/transition | leakage |
 |---|---|---|---|---|---|
-| INV_X1 | inv_1 | 2.502 us / 2.526 us (0.991) | 2.502 us / 2.526 us (0.991) | 307.2 aJ / 311.9 aJ (0.985) | 698.1 fW / 698.2 fW (1.000) |
-| NAND2_X1 | nand2_1 | 4.131 us / 4.157 us (0.994) | 4.272 us / 4.297 us (0.994) | 337.4 aJ / 340.2 aJ (0.992) | 702.1 fW / 702.1 fW (1.000) |
-| AOI21_X1 | a21oi_1 | 3.728 us / 3.805 us (0.980) | 5.305 us / 5.412 us (0.980) | 358.3 aJ / 367.8 aJ (0.974) | 856.0 fW / 856.0 fW (1.000) |
-| OAI21_X1 | o21ai_1 | 4.340 us / 4.526 us (0.959) | 5.388 us / 5.452 us (0.988) | 360.7 aJ / 383.4 aJ (0.941) | 883.4 fW / 883.4 fW (1.000) |
+| INV_X1 | inv_1 | 2.505 us / 2.526 us (0.992) | 2.505 us / 2.526 us (0.992) | 307.8 aJ / 311.9 aJ (0.987) | 698.1 fW / 698.2 fW (1.000) |
+| NAND2_X1 | nand2_1 | 4.142 us / 4.157 us (0.996) | 4.292 us / 4.297 us (0.999) | 338.6 aJ / 340.2 aJ (0.995) | 702.1 fW / 702.1 fW (1.000) |
+| AOI21_X1 | a21oi_1 | 3.732 us / 3.805 us (0.981) | 5.306 us / 5.412 us (0.980) | 358.8 aJ / 367.8 aJ (0.975) | 856.0 fW / 856.0 fW (1.000) |
+| OAI21_X1 | o21ai_1 | 4.259 us / 4.526 us (0.941) | 5.146 us / 5.452 us (0.944) | 354.0 aJ / 383.4 aJ (0.923) | 883.4 fW / 883.4 fW (1.000) |
 
 Leakage at gmin 1e-17 S instead of 1e-15 S: at most 0.021 % apart.
 
@@ -71,25 +71,25 @@ Leakage at gmin 1e-17 S instead of 1e-15 S: at most 0.021 % apart.
 
 | cell | arc | side vector | rise | fall | mean | hs rise | hs fall | hs mean | ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| INV_X1 | A -> Y (worst) (hs worst) | - | 1.665 us | 3.340 us | 2.502 us | 1.676 us | 3.375 us | 2.526 us | 0.991 |
-| NAND2_X1 | A -> Y | B=1 | 1.696 us | 6.282 us | 3.989 us | 1.702 us | 6.332 us | 4.017 us | 0.993 |
-| NAND2_X1 | B -> Y (worst) (hs worst) | A=1 | 1.724 us | 6.821 us | 4.272 us | 1.731 us | 6.863 us | 4.297 us | 0.994 |
-| AOI21_X1 | A1 -> Y | A2=1 B1=0 | 2.601 us | 7.419 us | 5.010 us | 2.653 us | 7.613 us | 5.133 us | 0.976 |
-| AOI21_X1 | A2 -> Y (worst) (hs worst) | A1=1 B1=0 | 2.672 us | 7.939 us | 5.305 us | 2.722 us | 8.102 us | 5.412 us | 0.980 |
-| AOI21_X1 | B1 -> Y | A1=0 A2=0 | 1.903 us | 3.444 us | 2.674 us | 1.934 us | 3.513 us | 2.723 us | 0.982 |
-| AOI21_X1 | B1 -> Y | A1=0 A2=1 | 2.147 us | 3.446 us | 2.796 us | 2.186 us | 3.515 us | 2.850 us | 0.981 |
-| AOI21_X1 | B1 -> Y | A1=1 A2=0 | 2.251 us | 3.456 us | 2.853 us | 2.284 us | 3.525 us | 2.905 us | 0.982 |
-| OAI21_X1 | A1 -> Y (worst) (hs worst) | A2=0 B1=1 | 2.681 us | 8.095 us | 5.388 us | 2.706 us | 8.198 us | 5.452 us | 0.988 |
-| OAI21_X1 | A2 -> Y | A1=0 B1=1 | 2.257 us | 7.084 us | 4.670 us | 2.405 us | 7.608 us | 5.006 us | 0.933 |
-| OAI21_X1 | B1 -> Y | A1=0 A2=1 | 1.689 us | 6.186 us | 3.938 us | 1.749 us | 6.638 us | 4.193 us | 0.939 |
-| OAI21_X1 | B1 -> Y | A1=1 A2=0 | 1.696 us | 7.182 us | 4.439 us | 1.755 us | 7.284 us | 4.519 us | 0.982 |
-| OAI21_X1 | B1 -> Y | A1=1 A2=1 | 1.695 us | 4.836 us | 3.265 us | 1.755 us | 5.167 us | 3.461 us | 0.943 |
+| INV_X1 | A -> Y (worst) (hs worst) | - | 1.666 us | 3.344 us | 2.505 us | 1.676 us | 3.375 us | 2.526 us | 0.992 |
+| NAND2_X1 | A -> Y | B=1 | 1.696 us | 6.288 us | 3.992 us | 1.702 us | 6.332 us | 4.017 us | 0.994 |
+| NAND2_X1 | B -> Y (worst) (hs worst) | A=1 | 1.729 us | 6.854 us | 4.292 us | 1.731 us | 6.863 us | 4.297 us | 0.999 |
+| AOI21_X1 | A1 -> Y | A2=1 B1=0 | 2.600 us | 7.418 us | 5.009 us | 2.653 us | 7.613 us | 5.133 us | 0.976 |
+| AOI21_X1 | A2 -> Y (worst) (hs worst) | A1=1 B1=0 | 2.672 us | 7.939 us | 5.306 us | 2.722 us | 8.102 us | 5.412 us | 0.980 |
+| AOI21_X1 | B1 -> Y | A1=0 A2=0 | 1.908 us | 3.453 us | 2.680 us | 1.934 us | 3.513 us | 2.723 us | 0.984 |
+| AOI21_X1 | B1 -> Y | A1=0 A2=1 | 2.152 us | 3.455 us | 2.804 us | 2.186 us | 3.515 us | 2.850 us | 0.984 |
+| AOI21_X1 | B1 -> Y | A1=1 A2=0 | 2.256 us | 3.465 us | 2.861 us | 2.284 us | 3.525 us | 2.905 us | 0.985 |
+| OAI21_X1 | A1 -> Y (worst) (hs worst) | A2=0 B1=1 | 2.574 us | 7.718 us | 5.146 us | 2.706 us | 8.198 us | 5.452 us | 0.944 |
+| OAI21_X1 | A2 -> Y | A1=0 B1=1 | 2.258 us | 7.069 us | 4.664 us | 2.405 us | 7.608 us | 5.006 us | 0.932 |
+| OAI21_X1 | B1 -> Y | A1=0 A2=1 | 1.688 us | 6.194 us | 3.941 us | 1.749 us | 6.638 us | 4.193 us | 0.940 |
+| OAI21_X1 | B1 -> Y | A1=1 A2=0 | 1.694 us | 6.862 us | 4.278 us | 1.755 us | 7.284 us | 4.519 us | 0.947 |
+| OAI21_X1 | B1 -> Y | A1=1 A2=1 | 1.693 us | 4.840 us | 3.267 us | 1.755 us | 5.167 us | 3.461 us | 0.944 |
 
 ## Run times
 
-- bench tt_025C_1v80: 28.9 s wall (ngspice, one thread, the two corners side by side)
-- bench tt_025C_0v30: 31.7 s wall (ngspice, one thread, the two corners side by side)
-- `bract cell cells/INV_X1.spice`: placement solver 1968 ms (signoff/widths.py run)
-- `bract cell cells/NAND2_X1.spice`: placement solver 2785 ms (signoff/widths.py run)
-- `bract cell cells/AOI21_X1.spice`: placement solver 8015 ms (signoff/widths.py run)
-- `bract cell cells/OAI21_X1.spice`: placement solver 9503 ms (signoff/widths.py run)
+- bench tt_025C_1v80: 23.7 s wall (ngspice, one thread, the two corners side by side)
+- bench tt_025C_0v30: 25.5 s wall (ngspice, one thread, the two corners side by side)
+- `bract cell cells/INV_X1.spice`: placement solver 1732 ms (signoff/widths.py run)
+- `bract cell cells/NAND2_X1.spice`: placement solver 2759 ms (signoff/widths.py run)
+- `bract cell cells/AOI21_X1.spice`: placement solver 6447 ms (signoff/widths.py run)
+- `bract cell cells/OAI21_X1.spice`: placement solver 5367 ms (signoff/widths.py run)

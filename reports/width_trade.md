@@ -9,7 +9,7 @@ delay 50 % to 50 %, both edges.
 
 | cell | layout | width | output wiring C | mean delay | worst delay | worst arc | edges |
 |---|---|---|---|---|---|---|---|
-| AOI21_X1 | chosen | 1.92 um (4 sites) | 0.41 fF | 82.4 ps | 149.2 ps | A2 in fall (A1=1 B1=0) | 10 |
-| AOI21_X1 | one site wider | 2.40 um (5 sites) | 0.47 fF | 84.7 ps | 152.2 ps | A2 in fall (A1=1 B1=0) | 10 |
-| OAI21_X1 | chosen | 2.40 um (5 sites) | 0.40 fF | 72.2 ps | 138.7 ps | A1 in fall (A2=0 B1=1) | 10 |
-| OAI21_X1 | one site wider | 2.88 um (6 sites) | 0.52 fF | 74.6 ps | 135.1 ps | A1 in fall (A2=0 B1=1) | 10 |
+| AOI21_X1 | chosen | 1.92 um (4 sites) | 0.41 fF | 82.6 ps | 148.4 ps | A2 in fall (A1=1 B1=0) | 10 |
+| AOI21_X1 | one site wider | 2.40 um (5 sites) | 0.43 fF | 83.9 ps | 155.2 ps | A2 in fall (A1=1 B1=0) | 10 |
+| OAI21_X1 | chosen | 2.40 um (5 sites) | 0.47 fF | 73.1 ps | 133.0 ps | A1 in fall (A2=0 B1=1) | 10 |
+| OAI21_X1 | one site wider | 2.88 um (6 sites) | 0.54 fF | 73.6 ps | 135.8 ps | A1 in fall (A2=0 B1=1) | 10 |

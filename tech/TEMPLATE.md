@@ -107,9 +107,13 @@ edge).
   the row levels beside narrow fingers (the TG devices of a flip-flop are
   0.42 um, which leaves the band 2.0 um tall), with their own NPC.
 - **Connectivity** (`model.rs`): each net is a union of paths from its
-  first terminal to each other terminal and to its pin, each path a set of
-  links with degree one at its ends and zero or two elsewhere. The clauses
-  are local, so an unsat answer proves that a placement does not route.
+  root (a supply net's rail, whose ties make each path short; another
+  net's first terminal) to each other terminal and to its pin, each path a
+  set of links with degree one at its ends and zero or two elsewhere ("at
+  most two" as one clause per three links: z3's own cardinality constraint
+  propagated less, and the hardest XOR2 placement took 73 s with it, 10 s
+  with the clauses). The clauses are local, so an unsat answer proves that
+  a placement does not route.
 - **Size of the model**: a link carries only its nodes' net, so at most
   one net is posed on nodes alone, and a conflict that a pair between the
   two elements or their nodes implies is left out (OAI21_X1: 1044 of 6624
@@ -174,18 +178,41 @@ How the search finds it (`crates/bract-route/src/search.rs`):
   2 orders route, 32 placements were tried or 2000 z3 checks spent (counts);
   whether one routes is asked of z3's SAT tactic after one simplify pass,
   solved afresh (most placements tried do not route, and on them the
-  incremental solver's preprocessing took several times the search);
-- a placement that routes is posed again to the incremental QF_FD solver
-  and optimised there: the empty cut levels, then the output li1, then the
-  total li1, each by descent from the best answer toward the least not
-  ruled out, a quarter of the gap per probe (at most 8 probes a level and
-  2 that run out of their z3 resource count).
+  incremental solver's preprocessing took several times the search), its
+  in-processing delayed past the conflicts a placement takes
+  (`simplify_delay`; it cost more than it saved there);
+- a placement that routes is posed again to the incremental QF_FD solver,
+  in a z3 context of its own (z3 counts resources per context, so a shared
+  one let the feasibility check change the probes' answers), and optimised
+  there: the empty cut levels, then the output li1, then the total li1,
+  each by descent from the best answer, every probe asking for any answer
+  below it (the cut levels first for none empty), with a z3 resource count
+  of its own; a probe that is unsat or runs out ends the level (at most 8
+  a level). Asking a quarter of the gap at a time, as before, mostly ran
+  out at once: over the central cells and six test cells, 49 cut levels
+  stayed empty that way, 34 this way.
 
 The limits are counts, so the search is not a proof for larger cells: XOR2
 routes at 7 sites (3.36 um), but only 2 of the 200 placements of its orders
 whose rows fit 7 sites do (both with the slack between the gates, and 194th
 and 195th of 200 by output diffusion); the search tries 32 there and returns
-8 sites, the hs width. Routing all 200 takes about 12 CPU-minutes.
+8 sites, the hs width. Routing all 200 takes about 7.5 CPU-minutes (12
+before the clauses of "at most two").
+
+**Large cells** (`crates/bract-place/src/group.rs`): past 12 fingers, a
+cell of several channel-connected groups (fingers joined by diffusion nets
+other than the supplies) is ordered group by group: each group's own Euler
+orders, the groups side by side in the orders of least net span, a beam
+over each group's best orders either way round. A 22-device flip-flop has
+more than 200000 Euler orders of its N row alone; by groups it places in
+milliseconds. DLY10 (ten inverters, 20 devices, `tests/cases/route/`)
+places by groups and routes at 15 sites, neighbours sharing their supply
+diffusion. A TG master-slave flip-flop (22 devices, hs dfxtp_1 is 17 sites)
+places but does not route at 17 to 20 sites: its clock nets drive gates
+across the cell, and every net that joins the P and N rows between them
+crosses their li1. li1 is one layer and met1 stays out of the cell, so the
+clocks need poly in the band, running between the split gates of the
+transmission-gate columns: the router's next step for release 2.
 
 The exhaustive test (`crates/bract-route/tests/exhaustive.rs`) routes every
 diffusion order of the cells with up to four inputs at every width and must
