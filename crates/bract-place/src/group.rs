@@ -3,8 +3,8 @@
 //! 200000 N row orders), but it falls apart into channel-connected groups,
 //! fingers joined by their diffusion nets other than the supplies (a latch
 //! with its keeper, an inverter). Each group is ordered whole
-//! ([`crate::order::whole_candidates`] on its fingers), and the groups are then
-//! laid side by side:
+//! ([`crate::order::whole_candidates`] on its fingers), and the groups are
+//! then laid side by side:
 //!
 //! 1. group orders: every order of the groups (one of each mirror pair;
 //!    past `MAX_GROUPS_PERMUTED` groups, one greedy order from each),
@@ -87,7 +87,7 @@ pub fn grouped_candidates(nl: &Netlist, fingers: &[Finger]) -> Result<Vec<Candid
     for g in &gs {
         let sub: Vec<Finger> = g.iter().map(|&i| fingers[i].clone()).collect();
         let mut cs = whole_candidates(nl, &sub)?;
-        cs.sort_by_key(|c| (breaks(&c.p) + breaks(&c.n), span(nl, &[c])));
+        cs.sort_by_key(|c| (breaks(&c.p) + breaks(&c.n), span(nl, c)));
         cs.truncate(PER_GROUP);
         let to_cell = |s: &Slot| match *s {
             Slot::Fet { finger, gate, left, right, w } => Slot::Fet { finger: g[finger], gate, left, right, w },
@@ -112,7 +112,7 @@ pub fn grouped_candidates(nl: &Netlist, fingers: &[Finger]) -> Result<Vec<Candid
                     }
                 }
             }
-            next.sort_by_key(|c| (breaks(&c.p) + breaks(&c.n), span(nl, &[c])));
+            next.sort_by_key(|c| (breaks(&c.p) + breaks(&c.n), span(nl, c)));
             next.truncate(BEAM);
             beam = next;
         }
@@ -197,22 +197,21 @@ fn permutations(n: usize) -> Vec<Vec<usize>> {
     out
 }
 
-/// Column span of the signal nets over partial rows: per net, the columns
-/// between its first and last use (a gate, or a finger's diffusion).
-fn span(nl: &Netlist, cs: &[&Candidate]) -> usize {
+/// Column span of the signal nets over a (partial) candidate: per net, the
+/// columns between its first and last use (a gate, or a finger's
+/// diffusion).
+fn span(nl: &Netlist, c: &Candidate) -> usize {
     let mut at: BTreeMap<NetId, (usize, usize)> = BTreeMap::new();
-    for c in cs {
-        for row in [&c.p, &c.n] {
-            for (col, s) in row.iter().enumerate() {
-                let nets = match *s {
-                    Slot::Fet { gate, left, right, .. } => vec![gate, left, right],
-                    Slot::Empty { gate } => vec![gate],
-                };
-                for n in nets.into_iter().filter(|&n| !nl.role(n).is_supply()) {
-                    let e = at.entry(n).or_insert((col, col));
-                    e.0 = e.0.min(col);
-                    e.1 = e.1.max(col);
-                }
+    for row in [&c.p, &c.n] {
+        for (col, s) in row.iter().enumerate() {
+            let nets = match *s {
+                Slot::Fet { gate, left, right, .. } => vec![gate, left, right],
+                Slot::Empty { gate } => vec![gate],
+            };
+            for n in nets.into_iter().filter(|&n| !nl.role(n).is_supply()) {
+                let e = at.entry(n).or_insert((col, col));
+                e.0 = e.0.min(col);
+                e.1 = e.1.max(col);
             }
         }
     }
@@ -228,24 +227,46 @@ mod tests {
 
     const LIM: FoldLimits = FoldLimits { max_w_p: 1120, max_w_n: 740, w_min: 420, grid: 5 };
 
-    /// Two inverters in a row (A -> m -> Y) and a third on Y: three
-    /// groups, since they share only supplies.
-    fn three_inverters() -> bract_spice::Subckt {
-        ckt("INV3", &["A", "Y", "Z", "VPWR", "VGND", "VPB", "VNB"], &[
-            ("XP0", Kind::P, "m", "A", "VPWR", 1120),
-            ("XN0", Kind::N, "m", "A", "VGND", 740),
-            ("XP1", Kind::P, "Y", "m", "VPWR", 1120),
-            ("XN1", Kind::N, "Y", "m", "VGND", 740),
-            ("XP2", Kind::P, "Z", "Y", "VPWR", 1120),
-            ("XN2", Kind::N, "Z", "Y", "VGND", 740),
-        ])
+    /// Inverters in a chain n0 -> n1 -> ..., inverter i driving n(i+1),
+    /// listed in the netlist in `listed` order: a group of two fingers each.
+    fn chain(listed: &[usize]) -> (Netlist, Vec<Finger>) {
+        let n = listed.len();
+        let nets: Vec<String> = (0..=n).map(|i| format!("n{i}")).collect();
+        let names: Vec<(String, String)> = listed.iter().map(|i| (format!("XP{i}"), format!("XN{i}"))).collect();
+        let mut devs = Vec::new();
+        for (k, &i) in listed.iter().enumerate() {
+            devs.push((names[k].0.as_str(), Kind::P, nets[i + 1].as_str(), nets[i].as_str(), "VPWR", 1120));
+            devs.push((names[k].1.as_str(), Kind::N, nets[i + 1].as_str(), nets[i].as_str(), "VGND", 740));
+        }
+        let c = ckt("CHAIN", &[nets[0].as_str(), nets[n].as_str(), "VPWR", "VGND", "VPB", "VNB"], &devs);
+        let nl = Netlist::from_subckt(&c).unwrap();
+        let f = fold(&nl, &LIM).unwrap();
+        (nl, f)
+    }
+
+    #[test]
+    fn whole_up_to_the_finger_count_or_one_group() {
+        // 12 fingers in six groups: whole; 14 in seven: by groups.
+        let (nl, f) = chain(&[0, 1, 2, 3, 4, 5]);
+        assert_eq!((f.len(), groups(&nl, &f).len()), (WHOLE_CELL_FINGERS, 6));
+        assert!(whole(&nl, &f));
+        let (nl, f) = chain(&[0, 1, 2, 3, 4, 5, 6]);
+        assert_eq!(f.len(), WHOLE_CELL_FINGERS + 2);
+        assert!(!whole(&nl, &f));
+        // 14 fingers of one group (an inverter folded seven times): whole.
+        let mut c = inv();
+        c.devices[0].w_nm = 7 * 1120;
+        c.devices[1].w_nm = 7 * 740;
+        let nl = Netlist::from_subckt(&c).unwrap();
+        let f = fold(&nl, &LIM).unwrap();
+        assert_eq!((f.len(), groups(&nl, &f).len()), (14, 1));
+        assert!(whole(&nl, &f));
     }
 
     #[test]
     fn groups_are_joined_by_signal_diffusion_only() {
-        let c = three_inverters();
-        let nl = Netlist::from_subckt(&c).unwrap();
-        let f = fold(&nl, &LIM).unwrap();
+        // Three inverters in a chain share only supplies: three groups.
+        let (nl, f) = chain(&[0, 1, 2]);
         assert_eq!(groups(&nl, &f), vec![vec![0, 1], vec![2, 3], vec![4, 5]]);
         // AOI21 is one group: its output joins every finger.
         let nl = Netlist::from_subckt(&aoi21()).unwrap();
@@ -256,9 +277,7 @@ mod tests {
 
     #[test]
     fn grouped_rows_keep_one_gate_per_column_and_share_supplies() {
-        let c = three_inverters();
-        let nl = Netlist::from_subckt(&c).unwrap();
-        let f = fold(&nl, &LIM).unwrap();
+        let (nl, f) = chain(&[0, 1, 2]);
         let v = grouped_candidates(&nl, &f).unwrap();
         assert!(!v.is_empty() && v.len() <= GROUP_ORDERS * BEAM);
         for k in &v {
@@ -272,28 +291,18 @@ mod tests {
         }
         // The best shares a supply between two neighbours in each row (the
         // third inverter breaks: its supply side faces away) and keeps the
-        // chain A -> m -> Y in its span order.
+        // chain n0 -> n1 -> n2 in its span order.
         let best = &v[0];
         assert_eq!((breaks(&best.p), breaks(&best.n)), (1, 1), "{best:?}");
         let gates: Vec<&str> = best.p.iter().map(|s| nl.nets[s.gate()].name.as_str()).collect();
-        assert!(gates == ["A", "m", "Y"] || gates == ["Y", "m", "A"], "{gates:?}");
+        assert!(gates == ["n0", "n1", "n2"] || gates == ["n2", "n1", "n0"], "{gates:?}");
     }
 
     #[test]
     fn past_the_permuted_count_the_greedy_orders_find_the_chain() {
         // Ten inverters in a chain, listed out of order: ten groups, more
         // than MAX_GROUPS_PERMUTED; the least span is the chain itself.
-        let nets: Vec<String> = (0..=10).map(|i| format!("n{i}")).collect();
-        let order = [3, 0, 7, 1, 9, 4, 2, 8, 5, 6];
-        let names: Vec<(String, String)> = order.iter().flat_map(|&i| [(format!("XP{i}"), format!("XN{i}"))]).collect();
-        let mut devs = Vec::new();
-        for (k, &i) in order.iter().enumerate() {
-            devs.push((names[k].0.as_str(), Kind::P, nets[i + 1].as_str(), nets[i].as_str(), "VPWR", 1120));
-            devs.push((names[k].1.as_str(), Kind::N, nets[i + 1].as_str(), nets[i].as_str(), "VGND", 740));
-        }
-        let c = ckt("CHAIN", &["n0", "n10", "VPWR", "VGND", "VPB", "VNB"], &devs);
-        let nl = Netlist::from_subckt(&c).unwrap();
-        let f = fold(&nl, &LIM).unwrap();
+        let (nl, f) = chain(&[3, 0, 7, 1, 9, 4, 2, 8, 5, 6]);
         let gs = groups(&nl, &f);
         assert!(gs.len() > MAX_GROUPS_PERMUTED);
         // The best order is the chain: each group shares a net with the next.
@@ -307,11 +316,9 @@ mod tests {
 
     #[test]
     fn group_orders_put_connected_groups_side_by_side() {
-        let c = three_inverters();
-        let nl = Netlist::from_subckt(&c).unwrap();
-        let f = fold(&nl, &LIM).unwrap();
+        let (nl, f) = chain(&[0, 1, 2]);
         let gs = groups(&nl, &f);
-        // 0-1-2 (span 2: m and Y one apart) beats 1-0-2 (span 3).
+        // 0-1-2 (span 2: n1 and n2 one group apart) beats 1-0-2 (span 3).
         assert_eq!(group_orders(&nl, &f, &gs)[0], vec![0, 1, 2]);
     }
 }

@@ -199,6 +199,11 @@ and 195th of 200 by output diffusion); the search tries 32 there and returns
 8 sites, the hs width. Routing all 200 takes about 7.5 CPU-minutes (12
 before the clauses of "at most two").
 
+OAI21_X1 does not route at its row bound of 4 sites (the exhaustive test:
+no order at any spread). What blocks it is crossing in one layer of li1: at
+4 sites placements route once the connectivity of any one of Y,
+the inner N node or the supplies is left out of the model.
+
 **Large cells** (`crates/bract-place/src/group.rs`): past 12 fingers, a
 cell of several channel-connected groups (fingers joined by diffusion nets
 other than the supplies) is ordered group by group: each group's own Euler
