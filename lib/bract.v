@@ -18,11 +18,11 @@ module AOI21_X1 (
   assign Y = ~((A1 & A2) | B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1257449, 0.0643553);
+    (A1 => Y) = (0.1254467, 0.0661694);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1478774, 0.0621688);
+    (A2 => Y) = (0.1467683, 0.0641164);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1267662, 0.0425951);
+    (B1 => Y) = (0.1254834, 0.0427846);
   endspecify
 endmodule
 `endcelldefine
@@ -64,7 +64,7 @@ module INV_X1 (
   assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0745746, 0.0371465);
+    (A => Y) = (0.0728859, 0.0369925);
   endspecify
 endmodule
 `endcelldefine
@@ -79,9 +79,9 @@ module NAND2_X1 (
   assign Y = ~(A & B);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0758668, 0.0500786);
+    (A => Y) = (0.0754611, 0.0508939);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.0844286, 0.0503566);
+    (B => Y) = (0.084647, 0.0510812);
   endspecify
 endmodule
 `endcelldefine
@@ -96,11 +96,11 @@ module OAI21_X1 (
   assign Y = ~((A1 | A2) & B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.134804, 0.0661292);
+    (A1 => Y) = (0.1331155, 0.0660565);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1225741, 0.0561335);
+    (A2 => Y) = (0.1207997, 0.0558502);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.0820046, 0.0677488);
+    (B1 => Y) = (0.0818855, 0.0681658);
   endspecify
 endmodule
 `endcelldefine

@@ -4,10 +4,10 @@
 //!    ([`Rows::sites`]); the search starts at the least.
 //! 2. At each width, from the least up to `extra_sites` more (a count), the
 //!    orders whose bound fits (one of each mirror pair) are placed (each
-//!    [`Spread`]) and sorted by their output diffusion capacitance; each is
-//!    routed, one z3 solver per placement, until `survivors` distinct
-//!    orders route, `tries` have been posed or `checks` z3 checks spent
-//!    (counts).
+//!    [`Spread`]) and sorted by [`crowding`], then by their output
+//!    diffusion capacitance; each is routed, one z3 solver per placement,
+//!    until `survivors` distinct orders route, `tries` have been posed or
+//!    `checks` z3 checks spent (counts).
 //! 3. A placement that routes is optimised in the same solver (empty cut
 //!    levels, output li1, total li1); the least (empty cut levels, output
 //!    diffusion + output li1 capacitance, total li1) of the first width
@@ -135,6 +135,26 @@ pub fn union_area_perim(rects: &[Rect]) -> (i64, i64) {
     (area, perim)
 }
 
+/// The channel density of a placed plan: the most signal nets whose
+/// terminals (gate parts, diffusion contacts) span one x. li1 is one layer,
+/// so each such net needs a track of its own there; the placements of a
+/// width are routed least crowded first. XOR2's two placements that route
+/// at 7 sites were 194th and 195th of 200 by output diffusion alone, 9th
+/// and 10th this way.
+pub fn crowding(plan: &Plan) -> usize {
+    let gates = plan.gates.iter().flat_map(|gt| gt.xs().into_iter().map(move |x| (gt.net.as_str(), x)));
+    let rows = [bract_plan::Kind::P, bract_plan::Kind::N];
+    let contacts = rows.into_iter().flat_map(|row| plan.regions(row).iter().flat_map(|r| &r.contacts)).map(|c| (c.net.as_str(), c.x_nm));
+    let mut span: std::collections::BTreeMap<&str, (i64, i64)> = std::collections::BTreeMap::new();
+    for (net, x) in gates.chain(contacts).filter(|&(n, _)| n != bract_plan::VPWR && n != bract_plan::VGND) {
+        let e = span.entry(net).or_insert((x, x));
+        e.0 = e.0.min(x);
+        e.1 = e.1.max(x);
+    }
+    // The most spans over one x is reached at some span's left end.
+    span.values().map(|&(x, _)| span.values().filter(|&&(a, b)| a <= x && x <= b).count()).max().unwrap_or(0)
+}
+
 /// Output li1 capacitance of a plan, aF: the union of every output net's
 /// li1, area and edge priced by `[caps]` (Magic's li1 values).
 pub fn output_li_af(plan: &Plan, t: &Tech) -> f64 {
@@ -178,7 +198,8 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
     let mut gave_up: Option<RouteError> = None;
     for sites in first..=last {
         let w = sites * g.site;
-        // Every placement that fits this width, least output diffusion first.
+        // Every placement that fits this width, least crowded first, then
+        // least output diffusion.
         let mut pool: Vec<(i64, usize, Spread, Plan)> = Vec::new();
         for (k, rw) in rows.iter().enumerate() {
             if rw.sites(&g) > sites {
@@ -197,7 +218,7 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
                 pool.push((cap, k, s, plan));
             }
         }
-        pool.sort_by_key(|q| (q.0, q.1, q.2));
+        pool.sort_by_key(|q| (crowding(&q.3), q.0, q.1, q.2));
         // Survivors are distinct orders: the spreads of one order differ by
         // little, other orders by where their output sits. Each placement
         // that routes is optimised in the same model at once.

@@ -7,9 +7,10 @@
 //! break there only adds width). A P order and an N order pair up when
 //! their gate sequences agree (one poly stripe per column). Each pair is
 //! placed at every width from its rows' bound up to the search's answer,
-//! with every spread, and routed by the same router; the least width that
-//! routes over all pairs must equal the width the staged search returns,
-//! and the search's plan must pass its checks.
+//! with every spread, and routed by the same router (a width's placements
+//! least crowded first, which only speeds finding one that routes); the
+//! least width that routes over all pairs must equal the width the staged
+//! search returns, and the search's plan must pass its checks.
 //!
 //! The brute force covers cells whose gates have as many P as N fingers
 //! (every column holds both a P and an N finger); a case that breaks this
@@ -20,16 +21,19 @@
 use bract_place::euler::{Slot, SHARE_UNEQUAL_WIDTHS};
 use bract_place::netlist::{Finger, NetId, Netlist};
 use bract_place::order::Candidate;
-use bract_place::place::{Rows, SPREADS};
+use bract_place::place::{Rows, Spread, SPREADS};
 use bract_place::rules::Rules;
 use bract_place::fold;
 use bract_plan::Geom;
 use bract_route::grid::Grid;
 use bract_route::model::{self, ModelStats};
+use bract_route::search::crowding;
 use bract_route::SearchConfig;
 use bract_spice::Kind;
 use bract_tech::Tech;
+use std::collections::hash_map::DefaultHasher;
 use std::collections::{BTreeMap, BTreeSet};
+use std::hash::{Hash, Hasher};
 use std::path::{Path, PathBuf};
 
 /// (netlist path from the repo root, least width once routed, in sites).
@@ -44,6 +48,7 @@ const CASES: &[(&str, i64)] = &[
     ("cells/OAI21_X1.spice", 5),
     ("tests/cases/place/NAND4_X1.spice", 5),
     ("tests/cases/route/AOI22.spice", 5),
+    ("tests/cases/route/XOR2.spice", 7),
 ];
 
 fn root() -> PathBuf {
@@ -125,22 +130,38 @@ fn brute_force(ckt: &bract_spice::Subckt, nl: &Netlist, fingers: &[Finger], g: &
     let cfg = SearchConfig::default();
     let mut seen = BTreeSet::new();
     let mut routed = 0;
-    let rows: Vec<Rows> = brute_candidates(nl, fingers).iter().map(|c| Rows::new(c, nl, fingers, g)).collect();
-    let low = rows.iter().map(|r| r.sites(g)).min().unwrap();
+    // The rows of each candidate are made again where needed: XOR2 has
+    // about half a million candidates, too many to keep their rows.
+    let cands = brute_candidates(nl, fingers);
+    let bound: Vec<i64> = cands.iter().map(|c| Rows::new(c, nl, fingers, g).sites(g)).collect();
+    let low = *bound.iter().min().unwrap();
     for sites in low..=limit {
-        for rw in rows.iter().filter(|r| r.sites(g) <= sites) {
+        let w = sites * g.site;
+        let plan_of = |rw: &Rows, s| rw.positions(w, s, g, fingers, 5).map(|pl| rw.plan(nl, &ckt.ports, fingers, w, &pl, g.contact_diff_edge()));
+        // Each distinct plan once (by a hash of it: XOR2 has too many
+        // to keep), least crowded first: the order only changes how soon
+        // one that routes is met, not whether one is (every plan of a
+        // width is routed before the next width).
+        let mut order: Vec<(usize, usize, Spread)> = Vec::new();
+        for k in (0..cands.len()).filter(|&k| bound[k] <= sites) {
+            let rw = Rows::new(&cands[k], nl, fingers, g);
             for s in SPREADS {
-                let Some(pl) = rw.positions(sites * g.site, s, g, fingers, 5) else { continue };
-                let plan = rw.plan(nl, &ckt.ports, fingers, sites * g.site, &pl, g.contact_diff_edge());
-                if !seen.insert(format!("{plan:?}")) {
-                    continue;
+                let Some(plan) = plan_of(&rw, s) else { continue };
+                let mut h = DefaultHasher::new();
+                format!("{plan:?}").hash(&mut h);
+                if seen.insert(h.finish()) {
+                    order.push((crowding(&plan), k, s));
                 }
-                routed += 1;
-                let grid = Grid::new(&plan, g, cfg.reach_nm, sites == low);
-                let mut st = ModelStats::default();
-                if let Ok(Some(_)) = model::route(&grid, &nl.cell, false, &cfg.model, &mut st) {
-                    return (Some(sites), routed);
-                }
+            }
+        }
+        order.sort();
+        for (_, k, s) in order {
+            routed += 1;
+            let plan = plan_of(&Rows::new(&cands[k], nl, fingers, g), s).unwrap();
+            let grid = Grid::new(&plan, g, cfg.reach_nm, sites == low);
+            let mut st = ModelStats::default();
+            if let Ok(Some(_)) = model::route(&grid, &nl.cell, false, &cfg.model, &mut st) {
+                return (Some(sites), routed);
             }
         }
     }

@@ -43,7 +43,7 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 
 ## Run times
 
-- ours, `make block` steps: 51.0 s (drc 19.9 s, gds 4.3 s, lvs 2.7 s, route 22.1 s, sta__ss_100C_1v60 0.7 s, sta__tt_025C_0v30 0.5 s, sta__tt_025C_1v80 0.7 s)
-- ours, route + STA at tt_025C_1v80 (the hs run's steps): 22.8 s
-- hs, `make block-kit`: 31.2 s (route 27.4 s, sta__tt_025C_1v80 3.8 s)
-- route + STA at tt_025C_1v80, ours / hs: 0.73
+- ours, `make block` steps: 43.3 s (drc 15.3 s, gds 3.7 s, lvs 2.0 s, route 20.4 s, sta__ss_100C_1v60 0.6 s, sta__tt_025C_0v30 0.5 s, sta__tt_025C_1v80 0.8 s)
+- ours, route + STA at tt_025C_1v80 (the hs run's steps): 21.1 s
+- hs, `make block-kit`: 31.1 s (route 28.1 s, sta__tt_025C_1v80 3.0 s)
+- route + STA at tt_025C_1v80, ours / hs: 0.68

@@ -87,9 +87,9 @@ Leakage at gmin 1e-17 S instead of 1e-15 S: at most 0.021 % apart.
 
 ## Run times
 
-- bench tt_025C_1v80: 23.7 s wall (ngspice, one thread, the two corners side by side)
-- bench tt_025C_0v30: 25.5 s wall (ngspice, one thread, the two corners side by side)
-- `bract cell cells/INV_X1.spice`: placement solver 1732 ms (signoff/widths.py run)
-- `bract cell cells/NAND2_X1.spice`: placement solver 2759 ms (signoff/widths.py run)
-- `bract cell cells/AOI21_X1.spice`: placement solver 6447 ms (signoff/widths.py run)
-- `bract cell cells/OAI21_X1.spice`: placement solver 5367 ms (signoff/widths.py run)
+- bench tt_025C_1v80: 20.4 s wall (ngspice, one thread, the two corners side by side)
+- bench tt_025C_0v30: 22.3 s wall (ngspice, one thread, the two corners side by side)
+- `bract cell cells/INV_X1.spice`: placement solver 1583 ms (signoff/widths.py run)
+- `bract cell cells/NAND2_X1.spice`: placement solver 2480 ms (signoff/widths.py run)
+- `bract cell cells/AOI21_X1.spice`: placement solver 6998 ms (signoff/widths.py run)
+- `bract cell cells/OAI21_X1.spice`: placement solver 7195 ms (signoff/widths.py run)

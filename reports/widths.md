@@ -18,4 +18,4 @@ holds that). Why a cell does not route: `make route-proof` prints bract's line
 | OAI21_X1 | cells/OAI21_X1.spice | 6 | 2.40 um (5 sites) | 1.92 | sky130_fd_sc_hs__o21ai_1 | 2.40 um | <= 1.92 um (4 sites) | UNMET |
 | NAND3 | tests/cases/route/NAND3.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nand3_1 | 2.40 um | <= 2.40 um (hs) | met |
 | AOI22 | tests/cases/route/AOI22.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
-| XOR2 | tests/cases/route/XOR2.spice | 10 | 3.84 um (8 sites) | 3.36 | sky130_fd_sc_hs__xor2_1 | 3.84 um | <= 3.84 um (hs) | met |
+| XOR2 | tests/cases/route/XOR2.spice | 10 | 3.36 um (7 sites) | 3.36 | sky130_fd_sc_hs__xor2_1 | 3.84 um | <= 3.84 um (hs) | met |

@@ -156,7 +156,8 @@ this order (capacitances from `[caps]`):
    away from the gate × cjsws of its row; the sidewall along the gate is W per
    finger whatever the order, so it is left out) plus the output li1 (area
    and edge at Magic's li1 values). The diffusion is known once the rows are
-   placed, so the placements of one width are tried least diffusion first.
+   placed, so among equally crowded placements of one width (below) the
+   least diffusion is tried first.
 4. **Total li1** (and poly bar length): less wire, less coupling between
    nets, fewer places for a defect.
 
@@ -174,8 +175,11 @@ How the search finds it (`crates/bract-route/src/search.rs`):
   that fits is placed packed, evenly spread, with the slack between its
   gates (room for poly contacts between the stripes), or sheared (each row
   on its own, N packed left and P right or the other way, jogs within
-  `jog_max`); each placement is routed, least output diffusion first, until
-  2 orders route, 32 placements were tried or 2000 z3 checks spent (counts);
+  `jog_max`); each placement is routed, least crowded first (the channel
+  density: the most signal nets whose terminals span one x, each needing a
+  track of its own there in one layer of li1), then least output
+  diffusion, until 2 orders route, 32 placements were tried or 2000 z3
+  checks spent (counts);
   whether one routes is asked of z3's SAT tactic after one simplify pass,
   solved afresh (most placements tried do not route, and on them the
   incremental solver's preprocessing took several times the search), its
@@ -192,12 +196,14 @@ How the search finds it (`crates/bract-route/src/search.rs`):
   out at once: over the central cells and six test cells, 49 cut levels
   stayed empty that way, 34 this way.
 
-The limits are counts, so the search is not a proof for larger cells: XOR2
-routes at 7 sites (3.36 um), but only 2 of the 200 placements of its orders
-whose rows fit 7 sites do (both with the slack between the gates, and 194th
-and 195th of 200 by output diffusion); the search tries 32 there and returns
-8 sites, the hs width. Routing all 200 takes about 7.5 CPU-minutes (12
-before the clauses of "at most two").
+The limits are counts, so the search alone is not a proof: XOR2 routes at
+7 sites (3.36 um, hs xor2_1 is 3.84), but only 2 of the 200 placements of
+its orders whose rows fit 7 sites do (both with the slack between the
+gates). By output diffusion alone they were 194th and 195th, and the
+search, trying 32, returned 8 sites; least crowded first they are 9th and
+10th, and it returns 7 (routing all 200 takes about 7.5 CPU-minutes).
+The exhaustive test holds XOR2 too: its brute force (about half a
+million P and N order pairs) finds 7 sites as well.
 
 OAI21_X1 does not route at its row bound of 4 sites (the exhaustive test:
 no order at any spread). What blocks it is crossing in one layer of li1: at
@@ -213,7 +219,7 @@ more than 200000 Euler orders of its N row alone; by groups it places in
 milliseconds. DLY10 (ten inverters, 20 devices, `tests/cases/route/`)
 places by groups and routes at 15 sites, neighbours sharing their supply
 diffusion. A TG master-slave flip-flop (22 devices, hs dfxtp_1 is 17 sites)
-places but does not route at 17 to 20 sites: its clock nets drive gates
+places but does not route at 17 to 20 sites, nor at 24: its clock nets drive gates
 across the cell, and every net that joins the P and N rows between them
 crosses their li1. li1 is one layer and met1 stays out of the cell, so the
 clocks need poly in the band, running between the split gates of the
