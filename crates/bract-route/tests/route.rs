@@ -242,7 +242,6 @@ fn jogged_stripes_route_into_a_clean_plan() {
     assert!(!one_piece(&p.stripe(&g, 0)));
 }
 
-
 #[test]
 fn twenty_devices_place_by_groups_and_route_cleanly() {
     // Ten inverters in a chain: past the whole-cell enumeration, placed
@@ -261,4 +260,16 @@ fn twenty_devices_place_by_groups_and_route_cleanly() {
     p.check(&g, true).unwrap();
     assert!(p.spacing_faults(&g).is_empty());
     assert_eq!(p.pins.len(), 2);
+}
+
+#[test]
+fn crowding_counts_the_signal_spans_over_one_x() {
+    let g = Geom::new(&tech());
+    let mut p = bract_plan::samples::inv(&g);
+    // A at its gate, Y at its contacts right of it: no x has both; the
+    // supplies on the left do not count.
+    assert_eq!(bract_route::search::crowding(&p), 1);
+    // Y on both sides of the gate spans A's x: two nets there.
+    p.p_regions[0].contacts[0].net = "Y".into();
+    assert_eq!(bract_route::search::crowding(&p), 2);
 }
