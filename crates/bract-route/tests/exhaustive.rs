@@ -31,9 +31,7 @@ use bract_route::search::crowding;
 use bract_route::SearchConfig;
 use bract_spice::Kind;
 use bract_tech::Tech;
-use std::collections::hash_map::DefaultHasher;
 use std::collections::{BTreeMap, BTreeSet};
-use std::hash::{Hash, Hasher};
 use std::path::{Path, PathBuf};
 
 /// (netlist path from the repo root, least width once routed, in sites).
@@ -138,18 +136,15 @@ fn brute_force(ckt: &bract_spice::Subckt, nl: &Netlist, fingers: &[Finger], g: &
     for sites in low..=limit {
         let w = sites * g.site;
         let plan_of = |rw: &Rows, s| rw.positions(w, s, g, fingers, 5).map(|pl| rw.plan(nl, &ckt.ports, fingers, w, &pl, g.contact_diff_edge()));
-        // Each distinct plan once (by a hash of it: XOR2 has too many
-        // to keep), least crowded first: the order only changes how soon
-        // one that routes is met, not whether one is (every plan of a
-        // width is routed before the next width).
+        // Each distinct plan once, least crowded first: the order only
+        // changes how soon one that routes is met, not whether one is
+        // (every plan of a width is routed before the next width).
         let mut order: Vec<(usize, usize, Spread)> = Vec::new();
         for k in (0..cands.len()).filter(|&k| bound[k] <= sites) {
             let rw = Rows::new(&cands[k], nl, fingers, g);
             for s in SPREADS {
                 let Some(plan) = plan_of(&rw, s) else { continue };
-                let mut h = DefaultHasher::new();
-                format!("{plan:?}").hash(&mut h);
-                if seen.insert(h.finish()) {
+                if seen.insert(format!("{plan:?}")) {
                     order.push((crowding(&plan), k, s));
                 }
             }
