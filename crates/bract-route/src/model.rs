@@ -32,7 +32,9 @@
 //!
 //! Two solvers: whether a placement routes is asked of z3's SAT tactic
 //! after a simplify pass (most placements tried do not route, and the
-//! incremental solver's preprocessing costs several times the search);
+//! incremental solver's preprocessing costs several times the search),
+//! first of the model without its paths, which most placements that do
+//! not route already fail;
 //! the objective of one that routes is lowered on the incremental QF_FD
 //! solver, where each probe adds only its bound. Each solver has a z3
 //! context of its own: z3 counts resources per context, and a shared one
@@ -102,8 +104,23 @@ pub fn route(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: 
 /// Whether `grid` routes, on z3's SAT tactic after one simplify pass:
 /// most placements tried do not route, and the incremental solver's
 /// preprocessing costs several times the search that proves it.
+/// The model without its paths is asked first, in a context of its own:
+/// when the terminals, pins and conflicts alone cannot be met, nothing
+/// routes. Most placements that do not route fail there, in a few
+/// conflicts, and the model without paths is a fifth of the clauses
+/// (XOR2: ten of thirteen placements that do not route at 7 sites).
 fn feasible(grid: &Grid, cell: &str, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
-    let m = Model::new(grid, cell, cfg, Engine::Once)?;
+    let placed = z3::with_z3_config(&z3::Config::new(), || -> Result<bool, RouteError> {
+        let m = Model::new(grid, cell, cfg, Engine::Once, false)?;
+        stats.checks += 1;
+        let res = m.solver.check();
+        stats.conflicts += conflicts(&m.solver);
+        Ok(res != SatResult::Unsat)
+    })?;
+    if !placed {
+        return Ok(None);
+    }
+    let m = Model::new(grid, cell, cfg, Engine::Once, true)?;
     m.check(&[], stats).inspect_err(|_| stats.undecided += 1)
 }
 
@@ -113,7 +130,7 @@ fn optimised(grid: &Grid, cell: &str, cfg: &ModelConfig, stats: &mut ModelStats,
     // The objective on the incremental solver: its first check (known
     // to route) takes the preprocessing, each probe then only its bound.
     // Should it not decide within its count, the first answer stands.
-    let m = Model::new(grid, cell, cfg, Engine::Incremental)?;
+    let m = Model::new(grid, cell, cfg, Engine::Incremental, true)?;
     let mut best = match m.check(&[], stats) {
         Ok(Some(r)) => r,
         Ok(None) | Err(RouteError::SolverUnknown { .. }) => return Ok(first),
@@ -184,8 +201,9 @@ impl<'a> Model<'a> {
         self.grid.elems[e].nets.iter().position(|&m| m == n).map(|k| &self.u[e][k])
     }
 
-    /// The model of the module notes.
-    fn new(grid: &'a Grid, cell: &'a str, cfg: &ModelConfig, engine: Engine) -> Result<Model<'a>, RouteError> {
+    /// The model of the module notes; without `paths`, only the elements,
+    /// terminals, pins and conflicts (no connectivity).
+    fn new(grid: &'a Grid, cell: &'a str, cfg: &ModelConfig, engine: Engine, paths: bool) -> Result<Model<'a>, RouteError> {
         crate::seed(cfg.seed);
         let mut p = Params::new();
         p.set_u32("rlimit", cfg.rlimit);
@@ -215,13 +233,13 @@ impl<'a> Model<'a> {
             }
         }).collect();
         let m = Model { grid, cell, solver, u, used };
-        m.pose()?;
+        m.pose(paths)?;
         Ok(m)
     }
 
     /// Pose every clause; unroutable when some terminal or pin has no
     /// element at all.
-    fn pose(&self) -> Result<(), RouteError> {
+    fn pose(&self, paths: bool) -> Result<(), RouteError> {
         let (grid, s) = (self.grid, &self.solver);
         let u = &self.u;
         // Links use their nodes.
@@ -273,7 +291,7 @@ impl<'a> Model<'a> {
             s.assert(&Bool::or(&[self.used[c.a].not(), self.used[c.b].not()]));
         }
         self.pose_one_net();
-        for n in 0..grid.nets.len() {
+        for n in (0..grid.nets.len()).filter(|_| paths) {
             self.pose_paths(n);
         }
         Ok(())
@@ -320,13 +338,23 @@ impl<'a> Model<'a> {
         let mut carriers: Vec<Vec<Bool>> = vec![Vec::new(); grid.elems.len()];
         for (c, &sink) in sinks.iter().enumerate() {
             let mut inc: Vec<Vec<Bool>> = vec![Vec::new(); nv];
+            // link[e]: this commodity's Boolean of link e, where it may use it.
+            let mut link: Vec<Option<Bool>> = vec![None; grid.elems.len()];
             for &e in &mine {
                 let el = &grid.elems[e];
                 let Some(b) = el.b else { continue };
+                // A gate has one poly contact, so no path passes through it:
+                // its poly contacts serve only the commodities that end there.
+                if let Vertex::Term(t) = b {
+                    if matches!(grid.terms[t].kind, crate::grid::TermKind::Gate(_)) && t != root && sink != Sink::Term(t) {
+                        continue;
+                    }
+                }
                 let f = Bool::new_const(format!("f{n}_{c}_{e}"));
                 s.assert(&f.implies(self.var(e, n).unwrap()));
                 inc[vid(el.a)].push(f.clone());
                 inc[vid(b)].push(f.clone());
+                link[e] = Some(f.clone());
                 carriers[e].push(f);
             }
             // A pin commodity ends through a virtual link at either end of
@@ -335,7 +363,7 @@ impl<'a> Model<'a> {
             if sink == Sink::Pin {
                 for &e in &mine {
                     let el = &grid.elems[e];
-                    if el.pins.is_empty() {
+                    if el.pins.is_empty() || (el.b.is_some() && link[e].is_none()) {
                         continue;
                     }
                     let here: Vec<Vertex> = match el.b {
@@ -344,8 +372,7 @@ impl<'a> Model<'a> {
                     };
                     for (i, v) in here.into_iter().enumerate() {
                         let z = Bool::new_const(format!("z{n}_{e}_{i}"));
-                        if el.b.is_some() {
-                            let f = carriers[e].last().unwrap();
+                        if let Some(f) = &link[e] {
                             s.assert(&z.implies(f));
                         }
                         inc[vid(v)].push(z.clone());

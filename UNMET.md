@@ -8,5 +8,5 @@ a row remains.
 | figure | target | now |
 |---|---|---|
 | OAI21_X1 width 4 sites | <= 1.92 um (4 sites, its row bound; hs o21ai_1 is 2.40 um) | 2.40 um (5 sites, the hs width); reports/widths.md |
-| route bench median wall time | < 0.5 s per cell on one core (bench/route.sh) | 5.8 s (OAI21_X1; AOI21_X1 6.7 s, of which 6 placements' feasibility 2.5 s, optimising 2 of them 4 s; the router before this change: 8.1 s) |
-| route bench maximum wall time | < 10 s per cell on one core (bench/route.sh) | 46 s (XOR2, now at 7 sites: 15 placements, about 3 s each; 169 s at 8 sites before this change) |
+| route bench median wall time | < 0.5 s per cell on one core (bench/route.sh) | 4.8 s (AOI21_X1; OAI21_X1 5.0 s; INV_X1 1.5 s, of which about 0.7 s per placement optimising the 2 that route; before this change 5.2 s) |
+| route bench maximum wall time | < 10 s per cell on one core (bench/route.sh) | 24 s (XOR2 at 7 sites: 13 placements that do not route, 3 of them about 2.5 s each, then 2 that route, about 8 s each with their optimisation; 48 s before this change) |

@@ -184,7 +184,14 @@ How the search finds it (`crates/bract-route/src/search.rs`):
   solved afresh (most placements tried do not route, and on them the
   incremental solver's preprocessing took several times the search), its
   in-processing delayed past the conflicts a placement takes
-  (`simplify_delay`; it cost more than it saved there);
+  (`simplify_delay`; it cost more than it saved there); the model without
+  its paths (terminals, pins and conflicts only) is asked first, in a
+  context of its own: most placements that do not route fail it in a few
+  conflicts, on a fifth of the clauses (XOR2 at 7 sites: 10 of its 13);
+  a commodity has links into a gate only where it ends there (a gate has
+  one poly contact, so no path passes through it): XOR2's gates of A and
+  B had a clause per three of some 30 poly contacts for every commodity
+  passing by, half its clauses;
 - a placement that routes is posed again to the incremental QF_FD solver,
   in a z3 context of its own (z3 counts resources per context, so a shared
   one let the feasibility check change the probes' answers), and optimised
