@@ -12,4 +12,7 @@ pub enum PlaceError {
     Netlist { cell: String, what: String },
     #[error("{cell}: no diffusion order with a consistent gate order was found ({what})")]
     NoOrder { cell: String, what: String },
+    /// The enumeration passed one of its count caps.
+    #[error("{cell}: no diffusion order with a consistent gate order was found ({what})")]
+    Capped { cell: String, what: String },
 }

@@ -65,18 +65,24 @@ fn empties(fingers: &[Finger]) -> (Vec<NetId>, Vec<NetId>) {
 }
 
 /// Every candidate order of the cell: of the whole cell as described in
-/// the module notes, or of a large one by groups ([`crate::group`]).
+/// the module notes, or of a large one by groups ([`crate::group`]); a
+/// cell of several groups whose whole orders pass a count cap is ordered
+/// by groups too (a transmission-gate latch of 12 fingers has more than
+/// 200000 candidates whole).
 pub fn candidates(nl: &Netlist, fingers: &[Finger]) -> Result<Vec<Candidate>, PlaceError> {
-    if crate::group::whole(nl, fingers) {
-        whole_candidates(nl, fingers)
-    } else {
-        crate::group::grouped_candidates(nl, fingers)
+    if !crate::group::whole(nl, fingers) {
+        return crate::group::grouped_candidates(nl, fingers);
+    }
+    match whole_candidates(nl, fingers) {
+        Err(PlaceError::Capped { .. }) if crate::group::groups(nl, fingers).len() > 1 => crate::group::grouped_candidates(nl, fingers),
+        r => r,
     }
 }
 
 /// Every candidate order of `fingers` as one group (module notes).
 pub fn whole_candidates(nl: &Netlist, fingers: &[Finger]) -> Result<Vec<Candidate>, PlaceError> {
     let no = |what: String| PlaceError::NoOrder { cell: nl.cell.clone(), what };
+    let capped = |what: String| PlaceError::Capped { cell: nl.cell.clone(), what };
     let gp = DiffGraph::new(Kind::P, fingers);
     let gn = DiffGraph::new(Kind::N, fingers);
     if gp.edges.is_empty() || gn.edges.is_empty() {
@@ -91,9 +97,9 @@ pub fn whole_candidates(nl: &Netlist, fingers: &[Finger]) -> Result<Vec<Candidat
     let mut slack = 0;
     loop {
         let op = row_orders(fingers, &gp.edges, &ep, base_p + slack, ROW_ORDER_CAP)
-            .ok_or_else(|| no(format!("more than {ROW_ORDER_CAP} P row orders")))?;
+            .ok_or_else(|| capped(format!("more than {ROW_ORDER_CAP} P row orders")))?;
         let on = row_orders(fingers, &gn.edges, &en, base_n + slack, ROW_ORDER_CAP)
-            .ok_or_else(|| no(format!("more than {ROW_ORDER_CAP} N row orders")))?;
+            .ok_or_else(|| capped(format!("more than {ROW_ORDER_CAP} N row orders")))?;
         let mut by_gates: BTreeMap<Vec<NetId>, Vec<&Vec<Slot>>> = BTreeMap::new();
         for o in &on {
             by_gates.entry(o.iter().map(Slot::gate).collect()).or_default().push(o);
@@ -111,7 +117,7 @@ pub fn whole_candidates(nl: &Netlist, fingers: &[Finger]) -> Result<Vec<Candidat
                         out.push(c);
                     }
                     if out.len() > CANDIDATE_CAP {
-                        return Err(no(format!("more than {CANDIDATE_CAP} candidates")));
+                        return Err(capped(format!("more than {CANDIDATE_CAP} candidates")));
                     }
                 }
             }
@@ -211,6 +217,40 @@ mod tests {
         let f = fold(&nl, &LIM).unwrap();
         let e = candidates(&nl, &f).unwrap_err();
         assert!(matches!(e, PlaceError::NoOrder { .. }), "{e}");
+    }
+
+    /// A transmission-gate latch: 12 fingers (whole by count) in three
+    /// groups, whose whole orders pass the candidate cap.
+    fn latch() -> bract_spice::Subckt {
+        let (p, n) = (Kind::P, Kind::N);
+        ckt("DLAT", &["D", "CK", "Q", "VPWR", "VGND", "VPB", "VNB"], &[
+            ("XP0", p, "ckb", "CK", "VPWR", 640), ("XN0", n, "ckb", "CK", "VGND", 420),
+            ("XP1", p, "D", "ckb", "n1", 640), ("XN1", n, "D", "CK", "n1", 420),
+            ("XP2", p, "n2", "n1", "VPWR", 640), ("XN2", n, "n2", "n1", "VGND", 420),
+            ("XP3", p, "n3", "n2", "VPWR", 420), ("XN3", n, "n3", "n2", "VGND", 420),
+            ("XP4", p, "n3", "CK", "n1", 420), ("XN4", n, "n3", "ckb", "n1", 420),
+            ("XP5", p, "Q", "n2", "VPWR", 1120), ("XN5", n, "Q", "n2", "VGND", 740),
+        ])
+    }
+
+    #[test]
+    fn a_capped_whole_enumeration_of_several_groups_orders_by_groups() {
+        let nl = Netlist::from_subckt(&latch()).unwrap();
+        let f = fold(&nl, &LIM).unwrap();
+        assert!(crate::group::whole(&nl, &f), "12 fingers: whole by count");
+        assert!(matches!(whole_candidates(&nl, &f), Err(PlaceError::Capped { .. })));
+        let v = candidates(&nl, &f).unwrap();
+        assert!(!v.is_empty());
+        for k in &v {
+            assert_eq!(k.p.iter().map(Slot::gate).collect::<Vec<_>>(), k.n.iter().map(Slot::gate).collect::<Vec<_>>());
+        }
+        // Under the cap, the same cell less its output stage stays whole.
+        let mut small = latch();
+        small.devices.truncate(10);
+        small.ports = ["D", "CK", "n2", "VPWR", "VGND", "VPB", "VNB"].iter().map(|s| s.to_string()).collect();
+        let nl = Netlist::from_subckt(&small).unwrap();
+        let f = fold(&nl, &LIM).unwrap();
+        assert_eq!(candidates(&nl, &f).unwrap(), whole_candidates(&nl, &f).unwrap());
     }
 
     #[test]

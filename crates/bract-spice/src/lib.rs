@@ -55,9 +55,11 @@
 //! - A net that is not a port must reach at least two device terminals (else
 //!   it "connects nowhere"). A non-port net that reaches only gates has no
 //!   driver: it is an input missing from the pin list. A non-port net driven
-//!   from both the pfet and the nfet side that reaches no gate is an output
-//!   missing from the pin list. Internal nets (a series stack node, an
-//!   inverter feeding a second stage) are fine.
+//!   from both the pfet and the nfet side that reaches no gate, nor a gate
+//!   or a port through pass devices (neither diffusion on a supply), is an
+//!   output missing from the pin list. Internal nets (a series stack node,
+//!   an inverter feeding a second stage, a latch's feedback inverter
+//!   driving its transmission gate) are fine.
 //! - Device names are unique (case-insensitively); a device's drain and
 //!   source are different nets.
 
@@ -173,6 +175,30 @@ impl Stmt {
     fn head_lc(&self) -> String {
         self.toks[0].s.to_ascii_lowercase()
     }
+}
+
+/// Whether `net` reaches a gate or a port through the channels of pass
+/// devices (a transmission gate's P and N: neither diffusion on a supply),
+/// as a latch's feedback inverter reaches the node it holds.
+fn passes_on(net: &str, devices: &[Device], ports: &[String]) -> bool {
+    let supply = |n: &str| n == VPWR || n == VGND;
+    let mut seen = vec![net];
+    let mut i = 0;
+    while i < seen.len() {
+        let n = seen[i];
+        i += 1;
+        if (n != net && ports.iter().any(|p| p == n)) || devices.iter().any(|d| d.gate == n) {
+            return true;
+        }
+        for d in devices.iter().filter(|d| !supply(&d.drain) && !supply(&d.source)) {
+            for (a, b) in [(&d.drain, &d.source), (&d.source, &d.drain)] {
+                if a == n && !seen.contains(&b.as_str()) {
+                    seen.push(b);
+                }
+            }
+        }
+    }
+    false
 }
 
 /// Cut the comment off one physical line.
@@ -625,7 +651,7 @@ impl<'a> Parser<'a> {
                     u.gates.join(", ")
                 ));
             }
-            if u.gates.is_empty() && !u.p_diff.is_empty() && !u.n_diff.is_empty() {
+            if u.gates.is_empty() && !u.p_diff.is_empty() && !u.n_diff.is_empty() && !passes_on(net, &devices, &ports) {
                 let mut by = u.p_diff.clone();
                 by.extend(u.n_diff.iter().cloned());
                 return self.err(u.first_line, format!(
@@ -836,6 +862,33 @@ mod tests {
         assert_eq!((mn.w_nm, mn.l_nm, mn.nf, mn.m, mn.line), (740, t.l_nm, 1, 1, line_of("XMN ")));
     }
 
+    /// A latch's feedback inverter drives only its transmission gate: its
+    /// output reaches the held node's gates through the pass devices.
+    #[test]
+    fn a_net_that_reaches_gates_through_pass_devices_is_internal() {
+        let t = tech();
+        let dev = |name: &str, d: &str, g: &str, s: &str, p: bool| {
+            let (model, body) = if p { (&t.pmos, "VPB") } else { (&t.nmos, "VNB") };
+            format!("{name} {d} {g} {s} {body} {model} w=0.42 l=0.15\n")
+        };
+        let mut text = String::from(".subckt DLAT D CK Q VPWR VGND VPB VNB\n");
+        for (name, d, g, s, p) in [
+            ("XP0", "ckb", "CK", "VPWR", true), ("XN0", "ckb", "CK", "VGND", false),
+            ("XP1", "D", "ckb", "n1", true), ("XN1", "D", "CK", "n1", false),
+            ("XP2", "Q", "n1", "VPWR", true), ("XN2", "Q", "n1", "VGND", false),
+            ("XP3", "fb", "Q", "VPWR", true), ("XN3", "fb", "Q", "VGND", false),
+            ("XP4", "fb", "CK", "n1", true), ("XN4", "fb", "ckb", "n1", false),
+        ] {
+            text += &dev(name, d, g, s, p);
+        }
+        text += ".ends\n";
+        assert_eq!(p(&text).unwrap().devices.len(), 10);
+        // The feedback gate led to a node of its own: fb reaches only x,
+        // which reaches no gate or port.
+        let cut = text.replace("fb CK n1", "fb CK x").replace("fb ckb n1", "fb ckb x");
+        assert_eq!(msg(p(&cut)), "t.spice:8: net `fb` is driven (XP3, XP4, XN3, XN4) but reaches no gate and is not a port: an output missing from the pin list");
+    }
+
     #[test]
     fn syntax_comments_continuations_case_units() {
         let t = tech();
@@ -1038,6 +1091,7 @@ mod tests {
         drain_is_source, element_mos, element_other, ends_mismatch, gate_nowhere, input_unlisted,
         l_between, l_long, l_long_max, l_short, model_unknown, net_case, net_global_ground, nf_malformed,
         number_kit_scale, number_malformed, number_meters, number_milli, output_unlisted,
+        output_unlisted_through_tg,
         param_twice, param_unknown, pins_empty, pins_no_signal, port_twice, port_unused,
         subckt_empty, subckt_end_before_ends, subckt_missing, subckt_nested, subckt_unterminated,
         supply_case, supply_missing, supply_order, terminals_count, w_below_min,

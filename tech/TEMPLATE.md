@@ -223,7 +223,9 @@ other than the supplies) is ordered group by group: each group's own Euler
 orders, the groups side by side in the orders of least net span, a beam
 over each group's best orders either way round. A 22-device flip-flop has
 more than 200000 Euler orders of its N row alone; by groups it places in
-milliseconds. DLY10 (ten inverters, 20 devices, `tests/cases/route/`)
+milliseconds. A cell of 12 fingers or fewer and several groups whose whole
+orders pass a count cap is ordered by groups too: a transmission-gate latch
+(12 devices) has more than 200000 whole candidates. DLY10 (ten inverters, 20 devices, `tests/cases/route/`)
 places by groups and routes at 15 sites, neighbours sharing their supply
 diffusion. A TG master-slave flip-flop (22 devices, hs dfxtp_1 is 17 sites)
 places but does not route at 17 to 20 sites, nor at 24: its clock nets drive gates
