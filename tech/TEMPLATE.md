@@ -234,6 +234,19 @@ crosses their li1. li1 is one layer and met1 stays out of the cell, so the
 clocks need poly in the band, running between the split gates of the
 transmission-gate columns: the router's next step for release 2.
 
+Transmission gates today pair by gate net: the P device of one gate and the
+N device of the other, both driven by S, share a column. A TG 2:1 mux
+(8 devices; hs mux2_1 is 9 sites) routes at none of 7 to 10 sites, and a TG
+latch (12 devices; hs dlxtp_1 is 16 sites) places by groups but routes at
+none of 12 to 16 sites, nor at 18. In the mux, the data nets A0 and A1 and
+the shared node each join a P contact to an N contact, and those three
+chords cross pairwise: with the connectivity of any one net left out, the
+mux still does not route at 10 sites. A TG's own P and N must share a column
+(P gate S over N gate its complement), with one of the two gate nets in poly
+and the other in li1 crossing it; the placer does not offer such split
+columns yet, and their two poly contacts do not stack at one x (the pads at
+the channels 1.28 and 1.62 are closer than poly.2).
+
 The exhaustive test (`crates/bract-route/tests/exhaustive.rs`) routes every
 diffusion order of the cells with up to four inputs at every width and must
 find the search's width.
