@@ -187,7 +187,7 @@ fn passes_on(net: &str, devices: &[Device], ports: &[String]) -> bool {
     while i < seen.len() {
         let n = seen[i];
         i += 1;
-        if (n != net && ports.iter().any(|p| p == n)) || devices.iter().any(|d| d.gate == n) {
+        if ports.iter().any(|p| p == n) || devices.iter().any(|d| d.gate == n) {
             return true;
         }
         for d in devices.iter().filter(|d| !supply(&d.drain) && !supply(&d.source)) {

@@ -42,12 +42,13 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 
 `.ci/run` on 2 cores (`taskset -c 0,1` on this machine, a clean clone, empty HOME): 31
 minutes (1882 s, 202 checks; 44 to 48 minutes before the faster characterization and
-router). The largest steps: the Rust tests 4.6 minutes (the exhaustive width proof holds
-XOR2 now, whose brute force places about half a million order pairs), the characterization
-of the four cells at three corners 3.1 minutes (`make liberty`, one ngspice run per cell
-and corner, two at a time; 9.6 to 11.1 minutes while every transient re-parsed the deck and
-kept its plot), the independent bench's damage cases 2.3 minutes, XOR2's route proof
-1.3 minutes. The block flow (synthesis, placement and routing, merged GDS, both DRCs,
+router); unpinned, 1855 s. The largest steps (unpinned run): the independent bench's
+damage cases 3.0 minutes, the Rust tests 2.5 minutes (the exhaustive width proof holds
+XOR2, whose brute force places about half a million order pairs; 4.6 minutes before the
+router's model shrank), the Liberty re-derived from the extracted cells 1.4 minutes, the
+characterization of the four cells at three corners 3.1 minutes pinned (`make liberty`,
+one ngspice run per cell and corner, two at a time; 9.6 to 11.1 minutes while every
+transient re-parsed the deck and kept its plot), XOR2's route proof 53 s. The block flow (synthesis, placement and routing, merged GDS, both DRCs,
 LVS, STA at three corners) takes about 2 minutes on 2 cores (`make block` under
 `taskset -c 2,3`: 1 minute 57 s, of which route 30 s, DRC 19 s, LVS 2 s, STA 2.4 s); the
 same RTL on the hs cells (`make block-kit`) 46 s.
