@@ -63,11 +63,14 @@ pub struct ModelConfig {
     /// (an AOI21_X1 placement that does not route: 0.32 s against 0.10 s).
     /// Not on the incremental solver: there it left the objective worse.
     pub simplify_delay: u32,
+    /// Ask the model without its paths first ([`feasible`]); off only to
+    /// check that the answer is the same without it.
+    pub unplaced_first: bool,
 }
 
 impl Default for ModelConfig {
     fn default() -> Self {
-        ModelConfig { seed: 0, rlimit: 200_000_000, descents: 8, probe_rlimit: 1_000_000, simplify_delay: 100_000 }
+        ModelConfig { seed: 0, rlimit: 200_000_000, descents: 8, probe_rlimit: 1_000_000, simplify_delay: 100_000, unplaced_first: true }
     }
 }
 
@@ -78,6 +81,8 @@ pub struct ModelStats {
     pub conflicts: u64,
     /// Placements the solver could not decide within its count.
     pub undecided: u64,
+    /// Placements the model without paths refused.
+    pub unplaced: u64,
 }
 
 /// A routing: the net of every element (None: unused).
@@ -110,7 +115,7 @@ pub fn route(grid: &Grid, cell: &str, optimise: bool, cfg: &ModelConfig, stats: 
 /// conflicts, and the model without paths is a fifth of the clauses
 /// (XOR2: ten of thirteen placements that do not route at 7 sites).
 fn feasible(grid: &Grid, cell: &str, cfg: &ModelConfig, stats: &mut ModelStats) -> Result<Option<Routing>, RouteError> {
-    let placed = z3::with_z3_config(&z3::Config::new(), || -> Result<bool, RouteError> {
+    let placed = !cfg.unplaced_first || z3::with_z3_config(&z3::Config::new(), || -> Result<bool, RouteError> {
         let m = Model::new(grid, cell, cfg, Engine::Once, false)?;
         stats.checks += 1;
         let res = m.solver.check();
@@ -118,6 +123,7 @@ fn feasible(grid: &Grid, cell: &str, cfg: &ModelConfig, stats: &mut ModelStats) 
         Ok(res != SatResult::Unsat)
     })?;
     if !placed {
+        stats.unplaced += 1;
         return Ok(None);
     }
     let m = Model::new(grid, cell, cfg, Engine::Once, true)?;

@@ -273,3 +273,49 @@ fn crowding_counts_the_signal_spans_over_one_x() {
     p.p_regions[0].contacts[0].net = "Y".into();
     assert_eq!(bract_route::search::crowding(&p), 2);
 }
+
+#[test]
+fn the_model_without_paths_refuses_only_what_the_whole_model_refuses() {
+    // OAI21_X1's placements at 4 sites (none routes) and 5 (some do),
+    // decided with and without first asking the model without its paths:
+    // the same answer each time. Some are refused there, some pass it and
+    // are refused by the whole model, some route: the pre-check is exact
+    // on each kind. The test stops once it has shown all three.
+    use bract_place::place::{Rows, SPREADS};
+    use bract_route::grid::Grid;
+    use bract_route::model::{self, ModelStats};
+    let t = tech();
+    let g = Geom::new(&t);
+    let r = bract_place::rules::Rules::new(&g, &t);
+    let cfg = SearchConfig::default();
+    let ckt = read("cells/OAI21_X1.spice");
+    let prep = bract_place::prepare(&ckt, &r).unwrap();
+    let whole = model::ModelConfig { unplaced_first: false, ..cfg.model };
+    let (mut refused, mut unsat, mut routes) = (0, 0, 0);
+    for sites in [4, 5] {
+        let w = sites * g.site;
+        for c in &prep.candidates {
+            if refused > 0 && unsat > 0 && routes > 0 {
+                break;
+            }
+            let rows = Rows::new(c, &prep.netlist, &prep.fingers, &g);
+            for s in SPREADS {
+                let Some(pl) = rows.positions(w, s, &g, &prep.fingers, r.grid) else { continue };
+                let plan = rows.plan(&prep.netlist, &ckt.ports, &prep.fingers, w, &pl, g.contact_diff_edge());
+                let grid = Grid::new(&plan, &g, cfg.reach_nm, sites == 4);
+                let (mut a, mut b) = (ModelStats::default(), ModelStats::default());
+                let first = model::route(&grid, &ckt.name, false, &cfg.model, &mut a).map(|x| x.is_some()).map_err(|e| e.to_string());
+                let plain = model::route(&grid, &ckt.name, false, &whole, &mut b).map(|x| x.is_some()).map_err(|e| e.to_string());
+                assert_eq!(first, plain, "{sites} sites, {s:?}, {c:?}");
+                assert_eq!(b.unplaced, 0);
+                match (first, a.unplaced) {
+                    (Ok(false), 1) => refused += 1,
+                    (Ok(false), 0) => unsat += 1,
+                    (Ok(true), 0) => routes += 1,
+                    _ => {}
+                }
+            }
+        }
+    }
+    assert!(refused > 0 && unsat > 0 && routes > 0, "refused {refused}, unsat {unsat}, routes {routes}");
+}
