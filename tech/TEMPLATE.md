@@ -215,7 +215,10 @@ million P and N order pairs) finds 7 sites as well.
 OAI21_X1 does not route at its row bound of 4 sites (the exhaustive test:
 no order at any spread). What blocks it is crossing in one layer of li1: at
 4 sites placements route once the connectivity of any one of Y,
-the inner N node or the supplies is left out of the model.
+the inner N node or the supplies is left out of the model. More li1
+levels do not change it: with a third band level midway between the
+channels (1.45, poly contacts there too), or a level in each gap between
+the rows' cut levels and the band, no placement routes at 4 sites either.
 
 **Large cells** (`crates/bract-place/src/group.rs`): past 12 fingers, a
 cell of several channel-connected groups (fingers joined by diffusion nets
@@ -245,7 +248,13 @@ mux still does not route at 10 sites. A TG's own P and N must share a column
 (P gate S over N gate its complement), with one of the two gate nets in poly
 and the other in li1 crossing it; the placer does not offer such split
 columns yet, and their two poly contacts do not stack at one x (the pads at
-the channels 1.28 and 1.62 are closer than poly.2).
+the channels 1.28 and 1.62 are closer than poly.2). The kit's mux2_1 has
+instead a P-only and an N-only column (measured: six poly columns, the
+contacts in one band level); tried here as one empty slot in each row for
+each TG gate net, the mux still did not route at 8 or 9 sites in about 400
+placements: most left a P-only or N-only gate no poly contact position
+(its neighbour's riser within poly.2), the rest were unsat. A band level
+at 1.45 did not route it at 10 sites either.
 
 The exhaustive test (`crates/bract-route/tests/exhaustive.rs`) routes every
 diffusion order of the cells with up to four inputs at every width and must
