@@ -228,8 +228,8 @@ over each group's best orders either way round. A 22-device flip-flop has
 more than 200000 Euler orders of its N row alone; by groups it places in
 milliseconds. A cell of 12 fingers or fewer and several groups whose whole
 orders pass a count cap is ordered by groups too: a transmission-gate latch
-(12 devices) has more than 200000 whole candidates. DLY10 (ten inverters, 20 devices, `tests/cases/route/`)
-places by groups and routes at 15 sites, neighbours sharing their supply
+(12 devices) has more than 200000 whole candidates. DLY10 (ten inverters,
+20 devices, `tests/cases/route/`) places by groups and routes at 15 sites, neighbours sharing their supply
 diffusion. A TG master-slave flip-flop (22 devices, hs dfxtp_1 is 17 sites)
 places but does not route at 17 to 20 sites, nor at 24: its clock nets drive gates
 across the cell, and every net that joins the P and N rows between them
@@ -244,12 +244,12 @@ latch (12 devices; hs dlxtp_1 is 16 sites) places by groups but routes at
 none of 12 to 16 sites, nor at 18. In the mux, the data nets A0 and A1 and
 the shared node each join a P contact to an N contact, and those three
 chords cross pairwise: with the connectivity of any one net left out, the
-mux still does not route at 10 sites. A TG's own P and N must share a column
-(P gate S over N gate its complement), with one of the two gate nets in poly
-and the other in li1 crossing it; the placer does not offer such split
-columns yet, and their two poly contacts do not stack at one x (the pads at
-the channels 1.28 and 1.62 are closer than poly.2). The kit's mux2_1 has
-instead a P-only and an N-only column (measured: six poly columns, the
+mux still does not route at 10 sites. One way out is a column per TG (P
+gate S over N gate its complement), one of the two gate nets in poly and
+the other in li1 crossing it; the placer does not offer such split columns
+yet, and their two poly contacts do not stack at one x (the pads at the
+channels 1.28 and 1.62 are closer than poly.2). The kit's mux2_1 takes
+another: a P-only and an N-only column (measured: six poly columns, the
 contacts in one band level); tried here as one empty slot in each row for
 each TG gate net, the mux still did not route at 8 or 9 sites in about 400
 placements: most left a P-only or N-only gate no poly contact position
