@@ -15,6 +15,21 @@ fn read(rel: &str) -> bract_spice::Subckt {
     bract_spice::read(&p, &tech()).unwrap()
 }
 
+/// The template's geometry and the placer's rules.
+fn geom_rules() -> (Geom, bract_place::rules::Rules) {
+    let t = tech();
+    let g = Geom::new(&t);
+    let r = bract_place::rules::Rules::new(&g, &t);
+    (g, r)
+}
+
+/// A netlist of the repository and its placer input (folds, candidates).
+fn prepared(rel: &str, r: &bract_place::rules::Rules) -> (bract_spice::Subckt, bract_place::Prepared) {
+    let ckt = read(rel);
+    let prep = bract_place::prepare(&ckt, r).unwrap();
+    (ckt, prep)
+}
+
 #[test]
 fn inv_x1_is_two_sites_clean_and_deterministic() {
     let t = tech();
@@ -151,14 +166,11 @@ fn a_placement_and_its_mirror_image_route_alike() {
     use bract_place::place::{Rows, Spread};
     use bract_route::grid::Grid;
     use bract_route::model::{self, ModelStats};
-    let t = tech();
-    let g = Geom::new(&t);
-    let r = bract_place::rules::Rules::new(&g, &t);
+    let (g, r) = geom_rules();
     let cfg = SearchConfig::default();
     let mut seen = Vec::new();
     for cell in ["cells/AOI21_X1.spice", "cells/OAI21_X1.spice"] {
-        let ckt = read(cell);
-        let prep = bract_place::prepare(&ckt, &r).unwrap();
+        let (ckt, prep) = prepared(cell, &r);
         let w = 4 * g.site;
         let fit = prep.candidates.iter().map(|c| Rows::new(c, &prep.netlist, &prep.fingers, &g)).filter(|rw| rw.sites(&g) <= 4);
         for rows in fit.take(2) {
@@ -204,12 +216,9 @@ fn jogged_stripes_route_into_a_clean_plan() {
     use bract_place::place::{Rows, Spread};
     use bract_route::grid::Grid;
     use bract_route::model::{self, ModelStats};
-    let t = tech();
-    let g = Geom::new(&t);
-    let r = bract_place::rules::Rules::new(&g, &t);
+    let (g, r) = geom_rules();
     let cfg = SearchConfig::default();
-    let ckt = read("cells/NAND2_X1.spice");
-    let prep = bract_place::prepare(&ckt, &r).unwrap();
+    let (ckt, prep) = prepared("cells/NAND2_X1.spice", &r);
     let rows = Rows::new(&prep.candidates[0], &prep.netlist, &prep.fingers, &g);
     let w = 4 * g.site;
     let mut jogged = 0;
@@ -284,12 +293,9 @@ fn the_model_without_paths_refuses_only_what_the_whole_model_refuses() {
     use bract_place::place::{Rows, SPREADS};
     use bract_route::grid::Grid;
     use bract_route::model::{self, ModelStats};
-    let t = tech();
-    let g = Geom::new(&t);
-    let r = bract_place::rules::Rules::new(&g, &t);
+    let (g, r) = geom_rules();
     let cfg = SearchConfig::default();
-    let ckt = read("cells/OAI21_X1.spice");
-    let prep = bract_place::prepare(&ckt, &r).unwrap();
+    let (ckt, prep) = prepared("cells/OAI21_X1.spice", &r);
     let whole = model::ModelConfig { unplaced_first: false, ..cfg.model };
     let (mut refused, mut unsat, mut routes) = (0, 0, 0);
     for sites in [4, 5] {
