@@ -54,8 +54,8 @@ include $(ROOT)/flow/flow.mk
 # lib: every view of every cell, into build/lib (lib/ holds the committed copies).
 lib: mags $(LIB_VIEWS)
 
-# update-lib: after a reviewed change of a cell, copy the fresh views into
-# lib/ and rewrite reports/library.md, for commit; the checks then compare every later build with them.
+# update-lib: after a change of a cell, the template or the tool, copy the fresh views into lib/ and
+# rewrite reports/library.md, for commit; the checks then compare every later build with them.
 update-lib: lib
 	cp $(BUILD)/lib/bract.lef $(BUILD)/lib/bract__*.lib $(BUILD)/lib/bract.v $(ROOT)/lib/
 	$(MAKE) -s report
