@@ -22,10 +22,18 @@ pub use search::{search, Cost, Routed, SearchConfig, SearchStats};
 pub enum RouteError {
     #[error(transparent)]
     Place(#[from] bract_place::PlaceError),
-    #[error("{cell}: does not route: {what}")]
+    /// One placement that cannot be routed, and why (the model's own
+    /// refusal, before the solver is asked).
+    #[error("{cell}: a placement does not route: {what}")]
     Unroutable { cell: String, what: String },
-    #[error("{cell}: solver gave up ({reason}); raise the z3 resource count (rlimit) or the round count")]
+    /// The solver could not decide one placement within its resource count.
+    #[error("{cell}: solver gave up on a placement ({reason}) within its z3 resource count (route.rlimit)")]
     SolverUnknown { cell: String, reason: String },
+    /// The search's answer: no width, placement or routing within the
+    /// counts of `[route]` (`within`), and per width the count it used up
+    /// (`why`); `undecided` placements were left undecided by the solver.
+    #[error("{cell}: does not route within {within}: {why}")]
+    NoRoute { cell: String, within: String, why: String, undecided: u64 },
     #[error("{cell}: routed plan fails its check: {what}")]
     Check { cell: String, what: String },
 }

@@ -45,7 +45,9 @@ use crate::RouteError;
 use z3::ast::Bool;
 use z3::{Params, SatResult, Solver};
 
-/// Solver settings. Limits are counts, never seconds.
+/// Solver settings. Limits are counts, never seconds; `rlimit`,
+/// `descents` and `probe_rlimit` come from the template's `[route]`
+/// ([`ModelConfig::new`]).
 #[derive(Debug, Clone, Copy)]
 pub struct ModelConfig {
     /// `smt.random_seed` and `sat.random_seed`.
@@ -68,9 +70,18 @@ pub struct ModelConfig {
     pub unplaced_first: bool,
 }
 
-impl Default for ModelConfig {
-    fn default() -> Self {
-        ModelConfig { seed: 0, rlimit: 200_000_000, descents: 8, probe_rlimit: 1_000_000, simplify_delay: 100_000, unplaced_first: true }
+impl ModelConfig {
+    /// The solver settings of the template `t`: its `[route]` counts, seed 0.
+    pub fn new(t: &bract_tech::Tech) -> Self {
+        let r = &t.route;
+        ModelConfig {
+            seed: 0,
+            rlimit: r.rlimit,
+            descents: r.descents as usize,
+            probe_rlimit: r.probe_rlimit,
+            simplify_delay: 100_000,
+            unplaced_first: true,
+        }
     }
 }
 

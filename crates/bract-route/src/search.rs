@@ -7,14 +7,15 @@
 //!    [`Spread`]) and sorted by [`crowding`], then by their output
 //!    diffusion capacitance; each is routed, one z3 solver per placement,
 //!    until `survivors` distinct orders route, `tries` have been posed or
-//!    `checks` z3 checks spent (counts).
+//!    `checks` z3 checks spent (counts, from the template's `[route]`).
 //! 3. A placement that routes is optimised in the same solver (empty cut
 //!    levels, output li1, total li1); the least (empty cut levels, output
 //!    diffusion + output li1 capacitance, total li1) of the first width
 //!    where any routes wins.
 //!
-//! A netlist that routes at no width up to the limit is an error naming the
-//! cell and what blocked it.
+//! A netlist that routes at no width up to the limit is the answer "does
+//! not route within" the counts ([`RouteError::NoRoute`]): one line naming
+//! the cell, the counts and, per width, the one it used up.
 
 use crate::clean::finish;
 use crate::grid::Grid;
@@ -28,7 +29,8 @@ use bract_spice::Subckt;
 use bract_tech::Tech;
 use std::time::Instant;
 
-/// Search settings. Limits are counts, never seconds.
+/// Search settings. Limits are counts, never seconds; they come from the
+/// template's `[route]` ([`SearchConfig::new`]).
 #[derive(Debug, Clone, Copy)]
 pub struct SearchConfig {
     pub model: ModelConfig,
@@ -47,9 +49,19 @@ pub struct SearchConfig {
     pub sites: Option<i64>,
 }
 
-impl Default for SearchConfig {
-    fn default() -> Self {
-        SearchConfig { model: ModelConfig::default(), extra_sites: 3, survivors: 2, tries: 32, checks: 2000, reach_nm: 720, sites: None }
+impl SearchConfig {
+    /// The search of the template `t`: its `[route]` counts, every width.
+    pub fn new(t: &Tech) -> Self {
+        let r = &t.route;
+        SearchConfig {
+            model: ModelConfig::new(t),
+            extra_sites: r.extra_sites as i64,
+            survivors: r.survivors as usize,
+            tries: r.tries as usize,
+            checks: r.checks,
+            reach_nm: 720,
+            sites: None,
+        }
     }
 }
 
@@ -193,9 +205,11 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
         Some(s) => (s, s),
         None => (row_bound, row_bound + cfg.extra_sites),
     };
-    let mut why = String::from("no order fits");
-    // The last placement the solver could not decide within its count.
-    let mut gave_up: Option<RouteError> = None;
+    // What ended each width where nothing routed, and the last refusal a
+    // placement gave for itself.
+    let mut ended: Vec<String> = Vec::new();
+    let mut refusal: Option<String> = None;
+    let mut undecided = 0u64;
     for sites in first..=last {
         let w = sites * g.site;
         // Every placement that fits this width, least crowded first, then
@@ -219,6 +233,8 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
             }
         }
         pool.sort_by_key(|q| (crowding(&q.3), q.0, q.1, q.2));
+        let fit = pool.len();
+        let (mut posed, mut gave_up, mut out_of_checks) = (0usize, 0u64, false);
         // Survivors are distinct orders: the spreads of one order differ by
         // little, other orders by where their output sits. Each placement
         // that routes is optimised in the same model at once.
@@ -230,23 +246,21 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
                 continue;
             }
             if stats.model.checks - spent >= cfg.checks {
-                why = format!("{} z3 checks spent at {sites} sites", cfg.checks);
+                out_of_checks = true;
                 break;
             }
             let grid = Grid::new(&plan, &g, cfg.reach_nm, sites == row_bound);
             stats.routed += 1;
+            posed += 1;
             let rt = match model::route(&grid, &cell, true, &cfg.model, &mut stats.model) {
                 Ok(Some(rt)) => rt,
-                Ok(None) => {
-                    why = format!("no placement routes at {sites} sites or fewer");
-                    continue;
-                }
+                Ok(None) => continue,
                 Err(RouteError::Unroutable { what, .. }) => {
-                    why = what;
+                    refusal = Some(what);
                     continue;
                 }
-                Err(e @ RouteError::SolverUnknown { .. }) => {
-                    gave_up = Some(e);
+                Err(RouteError::SolverUnknown { .. }) => {
+                    gave_up += 1;
                     continue;
                 }
                 Err(e) => return Err(e),
@@ -271,8 +285,39 @@ pub fn search(ckt: &Subckt, t: &Tech, cfg: &SearchConfig) -> Result<Routed, Rout
             stats.wall_ms = t0.elapsed().as_millis() as u64;
             return Ok(Routed { plan, cost, stats });
         }
+        // Nothing routed at this width: the count it used up, or none.
+        let mut e = if fit == 0 {
+            "no placement fits".to_string()
+        } else if out_of_checks {
+            format!("route.checks used up ({} z3 checks on {posed} of {fit} placements that fit)", cfg.checks)
+        } else if fit > cfg.tries {
+            format!("route.tries used up ({posed} of {fit} placements that fit)")
+        } else {
+            format!("every placement that fits refused ({fit})")
+        };
+        if gave_up > 0 {
+            e += &format!(", {gave_up} of them undecided within route.rlimit");
+        }
+        undecided += gave_up;
+        ended.push(format!("{sites} sites: {e}"));
     }
-    // Where nothing routed and the solver gave up on some placement, the
-    // refusal says so: raising its count may route the cell.
-    Err(gave_up.unwrap_or(RouteError::Unroutable { cell, what: format!("tried {first} to {last} sites: {why}") }))
+    let widths = match cfg.sites {
+        Some(s) => format!("{s} sites (--sites {s})"),
+        None if first == last => format!("{first} sites (row bound {first} + route.extra_sites 0)"),
+        None => format!("{first} to {last} sites (row bound {first} + route.extra_sites {})", cfg.extra_sites),
+    };
+    let file = t.path.file_name().map_or_else(|| t.path.display().to_string(), |f| f.to_string_lossy().into_owned());
+    let within = format!(
+        "{widths}, per width route.tries = {} (placements) and route.checks = {} (z3 checks), route.rlimit = {} \
+         (z3 resources per check) ({file} [route])",
+        cfg.tries, cfg.checks, cfg.model.rlimit
+    );
+    let mut why = ended.join("; ");
+    if let Some(r) = refusal {
+        why += &format!("; last refusal: {r}");
+    }
+    if undecided > 0 {
+        why += "; a larger route.rlimit may route it";
+    }
+    Err(RouteError::NoRoute { cell, within, why, undecided })
 }

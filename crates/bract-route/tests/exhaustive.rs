@@ -124,8 +124,8 @@ fn brute_candidates(nl: &Netlist, fingers: &[Finger]) -> Vec<Candidate> {
 
 /// Least width (sites) at which any brute-force order routes, trying up to
 /// `limit`; with the number of distinct placements routed.
-fn brute_force(ckt: &bract_spice::Subckt, nl: &Netlist, fingers: &[Finger], g: &Geom, limit: i64) -> (Option<i64>, usize) {
-    let cfg = SearchConfig::default();
+fn brute_force(ckt: &bract_spice::Subckt, nl: &Netlist, fingers: &[Finger], g: &Geom, t: &Tech, limit: i64) -> (Option<i64>, usize) {
+    let cfg = SearchConfig::new(t);
     let mut seen = BTreeSet::new();
     let mut routed = 0;
     // The rows of each candidate are made again where needed: XOR2 has
@@ -171,11 +171,11 @@ fn one_case((path, want): (&str, i64), g: &Geom, t: &Tech) -> (String, Vec<Strin
     let nl = Netlist::from_subckt(&ckt).unwrap();
     let lim = fold::FoldLimits { max_w_p: r.w_max[0], max_w_n: r.w_max[1], w_min: r.w_min, grid: r.grid };
     let fingers = fold::fold(&nl, &lim).unwrap();
-    let found = match bract_route::search(&ckt, t, &SearchConfig::default()) {
+    let found = match bract_route::search(&ckt, t, &SearchConfig::new(t)) {
         Ok(x) => x,
         Err(e) => return (format!("{path}: {e}"), vec![format!("{}: search: {e}", nl.cell)]),
     };
-    let (brute, routed) = brute_force(&ckt, &nl, &fingers, g, found.cost.sites);
+    let (brute, routed) = brute_force(&ckt, &nl, &fingers, g, t, found.cost.sites);
     let line = format!(
         "{:<14} brute force: least routed width {:?} sites ({routed} placements routed) | search: {} sites ({} candidates, {} routed, {} ms)",
         nl.cell, brute, found.cost.sites, found.stats.candidates, found.stats.routed, found.stats.wall_ms

@@ -34,7 +34,7 @@ fn prepared(rel: &str, r: &bract_place::rules::Rules) -> (bract_spice::Subckt, b
 fn inv_x1_is_two_sites_clean_and_deterministic() {
     let t = tech();
     let g = Geom::new(&t);
-    let a = search(&read("cells/INV_X1.spice"), &t, &SearchConfig::default()).unwrap();
+    let a = search(&read("cells/INV_X1.spice"), &t, &SearchConfig::new(&t)).unwrap();
     let p = &a.plan;
     assert_eq!(p.width_nm, 2 * g.site);
     assert_eq!((a.cost.sites, a.stats.row_bound), (2, 2));
@@ -62,7 +62,7 @@ fn inv_x1_is_two_sites_clean_and_deterministic() {
             }
         }
     }
-    let b = search(&read("cells/INV_X1.spice"), &t, &SearchConfig::default()).unwrap();
+    let b = search(&read("cells/INV_X1.spice"), &t, &SearchConfig::new(&t)).unwrap();
     assert_eq!(a.plan, b.plan, "same input, same plan");
     assert_eq!(a.stats.model.conflicts, b.stats.model.conflicts, "same solver work");
 }
@@ -71,7 +71,7 @@ fn inv_x1_is_two_sites_clean_and_deterministic() {
 fn the_independent_check_catches_damage() {
     let t = tech();
     let g = Geom::new(&t);
-    let p = search(&read("cells/NAND2_X1.spice"), &t, &SearchConfig::default()).unwrap().plan;
+    let p = search(&read("cells/NAND2_X1.spice"), &t, &SearchConfig::new(&t)).unwrap().plan;
     // An li1 square of Y put 5 nm inside li.3 of one of A's shapes: caught;
     // at li.3 exactly: clean.
     let a = p.li.iter().find(|w| w.net == "A").unwrap().rect;
@@ -105,28 +105,91 @@ fn the_independent_check_catches_damage() {
 fn refusals_are_typed_and_name_the_cell() {
     let t = tech();
     // Too narrow: one site is below INV_X1's rows.
-    let e = search(&read("cells/INV_X1.spice"), &t, &SearchConfig { sites: Some(1), ..Default::default() }).unwrap_err();
-    assert!(matches!(e, RouteError::Unroutable { .. }), "{e}");
-    assert!(e.to_string().starts_with("INV_X1: does not route: tried 1 to 1 sites"), "{e}");
+    let e = search(&read("cells/INV_X1.spice"), &t, &SearchConfig { sites: Some(1), ..SearchConfig::new(&t) }).unwrap_err();
+    assert!(matches!(e, RouteError::NoRoute { undecided: 0, .. }), "{e}");
+    assert!(e.to_string().starts_with("INV_X1: does not route within 1 sites (--sites 1), per width route.tries = 32"), "{e}");
+    assert!(e.to_string().ends_with(": 1 sites: no placement fits"), "{e}");
     // Just inside: two sites route.
-    assert!(search(&read("cells/INV_X1.spice"), &t, &SearchConfig { sites: Some(2), ..Default::default() }).is_ok());
-    // A z3 resource count of 1 gives up, typed.
-    let mut cfg = SearchConfig::default();
+    assert!(search(&read("cells/INV_X1.spice"), &t, &SearchConfig { sites: Some(2), ..SearchConfig::new(&t) }).is_ok());
+    // A z3 resource count of 1 leaves every placement undecided: the
+    // answer counts them and names route.rlimit.
+    let mut cfg = SearchConfig::new(&t);
     cfg.model.rlimit = 1;
     let e = search(&read("cells/INV_X1.spice"), &t, &cfg).unwrap_err();
-    assert!(matches!(e, RouteError::SolverUnknown { .. }), "{e}");
+    assert!(matches!(e, RouteError::NoRoute { undecided, .. } if undecided > 0), "{e}");
+    assert!(e.to_string().contains("route.rlimit = 1 (z3 resources per check)"), "{e}");
+    assert!(e.to_string().contains("undecided within route.rlimit"), "{e}");
+}
+
+/// The search's counts are the template's `[route]`, each value as written.
+#[test]
+fn search_counts_come_from_the_template() {
+    let t = tech();
+    let c = SearchConfig::new(&t);
+    let r = &t.route;
+    assert_eq!((c.extra_sites, c.survivors, c.tries, c.checks), (r.extra_sites as i64, r.survivors as usize, r.tries as usize, r.checks));
+    assert_eq!((c.model.rlimit, c.model.descents, c.model.probe_rlimit), (r.rlimit, r.descents as usize, r.probe_rlimit));
+    assert_eq!(c.sites, None);
+}
+
+/// Each count of `[route]` at its edge: one less than the least that
+/// routes is the answer "does not route within" naming that count, the
+/// least routes. NAND3 at 4 sites (its first placements do not route) for
+/// route.tries and route.checks; OAI21_X1 (row bound 4, routes at 5) for
+/// route.extra_sites.
+#[test]
+fn each_count_at_its_edge() {
+    let t = tech();
+    let nand3 = read("tests/cases/route/NAND3.spice");
+    let at4 = SearchConfig { sites: Some(4), ..SearchConfig::new(&t) };
+    // The least count that routes, found upward from 1; the one below it
+    // must be refused for that count.
+    let edge = |name: &str, set: &dyn Fn(&mut SearchConfig, u64)| {
+        let mut k = 1u64;
+        let e = loop {
+            let mut cfg = at4;
+            set(&mut cfg, k);
+            match search(&nand3, &t, &cfg) {
+                Ok(r) => {
+                    assert_eq!(r.cost.sites, 4);
+                    break k;
+                }
+                Err(e) => {
+                    let s = e.to_string();
+                    assert!(matches!(e, RouteError::NoRoute { undecided: 0, .. }), "{s}");
+                    assert!(s.contains(&format!("route.{name} = {k} ")), "{s}");
+                    assert!(s.contains(&format!("4 sites: route.{name} used up (")), "{name} = {k}: {s}");
+                }
+            }
+            k += 1;
+            assert!(k <= 64, "NAND3 does not route at 4 sites with route.{name} up to 64");
+        };
+        assert!(e >= 2, "NAND3's first placement at 4 sites routes: route.{name} has no edge to show here");
+        println!("NAND3 at 4 sites: route.{name} = {} refused, {e} routes", e - 1);
+    };
+    edge("tries", &|c, k| c.tries = k as usize);
+    edge("checks", &|c, k| c.checks = k);
+    // route.extra_sites: OAI21_X1 routes one site past its row bound.
+    let oai = read("cells/OAI21_X1.spice");
+    let mut cfg = SearchConfig::new(&t);
+    cfg.extra_sites = 0;
+    let e = search(&oai, &t, &cfg).unwrap_err();
+    assert!(e.to_string().contains("does not route within 4 sites (row bound 4 + route.extra_sites 0)"), "{e}");
+    assert!(e.to_string().contains(": 4 sites: every placement that fits refused ("), "{e}");
+    cfg.extra_sites = 1;
+    assert_eq!(search(&oai, &t, &cfg).unwrap().cost.sites, 5);
 }
 
 #[test]
 fn unequal_fingers_and_longer_gates_route_cleanly() {
     let t = tech();
     let g = Geom::new(&t);
-    let p = search(&read("tests/cases/place/NAND2_UNEQUAL.spice"), &t, &SearchConfig::default()).unwrap().plan;
+    let p = search(&read("tests/cases/place/NAND2_UNEQUAL.spice"), &t, &SearchConfig::new(&t)).unwrap().plan;
     p.check(&g, true).unwrap();
     assert!(p.spacing_faults(&g).is_empty());
     let mut c = read("cells/INV_X1.spice");
     c.devices.iter_mut().find(|d| d.kind == bract_spice::Kind::N).unwrap().l_nm = 250;
-    let p = search(&c, &t, &SearchConfig::default()).unwrap().plan;
+    let p = search(&c, &t, &SearchConfig::new(&t)).unwrap().plan;
     p.check(&g, true).unwrap();
     assert_eq!(p.gates[0].n.as_ref().unwrap().l_nm, 250);
     assert!(p.spacing_faults(&g).is_empty());
@@ -167,7 +230,7 @@ fn a_placement_and_its_mirror_image_route_alike() {
     use bract_route::grid::Grid;
     use bract_route::model::{self, ModelStats};
     let (g, r) = geom_rules();
-    let cfg = SearchConfig::default();
+    let cfg = SearchConfig::new(&tech());
     let mut seen = Vec::new();
     for cell in ["cells/AOI21_X1.spice", "cells/OAI21_X1.spice"] {
         let (ckt, prep) = prepared(cell, &r);
@@ -217,7 +280,7 @@ fn jogged_stripes_route_into_a_clean_plan() {
     use bract_route::grid::Grid;
     use bract_route::model::{self, ModelStats};
     let (g, r) = geom_rules();
-    let cfg = SearchConfig::default();
+    let cfg = SearchConfig::new(&tech());
     let (ckt, prep) = prepared("cells/NAND2_X1.spice", &r);
     let rows = Rows::new(&prep.candidates[0], &prep.netlist, &prep.fingers, &g);
     let w = 4 * g.site;
@@ -261,7 +324,7 @@ fn twenty_devices_place_by_groups_and_route_cleanly() {
     let g = Geom::new(&t);
     let ckt = read("tests/cases/route/DLY10.spice");
     assert_eq!(ckt.devices.len(), 20);
-    let a = search(&ckt, &t, &SearchConfig::default()).unwrap();
+    let a = search(&ckt, &t, &SearchConfig::new(&t)).unwrap();
     let p = &a.plan;
     assert!(a.stats.candidates <= bract_place::group::GROUP_ORDERS * bract_place::group::BEAM, "{} candidates", a.stats.candidates);
     assert_eq!(p.gates.len(), 10);
@@ -294,7 +357,7 @@ fn the_model_without_paths_refuses_only_what_the_whole_model_refuses() {
     use bract_route::grid::Grid;
     use bract_route::model::{self, ModelStats};
     let (g, r) = geom_rules();
-    let cfg = SearchConfig::default();
+    let cfg = SearchConfig::new(&tech());
     let (ckt, prep) = prepared("cells/OAI21_X1.spice", &r);
     let whole = model::ModelConfig { unplaced_first: false, ..cfg.model };
     let (mut refused, mut unsat, mut routes) = (0, 0, 0);

@@ -38,6 +38,8 @@ pub enum TechError {
     GateLengthOrder { path: PathBuf, prev: f64, value: f64 },
     #[error("{path}: device.l_allowed holds {value} um, below the minimum gate length {min} um (poly.1a)")]
     GateLengthShort { path: PathBuf, value: f64, min: f64 },
+    #[error("{path}: route.{name} = 0: the search would pose nothing (give at least 1)")]
+    RouteZero { path: PathBuf, name: &'static str },
 }
 
 #[derive(Debug, Deserialize)]
@@ -48,6 +50,30 @@ struct RawTech {
     rules: BTreeMap<String, f64>,
     caps: Caps,
     gds: BTreeMap<String, String>,
+    route: RouteLimits,
+}
+
+/// `[route]`: the in-cell router's search limits, every one a count (the
+/// search stops by counts, never by time). A cell the search cannot route
+/// within them is answered "does not route within" these counts.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RouteLimits {
+    /// Widths tried past the least row bound, in sites.
+    pub extra_sites: u32,
+    /// Distinct orders that must route at one width before the search
+    /// stops trying more there.
+    pub survivors: u32,
+    /// Most placements posed to the solver at one width.
+    pub tries: u32,
+    /// Most z3 checks spent at one width.
+    pub checks: u64,
+    /// z3 resource count (`rlimit`) of a placement's first check.
+    pub rlimit: u32,
+    /// Most improving probes per objective level, and the z3 resource
+    /// count of each.
+    pub descents: u32,
+    pub probe_rlimit: u32,
 }
 
 /// Capacitance per unit of the output node's parts, as the placer
@@ -108,6 +134,8 @@ pub struct Tech {
     pub caps: Caps,
     /// `[gds]`: GDS layer and datatype of each named layer.
     gds: BTreeMap<String, (u16, u16)>,
+    /// `[route]`: the router's search limits (counts).
+    pub route: RouteLimits,
 }
 
 /// Path of the template inside the workspace, or `$BRACT_TECH`.
@@ -187,6 +215,15 @@ impl Tech {
         let Some(&l_nm) = l_allowed_nm.first() else {
             return Err(TechError::NoGateLength { path: path.into() });
         };
+        // extra_sites 0 (the row bound only) and descents 0 (no improving
+        // probe) are searches; a zero count of the others poses nothing.
+        let rt = raw.route;
+        for (name, v) in [("survivors", rt.survivors as u64), ("tries", rt.tries as u64), ("checks", rt.checks),
+                          ("rlimit", rt.rlimit as u64), ("probe_rlimit", rt.probe_rlimit as u64)] {
+            if v == 0 {
+                return Err(TechError::RouteZero { path: path.into(), name });
+            }
+        }
         Ok(Tech {
             path: path.into(),
             process: raw.process.name,
@@ -203,6 +240,7 @@ impl Tech {
             rules_nm,
             caps: raw.caps,
             gds,
+            route: rt,
         })
     }
 
@@ -329,6 +367,36 @@ mod tests {
         assert!(matches!(e, TechError::Parse { .. }), "{e}");
         let e = with("both", &format!("{line}\nl = 0.18")).unwrap_err();
         assert!(matches!(e, TechError::Parse { .. }), "{e}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    /// `[route]`: read as written; a count of 0 that would pose nothing is
+    /// refused, each by name; 0 extra sites or descents still searches.
+    #[test]
+    fn route_counts() {
+        let t = Tech::load_default().unwrap();
+        assert!(t.route.tries > 0 && t.route.checks > 0 && t.route.rlimit > 0);
+        let dir = std::env::temp_dir().join(format!("bract-tech-route-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let text = std::fs::read_to_string(default_path()).unwrap();
+        let set = |key: &str, v: &str| {
+            let lines: Vec<String> = text.lines().map(|l| {
+                if l.starts_with(&format!("{key} = ")) { format!("{key} = {v}") } else { l.to_string() }
+            }).collect();
+            assert_ne!(lines.join("\n"), text.trim_end(), "the template has a line `{key} = ..`");
+            let p = dir.join(format!("{key}-{v}.toml"));
+            std::fs::write(&p, lines.join("\n")).unwrap();
+            Tech::load(&p)
+        };
+        for key in ["survivors", "tries", "checks", "rlimit", "probe_rlimit"] {
+            let e = set(key, "0").unwrap_err();
+            assert!(matches!(e, TechError::RouteZero { name, .. } if name == key), "{key}: {e}");
+            assert_eq!(set(key, "1").unwrap().route.tries, if key == "tries" { 1 } else { t.route.tries });
+        }
+        let z = set("extra_sites", "0").unwrap();
+        assert_eq!(z.route, RouteLimits { extra_sites: 0, ..t.route });
+        assert_eq!(set("descents", "0").unwrap().route.descents, 0);
+        assert!(matches!(set("tries", "-1"), Err(TechError::Parse { .. })));
         std::fs::remove_dir_all(&dir).unwrap();
     }
 

@@ -108,7 +108,8 @@ fn run(args: &[String]) -> Result<String, String> {
             let [netlist] = pos[..] else { return Err(format!("bract: cell takes one netlist; {USAGE}")) };
             let t = tech()?;
             let ckt = bract_spice::read(Path::new(netlist), &t).map_err(|e| e.to_string())?;
-            let cfg = bract_route::SearchConfig { sites, ..Default::default() };
+            // The search's counts are the template's `[route]`.
+            let cfg = bract_route::SearchConfig { sites, ..bract_route::SearchConfig::new(&t) };
             let routed = bract_route::search(&ckt, &t, &cfg).map_err(|e| format!("{}: {e}", ckt.path.display()))?;
             let (plan, stats) = (&routed.plan, &routed.stats);
             let mag = bract_layout::draw(plan, &t).map_err(|e| e.to_string())?;

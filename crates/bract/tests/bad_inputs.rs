@@ -66,7 +66,7 @@ fn bad_netlists_are_refused_in_one_line_and_write_nothing() {
         .filter(|p| p.extension().is_some_and(|x| x == "spice"))
         .collect();
     cases.sort();
-    // The faults the brief names must each have their case.
+    // Each fault the netlist reader refuses (bract-spice) keeps its case here.
     for must in ["model_unknown", "subckt_missing", "w_below_min", "l_long", "l_short",
                  "l_between", "l_long_max",
                  "gate_nowhere", "diff_nowhere", "device_duplicate", "supply_missing",

@@ -86,7 +86,7 @@ fn errors_are_one_line_and_touch_nothing() {
     fails_cleanly(&["tech"], &d, "usage");
     // A cell that does not route at the widths allowed: one line naming it.
     let inv = repo().join("cells/INV_X1.spice");
-    fails_cleanly(&["cell", inv.to_str().unwrap(), "-o", ds, "--sites", "1"], &d, "INV_X1: does not route: tried 1 to 1 sites");
+    fails_cleanly(&["cell", inv.to_str().unwrap(), "-o", ds, "--sites", "1"], &d, "INV_X1: does not route within 1 sites (--sites 1)");
     fails_cleanly(&["cell", inv.to_str().unwrap(), "-o", ds, "--sites", "0"], &d, "--sites needs a positive whole number");
     fails_cleanly(&["tap", "-o", ds, "--sites", "2"], &d, "takes no --sites");
     // A template that does not load: nothing written either.
@@ -122,4 +122,58 @@ fn cell_summary_and_determinism() {
     let d3 = scratch("cell3");
     let o = bract().arg("cell").arg(&inv).arg("-o").arg(&d3).args(["--sites", "3"]).output().unwrap();
     assert!(String::from_utf8_lossy(&o.stdout).starts_with("bract: INV_X1 width_um=1.44 sites=3 "), "{o:?}");
+}
+
+/// `bract cell` searches within the counts of the template it reads
+/// (`$BRACT_TECH`, `[route]`): a copy with route.tries = 1 and no width past
+/// the row bound answers for NAND3 "does not route within" those counts, in
+/// one line, writing nothing; the same copy with route.tries = 7 routes it.
+/// A copy without `[route]`, or with a count of 0, is refused.
+#[test]
+fn search_counts_are_read_from_the_template() {
+    let d = scratch("counts");
+    let ds = d.to_str().unwrap();
+    let text = std::fs::read_to_string(repo().join("tech/sky130_hs.toml")).unwrap();
+    let with = |name: &str, edits: &[(&str, &str)]| {
+        let mut s = text.clone();
+        for (old, new) in edits {
+            let n = s.lines().filter(|l| l.starts_with(old)).count();
+            assert_eq!(n, 1, "the template has one line starting {old:?}");
+            s = s.lines().map(|l| if l.starts_with(old) { new.to_string() } else { l.to_string() }).collect::<Vec<_>>().join("\n");
+        }
+        let p = d.join(format!("{name}.toml"));
+        std::fs::write(&p, s).unwrap();
+        p
+    };
+    let nand3 = repo().join("tests/cases/route/NAND3.spice");
+    let run = |tech: &Path| bract().env("BRACT_TECH", tech).arg("cell").arg(&nand3).arg("-o").arg(d.join("out")).output().unwrap();
+    let tiny = with("tiny", &[("extra_sites = ", "extra_sites = 0"), ("tries = ", "tries = 1")]);
+    let o = run(&tiny);
+    let err = String::from_utf8_lossy(&o.stderr).into_owned();
+    println!("tiny: {err}");
+    assert_eq!(o.status.code(), Some(1), "{err}");
+    assert_eq!(err.trim_end().lines().count(), 1, "{err}");
+    assert!(err.contains("NAND3: does not route within 4 sites (row bound 4 + route.extra_sites 0), per width route.tries = 1 (placements)"), "{err}");
+    assert!(err.contains("(tiny.toml [route]): 4 sites: route.tries used up (1 of "), "{err}");
+    assert!(!d.join("out").exists(), "nothing written");
+    let seven = with("seven", &[("extra_sites = ", "extra_sites = 0"), ("tries = ", "tries = 7")]);
+    let o = run(&seven);
+    assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
+    assert!(String::from_utf8_lossy(&o.stdout).starts_with("bract: NAND3 width_um=1.92 sites=4 "));
+    // Refused templates: no [route], an unknown key in it, a zero count.
+    let cut = text.find("\n[route]").expect("the template has a [route] section");
+    let none = d.join("none.toml");
+    std::fs::write(&none, &text[..cut]).unwrap();
+    for (p, want) in [
+        (none, "missing field `route`".to_string()),
+        (with("unknown", &[("tries = ", "tries = 32\nwall_s = 10")]), "unknown field `wall_s`".to_string()),
+        (with("zero", &[("tries = ", "tries = 0")]), "route.tries = 0".to_string()),
+    ] {
+        let o = run(&p);
+        let err = String::from_utf8_lossy(&o.stderr).into_owned();
+        println!("{}: {err}", p.display());
+        assert_eq!(o.status.code(), Some(1), "{err}");
+        assert!(err.contains(&want), "stderr {err:?} lacks {want:?}");
+    }
+    std::fs::remove_dir_all(&d).unwrap();
 }
