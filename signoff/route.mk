@@ -1,22 +1,24 @@
-# The in-cell router's proof cases (issue 5): NAND3, AOI22, XOR2 from tests/cases/route/, and the
-# width table of the central cells and the proof cases (reports/widths.md).
+# The in-cell router's proof cases: NAND3, AOI22, XOR2 from tests/cases/route/ (each must route and
+# sign off, or its width figure be listed in UNMET.md), and the width table of the central cells
+# and the proof cases (reports/widths.md).
 # The proof cases are not library cells: not in CELLS, not characterised, not in lib/.
 #   make route-proof       every proof case; make route-proof-<C> one
-#       `bract cell` (signoff/widths.py run: one result per bract binary, netlist, tech file and
-#       time limit, kept in build/route/runs), then the cell sign-off of signoff.mk in the case's
-#       own build folder (build/route/so/<C>, with MAG/CELLS/SO_SCHEM overridden): Magic full DRC
-#       and the KLayout mr deck on TAP|C|TAP and on the two-row array, flattened; LVS against the
-#       case's own netlist (in RT_SRC). A case that does not route (within RT_TIMEOUT s) is a
-#       result, not a crash: it passes only while RT_UNMET (UNMET.md) lists its width figure
-#       (extract/figures.py --only). RT (build/route) holds the results and the layouts.
+#       `bract cell` (signoff/widths.py run: one result per bract binary, netlist and template,
+#       kept in build/route/runs), then the cell sign-off of signoff.mk in the case's own build
+#       folder (build/route/so/<C>, with MAG/CELLS/SO_SCHEM overridden): Magic full DRC and the
+#       KLayout mr deck on TAP|C|TAP and on the two-row array, flattened; LVS against the case's
+#       own netlist in tests/cases/route/. bract's search stops by counts (tech/sky130_hs.toml
+#       [route]); a case that does not route within them is a result, not a crash: it passes only
+#       while RT_UNMET (UNMET.md) lists its width figure (extract/figures.py --only). A bract that
+#       is killed (a crash, or a wall-clock limit from outside) fails. RT (build/route) holds the
+#       results and the layouts.
 #   make widths            build/route/widths.md, compared with the committed reports/widths.md
-#   make widths-report     rewrite reports/widths.md (after a reviewed change, for commit)
+#   make widths-report     rewrite reports/widths.md from this run (to commit with the change that
+#                          moved a width)
 RT          ?= $(BUILD)/route
-RT_SRC      ?= $(ROOT)/tests/cases/route
 RT_CASES    := NAND3 AOI22 XOR2
-RT_TIMEOUT  ?= 900
 RT_UNMET    ?= $(ROOT)/UNMET.md
-RT_ENV       = PYTHONPATH=$(ROOT)/signoff:$(ROOT)/scripts RT_OUT=$(RT) RT_TIMEOUT=$(RT_TIMEOUT) BRACT=$(BRACT)
+RT_ENV       = PYTHONPATH=$(ROOT)/signoff:$(ROOT)/scripts RT_OUT=$(RT) BRACT=$(BRACT)
 
 .PHONY: route-proof widths widths-report $(addprefix route-proof-,$(RT_CASES))
 
@@ -25,16 +27,18 @@ route-proof: $(addprefix route-proof-,$(RT_CASES))
 $(addprefix route-proof-,$(RT_CASES)): route-proof-%: tool
 	@$(KIT)
 	@$(RT_ENV) $(PYTHON) $(SO)/widths.py run $* --status $(RT)/status
-	@if [ "$$(cat $(RT)/status/$*)" = routed ]; then \
+	@st=$(RT)/status/$*; if [ "$$(head -1 $$st)" = routed ]; then \
 	  d=$(RT)/so/$*; rm -rf $$d; mkdir -p $$d/mag; cp $(RT)/mag/$*.mag $$d/mag/; \
 	  $(BRACT) tap -o $$d/mag && $(BRACT) fill -o $$d/mag || exit 1; \
-	  $(MAKE) -s --no-print-directory BUILD=$$d MAG=$$d/mag CELLS=$* SO_SCHEM=$(RT_SRC) drc-$* lvs-$* \
+	  $(MAKE) -s --no-print-directory BUILD=$$d MAG=$$d/mag CELLS=$* SO_SCHEM=$(ROOT)/tests/cases/route drc-$* lvs-$* \
 	    || { echo "FAIL route-proof $*: sign-off"; exit 1; }; \
 	  echo "PASS route-proof $*: routed, both DRCs 0, LVS clean"; \
-	else \
+	elif [ "$$(head -1 $$st)" = noroute ] && why=$$(sed -n 2p $$st) && [ -n "$$why" ]; then \
 	  $(RT_ENV) $(PYTHON) $(ROOT)/extract/figures.py --only "$* width" --unmet $(RT_UNMET) \
-	    || { echo "FAIL route-proof $*: does not route and UNMET.md does not list it"; exit 1; }; \
-	  echo "PASS route-proof $*: does not route; listed in UNMET.md"; \
+	    || { echo "FAIL route-proof $*: $$why; $(notdir $(RT_UNMET)) does not list its width figure"; exit 1; }; \
+	  echo "PASS route-proof $*: $$why; listed in $(notdir $(RT_UNMET))"; \
+	else \
+	  echo "FAIL route-proof $*: $$st holds neither routed nor noroute and a reason"; exit 1; \
 	fi
 
 widths: tool
@@ -49,7 +53,8 @@ widths-report: tool
 # The width trade (extract/trade.py): the central cells whose width target is not met, the layout
 # bract chooses against `bract cell --sites n+1`, extracted and simulated; reports/width_trade.md.
 #   make trade          build/trade/width_trade.md, compared with the committed reports/width_trade.md
-#   make trade-report   rewrite reports/width_trade.md (after a reviewed change, for commit)
+#   make trade-report   rewrite reports/width_trade.md from this run (to commit with the change
+#                       that moved a figure)
 .PHONY: trade trade-report
 trade: mags
 	@$(KIT)

@@ -5,16 +5,18 @@
     widths.py table -o OUT.md              write the width table (reports/widths.md)
     widths.py compare DERIVED COMMITTED    fail unless COMMITTED equals DERIVED
 
-Every cell goes through `bract cell NETLIST -o $RT_OUT/mag` from the repo root, alone, with
-a time limit of $RT_TIMEOUT s (default 900). Its contract: on success exit 0, one stdout line
+Every cell goes through `bract cell NETLIST -o $RT_OUT/mag` from the repo root, alone. bract's
+search stops by counts (tech/sky130_hs.toml [route], or the template $BRACT_TECH names); no
+time limit is set here. Its contract: on success exit 0, one stdout line
 `bract: <CELL> width_um=<w> sites=<n> solver_ms=<ms> ...` and <CELL>.mag written; on failure one
-stderr line naming the cell, exit 1, nothing written. A failure that keeps that contract (or the
-time limit) is a cell that does not route: a result, recorded as such. Anything else (a crash,
-another exit status, a missing or malformed line, a .mag whose FIXED_BBOX disagrees with
-width_um or sites) stops this script with `FAIL widths: ...`.
+stderr line naming the cell, exit 1, nothing written. A failure that keeps that contract is the
+answer "does not route within" the counts: a result, recorded as such. Anything else stops this
+script with `FAIL widths: ...`: a kill by any signal (a crash, or a wall-clock limit set from
+outside, such as `timeout` or a CI job's limit: no result either way), another exit status, a
+missing or malformed line, a .mag whose FIXED_BBOX disagrees with width_um or sites.
 A result is kept in $RT_OUT/runs/<CELL>.json (default build/route; the layout in $RT_OUT/mag)
-and reused while the bract binary ($BRACT), the netlist, the tech file and the time limit are
-unchanged (sha256 of each).
+and reused while the bract binary ($BRACT), the netlist and the template are unchanged (sha256
+of each).
 
 Targets (the figures check, extract/figures.py, holds them against UNMET.md):
   central cells (cells/):  width <= n sites (site width from tech/sky130_hs.toml), figure
@@ -29,6 +31,7 @@ import hashlib
 import json
 import os
 import re
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -73,10 +76,6 @@ def figure_name(cell):
     return f"{c} width {sites} sites" if sites else f"{c} width vs {hs}"
 
 
-def timeout_s():
-    return float(os.environ.get("RT_TIMEOUT", "900"))
-
-
 def netlist(cell):
     c, folder, _, _ = row(cell)
     return f"{folder}/{c}.spice"
@@ -94,7 +93,6 @@ def _key(cell):
     h = hashlib.sha256()
     for p in (BRACT, ROOT / netlist(cell), bractkit.TECH):
         h.update(Path(p).read_bytes())
-    h.update(f"timeout={timeout_s()}".encode())
     return h.hexdigest()
 
 
@@ -117,19 +115,19 @@ def run(cell):
         if r.get("key") == key and (mag.exists() or not r["routed"]):
             return r
     mag.unlink(missing_ok=True)
-    tmo = timeout_s()
-    try:
-        p = subprocess.run([str(BRACT), "cell", netlist(cell), "-o", str(mags)], cwd=ROOT,
-                           capture_output=True, text=True, timeout=tmo)
-        rc, out, err = p.returncode, p.stdout.strip(), p.stderr.strip()
-    except subprocess.TimeoutExpired:
-        rc, out, err = None, "", ""
+    p = subprocess.run([str(BRACT), "cell", netlist(cell), "-o", str(mags)], cwd=ROOT,
+                       capture_output=True, text=True)
+    rc, out, err = p.returncode, p.stdout.strip(), p.stderr.strip()
     r = {"cell": cell, "key": key, "routed": False, "width_um": None, "sites": None,
          "solver_ms": None, "row_bound_um": None, "line": "", "reason": ""}
-    if rc is None:
-        mag.unlink(missing_ok=True)
-        r["reason"] = f"no result within {tmo:g} s (time limit)"
-    elif rc == 1:
+    if rc < 0:
+        try:
+            name = signal.Signals(-rc).name
+        except ValueError:
+            name = "?"
+        die(f"{cell}: bract was killed by signal {-rc} ({name}): no result (a crash or a "
+            f"wall-clock kill is never a result): stderr {err[:300]!r}")
+    if rc == 1:
         lines = err.splitlines()
         if out or len(lines) != 1 or f"{cell}:" not in lines[0]:
             die(f"{cell}: bract exited 1 without its one stderr line naming the cell: "
@@ -211,7 +209,7 @@ def table():
         f"in sites of {site:.2f} um, proof cases their hs cell's width. An unmet target, or a",
         "cell that does not route, is a row of UNMET.md (the figures check, extract/figures.py,",
         "holds that). Why a cell does not route: `make route-proof` prints bract's line",
-        f"(time limit {timeout_s():g} s per cell).",
+        "(\"does not route within\" the search counts of tech/sky130_hs.toml [route]).",
         "",
         "| cell | netlist | devices | our width | row bound | nearest hs cell | hs width "
         "| target | |",
@@ -237,7 +235,7 @@ def main():
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("run")
     p.add_argument("cells", nargs="+")
-    p.add_argument("--status", help="write routed|noroute to STATUS/<CELL>")
+    p.add_argument("--status", help="write `routed`, or `noroute` and bract's reason, to STATUS/<CELL>")
     p = sub.add_parser("table")
     p.add_argument("-o", "--out", required=True)
     p = sub.add_parser("compare")
@@ -257,7 +255,7 @@ def main():
                 print(f"NOROUTE {c}: {r['reason']}")
             if a.status:
                 Path(a.status).mkdir(parents=True, exist_ok=True)
-                (Path(a.status) / c).write_text("routed\n" if r["routed"] else "noroute\n")
+                (Path(a.status) / c).write_text("routed\n" if r["routed"] else f"noroute\n{r['reason']}\n")
         return 0
     text = table()
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)

@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
-# A stand-in for `bract cell NETLIST -o DIR`, for the gate cases of bench/route.sh and
-# signoff/widths.py run (tests/plan.d/27-route-proof.txt). FAKE_MODE picks what it does:
+# A stand-in for `bract cell NETLIST -o DIR`, for the gate cases of bench/route.sh,
+# signoff/widths.py run and signoff/route.mk (tests/plan.d/27-route-proof.txt). FAKE_MODE picks what it does:
 #   ok         the contract's success: one line `bract: <CELL> width_um=0.96 sites=2 solver_ms=7`, DIR/<CELL>.mag
 #   noroute    the contract's failure: one stderr line naming the cell, exit 1, nothing written
 #   malformed  exit 0 with a line that lacks solver_ms
 #   twolines   exit 1 with two stderr lines
 #   crash      killed by SIGSEGV
+#   killed     killed by SIGTERM from a timer 0.3 s after it starts, as a wall-clock limit
+#              (`timeout`, a CI job's limit) kills a run
 # <CELL> is the netlist's file name without .spice.
 [ "$1" = cell ] && [ "$3" = -o ] || { echo "fake_bract: usage: cell NETLIST -o DIR" >&2; exit 2; }
 c=$(basename "$2" .spice)
@@ -16,4 +18,6 @@ case ${FAKE_MODE:-ok} in
   malformed) echo "bract: $c width_um=0.96 sites=2" ;;
   twolines) echo "$2: $c: first" >&2; echo "second" >&2; exit 1 ;;
   crash) kill -SEGV $$ ;;
+  killed) ( sleep 0.3; kill -TERM $$ ) </dev/null >/dev/null 2>&1 &
+          exec sleep 20 ;;
 esac

@@ -8,7 +8,7 @@ prints one. hs width: the LEF SIZE of the kit's cell
 in sites of 0.48 um, proof cases their hs cell's width. An unmet target, or a
 cell that does not route, is a row of UNMET.md (the figures check, extract/figures.py,
 holds that). Why a cell does not route: `make route-proof` prints bract's line
-(time limit 900 s per cell).
+("does not route within" the search counts of tech/sky130_hs.toml [route]).
 
 | cell | netlist | devices | our width | row bound | nearest hs cell | hs width | target | |
 |---|---|---|---|---|---|---|---|---|
