@@ -1,95 +1,221 @@
 #!/usr/bin/env bash
-# Router benchmark (not a timed test): `bract cell` on the central cells and the router's proof
-# cases (the rows of signoff/widths.py: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NAND3 AOI22 XOR2), one at
-# a time, pinned to one core (taskset -c 0), each with a time limit of $RT_TIMEOUT s (default 900).
-# Per cell: status (routed / noroute / timeout), wall time, solver time (bract's solver_ms=),
-# peak memory (GNU time's %M: the largest resident set of the run). Then the median and maximum
-# wall time and the peak memory against the targets of issue 5 (one core: median < 0.5 s,
-# maximum < 10 s, peak < 500 MB), each met or UNMET. A cell that does not route (bract's one
-# stderr line naming the cell, exit 1, nothing written) or hits the time limit is a result and
-# counts with its time (at the limit: a lower bound, so no target is claimed met then). Exit 1 only when bract breaks that contract (a crash, another exit status,
-# a missing or malformed line) or a measurement cannot be read; an UNMET target does not fail.
-# Usage: bench/route.sh [CELL...]      env: BRACT, RT_TIMEOUT, PYTHON_EXE
+# Router benchmark: `bract cell` on the central cells and the router's proof cases (the rows of
+# signoff/widths.py: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NAND3 AOI22 XOR2), one at a time, pinned to
+# one core (taskset -c 0). Per cell: status (routed / noroute), wall time, solver time (bract's
+# solver_ms=), peak memory (GNU time's %M: the largest resident set of the run). Then, over the
+# whole bench, three figures against their targets (the router's speed and memory targets, one
+# core): median wall time < MEDIAN_MAX_S, maximum wall time < MAX_S, peak memory < PEAK_MAX_MB.
+#
+# Each figure is judged against UNMET.md as extract/figures.py judges the others: its row there
+# (first column exactly the figure's name: "route bench median wall time", "route bench maximum
+# wall time", "route bench peak memory") must be present while the figure is unmet and absent
+# while it is met; either disagreement fails the bench. The rows speak of the whole bench, so
+# they are judged only on a run of every cell (no CELL argument); a run of some cells prints the
+# figures and judges none.
+#
+# bract's search stops by counts (tech/sky130_hs.toml [route]); this script sets no time limit.
+# A cell that does not route (bract's one stderr line naming the cell, exit 1, nothing written) is
+# a result and counts with its time. Anything else fails the bench: a crash or any kill (a signal,
+# such as a wall-clock limit's SIGTERM, gives no result), another exit status, a missing or
+# malformed line, a measurement that cannot be read.
+#
+# Usage: bench/route.sh [--unmet FILE] [--only NAME] [CELL...]
+#        bench/route.sh --times FILE [--unmet FILE] [--only NAME]
+#   --unmet FILE   the list of unmet figures to judge against (default UNMET.md)
+#   --only NAME    judge only the figures whose name starts with NAME (repeatable)
+#   --times FILE   run no bract: judge the per-cell lines `CELL WALL_S PEAK_MB` of FILE (synthetic
+#                  measurements for the judgement's edge cases), through the same summary
+# env: BRACT (the binary, default target/release/bract), PYTHON_EXE
 set -uo pipefail
+UNMET= TIMES= ONLY=()
+while [ $# -gt 0 ]; do
+  case $1 in
+    --unmet|--times|--only)
+      [ $# -ge 2 ] || { echo "FAIL route bench: $1 needs a value"; exit 1; }
+      case $1 in
+        --unmet) UNMET=$(realpath -m -- "$2") ;;
+        --times) TIMES=$(realpath -m -- "$2") ;;
+        --only) ONLY+=("$2") ;;
+      esac
+      shift 2 ;;
+    -*) echo "FAIL route bench: unknown option $1 (usage: bench/route.sh [--unmet FILE] [--only NAME] [CELL...] | --times FILE ...)"; exit 1 ;;
+    *) break ;;
+  esac
+done
 cd "$(dirname "$0")/.."
 ROOT=$PWD
 BRACT=${BRACT:-$ROOT/target/release/bract}
-LIMIT=${RT_TIMEOUT:-900}
 PY=${PYTHON_EXE:-python3}
-MEDIAN_MAX_S=0.5 MAX_S=10 PEAK_MAX_MB=500
+UNMET=${UNMET:-$ROOT/UNMET.md}
+export MEDIAN_MAX_S=0.5 MAX_S=10 PEAK_MAX_MB=500
+[ -z "$TIMES" ] || [ $# -eq 0 ] || { echo "FAIL route bench: --times takes no CELL argument"; exit 1; }
 
-[ -x "$BRACT" ] || { echo "FAIL route bench: $BRACT does not exist (make tool)"; exit 1; }
-for t in /usr/bin/time taskset timeout; do
-  command -v "$t" >/dev/null || { echo "FAIL route bench: $t is missing (Debian packages time, util-linux, coreutils)"; exit 1; }
-done
-# The cells and their netlists, from the width table's rows (one list for both).
-rows=$(PYTHONPATH=$ROOT/signoff:$ROOT/scripts "$PY" -c '
+# The cells and their netlists, from the width table's rows (one list for both); "all" lists the
+# whole bench, of which the judged rows speak.
+all=$(PYTHONPATH=$ROOT/signoff:$ROOT/scripts "$PY" -c '
+import widths
+print(" ".join(c for c, *_ in widths.ROWS))') || { echo "FAIL route bench: cannot read the cell list from signoff/widths.py"; exit 1; }
+[ -n "$all" ] || { echo "FAIL route bench: signoff/widths.py lists no cell"; exit 1; }
+
+tmp=$(mktemp -d "${TMPDIR:-/tmp}/bract-route-bench.XXXXXX")
+trap 'rm -rf "$tmp"' EXIT
+: >"$tmp/records"   # one line per cell that gave a result: CELL WALL_S PEAK_MB
+broken=0
+
+if [ -n "$TIMES" ]; then
+  [ -f "$TIMES" ] || { echo "FAIL route bench: no times file $TIMES"; exit 1; }
+  grep -v '^[[:space:]]*\(#\|$\)' "$TIMES" >"$tmp/records"
+  echo "BENCH times from $TIMES (no bract run)"
+else
+  [ -x "$BRACT" ] || { echo "FAIL route bench: $BRACT does not exist (make tool)"; exit 1; }
+  for t in /usr/bin/time taskset; do
+    command -v "$t" >/dev/null || { echo "FAIL route bench: $t is missing (Debian packages time, util-linux)"; exit 1; }
+  done
+  rows=$(PYTHONPATH=$ROOT/signoff:$ROOT/scripts "$PY" -c '
 import sys, widths
 want = sys.argv[1:]
 for c, *_ in widths.ROWS:
     if not want or c in want:
         print(c, widths.netlist(c))
 ' "$@") || { echo "FAIL route bench: cannot read the cell list from signoff/widths.py"; exit 1; }
-[ -n "$rows" ] || { echo "FAIL route bench: no cell to run (asked: $*)"; exit 1; }
-
-tmp=$(mktemp -d "${TMPDIR:-/tmp}/bract-route-bench.XXXXXX")
-trap 'rm -rf "$tmp"' EXIT
-broken=0 ntimeout=0
-walls=() peaks=()
-printf 'BENCH %-9s %-8s %8s %10s %8s\n' cell status wall_s solver_ms peak_MB
-while read -r cell net; do
-  rm -rf "$tmp/out"; mkdir -p "$tmp/out"
-  rc=0
-  /usr/bin/time -f "%e %M" -o "$tmp/time" taskset -c 0 timeout "$LIMIT" \
-    "$BRACT" cell "$net" -o "$tmp/out" >"$tmp/stdout" 2>"$tmp/stderr" || rc=$?
-  wall= kb=
-  read -r wall kb < <(tail -1 "$tmp/time")   # an empty file leaves both empty: the next line fails
-  if ! [[ "${wall:-}" =~ ^[0-9]+(\.[0-9]+)?$ && "${kb:-}" =~ ^[0-9]+$ ]]; then
-    echo "FAIL route bench $cell: GNU time gave no \"wall kB\" line: $(tr '\n' ' ' <"$tmp/time")"; broken=1; continue
-  fi
-  mb=$(awk -v k="$kb" 'BEGIN { printf "%.1f", k / 1024 }')
-  solver=-
-  nout=$(grep -c . "$tmp/stdout") nerr=$(grep -c . "$tmp/stderr")
-  case $rc in
-    0)
-      line=$(head -1 "$tmp/stdout")
-      if [ "$nout" -eq 1 ] && [[ "$line" =~ ^bract:\ $cell\ width_um=[0-9.]+\ sites=[0-9]+\ solver_ms=([0-9]+)( |$) ]] \
-         && [ -s "$tmp/out/$cell.mag" ]; then
-        status=routed solver=${BASH_REMATCH[1]}
-      else
-        echo "FAIL route bench $cell: exit 0 without one line \`bract: $cell width_um=.. sites=.. solver_ms=..\` and $cell.mag: $(head -c 300 "$tmp/stdout" | tr "\n" " ")"
-        broken=1; continue
-      fi ;;
-    1)
-      if [ "$nout" -eq 0 ] && [ "$nerr" -eq 1 ] && grep -q "$cell:" "$tmp/stderr" && [ -z "$(ls -A "$tmp/out")" ]; then
-        status=noroute
-      else
-        echo "FAIL route bench $cell: exit 1 without its one stderr line naming the cell (or it wrote files): $(head -c 300 "$tmp/stderr" | tr "\n" " ")"
-        broken=1; continue
-      fi ;;
-    124) status=timeout ntimeout=$((ntimeout + 1)) wall=">=$wall" ;;
-    *)
-      echo "FAIL route bench $cell: bract exited $rc: $(head -c 300 "$tmp/stderr" | tr "\n" " ")"; broken=1; continue ;;
-  esac
-  printf 'BENCH %-9s %-8s %8s %10s %8s\n' "$cell" "$status" "$wall" "$solver" "$mb"
-  case $status in
-    noroute) echo "      $(head -1 "$tmp/stderr")" ;;
-    timeout) echo "      $cell: no result within $LIMIT s" ;;
-  esac
-  walls+=("${wall#>=}") peaks+=("$mb")
-done <<<"$rows"
-
-if [ ${#walls[@]} -gt 0 ]; then
-  read -r median max < <(printf '%s\n' "${walls[@]}" | sort -g | awk '{ v[NR] = $1 } END {
-    m = (NR % 2) ? v[(NR + 1) / 2] : (v[NR / 2] + v[NR / 2 + 1]) / 2; printf "%.2f %.2f\n", m, v[NR] }')
-  peak=$(printf '%s\n' "${peaks[@]}" | sort -g | tail -1)
-  # A run stopped at the time limit gives lower bounds only: "met" cannot be claimed then.
-  verdict() { awk -v a="$1" -v b="$2" -v n=$ntimeout 'BEGIN {
-    print (a >= b) ? "UNMET" : (n ? "unknown (" n " run(s) hit the time limit: lower bound)" : "met") }'; }
-  echo "BENCH_SUMMARY ${#walls[@]} cells on one core (taskset -c 0), time limit $LIMIT s, $ntimeout stopped by it"
-  echo "BENCH_SUMMARY median wall $median s (target < $MEDIAN_MAX_S s): $(verdict "$median" $MEDIAN_MAX_S)"
-  echo "BENCH_SUMMARY max wall $max s (target < $MAX_S s): $(verdict "$max" $MAX_S)"
-  echo "BENCH_SUMMARY peak memory $peak MB (target < $PEAK_MAX_MB MB): $(verdict "$peak" $PEAK_MAX_MB)"
+  [ -n "$rows" ] || { echo "FAIL route bench: no cell to run (asked: $*)"; exit 1; }
+  echo "BENCH one cell at a time on one core (taskset -c 0), no time limit"
+  printf 'BENCH %-9s %-8s %8s %10s %8s\n' cell status wall_s solver_ms peak_MB
+  while read -r cell net; do
+    rm -rf "$tmp/out"; mkdir -p "$tmp/out"
+    rc=0
+    /usr/bin/time -f "%e %M" -o "$tmp/time" taskset -c 0 \
+      "$BRACT" cell "$net" -o "$tmp/out" >"$tmp/stdout" 2>"$tmp/stderr" || rc=$?
+    # Killed by a signal (a crash, or a wall-clock limit from outside): GNU time says so.
+    sig=$(sed -n 's/^Command terminated by signal \([0-9][0-9]*\)$/\1/p' "$tmp/time")
+    if [ -n "$sig" ]; then
+      echo "FAIL route bench $cell: bract was killed by signal $sig (SIG$(kill -l "$sig" 2>/dev/null || echo '?')): no result (a crash or a wall-clock kill is never a result)"
+      broken=1; continue
+    fi
+    wall= kb=
+    read -r wall kb < <(tail -1 "$tmp/time")   # an empty file leaves both empty: the next line fails
+    if ! [[ "${wall:-}" =~ ^[0-9]+(\.[0-9]+)?$ && "${kb:-}" =~ ^[0-9]+$ ]]; then
+      echo "FAIL route bench $cell: GNU time gave no \"wall kB\" line: $(tr '\n' ' ' <"$tmp/time")"; broken=1; continue
+    fi
+    mb=$(awk -v k="$kb" 'BEGIN { printf "%.1f", k / 1024 }')
+    solver=-
+    nout=$(grep -c . "$tmp/stdout") nerr=$(grep -c . "$tmp/stderr")
+    case $rc in
+      0)
+        line=$(head -1 "$tmp/stdout")
+        if [ "$nout" -eq 1 ] && [[ "$line" =~ ^bract:\ $cell\ width_um=[0-9.]+\ sites=[0-9]+\ solver_ms=([0-9]+)( |$) ]] \
+           && [ -s "$tmp/out/$cell.mag" ]; then
+          status=routed solver=${BASH_REMATCH[1]}
+        else
+          echo "FAIL route bench $cell: exit 0 without one line \`bract: $cell width_um=.. sites=.. solver_ms=..\` and $cell.mag: $(head -c 300 "$tmp/stdout" | tr "\n" " ")"
+          broken=1; continue
+        fi ;;
+      1)
+        if [ "$nout" -eq 0 ] && [ "$nerr" -eq 1 ] && grep -q "$cell:" "$tmp/stderr" && [ -z "$(ls -A "$tmp/out")" ]; then
+          status=noroute
+        else
+          echo "FAIL route bench $cell: exit 1 without its one stderr line naming the cell (or it wrote files): $(head -c 300 "$tmp/stderr" | tr "\n" " ")"
+          broken=1; continue
+        fi ;;
+      *)
+        echo "FAIL route bench $cell: bract exited $rc: $(head -c 300 "$tmp/stderr" | tr "\n" " ")"; broken=1; continue ;;
+    esac
+    printf 'BENCH %-9s %-8s %8s %10s %8s\n' "$cell" "$status" "$wall" "$solver" "$mb"
+    [ "$status" = noroute ] && echo "      $(head -1 "$tmp/stderr")"
+    echo "$cell $wall $mb" >>"$tmp/records"
+  done <<<"$rows"
 fi
-if [ $broken -ne 0 ]; then echo "FAIL route bench: bract broke its contract or a measurement could not be read (above)"; exit 1; fi
-echo "PASS route bench: every run read (the targets are printed, not judged)"
+
+# The summary: median and maximum wall time, peak memory, each judged against the list of unmet
+# figures when the records hold the whole bench. The same code for a run and for --times.
+if [ -s "$tmp/records" ]; then
+  "$PY" - "$tmp/records" "$UNMET" "$all" "${ONLY[@]}" <<'EOF'
+import os, sys
+rec, unmet, whole, only = sys.argv[1], sys.argv[2], sys.argv[3].split(), sys.argv[4:]
+
+def fail(msg):
+    print(f"FAIL route bench: {msg}", flush=True)
+    sys.exit(1)
+
+walls, peaks, cells = [], [], []
+for n, line in enumerate(open(rec).read().splitlines(), 1):
+    f = line.split()
+    try:
+        cell, wall, peak = f[0], float(f[1]), float(f[2])
+        if len(f) != 3 or wall < 0 or peak <= 0:
+            raise ValueError
+    except (IndexError, ValueError):
+        fail(f"record {n}: expected `CELL WALL_S PEAK_MB` (wall >= 0, peak > 0): {line!r}")
+    if cell not in whole:
+        fail(f"record {n}: {cell} is not a cell of the bench ({' '.join(whole)})")
+    if cell in cells:
+        fail(f"record {n}: {cell} twice")
+    cells.append(cell)
+    walls.append(wall)
+    peaks.append(peak)
+
+s = sorted(walls)
+k = len(s)
+median = s[k // 2] if k % 2 else (s[k // 2 - 1] + s[k // 2]) / 2
+figures = [  # name (UNMET.md's first column), label, value, target, unit
+    ("route bench median wall time", "median wall", median, float(os.environ["MEDIAN_MAX_S"]), "s"),
+    ("route bench maximum wall time", "max wall", max(walls), float(os.environ["MAX_S"]), "s"),
+    ("route bench peak memory", "peak memory", max(peaks), float(os.environ["PEAK_MAX_MB"]), "MB"),
+]
+whole_run = sorted(cells) == sorted(whole)
+print(f"BENCH_SUMMARY {k} of the bench's {len(whole)} cells"
+      + ("" if whole_run else f": a subset ({' '.join(cells)}); the rows of UNMET.md speak of the whole bench, none judged"))
+
+rows = None
+if whole_run:
+    try:
+        text = open(unmet).read()
+    except OSError as e:
+        fail(f"cannot read the list of unmet figures: {e}")
+    rows, header = [], False
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip().startswith("|"):
+            continue
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        if c[0] == "figure":
+            header = True
+        elif not set("".join(c)) <= set("-: "):
+            if len(c) < 3 or not c[0]:
+                fail(f"{unmet}:{n}: a table row without its figure, target and now: {line!r}")
+            rows.append(c[0])
+    if not header:
+        fail(f"{unmet}: no table `| figure | target | now |`")
+
+wrong = judged = 0
+for name, label, v, tgt, unit in figures:
+    met = v < tgt
+    state = f"{'met' if met else 'UNMET'} ({v:g} {unit}, target < {tgt:g} {unit})"
+    if rows is None or (only and not any(name.lower().startswith(o.lower()) for o in only)):
+        print(f"BENCH_SUMMARY {label} {v:g} {unit} (target < {tgt:g} {unit}): {'met' if met else 'UNMET'}, not judged")
+        continue
+    judged += 1
+    listed = name.lower() in (r.lower() for r in rows)
+    print(f"BENCH_SUMMARY {label} {v:g} {unit} (target < {tgt:g} {unit}): {'met' if met else 'UNMET'}, "
+          f"{'listed' if listed else 'not listed'} in {os.path.basename(unmet)}")
+    if met and listed:
+        print(f"FAIL route bench: {name}: {state} but listed in {unmet}")
+        wrong += 1
+    elif not met and not listed:
+        print(f"FAIL route bench: {name}: {state} but not listed in {unmet}")
+        wrong += 1
+if rows is not None and not judged:
+    fail(f"no figure starts with {' or '.join(only)}")
+print(f"BENCH_JUDGED {judged} WRONG {wrong}")
+sys.exit(3 if wrong else 0)
+EOF
+  rc=$?
+  case $rc in
+    0) ;;
+    3) broken=1 ;;
+    *) exit 1 ;;
+  esac
+elif [ -n "$TIMES" ]; then
+  echo "FAIL route bench: $TIMES holds no record"; exit 1
+fi
+if [ $broken -ne 0 ]; then echo "FAIL route bench: bract broke its contract, a measurement could not be read or a figure disagrees with its list (above)"; exit 1; fi
+echo "PASS route bench: every run read; every judged figure agrees with $(basename "$UNMET") (BENCH_JUDGED above)"

@@ -29,7 +29,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `signoff/` | per-cell GDS, arrays, Magic and KLayout DRC, LVS (netgen JSON), LEF, damage suite, XOR against the kit, nokit harness |
 | `extract/` | extraction with parasitics, functional simulation after extraction, the width trade of the router's objective (`trade.py`) |
 | `char/` | characterization, Liberty and Verilog writers, their checks |
-| `bench/` | the independent re-simulation bench (`bench/ind`), the speed benchmark (`bench/bench.sh`) and the router benchmark (`bench/route.sh`: wall time, solver time and peak memory of `bract cell` per central cell and proof case, on one core, against the targets) |
+| `bench/` | the independent re-simulation bench (`bench/ind`), the speed benchmark (`bench/bench.sh`) and the router benchmark (`bench/route.sh`: wall time, solver time and peak memory of `bract cell` per central cell and proof case, on one core; the median and maximum wall time and the peak memory judged against UNMET.md) |
 | `flow/` | the routed block: synthesis of its RTL, spec file, OpenROAD, merged GDS, block DRC, LVS and STA, the hs comparison run |
 | `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
 | `lib/` | the committed views: `bract.lef`, `bract__<corner>.lib`, `bract.v` |
@@ -37,6 +37,8 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `reports/` | short figures, each written again and compared in CI: `library.md` (every logic cell next to the nearest hs cell on one bench: width, extracted delay as the mean over the arcs and the worst arc, energy per transition and leakage at 1.8 V and 0.3 V, and the ratios), `widths.md` (every routed cell next to the nearest hs cell), `width_trade.md` (AOI21_X1 and OAI21_X1 as chosen against one site wider, extracted delay), `block.md` (the routed block alu16 on our cells against the same RTL on the hs cells: cell and core area, wirelength, critical path and power at 1.8 V; ours at every corner) |
 
 `UNMET.md` lists the figures not met yet; CI prints it on every run.
+
+Settings: `BRACT_TECH=FILE` makes `bract` and the Python checks read another template than `tech/sky130_hs.toml` (e.g. other router search counts in its `[route]`); `make route-proof-<C> RT=DIR RT_UNMET=FILE` keeps the results in DIR and judges against another list of unmet figures.
 
 ## Time
 

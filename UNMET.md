@@ -8,5 +8,5 @@ a row remains.
 | figure | target | now |
 |---|---|---|
 | OAI21_X1 width 4 sites | <= 1.92 um (4 sites, its row bound; hs o21ai_1 is 2.40 um) | 2.40 um (5 sites, the hs width); reports/widths.md |
-| route bench median wall time | < 0.5 s per cell on one core (bench/route.sh) | 4.8 s (AOI21_X1; OAI21_X1 5.0 s; INV_X1 1.5 s, of which about 0.7 s per placement optimising the 2 that route; before this change 5.2 s) |
-| route bench maximum wall time | < 10 s per cell on one core (bench/route.sh) | 24 s (XOR2 at 7 sites: 13 placements that do not route, 3 of them about 2.5 s each, then 2 that route, about 8 s each with their optimisation; 48 s before this change) |
+| route bench median wall time | < 0.5 s over the whole bench (the 4 central cells and the 3 proof cases), one core (bench/route.sh) | 2.44 s (NAND3, the middle of 7: INV_X1 0.69, NAND2_X1 0.95, OAI21_X1 2.22, NAND3 2.44, AOI21_X1 2.77, AOI22 3.06, XOR2 12.0 s) |
+| route bench maximum wall time | < 10 s for every cell of the whole bench, one core (bench/route.sh) | 12.0 s (XOR2 at 7 sites; 12.8 to 14.3 s in three more runs, on a machine shared with other jobs) |
