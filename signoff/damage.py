@@ -12,11 +12,22 @@ Prints `#` comment lines saying what and where, then Tcl lines.
                                 (prints `#` lines saying what changed), HOW one of:
     size-wide   CELL's SIZE one site (the template's) too wide
     dir-swap    CELL's first INPUT pin made OUTPUT and its first OUTPUT pin made INPUT
+    use-swap    CELL's VPWR made USE GROUND and its VGND USE POWER
     no-obs      CELL's OBS section removed
     obs-short   CELL's first OBS li1 RECT one grid step (5 nm) short on its right edge
     obs-pin     an OBS li1 RECT added on CELL's first signal pin's first li1 RECT
     same        (just inside: must pass) every macro's SIZE written without trailing zeros and
                 every OBS RECT split in two on the grid: the same meaning in other words
+
+  damage.py xor KITCELL OUTDIR NAME HOW LAYER... --kit GDS...
+                                a copy of the kit cell KITCELL (its diff/tap, poly, li1 and met1,
+                                flattened) as cell NAME in OUTDIR/NAME.gds for the XOR check, with
+                                each LAYER (diff, poly, li1, met1) changed by HOW:
+    move        one polygon moved one grid step in x: the first whose move keeps the layer's area
+                and bbox (only the full XOR can see it), else the first polygon (the bbox moves)
+    grow        one polygon whose growth keeps the layer's bbox grown one grid step on each side
+                in x (the area changes, the bbox does not)
+    none        no change (the copy must be found equal to KITCELL)
 """
 import sys
 from pathlib import Path
@@ -181,6 +192,12 @@ def lef(how, src, dst, cell):
             k = direction_line(sp)
             lines[k] = f"{ind(lines[k])}DIRECTION {new} ;"
         print(f"# {cell}: pin {pi[0]} INPUT -> OUTPUT, pin {po[0]} OUTPUT -> INPUT")
+    elif how == "use-swap":
+        sp = dict(pins())
+        for p, new in (("VPWR", "GROUND"), ("VGND", "POWER")):
+            k = next(k for k in range(*sp[p]) if lines[k].split()[:1] == ["USE"])
+            lines[k] = f"{ind(lines[k])}USE {new} ;"
+        print(f"# {cell}: pin VPWR USE POWER -> GROUND, pin VGND USE GROUND -> POWER")
     elif how == "no-obs":
         b0, b1 = block(["OBS"])
         print(f"# {cell}: OBS section removed ({b1 - b0 + 1} lines)")
@@ -226,8 +243,67 @@ def lef(how, src, dst, cell):
     Path(dst).write_text("\n".join(lines) + "\n")
 
 
+def xor_copy(args):
+    """damage.py xor KITCELL OUTDIR NAME HOW LAYER... --kit GDS..."""
+    if "--kit" not in args:
+        sys.exit(__doc__)
+    k = args.index("--kit")
+    (kitcell, outdir, name, how), lay, kits = args[:4], args[4:k], args[k + 1:]
+    known = {"diff": L.DIFF, "poly": L.POLY, "li1": L.LI1, "met1": L.MET1}
+    if how not in ("move", "grow", "none") or any(x not in known for x in lay) or (how == "none") != (not lay):
+        sys.exit(__doc__)
+    src = next((g for g in kits if _has(g, kitcell)), None)
+    if src is None:
+        sys.exit(f"damage.py: no cell {kitcell} in {' '.join(kits)}")
+    ly, c = load(src, kitcell)
+    g = round(tech()["process"]["grid"] / ly.dbu)
+    out = kdb.Layout()
+    out.dbu = ly.dbu
+    top = out.create_cell(name)
+    for lname, ld in known.items():
+        reg = region(ly, c, ld)
+        if lname in lay:
+            reg = _change(reg, how, g, lname, ly.dbu)
+        top.shapes(out.layer(*ld)).insert(reg)
+    Path(outdir).mkdir(parents=True, exist_ok=True)
+    out.write(str(Path(outdir) / f"{name}.gds"))
+    print(f"# {name}: a copy of {kitcell} ({src}), "
+          + (f"{', '.join(lay)} changed ({how})" if lay else "unchanged"))
+
+
+def _has(gds, cell):
+    ly = kdb.Layout()
+    ly.read(gds)
+    return ly.cell(cell) is not None
+
+
+def _change(reg, how, g, lname, dbu):
+    polys = list(reg.each())
+    box, area = reg.bbox(), reg.area()
+    for k, poly in enumerate(polys):
+        rest = kdb.Region([q for i, q in enumerate(polys) if i != k])
+        if how == "move":
+            new = (rest + kdb.Region(poly).moved(g, 0)).merged()
+            keep = new.bbox() == box and new.area() == area
+        else:
+            new = (rest + kdb.Region(poly).sized(g, 0)).merged()
+            keep = new.bbox() == box and new.area() != area
+        if keep:
+            print(f"# {lname}: polygon {poly.bbox()} (dbu) {'moved' if how == 'move' else 'grown'} "
+                  f"{g * dbu:.3f} um in x; area {'equal' if new.area() == area else 'changed'}, bbox equal")
+            return new
+    if how == "grow" or not polys:
+        sys.exit(f"damage.py: no {lname} polygon to grow inside the layer's bbox")
+    new = (kdb.Region(polys[1:]) + kdb.Region(polys[0]).moved(g, 0)).merged()
+    print(f"# {lname}: polygon {polys[0].bbox()} (dbu) moved {g * dbu:.3f} um in x; the bbox moves "
+          f"({box} -> {new.bbox()}), area {'equal' if new.area() == area else 'changed'}")
+    return new
+
+
 def main():
-    if len(sys.argv) == 6 and sys.argv[1] == "lef":
+    if len(sys.argv) >= 6 and sys.argv[1] == "xor":
+        xor_copy(sys.argv[2:])
+    elif len(sys.argv) == 6 and sys.argv[1] == "lef":
         lef(*sys.argv[2:6])
     elif len(sys.argv) >= 4 and sys.argv[1] == "li-space":
         li_space(sys.argv[2], sys.argv[3])

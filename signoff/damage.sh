@@ -1,7 +1,11 @@
 #!/usr/bin/env bash
 # damage.sh [CASE...] : damaged copies under $OUT/<case>, each must be caught by the named check
 # for the named reason (a regex on the check's output). Without CASE, every case runs.
-# Env (set by `make damage`; defaults are the repo's): MAG SCHEM TAPCELL CELLS PHYS GDSDIR LEF OUT
+# Env (set by `make damage`; defaults are the repo's): MAG SCHEM TAPCELL CELLS PHYS GDSDIR LEF LIBS
+# ARRAYS KIT_GDS OUT
+# A planted bug in a script is a patch in tests/cases/signoff/ (its first line says it is a
+# deliberate test bug) applied to a copy of signoff/ under $OUT/<case>/tree (patched()); a
+# damaged tool output comes from a wrapper there (tests/cases/signoff/netgen_json.sh).
 #
 # Damage cases (the cell is the first logic cell, C):
 #   li-space      li1 gap narrowed to li.3 - 5 nm in C        -> Magic DRC (li.3) and KLayout (li.3)
@@ -10,8 +14,27 @@
 #   lef-pin-off   a LEF pin rect moved one site off its shape -> LEF check (not on its li1 shape)
 #   tap-no-tie    TAP's N tap contact removed                 -> ties (VPB not on VPWR)
 #   fill-short    a FILL's rails bridged by met1              -> physical LVS (a port is lost)
-#   kdrc-norules  the KLayout deck run without its options    -> KLayout check (no rules ran)
-#   lvs-w         the schematic's N width 5 nm off            -> LVS (property error on w)
+#   kdrc-norules  drc_klayout.sh patched to run the deck without its options
+#                                                             -> KLayout check (no rules ran)
+#   magic-drc-no-count  drc_magic.tcl patched to print no DRC_COUNT -> Magic DRC (no count)
+#   lvs-w-nfet, lvs-w-pfet, lvs-l-nfet, lvs-l-pfet
+#                 the schematic's first device of the class one grid step (5 nm) wider / longer,
+#                 then narrower / shorter                     -> LVS (property error on w / l)
+#   lvs-setup-no-pfet   netgen_setup.tcl patched to skip the pfet class -> LVS (no W/L report)
+#   lvs-setup-nfet-kit  netgen_setup.tcl patched to put the nfet back on the kit's 1 %
+#                                                             -> LVS (tolerance reads 0.01)
+#   lvs-json-deleted, lvs-json-truncated  netgen's JSON deleted / cut in half by a wrapper
+#                                                             -> LVS (no JSON / unreadable JSON)
+#   lef-writer-dir-swap lef.py patched: the writer's directions() swaps the roles
+#                                                             -> LEF roles gate (against the Liberty)
+# The XOR verdict (KIT_GDS; the kit cell sky130_fd_sc_hs__inv_1 copied by damage.py xor):
+#   xor-layer-none      the copy unchanged                    -> found equal on every layer
+#   xor-layer-L (L = diff, poly, li1, met1)  one polygon of L moved 5 nm
+#                       -> not equal, L unequal (li1: by the full XOR, area and bbox equal; the
+#                          others: by the bbox), the three other layers equal
+#   xor-layer-li1-area  one li1 polygon grown 5 nm             -> li1 unequal (area), others equal
+#   xor-all-but-li1     diff, poly, met1 moved                -> not equal, li1 equal
+#   xor-missing-gds     our GDS folder without C's GDS        -> XOR_FAULT (no GDS)
 # Gates at the edge (same harness; `pass` cases must pass):
 #   li-gap-pass   two li1 shapes li.3 apart                   -> both DRCs pass
 #   li-gap-fail   two li1 shapes li.3 - 5 nm apart            -> both DRCs fail on li.3
@@ -22,7 +45,11 @@
 # The LEF check's meaning gates (size, roles, obs), on every macro of $LEF (logic cells = its
 # macros that are not PHYS), a damaged copy made by damage.py lef:
 #   lef-size-wide C's SIZE one site (0.48 um) too wide         -> SIZE is not the boundary
-#   lef-dir-swap  C's INPUT pin made OUTPUT and OUTPUT made INPUT -> DIRECTION against the schematic
+#   lef-dir-swap  C's INPUT pin made OUTPUT and OUTPUT made INPUT -> DIRECTION against the Liberty
+#   lef-use-swap  C's VPWR USE GROUND, VGND USE POWER           -> USE against the Liberty's pg_type
+#   lef-roles-lib-disagree  the first Liberty file's copy with C's first input an output
+#                                                              -> the Liberty files disagree
+#   lef-roles-no-lib        the Liberty file missing           -> the roles gate cannot read it
 #   lef-no-obs    C's OBS section removed                      -> li1 not covered by OBS
 #   lef-obs-short C's first OBS li1 rect 5 nm short            -> li1 not covered by OBS
 #   lef-obs-pin   an OBS li1 rect on C's first signal pin      -> OBS overlaps the pin
@@ -40,6 +67,9 @@ CELLS=${CELLS:-INV_X1}
 PHYS=${PHYS:-TAP FILL1 FILL2 FILL4}
 GDSDIR=${GDSDIR:-$root/build/gds}
 LEF=${LEF:-$root/build/lib/bract.lef}
+LIBS=${LIBS:-$(ls "$root"/lib/bract__*.lib 2>/dev/null | xargs)}
+ARRAYS=${ARRAYS:-$root/build/signoff/arrays}
+KIT_GDS=${KIT_GDS:-}
 OUT=${OUT:-$root/build/signoff/damage}
 C=${CELLS%% *}
 FILLS=$(for p in $PHYS; do [ "$p" = "$TAPCELL" ] || echo "$p"; done | xargs)
@@ -90,6 +120,20 @@ pass() {
   grep -E 'COUNT|RESULT|PASS|FAIL' "$log" | head -6 | sed "s|^|  $name/$what: |"
   if [ $rc -ne 0 ]; then echo "GATE_WRONG $name: $what failed (exit $rc)"; missed=$((missed + 1)); return; fi
   echo "GATE_PASS $name by $what"; caught=$((caught + 1))
+}
+
+# patched CASE PATCH : $OUT/CASE/tree, a copy of signoff/ beside links to the repo's other folders,
+# with PATCH applied (patch -p1, no fuzz); the patch's first line must say it is a deliberate test bug.
+patched() {
+  local n=$1 p=$2 t=$OUT/$1/tree d
+  rm -rf "$OUT/$n"; mkdir -p "$t"
+  head -1 "$p" | grep -qi '^# deliberate test bug' || { echo "FAIL damage $n: $p does not open with '# Deliberate test bug'"; exit 1; }
+  cp -a "$here" "$t/signoff"; rm -rf "$t/signoff/__pycache__"
+  for d in scripts char cells lib tech extract tests; do ln -s "$root/$d" "$t/$d"; done
+  patch -p1 -F0 --no-backup-if-mismatch -d "$t" <"$p" >"$OUT/$n/patch.log" 2>&1 || {
+    sed "s|^|  $n: |" "$OUT/$n/patch.log"; echo "FAIL damage $n: $p does not apply to signoff/"; exit 1; }
+  echo "  $n: $(head -1 "$p")"
+  diff -r -x __pycache__ "$here" "$t/signoff" | sed "s|^|  $n: |"
 }
 
 case_li-space() {
@@ -158,29 +202,76 @@ case_fill-short() {
     "$here/lvs.sh" "$OUT/$n/mag/$FILL.mag" "$FILL" "$SCHEM/$FILL.spice" "$OUT/$n/lvs"
 }
 case_kdrc-norules() {
-  local n=kdrc-norules; mkdir -p "$OUT/$n"
+  local n=kdrc-norules; patched $n "$root/tests/cases/signoff/drc_klayout_no_options.patch"
   local g=$OUT/$n/$C.gds; cp "$GDSDIR/$C.gds" "$g"
   expect $n klayout-drc '^KDRC_FAULT rule group feol did not run' \
-    "$here/drc_klayout.sh" "$g" "$C" "$OUT/$n/kdrc.lyrdb" -rd thr=2
+    "$OUT/$n/tree/signoff/drc_klayout.sh" "$g" "$C" "$OUT/$n/kdrc.lyrdb"
 }
-case_lvs-w() {
-  local n=lvs-w; mkdir -p "$OUT/$n"
+case_magic-drc-no-count() {
+  local n=magic-drc-no-count; patched $n "$root/tests/cases/signoff/drc_magic_no_count.patch"
+  local a=${C}__tcell
+  [ -f "$ARRAYS/$a.gds" ] || { echo "FAIL damage $n: no $ARRAYS/$a.gds (make arrays)"; exit 1; }
+  expect $n magic-drc "^FAIL magic-drc $a: no DRC_COUNT" \
+    "$OUT/$n/tree/signoff/drc_magic.sh" "$ARRAYS/$a.gds" "$a" "$OUT/$n/drc.log"
+  grep -E '^DRC_(RULE|TOP)' "$OUT/$n/drc.log" | head -3 | sed "s|^|  $n: Magic ran: |"
+}
+# lvssize CASE CLASS PARAM : the first device of CLASS in C's schematic with PARAM (w or l) one
+# grid step larger, then one smaller: each must fail LVS on PARAM of that class (tolerance 0).
+lvssize() {
+  local n=$1 cls=$2 par=$3 step; mkdir -p "$OUT/$n"
   local grid; grid=$("$PY" -c 'from bractkit import tech; print(tech()["process"]["grid"])')
-  # The last device's w grows by one grid step.
-  "$PY" - "$SCHEM/$C.spice" "$OUT/$n/$C.spice" "$grid" <<'PY' || exit 1
+  for step in 1 -1; do
+    local k=$n/$([ "$step" = 1 ] && echo larger || echo smaller); mkdir -p "$OUT/$k"
+    "$PY" - "$SCHEM/$C.spice" "$OUT/$k/$C.spice" "$cls" "$par" "$grid" "$step" <<'PY' || exit 1
 import re, sys
-src, dst, g = sys.argv[1], sys.argv[2], float(sys.argv[3])
+src, dst, cls, par, g, step = sys.argv[1:7]
+g, step = float(g), int(step)
 lines = open(src).read().splitlines()
-i = max(k for k, l in enumerate(lines) if re.search(r"\bw=", l, re.I))
-m = re.search(r"\bw=([0-9.eE+-]+)(u?)\b", lines[i], re.I)
-w = float(m.group(1)) / (1e6 if m.group(2) else 1)   # um (kit style 1e+06u = 1 um)
-lines[i] = lines[i][:m.start()] + f"w={w + g:.3f}" + lines[i][m.end():]
+i = next(k for k, l in enumerate(lines) if re.search(rf"\s{re.escape(cls)}\s", l + " ") and not l.startswith("*"))
+m = re.search(rf"\b{par}=([0-9.eE+-]+)(u?)\b", lines[i], re.I)
+v = float(m.group(1)) / (1e6 if m.group(2) else 1)   # um (kit style 1e+06u = 1 um)
+lines[i] = lines[i][:m.start()] + f"{par}={v + step * g:.3f}" + lines[i][m.end():]
 open(dst, "w").write("\n".join(lines) + "\n")
-print(f"# {lines[i]}")
+print(f"# {par} {v:.3f} -> {v + step * g:.3f}: {lines[i]}")
 PY
-  expect $n lvs '^LVS_FAULT .*property errors: .*"w"' \
-    "$here/lvs.sh" "$MAG/$C.mag" "$C" "$OUT/$n/$C.spice" "$OUT/$n/lvs"
+    expect $n "lvs-${k#*/}" "^LVS_FAULT .*property errors: .*\"$cls:[^\"]*\", \\[\\[\"$par\", " \
+      "$here/lvs.sh" "$MAG/$C.mag" "$C" "$OUT/$k/$C.spice" "$OUT/$k/lvs"
+  done
 }
+pclass() { "$PY" -c 'from bractkit import tech; print(tech()["device"][__import__("sys").argv[1]])' "$1"; }
+case_lvs-w-nfet() { lvssize lvs-w-nfet "$(pclass nmos)" w; }
+case_lvs-w-pfet() { lvssize lvs-w-pfet "$(pclass pmos)" w; }
+case_lvs-l-nfet() { lvssize lvs-l-nfet "$(pclass nmos)" l; }
+case_lvs-l-pfet() { lvssize lvs-l-pfet "$(pclass pmos)" l; }
+# The netgen setup's tolerance report: a class skipped, a class left at the kit's tolerance.
+case_lvs-setup-no-pfet() {
+  local n=lvs-setup-no-pfet cls; cls=$(pclass pmos)
+  patched $n "$root/tests/cases/signoff/netgen_setup_skip_pfet.patch"
+  expect $n lvs "^LVS_FAULT device class $cls: no exact W/L setting reported for circuit1" \
+    "$OUT/$n/tree/signoff/lvs.sh" "$MAG/$C.mag" "$C" "$SCHEM/$C.spice" "$OUT/$n/lvs"
+}
+case_lvs-setup-nfet-kit() {
+  local n=lvs-setup-nfet-kit cls; cls=$(pclass nmos)
+  patched $n "$root/tests/cases/signoff/netgen_setup_nfet_kit_tolerance.patch"
+  expect $n lvs "^LVS_FAULT device class $cls: circuit1 w tolerance reads 0.01, not 0" \
+    "$OUT/$n/tree/signoff/lvs.sh" "$MAG/$C.mag" "$C" "$SCHEM/$C.spice" "$OUT/$n/lvs"
+}
+# netgen's JSON lost after a clean comparison: a wrapper named netgen first on PATH.
+lvsjson() {  # case mode regex
+  local n=$1 real; rm -rf "$OUT/$n"; mkdir -p "$OUT/$n/bin"
+  real=$(command -v netgen) || { echo "FAIL damage $n: no netgen"; exit 1; }
+  printf '#!/usr/bin/env bash\nexec bash %q %s %q "$@"\n' "$root/tests/cases/signoff/netgen_json.sh" "$2" "$real" >"$OUT/$n/bin/netgen"
+  chmod +x "$OUT/$n/bin/netgen"
+  echo "  $n: $(head -1 "$root/tests/cases/signoff/netgen_json.sh")"
+  local path=$PATH; PATH=$OUT/$n/bin:$PATH
+  expect $n lvs "$3" "$here/lvs.sh" "$MAG/$C.mag" "$C" "$SCHEM/$C.spice" "$OUT/$n/lvs"
+  PATH=$path
+  grep -h '^NETGEN_JSON_DAMAGED' "$OUT/$n/lvs/$C.netgen.log" | sed "s|^|  $n: |"
+  grep -q "^NETGEN_JSON_DAMAGED $2 " "$OUT/$n/lvs/$C.netgen.log" || {
+    echo "DAMAGE_MISSED $n: the wrapper did not damage the JSON"; missed=$((missed + 1)); }
+}
+case_lvs-json-deleted() { lvsjson lvs-json-deleted drop "^FAIL lvs $C: netgen wrote no JSON"; }
+case_lvs-json-truncated() { lvsjson lvs-json-truncated cut "^LVS_FAULT no readable netgen JSON"; }
 # LEF equality gate: a variant of the generated LEF against the generated LEF.
 lefvar() {  # case python-edit-expression-on-lines
   local n=$1; mkdir -p "$OUT/$n"
@@ -227,14 +318,62 @@ lefcells() {  # the logic macros of $LEF, in its order
   awk '$1 == "MACRO" { print $2 }' "$LEF" | grep -vxF -f <(printf '%s\n' $PHYS) | xargs
 }
 lefmeaning() {  # LEF : the meaning gates on every macro
-  "$PY" "$here/lef.py" check "$1" --gates size,roles,obs --gds "$GDSDIR" --schem "$SCHEM" \
-    --tap "$TAPCELL" $(lefcells) --phys $PHYS
+  "$PY" "${2:-$here}/lef.py" check "$1" --gates size,roles,obs --lib $LIBS --gds "$GDSDIR" \
+    --schem "$SCHEM" --tap "$TAPCELL" $(lefcells) --phys $PHYS
 }
 case_lef-size-wide() { lefmean lef-size-wide size-wide
   expect lef-size-wide lef-check "^LEF_FAULT $C: SIZE .* is not the layout's boundary" lefmeaning "$OUT/lef-size-wide/bract.lef"; }
 case_lef-dir-swap() { lefmean lef-dir-swap dir-swap
-  expect lef-dir-swap lef-check-in "^LEF_FAULT $C: pin [A-Za-z0-9_]+ DIRECTION OUTPUT, the schematic gives INPUT" lefmeaning "$OUT/lef-dir-swap/bract.lef"
-  expect lef-dir-swap lef-check-out "^LEF_FAULT $C: pin [A-Za-z0-9_]+ DIRECTION INPUT, the schematic gives OUTPUT" lefmeaning "$OUT/lef-dir-swap/bract.lef"; }
+  expect lef-dir-swap lef-check-in "^LEF_FAULT $C: pin [A-Za-z0-9_]+ DIRECTION OUTPUT, the Liberty gives INPUT" lefmeaning "$OUT/lef-dir-swap/bract.lef"
+  expect lef-dir-swap lef-check-out "^LEF_FAULT $C: pin [A-Za-z0-9_]+ DIRECTION INPUT, the Liberty gives OUTPUT" lefmeaning "$OUT/lef-dir-swap/bract.lef"; }
+case_lef-use-swap() { lefmean lef-use-swap use-swap
+  expect lef-use-swap lef-check "^LEF_FAULT $C: pin VPWR USE GROUND, the Liberty gives POWER" lefmeaning "$OUT/lef-use-swap/bract.lef"; }
+# The roles gate's own input, the Liberty files: one corner's copy with C's first input made an
+# output (the files disagree, and the LEF disagrees with it); no Liberty file at all.
+case_lef-roles-lib-disagree() {
+  local n=lef-roles-lib-disagree f first= libs=; rm -rf "$OUT/$n"; mkdir -p "$OUT/$n"
+  for f in $LIBS; do
+    if [ -z "$first" ]; then
+      first=$f
+      "$PY" - "$f" "$OUT/$n/$(basename "$f")" "$C" <<'PY' || exit 1
+import re, sys
+src, dst, cell = sys.argv[1:4]
+t = open(src).read()
+m = re.search(r'cell \("?%s"?\) \{' % re.escape(cell), t)
+p = re.compile(r'(pin \("?(\w+)"?\) \{\s*direction : "?)input("?;)').search(t, m.end())
+t = t[:p.start()] + p.group(1) + "output" + p.group(3) + t[p.end():]
+open(dst, "w").write(t)
+print(f"# {cell} pin {p.group(2)}: direction input -> output in a copy of {src}")
+PY
+      libs="$libs $OUT/$n/$(basename "$f")"
+    else
+      libs="$libs $f"
+    fi
+  done
+  diff "$first" "$OUT/$n/$(basename "$first")" | sed "s|^|  $n: |"
+  local keep=$LIBS; LIBS=$libs
+  expect $n lef-check "^LEF_FAULT $C: pin [A-Za-z0-9_]+ is OUTPUT SIGNAL in $(basename "$first") but INPUT SIGNAL in [^ ]+\.lib$" lefmeaning "$LEF"
+  LIBS=$keep
+}
+case_lef-roles-no-lib() {
+  local n=lef-roles-no-lib; rm -rf "$OUT/$n"; mkdir -p "$OUT/$n"
+  local keep=$LIBS; LIBS=$OUT/$n/none.lib
+  expect $n lef-check "^LEF_FAULT Liberty $OUT/$n/none.lib does not read" lefmeaning "$LEF"
+  LIBS=$keep
+}
+# The writer damaged, not its output: the patched copy writes the LEF, its own roles gate (and the
+# product's) must fail on it.
+case_lef-writer-dir-swap() {
+  local n=lef-writer-dir-swap t
+  patched $n "$root/tests/cases/signoff/lef_directions_swapped.patch"; t=$OUT/$n/tree/signoff
+  "$PY" "$t/lef.py" write "$OUT/$n/bract.lef" --gds "$GDSDIR" --schem "$SCHEM" --tap "$TAPCELL" \
+    $(lefcells) --phys $PHYS | sed "s|^|  $n: |"
+  [ "${PIPESTATUS[0]}" -eq 0 ] || { echo "FAIL damage $n: the patched writer wrote no LEF"; exit 1; }
+  diff "$LEF" "$OUT/$n/bract.lef" | grep DIRECTION | head -8 | sed "s|^|  $n: |"
+  expect $n lef-check-copy-in "^LEF_FAULT $C: pin [A-Za-z0-9_]+ DIRECTION OUTPUT, the Liberty gives INPUT" lefmeaning "$OUT/$n/bract.lef" "$t"
+  expect $n lef-check-copy-out "^LEF_FAULT $C: pin [A-Za-z0-9_]+ DIRECTION INPUT, the Liberty gives OUTPUT" lefmeaning "$OUT/$n/bract.lef" "$t"
+  expect $n lef-check "^LEF_FAULT $C: pin [A-Za-z0-9_]+ DIRECTION OUTPUT, the Liberty gives INPUT" lefmeaning "$OUT/$n/bract.lef"
+}
 case_lef-no-obs() { lefmean lef-no-obs no-obs
   expect lef-no-obs lef-check "^LEF_FAULT $C: li1 not part of a pin is not covered by OBS li1: .*\(the macro has no OBS\)" lefmeaning "$OUT/lef-no-obs/bract.lef"; }
 case_lef-obs-short() { lefmean lef-obs-short obs-short
@@ -243,6 +382,58 @@ case_lef-obs-pin() { lefmean lef-obs-pin obs-pin
   expect lef-obs-pin lef-check "^LEF_FAULT $C: OBS li1 overlaps pin [A-Za-z0-9_]+'s shape" lefmeaning "$OUT/lef-obs-pin/bract.lef"; }
 case_lef-meaning-same() { lefmean lef-meaning-same same
   pass lef-meaning-same lef-check lefmeaning "$OUT/lef-meaning-same/bract.lef"; }
+
+# The XOR verdict: a copy of a kit cell (damage.py xor) against the kit, its per-layer verdict
+# against that cell (--report) in both placements.
+XOR_KIT_CELL=sky130_fd_sc_hs__inv_1
+xorcopy() {  # case name how layers...
+  local n=$1 name=$2 how=$3; shift 3
+  [ -n "$KIT_GDS" ] || { echo "FAIL damage $n: KIT_GDS is not set (make xor-damage sets it)"; exit 1; }
+  rm -rf "$OUT/$n"; mkdir -p "$OUT/$n"
+  "$PY" "$here/damage.py" xor "$XOR_KIT_CELL" "$OUT/$n/ours" "$name" "$how" "$@" --kit $KIT_GDS | sed "s|^|  $n: |"
+  [ "${PIPESTATUS[0]}" -eq 0 ] || { echo "FAIL damage $n: no copy"; exit 1; }
+}
+xorrun() {  # case name : the XOR check of the copy
+  "$PY" "$here/xor.py" --ours "$OUT/$1/ours" "$2" --kit $KIT_GDS --report "$XOR_KIT_CELL"
+}
+# xorlayers CASE NAME VERDICT : the copy is not equal to any kit cell (xor.py passes) and its
+# per-layer verdict against the kit cell reads VERDICT in both placements.
+xorlayers() {
+  local n=$1 name=$2 v=$3 mode log=$OUT/$1/xor.out
+  pass $n xor xorrun "$n" "$name"
+  for mode in at-origin lower-left; do
+    if grep -qE "^XOR_LAYERS $name $XOR_KIT_CELL \(.*\) \[$mode\]: $v\$" "$log"; then
+      echo "GATE_PASS $n [$mode]: ${v//\\/}"; caught=$((caught + 1))
+    else
+      echo "DAMAGE_MISSED $n [$mode]: no verdict line '$v'"; missed=$((missed + 1))
+    fi
+  done
+  if grep -q "^XOR_EQUAL $name " "$log"; then echo "DAMAGE_MISSED $n: found equal"; missed=$((missed + 1)); fi
+}
+case_xor-layer-none() {
+  local n=xor-layer-none; xorcopy $n KITCOPY none
+  expect $n xor "^XOR_EQUAL KITCOPY == $XOR_KIT_CELL .*\[at-origin\]" xorrun $n KITCOPY
+  grep -E "^XOR_LAYERS .*: diff/tap equal; poly equal; li1 equal; met1 equal$" "$OUT/$n/xor.out" | sed "s|^|  $n: |"
+}
+case_xor-layer-diff() { xorcopy xor-layer-diff KITCOPY move diff
+  xorlayers xor-layer-diff KITCOPY 'diff/tap unequal \(bbox\); poly equal; li1 equal; met1 equal'; }
+case_xor-layer-poly() { xorcopy xor-layer-poly KITCOPY move poly
+  xorlayers xor-layer-poly KITCOPY 'diff/tap equal; poly unequal \(bbox\); li1 equal; met1 equal'; }
+case_xor-layer-li1() { xorcopy xor-layer-li1 KITCOPY move li1
+  xorlayers xor-layer-li1 KITCOPY 'diff/tap equal; poly equal; li1 unequal \(xor\); met1 equal'; }
+case_xor-layer-met1() { xorcopy xor-layer-met1 KITCOPY move met1
+  xorlayers xor-layer-met1 KITCOPY 'diff/tap equal; poly equal; li1 equal; met1 unequal \(bbox\)'; }
+case_xor-layer-li1-area() { xorcopy xor-layer-li1-area KITCOPY grow li1
+  xorlayers xor-layer-li1-area KITCOPY 'diff/tap equal; poly equal; li1 unequal \(area\); met1 equal'; }
+case_xor-all-but-li1() { xorcopy xor-all-but-li1 KITCOPY move diff poly met1
+  xorlayers xor-all-but-li1 KITCOPY 'diff/tap unequal \(bbox\); poly unequal \(bbox\); li1 equal; met1 unequal \(bbox\)'; }
+case_xor-missing-gds() {
+  local n=xor-missing-gds c; rm -rf "$OUT/$n"; mkdir -p "$OUT/$n/gds"
+  [ -n "$KIT_GDS" ] || { echo "FAIL damage $n: KIT_GDS is not set (make xor-damage sets it)"; exit 1; }
+  for c in $ALL; do [ "$c" = "$C" ] || cp "$GDSDIR/$c.gds" "$OUT/$n/gds/" || exit 1; done
+  echo "  $n: $OUT/$n/gds without $C.gds"
+  expect $n xor "^XOR_FAULT our cell $C: no GDS " "$PY" "$here/xor.py" --ours "$OUT/$n/gds" $ALL --kit $KIT_GDS
+}
 
 # Two li1 bars GAP um apart, in a cell of their own (li.1 wide, long enough for li.6).
 ligap() {
@@ -276,7 +467,12 @@ case_li-gap-fail() {
   expect $n klayout-drc '^KDRC_RULE [0-9]+ li\.3:' "$here/drc_klayout.sh" "$OUT/$n/LIGAP_FAIL.gds" LIGAP_FAIL "$OUT/$n/kdrc.lyrdb"
 }
 
-cases=${*:-li-space no-contact cut-output lef-pin-off tap-no-tie fill-short kdrc-norules lvs-w li-gap-pass li-gap-fail lef-coord lef-pinname lef-extra lef-comment lef-size-wide lef-dir-swap lef-no-obs lef-obs-short lef-obs-pin lef-meaning-same}
+cases=${*:-li-space no-contact cut-output lef-pin-off tap-no-tie fill-short kdrc-norules magic-drc-no-count
+  lvs-w-nfet lvs-w-pfet lvs-l-nfet lvs-l-pfet lvs-setup-no-pfet lvs-setup-nfet-kit lvs-json-deleted
+  lvs-json-truncated li-gap-pass li-gap-fail lef-coord lef-pinname lef-extra lef-comment lef-size-wide
+  lef-dir-swap lef-use-swap lef-roles-lib-disagree lef-roles-no-lib lef-writer-dir-swap lef-no-obs lef-obs-short lef-obs-pin lef-meaning-same
+  xor-layer-none xor-layer-diff xor-layer-poly xor-layer-li1 xor-layer-met1 xor-layer-li1-area
+  xor-all-but-li1 xor-missing-gds}
 for k in $cases; do
   declare -F "case_$k" >/dev/null || { echo "damage.sh: no case $k" >&2; exit 2; }
   echo "--- $k"

@@ -1,6 +1,9 @@
 # Extract one cell for LVS: <OUT>/<TOP>.spice (ext2spice lvs), hierarchical as drawn.
 # Env: BRACT_IN (.mag file or .gds file), BRACT_TOP, BRACT_OUT (folder; .ext files go there too).
-# Prints `EXTRACT_DONE <file> devices=<n>` at the end.
+# The subckt's ports keep the layout's order (the .mag `port` numbers, which Magic also carries
+# through its GDS): no `port renumber`, which sorts them by name. lvs_judge.py compares that order
+# with the schematic's.
+# Prints `EXTRACT_DONE <file>` at the end.
 source [file join [file dirname [info script]] common.tcl]
 set in [file normalize [bract_env BRACT_IN]]
 set top [bract_env BRACT_TOP]
@@ -20,7 +23,6 @@ load $top
 if {[bract_empty]} { bract_die "top cell $top is empty" }
 # ext2spice reads the .ext files from the current folder: work inside OUT.
 cd $out
-port renumber
 extract path $out
 extract all
 ext2spice lvs

@@ -2,7 +2,7 @@
 its check.
 
   lef.py write OUT.lef --gds DIR --schem DIR --tap TAP CELL... [--phys CELL...]
-  lef.py check LEF [--ref REF.lef] [--gates G,G...] --gds DIR --schem DIR --tap TAP CELL... [--phys CELL...]
+  lef.py check LEF [--ref REF.lef] [--gates G,G...] --lib LIB... --gds DIR --schem DIR --tap TAP CELL... [--phys CELL...]
   lef.py diff LEF --ref REF.lef      only the equality gate
 
 write: header (VERSION, BUSBITCHARS, DIVIDERCHAR, the SITE bract_site from tech/sky130_hs.toml),
@@ -25,9 +25,11 @@ check (each prints LEF_FAULT lines, exit 1 on any); the gates, all by default (-
   the meaning of the LEF, against the layout and the schematic:
   size:   ORIGIN 0 0 and SIZE equal to the layout's boundary (Magic's prBoundary), exactly (to the
           database unit), and the boundary starts at (0, 0);
-  roles:  each pin's DIRECTION and USE follow the declaration: the declared output OUTPUT, the
-          other signal pins INPUT, USE SIGNAL; VPWR/VPB are INOUT POWER,
-          VGND/VNB INOUT GROUND;
+  roles:  each pin's DIRECTION and USE as the Liberty files (--lib, every one, which must agree)
+          give them, read here on their own (char/libparse.py), not through the writer's
+          directions(): a pin's direction input/output/inout is INPUT/OUTPUT/INOUT, USE SIGNAL; a
+          pg_pin of pg_type primary_power or nwell is INOUT POWER, primary_ground or pwell INOUT
+          GROUND; and the macro's pins are the Liberty cell's pins and pg_pins, no more, no fewer;
   obs:    on li1 and met1, every layout shape that is not a pin's shape (not connected to a pin's
           label on that layer) is covered by the macro's OBS on that layer, and no OBS rectangle
           overlaps a pin's shape.
@@ -38,6 +40,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "char"))
 
 import klayout.db as kdb
 
@@ -45,6 +48,7 @@ import layers as L
 from bractkit import tech
 from spicenet import subckts
 import cells  # the cell declarations
+import libparse  # the roles gate's own reading of the Liberty files
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 SUPPLY_USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
@@ -113,11 +117,20 @@ def boundary(ly, c):
     return b
 
 
-def directions(schem, cell, why=False):
-    """The ports and {signal pin: DIRECTION} from the cell's declaration (scripts/cells.py: the
-    declared output is OUTPUT, every other signal pin INPUT); with why, also {pin: the role
-    that sets it}. A declaration the devices contradict stops: an input on a drain/source and
-    no gate, or an output on no drain/source."""
+def ports(schem, cell):
+    """The schematic's ports of the cell, in its .subckt order."""
+    path = Path(schem) / f"{cell}.spice"
+    sc = subckts(path)
+    if cell not in sc:
+        raise SystemExit(f"LEF_FAULT no subckt {cell} in {path}")
+    return sc[cell]["ports"]
+
+
+def directions(schem, cell):
+    """The writer's {signal pin: DIRECTION} from the cell's declaration (scripts/cells.py: the
+    declared output is OUTPUT, every other signal pin INPUT). A declaration the devices
+    contradict stops: an input on a drain/source and no gate, or an output on no drain/source.
+    The roles gate does not use it (liberty_roles)."""
     path = Path(schem) / f"{cell}.spice"
     sc = subckts(path)
     if cell not in sc:
@@ -132,17 +145,69 @@ def directions(schem, cell, why=False):
             d, g, s = e[1], e[2], e[3]
             gate.add(g)
             chan.update((d, s))
-    out, role = {}, {}
+    out = {}
     for p in decl.inputs:
         if p not in gate:
             raise SystemExit(f"LEF_FAULT {cell}: declared input {p} drives no gate")
-        out[p], role[p] = "INPUT", "a declared input"
+        out[p] = "INPUT"
     if decl.logic:
         if decl.output not in chan:
             raise SystemExit(f"LEF_FAULT {cell}: declared output {decl.output} is on no drain/source")
-        out[decl.output], role[decl.output] = "OUTPUT", "the declared output"
-    ports = sc[cell]["ports"]
-    return (ports, out, role) if why else (ports, out)
+        out[decl.output] = "OUTPUT"
+    return out
+
+
+LIB_DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+LIB_PG_USE = {"primary_power": "POWER", "nwell": "POWER", "primary_ground": "GROUND", "pwell": "GROUND"}
+
+
+def liberty_roles(libs, names):
+    """{cell: {pin: (DIRECTION, USE, source)}} of the named cells from every Liberty file, and the
+    faults: a file that does not read, a cell missing from a file, a direction or pg_type
+    outside the tables above, a pin that one file has and another lacks or gives another role."""
+    if not libs:
+        return {}, ["no Liberty file given (--lib): the pin roles have nothing to be judged by"]
+    faults, per_file = [], []
+    for path in libs:
+        try:
+            got = libparse.cells(Path(path).read_text(), set(names))
+        except (OSError, ValueError) as e:
+            faults.append(f"Liberty {path} does not read: {e}")
+            continue
+        here = {}
+        for cell in names:
+            g = got.get(cell)
+            if g is None:
+                faults.append(f"{cell}: no cell group in the Liberty {path}")
+                continue
+            pins = here.setdefault(cell, {})
+            for pg in g.groups("pg_pin"):
+                t = pg.value("pg_type")
+                if t not in LIB_PG_USE:
+                    faults.append(f"{cell}: pg_pin {pg.args[0]} has pg_type {t} in {path}, not one of "
+                                  f"{', '.join(LIB_PG_USE)}")
+                pins[pg.args[0]] = ("INOUT", LIB_PG_USE.get(t, f"pg_type {t}"))
+            for pin in g.groups("pin"):
+                d = pin.value("direction")
+                if d not in LIB_DIRECTION:
+                    faults.append(f"{cell}: pin {pin.args[0]} has direction {d} in {path}, not one of "
+                                  f"{', '.join(LIB_DIRECTION)}")
+                pins[pin.args[0]] = (LIB_DIRECTION.get(d, f"direction {d}"), "SIGNAL")
+        per_file.append((Path(path).name, here))
+    roles = {}
+    for cell in names:
+        have = roles.setdefault(cell, {})
+        for src, here in per_file:
+            for pin, r in here.get(cell, {}).items():
+                if pin in have and have[pin][:2] != r:
+                    faults.append(f"{cell}: pin {pin} is {' '.join(have[pin][:2])} in {have[pin][2]} "
+                                  f"but {' '.join(r)} in {src}")
+                have.setdefault(pin, r + (src,))
+        for src, here in per_file:
+            if cell in here:
+                for pin in sorted(set(have) - set(here[cell])):
+                    faults.append(f"{cell}: pin {pin} of {have[pin][2]} is not in {src}")
+    return roles, faults
 
 
 def cell_class(cell, tap, phys):
@@ -178,14 +243,15 @@ def macro(gdsdir, schem, cell, tap, phys, t):
     ly, c = load(gdsdir, cell)
     dbu = ly.dbu
     f = lambda v: um(v * dbu)
-    ports, dirs = directions(schem, cell)
+    pins = ports(schem, cell)
+    dirs = directions(schem, cell)
     b = boundary(ly, c)
-    shapes, li1, met1 = pin_shapes(ly, c, ports)
+    shapes, li1, met1 = pin_shapes(ly, c, pins)
     lines = [f"MACRO {cell}", f"  CLASS {cell_class(cell, tap, phys)} ;", f"  FOREIGN {cell} ;",
              "  ORIGIN 0.000 0.000 ;", f"  SIZE {f(b.width())} BY {f(b.height())} ;",
              f"  SYMMETRY {SYMMETRY} ;", f"  SITE {t['template']['site_name']} ;"]
     used = {"li1": kdb.Region(), "met1": kdb.Region()}
-    for p in ports:
+    for p in pins:
         layer, reg = shapes[p]
         if reg.is_empty():
             raise SystemExit(f"LEF_FAULT {cell} pin {p}: no {layer} shape under a label {p}")
@@ -341,8 +407,9 @@ def first_rects(reg, ly, n=3):
     return ", ".join(" ".join(um(v * ly.dbu) for v in r) for r in rects(reg)[:n])
 
 
-def meaning(cell, m, ly, c, schem, gates):
-    """The size, roles and obs gates of one macro. Returns the faults."""
+def meaning(cell, m, ly, c, schem, gates, roles):
+    """The size, roles and obs gates of one macro (roles: the cell's pins from liberty_roles).
+    Returns the faults."""
     faults = []
     dbu = ly.dbu
     if "size" in gates:
@@ -360,23 +427,24 @@ def meaning(cell, m, ly, c, schem, gates):
         if w is None or round(w / dbu) != b.width() or round(h / dbu) != b.height():
             faults.append(f"{cell}: SIZE {at.get('SIZE')} is not the layout's boundary (prBoundary) "
                           f"{um(b.width() * dbu)} BY {um(b.height() * dbu)}")
-    ports, dirs, role = directions(schem, cell, why=True)
-    if "roles" in gates:
-        for p in ports:
-            pa = m["pin_attrs"].get(p)
-            if pa is None:
-                continue        # a missing pin is the shapes gate's fault
-            want_d = "INOUT" if p in SUPPLIES else dirs[p]
-            want_u = SUPPLY_USE.get(p, "SIGNAL")
-            why = "a supply" if p in SUPPLIES else role[p]
+    pins = ports(schem, cell)
+    if "roles" in gates and roles is not None:
+        for p in sorted(set(roles) - set(m["pin_attrs"])):
+            faults.append(f"{cell}: Liberty pin {p} is not a pin of the LEF macro")
+        for p, pa in m["pin_attrs"].items():
+            if p not in roles:
+                faults.append(f"{cell}: pin {p} has no pin or pg_pin in the Liberty")
+                continue
+            want_d, want_u, src = roles[p]
             if pa.get("DIRECTION") != want_d:
-                faults.append(f"{cell}: pin {p} DIRECTION {pa.get('DIRECTION')}, the schematic gives "
-                              f"{want_d} ({p} {why})")
+                faults.append(f"{cell}: pin {p} DIRECTION {pa.get('DIRECTION')}, the Liberty gives "
+                              f"{want_d} ({src})")
             if pa.get("USE") != want_u:
-                faults.append(f"{cell}: pin {p} USE {pa.get('USE')}, the schematic gives {want_u} "
-                              f"({p} {why})")
+                faults.append(f"{cell}: pin {p} USE {pa.get('USE')}, the Liberty gives {want_u} ({src})")
+        print(f"LEF_ROLES {cell} " + " ".join(f"{p}={pa.get('DIRECTION')}/{pa.get('USE')}"
+                                               for p, pa in m["pin_attrs"].items()))
     if "obs" in gates:
-        shapes, li1, met1 = pin_shapes(ly, c, ports)
+        shapes, li1, met1 = pin_shapes(ly, c, pins)
         drawn = {"li1": li1, "met1": met1}
         for layer in OBS_LAYERS:
             pins = {p: reg for p, (lay, reg) in shapes.items() if lay == layer}
@@ -417,6 +485,10 @@ def check(a):
         elif site.get("size") != (tp["site"], tp["row"]) or site.get("CLASS") != "CORE":
             faults.append(f"SITE {sname} is {site}, expected CLASS CORE SIZE {tp['site']} BY {tp['row']}")
     li_w = t["rules"]["li.1"]
+    roles = {}
+    if "roles" in gates:
+        roles, rf = liberty_roles(a.lib, [c for c in a.cells + a.phys if c in macros])
+        faults += rf
     for cell in a.cells + a.phys:
         m = macros.get(cell)
         if m is None:
@@ -440,13 +512,13 @@ def check(a):
             if w <= 0 or abs(sites - round(sites)) > 1e-6 or abs(h - tp["row"]) > 1e-6:
                 faults.append(f"{cell}: SIZE {w} BY {h} is not whole sites of {tp['site']} by {tp['row']}")
         ly, c = load(a.gds, cell)
-        faults += meaning(cell, m, ly, c, a.schem, gates)
+        faults += meaning(cell, m, ly, c, a.schem, gates, roles.get(cell))
         if not gates & {"shapes", "access"}:
             continue
-        ports, _ = directions(a.schem, cell)
-        shapes, _, _ = pin_shapes(ly, c, ports)
+        pins = ports(a.schem, cell)
+        shapes, _, _ = pin_shapes(ly, c, pins)
         if "shapes" in gates:
-            for p in ports:
+            for p in pins:
                 if p not in m["pins"]:
                     faults.append(f"{cell}: pin {p} of the schematic is not in the LEF")
         for p, geo in sorted(m["pins"].items()):
@@ -502,6 +574,7 @@ def main():
         if name == "check":
             s.add_argument("--ref")
             s.add_argument("--gates", help=f"comma-separated, of {','.join(GATES)} (default all)")
+            s.add_argument("--lib", nargs="+", default=[], help="the Liberty files (the roles gate)")
         s.add_argument("--gds", required=True)
         s.add_argument("--schem", required=True)
         s.add_argument("--tap", required=True)

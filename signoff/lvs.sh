@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # lvs.sh IN.mag|IN.gds TOP SCHEMATIC.spice OUTDIR
 # Magic extraction (extract all; ext2spice lvs) of TOP, then netgen against the schematic with the
-# kit setup, judged from netgen's JSON by lvs_judge.py. Exits 1 unless LVS_RESULT clean.
+# kit setup and exact W/L per device class (netgen_setup.tcl), judged by lvs_judge.py from netgen's
+# JSON, the setup's tolerance report per class and the port order of both netlists.
+# Exits 1 unless LVS_RESULT clean.
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 export PYTHONPATH="$here:$here/../scripts${PYTHONPATH:+:$PYTHONPATH}"
@@ -28,12 +30,15 @@ if [ "$nel" = "0" ]; then
   exit 0
 fi
 echo "LVS_MODE netgen ($nel devices in the schematic)"
-( cd "$out" && netgen -batch lvs "$out/$top.spice $top" "$sch $top" \
+# The device classes of both netlists: netgen_setup.tcl sets and reports each one's tolerance.
+classes=$("${PYTHON:-${PYTHON_EXE:-python3}}" "$here/lvs_judge.py" classes "$out/$top.spice" "$sch" "$top") || {
+  echo "FAIL lvs $top: device classes not read"; exit 1; }
+echo "LVS_CLASSES $classes"
+( cd "$out" && BRACT_LVS_CLASSES=$classes netgen -batch lvs "$out/$top.spice $top" "$sch $top" \
     "$here/netgen_setup.tcl" "$out/$top.lvs.txt" -json ) >"$out/$top.netgen.log" 2>&1
-grep -h "BRACT_NETGEN_EXACT_WL" "$out/$top.netgen.log" "$out/$top.lvs.txt" 2>/dev/null | head -1
-grep -q "BRACT_NETGEN_EXACT_WL [1-9]" "$out/$top.netgen.log" "$out/$top.lvs.txt" 2>/dev/null || { echo "FAIL lvs $top: the exact W/L setup did not load (log $out/$top.netgen.log)"; exit 1; }
 # netgen writes the JSON beside the text report, with the .json suffix.
 [ -f "$out/$top.lvs.json" ] || { echo "FAIL lvs $top: netgen wrote no JSON (log $out/$top.netgen.log)"; exit 1; }
-"${PYTHON:-${PYTHON_EXE:-python3}}" "$here/lvs_judge.py" "$out/$top.lvs.json" "$top" "$out/$top.lvs.txt" || {
+"${PYTHON:-${PYTHON_EXE:-python3}}" "$here/lvs_judge.py" "$out/$top.lvs.json" "$top" "$out/$top.lvs.txt" \
+    --netgen-log "$out/$top.netgen.log" --layout "$out/$top.spice" --schematic "$sch" || {
   echo "FAIL lvs $top (netgen report $out/$top.lvs.txt)"; exit 1; }
 echo "PASS lvs $top"

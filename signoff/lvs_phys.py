@@ -6,13 +6,14 @@ unconnected pins from both sides, so its pin list cannot show a lost or shorted 
 check reads both netlists itself and fails unless
   - the schematic and the extracted layout both have TOP with no elements at all, and
   - the extracted ports equal the schematic's ports, each exactly once: two ports shorted together
-    extract as one, a port whose label is gone extracts as none.
+    extract as one, a port whose label is gone extracts as none;
+  - and in the schematic's order (lvs_judge.port_order: the .subckt line, position by position).
 Prints `LVS_FAULT` lines and `LVS_RESULT clean|dirty TOP`.
 """
 import sys
 from collections import Counter
 
-from lvs_judge import verdict
+from lvs_judge import port_order, verdict
 from spicenet import subckts
 
 
@@ -41,6 +42,8 @@ def main():
         for p, n in sorted(lp.items()):
             if n > 1:
                 faults.append(f"pin {p} appears {n} times in the layout ports")
+        if lp == sp:
+            faults += port_order(ls, ss, top)
         print(f"LVS_SUMMARY {top}: devices {len(ls['elements'])}/{len(ss['elements'])} "
               f"pins layout {ls['ports']} schematic {ss['ports']}")
     return verdict("LVS", faults, top)

@@ -20,6 +20,8 @@ SO_KIT_GDS  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.g
               $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 SO_ENV      := PYTHON=$(PYTHON) PYTHONPATH=$(SO):$(ROOT)/scripts
 SO_LEF_ARGS = --gds $(SO_GDSDIR) --schem $(SO_SCHEM) --tap $(SO_TAPCELL) $(CELLS) --phys $(PHYS)
+# The LEF roles gate reads the pin directions from the committed Liberty files (every corner).
+SO_LIBS    ?= $(sort $(wildcard $(ROOT)/lib/$(SO_LIBNAME)__*.lib))
 
 LIB_VIEWS   += $(SO_LEF_OUT)
 
@@ -74,14 +76,15 @@ $(SO_LEF_OUT): $(SO_GDSLIB) $(foreach c,$(CELLS) $(PHYS),$(SO_SCHEM)/$(c).spice)
 	@$(SO_ENV) $(PYTHON) $(SO)/lef.py write $@ $(SO_LEF_ARGS)
 
 lef-check: lef
-	@$(SO_ENV) $(PYTHON) $(SO)/lef.py check $(SO_LEF_OUT) --ref $(SO_LEF_REF) $(SO_LEF_ARGS)
+	@$(SO_ENV) $(PYTHON) $(SO)/lef.py check $(SO_LEF_OUT) --ref $(SO_LEF_REF) --lib $(SO_LIBS) $(SO_LEF_ARGS)
 
 signoff: gds drc lvs lef-check
 
 # Damaged copies in build/signoff/damage, each caught by the named check for the named reason.
 damage: gds arrays lef
 	@$(SO_ENV) MAG=$(MAG) SCHEM=$(SO_SCHEM) TAPCELL=$(SO_TAPCELL) CELLS="$(CELLS)" PHYS="$(PHYS)" \
-	  GDSDIR=$(SO_GDSDIR) LEF=$(SO_LEF_OUT) OUT=$(SO_OUT)/damage $(SO)/damage.sh
+	  GDSDIR=$(SO_GDSDIR) LEF=$(SO_LEF_OUT) LIBS="$(SO_LIBS)" ARRAYS=$(SO_ARRAYS) KIT_GDS="$(SO_KIT_GDS)" \
+	  OUT=$(SO_OUT)/damage $(SO)/damage.sh
 
 xor: gds
 	@$(KIT)
@@ -91,6 +94,16 @@ xor-control:
 	@$(KIT)
 	@$(SO_ENV) $(PYTHON) $(SO)/xor.py --control sky130_fd_sc_hs__inv_1 --kit $(SO_KIT_GDS)
 	@$(SO_ENV) $(PYTHON) $(SO)/xor.py --control sky130_fd_sc_hs__inv_1 --shift 1.25 0.5 --kit $(SO_KIT_GDS)
+
+# The XOR verdict's cases (damage.sh xor-*): copies of a kit cell changed on chosen layers, and our
+# GDS folder without one cell. SO_XOR_CASES picks some.
+SO_XOR_CASES ?= xor-layer-none xor-layer-diff xor-layer-poly xor-layer-li1 xor-layer-met1 \
+                xor-layer-li1-area xor-all-but-li1 xor-missing-gds
+.PHONY: xor-damage
+xor-damage: gds
+	@$(KIT)
+	@$(SO_ENV) CELLS="$(CELLS)" PHYS="$(PHYS)" GDSDIR=$(SO_GDSDIR) KIT_GDS="$(SO_KIT_GDS)" \
+	  OUT=$(SO_OUT)/damage $(SO)/damage.sh $(SO_XOR_CASES)
 
 # The mixed abutment array (abut.tcl): every ordered pair of TAP, $(CELLS) and the fills side by
 # side, each beside its own FN mirror on both sides, TAP every <= tap_distance, in two rows

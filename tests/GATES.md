@@ -37,11 +37,18 @@ limit; they prove the check runs, not where it cuts.
 | committed reports/library.md | exact text of every figure (all above the run times) (`extract/report.py` `compare_reports`) | 90-figures `report gate: INV_X1's 1.8 V mean delay with a digit put in front` and `report gate: the last figure above the run times ...` fail, `report gate: only the run times differ` passes |
 | LEF equality with lib/bract.lef | exact after dropping comment lines (`signoff/lef.py`) | 25-lef `lef gate just past: ...` (5 nm, a pin name, a line), `lef gate just inside: only the comment line` |
 | li1 spacing in both DRC decks | li.3 (`tech/sky130_hs.toml` `rules."li.3"`; the decks' own li.3) | 60-damage-signoff `gate li1 gap = li.3 passes both DRCs`, `gate li1 gap = li.3 - 5 nm fails both DRCs on li.3`; far: `damage li1 gap li.3 - 5 nm in INV_X1` |
-| LVS device sizes | W, L exact (tolerance 0, `signoff/netgen_setup.tcl`) | 60-damage-signoff `damage W 5 nm off in the schematic` (fails); exact passes: 20-signoff `signoff lvs INV_X1` |
+| LVS device sizes | W, L exact (tolerance 0, `signoff/netgen_setup.tcl`) | 60-damage-signoff `damage nfet W ...`, `damage pfet W ...`, `damage nfet L ...`, `damage pfet L ...` (one grid step over and under, each fails on its class and property); exact passes: 20-signoff `signoff lvs INV_X1`. At L 0.15 a grid step is 3.3 %, past the kit's 1 % too: the L cases show the gate, the setting report below shows the 0 |
+| netgen exact W/L setting | every device class of either netlist reports w and l tolerance 0 on circuit1 and circuit2, as netgen reads it back (`signoff/netgen_setup.tcl`, `signoff/lvs_judge.py` `tolerances()`) | 60-damage-signoff `damage netgen_setup.tcl patched to skip the pfet class` (no report), `... to put the nfet class back on the kit's 1 %` (reads 0.01); set: 20-signoff `signoff lvs {cell}` |
+| LVS port order | the extracted subckt's ports (the layout's `port` numbers) equal the schematic's `.subckt` line, position by position (`signoff/lvs_judge.py` `port_order()`, also for device-less cells in `lvs_phys.py`) | 60-damage-signoff `damage AOI21_X1 schematic with A1 and B1 swapped in its .subckt line`, `damage AOI21_X1 layout with the port numbers of A1 and B1 swapped`; equal passes: 20-signoff `signoff lvs {cell}`, `signoff lvs {phys}` |
+| LVS JSON | netgen's JSON present and readable, the top cell in it (`signoff/lvs.sh`, `signoff/lvs_judge.py`) | 60-damage-signoff `damage netgen's JSON deleted ...`, `damage netgen's JSON cut to its first half ...` |
+| Magic DRC count line | a `DRC_COUNT n` line in Magic's log, n = 0 (`signoff/drc_magic.sh`) | 60-damage-signoff `damage drc_magic.tcl patched to print no DRC_COUNT`; one more than zero: `damage li1 gap ...` |
+| KLayout DRC rule groups | every group's sentinel rules ran (`signoff/lyrdb.py` `SENTINELS`); `drc_klayout.sh` takes exactly its three arguments | 60-damage-signoff `damage drc_klayout.sh patched to run the kit deck without its options` |
+| LEF roles | each pin's DIRECTION / USE as the Liberty files give them (pin direction; pg_pin pg_type), every file agreeing, read by the gate itself (`signoff/lef.py` `liberty_roles()`, not the writer's `directions()`) | 25-lef `lef meaning just past: an INPUT made OUTPUT ...`, `... VPWR made USE GROUND ...`, `lef roles gate: the writer's directions() patched ...`, `lef roles gate input: one Liberty file's copy ...`, `... a Liberty file that is not there`; just inside: `lef check against lib/bract.lef` |
 | latch-up reach to a tap | < 15 um (`tech/sky130_hs.toml` `template.latchup_max`) | 50-block `block damage latch-up` (14.995 um passes, 15.000 um fails) |
 | block setup / hold slack | >= 0 (`flow/run.py`) | 50-block `block damage sta` (setup and hold slack -0.002 fail, +0.002 pass) |
 | block design limits | max_transition, max_capacitance, max_fanout (`flow/spec.toml` `[sdc]`, `[mode.*]`) | 50-block `block damage sta` (each limit a hair under the worst value on the block fails on that pin, a hair over / equal passes) |
 | counts that must be zero | DRC markers, router violations, unrouted nets, LVS mismatches, XOR-equal cells | one more than zero fails: 60-damage-signoff, 50-block `block damage drc / route / lvs`; XOR: 70-xor `xor positive control` |
+| XOR per layer | a layer is equal when its merged area, its bbox and its XOR all agree; a cell equals a kit cell when all four layers (diff/tap, poly, li1, met1) do, at the origin or from the lower-left (`signoff/xor.py` `layers()`) | 70-xor `xor verdict: ...`: the unchanged copy equal; each layer alone moved 5 nm unequal on that layer only (li1 by the XOR, area and bbox kept; the others by the bbox), li1 grown 5 nm (area), every layer but li1 changed (li1 equal); `xor gate input: our GDS folder without INV_X1.gds` |
 | spec print-back | equal to 1e-6 relative, or 1e-6 under 1 (`flow/check_spec.py` `REL`, `FLOOR`, `gate()`) | 50-block `block print-back gate edges` (synthetic, relative and floor, each side, `tests/cases/block/spec_gate_cases.txt`), `block print-back gate edges end to end` (the timer reads an SDC with the 0.3 V period x (1 +- 1.1e-6): fails, x (1 +- 0.9e-6): passes; a 10 % hair, as OpenSTA's float32 step at 400000 ns is 7.8 % of the 0.4 ns limit, each period checked to stay on its side once rounded to float32); far: `block damage print-back` (input delay x 1.5), `block damage print-back late` (a derate, a load, the parasitics, a limit changed after every timing command of sta.tcl) |
 | block timing against the committed figures | each corner's worst setup slack and critical-path delay within max(0.5 % of the committed critical-path delay, 1 ps) of `flow/timing.toml` (`flow/check_spec.py` `TIMING_REL`, `TIMING_FLOOR`, `timing_gate()`) | 50-block `block timing gate edges` (synthetic, slack and critical path, relative and floor, each side, `tests/cases/block/timing_gate_cases.txt`), `block timing gate edges end to end` (a copy of flow/timing.toml with the tt 1.80 V figures moved 1.02 / 0.98 x the limit from the run, each side) |
 | block report | every line above `## Run times` of `reports/block.md` equal to the derived one (`flow/report.py` `--compare`) | 50-block `block report gate` (a digit put in front of the first figure and of the last corner-table figure fails as stale; only the run times changed passes) |
