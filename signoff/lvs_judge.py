@@ -13,7 +13,8 @@ top cell failed pin matching. With the two netlists (cell LVS, signoff/lvs.sh), 
     layout's `port` numbers) against the schematic's `.subckt` line, position by position. netgen
     matches pins by name, so it passes two swapped ports, while every user that connects the cell
     by position (a CDL reader, a netlist written from the schematic) would be wired wrong;
-  - (with LOG) a device class of either netlist without its exact W/L report from
+  - (with LOG) a device class of either netlist, or of netgen's device lists in the JSON, without
+    its exact W/L report from
     netgen_setup.tcl on both circuits: `BRACT_NETGEN_TOLERANCE <class> circuit<n> w=0.0 l=0.0`, as
     netgen read the tolerance back (a class whose setting failed would keep the kit's 1 %).
 Prints `LVS_FAULT <reason>` lines, `LVS_SUMMARY ...` and `LVS_RESULT clean|dirty`.
@@ -83,6 +84,15 @@ def device_classes(sub):
                 out.add(words[-1])
         elif e[0][:1] in "mM" and len(e) > 5:
             out.add(e[5])
+    return out
+
+
+def json_classes(data):
+    """The device classes netgen lists for the compared circuits (both sides)."""
+    out = set()
+    for entry in data or []:
+        for side in entry.get("devices", []) if "name" in entry else []:
+            out.update(d[0] for d in side)
     return out
 
 
@@ -188,7 +198,8 @@ def main():
         if not nf:
             faults += port_order(lay, sch, top)
             if a.netgen_log:
-                faults += tolerances(a.netgen_log, device_classes(lay) | device_classes(sch))
+                faults += tolerances(a.netgen_log,
+                                     device_classes(lay) | device_classes(sch) | json_classes(data))
     for s in summary:
         print(f"LVS_SUMMARY {s}")
     return verdict("LVS", faults, top)
