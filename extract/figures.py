@@ -3,7 +3,7 @@
 
     figures.py [--unmet UNMET.md] [--set NAME=VALUE ...] [--only PREFIX ...]
 
-Figures (the UNMET.md row's first column must start with the name):
+Figures (the first column of a UNMET.md row is the figure's name, exactly):
   "INV_X1 width vs sky130_fd_sc_hs__inv_1"   width <= the kit inv_1's LEF width
   "INV_X1 width 2 sites"                      width <= 2 sites (tech/sky130_hs.toml)
   "INV_X1 delay at 1.8 V vs sky130_fd_sc_hs__inv_1"
@@ -25,6 +25,13 @@ target. Measured by `bract cell` on the cell's netlist (signoff/widths.py run, c
 CELL.width_um=W (or =noroute) and CELL.kit_width_um=W replace a measurement.
 --only PREFIX (repeatable) judges only the figures whose name starts with PREFIX (and measures
 only what they need), e.g. --only INV_X1 or --only "AOI22 width".
+
+Every row of UNMET.md is judged by some check (with or without --only): a row names one of
+the figures above, or one of ELSEWHERE (a figure another check judges: it fails there when
+the row is met, or missing while unmet). A row that no check judges fails here, and so do a
+missing UNMET.md, a table without its header `| figure | target | now |` and separator, a
+table line that is not three non-empty cells, a line starting with `|` outside the table,
+and a figure listed twice. Prints one line per row and `UNMET_ROWS n WRONG m`.
 """
 import argparse
 import re
@@ -43,6 +50,12 @@ ROOT = bractkit.ROOT
 F_WIDTH_KIT = "INV_X1 width vs sky130_fd_sc_hs__inv_1"
 F_WIDTH_2 = "INV_X1 width 2 sites"
 F_DELAY = "INV_X1 delay at 1.8 V vs sky130_fd_sc_hs__inv_1"
+# Rows of UNMET.md that another check judges, and that check.
+ELSEWHERE = {
+    "route bench median wall time": "bench/route.sh",
+    "route bench maximum wall time": "bench/route.sh",
+}
+HEADER = ["figure", "target", "now"]
 
 
 def mag_width(path, units_per_um):
@@ -60,14 +73,80 @@ def lef_width(path, macro):
     return m[1]
 
 
-def unmet_rows(path):
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        f = [x.strip() for x in line.strip().strip("|").split("|")]
-        if line.strip().startswith("|") and f and f[0] and f[0] != "figure" \
-                and not set(f[0]) <= set("-: "):
-            rows.append(f[0])
-    return rows
+def cells_of(line):
+    """The cells of a table line `| a | b | c |` (an escaped \\| stays in its cell), or None
+    when the line does not start and end with `|`."""
+    t = line.strip()
+    if len(t) < 2 or not t.startswith("|") or not t.endswith("|") or t.endswith("\\|"):
+        return None
+    return [c.strip() for c in re.split(r"(?<!\\)\|", t[1:-1])]
+
+
+def unmet_table(path):
+    """(rows [(line number, figure name)], faults [(line number, why)]) of UNMET.md's table:
+    the header `| figure | target | now |`, the separator, then one row a line, each three
+    non-empty cells, up to the first line without `|`. Exits when the file is missing."""
+    p = Path(path)
+    if not p.is_file():
+        print(f"FAIL figures: {path} does not exist (the list of unmet figures)", flush=True)
+        sys.exit(1)
+    lines = p.read_text().splitlines()
+    rows, faults = [], []
+    head = [k for k, line in enumerate(lines) if cells_of(line) == HEADER]
+    if len(head) != 1:
+        return rows, [(0, f"{len(head)} table headers `| {' | '.join(HEADER)} |`, want 1")]
+    h = head[0]
+    sep = cells_of(lines[h + 1]) if h + 1 < len(lines) else None
+    if not sep or len(sep) != 3 or not all(re.fullmatch(r":?-{3,}:?", c) for c in sep):
+        faults.append((h + 2, "no separator |---|---|---| under the header"))
+    end = h + 2
+    while end < len(lines) and lines[end].strip():
+        end += 1
+    seen = {}
+    for k in range(h + 2, end):
+        c = cells_of(lines[k])
+        if c is None or len(c) != 3 or not all(c):
+            what = ("not a table row (it must start and end with |)" if c is None else
+                    f"{len(c)} cells, want 3" if len(c) != 3 else "an empty cell")
+            faults.append((k + 1, f"garbled row: {what}: {lines[k].strip()}"))
+            continue
+        if c[0] in seen:
+            faults.append((k + 1, f"{c[0]!r} listed twice (line {seen[c[0]]} too)"))
+            continue
+        seen[c[0]] = k + 1
+        rows.append((k + 1, c[0]))
+    for k, line in enumerate(lines):
+        if (k < h or k >= end) and line.strip().startswith("|"):
+            faults.append((k + 1, f"a table line outside the table: {line.strip()}"))
+    return rows, sorted(faults)
+
+
+def own_names():
+    """Every figure this script judges (whatever --only selects)."""
+    names = [F_WIDTH_KIT, F_WIDTH_2, F_DELAY]
+    names += [widths.figure_name(cell) for cell, *_ in widths.ROWS if cell != "INV_X1"]
+    return names
+
+
+def judge_rows(path, rows, faults):
+    """Every row judged by some check; prints one line per row and fault. Returns the
+    number wrong."""
+    mine = set(own_names())
+    wrong = 0
+    for n, why in faults:
+        wrong += 1
+        print(f"FAIL {path} line {n}: {why}")
+    for n, name in rows:
+        by = "extract/figures.py" if name in mine else ELSEWHERE.get(name)
+        wrong += by is None
+        if by is None:
+            print(f"FAIL UNMET row {name!r} (line {n}): judged by no check (extract/figures.py "
+                  f"judges {len(mine)} figures by name, {', '.join(sorted(set(ELSEWHERE.values())))} "
+                  f"the rows {', '.join(repr(x) for x in ELSEWHERE)}); {path}")
+        else:
+            print(f"ok   UNMET row {name!r} (line {n}): judged by {by}")
+    print(f"UNMET_ROWS {len(rows)} WRONG {wrong}")
+    return wrong
 
 
 def inv_figures(over, only, site, upu):
@@ -158,6 +237,7 @@ def main():
     ap.add_argument("--only", action="append", default=[])
     a = ap.parse_args()
     bractkit.require_kit()
+    rows, faults = unmet_table(a.unmet)
     over = dict(setting(x) for x in a.set)
     t = bractkit.tech()
     upu = t["process"]["magic_units_per_um"]
@@ -165,10 +245,9 @@ def main():
     figs = inv_figures(over, a.only, site, upu) + width_figures(over, a.only, site)
     if not figs:
         sys.exit(f"FAIL figures: no figure starts with {' or '.join(a.only)}")
-    rows = unmet_rows(a.unmet)
     wrong = 0
     for name, met, now in figs:
-        listed = [r for r in rows if r.lower().startswith(name.lower())]
+        listed = [r for _, r in rows if r == name]
         bad = bool((not met and not listed) or (met and listed))
         wrong += bad
         state = "met" if met else "UNMET"
@@ -176,7 +255,8 @@ def main():
                "listed but met in " if met and listed else "consistent with ")
         print(f"{'FAIL' if bad else 'ok  '} {name}: {state} ({now}); {why}{a.unmet}")
     print(f"FIGURES {len(figs)} WRONG {wrong}")
-    return 1 if wrong else 0
+    bad_rows = judge_rows(a.unmet, rows, faults)
+    return 1 if wrong or bad_rows else 0
 
 
 if __name__ == "__main__":
