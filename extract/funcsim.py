@@ -5,11 +5,13 @@
     funcsim.py --gate-cases tests/cases/bench/swing_cases.txt
     funcsim.py --settle-cases tests/cases/bench/settle_cases.txt
     funcsim.py --gmin-cases tests/cases/bench/gmin_cases.txt
+    funcsim.py --swing-order-cases tests/cases/bench/swing_order_cases.txt
 
 For every corner of char/corners.toml (hold times from extract/funcsim.toml),
 one ngspice process (models loaded once; --jobs corners at a time, one thread
-each) simulates every cell's extracted netlist (build/pex/<CELL>.spice)
-through all input vectors in Gray-code order, holding each long enough to
+each, each corner in its own folder WORK/<corner>) simulates every cell's
+extracted netlist (build/pex/<CELL>.spice) through all input vectors in
+Gray-code order, holding each long enough to
 settle, with a capacitive load on each output, at the deck's own gmin
 (extract/funcsim.toml `gmin`; ngspice's default 1e-12 S is as large as the
 leakage it has to resolve). The settled output must be a valid level under the
@@ -21,9 +23,13 @@ own VPWR source) give each cell's leakage (the VPWR current) per input state
 at gmin and again at gmin / 1000: the gmin gate (gmin_gate(), [gmin]
 leak_change_max) requires every leakage to move by at most that fraction, so
 gmin does not bias the levels or the leakage.
+The swing of a corner (swing_levels()): VOH is the lowest settled output among
+the vectors whose model output is 1, VOL the highest among those whose model
+output is 0; a corner without both fails.
 It prints one line per vector and corner, one per leakage state, the measured
-VOH/VOL per corner, and `FUNCSIM_FAILS n`; it exits non-zero when n > 0 or
-nothing was checked.
+VOH/VOL per corner, per corner `CORNER <corner> ok|FAIL checked n fails m`,
+then `FUNCSIM_CORNERS ok=<corners> fail=<corners>` and `FUNCSIM_FAILS n`; it
+exits non-zero when n > 0 or nothing was checked.
 """
 import argparse
 import sys
@@ -60,6 +66,15 @@ def swing_gate(vdd, voh, vol, spec):
         cmp = (">=" if ok else "<") if at_least else ("<=" if ok else ">")
         parts.append((ok, f"{t} {name} {x:.6g} V {cmp} {spec[key]}*VDD = {lim:.6g} V"))
     return gates.joined(parts)
+
+
+def swing_levels(readings):
+    """(VOH, VOL) of a corner from its settled outputs [(model level '0'|'1', V)]: VOH the
+    lowest of the high outputs (min), VOL the highest of the low ones (max); None for a
+    level without a reading."""
+    highs = [v for want, v in readings if want == "1"]
+    lows = [v for want, v in readings if want == "0"]
+    return (min(highs) if highs else None), (max(lows) if lows else None)
 
 
 def settle_gate(v, v_before, vdd, span, spec):
@@ -120,6 +135,44 @@ def gate_cases(path):
         return ok, why, f": vdd={vdd} voh={voh:.6f} vol={vol:.6f}", None
     need = [(None, t) for t in ("OUT:below:voh", "in:above:voh", "OUT:above:vol", "in:below:vol")]
     return gates.run_cases(path, "SWING_GATE_CASES", 3, judge, need)
+
+
+def swing_order_cases(path):
+    """Synthetic settled outputs through swing_levels() and swing_gate(): the worst high
+    (lowest) and the worst low (highest) output must be the ones judged, whatever their
+    order. Lines: name vdd highs lows expect tag; highs and lows are comma lists (V) of the
+    outputs of the vectors whose model output is 1 and 0, each value plain or `lim+x` /
+    `lim-x` (the limit, voh_min or vol_max times vdd, plus / minus x volts). The tag (voh or
+    vol) names the level the case is about. Coverage: for VOH and for VOL a failing case
+    with the failing output first in its list and one with it last (gates.Tally)."""
+    spec = conf()["swing"]
+    t = gates.Tally("SWING_ORDER_CASES")
+    for f in gates.cases(path):
+        name = f[0]
+        if len(f) != 6:
+            t.add(False, f"{name}: {len(f)} fields, want name vdd highs lows expect tag: {' '.join(f)}")
+            continue
+        _, vdd, hs, ls, expect, want = f
+        vdd = float(vdd)
+
+        def vals(text, frac):
+            return [frac * vdd + float(x[3:] or 0) if x.startswith("lim") else float(x)
+                    for x in text.split(",")]
+        highs, lows = vals(hs, spec["voh_min"]), vals(ls, spec["vol_max"])
+        voh, vol = swing_levels([("1", v) for v in highs] + [("0", v) for v in lows])
+        ok, why = swing_gate(vdd, voh, vol, spec)
+        got = "pass" if ok else "fail"
+        right = got == expect and want in gates.tags(why)
+        # the coverage key: where the judged level's worst output stands in its list
+        lst, worst = (highs, voh) if want.endswith(":voh") else (lows, vol)
+        at = "first" if lst[0] == worst else "last" if lst[-1] == worst else "inside"
+        show = ",".join(f"{v:.6g}" for v in highs), ",".join(f"{v:.6g}" for v in lows)
+        t.add(right, f"{name}: vdd={vdd:g} highs={show[0]} lows={show[1]} -> VOH {voh:.6g} V, "
+                     f"VOL {vol:.6g} V -> {got} (expected {expect} {want}): {why}",
+              (f"worst {at}", want))
+    t.need([(f"worst {at}", tag) for tag in ("OUT:below:voh", "OUT:above:vol")
+            for at in ("first", "last")], path)
+    return t.end()
 
 
 def settle_cases(path):
@@ -220,10 +273,12 @@ def deck(cells, cname, process, temp, vdd, hold, c, work, gmin):
 
 
 def run_corner(cname, cells, a, c, work):
-    """The deck of one corner, run; returns (vdd, hold, gmin, samples, leaks, values)."""
+    """The deck of one corner, run in its own folder WORK/<corner> (the corners run side
+    by side); returns (vdd, hold, gmin, samples, leaks, values)."""
     process, temp, vdd = spicekit.corner(cname, a.corners_toml)
-    hold = c["hold_s"][cname] * a.hold_scale
-    gmin = a.gmin if a.gmin is not None else c["gmin"]["gmin"]
+    hold = c["hold_s"][cname]
+    gmin = c["gmin"]["gmin"]
+    work = work / cname
     text, samples, leaks = deck([x[:5] for x in cells], cname, process, temp, vdd, hold, c,
                                 work, gmin)
     want = ([s[3] for s in samples] + [s[4] for s in samples]
@@ -242,13 +297,10 @@ def main():
     ap.add_argument("--corners-toml", default=str(spicekit.CORNERS))
     ap.add_argument("--jobs", type=int, default=2,
                     help="corners simulated at once (one ngspice each, one thread each)")
-    ap.add_argument("--hold-scale", type=float, default=1.0,
-                    help="scale the hold times (a damage case: too short to settle)")
-    ap.add_argument("--gmin", type=float,
-                    help="the deck's gmin instead of funcsim.toml's (a damage case)")
     ap.add_argument("--gate-cases")
     ap.add_argument("--settle-cases")
     ap.add_argument("--gmin-cases")
+    ap.add_argument("--swing-order-cases")
     a = ap.parse_args()
     if a.gate_cases:
         return gate_cases(a.gate_cases)
@@ -256,6 +308,8 @@ def main():
         return settle_cases(a.settle_cases)
     if a.gmin_cases:
         return gmin_cases(a.gmin_cases)
+    if a.swing_order_cases:
+        return swing_order_cases(a.swing_order_cases)
     bractkit.require_kit()
     c = conf()
     spec = c["swing"]
@@ -283,14 +337,18 @@ def main():
         cells.append((cell, net, ins, outs, vecs, want))
     fails = checked = 0
     corners = a.corners.split(",") if a.corners else spicekit.corner_names(a.corners_toml)
+    if len(set(corners)) != len(corners):
+        sys.exit(f"FAIL: a corner named twice in {corners} (one folder per corner)")
     for cname in corners:
         if cname not in c["hold_s"]:
             sys.exit(f"FAIL: corner {cname} has no hold time in {CONF} [hold_s]")
     # the corners at once (--jobs ngspice processes), then judged in corner order
     with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         runs = list(ex.map(lambda k: run_corner(k, cells, a, c, work), corners))
+    verdict = {}
     for cname, (vdd, hold, gmin, samples, leaks, vals) in zip(corners, runs):
-        highs, lows = [], []
+        readings = []
+        c_checked, c_fails = checked, fails
         for ci, k, o, m, s, nd, ts, tset in samples:
             cell, _, ins, _, vecs, want = cells[ci]
             v, vs = vals[m], vals[s]
@@ -304,7 +362,7 @@ def main():
             settled, w = settle_gate(v, vs, vdd, hold / 5, spec)
             if not settled:
                 why.append(w)
-            (highs if exp == "1" else lows).append(v)
+            readings.append((exp, v))
             vec = "".join(str(vecs[k][p]) for p in ins)
             checked += 1
             fails += bool(why)
@@ -325,13 +383,23 @@ def main():
         if worst is not None:
             print(f"GMIN {cname} gmin={gmin:g} S: largest leakage change at gmin/1000 "
                   f"{worst * 100:.4g}% (limit {c['gmin']['leak_change_max'] * 100:g}%)")
-        voh = min(highs) if highs else None
-        vol = max(lows) if lows else None
-        ok, why = swing_gate(vdd, voh, vol, spec)
-        fails += not ok
-        print(f"SWING {cname} VDD={vdd:g} VOH={voh:.5g} V ({voh / vdd * 100:.2f}%) "
-              f"VOL={vol:.5g} V ({vol / vdd * 100:.3f}%) need >= {spec['voh_min'] * 100:g}% "
-              f"and <= {spec['vol_max'] * 100:g}%: {'ok' if ok else 'FAIL'} {why}")
+        voh, vol = swing_levels(readings)
+        checked += 1
+        if voh is None or vol is None:
+            fails += 1
+            print(f"SWING {cname} VDD={vdd:g}: FAIL no settled "
+                  f"{'high' if voh is None else 'low'} output to judge")
+        else:
+            ok, why = swing_gate(vdd, voh, vol, spec)
+            fails += not ok
+            print(f"SWING {cname} VDD={vdd:g} VOH={voh:.5g} V ({voh / vdd * 100:.2f}%) "
+                  f"VOL={vol:.5g} V ({vol / vdd * 100:.3f}%) need >= {spec['voh_min'] * 100:g}% "
+                  f"and <= {spec['vol_max'] * 100:g}%: {'ok' if ok else 'FAIL'} {why}")
+        n, m = checked - c_checked, fails - c_fails
+        verdict[cname] = not m and n > 0
+        print(f"CORNER {cname} {'ok' if verdict[cname] else 'FAIL'} checked {n} fails {m}")
+    print(f"FUNCSIM_CORNERS ok={','.join(k for k in corners if verdict[k])} "
+          f"fail={','.join(k for k in corners if not verdict[k])}")
     print(f"FUNCSIM_CHECKED {checked}")
     print(f"FUNCSIM_FAILS {fails}")
     return 1 if fails or not checked else 0
