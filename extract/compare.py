@@ -6,6 +6,7 @@
     compare.py --pairs                 CELL:HS_CELL of every logic cell (for extract.mk)
     compare.py --kit-ports HS_CELL     the pins of an hs cell, as its counterpart declares them
     compare.py --gate-cases tests/cases/bench/compare_settled_cases.txt
+    compare.py --worst-cases tests/cases/bench/compare_worst_cases.txt
 
 The logic cells and their functions come from scripts/cells.py, the nearest hs cell of each
 from the cell's declaration (`*@ kit`, scripts/cells.py). Our netlists are build/pex/<CELL>.spice, the kit's
@@ -24,8 +25,11 @@ by side (measure_corners), one thread each.
     input sources, `op`): leakage = VDD x the supply current; solved again at a lower gmin
     to show that gmin does not move it.
 Slew, load, the time frame, options (a low gmin, the integration method) and the settle limit:
-extract/compare.toml. The measured values are kept (WORK/compare_<corner>.json, WORK =
-build/compare or $COMPARE_WORK) and reused while the deck and its netlists are unchanged.
+extract/compare.toml. Each corner runs in its own folder WORK/<corner> (WORK = build/compare
+or $COMPARE_WORK, or --work); its measured values are kept there (compare_<corner>.json) and
+reused while the deck and its netlists are unchanged.
+The worst arc of a cell is the slowest (worst_arc(): the largest mean of rise and fall, the
+first in arc order among equals); --worst-cases feeds it synthetic arcs.
 Prints per instance what the guard judged and, per cell,
 `COMPARE <corner> <cell> tpd_mean_s=.. tpd_worst_s=.. worst_arc=.. e_j=.. leak_w=..`.
 A guard stops the bench (`FAIL compare ...: output not settled`) when an output is not
@@ -101,6 +105,44 @@ def gate_cases(path):
         ok, why = settled_gate(float(v), float(vdd), frac)
         return ok, why, f": {v} V, VDD {vdd}", None
     return gates.run_cases(path, "COMPARE_GATE_CASES", 2, judge, gates.each_side(("low", "high")))
+
+
+def worst_arc(res_arcs):
+    """The slowest arc: the largest tpd (mean of rise and fall), the first of equals in
+    arc order."""
+    if not res_arcs:
+        sys.exit("FAIL compare: a cell without arcs has no worst arc")
+    best = res_arcs[0]
+    for a in res_arcs[1:]:
+        if a["tpd"] > best["tpd"]:
+            best = a
+    return best
+
+
+def worst_cases(path):
+    """Synthetic arcs through worst_arc(). Lines: name tpds worst; tpds a comma list of arc
+    delays (ps) in arc order, worst the 0-based index of the arc that must be chosen. A case
+    is right when the chosen arc is that one (its delay the largest). Coverage: a case
+    whose slowest arc comes first and one whose slowest comes last, each among unequal
+    delays (gates.Tally)."""
+    t = gates.Tally("COMPARE_WORST_CASES")
+    for f in gates.cases(path):
+        name = f[0]
+        if len(f) != 3:
+            t.add(False, f"{name}: {len(f)} fields, want name tpds worst: {' '.join(f)}")
+            continue
+        tpds = [float(x) * 1e-12 for x in f[1].split(",")]
+        want = int(f[2])
+        arcs_ = [dict(pin=f"arc{k}", tpd=d) for k, d in enumerate(tpds)]
+        got = arcs_.index(worst_arc(arcs_))
+        right = got == want
+        key = None
+        if len(set(tpds)) == len(tpds) and len(tpds) > 1:
+            key = (None, "first" if want == 0 else "last" if want == len(tpds) - 1 else "inside")
+        t.add(right, f"{name}: arcs {f[1]} ps -> worst arc {got} ({tpds[got] * 1e12:g} ps), "
+                     f"expected {want}", key)
+    t.need([(None, "first"), (None, "last")], path)
+    return t.end()
 
 
 def label(vector):
@@ -246,7 +288,7 @@ def judge(cname, plan, frame, vals):
                                  e=(e[0] + e[1]) / 2))
         leaks = [dict(state=s["state"], p=-vdd * vals[f"l{s['r']}_{s['i']}"],
                       p_check=-vdd * vals[f"m{s['r']}_{s['i']}"]) for s in u["states"]]
-        worst = max(res_arcs, key=lambda x: x["tpd"])    # the first of equals, in arc order
+        worst = worst_arc(res_arcs)
         out[u["name"]] = dict(
             cell=u["decl"].name, arcs=res_arcs, states=leaks,
             tpd_mean=sum(x["tpd"] for x in res_arcs) / len(res_arcs),
@@ -268,7 +310,7 @@ def simulate(cname, units, work):
     """(plan, frame, values) of the corner's deck. The measured values are kept in
     WORK/compare_<corner>.json under the sha256 of the deck and of every netlist it
     includes, and taken from there while that key holds (the figures check and the report
-    share one run)."""
+    share one run). work is this corner's own folder (the corners run side by side)."""
     text, want, plan, frame = deck(cname, units)
     h = hashlib.sha256(text.encode())
     for line in text.splitlines():
@@ -291,7 +333,7 @@ def simulate(cname, units, work):
 
 
 def bench(cname, units, work):
-    return judge(cname, *simulate(cname, units, work))
+    return judge(cname, *simulate(cname, units, work / cname))
 
 
 def units_of(names, ours=None, kit=None, pex=PEX):
@@ -320,9 +362,11 @@ def measure_corners(corners=CORNERS, names=None, work=WORK, jobs=2, pex=PEX):
     """{corner: measure(corner)} for every logic cell, the corners run side by side (one
     ngspice process each, one thread)."""
     bractkit.require_kit()
+    if len(set(corners)) != len(corners):
+        sys.exit(f"FAIL compare: a corner named twice in {corners} (one folder per corner)")
     units = units_of(names or logic_cells(), pex=pex)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {c: ex.submit(simulate, c, units, Path(work).resolve()) for c in corners}
+        futs = {c: ex.submit(simulate, c, units, Path(work).resolve() / c) for c in corners}
         sims = {c: futs[c].result() for c in corners}
     return {c: judge(c, *sims[c]) for c in corners}
 
@@ -338,9 +382,12 @@ def main():
     ap.add_argument("--pairs", action="store_true")
     ap.add_argument("--kit-ports")
     ap.add_argument("--gate-cases", help="synthetic cases of the settled guard (no simulation)")
+    ap.add_argument("--worst-cases", help="synthetic arcs for the worst-arc choice (no simulation)")
     a = ap.parse_args()
     if a.gate_cases:
         return gate_cases(a.gate_cases)
+    if a.worst_cases:
+        return worst_cases(a.worst_cases)
     if a.pairs:
         print(" ".join(f"{c}:{h}" for c, h in pairs()))
         return 0
