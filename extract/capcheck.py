@@ -17,7 +17,8 @@ REL = 1 %. FLOOR = 1e-4 fF (0.1 aF): ext2spice writes each capacitor to 5 decima
 fF (0.01 aF), so a net of up to 20 capacitors can be 0.1 aF off by the printing alone;
 the floor rules only nets under 10 aF in all (none of the logic cells' nets is that
 small; its cases are the toy net n2 of the edge cases). The gate also fails when a
-net is missing on one side, split in two resistor groups, or joined to another net.
+net is missing on one side, split in two resistor groups, or joined to another net, and
+when either netlist is missing or holds no .subckt CELL.
 
 Prints `CAPNET CELL NET rc=.. conly=.. TAG ...` per net, `capcheck: FAIL CELL net NET:
 ...` per fault and `CAPCHECK CELL nets N FAIL F`; exit 1 on any fault.
@@ -139,6 +140,11 @@ def compare(cell, rc_path, conly_path, quiet=False):
 
 
 def check(cell, rc_path, conly_path):
+    gone = [f"{what} netlist {f} does not exist" for what, f in (("R+C", rc_path), ("C-only", conly_path))
+            if not Path(f).is_file()]
+    if gone:
+        print(f"capcheck: FAIL {cell}: {'; '.join(gone)} (make pex)")
+        return 1
     try:
         rows, faults = compare(cell, rc_path, conly_path)
     except (OSError, ValueError) as e:
