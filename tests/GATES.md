@@ -15,7 +15,7 @@ limit; they prove the check runs, not where it cuts.
 | Verilog simulated delay = specify | half the model's `` `timescale `` precision: 0.5 ps for `1ns / 1ps` (`char/check_verilog.py` `sim_gate()`; the precision is read from the model, as `char/verilog.py` writes it) | 40-char `char verilog simulated-delay gate edges` (synthetic: rise and fall, 0.51 ps off fails, 0.49 ps passes, `tests/cases/char/verilog_sim_cases.txt`; end to end: Icarus runs a copy whose specify delay sits 0.01 ps past / inside each rounding boundary, rise and fall, expectation from lib/bract.v, `--simulate`) |
 | OpenSTA reads the Liberty numbers back | delay, slew 1e-5 relative or 1e-6 ns; load 1e-5 or 1e-6 pF; power 1e-4 relative or 1e-20 W, relative to the larger number (`char/sta_check.py` `TOL`, `gate()`; the path report is read at 8 digits) | 40-char `char sta read-back gate edges` (synthetic, each kind and term, each side, `tests/cases/char/sta_gate_cases.txt`), `char sta read-back gate edges end to end` (OpenSTA reads a copy shifted 1.02 / 0.98 x the limit, expectation from lib/ via `--expect-from`: delay and slew on the floor at 1.8 V and relative at 0.3 V, internal power and leakage relative, `tests/cases/char/sta_edges.txt`); far: 62 `damage liberty timing_sense misspelled` |
 | characterizer stops: DC function, settled edge, start level | DC output within 5 % of VDD of its logic level (`char/characterize.py` `DC_LEVEL_FRAC`, `dc_function_gate()`); each edge's output comes within `settle_pct` of VDD of its DC level inside `window_ns` (the deck's `ts` measure) and starts within it (`start_gate()`) (`char/corners.toml` `[measure]`) | 40-char `char characterizer level gates` (synthetic, each level, each side, `tests/cases/char/char_gate_cases.txt`), `char characterizer stops end to end on an ideal inverter` (`tests/cases/char/inv_ideal.spice`: DC levels 1.02 / 0.98 x 5 % off each level, each side; falling and rising outputs ending 1.02 / 0.98 x `settle_pct` short of the DC level, `tests/cases/char/char_stop_cases.txt`); far: 62 `damage characterization window too short`, `damage buffer under the name INV_X1` |
-| R+C net capacitance = C-only extraction | 1 % or 1e-4 fF (`extract/capcheck.py` `REL`, `FLOOR_FF`) | 31-extract-caps `capcheck gate edges` (toy netlists, each side, rel and abs); far: `capcheck damage ...` |
+| R+C net capacitance = C-only extraction | 1 % or 1e-4 fF (`extract/capcheck.py` `REL`, `FLOOR_FF`) | 31-extract-caps `capcheck gate edges` (toy netlists, each side, rel and abs); far: `capcheck damage ...`; input missing: `capcheck damage: the C-only netlist missing` |
 | characterizer leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`char/characterize.py` `GMIN_REL`, `GMIN_DROP`, `gmin_gate()`) | 40-char `char characterizer level gates` (the `gmin` lines of `tests/cases/char/char_gate_cases.txt`: +-1.02 % fail, +-0.98 % pass) |
 | independent bench arc gate | 5 % or 2 ps (`bench/ind/indep.toml` `[gate]`) | 45-indep `indep arc gate edges` |
 | independent bench delay, transition entries | 5 % or 2 ps each (`indep.toml` `[tol.delay]`, `[tol.transition]`) | 45-indep `indep tolerance edges: delay and transition entries` |
@@ -29,12 +29,14 @@ limit; they prove the check runs, not where it cuts.
 | independent bench gmin | leakage of every input state at gmin / 1000 within 1 % of the one at gmin, relative, no floor (`indep.toml` `[sim]` gmin 1e-17, gmin_drop, gmin_rel; `gate_gmin()`) | 45-indep `indep gmin edges` |
 | independent bench extraction | every net's capacitance and every net pair's coupling in the netlist the bench simulates (its own extraction) against the C-only run, 0.1 % or 0.01 aF (`indep.toml` `[extract]`, `gate_netcap()`) | 45-indep `indep extraction edges` (extresist's double count as written fails); far: 45 `indep damage, extraction` |
 | independent bench side vectors | each entry against the worst (largest) over the arc's side vectors; `when` groups cover every input state once (`indep.py` `side_vectors`, `worst_of`, `when_partition`) | 45-indep `indep arc logic`; far: 45 `indep damage` (aoi21_b1_best_vector, aoi21_a1_positive, nand2_b_cell_fall_half) |
-| library comparison bench guard (every logic cell and its hs cell) | each output within 1 % of VDD of a rail before each edge, at the end and in each held input state (`extract/compare.toml` `[settle] rail_frac`, `extract/compare.py` `settled_gate()`) | 30-extract-sim `compare guard edges` (synthetic, each rail, each side, `tests/cases/bench/compare_settled_cases.txt`), `compare guard end to end` (the ideal inverter with its high level 1.02 / 0.98 x 1 % of VDD under VDD, its low level 1.02 / 0.98 x 1 % over 0) |
-| functional simulation leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`extract/funcsim.toml` `[gmin]`, `extract/funcsim.py` `gmin_gate()`) | 30-extract-sim `funcsim gmin gate edges` (synthetic, each side, 1.02 % fails, 0.98 % passes, `tests/cases/bench/gmin_cases.txt`); far: `funcsim damage: ngspice's default gmin` |
-| functional simulation swing | VOH >= 0.9 VDD, VOL <= 0.1 VDD (`extract/funcsim.toml` `[swing]`, `extract/funcsim.py` `swing_gate()`) | 30-extract-sim `funcsim swing gate edges` (synthetic, each bound past and inside, `tests/cases/bench/swing_cases.txt`); far: `funcsim damage: a 100 Mohm leak` |
-| functional simulation settled | drift <= 0.5 % of VDD over the last hold/5 (`extract/funcsim.toml` `[swing] settle_max`, `extract/funcsim.py` `settle_gate()`) | 30-extract-sim `funcsim settle gate edges` (synthetic, rising and falling, each past and inside, `tests/cases/bench/settle_cases.txt`); far: `funcsim damage: hold time 1/20` |
+| library comparison bench guard (every logic cell and its hs cell) | each output within 1 % of VDD of a rail before each edge, at the end and in each held input state (`extract/compare.toml` `[settle] rail_frac`, `extract/compare.py` `settled_gate()`) | 30-extract-sim `compare guard edges` (synthetic, each rail, each side, `tests/cases/bench/compare_settled_cases.txt`), `compare guard end to end` (the ideal inverter with its high level 1.02 / 0.98 x 1 % of VDD under VDD, its low level 1.02 / 0.98 x 1 % over 0); input garbled: `compare damage: ngspice output without its end marker` (`tests/cases/extract/ngspice_no_end/ngspice` first on PATH; no values kept) |
+| library comparison bench worst arc (reports/library.md "worst arc") | the slowest arc: the largest mean of rise and fall delay, the first in arc order among equals (`extract/compare.py` `worst_arc()`) | 30-extract-sim `compare worst arc` (synthetic, unequal delays with the slowest first, last and between, and ties, `tests/cases/bench/compare_worst_cases.txt`) |
+| functional simulation leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`extract/funcsim.toml` `[gmin]`, `extract/funcsim.py` `gmin_gate()`) | 30-extract-sim `funcsim gmin gate edges` (synthetic, each side, 1.02 % fails, 0.98 % passes, `tests/cases/bench/gmin_cases.txt`); far: `funcsim damage: ngspice's default gmin` (a patched copy of `extract/funcsim.toml`, `tests/cases/extract/funcsim_gmin_default.patch`) |
+| functional simulation swing | VOH >= 0.9 VDD, VOL <= 0.1 VDD per corner; VOH the lowest high output, VOL the highest low one (`extract/funcsim.toml` `[swing]`, `extract/funcsim.py` `swing_gate()`, `swing_levels()`) | 30-extract-sim `funcsim swing gate edges` (synthetic, each bound past and inside, `tests/cases/bench/swing_cases.txt`), `funcsim swing, worst of each level` (two high and two low outputs, one a hair past, the worst first and last in its list, `tests/cases/bench/swing_order_cases.txt`), `funcsim corners` (a 100 Mohm leak Y-VPWR: tt 0.30 V fails on VOL, tt 1.80 V and ss 1.60 V pass, per corner); far: `funcsim damage: a 100 Mohm leak`; input garbled: `funcsim damage: ngspice output without its end marker` |
+| functional simulation settled | drift <= 0.5 % of VDD over the last hold/5 (`extract/funcsim.toml` `[swing] settle_max`, `extract/funcsim.py` `settle_gate()`) | 30-extract-sim `funcsim settle gate edges` (synthetic, rising and falling, each past and inside, `tests/cases/bench/settle_cases.txt`); far: `funcsim damage: hold time 1/20` (a patched copy of `extract/funcsim.toml`, `tests/cases/extract/funcsim_hold_short.patch`) |
 | figures vs UNMET.md | width <= inv_1's LEF width, width <= 2 sites (`tech/sky130_hs.toml` `template.site`), delay <= inv_1's (`extract/figures.py`) | 90-figures `figures edge: ...` (5 nm over each width fails, equal passes; 0.01 ps slower fails, faster passes; listed-but-met fails) |
-| committed reports/library.md | exact text of every figure (all above the run times) (`extract/report.py` `compare_reports`) | 90-figures `report gate: INV_X1's 1.8 V mean delay with a digit put in front` and `report gate: the last figure above the run times ...` fail, `report gate: only the run times differ` passes |
+| every row of UNMET.md judged | each row names a figure of `extract/figures.py` (exact name) or one of its `ELSEWHERE` (the route bench's median and maximum wall time: `bench/route.sh`); the table is its header, separator and rows of three non-empty cells, each figure once (`extract/figures.py` `unmet_table()`, `judge_rows()`) | 90-figures `figures rows: ...` (a row no check judges fails, the two route bench rows pass; a row short of a cell, one without its leading pipe, one after the table's end fail); input missing: `figures rows: UNMET.md missing` |
+| committed reports/library.md | exact text of every figure (all above the run times) (`extract/report.py` `--compare`, `bractkit.same_figures()`) | 90-figures `report gate: INV_X1's 1.8 V mean delay with a digit put in front` and `report gate: the last figure above the run times ...` fail, `report gate: only the run times differ` passes; input missing: `report gate: the committed report missing`, `report gate: the derived report missing` |
 | LEF equality with lib/bract.lef | exact after dropping comment lines (`signoff/lef.py`) | 25-lef `lef gate just past: ...` (5 nm, a pin name, a line), `lef gate just inside: only the comment line` |
 | li1 spacing in both DRC decks | li.3 (`tech/sky130_hs.toml` `rules."li.3"`; the decks' own li.3) | 60-damage-signoff `gate li1 gap = li.3 passes both DRCs`, `gate li1 gap = li.3 - 5 nm fails both DRCs on li.3`; far: `damage li1 gap li.3 - 5 nm in INV_X1` |
 | LVS device sizes | W, L exact (tolerance 0, `signoff/netgen_setup.tcl`) | 60-damage-signoff `damage W 5 nm off in the schematic` (fails); exact passes: 20-signoff `signoff lvs INV_X1` |
