@@ -13,7 +13,7 @@
 FLOW_HOME ?= /opt/orfs/flow
 PEX       := $(BUILD)/pex
 KIT_GDS   := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
-# The nearest hs cell of each logic cell (signoff/widths.py CENTRAL), as CELL:HS_CELL pairs.
+# The nearest hs cell of each logic cell (its declaration, `*@ kit`), as CELL:HS_CELL pairs.
 KIT_PAIRS := $(shell $(PYTHON) $(ROOT)/extract/compare.py --pairs)
 ifeq ($(strip $(KIT_PAIRS)),)
 $(error no hs cell for the logic cells: $(PYTHON) extract/compare.py --pairs)

@@ -1,6 +1,6 @@
 """Evaluate a cell's Verilog model with Icarus Verilog for given input vectors.
 
-The truth comes from the model itself (lib/bract.v), not from a table typed
+The truth comes from the model itself (lib/bract.v), not from a table kept
 here: a testbench applies each vector, waits long past any specify delay,
 and prints the outputs. Supply pins, if the model has them, are tied high
 (VPWR, VPB) or low (VGND, VNB).
