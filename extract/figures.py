@@ -54,6 +54,7 @@ F_DELAY = "INV_X1 delay at 1.8 V vs sky130_fd_sc_hs__inv_1"
 ELSEWHERE = {
     "route bench median wall time": "bench/route.sh",
     "route bench maximum wall time": "bench/route.sh",
+    "route bench peak memory": "bench/route.sh",
 }
 HEADER = ["figure", "target", "now"]
 

@@ -35,7 +35,7 @@ limit; they prove the check runs, not where it cuts.
 | functional simulation swing | VOH >= 0.9 VDD, VOL <= 0.1 VDD per corner; VOH the lowest high output, VOL the highest low one (`extract/funcsim.toml` `[swing]`, `extract/funcsim.py` `swing_gate()`, `swing_levels()`) | 30-extract-sim `funcsim swing gate edges` (synthetic, each bound past and inside, `tests/cases/bench/swing_cases.txt`), `funcsim swing, worst of each level` (two high and two low outputs, one a hair past, the worst first and last in its list, `tests/cases/bench/swing_order_cases.txt`), `funcsim corners` (a 100 Mohm leak Y-VPWR: tt 0.30 V fails on VOL, tt 1.80 V and ss 1.60 V pass, per corner); far: `funcsim damage: a 100 Mohm leak`; input garbled: `funcsim damage: ngspice output without its end marker` |
 | functional simulation settled | drift <= 0.5 % of VDD over the last hold/5 (`extract/funcsim.toml` `[swing] settle_max`, `extract/funcsim.py` `settle_gate()`) | 30-extract-sim `funcsim settle gate edges` (synthetic, rising and falling, each past and inside, `tests/cases/bench/settle_cases.txt`); far: `funcsim damage: hold time 1/20` (a patched copy of `extract/funcsim.toml`, `tests/cases/extract/funcsim_hold_short.patch`) |
 | figures vs UNMET.md | width <= inv_1's LEF width, width <= 2 sites (`tech/sky130_hs.toml` `template.site`), delay <= inv_1's (`extract/figures.py`) | 90-figures `figures edge: ...` (5 nm over each width fails, equal passes; 0.01 ps slower fails, faster passes; listed-but-met fails) |
-| every row of UNMET.md judged | each row names a figure of `extract/figures.py` (exact name) or one of its `ELSEWHERE` (the route bench's median and maximum wall time: `bench/route.sh`); the table is its header, separator and rows of three non-empty cells, each figure once (`extract/figures.py` `unmet_table()`, `judge_rows()`) | 90-figures `figures rows: ...` (a row no check judges fails, the two route bench rows pass; a row short of a cell, one without its leading pipe, one after the table's end fail); input missing: `figures rows: UNMET.md missing` |
+| every row of UNMET.md judged | each row names a figure of `extract/figures.py` (exact name) or one of its `ELSEWHERE` (the route bench's median and maximum wall time and peak memory: `bench/route.sh`); the table is its header, separator and rows of three non-empty cells, each figure once (`extract/figures.py` `unmet_table()`, `judge_rows()`) | 90-figures `figures rows: ...` (a row no check judges fails, the three route bench rows pass; a row short of a cell, one without its leading pipe, one after the table's end fail); input missing: `figures rows: UNMET.md missing` |
 | committed reports/library.md | exact text of every figure (all above the run times) (`extract/report.py` `--compare`, `bractkit.same_figures()`) | 90-figures `report gate: INV_X1's 1.8 V mean delay with a digit put in front` and `report gate: the last figure above the run times ...` fail, `report gate: only the run times differ` passes; input missing: `report gate: the committed report missing`, `report gate: the derived report missing` |
 | LEF equality with lib/bract.lef | exact after dropping comment lines (`signoff/lef.py`) | 25-lef `lef gate just past: ...` (5 nm, a pin name, a line), `lef gate just inside: only the comment line` |
 | li1 spacing in both DRC decks | li.3 (`tech/sky130_hs.toml` `rules."li.3"`; the decks' own li.3) | 60-damage-signoff `gate li1 gap = li.3 passes both DRCs`, `gate li1 gap = li.3 - 5 nm fails both DRCs on li.3`; far: `damage li1 gap li.3 - 5 nm in INV_X1` |
