@@ -89,8 +89,8 @@ def write_timing(out, spec):
              "# critical-path delay (input port to output port, late derate included), ns, as",
              "# flow/sta.tcl found them. flow/check_spec.py compares every run with them",
              "# (timing_gate: TIMING_REL, TIMING_FLOOR there).",
-             "# Written by `make block-timing-update` (check_spec.py --write-timing) after a",
-             "# reviewed change of the cells, the flow or the spec.",
+             "# Written by `make block-timing-update` (check_spec.py --write-timing) from the",
+             "# STA logs of the last block run (build/flow/sta__<corner>.log).",
              f'top = "{top}"', ""]
     for c in spec["corner"]:
         f = sta_figures(out / f"sta__{c}.log")

@@ -12,7 +12,7 @@
 #   make block-sta       OpenRCX + OpenSTA at every corner of flow/spec.toml
 #                        (block-sta-<corner>: one corner)
 #   make block-specback  the values the tools used == flow/spec.toml; timing == flow/timing.toml
-#   make block-timing-update  rewrite flow/timing.toml from the last block-sta (after review)
+#   make block-timing-update  rewrite flow/timing.toml from the STA logs of the last block-sta
 #   make block-kit       the same RTL on the kit's hs cells (flow/synth.py --target hs):
 #                        place, route, OpenRCX + STA at tt 1.80 V, power -> build/flow_hs
 #                        (comparison only: no DRC, no LVS, nothing committed)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Synthesis of the block's RTL onto four cells (issue 7).
+"""Synthesis of the block's RTL onto four cells.
 
     synth.py [--target ours|hs|all] [--rtl FILE --top NAME] [--out DIR]
     synth.py --check NETLIST [--target ours|hs]      judge a netlist only
@@ -40,8 +40,9 @@ RTL = ROOT / "tests" / "cases" / "block" / "alu16.v"
 TOP = "alu16"
 OUT = ROOT / "build" / "synth"
 CENTRAL = ("INV_X1", "NAND2_X1", "AOI21_X1", "OAI21_X1")
-# The count the block is sized for: at least 300 logic cells (a real design, issue 7),
-# at most 450 (the block flow finishes in minutes on 2 cores).
+# The block's size rule: at least 300 logic cells (a design large enough that placement,
+# routing, fanout repair and timing meet real nets), at most 450 (the block flow finishes in
+# minutes on 2 cores).
 MIN_CELLS = 300
 MAX_CELLS = 450
 

@@ -1,4 +1,4 @@
-// alu16: the routed block's design (issue 7), combinational, written for Bract.
+// alu16: the routed block's design, combinational, written for Bract.
 // Mapped by flow/synth.py onto INV_X1, NAND2_X1, AOI21_X1, OAI21_X1 (or the kit's hs cells).
 //
 //   s, cout, ovf   a + b (sub = 0) or a - b (sub = 1, as a + ~b + 1): 16-bit result,

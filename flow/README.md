@@ -24,8 +24,9 @@ top of flow.mk.
 Clock periods (flow/spec.toml, with the reasoning there): the 1.8 V mode's 10 ns covers the ss
 1.60 V 100 C critical path (6.5 ns) and the IO delays (1 ns each) with 1.5 ns to spare; the
 0.3 V mode's 400 us covers the tt 0.30 V path (270 us) and its IO delays (40 us each) with 50 us.
-A rerun is deterministic (one thread, fixed seed); after a reviewed change `make
-block-timing-update` rewrites flow/timing.toml and `make block-report` reports/block.md.
+A rerun is deterministic (one thread, fixed seed); after a change of the cells, the flow or the
+spec, `make block-timing-update` rewrites flow/timing.toml from the new run's STA logs and `make
+block-report` rewrites reports/block.md from its logs.
 
 Physical-only cells are found by their LEF class (CORE WELLTAP / CORE SPACER), never by name.
 They carry no devices, so Magic extracts no instance of them; the LVS netlist is written
