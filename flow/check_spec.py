@@ -16,7 +16,10 @@ Reads back, never the generator's own input:
     (report_parasitic_annotation) and the wire capacitance it holds, summed over the nets
     (STA_HELD_WIRECAP), equal to the SPEF that OpenRCX wrote with the paired rules file;
     units (report_units) must be ns and pF as the SDC says;
-  - per corner, the Liberty, RC rules file and SDC the STA run printed it used;
+  - per corner, the Liberty, RC rules file and SDC the STA run printed it used; the RC corner
+    and the rules file OpenRCX read also against the pairing rule from the corner's name
+    (flow/spec.py RC_RULE, rc_rule()), so that a spec file pairing a corner against the rule
+    fails here too;
   - per corner, the worst setup slack and the critical-path delay against the committed
     flow/timing.toml (timing_gate(): TIMING_REL, TIMING_FLOOR);
   - the routing run: utilization and aspect ratio (IFP log), placement density
@@ -32,8 +35,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bractkit  # noqa: E402
 import gates  # noqa: E402
+import spec as specfile  # noqa: E402  (flow/spec.py: the spec file, BRACT_SPEC, and the pairing rule)
 
 ROOT = bractkit.ROOT
 
@@ -206,14 +211,12 @@ def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--timing-cases":
         return timing_cases(sys.argv[2])
     if len(sys.argv) == 3 and sys.argv[1] == "--write-timing":
-        import tomllib
-        return write_timing(Path(sys.argv[2]), tomllib.loads((ROOT / "flow" / "spec.toml").read_text()))
+        return write_timing(Path(sys.argv[2]), specfile.load_spec())
     if len(sys.argv) != 2:
         sys.exit("usage: check_spec.py OUTDIR | --gate-cases FILE | --timing-cases FILE | --write-timing OUTDIR")
     out = Path(sys.argv[1])
     kit = bractkit.require_kit()
-    import tomllib
-    spec = tomllib.loads((ROOT / "flow" / "spec.toml").read_text())
+    spec = specfile.load_spec()
     tech = bractkit.tech()["template"]
     top = spec["block"]["top"]
     j = Judge()
@@ -233,6 +236,10 @@ def main():
             continue
         j.eq(f"{tag} Liberty", Path(m.group(2)).name, f"bract__{c}.lib")
         j.eq(f"{tag} rc corner", m.group(3), p["rc"])
+        # The pairing rule (flow/spec.py RC_RULE) from the corner's name, not from the spec file:
+        # a spec file that pairs a corner against the rule is caught here as well.
+        rule, proc = specfile.rc_rule(c)
+        j.eq(f"{tag} rc corner by the pairing rule (process corner {proc})", m.group(3), rule)
         j.eq(f"{tag} mode", m.group(4), p["mode"])
         rcx = re.search(r"^STA_RCX (\S+) -> ", t, re.M)
         want_rc = str(kit / "libs.tech" / "openlane" / f"rules.openrcx.sky130A.{p['rc']}.calibre")
@@ -240,20 +247,29 @@ def main():
         # OpenRCX says which file it read; it must be the same.
         rd = re.findall(r"Reading extraction model file (\S+)", t)
         j.eq(f"{tag} OpenRCX read", rd[-1] if rd else None, want_rc)
+        j.eq(f"{tag} OpenRCX read by the pairing rule", rd[-1] if rd else None,
+             str(specfile.rc_file(kit, rule)) if rule else None)
         sdcf = re.search(r"^STA_SDC (\S+)", t, re.M)
         j.eq(f"{tag} SDC file", Path(sdcf.group(1)).name if sdcf else None, f"{p['mode']}.sdc")
         for q, unit in (("time", "1ns"), ("capacitance", "1pF")):
             u = re.search(rf"^\s*{q} (\S+)\s*$", t, re.M)
             j.eq(f"{tag} timer {q} unit", u.group(1) if u else None, unit)
-        # What the timer holds at the end of the script: its library and its parasitics.
-        libs = re.findall(r"^STA_HELD_LIB (\S+) (\S+)$", t, re.M)
+        # What the timer holds at the end of the script: its library and its parasitics, read
+        # from the print-back section only (STA_PRINTBACK .. STA_DONE, the script's last lines).
+        pbs = re.findall(r"^STA_PRINTBACK \S+$.*?^STA_DONE ", t, re.M | re.S)
+        if not pbs:
+            j.miss(f"{tag} print-back section (STA_PRINTBACK .. STA_DONE)")
+        pb = pbs[-1] if pbs else ""
+        libs = re.findall(r"^STA_HELD_LIB (\S+) (\S+)$", pb, re.M)
         j.eq(f"{tag} Liberty held at the end", [Path(f).name for _, f in libs], [f"bract__{c}.lib"])
-        pa = re.findall(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$", t, re.M)
+        pa = {k: int(n) for n, k in re.findall(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$",
+                                                pb, re.M)}
         if len(pa) < 2:
             j.miss(f"{tag} report_parasitic_annotation")
         else:
-            j.eq(f"{tag} drivers without parasitics held at the end", [int(n) for n, _ in pa[-2:]], [0, 0])
-        held = re.findall(r"^STA_HELD_WIRECAP (\S+) pF over (\d+) nets$", t, re.M)
+            j.eq(f"{tag} drivers without parasitics held at the end",
+                 [pa["unannotated"], pa["partially unannotated"]], [0, 0])
+        held = re.findall(r"^STA_HELD_WIRECAP (\S+) pF over (\d+) nets$", pb, re.M)
         sp = re.search(r"^STA_RCX \S+ -> (\S+)$", t, re.M)
         spef = Path(sp.group(1)) if sp else None
         if not held:
@@ -276,7 +292,8 @@ def main():
     # ---- timing against the committed figures ------------------------------------
     import tomllib
     if not TIMING.exists():
-        j.miss(f"committed timing {TIMING}")
+        print(f"SPEC_USED committed timing {TIMING}: MISSING")
+        j.bad.append(f"committed timing {TIMING}: the file is missing")
     else:
         tm = tomllib.loads(TIMING.read_text())
         if tm.get("top") != top:

@@ -4,7 +4,8 @@ for the right reason, and the edge cases just inside a limit must pass.
 
 Runs on the outputs of `make block` in $FLOW_OUT (build/flow), which it only
 reads; every damaged copy goes to $FLOW_OUT/damage/<case>/. Arguments pick
-groups (spec route determinism latchup gds drc lvs sta specback specedges speclate timing); none = all. Each case prints the
+groups (spec route determinism latchup gds drc lvs sta stacorners specback specheld
+specedges speclate timing); none = all. Each case prints the
 reason the check gave, so the CI log shows it. Exits 1 if any case is not
 caught (or an edge case inside the limit fails).
 """
@@ -67,6 +68,57 @@ def case(name, rc, text, must_fail, reasons):
     results.append((name, ok))
 
 
+def copy_run(d):
+    """The logs, SDCs, SPEFs, DEF and spec.tcl of the block run into d (check_spec.py reads them)."""
+    for x in OUT.iterdir():
+        if x.is_file() and (x.suffix in (".log", ".sdc", ".def", ".tcl", ".spef")):
+            shutil.copy(x, d / x.name)
+
+
+def run_copy(d, sdcs=None, corner_mode=None):
+    """d as a run folder of its own (`run.py sta CORNER` with FLOW_OUT=d): the block run copied
+    (copy_run), then in d's spec.tcl each mode of sdcs ({mode: SDC text}) reads d/<mode>.sdc,
+    written from that text, and each corner of corner_mode ({corner: mode}) takes that mode.
+    The damaged SDC is an input of the copy; the flow's scripts are the product's."""
+    copy_run(d)
+    t = (d / "spec.tcl").read_text()
+    for mode, text in (sdcs or {}).items():
+        (d / f"{mode}.sdc").write_text(text)
+        line = f"set spec(mode.{mode}.sdc) {{{d / (mode + '.sdc')}}}"
+        t, n = re.subn(rf"^set spec\(mode\.{re.escape(mode)}\.sdc\) .*$", line, t, flags=re.M)
+        if n == 0:
+            t += line + "\n"     # a mode of this copy only
+    for c, mode in (corner_mode or {}).items():
+        t, n = re.subn(rf"^set spec\(corner\.{re.escape(c)}\.mode\) .*$", f"set spec(corner.{c}.mode) {{{mode}}}",
+                       t, flags=re.M)
+        assert n == 1, f"no mode of corner {c} in spec.tcl"
+    (d / "spec.tcl").write_text(t)
+
+
+def sta_in(d, corner, flow=ROOT / "flow"):
+    """`run.py sta CORNER` on the run folder d (run_copy), with the run.py of flow/ (or of a
+    patched copy of flow/, patched_flow())."""
+    return run([PY, str(flow / "run.py"), "sta", corner], {"FLOW_OUT": str(d)})
+
+
+def patched_flow(d, patch):
+    """A copy of flow/ in d/flow with tests/cases/block/<patch> applied: a deliberate test bug,
+    as the patch's first line says. Returns the copy's folder (its run.py runs the scripts
+    beside it), or None when the patch does not apply (the case then fails)."""
+    src = ROOT / "tests" / "cases" / "block" / patch
+    first = src.read_text().splitlines()[0] if src.exists() else ""
+    if not first.startswith("# Deliberate test bug"):
+        print(f"MISSED {patch}: missing, or its first line does not say it is a deliberate test bug")
+        return None
+    shutil.copytree(ROOT / "flow", d / "flow", ignore=shutil.ignore_patterns("__pycache__"))
+    r = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-d", str(d), "-i", str(src)],
+                       capture_output=True, text=True)
+    if r.returncode:
+        print(f"MISSED {patch}: does not apply to a copy of flow/:\n{r.stdout}{r.stderr}")
+        return None
+    return d / "flow"
+
+
 # ---------------------------------------------------------------------------
 def spec_pairing():
     base = (ROOT / "flow" / "spec.toml").read_text()
@@ -83,10 +135,33 @@ def spec_pairing():
         ("spec: a corner naming no timing mode", base.replace('mode = "v0v3"', 'mode = "v9"', 1),
          [r"SPEC_ERROR \[corner\.\S+\] mode = 'v9' is not a \[mode\.\*\] table"]),
     ]
+    # The pairing rule (flow/spec.py RC_RULE, from the corner's name): each corner paired in
+    # turn with each RC corner the rule does not give it.
+    sys.path.insert(0, str(ROOT / "flow"))
+    import spec as specfile
+    for c in spec()["corner"]:
+        rule, proc = specfile.rc_rule(c)
+        for wrong in (r for r in specfile.RC_NAMES if r != rule):
+            text, n = re.subn(rf"(\[corner\.{c}\]\n(?:[^\[].*\n)*?rc = )\"\w+\"", rf'\g<1>"{wrong}"', base, count=1)
+            assert n == 1, f"no rc line of [corner.{c}] in flow/spec.toml"
+            cases.append((f"spec: {c} paired with RC {wrong} (the pairing rule: {rule})", text,
+                          [rf"SPEC_ERROR \[corner\.{c}\] rc = '{wrong}', the pairing rule gives '{rule}' "
+                           rf"for process corner {proc} "]))
+    # A process corner the rule does not pair (skewed: sf), defined in a copy of char/corners.toml.
+    corners = (ROOT / "char" / "corners.toml").read_text()
+    tt = re.search(r"^\[\[corner\]\]\nname = \"tt_025C_1v80\"\n(?:[^\[\n].*\n)*", corners, re.M).group(0)
+    sf = tt.replace('"tt_025C_1v80"', '"sf_025C_1v80"').replace('models = "tt"', 'models = "sf"')
+    (d / "corners_sf.toml").write_text(corners + "\n" + sf)
+    cases.append(("spec: a skewed corner (sf) the pairing rule does not pair",
+                  base + '\n[corner.sf_025C_1v80]\nrc = "nom"\nmode = "v1v8"\n',
+                  [r"SPEC_ERROR \[corner\.sf_025C_1v80\] process corner 'sf' has no RC corner in the pairing rule"]))
     for i, (name, text, reasons) in enumerate(cases):
         f = d / f"spec{i}.toml"
         f.write_text(text)
-        rc, out = run([PY, str(ROOT / "flow" / "spec.py"), str(d / f"o{i}")], {"BRACT_SPEC": str(f)})
+        env = {"BRACT_SPEC": str(f)}
+        if "sf_025C_1v80" in text:
+            env["BRACT_CORNERS"] = str(d / "corners_sf.toml")
+        rc, out = run([PY, str(ROOT / "flow" / "spec.py"), str(d / f"o{i}")], env)
         case(name, rc, out, True, reasons)
 
 
@@ -165,6 +240,31 @@ def latchup():
         reasons = [rf"LU_MISS LU\.2 u0: pwell diffusion up to {x1:.3f} um", rf"LU_MISS LU\.3 u0: nwell diffusion up to {x1:.3f} um"] \
             if fail else [rf"LU_WORST LU\.2 {x1:.3f} um", r"LU_VIOLATIONS 0"]
         case(f"latch-up: cell edge {x1:.3f} um from the tap (limit < {lim})", rc, out, fail, reasons)
+    # The nearest of two taps: one row, taps at x = 0 and x = 30 (30 um apart, twice the limit),
+    # one logic cell near one of them. Its reach is to the near tap: from the cell's far edge
+    # to the near tap's far edge (the contact may sit anywhere in the tap). The near tap first
+    # in the DEF (left), then second (right); with the far tap taken instead, both would fail.
+    tw = macros[tap][1]
+    for where, x0, want in (("left, listed first", 2.0, 2.0 + w), ("right, listed second", 27.0 - w, 30.0 + tw - (27.0 - w))):
+        f = d / f"two_taps_{where.split(',')[0]}.def"
+        f.write_text(synth_def([(0.0, "N")], [("t0", tap, 0.0, 0.0, "N"), ("t1", tap, 30.0, 0.0, "N"),
+                                              ("u0", logic, x0, 0.0, "N")]))
+        rc, out = run([PY, str(ROOT / "flow" / "check_taps.py"), str(LEF), str(f)])
+        case(f"latch-up: two taps 30 um apart, the cell {x0:.3f} um from x = 0, the near tap {where}: "
+             f"reach {want:.3f} um to the near tap", rc, out, False,
+             [rf"^LU_WORST LU\.2 {want:.3f} um \(u0\)", rf"^LU_WORST LU\.3 {want:.3f} um \(u0\)", r"^LU_VIOLATIONS 0$"])
+    # The worst over the cells: one tap at x = 0, cells at 2 and 6 um; the worst is the far
+    # cell's reach, whichever the DEF lists first.
+    for order in (("u0", "u1"), ("u1", "u0")):
+        at = {"u0": 2.0, "u1": 6.0}
+        f = d / f"two_cells_{order[0]}_first.def"
+        f.write_text(synth_def([(0.0, "N")], [("t0", tap, 0.0, 0.0, "N")] +
+                               [(u, logic, at[u], 0.0, "N") for u in order]))
+        rc, out = run([PY, str(ROOT / "flow" / "check_taps.py"), str(LEF), str(f)])
+        case(f"latch-up: one tap, cells at 2 and 6 um, {order[0]} listed first: the worst is u1's "
+             f"{6.0 + w:.3f} um", rc, out, False,
+             [rf"^LU_WORST LU\.2 {6.0 + w:.3f} um \(u1\)", rf"^LU_WORST LU\.3 {6.0 + w:.3f} um \(u1\)",
+              r"^LU_VIOLATIONS 0$"])
     # Three rows N / FS / N: the FS row's nwell is shared with the row below,
     # its pwell with the row above. A tap on one side only reaches one well.
     rows = [(0.0, "N"), (h, "FS"), (2 * h, "N")]
@@ -410,8 +510,8 @@ def sta_cases():
                          fail, reasons))
     for i, (name, text, fail, reasons) in enumerate(variants):
         d = fresh(f"sta{i}")
-        (d / "x.sdc").write_text(text)
-        rc, out = run([PY, str(RUN), "sta", c0, "--sdc", str(d / "x.sdc"), "--out", str(d)])
+        run_copy(d, {mode: text})
+        rc, out = sta_in(d, c0)
         case(name, rc, out, fail, reasons)
     # Design limits: the worst slew, load and fanout the timer checks (the first violator
     # when every pin violates; slew and load to 6 digits), then each limit a hair below
@@ -424,8 +524,8 @@ def sta_cases():
         tight = re.sub(rf"^{cmd} \S+", f"{cmd} {'0' if cmd.endswith('fanout') else '0.000001'}", tight,
                        flags=re.M)
     d = fresh("sta_limits")
-    (d / "x.sdc").write_text(tight)
-    rc, out = run([PY, str(RUN), "sta", c0, "--sdc", str(d / "x.sdc"), "--out", str(d)])
+    run_copy(d, {mode: tight})
+    rc, out = sta_in(d, c0)
     probe = (d / f"sta__{c0}.log").read_text()
     for title, cmd, step, fmt, hair, unit in kinds:
         m = re.search(rf"^{title}\s*\n\s*\nPin\s+Limit\s+\w+\s+Slack\s*\n-+\n(\S+)\s+\S+\s+(\S+)\s",
@@ -437,8 +537,8 @@ def sta_cases():
         past, inside = worst - step, worst + (0 if cmd.endswith("fanout") else step)
         for lim, fail in ((past, True), (inside, False)):
             d = fresh(f"sta_{cmd}_{'past' if fail else 'inside'}")
-            (d / "x.sdc").write_text(re.sub(rf"^{cmd} \S+", f"{cmd} {fmt.format(lim)}", sdc, flags=re.M))
-            rc, out = run([PY, str(RUN), "sta", c0, "--sdc", str(d / "x.sdc"), "--out", str(d)])
+            run_copy(d, {mode: re.sub(rf"^{cmd} \S+", f"{cmd} {fmt.format(lim)}", sdc, flags=re.M)})
+            rc, out = sta_in(d, c0)
             log_ = (d / f"sta__{c0}.log").read_text()
             sec = re.search(rf"^{title}\s*\n(.*?)(?:\n\s*\n\S|\Z)", log_, re.M | re.S)
             out += "\n" + "\n".join(l for l in (sec.group(1) if sec else "").splitlines()
@@ -451,33 +551,130 @@ def sta_cases():
                  [r"STA_LIMIT_VIOLATIONS 0$", rf"STA_LIMIT_SLACK {key} [0-9]", r"PASS block-sta"])
 
 
+def sta_corners():
+    """Each corner judged on its own: for each corner in turn, a copy of the run in which that
+    corner alone reads a copy of its mode's SDC with the clock period moved so that its worst
+    setup slack is 1 % of its critical path below zero; the other corners keep their SDC. Each
+    corner run alone: the damaged one must fail on its setup slack, every other one pass. Then
+    `make block-sta` on the copy (every corner in the spec's order) must fail on that corner
+    after passing the ones before it."""
+    s = spec()
+    corners = list(s["corner"])
+    for k, ck in enumerate(corners):
+        log = (OUT / f"sta__{ck}.log").read_text()
+        wns = float(re.findall(r"^STA_WNS (\S+)", log, re.M)[-1])
+        crit = float(re.findall(r"^STA_CRITICAL (\S+)", log, re.M)[-1])
+        mode = s["corner"][ck]["mode"]
+        period = s["mode"][mode]["period"]
+        push = round(0.01 * crit, 4)
+        moved = period - wns - push
+        sdc, n = re.subn(r"-period \S+", f"-period {moved:.4f}", (OUT / f"{mode}.sdc").read_text())
+        assert n == 1, f"no create_clock -period in {mode}.sdc"
+        d = fresh(f"sta_corner_{ck}")
+        run_copy(d, {f"{mode}_{ck}": sdc}, {ck: f"{mode}_{ck}"})
+        for c in corners:
+            rc, out = sta_in(d, c)
+            if c == ck:
+                case(f"sta corners: {ck} with its setup slack pushed to -{push:g} ns (period {moved:.4f}), "
+                     f"run alone", rc, out, True, [rf"^FAIL block-sta: STA {ck}: setup slack -"])
+            else:
+                case(f"sta corners: {c} beside the damaged {ck}, run alone", rc, out, False,
+                     [rf"^STA_RESULT {c} ", r"^PASS block-sta"])
+        rc, out = run(["make", "-s", "-C", str(ROOT), "block-sta", "FLOW_DEPS=0", f"FLOW_OUT={d}"])
+        ok_before = len(re.findall(r"^PASS block-sta", out, re.M)) == k
+        case(f"sta corners: make block-sta with {ck} damaged (corner {k + 1} of {len(corners)})", rc, out, True,
+             [rf"^FAIL block-sta: STA {ck}: setup slack -"] +
+             [rf"^STA_RESULT {c} .* wns=\d" for c in corners[:k]])
+        if not ok_before:
+            print(f"MISSED sta corners: make block-sta passed {len(re.findall(r'^PASS block-sta', out, re.M))} "
+                  f"corner(s) before {ck}, expected {k}")
+            results.append((f"sta corners: corners before {ck}", False))
+
+
 def specback_cases():
     """The print-back check sees a value the tools used that is not the spec's."""
     s = spec()
     c0 = next(iter(s["corner"]))
     mode = s["corner"][c0]["mode"]
     d = fresh("specback")
-    for f in OUT.iterdir():
-        if f.is_file() and (f.suffix in (".log", ".sdc", ".def", ".tcl")):
-            shutil.copy(f, d / f.name)
     want = s["mode"][mode]["input_delay"]
     bad = round(want * 1.5, 6)
     sdc = (OUT / f"{mode}.sdc").read_text().replace(f"set_input_delay {want} ", f"set_input_delay {bad} ")
-    (d / "x.sdc").write_text(sdc)
-    rc, out = run([PY, str(RUN), "sta", c0, "--sdc", str(d / "x.sdc"), "--out", str(d)])
+    run_copy(d, {mode: sdc})
+    rc, out = sta_in(d, c0)
     rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)])
     case("specback: an SDC with another input delay than the spec", rc, out, True,
          [rf"SPEC_FAULT {c0} set_input_delay on \d+ ports: used {bad}", r"SPEC_MISMATCH [1-9]"])
     # The RC corner pairing: run a corner with another corner's rules file.
     other = next(r for r in ("min", "nom", "max") if r != s["corner"][c0]["rc"])
+    d = fresh("specback_rc")
+    run_copy(d)
     t = (d / "spec.tcl").read_text()
     t = re.sub(rf"^set spec\(corner\.{c0}\.rcfile\) \{{(.*)\.\w+\.calibre\}}",
                lambda m: f"set spec(corner.{c0}.rcfile) {{{m.group(1)}.{other}.calibre}}", t, flags=re.M)
     (d / "spec.tcl").write_text(t)
-    rc, out = run([PY, str(RUN), "sta", c0], {"FLOW_OUT": str(d)})
+    rc, out = sta_in(d, c0)
     rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)])
     case(f"specback: corner {c0} extracted with the {other} rules", rc, out, True,
          [rf"SPEC_FAULT {c0} OpenRCX rules: used \S+\.{other}\.calibre", rf"SPEC_FAULT {c0} OpenRCX read: used \S+\.{other}\.calibre"])
+    # A spec file that itself pairs a corner against the pairing rule (the slow corner with the
+    # nominal RC), and a run that follows that file: spec and run agree, the rule must not.
+    sys.path.insert(0, str(ROOT / "flow"))
+    import spec as specfile
+    c1 = next(c for c in s["corner"] if specfile.rc_rule(c)[0] != "nom")
+    rule, proc = specfile.rc_rule(c1)
+    d = fresh("specback_rule")
+    run_copy(d)
+    text, n = re.subn(rf"(\[corner\.{c1}\]\n(?:[^\[].*\n)*?rc = )\"\w+\"", r'\g<1>"nom"',
+                      (ROOT / "flow" / "spec.toml").read_text(), count=1)
+    assert n == 1, f"no rc line of [corner.{c1}] in flow/spec.toml"
+    (d / "spec.toml").write_text(text)
+    t = (d / "spec.tcl").read_text()
+    t = re.sub(rf"^set spec\(corner\.{c1}\.rc\) .*$", f"set spec(corner.{c1}.rc) {{nom}}", t, flags=re.M)
+    t = re.sub(rf"^set spec\(corner\.{c1}\.rcfile\) \{{(.*)\.\w+\.calibre\}}",
+               lambda m: f"set spec(corner.{c1}.rcfile) {{{m.group(1)}.nom.calibre}}", t, flags=re.M)
+    (d / "spec.tcl").write_text(t)
+    rc, out = sta_in(d, c1)
+    rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)], {"BRACT_SPEC": str(d / "spec.toml")})
+    case(f"specback: a spec file pairing {c1} with RC nom, and a run that follows it", rc, out, True,
+         [rf"^SPEC_FAULT {c1} rc corner by the pairing rule \(process corner {proc}\): used nom, spec {rule}$",
+          rf"^SPEC_FAULT {c1} OpenRCX read by the pairing rule: used \S+\.nom\.calibre, spec \S+\.{rule}\.calibre$",
+          rf"^SPEC_USED {c1} rc corner: nom \(spec nom\) ok$"])
+
+
+def specback_held():
+    """The print-back with its held values missing: for each corner, a copy of the run whose
+    STA log lacks one kind of print-back line (or whose written-back SDC is gone) must fail
+    the print-back check on that item, named."""
+    s = spec()
+    for c in s["corner"]:
+        kinds = [
+            ("the Liberty held (STA_HELD_LIB lines)", r"^STA_HELD_LIB .*\n", None,
+             [rf"^SPEC_FAULT {c} Liberty held at the end: used \[\], spec "]),
+            ("the parasitic annotation (report_parasitic_annotation's Found lines)",
+             r"^Found \d+ (?:partially )?unannotated drivers\.\n", None,
+             [rf"^SPEC_FAULT {c} report_parasitic_annotation: not found"]),
+            ("the wire capacitance held (STA_HELD_WIRECAP)", r"^STA_HELD_WIRECAP .*\n", None,
+             [rf"^SPEC_FAULT {c} STA_HELD_WIRECAP: not found"]),
+            ("the print-back's start (STA_PRINTBACK)", r"^STA_PRINTBACK .*\n", None,
+             [rf"^SPEC_FAULT {c} print-back section \(STA_PRINTBACK \.\. STA_DONE\): not found"]),
+            ("the SDC written back (write_sdc's file)", None, f"{TOP}__{c}.readback.sdc",
+             [rf"^SPEC_FAULT {c} STA run \(sta__{c}\.log, {TOP}__{c}\.readback\.sdc\): not found"]),
+        ]
+        for i, (what, pat, gone, reasons) in enumerate(kinds):
+            d = fresh(f"specback_held_{c}_{i}")
+            copy_run(d)
+            log = d / f"sta__{c}.log"
+            if pat:
+                text, n = re.subn(pat, "", log.read_text(), flags=re.M)
+                if n == 0:
+                    case(f"specback: {c} log without {what}: no such line to take out", 1, "", False, [])
+                    continue
+                log.write_text(text)
+            else:
+                (d / gone).unlink()
+            rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)])
+            case(f"specback: {c} STA log without {what}", rc, out, True, reasons + [r"^SPEC_MISMATCH [1-9]"])
 
 
 def f32(x):
@@ -502,16 +699,13 @@ def specback_period_edges():
     for f, fail in ((+1.1e-6, True), (-1.1e-6, True), (+0.9e-6, False), (-0.9e-6, False)):
         side = "above" if f > 0 else "below"
         d = fresh(f"specback_period_{'past' if fail else 'inside'}_{side}")
-        for x in OUT.iterdir():
-            if x.is_file() and (x.suffix in (".log", ".sdc", ".def", ".tcl", ".spef")):
-                shutil.copy(x, d / x.name)
         p = period * (1 + f)
         held = f32(float(f"{p:.4f}"))
         assert (abs(held - period) > 1e-6 * period) == fail, f"float32 {held} crosses the limit"
         sdc, n = re.subn(r"-period \S+", f"-period {p:.4f}", base)
         assert n == 1, "no create_clock -period in " + mode
-        (d / f"{mode}.sdc").write_text(sdc)       # the mode's own name: only the number differs
-        rc, out = run([PY, str(RUN), "sta", c, "--sdc", str(d / f"{mode}.sdc"), "--out", str(d)])
+        run_copy(d, {mode: sdc})       # the mode's own file name: only the number differs
+        rc, out = sta_in(d, c)
         rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)])
         name = (f"specback: {c} clock period {p:.4f} ns in the SDC (float32 {held:.5f}), spec {period:g} "
                 f"x (1 {f:+.3g})")
@@ -525,41 +719,40 @@ def specback_period_edges():
                   r"^SPEC_MISMATCH 0$"])
 
 
-def copy_run(d):
-    """The logs, SDCs, SPEFs, DEF and spec.tcl of the block run into d (check_spec.py reads them)."""
-    for x in OUT.iterdir():
-        if x.is_file() and (x.suffix in (".log", ".sdc", ".def", ".tcl", ".spef")):
-            shutil.copy(x, d / x.name)
-
-
 def specback_late():
     """A constraint changed late in flow/sta.tcl, after every timing command, just before the
-    print-back: the print-back (the script's last commands) must show it. Each case runs a
-    copy of sta.tcl with one line put in front of its print-back section."""
+    print-back: the print-back (the script's last commands) must show it. Each case is a patch
+    (tests/cases/block/sta_late_*.patch, a deliberate test bug) that puts one line in front of
+    the print-back section of a copy of flow/; the copy's run.py runs its patched sta.tcl."""
     s = spec()
     c0 = next(iter(s["corner"]))
-    other = next(c for c, p in s["corner"].items() if p["rc"] != s["corner"][c0]["rc"])
     src = (ROOT / "flow" / "sta.tcl").read_text()
     mark = "# ---- print-back: the last commands"
     assert src.count(mark) == 1, "no print-back section in flow/sta.tcl"
+    spef = (ROOT / "tests" / "cases" / "block" / "sta_late_spef.patch").read_text()
+    other = re.search(r"^\+read_spef \$out/\$\{top\}__(\S+)\.spef$", spef, re.M).group(1)
+    assert s["corner"][other]["rc"] != s["corner"][c0]["rc"], f"{other} has {c0}'s RC corner"
     cases = [
-        ("a late derate of 1.0", "set_timing_derate -late 1.0",
-         [rf"SPEC_FAULT {c0} derate late: "]),
-        ("a late zero load on every output", "set_load 0 [all_outputs]",
+        # write_sdc leaves out a derate of 1.0 (the timer's default): the print-back has none.
+        ("sta_late_derate.patch", "a late derate of 1.0",
+         [rf"SPEC_FAULT {c0} derate late: not found in the tool's print-back"]),
+        ("sta_late_load.patch", "a late zero load on every output",
          [rf"SPEC_FAULT {c0} set_load -pin_load on \d+ ports: used 0\.0, spec "]),
-        (f"the {other} corner's parasitics read late", f"read_spef $out/${{top}}__{other}.spef",
+        ("sta_late_spef.patch", f"the {other} corner's parasitics read late",
          [rf"SPEC_FAULT {c0} wire capacitance held at the end = SPEF \S+, pF: used "]),
-        ("a late max transition twice the spec's", "set_max_transition [expr {2 * "
-         f"{s['mode'][s['corner'][c0]['mode']]['max_transition']}}}] [current_design]",
-         [rf"SPEC_FAULT {c0} set_max_transition: used "]),
+        ("sta_late_max_transition.patch", "a late max transition of 2.0 ns",
+         [rf"SPEC_FAULT {c0} set_max_transition: used 2\.0, "]),
     ]
-    for i, (name, line, reasons) in enumerate(cases):
+    for i, (patch, name, reasons) in enumerate(cases):
         d = fresh(f"specback_late{i}")
-        copy_run(d)
-        (d / "sta.tcl").write_text(src.replace(mark, f"{line}\n{mark}"))
-        rc, out = run([PY, str(RUN), "sta", c0, "--tcl", str(d / "sta.tcl"), "--out", str(d)])
+        run_copy(d)
+        flow = patched_flow(d, patch)
+        if flow is None:
+            results.append((name, False))
+            continue
+        rc, out = sta_in(d, c0, flow)
         rc, out = run([PY, str(ROOT / "flow" / "check_spec.py"), str(d)])
-        case(f"specback: {name} in sta.tcl before its print-back ({c0})", rc, out, True,
+        case(f"specback: {name} in sta.tcl before its print-back ({c0}, {patch})", rc, out, True,
              reasons + [r"^SPEC_MISMATCH [1-9]"])
     # The same copy with the line moved after the print-back would pass unseen: the
     # print-back must stay the script's last section (nothing but STA_DONE after it).
@@ -613,8 +806,8 @@ def main():
             return 1
     groups = {"spec": [spec_pairing], "route": [route_violations, route_log_markers],
               "determinism": [determinism], "latchup": [latchup], "gds": [gds_abstract],
-              "drc": [drc_damage], "lvs": [lvs_cases], "sta": [sta_cases], "specback": [specback_cases],
-              "specedges": [specback_period_edges], "speclate": [specback_late], "timing": [timing_edges]}
+              "drc": [drc_damage], "lvs": [lvs_cases], "sta": [sta_cases], "stacorners": [sta_corners], "specback": [specback_cases],
+              "specheld": [specback_held], "specedges": [specback_period_edges], "speclate": [specback_late], "timing": [timing_edges]}
     pick = sys.argv[1:] or list(groups)
     for g in pick:
         if g not in groups:

@@ -11,7 +11,7 @@ exits non-zero on a miss (never on the tools' exit codes alone: they lie).
   run.py drc             Magic full DRC and the KLayout kit deck (signoff/ scripts)
   run.py lvs [--verilog V] [--out DIR]
                          Magic extraction + netgen against the routed netlist
-  run.py sta CORNER [--sdc F] [--def F] [--out DIR] [--tcl F]
+  run.py sta CORNER [--def F] [--out DIR]
                          OpenRCX + OpenSTA at one corner (critical path, power, print-back)
   run.py specback        what the tools used == flow/spec.toml; timing == flow/timing.toml
   run.py figures         the block figures, from the logs of the steps above
@@ -22,6 +22,8 @@ Paths (environment, defaults under build/): FLOW_OUT (build/flow), FLOW_TECH_TCL
 (build/tech.tcl), FLOW_LEF (build/lib/bract.lef), FLOW_MAG (build/mag),
 FLOW_LIBDIR (build/lib); FLOW_LOGIC and FLOW_PHYS: the logic and the physical-only
 cell names (the Makefile's CELLS and PHYS).
+The scripts it runs (block.tcl, sta.tcl, ...) and flow/spec.toml are read from the folder
+this file is in. The SDC, RC rules and paths come from FLOW_OUT/spec.tcl (run.py spec).
 """
 import argparse
 import os
@@ -35,7 +37,7 @@ import bractkit
 
 ROOT = bractkit.ROOT
 BUILD = ROOT / "build"
-FLOW = ROOT / "flow"
+FLOW = Path(__file__).resolve().parent   # flow/: the scripts beside this one
 SIGNOFF = ROOT / "signoff"
 MAGIC = SIGNOFF / "run_magic.sh"   # Magic in batch with the kit's rc file
 
@@ -309,12 +311,12 @@ def step_sta(a):
     d = Path(a.def_).resolve() if a.def_ else OUT / f"{top()}.def"
     out = Path(a.out).resolve() if a.out else OUT
     need(lib_path(corner), "Liberty (make liberty)")
-    sta(corner, d, out, lib_path(corner), LEF, Path(a.sdc).resolve() if a.sdc else None,
-        Path(a.tcl).resolve() if a.tcl else FLOW / "sta.tcl")
+    sta(corner, d, out, lib_path(corner), LEF)
 
 
-def sta(corner, d, out, lib, lef, sdc=None, script=FLOW / "sta.tcl"):
-    """OpenRCX + OpenSTA at one corner of the spec on the routed DEF d, judged."""
+def sta(corner, d, out, lib, lef):
+    """OpenRCX + OpenSTA at one corner of the spec on the routed DEF d, judged. The SDC is the
+    one spec.tcl names for the corner's mode."""
     s = spec()
     if corner not in s["corner"]:
         raise Fail(f"corner {corner} is not paired in flow/spec.toml")
@@ -322,10 +324,8 @@ def sta(corner, d, out, lib, lef, sdc=None, script=FLOW / "sta.tcl"):
     need(d, "routed DEF (run.py route)")
     extra = {"FLOW_CORNER": corner, "FLOW_DEF": str(d), "FLOW_LIB": str(lib), "FLOW_OUT": str(out),
              "FLOW_LEF": str(lef)}
-    if sdc:
-        extra["FLOW_SDC"] = str(sdc)
     log = out / f"sta__{corner}.log"
-    text, _ = run(["openroad", "-no_init", "-exit", str(script)], log, or_env(extra))
+    text, _ = run(["openroad", "-no_init", "-exit", str(FLOW / "sta.tcl")], log, or_env(extra))
     for m in re.findall(r"^(STA_(?:CORNER|RCX|SDC|ENDPOINT|UNCONSTRAINED|LIMIT|CRITICAL|POWER|HELD|ERROR)\S* .*|\[ERROR .*)$",
                         text, re.M):
         print(m)
@@ -497,9 +497,8 @@ def main():
     sub.add_parser("gds")
     p = sub.add_parser("drc"); p.add_argument("--gds")
     p = sub.add_parser("lvs"); p.add_argument("--gds"); p.add_argument("--verilog"); p.add_argument("--out")
-    p = sub.add_parser("sta"); p.add_argument("corner"); p.add_argument("--sdc")
+    p = sub.add_parser("sta"); p.add_argument("corner")
     p.add_argument("--def", dest="def_"); p.add_argument("--out")
-    p.add_argument("--tcl", help="another STA script (damage cases: a late command)")
     sub.add_parser("kit")
     sub.add_parser("specback")
     sub.add_parser("figures")
@@ -514,7 +513,7 @@ def main():
         return 1
     dt = time.monotonic() - t
     if a.step in ("route", "gds", "drc", "lvs", "sta") and not getattr(a, "out", None) \
-            and not getattr(a, "sdc", None) and not getattr(a, "gds", None) and not getattr(a, "verilog", None):
+            and not getattr(a, "gds", None) and not getattr(a, "verilog", None):
         tag = a.step + (f"__{a.corner}" if a.step == "sta" else "")
         (OUT / f"time__{tag}.txt").write_text(f"{dt:.2f}\n")
     print(f"PASS block-{a.step} ({dt:.1f} s)")

@@ -6,7 +6,8 @@
 
 It checks the spec against the corner list first: every Liberty corner of
 char/corners.toml must be paired with an RC corner and a mode, and no other
-corner may appear; each RC corner must name an existing kit rules file.
+corner may appear; each RC corner must name an existing kit rules file and be
+the one the pairing rule (RC_RULE, rc_rule()) gives for the corner's name.
 """
 import os
 import sys
@@ -18,6 +19,11 @@ ROOT = bractkit.ROOT
 SPEC = Path(os.environ.get("BRACT_SPEC", ROOT / "flow" / "spec.toml"))
 CORNERS = Path(os.environ.get("BRACT_CORNERS", ROOT / "char" / "corners.toml"))
 RC_NAMES = ("min", "nom", "max")
+# The pairing rule: a Liberty corner's RC corner follows the process corner its name starts
+# with (tt_025C_1v80 -> tt): slow (ss) with the maximum interconnect RC, fast (ff) with the
+# minimum, typical (tt) with the nominal, so that a corner's devices and its wires lean the
+# same way. A process corner outside the rule (the skewed sf and fs) has no pairing.
+RC_RULE = {"ss": "max", "ff": "min", "tt": "nom"}
 PATHS = ("rtl", "verilog", "kit_verilog")   # [block] keys that name a file of the repo
 
 
@@ -38,6 +44,13 @@ def rc_file(kit, rc):
     return kit / "libs.tech" / "openlane" / f"rules.openrcx.sky130A.{rc}.calibre"
 
 
+def rc_rule(corner):
+    """(RC corner, process corner) the pairing rule gives a Liberty corner name; the RC corner
+    is None when the name's process corner is outside RC_RULE."""
+    proc = corner.split("_", 1)[0]
+    return RC_RULE.get(proc), proc
+
+
 def check(spec, kit):
     """Errors (strings) in the pairing of Liberty, RC corner and mode."""
     err = []
@@ -53,6 +66,13 @@ def check(spec, kit):
             err.append(f"[corner.{c}] rc = {p.get('rc')!r}, expected one of {RC_NAMES}")
         elif not rc_file(kit, p["rc"]).is_file():
             err.append(f"[corner.{c}] rules file {rc_file(kit, p['rc'])} is missing")
+        rule, proc = rc_rule(c)
+        if rule is None:
+            err.append(f"[corner.{c}] process corner {proc!r} has no RC corner in the pairing rule "
+                       f"(RC_RULE: {RC_RULE})")
+        elif p.get("rc") != rule:
+            err.append(f"[corner.{c}] rc = {p.get('rc')!r}, the pairing rule gives {rule!r} for "
+                       f"process corner {proc} (RC_RULE: {RC_RULE})")
         if p.get("mode") not in spec.get("mode", {}):
             err.append(f"[corner.{c}] mode = {p.get('mode')!r} is not a [mode.*] table")
     return err

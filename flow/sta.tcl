@@ -4,10 +4,10 @@
 #   FLOW_SPEC_TCL  build/flow/spec.tcl        FLOW_CORNER  Liberty corner name
 #   FLOW_TLEF FLOW_LEF (tech and cell LEF)    FLOW_DEF     routed DEF
 #   FLOW_LIB       Liberty file of the corner FLOW_OUT     output folder (SPEF, print-back SDC)
-#   FLOW_SDC       (optional) an SDC instead of the corner's mode SDC (damage cases)
+# The SDC is the one spec.tcl names for the corner's mode.
 # Markers: STA_CORNER, STA_RCX, STA_SDC, STA_ENDPOINT, STA_UNCONSTRAINED, STA_LIMIT_VIOLATIONS,
 # STA_LIMIT_SLACK, STA_WNS, STA_WHS, STA_CRITICAL, STA_POWER_ACTIVITY, then the print-back
-# (STA_HELD_*, the SDC written back) and STA_DONE. flow/run.py (step sta) judges them,
+# (STA_PRINTBACK, STA_HELD_*, report_parasitic_annotation, the SDC written back) and STA_DONE. flow/run.py (step sta) judges them,
 # flow/check_spec.py the print-back.
 foreach v {FLOW_SPEC_TCL FLOW_CORNER FLOW_TLEF FLOW_LEF FLOW_DEF FLOW_LIB FLOW_OUT} {
   if {![info exists ::env($v)]} { puts "STA_ERROR $v is not set"; exit 2 }
@@ -21,7 +21,6 @@ set rc $spec(corner.$corner.rc)
 set rcfile $spec(corner.$corner.rcfile)
 set mode $spec(corner.$corner.mode)
 set sdc $spec(mode.$mode.sdc)
-if {[info exists ::env(FLOW_SDC)]} { set sdc $::env(FLOW_SDC) }
 
 read_lef $::env(FLOW_TLEF)
 read_lef $::env(FLOW_LEF)
@@ -119,7 +118,9 @@ report_power -digits 6
 # the constraints (write_sdc: clock, IO delays, transitions, loads, derates, limits), the
 # Liberty library its cells come from, and the parasitics (annotated drivers; the wire
 # capacitance summed over the nets, against the SPEF that OpenRCX wrote with the paired
-# rules file). Nothing may follow it but STA_DONE.
+# rules file). Nothing may follow it but STA_DONE. check_spec.py reads the held values only
+# between STA_PRINTBACK and STA_DONE.
+puts "STA_PRINTBACK $corner"
 foreach lib [get_libs *] { puts "STA_HELD_LIB [get_full_name $lib] [get_property $lib filename]" }
 report_parasitic_annotation
 # (the capacitance the timer holds per net, as report_net reads it; farads)

@@ -10,13 +10,13 @@ top of flow.mk.
 
 | step | tool, script | judged by (marker) |
 |---|---|---|
-| spec | flow/spec.py: spec.toml -> build/flow/spec.tcl, one SDC per timing mode | SPEC_ERROR / SPEC_OK |
+| spec | flow/spec.py: spec.toml -> build/flow/spec.tcl, one SDC per timing mode; every corner paired with the RC corner the pairing rule gives for its name (`RC_RULE`) | SPEC_ERROR / SPEC_OK |
 | route | OpenROAD, flow/block.tcl: floorplan on `bract_site`, make_tracks from the template, tapcell at `tap_distance`, PDN (met1 follow-pins at `rail_width`, met4 straps), global placement without the IO pins, fanout repair (a net over the SDC's max_fanout gets its loads, grouped by x, behind inverter pairs: the library has no buffer), IO pins (`place_pins`), global placement again, detailed placement, fillers, global_connect again, global + detailed route, DEF + netlists | FLOW_ROUTE_DRVS (router) and the router's DRC report, FLOW_UNROUTED_COUNT, check_placement; flow/check_taps.py (LU_VIOLATIONS); FLOW_FANOUT lines |
 | gds | Magic, flow/merge.tcl: our .mag cells loaded first, `lef read` kit tech LEF, `def read` | MERGE_OK; flow/check_gds.py: every cell in the block equal (XOR, labels) to its own .mag written alone (GDS_MISMATCH) |
 | drc | signoff/drc_magic.sh (full, flattened), signoff/drc_klayout.sh (kit deck) | DRC_COUNT, KDRC_COUNT |
 | lvs | Magic, flow/extract.tcl (`extract no all; extract do local`, `port renumber`); netgen, flow/lvs.tcl (cells/*.spice, then the routed Verilog into the same set) | signoff/lvs_judge.py on the JSON |
 | sta | OpenROAD, flow/sta.tcl per Liberty corner: OpenRCX with the paired rules file, SPEF, SDC of the corner's mode, input activity for report_power; critical path (input to output port) and power; then, as the script's last commands, the print-back (write_sdc, the Liberty held, report_parasitic_annotation, the wire capacitance held) | STA_UNCONSTRAINED_COUNT, STA_LIMIT_VIOLATIONS and STA_LIMIT_SLACK, STA_WNS/WHS >= 0, STA_CRITICAL, report_power's Total |
-| specback | flow/check_spec.py: the print-back taken after the last timing command, the rules file OpenRCX read, the SPEF against the capacitance the timer holds, the IFP/GPL log lines, the DEF tracks and rail widths, against spec.toml and the template; each corner's worst slack and critical-path delay against flow/timing.toml (0.5 % of the path, 1 ps floor) | SPEC_MISMATCH |
+| specback | flow/check_spec.py: the print-back taken after the last timing command, the rules file OpenRCX read, the SPEF against the capacitance the timer holds, the IFP/GPL log lines, the DEF tracks and rail widths, against spec.toml and the template; each corner's RC corner and rules file against the pairing rule; the held values read between STA_PRINTBACK and STA_DONE only; each corner's worst slack and critical-path delay against flow/timing.toml (0.5 % of the path, 1 ps floor) | SPEC_MISMATCH |
 | gatesim, equiv | flow/gatesim.py, flow/equiv.py (below) on the routed netlist build/flow/alu16_routed.v | GATESIM_OK, EQUIV_OK |
 | kit | flow/run.py kit: the hs netlist (build/synth/alu16_hs.v) with a LEF of the platform's site `unit`, the four hs cells, its tap and fills (build/flow_hs/hs_cells.lef), the kit tech LEF as for ours; block.tcl and sta.tcl as for ours at tt 1.80 V with the hs Liberty | as route and sta (no DRC, no LVS: comparison only) |
 | report | flow/report.py -> reports/block.md; `--compare` checks every line above its run times | REPORT_OK / FAIL block-report ... stale |
@@ -33,7 +33,11 @@ They carry no devices, so Magic extracts no instance of them; the LVS netlist is
 without them (`write_verilog -include_pwr_gnd -remove_cells`). Their wiring stays in the
 layout: a tap that failed to tie a well would leave VPB/VNB apart from VPWR/VGND and fail LVS.
 
-Damage cases: flow/damage.py (plan lines in tests/plan.d/50-block.txt).
+Damage cases: flow/damage.py (plan lines in tests/plan.d/50-block.txt). A damaged input (an
+SDC, spec.tcl, a log) sits in a copy of the run (`run_copy()`: the run's files and a spec.tcl
+naming the copy's SDC); a changed script is a patch in tests/cases/block/ (its first line says it
+is a deliberate test bug) applied to a copy of flow/, whose run.py runs the scripts beside it.
+run.py and sta.tcl take no fault option.
 
 ## Synthesis (tests/plan.d/48-synth.txt)
 
