@@ -15,7 +15,7 @@ top of flow.mk.
 | gds | Magic, flow/merge.tcl: our .mag cells loaded first, `lef read` kit tech LEF, `def read` | MERGE_OK; flow/check_gds.py: every cell in the block equal (XOR, labels) to its own .mag written alone (GDS_MISMATCH) |
 | drc | signoff/drc_magic.sh (full, flattened), signoff/drc_klayout.sh (kit deck) | DRC_COUNT, KDRC_COUNT |
 | lvs | Magic, flow/extract.tcl (`extract no all; extract do local`, `port renumber`); netgen, flow/lvs.tcl (cells/*.spice, then the routed Verilog into the same set) | signoff/lvs_judge.py on the JSON |
-| sta | OpenROAD, flow/sta.tcl per Liberty corner: OpenRCX with the paired rules file, SPEF, SDC of the corner's mode, input activity for report_power; critical path (input to output port) and power; then, as the script's last commands, the print-back (write_sdc, the Liberty held, report_parasitic_annotation, the wire capacitance held) | STA_UNCONSTRAINED_COUNT, STA_LIMIT_VIOLATIONS and STA_LIMIT_SLACK, STA_WNS/WHS >= 0, STA_CRITICAL, report_power's Total |
+| sta | OpenROAD, flow/sta.tcl per Liberty corner: OpenRCX with the paired rules file, SPEF, SDC of the corner's mode, input activity for report_power; critical path (input to output port) and power; then, as the script's last commands, the print-back (STA_PRINTBACK first, write_sdc, the Liberty held, report_parasitic_annotation, the wire capacitance held) | STA_UNCONSTRAINED_COUNT, STA_LIMIT_VIOLATIONS and STA_LIMIT_SLACK, STA_WNS/WHS >= 0, STA_CRITICAL, report_power's Total |
 | specback | flow/check_spec.py: the print-back taken after the last timing command, the rules file OpenRCX read, the SPEF against the capacitance the timer holds, the IFP/GPL log lines, the DEF tracks and rail widths, against spec.toml and the template; each corner's RC corner and rules file against the pairing rule; the held values read between STA_PRINTBACK and STA_DONE only; each corner's worst slack and critical-path delay against flow/timing.toml (0.5 % of the path, 1 ps floor) | SPEC_MISMATCH |
 | gatesim, equiv | flow/gatesim.py, flow/equiv.py (below) on the routed netlist build/flow/alu16_routed.v | GATESIM_OK, EQUIV_OK |
 | kit | flow/run.py kit: the hs netlist (build/synth/alu16_hs.v) with a LEF of the platform's site `unit`, the four hs cells, its tap and fills (build/flow_hs/hs_cells.lef), the kit tech LEF as for ours; block.tcl and sta.tcl as for ours at tt 1.80 V with the hs Liberty | as route and sta (no DRC, no LVS: comparison only) |
