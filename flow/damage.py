@@ -152,6 +152,9 @@ def spec_pairing():
     tt = re.search(r"^\[\[corner\]\]\nname = \"tt_025C_1v80\"\n(?:[^\[\n].*\n)*", corners, re.M).group(0)
     sf = tt.replace('"tt_025C_1v80"', '"sf_025C_1v80"').replace('models = "tt"', 'models = "sf"')
     (d / "corners_sf.toml").write_text(corners + "\n" + sf)
+    (d / "corners_models.toml").write_text(corners.replace(tt, tt.replace('models = "tt"', 'models = "ss"'), 1))
+    cases.append(("spec: a corner whose name says tt using the ss models (char/corners.toml copy)", base,
+                  [r"SPEC_ERROR Liberty corner tt_025C_1v80 \(char/corners.toml\) uses models 'ss', its name says 'tt'"]))
     cases.append(("spec: a skewed corner (sf) the pairing rule does not pair",
                   base + '\n[corner.sf_025C_1v80]\nrc = "nom"\nmode = "v1v8"\n',
                   [r"SPEC_ERROR \[corner\.sf_025C_1v80\] process corner 'sf' has no RC corner in the pairing rule"]))
@@ -161,6 +164,8 @@ def spec_pairing():
         env = {"BRACT_SPEC": str(f)}
         if "sf_025C_1v80" in text:
             env["BRACT_CORNERS"] = str(d / "corners_sf.toml")
+        if "using the ss models" in name:
+            env["BRACT_CORNERS"] = str(d / "corners_models.toml")
         rc, out = run([PY, str(ROOT / "flow" / "spec.py"), str(d / f"o{i}")], env)
         case(name, rc, out, True, reasons)
 

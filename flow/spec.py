@@ -33,11 +33,16 @@ def load_spec():
         return tomllib.load(f)
 
 
-def corner_names():
-    """Liberty corner names, as char/corners.toml defines them."""
+def corner_models():
+    """{Liberty corner name: its model section}, as char/corners.toml defines them."""
     import tomllib
     with open(CORNERS, "rb") as f:
-        return [c["name"] for c in tomllib.load(f)["corner"]]
+        return {c["name"]: c["models"] for c in tomllib.load(f)["corner"]}
+
+
+def corner_names():
+    """Liberty corner names, as char/corners.toml defines them."""
+    return list(corner_models())
 
 
 def rc_file(kit, rc):
@@ -54,7 +59,13 @@ def rc_rule(corner):
 def check(spec, kit):
     """Errors (strings) in the pairing of Liberty, RC corner and mode."""
     err = []
-    libs = corner_names()
+    models = corner_models()
+    libs = list(models)
+    # The rule reads the process corner from the name: the name must say the models it uses.
+    for c, m in models.items():
+        if rc_rule(c)[1] != m:
+            err.append(f"Liberty corner {c} (char/corners.toml) uses models {m!r}, its name says "
+                       f"{rc_rule(c)[1]!r}: the pairing rule reads the name")
     paired = spec.get("corner", {})
     for c in libs:
         if c not in paired:

@@ -43,7 +43,7 @@ limit; they prove the check runs, not where it cuts.
 | block design limits | max_transition, max_capacitance, max_fanout (`flow/spec.toml` `[sdc]`, `[mode.*]`) | 50-block `block damage sta` (each limit a hair under the worst value on the block fails on that pin, a hair over / equal passes) |
 | counts that must be zero | DRC markers, router violations, unrouted nets, LVS mismatches, XOR-equal cells | one more than zero fails: 60-damage-signoff, 50-block `block damage drc / route / lvs`; XOR: 70-xor `xor positive control` |
 | spec print-back | equal to 1e-6 relative, or 1e-6 under 1 (`flow/check_spec.py` `REL`, `FLOOR`, `gate()`) | 50-block `block print-back gate edges` (synthetic, relative and floor, each side, `tests/cases/block/spec_gate_cases.txt`), `block print-back gate edges end to end` (the timer reads an SDC with the 0.3 V period x (1 +- 1.1e-6): fails, x (1 +- 0.9e-6): passes; a 10 % hair, as OpenSTA's float32 step at 400000 ns is 7.8 % of the 0.4 ns limit, each period checked to stay on its side once rounded to float32); far: `block damage print-back` (input delay x 1.5), `block damage print-back late` (a derate, a load, the parasitics, a limit changed after every timing command of a patched copy of sta.tcl); missing: `block damage print-back held` (each corner's held Liberty, parasitic annotation, held wire capacitance, print-back start or written-back SDC taken out fails naming it) |
-| block corner-RC pairing | each Liberty corner's RC corner is the one its name's process corner gives: `ss` max, `ff` min, `tt` nom; any other process corner has none (`flow/spec.py` `RC_RULE`, `rc_rule()`; checked by `flow/spec.py` on the spec file and by `flow/check_spec.py` on what the run used) | 50-block `block damage spec` (each corner paired with each of the two RC corners the rule does not give it fails; an `sf` corner fails as unpaired by the rule), `block damage print-back` (a spec file pairing the slow corner with nom and a run that follows it: spec and run agree, the rule fails them) |
+| block corner-RC pairing | each Liberty corner's RC corner is the one its name's process corner gives: `ss` max, `ff` min, `tt` nom; any other process corner has none; the name's process corner is the corner's `models` in `char/corners.toml` (`flow/spec.py` `RC_RULE`, `rc_rule()`; checked by `flow/spec.py` on the spec file and by `flow/check_spec.py` on what the run used) | 50-block `block damage spec` (each corner paired with each of the two RC corners the rule does not give it fails; an `sf` corner fails as unpaired by the rule; a copy of char/corners.toml with tt_025C_1v80 on the ss models fails), `block damage print-back` (a spec file pairing the slow corner with nom and a run that follows it: spec and run agree, the rule fails them) |
 | block timing against the committed figures | each corner's worst setup slack and critical-path delay within max(0.5 % of the committed critical-path delay, 1 ps) of `flow/timing.toml` (`flow/check_spec.py` `TIMING_REL`, `TIMING_FLOOR`, `timing_gate()`) | 50-block `block timing gate edges` (synthetic, slack and critical path, relative and floor, each side, `tests/cases/block/timing_gate_cases.txt`), `block timing gate edges end to end` (a copy of flow/timing.toml with the tt 1.80 V figures moved 1.02 / 0.98 x the limit from the run, each side); missing: `block timing gate: flow/timing.toml missing` |
 | block report | every line above `## Run times` of `reports/block.md` equal to the derived one (`flow/report.py` `--compare`) | 50-block `block report gate` (a digit put in front of the first figure and of the last corner-table figure fails as stale; only the run times changed passes); missing: `block report gate: the committed report missing` |
 | synthesized block size | MIN_CELLS 300 <= logic cells <= MAX_CELLS 450 (`flow/synth.py` `count_gate()`) | 48-synth `synth damage` (synthetic 299 fails OUT:below:min, 300 / 301 pass, 449 / 450 pass, 451 fails OUT:above:max; end to end: the netlist padded with unread inverters to 450 passes, 451 fails) |
