@@ -20,8 +20,9 @@ Width figures of the central cells and the router's proof cases (signoff/widths.
 reports/widths.md; INV_X1's own are the two above):
   "<CELL> width <n> sites"        NAND2_X1 (3), AOI21_X1 (4), OAI21_X1 (4): width <= n sites
   "<CELL> width vs <hs cell>"     NAND3, AOI22, XOR2: width <= the hs cell's LEF width
-A cell that does not route (`bract cell` stops, or no result within the time limit) misses its
-target. Measured by `bract cell` on the cell's netlist (signoff/widths.py run, cached); --set
+A cell that does not route (`bract cell` answers that it does not route within the search counts of
+tech/sky130_hs.toml [route]) misses its target; a bract that crashes or is killed gives no result,
+and the check fails. Measured by `bract cell` on the cell's netlist (signoff/widths.py run, cached); --set
 CELL.width_um=W (or =noroute) and CELL.kit_width_um=W replace a measurement.
 --only PREFIX (repeatable) judges only the figures whose name starts with PREFIX (and measures
 only what they need), e.g. --only INV_X1 or --only "AOI22 width".

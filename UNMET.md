@@ -1,9 +1,11 @@
 # Figures not yet met
 
 The one list of figures the library does not meet yet. CI prints it on every
-run; the figures check (tests/plan.d/90-figures.txt) fails when a row here is
-met, or when an unmet figure is missing from here. No release is tagged while
-a row remains.
+run. Every row is judged by a check that fails when the row is met, or when
+its figure is unmet and the row is missing: the widths and INV_X1's figures by
+the figures check (tests/plan.d/90-figures.txt, extract/figures.py), the route
+bench rows by bench/route.sh (tests/plan.d/27-route-proof.txt). A row that no
+check judges fails the figures check. No release is tagged while a row remains.
 
 | figure | target | now |
 |---|---|---|
