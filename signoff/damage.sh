@@ -216,13 +216,21 @@ case_magic-drc-no-count() {
   grep -E '^DRC_(RULE|TOP)' "$OUT/$n/drc.log" | head -3 | sed "s|^|  $n: Magic ran: |"
 }
 # lvssize CASE CLASS PARAM : the first device of CLASS in C's schematic with PARAM (w or l) one
-# grid step larger, then one smaller: each must fail LVS on PARAM of that class (tolerance 0).
+# grid step larger, then one smaller, then 1 nm larger and 1 nm smaller (a hair: under the kit
+# setup's 1 % at every W and L of the library, so only the exact setting catches it): each must
+# fail LVS on PARAM of that class (tolerance 0).
 lvssize() {
   local n=$1 cls=$2 par=$3 step; mkdir -p "$OUT/$n"
   local grid; grid=$("$PY" -c 'from bractkit import tech; print(tech()["process"]["grid"])')
-  for step in 1 -1; do
-    local k=$n/$([ "$step" = 1 ] && echo larger || echo smaller); mkdir -p "$OUT/$k"
-    "$PY" - "$SCHEM/$C.spice" "$OUT/$k/$C.spice" "$cls" "$par" "$grid" "$step" <<'PY' || exit 1
+  local hair=0.001
+  for step in 1 -1 h1 h-1; do
+    local k d
+    case $step in
+      1) k=$n/larger; d=$grid ;; -1) k=$n/smaller; d=$grid ;;
+      h1) k=$n/hair-larger; d=$hair; step=1 ;; h-1) k=$n/hair-smaller; d=$hair; step=-1 ;;
+    esac
+    mkdir -p "$OUT/$k"
+    "$PY" - "$SCHEM/$C.spice" "$OUT/$k/$C.spice" "$cls" "$par" "$d" "$step" <<'PY' || exit 1
 import re, sys
 src, dst, cls, par, g, step = sys.argv[1:7]
 g, step = float(g), int(step)

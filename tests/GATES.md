@@ -42,7 +42,7 @@ limit; they prove the check runs, not where it cuts.
 | committed reports/library.md | exact text of every figure (all above the run times) (`extract/report.py` `--compare`, `bractkit.same_figures()`) | 90-figures `report gate: INV_X1's 1.8 V mean delay with a digit put in front` and `report gate: the last figure above the run times ...` fail, `report gate: only the run times differ` passes; input missing: `report gate: the committed report missing`, `report gate: the derived report missing` |
 | LEF equality with lib/bract.lef | exact after dropping comment lines (`signoff/lef.py`) | 25-lef `lef gate just past: ...` (5 nm, a pin name, a line), `lef gate just inside: only the comment line` |
 | li1 spacing in both DRC decks | li.3 (`tech/sky130_hs.toml` `rules."li.3"`; the decks' own li.3) | 60-damage-signoff `gate li1 gap = li.3 passes both DRCs`, `gate li1 gap = li.3 - 5 nm fails both DRCs on li.3`; far: `damage li1 gap li.3 - 5 nm in INV_X1` |
-| LVS device sizes | W, L exact (tolerance 0, `signoff/netgen_setup.tcl`) | 60-damage-signoff `damage nfet W ...`, `damage pfet W ...`, `damage nfet L ...`, `damage pfet L ...` (one grid step over and under, each fails on its class and property); exact passes: 20-signoff `signoff lvs INV_X1`. At L 0.15 a grid step is 3.3 %, past the kit's 1 % too: the L cases show the gate, the setting report below shows the 0 |
+| LVS device sizes | W, L exact (tolerance 0, `signoff/netgen_setup.tcl`) | 60-damage-signoff `damage nfet W ...`, `damage pfet W ...`, `damage nfet L ...`, `damage pfet L ...` (one grid step over and under, and 1 nm over and under: 0.67 % of L 0.15, under the kit setup's 1 %; each fails on its class and property); exact passes: 20-signoff `signoff lvs INV_X1` |
 | netgen exact W/L setting | every device class of either netlist reports w and l tolerance 0 on circuit1 and circuit2, as netgen reads it back (`signoff/netgen_setup.tcl`, `signoff/lvs_judge.py` `tolerances()`) | 60-damage-signoff `damage netgen_setup.tcl patched to skip the pfet class` (no report), `... to put the nfet class back on the kit's 1 %` (reads 0.01); set: 20-signoff `signoff lvs {cell}` |
 | LVS port order | the extracted subckt's ports (the layout's `port` numbers) equal the schematic's `.subckt` line, position by position (`signoff/lvs_judge.py` `port_order()`, also for device-less cells in `lvs_phys.py`) | 60-damage-signoff `damage AOI21_X1 schematic with A1 and B1 swapped in its .subckt line`, `damage AOI21_X1 layout with the port numbers of A1 and B1 swapped`; equal passes: 20-signoff `signoff lvs {cell}`, `signoff lvs {phys}` |
 | LVS JSON | netgen's JSON present and readable, the top cell in it (`signoff/lvs.sh`, `signoff/lvs_judge.py`) | 60-damage-signoff `damage netgen's JSON deleted ...`, `damage netgen's JSON cut to its first half ...` |
