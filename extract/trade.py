@@ -92,13 +92,16 @@ def measure(cell, mag, work):
         for a in r["arcs"]:
             # the output rises on the input's rise when the function says so at that side vector
             up = decl.value({**a["side"], a["pin"]: 1})
-            ds += [(a["t_rise"] if up else a["t_fall"], a, "in rise"),
-                   (a["t_fall"] if up else a["t_rise"], a, "in fall")]
-        if any(d <= 0 for d, _, _ in ds):
+            ds += [{"tpd": a["t_rise"] if up else a["t_fall"], "arc": a, "edge": "in rise"},
+                   {"tpd": a["t_fall"] if up else a["t_rise"], "arc": a, "edge": "in fall"}]
+        if any(d["tpd"] <= 0 for d in ds):
             sys.exit(f"FAIL trade {cell}: a non-positive delay {ds}")
-        worst = max(ds, key=lambda x: x[0])
-        return (cell, tag, sites, out_cap_ff(conly, cell, out), sum(d for d, _, _ in ds) / len(ds),
-                worst[0], f"{worst[1]['pin']} {worst[2]} ({compare.label(worst[1]['side'])})", len(ds))
+        # the slowest edge, by the library bench's own choice of the slowest (compare.worst_arc,
+        # whose order cases are 30-extract-sim `compare worst arc`)
+        worst = compare.worst_arc(ds)
+        return (cell, tag, sites, out_cap_ff(conly, cell, out), sum(d["tpd"] for d in ds) / len(ds),
+                worst["tpd"], f"{worst['arc']['pin']} {worst['edge']} ({compare.label(worst['arc']['side'])})",
+                len(ds))
     with ThreadPoolExecutor(max_workers=2) as ex:
         return list(ex.map(lambda j: layout(*j), (("chosen", Path(mag), n),
                                                    ("one site wider", work / "wider", n + 1))))

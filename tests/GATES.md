@@ -30,7 +30,7 @@ limit; they prove the check runs, not where it cuts.
 | independent bench extraction | every net's capacitance and every net pair's coupling in the netlist the bench simulates (its own extraction) against the C-only run, 0.1 % or 0.01 aF (`indep.toml` `[extract]`, `gate_netcap()`) | 45-indep `indep extraction edges` (extresist's double count as written fails); far: 45 `indep damage, extraction` |
 | independent bench side vectors | each entry against the worst (largest) over the arc's side vectors; `when` groups cover every input state once (`indep.py` `side_vectors`, `worst_of`, `when_partition`) | 45-indep `indep arc logic`; far: 45 `indep damage` (aoi21_b1_best_vector, aoi21_a1_positive, nand2_b_cell_fall_half) |
 | library comparison bench guard (every logic cell and its hs cell) | each output within 1 % of VDD of a rail before each edge, at the end and in each held input state (`extract/compare.toml` `[settle] rail_frac`, `extract/compare.py` `settled_gate()`) | 30-extract-sim `compare guard edges` (synthetic, each rail, each side, `tests/cases/bench/compare_settled_cases.txt`), `compare guard end to end` (the ideal inverter with its high level 1.02 / 0.98 x 1 % of VDD under VDD, its low level 1.02 / 0.98 x 1 % over 0); input garbled: `compare damage: ngspice output without its end marker` (`tests/cases/extract/ngspice_no_end/ngspice` first on PATH; no values kept) |
-| library comparison bench worst arc (reports/library.md "worst arc") | the slowest arc: the largest mean of rise and fall delay, the first in arc order among equals (`extract/compare.py` `worst_arc()`) | 30-extract-sim `compare worst arc` (synthetic, unequal delays with the slowest first, last and between, and ties, `tests/cases/bench/compare_worst_cases.txt`) |
+| library comparison bench worst arc (reports/library.md "worst arc"; reports/width_trade.md "worst delay", over edges) | the slowest arc: the largest mean of rise and fall delay (the width trade: the largest edge delay), the first in arc order among equals (`extract/compare.py` `worst_arc()`, which `extract/trade.py` calls) | 30-extract-sim `compare worst arc` (synthetic, unequal delays with the slowest first, last and between, and ties, `tests/cases/bench/compare_worst_cases.txt`) |
 | functional simulation leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`extract/funcsim.toml` `[gmin]`, `extract/funcsim.py` `gmin_gate()`) | 30-extract-sim `funcsim gmin gate edges` (synthetic, each side, 1.02 % fails, 0.98 % passes, `tests/cases/bench/gmin_cases.txt`); far: `funcsim damage: ngspice's default gmin` (a patched copy of `extract/funcsim.toml`, `tests/cases/extract/funcsim_gmin_default.patch`) |
 | functional simulation swing | VOH >= 0.9 VDD, VOL <= 0.1 VDD per corner; VOH the lowest high output, VOL the highest low one (`extract/funcsim.toml` `[swing]`, `extract/funcsim.py` `swing_gate()`, `swing_levels()`) | 30-extract-sim `funcsim swing gate edges` (synthetic, each bound past and inside, `tests/cases/bench/swing_cases.txt`), `funcsim swing, worst of each level` (two high and two low outputs, one a hair past, the worst first and last in its list, `tests/cases/bench/swing_order_cases.txt`), `funcsim corners` (a 100 Mohm leak Y-VPWR: tt 0.30 V fails on VOL, tt 1.80 V and ss 1.60 V pass, per corner); far: `funcsim damage: a 100 Mohm leak`; input garbled: `funcsim damage: ngspice output without its end marker` |
 | functional simulation settled | drift <= 0.5 % of VDD over the last hold/5 (`extract/funcsim.toml` `[swing] settle_max`, `extract/funcsim.py` `settle_gate()`) | 30-extract-sim `funcsim settle gate edges` (synthetic, rising and falling, each past and inside, `tests/cases/bench/settle_cases.txt`); far: `funcsim damage: hold time 1/20` (a patched copy of `extract/funcsim.toml`, `tests/cases/extract/funcsim_hold_short.patch`) |
