@@ -46,9 +46,11 @@ within DC_LEVEL_FRAC (5 %) of VDD of the declared function's level
 (dc_function_gate); leakage that moves with gmin (gmin_gate); an edge whose
 output does not come within settle_pct of VDD of its final DC level inside
 window_ns (the deck's `ts` measure is missing); a transient not starting at its
-DC level (start_gate). `characterize.py --gate-cases FILE` feeds the level and
-gmin gates synthetic values; char/stop_edges.py runs the stops end to end on an
-ideal inverter.
+DC level (start_gate); ngspice's output without the deck's end marker (@END) or with
+a non-zero exit. read_run() is the reader of one run's output (char/damage.py
+no-end-marker feeds it a copy without the marker). `characterize.py --gate-cases FILE`
+feeds the level and gmin gates synthetic values; char/stop_edges.py runs the stops end
+to end on an ideal inverter.
 """
 import argparse
 import json
@@ -278,6 +280,17 @@ def parse(log):
     return res, ended
 
 
+def table_points(corner, points):
+    """[(i, j, slew, load)] simulated at a corner: every table point, or with points
+    "edges" the four extreme ones only (convergence check)."""
+    slews, loads = corner["slews_ns"], corner["loads_pf"]
+    pts = [(i, j, s, c) for i, s in enumerate(slews) for j, c in enumerate(loads)]
+    if points == "edges":
+        last_i, last_j = len(slews) - 1, len(loads) - 1
+        pts = [p for p in pts if p[0] in (0, last_i) and p[1] in (0, last_j)]
+    return pts
+
+
 def run(args):
     kit = bractkit.require_kit()
     corner = charlib.corner(args.corner)
@@ -290,11 +303,7 @@ def run(args):
     netlist = Path(args.netlist).resolve()
     if not netlist.exists():
         sys.exit(f"char: netlist {netlist} is missing")
-    slews, loads = corner["slews_ns"], corner["loads_pf"]
-    pts = [(i, j, s, c) for i, s in enumerate(slews) for j, c in enumerate(loads)]
-    if args.points == "edges":  # the four extreme points only (convergence check)
-        last_i, last_j = len(slews) - 1, len(loads) - 1
-        pts = [p for p in pts if p[0] in (0, last_i) and p[1] in (0, last_j)]
+    pts = table_points(corner, args.points)
     work = Path(args.work or Path(args.out).with_suffix("")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     name = cell.name
@@ -305,13 +314,29 @@ def run(args):
                        env=env, cwd=work)
     log = r.stdout + r.stderr
     (work / f"{name}.out").write_text(log)
+    rec = read_run(cell, corner, netlist, args.points, args.tight, log, r.returncode, work / f"{name}.out")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
+    print(f"char: {name} {corner['name']}: {len(rec['arcs'])} arcs x {len(pts)} points x 2 edges -> {out}")
+
+
+def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
+    """The characterizer's reader: the record of one run from ngspice's output `log` (exit
+    status rc, kept at logpath) of the deck for cell at corner over table_points(corner,
+    points). Stops (sys.exit, reason printed) on every fault the module's docstring names,
+    and when the output lacks the deck's end marker (@END)."""
+    pts = table_points(corner, points)
+    slews, loads = corner["slews_ns"], corner["loads_pf"]
+    sp = Path(logpath).with_suffix(".sp")
+    work, name = Path(logpath).parent, Path(logpath).stem
     res, ended = parse(log)
     bad = [ln for ln in log.splitlines()
            if re.search(r"(?i)\berror\b|timestep too small|singular matrix|failed", ln)]
-    if r.returncode != 0 or not ended:
+    if rc != 0 or not ended:
         for ln in bad[:20]:
             print("  ngspice:", ln)
-        sys.exit(f"char: ngspice run {sp} failed (exit {r.returncode}, end marker "
+        sys.exit(f"char: ngspice run {sp} failed (exit {rc}, end marker "
                  f"{'seen' if ended else 'MISSING'}, {len(bad)} error lines); log {work}/{name}.out")
     vdd = corner["vdd"]
     meas = charlib.config()["measure"]
@@ -401,16 +426,13 @@ def run(args):
         "vdd": vdd,
         "index_1_ns": slews,
         "index_2_pf": loads,
-        "points": "edges" if args.points == "edges" else "all",
+        "points": "edges" if points == "edges" else "all",
         "arcs": out_arcs,
         "leakage_nw": {cells.when(v): leak[k] * 1e9 for k, v in enumerate(vectors)},
-        "sim": {k: (v / args.tight if k in ("reltol", "abstol", "vntol", "chgtol") else v)
+        "sim": {k: (v / tight if k in ("reltol", "abstol", "vntol", "chgtol") else v)
                 for k, v in SIM.items()},
     }
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
-    print(f"char: {name} {corner['name']}: {len(out_arcs)} arcs x {len(pts)} points x 2 edges -> {out}")
+    return rec
 
 
 def gate_cases(path):

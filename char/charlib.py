@@ -4,7 +4,6 @@ Read by characterize.py (simulation), liberty.py (writer), verilog.py and the
 checks.  Corner values come only from char/corners.toml.
 """
 import math
-import os
 import sys
 import tomllib
 from decimal import Decimal
@@ -23,7 +22,7 @@ ENERGY_SPANS = 12
 
 
 def config():
-    with open(os.environ.get("BRACT_CORNERS", CORNERS), "rb") as f:
+    with open(CORNERS, "rb") as f:
         return tomllib.load(f)
 
 

@@ -9,16 +9,31 @@ by the named check, for the named reason (the reason is printed).
                  gate (libcompare.py) must fail with one DIFF per entry of that
                  table whose half exceeds the gate's limit and no other, each a delay
                  derived about +100% of committed.
+  regen-missing  the regeneration gate (libcompare.py) with the derived Liberty absent,
+                 then the committed one: each must fail, naming the missing file.
+  regen-cut      copies of the tt Liberty cut at half its length and inside its last
+                 statement, as the derived file: the gate must fail on the unreadable
+                 Liberty.
+  regen-garbled  a copy with one digit of NAND2_X1's B cell_fall row 0 replaced by a
+                 letter, as the derived file: the gate must fail with one DIFF, "not
+                 numbers", at that table.
   sta-sense      timing_sense misspelled in a copy of the tt Liberty: the STA
                  check must fail on OpenSTA's warning about timing_sense.
-  short-window   corners.toml copy with window_ns = 1/1000 of the tt one: the
-                 characterizer must stop because an edge did not settle.
+  short-window   a copy of char/ with tests/cases/char/short_window.patch applied
+                 (a deliberate test bug: the tt window_ns 1000x shorter in the copy's
+                 corners.toml); the copy's characterizer must stop because an edge
+                 did not settle.
   not-inverter   tests/cases/char/inv_x1_buffer.spice (two inverters in series,
                  named INV_X1): the characterizer's DC function check must stop it.
+  no-end-marker  copies of the ngspice output of build/char's tt INV_X1 run, fed to
+                 the characterizer's reader (characterize.read_run): the intact copy
+                 must give that run's record, the copy with the end marker's line
+                 (@END) removed must stop it ("end marker MISSING").
 """
 import argparse
-import os
+import json
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -84,6 +99,68 @@ def delay_halved(work, build):
                        f"{diffs[0] if diffs else 'none'}")
 
 
+def libcompare_run(work, ref, cand):
+    return sh([sys.executable, str(HERE / "libcompare.py"), str(ref), str(cand)])
+
+
+def regen_missing(work, build):
+    """The regeneration gate with one of its two Liberty files absent, each side in turn."""
+    src = ROOT / "lib" / f"bract__{TT}.lib"
+    gone = work / "regen_missing" / f"bract__{TT}.lib"
+    gone.parent.mkdir(parents=True, exist_ok=True)
+    if gone.exists():
+        gone.unlink()
+    ok, first = True, None
+    for ref, cand in ((src, gone), (gone, src)):
+        side = "derived" if cand == gone else "committed"
+        rc, out = libcompare_run(work, ref, cand)
+        why = [ln for ln in out.splitlines() if ln == f"LIBCOMPARE missing file {gone}"]
+        print(f"{side} Liberty missing: exit {rc}, {why[0] if why else 'no missing-file line'}")
+        ok = ok and rc == 1 and bool(why)
+        first = first or (why[0] if why else None)
+    return verdict(ok, f"regen-missing by libcompare: {first or 'no missing-file line'} (committed and derived side)")
+
+
+def regen_cut(work, build):
+    """The regeneration gate on derived Liberty copies cut short: at half the length, and
+    inside the last statement (just after its last `values (`)."""
+    src = ROOT / "lib" / f"bract__{TT}.lib"
+    text = src.read_text()
+    ok, first = True, None
+    for name, n in (("half", len(text) // 2), ("in_statement", text.rindex("values (") + len("values ("))):
+        dmg = work / f"bract__{TT}.cut_{name}.lib"
+        dmg.write_text(text[:n])
+        rc, out = libcompare_run(work, src, dmg)
+        why = [ln for ln in out.splitlines() if ln.startswith("DIFF unreadable Liberty: liberty: ")]
+        print(f"damaged copy {dmg}: the first {n} of {len(text)} characters: exit {rc}, "
+              f"{why[0] if why else 'no unreadable-Liberty line'}")
+        ok = ok and rc == 1 and len(why) == 1 and "LIBCOMPARE 0 numbers, 1 faults" in out
+        first = first or (why[0] if why else None)
+    return verdict(ok, f"regen-cut by libcompare: {first or 'no unreadable-Liberty line'} (both cuts)")
+
+
+def regen_garbled(work, build):
+    """The regeneration gate on a derived Liberty with one table entry garbled (a digit
+    replaced by a letter): NAND2_X1 B -> Y cell_fall, first entry."""
+    src = ROOT / "lib" / f"bract__{TT}.lib"
+    text = src.read_text()
+    timing = [x for x in libparse.parse(text).group("cell", "NAND2_X1").group("pin", "Y").groups("timing")
+              if x.value("related_pin") == "B"]
+    s, e = timing[0].group("cell_fall").attr("values").spans[0]
+    row = text[s:e]
+    m = re.search(r"[1-9]", row)
+    bad = row[:m.start()] + "x" + row[m.end():]
+    dmg = work / f"bract__{TT}.garbled.lib"
+    dmg.write_text(text[:s] + bad + text[e:])
+    print(f"damaged copy {dmg}: NAND2_X1 B -> Y cell_fall row 0 {row[:24]}... -> {bad[:24]}...")
+    rc, out = libcompare_run(work, src, dmg)
+    diffs = [ln for ln in out.splitlines() if ln.startswith("DIFF ")]
+    ok = (rc == 1 and len(diffs) == 1 and "cell(NAND2_X1)" in diffs[0] and "[related_pin=B]" in diffs[0]
+          and "/cell_fall(" in diffs[0] and ": not numbers (" in diffs[0])
+    return verdict(ok, f"regen-garbled by libcompare: {len(diffs)} DIFF line(s), first: "
+                       f"{diffs[0] if diffs else 'none'}")
+
+
 def sta_sense(work, build):
     src = ROOT / "lib" / f"bract__{TT}.lib"
     dmg = work / f"bract__{TT}.sense.lib"
@@ -98,22 +175,93 @@ def sta_sense(work, build):
     return verdict(ok, f"sta-sense by sta_check: {why[0] if why else 'no timing_sense warning'}")
 
 
+SHORT_PATCH = ROOT / "tests" / "cases" / "char" / "short_window.patch"
+
+
+def patched_copy(tree, patch):
+    """A copy of char/ under tree (scripts/ linked, not copied) with the test patch applied,
+    or None (reason printed). The patch file's first line must name it a deliberate test bug."""
+    first = patch.read_text().splitlines()[0] if patch.exists() else ""
+    if not first.lower().startswith("deliberate test bug"):
+        print(f"FAIL: {patch}: the first line does not say it is a deliberate test bug: {first!r}")
+        return None
+    if tree.exists():
+        shutil.rmtree(tree)
+    (tree / "char").mkdir(parents=True)
+    for f in HERE.iterdir():
+        if f.suffix in (".py", ".toml"):
+            shutil.copy2(f, tree / "char" / f.name)
+    (tree / "scripts").symlink_to(ROOT / "scripts")
+    r = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-d", str(tree),
+                        "-i", str(patch)], capture_output=True, text=True)
+    print("\n".join("  | " + ln for ln in (r.stdout + r.stderr).strip().splitlines()))
+    if r.returncode != 0:
+        print(f"FAIL: {patch} does not apply to a copy of char/ (exit {r.returncode})")
+        return None
+    return tree / "char"
+
+
 def short_window(work, build):
     bractkit.require_kit()
-    text = (HERE / "corners.toml").read_text()
-    m = re.search(r'name = "%s".*?window_ns = ([0-9.]+)' % TT, text, re.S)
-    w = float(m.group(1))
-    new = text[:m.start(1)] + repr(w / 1000) + text[m.end(1):]
-    cfg = work / "corners_short.toml"
-    cfg.write_text(new)
-    print(f"{cfg}: {TT} window_ns {w} -> {w / 1000}")
-    env = dict(os.environ, BRACT_CORNERS=str(cfg))
-    rc, out = sh([sys.executable, str(HERE / "characterize.py"), "--corner", TT, "--cell", "INV_X1",
+    char = patched_copy(work / "short_tree", SHORT_PATCH)
+    if char is None:
+        return 1
+    m = re.search(r'name = "%s".*?window_ns = ([0-9.]+)' % TT, (char / "corners.toml").read_text(), re.S)
+    w0 = re.search(r'name = "%s".*?window_ns = ([0-9.]+)' % TT, (HERE / "corners.toml").read_text(), re.S)
+    print(f"{char}/corners.toml ({SHORT_PATCH.name}): {TT} window_ns {w0.group(1)} -> {m.group(1)}")
+    if not float(m.group(1)) < float(w0.group(1)):
+        print("FAIL: the patched copy's window is not shorter")
+        return 1
+    rc, out = sh([sys.executable, str(char / "characterize.py"), "--corner", TT, "--cell", "INV_X1",
                   "--netlist", str(ROOT / "cells" / "INV_X1.spice"), "--points", "edges",
-                  "--out", str(work / "short" / "INV_X1.json")], env=env)
+                  "--out", str(work / "short" / "INV_X1.json")])
     why = [ln for ln in out.splitlines() if "did not settle" in ln]
     ok = rc != 0 and bool(why)
     return verdict(ok, f"short-window by characterize.py: {why[0] if why else 'no settle message'}")
+
+
+def no_end_marker(work, build):
+    """The characterizer's reader (characterize.read_run) on copies of a run's ngspice
+    output: the intact copy gives the run's own record; with the end marker's line removed
+    it must stop, naming the missing marker."""
+    import characterize
+    import cells
+    import charlib
+    cell = "INV_X1"
+    run = Path(build) / "char" / TT / cell / f"{cell}.out"
+    recf = Path(build) / "char" / TT / f"{cell}.json"
+    for f in (run, recf):
+        if not f.exists():
+            print(f"FAIL: {f} missing (make liberty)")
+            return 1
+    rec = json.loads(recf.read_text())
+    text = run.read_text()
+    lines = text.splitlines(keepends=True)
+    ends = [ln for ln in lines if ln.startswith("@END")]
+    if len(ends) != 1:
+        print(f"FAIL: {run} holds {len(ends)} end marker lines, not one")
+        return 1
+
+    def read(name, log):
+        copy = work / "no_end" / name / f"{cell}.out"
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_text(log)
+        try:
+            got = characterize.read_run(cells.by_name(cell), charlib.corner(TT), Path(rec["netlist"]),
+                                        rec["points"], 1.0, log, 0, copy)
+            return got, None
+        except SystemExit as e:
+            return None, str(e.code)
+    got, why = read("intact", text)
+    same = got is not None and json.dumps(got, sort_keys=True) == json.dumps(rec, sort_keys=True)
+    print(f"intact copy of {run}: {'the run record ' + str(recf) if same else 'NOT the run record: ' + str(why)}")
+    if not same:
+        return verdict(False, "no-end-marker: the reader does not give the run's record from the intact copy")
+    cut = "".join(ln for ln in lines if not ln.startswith("@END"))
+    got, why = read("cut", cut)
+    print(f"copy without its end marker line: {why if got is None else 'a record was read'}")
+    ok = got is None and "end marker MISSING" in (why or "")
+    return verdict(ok, f"no-end-marker by characterize.read_run: {why if why else 'no stop'}")
 
 
 def not_inverter(work, build):
@@ -128,7 +276,9 @@ def not_inverter(work, build):
 
 
 CASES = {"delay-halved": delay_halved, "sta-sense": sta_sense,
-         "short-window": short_window, "not-inverter": not_inverter}
+         "short-window": short_window, "not-inverter": not_inverter,
+         "no-end-marker": no_end_marker, "regen-missing": regen_missing,
+         "regen-cut": regen_cut, "regen-garbled": regen_garbled}
 
 
 def main():

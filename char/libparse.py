@@ -128,7 +128,10 @@ def parse(text):
             raise ValueError("liberty: unexpected end of file (missing '}')")
 
     root = Group("<root>", [])
-    statements(root, False)
+    try:
+        statements(root, False)
+    except IndexError:   # the tokens ran out inside a statement (a cut file)
+        raise ValueError("liberty: unexpected end of file (inside a statement)") from None
     libs = root.groups("library")
     if len(libs) != 1:
         raise ValueError(f"liberty: expected one library group, found {len(libs)}")

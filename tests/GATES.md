@@ -8,13 +8,13 @@ limit; they prove the check runs, not where it cuts.
 
 | gate | limit (where stated) | edge cases (plan lines) |
 |---|---|---|
-| Liberty regeneration, every measured number | 1 % or a floor per kind: 0.5 ps delay and transition, 1e-6 pJ energy, 1e-6 pF capacitance, 1e-6 nW leakage (`char/libcompare.py` `REL`, `FLOOR`) | 40-char `char regen gate edges` (+-1.01 % fail, +-0.99 % pass, +-1.02 / +-0.98 x floor, 5 kinds); far: 62 `damage liberty delay halved` |
+| Liberty regeneration, every measured number | 1 % or a floor per kind: 0.5 ps delay and transition, 1e-6 pJ energy, 1e-6 pF capacitance, 1e-6 nW leakage (`char/libcompare.py` `REL`, `FLOOR`) | 40-char `char regen gate edges` (+-1.01 % fail, +-0.99 % pass, +-1.02 / +-0.98 x floor, 5 kinds); far: 62 `damage liberty delay halved`; inputs: 62 `damage liberty regeneration, a Liberty missing` (derived, then committed), `damage liberty regeneration, the derived Liberty cut at half its length` (and inside its last statement), `damage liberty regeneration, one table entry garbled` |
 | characterization convergence (10x tighter tolerances) | delay, transition 0.5 % or 0.5 ps; energy 0.5 % of \|E\| + C V^2; pin capacitance 0.5 %; leakage 0.1 % (`char/convergence.py` `limits()`) | 40-char `char convergence` (its `EDGE` lines: +-1.02 x limit fail, +-0.98 x pass, per kind, every corner: floor regime at 1.8 V, relative at 0.3 V) |
 | Verilog specify = Liberty entry | 1e-6 relative (`char/check_verilog.py` `close()`) | 40-char `char verilog gate edges` (rise and fall, +-2e-6 fail, +-0.5e-6 pass) |
 | Verilog function = Liberty function | every input vector equal (`char/check_verilog.py`, Icarus) | 40-char `char verilog function gate edges` (a copy with one vector's output flipped fails on that vector, every vector of every logic cell; the function rewritten as a sum of products passes) |
 | Verilog simulated delay = specify | half the model's `` `timescale `` precision: 0.5 ps for `1ns / 1ps` (`char/check_verilog.py` `sim_gate()`; the precision is read from the model, as `char/verilog.py` writes it) | 40-char `char verilog simulated-delay gate edges` (synthetic: rise and fall, 0.51 ps off fails, 0.49 ps passes, `tests/cases/char/verilog_sim_cases.txt`; end to end: Icarus runs a copy whose specify delay sits 0.01 ps past / inside each rounding boundary, rise and fall, expectation from lib/bract.v, `--simulate`) |
 | OpenSTA reads the Liberty numbers back | delay, slew 1e-5 relative or 1e-6 ns; load 1e-5 or 1e-6 pF; power 1e-4 relative or 1e-20 W, relative to the larger number (`char/sta_check.py` `TOL`, `gate()`; the path report is read at 8 digits) | 40-char `char sta read-back gate edges` (synthetic, each kind and term, each side, `tests/cases/char/sta_gate_cases.txt`), `char sta read-back gate edges end to end` (OpenSTA reads a copy shifted 1.02 / 0.98 x the limit, expectation from lib/ via `--expect-from`: delay and slew on the floor at 1.8 V and relative at 0.3 V, internal power and leakage relative, `tests/cases/char/sta_edges.txt`); far: 62 `damage liberty timing_sense misspelled` |
-| characterizer stops: DC function, settled edge, start level | DC output within 5 % of VDD of its logic level (`char/characterize.py` `DC_LEVEL_FRAC`, `dc_function_gate()`); each edge's output comes within `settle_pct` of VDD of its DC level inside `window_ns` (the deck's `ts` measure) and starts within it (`start_gate()`) (`char/corners.toml` `[measure]`) | 40-char `char characterizer level gates` (synthetic, each level, each side, `tests/cases/char/char_gate_cases.txt`), `char characterizer stops end to end on an ideal inverter` (`tests/cases/char/inv_ideal.spice`: DC levels 1.02 / 0.98 x 5 % off each level, each side; falling and rising outputs ending 1.02 / 0.98 x `settle_pct` short of the DC level, `tests/cases/char/char_stop_cases.txt`); far: 62 `damage characterization window too short`, `damage buffer under the name INV_X1` |
+| characterizer stops: DC function, settled edge, start level | DC output within 5 % of VDD of its logic level (`char/characterize.py` `DC_LEVEL_FRAC`, `dc_function_gate()`); each edge's output comes within `settle_pct` of VDD of its DC level inside `window_ns` (the deck's `ts` measure) and starts within it (`start_gate()`) (`char/corners.toml` `[measure]`); the ngspice output holds the deck's end marker `@END` (`read_run()`) | 40-char `char characterizer level gates` (synthetic, each level, each side, `tests/cases/char/char_gate_cases.txt`), `char characterizer stops end to end on an ideal inverter` (`tests/cases/char/inv_ideal.spice`: DC levels 1.02 / 0.98 x 5 % off each level, each side; falling and rising outputs ending 1.02 / 0.98 x `settle_pct` short of the DC level, `tests/cases/char/char_stop_cases.txt`); far: 62 `damage characterization window too short` (`tests/cases/char/short_window.patch` on a copy of char/), `damage buffer under the name INV_X1`; input: 62 `damage characterizer output without its end marker` |
 | R+C net capacitance = C-only extraction | 1 % or 1e-4 fF (`extract/capcheck.py` `REL`, `FLOOR_FF`) | 31-extract-caps `capcheck gate edges` (toy netlists, each side, rel and abs); far: `capcheck damage ...` |
 | characterizer leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`char/characterize.py` `GMIN_REL`, `GMIN_DROP`, `gmin_gate()`) | 40-char `char characterizer level gates` (the `gmin` lines of `tests/cases/char/char_gate_cases.txt`: +-1.02 % fail, +-0.98 % pass) |
 | independent bench arc gate | 5 % or 2 ps (`bench/ind/indep.toml` `[gate]`) | 45-indep `indep arc gate edges` |
