@@ -92,13 +92,12 @@ def max_capacitance(arcs, loads, limit):
     if worst[0] > limit:
         sys.exit(f"liberty: even the smallest load {loads[0]} pF gives a transition {worst[0]} ns "
                  f"over max_transition {limit} ns")
-    reach = loads[-1]
     for j in range(1, len(loads)):
         if worst[j] > limit:
             reach = loads[j - 1] + (limit - worst[j - 1]) * (loads[j] - loads[j - 1]) / (worst[j] - worst[j - 1])
             break
     else:
-        return loads[-1]
+        return max(loads)
     c = MAX_CAP_MARGIN * reach
     e = math.floor(math.log10(c)) - 1
     return math.floor(c / 10 ** e) * 10 ** e
@@ -109,7 +108,12 @@ def write(corner, records, sizes, phys_pins, meas):
     name = c["name"]
     vdd = c["vdd"]
     s, l = c["slews_ns"], c["loads_pf"]
+    for what, idx in (("slews_ns", s), ("loads_pf", l)):
+        # a lookup table's index rises strictly; the limits below are its largest values
+        if len(idx) < 2 or any(b <= a for a, b in zip(idx, idx[1:])):
+            sys.exit(f"liberty: corner {c['name']} {what} {idx} is not a strictly ascending index")
     n1, n2 = len(s), len(l)
+    s_max = max(s)
     tmpl = f"bract_delay_{n1}x{n2}"
     ptmpl = f"bract_energy_{n1}x{n2}"
     o = []
@@ -161,7 +165,7 @@ def write(corner, records, sizes, phys_pins, meas):
         w(f"  slew_lower_threshold_pct_{e} : {num(meas['slew_lower_pct'])};")
         w(f"  slew_upper_threshold_pct_{e} : {num(meas['slew_upper_pct'])};")
     w("  slew_derate_from_library : 1.0;")
-    w(f"  default_max_transition : {num(s[-1])};")
+    w(f"  default_max_transition : {num(s_max)};")
     w("  default_cell_leakage_power : 0.0;")
     w("  default_fanout_load : 1.0;")
     w("  default_inout_pin_cap : 0.0;")
@@ -219,17 +223,17 @@ def write(corner, records, sizes, phys_pins, meas):
             w(f"      capacitance : {num((rc + fc) / 2)};")
             w(f"      rise_capacitance : {num(rc)};")
             w(f"      fall_capacitance : {num(fc)};")
-            w(f"      max_transition : {num(s[-1])};")
+            w(f"      max_transition : {num(s_max)};")
             w("    }")
         w(f"    pin (\"{out}\") {{")
         w('      direction : "output";')
         w(f"      function : \"{r['function']}\";")
         w('      related_power_pin : "VPWR";')
         w('      related_ground_pin : "VGND";')
-        w(f"      max_capacitance : {num(max_capacitance(arcs, l, s[-1]))};")
+        w(f"      max_capacitance : {num(max_capacitance(arcs, l, s_max))};")
         # the table range (a fixed index value, so it compares exactly); every
         # corner's slew index reaches past the transitions the cell drives
-        w(f"      max_transition : {num(s[-1])};")
+        w(f"      max_transition : {num(s_max)};")
         for inp in r["inputs"]:
             a = arcs[inp]
             w("      timing () {")
