@@ -1,7 +1,7 @@
 * Independent bench deck (bench/ind): {title}
 * One instance of the extracted cell, its own supply; every table point is
 * one step of the .control block below (alter the sources and the load, run,
-* measure). Written by hand; indep.py fills the {{braced}} fields.
+* measure). A template: indep.py fills the {{braced}} fields.
 * gmin: the bench's own (indep.toml [sim] gmin); leakage is checked not to move with it.
 .lib {model} {process}
 .temp {temp}

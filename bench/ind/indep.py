@@ -58,6 +58,7 @@ import json
 import os
 import re
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -93,7 +94,7 @@ def cached_run(deck, work, name):
         return json.loads(f.read_text())
     vals = spicerun.run(deck, work, name, "INDEP_END")
     SIM_CACHE.mkdir(parents=True, exist_ok=True)
-    tmp = f.with_suffix(f".{os.getpid()}.tmp")
+    tmp = f.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")   # one per writer
     tmp.write_text(json.dumps(vals))
     tmp.replace(f)
     return vals
@@ -356,7 +357,7 @@ class Bench:
     """One instance of the cell, re-used for every point: `alter` sets its
     input waveforms and loads, then a transient (or an op) runs and the
     point's measurements are taken. One ngspice process, models loaded once.
-    The deck text comes from the hand-written deck_*.sp files beside this."""
+    The deck text comes from the deck_*.sp templates beside this."""
 
     def __init__(self, title, cell, ports, netlist, model, process, temp, vdd, inputs, outputs,
                  gmin, options):
@@ -1098,16 +1099,24 @@ def main():
         if not Path(path).exists():
             top.check(False, path, "Liberty file does not exist")
             continue
-        lib = liberty.parse(Path(path).read_text())
-        u = liberty.units(lib)
+        try:
+            lib = liberty.parse(Path(path).read_text())
+            u = liberty.units(lib)
+        except (ValueError, IndexError, KeyError) as e:
+            top.check(False, path, f"Liberty file unreadable: {type(e).__name__}: {e}")
+            continue
         cor = corner(lib, path)
         top.check(not cor[3], f"{Path(path).name} corner",
                   f"process {cor[0]}, {cor[1]:g} C, {cor[2]:g} V " + "; ".join(cor[3]))
         if a.corner_only:
             continue
-        th = thresholds(lib)
-        tmpl = liberty.templates(lib)
-        cells = [Cell(lib, g, tmpl, u) for g in lib.sub("cell")]
+        try:
+            th = thresholds(lib)
+            tmpl = liberty.templates(lib)
+            cells = [Cell(lib, g, tmpl, u) for g in lib.sub("cell")]
+        except (ValueError, IndexError, KeyError) as e:
+            top.check(False, path, f"Liberty file unreadable: {type(e).__name__}: {e}")
+            continue
         if a.cells:
             absent = sorted(set(a.cells) - {x.name for x in cells})
             if absent:
@@ -1143,12 +1152,24 @@ def main():
             jobs.append((rep, *(job or (None, None, None))))
     top.flush()
 
+    # One run folder per ngspice run (work/runs/NAME, NAME unique in this call): the runs in
+    # parallel never share a folder.
+    seen = set()
+    for k, (rep, deck, name, evaluate) in enumerate(jobs):
+        if deck is not None:
+            n, i = name, 1
+            while n in seen:
+                i += 1
+                n = f"{name}_{i}"
+            seen.add(n)
+            jobs[k] = (rep, deck, n, evaluate)
+
     def run(job):
         rep, deck, name, _ = job
         if deck is None:
             return None
         try:
-            return cached_run(deck, work, name)
+            return cached_run(deck, work / "runs" / name, name)
         except SystemExit as e:
             return str(e)
     dumps = {}

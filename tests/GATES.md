@@ -29,6 +29,7 @@ limit; they prove the check runs, not where it cuts.
 | independent bench gmin | leakage of every input state at gmin / 1000 within 1 % of the one at gmin, relative, no floor (`indep.toml` `[sim]` gmin 1e-17, gmin_drop, gmin_rel; `gate_gmin()`) | 45-indep `indep gmin edges` |
 | independent bench extraction | every net's capacitance and every net pair's coupling in the netlist the bench simulates (its own extraction) against the C-only run, 0.1 % or 0.01 aF (`indep.toml` `[extract]`, `gate_netcap()`) | 45-indep `indep extraction edges` (extresist's double count as written fails); far: 45 `indep damage, extraction` |
 | independent bench side vectors | each entry against the worst (largest) over the arc's side vectors; `when` groups cover every input state once (`indep.py` `side_vectors`, `worst_of`, `when_partition`) | 45-indep `indep arc logic`; far: 45 `indep damage` (aoi21_b1_best_vector, aoi21_a1_positive, nand2_b_cell_fall_half) |
+| independent bench inputs | the Liberty file present and readable; each benched cell's netlist present and holding the cell's `.subckt`: the bench's own extraction from `build/mag/<CELL>.mag`, or a given `--netlist` / `--pex` (`bench/ind/indep.py` `main()`, `bench_cell()`; `bench/ind/extract.py`) | 45-indep `indep input: the Liberty file missing`, `... the Liberty cut at half its length`, `... no layout to extract INV_X1's netlist from`, `... a given netlist missing`, `... a given netlist without the cell` |
 | Liberty writer worst values | each table entry the largest over the arc's side vectors, each pin capacitance the largest of the vectors' means (`char/liberty.py` `worst_arcs()`); max_capacitance from the slowest transition of any arc, edge, input transition row and side vector (`max_capacitance()`); max_transition and default_max_transition the largest index_1 value, the index strictly ascending (`write()`) | 40-char `char liberty worst values` (`tests/cases/char/liberty_worst_cases.txt`: 2 and 3 unequal vectors ascending, descending and largest in the middle, each table kind and pin capacitance; the slow transition row on the first, middle and last pin, each edge, the first and last row, each side vector; a descending and a mixed index stop the writer) |
 | library comparison bench guard (every logic cell and its hs cell) | each output within 1 % of VDD of a rail before each edge, at the end and in each held input state (`extract/compare.toml` `[settle] rail_frac`, `extract/compare.py` `settled_gate()`) | 30-extract-sim `compare guard edges` (synthetic, each rail, each side, `tests/cases/bench/compare_settled_cases.txt`), `compare guard end to end` (the ideal inverter with its high level 1.02 / 0.98 x 1 % of VDD under VDD, its low level 1.02 / 0.98 x 1 % over 0) |
 | functional simulation leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`extract/funcsim.toml` `[gmin]`, `extract/funcsim.py` `gmin_gate()`) | 30-extract-sim `funcsim gmin gate edges` (synthetic, each side, 1.02 % fails, 0.98 % passes, `tests/cases/bench/gmin_cases.txt`); far: `funcsim damage: ngspice's default gmin` |
