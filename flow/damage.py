@@ -161,12 +161,19 @@ def spec_pairing():
     for i, (name, text, reasons) in enumerate(cases):
         f = d / f"spec{i}.toml"
         f.write_text(text)
-        env = {"BRACT_SPEC": str(f)}
-        if "sf_025C_1v80" in text:
-            env["BRACT_CORNERS"] = str(d / "corners_sf.toml")
-        if "using the ss models" in name:
-            env["BRACT_CORNERS"] = str(d / "corners_models.toml")
-        rc, out = run([PY, str(ROOT / "flow" / "spec.py"), str(d / f"o{i}")], env)
+        script = ROOT / "flow" / "spec.py"
+        corners = ("corners_sf.toml" if "sf_025C_1v80" in text
+                   else "corners_models.toml" if "using the ss models" in name else None)
+        if corners:
+            # spec.py reads the one corner list, char/corners.toml; these cases run a copy of
+            # spec.py whose CORNERS line names the damaged copy of that list instead
+            src = script.read_text()
+            line = 'CORNERS = ROOT / "char" / "corners.toml"'
+            assert src.count(line) == 1, f"no single `{line}` in flow/spec.py"
+            script = d / f"spec{i}_copy" / "spec.py"
+            script.parent.mkdir(exist_ok=True)
+            script.write_text(src.replace(line, f"CORNERS = Path({str(d / corners)!r})"))
+        rc, out = run([PY, str(script), str(d / f"o{i}")], {"BRACT_SPEC": str(f)})
         case(name, rc, out, True, reasons)
 
 

@@ -17,7 +17,7 @@ import bractkit
 
 ROOT = bractkit.ROOT
 SPEC = Path(os.environ.get("BRACT_SPEC", ROOT / "flow" / "spec.toml"))
-CORNERS = Path(os.environ.get("BRACT_CORNERS", ROOT / "char" / "corners.toml"))
+CORNERS = ROOT / "char" / "corners.toml"   # the one corner list (char/charlib.py reads it too)
 RC_NAMES = ("min", "nom", "max")
 # The pairing rule: a Liberty corner's RC corner follows the process corner its name starts
 # with (tt_025C_1v80 -> tt): slow (ss) with the maximum interconnect RC, fast (ff) with the

@@ -38,7 +38,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 
 `UNMET.md` lists the figures not met yet; CI prints it on every run.
 
-Settings: `BRACT_TECH=FILE` makes `bract` and the Python checks read another template than `tech/sky130_hs.toml` (e.g. other router search counts in its `[route]`); `make route-proof-<C> RT=DIR RT_UNMET=FILE` keeps the results in DIR and judges against another list of unmet figures.
+Settings: `BRACT_TECH=FILE` makes `bract` and the Python checks read another template than `tech/sky130_hs.toml` (e.g. other router search counts in its `[route]`); `make route-proof-<C> RT=DIR RT_UNMET=FILE` keeps the results in DIR and judges against another list of unmet figures. `BRACT_SPEC=FILE` and `BRACT_TIMING=FILE` give the block flow another block's spec file and committed timing than `flow/spec.toml` and `flow/timing.toml`. These only name input files: no product script carries a fault option. A planted fault is a patch that a test applies to a copy (`tests/cases/**/*.patch`, each starting with a line saying it is a deliberate test bug) or a damaged copy of an input.
 
 ## Time
 
