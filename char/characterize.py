@@ -22,16 +22,18 @@ index_1 value (full ramp = slew / 0.6 for 20/80 thresholds).
 What is measured (thresholds from corners.toml [measure]):
   delay       input 50% -> output 50%
   transition  output 20% -> 80% (rise) or 80% -> 20% (fall)
-  energy      E_vpwr = vdd * charge drawn from VPWR (VPWR and VPB share the
-              source) from t = 0 to charlib.ENERGY_SPANS times the edge's time scale
-              (the larger of its delay and transition) past the end of the
-              input ramp, so the internal nodes of stacks settle too, minus
-              the leakage energy over that time (the leakage of the starting
-              input vector before the output 50% crossing, of the final one
-              after it).  Liberty internal energy: output fall = E_vpwr; rise
-              = E_vpwr - C_load * vdd * dV_out (the energy delivered to the
-              load net, which STA books as switching power, 1/2 C vdd^2 per
-              transition).
+  energy      by the convention of char/POWER.md: E_vpwr = vdd * charge drawn
+              from VPWR (VPWR and VPB share the source) from t = 0 to
+              charlib.ENERGY_SPANS times the edge's time scale (the larger of
+              its delay and transition) past the end of the input ramp, so the
+              internal nodes of stacks settle too, minus the leakage energy over
+              that time (the DC leakage of the starting input vector before the
+              output 50% crossing, of the final one after it).  Liberty internal
+              energy: output fall = E_vpwr; rise = E_vpwr - vdd * the charge the
+              load took over the same window (integrated from the load's own
+              current through the 0 V source VL: C_load * dV_out, the energy
+              delivered to the load net, which STA books as switching power,
+              1/2 C vdd^2 per transition).
   pin cap     charge delivered by the switching input's source over the same
               window / vdd (gate charge including the Miller part as the
               output swings); rise_capacitance from input-rising edges, fall_
@@ -78,7 +80,7 @@ STEPS_PER_WINDOW = 50          # tmax = window / 50; edges are resolved by LTE c
 METHOD = "gear"                # integration: trap rang in the input current at 0.3 V
 RAMP_SEGMENTS = 20             # the input ramp as 20 PWL pieces (breakpoints)
 # Values printed per transient (ngspice `meas` results and the window end te).
-MEASURED = ("ta", "ty", "tlo", "thi", "ts", "te", "vy0", "vye", "q", "qin")
+MEASURED = ("ta", "ty", "tlo", "thi", "ts", "te", "vy0", "q", "ql", "qin")
 # The DC function check: at each input state the output's DC level must lie within
 # this fraction of VDD of its logic level (0 or VDD).
 DC_LEVEL_FRAC = 0.05
@@ -149,7 +151,10 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
             pts.append(f"{{t0+tr*{f:g}}} {{v0_{q}+(v1_{q}-v0_{q})*{f:g}}}")
         w(f"V_{q} {nodes[p]} 0 PWL({' '.join(pts)})")
     w(f"XDUT {' '.join(nodes[p] for p in ports)} {cell.name}")
-    w("CL y 0 {cl}")
+    # The load behind a 0 V source: the charge it takes is integrated from its own current,
+    # in the same time steps as the supply's (char/POWER.md, the load term).
+    w("VL y yl 0")
+    w("CL yl 0 {cl}")
     # Tolerances as a .option card: `reset` (after an alterparam) discards
     # options given with the .control `option` command and falls back to the
     # defaults (reltol 1e-3), which moved slow-input delays by up to 60%.
@@ -237,8 +242,8 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
                 w(f"let te = {win:.9e}")
                 w("end")
                 w("meas tran vy0 find v(y) at=0")
-                w("meas tran vye find v(y) at=$&te")
                 w("meas tran q integ i(vpwr) from=0 to=$&te")
+                w("meas tran ql integ i(vl) from=0 to=$&te")
                 w(f"meas tran qin integ i(v_{q}) from=0 to=$&te")
                 w(f"echo @TR {a} {i} {j} {edge}")
                 for v in MEASURED:
@@ -368,9 +373,14 @@ def run(args):
                 # A transition may not.
                 if trans <= 0 or not (d["thi"] > d["ta"] - 10 * s * 1e-9):
                     sys.exit(f"char: bad transition at slew={s} load={c} output {oe}: {trans}")
+                # The energy convention, char/POWER.md: the supply's energy from t = 0 (the
+                # starting DC state) to te, less the DC leakage of the starting state up to
+                # the output's 50 % crossing and of the final state after it; a rising output
+                # also less VDD x the charge the load took over the window (C_L dV: the load's
+                # switching energy, which STA books as 1/2 C VDD^2 per edge).
                 e_vpwr = -d["q"] * vdd - leak[k0] * d["ty"] - leak[k1] * (d["te"] - d["ty"])
                 if oe == "rise":
-                    e_int = e_vpwr - c * 1e-12 * vdd * (d["vye"] - d["vy0"])
+                    e_int = e_vpwr - vdd * d["ql"]
                 else:
                     e_int = e_vpwr
                 qin = -d["qin"] if edge == "rise" else d["qin"]

@@ -18,7 +18,7 @@ module AOI21_X1 (
   assign Y = ~((A1 & A2) | B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1254467, 0.0661694);
+    (A1 => Y) = (0.1254471, 0.0661694);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
     (A2 => Y) = (0.1467683, 0.0641164);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
@@ -81,7 +81,7 @@ module NAND2_X1 (
     // A -> Y: input transition 0.12 ns, load 0.003 pF
     (A => Y) = (0.0754611, 0.0508939);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.084647, 0.0510812);
+    (B => Y) = (0.084647, 0.0510813);
   endspecify
 endmodule
 `endcelldefine

@@ -22,8 +22,8 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 | critical path | sub to nz, 42 cells | sub to nz, 41 cells | - |
 | worst setup slack at 10 ns | 3.408 ns | 4.021 ns | - |
 | worst hold slack | 2.121 ns | 2.125 ns | - |
-| power, total | 116.61 uW | 185.76 uW | 0.628 |
-| power, internal | 38.72 uW | 105.13 uW | 0.368 |
+| power, total | 116.62 uW | 185.76 uW | 0.628 |
+| power, internal | 38.73 uW | 105.13 uW | 0.368 |
 | power, switching | 77.80 uW | 80.59 uW | 0.965 |
 | power, leakage | 96.70 nW | 32.28 nW | 2.996 |
 
@@ -31,9 +31,9 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 
 | corner | mode, clock | critical-path delay | worst setup slack | worst hold slack | power | leakage |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 4.592 ns | 3.408 ns | 2.121 ns | 116.61 uW | 96.70 nW |
-| ss_100C_1v60 (RC max) | v1v8, 10 ns | 6.579 ns | 1.421 ns | 2.185 ns | 94.57 uW | 547.31 nW |
-| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 274.44 us | 45.56 us | 83.44 us | 345.97 pW | 279.48 pW |
+| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 4.592 ns | 3.408 ns | 2.121 ns | 116.62 uW | 96.70 nW |
+| ss_100C_1v60 (RC max) | v1v8, 10 ns | 6.579 ns | 1.421 ns | 2.185 ns | 94.58 uW | 547.31 nW |
+| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 274.45 us | 45.55 us | 83.44 us | 345.97 pW | 279.48 pW |
 
 ## Sign-off of ours
 
