@@ -15,3 +15,5 @@ XDUT {dut_nodes} {cell}
 {load_caps}
 .control
 set num_threads=1
+* values in full: the energy window's end is substituted into measures
+set numdgt=12

@@ -34,8 +34,10 @@ state at gmin and again at gmin / gmin_drop (gate_gmin). Compared:
   cell_rise/cell_fall, rise/fall_transition and internal_power rise/fall_power (every
   simulated entry against the WORST, largest, over the side vectors, each vector's value
   printed; a failing entry says which vector the Liberty matches, e.g. the best; energy
-  from the supply over the edge less static leakage, the rising edge also less
-  C_load*VDD^2), pin capacitance (input charge over an edge / VDD, per side vector the
+  by char/POWER.md: from the supply over the edge's window less the DC leakage of the
+  starting state up to the output's 50 % crossing and of the final one after it, the
+  rising edge also less VDD x the load's charge; the floor is that convention's own
+  uncertainty), pin capacitance (input charge over an edge / VDD, per side vector the
   mean over its simulated points, the worst over the pin's vectors; capacitance the mean
   of rise and fall), leakage (each `when` group, which must cover every input state once,
   and cell_leakage_power, the mean of the groups), max_capacitance and max_transition (the
@@ -148,16 +150,30 @@ def gate_time(c, kind, sim_s, lib_s):
     return judge(sim_s, lib_s, t["rel"], t["abs_s"], "ps", 1e-12)
 
 
-def gate_power(c, sim_j, lib_j, cin_f, vdd, p_leak_w, delay_s, trans_s):
-    """An internal_power entry (energy, J). The floor: abs_cinv2 of the cell's own
-    C_in * VDD^2, plus its largest leakage power over the point's |delay| + transition,
-    which no bench can split exactly from the switching energy."""
+def gate_power(c, sim_j, lib_j, cin_f, cload_f, vdd, e_leak_j, dp_w, dt_s, pend_w, dtau_s):
+    """An internal_power entry (energy, J) against the bench's own, both by the energy
+    convention of char/POWER.md. The floor is that convention's own uncertainty (POWER.md,
+    "Uncertainty"), three terms:
+      int_tol x E_gross         the charge integrals' tolerance, relative to the energy the
+                                window moves: E_gross = (C_in + C_load) x VDD^2 + E_leak
+                                (cload_f = the load for a rising output, 0 for a falling
+                                one; e_leak_j = the leakage energy subtracted over the window);
+      |P_L0 - P_L1| x |dt|      the leakage switch at the output's 50 % crossing, moved by
+                                dt = the two crossing times' difference;
+      P_end x spans x |dtau|    the window's end moved by spans x the two time scales'
+                                difference, at the supply's power beyond the final state's
+                                leakage there (P_end)."""
     t = c["tol"]["power"]
-    f_cv2 = t["abs_cinv2"] * cin_f * vdd * vdd
-    f_leak = p_leak_w * (abs(delay_s) + trans_s)
-    ok, why = judge(sim_j, lib_j, t["rel"], f_cv2 + f_leak, "fJ", 1e-15)
-    return ok, (f"{why}; floor = {t['abs_cinv2']:g} x C_in VDD^2 {f_cv2 * 1e15:.6g} fJ "
-                f"+ P_leak x (|delay| + trans) {f_leak * 1e15:.6g} fJ")
+    gross = (cin_f + cload_f) * vdd * vdd + abs(e_leak_j)
+    f_int = t["int_tol"] * gross
+    f_leak = dp_w * abs(dt_s)
+    f_end = pend_w * t["spans"] * abs(dtau_s)
+    ok, why = judge(sim_j, lib_j, t["rel"], f_int + f_leak + f_end, "aJ", 1e-18)
+    return ok, (f"{why}; floor = {t['int_tol']:g} x ((C_in {cin_f * 1e15:.4g} fF + C_load "
+                f"{cload_f * 1e15:.4g} fF) VDD^2 + E_leak {abs(e_leak_j) * 1e18:.4g} aJ) "
+                f"{f_int * 1e18:.4g} aJ + |P_L0 - P_L1| {dp_w * 1e12:.4g} pW x |dt_50| "
+                f"{abs(dt_s) * 1e9:.4g} ns {f_leak * 1e18:.4g} aJ + P_end {pend_w * 1e12:.4g} pW "
+                f"x {t['spans']:g} x |dtau| {abs(dtau_s) * 1e9:.4g} ns {f_end * 1e18:.4g} aJ")
 
 
 def gate_cap(c, sim_f, lib_f):
@@ -371,7 +387,10 @@ class Bench:
             vdd=f"{vdd:g}", gmin=f"{gmin:g}", options=options, dut_nodes=" ".join(self.node[p] for p in ports),
             cell=cell,
             input_sources="\n".join(f"VIN_{p} {self.node[p]} 0 PWL(0 0 1 0)" for p in inputs),
-            load_caps="\n".join(f"CL_{o} {self.node[o]} 0 1e-18" for o in outputs))]
+            # each load behind a 0 V source: the load's charge is integrated from its own
+            # current (POWER.md: the load term), in the same time steps as the supply's
+            load_caps="\n".join(f"VL_{o} {self.node[o]} nl_{o.lower()} 0\n"
+                                 f"CL_{o} nl_{o.lower()} 0 1e-18" for o in outputs))]
 
     def alters(self, waves, loads):
         lines = [f"alter @vin_{p}[pwl] = [ " +
@@ -536,6 +555,7 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, ex
     span = {e: (th[f"hi_{e}"] - th[f"lo_{e}"]) for e in ("rise", "fall")}
     sdiv = c["points"].get("step_div", 20)
     settle_mult = c["points"].get("settle_mult", 12)
+    spans = c["tol"]["power"]["spans"]
     points = {}   # n -> point data
 
     def arc_point(o, r, side, slew, load, tabs, why):
@@ -552,7 +572,9 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, ex
         trans = [v for v in trans if v and v > 0] or [max(here)]
         w = max(full.values()) + settle_mult * max(here) * ts
         e0 = w / 10
-        tstop = e0 + w
+        # simulated 20 % past the window w: the energy window's end (POWER.md, from the
+        # bench's own delay and transition) may lie a little past the Liberty's
+        tstop = e0 + 1.2 * w
         tmax = min(trans) * ts / sdiv
         for k, (ie, v0, v1) in enumerate((("rise", 0.0, vdd), ("fall", vdd, 0.0))):
             waves = {p: [(0, vdd * v), (1, vdd * v)] for p, v in side.items()}
@@ -562,11 +584,14 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, ex
             waves[r] = [(0, v0)] + [(e0 + full[ie] * i / sdiv, v0 + (v1 - v0) * i / sdiv)
                                     for i in range(sdiv + 1)]
             bench.point(n=n, k=k, what=f"{o}<-{r} [{vec_name(side)}] slew {slew:g} load {load:g}, "
-                        f"{r} {ie}s", rel=r, out=bench.node[o], v0=f"{v0:g}", v1=f"{v1:g}",
+                        f"{r} {ie}s", rel=r, out=bench.node[o], out_pin=o.lower(), v0=f"{v0:g}", v1=f"{v1:g}",
                         e=f"{e0:.6g}", end=f"{e0 + w * 0.97:.6g}", tmax=f"{tmax:.6g}",
                         tstop=f"{tstop:.6g}", pre=f"{e0 - w / 100:.6g}",
                         post=f"{tstop - w / 100:.6g}",
                         alters=bench.alters(waves, {o: load * tc}),
+                        ramp_end=f"{e0 + full[ie]:.12g}", spans=f"{spans:g}",
+                        vhalf=f"{vdd / 2:.12g}",
+                        t_in=f"{e0 + full[ie] * (th[f'in_{ie}'] if ie == 'rise' else 1 - th[f'in_{ie}']):.12g}",
                         **{f"v_{q}_{e}": f"{vdd * th[f'{q}_{e}']:.6g}"
                            for q in ("out", "lo", "hi") for e in ("rise", "fall")})
         points[n] = dict(o=o, r=r, slew=slew, load=load, full=full, edge=e0, w=w,
@@ -648,9 +673,14 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, ex
 def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits, states,
                   vals, rep):
     ts, tc = u["time"], u["cap"]
+    spans = c["tol"]["power"]["spans"]
 
     def val(key):
         return vals.get(key.lower())
+
+    def state_code(env):
+        """The index of an input state in `states` (first input the most significant bit)."""
+        return sum(env[p] << (len(cell.inputs) - 1 - i) for i, p in enumerate(cell.inputs))
 
     # ---- evaluate each point
     res = {}
@@ -678,20 +708,39 @@ def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits,
             x = oe[0]
             t50 = val(f"p{n}e{e}_mid_{x}")
             tlo, thi = val(f"p{n}e{e}_lo_{x}"), val(f"p{n}e{e}_hi_{x}")
-            q = val(f"p{n}e{e}_q")
-            i_before, i_after = val(f"p{n}e{e}_id0"), val(f"p{n}e{e}_id1")
-            if None in (t50, tlo, thi, q, qi, i_before, i_after):
-                r[f"e{e}"] = dict(err="a crossing or integral is missing", out_edge=oe)
+            q, ql = val(f"p{n}e{e}_q"), val(f"p{n}e{e}_ql")
+            t_end, i_end = val(f"p{n}e{e}_te"), val(f"p{n}e{e}_ie")
+            k0 = state_code({**d["side"], d["r"]: 0 if in_edge == "rise" else 1})
+            k1 = state_code({**d["side"], d["r"]: 1 if in_edge == "rise" else 0})
+            i_l0, i_l1 = val(f"s{k0}_leak"), val(f"s{k1}_leak")
+            if None in (t50, tlo, thi, q, ql, qi, t_end, i_end, i_l0, i_l1):
+                r[f"e{e}"] = dict(err="a crossing, integral or DC leakage is missing", out_edge=oe)
                 continue
-            # supply energy less the static leakage: of the old state up to the
-            # output's 50 % crossing, of the new state after it
-            q_leak = i_before * (t50 - t_e) + i_after * (t_e + d["w"] * 0.97 - t50)
-            e_sup = -vdd * (q - q_leak)
-            e_int = e_sup - (d["load"] * tc * vdd * vdd if oe == "rise" else 0.0)
+            # the window's end as the deck found it, formed again here: past the simulated
+            # time (the deck then stops at tstop) it is not the convention's window
+            tau = max(abs(t50 - t_in), abs(thi - tlo))
+            want_end = t_e + d["full"][in_edge] + spans * tau
+            if abs(t_end - want_end) > 1e-6 * want_end:
+                r[f"e{e}"] = dict(err=f"the energy window's end {want_end:.6g} s is not the "
+                                  f"deck's {t_end:.6g} s (past the simulated time?)", out_edge=oe)
+                continue
+            # The energy convention (char/POWER.md), the bench's own code: the supply's
+            # energy from the ramp's start t_e to t_end less the DC leakage (this bench's own
+            # operating points) of the starting state up to the output's 50 % crossing and
+            # of the final state after it; a rising output also less VDD x the charge the
+            # load took (integrated from the load's own current, = C_L (V1 - V0)).
+            q_leak = i_l0 * (t50 - t_e) + i_l1 * (t_end - t50)
+            e_int = -vdd * (q - q_leak) - (vdd * ql if oe == "rise" else 0.0)
             r[f"e{e}"] = dict(out_edge=oe, in_edge=in_edge,
                               delay=(t50 - t_in) / ts,
                               trans=abs(thi - tlo) / th["derate"] / ts,
-                              energy=e_int, cin=cin)
+                              energy=e_int, cin=cin,
+                              # for the floor: the two states' leakage powers' difference
+                              # (W) and the supply's power at the window's end beyond the
+                              # final state's leakage (W), the time scale (s)
+                              dp=abs(i_l0 - i_l1) * vdd, p_end=abs(i_end - i_l1) * vdd,
+                              e_leak=-vdd * q_leak,
+                              tau=tau)
         res[n] = r
 
     def by_out_edge(n, oe):
@@ -720,7 +769,6 @@ def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits,
     for code, env in states:
         i1, i2 = val(f"s{code}_leak"), val(f"g{code}_leak")
         leak_w[code] = (None if i1 is None else -vdd * i1, None if i2 is None else -vdd * i2)
-    p_leak_max = max([p for p, _ in leak_w.values() if p is not None] + [0.0])
     dump = {}
 
     def fmt(v):
@@ -800,8 +848,22 @@ def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits,
                     if kind.endswith("_transition"):
                         return gate_time(c, "transition", s * ts, v * ts)
                     e_unit = tc * u["volt"] ** 2
-                    return gate_power(c, s * e_unit, v * e_unit, cin_max, vdd, p_leak_max,
-                                      x["delay"] * ts, x["trans"] * ts)
+                    return gate_power(c, s * e_unit, v * e_unit, cin_max,
+                                      load * tc if oe == "rise" else 0.0, vdd,
+                                      x["e_leak"], x["dp"],
+                                      (x["delay"] - lib_t[0]) * ts, x["p_end"],
+                                      x["tau"] - max(abs(lib_t[0]), lib_t[1] * th["derate"]) * ts)
+                lib_t = None
+                if kind.endswith("_power"):
+                    # the Liberty's delay and transition at the point: the floor's crossing
+                    # and window-end terms are the bench's differences from them
+                    lib_t = [table_at(tabs[k], slew, load) if k in tabs else None
+                             for k in (f"cell_{oe}", f"{oe}_transition")]
+                    if None in lib_t:
+                        rep.check(False, where, f"no Liberty cell_{oe} or {oe}_transition at "
+                                  "the point: the floor's crossing and window-end terms cannot "
+                                  "be formed")
+                        continue
                 ok, why = judge_kind(sim)
                 vecs_txt = ""
                 if multi:
@@ -960,8 +1022,10 @@ GATES = {
     "arc": (lambda c, x, ref, p: gate_arc(c, x, ref), ("rel", "abs")),
     "delay": (lambda c, x, ref, p: gate_time(c, "delay", x, ref), ("rel", "abs")),
     "transition": (lambda c, x, ref, p: gate_time(c, "transition", x, ref), ("rel", "abs")),
-    "power": (lambda c, x, ref, p: gate_power(c, x, ref, p["cin"], p["vdd"], p.get("pleak", 0.0),
-                                              p.get("delay", 0.0), p.get("trans", 0.0)),
+    "power": (lambda c, x, ref, p: gate_power(c, x, ref, p["cin"], p.get("cload", 0.0), p["vdd"],
+                                              p.get("eleak", 0.0), p.get("dp", 0.0),
+                                              p.get("dt", 0.0),
+                                              p.get("pend", 0.0), p.get("dtau", 0.0)),
               ("rel", "abs")),
     "cap": (lambda c, x, ref, p: gate_cap(c, x, ref), ("rel",)),
     "leak": (lambda c, x, ref, p: gate_leak(c, x, ref), ("rel", "abs")),
