@@ -18,6 +18,8 @@ One arc of one cell (the timing () / internal_power () groups of CELL whose rela
 is PIN):
   arc CELL PIN TABLE F        multiply every entry of TABLE (cell_fall, rise_power, ...) by F
   arcset CELL PIN ATTR VALUE  set ATTR (timing_sense, ...) of the arc's timing () group
+  arcdrop CELL PIN TABLE      remove the arc's TABLE group (cell_rise, ...): an input the
+                      bench needs is missing
   bestvec CELL PIN DUMP.json  the min-for-max copy: every entry of the arc's tables that the
                       bench simulated (indep.py --dump of the same Liberty and points) set to
                       the BEST (smallest) value over the arc's side vectors instead of the
@@ -175,6 +177,15 @@ def main():
                        lambda g: re.sub(r'(\b%s\s*:\s*)("?)[^;"]*("?)\s*;' % re.escape(attr),
                                         lambda m: f"{m.group(1)}{m.group(2)}{value}{m.group(3)};",
                                         g))
+    elif kind == "arcdrop":
+        cell, pin, tab = args
+
+        def drop(g):
+            for m in reversed(list(re.finditer(r"\b%s\s*\([^)]*\)\s*\{" % re.escape(tab), g))):
+                a, b = span(g, m.start())
+                g = g[:a].rstrip(" ") + g[b:].lstrip("\n")
+            return g
+        new = in_spans(text, arc_spans(text, cell, pin), drop)
     elif kind == "bestvec":
         cell, pin, dump = args
         import json
