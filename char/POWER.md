@@ -43,7 +43,9 @@ E_int = VDD * integral(I, t_s .. t_e)
   supply gives all of it on the rising edge. On a falling output the load discharges into
   VGND and the supply gives it nothing, so there is no load term. The swing is the output's
   own, not the rails: at 0.3 V NAND2_X1's output sits 1.6 mV above 0 V with A = B = 1, and
-  C_load * VDD * 1.6 mV is 58 aJ at 0.12 pF, the size of the entry there. Both implementations
+  C_load * VDD * 1.6 mV is 58 aJ at 0.12 pF, the size of the entry there. (OpenSTA's switching
+  power takes VDD for the swing, 0.5 % more than this load draws at 0.3 V; the entry keeps
+  what the cell itself draws, and does not absorb that difference.) Both implementations
   integrate Q_load from the load's own current (a 0 V source in series with the load), in the
   same time steps as the supply's current, not as C_load * dV from the levels: the
   trapezoidal sum of the currents the simulator's gear steps give misses the exact charge by
