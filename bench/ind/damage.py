@@ -16,7 +16,8 @@ Kinds (each acts on every cell of the file; only logic cells have tables):
                       another corner)
 One arc of one cell (the timing () / internal_power () groups of CELL whose related_pin
 is PIN):
-  arc CELL PIN TABLE F        multiply every entry of TABLE (cell_fall, rise_power, ...) by F
+  arc CELL PIN TABLE F        multiply every entry of TABLE (cell_fall, rise_power, ...; a
+                              comma-separated list for several) by F
   arcset CELL PIN ATTR VALUE  set ATTR (timing_sense, ...) of the arc's timing () group
   arcdrop CELL PIN TABLE      remove the arc's TABLE group (cell_rise, ...): an input the
                       bench needs is missing
@@ -166,10 +167,13 @@ def main():
         cut_in, cut_other = text.index("  cell ("), other.index("  cell (")
         new = text[:cut_in] + other[cut_other:]
     elif kind == "arc":
-        cell, pin, tab, f = args[0], args[1], args[2], float(args[3])
-        new = in_spans(text, arc_spans(text, cell, pin),
-                       lambda g: edit_values(g, tab, lambda v: [[x * f for x in r] for r in v],
-                                             quiet=True))
+        cell, pin, tabs, f = args[0], args[1], args[2].split(","), float(args[3])
+
+        def scale(g):
+            for tab in tabs:
+                g = edit_values(g, tab, lambda v: [[x * f for x in r] for r in v], quiet=True)
+            return g
+        new = in_spans(text, arc_spans(text, cell, pin), scale)
     elif kind == "arcset":
         cell, pin, attr, value = args
         new = in_spans(text, [s_ for s_ in arc_spans(text, cell, pin)
