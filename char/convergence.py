@@ -8,9 +8,12 @@ largest slew x smallest and largest load) are characterized twice: with the
 deck's tolerances and with every tolerance and step limit ten times tighter.
 They must agree:
   delay, transition: within 0.5% or 0.5 ps;
-  internal energy:   within 0.5% of the energy the edge draws in all,
-                     |E_internal| + C_load * vdd^2 (the internal part is a
-                     small difference of large charges at big loads);
+  internal energy:   within 0.5% of |E_internal| plus 1e-3 of the charge the
+                     edge moves through the supply, (C_in + C_load') * vdd^2,
+                     C_load' = C_load on a rising output and 0 on a falling one
+                     (char/POWER.md: the convention's integration tolerance; the
+                     internal part is a small difference of large charges at big
+                     loads);
   pin capacitance:   within 0.5%;  leakage: within 0.1% (DC).
 The gate's own edge cases run on each corner's tight record: one value moved to 1.02x
 its limit (either sign) must fail, to 0.98x must pass, for each kind.
@@ -41,10 +44,15 @@ def run(job):
     return job, r
 
 
-def limits(rec, k, i, j, ref):
-    """Allowed |base - tight| for one measured value."""
+POWER_INT_TOL = 1e-3   # char/POWER.md "Uncertainty": int_tol of the charges the window moves
+
+
+def limits(rec, k, i, j, ref, cin_pf=0.0):
+    """Allowed |base - tight| for one measured value (cin_pf: the arc's input capacitance,
+    for an energy)."""
     if k.endswith("_power"):
-        return 0.005 * (abs(ref) + rec["index_2_pf"][j] * rec["vdd"] ** 2)
+        load = rec["index_2_pf"][j] if k == "rise_power" else 0.0
+        return 0.005 * abs(ref) + POWER_INT_TOL * (cin_pf + load) * rec["vdd"] ** 2
     if k.endswith("_capacitance_pf"):
         return 0.005 * abs(ref)
     if k == "leakage":
@@ -66,12 +74,13 @@ def compare(base, fine):
 
     for ab, af in zip(base["arcs"], fine["arcs"], strict=True):
         arc = f" {ab['pin']} ({ab['side'] or 'no side inputs'})"
+        cin = max(af["rise_capacitance_pf"], af["fall_capacitance_pf"])
         for k, tb in ab["tables"].items():
             for i, row in enumerate(tb):
                 for j, x in enumerate(row):
                     if x is not None:
                         y = af["tables"][k][i][j]
-                        one(k, f"{arc}[{i}][{j}]", x, y, limits(fine, k, i, j, y))
+                        one(k, f"{arc}[{i}][{j}]", x, y, limits(fine, k, i, j, y, cin))
         for k in ("rise_capacitance_pf", "fall_capacitance_pf"):
             one(k, arc, ab[k], af[k], limits(fine, k, 0, 0, af[k]))
     for st, x in base["leakage_nw"].items():
@@ -86,7 +95,7 @@ def selftest(rec):
     ok = True
     i, j = 6, 0
     cases = [("cell_rise", "table"), ("rise_transition", "table"), ("rise_power", "table"),
-             ("rise_capacitance_pf", "cap"), ("leakage", "leak")]
+             ("fall_power", "table"), ("rise_capacitance_pf", "cap"), ("leakage", "leak")]
     for k, how in cases:
         for f, fail in ((1.02, True), (-1.02, True), (0.98, False), (-0.98, False)):
             base = json.loads(json.dumps(rec))
@@ -95,7 +104,9 @@ def selftest(rec):
                 ii, jj = [(a, b) for a in range(len(tb)) for b in range(len(tb[a]))
                           if tb[a][b] is not None][0]
                 y = rec["arcs"][-1]["tables"][k][ii][jj]
-                tb[ii][jj] = y + f * limits(rec, k, ii, jj, y)
+                a = rec["arcs"][-1]
+                cin = max(a["rise_capacitance_pf"], a["fall_capacitance_pf"])
+                tb[ii][jj] = y + f * limits(rec, k, ii, jj, y, cin)
             elif how == "cap":
                 y = rec["arcs"][-1][k]
                 base["arcs"][-1][k] = y + f * limits(rec, k, i, j, y)
