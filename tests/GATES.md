@@ -9,7 +9,7 @@ limit; they prove the check runs, not where it cuts.
 | gate | limit (where stated) | edge cases (plan lines) |
 |---|---|---|
 | Liberty regeneration, every measured number | 1 % or a floor per kind: 0.5 ps delay and transition, 1e-6 pJ energy, 1e-6 pF capacitance, 1e-6 nW leakage (`char/libcompare.py` `REL`, `FLOOR`) | 40-char `char regen gate edges` (+-1.01 % fail, +-0.99 % pass, +-1.02 / +-0.98 x floor, 5 kinds); far: 62 `damage liberty delay halved`; inputs: 62 `damage liberty regeneration, a Liberty missing` (derived, then committed), `damage liberty regeneration, the derived Liberty cut short` (at half its length, and inside its last statement), `damage liberty regeneration, one table entry garbled` |
-| characterization convergence (10x tighter tolerances) | delay, transition 0.5 % or 0.5 ps; energy 0.5 % of \|E\| + C V^2; pin capacitance 0.5 %; leakage 0.1 % (`char/convergence.py` `limits()`) | 40-char `char convergence` (its `EDGE` lines: +-1.02 x limit fail, +-0.98 x pass, per kind, every corner: floor regime at 1.8 V, relative at 0.3 V) |
+| characterization convergence (10x tighter tolerances) | delay, transition 0.5 % or 0.5 ps; energy 0.5 % of \|E\| + 1e-3 x (C_in + C_load on a rising output) VDD^2 (`char/POWER.md`'s integration tolerance, `POWER_INT_TOL`); pin capacitance 0.5 %; leakage 0.1 % (`char/convergence.py` `limits()`) | 40-char `char convergence` (its `EDGE` lines: +-1.02 x limit fail, +-0.98 x pass, per kind, rise_power and fall_power apart (the load term on the rising output only), every corner: floor regime at 1.8 V, relative at 0.3 V) |
 | Verilog specify = Liberty entry | 1e-6 relative (`char/check_verilog.py` `close()`) | 40-char `char verilog gate edges` (rise and fall, +-2e-6 fail, +-0.5e-6 pass) |
 | Verilog function = Liberty function | every input vector equal (`char/check_verilog.py`, Icarus) | 40-char `char verilog function gate edges` (a copy with one vector's output flipped fails on that vector, every vector of every logic cell; the function rewritten as a sum of products passes) |
 | Verilog simulated delay = specify | half the model's `` `timescale `` precision: 0.5 ps for `1ns / 1ps` (`char/check_verilog.py` `sim_gate()`; the precision is read from the model, as `char/verilog.py` writes it) | 40-char `char verilog simulated-delay gate edges` (synthetic: rise and fall, 0.51 ps off fails, 0.49 ps passes, `tests/cases/char/verilog_sim_cases.txt`; end to end: Icarus runs a copy whose specify delay sits 0.01 ps past / inside each rounding boundary, rise and fall, expectation from lib/bract.v, `--simulate`) |
@@ -19,7 +19,7 @@ limit; they prove the check runs, not where it cuts.
 | characterizer leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`char/characterize.py` `GMIN_REL`, `GMIN_DROP`, `gmin_gate()`) | 40-char `char characterizer level gates` (the `gmin` lines of `tests/cases/char/char_gate_cases.txt`: +-1.02 % fail, +-0.98 % pass) |
 | independent bench arc gate | 5 % or 2 ps (`bench/ind/indep.toml` `[gate]`) | 45-indep `indep arc gate edges` |
 | independent bench delay, transition entries | 5 % or 2 ps each (`indep.toml` `[tol.delay]`, `[tol.transition]`) | 45-indep `indep tolerance edges: delay and transition entries` |
-| independent bench energy entries | 5 %, floor 0.05 x C_in VDD^2 + P_leak x (\|delay\| + transition) (`indep.toml` `[tol.power]`) | 45-indep `indep tolerance edges: power entries` (relative; C V^2 floor at 1.8 V; leakage floor at 0.3 V; the leakage term and \|delay\| shown to count) |
+| independent bench energy entries | 5 %, floor = the energy convention's own uncertainty (`char/POWER.md`): 1e-3 x ((C_in + C_load on a rising output) VDD^2 + the window's leakage energy) + \|P_L0 - P_L1\| x \|dt_50\| + P_end x 12 x \|dtau\| (`indep.toml` `[tol.power]` rel, int_tol, spans; `gate_power()`) | 45-indep `indep tolerance edges: power entries` (relative at 1.8 V; each floor term alone at 0.3 V: the charge term with C_load and with E_leak, the leakage-switch term, the window-end term; 1.02 x past fails, 0.98 x inside passes, each side; each term and C_load shown to count); far: 45 `indep damage, power at the 0.3 V table's slowest input and largest load` (NAND2_X1 rise and fall entry at 60 us, 0.12 pF doubled, halved: each arc fails; the arc's cell_rise or fall_transition, the floor's inputs, removed: fails; the energy window ending past the simulated time: fails) |
 | independent bench pin capacitance | 2 %, no floor (`indep.toml` `[tol.cap]`) | 45-indep `indep tolerance edges: pin capacitance` |
 | independent bench leakage | 2 % or 0.1 pW (`indep.toml` `[tol.leak]`) | 45-indep `indep tolerance edges: leakage` |
 | independent bench area vs layout | 1e-6 um^2 (`indep.toml` `[area]`) | 45-indep `indep tolerance edges: area against the layout` |
