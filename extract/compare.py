@@ -126,11 +126,8 @@ def worst_cases(path):
     whose slowest arc comes first and one whose slowest comes last, each among unequal
     delays (gates.Tally)."""
     t = gates.Tally("COMPARE_WORST_CASES")
-    for f in gates.cases(path):
+    for f in gates.rows(t, path, 3, "name tpds worst"):
         name = f[0]
-        if len(f) != 3:
-            t.add(False, f"{name}: {len(f)} fields, want name tpds worst: {' '.join(f)}")
-            continue
         tpds = [float(x) * 1e-12 for x in f[1].split(",")]
         want = int(f[2])
         arcs_ = [dict(pin=f"arc{k}", tpd=d) for k, d in enumerate(tpds)]

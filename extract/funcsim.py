@@ -147,11 +147,8 @@ def swing_order_cases(path):
     with the failing output first in its list and one with it last (gates.Tally)."""
     spec = conf()["swing"]
     t = gates.Tally("SWING_ORDER_CASES")
-    for f in gates.cases(path):
+    for f in gates.rows(t, path, 6, "name vdd highs lows expect tag"):
         name = f[0]
-        if len(f) != 6:
-            t.add(False, f"{name}: {len(f)} fields, want name vdd highs lows expect tag: {' '.join(f)}")
-            continue
         _, vdd, hs, ls, expect, want = f
         vdd = float(vdd)
 

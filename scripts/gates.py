@@ -163,6 +163,16 @@ class Tally:
         return 1 if self.bad or not self.n else 0
 
 
+def rows(t, path, nfields, want):
+    """The case lines of path with nfields fields each (the name among them); a line with
+    another count is a BAD case of the Tally t, its fields named by want."""
+    for f in cases(path):
+        if len(f) != nfields:
+            t.add(False, f"{f[0]}: {len(f)} fields, want {want}: {' '.join(f)}")
+            continue
+        yield f
+
+
 class Unknown(ValueError):
     """A case line the judge cannot read (an unknown kind, gate ...): a BAD case."""
 
@@ -172,11 +182,8 @@ def judge_cases(t, path, nfields, judge):
     (N = nfields), judge(f1, .., fN) -> (ok, why, say, group): the gate's answer, the words
     printed after the name, the coverage group (None when the file has one); raises
     Unknown for a line it cannot read."""
-    for f in cases(path):
+    for f in rows(t, path, nfields + 3, f"name + {nfields} + expect tag"):
         name = f[0]
-        if len(f) != nfields + 3:
-            t.add(False, f"{name}: {len(f)} fields, want name + {nfields} + expect tag: {' '.join(f)}")
-            continue
         *args, expect, want = f[1:]
         try:
             ok, why, say, group = judge(*args)
