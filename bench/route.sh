@@ -129,9 +129,11 @@ fi
 # The summary: median and maximum wall time, peak memory, each judged against the list of unmet
 # figures when the records hold the whole bench. The same code for a run and for --times.
 if [ -s "$tmp/records" ]; then
-  "$PY" - "$tmp/records" "$UNMET" "$all" "${ONLY[@]}" <<'EOF'
+  ROOT="$ROOT" "$PY" - "$tmp/records" "$UNMET" "$all" "${ONLY[@]}" <<'EOF'
 import os, sys
 rec, unmet, whole, only = sys.argv[1], sys.argv[2], sys.argv[3].split(), sys.argv[4:]
+sys.path.insert(0, os.path.join(os.environ["ROOT"], "scripts"))
+import unmet as unmet_list   # UNMET.md's table and the names of the bench's rows (scripts/unmet.py)
 
 def fail(msg):
     print(f"FAIL route bench: {msg}", flush=True)
@@ -157,10 +159,11 @@ for n, line in enumerate(open(rec).read().splitlines(), 1):
 s = sorted(walls)
 k = len(s)
 median = s[k // 2] if k % 2 else (s[k // 2 - 1] + s[k // 2]) / 2
+names = unmet_list.ROUTE_BENCH
 figures = [  # name (UNMET.md's first column), label, value, target, unit
-    ("route bench median wall time", "median wall", median, float(os.environ["MEDIAN_MAX_S"]), "s"),
-    ("route bench maximum wall time", "max wall", max(walls), float(os.environ["MAX_S"]), "s"),
-    ("route bench peak memory", "peak memory", max(peaks), float(os.environ["PEAK_MAX_MB"]), "MB"),
+    (names["median"], "median wall", median, float(os.environ["MEDIAN_MAX_S"]), "s"),
+    (names["max"], "max wall", max(walls), float(os.environ["MAX_S"]), "s"),
+    (names["peak"], "peak memory", max(peaks), float(os.environ["PEAK_MAX_MB"]), "MB"),
 ]
 whole_run = sorted(cells) == sorted(whole)
 print(f"BENCH_SUMMARY {k} of the bench's {len(whole)} cells"
@@ -168,23 +171,15 @@ print(f"BENCH_SUMMARY {k} of the bench's {len(whole)} cells"
 
 rows = None
 if whole_run:
-    try:
-        text = open(unmet).read()
-    except OSError as e:
-        fail(f"cannot read the list of unmet figures: {e}")
-    rows, header = [], False
-    for n, line in enumerate(text.splitlines(), 1):
-        if not line.strip().startswith("|"):
-            continue
-        c = [x.strip() for x in line.strip().strip("|").split("|")]
-        if c[0] == "figure":
-            header = True
-        elif not set("".join(c)) <= set("-: "):
-            if len(c) < 3 or not c[0]:
-                fail(f"{unmet}:{n}: a table row without its figure, target and now: {line!r}")
-            rows.append(c[0])
-    if not header:
-        fail(f"{unmet}: no table `| figure | target | now |`")
+    t = unmet_list.table(unmet)
+    if t is None:
+        fail(f"cannot read the list of unmet figures: {unmet} does not exist")
+    listed_rows, faults = t
+    for n, why in faults:
+        print(f"FAIL route bench: {unmet}{f':{n}' if n else ''}: {why}", flush=True)
+    if faults:
+        sys.exit(1)
+    rows = [name for _, name in listed_rows]
 
 wrong = judged = 0
 for name, label, v, tgt, unit in figures:
@@ -194,7 +189,7 @@ for name, label, v, tgt, unit in figures:
         print(f"BENCH_SUMMARY {label} {v:g} {unit} (target < {tgt:g} {unit}): {'met' if met else 'UNMET'}, not judged")
         continue
     judged += 1
-    listed = name.lower() in (r.lower() for r in rows)
+    listed = name in rows
     print(f"BENCH_SUMMARY {label} {v:g} {unit} (target < {tgt:g} {unit}): {'met' if met else 'UNMET'}, "
           f"{'listed' if listed else 'not listed'} in {os.path.basename(unmet)}")
     if met and listed:

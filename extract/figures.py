@@ -43,6 +43,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
 import compare  # noqa: E402
 import lefread  # noqa: E402
+import unmet  # noqa: E402
 
 sys.path.append(str(Path(__file__).resolve().parents[1] / "signoff"))
 import widths  # noqa: E402
@@ -51,13 +52,7 @@ ROOT = bractkit.ROOT
 F_WIDTH_KIT = "INV_X1 width vs sky130_fd_sc_hs__inv_1"
 F_WIDTH_2 = "INV_X1 width 2 sites"
 F_DELAY = "INV_X1 delay at 1.8 V vs sky130_fd_sc_hs__inv_1"
-# Rows of UNMET.md that another check judges, and that check.
-ELSEWHERE = {
-    "route bench median wall time": "bench/route.sh",
-    "route bench maximum wall time": "bench/route.sh",
-    "route bench peak memory": "bench/route.sh",
-}
-HEADER = ["figure", "target", "now"]
+ELSEWHERE = unmet.ELSEWHERE   # rows of UNMET.md that another check judges, and that check
 
 
 def mag_width(path, units_per_um):
@@ -75,52 +70,14 @@ def lef_width(path, macro):
     return m[1]
 
 
-def cells_of(line):
-    """The cells of a table line `| a | b | c |` (an escaped \\| stays in its cell), or None
-    when the line does not start and end with `|`."""
-    t = line.strip()
-    if len(t) < 2 or not t.startswith("|") or not t.endswith("|") or t.endswith("\\|"):
-        return None
-    return [c.strip() for c in re.split(r"(?<!\\)\|", t[1:-1])]
-
-
 def unmet_table(path):
-    """(rows [(line number, figure name)], faults [(line number, why)]) of UNMET.md's table:
-    the header `| figure | target | now |`, the separator, then one row a line, each three
-    non-empty cells, up to the first line without `|`. Exits when the file is missing."""
-    p = Path(path)
-    if not p.is_file():
+    """(rows [(line number, figure name)], faults [(line number, why)]) of UNMET.md's table
+    (scripts/unmet.py). Exits when the file is missing."""
+    t = unmet.table(path)
+    if t is None:
         print(f"FAIL figures: {path} does not exist (the list of unmet figures)", flush=True)
         sys.exit(1)
-    lines = p.read_text().splitlines()
-    rows, faults = [], []
-    head = [k for k, line in enumerate(lines) if cells_of(line) == HEADER]
-    if len(head) != 1:
-        return rows, [(0, f"{len(head)} table headers `| {' | '.join(HEADER)} |`, want 1")]
-    h = head[0]
-    sep = cells_of(lines[h + 1]) if h + 1 < len(lines) else None
-    if not sep or len(sep) != 3 or not all(re.fullmatch(r":?-{3,}:?", c) for c in sep):
-        faults.append((h + 2, "no separator |---|---|---| under the header"))
-    end = h + 2
-    while end < len(lines) and lines[end].strip():
-        end += 1
-    seen = {}
-    for k in range(h + 2, end):
-        c = cells_of(lines[k])
-        if c is None or len(c) != 3 or not all(c):
-            what = ("not a table row (it must start and end with |)" if c is None else
-                    f"{len(c)} cells, want 3" if len(c) != 3 else "an empty cell")
-            faults.append((k + 1, f"garbled row: {what}: {lines[k].strip()}"))
-            continue
-        if c[0] in seen:
-            faults.append((k + 1, f"{c[0]!r} listed twice (line {seen[c[0]]} too)"))
-            continue
-        seen[c[0]] = k + 1
-        rows.append((k + 1, c[0]))
-    for k, line in enumerate(lines):
-        if (k < h or k >= end) and line.strip().startswith("|"):
-            faults.append((k + 1, f"a table line outside the table: {line.strip()}"))
-    return rows, sorted(faults)
+    return t
 
 
 def own_names():

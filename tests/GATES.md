@@ -40,7 +40,7 @@ limit; they prove the check runs, not where it cuts.
 | router search limits (route proof) | counts, never time: per width route.tries 32 placements and route.checks 2000 z3 checks, route.extra_sites 3 widths past the row bound, route.rlimit 200000000 per placement, route.descents 8 and route.probe_rlimit 1000000 per objective level (`tech/sky130_hs.toml` `[route]`, read by bract-tech); their exhaustion is bract's answer "does not route within" them, which passes only while UNMET.md lists the case's width figure (`signoff/route.mk`, `extract/figures.py --only`); a bract killed by any signal (a crash, a wall-clock limit) is no result and fails (`signoff/widths.py run`) | `crates/bract-route/tests/route.rs` `each_count_at_its_edge` (NAND3 at 4 sites: route.tries and route.checks one under the least that routes refused naming the count, the least routes; OAI21_X1: route.extra_sites 0 refused, 1 routes at 5 sites); `crates/bract/tests/cli.rs` `search_counts_are_read_from_the_template`; 27-route-proof `route proof gate: NAND3 within tiny counts ... unlisted, must fail`, `the same, listed, passes`, `a bract killed by a wall-clock limit ... fails`; `widths run gate: a wall-clock kill ...` |
 | router benchmark figures vs UNMET.md | over the whole bench (central cells and proof cases, one core): median wall time < 0.5 s, maximum wall time < 10 s, peak memory < 500 MB, each strict (`bench/route.sh` `MEDIAN_MAX_S`, `MAX_S`, `PEAK_MAX_MB`); a figure met but listed in UNMET.md, or unmet but not listed, fails; a subset of cells judges none | 27-route-proof `route bench row gate: ...` (each figure a hair inside, 0.49 s / 9.99 s / 499.9 MB, and at its target, 0.5 s / 10 s / 500 MB, each listed and not: `tests/cases/bench/route_times_inside.txt`, `route_times_past.txt`, `unmet_route_bench.md`), `route bench row gate end to end` (the stand-in bract on the whole bench); garbled: a times line without its peak, a missing list, a list without its table; a kill: `route bench gate: a wall-clock kill ...` |
 | router benchmark median and maximum | the median of the sorted wall times (the mean of the middle two for an even count), the greatest wall time, the greatest peak (`bench/route.sh`, one summary for a run and for `--times`) | 27-route-proof `route bench summary: median and maximum of unequal times ...` (the same seven unequal times ascending, descending and shuffled: median 0.47 s, max 9.8 s, peak 120 MB each time), `... the median of an even count ...` (six cells: 0.41 s) |
-| every row of UNMET.md judged | each row names a figure of `extract/figures.py` (exact name) or one of its `ELSEWHERE` (the route bench's median and maximum wall time and peak memory: `bench/route.sh`); the table is its header, separator and rows of three non-empty cells, each figure once (`extract/figures.py` `unmet_table()`, `judge_rows()`) | 90-figures `figures rows: ...` (a row no check judges fails, the three route bench rows pass; a row short of a cell, one without its leading pipe, one after the table's end fail); input missing: `figures rows: UNMET.md missing` |
+| every row of UNMET.md judged | each row names a figure of `extract/figures.py` (exact name) or one of `scripts/unmet.py` `ELSEWHERE` (the route bench's median and maximum wall time and peak memory, `ROUTE_BENCH`: `bench/route.sh`); the table is its header, separator and rows of three non-empty cells, each figure once (`scripts/unmet.py` `table()`, the one reader of UNMET.md, used by `extract/figures.py` `judge_rows()` and by `bench/route.sh`) | 90-figures `figures rows: ...` (a row no check judges fails, the three route bench rows pass; a row short of a cell, one without its leading pipe, one after the table's end fail); input missing: `figures rows: UNMET.md missing` |
 | committed reports/library.md | exact text of every figure (all above the run times) (`extract/report.py` `--compare`, `bractkit.same_figures()`) | 90-figures `report gate: INV_X1's 1.8 V mean delay with a digit put in front` and `report gate: the last figure above the run times ...` fail, `report gate: only the run times differ` passes; input missing: `report gate: the committed report missing`, `report gate: the derived report missing` |
 | LEF equality with lib/bract.lef | exact after dropping comment lines (`signoff/lef.py`) | 25-lef `lef gate just past: ...` (5 nm, a pin name, a line), `lef gate just inside: only the comment line` |
 | li1 spacing in both DRC decks | li.3 (`tech/sky130_hs.toml` `rules."li.3"`; the decks' own li.3) | 60-damage-signoff `gate li1 gap = li.3 passes both DRCs`, `gate li1 gap = li.3 - 5 nm fails both DRCs on li.3`; far: `damage li1 gap li.3 - 5 nm in INV_X1` |
