@@ -16,7 +16,7 @@ CHAR_TT     := tt_025C_1v80
 CHAR_LIBS   := $(foreach k,$(CORNERS),$(BUILD)/lib/bract__$(k).lib)
 CHAR_VLOG   := $(BUILD)/lib/bract.v
 CHAR_JSON   := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(CHAR_OUT)/$(k)/$(c).json))
-CHAR_SIM    := $(CHAR)/characterize.py $(CHAR)/charlib.py $(CHAR)/corners.toml \
+CHAR_SIM    := $(CHAR)/characterize.py $(CHAR)/charlib.py $(CHAR)/corners.toml $(CHAR)/power.toml \
                $(ROOT)/scripts/spicenet.py $(ROOT)/scripts/cells.py
 CHAR_PY      = $(PYTHON) $(CHAR)
 
@@ -39,7 +39,7 @@ char-json: $(CHAR_JSON)
 
 # The LEF gives each cell's area.
 $(BUILD)/lib/bract__%.lib: $(foreach c,$(CELLS),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py \
-                           $(CHAR)/charlib.py $(CHAR)/corners.toml $(CHAR_LEF) $(ROOT)/scripts/lefread.py
+                           $(CHAR)/charlib.py $(CHAR)/corners.toml $(CHAR)/power.toml $(CHAR_LEF) $(ROOT)/scripts/lefread.py
 	@$(CHAR_PY)/liberty.py --corner $* --char $(CHAR_OUT)/$* --cells $(CELLS) --lef $(CHAR_LEF) \
 	  --phys $(PHYS) --out $@
 

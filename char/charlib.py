@@ -16,9 +16,12 @@ import cells  # noqa: E402  (the cell declarations)
 import spicenet  # noqa: E402
 
 SUPPLIES = list(cells.SUPPLIES)
-# The energy window of an edge ends this many times its time scale (the larger of its delay
-# and transition) past the end of the input ramp (characterize.py; stated in the Liberty).
-ENERGY_SPANS = 12
+# The energy convention's numbers (char/power.toml, defined in char/POWER.md): the window of
+# an edge ends ENERGY_SPANS times its time scale (the larger of its delay and transition) past
+# the end of the input ramp (characterize.py; stated in the Liberty).
+with open(Path(__file__).resolve().parent / "power.toml", "rb") as _f:
+    ENERGY = tomllib.load(_f)["energy"]
+ENERGY_SPANS = ENERGY["spans"]
 
 
 def config():

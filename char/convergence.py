@@ -44,7 +44,7 @@ def run(job):
     return job, r
 
 
-POWER_INT_TOL = 1e-3   # char/POWER.md "Uncertainty": int_tol of the charges the window moves
+POWER_INT_TOL = charlib.ENERGY["int_tol"]   # char/power.toml: int_tol of the charges the window moves
 
 
 def limits(rec, k, i, j, ref, cin_pf=0.0):

@@ -76,6 +76,10 @@ import bractkit  # noqa: E402  (the kit guard and the template)
 import spicerun  # noqa: E402  (ngspice in batch; shared with extract/, not with char/)
 
 CONF = HERE / "indep.toml"
+# The energy convention's numbers (its window's spans, its integration tolerance): data the
+# convention defines (char/POWER.md), written once in char/power.toml; the bench reads them
+# from there into its [tol.power] and follows the convention with its own code.
+POWER_CONVENTION = ROOT / "char" / "power.toml"
 MAG_DIR = ROOT / "build" / "mag"   # the layouts (make mags); --mag sets it
 POWER_HI = ("VPWR", "VPB")
 POWER_LO = ("VGND", "VNB")
@@ -104,7 +108,11 @@ def cached_run(deck, work, name):
 
 def conf():
     with open(CONF, "rb") as f:
-        return tomllib.load(f)
+        c = tomllib.load(f)
+    with open(POWER_CONVENTION, "rb") as f:
+        energy = tomllib.load(f)["energy"]
+    c["tol"]["power"].update(spans=energy["spans"], int_tol=energy["int_tol"])
+    return c
 
 
 def within(sim, lib, rel, abs_):

@@ -24,7 +24,7 @@ E_int = VDD * integral(I, t_s .. t_e)
   state, at or before the start of the input ramp. The characterizer uses t = 0 (one ramp
   length before the ramp), the bench the ramp's start; the charge before the ramp is the
   starting state's leakage and is subtracted exactly.
-- **t_e**, the window's end: the end of the input ramp plus N = 12 times the edge's time
+- **t_e**, the window's end: the end of the input ramp plus N (`char/power.toml` `spans`, 12) times the edge's time
   scale, tau = max(|delay|, transition) of that edge's own simulation (delay: input 50 % to
   output 50 %; transition: the output's 20 %-80 % time, not derated). Internal nodes of a
   stack settle on that scale after the output has (6 % of NAND2_X1's energy at 0.3 V); the
@@ -70,7 +70,7 @@ U = int_tol * ((C_in + C_load') * VDD^2 + E_leak)
     + P_end * N * |dtau|
 ```
 
-- **Integration tolerance**, int_tol = 1e-3 of the energy the window moves: the charges of
+- **Integration tolerance**, int_tol (`char/power.toml`, 1e-3) of the energy the window moves: the charges of
   the input and (rising output only, C_load' = C_load; falling, C_load' = 0) the load, and
   E_leak = the leakage energy subtracted over the window. Measured: the characterizer
   against itself at ten times tighter tolerances and steps (`char/convergence.py`, the four
@@ -89,7 +89,7 @@ U = int_tol * ((C_in + C_load') * VDD^2 + E_leak)
   at the window's end (the bench measures it at its own t_e).
 
 The bench's power gate (`bench/ind/indep.py` `gate_power()`, `bench/ind/indep.toml`
-`[tol.power]`: rel 5 %, int_tol, spans = N) allows max(rel * |entry|, U) with U formed from its
+`[tol.power]`: rel 5 %; int_tol and spans = N from `char/power.toml`) allows max(rel * |entry|, U) with U formed from its
 own simulation at that point.
 
 At the 0.3 V table's slowest input and largest load (60 us, 0.12 pF), where the entry is a
@@ -103,7 +103,7 @@ entry doubled or halved fails (`tests/cases/bench/indep_damage_power.txt`).
 
 | | characterizer | independent bench |
 |---|---|---|
-| window's end t_e | `char/characterize.py` `deck()` (`te`), N = `char/charlib.py` `ENERGY_SPANS` | `bench/ind/deck_point.sp` (`_te`), N = `indep.toml` `[tol.power] spans` |
+| window's end t_e | `char/characterize.py` `deck()` (`te`), N = `char/power.toml` `spans` (`char/charlib.py` `ENERGY_SPANS`) | `bench/ind/deck_point.sp` (`_te`), N = `char/power.toml` `spans`, read by `indep.py` `conf()` |
 | supply and load charge | `deck()`: `meas q`, `meas ql` through `VL` | `deck_point.sp`: `_q`, `_ql` through `VL_<out>` |
 | leakage P_L0, P_L1 | `run()`: DC `op` per input state | `evaluate_cell()`: its own DC `op` per state (`s<code>_leak`) |
 | E_int | `run()` (`e_vpwr`, `e_int`) | `evaluate_cell()` (`e_int`) |

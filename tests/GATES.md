@@ -19,7 +19,7 @@ limit; they prove the check runs, not where it cuts.
 | characterizer leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`char/characterize.py` `GMIN_REL`, `GMIN_DROP`, `gmin_gate()`) | 40-char `char characterizer level gates` (the `gmin` lines of `tests/cases/char/char_gate_cases.txt`: +-1.02 % fail, +-0.98 % pass) |
 | independent bench arc gate | 5 % or 2 ps (`bench/ind/indep.toml` `[gate]`) | 45-indep `indep arc gate edges` |
 | independent bench delay, transition entries | 5 % or 2 ps each (`indep.toml` `[tol.delay]`, `[tol.transition]`) | 45-indep `indep tolerance edges: delay and transition entries` |
-| independent bench energy entries | 5 %, floor = the energy convention's own uncertainty (`char/POWER.md`): 1e-3 x ((C_in + C_load on a rising output) VDD^2 + the window's leakage energy) + \|P_L0 - P_L1\| x \|dt_50\| + P_end x 12 x \|dtau\| (`indep.toml` `[tol.power]` rel, int_tol, spans; `gate_power()`) | 45-indep `indep tolerance edges: power entries` (relative at 1.8 V; each floor term alone at 0.3 V: the charge term with C_load and with E_leak, the leakage-switch term, the window-end term; 1.02 x past fails, 0.98 x inside passes, each side; each term and C_load shown to count); far: 45 `indep damage, power at the 0.3 V table's slowest input and largest load` (NAND2_X1 rise and fall entry at 60 us, 0.12 pF doubled, halved: each arc fails; the arc's cell_rise or fall_transition, the floor's inputs, removed: fails; the energy window ending past the simulated time: fails) |
+| independent bench energy entries | 5 %, floor = the energy convention's own uncertainty (`char/POWER.md`): 1e-3 x ((C_in + C_load on a rising output) VDD^2 + the window's leakage energy) + \|P_L0 - P_L1\| x \|dt_50\| + P_end x 12 x \|dtau\| (`indep.toml` `[tol.power]` rel; int_tol 1e-3 and spans 12 from `char/power.toml`, the convention's numbers, which the characterizer reads too; `gate_power()`) | 45-indep `indep tolerance edges: power entries` (relative at 1.8 V; each floor term alone at 0.3 V: the charge term with C_load and with E_leak, the leakage-switch term, the window-end term; 1.02 x past fails, 0.98 x inside passes, each side; each term and C_load shown to count); far: 45 `indep damage, power at the 0.3 V table's slowest input and largest load` (NAND2_X1 rise and fall entry at 60 us, 0.12 pF doubled, halved: each arc fails; the arc's cell_rise or fall_transition, the floor's inputs, removed: fails; the energy window ending past the simulated time: fails) |
 | independent bench pin capacitance | 2 %, no floor (`indep.toml` `[tol.cap]`) | 45-indep `indep tolerance edges: pin capacitance` |
 | independent bench leakage | 2 % or 0.1 pW (`indep.toml` `[tol.leak]`) | 45-indep `indep tolerance edges: leakage` |
 | independent bench area vs layout | 1e-6 um^2 (`indep.toml` `[area]`) | 45-indep `indep tolerance edges: area against the layout` |
