@@ -272,7 +272,7 @@ def deck(cells, cname, process, temp, vdd, hold, c, work, gmin):
 def run_corner(cname, cells, a, c, work):
     """The deck of one corner, run in its own folder WORK/<corner> (the corners run side
     by side); returns (vdd, hold, gmin, samples, leaks, values)."""
-    process, temp, vdd = spicekit.corner(cname, a.corners_toml)
+    process, temp, vdd = spicekit.corner(cname)
     hold = c["hold_s"][cname]
     gmin = c["gmin"]["gmin"]
     work = work / cname
@@ -291,7 +291,6 @@ def main():
     ap.add_argument("--model", default=str(ROOT / "lib" / "bract.v"))
     ap.add_argument("--corners", help="comma list (default: every corner of char/corners.toml)")
     ap.add_argument("--work", default=str(ROOT / "build" / "funcsim"))
-    ap.add_argument("--corners-toml", default=str(spicekit.CORNERS))
     ap.add_argument("--jobs", type=int, default=2,
                     help="corners simulated at once (one ngspice each, one thread each)")
     ap.add_argument("--gate-cases")
@@ -333,7 +332,7 @@ def main():
                   for v, w in zip(vecs, want)))
         cells.append((cell, net, ins, outs, vecs, want))
     fails = checked = 0
-    corners = a.corners.split(",") if a.corners else spicekit.corner_names(a.corners_toml)
+    corners = a.corners.split(",") if a.corners else spicekit.corner_names()
     if len(set(corners)) != len(corners):
         sys.exit(f"FAIL: a corner named twice in {corners} (one folder per corner)")
     for cname in corners:

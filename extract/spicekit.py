@@ -21,18 +21,18 @@ def model_lib():
     return kit / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def corner_names(path=CORNERS):
-    with open(path, "rb") as f:
+def corner_names():
+    with open(CORNERS, "rb") as f:
         return [c["name"] for c in tomllib.load(f)["corner"]]
 
 
-def corner(name, path=CORNERS):
+def corner(name):
     """(model section, temperature C, vdd V) of a corner of char/corners.toml."""
-    with open(path, "rb") as f:
+    with open(CORNERS, "rb") as f:
         for c in tomllib.load(f)["corner"]:
             if c["name"] == name:
                 return c["models"], float(c["temp_c"]), float(c["vdd"])
-    sys.exit(f"FAIL: corner {name} not in {path}")
+    sys.exit(f"FAIL: corner {name} not in {CORNERS}")
 
 
 def subckt_ports(path, cell):
