@@ -181,7 +181,7 @@ open(dst, "w").write("\n".join(out) + "\n")
 print(f"# {cell} pin {pin}: {moved} RECT(s) moved by {site} um in x")
 PY
   expect $n lef-check "^LEF_FAULT $C: pin [A-Za-z0-9_]+ RECT .* is not on its li1 shape" \
-    "$PY" "$here/lef.py" check "$OUT/$n/bract.lef" --gds "$GDSDIR" --schem "$SCHEM" --tap "$TAPCELL" $CELLS --phys $PHYS
+    "$PY" "$here/lef.py" check "$OUT/$n/bract.lef" --lib $LIBS --gds "$GDSDIR" --schem "$SCHEM" --tap "$TAPCELL" $CELLS --phys $PHYS
 }
 case_tap-no-tie() {
   local n=tap-no-tie; copy $n

@@ -22,7 +22,7 @@ check (each prints LEF_FAULT lines, exit 1 on any); the gates, all by default (-
   access: every signal pin has an access point on the track grid: a point on an li1 x-track
           (li_x_offset + k li_x_pitch) and a met1 y-track (m1_offset + k m1_pitch) where an
           li.1-wide square lies inside the pin;
-  the meaning of the LEF, against the layout and the schematic:
+  the meaning of the LEF, against the layout and the Liberty files:
   size:   ORIGIN 0 0 and SIZE equal to the layout's boundary (Magic's prBoundary), exactly (to the
           database unit), and the boundary starts at (0, 0);
   roles:  each pin's DIRECTION and USE as the Liberty files (--lib, every one, which must agree)

@@ -13,7 +13,7 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-# One or more rules the deck outputs in each group we enable; absent = the group did not run.
+# One or more rules the deck outputs in each group drc_klayout.sh turns on; absent = the group did not run.
 SENTINELS = {
     "feol": ["difftap.3", "poly.2", "licon.1", "nsdm.1", "npc.1"],
     "beol": ["li.3", "ct.1", "m1.2", "via.1a"],

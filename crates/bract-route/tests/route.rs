@@ -107,7 +107,8 @@ fn refusals_are_typed_and_name_the_cell() {
     // Too narrow: one site is below INV_X1's rows.
     let e = search(&read("cells/INV_X1.spice"), &t, &SearchConfig { sites: Some(1), ..SearchConfig::new(&t) }).unwrap_err();
     assert!(matches!(e, RouteError::NoRoute { undecided: 0, .. }), "{e}");
-    assert!(e.to_string().starts_with("INV_X1: does not route within 1 sites (--sites 1), per width route.tries = 32"), "{e}");
+    let head = format!("INV_X1: does not route within 1 sites (--sites 1), per width route.tries = {}", t.route.tries);
+    assert!(e.to_string().starts_with(&head), "{e}");
     assert!(e.to_string().ends_with(": 1 sites: no placement fits"), "{e}");
     // Just inside: two sites route.
     assert!(search(&read("cells/INV_X1.spice"), &t, &SearchConfig { sites: Some(2), ..SearchConfig::new(&t) }).is_ok());
