@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
-"""What the block flow actually used equals flow/spec.toml and the template.
+"""What the block flow actually used equals the spec file and the template.
 
   check_spec.py OUTDIR
   check_spec.py --gate-cases tests/cases/block/spec_gate_cases.txt
   check_spec.py --timing-cases tests/cases/block/timing_gate_cases.txt
-  check_spec.py --write-timing OUTDIR      rewrite flow/timing.toml from OUTDIR's STA logs
+  check_spec.py --write-timing OUTDIR      rewrite the committed timing from OUTDIR's STA logs
+
+The spec file is flow/spec.toml, or the file BRACT_SPEC names (read by flow/spec.py
+load_spec()); the committed timing is flow/timing.toml, or the file BRACT_TIMING names
+(TIMING below). Both settings only name an input file: another block's spec and timing.
 
 Reads back, never the generator's own input:
   - per corner, the timer's print-back, written by the LAST commands of flow/sta.tcl (after
@@ -21,7 +25,7 @@ Reads back, never the generator's own input:
     (flow/spec.py RC_RULE, rc_rule()), so that a spec file pairing a corner against the rule
     fails here too;
   - per corner, the worst setup slack and the critical-path delay against the committed
-    flow/timing.toml (timing_gate(): TIMING_REL, TIMING_FLOOR);
+    timing (TIMING; timing_gate(): TIMING_REL, TIMING_FLOOR);
   - the routing run: utilization and aspect ratio (IFP log), placement density
     (GPL log), the tracks and supply wire widths written into the routed DEF.
 A number is equal when |used - spec| <= max(REL x |spec|, FLOOR) (gate(), the one
@@ -49,7 +53,8 @@ REL = 1e-6
 FLOOR = 1e-6
 
 
-# The committed timing (flow/timing.toml, BRACT_TIMING for a test copy): a corner's
+# The committed timing (flow/timing.toml, or the file BRACT_TIMING names: a setting that
+# gives the flow another block's committed timing; it only names an input file): a corner's
 # critical-path delay and worst setup slack may move by max(TIMING_REL x the committed
 # critical-path delay, TIMING_FLOOR). The flow is deterministic (one thread, fixed seed), so
 # a rerun gives the same figures to the printed digit (0.1 ps); 0.5 % of the path (23 ps at

@@ -18,8 +18,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "flow"))
 import bractkit  # noqa: E402
 import lefread  # noqa: E402
+import spec as specfile  # noqa: E402  (flow/spec.py: the spec file, BRACT_SPEC, its reader, the pairing rule)
 
 PY = os.environ.get("PYTHON", sys.executable)
 OUT = Path(os.environ.get("FLOW_OUT", ROOT / "build" / "flow")).resolve()
@@ -30,8 +32,8 @@ results = []
 
 
 def spec():
-    import tomllib
-    return tomllib.loads((ROOT / "flow" / "spec.toml").read_text())
+    """The spec the flow reads: flow/spec.py load_spec(), the one reader of the spec file."""
+    return specfile.load_spec()
 
 
 TOP = spec()["block"]["top"]
@@ -121,7 +123,7 @@ def patched_flow(d, patch):
 
 # ---------------------------------------------------------------------------
 def spec_pairing():
-    base = (ROOT / "flow" / "spec.toml").read_text()
+    base = specfile.SPEC.read_text()
     first = next(iter(spec()["corner"]))
     d = fresh("spec")
     cases = [
@@ -137,13 +139,11 @@ def spec_pairing():
     ]
     # The pairing rule (flow/spec.py RC_RULE, from the corner's name): each corner paired in
     # turn with each RC corner the rule does not give it.
-    sys.path.insert(0, str(ROOT / "flow"))
-    import spec as specfile
     for c in spec()["corner"]:
         rule, proc = specfile.rc_rule(c)
         for wrong in (r for r in specfile.RC_NAMES if r != rule):
             text, n = re.subn(rf"(\[corner\.{c}\]\n(?:[^\[].*\n)*?rc = )\"\w+\"", rf'\g<1>"{wrong}"', base, count=1)
-            assert n == 1, f"no rc line of [corner.{c}] in flow/spec.toml"
+            assert n == 1, f"no rc line of [corner.{c}] in {specfile.SPEC}"
             cases.append((f"spec: {c} paired with RC {wrong} (the pairing rule: {rule})", text,
                           [rf"SPEC_ERROR \[corner\.{c}\] rc = '{wrong}', the pairing rule gives '{rule}' "
                            rf"for process corner {proc} "]))
@@ -631,15 +631,13 @@ def specback_cases():
          [rf"SPEC_FAULT {c0} OpenRCX rules: used \S+\.{other}\.calibre", rf"SPEC_FAULT {c0} OpenRCX read: used \S+\.{other}\.calibre"])
     # A spec file that itself pairs a corner against the pairing rule (the slow corner with the
     # nominal RC), and a run that follows that file: spec and run agree, the rule must not.
-    sys.path.insert(0, str(ROOT / "flow"))
-    import spec as specfile
     c1 = next(c for c in s["corner"] if specfile.rc_rule(c)[0] != "nom")
     rule, proc = specfile.rc_rule(c1)
     d = fresh("specback_rule")
     run_copy(d)
     text, n = re.subn(rf"(\[corner\.{c1}\]\n(?:[^\[].*\n)*?rc = )\"\w+\"", r'\g<1>"nom"',
-                      (ROOT / "flow" / "spec.toml").read_text(), count=1)
-    assert n == 1, f"no rc line of [corner.{c1}] in flow/spec.toml"
+                      specfile.SPEC.read_text(), count=1)
+    assert n == 1, f"no rc line of [corner.{c1}] in {specfile.SPEC}"
     (d / "spec.toml").write_text(text)
     t = (d / "spec.tcl").read_text()
     t = re.sub(rf"^set spec\(corner\.{c1}\.rc\) .*$", f"set spec(corner.{c1}.rc) {{nom}}", t, flags=re.M)
@@ -782,10 +780,9 @@ def timing_edges():
     the first corner's critical-path delay (then its slack) moved 1.02 x the limit past it
     fails, 0.98 x inside passes (check_spec.py timing_gate(): 0.5 % of the path, 1 ps floor)."""
     import tomllib
-    sys.path.insert(0, str(ROOT / "flow"))
     import check_spec
     s = spec()
-    base = (ROOT / "flow" / "timing.toml").read_text()
+    base = check_spec.TIMING.read_text()   # the committed timing check_spec.py reads (BRACT_TIMING)
     tm = tomllib.loads(base)
     for c in list(s["corner"])[:1]:   # one corner end to end; every term and side: the synthetic cases
         crit = tm["corner"][c]["critical"]

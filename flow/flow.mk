@@ -2,16 +2,16 @@
 # on the kit's hs cells for comparison.
 #   make block           everything below for ours, then the block figures
 #   make block-synth     flow/synth.py: the RTL onto our cells -> build/synth/alu16.v
-#   make block-spec      build/flow/spec.tcl + one SDC per mode, from flow/spec.toml
+#   make block-spec      build/flow/spec.tcl + one SDC per mode, from the spec file
 #   make block-route     OpenROAD: floorplan, tracks, taps, PDN, place, IO pins, fanout repair,
 #                        place, fill, route -> DEF (0 route violations, 0 unrouted nets,
 #                        latch-up tap reach)
 #   make block-gds       Magic: routed DEF + our .mag cells -> build/flow/alu16.gds
 #   make block-drc       Magic full DRC + KLayout kit deck on the merged GDS (signoff/ scripts)
 #   make block-lvs       Magic extraction vs the routed netlist + cells/*.spice in netgen
-#   make block-sta       OpenRCX + OpenSTA at every corner of flow/spec.toml
+#   make block-sta       OpenRCX + OpenSTA at every corner of the spec file
 #                        (block-sta-<corner>: one corner)
-#   make block-specback  the values the tools used == flow/spec.toml; timing == flow/timing.toml
+#   make block-specback  the values the tools used == the spec file; timing == the committed one
 #   make block-timing-update  rewrite flow/timing.toml from the STA logs of the last block-sta
 #   make block-kit       the same RTL on the kit's hs cells (flow/synth.py --target hs):
 #                        place, route, OpenRCX + STA at tt 1.80 V, power -> build/flow_hs
@@ -20,8 +20,9 @@
 #   make block-damage    damaged copies must fail, each for its own reason
 #                        (BLOCK_DAMAGE="lvs sta ..." picks groups; runs on the outputs of
 #                        `make block`, which it only copies)
-# Inputs: build/tech.tcl, build/lib/bract.lef, $(MAG)/*.mag, build/lib/bract__<corner>.lib,
-# build/synth/alu16.v (block-synth).
+# Inputs: the spec file (flow/spec.toml, or BRACT_SPEC=FILE), the committed timing
+# (flow/timing.toml, or BRACT_TIMING=FILE), build/tech.tcl, build/lib/bract.lef, $(MAG)/*.mag,
+# build/lib/bract__<corner>.lib, build/synth/alu16.v (block-synth).
 # FLOW_DEPS=0 runs a step on what is already built, without its prerequisites (the test
 # plan builds once, then judges step by step).
 FLOW_OUT    ?= $(BUILD)/flow
@@ -29,11 +30,14 @@ FLOW_LEF    ?= $(BUILD)/lib/bract.lef
 FLOW_LIBDIR ?= $(BUILD)/lib
 FLOW_TECH   ?= $(BUILD)/tech.tcl
 FLOW_DEPS   ?= 1
-FLOW_CORNERS = $(shell $(PYTHON) -c "import tomllib;print(' '.join(tomllib.load(open('$(ROOT)/flow/spec.toml','rb'))['corner']))")
+# The spec file (flow/spec.toml, or the one BRACT_SPEC names) is read by flow/spec.py
+# load_spec() alone, here too. ($(1): a Python expression of the spec s, without a comma.)
+FLOW_SPEC_READ = PYTHONPATH=$(ROOT)/flow:$(ROOT)/scripts $(PYTHON) -c "import spec;s=spec.load_spec();print($(1))"
+FLOW_CORNERS = $(shell $(call FLOW_SPEC_READ,' '.join(s['corner'])))
 FLOW_ENV = FLOW_OUT=$(FLOW_OUT) FLOW_TECH_TCL=$(FLOW_TECH) FLOW_LEF=$(FLOW_LEF) FLOW_MAG=$(MAG) \
            FLOW_LIBDIR=$(FLOW_LIBDIR) FLOW_LOGIC="$(CELLS)" FLOW_PHYS="$(PHYS)" PYTHON=$(PYTHON)
 FLOW_RUN = $(FLOW_ENV) $(PYTHON) $(ROOT)/flow/run.py
-FLOW_SPEC = $(shell $(PYTHON) -c "import tomllib;b=tomllib.load(open('$(ROOT)/flow/spec.toml','rb'))['block'];print(b['rtl'],b['top'])")
+FLOW_SPEC = $(shell $(call FLOW_SPEC_READ,s['block']['rtl'] + ' ' + s['block']['top']))
 FLOW_SYNTH = $(PYTHON) $(ROOT)/flow/synth.py --rtl $(ROOT)/$(word 1,$(FLOW_SPEC)) --top $(word 2,$(FLOW_SPEC))
 flow_dep = $(if $(filter 1,$(FLOW_DEPS)),$(1))
 
@@ -72,6 +76,7 @@ block-lvs: $(call flow_dep,block-gds)
 
 block-sta: $(call flow_dep,block-route $(foreach c,$(FLOW_CORNERS),$(FLOW_LIBDIR)/bract__$(c).lib))
 	@$(KIT)
+	@test -n "$(FLOW_CORNERS)" || { echo "FAIL block-sta: no corner read from the spec file (flow/spec.py)"; exit 1; }
 	@for c in $(FLOW_CORNERS); do $(FLOW_RUN) sta $$c || exit 1; done
 
 $(addprefix block-sta-,$(FLOW_CORNERS)): block-sta-%: $(call flow_dep,block-route $(FLOW_LIBDIR)/bract__%.lib)

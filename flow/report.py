@@ -5,21 +5,21 @@
                                            `make block-kit` (build/flow_hs)
     report.py --compare DERIVED COMMITTED  COMMITTED must hold DERIVED's figures
 
-Both runs take the same RTL (flow/spec.toml [block] rtl) through the same flow (flow/block.tcl,
-flow/sta.tcl, one spec): ours synthesized onto INV_X1, NAND2_X1, AOI21_X1, OAI21_X1, the kit's
-onto their nearest hs cells (flow/synth.py). Figures: logic cells by kind, cell area (logic
-cells, without taps and fillers), core area, routed wirelength (the detailed router's total),
-critical-path delay, worst setup slack and power at tt 1.80 V (OpenRCX nom + OpenSTA, the 1.8 V
-mode's SDC, the spec's input activity); ours alone at ss 1.60 V and tt 0.30 V, and its sign-off
-(DRC, LVS). Ratio: ours / hs. The last section holds the run times; --compare checks every
-line above it (the flow is deterministic: one thread, fixed seed).
+Both runs take the same RTL (the spec's [block] rtl; flow/spec.py load_spec() reads the spec
+file) through the same flow (flow/block.tcl, flow/sta.tcl, one spec): ours synthesized onto
+INV_X1, NAND2_X1, AOI21_X1, OAI21_X1, the kit's onto their nearest hs cells (flow/synth.py).
+Figures: logic cells by kind, cell area (logic cells, without taps and fillers), core area,
+routed wirelength (the detailed router's total), critical-path delay, worst setup slack and
+power at tt 1.80 V (OpenRCX nom + OpenSTA, the 1.8 V mode's SDC, the spec's input activity);
+ours alone at ss 1.60 V and tt 0.30 V, and its sign-off (DRC, LVS). Ratio: ours / hs. The
+last section holds the run times; --compare checks every line above it (the flow is
+deterministic: one thread, fixed seed).
 """
 import argparse
 import json
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -95,7 +95,8 @@ def short(c):
 
 def write():
     import cells
-    spec = tomllib.loads((ROOT / "flow" / "spec.toml").read_text())
+    import spec as specfile   # flow/spec.py: the one reader of the spec file (BRACT_SPEC)
+    spec = specfile.load_spec()
     top = spec["block"]["top"]
     mode = spec["corner"][TT]["mode"]
     m, s = spec["mode"][mode], spec["sdc"]

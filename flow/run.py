@@ -2,7 +2,7 @@
 """The block flow, one step per subcommand; each step prints its evidence and
 exits non-zero on a miss (never on the tools' exit codes alone: they lie).
 
-  run.py spec            spec.tcl + one SDC per mode from flow/spec.toml
+  run.py spec            spec.tcl + one SDC per mode from the spec file (flow/spec.py)
   run.py route           OpenROAD: floorplan .. routed DEF; route DRVs, unrouted
                          nets, placement, latch-up tap reach
   run.py route_judge DIR judge a routing run already made in DIR
@@ -13,7 +13,7 @@ exits non-zero on a miss (never on the tools' exit codes alone: they lie).
                          Magic extraction + netgen against the routed netlist
   run.py sta CORNER [--def F] [--out DIR]
                          OpenRCX + OpenSTA at one corner (critical path, power, print-back)
-  run.py specback        what the tools used == flow/spec.toml; timing == flow/timing.toml
+  run.py specback        what the tools used == the spec file; timing == flow/timing.toml
   run.py figures         the block figures, from the logs of the steps above
   run.py kit             the same RTL on the kit's hs cells (build/synth/<top>_hs.v): route
                          and STA at tt 1.80 V into FLOW_KIT_OUT (build/flow_hs); comparison only
@@ -22,8 +22,10 @@ Paths (environment, defaults under build/): FLOW_OUT (build/flow), FLOW_TECH_TCL
 (build/tech.tcl), FLOW_LEF (build/lib/bract.lef), FLOW_MAG (build/mag),
 FLOW_LIBDIR (build/lib); FLOW_LOGIC and FLOW_PHYS: the logic and the physical-only
 cell names (the Makefile's CELLS and PHYS).
-The scripts it runs (block.tcl, sta.tcl, ...) and flow/spec.toml are read from the folder
-this file is in. The SDC, RC rules and paths come from FLOW_OUT/spec.tcl (run.py spec).
+The scripts it runs (block.tcl, sta.tcl, spec.py, ...) are read from the folder this file is
+in. The spec file (flow/spec.toml, or the one BRACT_SPEC names) has one reader, flow/spec.py
+load_spec(), which this file imports from that folder too. The SDC, RC rules and paths come
+from FLOW_OUT/spec.tcl, which spec.py writes (run.py spec).
 """
 import argparse
 import os
@@ -34,6 +36,7 @@ import time
 from pathlib import Path
 
 import bractkit
+import spec as specfile   # flow/spec.py beside this file: the spec file (BRACT_SPEC) and its reader
 
 ROOT = bractkit.ROOT
 BUILD = ROOT / "build"
@@ -64,14 +67,8 @@ def tlef():
     return kit() / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
 
 
-def spec():
-    import tomllib
-    with open(FLOW / "spec.toml", "rb") as f:
-        return tomllib.load(f)
-
-
 def top():
-    return spec()["block"]["top"]
+    return specfile.load_spec()["block"]["top"]
 
 
 def cell_list(var):
@@ -131,7 +128,7 @@ def count(text, name, log):
 def step_spec(a):
     r = subprocess.run([PYTHON, str(FLOW / "spec.py"), str(OUT)])
     if r.returncode:
-        raise Fail("flow/spec.toml does not pair every corner (see SPEC_ERROR)")
+        raise Fail(f"{specfile.SPEC} does not pair every corner (see SPEC_ERROR)")
 
 
 def inverter():
@@ -168,7 +165,7 @@ def route(out, verilog=None, lef=LEF, extra=None):
         need(verilog, "netlist")
         extra["FLOW_VERILOG"] = str(verilog)
     else:
-        need(ROOT / spec()["block"]["verilog"], "synthesized netlist (flow/synth.py)")
+        need(ROOT / specfile.load_spec()["block"]["verilog"], "synthesized netlist (flow/synth.py)")
     log = out / "route.log"
     rpt = out / "route_drc.rpt"
     rpt.unlink(missing_ok=True)
@@ -317,9 +314,9 @@ def step_sta(a):
 def sta(corner, d, out, lib, lef):
     """OpenRCX + OpenSTA at one corner of the spec on the routed DEF d, judged. The SDC is the
     one spec.tcl names for the corner's mode."""
-    s = spec()
+    s = specfile.load_spec()
     if corner not in s["corner"]:
-        raise Fail(f"corner {corner} is not paired in flow/spec.toml")
+        raise Fail(f"corner {corner} is not paired in {specfile.SPEC}")
     out.mkdir(parents=True, exist_ok=True)
     need(d, "routed DEF (run.py route)")
     extra = {"FLOW_CORNER": corner, "FLOW_DEF": str(d), "FLOW_LIB": str(lib), "FLOW_OUT": str(out),
@@ -427,7 +424,7 @@ def kit_lef(out, logic):
 def step_kit(a):
     """The hs comparison run: place, route, OpenRCX + STA at tt 1.80 V, power."""
     import cells
-    s = spec()
+    s = specfile.load_spec()
     plat = hs_platform()
     lib = plat / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
     need(lib, "hs Liberty")
@@ -472,7 +469,7 @@ def step_figures(a):
             if e.get("name", [None])[0] == top():
                 print(f"BLOCK_LVS devices {e['devices']} nets {e['nets']} pins {len(e['pins'][0])}/{len(e['pins'][1])} "
                       f"badnets {len(e.get('badnets', []))} badelements {len(e.get('badelements', []))}")
-    for c in spec()["corner"]:
+    for c in specfile.load_spec()["corner"]:
         f = OUT / f"sta__{c}.log"
         if f.exists():
             t = f.read_text()
