@@ -52,21 +52,25 @@ def run(args, env=None):
     return r.returncode, r.stdout + r.stderr
 
 
-def case(name, rc, text, must_fail, reasons):
+def case(name, rc, text, must_fail, reasons, absent=()):
     """must_fail: the check must exit non-zero with every regex of reasons in its output;
-    otherwise (an edge case inside the limit) it must pass."""
+    otherwise (an edge case inside the limit) it must pass. No regex of absent may match."""
     hits = [l for l in text.splitlines()
             if any(re.search(p, l) for p in reasons)] if reasons else []
+    stray = [l for l in text.splitlines() if any(re.search(p, l) for p in absent)]
     if must_fail:
         ok = rc != 0 and all(re.search(p, text, re.M) for p in reasons)
         shown = hits[:4] or text.strip().splitlines()[-4:]
     else:
         ok = rc == 0 and all(re.search(p, text, re.M) for p in reasons)
         shown = hits[:2] or text.strip().splitlines()[-2:]
+    ok = ok and not stray
     print(f"{'CAUGHT' if must_fail and ok else 'PASSES' if ok else 'MISSED'} {name} "
           f"(exit {rc}, expected {'failure' if must_fail else 'pass'})")
     for l in shown:
         print(f"    | {l}")
+    for l in stray:
+        print(f"    | unexpected: {l}")
     results.append((name, ok))
 
 
@@ -155,26 +159,41 @@ def spec_pairing():
     (d / "corners_models.toml").write_text(corners.replace(tt, tt.replace('models = "tt"', 'models = "ss"'), 1))
     cases.append(("spec: a corner whose name says tt using the ss models (char/corners.toml copy)", base,
                   [r"SPEC_ERROR Liberty corner tt_025C_1v80 \(char/corners.toml\) uses models 'ss', its name says 'tt'"]))
-    cases.append(("spec: a skewed corner (sf) the pairing rule does not pair",
+    # With the undamaged list, [corner.sf_025C_1v80] would also be `not a corner of
+    # char/corners.toml`: that line must be absent, so the case shows the copy's list was read.
+    cases.append(("spec: a skewed corner (sf) the pairing rule does not pair (char/corners.toml copy)",
                   base + '\n[corner.sf_025C_1v80]\nrc = "nom"\nmode = "v1v8"\n',
                   [r"SPEC_ERROR \[corner\.sf_025C_1v80\] process corner 'sf' has no RC corner in the pairing rule"]))
     for i, (name, text, reasons) in enumerate(cases):
         f = d / f"spec{i}.toml"
         f.write_text(text)
-        script = ROOT / "flow" / "spec.py"
+        script, env = ROOT / "flow" / "spec.py", {"BRACT_SPEC": str(f)}
         corners = ("corners_sf.toml" if "sf_025C_1v80" in text
                    else "corners_models.toml" if "using the ss models" in name else None)
+        absent = []
         if corners:
-            # spec.py reads the one corner list, char/corners.toml; these cases run a copy of
-            # spec.py whose CORNERS line names the damaged copy of that list instead
-            src = script.read_text()
-            line = 'CORNERS = ROOT / "char" / "corners.toml"'
-            assert src.count(line) == 1, f"no single `{line}` in flow/spec.py"
-            script = d / f"spec{i}_copy" / "spec.py"
-            script.parent.mkdir(exist_ok=True)
-            script.write_text(src.replace(line, f"CORNERS = Path({str(d / corners)!r})"))
-        rc, out = run([PY, str(script), str(d / f"o{i}")], {"BRACT_SPEC": str(f)})
-        case(name, rc, out, True, reasons)
+            # spec.py reads the one corner list, char/corners.toml under the repo root: these
+            # cases run spec.py in a copy tree whose root holds the damaged list there.
+            script, env["PYTHONPATH"] = spec_tree(d / f"tree{i}", d / corners)
+            absent = [r"SPEC_ERROR .* is not a corner of char/corners\.toml"]
+        rc, out = run([PY, str(script), str(d / f"o{i}")], env)
+        case(name, rc, out, True, reasons, absent)
+
+
+def spec_tree(t, corners):
+    """A copy tree at t of what flow/spec.py reads by path from the repo root, with the corner
+    list corners as its char/corners.toml: flow/spec.py, scripts/bractkit.py (ROOT follows its
+    own location: the tree), scripts/kitcheck.sh (require_kit runs it). spec.py's [block] PATHS
+    are only joined to ROOT for spec.tcl, never read; the spec file itself comes by BRACT_SPEC.
+    Returns (the copy's spec.py, the PYTHONPATH that makes it import the copy's bractkit)."""
+    if t.exists():
+        shutil.rmtree(t)
+    for rel in ("flow/spec.py", "scripts/bractkit.py", "scripts/kitcheck.sh"):
+        (t / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / rel, t / rel)
+    (t / "char").mkdir()
+    shutil.copy2(corners, t / "char" / "corners.toml")
+    return t / "flow" / "spec.py", str(t / "scripts")
 
 
 def route_violations():
