@@ -59,7 +59,7 @@ limit; they prove the check runs, not where it cuts.
 | spec print-back | equal to 1e-6 relative, or 1e-6 under 1 (`flow/check_spec.py` `REL`, `FLOOR`, `gate()`) | 50-block `block print-back gate edges` (synthetic, relative and floor, each side, `tests/cases/block/spec_gate_cases.txt`), `block print-back gate edges end to end` (the timer reads an SDC with the 0.3 V period x (1 +- 1.1e-6): fails, x (1 +- 0.9e-6): passes; a 10 % hair, as OpenSTA's float32 step at 400000 ns is 7.8 % of the 0.4 ns limit, each period checked to stay on its side once rounded to float32); far: `block damage print-back` (input delay x 1.5), `block damage print-back late` (a derate, a load, the parasitics, a limit changed after every timing command of a patched copy of sta.tcl); missing: `block damage print-back held` (each corner's held Liberty, parasitic annotation, held wire capacitance, print-back start or written-back SDC taken out fails naming it) |
 | block corner-RC pairing | each Liberty corner's RC corner is the one its name's process corner gives: `ss` max, `ff` min, `tt` nom; any other process corner has none; the name's process corner is the corner's `models` in `char/corners.toml` (`flow/spec.py` `RC_RULE`, `rc_rule()`; checked by `flow/spec.py` on the spec file and by `flow/check_spec.py` on what the run used) | 50-block `block damage spec` (each corner paired with each of the two RC corners the rule does not give it fails; an `sf` corner fails as unpaired by the rule; a copy of char/corners.toml with tt_025C_1v80 on the ss models fails), `block damage print-back` (a spec file pairing the slow corner with nom and a run that follows it: spec and run agree, the rule fails them) |
 | block timing against the committed figures | each corner's worst setup slack and critical-path delay within max(0.5 % of the committed critical-path delay, 1 ps) of `flow/timing.toml` (`flow/check_spec.py` `TIMING_REL`, `TIMING_FLOOR`, `timing_gate()`) | 50-block `block timing gate edges` (synthetic, slack and critical path, relative and floor, each side, `tests/cases/block/timing_gate_cases.txt`), `block timing gate edges end to end` (a copy of flow/timing.toml with the tt 1.80 V figures moved 1.02 / 0.98 x the limit from the run, each side); missing: `block timing gate: flow/timing.toml missing` |
-| block report | every line above `## Run times` of `reports/block.md` equal to the derived one (`flow/report.py` `--compare`) | 50-block `block report gate` (a digit put in front of the first figure and of the last corner-table figure fails as stale; only the run times changed passes); missing: `block report gate: the committed report missing` |
+| block report | every line above `## Run times` of `reports/block.md` equal to the derived one (`flow/report.py` `--compare`) | 50-block `block report gate` (a digit put in front of the first figure and of the last corner-table figure fails as stale; only the run times changed passes); missing: `block report gate: the committed report missing`, `block report gate: the derived report missing` |
 | synthesized block size | MIN_CELLS 300 <= logic cells <= MAX_CELLS 450 (`flow/synth.py` `count_gate()`) | 48-synth `synth damage` (synthetic 299 fails OUT:below:min, 300 / 301 pass, 449 / 450 pass, 451 fails OUT:above:max; end to end: the netlist padded with unread inverters to 450 passes, 451 fails) |
 | mapped netlist against the RTL (equivalence) | every output bit proven equal by SAT (`flow/equiv.py`) | 48-synth `synth equivalence damage` (one gate changed: a NAND2 as an AOI21 wired !A, AOI21 A1/B1, OAI21 A2/B1 swapped fail, the bits named inside the gate's fan-out cone; the same-function swaps AOI21 A1/A2, OAI21 A1/A2, NAND2 A/B pass) |
 | gate-level simulation against the RTL | every output bit equal on each of 2000 fixed-seed vectors; the trace holds vectors 0 .. N-1 once each; each output bit of the RTL seen at 0 and at 1 (`flow/gatesim.py` `judge()`, `VECTORS`, `SEED`) | 48-synth `synth gatesim damage` (the same gate changes; a trace one vector short or with a vector twice fails, N passes; each bit flipped on the last vector fails on that bit; each bit held at one value fails coverage, the other value on exactly one vector passes; an x fails) |
