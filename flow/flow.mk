@@ -33,7 +33,7 @@ FLOW_DEPS   ?= 1
 # The spec file (flow/spec.toml, or the one BRACT_SPEC names) is read by flow/spec.py
 # load_spec() alone, here too. ($(1): a Python expression of the spec s, without a comma.)
 FLOW_SPEC_READ = PYTHONPATH=$(ROOT)/flow:$(ROOT)/scripts $(PYTHON) -c "import spec;s=spec.load_spec();print($(1))"
-FLOW_CORNERS = $(shell $(call FLOW_SPEC_READ,' '.join(s['corner'])))
+FLOW_CORNERS := $(shell $(call FLOW_SPEC_READ,' '.join(s['corner'])))
 FLOW_ENV = FLOW_OUT=$(FLOW_OUT) FLOW_TECH_TCL=$(FLOW_TECH) FLOW_LEF=$(FLOW_LEF) FLOW_MAG=$(MAG) \
            FLOW_LIBDIR=$(FLOW_LIBDIR) FLOW_LOGIC="$(CELLS)" FLOW_PHYS="$(PHYS)" PYTHON=$(PYTHON)
 FLOW_RUN = $(FLOW_ENV) $(PYTHON) $(ROOT)/flow/run.py

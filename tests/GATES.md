@@ -52,7 +52,7 @@ limit; they prove the check runs, not where it cuts.
 | KLayout DRC rule groups | every group's sentinel rules ran (`signoff/lyrdb.py` `SENTINELS`); `drc_klayout.sh` takes exactly its three arguments | 60-damage-signoff `damage drc_klayout.sh patched to run the kit deck without its options` |
 | LEF roles | each pin's DIRECTION / USE as the Liberty files give them (pin direction; pg_pin pg_type), every file agreeing, read by the gate itself (`signoff/lef.py` `liberty_roles()`, not the writer's `directions()`) | 25-lef `lef meaning just past: an INPUT made OUTPUT ...`, `... VPWR made USE GROUND ...`, `lef roles gate: the writer's directions() patched ...`, `lef roles gate input: one Liberty file's copy ...`, `... a Liberty file that is not there`; just inside: `lef check against lib/bract.lef` |
 | latch-up reach to a tap | < 15 um (`tech/sky130_hs.toml` `template.latchup_max`); the reach is to the nearest tap, the block's figure the worst cell's (`flow/check_taps.py` `check()`) | 50-block `block damage latch-up` (14.995 um passes, 15.000 um fails; two taps 30 um apart with the cell near the first-listed and near the second-listed one: the near tap's reach, passing; one tap and cells at 2 and 6 um listed in both orders: the far cell's reach is the worst) |
-| block setup / hold slack | >= 0 at every corner of `flow/spec.toml` (`flow/run.py` `sta()`; `make block-sta` runs each corner) | 50-block `block damage sta` (setup and hold slack -0.002 fail, +0.002 pass, first corner); `block damage sta corners` (each corner in turn pushed 1 % of its critical path below zero fails, alone and in `make block-sta`, while the others pass) |
+| block setup / hold slack | >= 0 at every corner of the spec file (`flow/spec.toml`, or `BRACT_SPEC`) (`flow/run.py` `sta()`; `make block-sta` runs each corner) | 50-block `block damage sta` (setup and hold slack -0.002 fail, +0.002 pass, first corner); `block damage sta corners` (each corner in turn pushed 1 % of its critical path below zero fails, alone and in `make block-sta`, while the others pass); missing: `block sta gate: the spec file missing` (no corner read fails) |
 | block design limits | max_transition, max_capacitance, max_fanout (`flow/spec.toml` `[sdc]`, `[mode.*]`) | 50-block `block damage sta` (each limit a hair under the worst value on the block fails on that pin, a hair over / equal passes) |
 | counts that must be zero | DRC markers, router violations, unrouted nets, LVS mismatches, XOR-equal cells | one more than zero fails: 60-damage-signoff, 50-block `block damage drc / route / lvs`; XOR: 70-xor `xor positive control` |
 | XOR per layer | a layer is equal when its merged area, its bbox and its XOR all agree; a cell equals a kit cell when all four layers (diff/tap, poly, li1, met1) do, at the origin or from the lower-left (`signoff/xor.py` `layers()`) | 70-xor `xor verdict: ...`: the unchanged copy equal; each layer alone moved 5 nm unequal on that layer only (li1 by the XOR, area and bbox kept; the others by the bbox), li1 grown 5 nm (area), every layer but li1 changed (li1 equal); `xor gate input: our GDS folder without INV_X1.gds` |
