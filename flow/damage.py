@@ -18,8 +18,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "flow"))
 import bractkit  # noqa: E402
 import lefread  # noqa: E402
+import spec as specfile  # noqa: E402  (flow/spec.py: the spec file, BRACT_SPEC, its reader, the pairing rule)
 
 PY = os.environ.get("PYTHON", sys.executable)
 OUT = Path(os.environ.get("FLOW_OUT", ROOT / "build" / "flow")).resolve()
@@ -30,8 +32,8 @@ results = []
 
 
 def spec():
-    import tomllib
-    return tomllib.loads((ROOT / "flow" / "spec.toml").read_text())
+    """The spec the flow reads: flow/spec.py load_spec(), the one reader of the spec file."""
+    return specfile.load_spec()
 
 
 TOP = spec()["block"]["top"]
@@ -50,21 +52,25 @@ def run(args, env=None):
     return r.returncode, r.stdout + r.stderr
 
 
-def case(name, rc, text, must_fail, reasons):
+def case(name, rc, text, must_fail, reasons, absent=()):
     """must_fail: the check must exit non-zero with every regex of reasons in its output;
-    otherwise (an edge case inside the limit) it must pass."""
+    otherwise (an edge case inside the limit) it must pass. No regex of absent may match."""
     hits = [l for l in text.splitlines()
             if any(re.search(p, l) for p in reasons)] if reasons else []
+    stray = [l for l in text.splitlines() if any(re.search(p, l) for p in absent)]
     if must_fail:
         ok = rc != 0 and all(re.search(p, text, re.M) for p in reasons)
         shown = hits[:4] or text.strip().splitlines()[-4:]
     else:
         ok = rc == 0 and all(re.search(p, text, re.M) for p in reasons)
         shown = hits[:2] or text.strip().splitlines()[-2:]
+    ok = ok and not stray
     print(f"{'CAUGHT' if must_fail and ok else 'PASSES' if ok else 'MISSED'} {name} "
           f"(exit {rc}, expected {'failure' if must_fail else 'pass'})")
     for l in shown:
         print(f"    | {l}")
+    for l in stray:
+        print(f"    | unexpected: {l}")
     results.append((name, ok))
 
 
@@ -121,7 +127,7 @@ def patched_flow(d, patch):
 
 # ---------------------------------------------------------------------------
 def spec_pairing():
-    base = (ROOT / "flow" / "spec.toml").read_text()
+    base = specfile.SPEC.read_text()
     first = next(iter(spec()["corner"]))
     d = fresh("spec")
     cases = [
@@ -137,13 +143,11 @@ def spec_pairing():
     ]
     # The pairing rule (flow/spec.py RC_RULE, from the corner's name): each corner paired in
     # turn with each RC corner the rule does not give it.
-    sys.path.insert(0, str(ROOT / "flow"))
-    import spec as specfile
     for c in spec()["corner"]:
         rule, proc = specfile.rc_rule(c)
         for wrong in (r for r in specfile.RC_NAMES if r != rule):
             text, n = re.subn(rf"(\[corner\.{c}\]\n(?:[^\[].*\n)*?rc = )\"\w+\"", rf'\g<1>"{wrong}"', base, count=1)
-            assert n == 1, f"no rc line of [corner.{c}] in flow/spec.toml"
+            assert n == 1, f"no rc line of [corner.{c}] in {specfile.SPEC}"
             cases.append((f"spec: {c} paired with RC {wrong} (the pairing rule: {rule})", text,
                           [rf"SPEC_ERROR \[corner\.{c}\] rc = '{wrong}', the pairing rule gives '{rule}' "
                            rf"for process corner {proc} "]))
@@ -155,26 +159,41 @@ def spec_pairing():
     (d / "corners_models.toml").write_text(corners.replace(tt, tt.replace('models = "tt"', 'models = "ss"'), 1))
     cases.append(("spec: a corner whose name says tt using the ss models (char/corners.toml copy)", base,
                   [r"SPEC_ERROR Liberty corner tt_025C_1v80 \(char/corners.toml\) uses models 'ss', its name says 'tt'"]))
-    cases.append(("spec: a skewed corner (sf) the pairing rule does not pair",
+    # With the undamaged list, [corner.sf_025C_1v80] would also be `not a corner of
+    # char/corners.toml`: that line must be absent, so the case shows the copy's list was read.
+    cases.append(("spec: a skewed corner (sf) the pairing rule does not pair (char/corners.toml copy)",
                   base + '\n[corner.sf_025C_1v80]\nrc = "nom"\nmode = "v1v8"\n',
                   [r"SPEC_ERROR \[corner\.sf_025C_1v80\] process corner 'sf' has no RC corner in the pairing rule"]))
     for i, (name, text, reasons) in enumerate(cases):
         f = d / f"spec{i}.toml"
         f.write_text(text)
-        script = ROOT / "flow" / "spec.py"
+        script, env = ROOT / "flow" / "spec.py", {"BRACT_SPEC": str(f)}
         corners = ("corners_sf.toml" if "sf_025C_1v80" in text
                    else "corners_models.toml" if "using the ss models" in name else None)
+        absent = []
         if corners:
-            # spec.py reads the one corner list, char/corners.toml; these cases run a copy of
-            # spec.py whose CORNERS line names the damaged copy of that list instead
-            src = script.read_text()
-            line = 'CORNERS = ROOT / "char" / "corners.toml"'
-            assert src.count(line) == 1, f"no single `{line}` in flow/spec.py"
-            script = d / f"spec{i}_copy" / "spec.py"
-            script.parent.mkdir(exist_ok=True)
-            script.write_text(src.replace(line, f"CORNERS = Path({str(d / corners)!r})"))
-        rc, out = run([PY, str(script), str(d / f"o{i}")], {"BRACT_SPEC": str(f)})
-        case(name, rc, out, True, reasons)
+            # spec.py reads the one corner list, char/corners.toml under the repo root: these
+            # cases run spec.py in a copy tree whose root holds the damaged list there.
+            script, env["PYTHONPATH"] = spec_tree(d / f"tree{i}", d / corners)
+            absent = [r"SPEC_ERROR .* is not a corner of char/corners\.toml"]
+        rc, out = run([PY, str(script), str(d / f"o{i}")], env)
+        case(name, rc, out, True, reasons, absent)
+
+
+def spec_tree(t, corners):
+    """A copy tree at t of what flow/spec.py reads by path from the repo root, with the corner
+    list corners as its char/corners.toml: flow/spec.py, scripts/bractkit.py (ROOT follows its
+    own location: the tree), scripts/kitcheck.sh (require_kit runs it). spec.py's [block] PATHS
+    are only joined to ROOT for spec.tcl, never read; the spec file itself comes by BRACT_SPEC.
+    Returns (the copy's spec.py, the PYTHONPATH that makes it import the copy's bractkit)."""
+    if t.exists():
+        shutil.rmtree(t)
+    for rel in ("flow/spec.py", "scripts/bractkit.py", "scripts/kitcheck.sh"):
+        (t / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / rel, t / rel)
+    (t / "char").mkdir()
+    shutil.copy2(corners, t / "char" / "corners.toml")
+    return t / "flow" / "spec.py", str(t / "scripts")
 
 
 def route_violations():
@@ -631,15 +650,13 @@ def specback_cases():
          [rf"SPEC_FAULT {c0} OpenRCX rules: used \S+\.{other}\.calibre", rf"SPEC_FAULT {c0} OpenRCX read: used \S+\.{other}\.calibre"])
     # A spec file that itself pairs a corner against the pairing rule (the slow corner with the
     # nominal RC), and a run that follows that file: spec and run agree, the rule must not.
-    sys.path.insert(0, str(ROOT / "flow"))
-    import spec as specfile
     c1 = next(c for c in s["corner"] if specfile.rc_rule(c)[0] != "nom")
     rule, proc = specfile.rc_rule(c1)
     d = fresh("specback_rule")
     run_copy(d)
     text, n = re.subn(rf"(\[corner\.{c1}\]\n(?:[^\[].*\n)*?rc = )\"\w+\"", r'\g<1>"nom"',
-                      (ROOT / "flow" / "spec.toml").read_text(), count=1)
-    assert n == 1, f"no rc line of [corner.{c1}] in flow/spec.toml"
+                      specfile.SPEC.read_text(), count=1)
+    assert n == 1, f"no rc line of [corner.{c1}] in {specfile.SPEC}"
     (d / "spec.toml").write_text(text)
     t = (d / "spec.tcl").read_text()
     t = re.sub(rf"^set spec\(corner\.{c1}\.rc\) .*$", f"set spec(corner.{c1}.rc) {{nom}}", t, flags=re.M)
@@ -782,10 +799,9 @@ def timing_edges():
     the first corner's critical-path delay (then its slack) moved 1.02 x the limit past it
     fails, 0.98 x inside passes (check_spec.py timing_gate(): 0.5 % of the path, 1 ps floor)."""
     import tomllib
-    sys.path.insert(0, str(ROOT / "flow"))
     import check_spec
     s = spec()
-    base = (ROOT / "flow" / "timing.toml").read_text()
+    base = check_spec.TIMING.read_text()   # the committed timing check_spec.py reads (BRACT_TIMING)
     tm = tomllib.loads(base)
     for c in list(s["corner"])[:1]:   # one corner end to end; every term and side: the synthetic cases
         crit = tm["corner"][c]["critical"]
