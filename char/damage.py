@@ -179,24 +179,13 @@ SHORT_PATCH = ROOT / "tests" / "cases" / "char" / "short_window.patch"
 
 
 def patched_copy(tree, patch):
-    """A copy of char/ under tree (scripts/ linked, not copied) with the test patch applied,
-    or None (reason printed). The patch file's first line must name it a deliberate test bug."""
-    first = patch.read_text().splitlines()[0] if patch.exists() else ""
-    if not first.lower().startswith("deliberate test bug"):
-        print(f"FAIL: {patch}: the first line does not say it is a deliberate test bug: {first!r}")
-        return None
+    """A copy of char/ under tree (scripts/ linked, not copied) with the test patch applied by
+    tests/patch_copy.py (the one applier and its first-line rule), or None (reason printed)."""
+    sys.path.insert(0, str(ROOT / "tests"))
+    import patch_copy
     if tree.exists():
         shutil.rmtree(tree)
-    (tree / "char").mkdir(parents=True)
-    for f in HERE.iterdir():
-        if f.suffix in (".py", ".toml"):
-            shutil.copy2(f, tree / "char" / f.name)
-    (tree / "scripts").symlink_to(ROOT / "scripts")
-    r = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-d", str(tree),
-                        "-i", str(patch)], capture_output=True, text=True)
-    print("\n".join("  | " + ln for ln in (r.stdout + r.stderr).strip().splitlines()))
-    if r.returncode != 0:
-        print(f"FAIL: {patch} does not apply to a copy of char/ (exit {r.returncode})")
+    if not patch_copy.apply(patch, tree, ["char"], links=["scripts"]):
         return None
     return tree / "char"
 

@@ -102,19 +102,13 @@ def sta_in(d, corner, flow=ROOT / "flow"):
 
 
 def patched_flow(d, patch):
-    """A copy of flow/ in d/flow with tests/cases/block/<patch> applied: a deliberate test bug,
-    as the patch's first line says. Returns the copy's folder (its run.py runs the scripts
-    beside it), or None when the patch does not apply (the case then fails)."""
-    src = ROOT / "tests" / "cases" / "block" / patch
-    first = src.read_text().splitlines()[0] if src.exists() else ""
-    if not first.startswith("# Deliberate test bug"):
-        print(f"MISSED {patch}: missing, or its first line does not say it is a deliberate test bug")
-        return None
-    shutil.copytree(ROOT / "flow", d / "flow", ignore=shutil.ignore_patterns("__pycache__"))
-    r = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-d", str(d), "-i", str(src)],
-                       capture_output=True, text=True)
-    if r.returncode:
-        print(f"MISSED {patch}: does not apply to a copy of flow/:\n{r.stdout}{r.stderr}")
+    """A copy of flow/ in d/flow with tests/cases/block/<patch> applied by tests/patch_copy.py (the
+    one applier and its first-line rule: a deliberate test bug). Returns the copy's folder (its
+    run.py runs the scripts beside it), or None when the applier refuses it (the case then fails)."""
+    sys.path.insert(0, str(ROOT / "tests"))
+    import patch_copy
+    if not patch_copy.apply(ROOT / "tests" / "cases" / "block" / patch, d, ["flow"]):
+        print(f"MISSED {patch}: refused by tests/patch_copy.py")
         return None
     return d / "flow"
 

@@ -17,11 +17,15 @@
 #   kdrc-norules  drc_klayout.sh patched to run the deck without its options
 #                                                             -> KLayout check (no rules ran)
 #   magic-drc-no-count  drc_magic.tcl patched to print no DRC_COUNT -> Magic DRC (no count)
+#   patch-first-line    a case patch without its `# Deliberate test bug: ` first line (gone, lower case,
+#                 no `#`, words before, no colon, on the second line), or with a stale context line
+#                                                             -> tests/patch_copy.py refuses it
 #   lvs-w-nfet, lvs-w-pfet, lvs-l-nfet, lvs-l-pfet
 #                 the schematic's first device of the class one grid step (5 nm) wider / longer,
 #                 then narrower / shorter                     -> LVS (property error on w / l)
-#   lvs-setup-no-pfet   netgen_setup.tcl patched to skip the pfet class -> LVS (no W/L report)
-#   lvs-setup-nfet-kit  netgen_setup.tcl patched to put the nfet back on the kit's 1 %
+#   lvs-setup-no-pfet   netgen_setup.tcl patched to skip the last class of lvs.sh's sorted list
+#                 (the pfet, with the kit's names)            -> LVS (no W/L report)
+#   lvs-setup-nfet-kit  netgen_setup.tcl patched to put the first class (the nfet) back on the kit's 1 %
 #                                                             -> LVS (tolerance reads 0.01)
 #   lvs-json-deleted, lvs-json-truncated  netgen's JSON deleted / cut in half by a wrapper
 #                                                             -> LVS (no JSON / unreadable JSON)
@@ -123,17 +127,14 @@ pass() {
 }
 
 # patched CASE PATCH : $OUT/CASE/tree, a copy of signoff/ beside links to the repo's other folders,
-# with PATCH applied (patch -p1, no fuzz); the patch's first line must say it is a deliberate test bug.
+# with PATCH applied by tests/patch_copy.py (the one applier: its first-line rule, no fuzz, the diff
+# it made printed); a refused patch stops the run.
 patched() {
-  local n=$1 p=$2 t=$OUT/$1/tree d
-  rm -rf "$OUT/$n"; mkdir -p "$t"
-  head -1 "$p" | grep -qi '^# deliberate test bug' || { echo "FAIL damage $n: $p does not open with '# Deliberate test bug'"; exit 1; }
-  cp -a "$here" "$t/signoff"; rm -rf "$t/signoff/__pycache__"
-  for d in scripts char cells lib tech extract tests; do ln -s "$root/$d" "$t/$d"; done
-  patch -p1 -F0 --no-backup-if-mismatch -d "$t" <"$p" >"$OUT/$n/patch.log" 2>&1 || {
-    sed "s|^|  $n: |" "$OUT/$n/patch.log"; echo "FAIL damage $n: $p does not apply to signoff/"; exit 1; }
-  echo "  $n: $(head -1 "$p")"
-  diff -r -x __pycache__ "$here" "$t/signoff" | sed "s|^|  $n: |"
+  local n=$1 p=$2 t=$OUT/$1/tree
+  rm -rf "$OUT/$n"; mkdir -p "$OUT/$n"
+  "$PY" "$root/tests/patch_copy.py" "$p" "$t" signoff --link scripts char cells lib tech extract tests \
+    >"$OUT/$n/patch.log" 2>&1 || { sed "s|^|  $n: |" "$OUT/$n/patch.log"; echo "FAIL damage $n: $p refused"; exit 1; }
+  sed "s|^|  $n: |" "$OUT/$n/patch.log"
 }
 
 case_li-space() {
@@ -215,6 +216,34 @@ case_magic-drc-no-count() {
     "$OUT/$n/tree/signoff/drc_magic.sh" "$ARRAYS/$a.gds" "$a" "$OUT/$n/drc.log"
   grep -E '^DRC_(RULE|TOP)' "$OUT/$n/drc.log" | head -3 | sed "s|^|  $n: Magic ran: |"
 }
+# The applier's gate (tests/patch_copy.py): variants of a case patch in $OUT/CASE, each refused
+# before any copy is made, for the reason named; the patch as committed is applied.
+case_patch-first-line() {
+  local n=patch-first-line src=$root/tests/cases/signoff/drc_magic_no_count.patch v f
+  rm -rf "$OUT/$n"; mkdir -p "$OUT/$n"
+  local body; body=$(tail -n +2 "$src")
+  local rest; rest=$(head -1 "$src" | sed 's/^# Deliberate test bug: //')
+  printf '%s\n' "$body" >"$OUT/$n/no-first-line.patch"
+  printf '# deliberate test bug: %s\n%s\n' "$rest" "$body" >"$OUT/$n/lower-case.patch"
+  printf 'Deliberate test bug: %s\n%s\n' "$rest" "$body" >"$OUT/$n/no-hash.patch"
+  printf '# A deliberate test bug: %s\n%s\n' "$rest" "$body" >"$OUT/$n/words-before.patch"
+  printf '# Deliberate test bug %s\n%s\n' "$rest" "$body" >"$OUT/$n/no-colon.patch"
+  printf '# %s\n# Deliberate test bug: %s\n%s\n' "$rest" "$rest" "$body" >"$OUT/$n/second-line.patch"
+  for v in no-first-line lower-case no-hash words-before no-colon second-line; do
+    f=$OUT/$n/$v.patch
+    expect $n "$v" "^FAIL patch_copy: $f: the first line is not .# Deliberate test bug: \.\.\..: " \
+      "$PY" "$root/tests/patch_copy.py" "$f" "$OUT/$n/tree-$v" signoff
+    [ ! -e "$OUT/$n/tree-$v" ] || { echo "DAMAGE_MISSED $n: $v refused, but a copy was made"; missed=$((missed + 1)); }
+  done
+  # The first line as required, a context line of the hunk changed: does not apply.
+  head -1 "$src" >"$OUT/$n/stale-context.patch"
+  printf '%s\n' "$body" | awk 'BEGIN{d=0} /^ / && !d {print " stale context line"; d=1; next} {print}' >>"$OUT/$n/stale-context.patch"
+  expect $n stale-context "^FAIL patch_copy: $OUT/$n/stale-context.patch: does not apply to the copy of signoff" \
+    "$PY" "$root/tests/patch_copy.py" "$OUT/$n/stale-context.patch" "$OUT/$n/tree-stale" signoff
+  pass $n as-committed "$PY" "$root/tests/patch_copy.py" "$src" "$OUT/$n/tree-ok" signoff
+  grep -q '^PATCH_COPY applied ' "$OUT/$n/as-committed.out" || {
+    echo "GATE_WRONG $n: the committed patch passed without a PATCH_COPY applied line"; missed=$((missed + 1)); }
+}
 # lvssize CASE CLASS PARAM : the first device of CLASS in C's schematic with PARAM (w or l) one
 # grid step larger, then one smaller, then 1 nm larger and 1 nm smaller (a hair: under the kit
 # setup's 1 % at every W and L of the library, so only the exact setting catches it): each must
@@ -251,15 +280,23 @@ case_lvs-w-nfet() { lvssize lvs-w-nfet "$(pclass nmos)" w; }
 case_lvs-w-pfet() { lvssize lvs-w-pfet "$(pclass pmos)" w; }
 case_lvs-l-nfet() { lvssize lvs-l-nfet "$(pclass nmos)" l; }
 case_lvs-l-pfet() { lvssize lvs-l-pfet "$(pclass pmos)" l; }
-# The netgen setup's tolerance report: a class skipped, a class left at the kit's tolerance.
+# The netgen setup's tolerance report: a class skipped, a class left at the kit's tolerance. The
+# patches name no class: they pick the last / first of lvs.sh's sorted BRACT_LVS_CLASSES, which for
+# C are its schematic's classes (lvs_judge.py classes); with the kit's names the last is the pfet.
+sclass() {  # first|last : C's device class at that end of the sorted list (C must have two)
+  local cl; cl=$("$PY" "$here/lvs_judge.py" classes "$SCHEM/$C.spice" "$SCHEM/$C.spice" "$C") || exit 1
+  set -- "$1" $cl
+  [ $# -ge 3 ] || { echo "FAIL damage: $C has fewer than two device classes: $cl" >&2; exit 1; }
+  if [ "$1" = first ]; then echo "$2"; else shift $(($# - 1)); echo "$1"; fi
+}
 case_lvs-setup-no-pfet() {
-  local n=lvs-setup-no-pfet cls; cls=$(pclass pmos)
+  local n=lvs-setup-no-pfet cls; cls=$(sclass last) || exit 1
   patched $n "$root/tests/cases/signoff/netgen_setup_skip_pfet.patch"
   expect $n lvs "^LVS_FAULT device class $cls: no exact W/L setting reported for circuit1" \
     "$OUT/$n/tree/signoff/lvs.sh" "$MAG/$C.mag" "$C" "$SCHEM/$C.spice" "$OUT/$n/lvs"
 }
 case_lvs-setup-nfet-kit() {
-  local n=lvs-setup-nfet-kit cls; cls=$(pclass nmos)
+  local n=lvs-setup-nfet-kit cls; cls=$(sclass first) || exit 1
   patched $n "$root/tests/cases/signoff/netgen_setup_nfet_kit_tolerance.patch"
   expect $n lvs "^LVS_FAULT device class $cls: circuit1 w tolerance reads 0.01, not 0" \
     "$OUT/$n/tree/signoff/lvs.sh" "$MAG/$C.mag" "$C" "$SCHEM/$C.spice" "$OUT/$n/lvs"
@@ -475,7 +512,7 @@ case_li-gap-fail() {
   expect $n klayout-drc '^KDRC_RULE [0-9]+ li\.3:' "$here/drc_klayout.sh" "$OUT/$n/LIGAP_FAIL.gds" LIGAP_FAIL "$OUT/$n/kdrc.lyrdb"
 }
 
-cases=${*:-li-space no-contact cut-output lef-pin-off tap-no-tie fill-short kdrc-norules magic-drc-no-count
+cases=${*:-li-space no-contact cut-output lef-pin-off tap-no-tie fill-short kdrc-norules magic-drc-no-count patch-first-line
   lvs-w-nfet lvs-w-pfet lvs-l-nfet lvs-l-pfet lvs-setup-no-pfet lvs-setup-nfet-kit lvs-json-deleted
   lvs-json-truncated li-gap-pass li-gap-fail lef-coord lef-pinname lef-extra lef-comment lef-size-wide
   lef-dir-swap lef-use-swap lef-roles-lib-disagree lef-roles-no-lib lef-writer-dir-swap lef-no-obs lef-obs-short lef-obs-pin lef-meaning-same
