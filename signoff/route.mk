@@ -4,8 +4,9 @@
 # The proof cases are not library cells: not in CELLS, not characterised, not in lib/.
 #   make route-proof       every proof case; make route-proof-<C> one
 #       `bract cell` (signoff/widths.py run: one result per bract binary, netlist and template,
-#       kept in build/route/runs), then the cell sign-off of signoff.mk in the case's own build
-#       folder (build/route/so/<C>, with MAG/CELLS/SO_SCHEM overridden): Magic full DRC and the
+#       kept in build/route/runs), then signoff/route_signoff.sh: the cell sign-off of signoff.mk
+#       in the case's own build folder (build/route/so/<C>, with MAG/CELLS/SO_SCHEM overridden,
+#       TAP and fills beside it): Magic full DRC and the
 #       KLayout mr deck on TAP|C|TAP and on the two-row array, flattened; LVS against the case's
 #       own netlist in tests/cases/route/. bract's search stops by counts (tech/sky130_hs.toml
 #       [route]); a case that does not route within them is a result, not a crash: it passes only
@@ -28,9 +29,7 @@ $(addprefix route-proof-,$(RT_CASES)): route-proof-%: tool
 	@$(KIT)
 	@$(RT_ENV) $(PYTHON) $(SO)/widths.py run $* --status $(RT)/status
 	@st=$(RT)/status/$*; if [ "$$(head -1 $$st)" = routed ]; then \
-	  d=$(RT)/so/$*; rm -rf $$d; mkdir -p $$d/mag; cp $(RT)/mag/$*.mag $$d/mag/; \
-	  $(BRACT) tap -o $$d/mag && $(BRACT) fill -o $$d/mag || exit 1; \
-	  $(MAKE) -s --no-print-directory BUILD=$$d MAG=$$d/mag CELLS=$* SO_SCHEM=$(ROOT)/tests/cases/route drc-$* lvs-$* \
+	  BRACT=$(BRACT) MAKE="$(MAKE)" $(SO)/route_signoff.sh $(RT)/mag/$*.mag $(ROOT)/tests/cases/route $(RT)/so/$* \
 	    || { echo "FAIL route-proof $*: sign-off"; exit 1; }; \
 	  echo "PASS route-proof $*: routed, both DRCs 0, LVS clean"; \
 	elif [ "$$(head -1 $$st)" = noroute ] && why=$$(sed -n 2p $$st) && [ -n "$$why" ]; then \
