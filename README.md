@@ -42,18 +42,17 @@ Settings: `BRACT_TECH=FILE` makes `bract` and the Python checks read another tem
 
 ## Time
 
-`.ci/run` on 2 cores (`taskset -c 0,1` on this machine, a clean clone, empty HOME): 31
-minutes (1882 s, 202 checks; 44 to 48 minutes before the faster characterization and
-router); unpinned, 1855 s. The largest steps (unpinned run): the independent bench's
-damage cases 3.0 minutes, the Rust tests 2.5 minutes (the exhaustive width proof holds
-XOR2, whose brute force places about half a million order pairs; 4.6 minutes before the
-router's model shrank), the Liberty re-derived from the extracted cells 1.4 minutes, the
-characterization of the four cells at three corners 3.1 minutes pinned (`make liberty`,
-one ngspice run per cell and corner, two at a time; 9.6 to 11.1 minutes while every
-transient re-parsed the deck and kept its plot), XOR2's route proof 53 s. The block flow (synthesis, placement and routing, merged GDS, both DRCs,
-LVS, STA at three corners) takes about 2 minutes on 2 cores (`make block` under
-`taskset -c 2,3`: 1 minute 57 s, of which route 30 s, DRC 19 s, LVS 2 s, STA 2.4 s); the
-same RTL on the hs cells (`make block-kit`) 46 s.
+`.ci/run` on 2 cores, in a clean clone of fcbb905 with an empty HOME on this machine
+(`taskset -c 0,1 bash -c 'HOME=$(mktemp -d) CI=true bash .ci/run'`): 16.2 minutes (974 s,
+274 checks); at 2e898c9, before the last review mends, 980 s for 271 checks. The largest
+steps of that run: the Rust tests 123 s (the exhaustive width proof holds XOR2, whose brute
+force places about half a million order pairs), the Liberty re-derived from the extracted
+cells (the characterization of the four cells at three corners) 85 s, the independent
+bench's damage cases 76 s and its power cases at 0.3 V 33 s, the nokit harness 36 s, the
+characterization's convergence check 32 s, the whole route bench 24 s, XOR2's route proof
+22 s. The routed block's plan lines (48-synth, 50-block: synthesis, placement and routing,
+merged GDS, both DRCs, LVS, STA at three corners, their damage cases) take 110 s together.
+Nothing is sampled to fit: every check of the plan runs in full.
 
 ## Adding a cell
 
