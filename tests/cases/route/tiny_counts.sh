@@ -10,7 +10,7 @@ cd "$(dirname "$0")/../../.."
 out=${1:?usage: tiny_counts.sh OUT.toml}
 mkdir -p "$(dirname "$out")"
 for key in extra_sites tries; do
-  n=$(grep -c "^$key = " tech/sky130_hs.toml || true)
+  n=$(awk -v k="$key" '$1 == k && $2 == "=" { n++ } END { print n + 0 }' tech/sky130_hs.toml)
   [ "$n" -eq 1 ] || { echo "tiny_counts: tech/sky130_hs.toml has $n lines \`$key = ..\`, not 1"; exit 1; }
 done
 sed -E 's/^extra_sites = [0-9]+/extra_sites = 0/; s/^tries = [0-9]+/tries = 1/' tech/sky130_hs.toml >"$out"
