@@ -27,6 +27,18 @@ CELL.width_um=W (or =noroute) and CELL.kit_width_um=W replace a measurement.
 --only PREFIX (repeatable) judges only the figures whose name starts with PREFIX (and measures
 only what they need), e.g. --only INV_X1 or --only "AOI22 width".
 
+The specification's cells (cells/specification.toml, the one list of them), each built when
+cells/<NAME>.spice declares it (scripts/cells.py):
+  "cell <NAME> (release <r>)"      the cell is in cells/
+  EXHAUSTIVE                       every release 1 logic cell of up to four inputs is in cells/ and
+                                   its schematic, cells/<NAME>.spice, is a case of the exhaustive
+                                   diffusion-order proof (crates/bract-route/tests/exhaustive.rs
+                                   CASES)
+  BLOCK                            every release 1 logic and tie cell is in cells/ and instantiated
+                                   in the block's netlist (flow/spec.toml [block] verilog)
+--set present=all | all-NAME, held=all | all-NAME, uses=all | all-NAME replace those three
+readings (every cell, or every cell but NAME) for the gate's edge cases.
+
 Every row of UNMET.md is judged by some check (with or without --only): a row names one of
 the figures above, or one of ELSEWHERE (a figure another check judges: it fails there when
 the row is met, or missing while unmet). A row that no check judges fails here, and so do a
@@ -41,6 +53,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bractkit  # noqa: E402
+import cells  # noqa: E402  (the declared cells, scripts/cells.py)
 import compare  # noqa: E402
 import lefread  # noqa: E402
 import unmet  # noqa: E402
@@ -52,6 +65,10 @@ ROOT = bractkit.ROOT
 F_WIDTH_KIT = "INV_X1 width vs sky130_fd_sc_hs__inv_1"
 F_WIDTH_2 = "INV_X1 width 2 sites"
 F_DELAY = "INV_X1 delay at 1.8 V vs sky130_fd_sc_hs__inv_1"
+SPEC_CELLS = ROOT / "cells" / "specification.toml"
+EXHAUSTIVE_RS = ROOT / "crates" / "bract-route" / "tests" / "exhaustive.rs"
+EXHAUSTIVE = "exhaustive diffusion-order proof of every release 1 logic cell of up to four inputs"
+BLOCK = "routed block using every release 1 logic and tie cell"
 ELSEWHERE = unmet.ELSEWHERE   # rows of UNMET.md that another check judges, and that check
 
 
@@ -84,7 +101,87 @@ def own_names():
     """Every figure this script judges (whatever --only selects)."""
     names = [F_WIDTH_KIT, F_WIDTH_2, F_DELAY]
     names += [widths.figure_name(cell) for cell, *_ in widths.ROWS if cell != "INV_X1"]
+    names += [cell_figure(c) for c in spec_cells()] + [EXHAUSTIVE, BLOCK]
     return names
+
+
+def spec_cells():
+    """The specification's cells, in its order: [{name, release, kind, inputs}]."""
+    import tomllib
+    with open(SPEC_CELLS, "rb") as f:
+        return tomllib.load(f)["cell"]
+
+
+def cell_figure(c):
+    return f"cell {c['name']} (release {c['release']})"
+
+
+def reading(over, key, measured, every):
+    """A set of cell names: measured(), or --set key=all / all-NAME (every cell but NAME)."""
+    v = over.get(key)
+    if v is None:
+        return set(measured()), ""
+    if v == "all":
+        return set(every), " (set)"
+    if v.startswith("all-") and v[4:] in every:
+        return set(every) - {v[4:]}, " (set)"
+    sys.exit(f"FAIL figures: --set {key}={v}: want all or all-NAME with NAME a cell of {SPEC_CELLS}")
+
+
+def exhaustive_cells():
+    """The cells whose library schematic (cells/<NAME>.spice) is a case of the exhaustive
+    proof: the paths of exhaustive.rs CASES."""
+    text = EXHAUSTIVE_RS.read_text()
+    m = re.search(r"^const CASES: &\[\(&str, i64\)\] = &\[\n(.*?)^\];", text, re.M | re.S)
+    if not m:
+        sys.exit(f"FAIL figures: no `const CASES` table in {EXHAUSTIVE_RS}")
+    paths = re.findall(r'^\s*\("([^"]+)", \d+\),\s*$', m.group(1), re.M)
+    if len(paths) != len([l for l in m.group(1).splitlines() if l.strip()]):
+        sys.exit(f"FAIL figures: a line of {EXHAUSTIVE_RS} CASES is not (\"path\", sites)")
+    return {Path(p).stem for p in paths if Path(p).parent.as_posix() == "cells"}
+
+
+def block_cells():
+    """The cells instantiated in the block's netlist (flow/spec.toml [block] verilog)."""
+    sys.path.insert(0, str(ROOT / "flow"))
+    import spec as flowspec
+    net = ROOT / flowspec.load_spec()["block"]["verilog"]
+    if not net.is_file():
+        sys.exit(f"FAIL figures: {net} does not exist (the block's netlist: make block)")
+    heads = re.findall(r"^\s*([A-Za-z_]\w*)\s+[A-Za-z_\\][^\s(]*\s*\(", net.read_text(), re.M)
+    return set(heads) - {"module"}
+
+
+def spec_figures(over, only):
+    """The specification's cells not built yet, the exhaustive proof and the every-cell block."""
+    cs = spec_cells()
+    names = [c["name"] for c in cs]
+    present, src = reading(over, "present", lambda: [c.name for c in cells.declared()], names)
+    figs = []
+    for c in cs:
+        name = cell_figure(c)
+        if selected(name, only):
+            figs.append((name, c["name"] in present,
+                         f"cells/{c['name']}.spice{src}" if c["name"] in present else f"not in cells/{src}"))
+    if selected(EXHAUSTIVE, only):
+        need = [c["name"] for c in cs if c["release"] == 1 and c["kind"] == "logic" and c["inputs"] <= 4]
+        held, hsrc = reading(over, "held", exhaustive_cells, names)
+        absent = [n for n in need if n not in present]
+        out = [n for n in need if n in present and n not in held]
+        figs.append((EXHAUSTIVE, not absent and not out,
+                     f"{len(need)} cells; not in cells/{src}: {' '.join(absent) or 'none'}; "
+                     f"not a case of exhaustive.rs{hsrc}: {' '.join(out) or 'none'}"))
+    if selected(BLOCK, only):
+        need = [c["name"] for c in cs if c["release"] == 1 and c["kind"] in ("logic", "tie")]
+        absent = [n for n in need if n not in present]
+        if absent:
+            figs.append((BLOCK, False, f"{len(absent)} of its {len(need)} cells not in cells/{src}: "
+                                       f"{' '.join(absent)}"))
+        else:
+            used, usrc = reading(over, "uses", block_cells, names)
+            out = [n for n in need if n not in used]
+            figs.append((BLOCK, not out, f"not in the block's netlist{usrc}: {' '.join(out) or 'none'}"))
+    return figs
 
 
 def judge_rows(path, rows, faults):
@@ -184,6 +281,8 @@ def selected(name, only):
 
 def setting(kv):
     k, v = kv.split("=", 1)
+    if k in ("present", "held", "uses"):
+        return k, v
     if k.endswith(".width_um") and v == "noroute":
         return k, v
     return k, float(v)
@@ -201,7 +300,7 @@ def main():
     t = bractkit.tech()
     upu = t["process"]["magic_units_per_um"]
     site = t["template"]["site"]
-    figs = inv_figures(over, a.only, site, upu) + width_figures(over, a.only, site)
+    figs = inv_figures(over, a.only, site, upu) + width_figures(over, a.only, site) + spec_figures(over, a.only)
     if not figs:
         sys.exit(f"FAIL figures: no figure starts with {' or '.join(a.only)}")
     wrong = 0
