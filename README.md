@@ -24,7 +24,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | folder | what |
 |---|---|
 | `tech/` | the template and the rule values (`sky130_hs.toml`, the one place a process number is written) and its note `TEMPLATE.md` |
-| `cells/` | the schematics, one per cell, written from the cell's function (not derived from a layout): the source for `bract` and for LVS, and the cell's declaration (below) |
+| `cells/` | the schematics, one per cell, written from the cell's function (not derived from a layout): the source for `bract` and for LVS, and the cell's declaration (below); `specification.toml`, the one list of the cells the specification asks for, from which UNMET.md's rows for the cells not built yet are judged |
 | `crates/` | the tool, in pipeline order: `bract-spice` (netlist in), `bract-place` (folding, Euler orders, a large cell's orders group by group, row placement of a candidate at a width, its row bound), `bract-route` (the routing grid over and between the rows, the z3 model with exact connectivity, the cleaner, the staged width search), `bract-plan` (the cell as explicit geometry, the row arithmetic and the independent shape check), `bract-layout` (drawing), `bract-mag` (Magic writer), `bract-tech` (template), `bract` (CLI: `bract cell NETLIST -o DIR [--sites N]`) |
 | `signoff/` | per-cell GDS, arrays, Magic and KLayout DRC, LVS (netgen JSON), LEF, damage suite, XOR against the kit, nokit harness |
 | `extract/` | extraction with parasitics, functional simulation after extraction, the width trade of the router's objective (`trade.py`) |
@@ -36,7 +36,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `tests/` | the ordered check plan (`plan.d/`) and the project's own test inputs (`cases/`: netlists, case files, test copies of UNMET.md, deliberate-test-bug patches, applied to a copy by `patch_copy.py`). A file taken from elsewhere would go to `tests/fixtures/`; there is none: every check reads the kit in place under `$PDK_ROOT` |
 | `reports/` | short figures, each written again and compared in CI: `library.md` (every logic cell next to the nearest hs cell on one bench: width, extracted delay as the mean over the arcs and the worst arc, energy per transition and leakage at 1.8 V and 0.3 V, and the ratios), `widths.md` (every routed cell next to the nearest hs cell), `width_trade.md` (AOI21_X1 and OAI21_X1 as chosen against one site wider, extracted delay), `block.md` (the routed block alu16 on our cells against the same RTL on the hs cells: cell and core area, wirelength, critical path and power at 1.8 V; ours at every corner) |
 
-`UNMET.md` lists the figures not met yet; CI prints it on every run.
+`UNMET.md` lists the figures not met yet and the specification's cells not built yet; CI prints it on every run.
 
 Settings: `BRACT_TECH=FILE` makes `bract` and the Python checks read another template than `tech/sky130_hs.toml` (e.g. other router search counts in its `[route]`); `make route-proof-<C> RT=DIR RT_UNMET=FILE` keeps the results in DIR and judges against another list of unmet figures. `BRACT_SPEC=FILE` and `BRACT_TIMING=FILE` give the block flow another block's spec file and committed timing than `flow/spec.toml` and `flow/timing.toml`. These only name input files: no product script carries a fault option. A planted fault is a patch that a test applies to a copy (`tests/cases/**/*.patch`, each starting with a line saying it is a deliberate test bug) or a damaged copy of an input.
 
