@@ -9,7 +9,7 @@ The subcircuit keeps the cell's name; its ports are the cell's pins, in the
 order of the schematic's .subckt line (or --ports), so a bench may connect
 by position or by name. Fails, printing why, when Magic gives no PEX_OK
 marker, when the extracted ports differ from the pins, or when the
-transistor count or types differ from the schematic.
+total transistor width per model and length differs from the schematic's.
 Magic writes the capacitors in a different order on each run; the element
 lines are sorted so that the same layout gives the same file.
 
@@ -39,13 +39,28 @@ MODES = {"rc": "", "c": ".conly"}
 
 
 def ports_devices(spice_text, cell):
-    """(ports, sorted transistor model names) of `.subckt cell`, or (None, None)."""
+    """(ports, devices) of `.subckt cell`, or (None, None). devices: {(model, L nm): total W nm},
+    W summed over the devices (w x m; w is a device's total over its nf fingers, as bract reads
+    it), so the fingers a layout folds a device into equal the schematic's one device."""
     sub = spicenet.parse(spice_text).get(cell)
     if sub is None:
         return None, None
-    models = [next((t for t in e[1:] if t.startswith("sky130_fd_pr__")), None)
-              for e in sub["elements"] if e[0][:1] in "xX"]
-    return sub["ports"], sorted(m for m in models if m)
+    devs = {}
+    for e in sub["elements"]:
+        if e[0][:1] not in "xX":
+            continue
+        model = next((t for t in e[1:] if t.startswith("sky130_fd_pr__")), None)
+        if not model:
+            continue
+        par = {k.lower(): v for k, _, v in (t.partition("=") for t in e[1:] if "=" in t)}
+        try:
+            w, l = float(par["w"]), float(par["l"])
+            mult = float(par.get("m", 1))
+        except (KeyError, ValueError):
+            raise SystemExit(f"pex: FAIL {cell}: device {e[0]} without a readable w= and l=")
+        key = (model, round(l * 1000))
+        devs[key] = devs.get(key, 0) + round(w * mult * 1000)
+    return sub["ports"], devs
 
 
 def canonical(text, cell, ports):
@@ -140,14 +155,16 @@ def main():
         if not devs:
             sys.exit(f"pex: FAIL {a.cell} {mode}: no transistors extracted")
         if sch_devs is not None and devs != sch_devs:
-            sys.exit(f"pex: FAIL {a.cell} {mode}: devices {devs} != schematic {sch_devs}")
+            sys.exit(f"pex: FAIL {a.cell} {mode}: devices (model, L nm): total W nm {devs} != "
+                     f"schematic {sch_devs}")
         if re.search(r"^[^$*]*\*\*FLOATING", text, re.M):
             sys.exit(f"pex: FAIL {a.cell} {mode}: **FLOATING note without `$` (not ngspice format)")
         dst = outdir / f"{a.cell}{MODES[mode]}.spice"
         dst.write_text(canonical(text, a.cell, ports))
         nr = sum(1 for l in dst.read_text().splitlines() if l[:1] == "R")
         nc = sum(1 for l in dst.read_text().splitlines() if l[:1] == "C")
-        print(f"PEX {a.cell} {mode}: {len(devs)} transistors, {nr} R, {nc} C, "
+        ntr = sum(1 for l in text.splitlines() if l[:1] in "xX" and "sky130_fd_pr__" in l)
+        print(f"PEX {a.cell} {mode}: {ntr} transistors, {nr} R, {nc} C, "
               f"ports {' '.join(ports)} -> {dst}")
 
 
