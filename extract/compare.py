@@ -32,9 +32,11 @@ The worst arc of a cell is the slowest (worst_arc(): the largest mean of rise an
 first in arc order among equals); --worst-cases feeds it synthetic arcs.
 Prints per instance what the guard judged and, per cell,
 `COMPARE <corner> <cell> tpd_mean_s=.. tpd_worst_s=.. worst_arc=.. e_j=.. leak_w=..`.
-A guard stops the bench (`FAIL compare ...: output not settled`) when an output is not
-within [settle] rail_frac of VDD of a rail before an edge, at the end, or in a held state
-(settled_gate(); --gate-cases feeds it synthetic levels).
+A guard stops the bench (`FAIL compare ...: output not settled`) when a held state's DC level
+is not the function's value in funcsim's settled swing band (level_gate(); extract/funcsim.toml
+[swing]), or when an output before an edge or at the end is not within [settle] dc_frac of VDD
+of the DC level of the same input state (settled_gate(): the time frame was too short);
+--gate-cases feeds both synthetic levels.
 """
 import argparse
 import concurrent.futures
@@ -88,23 +90,49 @@ def kit_ports(hs):
     sys.exit(f"FAIL compare: {hs} is the nearest hs cell of no logic cell")
 
 
-def settled_gate(v, vdd, frac):
-    """An output level within frac x VDD of the nearer rail (gates.level). Returns (ok,
-    why); why starts with the tag in|OUT:side:rail (side of that rail: above, below,
-    equal; rail: low or high)."""
-    rail, name = (0.0, "low") if abs(v) <= abs(vdd - v) else (vdd, "high")
-    return gates.level(v, rail, vdd, frac, name, f"the {name} rail")
+def settled_gate(v, dc, value, vdd, frac):
+    """The time frame's guard: an output level v within frac x VDD of dc, the DC level of the
+    same input state (its `op` solution), value the function's output there (0, 1: the term
+    low, high of the tag). Returns (ok, why); why starts with the tag in|OUT:side:term."""
+    name = "high" if value else "low"
+    return gates.level(v, dc, vdd, frac, name, f"its DC level {dc:.6g} V")
+
+
+def swing():
+    """The settled swing band, read from the one place it is written (extract/funcsim.toml)."""
+    with open(HERE / "funcsim.toml", "rb") as f:
+        return tomllib.load(f)["swing"]
+
+
+def level_gate(v, value, vdd, band):
+    """A held state's DC level v is the function's value: VOH >= voh_min x VDD for 1, VOL <=
+    vol_max x VDD for 0 (funcsim's swing band). Returns (ok, why), tag in|OUT:side:high|low."""
+    name, key, at_least = ("high", "voh_min", True) if value else ("low", "vol_max", False)
+    lim = band[key] * vdd
+    ok, t = gates.bound(v, lim, at_least, name)
+    return ok, (f"{t} DC level {v:.6g} V, limit {'>=' if at_least else '<='} {key} "
+                f"{band[key]:g} x {vdd:g} V = {lim:.6g} V")
 
 
 def gate_cases(path):
-    """Synthetic levels through settled_gate(). Lines: name vdd v expect tag (V). Each
-    rail needs a failing and a passing case on each side (gates.run_cases)."""
-    frac = conf()["settle"]["rail_frac"]
+    """Synthetic levels through settled_gate() and level_gate(). Lines:
+    name guard vdd v dc|- value expect tag (V); guard `frame` (settled_gate, v against dc) or
+    `level` (level_gate, dc `-`). Each term needs a failing and a passing case on each side
+    that can fail (gates.run_cases)."""
+    frac = conf()["settle"]["dc_frac"]
+    band = swing()
 
-    def judge(vdd, v):
-        ok, why = settled_gate(float(v), float(vdd), frac)
-        return ok, why, f": {v} V, VDD {vdd}", None
-    return gates.run_cases(path, "COMPARE_GATE_CASES", 2, judge, gates.each_side(("low", "high")))
+    def judge(guard, vdd, v, dc, value):
+        if guard == "frame":
+            ok, why = settled_gate(float(v), float(dc), int(value), float(vdd), frac)
+        elif guard == "level":
+            ok, why = level_gate(float(v), int(value), float(vdd), band)
+        else:
+            raise ValueError(f"guard {guard!r}: frame or level")
+        return ok, why, f": {v} V, DC {dc}, value {value}, VDD {vdd}", guard
+    need = gates.each_side(("low", "high"), ("frame",))
+    need += [("level", t) for t in ("OUT:below:high", "in:above:high", "OUT:above:low", "in:below:low")]
+    return gates.run_cases(path, "COMPARE_GATE_CASES", 5, judge, need)
 
 
 def worst_arc(res_arcs):
@@ -245,28 +273,38 @@ def deck(cname, units):
 
 def judge(cname, plan, frame, vals):
     """Settle checks and the figures of each unit from the measured values."""
-    frac = conf()["settle"]["rail_frac"]
+    frac = conf()["settle"]["dc_frac"]
     vdd, w, e0, e1, full = (frame[k] for k in ("vdd", "w", "e0", "e1", "full"))
 
     def g(key, i):
         return vals[f"{key}_{i}"]
 
-    def check(name, where, v, what):
-        ok, why = settled_gate(v, vdd, frac)
+    band = swing()
+
+    def check(name, where, answer, v, what):
+        ok, why = answer
         print(f"compare {cname} {name}: output {where}: {why} [{what}]")
         if not ok:
             sys.exit(f"FAIL compare {cname} {name}: output not settled {where} "
                      f"({v:.4g} V; {what}): {why}")
 
     for u in plan:
+        # the DC level of each input state (the held states' op solutions): first judged as the
+        # function's level, then the reference the transient must have reached
+        dc = {}
+        for s in u["states"]:
+            v, value = vals[f"o{s['r']}_{s['i']}"], u["decl"].value(s["state"])
+            check(u["name"], "in a held state", level_gate(v, value, vdd, band), v,
+                  f"state {label(s['state'])}")
+            dc[tuple(sorted(s["state"].items()))] = (v, value)
         for a in u["arcs"]:
             for j in range(3):
+                state = {**a["side"], a["pin"]: 1 if j == 1 else 0}
+                ref, value = dc[tuple(sorted(state.items()))]
+                v = g(f"v{j}", a["i"])
                 check(u["name"], f"before edge {j}" if j < 2 else "at the end",
-                      g(f"v{j}", a["i"]), f"arc {a['pin']} {label(a['side'])}".rstrip())
-    for u in plan:
-        for s in u["states"]:
-            check(u["name"], "in a held state", vals[f"o{s['r']}_{s['i']}"],
-                  f"state {label(s['state'])}")
+                      settled_gate(v, ref, value, vdd, frac), v,
+                      f"arc {a['pin']} {label(a['side'])}".rstrip())
     out = {}
     for u in plan:
         res_arcs = []

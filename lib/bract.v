@@ -70,6 +70,36 @@ endmodule
 `endcelldefine
 
 `celldefine
+module INV_X2 (
+  input A, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~A;
+  specify
+    // A -> Y: input transition 0.12 ns, load 0.003 pF
+    (A => Y) = (0.0562694, 0.0245642);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module INV_X4 (
+  input A, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~A;
+  specify
+    // A -> Y: input transition 0.12 ns, load 0.003 pF
+    (A => Y) = (0.051724, 0.0219993);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module NAND2_X1 (
   input A, input B, output Y
 `ifdef USE_POWER_PINS
@@ -82,6 +112,82 @@ module NAND2_X1 (
     (A => Y) = (0.0754611, 0.0508939);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
     (B => Y) = (0.084647, 0.0510813);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module NAND3_X1 (
+  input A, input B, input C, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~((A & B) & C);
+  specify
+    // A -> Y: input transition 0.12 ns, load 0.003 pF
+    (A => Y) = (0.0837797, 0.0664335);
+    // B -> Y: input transition 0.12 ns, load 0.003 pF
+    (B => Y) = (0.093766, 0.069497);
+    // C -> Y: input transition 0.12 ns, load 0.003 pF
+    (C => Y) = (0.1030696, 0.0680782);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module NAND4_X1 (
+  input A, input B, input C, input D, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~(((A & B) & C) & D);
+  specify
+    // A -> Y: input transition 0.12 ns, load 0.003 pF
+    (A => Y) = (0.0839875, 0.079313);
+    // B -> Y: input transition 0.12 ns, load 0.003 pF
+    (B => Y) = (0.0968289, 0.0866594);
+    // C -> Y: input transition 0.12 ns, load 0.003 pF
+    (C => Y) = (0.1036602, 0.0897606);
+    // D -> Y: input transition 0.12 ns, load 0.003 pF
+    (D => Y) = (0.1121967, 0.0915649);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module NOR2_X1 (
+  input A, input B, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~(A | B);
+  specify
+    // A -> Y: input transition 0.12 ns, load 0.003 pF
+    (A => Y) = (0.112599, 0.0476325);
+    // B -> Y: input transition 0.12 ns, load 0.003 pF
+    (B => Y) = (0.1020246, 0.0396967);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module NOR3_X1 (
+  input A, input B, input C, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~((A | B) | C);
+  specify
+    // A -> Y: input transition 0.12 ns, load 0.003 pF
+    (A => Y) = (0.16996, 0.0542262);
+    // B -> Y: input transition 0.12 ns, load 0.003 pF
+    (B => Y) = (0.1584792, 0.0528288);
+    // C -> Y: input transition 0.12 ns, load 0.003 pF
+    (C => Y) = (0.1297132, 0.0442165);
   endspecify
 endmodule
 `endcelldefine

@@ -31,7 +31,7 @@ limit; they prove the check runs, not where it cuts.
 | independent bench side vectors | each entry against the worst (largest) over the arc's side vectors; `when` groups cover every input state once (`indep.py` `side_vectors`, `worst_of`, `when_partition`) | 45-indep `indep arc logic`; far: 45 `indep damage` (aoi21_b1_best_vector, aoi21_a1_positive, nand2_b_cell_fall_half) |
 | independent bench inputs | the Liberty file present and readable; each benched cell's netlist present and holding the cell's `.subckt`: the bench's own extraction from `build/mag/<CELL>.mag`, or a given `--netlist` / `--pex` (`bench/ind/indep.py` `main()`, `bench_cell()`; `bench/ind/extract.py`) | 45-indep `indep input: the Liberty file missing`, `... the Liberty cut at half its length`, `... no layout to extract INV_X1's netlist from`, `... a given netlist missing`, `... a given netlist without the cell` |
 | Liberty writer worst values | each table entry the largest over the arc's side vectors, each pin capacitance the largest of the vectors' means (`char/liberty.py` `worst_arcs()`); max_capacitance from the slowest transition of any arc, edge, input transition row and side vector (`max_capacitance()`); max_transition and default_max_transition the largest index_1 value, the index strictly ascending (`write()`) | 40-char `char liberty worst values` (`tests/cases/char/liberty_worst_cases.txt`: 2 and 3 unequal vectors ascending, descending and largest in the middle, each table kind and pin capacitance; the slow transition row on the first, middle and last pin, each edge, the first and last row, each side vector; a descending and a mixed index stop the writer) |
-| library comparison bench guard (every logic cell and its hs cell) | each output within 1 % of VDD of a rail before each edge, at the end and in each held input state (`extract/compare.toml` `[settle] rail_frac`, `extract/compare.py` `settled_gate()`) | 30-extract-sim `compare guard edges` (synthetic, each rail, each side, `tests/cases/bench/compare_settled_cases.txt`), `compare guard end to end` (the ideal inverter with its high level 1.02 / 0.98 x 1 % of VDD under VDD, its low level 1.02 / 0.98 x 1 % over 0); input garbled: `compare damage: ngspice output without its end marker` (`tests/cases/extract/ngspice_no_end/ngspice` first on PATH; no values kept) |
+| library comparison bench guards (every logic cell and its hs cell) | the time frame: each output within 1 % of VDD of the DC level of the same input state before each edge and at the end (`extract/compare.toml` `[settle] dc_frac`, `extract/compare.py` `settled_gate()`); the levels: each held state's DC level the function's value in funcsim's swing band (`extract/funcsim.toml` `[swing]`, `level_gate()`) | 30-extract-sim `compare guard edges` (synthetic: the frame 1.02 / 0.98 x the limit each side of a low and a high level, on the rail and off it; each held level a hair past and inside the band; `tests/cases/bench/compare_settled_cases.txt`), `compare guard end to end` (the ideal inverter: its falling output ending 1.02 / 0.98 x 1 % of VDD above its DC level, its high output as far below; a DC high level 1 % under the rail passes; DC levels 1.02 / 0.98 x the band's margin from each rail); input garbled: `compare damage: ngspice output without its end marker` (`tests/cases/extract/ngspice_no_end/ngspice` first on PATH; no values kept) |
 | functional simulation leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`extract/funcsim.toml` `[gmin]`, `extract/funcsim.py` `gmin_gate()`) | 30-extract-sim `funcsim gmin gate edges` (synthetic, each side, 1.02 % fails, 0.98 % passes, `tests/cases/bench/gmin_cases.txt`); far: `funcsim damage: ngspice's default gmin` (a patched copy of `extract/funcsim.toml`, `tests/cases/extract/funcsim_gmin_default.patch`) |
 | functional simulation swing | VOH >= 0.9 VDD, VOL <= 0.1 VDD per corner; VOH the lowest high output, VOL the highest low one (`extract/funcsim.toml` `[swing]`, `extract/funcsim.py` `swing_gate()`, `swing_levels()`) | 30-extract-sim `funcsim swing gate edges` (synthetic, each bound past and inside, `tests/cases/bench/swing_cases.txt`), `funcsim swing, worst of each level` (two high and two low outputs, one a hair past, the worst first and last in its list, `tests/cases/bench/swing_order_cases.txt`), `funcsim corners` (a 100 Mohm leak Y-VPWR: tt 0.30 V fails on VOL, tt 1.80 V and ss 1.60 V pass, per corner); far: `funcsim damage: a 100 Mohm leak`; input garbled: `funcsim damage: ngspice output without its end marker` |
 | functional simulation settled | drift <= 0.5 % of VDD over the last hold/5 (`extract/funcsim.toml` `[swing] settle_max`, `extract/funcsim.py` `settle_gate()`) | 30-extract-sim `funcsim settle gate edges` (synthetic, rising and falling, each past and inside, `tests/cases/bench/settle_cases.txt`); far: `funcsim damage: hold time 1/20` (a patched copy of `extract/funcsim.toml`, `tests/cases/extract/funcsim_hold_short.patch`) |
