@@ -16,6 +16,12 @@ holds that). Why a cell does not route: `make route-proof` prints bract's line
 | NAND2_X1 | cells/NAND2_X1.spice | 4 | 1.44 um (3 sites) | 1.44 | sky130_fd_sc_hs__nand2_1 | 1.44 um | <= 1.44 um (3 sites) | met |
 | AOI21_X1 | cells/AOI21_X1.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__a21oi_1 | 1.92 um | <= 1.92 um (4 sites) | met |
 | OAI21_X1 | cells/OAI21_X1.spice | 6 | 2.40 um (5 sites) | 1.92 | sky130_fd_sc_hs__o21ai_1 | 2.40 um | <= 1.92 um (4 sites) | UNMET |
+| INV_X2 | cells/INV_X2.spice | 2 | 1.44 um (3 sites) | 1.44 | sky130_fd_sc_hs__inv_2 | 1.44 um | <= 1.44 um (hs) | met |
+| INV_X4 | cells/INV_X4.spice | 2 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__inv_4 | 2.40 um | <= 2.40 um (hs) | met |
+| NOR2_X1 | cells/NOR2_X1.spice | 4 | 1.44 um (3 sites) | 1.44 | sky130_fd_sc_hs__nor2_1 | 1.44 um | <= 1.44 um (hs) | met |
+| NAND3_X1 | cells/NAND3_X1.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nand3_1 | 2.40 um | <= 2.40 um (hs) | met |
+| NOR3_X1 | cells/NOR3_X1.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nor3_1 | 1.92 um | <= 1.92 um (hs) | met |
+| NAND4_X1 | cells/NAND4_X1.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__nand4_1 | 2.88 um | <= 2.88 um (hs) | met |
 | NAND3 | tests/cases/route/NAND3.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nand3_1 | 2.40 um | <= 2.40 um (hs) | met |
 | AOI22 | tests/cases/route/AOI22.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
 | XOR2 | tests/cases/route/XOR2.spice | 10 | 3.36 um (7 sites) | 3.36 | sky130_fd_sc_hs__xor2_1 | 3.84 um | <= 3.84 um (hs) | met |
