@@ -134,7 +134,8 @@ def write(pairs, wid, res, site):
                     sys.exit(f"FAIL report: {cell} and {hs} arcs differ")
                 mark = (" (worst)" if a is o["worst"] else "") + \
                     (" (hs worst)" if b is k["worst"] else "")
-                L.append(f"| {cell} | {a['pin']} -> Y{mark} | {side(a['side'])} | "
+                out = compare.cells.by_name(cell).output
+                L.append(f"| {cell} | {a['pin']} -> {out}{mark} | {side(a['side'])} | "
                          f"{t_fmt(a['t_rise'])} | {t_fmt(a['t_fall'])} | {t_fmt(a['tpd'])} | "
                          f"{t_fmt(b['t_rise'])} | {t_fmt(b['t_fall'])} | {t_fmt(b['tpd'])} | "
                          f"{a['tpd'] / b['tpd']:.3f} |")

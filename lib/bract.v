@@ -9,6 +9,23 @@
 `timescale 1ns / 1ps
 
 `celldefine
+module AND2_X1 (
+  input A, input B, output X
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign X = (A & B);
+  specify
+    // A -> X: input transition 0.12 ns, load 0.003 pF
+    (A => X) = (0.1220854, 0.1492437);
+    // B -> X: input transition 0.12 ns, load 0.003 pF
+    (B => X) = (0.1198419, 0.1618992);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module AOI21_X1 (
   input A1, input A2, input B1, output Y
 `ifdef USE_POWER_PINS
@@ -23,6 +40,42 @@ module AOI21_X1 (
     (A2 => Y) = (0.1467683, 0.0641164);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
     (B1 => Y) = (0.1254834, 0.0427846);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module AOI22_X1 (
+  input A1, input A2, input B1, input B2, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~((A1 & A2) | (B1 & B2));
+  specify
+    // A1 -> Y: input transition 0.12 ns, load 0.003 pF
+    (A1 => Y) = (0.1575547, 0.0765422);
+    // A2 -> Y: input transition 0.12 ns, load 0.003 pF
+    (A2 => Y) = (0.1749514, 0.0731126);
+    // B1 -> Y: input transition 0.12 ns, load 0.003 pF
+    (B1 => Y) = (0.1273453, 0.0574279);
+    // B2 -> Y: input transition 0.12 ns, load 0.003 pF
+    (B2 => Y) = (0.1436493, 0.0568198);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module BUF_X1 (
+  input A, output X
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign X = A;
+  specify
+    // A -> X: input transition 0.12 ns, load 0.003 pF
+    (A => X) = (0.0927674, 0.1436603);
   endspecify
 endmodule
 `endcelldefine
@@ -207,6 +260,23 @@ module OAI21_X1 (
     (A2 => Y) = (0.1207997, 0.0558502);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
     (B1 => Y) = (0.0818855, 0.0681658);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module OR2_X1 (
+  input A, input B, output X
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign X = (A | B);
+  specify
+    // A -> X: input transition 0.12 ns, load 0.003 pF
+    (A => X) = (0.1094315, 0.2265552);
+    // B -> X: input transition 0.12 ns, load 0.003 pF
+    (B => X) = (0.104687, 0.2178666);
   endspecify
 endmodule
 `endcelldefine

@@ -15,17 +15,7 @@ figures check. No release is tagged while a row remains.
 | OAI21_X1 width 4 sites | <= 1.92 um (4 sites, its row bound; hs o21ai_1 is 2.40 um) | 2.40 um (5 sites, the hs width); reports/widths.md |
 | route bench median wall time | < 0.5 s over the whole bench (the 4 central cells and the 3 proof cases), one core (bench/route.sh) | 2.44 to 3.23 s in two runs on a machine shared with other jobs (the middle of 7; in the first INV_X1 0.69, NAND2_X1 0.95, OAI21_X1 2.22, NAND3 2.44, AOI21_X1 2.77, AOI22 3.06, XOR2 12.0 s) |
 | route bench maximum wall time | < 10 s for every cell of the whole bench, one core (bench/route.sh) | 12.0 to 16.5 s (XOR2 at 7 sites) in two runs on a machine shared with other jobs; 12.8 to 14.3 s alone in three more |
-| cell INV_X2 (release 1) | cells/INV_X2.spice with every view and every per-cell check (logic cell, 1 input) | not in cells/ |
-| cell INV_X4 (release 1) | cells/INV_X4.spice with every view and every per-cell check (logic cell, 1 input) | not in cells/ |
-| cell BUF_X1 (release 1) | cells/BUF_X1.spice with every view and every per-cell check (logic cell, 1 input) | not in cells/ |
-| cell NAND3_X1 (release 1) | cells/NAND3_X1.spice with every view and every per-cell check (logic cell, 3 inputs) | not in cells/ |
-| cell NAND4_X1 (release 1) | cells/NAND4_X1.spice with every view and every per-cell check (logic cell, 4 inputs) | not in cells/ |
-| cell NOR2_X1 (release 1) | cells/NOR2_X1.spice with every view and every per-cell check (logic cell, 2 inputs) | not in cells/ |
-| cell NOR3_X1 (release 1) | cells/NOR3_X1.spice with every view and every per-cell check (logic cell, 3 inputs) | not in cells/ |
-| cell AND2_X1 (release 1) | cells/AND2_X1.spice with every view and every per-cell check (logic cell, 2 inputs) | not in cells/ |
-| cell OR2_X1 (release 1) | cells/OR2_X1.spice with every view and every per-cell check (logic cell, 2 inputs) | not in cells/ |
 | cell AO21_X1 (release 1) | cells/AO21_X1.spice with every view and every per-cell check (logic cell, 3 inputs) | not in cells/ |
-| cell AOI22_X1 (release 1) | cells/AOI22_X1.spice with every view and every per-cell check (logic cell, 4 inputs) | not in cells/ |
 | cell AOI221_X1 (release 1) | cells/AOI221_X1.spice with every view and every per-cell check (logic cell, 5 inputs) | not in cells/ |
 | cell AOI32_X1 (release 1) | cells/AOI32_X1.spice with every view and every per-cell check (logic cell, 5 inputs) | not in cells/ |
 | cell AOI321_X1 (release 1) | cells/AOI321_X1.spice with every view and every per-cell check (logic cell, 6 inputs) | not in cells/ |

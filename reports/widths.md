@@ -18,9 +18,13 @@ holds that). Why a cell does not route: `make route-proof` prints bract's line
 | OAI21_X1 | cells/OAI21_X1.spice | 6 | 2.40 um (5 sites) | 1.92 | sky130_fd_sc_hs__o21ai_1 | 2.40 um | <= 1.92 um (4 sites) | UNMET |
 | INV_X2 | cells/INV_X2.spice | 2 | 1.44 um (3 sites) | 1.44 | sky130_fd_sc_hs__inv_2 | 1.44 um | <= 1.44 um (hs) | met |
 | INV_X4 | cells/INV_X4.spice | 2 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__inv_4 | 2.40 um | <= 2.40 um (hs) | met |
+| BUF_X1 | cells/BUF_X1.spice | 4 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__buf_1 | 1.92 um | <= 1.92 um (hs) | met |
 | NOR2_X1 | cells/NOR2_X1.spice | 4 | 1.44 um (3 sites) | 1.44 | sky130_fd_sc_hs__nor2_1 | 1.44 um | <= 1.44 um (hs) | met |
+| AND2_X1 | cells/AND2_X1.spice | 6 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__and2_1 | 2.40 um | <= 2.40 um (hs) | met |
 | NAND3_X1 | cells/NAND3_X1.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nand3_1 | 2.40 um | <= 2.40 um (hs) | met |
 | NOR3_X1 | cells/NOR3_X1.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nor3_1 | 1.92 um | <= 1.92 um (hs) | met |
+| OR2_X1 | cells/OR2_X1.spice | 6 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__or2_1 | 2.40 um | <= 2.40 um (hs) | met |
+| AOI22_X1 | cells/AOI22_X1.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
 | NAND4_X1 | cells/NAND4_X1.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__nand4_1 | 2.88 um | <= 2.88 um (hs) | met |
 | NAND3 | tests/cases/route/NAND3.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nand3_1 | 2.40 um | <= 2.40 um (hs) | met |
 | AOI22 | tests/cases/route/AOI22.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
