@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The extraction area's figures, measured, against UNMET.md.
 
-    figures.py [--unmet UNMET.md] [--set NAME=VALUE ...] [--only PREFIX ...]
+    figures.py [--unmet UNMET.md] [--set NAME=VALUE ...] [--only PREFIX ...] [--tree DIR] [--listing FILE]
 
 Figures (the first column of a UNMET.md row is the figure's name, exactly):
   "INV_X1 width vs sky130_fd_sc_hs__inv_1"   width <= the kit inv_1's LEF width
@@ -31,13 +31,21 @@ The specification's cells (cells/specification.toml, the one list of them), each
 cells/<NAME>.spice declares it (scripts/cells.py):
   "cell <NAME> (release <r>)"      the cell is in cells/
   EXHAUSTIVE                       every release 1 logic cell of up to four inputs is in cells/ and
-                                   its schematic, cells/<NAME>.spice, is a case of the exhaustive
-                                   diffusion-order proof (crates/bract-route/tests/exhaustive.rs
-                                   CASES)
+                                   proven: its schematic, cells/<NAME>.spice, is a case of the
+                                   exhaustive diffusion-order proof (crates/bract-route/tests/
+                                   exhaustive.rs, which takes every logic cell of cells/ with up to
+                                   four inputs; the proof itself runs in `cargo test`)
   BLOCK                            every release 1 logic and tie cell is in cells/ and instantiated
                                    in the block's netlist (flow/spec.toml [block] verilog)
 --set present=all | all-NAME, held=all | all-NAME, uses=all | all-NAME replace those three
 readings (every cell, or every cell but NAME) for the gate's edge cases.
+The cases of the exhaustive proof are read from the test itself: its test `library_cases_listed`
+(run by `cargo test --release --locked` in --tree DIR, default this repo, with CARGO_TARGET_DIR as
+cargo reads it; or its output read from --listing FILE) prints one `EXHAUSTIVE_CASE` line per cell
+it takes. Fails (`FAIL exhaustive proof: ...`) when cargo or the test fails, a listing line is
+unparsed or its count line is missing or wrong, and when the test's cells and the declarations of
+DIR/cells/ (scripts/cells.py) disagree: a logic cell of up to four inputs that the test does not
+take, a cell it takes that is not one, or another count of inputs.
 
 Every row of UNMET.md is judged by some check (with or without --only): a row names one of
 the figures above, or one of ELSEWHERE (a figure another check judges: it fails there when
@@ -48,6 +56,8 @@ and a figure listed twice. Prints one line per row and `UNMET_ROWS n WRONG m`.
 """
 import argparse
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -66,7 +76,6 @@ F_WIDTH_KIT = "INV_X1 width vs sky130_fd_sc_hs__inv_1"
 F_WIDTH_2 = "INV_X1 width 2 sites"
 F_DELAY = "INV_X1 delay at 1.8 V vs sky130_fd_sc_hs__inv_1"
 SPEC_CELLS = ROOT / "cells" / "specification.toml"
-EXHAUSTIVE_RS = ROOT / "crates" / "bract-route" / "tests" / "exhaustive.rs"
 EXHAUSTIVE = "exhaustive diffusion-order proof of every release 1 logic cell of up to four inputs"
 BLOCK = "routed block using every release 1 logic and tie cell"
 ELSEWHERE = unmet.ELSEWHERE   # rows of UNMET.md that another check judges, and that check
@@ -105,11 +114,23 @@ def own_names():
     return names
 
 
-def spec_cells():
-    """The specification's cells, in its order: [{name, release, kind, inputs}]."""
+def spec():
     import tomllib
     with open(SPEC_CELLS, "rb") as f:
-        return tomllib.load(f)["cell"]
+        return tomllib.load(f)
+
+
+def spec_cells():
+    """The specification's cells, in its order: [{name, release, kind, inputs}]."""
+    return spec()["cell"]
+
+
+def exhaustive_max_inputs():
+    """The most inputs of a cell the exhaustive proof takes (the specification's rule)."""
+    n = spec().get("exhaustive_max_inputs")
+    if not isinstance(n, int) or isinstance(n, bool) or n < 1:
+        sys.exit(f"FAIL figures: {SPEC_CELLS}: exhaustive_max_inputs is {n!r}, want a whole number of at least 1")
+    return n
 
 
 def cell_figure(c):
@@ -128,17 +149,77 @@ def reading(over, key, measured, every):
     sys.exit(f"FAIL figures: --set {key}={v}: want all or all-NAME with NAME a cell of {SPEC_CELLS}")
 
 
-def exhaustive_cells():
-    """The cells whose library schematic (cells/<NAME>.spice) is a case of the exhaustive
-    proof: the paths of exhaustive.rs CASES."""
-    text = EXHAUSTIVE_RS.read_text()
-    m = re.search(r"^const CASES: &\[\(&str, i64\)\] = &\[\n(.*?)^\];", text, re.M | re.S)
-    if not m:
-        sys.exit(f"FAIL figures: no `const CASES` table in {EXHAUSTIVE_RS}")
-    paths = re.findall(r'^\s*\("([^"]+)", \d+\),\s*$', m.group(1), re.M)
-    if len(paths) != len([l for l in m.group(1).splitlines() if l.strip()]):
-        sys.exit(f"FAIL figures: a line of {EXHAUSTIVE_RS} CASES is not (\"path\", sites)")
-    return {Path(p).stem for p in paths if Path(p).parent.as_posix() == "cells"}
+EXHAUSTIVE_TEST = ("-p", "bract-route", "--test", "exhaustive", "--", "--exact", "library_cases_listed",
+                   "--nocapture", "--test-threads", "1")
+
+
+def exhaustive_fail(msgs):
+    for m in msgs:
+        print(f"FAIL exhaustive proof: {m}", flush=True)
+    sys.exit(1)
+
+
+def exhaustive_listing(tree):
+    """The output of the exhaustive proof's test `library_cases_listed`, run by cargo in tree."""
+    if shutil.which("cargo") is None:
+        exhaustive_fail(["missing tool: cargo (the proof's listing is its own test)"])
+    cmd = ["cargo", "test", "--release", "--locked", "--manifest-path", str(tree / "Cargo.toml"), *EXHAUSTIVE_TEST]
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=tree if tree.is_dir() else ROOT)
+    if r.returncode != 0:
+        tail = (r.stdout + r.stderr).strip().splitlines()[-5:]
+        exhaustive_fail([f"`{' '.join(cmd)}` exited {r.returncode}: {' | '.join(tail)}"])
+    return r.stdout, f"`{' '.join(cmd)}`"
+
+
+def exhaustive_cells(tree, listing=None):
+    """The library cells the exhaustive proof takes, as its own test lists them (run in tree, or
+    its output read from the file listing); exits when the listing cannot be read or disagrees
+    with tree/cells/'s declarations."""
+    tree = Path(tree).resolve()
+    if listing is None:
+        text, src = exhaustive_listing(tree)
+    elif not Path(listing).is_file():
+        exhaustive_fail([f"{listing} does not exist (the output of the proof's test library_cases_listed)"])
+    else:
+        text, src = Path(listing).read_text(), listing
+    taken, extra, counts, bad = {}, [], None, []
+    for line in text.splitlines():
+        if "EXHAUSTIVE_" not in line:
+            continue
+        if m := re.fullmatch(r"EXHAUSTIVE_CASE (\w+) (cells/(\w+)\.spice) inputs (\d+)", line):
+            if m.group(1) != m.group(3) or m.group(1) in taken:
+                bad.append(f"listing line {line!r}: another name than its file's, or the cell twice")
+            taken[m.group(1)] = int(m.group(4))
+        elif re.fullmatch(r"EXHAUSTIVE_NOT_TAKEN \w+ cells/\w+\.spice \S.*", line):
+            pass
+        elif m := re.fullmatch(r"EXHAUSTIVE_EXTRA (\S+)", line):
+            extra.append(m.group(1))
+        elif (m := re.fullmatch(r"EXHAUSTIVE_CASES (\d+) (\d+)", line)) and counts is None:
+            counts = (int(m.group(1)), int(m.group(2)))
+        else:
+            bad.append(f"unparsed listing line {line!r}")
+    if counts is None:
+        bad.append(f"no `EXHAUSTIVE_CASES` line: the test did not list its cases ({src})")
+    elif counts != (len(taken), len(extra)):
+        bad.append(f"the count line says {counts[0]} library and {counts[1]} extra cases, "
+                   f"the listing has {len(taken)} and {len(extra)}")
+    decl = {c.name: c for c in cells.declared(tree / "cells")}
+    most = exhaustive_max_inputs()
+    want = {n: len(c.inputs) for n, c in decl.items() if c.logic and len(c.inputs) <= most}
+    for n in sorted(set(want) - set(taken)):
+        bad.append(f"cells/{n}.spice declares a logic cell of {want[n]} inputs (scripts/cells.py), "
+                   f"not a case of exhaustive.rs")
+    for n in sorted(set(taken) - set(want)):
+        bad.append(f"exhaustive.rs takes cells/{n}.spice, which scripts/cells.py does not declare a logic "
+                   f"cell of up to {most} inputs")
+    for n in sorted(set(taken) & set(want)):
+        if taken[n] != want[n]:
+            bad.append(f"cells/{n}.spice: exhaustive.rs reads {taken[n]} inputs, scripts/cells.py {want[n]}")
+    if bad:
+        exhaustive_fail(bad)
+    print(f"EXHAUSTIVE_LISTING {src}: {len(taken)} library cells ({' '.join(sorted(taken))}), "
+          f"{len(extra)} extra cases")
+    return set(taken)
 
 
 def block_cells():
@@ -152,7 +233,7 @@ def block_cells():
     return set(heads) - {"module"}
 
 
-def spec_figures(over, only):
+def spec_figures(over, only, tree=ROOT, listing=None):
     """The specification's cells not built yet, the exhaustive proof and the every-cell block."""
     cs = spec_cells()
     names = [c["name"] for c in cs]
@@ -164,8 +245,9 @@ def spec_figures(over, only):
             figs.append((name, c["name"] in present,
                          f"cells/{c['name']}.spice{src}" if c["name"] in present else f"not in cells/{src}"))
     if selected(EXHAUSTIVE, only):
-        need = [c["name"] for c in cs if c["release"] == 1 and c["kind"] == "logic" and c["inputs"] <= 4]
-        held, hsrc = reading(over, "held", exhaustive_cells, names)
+        need = [c["name"] for c in cs if c["release"] == 1 and c["kind"] == "logic"
+                and c["inputs"] <= exhaustive_max_inputs()]
+        held, hsrc = reading(over, "held", lambda: exhaustive_cells(tree, listing), names)
         absent = [n for n in need if n not in present]
         out = [n for n in need if n in present and n not in held]
         figs.append((EXHAUSTIVE, not absent and not out,
@@ -293,6 +375,8 @@ def main():
     ap.add_argument("--unmet", default=str(ROOT / "UNMET.md"))
     ap.add_argument("--set", action="append", default=[])
     ap.add_argument("--only", action="append", default=[])
+    ap.add_argument("--tree", default=str(ROOT), help="the tree whose exhaustive.rs lists its cases (default: this repo)")
+    ap.add_argument("--listing", help="that test's output, read from this file instead of running it")
     a = ap.parse_args()
     bractkit.require_kit()
     rows, faults = unmet_table(a.unmet)
@@ -300,7 +384,7 @@ def main():
     t = bractkit.tech()
     upu = t["process"]["magic_units_per_um"]
     site = t["template"]["site"]
-    figs = inv_figures(over, a.only, site, upu) + width_figures(over, a.only, site) + spec_figures(over, a.only)
+    figs = inv_figures(over, a.only, site, upu) + width_figures(over, a.only, site) + spec_figures(over, a.only, a.tree, a.listing)
     if not figs:
         sys.exit(f"FAIL figures: no figure starts with {' or '.join(a.only)}")
     wrong = 0

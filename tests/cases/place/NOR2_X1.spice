@@ -1,7 +1,0 @@
-* NOR2_X1 (placer test case): Y = !(A | B). P in series, N in parallel.
-.subckt NOR2_X1 A B Y VPWR VGND VPB VNB
-XMP0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XMP1 Y B n1 VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
-XMN1 Y B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
-.ends NOR2_X1

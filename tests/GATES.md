@@ -41,7 +41,7 @@ limit; they prove the check runs, not where it cuts.
 | router benchmark figures vs UNMET.md | over the whole bench (central cells and proof cases, one core): median wall time < 0.5 s, maximum wall time < 10 s, peak memory < 500 MB, each strict (`bench/route.sh` `MEDIAN_MAX_S`, `MAX_S`, `PEAK_MAX_MB`); a figure met but listed in UNMET.md, or unmet but not listed, fails; a subset of cells judges none | 27-route-proof `route bench row gate: ...` (each figure a hair inside, 0.49 s / 9.99 s / 499.9 MB, and at its target, 0.5 s / 10 s / 500 MB, each listed and not: `tests/cases/bench/route_times_inside.txt`, `route_times_past.txt`, `unmet_route_bench.md`), `route bench row gate end to end` (the stand-in bract on the whole bench); garbled: a times line without its peak, a missing list, a list without its table; a kill: `route bench gate: a wall-clock kill ...` |
 | router benchmark median and maximum | the median of the sorted wall times (the mean of the middle two for an even count), the greatest wall time, the greatest peak (`bench/route.sh`, one summary for a run and for `--times`) | 27-route-proof `route bench summary: median and maximum of unequal times ...` (the same seven unequal times ascending, descending and shuffled: median 0.47 s, max 9.8 s, peak 120 MB each time), `... the median of an even count ...` (six cells: 0.41 s) |
 | every row of UNMET.md judged | each row names a figure of `extract/figures.py` (exact name) or one of `scripts/unmet.py` `ELSEWHERE` (the route bench's median and maximum wall time and peak memory, `ROUTE_BENCH`: `bench/route.sh`); the table is its header, separator and rows of three non-empty cells, each figure once (`scripts/unmet.py` `table()`, the one reader of UNMET.md, used by `extract/figures.py` `judge_rows()` and by `bench/route.sh`) | 90-figures `figures rows: ...` (a row no check judges fails, the three route bench rows pass; a row short of a cell, one without its leading pipe, one after the table's end fail); input missing: `figures rows: UNMET.md missing` |
-| the specification's cells vs UNMET.md | a row `cell <NAME> (release <r>)` for every cell of `cells/specification.toml` (the one list of the specification's cells) that `cells/` does not declare, none for one it does; the exhaustive proof's row while a release 1 logic cell of up to four inputs is not in `cells/` or its `cells/<NAME>.spice` is not a case of `exhaustive.rs` CASES; the every-cell block's row while a release 1 logic or tie cell is not in `cells/` or not in the block's netlist (`extract/figures.py` `spec_figures()`) | 90-figures `figures cells: ...` (NAND4_X1's row removed fails; INV_X1 listed fails; NAND4_X1 added to cells/ (set) while listed fails; each consistent side passes), `figures exhaustive: ...` (all held, listed, fails; all but NAND4_X1 held: listed passes, unlisted fails; one cell not in cells/, unlisted, fails; all met, unlisted, passes), `figures block: ...` (the same for the netlist, TIELO_X1 the one missing; alu16's own netlist read end to end) |
+| the specification's cells vs UNMET.md | a row `cell <NAME> (release <r>)` for every cell of `cells/specification.toml` (the one list of the specification's cells) that `cells/` does not declare, none for one it does; the exhaustive proof's row while a release 1 logic cell of at most `exhaustive_max_inputs` (4, `cells/specification.toml`) inputs is not in `cells/` or not taken by `crates/bract-route/tests/exhaustive.rs` (read from the test's own listing, its test `library_cases_listed` run by cargo; the check fails when that listing and the declarations of `cells/` disagree: a logic cell of `cells/` within the limit not taken, a cell taken that is not one, another count of inputs, a listing missing, unparsed or miscounted); the every-cell block's row while a release 1 logic or tie cell is not in `cells/` or not in the block's netlist (`extract/figures.py` `spec_figures()`) | 90-figures `figures cells: ...` (NAND4_X1's row removed fails; INV_X1 listed fails; NAND4_X1 added to cells/ (set) while listed fails; each consistent side passes), `figures exhaustive: ...` (all held, listed, fails; all but NAND4_X1 held: listed passes, unlisted fails; one cell not in cells/, unlisted, fails; all met, unlisted, passes; the proof's own listing passes; a copy of exhaustive.rs whose cell filter skips NOR3_X1 (`tests/cases/route/damage/exhaustive_skip_nor3.patch`) fails naming it; no tree fails), `figures exhaustive listing: ...` (saved listing passes; TAP taken, NOR3_X1 with 2 inputs, count line removed or one over, a garbled line, the file missing: each fails), `figures block: ...` (the same for the netlist, TIELO_X1 the one missing; alu16's own netlist read end to end) |
 | committed reports/library.md | exact text of every figure (all above the run times) (`extract/report.py` `--compare`, `bractkit.same_figures()`) | 90-figures `report gate: INV_X1's 1.8 V mean delay with a digit put in front` and `report gate: the last figure above the run times ...` fail, `report gate: only the run times differ` passes; input missing: `report gate: the committed report missing`, `report gate: the derived report missing` |
 | LEF equality with lib/bract.lef | exact after dropping comment lines (`signoff/lef.py`) | 25-lef `lef gate just past: ...` (5 nm, a pin name, a line), `lef gate just inside: only the comment line` |
 | li1 spacing in both DRC decks | li.3 (`tech/sky130_hs.toml` `rules."li.3"`; the decks' own li.3) | 60-damage-signoff `gate li1 gap = li.3 passes both DRCs`, `gate li1 gap = li.3 - 5 nm fails both DRCs on li.3`; far: `damage li1 gap li.3 - 5 nm in INV_X1` |
