@@ -65,7 +65,10 @@ optionally `*@ sites 4` (its width target); or `*@ physical tap` /
 (`python3 scripts/cells.py show NAME` prints one); the Makefile, the
 characterizer (every arc, every side vector), the Liberty, Verilog and LEF
 writers, the reports and the test plan (a plan line holding `{cell}` runs
-once per logic cell) take the cell list, pins and functions from there. Then
+once per logic cell) take the cell list, pins and functions from there; the
+exhaustive width proof (`crates/bract-route/tests/exhaustive.rs`) takes
+every logic cell of at most `exhaustive_max_inputs` inputs
+(`cells/specification.toml`) from its schematic. Then
 `make update-lib` regenerates the committed views.
 
 ## Packages
