@@ -55,6 +55,9 @@ PROOF = [
     ("XOR2", "tests/cases/route", "sky130_fd_sc_hs__xor2_1", None),
 ]
 ROWS = CENTRAL + PROOF
+# The router benchmark (bench/route.sh): the central cells (stage 1) and the proof cases, a fixed
+# set whose figures UNMET.md speaks of, whatever cells the library adds.
+BENCH = [r for r in CENTRAL if cells.by_name(r[0]).stage == 1] + PROOF
 LINE = re.compile(r"^bract: (\S+) width_um=(\S+) sites=(\d+) solver_ms=(\d+)(.*)$")
 
 
