@@ -18,9 +18,7 @@ figures check. No release is tagged while a row remains.
 | cell INV_X2 (release 1) | cells/INV_X2.spice with every view and every per-cell check (logic cell, 1 input) | not in cells/ |
 | cell INV_X4 (release 1) | cells/INV_X4.spice with every view and every per-cell check (logic cell, 1 input) | not in cells/ |
 | cell BUF_X1 (release 1) | cells/BUF_X1.spice with every view and every per-cell check (logic cell, 1 input) | not in cells/ |
-| cell NAND3_X1 (release 1) | cells/NAND3_X1.spice with every view and every per-cell check (logic cell, 3 inputs) | not in cells/ |
 | cell NAND4_X1 (release 1) | cells/NAND4_X1.spice with every view and every per-cell check (logic cell, 4 inputs) | not in cells/ |
-| cell NOR2_X1 (release 1) | cells/NOR2_X1.spice with every view and every per-cell check (logic cell, 2 inputs) | not in cells/ |
 | cell NOR3_X1 (release 1) | cells/NOR3_X1.spice with every view and every per-cell check (logic cell, 3 inputs) | not in cells/ |
 | cell AND2_X1 (release 1) | cells/AND2_X1.spice with every view and every per-cell check (logic cell, 2 inputs) | not in cells/ |
 | cell OR2_X1 (release 1) | cells/OR2_X1.spice with every view and every per-cell check (logic cell, 2 inputs) | not in cells/ |
@@ -39,5 +37,5 @@ figures check. No release is tagged while a row remains.
 | cell SDFF_X1 (release 2) | cells/SDFF_X1.spice with every view and every per-cell check (mux-D scan flip-flop (D SI SE CLK)) | not in cells/ |
 | cell EDFF_X1 (release 2) | cells/EDFF_X1.spice with every view and every per-cell check (enable flip-flop (D DE CLK)) | not in cells/ |
 | cell SEDFF_X1 (release 2) | cells/SEDFF_X1.spice with every view and every per-cell check (scan-enable flip-flop (D DE SI SE CLK)) | not in cells/ |
-| exhaustive diffusion-order proof of every release 1 logic cell of up to four inputs | each such cell of cells/specification.toml in cells/ and its schematic a case of crates/bract-route/tests/exhaustive.rs | INV_X1, AOI21_X1, OAI21_X1 held; NAND2_X1 held as a copy in tests/cases/place/, not cells/NAND2_X1.spice; 14 cells not in cells/ |
-| routed block using every release 1 logic and tie cell | a routed, signed-off block whose netlist instantiates each (flow/spec.toml [block] verilog) | 20 of the 24 cells not in cells/; alu16 uses the 4 that are |
+| exhaustive diffusion-order proof of every release 1 logic cell of up to four inputs | each such cell of cells/specification.toml in cells/ and its schematic a case of crates/bract-route/tests/exhaustive.rs | INV_X1, AOI21_X1, OAI21_X1 held; NAND2_X1 held as a copy in tests/cases/place/, not cells/NAND2_X1.spice; NAND3_X1, NOR2_X1 not cases of it; 12 cells not in cells/ |
+| routed block using every release 1 logic and tie cell | a routed, signed-off block whose netlist instantiates each (flow/spec.toml [block] verilog) | 18 of the 24 cells not in cells/; alu16 uses the 4 central cells, not NAND3_X1, NOR2_X1 |
