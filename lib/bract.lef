@@ -382,6 +382,202 @@ MACRO OAI21_X1
   END
 END OAI21_X1
 
+MACRO NOR2_X1
+  CLASS CORE ;
+  FOREIGN NOR2_X1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.440 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE bract_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 1.115 0.325 1.445 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.980 1.195 1.310 1.365 ;
+        RECT 1.115 1.365 1.285 1.705 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.255 0.805 1.535 ;
+        RECT 0.635 1.535 0.915 1.705 ;
+        RECT 0.745 1.705 0.915 2.065 ;
+        RECT 0.745 2.065 1.230 2.315 ;
+        RECT 0.980 2.485 1.310 2.655 ;
+        RECT 0.980 2.825 1.310 2.995 ;
+        RECT 1.060 2.315 1.230 2.485 ;
+        RECT 1.060 2.655 1.230 2.825 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 1.440 3.570 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.440 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.180 1.500 1.620 3.330 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.440 1.500 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.440 0.085 ;
+      RECT 0.000 3.245 1.440 3.415 ;
+      RECT 0.125 0.335 0.455 0.505 ;
+      RECT 0.125 0.675 0.455 0.845 ;
+      RECT 0.130 2.145 0.380 2.315 ;
+      RECT 0.130 2.485 0.210 2.655 ;
+      RECT 0.130 2.825 0.590 2.995 ;
+      RECT 0.205 0.255 0.380 0.335 ;
+      RECT 0.205 0.505 0.375 0.675 ;
+      RECT 0.210 0.085 0.380 0.255 ;
+      RECT 0.210 2.315 0.380 2.825 ;
+      RECT 0.380 2.145 0.485 2.655 ;
+      RECT 0.420 2.995 0.590 3.245 ;
+      RECT 0.985 0.335 1.315 0.505 ;
+      RECT 0.985 0.675 1.315 0.845 ;
+      RECT 1.065 0.085 1.235 0.335 ;
+      RECT 1.065 0.505 1.235 0.675 ;
+  END
+END NOR2_X1
+
+MACRO NAND3_X1
+  CLASS CORE ;
+  FOREIGN NAND3_X1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE bract_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 1.455 0.325 1.785 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.875 1.115 1.155 1.365 ;
+        RECT 0.875 1.365 1.045 1.445 ;
+        RECT 0.985 0.335 1.285 0.845 ;
+        RECT 0.985 0.845 1.155 1.115 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.595 1.455 1.765 1.785 ;
+    END
+  END C
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.130 0.335 0.460 0.505 ;
+        RECT 0.130 0.675 0.700 0.845 ;
+        RECT 0.135 2.485 0.465 2.655 ;
+        RECT 0.155 0.505 0.380 0.675 ;
+        RECT 0.215 2.065 0.700 2.145 ;
+        RECT 0.215 2.145 1.095 2.315 ;
+        RECT 0.215 2.315 0.385 2.485 ;
+        RECT 0.215 2.655 0.385 3.075 ;
+        RECT 0.530 0.845 0.700 2.065 ;
+        RECT 1.015 2.485 1.345 2.655 ;
+        RECT 1.095 2.065 1.265 2.485 ;
+        RECT 1.095 2.655 1.265 3.075 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 1.920 3.570 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.920 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.180 1.500 2.100 3.330 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.920 1.500 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.920 0.085 ;
+      RECT 0.000 3.245 1.920 3.415 ;
+      RECT 0.570 2.825 0.900 2.995 ;
+      RECT 0.635 2.995 0.805 3.245 ;
+      RECT 1.450 2.145 1.780 2.315 ;
+      RECT 1.450 2.825 1.780 2.995 ;
+      RECT 1.455 0.675 1.785 0.845 ;
+      RECT 1.535 0.085 1.705 0.675 ;
+      RECT 1.595 2.995 1.765 3.245 ;
+  END
+END NAND3_X1
+
 MACRO FILL1
   CLASS CORE SPACER ;
   FOREIGN FILL1 ;

@@ -87,6 +87,42 @@ endmodule
 `endcelldefine
 
 `celldefine
+module NAND3_X1 (
+  input A, input B, input C, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~((A & B) & C);
+  specify
+    // A -> Y: input transition 0.12 ns, load 0.003 pF
+    (A => Y) = (0.0837797, 0.0664335);
+    // B -> Y: input transition 0.12 ns, load 0.003 pF
+    (B => Y) = (0.093766, 0.069497);
+    // C -> Y: input transition 0.12 ns, load 0.003 pF
+    (C => Y) = (0.1030696, 0.0680782);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module NOR2_X1 (
+  input A, input B, output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign Y = ~(A | B);
+  specify
+    // A -> Y: input transition 0.12 ns, load 0.003 pF
+    (A => Y) = (0.112599, 0.0476325);
+    // B -> Y: input transition 0.12 ns, load 0.003 pF
+    (B => Y) = (0.1020246, 0.0396967);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module OAI21_X1 (
   input A1, input A2, input B1, output Y
 `ifdef USE_POWER_PINS
