@@ -25,6 +25,17 @@ is PIN):
                       bench simulated (indep.py --dump of the same Liberty and points) set to
                       the BEST (smallest) value over the arc's side vectors instead of the
                       worst; the entries the bench did not simulate stay as they are
+One entry or attribute of one cell (CELL only; the other cells stay as they are):
+  arcentry CELL PIN TABLE I J F  multiply entry [I][J] (0-based) of the arc's TABLE by F
+  arcswap CELL PIN A B           swap the arc's A and B groups (cell_rise cell_fall, ...)
+  arcreverse CELL PIN TABLE      reverse every row of the arc's TABLE (small-load values at
+                                 large loads: the min for the max)
+  pinscale CELL PIN ATTR F       multiply ATTR of pin PIN (capacitance, max_capacitance, ...)
+  pinset CELL PIN ATTR VALUE     set ATTR of pin PIN (max_transition, ...)
+  cellscale CELL ATTR F          multiply the cell's own ATTR (area, cell_leakage_power)
+  cellset CELL ATTR VALUE        set the cell's own ATTR
+  whenscale CELL WHEN F          multiply the value of the cell's leakage_power group whose
+                                 when is WHEN (e.g. A&B&C)
 Fails when the damage changed nothing.
 """
 import re
@@ -73,6 +84,36 @@ def arc_spans(text, cell, pin):
     if not out:
         sys.exit(f"damage: no arc of {cell} related to {pin}")
     return out
+
+
+def pin_span(text, cell, pin):
+    c0, c1 = cell_span(text, cell)
+    m = re.search(r'\bpin\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(pin), text[c0:c1])
+    if not m:
+        sys.exit(f"damage: no pin {pin} in cell {cell}")
+    return span(text, c0 + m.start())
+
+
+def own_attrs(group_text):
+    """Spans (start, end) of the group's own attribute lines (depth 1, outside its
+    subgroups)."""
+    out, depth, pos = [], 0, 0
+    for line in group_text.splitlines(keepends=True):
+        if depth == 1 and "{" not in line and "}" not in line:
+            out.append((pos, pos + len(line)))
+        depth += line.count("{") - line.count("}")
+        pos += len(line)
+    return out
+
+
+def scale_attr(g, attr, f):
+    return re.sub(r"(\b%s\s*:\s*)([-+\d.eE]+)" % re.escape(attr),
+                  lambda m: f"{m.group(1)}{float(m.group(2)) * f:.7g}", g)
+
+
+def set_attr(g, attr, value):
+    return re.sub(r'(\b%s\s*:\s*)("?)[^;"]*("?)\s*;' % re.escape(attr),
+                  lambda m: f"{m.group(1)}{m.group(2)}{value}{m.group(3)};", g)
 
 
 def in_spans(text, spans, fn):
@@ -190,6 +231,52 @@ def main():
                 g = g[:a].rstrip(" ") + g[b:].lstrip("\n")
             return g
         new = in_spans(text, arc_spans(text, cell, pin), drop)
+    elif kind == "arcentry":
+        cell, pin, tab, i, j, f = args[0], args[1], args[2], int(args[3]), int(args[4]), float(args[5])
+
+        def fn(v):
+            v[i][j] *= f
+            return v
+        new = in_spans(text, arc_spans(text, cell, pin),
+                       lambda g: edit_values(g, tab, fn, quiet=True))
+    elif kind == "arcswap":
+        cell, pin, a_, b_ = args
+        new = in_spans(text, arc_spans(text, cell, pin),
+                       lambda g: re.sub(r"\b(%s|%s)\b" % (a_, b_),
+                                        lambda m: b_ if m.group(1) == a_ else a_, g))
+    elif kind == "arcreverse":
+        cell, pin, tab = args
+        new = in_spans(text, arc_spans(text, cell, pin),
+                       lambda g: edit_values(g, tab, lambda v: [list(reversed(r)) for r in v],
+                                             quiet=True))
+    elif kind in ("pinscale", "pinset"):
+        cell, pin, attr, x = args
+        a_, b_ = pin_span(text, cell, pin)
+        g = text[a_:b_]
+        own = own_attrs(g)
+
+        def edit(s):
+            return scale_attr(s, attr, float(x)) if kind == "pinscale" else set_attr(s, attr, x)
+        g = in_spans(g, own, edit)
+        new = text[:a_] + g + text[b_:]
+    elif kind in ("cellscale", "cellset"):
+        cell, attr, x = args
+        a_, b_ = cell_span(text, cell)
+        g = in_spans(text[a_:b_], own_attrs(text[a_:b_]),
+                     lambda s: scale_attr(s, attr, float(x)) if kind == "cellscale"
+                     else set_attr(s, attr, x))
+        new = text[:a_] + g + text[b_:]
+    elif kind == "whenscale":
+        cell, when, f = args[0], args[1], float(args[2])
+        a_, b_ = cell_span(text, cell)
+        spans = []
+        for m in re.finditer(r"\bleakage_power\s*\([^)]*\)\s*\{", text[a_:b_]):
+            s0, s1 = span(text, a_ + m.start())
+            if re.search(r'\bwhen\s*:\s*"%s"\s*;' % re.escape(when), text[s0:s1]):
+                spans.append((s0, s1))
+        if len(spans) != 1:
+            sys.exit(f"damage: {len(spans)} leakage_power groups of {cell} with when {when!r}")
+        new = in_spans(text, spans, lambda s: scale_attr(s, "value", f))
     elif kind == "bestvec":
         cell, pin, dump = args
         import json

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Independent re-simulation of a Liberty library against its cells' layouts.
 
-    indep.py [--cells C ...] [--points grid3|all|corners] [--jobs 2] LIB.lib [LIB.lib ...]
+    indep.py [--cells C ...] [--points grid3|sample|all|corners] [--decl cells] [--jobs 2] LIB.lib ...
+    indep.py --sample-check [--cells C ...] [--decl cells] LIB.lib [LIB.lib ...]
+    indep.py --sample-cases tests/cases/bench/indep_sample_cases.txt
+    indep.py --stage-cases tests/cases/bench/indep_stage_cases.txt
     indep.py --gate-cases tests/cases/bench/arc_gate_cases.txt
     indep.py --gate-cases tests/cases/bench/indep_gate_cases.txt [--gate power ...]
     indep.py --logic-cases tests/cases/bench/indep_logic_cases.txt
@@ -43,6 +46,16 @@ state at gmin and again at gmin / gmin_drop (gate_gmin). Compared:
   and cell_leakage_power, the mean of the groups), max_capacitance and max_transition (the
   output at max_capacitance, driven at the largest legal input slew, under every arc and
   side vector, must meet max_transition; limits inside the tables).
+Which table points: by the cell's stage, from its declaration (the `*@ stage N` line of
+cells/<CELL>.spice, --decl another folder; no line = stage 1): the central cells (stage
+1) in full, at [points] select (grid3, 9 points); the further cells (stage >= [sample]
+first_stage) sampled, at [sample] select (the four table corners and the middle point):
+the same checks, every arc and every side vector, the same tolerances (indep.toml
+[sample] says why). A declaration that is missing or unreadable fails the cell; every
+cell's plan must cover every input, side vector and entry type at every point of its set
+(coverage(); --sample-check prints each cell's, no simulation; --sample-cases and
+--stage-cases feed the coverage check and the stage reader synthetic cases). --points
+sets the points of every cell (a further cell at grid3 is compared in full).
 The arc gate: every arc at the middle table point, worst over the vectors, within 5 % or
 2 ps (indep.toml [gate]). Prints `INDEP_CHECKS n` and `INDEP_FAILS n`; --dump writes the
 per-vector values (JSON; damage.py bestvec builds a best-vector copy from it).
@@ -88,13 +101,28 @@ POWER_LO = ("VGND", "VNB")
 SIM_CACHE = ROOT / "build" / "indep" / "simcache"
 
 
+def deck_key(deck):
+    """The cache key of a deck: its text without comment lines (the title and the notes
+    name the Liberty copy and the point), each .include line by the text of the file it
+    includes (not its path, which names the run's work folder). What ngspice computes
+    is a function of these (the kit's models aside)."""
+    h = hashlib.sha256()
+    for line in deck.splitlines():
+        if line.startswith("*"):
+            continue
+        m = re.match(r"^\.include\s+(\S+)", line)
+        if m:
+            h.update(b".include\n" + Path(m.group(1).strip('"')).read_bytes() + b"\n")
+        else:
+            h.update(line.encode() + b"\n")
+    return h
+
+
 def cached_run(deck, work, name):
-    """spicerun.run of a deck, its values kept under SIM_CACHE by the deck's text and the
-    netlists it includes: the damage cases bench many Liberty copies whose decks are the
-    same, and a deck's results are a function of it (the kit's models aside)."""
-    h = hashlib.sha256(deck.encode())
-    for inc in re.findall(r"^\.include\s+(\S+)", deck, re.M):
-        h.update(Path(inc.strip('"')).read_bytes())
+    """spicerun.run of a deck, its values kept under SIM_CACHE by deck_key: the damage
+    cases bench many Liberty copies whose decks are the same (and the other corners'
+    undamaged files beside them, each case in a work folder of its own)."""
+    h = deck_key(deck)
     f = SIM_CACHE / f"{h.hexdigest()}.json"
     if f.exists():
         return json.loads(f.read_text())
@@ -372,6 +400,125 @@ def when_partition(whens, inputs):
     return bad
 
 
+# ---------------------------------------------------------------- full or sampled
+# Which comparison a cell gets (indep.toml [sample]): by its stage, from its declaration
+# (the `*@ stage N` line of DECL_DIR/<CELL>.spice; no such line is stage 1, the central
+# cells). Stage 1: every arc, every side vector, at [points] select. Stage >= the sample's
+# first stage: every arc, every side vector, at [sample] select. The bench reads the
+# declaration itself (as it reads the Liberty); a cell it cannot place is a FAIL, never a
+# cell without a comparison.
+DECL_DIR = ROOT / "cells"   # --decl sets it
+STAGE_LINE = re.compile(r"^\*@\s*stage\b(.*)$")
+
+
+def stage_of(name, decl_dir):
+    """The cell's stage from its declaration: (stage, how). Raises ValueError (the reason)
+    when the declaration is missing, is not the cell's, or its stage line is not one whole
+    number >= 1."""
+    f = Path(decl_dir) / f"{name}.spice"
+    if not f.is_file():
+        raise ValueError(f"no declaration {f}: its stage, and so its comparison, is unknown")
+    text = f.read_text()
+    if not re.search(r"^\s*\.subckt\s+%s(\s|$)" % re.escape(name), text, re.M | re.I):
+        raise ValueError(f"{f} holds no .subckt {name}: not the cell's declaration")
+    lines = [m.group(1).strip() for m in map(STAGE_LINE.match, text.splitlines()) if m]
+    if not lines:
+        return 1, f"{f.name} has no stage line: stage 1"
+    if len(lines) > 1:
+        raise ValueError(f"{f} declares its stage {len(lines)} times ({', '.join(map(repr, lines))})")
+    if not re.fullmatch(r"\d+", lines[0]) or int(lines[0]) < 1:
+        raise ValueError(f"{f}: stage {lines[0]!r} is not a whole number >= 1")
+    return int(lines[0]), f"{f.name}: stage {int(lines[0])}"
+
+
+def comparison_of(c, stage, override=None):
+    """(mode, point set) of a cell of this stage: ("full", [points] select) for stage 1,
+    ("sampled", [sample] select) from [sample] first_stage on; --points overrides the point
+    set of every cell (the mode then says so)."""
+    s = c["sample"]
+    if not isinstance(stage, int) or stage < 1:
+        raise ValueError(f"stage {stage!r} is not a whole number >= 1")
+    mode, sel = (("sampled", s["select"]) if stage >= s["first_stage"] else
+                 ("full", c["points"]["select"]))
+    if override:
+        return f"{mode} cell at --points {override}", override
+    return mode, sel
+
+
+def plan_arcs(cell, fns, select):
+    """What the bench simulates of the cell's arcs: [dict(o, r, tg, tabs, vecs, pts)], one
+    per timing group, each with EVERY side vector of its related pin (the Liberty entry is
+    the worst over them) and, per table point of `select`, the entries judged there
+    (pts: {(slew, load): [(kind, value)]}). Returns (arcs, problems [(what, why)])."""
+    arcs, problems = [], []
+    for o, r, tg, tabs in cell.arcs:
+        if r not in cell.inputs:
+            problems.append((f"{o}<-{r}", f"related_pin {r!r} is not an input"))
+            continue
+        when = boolfn.compile(tg.attrs["when"]) if "when" in tg.attrs else None
+        vecs = side_vectors(fns[o], r, cell.inputs, when)
+        if not vecs:
+            problems.append((f"{o}<-{r}", "function does not depend on the related pin"))
+            continue
+        pts = {}
+        for kind, t in list(tabs.items()) + list(cell.power.get((o, r), {}).items()):
+            for slew, load, v, i, j in pick_points(t, select):
+                pts.setdefault((slew or 0.0, load or 0.0), []).append((kind, v))
+        arcs.append(dict(o=o, r=r, tg=tg, tabs=tabs, vecs=vecs, pts=pts,
+                         power=cell.power.get((o, r), {})))
+    return arcs, problems
+
+
+ENTRY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+               "fall_power")
+
+
+def coverage(cell, fns, arcs, select):
+    """What the plan (plan_arcs) leaves out, as a list of reasons (empty: covered): every
+    input of the cell has an arc to every output whose function depends on it; every arc
+    holds every side vector of its related pin (so both senses of a non-unate input) and
+    every entry type of the bench (ENTRY_KINDS), each judged at every point of `select` of
+    its table, the middle point (the arc gate's) among them. The pin capacitance of an input
+    comes from its arcs, the leakage from every input state, the limits from every arc."""
+    gaps = []
+    for o in cell.outputs:
+        for p in cell.inputs:
+            if o in fns and not side_vectors(fns[o], p, cell.inputs):
+                continue
+            if not any(a["o"] == o and a["r"] == p for a in arcs):
+                gaps.append(f"input {p}: no arc {o}<-{p} in the comparison")
+    for a in arcs:
+        o, r = a["o"], a["r"]
+        arc = f"{o}<-{r}"
+        when = boolfn.compile(a["tg"].attrs["when"]) if "when" in a["tg"].attrs else None
+        want = side_vectors(fns[o], r, cell.inputs, when)
+        have = [vec_name(e) for e in a["vecs"]]
+        lost = [vec_name(e) for e in want if vec_name(e) not in have]
+        if lost:
+            gaps.append(f"arc {arc}: side vector(s) {'; '.join(lost)} not simulated "
+                        "(each entry is the worst over every side vector)")
+        senses = {fns[o]({**e, r: 1}) - fns[o]({**e, r: 0}) for e in want}
+        got = {fns[o]({**e, r: 1}) - fns[o]({**e, r: 0}) for e in a["vecs"]}
+        for s in sorted(senses - got):
+            gaps.append(f"arc {arc}: no side vector of its {'positive' if s > 0 else 'negative'}"
+                        " sense simulated")
+        tables = {**a["tabs"], **a["power"]}
+        for kind in ENTRY_KINDS:
+            if kind not in tables:
+                gaps.append(f"arc {arc}: no {kind} table in the Liberty")
+                continue
+            t = tables[kind]
+            need = {(s or 0.0, l or 0.0) for s, l, v, i, j in pick_points(t, select)}
+            sl, ld = t.slews(), t.loads()
+            need.add((sl[len(sl) // 2] if sl else 0.0, ld[len(ld) // 2] if ld else 0.0))
+            miss = sorted(k for k in need if kind not in {x for x, _ in a["pts"].get(k, [])})
+            if miss:
+                gaps.append(f"arc {arc}: {kind} not judged at "
+                            + ", ".join(f"[slew {s:g}, load {l:g}]" for s, l in miss[:3])
+                            + (f" and {len(miss) - 3} more" if len(miss) > 3 else ""))
+    return gaps
+
+
 # ---------------------------------------------------------------- bench
 def deck_file(name):
     return (HERE / name).read_text()
@@ -448,11 +595,15 @@ class Report:
         sys.stdout.flush()
 
 
+POINT_SETS = ("all", "grid3", "sample", "corners")
+
+
 def pick_points(tab, select):
-    """The table points simulated (indep.toml [points] select): all; corners = first,
-    middle, last of the diagonal; grid3 = every combination of the first, middle and last
-    index of each axis (9 points: both extremes of slew and load, their crossings with the
-    middle, and the middle point of the arc gate)."""
+    """The table points simulated (indep.toml [points] select, [sample] select): all;
+    corners = first, middle, last of the diagonal; grid3 = every combination of the first,
+    middle and last index of each axis (9 points: both extremes of slew and load, their
+    crossings with the middle, and the middle point of the arc gate); sample = the four
+    corners of the table (first and last index of each axis) and its middle point (5)."""
     pts = list(tab.points())
     if select == "all":
         return pts
@@ -462,6 +613,8 @@ def pick_points(tab, select):
         keep = {(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)}
     elif select == "grid3":
         keep = {(i, j) for i in {0, n1 // 2, n1 - 1} for j in {0, n2 // 2, n2 - 1}}
+    elif select == "sample":
+        keep = {(i, j) for i in {0, n1 - 1} for j in {0, n2 - 1}} | {(n1 // 2, n2 // 2)}
     else:
         raise SystemExit(f"indep: unknown [points] select {select!r}")
     return [p for p in pts if (p[3], p[4]) in keep]
@@ -504,7 +657,7 @@ def extraction_checks(c, tag, ext, netlist, cellname, rep):
               + (": " + "; ".join(bad[:4]) if bad else " (each within [extract])"))
 
 
-def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, ext=None):
+def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, mode, ext=None):
     """Build the cell's deck; returns (deck text, run name, evaluate(vals)) or None."""
     process, temp, vdd, _ = corner_
     ports = None
@@ -607,24 +760,21 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, ex
                          why=why, side=side)
         return n
 
-    sel = c["points"]["select"]
+    mode_name, sel, stage_how = mode
+    planned, problems = plan_arcs(cell, fns, sel)
+    for what, why in problems:
+        rep.check(False, f"{tag} {what}", why)
+    gaps = coverage(cell, fns, planned, sel)
+    n_pts = sorted({len(a["pts"]) for a in planned})
+    rep.check(not gaps, f"{tag} comparison {mode_name}",
+              f"{stage_how}; {len(planned)} arcs, every side vector, "
+              f"{'/'.join(map(str, n_pts)) or 0} table points each ({sel}); every input, "
+              "every entry type" + (": " + "; ".join(gaps[:4]) +
+                                    (f" and {len(gaps) - 4} more" if len(gaps) > 4 else "")
+                                    if gaps else ""))
     arcs_done = []
-    for o, r, tg, tabs in cell.arcs:
-        if r not in cell.inputs:
-            rep.check(False, f"{tag} {o}<-{r}", f"related_pin {r!r} is not an input")
-            continue
-        when = boolfn.compile(tg.attrs["when"]) if "when" in tg.attrs else None
-        vecs = side_vectors(fns[o], r, cell.inputs, when)
-        if not vecs:
-            rep.check(False, f"{tag} {o}<-{r}", "function does not depend on the related pin")
-            continue
-        pts = {}
-        for kind, t in tabs.items():
-            for slew, load, v, i, j in pick_points(t, sel):
-                pts.setdefault((slew or 0.0, load or 0.0), []).append((kind, v))
-        for kind, t in cell.power.get((o, r), {}).items():
-            for slew, load, v, i, j in pick_points(t, sel):
-                pts.setdefault((slew or 0.0, load or 0.0), []).append((kind, v))
+    for a in planned:
+        o, r, tg, tabs, vecs, pts = a["o"], a["r"], a["tg"], a["tabs"], a["vecs"], a["pts"]
         by_vec = []
         for env in vecs:
             ks = {key: arc_point(o, r, env, key[0], key[1], tabs, pts[key]) for key in sorted(pts)}
@@ -1128,19 +1278,207 @@ def logic_cases(path):
     return 1 if bad or not n else 0
 
 
+def cell_plans(path):
+    """Every logic cell of a Liberty file with its functions: [(Cell, fns or a reason)]."""
+    lib = liberty.parse(Path(path).read_text())
+    u = liberty.units(lib)
+    tmpl = liberty.templates(lib)
+    out = []
+    for g in lib.sub("cell"):
+        cell = Cell(lib, g, tmpl, u)
+        if not cell.outputs:
+            continue
+        fns = {}
+        for o in cell.outputs:
+            ftxt = cell.pins[o].attrs.get("function")
+            if not ftxt:
+                fns = f"output {o} has no function"
+                break
+            fns[o] = boolfn.compile(ftxt)
+        out.append((cell, fns))
+    return out
+
+
+def cell_comparison(c, cell, fns, decl_dir, override=None):
+    """(mode, select, how, planned arcs, gaps) of one cell; a stage that cannot be read
+    or a cell without functions is a gap."""
+    try:
+        stage, how = stage_of(cell.name, decl_dir)
+        mode, sel = comparison_of(c, stage, override)
+    except ValueError as e:
+        return None, None, str(e), [], [f"{e}"]
+    if isinstance(fns, str):
+        return mode, sel, how, [], [fns]
+    planned, problems = plan_arcs(cell, fns, sel)
+    return mode, sel, how, planned, [f"{w}: {y}" for w, y in problems] + coverage(
+        cell, fns, planned, sel)
+
+
+def sample_check(libs, decl_dir, only=None):
+    """No simulation: which comparison each logic cell of each Liberty gets (its stage from
+    its declaration) and that its plan covers every input, every side vector, every entry
+    type at every point of its set. Prints one line per cell; `SAMPLE_CHECK n FAILS m`."""
+    c = conf()
+    n = bad = 0
+    for path in libs:
+        try:
+            plans = cell_plans(path)
+        except (OSError, ValueError, IndexError, KeyError) as e:
+            print(f"FAIL {path}: Liberty file unreadable: {type(e).__name__}: {e}")
+            n += 1
+            bad += 1
+            continue
+        if only:
+            absent = sorted(set(only) - {x.name for x, _ in plans})
+            if absent:
+                print(f"FAIL {Path(path).name}: cells {absent} are not in the Liberty")
+                n += 1
+                bad += 1
+            plans = [(x, f) for x, f in plans if x.name in only]
+        for cell, fns in plans:
+            mode, sel, how, planned, gaps = cell_comparison(c, cell, fns, decl_dir)
+            n += 1
+            bad += bool(gaps)
+            pts = sorted({len(a["pts"]) for a in planned})
+            print(f"{'FAIL' if gaps else 'ok  '} {Path(path).name} {cell.name}: {how}; "
+                  f"{mode or 'no comparison'} ({sel}): inputs {' '.join(cell.inputs)}; "
+                  f"{len(planned)} arcs, {sum(len(a['vecs']) for a in planned)} arc x side "
+                  f"vector pairs, {'/'.join(map(str, pts)) or 0} table points each"
+                  + ("; " + "; ".join(gaps) if gaps else "; covered"))
+    print(f"SAMPLE_CHECK {n} FAILS {bad}")
+    return 1 if bad or not n else 0
+
+
+def mutate(planned, how):
+    """A damaged copy of a plan (the synthetic cases of coverage()): `drop-input P` (P's
+    arcs left out), `drop-vector P V=0 W=1` (one side vector of P's arcs), `drop-kind P KIND`
+    (an entry type of P's arcs at every point), `drop-point P SLEW LOAD` (every entry of P's
+    arcs at that table point)."""
+    kind, p, *rest = how.split()
+    out = []
+    for a in planned:
+        a = dict(a, vecs=list(a["vecs"]), pts={k: list(v) for k, v in a["pts"].items()})
+        if a["r"] == p:
+            if kind == "drop-input":
+                continue
+            if kind == "drop-vector":
+                a["vecs"] = [e for e in a["vecs"] if vec_name(e) != " ".join(rest)]
+            elif kind == "drop-kind":
+                a["pts"] = {k: [x for x in v if x[0] != rest[0]] for k, v in a["pts"].items()}
+            elif kind == "drop-point":
+                s, l = float(rest[0]), float(rest[1])
+                a["pts"] = {k: v for k, v in a["pts"].items()
+                            if not (abs(k[0] - s) <= 1e-12 * max(1, s) and
+                                    abs(k[1] - l) <= 1e-12 * max(1, l))}
+            else:
+                raise ValueError(f"unknown mutation {kind!r}")
+        out.append(a)
+    if sum(len(a["vecs"]) + sum(map(len, a["pts"].values())) for a in out) == \
+            sum(len(a["vecs"]) + sum(map(len, a["pts"].values())) for a in planned):
+        raise ValueError(f"mutation {how!r} changed nothing")
+    return out
+
+
+def sample_cases(path, decl_dir):
+    """Synthetic cases of coverage() on real cells' plans (no simulation). Lines
+        name | LIB | CELL or `further` (every cell of stage >= [sample] first_stage) |
+               mutation (`none`, or one of mutate(); P = `each`: once per input of the cell,
+               each copy on its own) | pass  or  fail REGEX
+    A fail case holds when coverage() reports a gap matching REGEX (with `{input}` the
+    dropped input) for every cell and every copy. Prints each; `SAMPLE_CASES n BAD m`."""
+    c = conf()
+    n = bad = 0
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, lib, which, how, want = [x.strip() for x in line.split("|", 4)]
+        expect, _, rx = want.partition(" ")
+        n += 1
+        got = []
+        try:
+            plans = cell_plans(lib)
+        except (OSError, ValueError, IndexError, KeyError) as e:
+            print(f"BAD {name}: {lib} unreadable: {type(e).__name__}: {e}")
+            bad += 1
+            continue
+        cells = []
+        for cell, fns in plans:
+            mode, sel, how_s, planned, gaps = cell_comparison(c, cell, fns, decl_dir)
+            if which == cell.name or (which == "further" and mode == "sampled"):
+                cells.append((cell, fns, mode, sel, how_s, planned, gaps))
+        if not cells:
+            print(f"BAD {name}: no cell {which!r} in {lib}")
+            bad += 1
+            continue
+        for cell, fns, mode, sel, how_s, planned, gaps in cells:
+            ps = cell.inputs if how.split()[1:2] == ["each"] else [None]
+            for p in ps:
+                h = how if p is None else how.replace(" each", f" {p}", 1)
+                try:
+                    g = gaps if h == "none" else (
+                        gaps + coverage(cell, fns, mutate(planned, h), sel))
+                except ValueError as e:
+                    g = None
+                    why = str(e)
+                if g is None:
+                    ok, what = False, f"the case cannot be formed: {why}"
+                elif expect == "pass":
+                    ok, what = not g, "covered" if not g else "; ".join(g)
+                else:
+                    r_ = rx.replace("{input}", re.escape(p or ""))
+                    hit = [x for x in g if re.search(r_, x)]
+                    ok = bool(hit)
+                    what = "; ".join(hit or g) or "covered (no gap)"
+                got.append(ok)
+                print(f"{'ok ' if ok else 'BAD'} {name} {cell.name} ({mode}, {sel}) [{h}] -> "
+                      f"{'pass' if not g else 'fail'}, expected {expect}: {what}")
+        bad += not all(got)
+    print(f"SAMPLE_CASES {n} BAD {bad}")
+    return 1 if bad or not n else 0
+
+
+def stage_cases(path):
+    """Synthetic cases of stage_of() and comparison_of() on declarations in a folder. Lines
+        name | DECL_DIR | CELL | full  or  sampled  or  fail REGEX
+    Prints each; `STAGE_CASES n BAD m`."""
+    c = conf()
+    n = bad = 0
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, folder, cell, want = [x.strip() for x in line.split("|", 3)]
+        expect, _, rx = want.partition(" ")
+        try:
+            stage, how = stage_of(cell, folder)
+            mode, sel = comparison_of(c, stage)
+            got, what = mode, f"{how}: {mode} ({sel})"
+        except ValueError as e:
+            got, what = "fail", str(e)
+        ok = got == expect and (expect != "fail" or bool(re.search(rx, what)))
+        n += 1
+        bad += not ok
+        print(f"{'ok ' if ok else 'BAD'} {name} {cell} in {folder}: {got} (expected {want}): {what}")
+    print(f"STAGE_CASES {n} BAD {bad}")
+    return 1 if bad or not n else 0
+
+
 def main():
-    global MAG_DIR
+    global MAG_DIR, DECL_DIR
     ap = argparse.ArgumentParser()
     ap.add_argument("libs", nargs="*")
     ap.add_argument("--mag", default=str(MAG_DIR),
                     help="folder of the layouts the bench extracts itself (build/mag)")
+    ap.add_argument("--decl", default=str(DECL_DIR),
+                    help="folder of the cell declarations, <CELL>.spice (cells/): each cell's "
+                    "stage, and so its comparison (full or sampled)")
     ap.add_argument("--pex", help="simulate PEX/<CELL>.spice instead of the bench's own "
                     "extraction (a comparison only: nothing checks those netlists)")
     ap.add_argument("--netlist", action="append", default=[],
                     help="CELL=path: simulate this netlist of a cell instead")
     ap.add_argument("--cells", nargs="*", help="only these cells (each must be in the Liberty)")
     ap.add_argument("--work", default=str(ROOT / "build" / "indep"))
-    ap.add_argument("--points", choices=("all", "corners", "grid3"), help="override indep.toml")
+    ap.add_argument("--points", choices=POINT_SETS,
+                    help="the table points of every benched cell (overrides indep.toml [points] and [sample]: a stage 2 cell run with --points grid3 gets the full comparison)")
     ap.add_argument("--jobs", type=int, default=2,
                     help="ngspice runs at once (each one thread; default 2)")
     ap.add_argument("--dump", help="write the simulated values per side vector (JSON)")
@@ -1149,7 +1487,20 @@ def main():
     ap.add_argument("--logic-cases", help="synthetic cases of the side-vector logic (no simulation)")
     ap.add_argument("--corner-only", action="store_true",
                     help="only the corner cross-check of each Liberty (no simulation)")
+    ap.add_argument("--sample-check", action="store_true",
+                    help="no simulation: each logic cell's comparison (full or sampled, from its "
+                    "stage) and that it covers every input, side vector and entry type")
+    ap.add_argument("--sample-cases", help="synthetic cases of the coverage check (no simulation)")
+    ap.add_argument("--stage-cases", help="synthetic cases of the stage reader (no simulation)")
     a = ap.parse_args()
+    if a.sample_cases:
+        return sample_cases(a.sample_cases, a.decl)
+    if a.stage_cases:
+        return stage_cases(a.stage_cases)
+    if a.sample_check:
+        if not a.libs:
+            ap.error("no Liberty file")
+        return sample_check(a.libs, a.decl, a.cells)
     if a.gate_cases:
         return gate_cases(a.gate_cases, a.gate)
     if a.logic_cases:
@@ -1159,9 +1510,8 @@ def main():
     kit = bractkit.require_kit()
     model = kit / "libs.tech" / "combined" / "sky130.lib.spice"
     c = conf()
-    if a.points:
-        c["points"]["select"] = a.points
     MAG_DIR = Path(a.mag).resolve()
+    DECL_DIR = Path(a.decl).resolve()
     nets = dict(x.split("=", 1) for x in a.netlist)
     work = Path(a.work).resolve()
     top = Report()
@@ -1200,6 +1550,14 @@ def main():
         for cell in logic:
             rep = Report()
             ext = None
+            try:
+                stage, how = stage_of(cell.name, DECL_DIR)
+                mode = (*comparison_of(c, stage, a.points), how)
+            except ValueError as e:
+                rep.check(False, f"{Path(path).name} {cell.name} comparison",
+                          f"{e}; the cell is not benched")
+                jobs.append((rep, None, None, None))
+                continue
             if cell.name in nets or a.pex:
                 net = nets.get(cell.name) or str(Path(a.pex) / f"{cell.name}.spice")
                 if not Path(net).exists():
@@ -1220,7 +1578,7 @@ def main():
                     jobs.append((rep, None, None, None))
                     continue
             job = bench_cell(lib, path, cell, str(Path(net).resolve()), model, cor, th, u, c,
-                             work, rep, ext)
+                             work, rep, mode, ext)
             jobs.append((rep, *(job or (None, None, None))))
     top.flush()
 

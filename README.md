@@ -52,7 +52,9 @@ bench's damage cases 76 s and its power cases at 0.3 V 33 s, the nokit harness 3
 characterization's convergence check 32 s, the whole route bench 24 s, XOR2's route proof
 22 s. The routed block's plan lines (48-synth, 50-block: synthesis, placement and routing,
 merged GDS, both DRCs, LVS, STA at three corners, their damage cases) take 110 s together.
-Nothing is sampled to fit: every check of the plan runs in full.
+The independent bench compares the central cells in full and the further cells (stage 2
+and later) on a fixed sample of table points (tests/GATES.md); every other check of the
+plan runs in full.
 
 ## Adding a cell
 
