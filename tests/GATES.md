@@ -30,6 +30,7 @@ limit; they prove the check runs, not where it cuts.
 | independent bench extraction | every net's capacitance and every net pair's coupling in the netlist the bench simulates (its own extraction) against the C-only run, 0.1 % or 0.01 aF (`indep.toml` `[extract]`, `gate_netcap()`) | 45-indep `indep extraction edges` (extresist's double count as written fails); far: 45 `indep damage, extraction` |
 | independent bench side vectors | each entry against the worst (largest) over the arc's side vectors; `when` groups cover every input state once (`indep.py` `side_vectors`, `worst_of`, `when_partition`) | 45-indep `indep arc logic`; far: 45 `indep damage` (aoi21_b1_best_vector, aoi21_a1_positive, nand2_b_cell_fall_half) |
 | independent bench inputs | the Liberty file present and readable; each benched cell's netlist present and holding the cell's `.subckt`: the bench's own extraction from `build/mag/<CELL>.mag`, or a given `--netlist` / `--pex` (`bench/ind/indep.py` `main()`, `bench_cell()`; `bench/ind/extract.py`) | 45-indep `indep input: the Liberty file missing`, `... the Liberty cut at half its length`, `... no layout to extract INV_X1's netlist from`, `... a given netlist missing`, `... a given netlist without the cell` |
+| independent bench comparison per cell: full or sampled | by the cell's stage, which the bench reads from its declaration (`*@ stage N` of `cells/<CELL>.spice`; no line: stage 1): stage 1, the central cells, in full at `bench/ind/indep.toml` `[points] select` (grid3, 9 of 49 points); stage >= `[sample] first_stage` (2), the further cells, sampled at `[sample] select` (the four table corners and the middle point), every arc, every side vector, every entry type, the same tolerances; each cell's plan covers every input, both senses of a non-unate input, every entry type at every point of its set (`bench/ind/indep.py` `stage_of()`, `comparison_of()`, `coverage()`); a declaration missing, not the cell's, or with a stage that is not one whole number >= 1 fails the cell | 45-indep `indep comparison per stage: the stage reader` (`tests/cases/bench/indep_stage_cases.txt`: stage 0, a word, empty, a fraction, twice, another cell's file, no file fail; no line and 1 full, 2 and 3 sampled), `indep comparison per stage: every logic cell of each committed Liberty`, `indep sample coverage cases` (each input's arcs dropped, one input at a time, on every further cell, fails naming it; a side vector, an entry type, each point of the sample dropped fails), `indep sample coverage cases, non-unate` (either sense of either input of a test XOR2_X1 dropped fails), `indep input: NAND3_X1's declaration missing`, `indep input: NAND3_X1's declaration without its stage line` (full); far: 45 `indep damage, sampled comparison on a further cell` |
 | Liberty writer worst values | each table entry the largest over the arc's side vectors, each pin capacitance the largest of the vectors' means (`char/liberty.py` `worst_arcs()`); max_capacitance from the slowest transition of any arc, edge, input transition row and side vector (`max_capacitance()`); max_transition and default_max_transition the largest index_1 value, the index strictly ascending (`write()`) | 40-char `char liberty worst values` (`tests/cases/char/liberty_worst_cases.txt`: 2 and 3 unequal vectors ascending, descending and largest in the middle, each table kind and pin capacitance; the slow transition row on the first, middle and last pin, each edge, the first and last row, each side vector; a descending and a mixed index stop the writer) |
 | library comparison bench guard (every logic cell and its hs cell) | each output within 1 % of VDD of a rail before each edge, at the end and in each held input state (`extract/compare.toml` `[settle] rail_frac`, `extract/compare.py` `settled_gate()`) | 30-extract-sim `compare guard edges` (synthetic, each rail, each side, `tests/cases/bench/compare_settled_cases.txt`), `compare guard end to end` (the ideal inverter with its high level 1.02 / 0.98 x 1 % of VDD under VDD, its low level 1.02 / 0.98 x 1 % over 0); input garbled: `compare damage: ngspice output without its end marker` (`tests/cases/extract/ngspice_no_end/ngspice` first on PATH; no values kept) |
 | functional simulation leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`extract/funcsim.toml` `[gmin]`, `extract/funcsim.py` `gmin_gate()`) | 30-extract-sim `funcsim gmin gate edges` (synthetic, each side, 1.02 % fails, 0.98 % passes, `tests/cases/bench/gmin_cases.txt`); far: `funcsim damage: ngspice's default gmin` (a patched copy of `extract/funcsim.toml`, `tests/cases/extract/funcsim_gmin_default.patch`) |
@@ -67,6 +68,44 @@ limit; they prove the check runs, not where it cuts.
 | test patch first line (a planted bug is a patch applied to a copy) | the patch's first line matches `^# Deliberate test bug: \S`, and it applies with no fuzz and changes every file it names (`tests/patch_copy.py` `FIRST_LINE`, `apply()`) | 60-damage-signoff `damage patch first line` (first line gone, lower case, no `#`, words before, no colon, on the second line, a stale context line: each refused; the committed patch applies) |
 
 Not gates: `bench/bench.sh` reports run times only.
+
+## The independent bench: full and sampled comparison
+
+The bench (`bench/ind/indep.py`) compares the central cells (stage 1: INV_X1, NAND2_X1,
+AOI21_X1, OAI21_X1) in full and every further cell (stage 2: now NAND3_X1 and NOR2_X1, then
+the rest of `cells/specification.toml` as each is built) on a sample: at every corner, every
+arc and every side vector of each arc, every entry type (cell_rise/fall, both transitions,
+rise/fall_power, pin capacitance of every input, leakage of every state and the cell's, the
+limits, area, sense, type, function, the arc gate), each judged with the same tolerance, at
+the four corners of each table and its middle point instead of grid3's nine (the four edge
+middles are left out). Why: CI time (60 minutes on 2 cores) with the library growing from 4
+to about 25 cells; the central cells keep the full comparison: they are the cells the routed
+block alu16 is built from now, and the cells the bench's tolerances and options were
+measured on (`bench/ind/indep.toml`). The side vectors are not sampled: each Liberty entry
+is the worst over them, and a single vector cannot judge it at these tolerances (AOI21_X1 B1
+cell_rise: the first vector in binary order, A1=0 A2=0, is the best, 29 % to 48 % under the
+worst). What the sample does not compare: a further cell's table entries at the 44 points
+outside its five.
+
+Measured on NAND3_X1 (3 arcs, one side vector each), one bench process, no cached
+simulation, wall seconds, three runs each on this machine shared with other jobs (`rm -rf
+build/indep/simcache && time python3 bench/ind/indep.py lib/bract__<corner>.lib --cells
+NAND3_X1 --points grid3` for the full comparison; the same without `--points grid3` for the
+sample, NAND3_X1 being stage 2):
+
+| corner | full (grid3: 54 transients at 1.8 V, 60 at 0.3 V) | sampled (30, 36) |
+|---|---|---|
+| tt 1.8 V | 7.0, 7.8, 8.2 | 5.9, 5.9, 6.5 |
+| ss 1.6 V | 7.1, 6.4, 7.8 | 5.8, 5.9, 7.1 |
+| tt 0.3 V | 10.9, 12.0, 13.5 | 8.0, 9.2, 8.3 |
+
+About 4.5 to 6 s of each run is ngspice loading the kit's models (the same deck with no
+point), so on a cell of few arcs the sample saves a quarter of the run; the simulation past
+the loading falls to about half (ngspice alone on NAND3_X1's decks: tt 1.8 V 1.6 to 0.4 s,
+ss 1.5 to 0.7 s, tt 0.3 V 4.9 to 2.6 s past the loading). The saving grows with the arcs and
+side vectors: AOI21_X1 (5 arc x side vector pairs) benched as a stage 2 cell (a copy of
+cells/ with `*@ stage 2` added to it, `--decl`): tt 1.8 V 15.3, 15.7 s full against 11.2,
+10.7 s sampled; tt 0.3 V 14.6, 11.1 s against 9.2, 9.2 s.
 
 ## How the edge cases are written
 
