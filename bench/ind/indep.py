@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Independent re-simulation of a Liberty library against its cells' layouts.
 
-    indep.py [--cells C ...] [--points grid3|sample|all|corners] [--decl cells] [--jobs 2] LIB.lib ...
+    indep.py [--cells C ...] [--points grid3|sample|all|corners] [--decl cells] [--jobs 2]
+             LIB.lib [LIB.lib ...]
     indep.py --sample-check [--cells C ...] [--decl cells] LIB.lib [LIB.lib ...]
     indep.py --sample-cases tests/cases/bench/indep_sample_cases.txt
     indep.py --stage-cases tests/cases/bench/indep_stage_cases.txt
@@ -425,7 +426,8 @@ def stage_of(name, decl_dir):
     if not lines:
         return 1, f"{f.name} has no stage line: stage 1"
     if len(lines) > 1:
-        raise ValueError(f"{f} declares its stage {len(lines)} times ({', '.join(map(repr, lines))})")
+        raise ValueError(f"{f} declares its stage {len(lines)} times "
+                         f"({', '.join(map(repr, lines))})")
     if not re.fullmatch(r"\d+", lines[0]) or int(lines[0]) < 1:
         raise ValueError(f"{f}: stage {lines[0]!r} is not a whole number >= 1")
     return int(lines[0]), f"{f.name}: stage {int(lines[0])}"

@@ -62,7 +62,9 @@ A cell is its schematic, `cells/<NAME>.spice`, with its declaration in the
 header: `*@ function Y = !((A1 & A2) | B1)` for a logic cell (the output and
 its Liberty function; every other signal port is an input) with
 `*@ kit sky130_fd_sc_hs__a21oi_1` (the nearest hs cell, for the reports) and
-optionally `*@ sites 4` (its width target); or `*@ physical tap` /
+optionally `*@ sites 4` (its width target) and `*@ stage 2` (default 1, the
+central cells; a later stage runs after them, and the independent bench compares it on
+a sample of table points, tests/GATES.md); or `*@ physical tap` /
 `*@ physical fill`. `scripts/cells.py` reads the declarations
 (`python3 scripts/cells.py show NAME` prints one); the Makefile, the
 characterizer (every arc, every side vector), the Liberty, Verilog and LEF
