@@ -52,7 +52,9 @@ bench's damage cases 76 s and its power cases at 0.3 V 33 s, the nokit harness 3
 characterization's convergence check 32 s, the whole route bench 24 s, XOR2's route proof
 22 s. The routed block's plan lines (48-synth, 50-block: synthesis, placement and routing,
 merged GDS, both DRCs, LVS, STA at three corners, their damage cases) take 110 s together.
-Nothing is sampled to fit: every check of the plan runs in full.
+The independent bench compares the central cells in full and the further cells (stage 2
+and later) on a fixed sample of table points (tests/GATES.md); every other check of the
+plan runs in full.
 
 ## Adding a cell
 
@@ -60,7 +62,9 @@ A cell is its schematic, `cells/<NAME>.spice`, with its declaration in the
 header: `*@ function Y = !((A1 & A2) | B1)` for a logic cell (the output and
 its Liberty function; every other signal port is an input) with
 `*@ kit sky130_fd_sc_hs__a21oi_1` (the nearest hs cell, for the reports) and
-optionally `*@ sites 4` (its width target); or `*@ physical tap` /
+optionally `*@ sites 4` (its width target) and `*@ stage 2` (default 1, the
+central cells; a later stage runs after them, and the independent bench compares it on
+a sample of table points, tests/GATES.md); or `*@ physical tap` /
 `*@ physical fill`. `scripts/cells.py` reads the declarations
 (`python3 scripts/cells.py show NAME` prints one); the Makefile, the
 characterizer (every arc, every side vector), the Liberty, Verilog and LEF
