@@ -31,7 +31,7 @@ output follow the input, from boolfn), at the table points of [points] select: p
 two transients, the related input rising and falling, each from the DC operating point of
 its starting input vector with the side inputs held at their levels. Each input ramp's
 threshold-to-threshold time equals the table slew (thresholds and derate from the
-Liberty); each output edge must reach the rail (settled). Leakage is an `op` per input
+Liberty); each output edge must reach the DC level of its input state (settled). Leakage is an `op` per input
 state at gmin and again at gmin / gmin_drop (gate_gmin). Compared:
   area (the .mag's FIXED_BBOX), timing_type (combinational), timing_sense (the simulated
   direction under every side vector, and the function's), function (per side vector),
@@ -155,7 +155,7 @@ def within(sim, lib, rel, abs_):
 # It returns (ok, why); why starts with a tag `in|OUT:side:regime`: on which
 # side of the reference the value lies (above, below, equal) and which term of
 # the limit ruled (rel = the relative tolerance, abs = the absolute floor; max
-# for an upper limit; low / high rail for the settled level). Values in SI.
+# for an upper limit; low / high DC level for the settled level). Values in SI.
 
 def tag(ok, side, regime):
     return f"{'in' if ok else 'OUT'}:{side}:{regime}"
@@ -248,15 +248,16 @@ def gate_in_tables(x, tabmax):
                     f"{tabmax:.12g} x (1 + {TABLE_SLACK:g})")
 
 
-def gate_settled(c, v, vdd):
-    """An output level before an edge or at the end: within rail_frac * VDD of a rail."""
-    frac = c["points"]["rail_frac"]
-    rail, name = (0.0, "low") if abs(v) <= abs(vdd - v) else (vdd, "high")
-    d = v - rail
+def gate_settled(c, v, dc):
+    """An output level before an edge or at the end: within dc_frac * VDD of dc, the DC level
+    of the same input state (this bench's own `op` of that state), c["vdd"] the supply. The
+    term (low, high) is the side of VDD / 2 the DC level lies on."""
+    frac, vdd = c["points"]["dc_frac"], c["vdd"]
+    name = "low" if dc < vdd / 2 else "high"
+    d = v - dc
     ok = abs(d) <= frac * vdd
-    return ok, (f"{tag(ok, side_of(d), name)} {v:.6g} V is {abs(d) * 1e3:.6g} mV from the "
-                f"{name} rail {rail:g} V, limit {frac * 100:g} % of VDD = "
-                f"{frac * vdd * 1e3:.6g} mV")
+    return ok, (f"{tag(ok, side_of(d), name)} {v:.6g} V is {abs(d) * 1e3:.6g} mV from its DC "
+                f"level {dc:.6g} V, limit {frac * 100:g} % of VDD = {frac * vdd * 1e3:.6g} mV")
 
 
 def gate_gmin(c, x_low, x):
@@ -851,9 +852,16 @@ def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits,
             res[n] = dict(err="no output levels")
             continue
         lvl = [1 if x >= 0.5 * vdd else 0 for x in lv]
-        settled = all(gate_settled(c, x, vdd)[0] for x in lv)
+        # the DC level of each of those four samples' input states: the related input at 0,
+        # 1 (edge 0: before, after), 1, 0 (edge 1), the side inputs held
+        dcs = [val(f"s{state_code({**d['side'], d['r']: b})}_{d['o']}") for b in (0, 1, 1, 0)]
+        if None in dcs:
+            res[n] = dict(err="no DC output level of its input states")
+            continue
+        cv = dict(c, vdd=vdd)
+        settled = all(gate_settled(cv, x, dc)[0] for x, dc in zip(lv, dcs))
         # lvl: [at rel=0 (DC), after it rose, at rel=1 (DC), after it fell]
-        r = dict(lv=lv, lvl=lvl, settled=settled)
+        r = dict(lv=lv, lvl=lvl, dcs=dcs, settled=settled)
         t_e = d["edge"]
         for e, in_edge in enumerate(("rise", "fall")):
             before, after = lvl[2 * e], lvl[2 * e + 1]
@@ -954,11 +962,12 @@ def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits,
             vn, key = unsettled[0]
             ks = next(k for v, _, k in a["vecs"] if v == vn)
             first_bad = (f"; not: {unsettled[:3]}: " + "; ".join(
-                why for x in res[ks[key]].get("lv", [])
-                for ok, why in [gate_settled(c, x, vdd)] if not ok))
+                why for x, dc in zip(res[ks[key]].get("lv", []), res[ks[key]].get("dcs", []))
+                for ok, why in [gate_settled(dict(c, vdd=vdd), x, dc)] if not ok))
         rep.check(not unsettled, f"{arc} settled",
-                  f"{n_all - len(unsettled)} of {n_all} points (all side vectors) reach the rails "
-                  f"({c['points']['rail_frac'] * 100:g} % of VDD) before each edge and at the end"
+                  f"{n_all - len(unsettled)} of {n_all} points (all side vectors) reach the DC "
+                  f"level of their input state ({c['points']['dc_frac'] * 100:g} % of VDD) before "
+                  f"each edge and at the end"
                   + first_bad)
         sims = {}
         for vn, env, ks in a["vecs"]:
@@ -1193,7 +1202,7 @@ GATES = {
     "area": (lambda c, x, ref, p: gate_area(c, x, ref), ("abs",)),
     "max_transition": (lambda c, x, ref, p: gate_max(x, ref), ("max",)),
     "in_tables": (lambda c, x, ref, p: gate_in_tables(x, ref), ("max",)),
-    "settled": (lambda c, x, ref, p: gate_settled(c, x, ref), ("low", "high")),
+    "settled": (lambda c, x, ref, p: gate_settled(dict(c, vdd=p["vdd"]), x, ref), ("low", "high")),
     "corner": (lambda c, x, ref, p: gate_corner(c, x, ref, "V" if p.get("volt") else "C"), ("abs",)),
     "gmin": (lambda c, x, ref, p: gate_gmin(c, x, ref), ("rel",)),
     "netcap": (lambda c, x, ref, p: gate_netcap(c, x, ref), ("rel", "abs")),
