@@ -93,9 +93,9 @@ global_placement -density $spec(place.density) -skip_io
 # ---- fanout repair: inverter pairs ------------------------------------------------
 # A net that drives more cell inputs than the SDC's max_fanout (an input such as `sub`
 # feeding every bit of the adder) gets its loads split, by their x in the first placement,
-# into groups of at most max_fanout; each group hangs on a pair of inverters (the library
-# has no buffer cell; two inversions keep the function, which LVS and the gate-level
-# simulation of the routed netlist against the RTL check). One level: a net whose groups
+# into groups of at most max_fanout; each group hangs on a pair of inverters (the library's
+# declared inverter, FLOW_INVERTER; two inversions keep the function, which LVS and the
+# gate-level simulation of the routed netlist against the RTL check). One level: a net whose groups
 # would again exceed the limit stops the flow.
 proc repair_fanout {limit inv pin_in pin_out} {
   set block [ord::get_db_block]

@@ -9,8 +9,9 @@ functions come from the target's Liberty (Yosys read_liberty builds each cell fr
 and is what flow/gatesim.py simulates.
 
 Before the proof (python, on the netlist text):
-  EQUIV_CELL   an instance of a cell that is neither one of the target's four logic cells
-               nor a physical-only cell without connections (TAP, FILL*; hs tap/fill/decap)
+  EQUIV_CELL   an instance of a cell that is neither one of the target's logic or tie cells
+               (flow/synth.py target(), ties()) nor a physical-only cell without connections
+               (TAP, FILL*; hs tap/fill/decap)
   EQUIV_PORTS  the netlist's ports differ from the RTL's in name, direction or width
                (supply inouts VPWR VGND VPB VNB connected to no instance pin are dropped:
                OpenROAD's write_verilog lists them on the top module)
@@ -123,6 +124,7 @@ def run(netlist, tname, rtl, top, work):
     lib, logic, _ = synth.target(tname)
     if not lib.exists():
         synth.nokit(lib)
+    logic = synth.unique(logic + [c for c, _ in synth.ties(tname).values()])
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     info = vnet.liberty_cells(lib, logic)

@@ -407,7 +407,7 @@ def lef_blocks(text, kind, names):
 
 
 def kit_lef(out, logic):
-    """A LEF of the hs cells the run uses: the platform's site, the four logic cells, its tap
+    """A LEF of the hs cells the run uses: the platform's site, the logic cells, its tap
     and fills (so that block.tcl finds one WELLTAP, as with ours)."""
     plat = hs_platform()
     cfg = hs_config()

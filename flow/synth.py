@@ -1,24 +1,34 @@
 #!/usr/bin/env python3
-"""Synthesis of the block's RTL onto four cells.
+"""Synthesis of the block's RTL onto the library's logic cells.
 
     synth.py [--target ours|hs|all] [--rtl FILE --top NAME] [--out DIR]
     synth.py --check NETLIST [--target ours|hs]      judge a netlist only
 
 Yosys (flow/synth.ys, ABC script flow/synth.abc) maps tests/cases/block/alu16.v onto
-  ours  INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 of lib/bract__tt_025C_1v80.lib
-        -> build/synth/alu16.v
-  hs    their nearest kit cells (the `*@ kit` declarations: sky130_fd_sc_hs__inv_1,
-        nand2_1, a21oi_1, o21ai_1) of the hs tt Liberty in
-        $FLOW_HOME/platforms/sky130hs/lib/   -> build/synth/alu16_hs.v
-Every other cell of the Liberty is dont_use. The netlist is then judged (check()):
-  SYNTH_CELL      an instance of a cell outside the target's four
-  SYNTH_ASSIGN    an `assign` (no buffer cell: an output must be a cell's output)
-  SYNTH_CONST     a pin tied to a constant (no tie cell yet)
-  SYNTH_PIN       a cell pin left open, or a pin the cell does not have
+  ours  every logic cell of the library (scripts/cells.py: `cells.py list logic`, in its
+        order) of lib/bract__tt_025C_1v80.lib               -> build/synth/alu16.v
+  hs    the nearest kit cell of each of them (its `*@ kit` declaration: INV_X1 ->
+        sky130_fd_sc_hs__inv_1, ...) of the hs tt Liberty in
+        $FLOW_HOME/platforms/sky130hs/lib/                  -> build/synth/alu16_hs.v
+Every other cell of the Liberty is dont_use; among the cells offered ABC chooses. A cell
+added to cells/ (and to the Liberty by `make update-lib`) is offered with no change here.
+Constants: when the library declares tie cells (scripts/cells.py, a cell whose `tie`
+is set: its one output held at 0 or 1), Yosys `hilomap` ties each constant pin through the
+tie cell of that value (hs: the tie cells' nearest kit cell, its pin of that value); a
+constant left on a pin is refused (SYNTH_CONST), and so is every constant while the library
+declares no tie cell of its value.
+The netlist is then judged (check()):
+  SYNTH_CELL      an instance of a cell outside the target's logic (and tie) cells
+  SYNTH_ASSIGN    an `assign` (an output port must be a cell's output)
+  SYNTH_CONST     a pin tied to a constant (not through a tie cell)
+  SYNTH_PIN       an input pin left open (or any pin of a logic cell), or a pin the cell
+                  does not have
   SYNTH_DRIVER    a net read but not driven, or driven twice; an output port undriven
-  SYNTH_COUNT     logic cells outside [MIN_CELLS, MAX_CELLS] (count_gate())
+  SYNTH_COUNT     logic cells outside [MIN_CELLS, MAX_CELLS] (count_gate(); tie cells
+                  are not counted)
 and prints `SYNTH_CELLS <top> <target> total N <cell> n ... area A` (also written to
-build/synth/<top>[_hs].cells; area in um^2 from the Liberty) and SYNTH_OK.
+build/synth/<top>[_hs].cells; every cell offered, used or not; area in um^2 from the
+Liberty, tie cells included) and SYNTH_OK.
 Deterministic: Yosys and ABC take no seed; flow/synth_damage.py determinism runs it twice.
 """
 import argparse
@@ -39,7 +49,6 @@ import vnet  # noqa: E402
 RTL = ROOT / "tests" / "cases" / "block" / "alu16.v"
 TOP = "alu16"
 OUT = ROOT / "build" / "synth"
-CENTRAL = ("INV_X1", "NAND2_X1", "AOI21_X1", "OAI21_X1")
 # The block's size rule: at least 300 logic cells (a design large enough that placement,
 # routing, fanout repair and timing meet real nets), at most 450 (the block flow finishes in
 # minutes on 2 cores).
@@ -52,20 +61,59 @@ def hs_liberty():
     return Path(home) / "platforms" / "sky130hs" / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
 
 
+def logic_cells():
+    """Every logic cell the library declares (scripts/cells.py), in its order."""
+    return [c for c in cells.declared() if c.logic]
+
+
+def tie_cells():
+    """The library's tie cells, {value 0|1: cell}: a declared cell whose `tie` is set (its
+    one output held at the constant of its function); {} while cells.py declares none."""
+    out = {}
+    for c in cells.declared():
+        if getattr(c, "tie", False):
+            out.setdefault(int(c.function), c)
+    return out
+
+
+def unique(names):
+    return list(dict.fromkeys(names))
+
+
 def target(name):
-    """(Liberty, cell list, netlist suffix) of a target."""
+    """(Liberty, logic cell list, netlist suffix) of a target."""
     if name == "ours":
-        return ROOT / "lib" / "bract__tt_025C_1v80.lib", list(CENTRAL), ""
+        return ROOT / "lib" / "bract__tt_025C_1v80.lib", [c.name for c in logic_cells()], ""
     if name == "hs":
-        return hs_liberty(), [cells.by_name(c).kit for c in CENTRAL], "_hs"
+        return hs_liberty(), unique(c.kit for c in logic_cells()), "_hs"
     raise SystemExit(f"unknown target {name!r} (ours, hs)")
+
+
+def ties(name, lib_text=None):
+    """{value 0|1: (cell, output pin)} of a target's tie cells: ours the declared tie cells,
+    hs their nearest kit cells, the pin whose Liberty function is that constant."""
+    out = {}
+    for v, c in sorted(tie_cells().items()):
+        if name == "ours":
+            out[v] = (c.name, c.output)
+            continue
+        lib = hs_liberty()
+        info = vnet.liberty_cells(lib, [c.kit], lib_text)[c.kit]
+        if info is None:
+            sys.exit(f"SYNTH_LIBRARY tie cell {c.kit} (of {c.name}) is not in {lib}")
+        pins = [p for p, f in info["functions"].items()
+                if info["pins"].get(p) == "output" and f.strip().strip('"') == str(v)]
+        if len(pins) != 1:
+            sys.exit(f"SYNTH_LIBRARY tie cell {c.kit} (of {c.name}): not one output at {v} ({pins})")
+        out[v] = (c.kit, pins[0])
+    return out
 
 
 def physical(name):
     """Name patterns (fnmatch) of a target's physical-only cells (tap, fill, decap): they
     carry no logic and, in a netlist without supply pins, no connection."""
     if name == "ours":
-        return [c.name for c in cells.declared() if not c.logic]
+        return [c.name for c in cells.declared() if c.physical]
     return ["sky130_fd_sc_hs__tap*", "sky130_fd_sc_hs__fill*", "sky130_fd_sc_hs__decap*"]
 
 
@@ -74,11 +122,13 @@ def nokit(path):
     sys.exit(3)
 
 
-def library(lib, names):
-    """The chosen cells' pins, output functions and areas; stops when one is missing or
-    has no single output with a function."""
+def library(lib, names, tie=None):
+    """The chosen cells' pins, output functions and areas (a tie cell of `tie`, {value:
+    (cell, pin)}, marked "tie"); stops when one is missing, when a logic cell has no single
+    output with a function or when a tie cell's pin is not an output at its constant."""
     text = lib.read_text()
-    info = vnet.liberty_cells(lib, names, text)
+    tie = tie or {}
+    info = vnet.liberty_cells(lib, unique(list(names) + [c for c, _ in tie.values()]), text)
     for n in names:
         if info[n] is None:
             sys.exit(f"SYNTH_LIBRARY {n} is not in {lib}")
@@ -88,7 +138,31 @@ def library(lib, names):
         if info[n]["area"] is None:
             sys.exit(f"SYNTH_LIBRARY {n}: no area")
         info[n]["output"] = outs[0]
+    for v, (n, pin) in sorted(tie.items()):
+        if info[n] is None:
+            sys.exit(f"SYNTH_LIBRARY tie cell {n} is not in {lib}")
+        f = info[n]["functions"].get(pin)
+        if info[n]["pins"].get(pin) != "output" or f is None or f.strip().strip('"') != str(v):
+            sys.exit(f"SYNTH_LIBRARY tie cell {n}: pin {pin} is not an output at {v}")
+        if info[n]["area"] is None:
+            sys.exit(f"SYNTH_LIBRARY tie cell {n}: no area")
+        if any(d != "output" for d in info[n]["pins"].values()):
+            sys.exit(f"SYNTH_LIBRARY tie cell {n}: a pin that is not an output")
+        info[n]["tie"] = True
     return info, vnet.liberty_cell_names(text)
+
+
+def hilomap(tie):
+    """The Yosys command tying each constant pin through the tie cell of its value; a
+    comment while the library has none (a constant then stays and check() refuses it)."""
+    if not tie:
+        return "# no tie cell declared (scripts/cells.py): a constant pin stays and is refused"
+    args = []
+    if 1 in tie:
+        args.append(f"-hicell {tie[1][0]} {tie[1][1]}")
+    if 0 in tie:
+        args.append(f"-locell {tie[0][0]} {tie[0][1]}")
+    return "hilomap " + " ".join(args)
 
 
 def count_gate(n):
@@ -115,7 +189,9 @@ def check(mod, info):
         pins = info[inst.cell]["pins"]
         for p in pins:
             if p not in inst.pins or not inst.pins[p].strip():
-                faults.append(f"SYNTH_PIN {inst.name} ({inst.cell}): pin {p} open")
+                # a tie cell's unused constant (the kit's conb_1 holds both) may stay open
+                if not (info[inst.cell].get("tie") and pins[p] == "output"):
+                    faults.append(f"SYNTH_PIN {inst.name} ({inst.cell}): pin {p} open")
         for p, net in inst.pins.items():
             if p not in pins:
                 faults.append(f"SYNTH_PIN {inst.name} ({inst.cell}): no pin {p}")
@@ -145,6 +221,7 @@ def check(mod, info):
 
 
 def counts(mod, info):
+    """Instances per cell of info (logic and tie cells)."""
     c = {n: 0 for n in info}
     for inst in mod.instances:
         if inst.cell in c:
@@ -162,7 +239,7 @@ def judge(netlist, info, top, tname, cells_file=None):
         return 1
     faults = check(mod, info)
     c = counts(mod, info)
-    total = sum(c.values())
+    total = sum(v for n, v in c.items() if not info[n].get("tie"))
     area = sum(c[n] * info[n]["area"] for n in c)
     ok, why = count_gate(total)
     if not ok:
@@ -188,13 +265,14 @@ def run(tname, rtl, top, out):
     lib, names, suffix = target(tname)
     if not lib.exists():
         nokit(lib)
-    info, all_cells = library(lib, names)
+    tie = ties(tname)
+    info, all_cells = library(lib, names, tie)
     out.mkdir(parents=True, exist_ok=True)
     stem = out / f"{top}{suffix}"
     dont = " ".join(f"-dont_use {c}" for c in all_cells if c not in names)
     script = (ROOT / "flow" / "synth.ys").read_text().format(
         rtl=rtl, top=top, lib=lib, dont_use=dont, abc_script=ROOT / "flow" / "synth.abc",
-        stat=f"{stem}.stat", netlist=f"{stem}.v")
+        hilomap=hilomap(tie), stat=f"{stem}.stat", netlist=f"{stem}.v")
     ys = Path(f"{stem}.ys")
     ys.write_text(script)
     env = dict(os.environ, TMPDIR="/tmp")
@@ -224,7 +302,7 @@ def main():
         lib, names, _ = target(a.target)
         if not lib.exists():
             nokit(lib)
-        info, _ = library(lib, names)
+        info, _ = library(lib, names, ties(a.target))
         return judge(a.check, info, a.top, a.target)
     rc = 0
     for t in (["ours", "hs"] if a.target == "all" else [a.target]):

@@ -15,6 +15,7 @@ is the first of its cell in the netlist's order. One line per case `ok|BAD ...`,
 `SYNTH_DAMAGE n BAD b`; exit 1 when b > 0.
 """
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -31,6 +32,7 @@ PY = sys.executable
 NETLIST = synth.OUT / f"{synth.TOP}.v"
 DAMAGE = synth.OUT / "damage"
 GS_WORK = ROOT / "build" / "flow" / "gatesim_damage"
+CONST_RTL = ROOT / "tests" / "cases" / "block" / "const_out.v"
 
 
 def base():
@@ -42,7 +44,7 @@ def base():
 
 def info():
     lib, names, _ = synth.target("ours")
-    return synth.library(lib, names)[0]
+    return synth.library(lib, names, synth.ties("ours"))[0]
 
 
 def outputs_of(inf):
@@ -69,6 +71,7 @@ def gate_changes(text, mod):
     """(name, text, instance name, expect) of the netlist changes the equivalence and the
     simulation must judge: 'fail' with bits in the instance's cone, or 'pass'."""
     nand, aoi, oai = first(mod, "NAND2_X1"), first(mod, "AOI21_X1"), first(mod, "OAI21_X1")
+    aoi22 = first(mod, "AOI22_X1")
     a, b, y = nand.pins["A"], nand.pins["B"], nand.pins["Y"]
     return [
         (f"NAND2_X1 {nand.name} replaced by AOI21_X1 wired A1=A A2=B B1=A (= !A)",
@@ -81,6 +84,8 @@ def gate_changes(text, mod):
          rewire(text, oai, swap(oai, "A1", "A2")), oai.name, "pass"),
         (f"NAND2_X1 {nand.name} A and B swapped (same function)",
          rewire(text, nand, swap(nand, "A", "B")), nand.name, "pass"),
+        (f"AOI22_X1 {aoi22.name} A2 and B1 swapped", rewire(text, aoi22, swap(aoi22, "A2", "B1")),
+         aoi22.name, "fail"),
     ]
 
 
@@ -128,7 +133,7 @@ def suite_synth(t):
     t.need([("count", x) for x in ("OUT:below:min", "in:equal:min", "in:equal:max", "OUT:above:max")],
            "synth_damage.py synth")
     # end to end: the netlist padded with inverters off an input (their outputs unread)
-    total = sum(1 for i in mod.instances if i.cell in inf)
+    total = sum(1 for i in mod.instances if i.cell in inf and not inf[i.cell].get("tie"))
     for extra, expect in [(synth.MAX_CELLS - total, "pass"), (synth.MAX_CELLS - total + 1, "fail")]:
         pad = "".join(f"  wire pad_{k}_;\n  INV_X1 pad_{k} (\n    .A(a[0]),\n    .Y(pad_{k}_)\n  );\n"
                       for k in range(extra))
@@ -160,12 +165,83 @@ def suite_synth(t):
               + ("" if right else "\n" + out[-1500:]))
     rc, out = run([PY, "flow/synth.py", "--check", str(NETLIST)])
     t.add(rc == 0 and "SYNTH_OK" in out, f"the mapped netlist as built: {'passes' if rc == 0 else 'FAILS'} (expected pass)")
+    added_cell(t)
+    tie_rule(t)
     # determinism: a second run into another folder writes the same netlist
     again = synth.OUT / "again"
     rc, out = run([PY, "flow/synth.py", "--out", str(again)])
     same = rc == 0 and (again / NETLIST.name).read_bytes() == NETLIST.read_bytes()
     t.add(same, f"determinism: a second synthesis writes the same netlist ({'same' if same else 'DIFFERENT'})"
           + ("" if same else "\n" + out[-1500:]))
+
+
+def liberty_group(text, name):
+    """The text of a Liberty `cell ("name") { ... }` group, from its line to its brace."""
+    i = text.index(f'cell ("{name}")')
+    i = text.rindex("\n", 0, i) + 1
+    depth, k = 0, text.index("{", i)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return text[i:k + 1] + "\n"
+        k += 1
+
+
+def added_cell(t):
+    """A cell added to the library is offered to ABC with flow/ unchanged: a copy of the tree
+    (flow/, scripts/, char/libparse.py, cells/, the tt Liberty, the RTL) gains NAND2_X9,
+    NAND2_X1's schematic and Liberty group under another name at half its area; the copy's
+    own flow/synth.py (byte for byte this one) must offer it (no dont_use) and ABC must
+    choose it, and NAND2_X9 must appear in the cell-count line."""
+    tree = DAMAGE / "added_cell"
+    shutil.rmtree(tree, ignore_errors=True)
+    for d in ("flow", "scripts", "cells"):
+        shutil.copytree(ROOT / d, tree / d, ignore=shutil.ignore_patterns("__pycache__"))
+    for f in ("char/libparse.py", "tests/cases/block/alu16.v"):
+        (tree / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / f, tree / f)
+    (tree / "cells" / "NAND2_X9.spice").write_text(
+        (ROOT / "cells" / "NAND2_X1.spice").read_text().replace("NAND2_X1", "NAND2_X9"))
+    lib = (ROOT / "lib" / "bract__tt_025C_1v80.lib").read_text()
+    group = liberty_group(lib, "NAND2_X1").replace('"NAND2_X1"', '"NAND2_X9"')
+    area = float(re.search(r"^\s*area\s*:\s*([0-9.]+)", group, re.M).group(1))
+    group = re.sub(r"^(\s*area\s*:\s*)[0-9.]+", lambda m: f"{m.group(1)}{area / 2:.4f}", group, count=1, flags=re.M)
+    end = lib.rindex("}")
+    (tree / "lib").mkdir(parents=True, exist_ok=True)
+    (tree / "lib" / "bract__tt_025C_1v80.lib").write_text(lib[:end] + group + lib[end:])
+    same = all((tree / "flow" / f.name).read_bytes() == f.read_bytes() for f in (ROOT / "flow").iterdir() if f.is_file())
+    rc, out = run([PY, str(tree / "flow" / "synth.py"), "--out", str(tree / "out")])
+    ys = tree / "out" / f"{synth.TOP}.ys"
+    offered = ys.exists() and "-dont_use NAND2_X9" not in ys.read_text()
+    m = re.search(r"^SYNTH_CELLS .* NAND2_X9 (\d+) ", out, re.M)
+    used = int(m.group(1)) if m else 0
+    right = same and rc == 0 and "SYNTH_OK" in out and offered and used > 0
+    t.add(right, f"a cell added (NAND2_X9 in a copy of cells/ and the Liberty, flow/ "
+          f"{'unchanged' if same else 'CHANGED'}): {'offered' if offered else 'NOT offered'}, "
+          f"{used} instances chosen, synthesis {'passes' if rc == 0 else 'FAILS'} (expected offered, "
+          f"chosen, pass)" + ("" if right else "\n" + out[-1500:]))
+
+
+def tie_rule(t):
+    """The constant outputs of tests/cases/block/const_out.v: with a tie cell of each value
+    declared (scripts/cells.py) each reaches its port through one (the tie cells' instances,
+    no SYNTH_CONST, no SYNTH_ASSIGN; the design is below the size rule, so SYNTH_COUNT is
+    its one fault); with none, the constants are refused (SYNTH_ASSIGN)."""
+    out_dir = DAMAGE / "const_out"
+    rc, out = run([PY, "flow/synth.py", "--rtl", str(CONST_RTL), "--top", "const_out", "--out", str(out_dir)])
+    tie = synth.ties("ours")
+    faults = set(re.findall(r"^(SYNTH_[A-Z]+) ", out, re.M)) - {"SYNTH_CELLS", "SYNTH_TIME", "SYNTH_FAIL", "SYNTH_OK"}
+    if 0 in tie and 1 in tie:
+        net = (out_dir / "const_out.v").read_text() if (out_dir / "const_out.v").exists() else ""
+        have = [c for c, _ in tie.values() if re.search(rf"^\s*{c}\s", net, re.M)]
+        right = rc != 0 and faults == {"SYNTH_COUNT"} and len(have) == 2
+        say = f"tie cells {' '.join(c for c, _ in tie.values())} declared: {' '.join(have) or 'none'} instantiated"
+    else:
+        right = rc != 0 and "SYNTH_ASSIGN" in faults
+        say = "no tie cell of each value declared: the constants refused"
+    t.add(right, f"constant outputs ({CONST_RTL.name}), {say}; faults {' '.join(sorted(faults)) or 'none'} "
+          f"(expected {'SYNTH_COUNT alone' if 0 in tie and 1 in tie else 'SYNTH_ASSIGN'})"
+          + ("" if right else "\n" + out[-1500:]))
 
 
 # ---- equiv ----

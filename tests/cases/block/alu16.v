@@ -1,5 +1,5 @@
 // alu16: the routed block's design, combinational, written for Bract.
-// Mapped by flow/synth.py onto INV_X1, NAND2_X1, AOI21_X1, OAI21_X1 (or the kit's hs cells).
+// Mapped by flow/synth.py onto the library's logic cells (or the nearest kit hs cell of each).
 //
 //   s, cout, ovf   a + b (sub = 0) or a - b (sub = 1, as a + ~b + 1): 16-bit result,
 //                  carry out (for a subtraction: 1 = no borrow), two's-complement overflow

@@ -1,8 +1,8 @@
 # flow/: the routed block
 
 The block is alu16 (tests/cases/block/alu16.v: 16-bit add/subtract with carry and overflow,
-signed/unsigned compare, parity, priority encoder; combinational), synthesized onto our four
-logic cells (flow/synth.py, below), placed and routed by OpenROAD on our cells, merged with the
+signed/unsigned compare, parity, priority encoder; combinational), synthesized onto every
+logic cell of the library (flow/synth.py, below; ABC chooses among them), placed and routed by OpenROAD on our cells, merged with the
 real cell layouts and signed off. The same RTL on the kit's hs cells goes through the same
 scripts for comparison (reports/block.md). `make block` runs every step of ours, `make
 block-kit` the comparison, `make block-report` writes the report; the targets are listed at the
@@ -11,14 +11,14 @@ top of flow.mk.
 | step | tool, script | judged by (marker) |
 |---|---|---|
 | spec | flow/spec.py: spec.toml -> build/flow/spec.tcl, one SDC per timing mode; every corner paired with the RC corner the pairing rule gives for its name (`RC_RULE`) | SPEC_ERROR / SPEC_OK |
-| route | OpenROAD, flow/block.tcl: floorplan on `bract_site`, make_tracks from the template, tapcell at `tap_distance`, PDN (met1 follow-pins at `rail_width`, met4 straps), global placement without the IO pins, fanout repair (a net over the SDC's max_fanout gets its loads, grouped by x, behind inverter pairs: the library has no buffer), IO pins (`place_pins`), global placement again, detailed placement, fillers, global_connect again, global + detailed route, DEF + netlists | FLOW_ROUTE_DRVS (router) and the router's DRC report, FLOW_UNROUTED_COUNT, check_placement; flow/check_taps.py (LU_VIOLATIONS); FLOW_FANOUT lines |
+| route | OpenROAD, flow/block.tcl: floorplan on `bract_site`, make_tracks from the template, tapcell at `tap_distance`, PDN (met1 follow-pins at `rail_width`, met4 straps), global placement without the IO pins, fanout repair (a net over the SDC's max_fanout gets its loads, grouped by x, behind pairs of the declared inverter), IO pins (`place_pins`), global placement again, detailed placement, fillers, global_connect again, global + detailed route, DEF + netlists | FLOW_ROUTE_DRVS (router) and the router's DRC report, FLOW_UNROUTED_COUNT, check_placement; flow/check_taps.py (LU_VIOLATIONS); FLOW_FANOUT lines |
 | gds | Magic, flow/merge.tcl: our .mag cells loaded first, `lef read` kit tech LEF, `def read` | MERGE_OK; flow/check_gds.py: every cell in the block equal (XOR, labels) to its own .mag written alone (GDS_MISMATCH) |
 | drc | signoff/drc_magic.sh (full, flattened), signoff/drc_klayout.sh (kit deck) | DRC_COUNT, KDRC_COUNT |
 | lvs | Magic, flow/extract.tcl (`extract no all; extract do local`, `port renumber`); netgen, flow/lvs.tcl (cells/*.spice, then the routed Verilog into the same set) | signoff/lvs_judge.py on the JSON |
 | sta | OpenROAD, flow/sta.tcl per Liberty corner: OpenRCX with the paired rules file, SPEF, SDC of the corner's mode, input activity for report_power; critical path (input to output port) and power; then, as the script's last commands, the print-back (STA_PRINTBACK first, write_sdc, the Liberty held, report_parasitic_annotation, the wire capacitance held) | STA_UNCONSTRAINED_COUNT, STA_LIMIT_VIOLATIONS and STA_LIMIT_SLACK, STA_WNS/WHS >= 0, STA_CRITICAL, report_power's Total |
 | specback | flow/check_spec.py: the print-back taken after the last timing command, the rules file OpenRCX read, the SPEF against the capacitance the timer holds, the IFP/GPL log lines, the DEF tracks and rail widths, against spec.toml and the template; each corner's RC corner and rules file against the pairing rule; the held values read between STA_PRINTBACK and STA_DONE only; each corner's worst slack and critical-path delay against flow/timing.toml (0.5 % of the path, 1 ps floor) | SPEC_MISMATCH |
 | gatesim, equiv | flow/gatesim.py, flow/equiv.py (below) on the routed netlist build/flow/alu16_routed.v | GATESIM_OK, EQUIV_OK |
-| kit | flow/run.py kit: the hs netlist (build/synth/alu16_hs.v) with a LEF of the platform's site `unit`, the four hs cells, its tap and fills (build/flow_hs/hs_cells.lef), the kit tech LEF as for ours; block.tcl and sta.tcl as for ours at tt 1.80 V with the hs Liberty | as route and sta (no DRC, no LVS: comparison only) |
+| kit | flow/run.py kit: the hs netlist (build/synth/alu16_hs.v) with a LEF of the platform's site `unit`, the nearest hs cell of each of our logic cells, its tap and fills (build/flow_hs/hs_cells.lef), the kit tech LEF as for ours; block.tcl and sta.tcl as for ours at tt 1.80 V with the hs Liberty | as route and sta (no DRC, no LVS: comparison only) |
 | report | flow/report.py -> reports/block.md; `--compare` checks every line above its run times | REPORT_OK / FAIL block-report ... stale |
 
 Clock periods (flow/spec.toml, with the reasoning there): the 1.8 V mode's 10 ns covers the ss
@@ -43,7 +43,7 @@ run.py and sta.tcl take no fault option.
 
 | step | tool, script | judged by (marker) |
 |---|---|---|
-| synth | Yosys + ABC (`amap`), flow/synth.py with flow/synth.ys, flow/synth.abc: tests/cases/block/alu16.v onto INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 (`--target ours`, build/synth/alu16.v) or the kit's inv_1 nand2_1 a21oi_1 o21ai_1 (`--target hs`, build/synth/alu16_hs.v); every other Liberty cell dont_use | SYNTH_CELLS (count line, also build/synth/*.cells), SYNTH_CELL / ASSIGN / CONST / PIN / DRIVER / COUNT, SYNTH_OK |
+| synth | Yosys + ABC (`&nf`, Yosys's own mapping for a Liberty), flow/synth.py with flow/synth.ys, flow/synth.abc: tests/cases/block/alu16.v onto every logic cell of the library (`scripts/cells.py list logic`; `--target ours`, build/synth/alu16.v) or the nearest hs cell of each (`*@ kit`; `--target hs`, build/synth/alu16_hs.v); every other Liberty cell dont_use; constants through the declared tie cells (Yosys `hilomap`), refused while there are none | SYNTH_CELLS (count line, also build/synth/*.cells), SYNTH_CELL / ASSIGN / CONST / PIN / DRIVER / COUNT, SYNTH_OK |
 | equiv | Yosys miter + SAT, flow/equiv.py: a netlist (mapped or routed) against the RTL, cells from the Liberty functions, every output bit | EQUIV_OK / EQUIV_FAIL (bits, counterexample), EQUIV_CELL, EQUIV_PORTS |
 | gatesim | Icarus, flow/gatesim.py: a netlist (default build/flow/alu16_routed.v) with lib/bract.v against the RTL, 2000 fixed-seed vectors | GATESIM_OK / GATESIM_MISMATCH, GATESIM_COUNT, GATESIM_COVERAGE, GATESIM_PORTS |
 
