@@ -192,7 +192,7 @@ def spec_tree(t, corners):
 
 def route_violations():
     """A real routing run that cannot finish clean: detailed routing stopped after its
-    first pass (iteration 0, no repair). On alu16 that pass leaves about 45 violations, the
+    first pass (iteration 0, no repair). On alu16 that pass leaves about 50 violations, the
     repair iterations clear them. (Signals on li1-met1 only no longer get that far: global
     routing stops on congestion.)"""
     d = fresh("route_drv")

@@ -7,8 +7,10 @@
 
 Both runs take the same RTL (the spec's [block] rtl; flow/spec.py load_spec() reads the spec
 file) through the same flow (flow/block.tcl, flow/sta.tcl, one spec): ours synthesized onto
-INV_X1, NAND2_X1, AOI21_X1, OAI21_X1, the kit's onto their nearest hs cells (flow/synth.py).
-Figures: logic cells by kind, cell area (logic cells, without taps and fillers), core area,
+every logic cell of the library (scripts/cells.py; ABC chooses among them), the kit's onto the
+nearest hs cell of each (flow/synth.py).
+Figures: instances of each logic cell and of its hs cell (every cell offered, used or not),
+the kinds used on each side, logic cells, cell area (logic cells, without taps and fillers), core area,
 routed wirelength (the detailed router's total), critical-path delay, worst setup slack and
 power at tt 1.80 V (OpenRCX nom + OpenSTA, the 1.8 V mode's SDC, the spec's input activity);
 ours alone at ss 1.60 V and tt 0.30 V, and its sign-off (DRC, LVS). Ratio: ours / hs. The
@@ -106,8 +108,9 @@ def write():
     pairs = [(c.name, c.kit) for c in cells.declared() if c.logic]
     L = [f"# The routed block {top}: our cells against the kit's hs cells", "",
          "Written by `make block-report` (flow/report.py); do not edit. One RTL "
-         f"({spec['block']['rtl']}), synthesized (flow/synth.py) onto our four logic cells and onto "
-         "their nearest sky130_fd_sc_hs cells, then the same flow for both (flow/block.tcl: floorplan "
+         f"({spec['block']['rtl']}), synthesized (flow/synth.py) onto every logic cell of our library "
+         f"({len(pairs)}; Yosys and ABC choose among them) and onto the nearest sky130_fd_sc_hs cell of "
+         "each (every other hs cell dont_use), then the same flow for both (flow/block.tcl: floorplan "
          f"at {spec['floorplan']['utilization']} % utilization, taps, PDN, global placement, IO pins, "
          "fanout repair with inverter pairs, placement again, fillers, global and detailed routing; "
          "flow/sta.tcl: OpenRCX with the kit's rules, OpenSTA). Ours is signed off (merged GDS of "
@@ -127,6 +130,10 @@ def write():
     for ours, kit in pairs:
         L.append(f"| {ours} / {short(kit)} instances | {co.get(ours, 0)} | {ck.get(kit, 0)} | "
                  f"{ratio(co.get(ours, 0), ck.get(kit, 0))} |")
+    used_o = [o for o, _ in pairs if co.get(o, 0)]
+    used_k = [k for _, k in pairs if ck.get(k, 0)]
+    L.append(f"| cells used (kinds of {len(pairs)}) | {len(used_o)}: {' '.join(used_o)} | {len(used_k)}: "
+             f"{' '.join(short(k) for k in used_k)} | - |")
     L += [f"| logic cells (of them fanout-repair inverters) | {ro['logic']} ({2 * int(ro['repair'].split('inverter_pairs=')[1])}) "
           f"| {rk['logic']} ({2 * int(rk['repair'].split('inverter_pairs=')[1])}) | {ratio(int(ro['logic']), int(rk['logic']))} |",
           f"| cell area (logic cells) | {float(ro['logic_area']):.2f} um2 | {float(rk['logic_area']):.2f} um2 | "
