@@ -64,8 +64,10 @@ optionally `*@ sites 4` (its width target); or `*@ physical tap` /
 `*@ physical fill`. `scripts/cells.py` reads the declarations
 (`python3 scripts/cells.py show NAME` prints one); the Makefile, the
 characterizer (every arc, every side vector), the Liberty, Verilog and LEF
-writers, the reports and the test plan (a plan line holding `{cell}` runs
-once per logic cell) take the cell list, pins and functions from there; the
+writers, the reports, the block's synthesis (`flow/synth.py` offers ABC every
+logic cell, and the hs run the nearest hs cell of each) and the test plan (a
+plan line holding `{cell}` runs once per logic cell) take the cell list, pins
+and functions from there; the
 exhaustive width proof (`crates/bract-route/tests/exhaustive.rs`) takes
 every logic cell of at most `exhaustive_max_inputs` inputs
 (`cells/specification.toml`) from its schematic. Then
