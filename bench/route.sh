@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
-# Router benchmark: `bract cell` on the central cells and the router's proof cases (signoff/widths.py
-# BENCH: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NAND3 AOI22 XOR2), one at a time, pinned to
-# one core (taskset -c 0). Per cell: status (routed / noroute), wall time, solver time (bract's
-# solver_ms=), peak memory (GNU time's %M: the largest resident set of the run). Then, over the
-# whole bench, three figures against their targets (the router's speed and memory targets, one
-# core): median wall time < MEDIAN_MAX_S, maximum wall time < MAX_S, peak memory < PEAK_MAX_MB.
+# Router benchmark: `bract cell` on the central cells, NAND3_X1, AOI22_X1 and the router's proof
+# case XOR2 (signoff/widths.py BENCH: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NAND3_X1 AOI22_X1 XOR2),
+# one at a time, pinned to one core (taskset -c 0). Per cell: status (routed / noroute), wall
+# time, solver time (bract's solver_ms=), peak memory (GNU time's %M: the largest resident set of
+# the run). Then, over the whole bench, three figures against their targets (the router's speed
+# and memory targets, one core): median wall time < MEDIAN_MAX_S, maximum wall time < MAX_S, peak
+# memory < PEAK_MAX_MB.
 #
 # Each figure is judged against UNMET.md as extract/figures.py judges the others: its row there
 # (first column exactly the figure's name: "route bench median wall time", "route bench maximum

@@ -16,16 +16,18 @@ UNMET.md, or listed but met, so the list stays true. --set replaces a
 measurement (width_um, kit_width_um, tpd_ours_s, tpd_kit_s) for the gate's
 edge cases. Prints `FIGURES n WRONG m`.
 
-Width figures of the central cells and the router's proof cases (signoff/widths.py, the table
-reports/widths.md; INV_X1's own are the two above):
-  "<CELL> width <n> sites"        NAND2_X1 (3), AOI21_X1 (4), OAI21_X1 (4): width <= n sites
-  "<CELL> width vs <hs cell>"     NAND3, AOI22, XOR2: width <= the hs cell's LEF width
+Width figures of the library's logic cells and the router's proof case (signoff/widths.py, the
+table reports/widths.md; INV_X1's own are the two above):
+  "<CELL> width <n> sites"        a cell that declares `*@ sites n`: NAND2_X1 (3), AOI21_X1 (4),
+                                  OAI21_X1 (4): width <= n sites
+  "<CELL> width vs <hs cell>"     every other logic cell (NAND3_X1, AOI22_X1, ...) and the proof
+                                  case XOR2: width <= the hs cell's LEF width
 A cell that does not route (`bract cell` answers that it does not route within the search counts of
 tech/sky130_hs.toml [route]) misses its target; a bract that crashes or is killed gives no result,
 and the check fails. Measured by `bract cell` on the cell's netlist (signoff/widths.py run, cached); --set
 CELL.width_um=W (or =noroute) and CELL.kit_width_um=W replace a measurement.
 --only PREFIX (repeatable) judges only the figures whose name starts with PREFIX (and measures
-only what they need), e.g. --only INV_X1 or --only "AOI22 width".
+only what they need), e.g. --only INV_X1 or --only "AOI22_X1 width".
 
 The specification's cells (cells/specification.toml, the one list of them), each built when
 cells/<NAME>.spice declares it (scripts/cells.py):
@@ -325,7 +327,7 @@ def inv_figures(over, only, site, upu):
 
 
 def width_figures(over, only, site):
-    """The width figures of the central cells (but INV_X1) and the proof cases."""
+    """The width figures of the library's logic cells (but INV_X1) and the proof case."""
     figs = []
     kit = None
     for cell, _, hs, sites in widths.ROWS:

@@ -1,35 +1,40 @@
-# The in-cell router's proof cases: NAND3, AOI22, XOR2 from tests/cases/route/ (each must route and
-# sign off, or its width figure be listed in UNMET.md), and the width table of the central cells
-# and the proof cases (reports/widths.md).
-# The proof cases are not library cells: not in CELLS, not characterised, not in lib/.
-#   make route-proof       every proof case; make route-proof-<C> one
+# The in-cell router's proof case: XOR2 from tests/cases/route/ (it must route and sign off, or
+# its width figure be listed in UNMET.md), and the width table of the library's logic cells and the
+# proof case (reports/widths.md).
+# The proof case is not a library cell: not in CELLS, not characterised, not in lib/. A library
+# cell is routed, DRC'd and LVS'd on its own schematic by the per-cell sign-off (signoff.mk);
+# make route-proof-<C> of a logic cell runs a proof case's steps on cells/<C>.spice in build/route
+# (the route proof's gate cases run NAND3_X1 so).
+#   make route-proof       every proof case; make route-proof-<C> one (a proof case or a logic cell)
 #       `bract cell` (signoff/widths.py run: one result per bract binary, netlist and template,
 #       kept in build/route/runs), then signoff/route_signoff.sh: the cell sign-off of signoff.mk
 #       in the case's own build folder (build/route/so/<C>, with MAG/CELLS/SO_SCHEM overridden,
-#       TAP and fills beside it): Magic full DRC and the
-#       KLayout mr deck on TAP|C|TAP and on the two-row array, flattened; LVS against the case's
-#       own netlist in tests/cases/route/. bract's search stops by counts (tech/sky130_hs.toml
-#       [route]); a case that does not route within them is a result, not a crash: it passes only
-#       while RT_UNMET (UNMET.md) lists its width figure (extract/figures.py --only). A bract that
-#       is killed (a crash, or a wall-clock limit from outside) fails. RT (build/route) holds the
-#       results and the layouts.
+#       TAP and fills beside it): Magic full DRC and the KLayout mr deck on TAP|C|TAP and on the
+#       two-row array, flattened; LVS against the case's own netlist (the folder that
+#       signoff/widths.py netlist names: tests/cases/route/ or cells/). bract's search stops by
+#       counts (tech/sky130_hs.toml [route]); a case that does not route within them is a result,
+#       not a crash: it passes only while RT_UNMET (UNMET.md) lists its width figure
+#       (extract/figures.py --only). A bract that is killed (a crash, or a wall-clock limit from
+#       outside) fails. RT (build/route) holds the results and the layouts.
 #   make widths            build/route/widths.md, compared with the committed reports/widths.md
 #   make widths-report     rewrite reports/widths.md from this run (to commit with the change that
 #                          moved a width)
 RT          ?= $(BUILD)/route
-RT_CASES    := NAND3 AOI22 XOR2
+RT_CASES    := XOR2
 RT_UNMET    ?= $(ROOT)/UNMET.md
 RT_ENV       = PYTHONPATH=$(ROOT)/signoff:$(ROOT)/scripts RT_OUT=$(RT) BRACT=$(BRACT)
 
-.PHONY: route-proof widths widths-report $(addprefix route-proof-,$(RT_CASES))
+.PHONY: route-proof widths widths-report $(addprefix route-proof-,$(RT_CASES) $(CELLS))
 
 route-proof: $(addprefix route-proof-,$(RT_CASES))
 
-$(addprefix route-proof-,$(RT_CASES)): route-proof-%: tool
+$(addprefix route-proof-,$(RT_CASES) $(CELLS)): route-proof-%: tool
 	@$(KIT)
 	@$(RT_ENV) $(PYTHON) $(SO)/widths.py run $* --status $(RT)/status
 	@st=$(RT)/status/$*; if [ "$$(head -1 $$st)" = routed ]; then \
-	  BRACT=$(BRACT) MAKE="$(MAKE)" $(SO)/route_signoff.sh $(RT)/mag/$*.mag $(ROOT)/tests/cases/route $(RT)/so/$* \
+	  net=$$($(RT_ENV) $(PYTHON) $(SO)/widths.py netlist $*) && [ -n "$$net" ] \
+	    || { echo "FAIL route-proof $*: no netlist from signoff/widths.py"; exit 1; }; \
+	  BRACT=$(BRACT) MAKE="$(MAKE)" $(SO)/route_signoff.sh $(RT)/mag/$*.mag $(ROOT)/$$(dirname $$net) $(RT)/so/$* \
 	    || { echo "FAIL route-proof $*: sign-off"; exit 1; }; \
 	  echo "PASS route-proof $*: routed, both DRCs 0, LVS clean"; \
 	elif [ "$$(head -1 $$st)" = noroute ] && why=$$(sed -n 2p $$st) && [ -n "$$why" ]; then \

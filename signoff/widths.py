@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Cell widths of the central cells and the router's proof cases, next to the nearest hs cell.
+"""Cell widths of the library's logic cells and the router's proof case, next to the nearest hs cell.
 
     widths.py run CELL... [--status DIR]   lay out each cell (cached), print ROUTED / NOROUTE
+    widths.py netlist CELL...              print each cell's netlist (from the repo root)
     widths.py table -o OUT.md              write the width table (reports/widths.md)
     widths.py compare DERIVED COMMITTED    fail unless COMMITTED equals DERIVED
 
@@ -19,10 +20,10 @@ and reused while the bract binary ($BRACT), the netlist and the template are unc
 of each).
 
 Targets (the figures check, extract/figures.py, holds them against UNMET.md):
-  central cells (cells/):  width <= n sites (site width from tech/sky130_hs.toml), figure
-                           "<CELL> width <n> sites"
-  proof cases (tests/cases/route/): width <= the nearest hs cell's LEF SIZE width, figure
-                           "<CELL> width vs <hs cell>"
+  a cell of cells/ that declares `*@ sites n`: width <= n sites (site width from
+                           tech/sky130_hs.toml), figure "<CELL> width <n> sites"
+  every other cell of cells/ and the proof case XOR2 (tests/cases/route/): width <= the nearest
+                           hs cell's LEF SIZE width, figure "<CELL> width vs <hs cell>"
 A cell that does not route misses its target. The hs widths are read from
 $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef (a fact of the kit, comparison only).
 """
@@ -47,23 +48,29 @@ OUT = Path(os.environ.get("RT_OUT", ROOT / "build" / "route"))
 BRACT = Path(os.environ.get("BRACT", ROOT / "target" / "release" / "bract"))
 
 # (cell, netlist folder, nearest sky130_fd_sc_hs cell, target in sites or None: the hs width);
-# the library's logic cells as they declare themselves (scripts/cells.py), then the proof cases
+# the library's logic cells as they declare themselves (scripts/cells.py), then the proof case
+# (tests/cases/route/; a cell that the library has is proven on its own schematic in cells/)
 CENTRAL = [(c.name, "cells", c.kit, c.sites) for c in cells.declared() if c.logic]
 PROOF = [
-    ("NAND3", "tests/cases/route", "sky130_fd_sc_hs__nand3_1", None),
-    ("AOI22", "tests/cases/route", "sky130_fd_sc_hs__a22oi_1", None),
     ("XOR2", "tests/cases/route", "sky130_fd_sc_hs__xor2_1", None),
 ]
 ROWS = CENTRAL + PROOF
-# The router benchmark (bench/route.sh): the central cells (stage 1) and the proof cases, a fixed
-# set whose figures UNMET.md speaks of, whatever cells the library adds.
-BENCH = [r for r in CENTRAL if cells.by_name(r[0]).stage == 1] + PROOF
+# The router benchmark (bench/route.sh): the central cells (stage 1), NAND3_X1, AOI22_X1 and the
+# proof case XOR2, a fixed set whose figures UNMET.md speaks of, whatever cells the library adds.
+BENCH_MORE = ("NAND3_X1", "AOI22_X1", "XOR2")
+BENCH = ([r for r in CENTRAL if cells.by_name(r[0]).stage == 1]
+         + [r for c in BENCH_MORE for r in ROWS if r[0] == c])
 LINE = re.compile(r"^bract: (\S+) width_um=(\S+) sites=(\d+) solver_ms=(\d+)(.*)$")
 
 
 def die(msg):
     print(f"FAIL widths: {msg}", flush=True)
     sys.exit(1)
+
+
+if len(BENCH) != len({r[0] for r in BENCH}) or not {c for c, *_ in BENCH} >= set(BENCH_MORE):
+    die(f"the route bench must hold each of {' '.join(BENCH_MORE)} once, as a row of the width "
+        f"table; it holds {' '.join(r[0] for r in BENCH)}")
 
 
 def row(cell):
@@ -208,11 +215,13 @@ def table():
         "(`make widths`) and compares. Our width: the `width_um` that `bract cell` prints for",
         "the netlist (equal to the .mag's FIXED_BBOX); the row bound: its `row_bound_um` if it",
         "prints one. hs width: the LEF SIZE of the kit's cell",
-        "(sky130hs/lef/sky130_fd_sc_hs_merged.lef, comparison only). Targets: central cells",
-        f"in sites of {site:.2f} um, proof cases their hs cell's width. An unmet target, or a",
-        "cell that does not route, is a row of UNMET.md (the figures check, extract/figures.py,",
-        "holds that). Why a cell does not route: `make route-proof` prints bract's line",
-        "(\"does not route within\" the search counts of tech/sky130_hs.toml [route]).",
+        "(sky130hs/lef/sky130_fd_sc_hs_merged.lef, comparison only). Targets: a cell's declared",
+        f"sites (of {site:.2f} um), else its hs cell's width. After the library's cells, the",
+        f"router's proof cases ({', '.join(c for c, *_ in PROOF)}: tests/cases/route/, not library cells). An unmet",
+        "target, or a cell that does not route, is a row of UNMET.md (the figures check,",
+        "extract/figures.py, holds that). Why a cell does not route: `make route-proof-<CELL>`",
+        "prints bract's line (\"does not route within\" the search counts of tech/sky130_hs.toml",
+        "[route]).",
         "",
         "| cell | netlist | devices | our width | row bound | nearest hs cell | hs width "
         "| target | |",
@@ -239,6 +248,8 @@ def main():
     p = sub.add_parser("run")
     p.add_argument("cells", nargs="+")
     p.add_argument("--status", help="write `routed`, or `noroute` and bract's reason, to STATUS/<CELL>")
+    p = sub.add_parser("netlist")
+    p.add_argument("cells", nargs="+")
     p = sub.add_parser("table")
     p.add_argument("-o", "--out", required=True)
     p = sub.add_parser("compare")
@@ -247,6 +258,10 @@ def main():
     a = ap.parse_args()
     if a.cmd == "compare":
         bractkit.same_report(a.derived, a.committed, "widths", "widths-report")
+        return 0
+    if a.cmd == "netlist":
+        for c in a.cells:
+            print(netlist(c))
         return 0
     bractkit.require_kit()
     if a.cmd == "run":

@@ -79,7 +79,6 @@ use std::path::{Path, PathBuf};
 /// path from the repo root, least width once routed, in sites).
 const EXTRA: &[(&str, i64)] = &[
     ("tests/cases/place/NAND2_UNEQUAL.spice", 4),
-    ("tests/cases/route/AOI22.spice", 5),
     ("tests/cases/route/XOR2.spice", 7),
 ];
 

@@ -135,13 +135,13 @@ fn search_counts_come_from_the_template() {
 
 /// Each count of `[route]` at its edge: one less than the least that
 /// routes is the answer "does not route within" naming that count, the
-/// least routes. NAND3 at 4 sites (its first placements do not route) for
+/// least routes. NAND3_X1 at 4 sites (its first placements do not route) for
 /// route.tries and route.checks; OAI21_X1 (row bound 4, routes at 5) for
 /// route.extra_sites.
 #[test]
 fn each_count_at_its_edge() {
     let t = tech();
-    let nand3 = read("tests/cases/route/NAND3.spice");
+    let nand3 = read("cells/NAND3_X1.spice");
     let at4 = SearchConfig { sites: Some(4), ..SearchConfig::new(&t) };
     // The least count that routes, found upward from 1; the one below it
     // must be refused for that count.
@@ -163,10 +163,10 @@ fn each_count_at_its_edge() {
                 }
             }
             k += 1;
-            assert!(k <= 64, "NAND3 does not route at 4 sites with route.{name} up to 64");
+            assert!(k <= 64, "NAND3_X1 does not route at 4 sites with route.{name} up to 64");
         };
-        assert!(e >= 2, "NAND3's first placement at 4 sites routes: route.{name} has no edge to show here");
-        println!("NAND3 at 4 sites: route.{name} = {} refused, {e} routes", e - 1);
+        assert!(e >= 2, "NAND3_X1's first placement at 4 sites routes: route.{name} has no edge to show here");
+        println!("NAND3_X1 at 4 sites: route.{name} = {} refused, {e} routes", e - 1);
     };
     edge("tries", &|c, k| c.tries = k as usize);
     edge("checks", &|c, k| c.checks = k);

@@ -126,7 +126,7 @@ fn cell_summary_and_determinism() {
 
 /// `bract cell` searches within the counts of the template it reads
 /// (`$BRACT_TECH`, `[route]`): a copy with route.tries = 1 and no width past
-/// the row bound answers for NAND3 "does not route within" those counts, in
+/// the row bound answers for NAND3_X1 "does not route within" those counts, in
 /// one line, writing nothing; the same copy with route.tries = 7 routes it.
 /// A copy without `[route]`, or with a count of 0, is refused.
 #[test]
@@ -145,7 +145,7 @@ fn search_counts_are_read_from_the_template() {
         std::fs::write(&p, s).unwrap();
         p
     };
-    let nand3 = repo().join("tests/cases/route/NAND3.spice");
+    let nand3 = repo().join("cells/NAND3_X1.spice");
     let run = |tech: &Path| bract().env("BRACT_TECH", tech).arg("cell").arg(&nand3).arg("-o").arg(d.join("out")).output().unwrap();
     let tiny = with("tiny", &[("extra_sites = ", "extra_sites = 0"), ("tries = ", "tries = 1")]);
     let o = run(&tiny);
@@ -153,13 +153,13 @@ fn search_counts_are_read_from_the_template() {
     println!("tiny: {err}");
     assert_eq!(o.status.code(), Some(1), "{err}");
     assert_eq!(err.trim_end().lines().count(), 1, "{err}");
-    assert!(err.contains("NAND3: does not route within 4 sites (row bound 4 + route.extra_sites 0), per width route.tries = 1 (placements)"), "{err}");
+    assert!(err.contains("NAND3_X1: does not route within 4 sites (row bound 4 + route.extra_sites 0), per width route.tries = 1 (placements)"), "{err}");
     assert!(err.contains("(tiny.toml [route]): 4 sites: route.tries used up (1 of "), "{err}");
     assert!(!d.join("out").exists(), "nothing written");
     let seven = with("seven", &[("extra_sites = ", "extra_sites = 0"), ("tries = ", "tries = 7")]);
     let o = run(&seven);
     assert!(o.status.success(), "{}", String::from_utf8_lossy(&o.stderr));
-    assert!(String::from_utf8_lossy(&o.stdout).starts_with("bract: NAND3 width_um=1.92 sites=4 "));
+    assert!(String::from_utf8_lossy(&o.stdout).starts_with("bract: NAND3_X1 width_um=1.92 sites=4 "));
     // Refused templates: no [route], an unknown key in it, a zero count.
     let cut = text.find("\n[route]").expect("the template has a [route] section");
     let none = d.join("none.toml");

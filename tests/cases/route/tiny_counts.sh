@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # tiny_counts.sh OUT.toml: a copy of tech/sky130_hs.toml whose [route] counts are tiny, for the
 # route-proof gate cases (tests/plan.d/27-route-proof.txt; bract reads it through BRACT_TECH):
-# route.extra_sites = 0 (the row bound only) and route.tries = 1 (one placement per width). NAND3's
-# first placement at its row bound of 4 sites does not route, so bract answers "NAND3: does not
-# route within 4 sites ... 4 sites: route.tries used up (1 of ...)". Every other value is the
-# template's own. Fails unless each line is replaced exactly once.
+# route.extra_sites = 0 (the row bound only) and route.tries = 1 (one placement per width).
+# NAND3_X1's first placement at its row bound of 4 sites does not route, so bract answers
+# "NAND3_X1: does not route within 4 sites ... 4 sites: route.tries used up (1 of ...)". Every other
+# value is the template's own. Fails unless each line is replaced exactly once.
 set -euo pipefail
 cd "$(dirname "$0")/../../.."
 out=${1:?usage: tiny_counts.sh OUT.toml}

@@ -1,14 +1,0 @@
-* AOI22 (proof case of the in-cell router, not a library cell): Y = !((A1 & A2) | (B1 & B2)).
-* Ports: signal pins, then VPWR VGND VPB VNB. W and L in um. hs sizes: every P 1.12, every N 0.74.
-* P: A1 and A2 in parallel from VPWR to n1, then B1 and B2 in parallel from n1 to Y.
-* N: A1 (at Y) in series with A2 (at VGND), inner node n2; B1 (at Y) in series with B2, inner node n3.
-.subckt AOI22 A1 A2 B1 B2 Y VPWR VGND VPB VNB
-XMP0 n1 A1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XMP1 n1 A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XMP2 Y B1 n1 VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XMP3 Y B2 n1 VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
-XMN0 Y A1 n2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
-XMN1 n2 A2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
-XMN2 Y B1 n3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
-XMN3 n3 B2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
-.ends AOI22

@@ -4,11 +4,13 @@ Written by `make widths-report` (signoff/widths.py); do not edit. CI writes it a
 (`make widths`) and compares. Our width: the `width_um` that `bract cell` prints for
 the netlist (equal to the .mag's FIXED_BBOX); the row bound: its `row_bound_um` if it
 prints one. hs width: the LEF SIZE of the kit's cell
-(sky130hs/lef/sky130_fd_sc_hs_merged.lef, comparison only). Targets: central cells
-in sites of 0.48 um, proof cases their hs cell's width. An unmet target, or a
-cell that does not route, is a row of UNMET.md (the figures check, extract/figures.py,
-holds that). Why a cell does not route: `make route-proof` prints bract's line
-("does not route within" the search counts of tech/sky130_hs.toml [route]).
+(sky130hs/lef/sky130_fd_sc_hs_merged.lef, comparison only). Targets: a cell's declared
+sites (of 0.48 um), else its hs cell's width. After the library's cells, the
+router's proof cases (XOR2: tests/cases/route/, not library cells). An unmet
+target, or a cell that does not route, is a row of UNMET.md (the figures check,
+extract/figures.py, holds that). Why a cell does not route: `make route-proof-<CELL>`
+prints bract's line ("does not route within" the search counts of tech/sky130_hs.toml
+[route]).
 
 | cell | netlist | devices | our width | row bound | nearest hs cell | hs width | target | |
 |---|---|---|---|---|---|---|---|---|
@@ -26,6 +28,4 @@ holds that). Why a cell does not route: `make route-proof` prints bract's line
 | OR2_X1 | cells/OR2_X1.spice | 6 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__or2_1 | 2.40 um | <= 2.40 um (hs) | met |
 | AOI22_X1 | cells/AOI22_X1.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
 | NAND4_X1 | cells/NAND4_X1.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__nand4_1 | 2.88 um | <= 2.88 um (hs) | met |
-| NAND3 | tests/cases/route/NAND3.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nand3_1 | 2.40 um | <= 2.40 um (hs) | met |
-| AOI22 | tests/cases/route/AOI22.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
 | XOR2 | tests/cases/route/XOR2.spice | 10 | 3.36 um (7 sites) | 3.36 | sky130_fd_sc_hs__xor2_1 | 3.84 um | <= 3.84 um (hs) | met |

@@ -2,6 +2,6 @@
 
 | figure | target | now |
 |---|---|---|
-| NAND3 width vs sky130_fd_sc_hs__nand3_1 | <= 2.40 um | (test row) |
+| NAND3_X1 width vs sky130_fd_sc_hs__nand3_1 | <= 2.40 um | (test row) |
 | XOR2 width vs sky130_fd_sc_hs__xor2_1 | <= 3.84 um | (test row) |
 | AOI21_X1 width 4 sites | <= 1.92 um | (test row) |
