@@ -13,8 +13,8 @@ figures check. No release is tagged while a row remains.
 | figure | target | now |
 |---|---|---|
 | OAI21_X1 width 4 sites | <= 1.92 um (4 sites, its row bound; hs o21ai_1 is 2.40 um) | 2.40 um (5 sites, the hs width); reports/widths.md |
-| route bench median wall time | < 0.5 s over the whole bench (the 4 central cells and the 3 proof cases), one core (bench/route.sh) | 2.44 to 3.23 s in two runs on a machine shared with other jobs (the middle of 7; in the first INV_X1 0.69, NAND2_X1 0.95, OAI21_X1 2.22, NAND3 2.44, AOI21_X1 2.77, AOI22 3.06, XOR2 12.0 s) |
-| route bench maximum wall time | < 10 s for every cell of the whole bench, one core (bench/route.sh) | 12.0 to 16.5 s (XOR2 at 7 sites) in two runs on a machine shared with other jobs; 12.8 to 14.3 s alone in three more |
+| route bench median wall time | < 0.5 s over the whole bench (the 4 central cells, NAND3_X1, AOI22_X1 and the proof case XOR2), one core (bench/route.sh) | 2.54 s on a machine shared with other jobs (the middle of 7: INV_X1 0.74, NAND2_X1 1.00, OAI21_X1 2.39, NAND3_X1 2.54, AOI21_X1 2.89, AOI22_X1 3.48, XOR2 14.8 s); 2.44 to 3.23 s in two earlier runs, on proof netlists of NAND3 and AOI22 with the same devices |
+| route bench maximum wall time | < 10 s for every cell of the whole bench, one core (bench/route.sh) | 12.0 to 16.5 s (XOR2 at 7 sites) in three runs on a machine shared with other jobs (14.8 s in the last); 12.8 to 14.3 s alone in three more |
 | cell AO21_X1 (release 1) | cells/AO21_X1.spice with every view and every per-cell check (logic cell, 3 inputs) | not in cells/ |
 | cell AOI221_X1 (release 1) | cells/AOI221_X1.spice with every view and every per-cell check (logic cell, 5 inputs) | not in cells/ |
 | cell AOI32_X1 (release 1) | cells/AOI32_X1.spice with every view and every per-cell check (logic cell, 5 inputs) | not in cells/ |
