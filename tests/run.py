@@ -1,18 +1,50 @@
 #!/usr/bin/env python3
 """Run every check of tests/plan.d/ in order, stop at the first failure.
 
+    tests/run.py [--jobs N] [--plan DIR] [--cells DIR] [SUBSTRING ...]
+
 Each plan file holds lines `name :: shell command`, run from the repo root.
-Files run in name order (10-tool before 20-..., and so on), which puts the
-central cell's sign-off before the block. A check passes only by exit 0;
-its whole output goes to the log so that CI shows why a damage case failed.
-Ends with the plain line `N passed, N failed`.
+Files run in name order (10-tool before 20-..., and so on). A check passes
+only by exit 0; its whole output goes to the log so that CI shows why a
+damage case failed. Ends with the plain line `N passed, N failed`. With
+SUBSTRINGs, only the lines whose name holds one of them run (in plan order).
 
 A line holding `{cell}` stands for one line per logic cell and `{phys}` for
 one per physical-only cell, in the order of the cell declarations
 (scripts/cells.py): the per-cell checks are generated, not typed.
+
+The order rule (the specification's CI order: the central cells, the routed
+block, the sequential cells with their Liberty arcs, then the further cells).
+A per-cell line of a stage-1 cell (the central cells) runs in its file's
+place. The same line of a cell of another stage is held back and runs at the
+plan's slot of that stage, a line `@stage N` of a plan file: after the block's
+plan files (48-synth, 50-block), 52-stages.txt holds `@stage 3` (sequential
+cells) and then `@stage 2` (further cells). At its slot, a stage's held lines
+run in their original relative order (plan file, then line, then cell).
+Library-wide lines (make pex, make liberty, funcsim over every cell, the LEF,
+the reports) stay where they are: they cover every cell of every stage at once.
+A declared stage other than 1 without its slot, a slot twice, a slot `@stage 1`
+or a per-cell line of a stage after that stage's slot stops the run before
+anything runs.
+
+Parallel workers: the lines one plan line expands to (its cells of one stage)
+are independent of each other; they run on N workers at once (N: --jobs, by
+default the cores this process may use, os.sched_getaffinity, so that
+`taskset -c 0,1` gives 2), each with OMP_NUM_THREADS=1 and a TMPDIR of its
+own, each writing only into its cell's own folders (the per-cell make targets
+and scripts write per-cell paths). Their outputs are printed one block per
+line, in plan order; the first failure in plan order stops the run: the lines
+before it are waited for and counted, the ones after it are killed (their
+process groups) and neither printed nor counted, so the closing count is the
+one a serial run gives. Any other line runs alone, its output streamed.
 """
+import argparse
+import os
+import shutil
+import signal
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -20,43 +52,181 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import cells  # noqa: E402
 
-
-def expand(line):
-    """The plan lines a line stands for: one per cell for `{cell}` / `{phys}`."""
-    for key, kind in (("{cell}", "logic"), ("{phys}", "physical")):
-        if key in line:
-            return [line.replace(key, c.name) for c in cells.declared() if (c.logic if kind == "logic" else not c.logic)]
-    return [line]
+KEYS = (("{cell}", True), ("{phys}", False))   # placeholder, logic cells (True) or physical-only
 
 
-def plan(only):
-    for f in sorted((ROOT / "tests" / "plan.d").glob("*.txt")):
-        for n, line in enumerate(f.read_text().splitlines(), 1):
-            line = line.strip()
+class PlanError(Exception):
+    pass
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def plan(plan_dir, cells_dir, only=()):
+    """The groups to run, in order: each group is a list of (name, command) lines that
+    one plan line stands for (its cells of one stage; a plain line is a group of one).
+    Raises PlanError on a line or slot that breaks the rules of the module's doc."""
+    decl = cells.declared(cells_dir)
+    stages = sorted({c.stage for c in decl})
+    held = {s: [] for s in stages if s != 1}
+    done = set()
+    groups = []
+
+    def keep(lines):
+        lines = [(n, c) for n, c in lines if not only or any(o in n for o in only)]
+        if lines:
+            groups.append(lines)
+
+    files = sorted(Path(plan_dir).glob("*.txt"))
+    if not files:
+        raise PlanError(f"{plan_dir}: no plan file (*.txt)")
+    for f in files:
+        for n, raw in enumerate(f.read_text().splitlines(), 1):
+            line = raw.strip()
             if not line or line.startswith("#"):
                 continue
+            where = f"{f}:{n}"
+            if line.startswith("@"):
+                word, _, arg = line.partition(" ")
+                if word != "@stage" or not arg.strip().isdigit():
+                    raise PlanError(f"{where}: expected `@stage N`, got {line!r}")
+                s = int(arg)
+                if s == 1:
+                    raise PlanError(f"{where}: stage 1 (the central cells) runs in place, it has no slot")
+                if s in done:
+                    raise PlanError(f"{where}: `@stage {s}` twice")
+                done.add(s)
+                for g in held.pop(s, []):
+                    keep(g)
+                continue
             if "::" not in line:
-                sys.exit(f"{f}:{n}: expected `name :: command`")
-            for one in expand(line):
-                name, _, cmd = one.partition("::")
-                if not only or any(o in name for o in only):
-                    yield name.strip(), cmd.strip()
+                raise PlanError(f"{where}: expected `name :: command`")
+            key = next(((k, logic) for k, logic in KEYS if k in line), None)
+            if key is None:
+                name, _, cmd = line.partition("::")
+                keep([(name.strip(), cmd.strip())])
+                continue
+            k, logic = key
+            by_stage = {}
+            for c in decl:
+                if c.logic == logic:
+                    name, _, cmd = line.replace(k, c.name).partition("::")
+                    by_stage.setdefault(c.stage, []).append((name.strip(), cmd.strip()))
+            for s in sorted(by_stage):
+                if s == 1:
+                    keep(by_stage[s])
+                elif s in done:
+                    raise PlanError(f"{where}: a per-cell line after the slot `@stage {s}` of its cells")
+                else:
+                    held[s].append(by_stage[s])
+    missing = sorted(held)
+    if missing:
+        raise PlanError(f"{plan_dir}: no slot `@stage {missing[0]}` for the cells declared at stage "
+                        f"{missing[0]} ({' '.join(c.name for c in decl if c.stage == missing[0])})")
+    return groups
+
+
+def run_alone(name, cmd):
+    print(f"=== {name}: {cmd}", flush=True)
+    t = time.monotonic()
+    r = subprocess.run(["bash", "-o", "pipefail", "-c", cmd], cwd=ROOT)
+    return r.returncode, time.monotonic() - t
+
+
+def verdict(name, rc, dt):
+    if rc == 0:
+        print(f"PASS {name} ({dt:.1f} s)", flush=True)
+        return True
+    print(f"FAIL {name} (exit {rc}, {dt:.1f} s)", flush=True)
+    return False
+
+
+def run_group(group, jobs):
+    """Run one group's lines on `jobs` workers; print each line's block in plan order.
+    Returns (passed, failed) as a serial run would count them (failed is 0 or 1)."""
+    if jobs <= 1 or len(group) == 1:
+        passed = 0
+        for name, cmd in group:
+            rc, dt = run_alone(name, cmd)
+            if not verdict(name, rc, dt):
+                return passed, 1
+            passed += 1
+        return passed, 0
+    running = {}            # index -> (Popen, output file, tmp folder, start)
+    result = {}             # index -> (returncode, seconds, output file, tmp folder)
+    first_fail = None       # lowest index known to have failed
+    start = report = passed = 0
+    try:
+        while report < len(group):
+            while (len(running) < jobs and start < len(group)
+                   and (first_fail is None or start < first_fail)):
+                name, cmd = group[start]
+                tmp = tempfile.mkdtemp(prefix="run-line-")
+                out = tempfile.TemporaryFile(dir=tmp)
+                env = dict(os.environ, OMP_NUM_THREADS="1", TMPDIR=tmp)
+                p = subprocess.Popen(["bash", "-o", "pipefail", "-c", cmd], cwd=ROOT, env=env,
+                                     stdout=out, stderr=subprocess.STDOUT, start_new_session=True)
+                running[start] = (p, out, tmp, time.monotonic())
+                start += 1
+            for i, (p, out, tmp, t0) in list(running.items()):
+                rc = p.poll()
+                if rc is not None:
+                    result[i] = (rc, time.monotonic() - t0, out, tmp)
+                    del running[i]
+                    if rc != 0 and (first_fail is None or i < first_fail):
+                        first_fail = i
+            while report in result:
+                rc, dt, out, tmp = result.pop(report)
+                name, cmd = group[report]
+                print(f"=== {name}: {cmd}", flush=True)
+                out.seek(0)
+                sys.stdout.buffer.write(out.read())
+                sys.stdout.flush()
+                out.close()
+                shutil.rmtree(tmp, ignore_errors=True)
+                report += 1
+                if not verdict(name, rc, dt):
+                    return passed, 1
+                passed += 1
+            if report < len(group):
+                time.sleep(0.05)
+        return passed, 0
+    finally:
+        for p, out, tmp, _ in running.values():
+            try:
+                os.killpg(p.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            p.wait()
+            out.close()
+            shutil.rmtree(tmp, ignore_errors=True)
+        for _, _, out, tmp in result.values():
+            out.close()
+            shutil.rmtree(tmp, ignore_errors=True)
 
 
 def main():
-    only = sys.argv[1:]
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("only", nargs="*", help="run only the lines whose name holds one of these")
+    ap.add_argument("--jobs", type=int, default=cores(),
+                    help="workers for the lines of one plan line (default: the cores available)")
+    ap.add_argument("--plan", default=str(ROOT / "tests" / "plan.d"), help="the plan folder")
+    ap.add_argument("--cells", default=str(cells.CELLS), help="the cell declarations' folder")
+    a = ap.parse_args()
+    if a.jobs < 1:
+        sys.exit(f"run.py: --jobs {a.jobs}: at least 1")
+    try:
+        groups = plan(a.plan, a.cells, a.only)
+    except (PlanError, cells.DeclError) as e:
+        sys.exit(f"run.py: {e}")
+    print(f"run.py: {sum(len(g) for g in groups)} lines, {a.jobs} workers for the lines of one "
+          "plan line", flush=True)
     passed = failed = 0
-    for name, cmd in plan(only):
-        print(f"=== {name}: {cmd}", flush=True)
-        t = time.monotonic()
-        r = subprocess.run(["bash", "-o", "pipefail", "-c", cmd], cwd=ROOT)
-        dt = time.monotonic() - t
-        if r.returncode == 0:
-            passed += 1
-            print(f"PASS {name} ({dt:.1f} s)", flush=True)
-        else:
-            failed += 1
-            print(f"FAIL {name} (exit {r.returncode}, {dt:.1f} s)", flush=True)
+    for g in groups:
+        p, f = run_group(g, a.jobs)
+        passed, failed = passed + p, failed + f
+        if f:
             break
     print(f"{passed} passed, {failed} failed")
     return 1 if failed or not passed else 0
