@@ -32,15 +32,27 @@ $(BUILD)/tech.tcl: $(ROOT)/tech/sky130_hs.toml tool
 	@mkdir -p $(BUILD)
 	$(BRACT) tech --tcl > $@
 
+# The cores this make may use (nproc follows the affinity, `taskset -c 0,1` gives 2; it also
+# obeys OMP_NUM_THREADS, which is 1 here for ngspice): library-wide steps that loop over the
+# cells run JOBS at a time, each run in a folder of its own (make -j, -Otarget: one block of
+# output per target).
+JOBS   ?= $(shell env -u OMP_NUM_THREADS nproc)
+JMAKE   = $(MAKE) --no-print-directory -j$(JOBS) -Otarget
+
 # bract rewrites every file it makes; written to mag.new first, only a .mag whose text changed
 # is copied, so the views of an unchanged cell stay up to date. A cell is laid out again only
 # when its schematic, the template or the tool is newer than its last run (mag.new/<cell>.done).
+# The cells are laid out JOBS at a time (mag-<cell>: one `bract cell`, writing its own .mag).
 MAG_INPUTS = $(BRACT) $(ROOT)/tech/sky130_hs.toml
+.PHONY: $(addprefix mag-,$(CELLS))
+$(addprefix mag-,$(CELLS)): mag-%:
+	@d=$(MAG).new/$*.done; \
+	  if [ -f $$d ] && [ -z "$$(find $(ROOT)/cells/$*.spice $(MAG_INPUTS) -newer $$d)" ]; then exit 0; fi; \
+	  $(BRACT) cell $(ROOT)/cells/$*.spice -o $(MAG).new && touch $$d
+
 mags: tool
 	@mkdir -p $(MAG) $(MAG).new
-	@for c in $(CELLS); do d=$(MAG).new/$$c.done; \
-	  if [ -f $$d ] && [ -z "$$(find $(ROOT)/cells/$$c.spice $(MAG_INPUTS) -newer $$d)" ]; then continue; fi; \
-	  $(BRACT) cell $(ROOT)/cells/$$c.spice -o $(MAG).new || exit 1; touch $$d; done
+	@$(JMAKE) $(addprefix mag-,$(CELLS))
 	$(BRACT) tap -o $(MAG).new
 	$(BRACT) fill -o $(MAG).new
 	@for f in $(MAG).new/*.mag; do cmp -s $$f $(MAG)/$${f##*/} || cp $$f $(MAG)/; done

@@ -9,7 +9,7 @@
 #   make char-converge  the tables do not move with 10x tighter tolerances
 CHAR        := $(ROOT)/char
 CHAR_OUT    := $(BUILD)/char
-CHAR_JOBS   ?= $(shell env -u OMP_NUM_THREADS nproc)
+CHAR_JOBS   ?= $(JOBS)
 CHAR_LEF    ?= $(BUILD)/lib/bract.lef
 CORNERS     := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(CHAR)/corners.toml)
 CHAR_TT     := tt_025C_1v80

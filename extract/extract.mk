@@ -26,9 +26,13 @@ PEX_DEPS  := $(ROOT)/extract/pex.py $(ROOT)/extract/pex.tcl $(ROOT)/extract/extc
 # The committed Liberty of every corner; CORNERS (char/char.mk) is read from char/corners.toml.
 CORNER_LIBS = $(foreach k,$(CORNERS),$(ROOT)/lib/bract__$(k).lib)
 
-.PHONY: pex funcsim indep report figures
-pex: $(PEX_NETS) $(KIT_NET)
+.PHONY: pex pex-nets funcsim indep report figures
+# The cells and the hs cells are extracted JOBS at a time (pex.py: each cell in OUT/work/<CELL>).
+pex:
 	@$(KIT)
+	@$(JMAKE) pex-nets
+
+pex-nets: $(PEX_NETS) $(KIT_NET)
 
 $(PEX_NETS): $(PEX)/%.spice: $(MAG)/%.mag $(ROOT)/cells/%.spice $(PEX_DEPS)
 	@$(KIT)
@@ -43,7 +47,7 @@ $(KIT_NET): $(PEX)/kit/%.spice: $(PEX_DEPS)
 
 funcsim: $(PEX_NETS)
 	@$(KIT)
-	$(PYTHON) $(ROOT)/extract/funcsim.py --cells $(CELLS) --pex $(PEX)
+	$(PYTHON) $(ROOT)/extract/funcsim.py --cells $(CELLS) --pex $(PEX) --jobs $(JOBS)
 
 # The bench extracts the layouts itself (bench/ind/extract.tcl), from the .mag files.
 indep: $(foreach c,$(CELLS),$(MAG)/$(c).mag)

@@ -39,29 +39,42 @@ $(SO_GDSLIB): $(foreach c,$(CELLS) $(PHYS),$(MAG)/$(c).mag) \
 	@$(SO_ENV) $(SO)/gds.sh $(MAG) $(SO_GDSDIR) $(SO_LIBNAME) $(CELLS) $(PHYS)
 
 # TAP|C|TAP, C x SO_ARRAY_N in two rows sharing the rail, and the fill array; .mag and .gds.
-arrays:
+# `make arrays` builds them every time (the plan's check); a build that finished leaves
+# arrays.ok. drc-<C>, ties and damage take the arrays as built while arrays.ok is newer than
+# every .mag and script, so that the per-cell DRCs (run side by side by tests/run.py) neither
+# build them again, one build per cell, nor empty the folder under each other.
+SO_ARRAYS_OK := $(SO_ARRAYS)/arrays.ok
+define SO_ARRAYS_BUILD
 	@$(KIT)
 	@rm -rf $(SO_ARRAYS); mkdir -p $(SO_ARRAYS)
 	@BRACT_MAG=$(MAG) BRACT_TAP=$(SO_TAPCELL) BRACT_CELLS="$(CELLS)" BRACT_FILLS="$(SO_FILLS)" \
 	  BRACT_OUT=$(SO_ARRAYS) BRACT_N=$(SO_ARRAY_N) $(SO)/run_magic.sh $(SO)/arrays.tcl > $(SO_ARRAYS)/arrays.log 2>&1; \
 	  grep -E '^(ARRAY|BRACT_ERROR)' $(SO_ARRAYS)/arrays.log; \
 	  grep -q '^ARRAYS_DONE' $(SO_ARRAYS)/arrays.log || { echo "FAIL arrays: Magic did not build them (log $(SO_ARRAYS)/arrays.log)"; exit 1; }
+	@touch $(SO_ARRAYS_OK)
+endef
+arrays:
+	$(SO_ARRAYS_BUILD)
 
-# Both DRCs on the arrays of one logic cell (drc-FILL: the fill array).
-$(addprefix drc-,$(CELLS) FILL): drc-%: arrays
+$(SO_ARRAYS_OK): $(foreach c,$(CELLS) $(PHYS),$(MAG)/$(c).mag) $(addprefix $(SO)/,arrays.tcl common.tcl run_magic.sh)
+	$(SO_ARRAYS_BUILD)
+
+# Both DRCs on the arrays of one logic cell (drc-FILL: the fill array), in the cell's own folder.
+$(addprefix drc-,$(CELLS) FILL): drc-%: $(SO_ARRAYS_OK)
 	@ok=0; for a in $(if $(filter FILL,$*),FILL__array,$*__tcell $*__array); do \
-	  $(SO_ENV) $(SO)/drc_magic.sh $(SO_ARRAYS)/$$a.gds $$a $(SO_OUT)/drc/$$a.magic.log || ok=1; \
-	  $(SO_ENV) $(SO)/drc_klayout.sh $(SO_ARRAYS)/$$a.gds $$a $(SO_OUT)/drc/$$a.lyrdb || ok=1; \
+	  $(SO_ENV) $(SO)/drc_magic.sh $(SO_ARRAYS)/$$a.gds $$a $(SO_OUT)/drc/$*/$$a.magic.log || ok=1; \
+	  $(SO_ENV) $(SO)/drc_klayout.sh $(SO_ARRAYS)/$$a.gds $$a $(SO_OUT)/drc/$*/$$a.lyrdb || ok=1; \
 	done; exit $$ok
 
 drc: $(addprefix drc-,$(CELLS) FILL)
 
-# LVS of one cell against cells/<C>.spice (device-less cells by lvs_phys.py).
+# LVS of one cell against cells/<C>.spice (device-less cells by lvs_phys.py), in the cell's own
+# folder (Magic writes its .ext files where it extracts).
 $(addprefix lvs-,$(CELLS) $(PHYS)): lvs-%:
-	@$(SO_ENV) $(SO)/lvs.sh $(MAG)/$*.mag $* $(SO_SCHEM)/$*.spice $(SO_OUT)/lvs
+	@$(SO_ENV) $(SO)/lvs.sh $(MAG)/$*.mag $* $(SO_SCHEM)/$*.spice $(SO_OUT)/lvs/$*
 
 # The taps' ties where they act: every logic cell in every array sees VPB=VPWR, VNB=VGND.
-ties: arrays
+ties: $(SO_ARRAYS_OK)
 	@$(SO_ENV) $(SO)/ties.sh $(SO_ARRAYS) $(SO_OUT)/ties $(SO_ARRAY_N) $(words $(SO_FILLS)) $(CELLS)
 
 lvs: $(addprefix lvs-,$(CELLS) $(PHYS)) ties
@@ -81,7 +94,7 @@ lef-check: lef
 signoff: gds drc lvs lef-check
 
 # Damaged copies in build/signoff/damage, each caught by the named check for the named reason.
-damage: gds arrays lef
+damage: gds $(SO_ARRAYS_OK) lef
 	@$(SO_ENV) MAG=$(MAG) SCHEM=$(SO_SCHEM) TAPCELL=$(SO_TAPCELL) CELLS="$(CELLS)" PHYS="$(PHYS)" \
 	  GDSDIR=$(SO_GDSDIR) LEF=$(SO_LEF_OUT) LIBS="$(SO_LIBS)" ARRAYS=$(SO_ARRAYS) KIT_GDS="$(SO_KIT_GDS)" \
 	  OUT=$(SO_OUT)/damage $(SO)/damage.sh
