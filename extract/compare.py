@@ -355,14 +355,14 @@ def measure(cname, names=("INV_X1",), ours=None, kit=None, work=WORK, pex=PEX):
     return bench(cname, units_of(list(names), ours, kit, pex), Path(work).resolve())
 
 
-def measure_corners(corners=CORNERS, names=None, work=WORK, jobs=2, pex=PEX):
+def measure_corners(corners=CORNERS, names=None, work=WORK, jobs=None, pex=PEX):
     """{corner: measure(corner)} for every logic cell, the corners run side by side (one
-    ngspice process each, one thread)."""
+    ngspice process each, one thread; jobs at a time, by default the cores available)."""
     bractkit.require_kit()
     if len(set(corners)) != len(corners):
         sys.exit(f"FAIL compare: a corner named twice in {corners} (one folder per corner)")
     units = units_of(names or logic_cells(), pex=pex)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as ex:
         futs = {c: ex.submit(simulate, c, units, Path(work).resolve() / c) for c in corners}
         sims = {c: futs[c].result() for c in corners}
     return {c: judge(c, *sims[c]) for c in corners}

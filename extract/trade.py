@@ -2,12 +2,14 @@
 """The width trade of the router's objective (tech/TEMPLATE.md, "Objective": width first):
 the extracted delay of the layout bract chooses next to the best layout one site wider.
 
-    trade.py run -o OUT.md [--mag DIR] [CELL...]   extract, simulate; write the table
+    trade.py run -o OUT.md [--mag DIR] [--pex DIR] [CELL...]   extract, simulate; write the table
     trade.py compare DERIVED COMMITTED               fail unless COMMITTED equals DERIVED
+    trade.py cells                                   the cells of `run` without CELL (for make)
 
 Per cell (default: CELLS below): bract's layout as `make mags` wrote it (--mag, the least width
 that routes; its width from FIXED_BBOX) and `bract cell --sites n+1`, each extracted with R and C
-(extract/pex.py). Every input arc, with every side-input vector that makes the output follow
+(extract/pex.py). The chosen layout's extraction is the library's own, made once by `make pex`
+from the same .mag (--pex, build/pex); only the wider layout is extracted here. Every input arc, with every side-input vector that makes the output follow
 the input (from the cell's declaration, scripts/cells.py), is simulated on the bench of
 reports/library.md (extract/compare.py: one deck per layout; slew, load and options from
 extract/compare.toml) at the corner CORNER, both edges; delay is 50 % in to 50 % out. The
@@ -76,7 +78,7 @@ def out_cap_ff(conly, cell, out):
     return total * 1e15
 
 
-def measure(cell, mag, work):
+def measure(cell, mag, work, pexdir):
     decl = cells.by_name(cell)
     out = decl.output
     if not compare.arcs(decl):
@@ -85,7 +87,15 @@ def measure(cell, mag, work):
     bract_wider(cell, work / "wider", n + 1)
 
     def layout(tag, lay, sites):
-        net, conly = pex(cell, lay, work / f"pex_{sites}")
+        if tag == "chosen":
+            net, conly = Path(pexdir) / f"{cell}.spice", Path(pexdir) / f"{cell}.conly.spice"
+            for f in (net, conly):
+                if not f.exists():
+                    sys.exit(f"FAIL trade {cell}: {f} does not exist (make pex)")
+                if f.stat().st_mtime < (Path(lay) / f"{cell}.mag").stat().st_mtime:
+                    sys.exit(f"FAIL trade {cell}: {f} is older than {lay}/{cell}.mag (make pex)")
+        else:
+            net, conly = pex(cell, lay, work / f"pex_{sites}")
         # the library bench (extract/compare.py); one deck per layout, as both define .subckt <cell>
         r = compare.bench(CORNER, [(decl, cell, net)], work / f"sim_{sites}")[cell]
         ds = []
@@ -107,7 +117,7 @@ def measure(cell, mag, work):
                                                    ("one site wider", work / "wider", n + 1))))
 
 
-def table(cells, mag, work):
+def table(cells, mag, work, pexdir):
     site = bractkit.tech()["template"]["site"]
     cc = compare.conf()["corner"][CORNER]
     lines = ["# The width trade: chosen layout against one site wider", "",
@@ -121,7 +131,7 @@ def table(cells, mag, work):
              "| cell | layout | width | output wiring C | mean delay | worst delay | worst arc | edges |",
              "|---|---|---|---|---|---|---|---|"]
     for c in cells:
-        for cell, tag, sites, cap, mean, worst, arc, n in measure(c, mag, work / c):
+        for cell, tag, sites, cap, mean, worst, arc, n in measure(c, mag, work / c, pexdir):
             lines.append(f"| {cell} | {tag} | {sites * site:.2f} um ({sites} sites) | {cap:.2f} fF | "
                          f"{mean * 1e12:.1f} ps | {worst * 1e12:.1f} ps | {arc} | {n} |")
     return "\n".join(lines) + "\n"
@@ -133,17 +143,23 @@ def main():
     r = sub.add_parser("run")
     r.add_argument("-o", required=True)
     r.add_argument("--mag", default=str(ROOT / "build" / "mag"), help="the layouts of `make mags`")
+    r.add_argument("--pex", default=str(ROOT / "build" / "pex"),
+                   help="their extraction by `make pex` (the chosen layouts' netlists)")
     r.add_argument("cells", nargs="*")
+    sub.add_parser("cells")
     c = sub.add_parser("compare")
     c.add_argument("derived")
     c.add_argument("committed")
     a = ap.parse_args()
+    if a.cmd == "cells":
+        print(" ".join(CELLS))
+        return
     if a.cmd == "compare":
         bractkit.same_report(a.derived, a.committed, "trade", "trade-report")
         return
     bractkit.require_kit()
     work = Path(os.environ.get("TRADE_OUT", ROOT / "build" / "trade"))
-    text = table(a.cells or CELLS, a.mag, work)
+    text = table(a.cells or CELLS, a.mag, work, a.pex)
     Path(a.o).parent.mkdir(parents=True, exist_ok=True)
     Path(a.o).write_text(text)
     print(text, end="")

@@ -51,15 +51,22 @@ widths-report: tool
 
 # The width trade (extract/trade.py): the central cells whose width target is not met, the layout
 # bract chooses against `bract cell --sites n+1`, extracted and simulated; reports/width_trade.md.
+# The chosen layouts' extraction is the library's own (build/pex, `make pex`: one extraction per
+# layout and run); only the wider layouts are extracted by trade.py.
 #   make trade          build/trade/width_trade.md, compared with the committed reports/width_trade.md
 #   make trade-report   rewrite reports/width_trade.md from this run (to commit with the change
 #                       that moved a figure)
 .PHONY: trade trade-report
+TRADE_PEX = c=$$($(PYTHON) $(ROOT)/extract/trade.py cells) && [ -n "$$c" ] \
+  || { echo "FAIL trade: trade.py names no cell"; exit 1; }; \
+  $(MAKE) --no-print-directory $$(for x in $$c; do echo $(BUILD)/pex/$$x.spice; done)
 trade: mags
 	@$(KIT)
-	@$(PYTHON) $(ROOT)/extract/trade.py run -o $(BUILD)/trade/width_trade.md --mag $(MAG)
+	@$(TRADE_PEX)
+	@$(PYTHON) $(ROOT)/extract/trade.py run -o $(BUILD)/trade/width_trade.md --mag $(MAG) --pex $(BUILD)/pex
 	@$(PYTHON) $(ROOT)/extract/trade.py compare $(BUILD)/trade/width_trade.md $(ROOT)/reports/width_trade.md
 
 trade-report: mags
 	@$(KIT)
-	@$(PYTHON) $(ROOT)/extract/trade.py run -o $(ROOT)/reports/width_trade.md --mag $(MAG)
+	@$(TRADE_PEX)
+	@$(PYTHON) $(ROOT)/extract/trade.py run -o $(ROOT)/reports/width_trade.md --mag $(MAG) --pex $(BUILD)/pex
