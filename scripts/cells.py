@@ -14,11 +14,15 @@ A physical-only cell (tap, fill) has only supply ports and carries
 A logic cell names its nearest cell of the kit's sky130_fd_sc_hs, the one
 the reports compare it with (`*@ kit sky130_fd_sc_hs__a21oi_1`), and may set
 its width target in sites (`*@ sites 4`; default: the kit cell's width). A
-cell may carry `*@ stage N` (default 1; 1 = the central cells): the cell list
-runs by stage, then device count, then name, so CI signs off the central
-cells first. Everything that walks the cells (the Makefile, the
-characterizer, the Liberty and Verilog writers, the reports, the test plan)
-takes them from here; adding a cell is adding its schematic.
+cell may carry `*@ stage N` (default 1; 1 = the central cells, 2 = the
+further cells, 3 = the sequential cells): the cell list runs by stage, then
+device count, then name, so CI signs off the central cells first; the test
+plan runs a per-cell line of a stage-1 cell in its file's place and those of
+the other stages after the block, the sequential cells before the further
+ones (tests/run.py, tests/plan.d/52-stages.txt). Everything that walks the
+cells (the Makefile, the characterizer, the Liberty and Verilog writers, the
+reports, the test plan) takes them from here; adding a cell is adding its
+schematic.
 
     cells.py list [logic|physical|all]     names, space-separated, in order
     cells.py show CELL                     its declaration, arcs and side vectors

@@ -14,6 +14,25 @@ make lib     # the tool, every cell and every view, into build/ (the main job)
 make test    # every check, in order, fail-fast; ends with "N passed, N failed"
 ```
 
+`make test` runs `tests/run.py` over `tests/plan.d/*.txt`, in the order of the specification's
+CI rule: the central cells, the routed block, the sequential cells with their Liberty arcs, then
+the further cells. A plan line holding `{cell}` (`{phys}`) stands for one line per logic
+(physical-only) cell; for a central cell (`*@ stage 1`) that line runs in its file's place, for a
+cell of another stage it is held back to its stage's slot in `tests/plan.d/52-stages.txt`, after
+the block's files (48-synth, 50-block): `@stage 3` (sequential cells), then `@stage 2` (further
+cells), each in the plan's order. The library-wide lines (make pex, make liberty, funcsim over
+every cell, the LEF, the reports) stay in their files' places: they cover every cell of every
+stage at once. The lines one plan line stands for run side by side on the cores the run may use
+(`os.sched_getaffinity`: `taskset -c 0,1` gives 2; `--jobs N` sets it), each in its cell's own
+folders, printed in plan order; the first failure in plan order stops the run. The library-wide
+loops over the cells use the same cores: `make mags` (one `bract cell` per cell) and `make pex`
+as `make -j$(JOBS)` (JOBS: the cores, `nproc`), the characterization one run per cell and corner,
+funcsim and the library report's bench one ngspice run per corner at once, every ngspice run on
+one thread. Each cell is extracted once a run (build/pex, which the characterization, funcsim,
+the capacitance check, the library report and the width trade's chosen layouts read) and
+characterized once (build/char); the independent bench (`bench/ind`) extracts the layouts itself
+on purpose, being the bench that shares nothing with the product.
+
 `.ci/run` installs what these use (Debian packages such as libz3-dev, Debian's
 Rust toolchain when `cargo` does not run), checks the preinstalled EDA tools,
 prints `UNMET.md` and runs `make test`. Both commands need the kit in
