@@ -39,16 +39,19 @@ $(BUILD)/tech.tcl: $(ROOT)/tech/sky130_hs.toml tool
 JOBS   ?= $(shell env -u OMP_NUM_THREADS nproc)
 JMAKE   = $(MAKE) --no-print-directory -j$(JOBS) -Otarget
 
-# bract rewrites every file it makes; written to mag.new first, only a .mag whose text changed
-# is copied, so the views of an unchanged cell stay up to date. A cell is laid out again only
-# when its schematic, the template or the tool is newer than its last run (mag.new/<cell>.done).
-# The cells are laid out JOBS at a time (mag-<cell>: one `bract cell`, writing its own .mag).
-MAG_INPUTS = $(BRACT) $(ROOT)/tech/sky130_hs.toml
+# A logic cell's layout is one `bract cell` run per bract binary, schematic and template
+# (signoff/widths.py run: its result and layout kept in build/route/runs and build/route/mag, laid
+# out again only when the sha256 of one of the three changed); the width table and the route
+# proofs read the same runs, so no cell is laid out twice in a run (bench/route.sh times runs of
+# its own on purpose). A cell that does not route stops `make mags`. The cells run JOBS at a time
+# (mag-<cell>, each writing its own files). A layout goes to mag.new when its text changed, TAP
+# and the fills are written there by bract, and only a .mag whose text changed is copied on to
+# build/mag, so the views of an unchanged cell stay up to date.
 .PHONY: $(addprefix mag-,$(CELLS))
 $(addprefix mag-,$(CELLS)): mag-%:
-	@d=$(MAG).new/$*.done; \
-	  if [ -f $$d ] && [ -z "$$(find $(ROOT)/cells/$*.spice $(MAG_INPUTS) -newer $$d)" ]; then exit 0; fi; \
-	  $(BRACT) cell $(ROOT)/cells/$*.spice -o $(MAG).new && touch $$d
+	@$(RT_ENV) $(PYTHON) $(SO)/widths.py run $* --status $(RT)/status || exit 1; \
+	  st=$(RT)/status/$*; [ "$$(head -1 $$st)" = routed ] || { echo "FAIL mags $*: $$(sed -n 2p $$st)"; exit 1; }; \
+	  cmp -s $(RT)/mag/$*.mag $(MAG).new/$*.mag || cp $(RT)/mag/$*.mag $(MAG).new/
 
 mags: tool
 	@mkdir -p $(MAG) $(MAG).new
