@@ -36,7 +36,9 @@ and scripts write per-cell paths). Their outputs are printed one block per
 line, in plan order; the first failure in plan order stops the run: the lines
 before it are waited for and counted, the ones after it are killed (their
 process groups) and neither printed nor counted, so the closing count is the
-one a serial run gives. Any other line runs alone, its output streamed.
+one a serial run gives; a group that passes ends with `GROUP n lines on k
+workers: wall, sum of the lines' times`. Any other line runs alone, its output
+streamed.
 """
 import argparse
 import os
@@ -157,6 +159,7 @@ def run_group(group, jobs):
     result = {}             # index -> (returncode, seconds, output file, tmp folder)
     first_fail = None       # lowest index known to have failed
     start = report = passed = 0
+    t_group, busy = time.monotonic(), 0.0
     try:
         while report < len(group):
             while (len(running) < jobs and start < len(group)
@@ -189,8 +192,11 @@ def run_group(group, jobs):
                 if not verdict(name, rc, dt):
                     return passed, 1
                 passed += 1
+                busy += dt
             if report < len(group):
                 time.sleep(0.05)
+        print(f"GROUP {len(group)} lines on {min(jobs, len(group))} workers: "
+              f"{time.monotonic() - t_group:.1f} s wall, {busy:.1f} s of lines", flush=True)
         return passed, 0
     finally:
         for p, out, tmp, _ in running.values():
