@@ -73,6 +73,21 @@ characterization's convergence check 32 s, the whole route bench 24 s, XOR2's ro
 merged GDS, both DRCs, LVS, STA at three corners, their damage cases) take 110 s together.
 Nothing is sampled to fit: every check of the plan runs in full.
 
+The 4-cell figure with the stage order and the workers of `tests/run.py`: at cba4494, in a
+worktree with build/ and target/ emptied first (the cargo registry in HOME kept), the machine's
+8 cores shared with other jobs, `TMPDIR=/tmp taskset -c 0,1 python3 tests/run.py`: 969 s (16.1
+minutes), 288 checks, 288 passed; the machine's 1-minute load over the run 2.3 at the median (1.4
+to 7.1). The same tree with `--jobs 1` (one line at a time, make's library-wide steps still on
+both cores): 1114 s, load 4.7 at the median (3.5 to 7.3); most of that difference is the load
+(cargo test alone 20 s slower, the Liberty 21 s). Under one load, side by side: the per-cell
+lines of signoff drc, signoff lvs and capcheck with their edge cases (31 lines) 36 s on two
+workers against 56 s one at a time; the four cells' DRC group 23 s wall for 46 s of lines. The
+largest steps of the 969 s run: the Rust tests with their build 96 s, the independent bench's
+damage cases 96 s, the Liberty re-derived 93 s, its power cases at 0.3 V 35 s, the
+characterization's convergence check 34 s, the nokit harness 30 s, the route bench 26 s, the
+characterizer's stop cases 22 s, XOR2's route proof 22 s. With four logic cells the per-cell
+lines are few; the full library is measured again on it.
+
 ## Adding a cell
 
 A cell is its schematic, `cells/<NAME>.spice`, with its declaration in the
