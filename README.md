@@ -52,7 +52,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `flow/` | the routed block: synthesis of its RTL, spec file, OpenROAD, merged GDS, block DRC, LVS and STA, the hs comparison run |
 | `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
 | `lib/` | the committed views: `bract.lef`, `bract__<corner>.lib`, `bract.v` |
-| `tests/` | the ordered check plan (`plan.d/`) and the project's own test inputs (`cases/`: netlists, case files, test copies of UNMET.md, deliberate-test-bug patches, applied to a copy by `patch_copy.py`). A file taken from elsewhere would go to `tests/fixtures/`; there is none: every check reads the kit in place under `$PDK_ROOT` |
+| `tests/` | the ordered check plan (`plan.d/`, run by `run.py`: the order rule and the workers above; `run_order.py` tests them on the synthetic plans and cells of `cases/run/`) and the project's own test inputs (`cases/`: netlists, case files, test copies of UNMET.md, deliberate-test-bug patches, applied to a copy by `patch_copy.py`). A file taken from elsewhere would go to `tests/fixtures/`; there is none: every check reads the kit in place under `$PDK_ROOT` |
 | `reports/` | short figures, each written again and compared in CI: `library.md` (every logic cell next to the nearest hs cell on one bench: width, extracted delay as the mean over the arcs and the worst arc, energy per transition and leakage at 1.8 V and 0.3 V, and the ratios), `widths.md` (every routed cell next to the nearest hs cell), `width_trade.md` (AOI21_X1 and OAI21_X1 as chosen against one site wider, extracted delay), `block.md` (the routed block alu16 on our cells against the same RTL on the hs cells: cell and core area, wirelength, critical path and power at 1.8 V; ours at every corner) |
 
 `UNMET.md` lists the figures not met yet and the specification's cells not built yet; CI prints it on every run.
