@@ -14,6 +14,25 @@ make lib     # the tool, every cell and every view, into build/ (the main job)
 make test    # every check, in order, fail-fast; ends with "N passed, N failed"
 ```
 
+`make test` runs `tests/run.py` over `tests/plan.d/*.txt`, in the order of the specification's
+CI rule: the central cells, the routed block, the sequential cells with their Liberty arcs, then
+the further cells. A plan line holding `{cell}` (`{phys}`) stands for one line per logic
+(physical-only) cell; for a central cell (`*@ stage 1`) that line runs in its file's place, for a
+cell of another stage it is held back to its stage's slot in `tests/plan.d/52-stages.txt`, after
+the block's files (48-synth, 50-block): `@stage 3` (sequential cells), then `@stage 2` (further
+cells), each in the plan's order. The library-wide lines (make pex, make liberty, funcsim over
+every cell, the LEF, the reports) stay in their files' places: they cover every cell of every
+stage at once. The lines one plan line stands for run side by side on the cores the run may use
+(`os.sched_getaffinity`: `taskset -c 0,1` gives 2; `--jobs N` sets it), each in its cell's own
+folders, printed in plan order; the first failure in plan order stops the run. The library-wide
+loops over the cells use the same cores: `make mags` (one `bract cell` per cell) and `make pex`
+as `make -j$(JOBS)` (JOBS: the cores, `nproc`), the characterization one run per cell and corner,
+funcsim and the library report's bench one ngspice run per corner at once, every ngspice run on
+one thread. Each cell is extracted once a run (build/pex, which the characterization, funcsim,
+the capacitance check, the library report and the width trade's chosen layouts read) and
+characterized once (build/char); the independent bench (`bench/ind`) extracts the layouts itself
+on purpose, being the bench that shares nothing with the product.
+
 `.ci/run` installs what these use (Debian packages such as libz3-dev, Debian's
 Rust toolchain when `cargo` does not run), checks the preinstalled EDA tools,
 prints `UNMET.md` and runs `make test`. Both commands need the kit in
@@ -33,7 +52,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `flow/` | the routed block: synthesis of its RTL, spec file, OpenROAD, merged GDS, block DRC, LVS and STA, the hs comparison run |
 | `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
 | `lib/` | the committed views: `bract.lef`, `bract__<corner>.lib`, `bract.v` |
-| `tests/` | the ordered check plan (`plan.d/`) and the project's own test inputs (`cases/`: netlists, case files, test copies of UNMET.md, deliberate-test-bug patches, applied to a copy by `patch_copy.py`). A file taken from elsewhere would go to `tests/fixtures/`; there is none: every check reads the kit in place under `$PDK_ROOT` |
+| `tests/` | the ordered check plan (`plan.d/`, run by `run.py`: the order rule and the workers above; `run_order.py` tests them on the synthetic plans and cells of `cases/run/`) and the project's own test inputs (`cases/`: netlists, case files, test copies of UNMET.md, deliberate-test-bug patches, applied to a copy by `patch_copy.py`). A file taken from elsewhere would go to `tests/fixtures/`; there is none: every check reads the kit in place under `$PDK_ROOT` |
 | `reports/` | short figures, each written again and compared in CI: `library.md` (every logic cell next to the nearest hs cell on one bench: width, extracted delay as the mean over the arcs and the worst arc, energy per transition and leakage at 1.8 V and 0.3 V, and the ratios), `widths.md` (every routed cell next to the nearest hs cell), `width_trade.md` (AOI21_X1 and OAI21_X1 as chosen against one site wider, extracted delay), `block.md` (the routed block alu16 on our cells against the same RTL on the hs cells: cell and core area, wirelength, critical path and power at 1.8 V; ours at every corner) |
 
 `UNMET.md` lists the figures not met yet and the specification's cells not built yet; CI prints it on every run.
@@ -55,6 +74,21 @@ merged GDS, both DRCs, LVS, STA at three corners, their damage cases) take 110 s
 The independent bench compares the central cells in full and the further cells (stage 2
 and later) on a fixed sample of table points (tests/GATES.md); every other check of the
 plan runs in full.
+
+The 4-cell figure with the stage order and the workers of `tests/run.py`: at cba4494, in a
+worktree with build/ and target/ emptied first (the cargo registry in HOME kept), the machine's
+8 cores shared with other jobs, `TMPDIR=/tmp taskset -c 0,1 python3 tests/run.py`: 969 s (16.1
+minutes), 288 checks, 288 passed; the machine's 1-minute load over the run 2.3 at the median (1.4
+to 7.1). The same tree with `--jobs 1` (one line at a time, make's library-wide steps still on
+both cores): 1114 s, load 4.7 at the median (3.5 to 7.3); most of that difference is the load
+(cargo test alone 20 s slower, the Liberty 21 s). Under one load, side by side: the per-cell
+lines of signoff drc, signoff lvs and capcheck with their edge cases (31 lines) 36 s on two
+workers against 56 s one at a time; the four cells' DRC group 23 s wall for 46 s of lines. The
+largest steps of the 969 s run: the Rust tests with their build 96 s, the independent bench's
+damage cases 96 s, the Liberty re-derived 93 s, its power cases at 0.3 V 35 s, the
+characterization's convergence check 34 s, the nokit harness 30 s, the route bench 26 s, the
+characterizer's stop cases 22 s, XOR2's route proof 22 s. With four logic cells the per-cell
+lines are few; the full library is measured again on it.
 
 ## Adding a cell
 
