@@ -11,7 +11,15 @@ A physical-only cell (tap, fill) has only supply ports and carries
 
     *@ physical tap        (or: *@ physical fill)
 
-A logic cell names its nearest cell of the kit's sky130_fd_sc_hs, the one
+A tie cell has one signal port, its output, held at a constant, and carries
+
+    *@ tie HI = 1          (or: *@ tie LO = 0)
+
+(no inputs, no arcs: it is laid out, signed off, extracted and carried in
+the Liberty and Verilog with that constant as its function, but not
+characterised for timing).
+
+A logic or tie cell names its nearest cell of the kit's sky130_fd_sc_hs, the one
 the reports compare it with (`*@ kit sky130_fd_sc_hs__a21oi_1`), and may set
 its width target in sites (`*@ sites 4`; default: the kit cell's width). A
 cell may carry `*@ stage N` (default 1; 1 = the central cells): the cell list
@@ -20,7 +28,7 @@ cells first. Everything that walks the cells (the Makefile, the
 characterizer, the Liberty and Verilog writers, the reports, the test plan)
 takes them from here; adding a cell is adding its schematic.
 
-    cells.py list [logic|physical|all]     names, space-separated, in order
+    cells.py list [logic|tie|physical|all] names, space-separated, in order
     cells.py show CELL                     its declaration, arcs and side vectors
 """
 import itertools
@@ -144,6 +152,7 @@ class Cell:
     devices: int
     stage: int = 1
     physical: str = ""              # "tap" or "fill" for a physical-only cell
+    tie: bool = False               # a tie cell: no inputs, the output a constant
     output: str = ""
     function: str = ""
     inputs: list = field(default_factory=list)
@@ -152,7 +161,7 @@ class Cell:
 
     @property
     def logic(self):
-        return not self.physical
+        return not self.physical and not self.tie
 
     def value(self, vector):
         """The output for an input vector {pin: 0|1}."""
@@ -211,14 +220,15 @@ def read(path):
             if m.group(1) in decl:
                 raise DeclError(f"{path}: `*@ {m.group(1)}` twice")
             decl[m.group(1)] = m.group(2)
-    unknown = set(decl) - {"function", "physical", "stage", "kit", "sites"}
+    unknown = set(decl) - {"function", "physical", "tie", "stage", "kit", "sites"}
     if unknown:
         raise DeclError(f"{path}: unknown declaration(s) {sorted(unknown)}")
     ports = list(s["ports"])
     signals = [p for p in ports if p not in SUPPLIES]
     cell = Cell(name=name, path=path, ports=ports, devices=devices, stage=int(decl.get("stage", 1)))
-    if ("function" in decl) == ("physical" in decl):
-        raise DeclError(f"{path}: declare exactly one of `*@ function OUT = EXPR` and `*@ physical tap|fill`")
+    if sum(k in decl for k in ("function", "physical", "tie")) != 1:
+        raise DeclError(f"{path}: declare exactly one of `*@ function OUT = EXPR`, `*@ tie OUT = 0|1` "
+                        "and `*@ physical tap|fill`")
     if "physical" in decl:
         if decl["physical"] not in ("tap", "fill") or signals or {"kit", "sites"} & set(decl):
             raise DeclError(f"{path}: a physical cell is `tap` or `fill`, has supply ports only, "
@@ -227,11 +237,18 @@ def read(path):
         return cell
     cell.kit = decl.get("kit", "")
     if not re.fullmatch(r"sky130_fd_sc_hs__\w+", cell.kit):
-        raise DeclError(f"{path}: a logic cell names its nearest kit cell: `*@ kit sky130_fd_sc_hs__...`")
+        raise DeclError(f"{path}: a logic or tie cell names its nearest kit cell: `*@ kit sky130_fd_sc_hs__...`")
     if "sites" in decl:
         if not decl["sites"].isdigit() or int(decl["sites"]) < 1:
             raise DeclError(f"{path}: `*@ sites {decl['sites']}`: a whole number of sites")
         cell.sites = int(decl["sites"])
+    if "tie" in decl:
+        out, eq, value = decl["tie"].partition("=")
+        cell.tie, cell.output, cell.function = True, out.strip(), value.strip()
+        if not eq or cell.function not in ("0", "1") or signals != [cell.output]:
+            raise DeclError(f"{path}: `*@ tie {decl['tie']}`: a tie cell's one signal port is its "
+                            "output, held at 0 or 1 (`*@ tie HI = 1`)")
+        return cell
     out, eq, expr = decl["function"].partition("=")
     cell.output, cell.function = out.strip(), expr.strip()
     if not eq or cell.output not in signals:
@@ -261,13 +278,18 @@ def main():
     try:
         if args[:1] == ["list"]:
             kind = args[1] if len(args) > 1 else "all"
-            pick = {"logic": lambda c: c.logic, "physical": lambda c: not c.logic, "all": lambda c: True}[kind]
+            pick = {"logic": lambda c: c.logic, "tie": lambda c: c.tie, "physical": lambda c: bool(c.physical),
+                    "all": lambda c: True}.get(kind)
+            if pick is None:
+                sys.exit(__doc__)
             print(" ".join(c.name for c in declared() if pick(c)))
         elif args[:1] == ["show"] and len(args) == 2:
             c = by_name(args[1])
             print(f"{c.name}: stage {c.stage}, {c.devices} devices, ports {' '.join(c.ports)}")
-            if c.logic:
+            if c.logic or c.tie:
                 print(f"  nearest kit cell {c.kit}, width target {c.sites or 'its width'} sites")
+            if c.tie:
+                print(f"  tie {c.output} = {c.function}")
             if c.physical:
                 print(f"  physical {c.physical}")
             for p in c.inputs:

@@ -36,6 +36,14 @@ XN1 n B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 .ends X1
 """
 
+TIEHI = """*@ tie HI = 1
+*@ kit sky130_fd_sc_hs__conb_1
+.subckt X1 HI VPWR VGND VPB VNB
+XP HI n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+XN n1 n1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
+.ends X1
+"""
+
 
 class Functions(unittest.TestCase):
     def test_precedence_is_libertys(self):
@@ -60,8 +68,13 @@ class Library(unittest.TestCase):
     def test_declared_cells_in_order(self):
         logic = [c.name for c in cells.declared() if c.logic]
         self.assertEqual(logic[:4], ["INV_X1", "NAND2_X1", "AOI21_X1", "OAI21_X1"])
-        phys = sorted(c.name for c in cells.declared() if not c.logic)
+        phys = sorted(c.name for c in cells.declared() if c.physical)
         self.assertEqual(phys, ["FILL1", "FILL2", "FILL4", "TAP"])
+        ties = sorted(c.name for c in cells.declared() if c.tie)
+        self.assertLessEqual({"TIEHI_X1", "TIELO_X1"}, set(ties))
+        # every cell is exactly one of logic, tie, physical
+        for c in cells.declared():
+            self.assertEqual([c.logic, c.tie, bool(c.physical)].count(True), 1, c.name)
 
     def test_aoi21_arcs(self):
         c = cells.by_name("AOI21_X1")
@@ -79,6 +92,34 @@ class Library(unittest.TestCase):
     def test_positive_unate(self):
         c = cells.read(declare(NAND2.replace("!(A & B)", "A & B")))
         self.assertEqual(c.sense("B"), "positive_unate")
+
+
+class Ties(unittest.TestCase):
+    def test_tie_reads(self):
+        c = cells.read(declare(TIEHI))
+        self.assertEqual((c.tie, c.logic, c.physical), (True, False, ""))
+        self.assertEqual((c.output, c.function, c.inputs), ("HI", "1", []))
+        self.assertEqual([c.value(v) for v in c.vectors()], [1])
+        self.assertEqual(c.verilog_function(), "1'b1")
+        lo = cells.read(declare(TIEHI.replace("HI = 1", "HI = 0")))
+        self.assertEqual([lo.value(v) for v in lo.vectors()], [0])
+
+    def test_tie_refusals(self):
+        for bad, what in (("HI = 2", "held at 0 or 1"), ("HI = !HI", "held at 0 or 1"), ("HI", "held at 0 or 1"),
+                          ("LO = 1", "held at 0 or 1")):
+            with self.assertRaises(cells.DeclError, msg=bad) as e:
+                cells.read(declare(TIEHI.replace("HI = 1", bad)))
+            self.assertIn(what, str(e.exception))
+        # a second signal port (an input) is not a tie cell
+        with self.assertRaises(cells.DeclError) as e:
+            cells.read(declare(TIEHI.replace("X1 HI VPWR", "X1 A HI VPWR").replace("n1 n1 VGND", "n1 A VGND")))
+        self.assertIn("one signal port", str(e.exception))
+        with self.assertRaises(cells.DeclError) as e:
+            cells.read(declare(TIEHI.replace("*@ kit sky130_fd_sc_hs__conb_1\n", "")))
+        self.assertIn("nearest kit cell", str(e.exception))
+        with self.assertRaises(cells.DeclError) as e:
+            cells.read(declare("*@ function HI = 1\n" + TIEHI))
+        self.assertIn("declare exactly one", str(e.exception))
 
 
 class Refusals(unittest.TestCase):
