@@ -6,10 +6,14 @@ BRACT  := $(ROOT)/target/release/bract
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 KIT    := $(ROOT)/scripts/kitcheck.sh
 
-# The cells, as their schematics declare them (`*@ function` / `*@ physical`, scripts/cells.py):
-# logic cells are laid out, signed off, extracted, characterised and modelled; physical-only
-# cells (tap, fills) are laid out and signed off.
+# The cells, as their schematics declare them (`*@ function` / `*@ tie` / `*@ physical`,
+# scripts/cells.py): logic cells are laid out, signed off, extracted, characterised and modelled;
+# tie cells (TIES) the same but for the timing tables (their tests: char/tiecheck.py); physical-only
+# cells (tap, fills) are laid out and signed off. A run on other cells sets CELLS and TIES.
 CELLS  := $(shell python3 $(ROOT)/scripts/cells.py list logic)
+ifeq ($(origin TIES),undefined)
+TIES   := $(shell python3 $(ROOT)/scripts/cells.py list tie)
+endif
 PHYS   := $(shell python3 $(ROOT)/scripts/cells.py list physical)
 ifeq ($(strip $(CELLS)),)
 $(error no logic cell declared: python3 scripts/cells.py list logic)
@@ -38,7 +42,7 @@ $(BUILD)/tech.tcl: $(ROOT)/tech/sky130_hs.toml tool
 MAG_INPUTS = $(BRACT) $(ROOT)/tech/sky130_hs.toml
 mags: tool
 	@mkdir -p $(MAG) $(MAG).new
-	@for c in $(CELLS); do d=$(MAG).new/$$c.done; \
+	@for c in $(CELLS) $(TIES); do d=$(MAG).new/$$c.done; \
 	  if [ -f $$d ] && [ -z "$$(find $(ROOT)/cells/$$c.spice $(MAG_INPUTS) -newer $$d)" ]; then continue; fi; \
 	  $(BRACT) cell $(ROOT)/cells/$$c.spice -o $(MAG).new || exit 1; touch $$d; done
 	$(BRACT) tap -o $(MAG).new

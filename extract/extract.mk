@@ -1,7 +1,7 @@
 # Extraction area: parasitic netlists, functional simulation after extraction,
 # the independent re-simulation bench (bench/ind) and the library report.
 #   make pex      build/pex/<CELL>.spice (R+C, extresist) and <CELL>.conly.spice (C only)
-#                 for each of $(CELLS); the nearest hs cell of each in build/pex/kit/
+#                 for each of $(CELLS) and $(TIES); the nearest hs cell of each logic cell in build/pex/kit/
 #                 (extract/compare.py --pairs; comparison only)
 #   make funcsim  extracted cells vs the Verilog model (lib/bract.v) at every corner,
 #                 settled output swing (extract/funcsim.toml [swing])
@@ -19,7 +19,7 @@ ifeq ($(strip $(KIT_PAIRS)),)
 $(error no hs cell for the logic cells: $(PYTHON) extract/compare.py --pairs)
 endif
 KIT_CELLS := $(foreach p,$(KIT_PAIRS),$(lastword $(subst :, ,$(p))))
-PEX_NETS  := $(foreach c,$(CELLS),$(PEX)/$(c).spice)
+PEX_NETS  := $(foreach c,$(CELLS) $(TIES),$(PEX)/$(c).spice)
 KIT_NET   := $(foreach k,$(KIT_CELLS),$(PEX)/kit/$(k).spice)
 PEX_DEPS  := $(ROOT)/extract/pex.py $(ROOT)/extract/pex.tcl $(ROOT)/extract/extcaps.py $(ROOT)/signoff/run_magic.sh \
              $(ROOT)/scripts/spicenet.py

@@ -10,7 +10,7 @@ then one MACRO per cell: CLASS CORE (TAP: CORE WELLTAP, FILL: CORE SPACER), SYMM
 SIZE from the placement boundary; pins: signal pins = the li1 shapes under their label, VPWR/VGND
 = the met1 shapes under their label, VPB = the nwell under its label, VNB = the pwell pin; OBS =
 the other li1 and met1. Directions from the cell's declaration in its schematic (scripts/cells.py):
-the declared output is OUTPUT, every other signal pin INPUT. Deterministic; its only run-dependent line is the `# source:` comment (the GDS folder).
+the declared output (of a logic or tie cell) is OUTPUT, every other signal pin INPUT. Deterministic; its only run-dependent line is the `# source:` comment (the GDS folder).
 
 check (each prints LEF_FAULT lines, exit 1 on any); the gates, all by default (--gates picks some):
   - equality with REF (only with --ref) after the normalisation: drop comment lines (`#` first),
@@ -150,7 +150,7 @@ def directions(schem, cell):
         if p not in gate:
             raise SystemExit(f"LEF_FAULT {cell}: declared input {p} drives no gate")
         out[p] = "INPUT"
-    if decl.logic:
+    if decl.logic or decl.tie:
         if decl.output not in chan:
             raise SystemExit(f"LEF_FAULT {cell}: declared output {decl.output} is on no drain/source")
         out[decl.output] = "OUTPUT"

@@ -19,8 +19,9 @@ and reused while the bract binary ($BRACT), the netlist and the template are unc
 of each).
 
 Targets (the figures check, extract/figures.py, holds them against UNMET.md):
-  central cells (cells/):  width <= n sites (site width from tech/sky130_hs.toml), figure
-                           "<CELL> width <n> sites"
+  library cells (cells/, logic and tie):  width <= n sites (site width from tech/sky130_hs.toml),
+                           figure "<CELL> width <n> sites"; a cell without `*@ sites` (the tie cells):
+                           width <= its hs cell's, figure "<CELL> width vs <hs cell>"
   proof cases (tests/cases/route/): width <= the nearest hs cell's LEF SIZE width, figure
                            "<CELL> width vs <hs cell>"
 A cell that does not route misses its target. The hs widths are read from
@@ -47,8 +48,8 @@ OUT = Path(os.environ.get("RT_OUT", ROOT / "build" / "route"))
 BRACT = Path(os.environ.get("BRACT", ROOT / "target" / "release" / "bract"))
 
 # (cell, netlist folder, nearest sky130_fd_sc_hs cell, target in sites or None: the hs width);
-# the library's logic cells as they declare themselves (scripts/cells.py), then the proof cases
-CENTRAL = [(c.name, "cells", c.kit, c.sites) for c in cells.declared() if c.logic]
+# the library's logic and tie cells as they declare themselves (scripts/cells.py), then the proof cases
+CENTRAL = [(c.name, "cells", c.kit, c.sites) for c in cells.declared() if c.logic or c.tie]
 PROOF = [
     ("NAND3", "tests/cases/route", "sky130_fd_sc_hs__nand3_1", None),
     ("AOI22", "tests/cases/route", "sky130_fd_sc_hs__a22oi_1", None),
@@ -205,8 +206,10 @@ def table():
         "(`make widths`) and compares. Our width: the `width_um` that `bract cell` prints for",
         "the netlist (equal to the .mag's FIXED_BBOX); the row bound: its `row_bound_um` if it",
         "prints one. hs width: the LEF SIZE of the kit's cell",
-        "(sky130hs/lef/sky130_fd_sc_hs_merged.lef, comparison only). Targets: central cells",
-        f"in sites of {site:.2f} um, proof cases their hs cell's width. An unmet target, or a",
+        "(sky130hs/lef/sky130_fd_sc_hs_merged.lef, comparison only). Targets: library cells",
+        f"in sites of {site:.2f} um where they declare a count (`*@ sites`), the tie cells and the",
+        "proof cases their hs cell's width (the tie cells' hs cell, conb_1, ties through poly",
+        "resistors: only the width compares, cells/TIEHI_X1.spice). An unmet target, or a",
         "cell that does not route, is a row of UNMET.md (the figures check, extract/figures.py,",
         "holds that). Why a cell does not route: `make route-proof` prints bract's line",
         "(\"does not route within\" the search counts of tech/sky130_hs.toml [route]).",
