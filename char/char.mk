@@ -1,8 +1,9 @@
 # Characterization area: ngspice characterization of the extracted cells, Liberty per corner,
 # Verilog models with delays from the tt Liberty, and the checks.
 #   make liberty     build/lib/bract__<corner>.lib for every corner of char/corners.toml,
-#                    from build/pex/<CELL>.spice (R+C), CELL in $(CELLS); one run per cell x corner,
-#                    CHAR_JOBS (the cores) at a time
+#                    from build/pex/<CELL>.spice (R+C), CELL in $(CELLS) and $(TIES) (a tie cell: its
+#                    DC level and leakage, no arcs); one run per cell x corner, CHAR_JOBS (the cores) at a time
+#   make tiecheck    the tie cells' DC and supply-ramp tests (char/tiecheck.py, limits char/tie.toml)
 #   make verilog     build/lib/bract.v (specify delays read from the tt Liberty)
 #   make char-check  regenerated Liberty vs lib/*.lib (1% or an absolute floor per kind),
 #                    Verilog vs Liberty, OpenSTA reads every Liberty and times INV_X1
@@ -15,7 +16,7 @@ CORNERS     := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(CHAR)/corners.toml)
 CHAR_TT     := tt_025C_1v80
 CHAR_LIBS   := $(foreach k,$(CORNERS),$(BUILD)/lib/bract__$(k).lib)
 CHAR_VLOG   := $(BUILD)/lib/bract.v
-CHAR_JSON   := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(CHAR_OUT)/$(k)/$(c).json))
+CHAR_JSON   := $(foreach k,$(CORNERS),$(foreach c,$(CELLS) $(TIES),$(CHAR_OUT)/$(k)/$(c).json))
 CHAR_SIM    := $(CHAR)/characterize.py $(CHAR)/charlib.py $(CHAR)/corners.toml $(CHAR)/power.toml \
                $(ROOT)/scripts/spicenet.py $(ROOT)/scripts/cells.py
 CHAR_PY      = $(PYTHON) $(CHAR)
@@ -33,14 +34,14 @@ $(CHAR_OUT)/%.json: $(CHAR_SIM)
 	  $(CHAR_PY)/characterize.py --corner $$k --cell $$c --netlist $(BUILD)/pex/$$c.spice --out $@
 
 # The records depend on the extracted netlists and the declarations (pattern rules cannot name two stems).
-$(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(eval $(CHAR_OUT)/$(k)/$(c).json: $(BUILD)/pex/$(c).spice $(ROOT)/cells/$(c).spice)))
+$(foreach k,$(CORNERS),$(foreach c,$(CELLS) $(TIES),$(eval $(CHAR_OUT)/$(k)/$(c).json: $(BUILD)/pex/$(c).spice $(ROOT)/cells/$(c).spice)))
 
 char-json: $(CHAR_JSON)
 
 # The LEF gives each cell's area.
-$(BUILD)/lib/bract__%.lib: $(foreach c,$(CELLS),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py \
+$(BUILD)/lib/bract__%.lib: $(foreach c,$(CELLS) $(TIES),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py \
                            $(CHAR)/charlib.py $(CHAR)/corners.toml $(CHAR)/power.toml $(CHAR_LEF) $(ROOT)/scripts/lefread.py
-	@$(CHAR_PY)/liberty.py --corner $* --char $(CHAR_OUT)/$* --cells $(CELLS) --lef $(CHAR_LEF) \
+	@$(CHAR_PY)/liberty.py --corner $* --char $(CHAR_OUT)/$* --cells $(CELLS) $(TIES) --lef $(CHAR_LEF) \
 	  --phys $(PHYS) --out $@
 
 # The cell x corner runs in parallel (CHAR_JOBS at a time), then the Liberty files.
@@ -50,7 +51,7 @@ liberty:
 	@$(MAKE) --no-print-directory $(CHAR_LIBS)
 
 $(CHAR_VLOG): $(BUILD)/lib/bract__$(CHAR_TT).lib $(CHAR)/verilog.py $(CHAR)/libparse.py $(ROOT)/scripts/cells.py \
-             $(foreach c,$(CELLS) $(PHYS),$(ROOT)/cells/$(c).spice)
+             $(foreach c,$(CELLS) $(TIES) $(PHYS),$(ROOT)/cells/$(c).spice)
 	@$(CHAR_PY)/verilog.py --lib $< --phys $(PHYS) --out $@
 
 verilog: liberty

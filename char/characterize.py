@@ -7,6 +7,9 @@ record that liberty.py turns into Liberty.
         --netlist build/pex/AOI21_X1.spice --out build/char/tt_025C_1v80/AOI21_X1.json
 
 The cell's pins and function come from its declaration (scripts/cells.py).
+A tie cell (`*@ tie HI = 1`) has no input: its one input vector is the empty one, so its
+record holds the DC level check and the leakage of that one state, and no arc (its DC
+and supply-ramp tests under load: char/tiecheck.py).
 Arcs: every input -> output, under every side vector (the levels of the other
 inputs) that makes the output follow the input; the side inputs are DC sources
 at their levels, the switching input a linear ramp.
@@ -41,7 +44,10 @@ What is measured (thresholds from corners.toml [measure]):
   leakage     vdd * I(VPWR) at DC, per input vector (every one, not only the
               arcs' vectors), at the deck's gmin and again at gmin / 1000: the
               two must agree within GMIN_REL (gmin_gate), so gmin is not part
-              of the leakage.
+              of the leakage. A tie cell: I(VPWR) at both gmin values within
+              abstol, the current resolution (tie_leak_gate: its devices have no
+              voltage across them, so a current is a leak); its leakage is the
+              bound vdd * abstol.
 
 Stops (exit non-zero, reason printed): the DC output at any input vector not
 within DC_LEVEL_FRAC (5 %) of VDD of the declared function's level
@@ -93,6 +99,15 @@ def dc_function_gate(v_y, want, vdd):
     level want (0 or 1), gates.level. Returns (ok, why); why starts with the tag
     in|OUT:side:level (side of the level: above, below, equal; level: high or low)."""
     return gates.level(v_y, want * vdd, vdd, DC_LEVEL_FRAC, "high" if want else "low")
+
+
+def tie_leak_gate(i):
+    """A tie cell's DC supply current I(VPWR) (A) within the simulator's current resolution,
+    SIM abstol: a tie cell has no path from VPWR to VGND (its devices have no voltage across
+    them), so a measurable current is a leak (gates.band against 0, tag in|OUT:side:tie)."""
+    ok, t, d = gates.band(i, 0.0, SIM["abstol"], "tie")
+    return ok, (f"{t} I(VPWR) {i:.6g} A, limit {SIM['abstol']:g} A (abstol, the current "
+                f"resolution)")
 
 
 def start_gate(vy0, dc_v, vdd, settle_pct):
@@ -302,8 +317,8 @@ def run(args):
     try:
         cell = cells.by_name(args.cell)
     except (cells.DeclError, FileNotFoundError, OSError) as e:
-        sys.exit(f"char: {args.cell} is not a declared logic cell: {e}")
-    if not cell.logic:
+        sys.exit(f"char: {args.cell} is not a declared logic or tie cell: {e}")
+    if cell.physical:
         sys.exit(f"char: {cell.name} is a physical-only cell")
     netlist = Path(args.netlist).resolve()
     if not netlist.exists():
@@ -360,6 +375,17 @@ def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
             sys.exit(f"char: function check failed: {state} gives {cell.output}={d['v(y)']:.4g} V, "
                      f"expected {want * vdd:.4g} V ({cell.function}): {why}")
         lk, lk_low = -d["i(vpwr)"] * vdd, -g["i(vpwr)"] * vdd
+        if cell.tie:
+            # No measurable supply current at either gmin: the leakage is below the resolution,
+            # and the record carries its bound, VDD x abstol.
+            for gm, i in ((SIM["gmin"], -d["i(vpwr)"]), (SIM["gmin"] / GMIN_DROP, -g["i(vpwr)"])):
+                ok, why = tie_leak_gate(i)
+                print(f"char: tie leakage at gmin {gm:g}: {why}")
+                if not ok:
+                    sys.exit(f"char: {cell.name} draws a supply current at DC: {why}")
+            leak.append(SIM["abstol"] * vdd)
+            dc.append(d["v(y)"])
+            continue
         ok, why = gmin_gate(lk, lk_low)
         print(f"char: leakage {state}: {lk:.6g} W at gmin {SIM['gmin']:g}, {lk_low:.6g} W at "
               f"gmin / {GMIN_DROP:g}: {why}")
@@ -450,9 +476,10 @@ def gate_cases(path):
     Lines: name gate vdd level v expect tag, gate dc (dc_function_gate: level = the
     logic level, 0 or 1) or start (start_gate: level = the DC level in V, limit
     settle_pct of char/corners.toml); v = the output level fed, V; or gate gmin
-    (gmin_gate: level = the leakage at gmin / GMIN_DROP, v = at gmin, W; vdd unused).
+    (gmin_gate: level = the leakage at gmin / GMIN_DROP, v = at gmin, W; vdd unused), or
+    gate tie (tie_leak_gate: v = the supply current, A; vdd and level unused).
     Each gate needs a failing and a passing case on each side of each of its levels
-    (dc: high, low; start: dc; gmin: rel), gates.run_cases."""
+    (dc: high, low; start: dc; gmin: rel; tie: tie), gates.run_cases."""
     settle_pct = charlib.config()["measure"]["settle_pct"]
 
     def judge(gate, vdd, level, v):
@@ -464,13 +491,16 @@ def gate_cases(path):
         elif gate == "gmin":
             ok, why = gmin_gate(v, level)
             return ok, why, f" [gmin] {v:.9g} W against {level:.9g} W", gate
+        elif gate == "tie":
+            ok, why = tie_leak_gate(v)
+            return ok, why, f" [tie] I(VPWR) {v:.9g} A", gate
         else:
-            raise gates.Unknown(f"unknown gate {gate} (dc, start, gmin)")
+            raise gates.Unknown(f"unknown gate {gate} (dc, start, gmin, tie)")
         return ok, why, (f" [{gate}] {v:.9g} V against "
                          f"{'logic level ' + str(int(level)) if gate == 'dc' else f'{level:g} V'}, "
                          f"VDD {vdd:g}"), gate
     need = (gates.each_side(("high", "low"), ("dc",)) + gates.each_side(("dc",), ("start",))
-            + gates.each_side(("rel",), ("gmin",)))
+            + gates.each_side(("rel",), ("gmin",)) + gates.each_side(("tie",), ("tie",)))
     return gates.run_cases(path, "CHAR_GATE_CASES", 4, judge, need)
 
 

@@ -3,7 +3,8 @@
 
     check_verilog.py bract.v bract__tt_025C_1v80.lib [--work DIR]
 
-1. Every logic cell of the Liberty has a module; every specify path
+1. Every logic and tie cell of the Liberty has a module (a tie cell: no input, its
+   function a constant, no specify path and no timing group); every specify path
    `(IN => OUT) = (rise, fall);` is parsed back from the Verilog text and
    must equal the Liberty's cell_rise / cell_fall of the timing group with
    related_pin IN at the stated entry (the `// ... input transition S ns,
@@ -112,7 +113,7 @@ def testbench(cell, arcs, ts_text, hold):
     input, number of output changes, delay since the input edge, output value)."""
     reg = ", ".join(f"t_{p}" for p in cell.inputs)
     conns = ", ".join([f".{p}(t_{p})" for p in cell.inputs] + [f".{cell.output}(y)"])
-    L = [f"`timescale {ts_text}", "module tb;", f"  reg {reg};", "  wire y;",
+    L = [f"`timescale {ts_text}", "module tb;"] + ([f"  reg {reg};"] if reg else []) + ["  wire y;",
          "  realtime t0, tc; integer n;",
          f"  {cell.name} dut ({conns});",
          "  always @(y) begin n = n + 1; tc = $realtime; end",

@@ -5,7 +5,10 @@
         --lef build/lib/bract.lef --phys TAP FILL1 FILL2 FILL4 \
         --out build/lib/bract__tt_025C_1v80.lib
 
-Logic cells come from <char>/<CELL>.json (characterize.py); physical-only
+Logic cells come from <char>/<CELL>.json (characterize.py), and so do tie cells
+(no input: area, the leakage bound of their one state, supply pins and the output
+with its constant function; no timing, no power table, no max_capacitance: the
+output holds a DC level, and its load is judged by char/tiecheck.py); physical-only
 cells (TAP, FILLn) get their area and supply pins only (pins from
 cells/<CELL>.spice), marked dont_use, so the block's STA sees every cell.
 Area = LEF SIZE width x height (the row height).  Output is deterministic:
@@ -140,6 +143,9 @@ def write(corner, records, sizes, phys_pins, meas):
     w("   worst (largest) over the side-input vectors that make the output follow that input (the")
     w("   side inputs held at their levels), each pin capacitance the largest of those vectors'.")
     w("   Leakage: VPWR * I(VPWR) at DC per input vector; cell_leakage_power is their mean.")
+    w("   A tie cell (no input, function \"1\" or \"0\") has no timing: its one leakage state is the")
+    w("   bound VPWR * abstol (its supply current at DC lies below the simulator's current")
+    w("   resolution, char/characterize.py); its DC and supply-ramp tests: char/tiecheck.py.")
     w("   Limits: max_transition is the largest index_1 value; an output's max_capacitance is")
     w(f"   {num(MAX_CAP_MARGIN * 100)}% of the load (linear between index_2 points) at which its slowest transition,")
     w("   at any input transition, reaches max_transition, rounded down to two digits. */")
@@ -210,10 +216,23 @@ def write(corner, records, sizes, phys_pins, meas):
         w(f"    cell_leakage_power : {num(sum(lk.values()) / len(lk))};")
         for st in lk:                      # the record's order: every input vector, binary
             w("    leakage_power () {")
-            w(f"      when : \"{st}\";")
+            if st:                         # a tie cell's one state has no condition
+                w(f"      when : \"{st}\";")
             w(f"      value : {num(lk[st])};")
             w("    }")
         pg_pins(o, charlib.SUPPLIES)
+        if not r["inputs"]:
+            if r["arcs"] or r["function"] not in ("0", "1") or list(lk) != [""]:
+                sys.exit(f"liberty: {cell} record has no input but arcs, states or a function "
+                         f"{r['function']!r} that is not a constant")
+            w(f"    pin (\"{out}\") {{")
+            w('      direction : "output";')
+            w(f"      function : \"{r['function']}\";")
+            w('      related_power_pin : "VPWR";')
+            w('      related_ground_pin : "VGND";')
+            w("    }")
+            w("  }")
+            continue
         arcs = worst_arcs(r)
         for inp in r["inputs"]:
             a = arcs[inp]

@@ -15,6 +15,9 @@ For each Liberty file, one `sta` run:
     that arc's cell_rise / rise_transition and cell_fall / fall_transition at [I][J]
     (to 1e-5 relative or 1e-6 ns: OpenSTA keeps single-precision tables;
     the report is read at 8 digits, finer than the floor);
+  - a tie cell (an output whose function is a constant, no input): OpenSTA's value of the
+    output (sim_value) must be that constant, and report_power its leakage the Liberty's
+    cell_leakage_power (to 1e-4 relative);
   - report_power of the INV_X1 instance with its input toggling (activity 0.5
     per clock period of 1000 x the input transition):
     OpenSTA's internal power must be mean(rise_power, fall_power)[I][J] x
@@ -90,7 +93,8 @@ def netlist(cells):
     lines = ["// Written by char/sta_check.py: one instance per logic cell, every pin a port.",
              f"module all_cells ({', '.join(ports)});"]
     for c, ins, out in cells:
-        lines.append(f"  input {', '.join(f'{c}_{p}' for p in ins)};")
+        if ins:                                   # a tie cell has none
+            lines.append(f"  input {', '.join(f'{c}_{p}' for p in ins)};")
         lines.append(f"  output {c}_{out};")
     for c, ins, out in cells:
         conns = ", ".join(f".{p}({c}_{p})" for p in ins + [out])
@@ -128,6 +132,14 @@ def check(lib_path, work, ref_path=None):
             for q in ins:
                 if q != p:
                     paths.append(f"unset_disable_timing -from {q} -to {out} [get_cells u_{c}]")
+    # A tie cell (an output with a constant function, no input): OpenSTA must read its output
+    # as that constant and its leakage as the Liberty's.
+    tie_cells = [(c, y, lib.group("cell", c).group("pin", y).value("function"))
+                 for c, ins, y in logic if not ins]
+    ties = []
+    for c, y, fn in tie_cells:
+        ties += [f'puts "STA_TIE {c} [sta::pin_sim_logic_value [get_pins u_{c}/{y}]]"',
+                 f"report_power -instances [get_cells u_{c}] -digits 7"]
     tcl = work / (Path(lib_path).stem + ".tcl")
     tcl.write_text(f"""read_liberty {lib_path}
 puts "STA_CELLS [llength [get_lib_cells */*]]"
@@ -141,6 +153,7 @@ set_input_delay 0 -clock clk [all_inputs]
 set_power_activity -input -activity 0.5
 puts "STA_POWER"
 report_power -instances [get_cells u_{POWER_CELL}] -digits 7
+{chr(10).join(ties)}
 puts "STA_DONE"
 """)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
@@ -186,6 +199,24 @@ puts "STA_DONE"
                           f"vs Liberty {want} (at {slew} ns, {load} pF): {why}")
                     if not ok:
                         faults.append(f"{arc}: sta {what} {got} vs Liberty {want}: {why}")
+    for c, y, fn in tie_cells:
+        m = re.search(rf"^STA_TIE {c} (\S+)\s*$", out, re.M)
+        got_v = m.group(1) if m else None
+        ok = got_v == fn
+        print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} {c}/{y}: OpenSTA's constant {got_v}, "
+              f"Liberty function {fn!r}")
+        if not ok:
+            faults.append(f"{c}/{y}: OpenSTA reads the constant {got_v}, the Liberty's function is {fn!r}")
+        m = re.search(rf"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+u_{c}\s*$", out, re.M)
+        want_l = float(lib.group("cell", c).value("cell_leakage_power")) * 1e-9
+        if not m:
+            faults.append(f"no u_{c} line in report_power")
+            continue
+        ok, why = gate("power", float(m.group(3)), want_l)
+        print(f"{'ok ' if ok else 'BAD'} {Path(lib_path).name} report_power {c} leakage: "
+              f"{float(m.group(3)):.7e} W, expected {want_l:.7e} W from the Liberty: {why}")
+        if not ok:
+            faults.append(f"report_power {c} leakage {m.group(3)} W vs {want_l:.7e} W: {why}")
     # power: OpenSTA's reading of the energy and leakage tables of one inverter
     inv = lib.group("cell", POWER_CELL)
     ip = inv.group("pin", "Y").group("internal_power")

@@ -16,7 +16,9 @@ related_pin IN at the table entry POINT = (index_1 position, index_2 position),
 the same entry for every arc, stated with its slew and load above each path.
 The Liberty must agree with the declaration (pins; function on every input
 vector; one unconditional combinational timing group per input), or nothing
-is written. Physical cells (declared `*@ physical`, or named by --phys): empty
+is written. Tie cells (declared `*@ tie HI = 1`): the output assigned its
+constant (`assign HI = 1'b1;`), no specify block (no arc; the Liberty must carry
+no timing group). Physical cells (declared `*@ physical`, or named by --phys): empty
 modules. Supply pins appear only with `define USE_POWER_PINS (as the kit's
 models). The check (check_verilog.py) parses the specify values back, compares
 them with the Liberty and simulates function and delays with Icarus.
@@ -153,6 +155,9 @@ def write(lib, libpath, phys, corner, folder=cells.CELLS):
         outp = d.output
         sig = d.inputs + [outp]
         vals = specify_values(lib, cell)
+        if d.tie and vals:
+            faults.append(f"{cell}: a tie cell with timing groups in the Liberty")
+            continue
         w("`celldefine")
         w(f"module {cell} (")
         w("  " + ", ".join(f"{'output' if p == outp else 'input'} {p}" for p in sig))
@@ -161,12 +166,13 @@ def write(lib, libpath, phys, corner, folder=cells.CELLS):
         w("`endif")
         w(");")
         w(f"  assign {outp} = {d.verilog_function()};")
-        w("  specify")
-        for a in d.inputs:
-            r, f, s, ld = vals[(a, outp)]
-            w(f"    // {a} -> {outp}: input transition {num(s)} ns, load {num(ld)} pF")
-            w(f"    ({a} => {outp}) = ({num(r)}, {num(f)});")
-        w("  endspecify")
+        if d.inputs:
+            w("  specify")
+            for a in d.inputs:
+                r, f, s, ld = vals[(a, outp)]
+                w(f"    // {a} -> {outp}: input transition {num(s)} ns, load {num(ld)} pF")
+                w(f"    ({a} => {outp}) = ({num(r)}, {num(f)});")
+            w("  endspecify")
         w("endmodule")
         w("`endcelldefine")
         w("")
