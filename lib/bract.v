@@ -113,3 +113,25 @@ module TAP (
 );
 endmodule
 `endcelldefine
+
+`celldefine
+module TIEHI_X1 (
+  output HI
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module TIELO_X1 (
+  output LO
+`ifdef USE_POWER_PINS
+  , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+  assign LO = 1'b0;
+endmodule
+`endcelldefine

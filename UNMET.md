@@ -33,11 +33,9 @@ figures check. No release is tagged while a row remains.
 | cell OAI32_X1 (release 1) | cells/OAI32_X1.spice with every view and every per-cell check (logic cell, 5 inputs) | not in cells/ |
 | cell XOR2_X1 (release 1) | cells/XOR2_X1.spice with every view and every per-cell check (logic cell, 2 inputs) | not in cells/ |
 | cell XNOR2_X1 (release 1) | cells/XNOR2_X1.spice with every view and every per-cell check (logic cell, 2 inputs) | not in cells/ |
-| cell TIEHI_X1 (release 1) | cells/TIEHI_X1.spice with every view and every per-cell check (tie-high: output at VPWR, no gate tied to a supply) | not in cells/ |
-| cell TIELO_X1 (release 1) | cells/TIELO_X1.spice with every view and every per-cell check (tie-low: output at VGND, no gate tied to a supply) | not in cells/ |
 | cell DFF_X1 (release 2) | cells/DFF_X1.spice with every view and every per-cell check (positive-edge D flip-flop on a transmission-gate master-slave latch (D CLK), the base of the three below) | not in cells/ |
 | cell SDFF_X1 (release 2) | cells/SDFF_X1.spice with every view and every per-cell check (mux-D scan flip-flop (D SI SE CLK)) | not in cells/ |
 | cell EDFF_X1 (release 2) | cells/EDFF_X1.spice with every view and every per-cell check (enable flip-flop (D DE CLK)) | not in cells/ |
 | cell SEDFF_X1 (release 2) | cells/SEDFF_X1.spice with every view and every per-cell check (scan-enable flip-flop (D DE SI SE CLK)) | not in cells/ |
 | exhaustive diffusion-order proof of every release 1 logic cell of up to four inputs | each such cell of cells/specification.toml in cells/ and its schematic a case of crates/bract-route/tests/exhaustive.rs | INV_X1, AOI21_X1, OAI21_X1 held; NAND2_X1 held as a copy in tests/cases/place/, not cells/NAND2_X1.spice; 14 cells not in cells/ |
-| routed block using every release 1 logic and tie cell | a routed, signed-off block whose netlist instantiates each (flow/spec.toml [block] verilog) | 20 of the 24 cells not in cells/; alu16 uses the 4 that are |
+| routed block using every release 1 logic and tie cell | a routed, signed-off block whose netlist instantiates each (flow/spec.toml [block] verilog) | 18 of the 24 cells not in cells/; alu16 uses 4 of the 6 that are |

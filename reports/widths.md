@@ -4,8 +4,10 @@ Written by `make widths-report` (signoff/widths.py); do not edit. CI writes it a
 (`make widths`) and compares. Our width: the `width_um` that `bract cell` prints for
 the netlist (equal to the .mag's FIXED_BBOX); the row bound: its `row_bound_um` if it
 prints one. hs width: the LEF SIZE of the kit's cell
-(sky130hs/lef/sky130_fd_sc_hs_merged.lef, comparison only). Targets: central cells
-in sites of 0.48 um, proof cases their hs cell's width. An unmet target, or a
+(sky130hs/lef/sky130_fd_sc_hs_merged.lef, comparison only). Targets: library cells
+in sites of 0.48 um where they declare a count (`*@ sites`), the tie cells and the
+proof cases their hs cell's width (the tie cells' hs cell, conb_1, ties through poly
+resistors: only the width compares, cells/TIEHI_X1.spice). An unmet target, or a
 cell that does not route, is a row of UNMET.md (the figures check, extract/figures.py,
 holds that). Why a cell does not route: `make route-proof` prints bract's line
 ("does not route within" the search counts of tech/sky130_hs.toml [route]).
@@ -16,6 +18,8 @@ holds that). Why a cell does not route: `make route-proof` prints bract's line
 | NAND2_X1 | cells/NAND2_X1.spice | 4 | 1.44 um (3 sites) | 1.44 | sky130_fd_sc_hs__nand2_1 | 1.44 um | <= 1.44 um (3 sites) | met |
 | AOI21_X1 | cells/AOI21_X1.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__a21oi_1 | 1.92 um | <= 1.92 um (4 sites) | met |
 | OAI21_X1 | cells/OAI21_X1.spice | 6 | 2.40 um (5 sites) | 1.92 | sky130_fd_sc_hs__o21ai_1 | 2.40 um | <= 1.92 um (4 sites) | UNMET |
+| TIEHI_X1 | cells/TIEHI_X1.spice | 2 | 0.96 um (2 sites) | 0.96 | sky130_fd_sc_hs__conb_1 | 1.44 um | <= 1.44 um (hs) | met |
+| TIELO_X1 | cells/TIELO_X1.spice | 2 | 0.96 um (2 sites) | 0.96 | sky130_fd_sc_hs__conb_1 | 1.44 um | <= 1.44 um (hs) | met |
 | NAND3 | tests/cases/route/NAND3.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nand3_1 | 2.40 um | <= 2.40 um (hs) | met |
 | AOI22 | tests/cases/route/AOI22.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
 | XOR2 | tests/cases/route/XOR2.spice | 10 | 3.36 um (7 sites) | 3.36 | sky130_fd_sc_hs__xor2_1 | 3.84 um | <= 3.84 um (hs) | met |
