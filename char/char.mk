@@ -92,3 +92,10 @@ char-converge:
 
 char-check: char-regen char-verilog char-sta char-edges
 
+# The tie cells' DC and supply-ramp tests (char/tiecheck.py, limits char/tie.toml) on their extracted
+# netlists, every corner; INV_X1's extraction gives the current a tied input draws.
+.PHONY: tiecheck
+tiecheck: $(foreach c,$(TIES) INV_X1,$(BUILD)/pex/$(c).spice)
+	@$(KIT)
+	@$(CHAR_PY)/tiecheck.py --cells $(TIES) --pex $(BUILD)/pex --work $(CHAR_OUT)/tiecheck
+

@@ -24,8 +24,8 @@ The cells: every tie cell declared in cells/ (scripts/cells.py, `*@ tie OUT = 0|
         from the all-zero operating point. ramp_gate(): the output's largest excursion above
         and below its rail (HI - VPWR, LO - VGND) over the whole transient, each within
         band_frac of VDD (tags in|OUT:above|below:ramp).
-Prints one line per cell, corner and test, `TIECHECK_CORNERS ok=<corners> fail=<corners>`
-and `TIECHECK <checked> FAIL <n>`; exits 1 when a test fails, nothing was checked, a netlist
+Prints one line per cell, corner and test, per test `TIECHECK_<DC|RAMP|LOAD>_CORNERS
+ok=<corners> fail=<corners>` and `TIECHECK <checked> FAIL <n>`; exits 1 when a test fails, nothing was checked, a netlist
 is missing, or ngspice's output lacks its end marker or a measurement.
 --dc-cases / --ramp-cases / --load-cases feed the gates synthetic values (gates.run_cases).
 """
@@ -46,7 +46,7 @@ import spicerun  # noqa: E402
 ROOT = HERE.parent
 CONF = HERE / "tie.toml"
 REF = "INV_X1"          # the input whose leakage the load must cover
-END = "TIE_END"
+END = "BENCH_END"      # the benches' end marker (tests/cases/extract/ngspice_no_end drops it)
 
 
 def conf():
@@ -138,7 +138,7 @@ def run_corner(ties, corner, pex, c, work):
     k, vdd = corner["name"], corner["vdd"]
     text, load, ramp, hold = deck(ties, corner, pex, c)
     vals = spicerun.run(text, work / k, f"tie_{k}", END)
-    lines, fails, checked = [], 0, 0
+    lines, fails, checked = [], {"DC": 0, "RAMP": 0, "LOAD": 0}, 0
 
     def get(name):
         if name.lower() not in vals:
@@ -152,13 +152,13 @@ def run_corner(ties, corner, pex, c, work):
             v = get(f"dc_{t.name.lower()}_{d}")
             ok, why = dc_gate(v, rail, vdd, frac)
             checked += 1
-            fails += not ok
+            fails["DC"] += not ok
             lines.append(f"DC {k} {t.name} {t.output} {word} {load:g} A: {'ok' if ok else 'FAIL'} {why}")
         o = f"{t.name.lower()}_ramp"
         over, under, end = get(f"over_{o}"), get(f"under_{o}"), get(f"end_{o}")
         ok, why = ramp_gate(over, under, vdd, band)
         checked += 1
-        fails += not ok
+        fails["RAMP"] += not ok
         lines.append(f"RAMP {k} {t.name} {t.output} - rail, supply 0 -> {vdd:g} V in {ramp:g} s, held "
                      f"{hold:g} s, {c['ramp']['load_f']:g} F: largest above {over:.6g} V, below "
                      f"{under:.6g} V, at the end {end:.6g} V: {'ok' if ok else 'FAIL'} {why}")
@@ -170,7 +170,7 @@ def run_corner(ties, corner, pex, c, work):
         need += [ia, ip]
     ok, why = load_gate(load, load_need(need))
     checked += 1
-    fails += not ok
+    fails["LOAD"] += not ok
     lines.append(f"LOAD {k}: {'ok' if ok else 'FAIL'} {why}")
     return lines, checked, fails
 
@@ -193,7 +193,7 @@ def check(a):
     corners = a.corners or [x["name"] for x in charlib.config()["corner"]]
     work = Path(a.work).resolve()
     checked = fails = 0
-    ok_c, bad_c = [], []
+    per = {t: ([], []) for t in ("DC", "RAMP", "LOAD")}
     for k in corners:
         corner = charlib.corner(k)
         for key in ("load_a",):
@@ -206,9 +206,11 @@ def check(a):
         for ln in lines:
             print(ln, flush=True)
         checked += n
-        fails += f
-        (bad_c if f else ok_c).append(k)
-    print(f"TIECHECK_CORNERS ok={','.join(ok_c)} fail={','.join(bad_c)}")
+        fails += sum(f.values())
+        for t, (ok_c, bad_c) in per.items():
+            (bad_c if f[t] else ok_c).append(k)
+    for t, (ok_c, bad_c) in per.items():
+        print(f"TIECHECK_{t}_CORNERS ok={','.join(ok_c)} fail={','.join(bad_c)}")
     print(f"TIECHECK {checked} FAIL {fails}")
     return 1 if fails or not checked else 0
 
