@@ -160,6 +160,10 @@ def specify_cases(a, t, work, text, arcs):
 
 
 def minterm(c, v):
+    """The product term true at vector v only; a cell without inputs (a tie cell) has one
+    vector, the empty one, and its term is the constant 1."""
+    if not c.inputs:
+        return "1'b1"
     return "(" + " & ".join(p if v[p] else f"~{p}" for p in c.inputs) + ")"
 
 
@@ -197,7 +201,7 @@ def function_cases(a, t, work, text, lib):
             shown = [ln for ln in out.splitlines() if f"{name} function:" in ln]
             why = fn[0] if fn else faults[0] if faults else (shown or ["(no output)"])[-1]
             t.add(ok, f"{tag}: assign {c.output} = {rhs}: expect "
-                      f"{'FAIL at ' + vec if vec else 'PASS'}, got exit {rc}, {len(faults)} fault(s) "
+                      f"{'FAIL at ' + (vec or '(no input)') if vec is not None else 'PASS'}, got exit {rc}, {len(faults)} fault(s) "
                       f"({len(fn)} function): {why}")
 
 
