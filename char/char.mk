@@ -39,7 +39,7 @@ $(foreach k,$(CORNERS),$(foreach c,$(CELLS) $(TIES),$(eval $(CHAR_OUT)/$(k)/$(c)
 char-json: $(CHAR_JSON)
 
 # The LEF gives each cell's area.
-$(BUILD)/lib/bract__%.lib: $(foreach c,$(CELLS) $(TIES),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py \
+$(BUILD)/lib/bract__%.lib: $(foreach c,$(CELLS) $(TIES),$(CHAR_OUT)/%/$(c).json) $(CHAR)/liberty.py $(CHAR)/tie.toml \
                            $(CHAR)/charlib.py $(CHAR)/corners.toml $(CHAR)/power.toml $(CHAR_LEF) $(ROOT)/scripts/lefread.py
 	@$(CHAR_PY)/liberty.py --corner $* --char $(CHAR_OUT)/$* --cells $(CELLS) $(TIES) --lef $(CHAR_LEF) \
 	  --phys $(PHYS) --out $@

@@ -7,8 +7,9 @@
 
 Logic cells come from <char>/<CELL>.json (characterize.py), and so do tie cells
 (no input: area, the leakage bound of their one state, supply pins and the output
-with its constant function; no timing, no power table, no max_capacitance: the
-output holds a DC level, and its load is judged by char/tiecheck.py); physical-only
+with its constant function and a max_capacitance, the load with which the supply-ramp
+test of char/tiecheck.py holds (char/tie.toml [ramp] load_f); no timing, no power
+table); physical-only
 cells (TAP, FILLn) get their area and supply pins only (pins from
 cells/<CELL>.spice), marked dont_use, so the block's STA sees every cell.
 Area = LEF SIZE width x height (the row height).  Output is deterministic:
@@ -18,6 +19,7 @@ import argparse
 import json
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -106,6 +108,17 @@ def max_capacitance(arcs, loads, limit):
     return math.floor(c / 10 ** e) * 10 ** e
 
 
+def tie_max_capacitance():
+    """A tie output's max_capacitance, pF: the load with which the tie cells' supply-ramp test
+    holds (char/tie.toml [ramp] load_f, F; char/tiecheck.py): a larger load lags its rail
+    further while the supply ramps."""
+    with open(Path(__file__).resolve().parent / "tie.toml", "rb") as f:
+        load_f = tomllib.load(f)["ramp"]["load_f"]
+    if not load_f > 0:
+        sys.exit(f"liberty: char/tie.toml [ramp] load_f {load_f} is not a load")
+    return load_f * 1e12
+
+
 def write(corner, records, sizes, phys_pins, meas):
     c = corner
     name = c["name"]
@@ -145,7 +158,8 @@ def write(corner, records, sizes, phys_pins, meas):
     w("   Leakage: VPWR * I(VPWR) at DC per input vector; cell_leakage_power is their mean.")
     w("   A tie cell (no input, function \"1\" or \"0\") has no timing: its one leakage state is the")
     w("   bound VPWR * abstol (its supply current at DC lies below the simulator's current")
-    w("   resolution, char/characterize.py); its DC and supply-ramp tests: char/tiecheck.py.")
+    w("   resolution, char/characterize.py); its DC and supply-ramp tests: char/tiecheck.py; its")
+    w("   max_capacitance is the load of the supply-ramp test (char/tie.toml [ramp] load_f).")
     w("   Limits: max_transition is the largest index_1 value; an output's max_capacitance is")
     w(f"   {num(MAX_CAP_MARGIN * 100)}% of the load (linear between index_2 points) at which its slowest transition,")
     w("   at any input transition, reaches max_transition, rounded down to two digits. */")
@@ -230,6 +244,7 @@ def write(corner, records, sizes, phys_pins, meas):
             w(f"      function : \"{r['function']}\";")
             w('      related_power_pin : "VPWR";')
             w('      related_ground_pin : "VGND";')
+            w(f"      max_capacitance : {num(tie_max_capacitance())};")
             w("    }")
             w("  }")
             continue
