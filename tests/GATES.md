@@ -11,10 +11,15 @@ limit; they prove the check runs, not where it cuts.
 | Liberty regeneration, every measured number | 1 % or a floor per kind: 0.5 ps delay and transition, 1e-6 pJ energy, 1e-6 pF capacitance, 1e-6 nW leakage (`char/libcompare.py` `REL`, `FLOOR`) | 40-char `char regen gate edges` (+-1.01 % fail, +-0.99 % pass, +-1.02 / +-0.98 x floor, 5 kinds); far: 62 `damage liberty delay halved`; inputs: 62 `damage liberty regeneration, a Liberty missing` (derived, then committed), `damage liberty regeneration, the derived Liberty cut short` (at half its length, and inside its last statement), `damage liberty regeneration, one table entry garbled` |
 | characterization convergence (10x tighter tolerances) | delay, transition 0.5 % or 0.5 ps; energy 0.5 % of \|E\| + 1e-3 x (C_in + C_load on a rising output) VDD^2 (`char/POWER.md`'s integration tolerance, `POWER_INT_TOL`); pin capacitance 0.5 %; leakage 0.1 % (`char/convergence.py` `limits()`) | 40-char `char convergence` (its `EDGE` lines: +-1.02 x limit fail, +-0.98 x pass, per kind, rise_power and fall_power apart (the load term on the rising output only), every corner: floor regime at 1.8 V, relative at 0.3 V) |
 | Verilog specify = Liberty entry | 1e-6 relative (`char/check_verilog.py` `close()`) | 40-char `char verilog gate edges` (rise and fall, +-2e-6 fail, +-0.5e-6 pass) |
-| Verilog function = Liberty function | every input vector equal (`char/check_verilog.py`, Icarus) | 40-char `char verilog function gate edges` (a copy with one vector's output flipped fails on that vector, every vector of every logic cell; the function rewritten as a sum of products passes) |
+| Verilog function = Liberty function | every input vector equal (`char/check_verilog.py`, Icarus) | 40-char `char verilog function gate edges` (a copy with one vector's output flipped fails on that vector, every vector of every logic cell; the function rewritten as a sum of products passes), `char verilog function gate edges, tie cells` (the constant flipped fails, the constant passes) |
 | Verilog simulated delay = specify | half the model's `` `timescale `` precision: 0.5 ps for `1ns / 1ps` (`char/check_verilog.py` `sim_gate()`; the precision is read from the model, as `char/verilog.py` writes it) | 40-char `char verilog simulated-delay gate edges` (synthetic: rise and fall, 0.51 ps off fails, 0.49 ps passes, `tests/cases/char/verilog_sim_cases.txt`; end to end: Icarus runs a copy whose specify delay sits 0.01 ps past / inside each rounding boundary, rise and fall, expectation from lib/bract.v, `--simulate`) |
-| OpenSTA reads the Liberty numbers back | delay, slew 1e-5 relative or 1e-6 ns; load 1e-5 or 1e-6 pF; power 1e-4 relative or 1e-20 W, relative to the larger number (`char/sta_check.py` `TOL`, `gate()`; the path report is read at 8 digits) | 40-char `char sta read-back gate edges` (synthetic, each kind and term, each side, `tests/cases/char/sta_gate_cases.txt`), `char sta read-back gate edges end to end` (OpenSTA reads a copy shifted 1.02 / 0.98 x the limit, expectation from lib/ via `--expect-from`: delay and slew on the floor at 1.8 V and relative at 0.3 V, internal power and leakage relative, `tests/cases/char/sta_edges.txt`); far: 62 `damage liberty timing_sense misspelled` |
+| OpenSTA reads the Liberty numbers back | delay, slew 1e-5 relative or 1e-6 ns; load 1e-5 or 1e-6 pF; power 1e-4 relative or 1e-20 W, relative to the larger number (`char/sta_check.py` `TOL`, `gate()`; the path report is read at 8 digits) | 40-char `char sta read-back gate edges` (synthetic, each kind and term, each side, `tests/cases/char/sta_gate_cases.txt`), `char sta read-back gate edges end to end` (OpenSTA reads a copy shifted 1.02 / 0.98 x the limit, expectation from lib/ via `--expect-from`: delay and slew on the floor at 1.8 V and relative at 0.3 V, internal power and leakage relative, `tests/cases/char/sta_edges.txt`); a tie output's constant as its function: 40 `char sta tie constant` (a copy with TIEHI_X1's function "0", expectation from lib/, fails); far: 62 `damage liberty timing_sense misspelled` |
 | characterizer stops: DC function, settled edge, start level | DC output within 5 % of VDD of its logic level (`char/characterize.py` `DC_LEVEL_FRAC`, `dc_function_gate()`); each edge's output comes within `settle_pct` of VDD of its DC level inside `window_ns` (the deck's `ts` measure) and starts within it (`start_gate()`) (`char/corners.toml` `[measure]`); the ngspice output holds the deck's end marker `@END` (`read_run()`) | 40-char `char characterizer level gates` (synthetic, each level, each side, `tests/cases/char/char_gate_cases.txt`), `char characterizer stops end to end on an ideal inverter` (`tests/cases/char/inv_ideal.spice`: DC levels 1.02 / 0.98 x 5 % off each level, each side; falling and rising outputs ending 1.02 / 0.98 x `settle_pct` short of the DC level, `tests/cases/char/char_stop_cases.txt`); far: 62 `damage characterization window too short` (`tests/cases/char/short_window.patch` on a copy of char/), `damage buffer under the name INV_X1`; input: 62 `damage characterizer output without its end marker` |
+| no transistor gate on a supply | every transistor's gate net (its subnodes joined through the netlist's resistors) holds none of VPWR, VGND, VPB, VNB; every logic and tie cell, schematic, R+C and C-only extraction (`signoff/supply_gates.py`) | 20-signoff `supply gates damage: TIEHI_X1's output device's gate on VGND` (a patched copy of cells/, `tests/cases/signoff/tiehi_gate_vgnd.patch`); 31-extract-caps `supply gates damage: ... joined to VGND through a 1 ohm resistor` (past: fails), `supply gates just inside: ... a 1 fF capacitor` (passes); input: 20 `supply gates input: a schematic that is not there` |
+| tie cell DC level | each tie output within 1 % of VDD of its rail while it sources and while it sinks the stated load current, every corner (`char/tie.toml` `[dc]` level_frac, `[dc.load_a]` per corner; `char/tiecheck.py` `dc_gate()`) | 40-char `tie DC gate edges` (synthetic, 1.02 / 0.98 x, each side, each rail, `tests/cases/char/tie_dc_cases.txt`), `tie DC corners` (a 1 Gohm leak HI-VGND fails at tt 0.30 V only, the other corners pass); input: `tie input: an extraction that is not there`, `tie input: ngspice output without its end marker` |
+| tie cell load covers a tied input | the stated load current at least the largest current extracted INV_X1's input draws, measured in the same run (gate leakage; leakage I(VPWR) as an input that reaches a diffusion) (`char/tiecheck.py` `load_gate()`, `load_need()`) | 40-char `tie load gate edges` (a load 1.02 x below the largest current fails with the largest first, last and negative in its list; 0.98 x and equal pass, `tests/cases/char/tie_load_cases.txt`) |
+| tie cell supply ramp | each tie output within 10 % of VDD of its rail at every step while VPWR (with VPB) rises 0 -> VDD in 100 us (1.8, 1.6 V) or 1 ms (0.3 V) and holds, with 5 fF on the output, which is also its Liberty max_capacitance (`char/tie.toml` `[ramp]`; `char/tiecheck.py` `ramp_gate()`) | 40-char `tie ramp gate edges` (synthetic, above and below, 1.02 / 0.98 x, `tests/cases/char/tie_ramp_cases.txt`); far: `tie ramp damage` (20 fF from the output device's gate to VPWR fails the ramp, the DC test passes) |
+| tie cell leakage (characterizer) | a tie cell's DC supply current within abstol = 1e-15 A, the current resolution, at both gmin values; the Liberty carries the bound VDD x abstol (`char/characterize.py` `SIM`, `tie_leak_gate()`) | 40-char `char characterizer level gates` (the `tie` lines of `tests/cases/char/char_gate_cases.txt`, 1.02 / 0.98 x, each side), `char characterizer tie leakage end to end` (a 1 Gohm leak stops the run) |
 | R+C net capacitance = C-only extraction | 1 % or 1e-4 fF (`extract/capcheck.py` `REL`, `FLOOR_FF`) | 31-extract-caps `capcheck gate edges` (toy netlists, each side, rel and abs); far: `capcheck damage ...`; input missing: `capcheck damage: the C-only netlist missing` |
 | characterizer leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`char/characterize.py` `GMIN_REL`, `GMIN_DROP`, `gmin_gate()`) | 40-char `char characterizer level gates` (the `gmin` lines of `tests/cases/char/char_gate_cases.txt`: +-1.02 % fail, +-0.98 % pass) |
 | independent bench arc gate | 5 % or 2 ps (`bench/ind/indep.toml` `[gate]`) | 45-indep `indep arc gate edges` |
@@ -36,7 +41,7 @@ limit; they prove the check runs, not where it cuts.
 | functional simulation swing | VOH >= 0.9 VDD, VOL <= 0.1 VDD per corner; VOH the lowest high output, VOL the highest low one (`extract/funcsim.toml` `[swing]`, `extract/funcsim.py` `swing_gate()`, `swing_levels()`) | 30-extract-sim `funcsim swing gate edges` (synthetic, each bound past and inside, `tests/cases/bench/swing_cases.txt`), `funcsim swing, worst of each level` (two high and two low outputs, one a hair past, the worst first and last in its list, `tests/cases/bench/swing_order_cases.txt`), `funcsim corners` (a 100 Mohm leak Y-VPWR: tt 0.30 V fails on VOL, tt 1.80 V and ss 1.60 V pass, per corner); far: `funcsim damage: a 100 Mohm leak`; input garbled: `funcsim damage: ngspice output without its end marker` |
 | functional simulation settled | drift <= 0.5 % of VDD over the last hold/5 (`extract/funcsim.toml` `[swing] settle_max`, `extract/funcsim.py` `settle_gate()`) | 30-extract-sim `funcsim settle gate edges` (synthetic, rising and falling, each past and inside, `tests/cases/bench/settle_cases.txt`); far: `funcsim damage: hold time 1/20` (a patched copy of `extract/funcsim.toml`, `tests/cases/extract/funcsim_hold_short.patch`) |
 | library comparison bench worst arc (reports/library.md "worst arc"; reports/width_trade.md "worst delay", over edges) | the slowest arc: the largest mean of rise and fall delay (the width trade: the largest edge delay), the first in arc order among equals (`extract/compare.py` `worst_arc()`, which `extract/trade.py` calls) | 30-extract-sim `compare worst arc` (synthetic, unequal delays with the slowest first, last and between, and ties, `tests/cases/bench/compare_worst_cases.txt`) |
-| figures vs UNMET.md | width <= inv_1's LEF width, width <= 2 sites (`tech/sky130_hs.toml` `template.site`), delay <= inv_1's (`extract/figures.py`) | 90-figures `figures edge: ...` (5 nm over each width fails, equal passes; 0.01 ps slower fails, faster passes; listed-but-met fails) |
+| figures vs UNMET.md | width <= inv_1's LEF width, width <= 2 sites (`tech/sky130_hs.toml` `template.site`), delay <= inv_1's (`extract/figures.py`) | 90-figures `figures edge: ...` (5 nm over each width fails, equal passes; 0.01 ps slower fails, faster passes; listed-but-met fails; the tie cells against conb_1: `figures edge: TIEHI_X1 ...`, `TIELO_X1 ...`) |
 | router search limits (route proof) | counts, never time: per width route.tries 32 placements and route.checks 2000 z3 checks, route.extra_sites 3 widths past the row bound, route.rlimit 200000000 per placement, route.descents 8 and route.probe_rlimit 1000000 per objective level (`tech/sky130_hs.toml` `[route]`, read by bract-tech); their exhaustion is bract's answer "does not route within" them, which passes only while UNMET.md lists the case's width figure (`signoff/route.mk`, `extract/figures.py --only`); a bract killed by any signal (a crash, a wall-clock limit) is no result and fails (`signoff/widths.py run`) | `crates/bract-route/tests/route.rs` `each_count_at_its_edge` (NAND3 at 4 sites: route.tries and route.checks one under the least that routes refused naming the count, the least routes; OAI21_X1: route.extra_sites 0 refused, 1 routes at 5 sites); `crates/bract/tests/cli.rs` `search_counts_are_read_from_the_template`; 27-route-proof `route proof gate: NAND3 within tiny counts ... unlisted, must fail`, `the same, listed, passes`, `a bract killed by a wall-clock limit ... fails`; `widths run gate: a wall-clock kill ...` |
 | router benchmark figures vs UNMET.md | over the whole bench (central cells and proof cases, one core): median wall time < 0.5 s, maximum wall time < 10 s, peak memory < 500 MB, each strict (`bench/route.sh` `MEDIAN_MAX_S`, `MAX_S`, `PEAK_MAX_MB`); a figure met but listed in UNMET.md, or unmet but not listed, fails; a subset of cells judges none | 27-route-proof `route bench row gate: ...` (each figure a hair inside, 0.49 s / 9.99 s / 499.9 MB, and at its target, 0.5 s / 10 s / 500 MB, each listed and not: `tests/cases/bench/route_times_inside.txt`, `route_times_past.txt`, `unmet_route_bench.md`), `route bench row gate end to end` (the stand-in bract on the whole bench); garbled: a times line without its peak, a missing list, a list without its table; a kill: `route bench gate: a wall-clock kill ...` |
 | router benchmark median and maximum | the median of the sorted wall times (the mean of the middle two for an even count), the greatest wall time, the greatest peak (`bench/route.sh`, one summary for a run and for `--times`) | 27-route-proof `route bench summary: median and maximum of unequal times ...` (the same seven unequal times ascending, descending and shuffled: median 0.47 s, max 9.8 s, peak 120 MB each time), `... the median of an even count ...` (six cells: 0.41 s) |
