@@ -26,9 +26,9 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `tech/` | the template and the rule values (`sky130_hs.toml`, the one place a process number is written) and its note `TEMPLATE.md` |
 | `cells/` | the schematics, one per cell, written from the cell's function (not derived from a layout): the source for `bract` and for LVS, and the cell's declaration (below); `specification.toml`, the one list of the cells the specification asks for, from which UNMET.md's rows for the cells not built yet are judged |
 | `crates/` | the tool, in pipeline order: `bract-spice` (netlist in), `bract-place` (folding, Euler orders, a large cell's orders group by group, row placement of a candidate at a width, its row bound), `bract-route` (the routing grid over and between the rows, the z3 model with exact connectivity, the cleaner, the staged width search), `bract-plan` (the cell as explicit geometry, the row arithmetic and the independent shape check), `bract-layout` (drawing), `bract-mag` (Magic writer), `bract-tech` (template), `bract` (CLI: `bract cell NETLIST -o DIR [--sites N]`) |
-| `signoff/` | per-cell GDS, arrays, Magic and KLayout DRC, LVS (netgen JSON), LEF, damage suite, XOR against the kit, nokit harness |
+| `signoff/` | per-cell GDS, arrays, Magic and KLayout DRC, LVS (netgen JSON), LEF, damage suite, XOR against the kit, nokit harness; no transistor gate on a supply in any schematic or extraction (`supply_gates.py`) |
 | `extract/` | extraction with parasitics, functional simulation after extraction, the width trade of the router's objective (`trade.py`) |
-| `char/` | characterization, Liberty and Verilog writers, their checks; the internal-energy convention and its uncertainty (`POWER.md`) |
+| `char/` | characterization, Liberty and Verilog writers, their checks; the internal-energy convention and its uncertainty (`POWER.md`); the tie cells' DC and supply-ramp tests (`tiecheck.py`, limits and load currents in `tie.toml`; `make tiecheck`) |
 | `bench/` | the independent re-simulation bench (`bench/ind`), the speed benchmark (`bench/bench.sh`) and the router benchmark (`bench/route.sh`: wall time, solver time and peak memory of `bract cell` per central cell and proof case, on one core; the median and maximum wall time and the peak memory judged against UNMET.md) |
 | `flow/` | the routed block: synthesis of its RTL, spec file, OpenROAD, merged GDS, block DRC, LVS and STA, the hs comparison run |
 | `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
@@ -60,8 +60,11 @@ A cell is its schematic, `cells/<NAME>.spice`, with its declaration in the
 header: `*@ function Y = !((A1 & A2) | B1)` for a logic cell (the output and
 its Liberty function; every other signal port is an input) with
 `*@ kit sky130_fd_sc_hs__a21oi_1` (the nearest hs cell, for the reports) and
-optionally `*@ sites 4` (its width target); or `*@ physical tap` /
-`*@ physical fill`. `scripts/cells.py` reads the declarations
+optionally `*@ sites 4` (its width target); `*@ tie HI = 1` (or `LO = 0`) for a
+tie cell, whose one signal port is its output (with `*@ kit`; `cells.py list tie`:
+laid out, signed off and extracted as a logic cell, in the Liberty with that
+constant as its function and no timing, held to `char/tiecheck.py` instead);
+or `*@ physical tap` / `*@ physical fill`. `scripts/cells.py` reads the declarations
 (`python3 scripts/cells.py show NAME` prints one); the Makefile, the
 characterizer (every arc, every side vector), the Liberty, Verilog and LEF
 writers, the reports and the test plan (a plan line holding `{cell}` runs
