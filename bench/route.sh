@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Router benchmark: `bract cell` on the central cells and the router's proof cases (the rows of
-# signoff/widths.py: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NAND3 AOI22 XOR2), one at a time, pinned to
+# signoff/widths.py BENCH_ROWS: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NAND3 AOI22 XOR2; the width
+# table's tie cells are not among them), one at a time, pinned to
 # one core (taskset -c 0). Per cell: status (routed / noroute), wall time, solver time (bract's
 # solver_ms=), peak memory (GNU time's %M: the largest resident set of the run). Then, over the
 # whole bench, three figures against their targets (the router's speed and memory targets, one
@@ -50,11 +51,11 @@ UNMET=${UNMET:-$ROOT/UNMET.md}
 export MEDIAN_MAX_S=0.5 MAX_S=10 PEAK_MAX_MB=500
 [ -z "$TIMES" ] || [ $# -eq 0 ] || { echo "FAIL route bench: --times takes no CELL argument"; exit 1; }
 
-# The cells and their netlists, from the width table's rows (one list for both); "all" lists the
-# whole bench, of which the judged rows speak.
+# The cells and their netlists, from the width table's bench rows (one list for both); "all" lists
+# the whole bench, of which the judged rows speak.
 all=$(PYTHONPATH=$ROOT/signoff:$ROOT/scripts "$PY" -c '
 import widths
-print(" ".join(c for c, *_ in widths.ROWS))') || { echo "FAIL route bench: cannot read the cell list from signoff/widths.py"; exit 1; }
+print(" ".join(c for c, *_ in widths.BENCH_ROWS))') || { echo "FAIL route bench: cannot read the cell list from signoff/widths.py"; exit 1; }
 [ -n "$all" ] || { echo "FAIL route bench: signoff/widths.py lists no cell"; exit 1; }
 
 tmp=$(mktemp -d "${TMPDIR:-/tmp}/bract-route-bench.XXXXXX")
@@ -74,7 +75,7 @@ else
   rows=$(PYTHONPATH=$ROOT/signoff:$ROOT/scripts "$PY" -c '
 import sys, widths
 want = sys.argv[1:]
-for c, *_ in widths.ROWS:
+for c, *_ in widths.BENCH_ROWS:
     if not want or c in want:
         print(c, widths.netlist(c))
 ' "$@") || { echo "FAIL route bench: cannot read the cell list from signoff/widths.py"; exit 1; }

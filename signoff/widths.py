@@ -48,14 +48,17 @@ OUT = Path(os.environ.get("RT_OUT", ROOT / "build" / "route"))
 BRACT = Path(os.environ.get("BRACT", ROOT / "target" / "release" / "bract"))
 
 # (cell, netlist folder, nearest sky130_fd_sc_hs cell, target in sites or None: the hs width);
-# the library's logic and tie cells as they declare themselves (scripts/cells.py), then the proof cases
-CENTRAL = [(c.name, "cells", c.kit, c.sites) for c in cells.declared() if c.logic or c.tie]
+# the library's logic cells and tie cells as they declare themselves (scripts/cells.py), then the
+# proof cases
+CENTRAL = [(c.name, "cells", c.kit, c.sites) for c in cells.declared() if c.logic]
+TIES = [(c.name, "cells", c.kit, c.sites) for c in cells.declared() if c.tie]
 PROOF = [
     ("NAND3", "tests/cases/route", "sky130_fd_sc_hs__nand3_1", None),
     ("AOI22", "tests/cases/route", "sky130_fd_sc_hs__a22oi_1", None),
     ("XOR2", "tests/cases/route", "sky130_fd_sc_hs__xor2_1", None),
 ]
-ROWS = CENTRAL + PROOF
+ROWS = CENTRAL + TIES + PROOF     # the width table and its figures
+BENCH_ROWS = CENTRAL + PROOF      # the router benchmark's cells (bench/route.sh)
 LINE = re.compile(r"^bract: (\S+) width_um=(\S+) sites=(\d+) solver_ms=(\d+)(.*)$")
 
 
