@@ -338,7 +338,10 @@ def run(args):
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
-    print(f"char: {name} {corner['name']}: {len(rec['arcs'])} arcs x {len(pts)} points x 2 edges -> {out}")
+    if cell.tie:
+        print(f"char: {name} {corner['name']}: a tie cell, its DC level and leakage bound -> {out}")
+    else:
+        print(f"char: {name} {corner['name']}: {len(rec['arcs'])} arcs x {len(pts)} points x 2 edges -> {out}")
 
 
 def read_run(cell, corner, netlist, points, tight, log, rc, logpath):

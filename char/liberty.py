@@ -326,7 +326,8 @@ def main():
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    print(f"liberty: {out} ({len(recs)} logic, {len(phys)} physical cells)")
+    ties = sum(1 for r in recs.values() if not r["inputs"])
+    print(f"liberty: {out} ({len(recs) - ties} logic, {ties} tie, {len(phys)} physical cells)")
 
 
 if __name__ == "__main__":
