@@ -6,10 +6,14 @@ BRACT  := $(ROOT)/target/release/bract
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 KIT    := $(ROOT)/scripts/kitcheck.sh
 
-# The cells, as their schematics declare them (`*@ function` / `*@ physical`, scripts/cells.py):
-# logic cells are laid out, signed off, extracted, characterised and modelled; physical-only
-# cells (tap, fills) are laid out and signed off.
+# The cells, as their schematics declare them (`*@ function` / `*@ tie` / `*@ physical`,
+# scripts/cells.py): logic cells are laid out, signed off, extracted, characterised and modelled;
+# tie cells (TIES) the same but for the timing tables (their tests: char/tiecheck.py); physical-only
+# cells (tap, fills) are laid out and signed off. A run on other cells sets CELLS and TIES.
 CELLS  := $(shell python3 $(ROOT)/scripts/cells.py list logic)
+ifeq ($(origin TIES),undefined)
+TIES   := $(shell python3 $(ROOT)/scripts/cells.py list tie)
+endif
 PHYS   := $(shell python3 $(ROOT)/scripts/cells.py list physical)
 ifeq ($(strip $(CELLS)),)
 $(error no logic cell declared: python3 scripts/cells.py list logic)
@@ -47,15 +51,15 @@ JMAKE   = $(MAKE) --no-print-directory -j$(JOBS) -Otarget
 # (mag-<cell>, each writing its own files). A layout goes to mag.new when its text changed, TAP
 # and the fills are written there by bract, and only a .mag whose text changed is copied on to
 # build/mag, so the views of an unchanged cell stay up to date.
-.PHONY: $(addprefix mag-,$(CELLS))
-$(addprefix mag-,$(CELLS)): mag-%:
+.PHONY: $(addprefix mag-,$(CELLS) $(TIES))
+$(addprefix mag-,$(CELLS) $(TIES)): mag-%:
 	@$(RT_ENV) $(PYTHON) $(SO)/widths.py run $* --status $(RT)/status || exit 1; \
 	  st=$(RT)/status/$*; [ "$$(head -1 $$st)" = routed ] || { echo "FAIL mags $*: $$(sed -n 2p $$st)"; exit 1; }; \
 	  cmp -s $(RT)/mag/$*.mag $(MAG).new/$*.mag || cp $(RT)/mag/$*.mag $(MAG).new/
 
 mags: tool
 	@mkdir -p $(MAG) $(MAG).new
-	@$(JMAKE) $(addprefix mag-,$(CELLS))
+	@$(JMAKE) $(addprefix mag-,$(CELLS) $(TIES))
 	$(BRACT) tap -o $(MAG).new
 	$(BRACT) fill -o $(MAG).new
 	@for f in $(MAG).new/*.mag; do cmp -s $$f $(MAG)/$${f##*/} || cp $$f $(MAG)/; done

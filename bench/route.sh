@@ -51,8 +51,8 @@ UNMET=${UNMET:-$ROOT/UNMET.md}
 export MEDIAN_MAX_S=0.5 MAX_S=10 PEAK_MAX_MB=500
 [ -z "$TIMES" ] || [ $# -eq 0 ] || { echo "FAIL route bench: --times takes no CELL argument"; exit 1; }
 
-# The cells and their netlists, from the width table's rows (one list for both); "all" lists the
-# whole bench, of which the judged rows speak.
+# The cells and their netlists, from the width table's bench rows (one list for both); "all" lists
+# the whole bench, of which the judged rows speak.
 all=$(PYTHONPATH=$ROOT/signoff:$ROOT/scripts "$PY" -c '
 import widths
 print(" ".join(c for c, *_ in widths.BENCH))') || { echo "FAIL route bench: cannot read the cell list from signoff/widths.py"; exit 1; }

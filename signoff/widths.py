@@ -20,10 +20,12 @@ and reused while the bract binary ($BRACT), the netlist and the template are unc
 of each).
 
 Targets (the figures check, extract/figures.py, holds them against UNMET.md):
-  a cell of cells/ that declares `*@ sites n`: width <= n sites (site width from
-                           tech/sky130_hs.toml), figure "<CELL> width <n> sites"
-  every other cell of cells/ and the proof case XOR2 (tests/cases/route/): width <= the nearest
-                           hs cell's LEF SIZE width, figure "<CELL> width vs <hs cell>"
+  library cells (cells/, logic and tie):  width <= n sites (site width from tech/sky130_hs.toml),
+                           figure "<CELL> width <n> sites"; a cell without `*@ sites` (the tie cells):
+                           width <= its hs cell's, figure "<CELL> width vs <hs cell>"
+  the proof case XOR2 (tests/cases/route/; a cell the library has is proven on its own
+                           schematic in cells/): width <= the nearest hs cell's LEF SIZE width, figure
+                           "<CELL> width vs <hs cell>"
 A cell that does not route misses its target. The hs widths are read from
 $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef (a fact of the kit, comparison only).
 """
@@ -48,13 +50,14 @@ OUT = Path(os.environ.get("RT_OUT", ROOT / "build" / "route"))
 BRACT = Path(os.environ.get("BRACT", ROOT / "target" / "release" / "bract"))
 
 # (cell, netlist folder, nearest sky130_fd_sc_hs cell, target in sites or None: the hs width);
-# the library's logic cells as they declare themselves (scripts/cells.py), then the proof case
-# (tests/cases/route/; a cell that the library has is proven on its own schematic in cells/)
+# the library's logic cells and tie cells as they declare themselves (scripts/cells.py), then the
+# proof case (tests/cases/route/; a cell that the library has is proven on its own schematic in cells/)
 CENTRAL = [(c.name, "cells", c.kit, c.sites) for c in cells.declared() if c.logic]
+TIES = [(c.name, "cells", c.kit, c.sites) for c in cells.declared() if c.tie]
 PROOF = [
     ("XOR2", "tests/cases/route", "sky130_fd_sc_hs__xor2_1", None),
 ]
-ROWS = CENTRAL + PROOF
+ROWS = CENTRAL + TIES + PROOF     # the width table and its figures
 # The router benchmark (bench/route.sh): the central cells (stage 1), NAND3_X1, AOI22_X1 and the
 # proof case XOR2, a fixed set whose figures UNMET.md speaks of, whatever cells the library adds.
 BENCH_MORE = ("NAND3_X1", "AOI22_X1", "XOR2")
@@ -216,12 +219,13 @@ def table():
         "the netlist (equal to the .mag's FIXED_BBOX); the row bound: its `row_bound_um` if it",
         "prints one. hs width: the LEF SIZE of the kit's cell",
         "(sky130hs/lef/sky130_fd_sc_hs_merged.lef, comparison only). Targets: a cell's declared",
-        f"sites (of {site:.2f} um), else its hs cell's width. After the library's cells, the",
-        f"router's proof cases ({', '.join(c for c, *_ in PROOF)}: tests/cases/route/, not library cells). An unmet",
-        "target, or a cell that does not route, is a row of UNMET.md (the figures check,",
-        "extract/figures.py, holds that). Why a cell does not route: `make route-proof-<CELL>`",
-        "prints bract's line (\"does not route within\" the search counts of tech/sky130_hs.toml",
-        "[route]).",
+        f"sites (of {site:.2f} um), else its hs cell's width (the tie cells' hs cell, conb_1, ties",
+        "through poly resistors: only the width compares, cells/TIEHI_X1.spice). After the",
+        f"library's cells, the router's proof case ({', '.join(c for c, *_ in PROOF)}: tests/cases/route/,",
+        "not a library cell). An unmet target, or a",
+        "cell that does not route, is a row of UNMET.md (the figures check, extract/figures.py,",
+        "holds that). Why a cell does not route: `make route-proof` prints bract's line",
+        "(\"does not route within\" the search counts of tech/sky130_hs.toml [route]).",
         "",
         "| cell | netlist | devices | our width | row bound | nearest hs cell | hs width "
         "| target | |",
