@@ -1379,6 +1379,135 @@ MACRO NAND4_X1
   END
 END NAND4_X1
 
+MACRO TIEHI_X1
+  CLASS CORE ;
+  FOREIGN TIEHI_X1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.960 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE bract_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.105 2.145 0.435 2.315 ;
+        RECT 0.105 2.485 0.435 2.655 ;
+        RECT 0.105 2.825 0.435 2.995 ;
+        RECT 0.155 2.315 0.355 2.485 ;
+        RECT 0.185 2.655 0.355 2.825 ;
+    END
+  END HI
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 0.960 3.570 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.960 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.180 1.500 1.140 3.330 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.960 1.500 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.960 0.085 ;
+      RECT 0.000 3.245 0.960 3.415 ;
+      RECT 0.100 0.335 0.430 0.505 ;
+      RECT 0.180 0.085 0.350 0.335 ;
+      RECT 0.180 0.505 0.350 0.925 ;
+      RECT 0.530 0.675 0.860 0.845 ;
+      RECT 0.605 2.065 0.775 3.245 ;
+      RECT 0.610 0.255 0.780 0.675 ;
+      RECT 0.610 0.845 0.780 1.445 ;
+  END
+END TIEHI_X1
+
+MACRO TIELO_X1
+  CLASS CORE ;
+  FOREIGN TIELO_X1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.960 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE bract_site ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.100 0.335 0.430 0.505 ;
+        RECT 0.100 0.675 0.430 0.845 ;
+        RECT 0.155 0.505 0.350 0.675 ;
+    END
+  END LO
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 0.960 3.570 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.960 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.180 1.500 1.140 3.330 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.960 1.500 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.960 0.085 ;
+      RECT 0.000 3.245 0.960 3.415 ;
+      RECT 0.185 2.745 0.355 3.245 ;
+      RECT 0.420 1.535 0.775 1.705 ;
+      RECT 0.605 1.705 0.775 3.075 ;
+      RECT 0.610 0.085 0.780 0.925 ;
+  END
+END TIELO_X1
+
 MACRO FILL1
   CLASS CORE SPACER ;
   FOREIGN FILL1 ;

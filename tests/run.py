@@ -9,8 +9,8 @@ only by exit 0; its whole output goes to the log so that CI shows why a
 damage case failed. Ends with the plain line `N passed, N failed`. With
 SUBSTRINGs, only the lines whose name holds one of them run (in plan order).
 
-A line holding `{cell}` stands for one line per logic cell and `{phys}` for
-one per physical-only cell, in the order of the cell declarations
+A line holding `{cell}` stands for one line per logic cell, `{tie}` for one per
+tie cell and `{phys}` for one per physical-only cell, in the order of the cell declarations
 (scripts/cells.py): the per-cell checks are generated, not typed.
 
 The order rule (the specification's CI order: the central cells, the routed
@@ -54,7 +54,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import cells  # noqa: E402
 
-KEYS = (("{cell}", True), ("{phys}", False))   # placeholder, logic cells (True) or physical-only
+KEYS = (("{cell}", lambda c: c.logic), ("{phys}", lambda c: bool(c.physical)),
+        ("{tie}", lambda c: c.tie))   # placeholder, the cells it stands for: logic, physical-only, tie
 
 
 class PlanError(Exception):
@@ -104,15 +105,15 @@ def plan(plan_dir, cells_dir, only=()):
                 continue
             if "::" not in line:
                 raise PlanError(f"{where}: expected `name :: command`")
-            key = next(((k, logic) for k, logic in KEYS if k in line), None)
+            key = next(((k, kind) for k, kind in KEYS if k in line), None)
             if key is None:
                 name, _, cmd = line.partition("::")
                 keep([(name.strip(), cmd.strip())])
                 continue
-            k, logic = key
+            k, kind = key
             by_stage = {}
             for c in decl:
-                if c.logic == logic:
+                if kind(c):
                     name, _, cmd = line.replace(k, c.name).partition("::")
                     by_stage.setdefault(c.stage, []).append((name.strip(), cmd.strip()))
             for s in sorted(by_stage):

@@ -5,12 +5,13 @@ Written by `make widths-report` (signoff/widths.py); do not edit. CI writes it a
 the netlist (equal to the .mag's FIXED_BBOX); the row bound: its `row_bound_um` if it
 prints one. hs width: the LEF SIZE of the kit's cell
 (sky130hs/lef/sky130_fd_sc_hs_merged.lef, comparison only). Targets: a cell's declared
-sites (of 0.48 um), else its hs cell's width. After the library's cells, the
-router's proof cases (XOR2: tests/cases/route/, not library cells). An unmet
-target, or a cell that does not route, is a row of UNMET.md (the figures check,
-extract/figures.py, holds that). Why a cell does not route: `make route-proof-<CELL>`
-prints bract's line ("does not route within" the search counts of tech/sky130_hs.toml
-[route]).
+sites (of 0.48 um), else its hs cell's width (the tie cells' hs cell, conb_1, ties
+through poly resistors: only the width compares, cells/TIEHI_X1.spice). After the
+library's cells, the router's proof case (XOR2: tests/cases/route/,
+not a library cell). An unmet target, or a
+cell that does not route, is a row of UNMET.md (the figures check, extract/figures.py,
+holds that). Why a cell does not route: `make route-proof` prints bract's line
+("does not route within" the search counts of tech/sky130_hs.toml [route]).
 
 | cell | netlist | devices | our width | row bound | nearest hs cell | hs width | target | |
 |---|---|---|---|---|---|---|---|---|
@@ -28,4 +29,6 @@ prints bract's line ("does not route within" the search counts of tech/sky130_hs
 | OR2_X1 | cells/OR2_X1.spice | 6 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__or2_1 | 2.40 um | <= 2.40 um (hs) | met |
 | AOI22_X1 | cells/AOI22_X1.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
 | NAND4_X1 | cells/NAND4_X1.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__nand4_1 | 2.88 um | <= 2.88 um (hs) | met |
+| TIEHI_X1 | cells/TIEHI_X1.spice | 2 | 0.96 um (2 sites) | 0.96 | sky130_fd_sc_hs__conb_1 | 1.44 um | <= 1.44 um (hs) | met |
+| TIELO_X1 | cells/TIELO_X1.spice | 2 | 0.96 um (2 sites) | 0.96 | sky130_fd_sc_hs__conb_1 | 1.44 um | <= 1.44 um (hs) | met |
 | XOR2 | tests/cases/route/XOR2.spice | 10 | 3.36 um (7 sites) | 3.36 | sky130_fd_sc_hs__xor2_1 | 3.84 um | <= 3.84 um (hs) | met |
