@@ -660,6 +660,77 @@ def extraction_checks(c, tag, ext, netlist, cellname, rep):
               + (": " + "; ".join(bad[:4]) if bad else " (each within [extract])"))
 
 
+TIE_CONF = ROOT / "char" / "tie.toml"    # the tie tests' conditions (not their results)
+
+
+def tie_conf():
+    with open(TIE_CONF, "rb") as f:
+        return tomllib.load(f)
+
+
+def tie_level(v, rail, vdd, frac):
+    """A tie output's DC level within frac x VDD of the rail its function names."""
+    d = v - rail
+    ok = abs(d) <= frac * vdd
+    return ok, (f"{tag(ok, side_of(d), 'level')} {v:.6g} V is {abs(d) * 1e3:.6g} mV from "
+                f"{rail:g} V, limit {frac * 100:g} % of VDD = {frac * vdd * 1e3:.6g} mV")
+
+
+def tie_checks(cell, tag_, ports, netlist, model, process, temp, vdd, c, u, work, rep):
+    """A tie cell has no arc: its function (a constant) against the output's level at the end
+    of the hold below (the supply settled at VDD), within [dc] level_frac of the rail; its max_capacitance against a supply ramp
+    with that load, the output within [ramp] band_frac of VDD of its rail at every step (the
+    conditions of char/tie.toml: ramp and hold time per corner; this bench's own deck)."""
+    tc = tie_conf()
+    cname = Path(tag_.split()[0]).stem.removeprefix("bract__")
+    ramp, hold = tc["ramp"]["ramp_s"].get(cname), tc["ramp"]["hold_s"].get(cname)
+    if ramp is None or hold is None:
+        rep.check(False, f"{tag_} tie ramp", f"no ramp or hold time for {cname} in {TIE_CONF}")
+        return
+    node = {p: ("vd" if p in POWER_HI else "0" if p in POWER_LO else f"n_{p}".lower())
+            for p in ports}
+    lines = [f"* independent bench: tie cell {cell.name}, DC level and supply ramp",
+             f".lib {model} {process}", f".temp {temp:g}", ".option nomod",
+             f".option gmin={c['sim']['gmin']:g}", f".option {c['sim']['options']}",
+             f".include {netlist}",
+             f"VDD vd 0 PWL(0 0 {ramp:.6g} {vdd:g} {ramp + hold:.6g} {vdd:g})",
+             f"XDUT {' '.join(node[p] for p in ports)} {cell.name}"]
+    outs = []
+    for o in cell.outputs:
+        fn = cell.pins[o].attrs.get("function", "").strip().strip('"')
+        if fn not in ("0", "1"):
+            rep.check(False, f"{tag_} {o} function", f"{fn!r}: a tie cell's output is the constant 0 or 1")
+            return
+        mc = cell.pins[o].attrs.get("max_capacitance")
+        if mc is None:
+            rep.check(False, f"{tag_} {o} max_capacitance", "missing (the supply ramp's load)")
+            return
+        outs.append((o, int(fn), float(mc)))
+        lines.append(f"CL_{o} {node[o]} 0 {float(mc) * u['cap']:.6g}")
+    step = ramp / 2000
+    lines += [".control", "set num_threads=1", f"tran {step:.6g} {ramp + hold:.6g} 0 {step:.6g}"]
+    for o, one, _ in outs:
+        lines += [f"meas tran dc_{o} find v({node[o]}) at={ramp + hold:.9g}",
+                  f"let d_{o} = v({node[o]})" + (" - v(vd)" if one else ""),
+                  f"meas tran over_{o} max d_{o}", f"meas tran under_{o} min d_{o}"]
+    lines += ["echo INDEP_END", ".endc", ".end"]
+    deck = "\n".join(lines) + "\n"
+    name = re.sub(r"\W", "_", f"{tag_}_tie")
+    vals = cached_run(deck, work, name)
+    for o, one, mc in outs:
+        dc, over, under = (vals.get(f"{k}_{o}".lower()) for k in ("dc", "over", "under"))
+        if None in (dc, over, under):
+            rep.check(False, f"{tag_} {o} tie run", f"no DC level or ramp measurement in {work}/{name}.out")
+            continue
+        ok, why = tie_level(dc, vdd * one, vdd, tc["dc"]["level_frac"])
+        rep.check(ok, f"{tag_} {o} function", f"Liberty \"{one}\", output at the end of the hold {dc:.6g} V; {why}")
+        worst = over if abs(over) >= abs(under) else under
+        ok, why = tie_level(worst, 0.0, vdd, tc["ramp"]["band_frac"])
+        rep.check(ok, f"{tag_} {o} max_capacitance",
+                  f"Liberty {mc:g}: VPWR ramped 0 -> {vdd:g} V in {ramp:g} s, held {hold:g} s, "
+                  f"the output's farthest from its rail {worst * 1e3:.6g} mV; {why}")
+
+
 def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, mode, ext=None):
     """Build the cell's deck; returns (deck text, run name, evaluate(vals)) or None."""
     process, temp, vdd, _ = corner_
@@ -714,6 +785,8 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, mo
             rep.check(ok, f"{tag} area",
                       f"Liberty {a_lib:g} um^2, layout {a_mag:.6g} um^2 ({mag.name} FIXED_BBOX); "
                       f"{why}")
+    if not cell.inputs:
+        tie_checks(cell, tag, ports, netlist, model, process, temp, vdd, c, u, work, rep)
     gmin = c["sim"]["gmin"]
     bench = Bench(tag, cell.name, ports, netlist, model, process, temp, vdd,
                   cell.inputs, cell.outputs, gmin, c["sim"]["options"])
@@ -1141,10 +1214,21 @@ def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits,
         if p1 is None or p2 is None:
             rep.check(False, f"{tag} leakage", f"no DC result for state {vec_name(env)}")
             return dump
-        ok, why = gate_gmin(c, p2, p1)
-        rep.check(ok, f"{tag} leakage gmin [{vec_name(env)}]",
-                  f"{p1 / u['leak']:.6g} at gmin {c['sim']['gmin']:g}, {p2 / u['leak']:.6g} at "
-                  f"gmin / {c['sim']['gmin_drop']:g}; {why}")
+        if cell.inputs:
+            ok, why = gate_gmin(c, p2, p1)
+            rep.check(ok, f"{tag} leakage gmin [{vec_name(env)}]",
+                      f"{p1 / u['leak']:.6g} at gmin {c['sim']['gmin']:g}, {p2 / u['leak']:.6g} at "
+                      f"gmin / {c['sim']['gmin_drop']:g}; {why}")
+        else:
+            # a tie cell: no path from rail to rail, its supply current is the simulator's
+            # residue (about 1e-20 W), which moves with gmin; its Liberty leakage is a bound
+            # (char/tie.toml), so both runs must lie at or under it
+            lib_v = float(cell.g.attrs.get("cell_leakage_power", "nan"))
+            ok, why = gate_max(max(p1, p2) / u["leak"], lib_v,
+                               f"the Liberty's bound cell_leakage_power {lib_v:.6g}")
+            rep.check(ok, f"{tag} leakage bound (tie cell)",
+                      f"{p1 / u['leak']:.6g} at gmin {c['sim']['gmin']:g}, {p2 / u['leak']:.6g} at "
+                      f"gmin / {c['sim']['gmin_drop']:g}; {why}")
         leaks.append((env, p1 / u["leak"]))
     groups = cell.g.sub("leakage_power")
     whens = [g for g in groups if "when" in g.attrs]
@@ -1203,6 +1287,8 @@ GATES = {
     "max_transition": (lambda c, x, ref, p: gate_max(x, ref), ("max",)),
     "in_tables": (lambda c, x, ref, p: gate_in_tables(x, ref), ("max",)),
     "settled": (lambda c, x, ref, p: gate_settled(dict(c, vdd=p["vdd"]), x, ref), ("low", "high")),
+    "tie_level": (lambda c, x, ref, p: tie_level(x, ref, p["vdd"], tie_conf()["dc"]["level_frac"]),
+                  ("level",)),
     "corner": (lambda c, x, ref, p: gate_corner(c, x, ref, "V" if p.get("volt") else "C"), ("abs",)),
     "gmin": (lambda c, x, ref, p: gate_gmin(c, x, ref), ("rel",)),
     "netcap": (lambda c, x, ref, p: gate_netcap(c, x, ref), ("rel", "abs")),

@@ -30,6 +30,7 @@ limit; they prove the check runs, not where it cuts.
 | independent bench area vs layout | 1e-6 um^2 (`indep.toml` `[area]`) | 45-indep `indep tolerance edges: area against the layout` |
 | independent bench limits | transition at max_capacitance <= max_transition (the Liberty's own values); limits inside the tables, slack 1e-9 relative (`bench/ind/indep.py` `TABLE_SLACK`) | 45-indep `indep limit edges`; far: 45 `indep damage` (double_max_cap, min_for_max_trans) |
 | independent bench settled levels | within 2 % of VDD of the DC level of the same input state (the bench's own `op`; `indep.toml` `[points] dc_frac`) | 45-indep `indep settled edges` (low and high levels, on the rails and off them, each side) |
+| independent bench on the tie cells (no arc) | function: the output at the end of a supply ramp and hold within 1 % of VDD of the rail its constant names (`char/tie.toml` `[dc] level_frac`); max_capacitance: that ramp (`[ramp]` ramp_s, hold_s per corner) with the Liberty's max_capacitance on the output, the output within 10 % of VDD of its rail at every step (`[ramp] band_frac`); leakage: the Liberty's cell_leakage_power a bound at or over the supply power at both gmin values (`bench/ind/indep.py` `tie_checks()`, `tie_level()`) | 45-indep `indep tie level edges` (synthetic, each side), `indep tie damage` (max_capacitance 0.008 pF fails, 0.007 pF passes; the function "0" fails; a leakage bound under the simulated power fails) |
 | independent bench corner cross-check | nom_voltage, nom_temperature = the library name's; operating_conditions = nom_; 1e-6 V or C (`indep.toml` `[corner] abs`, `gate_corner()`) | 45-indep `indep corner edges` (synthetic, voltage and temperature, each side), `indep corner edges end to end` (`indep.py --corner-only` on copies with nom_voltage, nom_temperature, operating_conditions voltage 1.02 / 0.98 x 1e-6 off, `tests/cases/bench/indep_corner_cases.txt`); far: 45 `indep damage` (corner_label) |
 | independent bench gmin | leakage of every input state at gmin / 1000 within 1 % of the one at gmin, relative, no floor (`indep.toml` `[sim]` gmin 1e-17, gmin_drop, gmin_rel; `gate_gmin()`) | 45-indep `indep gmin edges` |
 | independent bench extraction | every net's capacitance and every net pair's coupling in the netlist the bench simulates (its own extraction) against the C-only run, 0.1 % or 0.01 aF (`indep.toml` `[extract]`, `gate_netcap()`) | 45-indep `indep extraction edges` (extresist's double count as written fails); far: 45 `indep damage, extraction` |
