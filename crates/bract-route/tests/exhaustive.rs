@@ -93,14 +93,17 @@ enum Declared {
     Logic { inputs: Vec<String> },
     /// A physical-only cell (tap, fill): no logic to prove.
     Physical,
+    /// A tie cell (`*@ tie OUT = 0|1`): no input, a constant; no logic to prove.
+    Tie,
 }
 
-/// The declaration of `cells/<name>.spice` (`*@ function OUT = EXPR` or
-/// `*@ physical ...`, exactly one), with its ports from the netlist.
+/// The declaration of `cells/<name>.spice` (`*@ function OUT = EXPR`,
+/// `*@ physical ...` or `*@ tie OUT = 0|1`, exactly one), with its ports from the netlist.
 fn declared(path: &Path, t: &Tech) -> Result<Declared, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
     let mut function = Vec::new();
     let mut physical = 0;
+    let mut tie = 0;
     for line in text.lines() {
         let Some(rest) = line.strip_prefix("*@") else { continue };
         let rest = rest.trim_start();
@@ -109,10 +112,12 @@ fn declared(path: &Path, t: &Tech) -> Result<Declared, String> {
         match key.as_str() {
             "function" => function.push(value.to_string()),
             "physical" => physical += 1,
+            "tie" => tie += 1,
             _ => {}
         }
     }
-    match (function.as_slice(), physical) {
+    match (function.as_slice(), physical + tie) {
+        ([], 1) if tie == 1 => Ok(Declared::Tie),
         ([], 1) => Ok(Declared::Physical),
         ([f], 0) => {
             let (out, _) = f.split_once('=').ok_or_else(|| format!("{}: `*@ function {f}` has no `=`", path.display()))?;
@@ -124,7 +129,7 @@ fn declared(path: &Path, t: &Tech) -> Result<Declared, String> {
             }
             Ok(Declared::Logic { inputs: signals.iter().filter(|p| *p != out).cloned().collect() })
         }
-        _ => Err(format!("{}: declares {} `*@ function` and {physical} `*@ physical` lines, want exactly one of them",
+        _ => Err(format!("{}: declares {} `*@ function`, {physical} `*@ physical` and {tie} `*@ tie` lines, want exactly one of them",
             path.display(), function.len())),
     }
 }
@@ -179,6 +184,7 @@ fn library_cases(t: &Tech) -> (Vec<(String, String, usize)>, Vec<(String, String
             Declared::Logic { inputs } if takes(&d, max) => taken.push((name, path, inputs.len())),
             Declared::Logic { inputs } => left.push((name, path, format!("logic cell of {} inputs (more than {max})", inputs.len()))),
             Declared::Physical => left.push((name, path, "physical-only cell".to_string())),
+            Declared::Tie => left.push((name, path, "tie cell".to_string())),
         }
     }
     (taken, left)
@@ -444,9 +450,10 @@ fn declarations_are_read_or_refused() {
     let spaced = write("NAND2_X1", "*@function   Y=!(A & B)\n");
     assert_eq!(declared(&spaced, &t).unwrap(), Declared::Logic { inputs: vec!["A".into(), "B".into()] });
     for (head, why) in [
-        ("", "declares 0 `*@ function` and 0 `*@ physical`"),
+        ("", "declares 0 `*@ function`, 0 `*@ physical` and 0 `*@ tie`"),
         ("*@ function Y = !(A & B)\n*@ function Y = !A\n", "declares 2 `*@ function`"),
-        ("*@ function Y = !(A & B)\n*@ physical tap\n", "declares 1 `*@ function` and 1 `*@ physical`"),
+        ("*@ function Y = !(A & B)\n*@ physical tap\n", "declares 1 `*@ function`, 1 `*@ physical`"),
+        ("*@ physical tap\n*@ tie Y = 1\n", "declares 0 `*@ function`, 1 `*@ physical` and 1 `*@ tie`"),
         ("*@ function Y !(A & B)\n", "has no `=`"),
         ("*@ function Z = !(A & B)\n", "the output Z is not a signal port"),
         ("*@ function VPWR = !(A & B)\n", "the output VPWR is not a signal port"),
@@ -457,6 +464,7 @@ fn declarations_are_read_or_refused() {
     }
     let tap = root().join("cells/TAP.spice");
     assert_eq!(declared(&tap, &t).unwrap(), Declared::Physical);
+    assert_eq!(declared(&root().join("cells/TIEHI_X1.spice"), &t).unwrap(), Declared::Tie);
     // The rule's reader: a whole number of at least 1, else a refusal.
     let spec = dir.join("specification.toml");
     for (text, want) in [("exhaustive_max_inputs = 3\n", Some(3)), ("exhaustive_max_inputs = 1\n", Some(1)),

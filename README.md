@@ -16,8 +16,8 @@ make test    # every check, in order, fail-fast; ends with "N passed, N failed"
 
 `make test` runs `tests/run.py` over `tests/plan.d/*.txt`, in the order of the specification's
 CI rule: the central cells, the routed block, the sequential cells with their Liberty arcs, then
-the further cells. A plan line holding `{cell}` (`{phys}`) stands for one line per logic
-(physical-only) cell; for a central cell (`*@ stage 1`) that line runs in its file's place, for a
+the further cells. A plan line holding `{cell}` (`{tie}`, `{phys}`) stands for one line per
+logic (tie, physical-only) cell; for a central cell (`*@ stage 1`) that line runs in its file's place, for a
 cell of another stage it is held back to its stage's slot in `tests/plan.d/52-stages.txt`, after
 the block's files (48-synth, 50-block): `@stage 3` (sequential cells), then `@stage 2` (further
 cells), each in the plan's order. The library-wide lines (make pex, make liberty, funcsim over
