@@ -44,10 +44,10 @@ What is measured (thresholds from corners.toml [measure]):
   leakage     vdd * I(VPWR) at DC, per input vector (every one, not only the
               arcs' vectors), at the deck's gmin and again at gmin / 1000: the
               two must agree within GMIN_REL (gmin_gate), so gmin is not part
-              of the leakage. A tie cell: I(VPWR) at both gmin values within
-              abstol, the current resolution (tie_leak_gate: its devices have no
-              voltage across them, so a current is a leak); its leakage is the
-              bound vdd * abstol.
+              of the leakage. A tie cell: I(VPWR) at both gmin values within the
+              corner's abstol, the current resolution (tie_leak_gate: its devices
+              have no voltage across them, so a current is a leak); its leakage is
+              the bound vdd * abstol.
 
 Stops (exit non-zero, reason printed): the DC output at any input vector not
 within DC_LEVEL_FRAC (5 %) of VDD of the declared function's level
@@ -75,13 +75,19 @@ import cells  # noqa: E402
 import charlib  # noqa: E402
 import gates  # noqa: E402
 
-# Simulator settings for every characterization transient.  Checked by the
-# convergence test (char/convergence.py): ten times tighter must agree.
+# Simulator settings for every characterization transient, with the corner's reltol and
+# abstol (char/corners.toml `reltol`, `abstol_a`; sim()).  Checked by the convergence test
+# (char/convergence.py): ten times tighter must agree.
 # gmin: ngspice's default 1e-12 S across an off junction (gmin x VDD^2) is half
 # of INV_X1's leakage at A = 0; at 1e-18 S the leakage moves by far less than
 # GMIN_REL when gmin drops a further 1000x (checked in every run).
-SIM = {"reltol": 1e-5, "abstol": 1e-15, "vntol": 1e-7, "chgtol": 1e-18, "trtol": 1.0,
-       "gmin": 1e-18}
+SIM = {"vntol": 1e-7, "chgtol": 1e-18, "trtol": 1.0, "gmin": 1e-18}
+
+
+def sim(corner):
+    """The simulator settings at one corner: SIM with the corner's reltol and abstol."""
+    return {"reltol": float(corner["reltol"]), "abstol": float(corner["abstol_a"]), **SIM}
+
 GMIN_DROP = 1000.0             # the leakage check's second gmin: gmin / GMIN_DROP
 GMIN_REL = 0.01                # ... within which the leakage must agree
 STEPS_PER_WINDOW = 50          # tmax = window / 50; edges are resolved by LTE control
@@ -101,12 +107,13 @@ def dc_function_gate(v_y, want, vdd):
     return gates.level(v_y, want * vdd, vdd, DC_LEVEL_FRAC, "high" if want else "low")
 
 
-def tie_leak_gate(i):
+def tie_leak_gate(i, abstol):
     """A tie cell's DC supply current I(VPWR) (A) within the simulator's current resolution,
-    SIM abstol: a tie cell has no path from VPWR to VGND (its devices have no voltage across
-    them), so a measurable current is a leak (gates.band against 0, tag in|OUT:side:tie)."""
-    ok, t, d = gates.band(i, 0.0, SIM["abstol"], "tie")
-    return ok, (f"{t} I(VPWR) {i:.6g} A, limit {SIM['abstol']:g} A (abstol, the current "
+    the corner's abstol (A): a tie cell has no path from VPWR to VGND (its devices have no
+    voltage across them), so a measurable current is a leak (gates.band against 0, tag
+    in|OUT:side:tie)."""
+    ok, t, d = gates.band(i, 0.0, abstol, "tie")
+    return ok, (f"{t} I(VPWR) {i:.6g} A, limit {abstol:g} A (abstol, the current "
                 f"resolution)")
 
 
@@ -175,9 +182,9 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
     # Tolerances as a .option card: `reset` (after an alterparam) discards
     # options given with the .control `option` command and falls back to the
     # defaults (reltol 1e-3), which moved slow-input delays by up to 60%.
-    opts = dict(SIM)
+    opts = sim(corner)
     for k in ("reltol", "abstol", "vntol", "chgtol"):
-        opts[k] = SIM[k] / tight
+        opts[k] /= tight
     w(".option " + " ".join(f"{k}={v:g}" for k, v in opts.items()) + f" method={METHOD}")
     w(".control")
     w("set num_threads=1")
@@ -382,11 +389,11 @@ def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
             # No measurable supply current at either gmin: the leakage is below the resolution,
             # and the record carries its bound, VDD x abstol.
             for gm, i in ((SIM["gmin"], -d["i(vpwr)"]), (SIM["gmin"] / GMIN_DROP, -g["i(vpwr)"])):
-                ok, why = tie_leak_gate(i)
+                ok, why = tie_leak_gate(i, sim(corner)["abstol"])
                 print(f"char: tie leakage at gmin {gm:g}: {why}")
                 if not ok:
                     sys.exit(f"char: {cell.name} draws a supply current at DC: {why}")
-            leak.append(SIM["abstol"] * vdd)
+            leak.append(sim(corner)["abstol"] * vdd)
             dc.append(d["v(y)"])
             continue
         ok, why = gmin_gate(lk, lk_low)
@@ -469,7 +476,7 @@ def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
         "arcs": out_arcs,
         "leakage_nw": {cells.when(v): leak[k] * 1e9 for k, v in enumerate(vectors)},
         "sim": {k: (v / tight if k in ("reltol", "abstol", "vntol", "chgtol") else v)
-                for k, v in SIM.items()},
+                for k, v in sim(corner).items()},
     }
     return rec
 
@@ -480,7 +487,8 @@ def gate_cases(path):
     logic level, 0 or 1) or start (start_gate: level = the DC level in V, limit
     settle_pct of char/corners.toml); v = the output level fed, V; or gate gmin
     (gmin_gate: level = the leakage at gmin / GMIN_DROP, v = at gmin, W; vdd unused), or
-    gate tie (tie_leak_gate: v = the supply current, A; vdd and level unused).
+    gate tie (tie_leak_gate: v = the supply current, A; vdd names the corner whose abstol
+    is the limit; level unused).
     Each gate needs a failing and a passing case on each side of each of its levels
     (dc: high, low; start: dc; gmin: rel; tie: tie), gates.run_cases."""
     settle_pct = charlib.config()["measure"]["settle_pct"]
@@ -495,7 +503,10 @@ def gate_cases(path):
             ok, why = gmin_gate(v, level)
             return ok, why, f" [gmin] {v:.9g} W against {level:.9g} W", gate
         elif gate == "tie":
-            ok, why = tie_leak_gate(v)
+            at = [k for k in charlib.config()["corner"] if abs(k["vdd"] - vdd) < 1e-9]
+            if len(at) != 1:
+                raise gates.Unknown(f"VDD {vdd:g}: {len(at)} corners of char/corners.toml")
+            ok, why = tie_leak_gate(v, sim(at[0])["abstol"])
             return ok, why, f" [tie] I(VPWR) {v:.9g} A", gate
         else:
             raise gates.Unknown(f"unknown gate {gate} (dc, start, gmin, tie)")

@@ -74,14 +74,18 @@ U = int_tol * ((C_in + C_load') * VDD^2 + E_leak)
   the input and (rising output only, C_load' = C_load; falling, C_load' = 0) the load, and
   E_leak = the leakage energy subtracted over the window. Measured: the characterizer
   against itself at ten times tighter tolerances and steps (`char/convergence.py`, the four
-  extreme points of every corner) moves by up to 1.3e-3 of (C_in + C_load') VDD^2 alone
-  (0.23 aJ, OAI21_X1 `fall_power` at 0.3 V, 200 ns, 0.12 pF, where the window's leakage
-  energy is larger still); that check holds it to 0.5 % of |E| + int_tol x (C_in +
-  C_load') VDD^2 (`POWER_INT_TOL`), and the most it used is 0.60 of that. On INV_X1's
-  `fall_power` at 0.3 V, 200 ns, 0.12 pF (E_leak 0.8 fJ, C_in VDD^2 0.18 fJ) a reference at
-  reltol 1e-7 and a step 200 times finer gives -0.79 aJ, the characterizer (reltol 1e-5)
-  -0.83 aJ, the bench -0.69 aJ at reltol 1e-5 and -0.30 aJ at reltol 1e-4 (5e-4 of what the
-  window moves; 1.04e-3 at 0.047 pF, which is why the bench runs at 1e-5).
+  extreme points of every corner) holds it to 0.5 % of |E| + int_tol x (C_in + C_load')
+  VDD^2 (`POWER_INT_TOL`). With the 0.3 V corner's tolerances (`char/corners.toml`: reltol
+  1e-6, abstol 1e-17 A) the most any of the fourteen logic cells used of that at 0.3 V is
+  0.61 (NAND4_X1 `fall_power`, 200 ns, 0.12 pF, where the window's leakage energy, 14.6 fJ,
+  is 60 times the 254 aJ entry); with reltol 1e-5 and abstol 1e-15 there that entry used
+  1.2, a fault (`char/convergence.py` over every logic cell at the 0.3 V corner, on the
+  extracted cells of 44fac67).
+  On INV_X1's `fall_power` at 0.3 V, 200 ns, 0.12 pF (E_leak 0.8 fJ, C_in VDD^2 0.18 fJ),
+  measured at reltol 1e-5: a reference at reltol 1e-7 and a step 200 times finer gives
+  -0.79 aJ, the characterizer -0.83 aJ, the bench -0.69 aJ at reltol 1e-5 and -0.30 aJ at
+  reltol 1e-4 (5e-4 of what the window moves; 1.04e-3 at 0.047 pF, which is why the bench
+  runs at 1e-5).
 - **The leakage switch**: the two implementations' crossing times differ by dt_50 (the
   bench takes its own delay against the Liberty's at the point); the switch moves with it.
 - **The window's end**: their time scales differ by dtau, so their windows end N * dtau

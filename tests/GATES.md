@@ -19,7 +19,7 @@ limit; they prove the check runs, not where it cuts.
 | tie cell DC level | each tie output within 1 % of VDD of its rail while it sources and while it sinks the stated load current, every corner (`char/tie.toml` `[dc]` level_frac, `[dc.load_a]` per corner; `char/tiecheck.py` `dc_gate()`) | 40-char `tie DC gate edges` (synthetic, 1.02 / 0.98 x, each side, each rail, `tests/cases/char/tie_dc_cases.txt`), `tie DC corners` (a 1 Gohm leak HI-VGND fails at tt 0.30 V only, the other corners pass); input: `tie input: an extraction that is not there`, `tie input: ngspice output without its end marker` |
 | tie cell load covers a tied input | the stated load current at least the largest current extracted INV_X1's input draws, measured in the same run (gate leakage; leakage I(VPWR) as an input that reaches a diffusion) (`char/tiecheck.py` `load_gate()`, `load_need()`) | 40-char `tie load gate edges` (a load 1.02 x below the largest current fails with the largest first, last and negative in its list; 0.98 x and equal pass, `tests/cases/char/tie_load_cases.txt`) |
 | tie cell supply ramp | each tie output within 10 % of VDD of its rail at every step while VPWR (with VPB) rises 0 -> VDD in 100 us (1.8, 1.6 V) or 1 ms (0.3 V) and holds, with 5 fF on the output, which is also its Liberty max_capacitance (`char/tie.toml` `[ramp]`; `char/tiecheck.py` `ramp_gate()`) | 40-char `tie ramp gate edges` (synthetic, above and below, 1.02 / 0.98 x, `tests/cases/char/tie_ramp_cases.txt`); far: `tie ramp damage` (20 fF from the output device's gate to VPWR fails the ramp, the DC test passes) |
-| tie cell leakage (characterizer) | a tie cell's DC supply current within abstol = 1e-15 A, the current resolution, at both gmin values; the Liberty carries the bound VDD x abstol (`char/characterize.py` `SIM`, `tie_leak_gate()`) | 40-char `char characterizer level gates` (the `tie` lines of `tests/cases/char/char_gate_cases.txt`, 1.02 / 0.98 x, each side), `char characterizer tie leakage end to end` (a 1 Gohm leak stops the run) |
+| tie cell leakage (characterizer) | a tie cell's DC supply current within the corner's abstol (`char/corners.toml` `abstol_a`: 1e-15 A at 1.8 V and 1.6 V, 1e-17 A at 0.3 V), the current resolution, at both gmin values; the Liberty carries the bound VDD x abstol (`char/characterize.py` `sim()`, `tie_leak_gate()`) | 40-char `char characterizer level gates` (the `tie` lines of `tests/cases/char/char_gate_cases.txt`, 1.02 / 0.98 x, each side, at 1.80 V and at 0.30 V), `char characterizer tie leakage end to end` (a 1 Gohm leak stops the run) |
 | R+C net capacitance = C-only extraction | 1 % or 1e-4 fF (`extract/capcheck.py` `REL`, `FLOOR_FF`) | 31-extract-caps `capcheck gate edges` (toy netlists, each side, rel and abs); far: `capcheck damage ...`; input missing: `capcheck damage: the C-only netlist missing` |
 | characterizer leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`char/characterize.py` `GMIN_REL`, `GMIN_DROP`, `gmin_gate()`) | 40-char `char characterizer level gates` (the `gmin` lines of `tests/cases/char/char_gate_cases.txt`: +-1.02 % fail, +-0.98 % pass) |
 | independent bench arc gate | 5 % or 2 ps (`bench/ind/indep.toml` `[gate]`) | 45-indep `indep arc gate edges` |
