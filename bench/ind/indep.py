@@ -1482,7 +1482,7 @@ def sample_cases(path, decl_dir):
                mutation (`none`, or one of mutate(); P = `each`: once per input of the cell,
                each copy on its own) | pass  or  fail REGEX
     A fail case holds when coverage() reports a gap matching REGEX (with `{input}` the
-    dropped input) for every cell and every copy. Prints each; `SAMPLE_CASES n BAD m`."""
+    dropped input, `{output}` the cell's output) for every cell and every copy. Prints each; `SAMPLE_CASES n BAD m`."""
     c = conf()
     n = bad = 0
     for line in Path(path).read_text().splitlines():
@@ -1522,7 +1522,8 @@ def sample_cases(path, decl_dir):
                 elif expect == "pass":
                     ok, what = not g, "covered" if not g else "; ".join(g)
                 else:
-                    r_ = rx.replace("{input}", re.escape(p or ""))
+                    r_ = (rx.replace("{input}", re.escape(p or ""))
+                          .replace("{output}", "(?:" + "|".join(map(re.escape, cell.outputs)) + ")"))
                     hit = [x for x in g if re.search(r_, x)]
                     ok = bool(hit)
                     what = "; ".join(hit or g) or "covered (no gap)"
