@@ -44,7 +44,7 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.956 ns | 4.044 ns | 2.168 ns | 151.61 uW | 96.17 nW |
 | ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.874 ns | 2.126 ns | 2.235 ns | 123.18 uW | 555.87 nW |
-| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 240.28 us | 79.72 us | 86.14 us | 398.81 pW | 311.28 pW |
+| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 240.28 us | 79.72 us | 86.14 us | 398.82 pW | 311.28 pW |
 
 ## Sign-off of ours
 
@@ -54,7 +54,7 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 
 ## Run times
 
-- ours, `make block` steps: 28.0 s (drc 8.8 s, gds 2.2 s, lvs 1.2 s, route 14.7 s, sta__ss_100C_1v60 0.4 s, sta__tt_025C_0v30 0.4 s, sta__tt_025C_1v80 0.4 s)
-- ours, route + STA at tt_025C_1v80 (the hs run's steps): 15.1 s
-- hs, `make block-kit`: 20.6 s (route 18.6 s, sta__tt_025C_1v80 2.0 s)
-- route + STA at tt_025C_1v80, ours / hs: 0.73
+- ours, `make block` steps: 28.9 s (drc 7.8 s, gds 2.1 s, lvs 1.1 s, route 16.7 s, sta__ss_100C_1v60 0.4 s, sta__tt_025C_0v30 0.3 s, sta__tt_025C_1v80 0.5 s)
+- ours, route + STA at tt_025C_1v80 (the hs run's steps): 17.2 s
+- hs, `make block-kit`: 17.2 s (route 15.4 s, sta__tt_025C_1v80 1.8 s)
+- route + STA at tt_025C_1v80, ours / hs: 1.00
