@@ -61,34 +61,22 @@ Settings: `BRACT_TECH=FILE` makes `bract` and the Python checks read another tem
 
 ## Time
 
-`.ci/run` on 2 cores, in a clean clone of fcbb905 with an empty HOME on this machine
-(`taskset -c 0,1 bash -c 'HOME=$(mktemp -d) CI=true bash .ci/run'`): 16.2 minutes (974 s,
-274 checks); at 2e898c9, before the last review mends, 980 s for 271 checks. The largest
-steps of that run: the Rust tests 123 s (the exhaustive width proof holds XOR2, whose brute
-force places about half a million order pairs), the Liberty re-derived from the extracted
-cells (the characterization of the four cells at three corners) 85 s, the independent
-bench's damage cases 76 s and its power cases at 0.3 V 33 s, the nokit harness 36 s, the
-characterization's convergence check 32 s, the whole route bench 24 s, XOR2's route proof
-22 s. The routed block's plan lines (48-synth, 50-block: synthesis, placement and routing,
-merged GDS, both DRCs, LVS, STA at three corners, their damage cases) take 110 s together.
-The independent bench compares the central cells in full and the further cells (stage 2
-and later) on a fixed sample of table points (tests/GATES.md); every other check of the
-plan runs in full.
-
-The 4-cell figure with the stage order and the workers of `tests/run.py`: at cba4494, in a
-worktree with build/ and target/ emptied first (the cargo registry in HOME kept), the machine's
-8 cores shared with other jobs, `TMPDIR=/tmp taskset -c 0,1 python3 tests/run.py`: 969 s (16.1
-minutes), 288 checks, 288 passed; the machine's 1-minute load over the run 2.3 at the median (1.4
-to 7.1). The same tree with `--jobs 1` (one line at a time, make's library-wide steps still on
-both cores): 1114 s, load 4.7 at the median (3.5 to 7.3); most of that difference is the load
-(cargo test alone 20 s slower, the Liberty 21 s). Under one load, side by side: the per-cell
-lines of signoff drc, signoff lvs and capcheck with their edge cases (31 lines) 36 s on two
-workers against 56 s one at a time; the four cells' DRC group 23 s wall for 46 s of lines. The
-largest steps of the 969 s run: the Rust tests with their build 96 s, the independent bench's
-damage cases 96 s, the Liberty re-derived 93 s, its power cases at 0.3 V 35 s, the
-characterization's convergence check 34 s, the nokit harness 30 s, the route bench 26 s, the
-characterizer's stop cases 22 s, XOR2's route proof 22 s. With four logic cells the per-cell
-lines are few; the full library is measured again on it.
+`.ci/run` on 2 cores, in a clean clone of 70f7f32 (sixteen logic and tie cells, the
+block alu16) with an empty HOME on this machine (`git clone -q . /tmp/cX && cd /tmp/cX &&
+taskset -c 0,1 bash -c 'HOME=$(mktemp -d) CI=true bash .ci/run'`): 2115 s (35.3 minutes),
+386 checks, 386 passed. The largest steps of that run: the Liberty re-derived from the
+extracted cells (every cell at three corners) 447 s, the Rust tests with their build 135 s,
+the independent bench at each corner 69 to 75 s and its damage cases 44 and 48 s (INV_X1
+in full, NAND3_X1 on its sample at 1.8 V and 0.3 V), the nokit harness 67 s, funcsim over
+every cell 64 s, the characterization's convergence check 61 s, the exhaustive proof's
+planted skip 56 s, the figures check 51 s, the extraction of every cell 39 s, the route
+bench 29 s, XOR2's route proof 22 s. The routed block's plan lines (48-synth, 50-block:
+synthesis, placement and routing, merged GDS, both DRCs, LVS, STA at three corners, the
+hs run, their damage cases) take 250 s together. The independent bench compares the
+central cells in full and the further cells (stage 2 and later) on a fixed sample of
+table points (tests/GATES.md); every other check of the plan runs in full. The lines of one
+plan line run side by side on the two cores (`tests/run.py`), so the steps add up to more
+than the wall time (2265 s of lines).
 
 ## Adding a cell
 
