@@ -70,22 +70,6 @@ def read(path, cell):
     return nodes, res, caps
 
 
-def groups(nodes, res):
-    """{node: its resistor group's root} (union-find over the resistors)."""
-    up = {n: n for n in nodes}
-
-    def root(n):
-        while up[n] != n:
-            up[n] = up[up[n]]
-            n = up[n]
-        return n
-    for a, b in res:
-        ra, rb = root(a), root(b)
-        if ra != rb:
-            up[max(ra, rb)] = min(ra, rb)
-    return {n: root(n) for n in nodes}
-
-
 def totals(caps, net_of):
     """{net: fF}: each capacitor once for each net it touches."""
     tot = defaultdict(float)
@@ -107,7 +91,7 @@ def compare(cell, rc_path, conly_path, quiet=False):
     if r_c:
         raise ValueError(f"{conly_path}: the C-only netlist has {len(r_c)} resistors")
     faults, rows = [], []
-    root = groups(n_rc, r_rc)
+    root = spicenet.groups(n_rc, r_rc)
     names = defaultdict(set)            # resistor group -> net names of its nodes
     for n in n_rc:
         names[root[n]].add(base(n))

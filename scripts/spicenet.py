@@ -40,3 +40,23 @@ def parse(text):
 def subckts(path):
     """parse() of a file."""
     return parse(Path(path).read_text(errors="replace"))
+
+
+def groups(nodes, pairs):
+    """{node: its group's root}: the nodes joined by the (a, b) pairs (union-find), e.g. a
+    netlist's resistors, so each group is one net."""
+    up = {n: n for n in nodes}
+    for a, b in pairs:
+        up.setdefault(a, a)
+        up.setdefault(b, b)
+
+    def root(n):
+        while up[n] != n:
+            up[n] = up[up[n]]
+            n = up[n]
+        return n
+    for a, b in pairs:
+        ra, rb = root(a), root(b)
+        if ra != rb:
+            up[max(ra, rb)] = min(ra, rb)
+    return {n: root(n) for n in up}

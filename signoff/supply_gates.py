@@ -31,24 +31,6 @@ import spicenet  # noqa: E402
 SUPPLIES = set(cells.SUPPLIES)
 
 
-def nets(elements):
-    """{node: representative} over the resistors of a .subckt (union-find)."""
-    parent = {}
-
-    def root(n):
-        parent.setdefault(n, n)
-        while parent[n] != n:
-            parent[n] = parent[parent[n]]
-            n = parent[n]
-        return n
-    for e in elements:
-        if e[0][:1] in "rR" and len(e) >= 3:
-            a, b = root(e[1]), root(e[2])
-            if a != b:
-                parent[a] = b
-    return root
-
-
 def check(path, cell):
     """(devices checked, faults) of one netlist."""
     path = Path(path)
@@ -57,7 +39,10 @@ def check(path, cell):
     sub = spicenet.subckts(path).get(cell)
     if sub is None:
         return 0, [f"{path}: no .subckt {cell}"]
-    root = nets(sub["elements"])
+    nodes = {n for e in sub["elements"] for n in e[1:]} | set(sub["ports"])
+    group = spicenet.groups(nodes, [(e[1], e[2]) for e in sub["elements"]
+                                    if e[0][:1] in "rR" and len(e) >= 3])
+    root = group.get
     supply_of = {}
     for p in sub["ports"]:
         if p in SUPPLIES:
