@@ -38,7 +38,8 @@ cells/<NAME>.spice declares it (scripts/cells.py):
                                    exhaustive.rs, which takes every logic cell of cells/ with up to
                                    four inputs; the proof itself runs in `cargo test`)
   BLOCK                            every release 1 logic and tie cell is in cells/ and instantiated
-                                   in the block's netlist (flow/spec.toml [block] verilog)
+                                   in the every-cell block's routed netlist (flow/spec.toml
+                                   [blocks.crcchk]: build/flow_crcchk/crcchk_routed.v)
 --set present=all | all-NAME, held=all | all-NAME, uses=all | all-NAME replace those three
 readings (every cell, or every cell but NAME) for the gate's edge cases.
 The cases of the exhaustive proof are read from the test itself: its test `library_cases_listed`
@@ -225,12 +226,18 @@ def exhaustive_cells(tree, listing=None):
 
 
 def block_cells():
-    """The cells instantiated in the block's netlist (flow/spec.toml [block] verilog)."""
+    """The cells instantiated in the routed netlist of the every-cell block (the first table
+    [blocks.NAME] of flow/spec.toml that sets every_cell: crcchk, build/flow_crcchk/crcchk_routed.v)."""
     sys.path.insert(0, str(ROOT / "flow"))
     import spec as flowspec
-    net = ROOT / flowspec.load_spec()["block"]["verilog"]
+    names = [n for n in flowspec.block_names() if n and flowspec.load_spec(n)["block"].get("every_cell")]
+    if not names:
+        sys.exit(f"FAIL figures: no [blocks.NAME] table of {flowspec.SPEC} sets every_cell")
+    top = flowspec.load_spec(names[0])["block"]["top"]
+    net = ROOT / "build" / f"flow_{names[0]}" / f"{top}_routed.v"
     if not net.is_file():
-        sys.exit(f"FAIL figures: {net} does not exist (the block's netlist: make block)")
+        sys.exit(f"FAIL figures: {net} does not exist (the every-cell block's routed netlist: "
+                 f"BRACT_BLOCK={names[0]} make block-route)")
     heads = re.findall(r"^\s*([A-Za-z_]\w*)\s+[A-Za-z_\\][^\s(]*\s*\(", net.read_text(), re.M)
     return set(heads) - {"module"}
 

@@ -95,12 +95,16 @@ def sta_figures(log):
 
 def write_timing(out, spec):
     top = spec["block"]["top"]
+    try:
+        rel = Path(out).resolve().relative_to(ROOT)
+    except ValueError:
+        rel = out
     lines = ["# The routed block's timing, committed: per corner the worst setup slack and the",
              "# critical-path delay (input port to output port, late derate included), ns, as",
              "# flow/sta.tcl found them. flow/check_spec.py compares every run with them",
              "# (timing_gate: TIMING_REL, TIMING_FLOOR there).",
              "# Written by `make block-timing-update` (check_spec.py --write-timing) from the",
-             "# STA logs of the last block run (build/flow/sta__<corner>.log).",
+             f"# STA logs of the last block run ({rel}/sta__<corner>.log).",
              f'top = "{top}"', ""]
     for c in spec["corner"]:
         f = sta_figures(out / f"sta__{c}.log")
@@ -287,10 +291,13 @@ def main():
             j.eq(f"{tag} nets with wire capacitance held = SPEF nets with capacitance", int(held[-1][1]), nets)
         ins, outs = readback(j, rb.read_text(), tag, spec, p["mode"])
         # Every port the timer timed carries the spec's constraints.
+        # (An output a tie cell drives, STA_CONSTANT in sta.tcl, has no path but carries them.)
         ends = set(re.findall(r"^STA_ENDPOINT (\S+) max ", t, re.M))
+        const = set(re.findall(r"^STA_CONSTANT (\S+) max ", t, re.M))
         starts = set(re.findall(r"^STA_ENDPOINT \S+ max from (\S+)", t, re.M))
-        if not ends or ends != outs:
-            j.eq(f"{tag} outputs with output delay = timed endpoints", sorted(outs), sorted(ends))
+        if not ends or ends | const != outs:
+            j.eq(f"{tag} outputs with output delay = timed endpoints and tie-cell outputs", sorted(outs),
+                 sorted(ends | const))
         if not starts or not starts <= ins:
             j.eq(f"{tag} timed startpoints have an input delay", sorted(starts - ins), [])
 

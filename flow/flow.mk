@@ -17,6 +17,8 @@
 #                        place, route, OpenRCX + STA at tt 1.80 V, power -> build/flow_hs
 #                        (comparison only: no DRC, no LVS, nothing committed)
 #   make block-report    reports/block.md from build/flow and build/flow_hs (after both)
+#   make block-every-cell  every logic and tie cell in the routed netlist (flow/every_cell.py)
+#   BRACT_BLOCK=crcchk make block ...  the same steps on the second block (spec.toml [blocks.crcchk])
 #   make block-damage    damaged copies must fail, each for its own reason
 #                        (BLOCK_DAMAGE="lvs sta ..." picks groups; runs on the outputs of
 #                        `make block`, which it only copies)
@@ -25,6 +27,15 @@
 # build/lib/bract__<corner>.lib, build/synth/alu16.v (block-synth).
 # FLOW_DEPS=0 runs a step on what is already built, without its prerequisites (the test
 # plan builds once, then judges step by step).
+# BRACT_BLOCK=NAME (environment or make variable): the block of flow/spec.toml [blocks.NAME]
+# (flow/spec.py) instead of [block]; its run in build/flow_NAME and build/flow_hs_NAME, its
+# committed timing flow/timing_NAME.toml.
+ifneq ($(strip $(BRACT_BLOCK)),)
+export BRACT_BLOCK
+FLOW_OUT    ?= $(BUILD)/flow_$(BRACT_BLOCK)
+export FLOW_KIT_OUT ?= $(BUILD)/flow_hs_$(BRACT_BLOCK)
+export BRACT_TIMING ?= $(ROOT)/flow/timing_$(BRACT_BLOCK).toml
+endif
 FLOW_OUT    ?= $(BUILD)/flow
 FLOW_LEF    ?= $(BUILD)/lib/bract.lef
 FLOW_LIBDIR ?= $(BUILD)/lib
@@ -35,15 +46,16 @@ FLOW_DEPS   ?= 1
 FLOW_SPEC_READ = PYTHONPATH=$(ROOT)/flow:$(ROOT)/scripts $(PYTHON) -c "import spec;s=spec.load_spec();print($(1))"
 FLOW_CORNERS := $(shell $(call FLOW_SPEC_READ,' '.join(s['corner'])))
 FLOW_ENV = FLOW_OUT=$(FLOW_OUT) FLOW_TECH_TCL=$(FLOW_TECH) FLOW_LEF=$(FLOW_LEF) FLOW_MAG=$(MAG) \
-           FLOW_LIBDIR=$(FLOW_LIBDIR) FLOW_LOGIC="$(CELLS)" FLOW_PHYS="$(PHYS)" PYTHON=$(PYTHON)
+           FLOW_LIBDIR=$(FLOW_LIBDIR) FLOW_LOGIC="$(CELLS)" FLOW_TIES="$(TIES)" FLOW_PHYS="$(PHYS)" PYTHON=$(PYTHON)
 FLOW_RUN = $(FLOW_ENV) $(PYTHON) $(ROOT)/flow/run.py
 FLOW_SPEC = $(shell $(call FLOW_SPEC_READ,s['block']['rtl'] + ' ' + s['block']['top']))
-FLOW_SYNTH = $(PYTHON) $(ROOT)/flow/synth.py --rtl $(ROOT)/$(word 1,$(FLOW_SPEC)) --top $(word 2,$(FLOW_SPEC))
+FLOW_SYNTH = $(PYTHON) $(ROOT)/flow/synth.py --rtl $(ROOT)/$(word 1,$(FLOW_SPEC)) --top $(word 2,$(FLOW_SPEC)) \
+             $(shell $(call FLOW_SPEC_READ,'--every-cell' if s['block'].get('every_cell') else ''))
 flow_dep = $(if $(filter 1,$(FLOW_DEPS)),$(1))
 
 .PHONY: block block-synth block-synth-hs block-spec block-route block-gds block-drc block-lvs \
         block-sta block-specback block-timing-update block-kit block-report block-damage \
-        block-figures $(addprefix block-sta-,$(FLOW_CORNERS))
+        block-figures block-every-cell $(addprefix block-sta-,$(FLOW_CORNERS))
 
 block: block-drc block-lvs block-specback
 	@$(FLOW_RUN) figures
@@ -99,6 +111,10 @@ block-report:
 
 block-figures:
 	@$(FLOW_RUN) figures
+
+# every logic and tie cell of the library (scripts/cells.py) in the routed netlist
+block-every-cell:
+	@$(PYTHON) $(ROOT)/flow/every_cell.py $(FLOW_OUT)/$(word 2,$(FLOW_SPEC))_routed.v
 
 block-damage:
 	@$(KIT)

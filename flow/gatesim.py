@@ -11,13 +11,18 @@ models' specify paths are not enabled) side by side on N vectors (default 2000) 
 random.Random(seed) (default 1): for alu16 a fixed mix per vector index (uniform; a = b;
 a, b a few apart; the corner values 0, 1, 0x7fff, 0x8000, 0x8001, 0xffff; results with
 their highest one at each position, by add and by subtract; a and b of opposite signs),
-for another top uniform. The trace (one line per vector: index, inputs, RTL outputs,
+for crcchk a mix as well (uniform; exp the CRC the step computes, or that CRC with one bit
+flipped; sum_in that makes the sum 0xffff; len_in at, next to and over max_len, and 255), for
+another top uniform. The trace (one line per vector: index, inputs, RTL outputs,
 netlist outputs) is judged by judge():
   GATESIM_COUNT     the trace does not hold vectors 0 .. N-1, each once, in order
   GATESIM_MISMATCH  an output bit differs (x or z counts as a difference) on some vector:
                     the bit, how many vectors, the first one with its inputs
   GATESIM_COVERAGE  an output bit of the RTL that never takes the value 0, or never 1, on
-                    the vectors: a netlist stuck there would pass unseen
+                    the vectors: a netlist stuck there would pass unseen. An output bit the
+                    netlist drives straight from a tie cell (the library's, scripts/cells.py)
+                    holds a constant by design: it is named on a GATESIM_CONSTANT line and
+                    not asked to take both values; it is still compared on every vector
   GATESIM_PORTS     the netlist's ports (supply inouts aside) differ from the RTL's
 GATESIM_OK otherwise; exit 0 only then. Physical cells (TAP, FILL*) have empty modules in
 lib/bract.v; a netlist whose instances connect supply pins is compiled with
@@ -76,11 +81,43 @@ def vectors_alu16(rng, n):
     return out
 
 
+def crc16(crc, d):
+    """CRC-16/CCITT (0x1021, MSB first) of crc advanced by the byte d."""
+    for i in range(7, -1, -1):
+        fb = ((crc >> 15) ^ (d >> i)) & 1
+        crc = ((crc << 1) & 0xFFFF) ^ (0x1021 if fb else 0)
+    return crc
+
+
+def vectors_crcchk(rng, n, ins):
+    """{port: value} per vector, by index class."""
+    out = []
+    for i in range(n):
+        c = i % 6
+        v = {p: rng.getrandbits(w) for p, _, w in ins}
+        if c == 1:
+            v["exp"] = crc16(v["crc_in"], v["d"])
+        elif c == 2:
+            v["exp"] = crc16(v["crc_in"], v["d"]) ^ (1 << rng.randrange(16))
+        elif c == 3:
+            w = (v["d"] << 8) if v["hi"] else v["d"]
+            v["sum_in"] = 0xFFFF - w
+        elif c == 4:
+            v["max_len"] = (v["len_in"] + rng.choice([-1, 0, 1])) & 0xFF
+        elif c == 5:
+            v["len_in"] = 0xFF
+        out.append(v)
+    return out
+
+
 def vectors(top, ins, seed, n):
     """[{input port: value}] for n vectors."""
     rng = random.Random(seed)
     if top == "alu16" and [(p, w) for p, _, w in ins] == [("a", 16), ("b", 16), ("sub", 1), ("sgn", 1)]:
         return vectors_alu16(rng, n)
+    if top == "crcchk" and [(p, w) for p, _, w in ins] == [("d", 8), ("hi", 1), ("crc_in", 16), ("sum_in", 16),
+                                                          ("exp", 16), ("len_in", 8), ("max_len", 8), ("last", 1)]:
+        return vectors_crcchk(rng, n, ins)
     return [{p: rng.getrandbits(w) for p, _, w in ins} for _ in range(n)]
 
 
@@ -125,8 +162,9 @@ def outbit_names(ports):
     return [f"{p}[{i}]" if w > 1 else p for p, d, w in ports if d == "output" for i in range(w - 1, -1, -1)]
 
 
-def judge(lines, ports, n):
-    """The trace lines against the count n: (ok, [message])."""
+def judge(lines, ports, n, constant=()):
+    """The trace lines against the count n: (ok, [message]); constant: the output bits driven
+    straight from a tie cell (tie_bits()), not asked to take both values."""
     names = outbit_names(ports)
     ins = [(p, w) for p, d, w in ports if d == "input"]
     msgs = []
@@ -163,10 +201,29 @@ def judge(lines, ports, n):
         msgs.append(f"GATESIM_MISMATCH {names[j]}: {len(hits)} of {n} vectors, first vector {i} "
                     f"({' '.join(say)}): RTL {g} netlist {q}")
     for j, name in enumerate(names):
+        if name in constant:
+            msgs.append(f"GATESIM_CONSTANT {name}: driven by a tie cell; the RTL output is 0 on "
+                        f"{seen0[j]} and 1 on {seen1[j]} of {n} vectors")
+            continue
         if not seen0[j] or not seen1[j]:
             msgs.append(f"GATESIM_COVERAGE {name}: the RTL output is 0 on {seen0[j]} and 1 on "
                         f"{seen1[j]} of {n} vectors")
-    return not msgs, msgs
+    return not [m for m in msgs if not m.startswith("GATESIM_CONSTANT ")], msgs
+
+
+def tie_bits(netlist):
+    """Output bits (trace names) driven straight from a tie cell of the library."""
+    import cells
+    ties = {c.name: c.output for c in cells.declared() if c.tie}
+    mod = vnet.read(Path(netlist).read_text())
+    outs = set(vnet.port_bits(mod, ("output",)))
+    got = set()
+    for inst in mod.instances:
+        if inst.cell in ties and inst.pins.get(ties[inst.cell], "").strip():
+            b = vnet.norm(inst.pins[ties[inst.cell]])
+            if b in outs:
+                got.add(b)
+    return {re.sub(r"\s+", "", b) for b in got}
 
 
 # ---- running ----
@@ -244,13 +301,15 @@ def run(netlist, rtl, top, models, n, seed, work):
             print(f)
         print(f"GATESIM_FAIL {netlist}")
         return 1
-    ok, msgs = judge(lines, ports, n)
+    ok, msgs = judge(lines, ports, n, tie_bits(netlist))
     for m in msgs:
         print(m)
     nb = len(outbit_names(ports))
     if ok:
+        nc = sum(m.startswith("GATESIM_CONSTANT ") for m in msgs)
         print(f"GATESIM_OK {netlist}: {n} vectors (seed {seed}), {nb} output bits equal to the RTL on "
-              f"every vector, each bit seen at 0 and 1, {time.time() - t0:.2f} s")
+              f"every vector, each bit seen at 0 and 1" + (f" but the {nc} tie-cell outputs" if nc else "")
+              + f", {time.time() - t0:.2f} s")
         return 0
     print(f"GATESIM_FAIL {netlist}")
     return 1

@@ -95,10 +95,35 @@ def short(c):
     return c.replace("sky130_fd_sc_hs__", "")
 
 
+def dirs(name):
+    """(ours, hs) run folders of a block: [block] FLOW_OUT and FLOW_KIT_OUT (build/flow,
+    build/flow_hs), [blocks.NAME] build/flow_NAME and build/flow_hs_NAME (flow/flow.mk)."""
+    if not name:
+        return OURS, KIT
+    return ROOT / "build" / f"flow_{name}", ROOT / "build" / f"flow_hs_{name}"
+
+
 def write():
-    import cells
     import spec as specfile   # flow/spec.py: the one reader of the spec file (BRACT_SPEC)
-    spec = specfile.load_spec()
+    names = specfile.block_names()
+    specs = [specfile.load_spec(n) for n in names]
+    tops = [s["block"]["top"] for s in specs]
+    L = [f"# The routed blocks {' and '.join(tops)}: our cells against the kit's hs cells", "",
+         "Written by `make block-report` (flow/report.py); do not edit. One section per block of "
+         "flow/spec.toml ([block], then each [blocks.NAME]: BRACT_BLOCK=NAME), each with its run "
+         "on our cells and the same RTL on the kit's hs cells; the run times of both close the "
+         "report.", ""]
+    T = [TIMES, ""]
+    for n, s in zip(names, specs):
+        body, times = write_block(s, *dirs(n), n)
+        L += body
+        T += times
+    return "\n".join(L + T + [""])
+
+
+def write_block(spec, OURS, KIT, name):
+    """(lines of the block's section, lines of its run times)."""
+    import cells
     top = spec["block"]["top"]
     mode = spec["corner"][TT]["mode"]
     m, s = spec["mode"][mode], spec["sdc"]
@@ -106,10 +131,15 @@ def write():
     co, ck = def_cells(OURS, top), def_cells(KIT, top)
     so, sk = sta_figures(OURS, TT), sta_figures(KIT, TT)
     pairs = [(c.name, c.kit) for c in cells.declared() if c.logic]
-    L = [f"# The routed block {top}: our cells against the kit's hs cells", "",
-         "Written by `make block-report` (flow/report.py); do not edit. One RTL "
+    every = spec["block"].get("every_cell")
+    L = [f"## The routed block {top}" + (f" (BRACT_BLOCK={name})" if name else ""), "",
+         "One RTL "
          f"({spec['block']['rtl']}), synthesized (flow/synth.py) onto every logic cell of our library "
-         f"({len(pairs)}; Yosys and ABC choose among them) and onto the nearest sky130_fd_sc_hs cell of "
+         f"({len(pairs)}; Yosys and ABC choose among them"
+         + ("; then each cell left unused that is another drive of a used one takes that cell's "
+            "instance of the largest fanout, flow/synth.py --every-cell, so that every logic and "
+            "tie cell is in the netlist, flow/every_cell.py" if every else "")
+         + ") and onto the nearest sky130_fd_sc_hs cell of "
          "each (every other hs cell dont_use), then the same flow for both (flow/block.tcl: floorplan "
          f"at {spec['floorplan']['utilization']} % utilization, taps, PDN, global placement, IO pins, "
          "fanout repair with inverter pairs, placement again, fillers, global and detailed routing; "
@@ -125,7 +155,7 @@ def write():
          "input, late derate included). Power: report_power with every input toggling "
          f"{spec['power']['input_activity']:g} times per clock period (duty 0.5), propagated. "
          "Ratio: ours / hs.", "",
-         "## Area, wirelength, timing and power at tt 1.80 V", "",
+         f"### {top}: area, wirelength, timing and power at tt 1.80 V", "",
          "| figure | ours | hs | ratio |", "|---|---|---|---|"]
     for ours, kit in pairs:
         L.append(f"| {ours} / {short(kit)} instances | {co.get(ours, 0)} | {ck.get(kit, 0)} | "
@@ -153,7 +183,15 @@ def write():
     for k in ("total", "internal", "switching", "leakage"):
         L.append(f"| power, {k} | {p_fmt(so['power'][k])} | {p_fmt(sk['power'][k])} | "
                  f"{ratio(so['power'][k], sk['power'][k])} |")
-    L += ["", "## Ours at every corner", "",
+    # Tie cells, one row per hs cell (the kit's conb_1 holds both constants: ours two cells).
+    ties = {}
+    for c in cells.declared():
+        if c.tie:
+            ties.setdefault(c.kit, []).append(c.name)
+    for kit, ours in ties.items():
+        L.append(f"| {' + '.join(ours)} / {short(kit)} instances (tie) | {sum(co.get(o, 0) for o in ours)} | "
+                 f"{ck.get(kit, 0)} | - |")
+    L += ["", f"### {top}: ours at every corner", "",
           "| corner | mode, clock | critical-path delay | worst setup slack | worst hold slack | power | leakage |",
           "|---|---|---|---|---|---|---|"]
     for c, p in spec["corner"].items():
@@ -171,29 +209,35 @@ def write():
         for name, k in side:
             n[name] = n.get(name, 0) + int(k)
         return f"{sum(n.values())} (" + ", ".join(f"{k} {v}" for k, v in sorted(n.items())) + ")"
-    L += ["", "## Sign-off of ours", "",
+    L += ["", f"### {top}: sign-off of ours", "",
           f"- Magic full DRC on the merged GDS: {drc}; KLayout kit deck: {kdrc}",
           f"- LVS (Magic extraction against the routed netlist, netgen): cells {devs(e['devices'][0])} "
           f"in the layout, {devs(e['devices'][1])} in the netlist; nets {e['nets'][0]} / {e['nets'][1]}; "
           f"bad nets {len(e.get('badnets', []))}, bad elements {len(e.get('badelements', []))}",
-          f"- fanout repair: {ro['repair']} (ours), {rk['repair']} (hs)", ""]
+          f"- fanout repair: {ro['repair']} (ours), {rk['repair']} (hs)"]
+    if every:
+        import every_cell   # flow/every_cell.py: the block's gate
+        ok, lines = every_cell.judge(OURS / f"{top}_routed.v")
+        L.append(f"- every logic and tie cell in the routed netlist ({OURS.name}/{top}_routed.v, "
+                 f"flow/every_cell.py): {lines[-1].split(' ', 1)[1] if ok else 'NO: ' + '; '.join(lines[-3:])}"
+                 .replace(str(OURS / f'{top}_routed.v'), f"{OURS.name}/{top}_routed.v"))
+    L.append("")
     # Run times: differ run to run, excluded from --compare.
     def times(d):
         return {f.stem[6:]: float(f.read_text()) for f in sorted(d.glob("time__*.txt"))}
     to, tk = times(OURS), times(KIT)
-    L += [TIMES, ""]
+    T = [f"- {top}:"]
     if to:
-        L.append(f"- ours, `make block` steps: {sum(to.values()):.1f} s (" +
+        T.append(f"  - ours, `make block` steps: {sum(to.values()):.1f} s (" +
                  ", ".join(f"{k} {v:.1f} s" for k, v in to.items()) + ")")
         comparable = to.get("route", 0) + to.get(f"sta__{TT}", 0)
-        L.append(f"- ours, route + STA at {TT} (the hs run's steps): {comparable:.1f} s")
+        T.append(f"  - ours, route + STA at {TT} (the hs run's steps): {comparable:.1f} s")
     if tk:
-        L.append(f"- hs, `make block-kit`: {sum(tk.values()):.1f} s (" +
+        T.append(f"  - hs, `make block-kit`: {sum(tk.values()):.1f} s (" +
                  ", ".join(f"{k} {v:.1f} s" for k, v in tk.items()) + ")")
     if to and tk:
-        L.append(f"- route + STA at {TT}, ours / hs: {comparable / sum(tk.values()):.2f}")
-    L.append("")
-    return "\n".join(L)
+        T.append(f"  - route + STA at {TT}, ours / hs: {comparable / sum(tk.values()):.2f}")
+    return L, T
 
 
 def main():

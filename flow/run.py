@@ -20,8 +20,8 @@ exits non-zero on a miss (never on the tools' exit codes alone: they lie).
 
 Paths (environment, defaults under build/): FLOW_OUT (build/flow), FLOW_TECH_TCL
 (build/tech.tcl), FLOW_LEF (build/lib/bract.lef), FLOW_MAG (build/mag),
-FLOW_LIBDIR (build/lib); FLOW_LOGIC and FLOW_PHYS: the logic and the physical-only
-cell names (the Makefile's CELLS and PHYS).
+FLOW_LIBDIR (build/lib); FLOW_LOGIC, FLOW_TIES and FLOW_PHYS: the logic, the tie and the
+physical-only cell names (the Makefile's CELLS, TIES and PHYS).
 The scripts it runs (block.tcl, sta.tcl, spec.py, ...) are read from the folder this file is
 in. The spec file (flow/spec.toml, or the one BRACT_SPEC names) has one reader, flow/spec.py
 load_spec(), which this file imports from that folder too. The SDC, RC rules and paths come
@@ -85,6 +85,17 @@ def logic_cells():
 
 def phys_cells():
     return cell_list("FLOW_PHYS")
+
+
+def tie_cells():
+    """The tie cells ($(TIES)): laid out, extracted and compared as the logic cells (none is
+    no fault: a library may declare none)."""
+    return os.environ.get("FLOW_TIES", "").split()
+
+
+def device_cells():
+    """The cells that carry devices: logic and tie cells."""
+    return logic_cells() + tie_cells()
 
 
 class Fail(Exception):
@@ -221,7 +232,7 @@ def step_route_judge(a):
 def step_gds(a):
     d = OUT / f"{top()}.def"
     need(d, "routed DEF (run.py route)")
-    cells = logic_cells() + phys_cells()
+    cells = device_cells() + phys_cells()
     for c in cells:
         need(MAG / f"{c}.mag", "cell layout (make mags)")
     gds = OUT / f"{top()}.gds"
@@ -246,7 +257,7 @@ def step_gds(a):
     if r.returncode:
         raise Fail("could not write the reference cell GDS from the .mag cells")
     r = subprocess.run([PYTHON, str(FLOW / "check_gds.py"), str(gds), top(), str(ref),
-                        ",".join(logic_cells()), ",".join(phys_cells())])
+                        ",".join(device_cells()), ",".join(phys_cells())])
     if r.returncode:
         raise Fail("the merged GDS does not hold the signed-off cell layouts")
 
@@ -286,7 +297,7 @@ def step_lvs(a):
     n_inst = len(re.findall(r"^X", lay.read_text(), re.M))
     print(f"LVS_LAYOUT_NETLIST {lay} ({n_inst} X lines)")
     rpt = out / f"{top()}.lvs.txt"
-    schem = [str(ROOT / "cells" / f"{c}.spice") for c in logic_cells()]
+    schem = [str(ROOT / "cells" / f"{c}.spice") for c in device_cells()]
     env = {"FLOW_LAYOUT": str(lay), "FLOW_CELL_SPICE": " ".join(schem), "FLOW_VERILOG": str(ver),
            "FLOW_TOP": top(), "FLOW_SETUP": str(kit() / "libs.tech/netgen/sky130A_setup.tcl"),
            "FLOW_REPORT": str(rpt)}
@@ -311,7 +322,7 @@ def step_sta(a):
     sta(corner, d, out, lib_path(corner), LEF)
 
 
-def sta(corner, d, out, lib, lef):
+def sta(corner, d, out, lib, lef, ties=None):
     """OpenRCX + OpenSTA at one corner of the spec on the routed DEF d, judged. The SDC is the
     one spec.tcl names for the corner's mode."""
     s = specfile.load_spec()
@@ -320,10 +331,10 @@ def sta(corner, d, out, lib, lef):
     out.mkdir(parents=True, exist_ok=True)
     need(d, "routed DEF (run.py route)")
     extra = {"FLOW_CORNER": corner, "FLOW_DEF": str(d), "FLOW_LIB": str(lib), "FLOW_OUT": str(out),
-             "FLOW_LEF": str(lef)}
+             "FLOW_LEF": str(lef), "FLOW_TIE_CELLS": " ".join(ties if ties is not None else tie_cells())}
     log = out / f"sta__{corner}.log"
     text, _ = run(["openroad", "-no_init", "-exit", str(FLOW / "sta.tcl")], log, or_env(extra))
-    for m in re.findall(r"^(STA_(?:CORNER|RCX|SDC|ENDPOINT|UNCONSTRAINED|LIMIT|CRITICAL|POWER|HELD|ERROR)\S* .*|\[ERROR .*)$",
+    for m in re.findall(r"^(STA_(?:CORNER|RCX|SDC|ENDPOINT|CONSTANT|UNCONSTRAINED|LIMIT|CRITICAL|POWER|HELD|ERROR)\S* .*|\[ERROR .*)$",
                         text, re.M):
         print(m)
     marker(text, "STA_DONE", log)
@@ -430,17 +441,18 @@ def step_kit(a):
     need(lib, "hs Liberty")
     inv = inverter()
     logic = [c.kit for c in cells.declared() if c.logic]
+    ties = list(dict.fromkeys(c.kit for c in cells.declared() if c.tie))
     KIT_OUT.mkdir(parents=True, exist_ok=True)
     for f in KIT_OUT.glob("time__*.txt"):
         f.unlink()
-    lef, cfg = kit_lef(KIT_OUT, logic)
+    lef, cfg = kit_lef(KIT_OUT, logic + ties)
     t0 = time.monotonic()
     route(KIT_OUT, ROOT / s["block"]["kit_verilog"], lef,
           {"FLOW_SITE": cfg["site"], "FLOW_INVERTER": f"{inv.kit} {inv.inputs[0]} {inv.output}"})
     (KIT_OUT / "time__route.txt").write_text(f"{time.monotonic() - t0:.2f}\n")
     t0 = time.monotonic()
     corner = "tt_025C_1v80"
-    sta(corner, KIT_OUT / f"{top()}.def", KIT_OUT, lib, lef)
+    sta(corner, KIT_OUT / f"{top()}.def", KIT_OUT, lib, lef, ties)
     (KIT_OUT / f"time__sta__{corner}.txt").write_text(f"{time.monotonic() - t0:.2f}\n")
 
 

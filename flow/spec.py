@@ -6,7 +6,11 @@
 
 The spec file is flow/spec.toml, or the file BRACT_SPEC names (another block's spec: a
 setting that only names an input file). load_spec() is its one reader: every script of
-flow/ that needs the spec imports it from here.
+flow/ that needs the spec imports it from here. Its [block] table is the block the flow runs
+(alu16); BRACT_BLOCK=NAME runs the block of the table [blocks.NAME] instead (crcchk, the
+second block), which names its own top, rtl, verilog and kit_verilog and takes every other
+[block] key it does not set (the supply nets) and every other table (floorplan .. corners)
+from the one file.
 
 It checks the spec against the corner list first: every Liberty corner of
 char/corners.toml must be paired with an RC corner and a mode, and no other
@@ -29,12 +33,30 @@ RC_NAMES = ("min", "nom", "max")
 # same way. A process corner outside the rule (the skewed sf and fs) has no pairing.
 RC_RULE = {"ss": "max", "ff": "min", "tt": "nom"}
 PATHS = ("rtl", "verilog", "kit_verilog")   # [block] keys that name a file of the repo
+BLOCK = os.environ.get("BRACT_BLOCK", "")   # "": the [block] table; NAME: [blocks.NAME]
 
 
-def load_spec():
+def load_spec(block=None):
+    """The spec, its [block] the one BRACT_BLOCK names (block: that name instead; "" the
+    [block] table itself)."""
     import tomllib
     with open(SPEC, "rb") as f:
-        return tomllib.load(f)
+        s = tomllib.load(f)
+    name = BLOCK if block is None else block
+    if name:
+        b = s.get("blocks", {}).get(name)
+        if b is None:
+            sys.exit(f"SPEC_ERROR BRACT_BLOCK={name}: no [blocks.{name}] table in {SPEC}")
+        miss = [k for k in ("top",) + PATHS if k not in b]
+        if miss:
+            sys.exit(f"SPEC_ERROR [blocks.{name}] in {SPEC} does not name its {' '.join(miss)}")
+        s["block"] = dict(s["block"], **b)
+    return s
+
+
+def block_names():
+    """"" (the [block] table) and the name of each [blocks.NAME] table, in the file's order."""
+    return [""] + list(load_spec("").get("blocks", {}))
 
 
 def corner_models():

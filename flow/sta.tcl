@@ -55,7 +55,21 @@ foreach p [get_ports -quiet [all_outputs]] {
   foreach delay {max min} {
     set path [find_timing_paths -to $p -path_delay $delay -group_path_count 1]
     if {[llength $path] == 0} {
-      puts "STA_UNCONSTRAINED $name $delay (no timing path ends here)"; incr n_unc; continue
+      # An output driven by a tie cell (FLOW_TIE_CELLS: the declared tie cells, their
+      # constant as the Liberty function, no arc) holds a constant: no path can end there.
+      # Its one driver must be such a cell; anything else is counted.
+      set drv {}
+      foreach pin [get_pins -quiet -of_objects [get_nets -quiet $name]] {
+        if {[get_property $pin direction] eq "output"} {
+          lappend drv [get_property [get_cells -of_objects $pin] ref_name]
+        }
+      }
+      if {[llength $drv] == 1 && [info exists ::env(FLOW_TIE_CELLS)]
+          && [lsearch -exact $::env(FLOW_TIE_CELLS) [lindex $drv 0]] >= 0} {
+        puts "STA_CONSTANT $name $delay (driven by the tie cell [lindex $drv 0]: a constant, no path)"
+        continue
+      }
+      puts "STA_UNCONSTRAINED $name $delay (no timing path ends here; drivers: $drv)"; incr n_unc; continue
     }
     set s [get_property [lindex $path 0] slack]
     if {$s eq "" || ![string is double -strict $s] || abs($s) > 1e29} {

@@ -29,6 +29,15 @@ The netlist is then judged (check()):
 and prints `SYNTH_CELLS <top> <target> total N <cell> n ... area A` (also written to
 build/synth/<top>[_hs].cells; every cell offered, used or not; area in um^2 from the
 Liberty, tie cells included) and SYNTH_OK.
+A connection of one port to another (an output wired to an input, which Yosys writes as an
+`assign`) goes through the library's buffer (the logic cell declared with the function of its
+one input; Yosys `insbuf`), refused while there is none.
+Every cell (--every-cell: a block whose spec section sets `every_cell = true`, the flow's
+second block): after ABC, each offered cell that ABC left unused and that has the function
+and pins of a cell it used (another drive of it: INV_X2, INV_X4 of INV_X1) takes over the
+instance of that cell with the largest fanout (then the first by name) not taken already
+(drive(); SYNTH_DRIVE lines); a cell of its own function ABC did not choose stays unused, and
+flow/every_cell.py (the block's gate) refuses the netlist.
 Deterministic: Yosys and ABC take no seed; flow/synth_damage.py determinism runs it twice.
 """
 import argparse
@@ -54,6 +63,10 @@ OUT = ROOT / "build" / "synth"
 # minutes on 2 cores).
 MIN_CELLS = 300
 MAX_CELLS = 450
+# The second block (crcchk, flow/spec.toml [blocks.crcchk]): a few hundred cells, at least 150
+# once the library's XOR2/XNOR2 take the CRC's exclusive-ors one cell each (421 on the 14
+# logic cells of today), at most 450 as alu16. {top: (min, max)}; any other top: alu16's.
+CELL_BOUNDS = {"crcchk": (150, 450)}
 
 
 def hs_liberty():
@@ -165,13 +178,92 @@ def hilomap(tie):
     return "hilomap " + " ".join(args)
 
 
-def count_gate(n):
-    """The logic-cell count against [MIN_CELLS, MAX_CELLS]: (ok, why), why the two bounds'
-    answers joined (gates.joined), each with its tag."""
-    lo = gates.bound(n, MIN_CELLS, True, "min")
-    hi = gates.bound(n, MAX_CELLS, False, "max")
-    return gates.joined([(lo[0], f"{lo[1]} logic cells {n} >= {MIN_CELLS}"),
-                         (hi[0], f"{hi[1]} logic cells {n} <= {MAX_CELLS}")])
+def buffer_cell():
+    """The library's buffer: the logic cell declared with the function of its one input
+    (None when there is none)."""
+    for c in logic_cells():
+        if len(c.inputs) == 1 and [c.value({c.inputs[0]: b}) for b in (0, 1)] == [0, 1]:
+            return c
+    return None
+
+
+def insbuf(tname, info):
+    """The Yosys command putting the target's buffer on each port-to-port connection; a comment
+    while the library declares no buffer (the assign then stays and check() refuses it)."""
+    c = buffer_cell()
+    if c is None:
+        return "# no buffer declared (scripts/cells.py): a port-to-port connection stays and is refused"
+    name = c.name if tname == "ours" else c.kit
+    pins = info[name]["pins"]
+    ins = [p for p, d in pins.items() if d == "input"]
+    if len(ins) != 1:
+        sys.exit(f"SYNTH_LIBRARY buffer {name}: not one input ({ins})")
+    return f"insbuf -buf {name} {ins[0]} {info[name]['output']}"
+
+
+def drive_groups(tname, info):
+    """Lists of the target's offered logic cells with one function (the declared truth table
+    over the same inputs) and the same Liberty pins, in the declaration order."""
+    groups = {}
+    for c in logic_cells():
+        name = c.name if tname == "ours" else c.kit
+        table = tuple(c.value(v) for v in c.vectors())
+        key = (tuple(c.inputs), table, tuple(sorted(info[name]["pins"].items())))
+        g = groups.setdefault(key, [])
+        if name not in g:
+            g.append(name)
+    return [g for g in groups.values() if len(g) > 1]
+
+
+def drive(netlist, tname, info):
+    """Every cell (--every-cell): each offered cell ABC left unused takes over, from a cell of
+    its drive group that ABC used, that cell's instance with the largest fanout (then the first
+    by name) not taken already. Rewrites the netlist; prints one SYNTH_DRIVE line per change."""
+    path = Path(netlist)
+    text = path.read_text()
+    mod = vnet.read(text)
+    reads = {}
+    for inst in mod.instances:
+        if inst.cell not in info:
+            continue
+        for p, net in inst.pins.items():
+            if info[inst.cell]["pins"].get(p) == "input":
+                reads[vnet.norm(net)] = reads.get(vnet.norm(net), 0) + 1
+    outs = set(vnet.port_bits(mod, ("output",)))
+
+    def fanout(inst):
+        net = vnet.norm(inst.pins[info[inst.cell]["output"]])
+        return reads.get(net, 0) + (net in outs)
+
+    used = {n: [i for i in mod.instances if i.cell == n] for n in info}
+    taken, edits = set(), []
+    for group in drive_groups(tname, info):
+        # the larger cell (area: the stronger drive) takes the larger fanout
+        for name in sorted(group, key=lambda n: -info[n]["area"]):
+            if used[name]:
+                continue
+            pool = [i for g in group if g != name for i in used[g] if i.name not in taken]
+            if not pool:
+                print(f"SYNTH_DRIVE {name}: no instance of its drive group {' '.join(group)} to take")
+                continue
+            best = sorted(pool, key=lambda i: (-fanout(i), i.name))[0]
+            taken.add(best.name)
+            stmt = text[best.start:best.end]
+            k = stmt.index(best.cell)
+            edits.append((best.start + k, best.start + k + len(best.cell), name))
+            print(f"SYNTH_DRIVE {best.name} {best.cell} -> {name} (fanout {fanout(best)})")
+    if edits:
+        path.write_text(vnet.replace(text, edits))
+
+
+def count_gate(n, top=TOP):
+    """The logic-cell count against [MIN_CELLS, MAX_CELLS] (a top of CELL_BOUNDS: its own):
+    (ok, why), why the two bounds' answers joined (gates.joined), each with its tag."""
+    mn, mx = CELL_BOUNDS.get(top, (MIN_CELLS, MAX_CELLS))
+    lo = gates.bound(n, mn, True, "min")
+    hi = gates.bound(n, mx, False, "max")
+    return gates.joined([(lo[0], f"{lo[1]} logic cells {n} >= {mn}"),
+                         (hi[0], f"{hi[1]} logic cells {n} <= {mx}")])
 
 
 def check(mod, info):
@@ -241,7 +333,7 @@ def judge(netlist, info, top, tname, cells_file=None):
     c = counts(mod, info)
     total = sum(v for n, v in c.items() if not info[n].get("tie"))
     area = sum(c[n] * info[n]["area"] for n in c)
-    ok, why = count_gate(total)
+    ok, why = count_gate(total, top)
     if not ok:
         faults.append(f"SYNTH_COUNT {why}")
     line = (f"SYNTH_CELLS {mod.name} {tname} total {total} "
@@ -261,7 +353,7 @@ def judge(netlist, info, top, tname, cells_file=None):
     return 0
 
 
-def run(tname, rtl, top, out):
+def run(tname, rtl, top, out, every_cell=False):
     lib, names, suffix = target(tname)
     if not lib.exists():
         nokit(lib)
@@ -272,7 +364,7 @@ def run(tname, rtl, top, out):
     dont = " ".join(f"-dont_use {c}" for c in all_cells if c not in names)
     script = (ROOT / "flow" / "synth.ys").read_text().format(
         rtl=rtl, top=top, lib=lib, dont_use=dont, abc_script=ROOT / "flow" / "synth.abc",
-        hilomap=hilomap(tie), stat=f"{stem}.stat", netlist=f"{stem}.v")
+        hilomap=hilomap(tie), insbuf=insbuf(tname, info), stat=f"{stem}.stat", netlist=f"{stem}.v")
     ys = Path(f"{stem}.ys")
     ys.write_text(script)
     env = dict(os.environ, TMPDIR="/tmp")
@@ -285,6 +377,8 @@ def run(tname, rtl, top, out):
         print(f"SYNTH_FAIL yosys exit {r.returncode}, log {stem}.log")
         return 1
     print(f"SYNTH_TIME {tname} {dt:.2f} s")
+    if every_cell:
+        drive(f"{stem}.v", tname, info)
     return judge(f"{stem}.v", info, top, tname, f"{stem}.cells")
 
 
@@ -295,6 +389,8 @@ def main():
     ap.add_argument("--top", default=TOP)
     ap.add_argument("--out", default=str(OUT))
     ap.add_argument("--check", metavar="NETLIST")
+    ap.add_argument("--every-cell", action="store_true",
+                    help="each unused cell takes over an instance of its drive group (drive())")
     a = ap.parse_args()
     if a.check:
         if a.target == "all":
@@ -306,7 +402,7 @@ def main():
         return judge(a.check, info, a.top, a.target)
     rc = 0
     for t in (["ours", "hs"] if a.target == "all" else [a.target]):
-        rc |= run(t, Path(a.rtl).resolve(), a.top, Path(a.out).resolve())
+        rc |= run(t, Path(a.rtl).resolve(), a.top, Path(a.out).resolve(), a.every_cell)
     return rc
 
 

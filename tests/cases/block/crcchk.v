@@ -1,0 +1,57 @@
+// crcchk: the second routed block's design, combinational, written for Bract: one step of a
+// frame checker that takes a byte per step. Mapped by flow/synth.py onto the library's logic
+// cells (or the nearest kit hs cell of each); its spec section is flow/spec.toml [blocks.crcchk].
+//
+//   crc_out     CRC-16/CCITT (polynomial 0x1021, MSB first) of crc_in advanced by the byte d
+//   sum_out     16-bit ones' complement sum (the Internet checksum) of sum_in and the byte d in
+//               the lane hi selects (hi = 1: the high byte of the 16-bit word), end-around carry
+//   crc_ok      crc_out equal to the expected value exp (the frame's check word)
+//   sum_ok      sum_out equal to 16'hffff (a ones' complement sum over a frame with its checksum)
+//   len_out     the byte count len_in + 1 (wraps at 255); len_lt: len_in < max_len, unsigned
+//   last_out    the frame's last-byte flag last passed on to the next stage unchanged
+//   id          the unit's constant identifier 4'b1010 (a constant output: the tie cells)
+//
+// Every output but last_out and id depends on the inputs through logic.
+module crcchk (d, hi, crc_in, sum_in, exp, len_in, max_len, last,
+               crc_out, sum_out, crc_ok, sum_ok, len_out, len_lt, last_out, id);
+  input  [7:0]  d;
+  input         hi;
+  input  [15:0] crc_in;
+  input  [15:0] sum_in;
+  input  [15:0] exp;
+  input  [7:0]  len_in;
+  input  [7:0]  max_len;
+  input         last;
+  output [15:0] crc_out;
+  output [15:0] sum_out;
+  output        crc_ok;
+  output        sum_ok;
+  output [7:0]  len_out;
+  output        len_lt;
+  output        last_out;
+  output [3:0]  id;
+
+  // CRC-16/CCITT, eight bit steps of the shift register, the data byte MSB first
+  reg [15:0] c;
+  integer i;
+  always @* begin
+    c = crc_in;
+    for (i = 7; i >= 0; i = i - 1)
+      c = {c[14:0], 1'b0} ^ ((c[15] ^ d[i]) ? 16'h1021 : 16'h0000);
+  end
+  assign crc_out = c;
+  assign crc_ok  = (c == exp);
+
+  // ones' complement sum, the byte in the lane hi selects
+  wire [15:0] w = hi ? {d, 8'h00} : {8'h00, d};
+  wire [16:0] s = {1'b0, sum_in} + {1'b0, w};
+  assign sum_out = s[15:0] + {15'b0, s[16]};
+  assign sum_ok  = &sum_out;
+
+  // byte count and its limit
+  assign len_out = len_in + 8'd1;
+  assign len_lt  = (len_in < max_len);
+
+  assign last_out = last;
+  assign id       = 4'b1010;
+endmodule
