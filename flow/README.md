@@ -39,12 +39,41 @@ naming the copy's SDC); a changed script is a patch in tests/cases/block/ (its f
 is a deliberate test bug) applied to a copy of flow/, whose run.py runs the scripts beside it.
 run.py and sta.tcl take no fault option.
 
+## The second block: crcchk, every cell (tests/plan.d/50-block.txt, `block crcchk ...`)
+
+crcchk (tests/cases/block/crcchk.v: one byte step of a frame checker: CRC-16/CCITT, the ones'
+complement checksum, the CRC against an expected word, the byte count against a limit, a flag
+passed on, a constant identifier; combinational) is the block whose netlist holds every logic
+cell of the library and the tie cells. Its spec section is flow/spec.toml `[blocks.crcchk]`
+(top and files; every other table is the one both blocks take); `BRACT_BLOCK=crcchk make
+block-...` runs any step above on it, in build/flow_crcchk and build/flow_hs_crcchk, against
+its committed timing flow/timing_crcchk.toml (flow/flow.mk). How each cell gets there:
+
+- ABC maps the RTL onto every logic cell, free to choose (as alu16);
+- `synth.py --every-cell` (the section's `every_cell = true`): each cell ABC left unused that
+  has the function and pins of a cell it used (another drive: INV_X2, INV_X4 of INV_X1) takes
+  that cell's instance of the largest fanout, the larger cell the larger fanout (SYNTH_DRIVE);
+- the constant outputs (id) through the tie cells (`hilomap`), the flag passed on (last_out =
+  last) through the declared buffer (`insbuf`, after the purge: only port-to-port wires).
+
+A cell of its own function that ABC does not choose stays out, and the gate says so: flow/every_cell.py
+reads the library's list (scripts/cells.py, logic and tie cells) and asks the routed netlist for
+each (`make block-every-cell`: EVERY_CELL_OK / EVERY_CELL_MISSING, EVERY_CELL_FOREIGN). The
+equivalence (flow/equiv.py) proves the mapped and the routed netlist against the RTL.
+
+Tie cells in the flow (both blocks; alu16 has none): the merged GDS loads and compares them,
+LVS reads their schematics (FLOW_TIES, the Makefile's TIES). An output a tie cell drives has no
+timing path: sta.tcl names it STA_CONSTANT when its one driver is a declared tie cell
+(FLOW_TIE_CELLS; the kit run: their hs cell, conb_1) and counts any other output without a path;
+check_spec.py takes the tie-cell outputs with the timed ones. flow/gatesim.py compares such a bit
+on every vector but does not ask it to take both values (GATESIM_CONSTANT).
+
 ## Synthesis (tests/plan.d/48-synth.txt)
 
 | step | tool, script | judged by (marker) |
 |---|---|---|
 | synth | Yosys + ABC (`&nf`, Yosys's own mapping for a Liberty), flow/synth.py with flow/synth.ys, flow/synth.abc: tests/cases/block/alu16.v onto every logic cell of the library (`scripts/cells.py list logic`; `--target ours`, build/synth/alu16.v) or the nearest hs cell of each (`*@ kit`; `--target hs`, build/synth/alu16_hs.v); every other Liberty cell dont_use; constants through the declared tie cells (Yosys `hilomap`), refused while there are none | SYNTH_CELLS (count line, also build/synth/*.cells), SYNTH_CELL / ASSIGN / CONST / PIN / DRIVER / COUNT, SYNTH_OK |
 | equiv | Yosys miter + SAT, flow/equiv.py: a netlist (mapped or routed) against the RTL, cells from the Liberty functions, every output bit | EQUIV_OK / EQUIV_FAIL (bits, counterexample), EQUIV_CELL, EQUIV_PORTS |
-| gatesim | Icarus, flow/gatesim.py: a netlist (default build/flow/alu16_routed.v) with lib/bract.v against the RTL, 2000 fixed-seed vectors | GATESIM_OK / GATESIM_MISMATCH, GATESIM_COUNT, GATESIM_COVERAGE, GATESIM_PORTS |
+| gatesim | Icarus, flow/gatesim.py: a netlist (default build/flow/alu16_routed.v) with lib/bract.v against the RTL, 2000 fixed-seed vectors | GATESIM_OK / GATESIM_MISMATCH, GATESIM_COUNT, GATESIM_COVERAGE (GATESIM_CONSTANT: a tie cell's output), GATESIM_PORTS |
 
 Damage cases: flow/synth_damage.py (synth, equiv, gatesim).

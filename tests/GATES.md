@@ -48,7 +48,7 @@ limit; they prove the check runs, not where it cuts.
 | router benchmark figures vs UNMET.md | over the whole bench (the central cells, NAND3_X1, AOI22_X1 and the proof case XOR2: `signoff/widths.py` `BENCH`; one core): median wall time < 0.5 s, maximum wall time < 10 s, peak memory < 500 MB, each strict (`bench/route.sh` `MEDIAN_MAX_S`, `MAX_S`, `PEAK_MAX_MB`); a figure met but listed in UNMET.md, or unmet but not listed, fails; a subset of cells judges none | 27-route-proof `route bench row gate: ...` (each figure a hair inside, 0.49 s / 9.99 s / 499.9 MB, and at its target, 0.5 s / 10 s / 500 MB, each listed and not: `tests/cases/bench/route_times_inside.txt`, `route_times_past.txt`, `unmet_route_bench.md`), `route bench row gate end to end` (the stand-in bract on the whole bench); garbled: a times line without its peak, a missing list, a list without its table; a kill: `route bench gate: a wall-clock kill ...` |
 | router benchmark median and maximum | the median of the sorted wall times (the mean of the middle two for an even count), the greatest wall time, the greatest peak (`bench/route.sh`, one summary for a run and for `--times`) | 27-route-proof `route bench summary: median and maximum of unequal times ...` (the same seven unequal times ascending, descending and shuffled: median 0.47 s, max 9.8 s, peak 120 MB each time), `... the median of an even count ...` (six cells: 0.41 s) |
 | every row of UNMET.md judged | each row names a figure of `extract/figures.py` (exact name) or one of `scripts/unmet.py` `ELSEWHERE` (the route bench's median and maximum wall time and peak memory, `ROUTE_BENCH`: `bench/route.sh`); the table is its header, separator and rows of three non-empty cells, each figure once (`scripts/unmet.py` `table()`, the one reader of UNMET.md, used by `extract/figures.py` `judge_rows()` and by `bench/route.sh`) | 90-figures `figures rows: ...` (a row no check judges fails, the three route bench rows pass; a row short of a cell, one without its leading pipe, one after the table's end fail); input missing: `figures rows: UNMET.md missing` |
-| the specification's cells vs UNMET.md | a row `cell <NAME> (release <r>)` for every cell of `cells/specification.toml` (the one list of the specification's cells) that `cells/` does not declare, none for one it does; the exhaustive proof's row while a release 1 logic cell of at most `exhaustive_max_inputs` (4, `cells/specification.toml`) inputs is not in `cells/` or not taken by `crates/bract-route/tests/exhaustive.rs` (read from the test's own listing, its test `library_cases_listed` run by cargo; the check fails when that listing and the declarations of `cells/` disagree: a logic cell of `cells/` within the limit not taken, a cell taken that is not one, another count of inputs, a listing missing, unparsed or miscounted); the every-cell block's row while a release 1 logic or tie cell is not in `cells/` or not in the block's netlist (`extract/figures.py` `spec_figures()`) | 90-figures `figures cells: ...` (NAND4_X1's row removed fails; INV_X1 listed fails; NAND4_X1 added to cells/ (set) while listed fails; each consistent side passes), `figures exhaustive: ...` (all held, listed, fails; all but NAND4_X1 held: listed passes, unlisted fails; one cell not in cells/, unlisted, fails; all met, unlisted, passes; the proof's own listing passes; a copy of exhaustive.rs whose cell filter skips NOR3_X1 (`tests/cases/route/damage/exhaustive_skip_nor3.patch`) fails naming it; no tree fails), `figures exhaustive listing: ...` (saved listing passes; TAP taken, NOR3_X1 with 2 inputs, count line removed or one over, a garbled line, the file missing: each fails), `figures block: ...` (the same for the netlist, TIELO_X1 the one missing; alu16's own netlist read end to end) |
+| the specification's cells vs UNMET.md | a row `cell <NAME> (release <r>)` for every cell of `cells/specification.toml` (the one list of the specification's cells) that `cells/` does not declare, none for one it does; the exhaustive proof's row while a release 1 logic cell of at most `exhaustive_max_inputs` (4, `cells/specification.toml`) inputs is not in `cells/` or not taken by `crates/bract-route/tests/exhaustive.rs` (read from the test's own listing, its test `library_cases_listed` run by cargo; the check fails when that listing and the declarations of `cells/` disagree: a logic cell of `cells/` within the limit not taken, a cell taken that is not one, another count of inputs, a listing missing, unparsed or miscounted); the every-cell block's row while a release 1 logic or tie cell is not in `cells/` or not in the block's netlist (`extract/figures.py` `spec_figures()`) | 90-figures `figures cells: ...` (NAND4_X1's row removed fails; INV_X1 listed fails; NAND4_X1 added to cells/ (set) while listed fails; each consistent side passes), `figures exhaustive: ...` (all held, listed, fails; all but NAND4_X1 held: listed passes, unlisted fails; one cell not in cells/, unlisted, fails; all met, unlisted, passes; the proof's own listing passes; a copy of exhaustive.rs whose cell filter skips NOR3_X1 (`tests/cases/route/damage/exhaustive_skip_nor3.patch`) fails naming it; no tree fails), `figures exhaustive listing: ...` (saved listing passes; TAP taken, NOR3_X1 with 2 inputs, count line removed or one over, a garbled line, the file missing: each fails), `figures block: ...` (the same for the netlist, TIELO_X1 the one missing; the every-cell block's routed netlist, build/flow_crcchk/crcchk_routed.v, read end to end) |
 | committed reports/library.md | exact text of every figure (all above the run times) (`extract/report.py` `--compare`, `bractkit.same_figures()`) | 90-figures `report gate: INV_X1's 1.8 V mean delay with a digit put in front` and `report gate: the last figure above the run times ...` fail, `report gate: only the run times differ` passes; input missing: `report gate: the committed report missing`, `report gate: the derived report missing` |
 | LEF equality with lib/bract.lef | exact after dropping comment lines (`signoff/lef.py`) | 25-lef `lef gate just past: ...` (5 nm, a pin name, a line), `lef gate just inside: only the comment line` |
 | li1 spacing in both DRC decks | li.3 (`tech/sky130_hs.toml` `rules."li.3"`; the decks' own li.3) | 60-damage-signoff `gate li1 gap = li.3 passes both DRCs`, `gate li1 gap = li.3 - 5 nm fails both DRCs on li.3`; far: `damage li1 gap li.3 - 5 nm in INV_X1` |
@@ -68,9 +68,11 @@ limit; they prove the check runs, not where it cuts.
 | block corner-RC pairing | each Liberty corner's RC corner is the one its name's process corner gives: `ss` max, `ff` min, `tt` nom; any other process corner has none; the name's process corner is the corner's `models` in `char/corners.toml` (`flow/spec.py` `RC_RULE`, `rc_rule()`; checked by `flow/spec.py` on the spec file and by `flow/check_spec.py` on what the run used) | 50-block `block damage spec` (each corner paired with each of the two RC corners the rule does not give it fails; an `sf` corner fails as unpaired by the rule; a copy of char/corners.toml with tt_025C_1v80 on the ss models fails), `block damage print-back` (a spec file pairing the slow corner with nom and a run that follows it: spec and run agree, the rule fails them) |
 | block timing against the committed figures | each corner's worst setup slack and critical-path delay within max(0.5 % of the committed critical-path delay, 1 ps) of `flow/timing.toml` (`flow/check_spec.py` `TIMING_REL`, `TIMING_FLOOR`, `timing_gate()`) | 50-block `block timing gate edges` (synthetic, slack and critical path, relative and floor, each side, `tests/cases/block/timing_gate_cases.txt`), `block timing gate edges end to end` (a copy of flow/timing.toml with the tt 1.80 V figures moved 1.02 / 0.98 x the limit from the run, each side); missing: `block timing gate: flow/timing.toml missing` |
 | block report | every line above `## Run times` of `reports/block.md` equal to the derived one (`flow/report.py` `--compare`) | 50-block `block report gate` (a digit put in front of the first figure and of the last corner-table figure fails as stale; only the run times changed passes); missing: `block report gate: the committed report missing`, `block report gate: the derived report missing` |
-| synthesized block size | MIN_CELLS 300 <= logic cells <= MAX_CELLS 450 (`flow/synth.py` `count_gate()`) | 48-synth `synth damage` (synthetic 299 fails OUT:below:min, 300 / 301 pass, 449 / 450 pass, 451 fails OUT:above:max; end to end: the netlist padded with unread inverters to 450 passes, 451 fails) |
+| synthesized block size | MIN_CELLS 300 <= logic cells <= MAX_CELLS 450; crcchk 150 .. 450 (`flow/synth.py` `CELL_BOUNDS`, `count_gate()`) | 48-synth `synth damage` (synthetic 299 fails OUT:below:min, 300 / 301 pass, 449 / 450 pass, 451 fails OUT:above:max; end to end: the netlist padded with unread inverters to 450 passes, 451 fails) |
+| every logic and tie cell in the second block | each logic and tie cell that cells/ declares (`scripts/cells.py`; a library with no logic or no tie cell fails) instantiated at least once in the routed netlist of crcchk, no cell the library does not declare (`flow/every_cell.py` `judge()`) | 50-block `block crcchk every cell damage` (copies of flow/synth.py patched to offer every cell but NAND2_X1, but INV_X4, to tie no constant through TIEHI_X1: each fails naming it, `tests/cases/block/every_cell_drop_*.patch`; the routed netlist without its one BUF_X1 fails naming it, with a foreign cell in its place fails as foreign); missing: `block crcchk every cell gate` (the netlist missing; a cells/ copy without tie cells) |
+| block outputs a tie cell drives | an output with no timing path passes STA and the print-back only when its one driver is a declared tie cell (`flow/sta.tcl` STA_CONSTANT, FLOW_TIE_CELLS from `flow/run.py`; `flow/check_spec.py`: outputs with output delay = timed endpoints and tie-cell outputs) | 50-block `block crcchk tie outputs damage sta` (no tie cell declared to sta.tcl: id[3:0] counted unconstrained), `... print-back` (a log without one STA_CONSTANT line fails), `... gatesim` (id[0]'s tie of the other value fails on every vector; a tie on last_out fails); the non-tie case: `block damage sta` (output delay missing) |
 | mapped netlist against the RTL (equivalence) | every output bit proven equal by SAT (`flow/equiv.py`) | 48-synth `synth equivalence damage` (one gate changed: a NAND2 as an AOI21 wired !A, AOI21 A1/B1, OAI21 A2/B1, AOI22 A2/B1 swapped fail, the bits named inside the gate's fan-out cone; the same-function swaps AOI21 A1/A2, OAI21 A1/A2, NAND2 A/B pass) |
-| gate-level simulation against the RTL | every output bit equal on each of 2000 fixed-seed vectors; the trace holds vectors 0 .. N-1 once each; each output bit of the RTL seen at 0 and at 1 (`flow/gatesim.py` `judge()`, `VECTORS`, `SEED`) | 48-synth `synth gatesim damage` (the same gate changes; a trace one vector short or with a vector twice fails, N passes; each bit flipped on the last vector fails on that bit; each bit held at one value fails coverage, the other value on exactly one vector passes; an x fails) |
+| gate-level simulation against the RTL | every output bit equal on each of 2000 fixed-seed vectors; the trace holds vectors 0 .. N-1 once each; each output bit of the RTL seen at 0 and at 1, but an output bit the netlist drives straight from a tie cell (GATESIM_CONSTANT; still compared on every vector) (`flow/gatesim.py` `judge()`, `tie_bits()`, `VECTORS`, `SEED`) | 48-synth `synth gatesim damage` (the same gate changes; a trace one vector short or with a vector twice fails, N passes; each bit flipped on the last vector fails on that bit; each bit held at one value fails coverage, the other value on exactly one vector passes; an x fails) |
 | test patch first line (a planted bug is a patch applied to a copy) | the patch's first line matches `^# Deliberate test bug: \S`, and it applies with no fuzz and changes every file it names (`tests/patch_copy.py` `FIRST_LINE`, `apply()`) | 60-damage-signoff `damage patch first line` (first line gone, lower case, no `#`, words before, no colon, on the second line, a stale context line: each refused; the committed patch applies) |
 | test plan order and workers | the central cells' per-cell lines in place, then the block (48-synth, 50-block), then the held lines of stage 3 (sequential) and stage 2 (further) at their slots `@stage N` (52-stages), each stage's in plan order; one plan line's lines on the workers at once, printed in plan order; the first failure in plan order stops, the lines before it counted (`tests/run.py` `plan()`, `run_group()`) | 10-tool `run order` (synthetic plans and cells, `tests/cases/run/`: a further or sequential line starting before the block ends, a central one ending after it starts, groups overlapping, the printed order, the closing count, a line after the first failure started or not killed; the refusals: a stage without its slot, `@stage 1`, a per-cell line after its slot); `run order damage` (copies of run.py patched: every stage in place, one line at a time, the first failure stopping at once) |
 
