@@ -36,7 +36,9 @@ Every cell (--every-cell: a block whose spec section sets `every_cell = true`, t
 second block): after ABC, each offered cell that ABC left unused and that has the function
 and pins of a cell it used (another drive of it: INV_X2, INV_X4 of INV_X1) takes over the
 instance of that cell with the largest fanout (then the first by name) not taken already
-(drive(); SYNTH_DRIVE lines); a cell of its own function ABC did not choose stays unused, and
+(drive(); SYNTH_DRIVE lines); then each cell still unused replaces one cone of the netlist
+that computes its function (cover(); SYNTH_COVER lines: at most COVER_GATES cells whose inner
+outputs feed only the cone, as many inputs as the cell). A cell no cone fits stays unused, and
 flow/every_cell.py (the block's gate) refuses the netlist.
 Deterministic: Yosys and ABC take no seed; flow/synth_damage.py determinism runs it twice.
 """
@@ -256,6 +258,130 @@ def drive(netlist, tname, info):
         path.write_text(vnet.replace(text, edits))
 
 
+COVER_GATES = 4   # cover(): a cone of at most this many cells is looked at
+
+
+def cover(netlist, tname, info):
+    """Every cell (--every-cell), after drive(): each offered logic cell that is still unused
+    replaces one cone of the netlist that computes its function. A cone: a cell and, below it,
+    cells whose one output feeds only the cone (no output port), at most COVER_GATES cells;
+    its inputs (distinct nets) as many as the cell's, its function (the Liberty functions of
+    its cells) that of the cell under some order of the inputs. The first cone by the root's
+    name, then by size, is taken; one SYNTH_COVER line per change, one line per cell no cone
+    fits. The equivalence (flow/equiv.py) proves the result against the RTL."""
+    import itertools
+    path = Path(netlist)
+    text = path.read_text()
+    mod = vnet.read(text)
+    trees = {}
+    for n, d in info.items():
+        if d.get("tie") or "output" not in d:
+            continue
+        try:
+            trees[n] = cells.parse_function(d["functions"][d["output"]].strip().strip('"'))
+        except (cells.DeclError, KeyError):
+            continue
+    count = {n: 0 for n in info}
+    for inst in mod.instances:
+        if inst.cell in count:
+            count[inst.cell] += 1
+    want = [n for n in target(tname)[1] if count.get(n) == 0 and n in trees]
+    if not want:
+        return
+    outs = set(vnet.port_bits(mod, ("output",)))
+    driver, readers = {}, {}
+    for inst in mod.instances:
+        if inst.cell not in trees:
+            continue
+        for p, net in inst.pins.items():
+            key = vnet.norm(net)
+            if p == info[inst.cell]["output"]:
+                driver[key] = inst
+            else:
+                readers[key] = readers.get(key, 0) + 1
+    def ins(inst):
+        return [vnet.norm(inst.pins[p]) for p in info[inst.cell]["pins"]
+                if info[inst.cell]["pins"][p] == "input"]
+
+    def cones(root):
+        """Cones rooted at root: (frozenset of instance names, leaf nets), growing one cell at a time."""
+        seen = set()
+        todo = [(frozenset([root.name]), tuple(ins(root)))]
+        while todo:
+            members, leaves = todo.pop(0)
+            if members in seen:
+                continue
+            seen.add(members)
+            yield members, list(dict.fromkeys(leaves))
+            if len(members) >= COVER_GATES:
+                continue
+            for net in dict.fromkeys(leaves):
+                d = driver.get(net)
+                if d is None or d.name in members or readers.get(net, 0) != 1 or net in outs:
+                    continue
+                rest = tuple(x for x in leaves if x != net) + tuple(ins(d))
+                todo.append((members | {d.name}, rest))
+
+    by_name = {i.name: i for i in mod.instances}
+
+    def value(root, members, env):
+        inst = by_name[root]
+        vals = {}
+        for p, d in info[inst.cell]["pins"].items():
+            if d != "input":
+                continue
+            net = vnet.norm(inst.pins[p])
+            if net in env:
+                vals[p] = env[net]
+            else:
+                vals[p] = value(driver[net].name, members, env)
+        return cells.evaluate(trees[inst.cell], vals)
+
+    taken, edits = set(), []
+    roots = sorted((i for i in mod.instances if i.cell in trees), key=lambda i: i.name)
+    for name in want:
+        pins_in = [p for p, d in info[name]["pins"].items() if d == "input"]
+        k = len(pins_in)
+        rows = list(itertools.product((0, 1), repeat=k))
+        table = tuple(cells.evaluate(trees[name], dict(zip(pins_in, r))) for r in rows)
+        found = None
+        for root in roots:
+            if root.name in taken:
+                continue
+            for members, leaves in cones(root):
+                if len(members) < 2 or len(leaves) != k or members & taken:
+                    continue
+                if any(by_name[m].cell == name for m in members):
+                    continue
+                for perm in itertools.permutations(leaves):
+                    got = tuple(value(root.name, members, dict(zip(perm, r))) for r in rows)
+                    if got == table:
+                        found = (root, members, perm)
+                        break
+                if found:
+                    break
+            if found:
+                break
+        if not found:
+            print(f"SYNTH_COVER {name}: no cone of at most {COVER_GATES} cells computes its function")
+            continue
+        root, members, perm = found
+        taken |= members
+        net_of = {}
+        for inst in mod.instances:
+            for p, net in inst.pins.items():
+                net_of.setdefault(vnet.norm(net), net.strip())
+        conns = {p: net_of[n] for p, n in zip(pins_in, perm)}
+        conns[info[name]["output"]] = root.pins[info[root.cell]["output"]].strip()
+        new = vnet.instance_text(vnet.Instance(name, f"cover_{root.name.strip(chr(92)).strip()}", {}, 0, 0), conns)
+        for m in sorted(members):
+            i = by_name[m]
+            edits.append((i.start, i.end, new if m == root.name else ""))
+        print(f"SYNTH_COVER {name} replaces {' '.join(sorted(by_name[m].cell + ' ' + m for m in members))}")
+    if edits:
+        path.write_text(vnet.replace(text, edits))
+
+
 def count_gate(n, top=TOP):
     """The logic-cell count against [MIN_CELLS, MAX_CELLS] (a top of CELL_BOUNDS: its own):
     (ok, why), why the two bounds' answers joined (gates.joined), each with its tag."""
@@ -379,6 +505,7 @@ def run(tname, rtl, top, out, every_cell=False):
     print(f"SYNTH_TIME {tname} {dt:.2f} s")
     if every_cell:
         drive(f"{stem}.v", tname, info)
+        cover(f"{stem}.v", tname, info)
     return judge(f"{stem}.v", info, top, tname, f"{stem}.cells")
 
 
