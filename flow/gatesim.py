@@ -115,8 +115,8 @@ def vectors(top, ins, seed, n):
     rng = random.Random(seed)
     if top == "alu16" and [(p, w) for p, _, w in ins] == [("a", 16), ("b", 16), ("sub", 1), ("sgn", 1)]:
         return vectors_alu16(rng, n)
-    if top == "crcchk" and [(p, w) for p, _, w in ins] == [("d", 8), ("hi", 1), ("crc_in", 16), ("sum_in", 16),
-                                                          ("exp", 16), ("len_in", 8), ("max_len", 8), ("last", 1)]:
+    if top == "crcchk" and {("d", 8), ("hi", 1), ("crc_in", 16), ("sum_in", 16), ("exp", 16), ("len_in", 8),
+                            ("max_len", 8)} <= {(p, w) for p, _, w in ins}:
         return vectors_crcchk(rng, n, ins)
     return [{p: rng.getrandbits(w) for p, _, w in ins} for _ in range(n)]
 

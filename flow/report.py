@@ -137,7 +137,8 @@ def write_block(spec, OURS, KIT, name):
          f"({spec['block']['rtl']}), synthesized (flow/synth.py) onto every logic cell of our library "
          f"({len(pairs)}; Yosys and ABC choose among them"
          + ("; then each cell left unused that is another drive of a used one takes that cell's "
-            "instance of the largest fanout, flow/synth.py --every-cell, so that every logic and "
+            "instance of the largest fanout, and each cell still unused replaces a cone of the "
+            "netlist computing its function, flow/synth.py --every-cell, so that every logic and "
             "tie cell is in the netlist, flow/every_cell.py" if every else "")
          + ") and onto the nearest sky130_fd_sc_hs cell of "
          "each (every other hs cell dont_use), then the same flow for both (flow/block.tcl: floorplan "

@@ -10,10 +10,18 @@
 //   len_out     the byte count len_in + 1 (wraps at 255); len_lt: len_in < max_len, unsigned
 //   last_out    the frame's last-byte flag last passed on to the next stage unchanged
 //   id          the unit's constant identifier 4'b1010 (a constant output: the tie cells)
+//   good        the frame ends here and checks: the last byte, chk = 1 (the CRC checked) or
+//               the checksum right, and the CRC right or chk = 0
+//   drop_n      low when the byte is dropped: the last byte while en and chk are set, or an
+//               abort while the next stage is ready
+//   stall_n     low when the next stage must wait: the last byte, an abort or the high lane
+//               while en is set or the next stage is ready
+//   busy        en or chk
 //
 // Every output but last_out and id depends on the inputs through logic.
-module crcchk (d, hi, crc_in, sum_in, exp, len_in, max_len, last,
-               crc_out, sum_out, crc_ok, sum_ok, len_out, len_lt, last_out, id);
+module crcchk (d, hi, crc_in, sum_in, exp, len_in, max_len, last, en, chk, abort, ready,
+               crc_out, sum_out, crc_ok, sum_ok, len_out, len_lt, last_out, id,
+               good, drop_n, stall_n, busy);
   input  [7:0]  d;
   input         hi;
   input  [15:0] crc_in;
@@ -22,6 +30,10 @@ module crcchk (d, hi, crc_in, sum_in, exp, len_in, max_len, last,
   input  [7:0]  len_in;
   input  [7:0]  max_len;
   input         last;
+  input         en;
+  input         chk;
+  input         abort;
+  input         ready;
   output [15:0] crc_out;
   output [15:0] sum_out;
   output        crc_ok;
@@ -30,6 +42,10 @@ module crcchk (d, hi, crc_in, sum_in, exp, len_in, max_len, last,
   output        len_lt;
   output        last_out;
   output [3:0]  id;
+  output        good;
+  output        drop_n;
+  output        stall_n;
+  output        busy;
 
   // CRC-16/CCITT, eight bit steps of the shift register, the data byte MSB first
   reg [15:0] c;
@@ -44,13 +60,21 @@ module crcchk (d, hi, crc_in, sum_in, exp, len_in, max_len, last,
 
   // ones' complement sum, the byte in the lane hi selects
   wire [15:0] w = hi ? {d, 8'h00} : {8'h00, d};
-  wire [16:0] s = {1'b0, sum_in} + {1'b0, w};
-  assign sum_out = s[15:0] + {15'b0, s[16]};
+  // end-around carry: the sum and the sum plus one side by side, the carry out picks one
+  wire [16:0] s0 = {1'b0, sum_in} + {1'b0, w};
+  wire [15:0] s1 = sum_in + w + 16'd1;
+  assign sum_out = s0[16] ? s1 : s0[15:0];
   assign sum_ok  = &sum_out;
 
   // byte count and its limit
   assign len_out = len_in + 8'd1;
   assign len_lt  = (len_in < max_len);
+
+  // frame status
+  assign good    = last & (chk | sum_ok) & (crc_ok | ~chk);
+  assign drop_n  = ~((last & en & chk) | (abort & ready));
+  assign stall_n = ~((last | abort | hi) & (en | ready));
+  assign busy    = en | chk;
 
   assign last_out = last;
   assign id       = 4'b1010;
