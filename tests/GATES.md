@@ -69,7 +69,7 @@ limit; they prove the check runs, not where it cuts.
 | block timing against the committed figures | each corner's worst setup slack and critical-path delay within max(0.5 % of the committed critical-path delay, 1 ps) of `flow/timing.toml` (`flow/check_spec.py` `TIMING_REL`, `TIMING_FLOOR`, `timing_gate()`) | 50-block `block timing gate edges` (synthetic, slack and critical path, relative and floor, each side, `tests/cases/block/timing_gate_cases.txt`), `block timing gate edges end to end` (a copy of flow/timing.toml with the tt 1.80 V figures moved 1.02 / 0.98 x the limit from the run, each side); missing: `block timing gate: flow/timing.toml missing` |
 | block report | every line above `## Run times` of `reports/block.md` equal to the derived one (`flow/report.py` `--compare`) | 50-block `block report gate` (a digit put in front of the first figure and of the last corner-table figure fails as stale; only the run times changed passes); missing: `block report gate: the committed report missing`, `block report gate: the derived report missing` |
 | synthesized block size | MIN_CELLS 300 <= logic cells <= MAX_CELLS 450; crcchk 150 .. 450 (`flow/synth.py` `CELL_BOUNDS`, `count_gate()`) | 48-synth `synth damage` (synthetic 299 fails OUT:below:min, 300 / 301 pass, 449 / 450 pass, 451 fails OUT:above:max; end to end: the netlist padded with unread inverters to 450 passes, 451 fails) |
-| every logic and tie cell in the second block | each logic and tie cell that cells/ declares (`scripts/cells.py`; a library with no logic or no tie cell fails) instantiated at least once in the routed netlist of crcchk, no cell the library does not declare (`flow/every_cell.py` `judge()`) | 50-block `block crcchk every cell damage` (copies of flow/synth.py patched to offer every cell but NAND2_X1, but INV_X4, to tie no constant through TIEHI_X1: each fails naming it, `tests/cases/block/every_cell_drop_*.patch`; the routed netlist without its one BUF_X1 fails naming it, with a foreign cell in its place fails as foreign); missing: `block crcchk every cell gate` (the netlist missing; a cells/ copy without tie cells) |
+| every logic and tie cell in the second block | each logic and tie cell that cells/ declares (`scripts/cells.py`; a library with no logic or no tie cell fails) instantiated at least once in the routed netlist of crcchk, no cell the library does not declare (`flow/every_cell.py` `judge()`) | 50-block `block crcchk every cell damage` (copies of flow/synth.py patched to offer every cell but NAND2_X1, but INV_X4, to tie no constant through TIEHI_X1: each fails naming it, `tests/cases/block/every_cell_drop_*.patch`; the routed netlist without its one BUF_X1 fails naming it, with a foreign cell in its place fails as foreign); missing: `block crcchk every cell gate` (the netlist missing; a cells/ copy without tie cells); the cover step that places a cell ABC left out: `block crcchk every cell cover` (ABC not offered OR2_X1, then AND2_X1, `tests/cases/block/every_cell_abc_withheld_*.patch`: each put back, the gate passes, the netlist proven equal to the RTL) |
 | block outputs a tie cell drives | an output with no timing path passes STA and the print-back only when its one driver is a declared tie cell (`flow/sta.tcl` STA_CONSTANT, FLOW_TIE_CELLS from `flow/run.py`; `flow/check_spec.py`: outputs with output delay = timed endpoints and tie-cell outputs) | 50-block `block crcchk tie outputs damage sta` (no tie cell declared to sta.tcl: id[3:0] counted unconstrained), `... print-back` (a log without one STA_CONSTANT line fails), `... gatesim` (id[0]'s tie of the other value fails on every vector; a tie on last_out fails); the non-tie case: `block damage sta` (output delay missing) |
 | mapped netlist against the RTL (equivalence) | every output bit proven equal by SAT (`flow/equiv.py`) | 48-synth `synth equivalence damage` (one gate changed: a NAND2 as an AOI21 wired !A, AOI21 A1/B1, OAI21 A2/B1, AOI22 A2/B1 swapped fail, the bits named inside the gate's fan-out cone; the same-function swaps AOI21 A1/A2, OAI21 A1/A2, NAND2 A/B pass) |
 | gate-level simulation against the RTL | every output bit equal on each of 2000 fixed-seed vectors; the trace holds vectors 0 .. N-1 once each; each output bit of the RTL seen at 0 and at 1, but an output bit the netlist drives straight from a tie cell (GATESIM_CONSTANT; still compared on every vector) (`flow/gatesim.py` `judge()`, `tie_bits()`, `VECTORS`, `SEED`) | 48-synth `synth gatesim damage` (the same gate changes; a trace one vector short or with a vector twice fails, N passes; each bit flipped on the last vector fails on that bit; each bit held at one value fails coverage, the other value on exactly one vector passes; an x fails) |
