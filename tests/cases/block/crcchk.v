@@ -10,15 +10,17 @@
 //   len_out     the byte count len_in + 1 (wraps at 255); len_lt: len_in < max_len, unsigned
 //   last_out    the frame's last-byte flag last passed on to the next stage unchanged
 //   id          the unit's constant identifier 4'b1010 (a constant output: the tie cells)
-//   good        the frame ends here and checks: the last byte, chk = 1 (the CRC checked) or
-//               the checksum right, and the CRC right or chk = 0
+//   good        the frame ends here and checks: the last byte and its check right (the CRC
+//               when chk = 1, the checksum when chk = 0)
 //   drop_n      low when the byte is dropped: the last byte while en and chk are set, or an
 //               abort while the next stage is ready
 //   stall_n     low when the next stage must wait: the last byte, an abort or the high lane
 //               while en is set or the next stage is ready
 //   busy        en or chk
 //
-// Every output but last_out and id depends on the inputs through logic.
+// Every output but last_out and id depends on the inputs through logic. drop_n and stall_n are
+// the and-or-invert and or-and-invert forms over five inputs (3 + 2), busy an or of two: the
+// shapes of the library's AOI32, OAI32 and OR2 cells, for ABC to find (flow/README.md).
 module crcchk (d, hi, crc_in, sum_in, exp, len_in, max_len, last, en, chk, abort, ready,
                crc_out, sum_out, crc_ok, sum_ok, len_out, len_lt, last_out, id,
                good, drop_n, stall_n, busy);
