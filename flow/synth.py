@@ -31,7 +31,8 @@ build/synth/<top>[_hs].cells; every cell offered, used or not; area in um^2 from
 Liberty, tie cells included) and SYNTH_OK.
 A connection of one port to another (an output wired to an input, which Yosys writes as an
 `assign`) goes through the library's buffer (the logic cell declared with the function of its
-one input; Yosys `insbuf`), refused while there is none.
+one input; Yosys `insbuf`), refused while there is none; a constant output left without its
+tie cell then sits on the buffer's input and is refused as SYNTH_CONST.
 Every cell (--every-cell: a block whose spec section sets `every_cell = true`, the flow's
 second block): after ABC, each offered cell that ABC left unused and that has the function
 and pins of a cell it used (another drive of it: INV_X2, INV_X4 of INV_X1) takes over the

@@ -237,10 +237,12 @@ def tie_rule(t):
         right = rc != 0 and faults == {"SYNTH_COUNT"} and len(have) == 2
         say = f"tie cells {' '.join(c for c, _ in tie.values())} declared: {' '.join(have) or 'none'} instantiated"
     else:
-        right = rc != 0 and "SYNTH_ASSIGN" in faults
+        # the buffer (insbuf) takes a constant output on its input: refused as a constant pin
+        want = "SYNTH_CONST" if synth.buffer_cell() else "SYNTH_ASSIGN"
+        right = rc != 0 and want in faults
         say = "no tie cell of each value declared: the constants refused"
     t.add(right, f"constant outputs ({CONST_RTL.name}), {say}; faults {' '.join(sorted(faults)) or 'none'} "
-          f"(expected {'SYNTH_COUNT alone' if 0 in tie and 1 in tie else 'SYNTH_ASSIGN'})"
+          f"(expected {'SYNTH_COUNT alone' if 0 in tie and 1 in tie else want})"
           + ("" if right else "\n" + out[-1500:]))
 
 
