@@ -70,8 +70,12 @@ include $(ROOT)/extract/extract.mk
 include $(ROOT)/char/char.mk
 include $(ROOT)/flow/flow.mk
 
-# lib: every view of every cell, into build/lib (lib/ holds the committed copies).
-lib: mags $(LIB_VIEWS)
+# lib: every view of every cell, into build/lib (lib/ holds the committed copies). The
+# characterization first, as `make liberty` runs it (JOBS cell x corner runs at a time); as plain
+# prerequisites of the Liberty files its runs would go one at a time.
+lib: mags
+	@$(MAKE) --no-print-directory liberty
+	@$(MAKE) --no-print-directory $(LIB_VIEWS)
 
 # update-lib: after a change of a cell, the template or the tool, copy the fresh views into lib/ and
 # rewrite reports/library.md, for commit; the checks then compare every later build with them.

@@ -94,7 +94,14 @@ STEPS_PER_WINDOW = 50          # tmax = window / 50; edges are resolved by LTE c
 METHOD = "gear"                # integration: trap rang in the input current at 0.3 V
 RAMP_SEGMENTS = 20             # the input ramp as 20 PWL pieces (breakpoints)
 # Values printed per transient (ngspice `meas` results and the window end te).
-MEASURED = ("ta", "ty", "tlo", "thi", "ts", "te", "vy0", "q", "ql", "qin")
+# DELAY_NOTE: ngspice keeps a `meas` result as text of 7 significant digits ("%e"), so a
+# crossing time near 1.5e-4 s (0.3 V, a 60 us slew) is known to 0.1 ns only, and a delay or
+# transition taken as the difference of two such times is a multiple of 0.1 ns (AOI321_X1's
+# B1 cell_rise at 0.3 V, 60 us, 0.5 fF: 3.7 ns, 4.3 ns at ten times tighter tolerances). The
+# delay (dly) and the transition (trn) are therefore measured as TRIG/TARG differences, which
+# ngspice takes in double precision before it keeps their 7 digits; the crossing times ta, ty,
+# tlo, thi are kept for the energy window and the transition's sanity check only.
+MEASURED = ("ta", "ty", "tlo", "thi", "ts", "te", "vy0", "q", "ql", "qin", "dly", "trn")
 # The DC function check: at each input state the output's DC level must lie within
 # this fraction of VDD of its logic level (0 or VDD).
 DC_LEVEL_FRAC = 0.05
@@ -251,6 +258,12 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
                 w(f"meas tran tlo when v(y)={vdd * lo:.9g} {oe}=1")
                 w(f"meas tran thi when v(y)={vdd * hi:.9g} {oe}=1")
                 w(f"meas tran ts when v(y)=$settle_{vectors.index(end)} {oe}=1")
+                # The delay and the transition as TRIG/TARG differences (DELAY_NOTE).
+                w(f"meas tran dly trig v({nodes[pin]}) val={vdd * mid:.9g} {edge}=1 "
+                  f"targ v(y) val={vdd * mid:.9g} {oe}=1")
+                first, last = (lo, hi) if oe == "rise" else (hi, lo)
+                w(f"meas tran trn trig v(y) val={vdd * first:.9g} {oe}=1 "
+                  f"targ v(y) val={vdd * last:.9g} {oe}=1")
                 # The energy window runs charlib.ENERGY_SPANS times the edge's own time scale
                 # (the larger of delay and transition) past the end of the input
                 # ramp: an internal node of a stack settles on that scale after the
@@ -427,8 +440,7 @@ def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
                 ok, why = start_gate(d["vy0"], dc[k0], vdd, meas["settle_pct"])
                 if not ok:
                     sys.exit(f"char: output not at its DC level at t=0 ({d['vy0']} V, DC {dc[k0]} V): {why}")
-                delay = d["ty"] - d["ta"]
-                trans = (d["tlo"] - d["thi"]) if oe == "fall" else (d["thi"] - d["tlo"])
+                delay, trans = d["dly"], d["trn"]
                 # A delay may be negative (slow input, tiny load, switching point
                 # away from 50%: the output crosses 50% before the input does).
                 # A transition may not.

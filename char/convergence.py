@@ -17,6 +17,14 @@ They must agree:
   pin capacitance:   within 0.5%;  leakage: within 0.1% (DC).
 The gate's own edge cases run on each corner's tight record: one value moved to 1.02x
 its limit (either sign) must fail, to 0.98x must pass, for each kind.
+
+A cell whose values at a corner move past these limits is a row of UNMET.md (--unmet),
+`char convergence CELL CORNER` (scripts/unmet.py; its faults are then printed as LISTED and
+not counted). A fault whose cell and corner are not listed fails; so does a listed cell and
+corner that converges, a listed row for a cell or corner this run does not hold, a row
+`char convergence ...` that is not one cell and one corner, and a list that cannot be read.
+--judge reads the records of an earlier run in --work instead of simulating (the row gate's
+cases, tests/plan.d/40-char.txt).
 Prints CONVERGE <points> <faults>; exit 1 on any fault.
 """
 import argparse
@@ -31,6 +39,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "scripts"))
 import bractkit  # noqa: E402
 import charlib  # noqa: E402
+import unmet  # noqa: E402
 
 TIGHT = 10.0
 
@@ -122,40 +131,87 @@ def selftest(rec):
     return ok
 
 
+def listed(path, cells, corners):
+    """({(cell, corner)} of UNMET.md's `char convergence CELL CORNER` rows, faults): a row
+    that is not one cell and one corner, or names a cell or corner this run does not hold,
+    and a list that cannot be read are faults."""
+    t = unmet.table(path)
+    if t is None:
+        return set(), [f"{path}: the list of unmet figures does not exist"]
+    rows, bad = t
+    faults = [f"{path} line {n}: {why}" for n, why in bad]
+    out = set()
+    for n, name in rows:
+        if not name.startswith("char convergence "):
+            continue
+        m = unmet.CONVERGE_ROW.match(name)
+        if not m:
+            faults.append(f"{path} line {n}: {name!r} is not `char convergence CELL CORNER`")
+        elif m.group(1) not in cells or m.group(2) not in corners:
+            faults.append(f"{path} line {n}: {name!r}: this run holds the cells "
+                          f"{' '.join(cells)} at {' '.join(corners)}")
+        else:
+            out.add((m.group(1), m.group(2)))
+    return out, faults
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--cells", nargs="+", required=True)
     ap.add_argument("--pex", default="build/pex")
     ap.add_argument("--work", default="build/char/converge")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--unmet", default=str(bractkit.ROOT / "UNMET.md"))
+    ap.add_argument("--judge", action="store_true",
+                    help="judge the records already in --work, no simulation")
     a = ap.parse_args()
-    bractkit.require_kit()
     work = Path(a.work)
-    jobs = []
-    for c in charlib.config()["corner"]:
-        for cell in a.cells:
-            net = Path(a.pex) / f"{cell}.spice"
-            for t in (1.0, TIGHT):
-                jobs.append((c["name"], cell, net, work / f"t{t:g}" / c["name"] / f"{cell}.json", t))
-    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        done = list(ex.map(run, jobs))
+    corners = [c["name"] for c in charlib.config()["corner"]]
     faults, npts = [], 0
-    for (corner, cell, net, out, t), r in done:
-        if r.returncode != 0:
-            faults.append(f"{corner} {cell} tight={t:g}: characterize failed: "
-                          f"{(r.stdout + r.stderr).strip()[-300:]}")
+    if not a.judge:
+        bractkit.require_kit()
+        jobs = []
+        for corner in corners:
+            for cell in a.cells:
+                net = Path(a.pex) / f"{cell}.spice"
+                for t in (1.0, TIGHT):
+                    jobs.append((corner, cell, net, work / f"t{t:g}" / corner / f"{cell}.json", t))
+        with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+            done = list(ex.map(run, jobs))
+        for (corner, cell, net, out, t), r in done:
+            if r.returncode != 0:
+                faults.append(f"{corner} {cell} tight={t:g}: characterize failed: "
+                              f"{(r.stdout + r.stderr).strip()[-300:]}")
+    known, row_faults = listed(a.unmet, a.cells, corners)
+    faults += row_faults
     recs = []
     if not faults:
-        for c in charlib.config()["corner"]:
+        for corner in corners:
             for cell in a.cells:
-                base = json.loads((work / "t1" / c["name"] / f"{cell}.json").read_text())
-                fine = json.loads((work / f"t{TIGHT:g}" / c["name"] / f"{cell}.json").read_text())
+                paths = [work / f"t{t:g}" / corner / f"{cell}.json" for t in (1.0, TIGHT)]
+                miss = [str(p) for p in paths if not p.is_file()]
+                if miss:
+                    faults.append(f"{corner} {cell}: no record {' '.join(miss)}")
+                    continue
+                base, fine = (json.loads(p.read_text()) for p in paths)
                 f, worst, n = compare(base, fine)
-                faults += f
                 npts += n
                 recs.append(fine)
-                print(f"{c['name']} {cell}: worst error / limit: " +
+                print(f"{corner} {cell}: worst error / limit: " +
                       ", ".join(f"{k} {v:.2f}" for k, v in sorted(worst.items())))
+                if (cell, corner) in known:
+                    if f:
+                        for x in f:
+                            print(f"LISTED {x}")
+                        print(f"LISTED {cell} {corner}: {len(f)} values past the limits, listed "
+                              f"in {a.unmet} as `char convergence {cell} {corner}`")
+                    else:
+                        faults.append(f"{cell} {corner}: converged, but {a.unmet} lists "
+                                      f"`char convergence {cell} {corner}`")
+                elif f:
+                    faults += f
+                    faults.append(f"{cell} {corner}: {len(f)} values past the limits, not listed "
+                                  f"in {a.unmet} (`char convergence {cell} {corner}`)")
     for rec in recs:   # every corner: at 1.8 V the [0][0] entries sit on the 0.5 ps floor
         if not selftest(rec):
             faults.append(f"{rec['corner']}: the gate's edge cases went wrong (see EDGE lines)")

@@ -83,10 +83,11 @@ def pairs(names=None):
 
 
 def kit_ports(hs):
-    """An hs cell's pins: those of our cell that it is the nearest to (same names)."""
+    """An hs cell's pins: those of our cell that it is the nearest to (same names), or those
+    its declaration gives it where its function is another (cells.Cell.kit_cell)."""
     for cell, h in pairs():
         if h == hs:
-            return cells.by_name(cell).ports
+            return cells.by_name(cell).kit_cell().ports
     sys.exit(f"FAIL compare: {hs} is the nearest hs cell of no logic cell")
 
 
@@ -373,14 +374,15 @@ def bench(cname, units, work):
 
 def units_of(names, ours=None, kit=None, pex=PEX):
     """[(decl, name, netlist)]: each named cell's and its hs cell's, ours first (from
-    PEX/<CELL>.spice and PEX/kit/<HS_CELL>.spice unless --ours / --kit)."""
+    PEX/<CELL>.spice and PEX/kit/<HS_CELL>.spice unless --ours / --kit); the hs cell's decl is
+    our cell's kit_cell(): its own pins, arcs and function where they are another."""
     if (ours or kit) and len(names) != 1:
         sys.exit("FAIL compare: --ours / --kit need exactly one cell")
     units = []
     for cell, hs in pairs(names):
         decl = cells.by_name(cell)
         units.append((decl, cell, Path(ours or Path(pex) / f"{cell}.spice")))
-        units.append((decl, hs, Path(kit or Path(pex) / "kit" / f"{hs}.spice")))
+        units.append((decl.kit_cell(), hs, Path(kit or Path(pex) / "kit" / f"{hs}.spice")))
     for _, _, net in units:
         if not net.exists():
             sys.exit(f"FAIL compare: {net} does not exist (make pex)")

@@ -125,7 +125,11 @@ def rebuild(text, ext, res):
 
     def magic(a, b, af):
         key = tuple(sorted((a, b)))
-        want[key] += af if abs(af) >= PRINT_MIN_AF else 0.0
+        # ext2spice writes a capacitor only when its value is positive, and one under 1 aF as
+        # 0: a subnode whose rnode value is negative (extresist's spread of a net's coupling
+        # sum can give one subnode a negative share: the kit's o21a_1, VPWR.t0 -13.3 aF) has
+        # no line.
+        want[key] += af if af >= PRINT_MIN_AF else 0.0
         count[key] += 1
     for N, ns in members.items():
         if N == sub:

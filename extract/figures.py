@@ -284,12 +284,13 @@ def judge_rows(path, rows, faults):
         wrong += 1
         print(f"FAIL {path} line {n}: {why}")
     for n, name in rows:
-        by = "extract/figures.py" if name in mine else ELSEWHERE.get(name)
+        by = "extract/figures.py" if name in mine else unmet.elsewhere(name)
         wrong += by is None
         if by is None:
             print(f"FAIL UNMET row {name!r} (line {n}): judged by no check (extract/figures.py "
                   f"judges {len(mine)} figures by name, {', '.join(sorted(set(ELSEWHERE.values())))} "
-                  f"the rows {', '.join(repr(x) for x in ELSEWHERE)}); {path}")
+                  f"the rows {', '.join(repr(x) for x in ELSEWHERE)}, {unmet.CONVERGE_BY} the "
+                  f"rows 'char convergence CELL CORNER'); {path}")
         else:
             print(f"ok   UNMET row {name!r} (line {n}): judged by {by}")
     print(f"UNMET_ROWS {len(rows)} WRONG {wrong}")

@@ -102,7 +102,9 @@ def write(pairs, wid, res, site):
     for cell, hs in pairs:
         w, kw = wid[cell]
         fn = compare.cells.by_name(cell)
-        L.append(f"| {cell} | {fn.output} = {fn.function.replace('|', chr(92) + '|')} | {hs} | {w:.2f} um "
+        hs_fn = (f" ({fn.kit_cell().output} = {fn.kit_cell().function})" if fn.kit_function
+                 else "").replace('|', chr(92) + '|')
+        L.append(f"| {cell} | {fn.output} = {fn.function.replace('|', chr(92) + '|')} | {hs}{hs_fn} | {w:.2f} um "
                  f"({round(w / site)} sites) | {kw:.2f} um ({round(kw / site)} sites) | "
                  f"{w / kw:.3f} |")
     L.append("")
@@ -127,18 +129,40 @@ def write(pairs, wid, res, site):
               "| cell | arc | side vector | rise | fall | mean | hs rise | hs fall | hs mean | "
               "ratio |",
               "|---|---|---|---|---|---|---|---|---|---|"]
+        other = []
         for cell, hs in pairs:
             o, k = r[cell], r[hs]
+            decl = compare.cells.by_name(cell)
+            out = decl.output
+            if decl.kit_function:
+                # the hs cell of another function: each cell on its own arcs
+                other.append((cell, hs, decl))
+                for a in o["arcs"]:
+                    mark = " (worst)" if a is o["worst"] else ""
+                    L.append(f"| {cell} | {a['pin']} -> {out}{mark} | {side(a['side'])} | "
+                             f"{t_fmt(a['t_rise'])} | {t_fmt(a['t_fall'])} | {t_fmt(a['tpd'])} | "
+                             f"- | - | - | - |")
+                continue
             for a, b in zip(o["arcs"], k["arcs"]):
                 if (a["pin"], a["side"]) != (b["pin"], b["side"]):
                     sys.exit(f"FAIL report: {cell} and {hs} arcs differ")
                 mark = (" (worst)" if a is o["worst"] else "") + \
                     (" (hs worst)" if b is k["worst"] else "")
-                out = compare.cells.by_name(cell).output
                 L.append(f"| {cell} | {a['pin']} -> {out}{mark} | {side(a['side'])} | "
                          f"{t_fmt(a['t_rise'])} | {t_fmt(a['t_fall'])} | {t_fmt(a['tpd'])} | "
                          f"{t_fmt(b['t_rise'])} | {t_fmt(b['t_fall'])} | {t_fmt(b['tpd'])} | "
                          f"{a['tpd'] / b['tpd']:.3f} |")
+        for cell, hs, decl in other:
+            kc = decl.kit_cell()
+            L += ["", f"{short(hs)}, the hs cell next to {cell}, has another function "
+                  f"({kc.output} = {kc.function}; {cell}.spice says why it is the nearest): "
+                  "its own arcs, on the same bench.", "",
+                  "| hs cell | arc | side vector | rise | fall | mean |", "|---|---|---|---|---|---|"]
+            k = r[hs]
+            for b in k["arcs"]:
+                mark = " (worst)" if b is k["worst"] else ""
+                L.append(f"| {short(hs)} | {b['pin']} -> {kc.output}{mark} | {side(b['side'])} | "
+                         f"{t_fmt(b['t_rise'])} | {t_fmt(b['t_fall'])} | {t_fmt(b['tpd'])} |")
         L.append("")
     return L
 

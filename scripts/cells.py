@@ -20,7 +20,11 @@ the Liberty and Verilog with that constant as its function, but not
 characterised for timing).
 
 A logic or tie cell names its nearest cell of the kit's sky130_fd_sc_hs, the one
-the reports compare it with (`*@ kit sky130_fd_sc_hs__a21oi_1`), and may set
+the reports compare it with (`*@ kit sky130_fd_sc_hs__a21oi_1`). Where hs has no cell
+of the same function, a logic cell names the nearest one with that cell's own function,
+output and inputs (`*@ kit sky130_fd_sc_hs__a311oi_1 Y = !((A1 & A2 & A3) | B1 | C1)`):
+the library bench then runs the hs cell on its own arcs (kit_cell()), and the header
+says why that cell is the nearest. A logic or tie cell may set
 its width target in sites (`*@ sites 4`; default: the kit cell's width). A
 cell may carry `*@ stage N` (default 1; 1 = the central cells, 2 = the
 further cells, 3 = the sequential cells): the cell list runs by stage, then
@@ -161,6 +165,7 @@ class Cell:
     function: str = ""
     inputs: list = field(default_factory=list)
     kit: str = ""                   # the nearest sky130_fd_sc_hs cell
+    kit_function: str = ""          # its function "OUT = EXPR" where it is not this cell's
     sites: int | None = None        # the width target, sites (None: the kit cell's width)
 
     @property
@@ -196,6 +201,24 @@ class Cell:
         if senses == {-1}:
             return "negative_unate"
         return "non_unate"
+
+    def kit_cell(self):
+        """The nearest hs cell as a declaration (its name, pins, function): this cell's pins
+        and function, or those of `*@ kit NAME OUT = EXPR` (its inputs: this cell's that it
+        uses, in this cell's order, then its others in order of appearance)."""
+        if not self.kit_function:
+            return Cell(name=self.kit, path=self.path, ports=list(self.ports), devices=0,
+                        stage=self.stage, tie=self.tie, output=self.output,
+                        function=self.function, inputs=list(self.inputs), kit=self.kit)
+        out, _, expr = self.kit_function.partition("=")
+        out, expr = out.strip(), expr.strip()
+        used = variables(parse_function(expr))
+        seen = [m.group(1) for m in TOKEN.finditer(expr) if m.group(1)]
+        inputs = [p for p in self.inputs if p in used]
+        inputs += [p for p in dict.fromkeys(seen) if p not in inputs]
+        return Cell(name=self.kit, path=self.path, ports=inputs + [out] + list(SUPPLIES),
+                    devices=0, stage=self.stage, output=out, function=expr, inputs=inputs,
+                    kit=self.kit)
 
     def verilog_function(self):
         """The function as a Verilog expression, parenthesised (Verilog binds & over ^,
@@ -239,9 +262,13 @@ def read(path):
                             "no kit cell and no width target")
         cell.physical = decl["physical"]
         return cell
-    cell.kit = decl.get("kit", "")
+    cell.kit, _, cell.kit_function = decl.get("kit", "").partition(" ")
+    cell.kit_function = cell.kit_function.strip()
     if not re.fullmatch(r"sky130_fd_sc_hs__\w+", cell.kit):
         raise DeclError(f"{path}: a logic or tie cell names its nearest kit cell: `*@ kit sky130_fd_sc_hs__...`")
+    if cell.kit_function and "function" not in decl:
+        raise DeclError(f"{path}: `*@ kit {decl['kit']}`: only a logic cell names a kit cell of "
+                        "another function")
     if "sites" in decl:
         if not decl["sites"].isdigit() or int(decl["sites"]) < 1:
             raise DeclError(f"{path}: `*@ sites {decl['sites']}`: a whole number of sites")
@@ -264,6 +291,22 @@ def read(path):
     for p in cell.inputs:
         if not cell.side_vectors(p):
             raise DeclError(f"{path}: the output never follows input {p}")
+    if cell.kit_function:
+        out, eq, expr = cell.kit_function.partition("=")
+        if not eq or not re.fullmatch(r"[A-Za-z_]\w*", out.strip()) or not expr.strip():
+            raise DeclError(f"{path}: `*@ kit {decl['kit']}`: the kit cell's function is "
+                            "`OUT = EXPR`")
+        kc = cell.kit_cell()
+        if kc.output in kc.inputs or not kc.inputs:
+            raise DeclError(f"{path}: `*@ kit {decl['kit']}`: the output is not an input, and "
+                            "there is one input at least")
+        for p in kc.inputs:
+            if not kc.side_vectors(p):
+                raise DeclError(f"{path}: `*@ kit {decl['kit']}`: the output never follows "
+                                f"input {p}")
+        if kc.function == cell.function and kc.inputs == cell.inputs and kc.output == cell.output:
+            raise DeclError(f"{path}: `*@ kit {decl['kit']}`: the same function as the cell's; "
+                            "name the kit cell alone")
     return cell
 
 
@@ -292,6 +335,10 @@ def main():
             print(f"{c.name}: stage {c.stage}, {c.devices} devices, ports {' '.join(c.ports)}")
             if c.logic or c.tie:
                 print(f"  nearest kit cell {c.kit}, width target {c.sites or 'its width'} sites")
+            if c.kit_function:
+                k = c.kit_cell()
+                print(f"  kit cell of another function: {k.output} = {k.function}, inputs "
+                      f"{' '.join(k.inputs)}")
             if c.tie:
                 print(f"  tie {c.output} = {c.function}")
             if c.physical:

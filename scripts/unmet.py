@@ -20,6 +20,19 @@ ROUTE_BENCH = {
 }
 # Rows of UNMET.md that a check other than extract/figures.py judges, and that check.
 ELSEWHERE = {name: "bench/route.sh" for name in ROUTE_BENCH.values()}
+# Rows named `char convergence CELL CORNER`: a cell whose tables at a corner move past the
+# convergence check's limits with ten times tighter tolerances, judged by char/convergence.py.
+CONVERGE_ROW = re.compile(r"^char convergence (\S+) (\S+)$")
+CONVERGE_BY = "char/convergence.py"
+
+
+def elsewhere(name):
+    """The check other than extract/figures.py that judges the row `name`, or None."""
+    if name in ELSEWHERE:
+        return ELSEWHERE[name]
+    if name.startswith("char convergence "):
+        return CONVERGE_BY
+    return None
 
 
 def cells_of(line):

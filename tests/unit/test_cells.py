@@ -159,6 +159,27 @@ class Refusals(unittest.TestCase):
         for bad in ("0", "2.5", "x"):
             self.refused(NAND2 + f"*@ sites {bad}\n", "a whole number of sites")
 
+    def test_kit_cell_of_the_same_function(self):
+        k = cells.read(declare(NAND2)).kit_cell()
+        self.assertEqual((k.name, k.ports, k.function), ("sky130_fd_sc_hs__nand2_1",
+                         ["A", "B", "Y", "VPWR", "VGND", "VPB", "VNB"], "!(A & B)"))
+
+    def test_kit_cell_of_another_function(self):
+        c = cells.read(declare(NAND2.replace("nand2_1", "nand3_1 Y = !(C & B & A)")))
+        k = c.kit_cell()
+        # our inputs it uses in our order, then its own
+        self.assertEqual((k.inputs, k.output, k.function), (["A", "B", "C"], "Y", "!(C & B & A)"))
+        self.assertEqual(k.ports, ["A", "B", "C", "Y", "VPWR", "VGND", "VPB", "VNB"])
+        self.assertEqual(c.kit_cell().sense("C"), "negative_unate")
+
+    def test_kit_function_refusals(self):
+        self.refused(NAND2.replace("nand2_1", "nand3_1 Y !(A & B & C)"), "is `OUT = EXPR`")
+        self.refused(NAND2.replace("nand2_1", "nand3_1 Y = "), "is `OUT = EXPR`")
+        self.refused(NAND2.replace("nand2_1", "nand3_1 Y = !(A & B & Y)"), "the output is not an input")
+        self.refused(NAND2.replace("nand2_1", "nand3_1 Y = !(A & (C | !C))"), "never follows input C")
+        self.refused(NAND2.replace("nand2_1", "nand2_1 Y = !(A & B)"), "the same function")
+        self.refused(TIEHI.replace("conb_1", "conb_1 HI = !A"), "only a logic cell")
+
     def test_unknown_key(self):
         self.refused("*@ drive 2\n" + NAND2, "unknown declaration")
 

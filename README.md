@@ -83,7 +83,10 @@ than the wall time (2265 s of lines).
 A cell is its schematic, `cells/<NAME>.spice`, with its declaration in the
 header: `*@ function Y = !((A1 & A2) | B1)` for a logic cell (the output and
 its Liberty function; every other signal port is an input) with
-`*@ kit sky130_fd_sc_hs__a21oi_1` (the nearest hs cell, for the reports) and
+`*@ kit sky130_fd_sc_hs__a21oi_1` (the nearest hs cell, for the reports; where hs has no
+cell of the same function, the nearest one with its own function, `*@ kit
+sky130_fd_sc_hs__a311oi_1 Y = !((A1 & A2 & A3) | B1 | C1)`, which the library bench runs on its
+own arcs, the header saying why it is the nearest) and
 optionally `*@ sites 4` (its width target) and `*@ stage 2` (default 1, the
 central cells; a later stage runs after them, and the independent bench compares it on
 a sample of table points, tests/GATES.md); or `*@ tie HI = 1` (or `LO = 0`) for a
