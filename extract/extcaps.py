@@ -18,13 +18,15 @@ changed, and it stops), then writes them again: each net's G spread over its nod
 by the rnode weights, and each coupling once, between the kept node of each net (for
 a replaced node: its subnode of largest weight). Written as ext2spice writes a
 capacitor (fF, 5 decimals; a coupling under 1 aF is printed as 0 there, so it is left
-out here), the R+C netlist then holds the capacitors of the C-only one.
+out here; a negative rnode value, which Magic gives a subnode at times, is written by no line
+and weighs 0), the R+C netlist then holds the capacitors of the C-only one.
 """
 import re
 import shlex
 from collections import defaultdict
 
-PRINT_MIN_AF = 1.0       # ext2spice prints a capacitor under 1 aF (1e-18 F) as 0
+PRINT_MIN_AF = 1.0       # ext2spice prints a capacitor under 1 aF (1e-18 F) as 0, and a negative one
+                         # not at all (an rnode of sky130_fd_sc_hs__xnor2_1, VPWR.t1 at -7.1 aF: no line)
 LINE_SLACK_AF = 0.011    # ext2spice truncates to 5 decimals of fF (0.01 aF) per line
 SUFFIX = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12, "k": 1e18, "": 1e15}
 SUB = re.compile(r"^(.+)\.[tn][0-9]+$")
@@ -125,7 +127,7 @@ def rebuild(text, ext, res):
 
     def magic(a, b, af):
         key = tuple(sorted((a, b)))
-        want[key] += af if abs(af) >= PRINT_MIN_AF else 0.0
+        want[key] += af if af >= PRINT_MIN_AF else 0.0
         count[key] += 1
     for N, ns in members.items():
         if N == sub:
