@@ -452,7 +452,7 @@ def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
         out_arcs.append({
             "pin": pin,
             "side": cells.when(side),
-            "sense": cell.sense(pin),
+            "sense": cell.sense(pin, side),  # under this side vector: never non_unate
             "tables": T,
             # pF: the mean over the simulated points (all, or the four extremes)
             "rise_capacitance_pf": sum(cap["rise"]) / len(cap["rise"]) * 1e12,

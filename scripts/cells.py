@@ -188,9 +188,12 @@ class Cell:
                 out.append(side)
         return out
 
-    def sense(self, pin):
-        """Liberty timing_sense of the arc pin -> output over its side vectors."""
-        senses = {self.value({**s, pin: 1}) - self.value({**s, pin: 0}) for s in self.side_vectors(pin)}
+    def sense(self, pin, side=None):
+        """Liberty timing_sense of the arc pin -> output over its side vectors, or under the
+        one side vector `side` (a non-unate arc is positive_unate under some of its side
+        vectors and negative_unate under the others)."""
+        sides = self.side_vectors(pin) if side is None else [side]
+        senses = {self.value({**s, pin: 1}) - self.value({**s, pin: 0}) for s in sides}
         if senses == {1}:
             return "positive_unate"
         if senses == {-1}:

@@ -88,6 +88,8 @@ class Library(unittest.TestCase):
         c = cells.read(p)
         self.assertEqual(c.sense("A"), "non_unate")
         self.assertEqual(len(c.side_vectors("A")), 2)
+        # under each side vector the arc is unate: positive with B low, negative with B high
+        self.assertEqual([c.sense("A", s) for s in c.side_vectors("A")], ["positive_unate", "negative_unate"])
 
     def test_positive_unate(self):
         c = cells.read(declare(NAND2.replace("!(A & B)", "A & B")))
