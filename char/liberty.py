@@ -24,6 +24,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import charlib  # noqa: E402
+import cells  # noqa: E402  (scripts/, on the path through charlib)
 import lefread  # noqa: E402
 from charlib import num  # noqa: E402
 
@@ -62,18 +63,28 @@ def pg_pins(out, pins):
         out.append("    }")
 
 
+SENSES = ("positive_unate", "negative_unate")
+
+
 def worst_arcs(r):
-    """Per input pin of a record, the unconditional arc: every table entry the worst
-    (largest) over the side vectors that make the output follow that input, and
-    each pin capacitance the largest of the side vectors' means."""
+    """Per input pin of a record, its timing groups in the record's order: one group per sense
+    the output follows that input with (the record's sense of an arc is the one under its side
+    vector). A unate pin has one group, unconditional; a non-unate pin (XOR2_X1's A: positive
+    under !B, negative under B) one per sense, with `when` the side vectors of that sense. Every
+    table entry of a group is the worst (largest) over its side vectors; each pin capacitance
+    the largest of all the pin's side vectors' means."""
     out = {}
     for a in r["arcs"]:
-        w = out.get(a["pin"])
+        if a["sense"] not in SENSES:
+            sys.exit(f"liberty: {r['cell']} pin {a['pin']} side vector {a['side']!r}: sense "
+                     f"{a['sense']!r}, not one of {SENSES} (a record of an older characterizer?)")
+        groups = out.setdefault(a["pin"], [])
+        w = next((g for g in groups if g["sense"] == a["sense"]), None)
         if w is None:
-            out[a["pin"]] = {**a, "tables": {k: [row[:] for row in t] for k, t in a["tables"].items()}}
+            groups.append({**a, "sides": [a["side"]],
+                           "tables": {k: [row[:] for row in t] for k, t in a["tables"].items()}})
             continue
-        if w["sense"] != a["sense"]:
-            sys.exit(f"liberty: {r['cell']} pin {a['pin']}: side vectors disagree on the sense")
+        w["sides"].append(a["side"])
         for k, t in a["tables"].items():
             w["tables"][k] = [[max(x, y) for x, y in zip(rw, ra)] for rw, ra in zip(w["tables"][k], t)]
         for k in ("rise_capacitance_pf", "fall_capacitance_pf"):
@@ -81,6 +92,13 @@ def worst_arcs(r):
     missing = [p for p in r["inputs"] if p not in out]
     if missing:
         sys.exit(f"liberty: {r['cell']} record has no arc from {missing}")
+    for pin, groups in out.items():
+        for k in ("rise_capacitance_pf", "fall_capacitance_pf"):
+            worst = max(g[k] for g in groups)
+            for g in groups:
+                g[k] = worst
+        for g in groups:
+            g["when"] = cells.condition(g["sides"]) if len(groups) > 1 else None
     return out
 
 
@@ -92,7 +110,7 @@ def max_capacitance(arcs, loads, limit):
     transition of any arc, at any input transition of the table, reaches `limit`
     (max_transition), linear between the load points; rounded down to two significant
     digits; at most the largest load point."""
-    worst = [max(t[i][j] for a in arcs.values() for k in ("rise_transition", "fall_transition")
+    worst = [max(t[i][j] for gs in arcs.values() for a in gs for k in ("rise_transition", "fall_transition")
                  for t in [a["tables"][k]] for i in range(len(t))) for j in range(len(loads))]
     if worst[0] > limit:
         sys.exit(f"liberty: even the smallest load {loads[0]} pF gives a transition {worst[0]} ns "
@@ -155,6 +173,10 @@ def write(corner, records, sizes, phys_pins, meas):
     w("   Arcs: one unconditional timing and internal_power group per input; every entry is the")
     w("   worst (largest) over the side-input vectors that make the output follow that input (the")
     w("   side inputs held at their levels), each pin capacitance the largest of those vectors'.")
+    if any(len(gs) > 1 for r in records.values() if r["inputs"] for gs in worst_arcs(r).values()):
+        w("   A non-unate input (an XOR's) has one timing and internal_power group per sense instead,")
+        w("   each with `when` (the timing group also `sdf_cond`) the side vectors of that sense, its")
+        w("   entries the worst over those vectors.")
     w("   Leakage: VPWR * I(VPWR) at DC per input vector; cell_leakage_power is their mean.")
     w("   A tie cell (no input, function \"1\" or \"0\") has no timing: its one leakage state is the")
     w("   bound VPWR * abstol (its supply current at DC lies below the simulator's current")
@@ -251,7 +273,7 @@ def write(corner, records, sizes, phys_pins, meas):
             continue
         arcs = worst_arcs(r)
         for inp in r["inputs"]:
-            a = arcs[inp]
+            a = arcs[inp][0]
             rc, fc = a["rise_capacitance_pf"], a["fall_capacitance_pf"]
             w(f"    pin (\"{inp}\") {{")
             w('      direction : "input";')
@@ -272,20 +294,26 @@ def write(corner, records, sizes, phys_pins, meas):
         # corner's slew index reaches past the transitions the cell drives
         w(f"      max_transition : {num(s_max)};")
         for inp in r["inputs"]:
-            a = arcs[inp]
-            w("      timing () {")
-            w(f"        related_pin : \"{inp}\";")
-            w(f"        timing_sense : \"{a['sense']}\";")
-            w('        timing_type : "combinational";')
-            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                table(o, "        ", k, tmpl, s, l, a["tables"][k])
-            w("      }")
+            for a in arcs[inp]:
+                w("      timing () {")
+                w(f"        related_pin : \"{inp}\";")
+                if a["when"] is not None:
+                    w(f"        when : \"{a['when']}\";")
+                    w(f"        sdf_cond : \"{a['when']}\";")
+                w(f"        timing_sense : \"{a['sense']}\";")
+                w('        timing_type : "combinational";')
+                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    table(o, "        ", k, tmpl, s, l, a["tables"][k])
+                w("      }")
         for inp in r["inputs"]:
-            w("      internal_power () {")
-            w(f"        related_pin : \"{inp}\";")
-            for k in ("rise_power", "fall_power"):
-                table(o, "        ", k, ptmpl, s, l, arcs[inp]["tables"][k])
-            w("      }")
+            for a in arcs[inp]:
+                w("      internal_power () {")
+                w(f"        related_pin : \"{inp}\";")
+                if a["when"] is not None:
+                    w(f"        when : \"{a['when']}\";")
+                for k in ("rise_power", "fall_power"):
+                    table(o, "        ", k, ptmpl, s, l, a["tables"][k])
+                w("      }")
         w("    }")
         w("  }")
     w("}")

@@ -200,6 +200,21 @@ class Cell:
             return "negative_unate"
         return "non_unate"
 
+    def sense_groups(self, pin):
+        """[(sense, [side vectors])] of the arc pin -> output, one entry per sense in the order
+        of its first side vector (binary order): a unate arc has one, a non-unate arc (an XOR's)
+        one per sense, which the Liberty writes as one timing group each (`when`, condition())."""
+        out = []
+        for side in self.side_vectors(pin):
+            sense = self.sense(pin, side)
+            for k, (sn, sides) in enumerate(out):
+                if sn == sense:
+                    sides.append(side)
+                    break
+            else:
+                out.append((sense, [side]))
+        return out
+
     def verilog_function(self):
         """The function as a Verilog expression, parenthesised (Verilog binds & over ^,
         Liberty ^ over &)."""
@@ -209,6 +224,13 @@ class Cell:
 def when(vector):
     """A Liberty `when` condition for a vector {pin: 0|1}: "A&!B"."""
     return "&".join(p if v else f"!{p}" for p, v in vector.items())
+
+
+def condition(whens):
+    """The `when` (and `sdf_cond`) condition of a timing group that holds on exactly these
+    side vectors, each given as its when(): one vector's ("!B"), or theirs joined by `|`,
+    each in parentheses ("(!B&!C) | (B&C)")."""
+    return whens[0] if len(whens) == 1 else " | ".join(f"({w})" for w in whens)
 
 
 def read(path):
