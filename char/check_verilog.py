@@ -10,8 +10,11 @@
    related_pin IN at the stated entry (the `// ... input transition S ns,
    load L pF` line above the path must name an index_1 / index_2 value pair
    of that table, and the delays must be the table values there, to 1e-6
-   relative: the file prints 7 digits). Every timing arc of the Liberty must
-   have a specify path, every path an arc, every input of a logic cell an arc.
+   relative: the file prints 7 digits). A timing group with `when` COND (a
+   non-unate input's, one per sense) has the conditional path
+   `if (EXPR) (IN => OUT) = (rise, fall);` whose comment names `when COND` and
+   whose EXPR is COND in Verilog operators. Every timing group of the Liberty
+   must have a specify path, every path a group, every input of a logic cell a group.
 2. Icarus Verilog compiles the file with and without USE_POWER_PINS. Per
    logic cell a testbench
    a. applies every input vector (binary order) and holds it long past every
@@ -20,7 +23,8 @@
    b. per arc IN -> OUT and per side vector of IN (the other inputs' values
       under which the Liberty function follows IN), toggles IN up and down:
       the output must change once, to the function's value, exactly the
-      specify delay of that arc and output edge after IN (iverilog -gspecify
+      specify delay of that arc and output edge after IN (of the timing group
+      whose `when` holds under that side vector: one group must) (iverilog -gspecify
       rounds a delay to the model's `timescale precision, 1 ps: the simulated
       delay must be within half of it of the specify delay rounded to it,
       sim_gate()).
@@ -46,9 +50,10 @@ import charlib  # noqa: E402
 import gates  # noqa: E402
 import libparse  # noqa: E402
 
-PATH = re.compile(r"//\s*(\w+)\s*->\s*(\w+):\s*input transition\s+([-0-9.eE+]+)\s*ns,\s*"
-                  r"load\s+([-0-9.eE+]+)\s*pF\s*\n\s*\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*"
-                  r"\(\s*([-0-9.eE+]+)\s*,\s*([-0-9.eE+]+)\s*\)\s*;")
+PATH = re.compile(r"//\s*(?P<cin>\w+)\s*->\s*(?P<cout>\w+)(?:\s+when\s+(?P<when>[^:\n]+))?:\s*"
+                  r"input transition\s+(?P<slew>[-0-9.eE+]+)\s*ns,\s*load\s+(?P<load>[-0-9.eE+]+)\s*pF\s*\n\s*"
+                  r"(?:if\s*\((?P<cond>[^\n]*)\)\s*)?\(\s*(?P<inp>\w+)\s*=>\s*(?P<out>\w+)\s*\)\s*=\s*"
+                  r"\(\s*(?P<rise>[-0-9.eE+]+)\s*,\s*(?P<fall>[-0-9.eE+]+)\s*\)\s*;")
 
 
 def modules(text):
@@ -122,7 +127,7 @@ def testbench(cell, arcs, ts_text, hold):
         L.append("    " + " ".join(f"t_{p} = 1'b{v[p]};" for p in cell.inputs) + f" #{hold};")
         L.append(f'    $display("VEC {k} y=%b", y);')
     for ai, (inp, sides) in enumerate(arcs):
-        for si, side in enumerate(sides):
+        for si, (side, _) in enumerate(sides):
             L.append("    " + " ".join(f"t_{p} = 1'b{b};" for p, b in side.items())
                      + f" t_{inp} = 1'b0; #{hold};")
             for lvl in (1, 0):
@@ -163,8 +168,7 @@ def simulate(cell, arcs, delays, simfile, work, ts, faults):
     edges = {(int(a), int(s), int(lv)): (int(n), float(d), y) for a, s, lv, n, d, y in
              re.findall(r"^EDGE (\d+) (\d+) ([01]) (\d+) ([-0-9.]+) y=(\S+)", r.stdout, re.M)}
     for ai, (inp, sides) in enumerate(arcs):
-        vr, vf = delays[inp]
-        for si, side in enumerate(sides):
+        for si, (side, (vr, vf)) in enumerate(sides):
             where = " ".join(f"{p}={b}" for p, b in side.items())
             for lvl in (1, 0):
                 arc = f"{cell.name} {inp}->{cell.output}" + (f" [{where}]" if where else "")
@@ -219,49 +223,79 @@ def main():
             faults.append(f"{name}: Liberty {e}")
             continue
         body = mods[name]
-        found = {(m.group(5), m.group(6)): m for m in PATH.finditer(body)}
+        found = {}
+        for m in PATH.finditer(body):
+            when = m.group("when").strip() if m.group("when") else None
+            found[(m.group("inp"), m.group("out"), when)] = m
         delays, arced = {}, []
         for pin in cg.groups("pin"):
             for t in pin.groups("timing"):
-                inp, out = t.value("related_pin"), pin.args[0]
-                if inp in arced:
-                    faults.append(f"{name} {inp}->{out}: a second Liberty arc from {inp}")
+                inp, out, when = t.value("related_pin"), pin.args[0], t.value("when")
+                arc = f"{name} {inp}->{out}" + (f" when {when}" if when else "")
+                prev = [w for p, w in arced if p == inp]
+                if prev and (when is None or None in prev or when in prev):
+                    faults.append(f"{arc}: a second Liberty arc from {inp}"
+                                  + (f" (when {when})" if when else ""))
                     continue
-                arced.append(inp)
-                m = found.pop((inp, out), None)
+                arced.append((inp, when))
+                m = found.pop((inp, out, when), None)
                 if m is None:
-                    faults.append(f"{name} {inp}->{out}: Liberty arc without a specify path")
+                    faults.append(f"{arc}: Liberty arc without a specify path")
                     continue
                 npaths += 1
-                if (m.group(1), m.group(2)) != (inp, out):
-                    faults.append(f"{name} {inp}->{out}: comment names {m.group(1)}->{m.group(2)}")
-                s, l = float(m.group(3)), float(m.group(4))
-                vr, vf = float(m.group(7)), float(m.group(8))
+                if (m.group("cin"), m.group("cout")) != (inp, out):
+                    faults.append(f"{arc}: comment names {m.group('cin')}->{m.group('cout')}")
+                cond = m.group("cond").strip() if m.group("cond") else None
+                try:
+                    want_cond = None if when is None else cells.verilog(cells.parse_function(when))
+                except cells.DeclError as e:
+                    faults.append(f"{arc}: Liberty when {e}")
+                    continue
+                if cond != want_cond:
+                    faults.append(f"{arc}: specify condition {cond!r}, the Liberty's when in Verilog "
+                                  f"{want_cond!r}")
+                s, l = float(m.group("slew")), float(m.group("load"))
+                vr, vf = float(m.group("rise")), float(m.group("fall"))
                 cr = libparse.table(t.group("cell_rise"))
                 cf = libparse.table(t.group("cell_fall"))
                 ii = [k for k, x in enumerate(cr[0]) if close(x, s)]
                 jj = [k for k, x in enumerate(cr[1]) if close(x, l)]
                 if not ii or not jj:
-                    faults.append(f"{name} {inp}->{out}: stated slew {s} / load {l} is not an "
+                    faults.append(f"{arc}: stated slew {s} / load {l} is not an "
                                   f"index_1 / index_2 value of the Liberty table")
                     continue
                 i, j = ii[0], jj[0]
                 lr, lf = cr[2][i][j], cf[2][i][j]
                 ok = close(vr, lr) and close(vf, lf)
-                print(f"{'ok ' if ok else 'BAD'} {name} ({inp} => {out}) = ({vr}, {vf}) ns; Liberty "
+                path = f"({inp} => {out})" if cond is None else f"if ({cond}) ({inp} => {out})"
+                print(f"{'ok ' if ok else 'BAD'} {name} {path} = ({vr}, {vf}) ns; Liberty "
                       f"cell_rise/cell_fall[{i}][{j}] at {s} ns, {l} pF = ({lr}, {lf}) ns")
                 if not ok:
-                    faults.append(f"{name} {inp}->{out}: specify ({vr}, {vf}) != Liberty "
+                    faults.append(f"{arc}: specify ({vr}, {vf}) != Liberty "
                                   f"cell_rise/cell_fall[{i}][{j}] ({lr}, {lf})")
-                delays[inp] = (vr, vf)
+                delays[(inp, when)] = (vr, vf)
         for k in found:
-            faults.append(f"{name}: specify path {k} has no Liberty arc")
+            faults.append(f"{name}: specify path {k[:2]}" + (f" when {k[2]}" if k[2] else "")
+                          + " has no Liberty arc")
         if cell is None:
             continue
         for p in cell.inputs:
-            if p not in arced:
+            if all(q != p for q, _ in arced):
                 faults.append(f"{name}: input {p} has no Liberty arc to {cell.output}")
-        arcs = [(p, cell.side_vectors(p)) for p in cell.inputs if p in delays]
+        arcs = []
+        for p in cell.inputs:
+            sides = []
+            for side in cell.side_vectors(p):
+                # the group whose `when` holds under this side vector (an unconditional one always)
+                hold = [w for q, w in delays if q == p and
+                        (w is None or cells.evaluate(cells.parse_function(w), side))]
+                if len(hold) == 1:
+                    sides.append((side, delays[(p, hold[0])]))
+                elif any(q == p for q, _ in delays):
+                    faults.append(f"{name} {p}->{cell.output} [{cells.when(side)}]: {len(hold)} Liberty "
+                                  f"timing groups hold under this side vector (want 1)")
+            if sides:
+                arcs.append((p, sides))
         sims.append((cell, arcs, delays))
     # Icarus: compile both ways, then per cell its function and every arc.
     work = Path(a.work)

@@ -13,10 +13,16 @@ Liberty function is not a Verilog expression of the same function), and one
 specify path (IN => OUT) = (rise, fall) per input (one arc per input), whose
 delays are the Liberty's cell_rise and cell_fall of the timing group with
 related_pin IN at the table entry POINT = (index_1 position, index_2 position),
-the same entry for every arc, stated with its slew and load above each path.
+the same entry for every arc, stated with its slew and load above each path. A
+non-unate input (an XOR's) has one Liberty timing group per sense, each with
+`when` (and `sdf_cond`) the side vectors of that sense: its paths are conditional,
+one per group (`if (~B) (A => X) = (rise, fall);`, the condition the group's
+`when` in Verilog operators), with that group's delays.
 The Liberty must agree with the declaration (pins; function on every input
-vector; one unconditional combinational timing group per input), or nothing
-is written. Tie cells (declared `*@ tie HI = 1`): the output assigned its
+vector; per unate input one unconditional combinational timing group, per
+non-unate input one combinational group per sense with its `when` and `sdf_cond`
+the declared side vectors of that sense and its timing_sense that sense), or
+nothing is written. Tie cells (declared `*@ tie HI = 1`): the output assigned its
 constant (`assign HI = 1'b1;`), no specify block (no arc; the Liberty must carry
 no timing group). Physical cells (declared `*@ physical`, or named by --phys): empty
 modules. Supply pins appear only with `define USE_POWER_PINS (as the kit's
@@ -42,26 +48,36 @@ class LibError(ValueError):
 
 
 def arcs(lib, cell):
-    """[(in, out, sense, cell_rise table, cell_fall table)] of a Liberty cell, in file order."""
+    """[(in, out, when, sense, cell_rise table, cell_fall table)] of a Liberty cell, in file
+    order (when: None for an unconditional group)."""
     c = lib.group("cell", cell)
     out = []
     for pin in c.groups("pin"):
         for t in pin.groups("timing"):
-            out.append((t.value("related_pin"), pin.args[0], t.value("timing_sense"),
+            out.append((t.value("related_pin"), pin.args[0], t.value("when"), t.value("timing_sense"),
                         libparse.table(t.group("cell_rise")), libparse.table(t.group("cell_fall"))))
     return out
 
 
 def specify_values(lib, cell, point=POINT):
-    """{(in, out): (rise, fall, slew, load)} at the stated table entry; an arc named twice
-    is an error (the model has one path per arc)."""
+    """{(in, out, when): (rise, fall, slew, load)} at the stated table entry; a group named
+    twice is an error (the model has one path per group)."""
     i, j = point
     res = {}
-    for a, y, sense, cr, cf in arcs(lib, cell):
-        if (a, y) in res:
-            raise LibError(f"{cell}: two timing groups {a} -> {y}")
-        res[(a, y)] = (cr[2][i][j], cf[2][i][j], cr[0][i], cr[1][j])
+    for a, y, when, sense, cr, cf in arcs(lib, cell):
+        if (a, y, when) in res:
+            raise LibError(f"{cell}: two timing groups {a} -> {y}" + (f" when {when}" if when else ""))
+        res[(a, y, when)] = (cr[2][i][j], cf[2][i][j], cr[0][i], cr[1][j])
     return res
+
+
+def groups_of(decl, pin):
+    """The timing groups the declaration asks of input pin: [(when, sense)], when None for the
+    one unconditional group of a unate input, else the condition of each sense's side vectors."""
+    sg = decl.sense_groups(pin)
+    if len(sg) == 1:
+        return [(None, sg[0][0])]
+    return [(cells.condition([cells.when(v) for v in sides]), sense) for sense, sides in sg]
 
 
 def agree(lib, decl):
@@ -93,13 +109,17 @@ def agree(lib, decl):
             a = t.value("related_pin")
             if pin.args[0] != decl.output:
                 bad.append(f"{decl.name}: timing group on {pin.args[0]}, not the output")
-            if t.attr("when") is not None or (t.value("timing_type") or "combinational") != "combinational":
-                bad.append(f"{decl.name}: arc {a} -> {pin.args[0]} is not one unconditional "
-                           f"combinational timing group")
-            seen[a] = seen.get(a, 0) + 1
+            if (t.value("timing_type") or "combinational") != "combinational":
+                bad.append(f"{decl.name}: arc {a} -> {pin.args[0]} is not a combinational timing group")
+            if t.value("sdf_cond") != t.value("when"):
+                bad.append(f"{decl.name}: arc {a} -> {pin.args[0]}: sdf_cond {t.value('sdf_cond')!r} "
+                           f"is not its when {t.value('when')!r}")
+            seen.setdefault(a, []).append((t.value("when"), t.value("timing_sense")))
     for p in decl.inputs:
-        if seen.get(p, 0) != 1:
-            bad.append(f"{decl.name}: {seen.get(p, 0)} timing groups with related_pin {p} (want 1)")
+        want = groups_of(decl, p)
+        if seen.get(p, []) != want:
+            bad.append(f"{decl.name}: timing groups with related_pin {p} (when, sense) "
+                       f"{seen.get(p, [])}, the declaration's {want}")
     return bad
 
 
@@ -123,6 +143,10 @@ def write(lib, libpath, phys, corner, folder=cells.CELLS):
     w(f"// cell_rise / cell_fall of the timing group with that related_pin, at index_1[{i}],")
     w(f"// index_2[{j}] (0-based, the same entry for every arc: the input transition and output")
     w(f"// load given at each path), corner {corner}.")
+    if any(len(d.sense_groups(p)) > 1 for d in decls.values() if d.logic and d.name in
+           {c.args[0] for c in lib.groups("cell")} for p in d.inputs):
+        w("// A non-unate input (an XOR's) has one conditional path per Liberty timing group, its")
+        w("// condition the group's `when` (the side inputs' levels of that sense).")
     w("// Supply pins exist only with `define USE_POWER_PINS; the logic does not use them.")
     w("`timescale 1ns / 1ps")
     w("")
@@ -169,9 +193,15 @@ def write(lib, libpath, phys, corner, folder=cells.CELLS):
         if d.inputs:
             w("  specify")
             for a in d.inputs:
-                r, f, s, ld = vals[(a, outp)]
-                w(f"    // {a} -> {outp}: input transition {num(s)} ns, load {num(ld)} pF")
-                w(f"    ({a} => {outp}) = ({num(r)}, {num(f)});")
+                for when, _ in groups_of(d, a):
+                    r, f, s, ld = vals[(a, outp, when)]
+                    if when is None:
+                        w(f"    // {a} -> {outp}: input transition {num(s)} ns, load {num(ld)} pF")
+                        w(f"    ({a} => {outp}) = ({num(r)}, {num(f)});")
+                    else:
+                        w(f"    // {a} -> {outp} when {when}: input transition {num(s)} ns, load {num(ld)} pF")
+                        w(f"    if ({cells.verilog(cells.parse_function(when))}) ({a} => {outp}) = "
+                          f"({num(r)}, {num(f)});")
             w("  endspecify")
         w("endmodule")
         w("`endcelldefine")

@@ -73,7 +73,7 @@ def path_of(text, cell, inp):
         if mm.group(1) != cell:
             continue
         for m in check_verilog.PATH.finditer(text, mm.start(2), mm.end(2)):
-            if m.group(5) == inp:
+            if m.group("inp") == inp:
                 return m
     return None
 
@@ -106,7 +106,7 @@ def sim_cases(a, t, work, text, arcs):
     for c, inp, m in arcs:
         nside = len(c.side_vectors(inp))
         arc = arc_label(c, inp)
-        for grp, edge in ((7, "rise"), (8, "fall")):
+        for grp, edge in (("rise", "rise"), ("fall", "fall")):
             v = float(m.group(grp))
             step = prec_ns / unit_ns                       # one precision step in model units
             want = check_verilog.sim_expected(v, unit_ns, prec_ns) / unit_ns
@@ -141,7 +141,7 @@ def specify_cases(a, t, work, text, arcs):
     """The specify gate: copies with one specify delay moved 2e-6 (fail) / 0.5e-6 (pass)."""
     for c, inp, m in arcs:
         arc = arc_label(c, inp)
-        for grp, edge in ((7, "rise"), (8, "fall")):
+        for grp, edge in (("rise", "rise"), ("fall", "fall")):
             v = float(m.group(grp))
             for f, fail in ((+2e-6, True), (-2e-6, True), (+0.5e-6, False), (-0.5e-6, False)):
                 new = f"{v * (1 + f):.10g}"
