@@ -12,7 +12,14 @@ For each Liberty file, one `sta` run:
   - set_input_transition = index_1[I], set_load = index_2[J] (an exact table
     point), report_checks from each input to the output, rising and falling:
     the path must go through the cell, and its delay and output slew must equal
-    that arc's cell_rise / rise_transition and cell_fall / fall_transition at [I][J]
+    that arc's cell_rise / rise_transition and cell_fall / fall_transition at [I][J];
+    a conditional timing group (`when`, a non-unate input's, one per sense) is timed
+    with set_case_analysis holding the side inputs at its (first) side vector, so
+    OpenSTA must pick that group of the input, each sense read back on its own: the path's
+    delay is that group's; the slew at the output pin is the worst over every edge into it,
+    the one disabled by the constant included (measured: XOR2_X1 A fall with B = 0 carries
+    the B group's fall_transition), so the group's own slew is read from report_dcalc of
+    the arc of its sense and output edge
     (to 1e-5 relative or 1e-6 ns: OpenSTA keeps single-precision tables;
     the report is read at 8 digits, finer than the floor);
   - a tie cell (an output whose function is a constant, no input): OpenSTA's value of the
@@ -86,6 +93,46 @@ def logic_cells(lib):
     return out
 
 
+def groups_of(lib, c, y):
+    """[(input, when, side vector {pin: 0|1}, timing group)] of cell c's output y, in file
+    order: an unconditional group has when None and no side vector; a conditional one the
+    first vector of its `when` (scripts/cells.py condition(): one vector "A&!B", or several
+    in parentheses joined by `|`), whose side inputs the check holds by set_case_analysis."""
+    out = []
+    for t in lib.group("cell", c).group("pin", y).groups("timing"):
+        when = t.value("when")
+        side = {}
+        if when is not None:
+            first = when.split("|")[0].strip().strip("()")
+            for lit in first.split("&"):
+                lit = lit.strip()
+                side[lit.lstrip("!")] = 0 if lit.startswith("!") else 1
+        out.append((t.value("related_pin"), when, side, t))
+    return out
+
+
+def marker(c, p, edge, when):
+    """The line printed before one path report."""
+    return f"STA_PATH {c} {p} {edge}" + (f" when {when}" if when else "")
+
+
+def dcalc_slew(out, c, p, when, sense, edge):
+    """The slew of cell c's arc p -> its output of this sense and output edge, read from the
+    report_dcalc printed after marker(c, p, "dcalc", when), or None."""
+    sec = re.search(rf"{re.escape(marker(c, p, 'dcalc', when))}\n(.*?)(?=STA_PATH|STA_POWER|STA_DONE|\Z)",
+                    out, re.S)
+    if not sec:
+        return None
+    for block in re.split(r"^Library: ", sec.group(1), flags=re.M):
+        if not re.search(rf"^Arc sense: {sense}\s*$", block, re.M):
+            continue
+        for m in re.finditer(rf"^{p} [\^v] -> \S+ ([\^v])\s*$(.*?)(?=^\S+ [\^v] -> |\Z)", block, re.M | re.S):
+            if m.group(1) == ("^" if edge == "rise" else "v"):
+                x = re.search(r"^Slew = (-?\d+\.\d+)", m.group(2), re.M)
+                return float(x.group(1)) if x else None
+    return None
+
+
 def netlist(cells):
     """One instance of every logic cell, each input and its output on ports of their
     own (<cell>_<pin>): a path per arc, and the power of one instance on its own."""
@@ -119,16 +166,24 @@ def check(lib_path, work, ref_path=None):
     v.write_text(netlist(logic))
     paths = []
     for c, ins, out in logic:
-        for p in ins:
+        for p, when, side, _ in groups_of(lib, c, out):
             # The output pin's slew is the worst over the arcs that reach it: time this arc
-            # with the cell's other arcs disabled, so the slew is this arc's own.
+            # with the cell's other arcs disabled, so the slew is this arc's own; a conditional
+            # group with its side inputs held at its side vector.
             for q in ins:
                 if q != p:
                     paths.append(f"set_disable_timing -from {q} -to {out} [get_cells u_{c}]")
+            for q, b in side.items():
+                paths.append(f"set_case_analysis {b} [get_ports {c}_{q}]")
             for edge in ("rise", "fall"):
-                paths.append(f'puts "STA_PATH {c} {p} {edge}"')
+                paths.append(f'puts "{marker(c, p, edge, when)}"')
                 paths.append(f"report_checks -unconstrained -from [get_ports {c}_{p}] "
                              f"-{edge}_to [get_ports {c}_{out}] -digits 8 -fields {{slew cap}}")
+            if when is not None:
+                paths.append(f'puts "{marker(c, p, "dcalc", when)}"')
+                paths.append(f"report_dcalc -from [get_pins u_{c}/{p}] -to [get_pins u_{c}/{out}] -digits 8")
+            for q in side:
+                paths.append(f"unset_case_analysis [get_ports {c}_{q}]")
             for q in ins:
                 if q != p:
                     paths.append(f"unset_disable_timing -from {q} -to {out} [get_cells u_{c}]")
@@ -171,13 +226,15 @@ puts "STA_DONE"
     if "STA_DONE" not in out:
         faults.append("sta did not finish the script")
     for c, ins, y in logic:
-        timing = {t.value("related_pin"): t for t in lib.group("cell", c).group("pin", y).groups("timing")}
-        for p in ins:
-            tabs = {k: libparse.table(timing[p].group(k)) for k in
+        timed = [g[0] for g in groups_of(lib, c, y)]
+        faults += [f"{c}/{p}: no timing group with related_pin {p}" for p in ins if p not in timed]
+        for p, when, side, tg in groups_of(lib, c, y):
+            tabs = {k: libparse.table(tg.group(k)) for k in
                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
             for edge in ("rise", "fall"):
-                arc = f"{c}/{p} {edge}"
-                sec = re.search(rf"STA_PATH {c} {p} {edge}\n(.*?)(?=STA_PATH|STA_POWER|STA_DONE|\Z)", out, re.S)
+                arc = f"{c}/{p} {edge}" + (f" when {when}" if when else "")
+                sec = re.search(rf"{re.escape(marker(c, p, edge, when))}\n(.*?)(?=STA_PATH|STA_POWER|STA_DONE|\Z)",
+                                out, re.S)
                 lines = sec.group(1).splitlines() if sec else []
                 row = [ln for ln in lines if f"u_{c}/{y} ({c})" in ln]
                 if not row:
@@ -189,6 +246,12 @@ puts "STA_DONE"
                     faults.append(f"{arc}: cannot read the {c} row: {row[0].strip()}")
                     continue
                 cap, sl, de = nums[0], nums[1], nums[2]
+                if when is not None:
+                    sl = dcalc_slew(out, c, p, when, tg.value("timing_sense"), edge)
+                    if sl is None:
+                        faults.append(f"{arc}: no report_dcalc slew of the {tg.value('timing_sense')} "
+                                      f"arc to {y} {edge}")
+                        continue
                 want_d = tabs[f"cell_{edge}"][2][i][j]
                 want_s = tabs[f"{edge}_transition"][2][i][j]
                 for what, kind, got, want in ((f"cell_{edge}[{i}][{j}] delay", "time", de, want_d),
