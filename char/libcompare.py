@@ -43,7 +43,8 @@ ATTR_KIND = {"capacitance": "capacitance", "rise_capacitance": "capacitance",
 def label(g):
     a = f"{g.type}({','.join(g.args)})" if g.args else g.type
     rp = g.value("related_pin") if g.type in ("timing", "internal_power") else None
-    when = g.value("when") if g.type == "leakage_power" else None
+    # a leakage state's, and a non-unate input's timing and internal_power groups (one per sense)
+    when = g.value("when") if g.type in ("leakage_power", "timing", "internal_power") else None
     if rp:
         a += f"[related_pin={rp}]"
     if when:
