@@ -15,12 +15,16 @@ Kinds (each acts on every cell of the file; only logic cells have tables):
   relabel FROM.lib    the tables of FROM.lib under IN.lib's corner header (a table from
                       another corner)
 One arc of one cell (the timing () / internal_power () groups of CELL whose related_pin
-is PIN):
+is PIN; PIN@WHEN: only those whose when is WHEN, one sense of a non-unate input, e.g. A@!B):
   arc CELL PIN TABLE F        multiply every entry of TABLE (cell_fall, rise_power, ...; a
                               comma-separated list for several) by F
   arcset CELL PIN ATTR VALUE  set ATTR (timing_sense, ...) of the arc's timing () group
   arcdrop CELL PIN TABLE      remove the arc's TABLE group (cell_rise, ...): an input the
                       bench needs is missing
+  arcunset CELL PIN ATTR      remove ATTR (when, ...) from the arc's timing () group
+  whenswap CELL PIN           the tables of PIN's two conditional timing () groups swapped,
+                              and of its two internal_power () groups: each when-state
+                              carries the other's tables
   bestvec CELL PIN DUMP.json  the min-for-max copy: every entry of the arc's tables that the
                       bench simulated (indep.py --dump of the same Liberty and points) set to
                       the BEST (smallest) value over the arc's side vectors instead of the
@@ -74,12 +78,15 @@ def cell_span(text, cell):
 
 
 def arc_spans(text, cell, pin):
-    """Spans of the timing () and internal_power () groups of `cell` related to `pin`."""
+    """Spans of the timing () and internal_power () groups of `cell` related to `pin` (PIN, or
+    PIN@WHEN: those whose when is WHEN)."""
+    pin, at, when = pin.partition("@")
     c0, c1 = cell_span(text, cell)
     out = []
     for m in re.finditer(r"\b(timing|internal_power)\s*\([^)]*\)\s*\{", text[c0:c1]):
         a, b = span(text, c0 + m.start())
-        if re.search(r'\brelated_pin\s*:\s*"?%s"?\s*;' % re.escape(pin), text[a:b]):
+        if re.search(r'\brelated_pin\s*:\s*"?%s"?\s*;' % re.escape(pin), text[a:b]) and (
+                not at or re.search(r'\bwhen\s*:\s*"%s"\s*;' % re.escape(when), text[a:b])):
             out.append((a, b))
     if not out:
         sys.exit(f"damage: no arc of {cell} related to {pin}")
@@ -231,6 +238,28 @@ def main():
                 g = g[:a].rstrip(" ") + g[b:].lstrip("\n")
             return g
         new = in_spans(text, arc_spans(text, cell, pin), drop)
+    elif kind == "arcunset":
+        cell, pin, attr = args
+        new = in_spans(text, [s_ for s_ in arc_spans(text, cell, pin)
+                              if text[s_[0]:s_[0] + 6] == "timing"],
+                       lambda g: re.sub(r'\n[ \t]*%s\s*:[^;]*;' % re.escape(attr), "", g, count=1))
+    elif kind == "whenswap":
+        cell, pin = args
+        spans = arc_spans(text, cell, pin)
+        for group in ("timing", "internal_power"):
+            two = [s_ for s_ in spans if re.match(r"%s\b" % group, text[s_[0]:s_[1]])
+                   and re.search(r"\bwhen\s*:", text[s_[0]:s_[1]])]
+            if len(two) != 2:
+                sys.exit(f"damage: {len(two)} conditional {group} groups of {cell} related to {pin}")
+            # the tables: from the first table group to the group's closing brace
+            cut = [s_[0] + re.search(r"\b\w+\s*\(\s*\"[^\"]*\"\s*\)\s*\{", text[s_[0]:s_[1]]).start()
+                   for s_ in two]
+            (a0, b0), (a1, b1) = two
+            t0, t1 = text[cut[0]:b0], text[cut[1]:b1]
+            text_new = text[:cut[0]] + t1 + text[b0:cut[1]] + t0 + text[b1:]
+            spans = [(x, y) for x, y in arc_spans(text_new, cell, pin)]
+            text, new = text_new, text_new
+        text = Path(src).read_text()
     elif kind == "arcentry":
         cell, pin, tab, i, j, f = args[0], args[1], args[2], int(args[3]), int(args[4]), float(args[5])
 

@@ -47,6 +47,10 @@ state at gmin and again at gmin / gmin_drop (gate_gmin). Compared:
   and cell_leakage_power, the mean of the groups), max_capacitance and max_transition (the
   output at max_capacitance, driven at the largest legal input slew, under every arc and
   side vector, must meet max_transition; limits inside the tables).
+An arc is a timing group, named OUT<-IN: a non-unate input (an XOR's) has one per sense,
+each with `when` (its side vectors), named OUT<-IN when COND; it is simulated under the side
+vectors where its when holds, and judged with the internal_power group of the same related
+pin and when. An input's timing groups must take each of its side vectors once (coverage()).
 Which table points: by the cell's stage, from its declaration (the `*@ stage N` line of
 cells/<CELL>.spice, --decl another folder; no line = stage 1): the central cells (stage
 1) in full, at [points] select (grid3, 9 points); the further cells (stage >= [sample]
@@ -336,7 +340,7 @@ class Cell:
         self.inputs = [n for n, p in self.pins.items() if p.attrs.get("direction") == "input"]
         self.outputs = [n for n, p in self.pins.items() if p.attrs.get("direction") == "output"]
         self.arcs = []       # (out, related, timing group, {kind: Table})
-        self.power = {}      # (out, related) -> {rise_power|fall_power: Table}
+        self.power = {}      # (out, related, when or None) -> {rise_power|fall_power: Table}
         for o in self.outputs:
             for t in self.pins[o].sub("timing"):
                 tabs = {x.kind: liberty.Table(x, tmpl) for x in t.groups
@@ -346,7 +350,7 @@ class Cell:
             for ip in self.pins[o].sub("internal_power"):
                 tabs = {x.kind: liberty.Table(x, tmpl) for x in ip.groups
                         if x.kind in ("rise_power", "fall_power")}
-                self.power[(o, ip.attrs.get("related_pin", ""))] = tabs
+                self.power[(o, ip.attrs.get("related_pin", ""), ip.attrs.get("when"))] = tabs
         self.seq = bool(g.sub("ff") or g.sub("latch") or g.sub("statetable"))
 
 
@@ -448,27 +452,39 @@ def comparison_of(c, stage, override=None):
     return mode, sel
 
 
+def arc_name(o, r, tg):
+    """An arc's name: OUT<-IN, and ` when COND` for a conditional timing group (a non-unate
+    input's, one per sense): the comparison is keyed by related pin and when."""
+    w = tg.attrs.get("when")
+    return f"{o}<-{r}" + (f" when {w}" if w is not None else "")
+
+
 def plan_arcs(cell, fns, select):
     """What the bench simulates of the cell's arcs: [dict(o, r, tg, tabs, vecs, pts)], one
-    per timing group, each with EVERY side vector of its related pin (the Liberty entry is
-    the worst over them) and, per table point of `select`, the entries judged there
-    (pts: {(slew, load): [(kind, value)]}). Returns (arcs, problems [(what, why)])."""
+    per timing group, each with EVERY side vector of its related pin under the group's
+    `when`, if it has one (the Liberty entry is the worst over them), its internal_power
+    group the one of the same related pin and when, and, per table point of `select`, the
+    entries judged there (pts: {(slew, load): [(kind, value)]}). Returns (arcs, problems
+    [(what, why)])."""
     arcs, problems = [], []
     for o, r, tg, tabs in cell.arcs:
+        name = arc_name(o, r, tg)
         if r not in cell.inputs:
-            problems.append((f"{o}<-{r}", f"related_pin {r!r} is not an input"))
+            problems.append((name, f"related_pin {r!r} is not an input"))
             continue
         when = boolfn.compile(tg.attrs["when"]) if "when" in tg.attrs else None
         vecs = side_vectors(fns[o], r, cell.inputs, when)
         if not vecs:
-            problems.append((f"{o}<-{r}", "function does not depend on the related pin"))
+            problems.append((name, "function does not depend on the related pin"
+                             + (" where the when holds" if when is not None else "")))
             continue
+        power = cell.power.get((o, r, tg.attrs.get("when")), {})
         pts = {}
-        for kind, t in list(tabs.items()) + list(cell.power.get((o, r), {}).items()):
+        for kind, t in list(tabs.items()) + list(power.items()):
             for slew, load, v, i, j in pick_points(t, select):
                 pts.setdefault((slew or 0.0, load or 0.0), []).append((kind, v))
-        arcs.append(dict(o=o, r=r, tg=tg, tabs=tabs, vecs=vecs, pts=pts,
-                         power=cell.power.get((o, r), {})))
+        arcs.append(dict(o=o, r=r, tg=tg, tabs=tabs, vecs=vecs, pts=pts, power=power,
+                         name=name))
     return arcs, problems
 
 
@@ -490,9 +506,19 @@ def coverage(cell, fns, arcs, select):
                 continue
             if not any(a["o"] == o and a["r"] == p for a in arcs):
                 gaps.append(f"input {p}: no arc {o}<-{p} in the comparison")
+                continue
+            # the pin's timing groups (one unconditional, or one per `when`) take each side
+            # vector once: none left out, none judged by two groups
+            if o in fns:
+                for e in side_vectors(fns[o], p, cell.inputs):
+                    took = [a.get("name", f"{o}<-{p}") for a in arcs if a["o"] == o and a["r"] == p
+                            and any(vec_name(x) == vec_name(e) for x in a["vecs"])]
+                    if len(took) != 1:
+                        gaps.append(f"input {p}: side vector {vec_name(e)} in {len(took)} arcs"
+                                    + (f" ({'; '.join(took)})" if took else ""))
     for a in arcs:
         o, r = a["o"], a["r"]
-        arc = f"{o}<-{r}"
+        arc = a.get("name", f"{o}<-{r}")
         when = boolfn.compile(a["tg"].attrs["when"]) if "when" in a["tg"].attrs else None
         want = side_vectors(fns[o], r, cell.inputs, when)
         have = [vec_name(e) for e in a["vecs"]]
@@ -796,7 +822,7 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, mo
     spans = c["tol"]["power"]["spans"]
     points = {}   # n -> point data
 
-    def arc_point(o, r, side, slew, load, tabs, why):
+    def arc_point(o, r, side, slew, load, tabs, why, name):
         """One simulated point: two transients, each from the DC operating point of its
         starting input vector: the related input rises (edge 0), and falls (edge 1); the
         side inputs hold their levels."""
@@ -821,7 +847,7 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, mo
             # over the whole window)
             waves[r] = [(0, v0)] + [(e0 + full[ie] * i / sdiv, v0 + (v1 - v0) * i / sdiv)
                                     for i in range(sdiv + 1)]
-            bench.point(n=n, k=k, what=f"{o}<-{r} [{vec_name(side)}] slew {slew:g} load {load:g}, "
+            bench.point(n=n, k=k, what=f"{name} [{vec_name(side)}] slew {slew:g} load {load:g}, "
                         f"{r} {ie}s", rel=r, out=bench.node[o], out_pin=o.lower(), v0=f"{v0:g}", v1=f"{v1:g}",
                         e=f"{e0:.6g}", end=f"{e0 + w * 0.97:.6g}", tmax=f"{tmax:.6g}",
                         tstop=f"{tstop:.6g}", pre=f"{e0 - w / 100:.6g}",
@@ -853,11 +879,12 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, mo
         o, r, tg, tabs, vecs, pts = a["o"], a["r"], a["tg"], a["tabs"], a["vecs"], a["pts"]
         by_vec = []
         for env in vecs:
-            ks = {key: arc_point(o, r, env, key[0], key[1], tabs, pts[key]) for key in sorted(pts)}
+            ks = {key: arc_point(o, r, env, key[0], key[1], tabs, pts[key], a["name"])
+                  for key in sorted(pts)}
             by_vec.append((vec_name(env), env, ks))
         arcs_done.append(dict(o=o, r=r, tg=tg, tabs=tabs, keys=sorted(pts), pts=pts,
-                              vecs=by_vec))
-        rep.note(f"arc {tag} {o}<-{r}: {len(vecs)} side vector(s) [{'; '.join(vec_name(e) for e in vecs)}]"
+                              vecs=by_vec, name=a["name"]))
+        rep.note(f"arc {tag} {a['name']}: {len(vecs)} side vector(s) [{'; '.join(vec_name(e) for e in vecs)}]"
                  f" x {len(pts)} table points ({sel}) simulated; each entry judged against the "
                  "worst (largest) over the vectors")
 
@@ -882,8 +909,9 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, mo
                 hit = [n for (s_, l_), n in ks.items()
                        if abs(s_ - slew_in) <= 1e-12 * max(1, slew_in) and
                        abs(l_ - maxcap) <= 1e-12 * max(1, maxcap)]
-                ns.append((vn, hit[0] if hit else arc_point(o, r, env, slew_in, maxcap, tabs, [])))
-            limits.append((o, r, maxcap, slew_in, ns, tabs))
+                ns.append((vn, hit[0] if hit else arc_point(o, r, env, slew_in, maxcap, tabs, [],
+                                                            a["name"])))
+            limits.append((a["name"], maxcap, slew_in, ns, tabs))
 
     # leakage: DC operating point per input state, at gmin and at gmin / gmin_drop
     states = []
@@ -1018,7 +1046,7 @@ def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits,
 
     for a in arcs_done:
         o, r, tg, tabs = a["o"], a["r"], a["tg"], a["tabs"]
-        arc = f"{tag} {o}<-{r}"
+        arc = f"{tag} {a['name']}"
         tt = tg.attrs.get("timing_type", "combinational")
         rep.check(tt == "combinational" and not cell.seq, f"{arc} timing_type",
                   f"{tt!r} (cell has {'a' if cell.seq else 'no'} sequential group)")
@@ -1121,7 +1149,7 @@ def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits,
                                          f"not the worst [{wv}]")
                 rep.check(ok, where, f"Liberty {fmt(v)}, worst {fmt(sim)} "
                           f"({(sim - v) / v * 100 if v else float('inf'):+.1f}%){vecs_txt}; {why}")
-                dump.setdefault(f"{o}<-{r}", {}).setdefault(kind, []).append(
+                dump.setdefault(a["name"], {}).setdefault(kind, []).append(
                     dict(slew=slew, load=load, lib=v, per=per))
         # the arc gate: middle point, cell_rise and cell_fall, worst over the vectors
         ct = tabs.get("cell_rise") or tabs.get("cell_fall")
@@ -1146,8 +1174,9 @@ def evaluate_cell(lib, cell, c, u, th, vdd, tag, fns, points, arcs_done, limits,
                       f" ps [{wv}], limit max({gate['rel'] * 100:g}%, {gate['abs_s'] * 1e12:g} ps); "
                       f"{why}")
 
-    for o, r, maxcap, slew_in, ns, tabs in limits:
-        lim = f"{tag} {o}<-{r} max_capacitance {maxcap:g}"
+    for name, maxcap, slew_in, ns, tabs in limits:
+        o = name.split("<-")[0]
+        lim = f"{tag} {name} max_capacitance {maxcap:g}"
         tabmax = min(max(t.loads()) for t in tabs.values() if t.loads())
         ok, why = gate_in_tables(maxcap, tabmax)
         rep.check(ok, f"{lim} within tables", f"largest table load {tabmax:g}; {why}")
@@ -1450,7 +1479,7 @@ def mutate(planned, how):
     """A damaged copy of a plan (the synthetic cases of coverage()): `drop-input P` (P's
     arcs left out), `drop-vector P V=0 W=1` (one side vector of P's arcs), `drop-kind P KIND`
     (an entry type of P's arcs at every point), `drop-point P SLEW LOAD` (every entry of P's
-    arcs at that table point)."""
+    arcs at that table point), `drop-when P COND` (P's timing group whose when is COND)."""
     kind, p, *rest = how.split()
     out = []
     for a in planned:
@@ -1458,7 +1487,11 @@ def mutate(planned, how):
         if a["r"] == p:
             if kind == "drop-input":
                 continue
-            if kind == "drop-vector":
+            if kind == "drop-when" and a["tg"].attrs.get("when") == " ".join(rest):
+                continue
+            if kind == "drop-when":
+                pass
+            elif kind == "drop-vector":
                 a["vecs"] = [e for e in a["vecs"] if vec_name(e) != " ".join(rest)]
             elif kind == "drop-kind":
                 a["pts"] = {k: [x for x in v if x[0] != rest[0]] for k, v in a["pts"].items()}
@@ -1470,7 +1503,8 @@ def mutate(planned, how):
             else:
                 raise ValueError(f"unknown mutation {kind!r}")
         out.append(a)
-    if sum(len(a["vecs"]) + sum(map(len, a["pts"].values())) for a in out) == \
+    if len(out) == len(planned) and \
+            sum(len(a["vecs"]) + sum(map(len, a["pts"].values())) for a in out) == \
             sum(len(a["vecs"]) + sum(map(len, a["pts"].values())) for a in planned):
         raise ValueError(f"mutation {how!r} changed nothing")
     return out

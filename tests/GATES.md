@@ -34,7 +34,7 @@ limit; they prove the check runs, not where it cuts.
 | independent bench corner cross-check | nom_voltage, nom_temperature = the library name's; operating_conditions = nom_; 1e-6 V or C (`indep.toml` `[corner] abs`, `gate_corner()`) | 45-indep `indep corner edges` (synthetic, voltage and temperature, each side), `indep corner edges end to end` (`indep.py --corner-only` on copies with nom_voltage, nom_temperature, operating_conditions voltage 1.02 / 0.98 x 1e-6 off, `tests/cases/bench/indep_corner_cases.txt`); far: 45 `indep damage` (corner_label) |
 | independent bench gmin | leakage of every input state at gmin / 1000 within 1 % of the one at gmin, relative, no floor (`indep.toml` `[sim]` gmin 1e-17, gmin_drop, gmin_rel; `gate_gmin()`) | 45-indep `indep gmin edges` |
 | independent bench extraction | every net's capacitance and every net pair's coupling in the netlist the bench simulates (its own extraction) against the C-only run, 0.1 % or 0.01 aF (`indep.toml` `[extract]`, `gate_netcap()`) | 45-indep `indep extraction edges` (extresist's double count as written fails); far: 45 `indep damage, extraction` |
-| independent bench side vectors | each entry against the worst (largest) over the arc's side vectors; `when` groups cover every input state once (`indep.py` `side_vectors`, `worst_of`, `when_partition`) | 45-indep `indep arc logic`; far: 45 `indep damage` (aoi21_b1_best_vector, aoi21_a1_positive, nand2_b_cell_fall_half) |
+| independent bench side vectors | each entry against the worst (largest) over the arc's side vectors (a timing group with `when`, one per sense of a non-unate input: over the side vectors where its when holds; the comparison keyed by related pin and when); an input's timing groups take each of its side vectors once; `when` groups cover every input state once (`indep.py` `side_vectors`, `worst_of`, `coverage()`, `when_partition`) | 45-indep `indep arc logic`, `indep sample coverage cases, non-unate` (XOR2_X1 with its when groups, `tests/cases/bench/xor2_when_plan.lib`: a group left out fails); far: 45 `indep damage` (aoi21_b1_best_vector, aoi21_a1_positive, nand2_b_cell_fall_half; XOR2_X1 pin A: xor2_a_when_b_cell_rise_half, xor2_a_when_nb_sense_flipped, xor2_a_when_nb_dropped, xor2_a_when_tables_swapped) |
 | independent bench inputs | the Liberty file present and readable; each benched cell's netlist present and holding the cell's `.subckt`: the bench's own extraction from `build/mag/<CELL>.mag`, or a given `--netlist` / `--pex` (`bench/ind/indep.py` `main()`, `bench_cell()`; `bench/ind/extract.py`) | 45-indep `indep input: the Liberty file missing`, `... the Liberty cut at half its length`, `... no layout to extract INV_X1's netlist from`, `... a given netlist missing`, `... a given netlist without the cell` |
 | independent bench comparison per cell: full or sampled | by the cell's stage, which the bench reads from its declaration (`*@ stage N` of `cells/<CELL>.spice`; no line: stage 1): stage 1, the central cells, in full at `bench/ind/indep.toml` `[points] select` (grid3, 9 of 49 points); stage >= `[sample] first_stage` (2), the further cells, sampled at `[sample] select` (the four table corners and the middle point), every arc, every side vector, every entry type, the same tolerances; each cell's plan covers every input, both senses of a non-unate input, every entry type at every point of its set (`bench/ind/indep.py` `stage_of()`, `comparison_of()`, `coverage()`); a declaration missing, not the cell's, or with a stage that is not one whole number >= 1 fails the cell | 45-indep `indep comparison per stage: the stage reader` (`tests/cases/bench/indep_stage_cases.txt`: stage 0, a word, empty, a fraction, twice, another cell's file, no file fail; no line and 1 full, 2 and 3 sampled), `indep comparison per stage: every logic cell of each committed Liberty`, `indep sample coverage cases` (each input's arcs dropped, one input at a time, on every further cell, fails naming it; a side vector, an entry type, each point of the sample dropped fails), `indep sample coverage cases, non-unate` (either sense of either input of a test XOR2_X1 dropped fails), `indep sample coverage in the bench` (a copy of bench/ whose plan leaves a sampled cell's last input out, `tests/cases/bench/sample_drops_last_input.patch`: the bench fails NAND3_X1 naming input C), `indep input: NAND3_X1's declaration missing`, `indep input: NAND3_X1's declaration without its stage line` (full); far: 45 `indep damage, sampled comparison on a further cell` (NAND3_X1 at tt 1.8 V, every entry type at a sampled point doubled or halved, rise/fall swapped, min for max, limits, sense, type, function, area, another corner's tables; the undamaged ss 1.6 V and tt 0.3 V passing in the same run), `... at 0.3 V` (the same at tt 0.3 V, tt 1.8 V and ss 1.6 V passing); `indep damage runner input` (an other corner's Liberty missing) |
 | Liberty writer worst values | each table entry the largest over the arc's side vectors, each pin capacitance the largest of the vectors' means (`char/liberty.py` `worst_arcs()`); max_capacitance from the slowest transition of any arc, edge, input transition row and side vector (`max_capacitance()`); max_transition and default_max_transition the largest index_1 value, the index strictly ascending (`write()`) | 40-char `char liberty worst values` (`tests/cases/char/liberty_worst_cases.txt`: 2 and 3 unequal vectors ascending, descending and largest in the middle, each table kind and pin capacitance; the slow transition row on the first, middle and last pin, each edge, the first and last row, each side vector; a descending and a mixed index stop the writer) |
