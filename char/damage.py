@@ -19,6 +19,19 @@ by the named check, for the named reason (the reason is printed).
                  numbers", at that table.
   sta-sense      timing_sense misspelled in a copy of the tt Liberty: the STA
                  check must fail on OpenSTA's warning about timing_sense.
+  xor-cell-rise-halved, xor-sense-flipped, xor-when-dropped, xor-when-swapped
+                 the non-unate XOR2_X1's pin A, whose two timing groups (and two
+                 internal_power groups) are conditional, `when` !B (positive_unate) and
+                 B (negative_unate), in copies of the tt Liberty against the regenerated
+                 one: the B group's cell_rise halved (libcompare: one DIFF per entry whose
+                 half exceeds the floor, each in that group's cell_rise); the !B group's
+                 timing_sense made negative_unate (libcompare: one exact-value DIFF at that
+                 group's timing_sense; the Verilog writer refuses the Liberty); the !B timing
+                 group's when dropped (libcompare: a structure DIFF in that group; the Verilog
+                 writer refuses); the tables of the two timing groups and of the two
+                 internal_power groups swapped between the when-states (libcompare: DIFFs in
+                 both groups and in no other; the Verilog check of lib/bract.v against the copy
+                 fails on both conditional paths of A).
   short-window   a copy of char/ with tests/cases/char/short_window.patch applied
                  (a deliberate test bug: the tt window_ns 1000x shorter in the copy's
                  corners.toml); the copy's characterizer must stop because an edge
@@ -175,6 +188,142 @@ def sta_sense(work, build):
     return verdict(ok, f"sta-sense by sta_check: {why[0] if why else 'no timing_sense warning'}")
 
 
+XOR, XOR_PIN, XOR_OUT = "XOR2_X1", "A", "X"
+
+
+def xor_groups(text, kind):
+    """{when: group} of XOR2_X1's conditional `kind` groups (timing, internal_power) of pin A."""
+    y = libparse.parse(text).group("cell", XOR).group("pin", XOR_OUT)
+    return {t.value("when"): t for t in y.groups(kind)
+            if t.value("related_pin") == XOR_PIN and t.value("when") is not None}
+
+
+def xor_copy(work, build, name, edit):
+    """A copy of the committed tt Liberty with edit(text) -> text applied; (copy, derived) or
+    None when a file is missing or XOR2_X1's pin A has not its two conditional groups."""
+    src = ROOT / "lib" / f"bract__{TT}.lib"
+    derived = Path(build) / "lib" / f"bract__{TT}.lib"
+    if not derived.exists():
+        print(f"FAIL: {derived} missing (make liberty)")
+        return None
+    text = src.read_text()
+    if sorted(xor_groups(text, "timing")) != ["!B", "B"]:
+        print(f"FAIL: {src}: {XOR} pin {XOR_PIN} has not its two conditional timing groups !B and B")
+        return None
+    new = edit(text)
+    if new == text:
+        print(f"FAIL: the damage {name} changed nothing")
+        return None
+    dmg = work / f"bract__{TT}.{name}.lib"
+    dmg.write_text(new)
+    return dmg, derived
+
+
+def at_spans(text, edits):
+    """Text with each (start, end, new) span replaced (the last first, so the offsets hold)."""
+    for a, b, new in sorted(edits, reverse=True):
+        text = text[:a] + new + text[b:]
+    return text
+
+
+def diffs_of(out):
+    return [ln for ln in out.splitlines() if ln.startswith("DIFF ")]
+
+
+def writer_refuses(work, dmg, want):
+    """The Verilog writer on a damaged Liberty: (refused with `want` in its message, the message)."""
+    rc, out = sh([sys.executable, str(HERE / "verilog.py"), "--lib", str(dmg), "--out",
+                  str(work / (dmg.stem + ".v"))])
+    return rc != 0 and want in out, (out.strip().splitlines() or ["(no output)"])[-1]
+
+
+def xor_cell_rise_halved(work, build):
+    want = [0]
+
+    def edit(text):
+        values = xor_groups(text, "timing")["B"].group("cell_rise").attr("values")
+        edits = []
+        for i, (a, b) in enumerate(values.spans):
+            vals = libparse.floats(values.args[i])
+            want[0] += sum(abs(v / 2) > max(libcompare.REL * abs(v / 2), libcompare.FLOOR["delay"])
+                           for v in vals)
+            edits.append((a, b, '"' + ", ".join(libparse.fmt(v / 2) for v in vals) + '"'))
+        return at_spans(text, edits)
+    got = xor_copy(work, build, "xor_cell_rise_halved", edit)
+    if got is None:
+        return 1
+    rc, out = libcompare_run(work, *got)
+    diffs = diffs_of(out)
+    ok = (rc == 1 and len(diffs) == want[0] and all(
+        d.startswith("DIFF delay ") and f"cell({XOR})" in d and f"[related_pin={XOR_PIN}][when=B]/cell_rise(" in d
+        for d in diffs))
+    return verdict(ok, f"xor-cell-rise-halved by libcompare: {len(diffs)} DIFF lines (want {want[0]}), "
+                       f"first: {diffs[0] if diffs else 'none'}")
+
+
+def xor_sense_flipped(work, build):
+    def edit(text):
+        a, b = xor_groups(text, "timing")["!B"].attr("timing_sense").spans[0]
+        return at_spans(text, [(a, b, '"negative_unate"')])
+    got = xor_copy(work, build, "xor_sense_flipped", edit)
+    if got is None:
+        return 1
+    rc, out = libcompare_run(work, *got)
+    diffs = diffs_of(out)
+    ok = (rc == 1 and len(diffs) == 1 and diffs[0].startswith("DIFF exact value ")
+          and f"[related_pin={XOR_PIN}][when=!B]/timing_sense: committed ['negative_unate'] vs "
+              "derived ['positive_unate']" in diffs[0])
+    refused, why = writer_refuses(work, got[0], f"timing groups with related_pin {XOR_PIN}")
+    return verdict(ok and refused, f"xor-sense-flipped by libcompare: {diffs[0] if diffs else 'no DIFF'}; "
+                                   f"by the Verilog writer: {why}")
+
+
+def xor_when_dropped(work, build):
+    def edit(text):
+        g = xor_groups(text, "timing")["!B"]
+        a, b = g.attr("when").spans[0]
+        line0 = text.rindex("\n", 0, a)
+        return at_spans(text, [(line0, text.index(";", b) + 1, "")])
+    got = xor_copy(work, build, "xor_when_dropped", edit)
+    if got is None:
+        return 1
+    rc, out = libcompare_run(work, *got)
+    diffs = diffs_of(out)
+    ok = (rc == 1 and len(diffs) == 1 and diffs[0].startswith("DIFF structure ")
+          and f"cell({XOR})" in diffs[0] and f"[related_pin={XOR_PIN}]" in diffs[0])
+    refused, why = writer_refuses(work, got[0], f"timing groups with related_pin {XOR_PIN}")
+    return verdict(ok and refused, f"xor-when-dropped by libcompare: {diffs[0] if diffs else 'no DIFF'}; "
+                                   f"by the Verilog writer: {why}")
+
+
+def xor_when_swapped(work, build):
+    def edit(text):
+        edits = []
+        for kind, tabs in (("timing", ("cell_rise", "rise_transition", "cell_fall", "fall_transition")),
+                           ("internal_power", ("rise_power", "fall_power"))):
+            g = xor_groups(text, kind)
+            for t in tabs:
+                x, y = g["!B"].group(t).attr("values"), g["B"].group(t).attr("values")
+                for (xa, xb), (ya, yb) in zip(x.spans, y.spans):
+                    edits += [(xa, xb, text[ya:yb]), (ya, yb, text[xa:xb])]
+        return at_spans(text, edits)
+    got = xor_copy(work, build, "xor_when_swapped", edit)
+    if got is None:
+        return 1
+    rc, out = libcompare_run(work, *got)
+    diffs = diffs_of(out)
+    whens = {w for w in ("!B", "B") if any(f"[related_pin={XOR_PIN}][when={w}]/" in d for d in diffs)}
+    ok = (rc == 1 and whens == {"!B", "B"} and all(f"cell({XOR})" in d for d in diffs))
+    rcv, outv = sh([sys.executable, str(HERE / "check_verilog.py"), str(ROOT / "lib" / "bract.v"),
+                    str(got[0]), "--work", str(work / "xor_when_swapped_v")])
+    vf = [ln for ln in outv.splitlines() if ln.startswith(f"FAULT {XOR} {XOR_PIN}->{XOR_OUT} when ")
+          and "specify (" in ln]
+    okv = rcv == 1 and {ln.split(" when ")[1].split(":")[0] for ln in vf} == {"!B", "B"}
+    return verdict(ok and okv, f"xor-when-swapped by libcompare: {len(diffs)} DIFF lines in the "
+                               f"when groups {sorted(whens)}, first: {diffs[0] if diffs else 'none'}; "
+                               f"by the Verilog check: {len(vf)} specify faults, first: {vf[0] if vf else 'none'}")
+
+
 SHORT_PATCH = ROOT / "tests" / "cases" / "char" / "short_window.patch"
 
 
@@ -267,7 +416,9 @@ def not_inverter(work, build):
 CASES = {"delay-halved": delay_halved, "sta-sense": sta_sense,
          "short-window": short_window, "not-inverter": not_inverter,
          "no-end-marker": no_end_marker, "regen-missing": regen_missing,
-         "regen-cut": regen_cut, "regen-garbled": regen_garbled}
+         "regen-cut": regen_cut, "regen-garbled": regen_garbled,
+         "xor-cell-rise-halved": xor_cell_rise_halved, "xor-sense-flipped": xor_sense_flipped,
+         "xor-when-dropped": xor_when_dropped, "xor-when-swapped": xor_when_swapped}
 
 
 def main():
