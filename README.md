@@ -92,7 +92,9 @@ laid out, signed off and extracted as a logic cell, in the Liberty with that
 constant as its function and no timing, held to `char/tiecheck.py` instead);
 or `*@ physical tap` / `*@ physical fill`. `scripts/cells.py` reads the declarations
 (`python3 scripts/cells.py show NAME` prints one); the Makefile, the
-characterizer (every arc, every side vector), the Liberty, Verilog and LEF
+characterizer (every arc, every side vector; a non-unate input, an XOR's, gets one
+Liberty timing group per sense with `when` its side vectors, and conditional specify
+paths), the Liberty, Verilog and LEF
 writers, the reports, the block's synthesis (`flow/synth.py` offers ABC every
 logic cell, and the hs run the nearest hs cell of each) and the test plan (a
 plan line holding `{cell}` runs once per logic cell) take the cell list, pins

@@ -13,7 +13,7 @@ limit; they prove the check runs, not where it cuts.
 | Verilog specify = Liberty entry | 1e-6 relative (`char/check_verilog.py` `close()`) | 40-char `char verilog gate edges` (rise and fall, +-2e-6 fail, +-0.5e-6 pass) |
 | Verilog function = Liberty function | every input vector equal (`char/check_verilog.py`, Icarus) | 40-char `char verilog function gate edges` (a copy with one vector's output flipped fails on that vector, every vector of every logic cell; the function rewritten as a sum of products passes), `char verilog function gate edges, tie cells` (the constant flipped fails, the constant passes) |
 | Verilog simulated delay = specify | half the model's `` `timescale `` precision: 0.5 ps for `1ns / 1ps` (`char/check_verilog.py` `sim_gate()`; the precision is read from the model, as `char/verilog.py` writes it) | 40-char `char verilog simulated-delay gate edges` (synthetic: rise and fall, 0.51 ps off fails, 0.49 ps passes, `tests/cases/char/verilog_sim_cases.txt`; end to end: Icarus runs a copy whose specify delay sits 0.01 ps past / inside each rounding boundary, rise and fall, expectation from lib/bract.v, `--simulate`) |
-| OpenSTA reads the Liberty numbers back | delay, slew 1e-5 relative or 1e-6 ns; load 1e-5 or 1e-6 pF; power 1e-4 relative or 1e-20 W, relative to the larger number (`char/sta_check.py` `TOL`, `gate()`; the path report is read at 8 digits) | 40-char `char sta read-back gate edges` (synthetic, each kind and term, each side, `tests/cases/char/sta_gate_cases.txt`), `char sta read-back gate edges end to end` (OpenSTA reads a copy shifted 1.02 / 0.98 x the limit, expectation from lib/ via `--expect-from`: delay and slew on the floor at 1.8 V and relative at 0.3 V, internal power and leakage relative, `tests/cases/char/sta_edges.txt`); a tie output's constant as its function: 40 `char sta tie constant` (a copy with TIEHI_X1's function "0", expectation from lib/, fails); far: 62 `damage liberty timing_sense misspelled` |
+| OpenSTA reads the Liberty numbers back (a conditional timing group timed under `set_case_analysis` of its side vector, its slew from `report_dcalc`) | delay, slew 1e-5 relative or 1e-6 ns; load 1e-5 or 1e-6 pF; power 1e-4 relative or 1e-20 W, relative to the larger number (`char/sta_check.py` `TOL`, `gate()`; the path report is read at 8 digits) | 40-char `char sta read-back gate edges` (synthetic, each kind and term, each side, `tests/cases/char/sta_gate_cases.txt`), `char sta read-back gate edges end to end` (OpenSTA reads a copy shifted 1.02 / 0.98 x the limit, expectation from lib/ via `--expect-from`: delay and slew on the floor at 1.8 V and relative at 0.3 V, internal power and leakage relative, `tests/cases/char/sta_edges.txt`); a tie output's constant as its function: 40 `char sta tie constant` (a copy with TIEHI_X1's function "0", expectation from lib/, fails); far: 62 `damage liberty timing_sense misspelled` |
 | characterizer stops: DC function, settled edge, start level | DC output within 5 % of VDD of its logic level (`char/characterize.py` `DC_LEVEL_FRAC`, `dc_function_gate()`); each edge's output comes within `settle_pct` of VDD of its DC level inside `window_ns` (the deck's `ts` measure) and starts within it (`start_gate()`) (`char/corners.toml` `[measure]`); the ngspice output holds the deck's end marker `@END` (`read_run()`) | 40-char `char characterizer level gates` (synthetic, each level, each side, `tests/cases/char/char_gate_cases.txt`), `char characterizer stops end to end on an ideal inverter` (`tests/cases/char/inv_ideal.spice`: DC levels 1.02 / 0.98 x 5 % off each level, each side; falling and rising outputs ending 1.02 / 0.98 x `settle_pct` short of the DC level, `tests/cases/char/char_stop_cases.txt`); far: 62 `damage characterization window too short` (`tests/cases/char/short_window.patch` on a copy of char/), `damage buffer under the name INV_X1`; input: 62 `damage characterizer output without its end marker` |
 | no transistor gate on a supply | every transistor's gate net (its subnodes joined through the netlist's resistors) holds none of VPWR, VGND, VPB, VNB; every logic and tie cell, schematic, R+C and C-only extraction (`signoff/supply_gates.py`) | 20-signoff `supply gates damage: TIEHI_X1's output device's gate on VGND` (a patched copy of cells/, `tests/cases/signoff/tiehi_gate_vgnd.patch`); 31-extract-caps `supply gates damage: ... joined to VGND through a 1 ohm resistor` (past: fails), `supply gates just inside: ... a 1 fF capacitor` (passes); input: 20 `supply gates input: a schematic that is not there` |
 | tie cell DC level | each tie output within 1 % of VDD of its rail while it sources and while it sinks the stated load current, every corner (`char/tie.toml` `[dc]` level_frac, `[dc.load_a]` per corner; `char/tiecheck.py` `dc_gate()`) | 40-char `tie DC gate edges` (synthetic, 1.02 / 0.98 x, each side, each rail, `tests/cases/char/tie_dc_cases.txt`), `tie DC corners` (a 1 Gohm leak HI-VGND fails at tt 0.30 V only, the other corners pass); input: `tie input: an extraction that is not there`, `tie input: ngspice output without its end marker` |
@@ -37,7 +37,7 @@ limit; they prove the check runs, not where it cuts.
 | independent bench side vectors | each entry against the worst (largest) over the arc's side vectors (a timing group with `when`, one per sense of a non-unate input: over the side vectors where its when holds; the comparison keyed by related pin and when); an input's timing groups take each of its side vectors once; `when` groups cover every input state once (`indep.py` `side_vectors`, `worst_of`, `coverage()`, `when_partition`) | 45-indep `indep arc logic`, `indep sample coverage cases, non-unate` (XOR2_X1 with its when groups, `tests/cases/bench/xor2_when_plan.lib`: a group left out fails); far: 45 `indep damage` (aoi21_b1_best_vector, aoi21_a1_positive, nand2_b_cell_fall_half; XOR2_X1 pin A: xor2_a_when_b_cell_rise_half, xor2_a_when_nb_sense_flipped, xor2_a_when_nb_dropped, xor2_a_when_tables_swapped) |
 | independent bench inputs | the Liberty file present and readable; each benched cell's netlist present and holding the cell's `.subckt`: the bench's own extraction from `build/mag/<CELL>.mag`, or a given `--netlist` / `--pex` (`bench/ind/indep.py` `main()`, `bench_cell()`; `bench/ind/extract.py`) | 45-indep `indep input: the Liberty file missing`, `... the Liberty cut at half its length`, `... no layout to extract INV_X1's netlist from`, `... a given netlist missing`, `... a given netlist without the cell` |
 | independent bench comparison per cell: full or sampled | by the cell's stage, which the bench reads from its declaration (`*@ stage N` of `cells/<CELL>.spice`; no line: stage 1): stage 1, the central cells, in full at `bench/ind/indep.toml` `[points] select` (grid3, 9 of 49 points); stage >= `[sample] first_stage` (2), the further cells, sampled at `[sample] select` (the four table corners and the middle point), every arc, every side vector, every entry type, the same tolerances; each cell's plan covers every input, both senses of a non-unate input, every entry type at every point of its set (`bench/ind/indep.py` `stage_of()`, `comparison_of()`, `coverage()`); a declaration missing, not the cell's, or with a stage that is not one whole number >= 1 fails the cell | 45-indep `indep comparison per stage: the stage reader` (`tests/cases/bench/indep_stage_cases.txt`: stage 0, a word, empty, a fraction, twice, another cell's file, no file fail; no line and 1 full, 2 and 3 sampled), `indep comparison per stage: every logic cell of each committed Liberty`, `indep sample coverage cases` (each input's arcs dropped, one input at a time, on every further cell, fails naming it; a side vector, an entry type, each point of the sample dropped fails), `indep sample coverage cases, non-unate` (either sense of either input of a test XOR2_X1 dropped fails), `indep sample coverage in the bench` (a copy of bench/ whose plan leaves a sampled cell's last input out, `tests/cases/bench/sample_drops_last_input.patch`: the bench fails NAND3_X1 naming input C), `indep input: NAND3_X1's declaration missing`, `indep input: NAND3_X1's declaration without its stage line` (full); far: 45 `indep damage, sampled comparison on a further cell` (NAND3_X1 at tt 1.8 V, every entry type at a sampled point doubled or halved, rise/fall swapped, min for max, limits, sense, type, function, area, another corner's tables; the undamaged ss 1.6 V and tt 0.3 V passing in the same run), `... at 0.3 V` (the same at tt 0.3 V, tt 1.8 V and ss 1.6 V passing); `indep damage runner input` (an other corner's Liberty missing) |
-| Liberty writer worst values | each table entry the largest over the arc's side vectors, each pin capacitance the largest of the vectors' means (`char/liberty.py` `worst_arcs()`); max_capacitance from the slowest transition of any arc, edge, input transition row and side vector (`max_capacitance()`); max_transition and default_max_transition the largest index_1 value, the index strictly ascending (`write()`) | 40-char `char liberty worst values` (`tests/cases/char/liberty_worst_cases.txt`: 2 and 3 unequal vectors ascending, descending and largest in the middle, each table kind and pin capacitance; the slow transition row on the first, middle and last pin, each edge, the first and last row, each side vector; a descending and a mixed index stop the writer) |
+| Liberty writer worst values | each table entry the largest over the arc's side vectors (a non-unate input: over the side vectors of each sense's own timing group, `when` those vectors), each pin capacitance the largest of the vectors' means (`char/liberty.py` `worst_arcs()`); max_capacitance from the slowest transition of any arc, edge, input transition row and side vector (`max_capacitance()`); max_transition and default_max_transition the largest index_1 value, the index strictly ascending (`write()`) | 40-char `char liberty worst values` (`tests/cases/char/liberty_worst_cases.txt`: 2 and 3 unequal vectors ascending, descending and largest in the middle, each table kind and pin capacitance; the slow transition row on the first, middle and last pin, each edge, the first and last row, each side vector; a descending and a mixed index stop the writer) |
 | library comparison bench guards (every logic cell and its hs cell) | the time frame: each output within 1 % of VDD of the DC level of the same input state before each edge and at the end (`extract/compare.toml` `[settle] dc_frac`, `extract/compare.py` `settled_gate()`); the levels: each held state's DC level the function's value in funcsim's swing band (`extract/funcsim.toml` `[swing]`, `level_gate()`) | 30-extract-sim `compare guard edges` (synthetic: the frame 1.02 / 0.98 x the limit each side of a low and a high level, on the rail and off it; each held level a hair past and inside the band; `tests/cases/bench/compare_settled_cases.txt`), `compare guard end to end` (the ideal inverter: its falling output ending 1.02 / 0.98 x 1 % of VDD above its DC level, its high output as far below; a DC high level 1 % under the rail passes; DC levels 1.02 / 0.98 x the band's margin from each rail); input garbled: `compare damage: ngspice output without its end marker` (`tests/cases/extract/ngspice_no_end/ngspice` first on PATH; no values kept) |
 | functional simulation leakage independent of gmin | leakage at the deck's gmin within 1 % of the leakage at gmin / 1000 (`extract/funcsim.toml` `[gmin]`, `extract/funcsim.py` `gmin_gate()`) | 30-extract-sim `funcsim gmin gate edges` (synthetic, each side, 1.02 % fails, 0.98 % passes, `tests/cases/bench/gmin_cases.txt`); far: `funcsim damage: ngspice's default gmin` (a patched copy of `extract/funcsim.toml`, `tests/cases/extract/funcsim_gmin_default.patch`) |
 | functional simulation swing | VOH >= 0.9 VDD, VOL <= 0.1 VDD per corner; VOH the lowest high output, VOL the highest low one (`extract/funcsim.toml` `[swing]`, `extract/funcsim.py` `swing_gate()`, `swing_levels()`) | 30-extract-sim `funcsim swing gate edges` (synthetic, each bound past and inside, `tests/cases/bench/swing_cases.txt`), `funcsim swing, worst of each level` (two high and two low outputs, one a hair past, the worst first and last in its list, `tests/cases/bench/swing_order_cases.txt`), `funcsim corners` (a 100 Mohm leak Y-VPWR: tt 0.30 V fails on VOL, tt 1.80 V and ss 1.60 V pass, per corner); far: `funcsim damage: a 100 Mohm leak`; input garbled: `funcsim damage: ngspice output without its end marker` |
