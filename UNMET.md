@@ -26,4 +26,4 @@ figures check. No release is tagged while a row remains.
 | cell EDFF_X1 (release 2) | cells/EDFF_X1.spice with every view and every per-cell check (enable flip-flop (D DE CLK)) | EDFF (the specification's name; library cell EDFF_X1): not in cells/ |
 | cell SEDFF_X1 (release 2) | cells/SEDFF_X1.spice with every view and every per-cell check (scan-enable flip-flop (D DE SI SE CLK)) | SEDFF (the specification's name; library cell SEDFF_X1): not in cells/ |
 | exhaustive diffusion-order proof of every release 1 logic cell of up to four inputs | each such cell of cells/specification.toml in cells/ and proven: crates/bract-route/tests/exhaustive.rs takes every logic cell of cells/ with at most exhaustive_max_inputs inputs (cells/specification.toml) from its cells/<NAME>.spice | proven: INV_X1, INV_X2, INV_X4, BUF_X1, NAND2_X1, NAND3_X1, NAND4_X1, NOR2_X1, NOR3_X1, AND2_X1, OR2_X1, AOI21_X1, OAI21_X1, AOI22_X1, XOR2_X1, XNOR2_X1; not in cells/: AO21_X1, OA21_X1 |
-| routed block using every release 1 logic and tie cell | a routed, signed-off block whose netlist instantiates each (the every-cell block, flow/spec.toml [blocks.crcchk]: its routed netlist build/flow_crcchk/crcchk_routed.v; its own gate flow/every_cell.py asks for every logic and tie cell of cells/) | 6 of the 24 cells not in cells/ (AO21_X1 AOI221_X1 AOI32_X1 AOI321_X1 OA21_X1 OAI32_X1); crcchk (tests/cases/block/crcchk.v, flow/synth.py --every-cell) instantiates all 16 logic and tie cells of cells/ today (14 logic, TIEHI_X1 TIELO_X1); alu16 (every logic cell offered, ABC chooses) uses 11 of the 14 |
+| routed block using every release 1 logic and tie cell | a routed, signed-off block whose netlist instantiates each (the every-cell block, flow/spec.toml [blocks.crcchk]: its routed netlist build/flow_crcchk/crcchk_routed.v; its own gate flow/every_cell.py asks for every logic and tie cell of cells/) | 6 of the 24 cells not in cells/ (AO21_X1 AOI221_X1 AOI32_X1 AOI321_X1 OA21_X1 OAI32_X1); crcchk (tests/cases/block/crcchk.v, flow/synth.py --every-cell) instantiates all 18 logic and tie cells of cells/ in its synthesized netlist (16 logic, TIEHI_X1 TIELO_X1; its routed netlist not measured since XOR2_X1 and XNOR2_X1 came in); alu16 (every logic cell offered, ABC chooses) maps to 227 logic cells with them, under the block's 300 (flow/synth.py MIN_CELLS) |
