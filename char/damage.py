@@ -199,8 +199,9 @@ def xor_groups(text, kind):
 
 
 def xor_copy(work, build, name, edit):
-    """A copy of the committed tt Liberty with edit(text) -> text applied; (copy, derived) or
-    None when a file is missing or XOR2_X1's pin A has not its two conditional groups."""
+    """A copy of the committed tt Liberty with edit(text) -> text applied, then the regeneration
+    gate on it against the derived one: (copy, libcompare's exit, its DIFF lines), or None when
+    a file is missing or XOR2_X1's pin A has not its two conditional groups."""
     src = ROOT / "lib" / f"bract__{TT}.lib"
     derived = Path(build) / "lib" / f"bract__{TT}.lib"
     if not derived.exists():
@@ -216,7 +217,8 @@ def xor_copy(work, build, name, edit):
         return None
     dmg = work / f"bract__{TT}.{name}.lib"
     dmg.write_text(new)
-    return dmg, derived
+    rc, out = libcompare_run(work, dmg, derived)
+    return dmg, rc, diffs_of(out)
 
 
 def at_spans(text, edits):
@@ -252,8 +254,7 @@ def xor_cell_rise_halved(work, build):
     got = xor_copy(work, build, "xor_cell_rise_halved", edit)
     if got is None:
         return 1
-    rc, out = libcompare_run(work, *got)
-    diffs = diffs_of(out)
+    dmg, rc, diffs = got
     ok = (rc == 1 and len(diffs) == want[0] and all(
         d.startswith("DIFF delay ") and f"cell({XOR})" in d and f"[related_pin={XOR_PIN}][when=B]/cell_rise(" in d
         for d in diffs))
@@ -268,12 +269,11 @@ def xor_sense_flipped(work, build):
     got = xor_copy(work, build, "xor_sense_flipped", edit)
     if got is None:
         return 1
-    rc, out = libcompare_run(work, *got)
-    diffs = diffs_of(out)
+    dmg, rc, diffs = got
     ok = (rc == 1 and len(diffs) == 1 and diffs[0].startswith("DIFF exact value ")
           and f"[related_pin={XOR_PIN}][when=!B]/timing_sense: committed ['negative_unate'] vs "
               "derived ['positive_unate']" in diffs[0])
-    refused, why = writer_refuses(work, got[0], f"timing groups with related_pin {XOR_PIN}")
+    refused, why = writer_refuses(work, dmg, f"timing groups with related_pin {XOR_PIN}")
     return verdict(ok and refused, f"xor-sense-flipped by libcompare: {diffs[0] if diffs else 'no DIFF'}; "
                                    f"by the Verilog writer: {why}")
 
@@ -287,11 +287,10 @@ def xor_when_dropped(work, build):
     got = xor_copy(work, build, "xor_when_dropped", edit)
     if got is None:
         return 1
-    rc, out = libcompare_run(work, *got)
-    diffs = diffs_of(out)
+    dmg, rc, diffs = got
     ok = (rc == 1 and len(diffs) == 1 and diffs[0].startswith("DIFF structure ")
           and f"cell({XOR})" in diffs[0] and f"[related_pin={XOR_PIN}]" in diffs[0])
-    refused, why = writer_refuses(work, got[0], f"timing groups with related_pin {XOR_PIN}")
+    refused, why = writer_refuses(work, dmg, f"timing groups with related_pin {XOR_PIN}")
     return verdict(ok and refused, f"xor-when-dropped by libcompare: {diffs[0] if diffs else 'no DIFF'}; "
                                    f"by the Verilog writer: {why}")
 
@@ -310,12 +309,11 @@ def xor_when_swapped(work, build):
     got = xor_copy(work, build, "xor_when_swapped", edit)
     if got is None:
         return 1
-    rc, out = libcompare_run(work, *got)
-    diffs = diffs_of(out)
+    dmg, rc, diffs = got
     whens = {w for w in ("!B", "B") if any(f"[related_pin={XOR_PIN}][when={w}]/" in d for d in diffs)}
     ok = (rc == 1 and whens == {"!B", "B"} and all(f"cell({XOR})" in d for d in diffs))
     rcv, outv = sh([sys.executable, str(HERE / "check_verilog.py"), str(ROOT / "lib" / "bract.v"),
-                    str(got[0]), "--work", str(work / "xor_when_swapped_v")])
+                    str(dmg), "--work", str(work / "xor_when_swapped_v")])
     vf = [ln for ln in outv.splitlines() if ln.startswith(f"FAULT {XOR} {XOR_PIN}->{XOR_OUT} when ")
           and "specify (" in ln]
     okv = rcv == 1 and {ln.split(" when ")[1].split(":")[0] for ln in vf} == {"!B", "B"}
