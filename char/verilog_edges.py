@@ -6,7 +6,8 @@
     verilog_edges.py VERILOG.v LIB.lib --function-cells NAND2_X1
 
 The cases run on each arc CELL:IN of --arcs (default: INV_X1 A -> Y and the multi-input
-arc NAND2_X1 B -> Y); an arc missing from VERILOG is a BAD case.
+arc NAND2_X1 B -> Y; CELL:IN@WHEN the conditional path of a non-unate input whose Liberty
+timing group has that when, e.g. XOR2_X1:A@B); an arc missing from VERILOG is a BAD case.
 
 Specify gate (every specify delay equals the Liberty's cell_rise / cell_fall entry of
 its arc to 1e-6 relative, close()): in copies of VERILOG, one specify delay at a time
@@ -67,13 +68,14 @@ def moved(text, m, grp, new):
     return text[:m.start(grp)] + new + text[m.end(grp):]
 
 
-def path_of(text, cell, inp):
-    """The specify match (check_verilog.PATH, positions in text) of cell's arc from inp."""
+def path_of(text, cell, inp, when=None):
+    """The specify match (check_verilog.PATH, positions in text) of cell's arc from inp (with
+    when: its conditional path of that when)."""
     for mm in MODULE.finditer(text):
         if mm.group(1) != cell:
             continue
         for m in check_verilog.PATH.finditer(text, mm.start(2), mm.end(2)):
-            if m.group("inp") == inp:
+            if m.group("inp") == inp and (when is None or (m.group("when") or "").strip() == when):
                 return m
     return None
 
@@ -83,8 +85,17 @@ def liberty_cell(lib, cell):
     return None if cg is None else check_verilog.logic_cell(cg)
 
 
-def arc_label(c, inp):
-    return f"{c.name} {inp}->{c.output}"
+def arc_label(c, inp, when=None):
+    return f"{c.name} {inp}->{c.output}" + (f" when {when}" if when else "")
+
+
+def sides_of(c, inp, when):
+    """The side vectors of the arc inp -> output where the path's condition holds."""
+    sides = c.side_vectors(inp)
+    if when is None:
+        return sides
+    tree = check_verilog.cells.parse_function(when)
+    return [v for v in sides if check_verilog.cells.evaluate(tree, v)]
 
 
 def sim_cases(a, t, work, text, arcs):
@@ -103,9 +114,9 @@ def sim_cases(a, t, work, text, arcs):
     gates.judge_cases(t, a.sim_cases, 3, judge)
     t.need(gates.each_side(("",), ("rise", "fall")), a.sim_cases)
     # end-to-end: Icarus reads a copy, the expectation comes from VERILOG
-    for c, inp, m in arcs:
-        nside = len(c.side_vectors(inp))
-        arc = arc_label(c, inp)
+    for c, inp, when, m in arcs:
+        nside = len(sides_of(c, inp, when))
+        arc = arc_label(c, inp)                            # Icarus names the arc, not its when
         for grp, edge in (("rise", "rise"), ("fall", "fall")):
             v = float(m.group(grp))
             step = prec_ns / unit_ns                       # one precision step in model units
@@ -116,7 +127,8 @@ def sim_cases(a, t, work, text, arcs):
                                       ("above", want + step / 2, -hair, False),
                                       ("above", want + step / 2, +hair, True)):
                 new = f"{at + f:.9g}"
-                tagname = f"{c.name}_{inp}_sim_{edge}_{side}_{'past' if fail else 'inside'}"
+                tagname = (f"{c.name}_{inp}{'_when_' + when.replace('!', 'n') if when else ''}"
+                           f"_sim_{edge}_{side}_{'past' if fail else 'inside'}")
                 dst = work / f"{tagname}.v"
                 dst.write_text(moved(text, m, grp, new))
                 rc, out, faults = check(a.verilog, a.lib, "--simulate", str(dst),
@@ -139,13 +151,13 @@ def sim_cases(a, t, work, text, arcs):
 
 def specify_cases(a, t, work, text, arcs):
     """The specify gate: copies with one specify delay moved 2e-6 (fail) / 0.5e-6 (pass)."""
-    for c, inp, m in arcs:
-        arc = arc_label(c, inp)
+    for c, inp, when, m in arcs:
+        arc = arc_label(c, inp, when)
         for grp, edge in (("rise", "rise"), ("fall", "fall")):
             v = float(m.group(grp))
             for f, fail in ((+2e-6, True), (-2e-6, True), (+0.5e-6, False), (-0.5e-6, False)):
                 new = f"{v * (1 + f):.10g}"
-                name = f"{c.name}_{inp}_{edge}_{f:+.1e}"
+                name = f"{c.name}_{inp}{'_when_' + when.replace('!', 'n') if when else ''}_{edge}_{f:+.1e}"
                 dst = work / f"{name}.v"
                 dst.write_text(moved(text, m, grp, new))
                 rc, out, faults = check(str(dst), a.lib, "--work", str(work / f"w_{name}"))
@@ -224,14 +236,16 @@ def main():
         return t.end()
     arcs = []
     for spec in a.arcs:
-        cell, _, inp = spec.partition(":")
+        cell, _, pin = spec.partition(":")
+        inp, _, when = pin.partition("@")
+        when = when or None
         c = liberty_cell(lib, cell)
-        m = path_of(text, cell, inp)
+        m = path_of(text, cell, inp, when)
         if c is None or inp not in c.inputs or m is None:
             t.add(False, f"arc {spec}: no such logic cell input in {a.lib} or no specify path "
                          f"in {a.verilog}")
             continue
-        arcs.append((c, inp, m))
+        arcs.append((c, inp, when, m))
     if a.sim_cases:
         sim_cases(a, t, work, text, arcs)
     else:
