@@ -10,7 +10,9 @@ then runs
     sta_check.py COPY --expect-from LIBDIR/bract__<corner>.lib
 so OpenSTA reads the shifted copy while the expected numbers come from the undamaged
 file. Quantities: cell_rise, cell_fall, rise_transition, fall_transition (INV_X1
-[I][J] entry; the path delay / slew read back), internal (rise_power and fall_power
+[I][J] entry; the path delay / slew read back), xor_a_b_cell_fall, xor_a_nb_fall_transition
+(XOR2_X1's conditional groups of pin A, when B and when !B: the path delay under the
+side input's constant, the group's own slew from report_dcalc), internal (rise_power and fall_power
 [I][J], both moved: the internal power read back), leakage (the value of every
 leakage_power group, per input state: OpenSTA weighs those by the state
 probabilities (0.5 here) and does not read cell_leakage_power; the check's
@@ -46,7 +48,15 @@ QUANT = {
     "internal": ("power", ["rise_power", "fall_power"], "report_power internal",
                  "report_power INV_X1 internal:"),
     "leakage": ("power", ["leakage_power"], "report_power leakage", "report_power INV_X1 leakage:"),
+    # XOR2_X1's conditional timing groups of pin A (timed under set_case_analysis of B): the
+    # when B group's cell_fall (the path delay) and the when !B group's fall_transition (its
+    # own slew, read from report_dcalc)
+    "xor_a_b_cell_fall": ("time", ["cell_fall"], "XOR2_X1/A fall when B: sta cell_fall[",
+                          "XOR2_X1/A fall when B: cell_fall[", ("XOR2_X1", "X", "A", "B")),
+    "xor_a_nb_fall_transition": ("time", ["fall_transition"], "XOR2_X1/A fall when !B: sta fall_transition[",
+                                 "XOR2_X1/A fall when !B: fall_transition[", ("XOR2_X1", "X", "A", "!B")),
 }
+ONE_ARC = ("INV_X1", "Y", None, None)   # (cell, output, related_pin, when) of the other quantities
 
 
 def move(v, shift):
@@ -58,11 +68,12 @@ def shifted(text, quantity, shift):
     """The Liberty text with the quantity moved by shift; (new text, (old value, new
     value) of the first number moved)."""
     attrs = QUANT[quantity][1]
+    cell, out, related, when = (QUANT[quantity][4:] or [ONE_ARC])[0]
     i, j = sta_check.POINT
     first = None
     for name in attrs:
         lib = libparse.parse(text)
-        inv = lib.group("cell", "INV_X1")
+        inv = lib.group("cell", cell)
         if name == "leakage_power":
             # every state's value; re-parse after each edit (the spans move)
             for s in range(len(inv.groups("leakage_power"))):
@@ -72,8 +83,9 @@ def shifted(text, quantity, shift):
                 text = libparse.replace_number(text, attr, 0, 0, new)
                 first = first or (v, new)
             continue
-        y = inv.group("pin", "Y")
-        g = (y.group("internal_power") if name.endswith("_power") else y.group("timing")).group(name)
+        y = inv.group("pin", out)
+        g = [t for t in y.groups("internal_power" if name.endswith("_power") else "timing")
+             if related is None or (t.value("related_pin"), t.value("when")) == (related, when)][0].group(name)
         attr = g.attr("values")
         v = libparse.floats(attr.args[i])[j]
         new = move(v, shift)
@@ -103,7 +115,7 @@ def main():
                             str(ref), "--work", str(work / name)], capture_output=True, text=True)
         out = r.stdout + r.stderr
         faults = [ln for ln in out.splitlines() if ln.startswith("FAULT")]
-        key, okkey = QUANT[quantity][2:]
+        key, okkey = QUANT[quantity][2:4]
         if expect == "fail":
             ok = (r.returncode == 1 and len(faults) == 1 and key in faults[0]
                   and f": {tag} |diff|" in faults[0])
