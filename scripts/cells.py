@@ -193,9 +193,12 @@ class Cell:
                 out.append(side)
         return out
 
-    def sense(self, pin):
-        """Liberty timing_sense of the arc pin -> output over its side vectors."""
-        senses = {self.value({**s, pin: 1}) - self.value({**s, pin: 0}) for s in self.side_vectors(pin)}
+    def sense(self, pin, side=None):
+        """Liberty timing_sense of the arc pin -> output over its side vectors, or under the
+        one side vector `side` (a non-unate arc is positive_unate under some of its side
+        vectors and negative_unate under the others)."""
+        sides = self.side_vectors(pin) if side is None else [side]
+        senses = {self.value({**s, pin: 1}) - self.value({**s, pin: 0}) for s in sides}
         if senses == {1}:
             return "positive_unate"
         if senses == {-1}:
@@ -220,6 +223,21 @@ class Cell:
                     devices=0, stage=self.stage, output=out, function=expr, inputs=inputs,
                     kit=self.kit)
 
+    def sense_groups(self, pin):
+        """[(sense, [side vectors])] of the arc pin -> output, one entry per sense in the order
+        of its first side vector (binary order): a unate arc has one, a non-unate arc (an XOR's)
+        one per sense, which the Liberty writes as one timing group each (`when`, condition())."""
+        out = []
+        for side in self.side_vectors(pin):
+            sense = self.sense(pin, side)
+            for k, (sn, sides) in enumerate(out):
+                if sn == sense:
+                    sides.append(side)
+                    break
+            else:
+                out.append((sense, [side]))
+        return out
+
     def verilog_function(self):
         """The function as a Verilog expression, parenthesised (Verilog binds & over ^,
         Liberty ^ over &)."""
@@ -229,6 +247,13 @@ class Cell:
 def when(vector):
     """A Liberty `when` condition for a vector {pin: 0|1}: "A&!B"."""
     return "&".join(p if v else f"!{p}" for p, v in vector.items())
+
+
+def condition(whens):
+    """The `when` (and `sdf_cond`) condition of a timing group that holds on exactly these
+    side vectors, each given as its when(): one vector's ("!B"), or theirs joined by `|`,
+    each in parentheses ("(!B&!C) | (B&C)")."""
+    return whens[0] if len(whens) == 1 else " | ".join(f"({w})" for w in whens)
 
 
 def read(path):
