@@ -13,9 +13,11 @@ from the cell's declaration (`*@ kit`, scripts/cells.py). Our netlists are build
 build/pex/kit/<HS_CELL>.spice, both extracted from layout (R+C); --ours / --kit replace them
 when one cell is benched (--cells defaults to INV_X1).
 
-One ngspice process per corner (models loaded once) holds every instance, each with its own
-supply (VPWR and VPB), so the same deck measures ours and the kit's; the two corners run side
-by side (measure_corners), one thread each.
+One ngspice process per corner and cell (models loaded once) holds every instance of our cell
+and of its hs cell, each with its own supply (VPWR and VPB), so the same deck measures ours and
+the kit's; the decks of every cell at both corners run side by side (measure_corners), one
+thread each. (One deck of every cell took 677 s per corner at 22 cells; and a cell's figures
+moved in their last digit when another cell joined the deck, the shared time steps.)
   - one instance per arc: an input (the same linear ramp for all, up then down) to the output,
     the other inputs held at a side vector under which the output follows it (every side
     vector of every input); a capacitive load. Delay: input 50 % to output 50 %, for the
@@ -25,9 +27,9 @@ by side (measure_corners), one thread each.
     input sources, `op`): leakage = VDD x the supply current; solved again at a lower gmin
     to show that gmin does not move it.
 Slew, load, the time frame, options (a low gmin, the integration method) and the settle limit:
-extract/compare.toml. Each corner runs in its own folder WORK/<corner> (WORK = build/compare
-or $COMPARE_WORK, or --work); its measured values are kept there (compare_<corner>.json) and
-reused while the deck and its netlists are unchanged.
+extract/compare.toml. Each corner and cell runs in its own folder WORK/<corner>/<cell> (WORK =
+build/compare or $COMPARE_WORK, or --work); its measured values are kept there
+(compare_<corner>.json) and reused while the deck and its netlists are unchanged.
 The worst arc of a cell is the slowest (worst_arc(): the largest mean of rise and fall, the
 first in arc order among equals); --worst-cases feeds it synthetic arcs.
 Prints per instance what the guard judged and, per cell,
@@ -338,7 +340,7 @@ def judge(cname, plan, frame, vals):
     return out
 
 
-# {corner: (seconds, cached)} of the last simulate() of each corner in this process
+# {(corner, folder): (seconds, cached)} of the last simulate() of each deck in this process
 RUNS = {}
 
 
@@ -355,15 +357,16 @@ def simulate(cname, units, work):
     key = h.hexdigest()
     cache = Path(work) / f"compare_{cname}.json"
     old = json.loads(cache.read_text()) if cache.exists() else {}
+    run = (cname, str(work))
     if old.get("key") == key:
         vals = old["vals"]
-        RUNS[cname] = (old["seconds"], True)
+        RUNS[run] = (old["seconds"], True)
     else:
         cache.unlink(missing_ok=True)
         t0 = time.monotonic()
         vals = spicekit.run(text, work, f"compare_{cname}", want)
-        RUNS[cname] = (time.monotonic() - t0, False)
-        cache.write_text(json.dumps(dict(key=key, seconds=RUNS[cname][0], vals=vals),
+        RUNS[run] = (time.monotonic() - t0, False)
+        cache.write_text(json.dumps(dict(key=key, seconds=RUNS[run][0], vals=vals),
                                     indent=0, sort_keys=True) + "\n")
     return plan, frame, vals
 
@@ -401,11 +404,16 @@ def measure_corners(corners=CORNERS, names=None, work=WORK, jobs=None, pex=PEX):
     bractkit.require_kit()
     if len(set(corners)) != len(corners):
         sys.exit(f"FAIL compare: a corner named twice in {corners} (one folder per corner)")
-    units = units_of(names or logic_cells(), pex=pex)
+    names = names or logic_cells()
+    runs = [(c, n) for c in corners for n in names]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as ex:
-        futs = {c: ex.submit(simulate, c, units, Path(work).resolve() / c) for c in corners}
-        sims = {c: futs[c].result() for c in corners}
-    return {c: judge(c, *sims[c]) for c in corners}
+        futs = {(c, n): ex.submit(simulate, c, units_of([n], pex=pex), Path(work).resolve() / c / n)
+                for c, n in runs}
+        sims = {k: f.result() for k, f in futs.items()}
+    out = {c: {} for c in corners}
+    for c, n in runs:
+        out[c].update(judge(c, *sims[(c, n)]))
+    return out
 
 
 def main():

@@ -169,9 +169,12 @@ def write(pairs, wid, res, site):
 
 def times(pairs):
     L = [TIMES, ""]
-    for c, (sec, cached) in sorted(compare.RUNS.items(), key=lambda kv: compare.CORNERS.index(kv[0])):
-        L.append(f"- bench {c}: {sec:.1f} s wall (ngspice, one thread, the two corners side by "
-                 f"side){', measured when first run (cached)' if cached else ''}")
+    for c in compare.CORNERS:
+        runs = [v for (k, _), v in compare.RUNS.items() if k == c]
+        cached = sum(1 for _, hit in runs if hit)
+        L.append(f"- bench {c}: {sum(sec for sec, _ in runs):.1f} s of ngspice over {len(runs)} "
+                 f"decks, one per cell, one thread each, side by side"
+                 f"{f' ({cached} measured when first run, cached)' if cached else ''}")
     for cell, _ in pairs:
         r = widths.run(cell)
         took = f"placement solver {r['solver_ms']} ms" if r["routed"] else \

@@ -4,7 +4,7 @@ Written by `make block-report` (flow/report.py); do not edit. One section per bl
 
 ## The routed block alu16
 
-One RTL (tests/cases/block/alu16.v), synthesized (flow/synth.py) onto every logic cell of our library (14; Yosys and ABC choose among them) and onto the nearest sky130_fd_sc_hs cell of each (every other hs cell dont_use), then the same flow for both (flow/block.tcl: floorplan at 45 % utilization, taps, PDN, global placement, IO pins, fanout repair with inverter pairs, placement again, fillers, global and detailed routing; flow/sta.tcl: OpenRCX with the kit's rules, OpenSTA). Ours is signed off (merged GDS of our layouts: Magic and KLayout DRC, LVS); the hs run is a comparison only (placed and routed, timed, not signed off; their LEF and Liberty from the ORFS sky130hs platform, the kit's tech LEF for both).
+One RTL (tests/cases/block/alu16.v), synthesized (flow/synth.py) onto every logic cell of our library (22; Yosys and ABC choose among them) and onto the nearest sky130_fd_sc_hs cell of each (every other hs cell dont_use), then the same flow for both (flow/block.tcl: floorplan at 45 % utilization, taps, PDN, global placement, IO pins, fanout repair with inverter pairs, placement again, fillers, global and detailed routing; flow/sta.tcl: OpenRCX with the kit's rules, OpenSTA). Ours is signed off (merged GDS of our layouts: Magic and KLayout DRC, LVS); the hs run is a comparison only (placed and routed, timed, not signed off; their LEF and Liberty from the ORFS sky130hs platform, the kit's tech LEF for both).
 
 Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual clock 10 ns, input and output delay 1 ns, input transition 0.1 ns, output load 5 fF, derate early 0.95 / late 1.05. Critical path: the worst setup path from input port to output port (arrival at the output less arrival at the input, late derate included). Power: report_power with every input toggling 0.1 times per clock period (duty 0.5), propagated. Ratio: ours / hs.
 
@@ -12,54 +12,62 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 
 | figure | ours | hs | ratio |
 |---|---|---|---|
-| INV_X1 / inv_1 instances | 48 | 45 | 1.067 |
-| NAND2_X1 / nand2_1 instances | 66 | 62 | 1.065 |
-| AOI21_X1 / a21oi_1 instances | 38 | 53 | 0.717 |
-| OAI21_X1 / o21ai_1 instances | 33 | 33 | 1.000 |
+| INV_X1 / inv_1 instances | 97 | 99 | 0.980 |
+| NAND2_X1 / nand2_1 instances | 24 | 32 | 0.750 |
+| AOI21_X1 / a21oi_1 instances | 72 | 77 | 0.935 |
+| OAI21_X1 / o21ai_1 instances | 18 | 15 | 1.200 |
 | INV_X2 / inv_2 instances | 0 | 0 | - |
 | INV_X4 / inv_4 instances | 0 | 0 | - |
 | BUF_X1 / buf_1 instances | 0 | 0 | - |
-| NOR2_X1 / nor2_1 instances | 69 | 90 | 0.767 |
-| AND2_X1 / and2_1 instances | 14 | 9 | 1.556 |
-| NAND3_X1 / nand3_1 instances | 20 | 19 | 1.053 |
-| NOR3_X1 / nor3_1 instances | 23 | 29 | 0.793 |
-| OR2_X1 / or2_1 instances | 39 | 40 | 0.975 |
-| AOI22_X1 / a22oi_1 instances | 11 | 4 | 2.750 |
-| NAND4_X1 / nand4_1 instances | 5 | 4 | 1.250 |
-| cells used (kinds of 14) | 11: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NOR2_X1 AND2_X1 NAND3_X1 NOR3_X1 OR2_X1 AOI22_X1 NAND4_X1 | 11: inv_1 nand2_1 a21oi_1 o21ai_1 nor2_1 and2_1 nand3_1 nor3_1 or2_1 a22oi_1 nand4_1 | - |
-| logic cells (of them fanout-repair inverters) | 366 (10) | 388 (10) | 0.943 |
-| cell area (logic cells) | 2133.86 um2 | 2352.84 um2 | 0.907 |
-| core area | 4539.46 um2 | 5001.39 um2 | 0.908 |
-| die | 75.00x75.00 um | 78.23x78.23 um | - |
-| utilization (cell area / core area) | 0.470 | 0.470 | 1.000 |
-| routed wirelength | 4819 um | 5227 um | 0.922 |
-| critical-path delay | 3.956 ns | 3.349 ns | 1.181 |
-| critical path | sub to nz, 22 cells | sub to nz, 22 cells | - |
-| worst setup slack at 10 ns | 4.044 ns | 4.651 ns | - |
-| worst hold slack | 2.168 ns | 2.155 ns | - |
-| power, total | 151.61 uW | 275.16 uW | 0.551 |
-| power, internal | 54.57 uW | 169.19 uW | 0.323 |
-| power, switching | 96.94 uW | 105.94 uW | 0.915 |
-| power, leakage | 96.17 nW | 26.18 nW | 3.674 |
+| NOR2_X1 / nor2_1 instances | 87 | 95 | 0.916 |
+| AND2_X1 / and2_1 instances | 20 | 19 | 1.053 |
+| NAND3_X1 / nand3_1 instances | 6 | 4 | 1.500 |
+| NOR3_X1 / nor3_1 instances | 8 | 4 | 2.000 |
+| OR2_X1 / or2_1 instances | 8 | 6 | 1.333 |
+| AO21_X1 / a21o_1 instances | 1 | 0 | - |
+| AOI22_X1 / a22oi_1 instances | 6 | 4 | 1.500 |
+| NAND4_X1 / nand4_1 instances | 2 | 1 | 2.000 |
+| OA21_X1 / o21a_1 instances | 5 | 7 | 0.714 |
+| AOI221_X1 / a221oi_1 instances | 3 | 5 | 0.600 |
+| AOI32_X1 / a32oi_1 instances | 0 | 0 | - |
+| OAI32_X1 / o32ai_1 instances | 0 | 0 | - |
+| XNOR2_X1 / xnor2_1 instances | 33 | 36 | 0.917 |
+| XOR2_X1 / xor2_1 instances | 20 | 17 | 1.176 |
+| AOI321_X1 / a311oi_1 instances | 1 | 0 | - |
+| cells used (kinds of 22) | 17: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NOR2_X1 AND2_X1 NAND3_X1 NOR3_X1 OR2_X1 AO21_X1 AOI22_X1 NAND4_X1 OA21_X1 AOI221_X1 XNOR2_X1 XOR2_X1 AOI321_X1 | 15: inv_1 nand2_1 a21oi_1 o21ai_1 nor2_1 and2_1 nand3_1 nor3_1 or2_1 a22oi_1 nand4_1 o21a_1 a221oi_1 xnor2_1 xor2_1 | - |
+| logic cells (of them fanout-repair inverters) | 411 (60) | 421 (66) | 0.976 |
+| cell area (logic cells) | 2520.68 um2 | 2752.44 um2 | 0.916 |
+| core area | 5001.39 um2 | 5380.21 um2 | 0.930 |
+| die | 78.60x78.60 um | 80.23x80.23 um | - |
+| utilization (cell area / core area) | 0.504 | 0.512 | 0.984 |
+| routed wirelength | 5807 um | 6367 um | 0.912 |
+| critical-path delay | 3.621 ns | 3.156 ns | 1.147 |
+| critical path | sub to nz, 21 cells | sub to nz, 21 cells | - |
+| worst setup slack at 10 ns | 4.379 ns | 4.844 ns | - |
+| worst hold slack | 2.182 ns | 2.147 ns | - |
+| power, total | 264.12 uW | 408.75 uW | 0.646 |
+| power, internal | 109.81 uW | 252.34 uW | 0.435 |
+| power, switching | 154.18 uW | 156.37 uW | 0.986 |
+| power, leakage | 119.57 nW | 34.73 nW | 3.442 |
 | TIEHI_X1 + TIELO_X1 / conb_1 instances (tie) | 0 | 0 | - |
 
 ### alu16: ours at every corner
 
 | corner | mode, clock | critical-path delay | worst setup slack | worst hold slack | power | leakage |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.956 ns | 4.044 ns | 2.168 ns | 151.61 uW | 96.17 nW |
-| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.874 ns | 2.126 ns | 2.235 ns | 123.18 uW | 555.87 nW |
-| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 240.28 us | 79.72 us | 86.14 us | 398.82 pW | 311.28 pW |
+| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.621 ns | 4.379 ns | 2.182 ns | 264.12 uW | 119.57 nW |
+| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.312 ns | 2.688 ns | 2.246 ns | 213.89 uW | 700.57 nW |
+| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 204.89 us | 115.11 us | 86.14 us | 538.30 pW | 383.56 pW |
 
 ### alu16: sign-off of ours
 
 - Magic full DRC on the merged GDS: 0; KLayout kit deck: 0
-- LVS (Magic extraction against the routed netlist, netgen): cells 366 (AND2_X1 14, AOI21_X1 38, AOI22_X1 11, INV_X1 48, NAND2_X1 66, NAND3_X1 20, NAND4_X1 5, NOR2_X1 69, NOR3_X1 23, OAI21_X1 33, OR2_X1 39) in the layout, 366 (AND2_X1 14, AOI21_X1 38, AOI22_X1 11, INV_X1 48, NAND2_X1 66, NAND3_X1 20, NAND4_X1 5, NOR2_X1 69, NOR3_X1 23, OAI21_X1 33, OR2_X1 39) in the netlist; nets 402 / 402; bad nets 0, bad elements 0
-- fanout repair: nets=1 inverter_pairs=5 (ours), nets=1 inverter_pairs=5 (hs)
+- LVS (Magic extraction against the routed netlist, netgen): cells 411 (AND2_X1 20, AO21_X1 1, AOI21_X1 72, AOI221_X1 3, AOI22_X1 6, AOI321_X1 1, INV_X1 97, NAND2_X1 24, NAND3_X1 6, NAND4_X1 2, NOR2_X1 87, NOR3_X1 8, OA21_X1 5, OAI21_X1 18, OR2_X1 8, XNOR2_X1 33, XOR2_X1 20) in the layout, 411 (AND2_X1 20, AO21_X1 1, AOI21_X1 72, AOI221_X1 3, AOI22_X1 6, AOI321_X1 1, INV_X1 97, NAND2_X1 24, NAND3_X1 6, NAND4_X1 2, NOR2_X1 87, NOR3_X1 8, OA21_X1 5, OAI21_X1 18, OR2_X1 8, XNOR2_X1 33, XOR2_X1 20) in the netlist; nets 447 / 447; bad nets 0, bad elements 0
+- fanout repair: nets=8 inverter_pairs=30 (ours), nets=10 inverter_pairs=33 (hs)
 
 ## The routed block crcchk (BRACT_BLOCK=crcchk)
 
-One RTL (tests/cases/block/crcchk.v), synthesized (flow/synth.py) onto every logic cell of our library (14; Yosys and ABC choose among them; then each cell left unused that is another drive of a used one takes that cell's instance of the largest fanout, and each cell still unused replaces a cone of the netlist computing its function, flow/synth.py --every-cell, so that every logic and tie cell is in the netlist, flow/every_cell.py) and onto the nearest sky130_fd_sc_hs cell of each (every other hs cell dont_use), then the same flow for both (flow/block.tcl: floorplan at 45 % utilization, taps, PDN, global placement, IO pins, fanout repair with inverter pairs, placement again, fillers, global and detailed routing; flow/sta.tcl: OpenRCX with the kit's rules, OpenSTA). Ours is signed off (merged GDS of our layouts: Magic and KLayout DRC, LVS); the hs run is a comparison only (placed and routed, timed, not signed off; their LEF and Liberty from the ORFS sky130hs platform, the kit's tech LEF for both).
+One RTL (tests/cases/block/crcchk.v), synthesized (flow/synth.py) onto every logic cell of our library (22; Yosys and ABC choose among them; then each cell left unused that is another drive of a used one takes that cell's instance of the largest fanout, and each cell still unused replaces a cone of the netlist computing its function, flow/synth.py --every-cell, so that every logic and tie cell is in the netlist, flow/every_cell.py) and onto the nearest sky130_fd_sc_hs cell of each (every other hs cell dont_use), then the same flow for both (flow/block.tcl: floorplan at 45 % utilization, taps, PDN, global placement, IO pins, fanout repair with inverter pairs, placement again, fillers, global and detailed routing; flow/sta.tcl: OpenRCX with the kit's rules, OpenSTA). Ours is signed off (merged GDS of our layouts: Magic and KLayout DRC, LVS); the hs run is a comparison only (placed and routed, timed, not signed off; their LEF and Liberty from the ORFS sky130hs platform, the kit's tech LEF for both).
 
 Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual clock 10 ns, input and output delay 1 ns, input transition 0.1 ns, output load 5 fF, derate early 0.95 / late 1.05. Critical path: the worst setup path from input port to output port (arrival at the output less arrival at the input, late derate included). Power: report_power with every input toggling 0.1 times per clock period (duty 0.5), propagated. Ratio: ours / hs.
 
@@ -67,61 +75,69 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 
 | figure | ours | hs | ratio |
 |---|---|---|---|
-| INV_X1 / inv_1 instances | 90 | 74 | 1.216 |
-| NAND2_X1 / nand2_1 instances | 74 | 66 | 1.121 |
-| AOI21_X1 / a21oi_1 instances | 36 | 40 | 0.900 |
-| OAI21_X1 / o21ai_1 instances | 28 | 32 | 0.875 |
+| INV_X1 / inv_1 instances | 61 | 64 | 0.953 |
+| NAND2_X1 / nand2_1 instances | 15 | 21 | 0.714 |
+| AOI21_X1 / a21oi_1 instances | 25 | 20 | 1.250 |
+| OAI21_X1 / o21ai_1 instances | 18 | 19 | 0.947 |
 | INV_X2 / inv_2 instances | 1 | 1 | 1.000 |
 | INV_X4 / inv_4 instances | 1 | 1 | 1.000 |
 | BUF_X1 / buf_1 instances | 1 | 1 | 1.000 |
-| NOR2_X1 / nor2_1 instances | 74 | 84 | 0.881 |
-| AND2_X1 / and2_1 instances | 23 | 33 | 0.697 |
-| NAND3_X1 / nand3_1 instances | 24 | 16 | 1.500 |
-| NOR3_X1 / nor3_1 instances | 21 | 30 | 0.700 |
-| OR2_X1 / or2_1 instances | 33 | 35 | 0.943 |
-| AOI22_X1 / a22oi_1 instances | 9 | 5 | 1.800 |
-| NAND4_X1 / nand4_1 instances | 13 | 9 | 1.444 |
-| cells used (kinds of 14) | 14: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 INV_X2 INV_X4 BUF_X1 NOR2_X1 AND2_X1 NAND3_X1 NOR3_X1 OR2_X1 AOI22_X1 NAND4_X1 | 14: inv_1 nand2_1 a21oi_1 o21ai_1 inv_2 inv_4 buf_1 nor2_1 and2_1 nand3_1 nor3_1 or2_1 a22oi_1 nand4_1 | - |
-| logic cells (of them fanout-repair inverters) | 432 (18) | 431 (18) | 1.002 |
-| cell area (logic cells) | 2394.40 um2 | 2621.38 um2 | 0.913 |
-| core area | 5034.96 um2 | 5485.71 um2 | 0.918 |
-| die | 78.72x78.72 um | 81.72x81.72 um | - |
-| utilization (cell area / core area) | 0.476 | 0.478 | 0.996 |
-| routed wirelength | 6265 um | 6242 um | 1.004 |
-| critical-path delay | 3.280 ns | 3.126 ns | 1.049 |
-| critical path | hi to good, 23 cells | hi to good, 23 cells | - |
-| worst setup slack at 10 ns | 4.720 ns | 4.874 ns | - |
-| worst hold slack | 2.065 ns | 2.055 ns | - |
-| power, total | 116.41 uW | 186.32 uW | 0.625 |
-| power, internal | 41.84 uW | 110.01 uW | 0.380 |
-| power, switching | 74.45 uW | 76.28 uW | 0.976 |
-| power, leakage | 117.60 nW | 34.99 nW | 3.361 |
+| NOR2_X1 / nor2_1 instances | 17 | 24 | 0.708 |
+| AND2_X1 / and2_1 instances | 4 | 3 | 1.333 |
+| NAND3_X1 / nand3_1 instances | 16 | 20 | 0.800 |
+| NOR3_X1 / nor3_1 instances | 11 | 13 | 0.846 |
+| OR2_X1 / or2_1 instances | 3 | 5 | 0.600 |
+| AO21_X1 / a21o_1 instances | 12 | 12 | 1.000 |
+| AOI22_X1 / a22oi_1 instances | 5 | 2 | 2.500 |
+| NAND4_X1 / nand4_1 instances | 8 | 7 | 1.143 |
+| OA21_X1 / o21a_1 instances | 11 | 9 | 1.222 |
+| AOI221_X1 / a221oi_1 instances | 1 | 3 | 0.333 |
+| AOI32_X1 / a32oi_1 instances | 2 | 2 | 1.000 |
+| OAI32_X1 / o32ai_1 instances | 4 | 3 | 1.333 |
+| XNOR2_X1 / xnor2_1 instances | 38 | 47 | 0.809 |
+| XOR2_X1 / xor2_1 instances | 21 | 11 | 1.909 |
+| AOI321_X1 / a311oi_1 instances | 2 | 2 | 1.000 |
+| cells used (kinds of 22) | 22: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 INV_X2 INV_X4 BUF_X1 NOR2_X1 AND2_X1 NAND3_X1 NOR3_X1 OR2_X1 AO21_X1 AOI22_X1 NAND4_X1 OA21_X1 AOI221_X1 AOI32_X1 OAI32_X1 XNOR2_X1 XOR2_X1 AOI321_X1 | 22: inv_1 nand2_1 a21oi_1 o21ai_1 inv_2 inv_4 buf_1 nor2_1 and2_1 nand3_1 nor3_1 or2_1 a21o_1 a22oi_1 nand4_1 o21a_1 a221oi_1 a32oi_1 o32ai_1 xnor2_1 xor2_1 a311oi_1 | - |
+| logic cells (of them fanout-repair inverters) | 281 (22) | 294 (26) | 0.956 |
+| cell area (logic cells) | 1991.61 um2 | 2237.76 um2 | 0.890 |
+| core area | 4130.27 um2 | 4539.46 um2 | 0.910 |
+| die | 72.00x72.00 um | 75.19x75.19 um | - |
+| utilization (cell area / core area) | 0.482 | 0.493 | 0.978 |
+| routed wirelength | 5224 um | 5205 um | 1.004 |
+| critical-path delay | 3.448 ns | 2.813 ns | 1.225 |
+| critical path | hi to good, 21 cells | hi to good, 21 cells | - |
+| worst setup slack at 10 ns | 4.552 ns | 5.187 ns | - |
+| worst hold slack | 2.058 ns | 2.052 ns | - |
+| power, total | 129.28 uW | 201.17 uW | 0.643 |
+| power, internal | 51.61 uW | 122.15 uW | 0.423 |
+| power, switching | 77.57 uW | 78.99 uW | 0.982 |
+| power, leakage | 99.01 nW | 25.53 nW | 3.878 |
 | TIEHI_X1 + TIELO_X1 / conb_1 instances (tie) | 4 | 4 | - |
 
 ### crcchk: ours at every corner
 
 | corner | mode, clock | critical-path delay | worst setup slack | worst hold slack | power | leakage |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.280 ns | 4.720 ns | 2.065 ns | 116.41 uW | 117.60 nW |
-| ss_100C_1v60 (RC max) | v1v8, 10 ns | 4.856 ns | 3.144 ns | 2.095 ns | 94.80 uW | 669.62 nW |
-| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 205.72 us | 114.28 us | 81.43 us | 438.10 pW | 369.87 pW |
+| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.448 ns | 4.552 ns | 2.058 ns | 129.28 uW | 99.01 nW |
+| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.162 ns | 2.838 ns | 2.081 ns | 105.03 uW | 572.23 nW |
+| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 209.70 us | 110.30 us | 81.19 us | 381.04 pW | 304.93 pW |
 
 ### crcchk: sign-off of ours
 
 - Magic full DRC on the merged GDS: 0; KLayout kit deck: 0
-- LVS (Magic extraction against the routed netlist, netgen): cells 432 (AND2_X1 23, AOI21_X1 36, AOI22_X1 9, BUF_X1 1, INV_X1 90, INV_X2 1, INV_X4 1, NAND2_X1 74, NAND3_X1 24, NAND4_X1 13, NOR2_X1 74, NOR3_X1 21, OAI21_X1 28, OR2_X1 33, TIEHI_X1 2, TIELO_X1 2) in the layout, 432 (AND2_X1 23, AOI21_X1 36, AOI22_X1 9, BUF_X1 1, INV_X1 90, INV_X2 1, INV_X4 1, NAND2_X1 74, NAND3_X1 24, NAND4_X1 13, NOR2_X1 74, NOR3_X1 21, OAI21_X1 28, OR2_X1 33, TIEHI_X1 2, TIELO_X1 2) in the netlist; nets 512 / 512; bad nets 0, bad elements 0
-- fanout repair: nets=3 inverter_pairs=9 (ours), nets=3 inverter_pairs=9 (hs)
-- every logic and tie cell in the routed netlist (flow_crcchk/crcchk_routed.v, flow/every_cell.py): 16 logic and tie cells (14 logic, 2 tie), each instantiated in flow_crcchk/crcchk_routed.v (crcchk)
+- LVS (Magic extraction against the routed netlist, netgen): cells 281 (AND2_X1 4, AO21_X1 12, AOI21_X1 25, AOI221_X1 1, AOI22_X1 5, AOI321_X1 2, AOI32_X1 2, BUF_X1 1, INV_X1 61, INV_X2 1, INV_X4 1, NAND2_X1 15, NAND3_X1 16, NAND4_X1 8, NOR2_X1 17, NOR3_X1 11, OA21_X1 11, OAI21_X1 18, OAI32_X1 4, OR2_X1 3, TIEHI_X1 2, TIELO_X1 2, XNOR2_X1 38, XOR2_X1 21) in the layout, 281 (AND2_X1 4, AO21_X1 12, AOI21_X1 25, AOI221_X1 1, AOI22_X1 5, AOI321_X1 2, AOI32_X1 2, BUF_X1 1, INV_X1 61, INV_X2 1, INV_X4 1, NAND2_X1 15, NAND3_X1 16, NAND4_X1 8, NOR2_X1 17, NOR3_X1 11, OA21_X1 11, OAI21_X1 18, OAI32_X1 4, OR2_X1 3, TIEHI_X1 2, TIELO_X1 2, XNOR2_X1 38, XOR2_X1 21) in the netlist; nets 361 / 361; bad nets 0, bad elements 0
+- fanout repair: nets=4 inverter_pairs=11 (ours), nets=5 inverter_pairs=13 (hs)
+- every logic and tie cell in the routed netlist (flow_crcchk/crcchk_routed.v, flow/every_cell.py): 24 logic and tie cells (22 logic, 2 tie), each instantiated in flow_crcchk/crcchk_routed.v (crcchk)
 
 ## Run times
 
 - alu16:
-  - ours, `make block` steps: 25.7 s (drc 7.4 s, gds 2.1 s, lvs 1.1 s, route 14.2 s, sta__ss_100C_1v60 0.3 s, sta__tt_025C_0v30 0.3 s, sta__tt_025C_1v80 0.3 s)
-  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 14.6 s
-  - hs, `make block-kit`: 16.6 s (route 15.0 s, sta__tt_025C_1v80 1.7 s)
-  - route + STA at tt_025C_1v80, ours / hs: 0.88
+  - ours, `make block` steps: 45.7 s (drc 15.1 s, gds 4.0 s, lvs 2.0 s, route 23.3 s, sta__ss_100C_1v60 0.5 s, sta__tt_025C_0v30 0.4 s, sta__tt_025C_1v80 0.5 s)
+  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 23.8 s
+  - hs, `make block-kit`: 20.4 s (route 17.9 s, sta__tt_025C_1v80 2.5 s)
+  - route + STA at tt_025C_1v80, ours / hs: 1.16
 - crcchk:
-  - ours, `make block` steps: 29.9 s (drc 8.2 s, gds 2.4 s, lvs 1.2 s, route 16.8 s, sta__ss_100C_1v60 0.4 s, sta__tt_025C_0v30 0.5 s, sta__tt_025C_1v80 0.4 s)
-  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 17.2 s
-  - hs, `make block-kit`: 17.1 s (route 15.3 s, sta__tt_025C_1v80 1.8 s)
-  - route + STA at tt_025C_1v80, ours / hs: 1.01
+  - ours, `make block` steps: 46.5 s (drc 13.5 s, gds 2.7 s, lvs 1.8 s, route 26.7 s, sta__ss_100C_1v60 0.5 s, sta__tt_025C_0v30 0.6 s, sta__tt_025C_1v80 0.7 s)
+  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 27.4 s
+  - hs, `make block-kit`: 23.0 s (route 20.3 s, sta__tt_025C_1v80 2.7 s)
+  - route + STA at tt_025C_1v80, ours / hs: 1.19

@@ -27,8 +27,16 @@ holds that). Why a cell does not route: `make route-proof` prints bract's line
 | NAND3_X1 | cells/NAND3_X1.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nand3_1 | 2.40 um | <= 2.40 um (hs) | met |
 | NOR3_X1 | cells/NOR3_X1.spice | 6 | 1.92 um (4 sites) | 1.92 | sky130_fd_sc_hs__nor3_1 | 1.92 um | <= 1.92 um (hs) | met |
 | OR2_X1 | cells/OR2_X1.spice | 6 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__or2_1 | 2.40 um | <= 2.40 um (hs) | met |
+| AO21_X1 | cells/AO21_X1.spice | 8 | 2.88 um (6 sites) | 2.88 | sky130_fd_sc_hs__a21o_1 | 3.36 um | <= 3.36 um (hs) | met |
 | AOI22_X1 | cells/AOI22_X1.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__a22oi_1 | 2.88 um | <= 2.88 um (hs) | met |
 | NAND4_X1 | cells/NAND4_X1.spice | 8 | 2.40 um (5 sites) | 2.40 | sky130_fd_sc_hs__nand4_1 | 2.88 um | <= 2.88 um (hs) | met |
+| OA21_X1 | cells/OA21_X1.spice | 8 | 2.88 um (6 sites) | 2.88 | sky130_fd_sc_hs__o21a_1 | 2.88 um | <= 2.88 um (hs) | met |
+| AOI221_X1 | cells/AOI221_X1.spice | 10 | 3.36 um (7 sites) | 3.36 | sky130_fd_sc_hs__a221oi_1 | 3.84 um | <= 3.84 um (hs) | met |
+| AOI32_X1 | cells/AOI32_X1.spice | 10 | 2.88 um (6 sites) | 2.88 | sky130_fd_sc_hs__a32oi_1 | 3.36 um | <= 3.36 um (hs) | met |
+| OAI32_X1 | cells/OAI32_X1.spice | 10 | 2.88 um (6 sites) | 2.88 | sky130_fd_sc_hs__o32ai_1 | 3.36 um | <= 3.36 um (hs) | met |
+| XNOR2_X1 | cells/XNOR2_X1.spice | 10 | 3.36 um (7 sites) | 3.36 | sky130_fd_sc_hs__xnor2_1 | 3.36 um | <= 3.36 um (hs) | met |
+| XOR2_X1 | cells/XOR2_X1.spice | 10 | 3.36 um (7 sites) | 3.36 | sky130_fd_sc_hs__xor2_1 | 3.84 um | <= 3.84 um (hs) | met |
+| AOI321_X1 | cells/AOI321_X1.spice | 12 | 3.84 um (8 sites) | 3.84 | sky130_fd_sc_hs__a311oi_1 | 3.36 um | <= 3.36 um (hs) | UNMET |
 | TIEHI_X1 | cells/TIEHI_X1.spice | 2 | 0.96 um (2 sites) | 0.96 | sky130_fd_sc_hs__conb_1 | 1.44 um | <= 1.44 um (hs) | met |
 | TIELO_X1 | cells/TIELO_X1.spice | 2 | 0.96 um (2 sites) | 0.96 | sky130_fd_sc_hs__conb_1 | 1.44 um | <= 1.44 um (hs) | met |
 | XOR2 | tests/cases/route/XOR2.spice | 10 | 3.36 um (7 sites) | 3.36 | sky130_fd_sc_hs__xor2_1 | 3.84 um | <= 3.84 um (hs) | met |

@@ -10,6 +10,7 @@ limit; they prove the check runs, not where it cuts.
 |---|---|---|
 | Liberty regeneration, every measured number | 1 % or a floor per kind: 0.5 ps delay and transition, 1e-6 pJ energy, 1e-6 pF capacitance, 1e-6 nW leakage (`char/libcompare.py` `REL`, `FLOOR`) | 40-char `char regen gate edges` (+-1.01 % fail, +-0.99 % pass, +-1.02 / +-0.98 x floor, 5 kinds); far: 62 `damage liberty delay halved`, `damage liberty XOR2_X1 delay halved` (one when group's cell_rise), `damage liberty XOR2_X1 tables swapped between the when-states`, `damage liberty XOR2_X1 timing_sense flipped`, `damage liberty XOR2_X1 when dropped`; inputs: 62 `damage liberty regeneration, a Liberty missing` (derived, then committed), `damage liberty regeneration, the derived Liberty cut short` (at half its length, and inside its last statement), `damage liberty regeneration, one table entry garbled` |
 | characterization convergence (10x tighter tolerances) | delay, transition 0.5 % or 0.5 ps; energy 0.5 % of \|E\| + 1e-3 x (C_in + C_load on a rising output) VDD^2 (`char/POWER.md`'s integration tolerance, `POWER_INT_TOL`); pin capacitance 0.5 %; leakage 0.1 % (`char/convergence.py` `limits()`) | 40-char `char convergence` (its `EDGE` lines: +-1.02 x limit fail, +-0.98 x pass, per kind, rise_power and fall_power apart (the load term on the rising output only), every corner: floor regime at 1.8 V, relative at 0.3 V) |
+| characterization convergence rows of UNMET.md | a cell and corner whose values move past the limits above passes only while UNMET.md lists `char convergence CELL CORNER`; a listed cell and corner that converges fails, and so do a listed row for a cell or corner the run does not hold, a row that is not one cell and one corner, and a missing list (`char/convergence.py` `listed()`; `scripts/unmet.py` `elsewhere()` tells the figures check who judges the row) | 40-char `char convergence` (the committed row), `char convergence rows: ...` (the run's records against copies of UNMET.md: the row removed, INV_X1 tt_025C_1v80 listed, NAND2_X1 listed, the row without its corner, no list) |
 | Verilog specify = Liberty entry | 1e-6 relative (`char/check_verilog.py` `close()`) | 40-char `char verilog gate edges` (rise and fall, +-2e-6 fail, +-0.5e-6 pass; XOR2_X1's conditional path A->X when B among the arcs) |
 | Verilog function = Liberty function | every input vector equal (`char/check_verilog.py`, Icarus) | 40-char `char verilog function gate edges` (a copy with one vector's output flipped fails on that vector, every vector of every logic cell; the function rewritten as a sum of products passes), `char verilog function gate edges, tie cells` (the constant flipped fails, the constant passes) |
 | Verilog simulated delay = specify | half the model's `` `timescale `` precision: 0.5 ps for `1ns / 1ps` (`char/check_verilog.py` `sim_gate()`; the precision is read from the model, as `char/verilog.py` writes it) | 40-char `char verilog simulated-delay gate edges` (synthetic: rise and fall, 0.51 ps off fails, 0.49 ps passes, `tests/cases/char/verilog_sim_cases.txt`; end to end: Icarus runs a copy whose specify delay sits 0.01 ps past / inside each rounding boundary, rise and fall, expectation from lib/bract.v, `--simulate`) |
