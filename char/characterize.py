@@ -15,9 +15,8 @@ inputs) that makes the output follow the input; the side inputs are DC sources
 at their levels, the switching input a linear ramp.
 
 One ngspice process per (cell, corner): the models are loaded once and every
-table point is a transient inside the same .control block (the DC checks use
-alterparam + reset; each transient only `alter`s the input sources and the load,
-see TRAN_NOTE).
+table point is a transient inside the same .control block; the DC part and every transient
+only `alter` the input sources and the load, with no reset (DC_NOTE, TRAN_NOTE).
 Each point of each arc is two transients, each started from the DC operating
 point of its starting input vector: the input ramps 0 -> vdd and vdd -> 0.  The ramp's 20%-80% time is the
 index_1 value (full ramp = slew / 0.6 for 20/80 thresholds).
@@ -138,8 +137,9 @@ def node(pin):
     return f"in_{pin.lower()}"
 
 
-def deck(cell, corner, netlist, kit, points, tight=1.0):
-    """The ngspice deck text for one cell at one corner (cell: a cells.Cell)."""
+def deck(cell, corner, netlist, kit, points, tight=1.0, only=None):
+    """The ngspice deck text for one cell at one corner (cell: a cells.Cell): the DC part and
+    the transients of the arcs whose indices (in arcs(cell)) are in only (default: all)."""
     meas = charlib.config()["measure"]
     vdd = corner["vdd"]
     ports = charlib.subckt_ports(netlist, cell.name)
@@ -160,28 +160,25 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
     w(f'.lib "{kit}/libs.tech/combined/sky130.lib.spice" {corner["models"]}')
     w(f".temp {corner['temp_c']}")
     w(f'.include "{netlist}"')
-    levels = " ".join(f"v0_{p.lower()}=0 v1_{p.lower()}=0" for p in cell.inputs)
-    w(f".param vdd={vdd} t0=1e-9 tr=1e-9 cl=1e-15 {levels}")
+    w(f".param vdd={vdd}")
     w("VPWR vpwr 0 {vdd}")
-    # Each input's source is a linear ramp from its v0 to its v1 as RAMP_SEGMENTS
-    # equal pieces: each corner is a breakpoint, so the solver samples the whole
-    # ramp finely (the short-circuit current flows through no capacitor, so step
-    # control alone would not resolve it). A side input has v0 = v1.
+    # Each input's source is a linear ramp from its starting to its final level as
+    # RAMP_SEGMENTS equal pieces: each corner is a breakpoint, so the solver samples the whole
+    # ramp finely (the short-circuit current flows through no capacitor, so step control
+    # alone would not resolve it). A side input holds one level. Every analysis sets its
+    # sources' levels and ramps and the load by `alter` (levels()), so the cards only give
+    # the shape (0 V here).
     for p in cell.inputs:
-        q = p.lower()
-        pts = [f"0 {{v0_{q}}}", f"{{t0}} {{v0_{q}}}"]
-        for k in range(1, RAMP_SEGMENTS + 1):
-            f = k / RAMP_SEGMENTS
-            pts.append(f"{{t0+tr*{f:g}}} {{v0_{q}+(v1_{q}-v0_{q})*{f:g}}}")
-        w(f"V_{q} {nodes[p]} 0 PWL({' '.join(pts)})")
+        pts = ["0 0"] + [f"{1e-9 * (1 + k / RAMP_SEGMENTS):g} 0" for k in range(RAMP_SEGMENTS + 1)]
+        w(f"V_{p.lower()} {nodes[p]} 0 PWL({' '.join(pts)})")
     w(f"XDUT {' '.join(nodes[p] for p in ports)} {cell.name}")
     # The load behind a 0 V source: the charge it takes is integrated from its own current,
     # in the same time steps as the supply's (char/POWER.md, the load term).
     w("VL y yl 0")
-    w("CL yl 0 {cl}")
-    # Tolerances as a .option card: `reset` (after an alterparam) discards
-    # options given with the .control `option` command and falls back to the
-    # defaults (reltol 1e-3), which moved slow-input delays by up to 60%.
+    w("CL yl 0 1e-15")
+    # Tolerances as a .option card: the deck never runs `reset` (which would drop options set
+    # in the .control block and fall back to the card), so the card holds throughout but for
+    # gmin, which the DC part sets with the `option` command (DC_NOTE).
     opts = sim(corner)
     for k in ("reltol", "abstol", "vntol", "chgtol"):
         opts[k] /= tight
@@ -190,52 +187,61 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
     w("set num_threads=1")
     w("set numdgt=12")
 
-    def levels_of(vec0, vec1):
-        for p in cell.inputs:
-            w(f"alterparam v0_{p.lower()}={vdd * vec0[p]}")
-            w(f"alterparam v1_{p.lower()}={vdd * vec1[p]}")
+    held = {}
 
-    # DC: function and leakage per input vector; the settle level of an output
-    # edge ending in that vector is its DC level (not the rail: at 0.3 V the
-    # low level sits 0.4 mV up) -+ settle_pct.
-    for k, vec in enumerate(vectors):
-        levels_of(vec, vec)
-        w("reset")
-        w("op")
-        w(f"echo @DC {k}")
-        w("print v(y) i(vpwr)")
-        w("echo @/")
-        w(f"let thr = v(y) {'-' if cell.value(vec) else '+'} {vdd * st:.9g}")
-        w(f"set settle_{k} = \"$&thr\"")
-    # The same operating points at gmin / GMIN_DROP (after reset, so the option holds).
-    for k, vec in enumerate(vectors):
-        levels_of(vec, vec)
-        w("reset")
-        w(f"option gmin={opts['gmin'] / GMIN_DROP:g}")
-        w("op")
-        w(f"echo @DCG {k}")
-        w("print i(vpwr)")
-        w("echo @/")
-
-    def alter_sources(vec0, vec1, t0, tr, c):
-        """The same PWL ramps and load as the parameterised cards, set by `alter`."""
+    def levels(vec0, vec1, t0=1e-9, tr=1e-9, c=None):
+        """Every input source as the ramp from its level in vec0 to vec1 from t0 for tr (a
+        side input or a DC vector: one level, on the same breakpoints), and the load c (pF),
+        by `alter`; a source or load already holding its shape is left alone."""
         for p in cell.inputs:
             v0, v1 = vdd * vec0[p], vdd * vec1[p]
             pts = [0.0, v0, t0, v0]
             for k in range(1, RAMP_SEGMENTS + 1):
                 f = k / RAMP_SEGMENTS
                 pts += [t0 + tr * f, v0 + (v1 - v0) * f]
-            w(f"alter @v_{p.lower()}[pwl] = [ {' '.join(f'{x:.12g}' for x in pts)} ]")
-        w(f"alter @cl[capacitance] = {c * 1e-12:.12g}")
+            text = f"alter @v_{p.lower()}[pwl] = [ {' '.join(f'{x:.12g}' for x in pts)} ]"
+            if held.get(p) != text:
+                w(text)
+                held[p] = text
+        if c is not None and held.get("CL") != c:
+            w(f"alter @cl[capacitance] = {c * 1e-12:.12g}")
+            held["CL"] = c
 
-    # TRAN_NOTE: one reset here restores the .option card (the gmin check above set a
-    # lower gmin); the transients then use alter, not alterparam + reset (a reset re-parses
-    # the deck: 0.09 s per transient on AOI21_X1 at 1.8 V, as long as its simulation), and
-    # each drops its plot after printing (`destroy all`: kept plots made each further
-    # transient slower, 0.13 s -> 0.37 s over AOI21_X1's 490). The tables agree with the
-    # reset deck within 0.1 % (simulator noise; make char-converge judges the deck).
-    w("reset")
+    # DC_NOTE: the DC part, per input vector its sources set by `alter` (no alterparam +
+    # reset: a reset re-parses the deck; AOI32_X1's 2 x 32 operating points at 1.8 V took
+    # 3.3 s of CPU so, 1.35 s now, the same values), first at gmin / GMIN_DROP (the leakage check), then
+    # at the deck's gmin, which the transients keep: function, leakage and the settle level
+    # of an output edge ending in that vector (its DC level, not the rail: at 0.3 V the low
+    # level sits 0.4 mV up) -+ settle_pct. The `option gmin` command takes effect on the
+    # next analysis without a reset: char/stop_edges.py's gmin cases show both switches
+    # (a supply current gmin x VDD just past and inside the leakage check's limit).
+    w(f"option gmin={opts['gmin'] / GMIN_DROP:g}")
+    for k, vec in enumerate(vectors):
+        levels(vec, vec)
+        w("op")
+        w(f"echo @DCG {k}")
+        w("print i(vpwr)")
+        w("echo @/")
+        w("destroy all")   # TRAN_NOTE
+    w(f"option gmin={opts['gmin']:g}")
+    for k, vec in enumerate(vectors):
+        levels(vec, vec)
+        w("op")
+        w(f"echo @DC {k}")
+        w("print v(y) i(vpwr)")
+        w("echo @/")
+        w(f"let thr = v(y) {'-' if cell.value(vec) else '+'} {vdd * st:.9g}")
+        w(f"set settle_{k} = \"$&thr\"")
+        w("destroy all")   # TRAN_NOTE
+
+    # TRAN_NOTE: the transients `alter` the sources and the load (levels()), no alterparam +
+    # reset (a reset re-parses the deck: 0.09 s per transient on AOI21_X1 at 1.8 V, as long as
+    # its simulation), and each drops its plot after printing (`destroy all`: kept plots made
+    # each further transient slower, 0.13 s -> 0.37 s over AOI21_X1's 490). The tables agree
+    # with the reset deck within 0.1 % (simulator noise; make char-converge judges the deck).
     for a, (pin, side) in enumerate(arcs(cell)):
+        if only is not None and a not in only:
+            continue
         q = pin.lower()
         for (i, j, s, c) in points:
             ramp = s * 1e-9 / (hi - lo)
@@ -244,7 +250,7 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
                 v0, v1 = (0, 1) if edge == "rise" else (1, 0)
                 start, end = {**side, pin: v0}, {**side, pin: v1}
                 oe = "rise" if cell.value(end) else "fall"
-                alter_sources(start, end, t0, ramp, c)
+                levels(start, end, t0, ramp, c)
                 w(f"tran {win / 1000 / tight:.6e} {win:.6e} 0 {win / STEPS_PER_WINDOW / tight:.6e}")
                 w(f"meas tran ta when v({nodes[pin]})={vdd * mid:.9g} {edge}=1")
                 w(f"meas tran ty when v(y)={vdd * mid:.9g} {oe}=1")
@@ -348,7 +354,8 @@ def run(args):
     if cell.tie:
         print(f"char: {name} {corner['name']}: a tie cell, its DC level and leakage bound -> {out}")
     else:
-        print(f"char: {name} {corner['name']}: {len(rec['arcs'])} arcs x {len(pts)} points x 2 edges -> {out}")
+        print(f"char: {name} {corner['name']}: {len(rec['arcs'])} arcs "
+              f"x {len(pts)} points x 2 edges -> {out}")
 
 
 def read_run(cell, corner, netlist, points, tight, log, rc, logpath):

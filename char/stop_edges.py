@@ -16,9 +16,16 @@ Case lines `name corner param value expect tag` (value: a fraction of VDD):
           `input rise|fall: measurement(s) [..'ts'..] missing: the output did not
           settle`, tag = that input edge) or find it (the record is written; tag
           `settled`).
+  rl      the ideal inverter's leakage resistor R1 (VPWR-VGND, ohm), with a diode (IS
+          1e-30 A) reverse across VPWR-VGND added: its current is gmin x VDD (ngspice puts
+          gmin across every junction), so the leakage moves with gmin by the share of that
+          current. The value a hair past / inside the gmin check's limit (gmin_gate, GMIN_REL
+          when gmin drops GMIN_DROP times from the deck's) must stop the run (`leakage at !A
+          moves with gmin: <tag>`) / pass it (`char: leakage !A: ...: <tag>`): this shows that
+          both of the deck's gmin switches (`option gmin`, DC_NOTE) take effect.
 The characterizer runs at the case's corner with --points edges (the four extreme
 table points), two runs at a time. Every param needs its cases (NEED: hi, lo a failing
-and a passing case on each side; df, dr one of each). Prints one line per case, a `BAD`
+and a passing case on each side; df, dr one of each; rl one of each, above). Prints one line per case, a `BAD`
 line per missing case, and `STOP_EDGES n BAD m`; exit 1 if m > 0 or n == 0
 (scripts/gates.py: the case lines, the coverage, the count).
 """
@@ -39,14 +46,22 @@ import gates  # noqa: E402
 TEMPLATE = ROOT / "tests" / "cases" / "char" / "inv_ideal.spice"
 # Coverage (param, tag): each DC level a hair past and inside on each side; each output
 # edge a hair short of settling (stops on its input edge) and a hair inside (settled).
+# The gmin cases: a junction's gmin current only adds to the leakage, so one side (above).
 NEED = (gates.each_side(("high",), ("hi",)) + gates.each_side(("low",), ("lo",))
-        + [("df", "rise"), ("df", "settled"), ("dr", "fall"), ("dr", "settled")])
+        + [("df", "rise"), ("df", "settled"), ("dr", "fall"), ("dr", "settled"),
+           ("rl", "OUT:above:rel"), ("rl", "in:above:rel")])
+R1 = "R1 VPWR VGND 1e9\n"
 
 
 def netlist(params):
     t = TEMPLATE.read_text()
     for k in ("hi", "lo", "df", "dr"):
         t = t.replace(f"@{k.upper()}@", repr(params[k]))
+    if "rl" in params:
+        if t.count(R1) != 1:
+            raise SystemExit(f"stop_edges: {TEMPLATE} has no line {R1.strip()!r} to set")
+        t = t.replace(R1, f"R1 VPWR VGND {params['rl']!r}\n"
+                          "D_gmin VGND VPWR dgmin\n.model dgmin d is=1e-30\n")
     return t
 
 
@@ -66,12 +81,15 @@ def main():
         if param in ("hi", "lo"):
             p[param] = float(value)
             what = f"DC level {'A=0' if param == 'hi' else 'A=1'} {p[param]:.6g} x VDD"
+        elif param == "rl":
+            p["rl"] = float(value)
+            what = f"leakage {p['rl']:.7g} ohm beside a junction's gmin x VDD"
         elif param in ("df", "dr"):
             p[param] = float(value)
             what = (f"{'falling' if param == 'df' else 'rising'} output ends {p[param]:.6g} x VDD "
                     f"short of its DC level")
         else:
-            return False, f"{name}: unknown param {param} (hi lo df dr)", None
+            return False, f"{name}: unknown param {param} (hi lo df dr rl)", None
         net = work / f"{name}.spice"
         net.write_text(netlist(p))
         out_json = work / name / "INV_X1.json"
@@ -83,7 +101,14 @@ def main():
                            env=dict(os.environ, OMP_NUM_THREADS="1"))
         out = r.stdout + r.stderr
         lines = out.strip().splitlines() or ["(no output)"]
-        if param in ("hi", "lo"):
+        if param == "rl":   # the first input vector, A = 0, meets the gmin check first
+            if expect == "fail":
+                hits = [ln for ln in lines if "leakage at !A moves with gmin: " in ln and f": {tag} " in ln]
+                ok = r.returncode != 0 and bool(hits) and not out_json.exists()
+            else:
+                hits = [ln for ln in lines if ln.startswith("char: leakage !A: ") and f": {tag} " in ln]
+                ok = r.returncode == 0 and bool(hits) and out_json.exists()
+        elif param in ("hi", "lo"):
             a_ = "!A" if param == "hi" else "A"   # the input vector, as a Liberty when
             if expect == "fail":
                 hits = [ln for ln in lines if f"function check failed: {a_} " in ln and f": {tag} " in ln]
