@@ -2,7 +2,8 @@
 # Verilog models with delays from the tt Liberty, and the checks.
 #   make liberty     build/lib/bract__<corner>.lib for every corner of char/corners.toml,
 #                    from build/pex/<CELL>.spice (R+C), CELL in $(CELLS) and $(TIES) (a tie cell: its
-#                    DC level and leakage, no arcs); one run per cell x corner, CHAR_JOBS (the cores) at a time
+#                    DC level and leakage, no arcs); one run per cell x corner (a cell of many arcs: per
+#                    part of its arcs, merged), CHAR_JOBS (the cores) at a time
 #   make tiecheck    the tie cells' DC and supply-ramp tests (char/tiecheck.py, limits char/tie.toml)
 #   make verilog     build/lib/bract.v (specify delays read from the tt Liberty)
 #   make char-check  regenerated Liberty vs lib/*.lib (1% or an absolute floor per kind),
@@ -26,12 +27,32 @@ LIB_VIEWS += $(CHAR_LIBS) $(CHAR_VLOG)
 .PHONY: liberty verilog char-check char-regen char-json char-verilog char-sta \
         char-edges char-converge
 
-# One characterization run per (corner, cell): models loaded once, every arc's 7x7 sweep inside.
+# One characterization run per (corner, cell): models loaded once, every arc's 7x7 sweep inside
+# (a cell in CHAR_SPLIT: one per part, below).
 $(CHAR_OUT)/%.json: $(CHAR_SIM)
 	@$(KIT)
 	@c=$(notdir $*); k=$(patsubst %/,%,$(dir $*)); \
 	  test -f $(BUILD)/pex/$$c.spice || { echo "char: $(BUILD)/pex/$$c.spice missing (make pex)"; exit 1; }; \
 	  $(CHAR_PY)/characterize.py --corner $$k --cell $$c --netlist $(BUILD)/pex/$$c.spice --out $@
+
+# A cell of more arcs than characterize.py's ARCS_PER_JOB runs as N parts (parts(); CHAR_PARTS holds
+# CELL:N for every cell), each its own job (its arcs, the whole DC part), so no single job runs long;
+# `characterize.py --merge` makes the cell's record of them, checking that they agree.
+CHAR_PARTS  := $(shell $(PYTHON) $(CHAR)/characterize.py --parts $(CELLS) $(TIES))
+ifneq ($(words $(CHAR_PARTS)),$(words $(CELLS) $(TIES)))
+$(error char: no number of runs for every cell: $(PYTHON) char/characterize.py --parts $(CELLS) $(TIES))
+endif
+CHAR_SPLIT  := $(foreach p,$(CHAR_PARTS),$(if $(filter-out 1,$(lastword $(subst :, ,$(p)))),$(p)))
+
+# $(1) corner, $(2) cell, $(3) its number of parts
+define CHAR_PART_RULES
+$(CHAR_OUT)/$(1)/$(2).json: $(foreach i,$(shell seq $(3)),$(CHAR_OUT)/$(1)/$(2)/part$(i)of$(3).json)
+	@$(CHAR_PY)/characterize.py --merge $$^ --out $$@
+$(CHAR_OUT)/$(1)/$(2)/part%of$(3).json: $(CHAR_SIM) $(BUILD)/pex/$(2).spice $(ROOT)/cells/$(2).spice
+	@$(KIT)
+	@$(CHAR_PY)/characterize.py --corner $(1) --cell $(2) --netlist $(BUILD)/pex/$(2).spice --part $$*/$(3) --out $$@
+endef
+$(foreach k,$(CORNERS),$(foreach p,$(CHAR_SPLIT),$(eval $(call CHAR_PART_RULES,$(k),$(firstword $(subst :, ,$(p))),$(lastword $(subst :, ,$(p)))))))
 
 # The records depend on the extracted netlists and the declarations (pattern rules cannot name two stems).
 $(foreach k,$(CORNERS),$(foreach c,$(CELLS) $(TIES),$(eval $(CHAR_OUT)/$(k)/$(c).json: $(BUILD)/pex/$(c).spice $(ROOT)/cells/$(c).spice)))

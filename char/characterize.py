@@ -14,7 +14,8 @@ Arcs: every input -> output, under every side vector (the levels of the other
 inputs) that makes the output follow the input; the side inputs are DC sources
 at their levels, the switching input a linear ramp.
 
-One ngspice process per (cell, corner): the models are loaded once and every
+One ngspice process per (cell, corner), or per part of a cell of many arcs (parts(),
+`--part I/N`, the parts' records merged by `--merge`): the models are loaded once and every
 table point is a transient inside the same .control block; the DC part and every transient
 only `alter` the input sources and the load, with no reset (DC_NOTE, TRAN_NOTE).
 Each point of each arc is two transients, each started from the DC operating
@@ -87,6 +88,13 @@ def sim(corner):
     """The simulator settings at one corner: SIM with the corner's reltol and abstol."""
     return {"reltol": float(corner["reltol"]), "abstol": float(corner["abstol_a"]), **SIM}
 
+# The longest job: a cell of more arcs (arc x side vector) than ARCS_PER_JOB is characterized as
+# parts of nearly equal numbers of consecutive arcs, one run each (`--part I/N`, the parts of
+# parts()), and their records merged into the cell's (`--merge`, merge()): each part runs the
+# whole DC part (function, gmin and leakage checks, settle levels), the merge requires the
+# parts to agree on it exactly and to hold every arc once. AOI321_X1 (44 arcs) at 1.8 V took
+# more than 6 minutes as one run.
+ARCS_PER_JOB = 12
 GMIN_DROP = 1000.0             # the leakage check's second gmin: gmin / GMIN_DROP
 GMIN_REL = 0.01                # ... within which the leakage must agree
 STEPS_PER_WINDOW = 50          # tmax = window / 50; edges are resolved by LTE control
@@ -131,6 +139,15 @@ def gmin_gate(leak, leak_low_gmin):
 def arcs(cell):
     """[(pin, side vector)] of every arc of a declared cell, inputs in declared order."""
     return [(p, side) for p in cell.inputs for side in cell.side_vectors(p)]
+
+
+def parts(cell):
+    """The arc indices (into arcs(cell)) of each run of a cell: one list for a cell of at most
+    ARCS_PER_JOB arcs (a tie cell: one empty list), else ceil(arcs / ARCS_PER_JOB) runs of
+    consecutive arcs, as equal in number as can be."""
+    n = len(arcs(cell))
+    k = max(1, -(-n // ARCS_PER_JOB))
+    return [list(range(n * i // k, n * (i + 1) // k)) for i in range(k)]
 
 
 def node(pin):
@@ -337,32 +354,43 @@ def run(args):
     if not netlist.exists():
         sys.exit(f"char: netlist {netlist} is missing")
     pts = table_points(corner, args.points)
+    only, part = None, None
+    if args.part:
+        split = parts(cell)
+        m = re.fullmatch(r"([0-9]+)/([0-9]+)", args.part)
+        if not m or int(m.group(2)) != len(split) or not 1 <= int(m.group(1)) <= len(split):
+            sys.exit(f"char: --part {args.part}: {cell.name} runs as {len(split)} part(s), "
+                     f"1/{len(split)} to {len(split)}/{len(split)} (parts())")
+        part = args.part
+        only = split[int(m.group(1)) - 1]
     work = Path(args.work or Path(args.out).with_suffix("")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     name = cell.name
     sp = work / f"{name}.sp"
-    sp.write_text(deck(cell, corner, str(netlist), kit, pts, args.tight))
+    sp.write_text(deck(cell, corner, str(netlist), kit, pts, args.tight, only))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     r = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
                        env=env, cwd=work)
     log = r.stdout + r.stderr
     (work / f"{name}.out").write_text(log)
-    rec = read_run(cell, corner, netlist, args.points, args.tight, log, r.returncode, work / f"{name}.out")
+    rec = read_run(cell, corner, netlist, args.points, args.tight, log, r.returncode, work / f"{name}.out",
+                   only, part)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
     if cell.tie:
         print(f"char: {name} {corner['name']}: a tie cell, its DC level and leakage bound -> {out}")
     else:
-        print(f"char: {name} {corner['name']}: {len(rec['arcs'])} arcs "
+        print(f"char: {name} {corner['name']}{' part ' + part if part else ''}: {len(rec['arcs'])} arcs "
               f"x {len(pts)} points x 2 edges -> {out}")
 
 
-def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
+def read_run(cell, corner, netlist, points, tight, log, rc, logpath, only=None, part=None):
     """The characterizer's reader: the record of one run from ngspice's output `log` (exit
     status rc, kept at logpath) of the deck for cell at corner over table_points(corner,
-    points). Stops (sys.exit, reason printed) on every fault the module's docstring names,
-    and when the output lacks the deck's end marker (@END)."""
+    points), its arcs those whose indices are in only (default: all; part, "I/N", is then
+    written into the record for merge()). Stops (sys.exit, reason printed) on every fault
+    the module's docstring names, and when the output lacks the deck's end marker (@END)."""
     pts = table_points(corner, points)
     slews, loads = corner["slews_ns"], corner["loads_pf"]
     sp = Path(logpath).with_suffix(".sp")
@@ -415,6 +443,8 @@ def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
     n1, n2 = len(slews), len(loads)
     out_arcs = []
     for a, (pin, side) in enumerate(arcs(cell)):
+        if only is not None and a not in only:
+            continue
         T = {k: [[None] * n2 for _ in range(n1)] for k in
              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
         cap = {"rise": [], "fall": []}
@@ -485,7 +515,46 @@ def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
         "sim": {k: (v / tight if k in ("reltol", "abstol", "vntol", "chgtol") else v)
                 for k, v in sim(corner).items()},
     }
+    if part:
+        rec["part"] = part
     return rec
+
+
+def merge(files, out):
+    """The record of a cell characterized in parts (parts()) from its parts' records: every
+    part once, each the same run but for its arcs (the DC part's leakage included, value for
+    value), their arcs together every arc of the cell once, in order. Stops otherwise."""
+    recs = [json.loads(Path(f).read_text()) for f in files]
+    if not recs:
+        sys.exit("char: merge: no part records")
+    first = recs[0]
+    try:
+        cell = cells.by_name(first["cell"])
+    except (cells.DeclError, FileNotFoundError, OSError) as e:
+        sys.exit(f"char: merge: {first['cell']} is not a declared cell: {e}")
+    n = len(parts(cell))
+    got = sorted(r.get("part", "") for r in recs)
+    want = sorted(f"{i + 1}/{n}" for i in range(n))
+    if got != want:
+        sys.exit(f"char: merge: {cell.name} {first['corner']}: parts {got} given, {want} needed "
+                 f"(parts())")
+    recs.sort(key=lambda r: int(r["part"].split("/")[0]))
+    for r in recs:
+        for k in sorted(set(r) | set(first)):
+            if k not in ("arcs", "part") and r.get(k) != first.get(k):
+                sys.exit(f"char: merge: {cell.name} {first['corner']}: part {r['part']} differs from "
+                         f"part {recs[0]['part']} in {k!r}")
+    merged = {k: v for k, v in recs[0].items() if k != "part"}
+    merged["arcs"] = [a for r in recs for a in r["arcs"]]
+    have = [(a["pin"], a["side"]) for a in merged["arcs"]]
+    need = [(p, cells.when(side)) for p, side in arcs(cell)]
+    if have != need:
+        sys.exit(f"char: merge: {cell.name} {first['corner']}: the parts' arcs {have} are not the "
+                 f"cell's {need}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(merged, indent=1, sort_keys=True) + "\n")
+    print(f"char: {cell.name} {first['corner']}: {len(recs)} parts, {len(have)} arcs -> {out}")
 
 
 def gate_cases(path):
@@ -528,6 +597,21 @@ def gate_cases(path):
 def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--gate-cases":
         sys.exit(gate_cases(sys.argv[2]))
+    if len(sys.argv) >= 2 and sys.argv[1] == "--parts":
+        # CELL:N for each cell named: its number of runs (parts(); the Makefile's split)
+        for name in sys.argv[2:]:
+            try:
+                print(f"{name}:{len(parts(cells.by_name(name)))}")
+            except (cells.DeclError, FileNotFoundError, OSError) as e:
+                sys.exit(f"char: {name} is not a declared logic or tie cell: {e}")
+        return
+    if len(sys.argv) >= 2 and sys.argv[1] == "--merge":
+        ap = argparse.ArgumentParser(description="merge a cell's part records (merge())")
+        ap.add_argument("--merge", nargs="+", required=True, metavar="PART_JSON")
+        ap.add_argument("--out", required=True)
+        a = ap.parse_args()
+        merge(a.merge, a.out)
+        return
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", required=True)
     ap.add_argument("--cell", required=True)
@@ -535,6 +619,7 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--work")
     ap.add_argument("--points", choices=("all", "edges"), default="all")
+    ap.add_argument("--part", help="I/N: the I-th of the cell's N runs (parts())")
     ap.add_argument("--tight", type=float, default=1.0,
                     help="divide tolerances and step limits by this (convergence check)")
     run(ap.parse_args())

@@ -25,6 +25,11 @@ by the named check, for the named reason (the reason is printed).
                  did not settle.
   not-inverter   tests/cases/char/inv_x1_buffer.spice (two inverters in series,
                  named INV_X1): the characterizer's DC function check must stop it.
+  merge-parts    build/char's tt NAND2_X1 record cut into part records of one arc each (as
+                 its runs would be with characterize.ARCS_PER_JOB = 1, set in this process),
+                 fed to the merge (characterize.merge): both parts must give the record back;
+                 a part missing, a part whose leakage differs in one state by 1e-12 of it, and
+                 the arcs in the wrong parts must each stop it, naming the fault.
   no-end-marker  copies of the ngspice output of build/char's tt INV_X1 run, fed to
                  the characterizer's reader (characterize.read_run): the intact copy
                  must give that run's record, the copy with the end marker's line
@@ -253,6 +258,57 @@ def no_end_marker(work, build):
     return verdict(ok, f"no-end-marker by characterize.read_run: {why if why else 'no stop'}")
 
 
+def merge_parts(work, build):
+    """The merge of part records (characterize.merge) on parts cut from a real record."""
+    import characterize
+    cell = "NAND2_X1"
+    recf = Path(build) / "char" / TT / f"{cell}.json"
+    if not recf.exists():
+        print(f"FAIL: {recf} missing (make liberty)")
+        return 1
+    rec = json.loads(recf.read_text())
+    characterize.ARCS_PER_JOB = 1   # this process only: NAND2_X1's two arcs as two runs
+    n = len(rec["arcs"])
+    if n != 2 or len(characterize.parts(characterize.cells.by_name(cell))) != 2:
+        print(f"FAIL: {cell} has {n} arcs, not the two runs this case cuts")
+        return 1
+
+    def part(case, i, arcs, **change):
+        r = dict(json.loads(json.dumps(rec)), arcs=arcs, part=f"{i}/2", **change)
+        f = work / "merge" / case / f"part{i}of2.json"
+        f.parent.mkdir(parents=True, exist_ok=True)
+        f.write_text(json.dumps(r))
+        return f
+
+    def merged(files):
+        out = work / "merge" / f"{cell}.json"
+        if out.exists():
+            out.unlink()
+        try:
+            characterize.merge(files, out)
+            return json.loads(out.read_text()), None
+        except SystemExit as e:
+            return None, str(e.code)
+    a0, a1 = rec["arcs"]
+    got, why = merged([part("whole", 1, [a0]), part("whole", 2, [a1])])
+    same = got == rec
+    print(f"both parts: {'the record' if same else 'NOT the record: ' + str(why)}")
+    ok = same
+    st = sorted(rec["leakage_nw"])[0]
+    leak = dict(rec["leakage_nw"], **{st: rec["leakage_nw"][st] * (1 + 1e-12)})
+    for name, files, want in (
+            ("part 2 missing", [part("missing", 1, [a0])], "parts ['1/2'] given"),
+            ("part 2's leakage 1e-12 off", [part("leak", 1, [a0]), part("leak", 2, [a1], leakage_nw=leak)],
+             "differs from part 1/2 in 'leakage_nw'"),
+            ("arcs in the wrong parts", [part("swap", 1, [a1]), part("swap", 2, [a0])],
+             "are not the cell's")):
+        got, why = merged(files)
+        print(f"{name}: {why if got is None else 'merged'}")
+        ok = ok and got is None and want in (why or "")
+    return verdict(ok, "merge-parts by characterize.merge: both parts give the record; a part "
+                       "missing, a leakage 1e-12 off, the arcs in the wrong parts stop it")
+
+
 def not_inverter(work, build):
     bractkit.require_kit()
     net = ROOT / "tests" / "cases" / "char" / "inv_x1_buffer.spice"
@@ -266,7 +322,7 @@ def not_inverter(work, build):
 
 CASES = {"delay-halved": delay_halved, "sta-sense": sta_sense,
          "short-window": short_window, "not-inverter": not_inverter,
-         "no-end-marker": no_end_marker, "regen-missing": regen_missing,
+         "no-end-marker": no_end_marker, "merge-parts": merge_parts, "regen-missing": regen_missing,
          "regen-cut": regen_cut, "regen-garbled": regen_garbled}
 
 
