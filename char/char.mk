@@ -9,6 +9,7 @@
 #   make char-check  regenerated Liberty vs lib/*.lib (1% or an absolute floor per kind),
 #                    Verilog vs Liberty, OpenSTA reads every Liberty and times INV_X1
 #   make char-converge  the tables do not move with 10x tighter tolerances
+#   make char-models    the decks' pruned copy of the kit's models gives the kit's numbers
 CHAR        := $(ROOT)/char
 CHAR_OUT    := $(BUILD)/char
 CHAR_JOBS   ?= $(JOBS)
@@ -110,6 +111,14 @@ char-converge:
 	@$(KIT)
 	@$(CHAR_PY)/convergence.py --cells $(CONVERGE_CELLS) --pex $(BUILD)/pex --work $(CHAR_OUT)/converge \
 	  --jobs $(CHAR_JOBS)
+
+# The characterization decks read each corner's section of the kit's models pruned to the
+# subcircuits the cell uses (char/models.py): on INV_X1 it must give the numbers the kit's section
+# gives, digit for digit, at every corner.
+.PHONY: char-models
+char-models: $(BUILD)/pex/INV_X1.spice
+	@$(KIT)
+	@$(CHAR_PY)/models.py --check --netlist $(BUILD)/pex/INV_X1.spice --work $(CHAR_OUT)/models_check
 
 char-check: char-regen char-verilog char-sta char-edges
 

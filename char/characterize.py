@@ -15,7 +15,8 @@ inputs) that makes the output follow the input; the side inputs are DC sources
 at their levels, the switching input a linear ramp.
 
 One ngspice process per (cell, corner), or per part of a cell of many arcs (parts(),
-`--part I/N`, the parts' records merged by `--merge`): the models are loaded once and every
+`--part I/N`, the parts' records merged by `--merge`): the models (the corner's section of
+the kit's, pruned to the subcircuits the cell uses: char/models.py) are loaded once and every
 table point is a transient inside the same .control block; the DC part and every transient
 only `alter` the input sources and the load, with no reset (DC_NOTE, TRAN_NOTE).
 Each point of each arc is two transients, each started from the DC operating
@@ -74,6 +75,7 @@ import bractkit  # noqa: E402
 import cells  # noqa: E402
 import charlib  # noqa: E402
 import gates  # noqa: E402
+import models  # noqa: E402
 
 # Simulator settings for every characterization transient, with the corner's reltol and
 # abstol (char/corners.toml `reltol`, `abstol_a`; sim()).  Checked by the convergence test
@@ -154,9 +156,10 @@ def node(pin):
     return f"in_{pin.lower()}"
 
 
-def deck(cell, corner, netlist, kit, points, tight=1.0, only=None):
-    """The ngspice deck text for one cell at one corner (cell: a cells.Cell): the DC part and
-    the transients of the arcs whose indices (in arcs(cell)) are in only (default: all)."""
+def deck(cell, corner, netlist, model_file, points, tight=1.0, only=None):
+    """The ngspice deck text for one cell at one corner (cell: a cells.Cell; model_file: the
+    kit's models for it, char/models.py): the DC part and the transients of the arcs whose
+    indices (in arcs(cell)) are in only (default: all)."""
     meas = charlib.config()["measure"]
     vdd = corner["vdd"]
     ports = charlib.subckt_ports(netlist, cell.name)
@@ -174,7 +177,9 @@ def deck(cell, corner, netlist, kit, points, tight=1.0, only=None):
     w = L.append
     w(f"* Bract characterization deck: {cell.name} at {corner['name']} (char/characterize.py)")
     w(".option scale=1e-6")  # cell netlists give W and L in um, the models want m
-    w(f'.lib "{kit}/libs.tech/combined/sky130.lib.spice" {corner["models"]}')
+    # The corner's section of the kit's models with only the subcircuits the cell uses
+    # (char/models.py: 3.8 s less CPU per run, the same numbers; `make char-models` checks it).
+    w(f'.include "{model_file}"')
     w(f".temp {corner['temp_c']}")
     w(f'.include "{netlist}"')
     w(f".param vdd={vdd}")
@@ -367,7 +372,9 @@ def run(args):
     work.mkdir(parents=True, exist_ok=True)
     name = cell.name
     sp = work / f"{name}.sp"
-    sp.write_text(deck(cell, corner, str(netlist), kit, pts, args.tight, only))
+    model_file = work / "models.spice"
+    model_file.write_text(models.pruned(kit, corner["models"], netlist))
+    sp.write_text(deck(cell, corner, str(netlist), model_file, pts, args.tight, only))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     r = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
                        env=env, cwd=work)

@@ -30,6 +30,9 @@ by the named check, for the named reason (the reason is printed).
                  fed to the merge (characterize.merge): both parts must give the record back;
                  a part missing, a part whose leakage differs in one state by 1e-12 of it, and
                  the arcs in the wrong parts must each stop it, naming the fault.
+  models-damaged the tt models copy of char/models.py for build/pex/INV_X1.spice with the gate
+                 oxide (toxe) of every nfet_01v8_lvt bin 1e-5 thicker: the models check
+                 (models.py --check --pruned) must fail at tt, the numbers differing.
   no-end-marker  copies of the ngspice output of build/char's tt INV_X1 run, fed to
                  the characterizer's reader (characterize.read_run): the intact copy
                  must give that run's record, the copy with the end marker's line
@@ -48,6 +51,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "scripts"))
 import bractkit  # noqa: E402
+import charlib  # noqa: E402
 import libcompare  # noqa: E402  (its limits)
 import libparse  # noqa: E402
 
@@ -309,6 +313,35 @@ def merge_parts(work, build):
                        "missing, a leakage 1e-12 off, the arcs in the wrong parts stop it")
 
 
+def models_damaged(work, build):
+    """The models check on a damaged copy of the pruned tt models: toxe 1e-5 off in every
+    bin of the cell's N device."""
+    import models
+    kit = bractkit.require_kit()
+    net = Path(build) / "pex" / "INV_X1.spice"
+    if not net.exists():
+        print(f"FAIL: {net} missing (make pex)")
+        return 1
+    text = models.pruned(kit, charlib.corner(TT)["models"], net)
+    n = text.count("toxe = 4.148E-9")
+    a = text.index(".subckt  sky130_fd_pr__nfet_01v8_lvt")
+    b = text.index(".ends", a)
+    block = text[a:b]
+    k = block.count("toxe = 4.148E-9")
+    if k == 0:
+        print("FAIL: no `toxe = 4.148E-9` in the copy's nfet_01v8_lvt to damage")
+        return 1
+    dmg = work / "models_damaged" / f"models_{TT}.spice"
+    dmg.parent.mkdir(parents=True, exist_ok=True)
+    dmg.write_text(text[:a] + block.replace("toxe = 4.148E-9", "toxe = 4.14804E-9") + text[b:])
+    print(f"damaged copy {dmg}: toxe 4.148E-9 -> 4.14804E-9 in {k} nfet_01v8_lvt bins (of {n} in the copy)")
+    rc, out = sh([sys.executable, str(HERE / "models.py"), "--check", "--netlist", str(net),
+                  "--corners", TT, "--pruned", str(dmg), "--work", str(work / "models_damaged" / "check")])
+    why = [ln for ln in out.splitlines() if ln.startswith("FAULT") and "other numbers" in ln]
+    ok = rc == 1 and bool(why) and "MODELS_CHECK 1 corners, 1 faults" in out
+    return verdict(ok, f"models-damaged by models.py --check: {why[0] if why else 'no fault on the numbers'}")
+
+
 def not_inverter(work, build):
     bractkit.require_kit()
     net = ROOT / "tests" / "cases" / "char" / "inv_x1_buffer.spice"
@@ -322,7 +355,7 @@ def not_inverter(work, build):
 
 CASES = {"delay-halved": delay_halved, "sta-sense": sta_sense,
          "short-window": short_window, "not-inverter": not_inverter,
-         "no-end-marker": no_end_marker, "merge-parts": merge_parts, "regen-missing": regen_missing,
+         "no-end-marker": no_end_marker, "merge-parts": merge_parts, "models-damaged": models_damaged, "regen-missing": regen_missing,
          "regen-cut": regen_cut, "regen-garbled": regen_garbled}
 
 
