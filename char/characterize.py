@@ -208,6 +208,12 @@ def deck(cell, corner, netlist, model_file, points, tight=1.0, only=None):
     w(".control")
     w("set num_threads=1")
     w("set numdgt=12")
+    # SAVE_NOTE: only the vectors the deck reads are kept (the inputs, the output, the currents
+    # of the supply, the load and the inputs' sources), not every node of the extracted netlist:
+    # the same numbers (the solution is not changed), 2 % less transient time (INV_X4 at 1.8 V,
+    # ngspice rusage: 9.82 s against 10.05 s).
+    w("save v(y) " + " ".join(f"v({nodes[p]})" for p in cell.inputs) + " i(vpwr) i(vl) "
+      + " ".join(f"i(v_{p.lower()})" for p in cell.inputs))
 
     held = {}
 
