@@ -77,18 +77,20 @@ import charlib  # noqa: E402
 import gates  # noqa: E402
 import models  # noqa: E402
 
-# Simulator settings for every characterization transient, with the corner's reltol and
-# abstol (char/corners.toml `reltol`, `abstol_a`; sim()).  Checked by the convergence test
+# Simulator settings for every characterization transient, with the corner's reltol,
+# abstol and trtol (char/corners.toml `reltol`, `abstol_a`, `trtol`; sim()).  Checked by the convergence test
 # (char/convergence.py): ten times tighter must agree.
 # gmin: ngspice's default 1e-12 S across an off junction (gmin x VDD^2) is half
 # of INV_X1's leakage at A = 0; at 1e-18 S the leakage moves by far less than
 # GMIN_REL when gmin drops a further 1000x (checked in every run).
-SIM = {"vntol": 1e-7, "chgtol": 1e-18, "trtol": 1.0, "gmin": 1e-18}
+# trtol is the corner's (char/corners.toml: 2 at 1.8 V and 1.6 V, 1 at 0.3 V, and why).
+SIM = {"vntol": 1e-7, "chgtol": 1e-18, "gmin": 1e-18}
 
 
 def sim(corner):
-    """The simulator settings at one corner: SIM with the corner's reltol and abstol."""
-    return {"reltol": float(corner["reltol"]), "abstol": float(corner["abstol_a"]), **SIM}
+    """The simulator settings at one corner: SIM with the corner's reltol, abstol and trtol."""
+    return {"reltol": float(corner["reltol"]), "abstol": float(corner["abstol_a"]),
+            "trtol": float(corner["trtol"]), **SIM}
 
 # The longest job: a cell of more arcs (arc x side vector) than ARCS_PER_JOB is characterized as
 # parts of nearly equal numbers of consecutive arcs, one run each (`--part I/N`, the parts of
