@@ -96,9 +96,12 @@ def sim(corner):
 # parts of nearly equal numbers of consecutive arcs, one run each (`--part I/N`, the parts of
 # parts()), and their records merged into the cell's (`--merge`, merge()): each part runs the
 # whole DC part (function, gmin and leakage checks, settle levels), the merge requires the
-# parts to agree on it exactly and to hold every arc once. AOI321_X1 (44 arcs) at 1.8 V took
-# more than 6 minutes as one run.
-ARCS_PER_JOB = 12
+# parts to agree on it exactly and to hold every arc once. AOI321_X1 (44 arcs) took 454 to 475 s
+# of CPU per corner as one run; as 4 parts of 11 arcs a part took 94 to 104 s at 1.8 V and
+# 1.6 V and 112 to 129 s at 0.3 V (about 11 s an arc there), so 8 (AOI321_X1 in 6 parts,
+# AOI221_X1, AOI32_X1, OAI32_X1 in 3, AOI22_X1 in 2) keeps every job near 90 s or under; a
+# part costs its own DC part and model loading (about 1 to 3 s).
+ARCS_PER_JOB = 8
 GMIN_DROP = 1000.0             # the leakage check's second gmin: gmin / GMIN_DROP
 GMIN_REL = 0.01                # ... within which the leakage must agree
 STEPS_PER_WINDOW = 50          # tmax = window / 50; edges are resolved by LTE control

@@ -26,7 +26,7 @@ stage at once. The lines one plan line stands for run side by side on the cores 
 (`os.sched_getaffinity`: `taskset -c 0,1` gives 2; `--jobs N` sets it), each in its cell's own
 folders, printed in plan order; the first failure in plan order stops the run. The library-wide
 loops over the cells use the same cores: `make mags` (one `bract cell` per cell) and `make pex`
-as `make -j$(JOBS)` (JOBS: the cores, `nproc`), the characterization one run per cell and corner,
+as `make -j$(JOBS)` (JOBS: the cores, `nproc`), the characterization one run per cell and corner (per part of its arcs for a cell of many, char/characterize.py ARCS_PER_JOB),
 funcsim and the library report's bench one ngspice run per corner at once, every ngspice run on
 one thread. Each cell is extracted once a run (build/pex, which the characterization, funcsim,
 the capacitance check, the library report and the width trade's chosen layouts read) and
@@ -47,7 +47,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `crates/` | the tool, in pipeline order: `bract-spice` (netlist in), `bract-place` (folding, Euler orders, a large cell's orders group by group, row placement of a candidate at a width, its row bound), `bract-route` (the routing grid over and between the rows, the z3 model with exact connectivity, the cleaner, the staged width search), `bract-plan` (the cell as explicit geometry, the row arithmetic and the independent shape check), `bract-layout` (drawing), `bract-mag` (Magic writer), `bract-tech` (template), `bract` (CLI: `bract cell NETLIST -o DIR [--sites N]`) |
 | `signoff/` | per-cell GDS, arrays, Magic and KLayout DRC, LVS (netgen JSON), LEF, damage suite, XOR against the kit, nokit harness; no transistor gate on a supply in any schematic or extraction (`supply_gates.py`) |
 | `extract/` | extraction with parasitics, functional simulation after extraction, the width trade of the router's objective (`trade.py`) |
-| `char/` | characterization, Liberty and Verilog writers, their checks; the internal-energy convention and its uncertainty (`POWER.md`); the tie cells' DC and supply-ramp tests (`tiecheck.py`, limits and load currents in `tie.toml`; `make tiecheck`) |
+| `char/` | characterization (its decks read the kit's models pruned to the cell's devices, `models.py`), Liberty and Verilog writers, their checks; the internal-energy convention and its uncertainty (`POWER.md`); the tie cells' DC and supply-ramp tests (`tiecheck.py`, limits and load currents in `tie.toml`; `make tiecheck`) |
 | `bench/` | the independent re-simulation bench (`bench/ind`), the speed benchmark (`bench/bench.sh`) and the router benchmark (`bench/route.sh`: wall time, solver time and peak memory of `bract cell` per cell of the bench (the central cells, NAND3_X1, AOI22_X1 and the router's proof case XOR2), on one core; the median and maximum wall time and the peak memory judged against UNMET.md) |
 | `flow/` | the routed block: synthesis of its RTL, spec file, OpenROAD, merged GDS, block DRC, LVS and STA, the hs comparison run |
 | `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
