@@ -46,9 +46,10 @@ endif
 CHAR_SPLIT  := $(foreach p,$(CHAR_PARTS),$(if $(filter-out 1,$(lastword $(subst :, ,$(p)))),$(p)))
 
 # $(1) corner, $(2) cell, $(3) its number of parts
+# (the merge names the parts itself: the record also depends on the netlist and the declaration, below)
 define CHAR_PART_RULES
 $(CHAR_OUT)/$(1)/$(2).json: $(foreach i,$(shell seq $(3)),$(CHAR_OUT)/$(1)/$(2)/part$(i)of$(3).json)
-	@$(CHAR_PY)/characterize.py --merge $$^ --out $$@
+	@$(CHAR_PY)/characterize.py --merge $(foreach i,$(shell seq $(3)),$(CHAR_OUT)/$(1)/$(2)/part$(i)of$(3).json) --out $$@
 $(CHAR_OUT)/$(1)/$(2)/part%of$(3).json: $(CHAR_SIM) $(BUILD)/pex/$(2).spice $(ROOT)/cells/$(2).spice
 	@$(KIT)
 	@$(CHAR_PY)/characterize.py --corner $(1) --cell $(2) --netlist $(BUILD)/pex/$(2).spice --part $$*/$(3) --out $$@
