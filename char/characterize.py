@@ -14,10 +14,11 @@ Arcs: every input -> output, under every side vector (the levels of the other
 inputs) that makes the output follow the input; the side inputs are DC sources
 at their levels, the switching input a linear ramp.
 
-One ngspice process per (cell, corner): the models are loaded once and every
-table point is a transient inside the same .control block (the DC checks use
-alterparam + reset; each transient only `alter`s the input sources and the load,
-see TRAN_NOTE).
+One ngspice process per (cell, corner), or per part of a cell of many arcs (parts(),
+`--part I/N`, the parts' records merged by `--merge`): the models (the corner's section of
+the kit's, pruned to the subcircuits the cell uses: char/models.py) are loaded once and every
+table point is a transient inside the same .control block; the DC part and every transient
+only `alter` the input sources and the load, with no reset (DC_NOTE, TRAN_NOTE).
 Each point of each arc is two transients, each started from the DC operating
 point of its starting input vector: the input ramps 0 -> vdd and vdd -> 0.  The ramp's 20%-80% time is the
 index_1 value (full ramp = slew / 0.6 for 20/80 thresholds).
@@ -74,20 +75,33 @@ import bractkit  # noqa: E402
 import cells  # noqa: E402
 import charlib  # noqa: E402
 import gates  # noqa: E402
+import models  # noqa: E402
 
-# Simulator settings for every characterization transient, with the corner's reltol and
-# abstol (char/corners.toml `reltol`, `abstol_a`; sim()).  Checked by the convergence test
+# Simulator settings for every characterization transient, with the corner's reltol,
+# abstol and trtol (char/corners.toml `reltol`, `abstol_a`, `trtol`; sim()).  Checked by the convergence test
 # (char/convergence.py): ten times tighter must agree.
 # gmin: ngspice's default 1e-12 S across an off junction (gmin x VDD^2) is half
 # of INV_X1's leakage at A = 0; at 1e-18 S the leakage moves by far less than
 # GMIN_REL when gmin drops a further 1000x (checked in every run).
-SIM = {"vntol": 1e-7, "chgtol": 1e-18, "trtol": 1.0, "gmin": 1e-18}
+# trtol is the corner's (char/corners.toml: 2 at 1.8 V and 1.6 V, 1 at 0.3 V, and why).
+SIM = {"vntol": 1e-7, "chgtol": 1e-18, "gmin": 1e-18}
 
 
 def sim(corner):
-    """The simulator settings at one corner: SIM with the corner's reltol and abstol."""
-    return {"reltol": float(corner["reltol"]), "abstol": float(corner["abstol_a"]), **SIM}
+    """The simulator settings at one corner: SIM with the corner's reltol, abstol and trtol."""
+    return {"reltol": float(corner["reltol"]), "abstol": float(corner["abstol_a"]),
+            "trtol": float(corner["trtol"]), **SIM}
 
+# The longest job: a cell of more arcs (arc x side vector) than ARCS_PER_JOB is characterized as
+# parts of nearly equal numbers of consecutive arcs, one run each (`--part I/N`, the parts of
+# parts()), and their records merged into the cell's (`--merge`, merge()): each part runs the
+# whole DC part (function, gmin and leakage checks, settle levels), the merge requires the
+# parts to agree on it exactly and to hold every arc once. AOI321_X1 (44 arcs) took 454 to 475 s
+# of CPU per corner as one run; as 4 parts of 11 arcs a part took 94 to 104 s at 1.8 V and
+# 1.6 V and 112 to 129 s at 0.3 V (about 11 s an arc there), so 8 (AOI321_X1 in 6 parts,
+# AOI221_X1, AOI32_X1, OAI32_X1 in 3, AOI22_X1 in 2) keeps every job near 90 s or under; a
+# part costs its own DC part and model loading (about 1 to 3 s).
+ARCS_PER_JOB = 8
 GMIN_DROP = 1000.0             # the leakage check's second gmin: gmin / GMIN_DROP
 GMIN_REL = 0.01                # ... within which the leakage must agree
 STEPS_PER_WINDOW = 50          # tmax = window / 50; edges are resolved by LTE control
@@ -141,12 +155,23 @@ def arcs(cell):
     return [(p, side) for p in cell.inputs for side in cell.side_vectors(p)]
 
 
+def parts(cell):
+    """The arc indices (into arcs(cell)) of each run of a cell: one list for a cell of at most
+    ARCS_PER_JOB arcs (a tie cell: one empty list), else ceil(arcs / ARCS_PER_JOB) runs of
+    consecutive arcs, as equal in number as can be."""
+    n = len(arcs(cell))
+    k = max(1, -(-n // ARCS_PER_JOB))
+    return [list(range(n * i // k, n * (i + 1) // k)) for i in range(k)]
+
+
 def node(pin):
     return f"in_{pin.lower()}"
 
 
-def deck(cell, corner, netlist, kit, points, tight=1.0):
-    """The ngspice deck text for one cell at one corner (cell: a cells.Cell)."""
+def deck(cell, corner, netlist, model_file, points, tight=1.0, only=None):
+    """The ngspice deck text for one cell at one corner (cell: a cells.Cell; model_file: the
+    kit's models for it, char/models.py): the DC part and the transients of the arcs whose
+    indices (in arcs(cell)) are in only (default: all)."""
     meas = charlib.config()["measure"]
     vdd = corner["vdd"]
     ports = charlib.subckt_ports(netlist, cell.name)
@@ -164,31 +189,30 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
     w = L.append
     w(f"* Bract characterization deck: {cell.name} at {corner['name']} (char/characterize.py)")
     w(".option scale=1e-6")  # cell netlists give W and L in um, the models want m
-    w(f'.lib "{kit}/libs.tech/combined/sky130.lib.spice" {corner["models"]}')
+    # The corner's section of the kit's models with only the subcircuits the cell uses
+    # (char/models.py: 3.8 s less CPU per run, the same numbers; `make char-models` checks it).
+    w(f'.include "{model_file}"')
     w(f".temp {corner['temp_c']}")
     w(f'.include "{netlist}"')
-    levels = " ".join(f"v0_{p.lower()}=0 v1_{p.lower()}=0" for p in cell.inputs)
-    w(f".param vdd={vdd} t0=1e-9 tr=1e-9 cl=1e-15 {levels}")
+    w(f".param vdd={vdd}")
     w("VPWR vpwr 0 {vdd}")
-    # Each input's source is a linear ramp from its v0 to its v1 as RAMP_SEGMENTS
-    # equal pieces: each corner is a breakpoint, so the solver samples the whole
-    # ramp finely (the short-circuit current flows through no capacitor, so step
-    # control alone would not resolve it). A side input has v0 = v1.
+    # Each input's source is a linear ramp from its starting to its final level as
+    # RAMP_SEGMENTS equal pieces: each corner is a breakpoint, so the solver samples the whole
+    # ramp finely (the short-circuit current flows through no capacitor, so step control
+    # alone would not resolve it). A side input holds one level. Every analysis sets its
+    # sources' levels and ramps and the load by `alter` (levels()), so the cards only give
+    # the shape (0 V here).
     for p in cell.inputs:
-        q = p.lower()
-        pts = [f"0 {{v0_{q}}}", f"{{t0}} {{v0_{q}}}"]
-        for k in range(1, RAMP_SEGMENTS + 1):
-            f = k / RAMP_SEGMENTS
-            pts.append(f"{{t0+tr*{f:g}}} {{v0_{q}+(v1_{q}-v0_{q})*{f:g}}}")
-        w(f"V_{q} {nodes[p]} 0 PWL({' '.join(pts)})")
+        pts = ["0 0"] + [f"{1e-9 * (1 + k / RAMP_SEGMENTS):g} 0" for k in range(RAMP_SEGMENTS + 1)]
+        w(f"V_{p.lower()} {nodes[p]} 0 PWL({' '.join(pts)})")
     w(f"XDUT {' '.join(nodes[p] for p in ports)} {cell.name}")
     # The load behind a 0 V source: the charge it takes is integrated from its own current,
     # in the same time steps as the supply's (char/POWER.md, the load term).
     w("VL y yl 0")
-    w("CL yl 0 {cl}")
-    # Tolerances as a .option card: `reset` (after an alterparam) discards
-    # options given with the .control `option` command and falls back to the
-    # defaults (reltol 1e-3), which moved slow-input delays by up to 60%.
+    w("CL yl 0 1e-15")
+    # Tolerances as a .option card: the deck never runs `reset` (which would drop options set
+    # in the .control block and fall back to the card), so the card holds throughout but for
+    # gmin, which the DC part sets with the `option` command (DC_NOTE).
     opts = sim(corner)
     for k in ("reltol", "abstol", "vntol", "chgtol"):
         opts[k] /= tight
@@ -196,53 +220,68 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
     w(".control")
     w("set num_threads=1")
     w("set numdgt=12")
+    # SAVE_NOTE: only the vectors the deck reads are kept (the inputs, the output, the currents
+    # of the supply, the load and the inputs' sources), not every node of the extracted netlist:
+    # the same numbers (the solution is not changed), 2 % less transient time (INV_X4 at 1.8 V,
+    # ngspice rusage: 9.82 s against 10.05 s).
+    w("save v(y) " + " ".join(f"v({nodes[p]})" for p in cell.inputs) + " i(vpwr) i(vl) "
+      + " ".join(f"i(v_{p.lower()})" for p in cell.inputs))
 
-    def levels_of(vec0, vec1):
-        for p in cell.inputs:
-            w(f"alterparam v0_{p.lower()}={vdd * vec0[p]}")
-            w(f"alterparam v1_{p.lower()}={vdd * vec1[p]}")
+    held = {}
 
-    # DC: function and leakage per input vector; the settle level of an output
-    # edge ending in that vector is its DC level (not the rail: at 0.3 V the
-    # low level sits 0.4 mV up) -+ settle_pct.
-    for k, vec in enumerate(vectors):
-        levels_of(vec, vec)
-        w("reset")
-        w("op")
-        w(f"echo @DC {k}")
-        w("print v(y) i(vpwr)")
-        w("echo @/")
-        w(f"let thr = v(y) {'-' if cell.value(vec) else '+'} {vdd * st:.9g}")
-        w(f"set settle_{k} = \"$&thr\"")
-    # The same operating points at gmin / GMIN_DROP (after reset, so the option holds).
-    for k, vec in enumerate(vectors):
-        levels_of(vec, vec)
-        w("reset")
-        w(f"option gmin={opts['gmin'] / GMIN_DROP:g}")
-        w("op")
-        w(f"echo @DCG {k}")
-        w("print i(vpwr)")
-        w("echo @/")
-
-    def alter_sources(vec0, vec1, t0, tr, c):
-        """The same PWL ramps and load as the parameterised cards, set by `alter`."""
+    def levels(vec0, vec1, t0=1e-9, tr=1e-9, c=None):
+        """Every input source as the ramp from its level in vec0 to vec1 from t0 for tr (a
+        side input or a DC vector: one level, on the same breakpoints), and the load c (pF),
+        by `alter`; a source or load already holding its shape is left alone."""
         for p in cell.inputs:
             v0, v1 = vdd * vec0[p], vdd * vec1[p]
             pts = [0.0, v0, t0, v0]
             for k in range(1, RAMP_SEGMENTS + 1):
                 f = k / RAMP_SEGMENTS
                 pts += [t0 + tr * f, v0 + (v1 - v0) * f]
-            w(f"alter @v_{p.lower()}[pwl] = [ {' '.join(f'{x:.12g}' for x in pts)} ]")
-        w(f"alter @cl[capacitance] = {c * 1e-12:.12g}")
+            text = f"alter @v_{p.lower()}[pwl] = [ {' '.join(f'{x:.12g}' for x in pts)} ]"
+            if held.get(p) != text:
+                w(text)
+                held[p] = text
+        if c is not None and held.get("CL") != c:
+            w(f"alter @cl[capacitance] = {c * 1e-12:.12g}")
+            held["CL"] = c
 
-    # TRAN_NOTE: one reset here restores the .option card (the gmin check above set a
-    # lower gmin); the transients then use alter, not alterparam + reset (a reset re-parses
-    # the deck: 0.09 s per transient on AOI21_X1 at 1.8 V, as long as its simulation), and
-    # each drops its plot after printing (`destroy all`: kept plots made each further
-    # transient slower, 0.13 s -> 0.37 s over AOI21_X1's 490). The tables agree with the
-    # reset deck within 0.1 % (simulator noise; make char-converge judges the deck).
-    w("reset")
+    # DC_NOTE: the DC part, per input vector its sources set by `alter` (no alterparam +
+    # reset: a reset re-parses the deck; AOI32_X1's 2 x 32 operating points at 1.8 V took
+    # 3.3 s of CPU so, 1.35 s now, the same values), first at gmin / GMIN_DROP (the leakage check), then
+    # at the deck's gmin, which the transients keep: function, leakage and the settle level
+    # of an output edge ending in that vector (its DC level, not the rail: at 0.3 V the low
+    # level sits 0.4 mV up) -+ settle_pct. The `option gmin` command takes effect on the
+    # next analysis without a reset: char/stop_edges.py's gmin cases show both switches
+    # (a supply current gmin x VDD just past and inside the leakage check's limit).
+    w(f"option gmin={opts['gmin'] / GMIN_DROP:g}")
+    for k, vec in enumerate(vectors):
+        levels(vec, vec)
+        w("op")
+        w(f"echo @DCG {k}")
+        w("print i(vpwr)")
+        w("echo @/")
+        w("destroy all")   # TRAN_NOTE
+    w(f"option gmin={opts['gmin']:g}")
+    for k, vec in enumerate(vectors):
+        levels(vec, vec)
+        w("op")
+        w(f"echo @DC {k}")
+        w("print v(y) i(vpwr)")
+        w("echo @/")
+        w(f"let thr = v(y) {'-' if cell.value(vec) else '+'} {vdd * st:.9g}")
+        w(f"set settle_{k} = \"$&thr\"")
+        w("destroy all")   # TRAN_NOTE
+
+    # TRAN_NOTE: the transients `alter` the sources and the load (levels()), no alterparam +
+    # reset (a reset re-parses the deck: 0.09 s per transient on AOI21_X1 at 1.8 V, as long as
+    # its simulation), and each drops its plot after printing (`destroy all`: kept plots made
+    # each further transient slower, 0.13 s -> 0.37 s over AOI21_X1's 490). The tables agree
+    # with the reset deck within 0.1 % (simulator noise; make char-converge judges the deck).
     for a, (pin, side) in enumerate(arcs(cell)):
+        if only is not None and a not in only:
+            continue
         q = pin.lower()
         for (i, j, s, c) in points:
             ramp = s * 1e-9 / (hi - lo)
@@ -251,7 +290,7 @@ def deck(cell, corner, netlist, kit, points, tight=1.0):
                 v0, v1 = (0, 1) if edge == "rise" else (1, 0)
                 start, end = {**side, pin: v0}, {**side, pin: v1}
                 oe = "rise" if cell.value(end) else "fall"
-                alter_sources(start, end, t0, ramp, c)
+                levels(start, end, t0, ramp, c)
                 w(f"tran {win / 1000 / tight:.6e} {win:.6e} 0 {win / STEPS_PER_WINDOW / tight:.6e}")
                 w(f"meas tran ta when v({nodes[pin]})={vdd * mid:.9g} {edge}=1")
                 w(f"meas tran ty when v(y)={vdd * mid:.9g} {oe}=1")
@@ -344,31 +383,45 @@ def run(args):
     if not netlist.exists():
         sys.exit(f"char: netlist {netlist} is missing")
     pts = table_points(corner, args.points)
+    only, part = None, None
+    if args.part:
+        split = parts(cell)
+        m = re.fullmatch(r"([0-9]+)/([0-9]+)", args.part)
+        if not m or int(m.group(2)) != len(split) or not 1 <= int(m.group(1)) <= len(split):
+            sys.exit(f"char: --part {args.part}: {cell.name} runs as {len(split)} part(s), "
+                     f"1/{len(split)} to {len(split)}/{len(split)} (parts())")
+        part = args.part
+        only = split[int(m.group(1)) - 1]
     work = Path(args.work or Path(args.out).with_suffix("")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     name = cell.name
     sp = work / f"{name}.sp"
-    sp.write_text(deck(cell, corner, str(netlist), kit, pts, args.tight))
+    model_file = work / "models.spice"
+    model_file.write_text(models.pruned(kit, corner["models"], netlist))
+    sp.write_text(deck(cell, corner, str(netlist), model_file, pts, args.tight, only))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     r = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
                        env=env, cwd=work)
     log = r.stdout + r.stderr
     (work / f"{name}.out").write_text(log)
-    rec = read_run(cell, corner, netlist, args.points, args.tight, log, r.returncode, work / f"{name}.out")
+    rec = read_run(cell, corner, netlist, args.points, args.tight, log, r.returncode, work / f"{name}.out",
+                   only, part)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
     if cell.tie:
         print(f"char: {name} {corner['name']}: a tie cell, its DC level and leakage bound -> {out}")
     else:
-        print(f"char: {name} {corner['name']}: {len(rec['arcs'])} arcs x {len(pts)} points x 2 edges -> {out}")
+        print(f"char: {name} {corner['name']}{' part ' + part if part else ''}: {len(rec['arcs'])} arcs "
+              f"x {len(pts)} points x 2 edges -> {out}")
 
 
-def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
+def read_run(cell, corner, netlist, points, tight, log, rc, logpath, only=None, part=None):
     """The characterizer's reader: the record of one run from ngspice's output `log` (exit
     status rc, kept at logpath) of the deck for cell at corner over table_points(corner,
-    points). Stops (sys.exit, reason printed) on every fault the module's docstring names,
-    and when the output lacks the deck's end marker (@END)."""
+    points), its arcs those whose indices are in only (default: all; part, "I/N", is then
+    written into the record for merge()). Stops (sys.exit, reason printed) on every fault
+    the module's docstring names, and when the output lacks the deck's end marker (@END)."""
     pts = table_points(corner, points)
     slews, loads = corner["slews_ns"], corner["loads_pf"]
     sp = Path(logpath).with_suffix(".sp")
@@ -421,6 +474,8 @@ def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
     n1, n2 = len(slews), len(loads)
     out_arcs = []
     for a, (pin, side) in enumerate(arcs(cell)):
+        if only is not None and a not in only:
+            continue
         T = {k: [[None] * n2 for _ in range(n1)] for k in
              ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
         cap = {"rise": [], "fall": []}
@@ -490,7 +545,46 @@ def read_run(cell, corner, netlist, points, tight, log, rc, logpath):
         "sim": {k: (v / tight if k in ("reltol", "abstol", "vntol", "chgtol") else v)
                 for k, v in sim(corner).items()},
     }
+    if part:
+        rec["part"] = part
     return rec
+
+
+def merge(files, out):
+    """The record of a cell characterized in parts (parts()) from its parts' records: every
+    part once, each the same run but for its arcs (the DC part's leakage included, value for
+    value), their arcs together every arc of the cell once, in order. Stops otherwise."""
+    recs = [json.loads(Path(f).read_text()) for f in files]
+    if not recs:
+        sys.exit("char: merge: no part records")
+    first = recs[0]
+    try:
+        cell = cells.by_name(first["cell"])
+    except (cells.DeclError, FileNotFoundError, OSError) as e:
+        sys.exit(f"char: merge: {first['cell']} is not a declared cell: {e}")
+    n = len(parts(cell))
+    got = sorted(r.get("part", "") for r in recs)
+    want = sorted(f"{i + 1}/{n}" for i in range(n))
+    if got != want:
+        sys.exit(f"char: merge: {cell.name} {first['corner']}: parts {got} given, {want} needed "
+                 f"(parts())")
+    recs.sort(key=lambda r: int(r["part"].split("/")[0]))
+    for r in recs:
+        for k in sorted(set(r) | set(first)):
+            if k not in ("arcs", "part") and r.get(k) != first.get(k):
+                sys.exit(f"char: merge: {cell.name} {first['corner']}: part {r['part']} differs from "
+                         f"part {recs[0]['part']} in {k!r}")
+    merged = {k: v for k, v in recs[0].items() if k != "part"}
+    merged["arcs"] = [a for r in recs for a in r["arcs"]]
+    have = [(a["pin"], a["side"]) for a in merged["arcs"]]
+    need = [(p, cells.when(side)) for p, side in arcs(cell)]
+    if have != need:
+        sys.exit(f"char: merge: {cell.name} {first['corner']}: the parts' arcs {have} are not the "
+                 f"cell's {need}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(merged, indent=1, sort_keys=True) + "\n")
+    print(f"char: {cell.name} {first['corner']}: {len(recs)} parts, {len(have)} arcs -> {out}")
 
 
 def gate_cases(path):
@@ -533,6 +627,21 @@ def gate_cases(path):
 def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--gate-cases":
         sys.exit(gate_cases(sys.argv[2]))
+    if len(sys.argv) >= 2 and sys.argv[1] == "--parts":
+        # CELL:N for each cell named: its number of runs (parts(); the Makefile's split)
+        for name in sys.argv[2:]:
+            try:
+                print(f"{name}:{len(parts(cells.by_name(name)))}")
+            except (cells.DeclError, FileNotFoundError, OSError) as e:
+                sys.exit(f"char: {name} is not a declared logic or tie cell: {e}")
+        return
+    if len(sys.argv) >= 2 and sys.argv[1] == "--merge":
+        ap = argparse.ArgumentParser(description="merge a cell's part records (merge())")
+        ap.add_argument("--merge", nargs="+", required=True, metavar="PART_JSON")
+        ap.add_argument("--out", required=True)
+        a = ap.parse_args()
+        merge(a.merge, a.out)
+        return
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", required=True)
     ap.add_argument("--cell", required=True)
@@ -540,6 +649,7 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--work")
     ap.add_argument("--points", choices=("all", "edges"), default="all")
+    ap.add_argument("--part", help="I/N: the I-th of the cell's N runs (parts())")
     ap.add_argument("--tight", type=float, default=1.0,
                     help="divide tolerances and step limits by this (convergence check)")
     run(ap.parse_args())
