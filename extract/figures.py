@@ -29,6 +29,11 @@ CELL.width_um=W (or =noroute) and CELL.kit_width_um=W replace a measurement.
 --only PREFIX (repeatable) judges only the figures whose name starts with PREFIX (and measures
 only what they need), e.g. --only INV_X1 or --only "AOI22_X1 width".
 
+The CI's wall time on 2 cores (bench/ci_time.toml: the specification's bound limit_s and the last
+measurement, seconds, with its commit):
+  "CI wall time on 2 cores"        seconds <= limit_s; a record without both, or with a seconds of
+                                   0 (never measured), fails; --set ci_seconds=S replaces it.
+
 The specification's cells (cells/specification.toml, the one list of them), each built when
 cells/<NAME>.spice declares it (scripts/cells.py):
   "cell <NAME> (release <r>)"      the cell is in cells/
@@ -81,6 +86,8 @@ F_DELAY = "INV_X1 delay at 1.8 V vs sky130_fd_sc_hs__inv_1"
 SPEC_CELLS = ROOT / "cells" / "specification.toml"
 EXHAUSTIVE = "exhaustive diffusion-order proof of every release 1 logic cell of up to four inputs"
 BLOCK = "routed block using every release 1 logic and tie cell"
+F_CI = "CI wall time on 2 cores"
+CI_TIME = ROOT / "bench" / "ci_time.toml"
 ELSEWHERE = unmet.ELSEWHERE   # rows of UNMET.md that another check judges, and that check
 
 
@@ -113,8 +120,25 @@ def own_names():
     """Every figure this script judges (whatever --only selects)."""
     names = [F_WIDTH_KIT, F_WIDTH_2, F_DELAY]
     names += [widths.figure_name(cell) for cell, *_ in widths.ROWS if cell != "INV_X1"]
-    names += [cell_figure(c) for c in spec_cells()] + [EXHAUSTIVE, BLOCK]
+    names += [cell_figure(c) for c in spec_cells()] + [EXHAUSTIVE, BLOCK, F_CI]
     return names
+
+
+def ci_figures(over, only, path=CI_TIME):
+    """The CI wall time on 2 cores against its bound, from bench/ci_time.toml (module doc)."""
+    if not selected(F_CI, only):
+        return []
+    import tomllib
+    try:
+        rec = tomllib.loads(Path(path).read_text())
+        limit = float(rec["limit_s"])
+        sec = float(over.get("ci_seconds", rec["seconds"]))
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
+        sys.exit(f"FAIL figures: {path}: no readable limit_s and seconds ({e})")
+    if sec <= 0 or limit <= 0:
+        sys.exit(f"FAIL figures: {path}: seconds {sec:g}, limit_s {limit:g}: not a measurement")
+    src = " (set)" if "ci_seconds" in over else f" at {rec.get('commit') or 'no commit named'}"
+    return [(F_CI, sec <= limit, f"{sec:.0f} s{src}, bound {limit:.0f} s; {path}")]
 
 
 def spec():
@@ -387,6 +411,7 @@ def main():
     ap.add_argument("--only", action="append", default=[])
     ap.add_argument("--tree", default=str(ROOT), help="the tree whose exhaustive.rs lists its cases (default: this repo)")
     ap.add_argument("--listing", help="that test's output, read from this file instead of running it")
+    ap.add_argument("--ci-time", default=str(CI_TIME), help="the CI time record (bench/ci_time.toml)")
     a = ap.parse_args()
     bractkit.require_kit()
     rows, faults = unmet_table(a.unmet)
@@ -394,7 +419,8 @@ def main():
     t = bractkit.tech()
     upu = t["process"]["magic_units_per_um"]
     site = t["template"]["site"]
-    figs = inv_figures(over, a.only, site, upu) + width_figures(over, a.only, site) + spec_figures(over, a.only, a.tree, a.listing)
+    figs = (inv_figures(over, a.only, site, upu) + width_figures(over, a.only, site)
+            + spec_figures(over, a.only, a.tree, a.listing) + ci_figures(over, a.only, a.ci_time))
     if not figs:
         sys.exit(f"FAIL figures: no figure starts with {' or '.join(a.only)}")
     wrong = 0

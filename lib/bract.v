@@ -20,9 +20,9 @@ module AND2_X1 (
   assign X = (A & B);
   specify
     // A -> X: input transition 0.12 ns, load 0.003 pF
-    (A => X) = (0.1220854, 0.1492437);
+    (A => X) = (0.1220879, 0.1492457);
     // B -> X: input transition 0.12 ns, load 0.003 pF
-    (B => X) = (0.1198419, 0.1618992);
+    (B => X) = (0.1198436, 0.1618996);
   endspecify
 endmodule
 `endcelldefine
@@ -37,11 +37,11 @@ module AO21_X1 (
   assign X = ((A1 & A2) | B1);
   specify
     // A1 -> X: input transition 0.12 ns, load 0.003 pF
-    (A1 => X) = (0.1252384, 0.165556);
+    (A1 => X) = (0.1252408, 0.1655586);
     // A2 -> X: input transition 0.12 ns, load 0.003 pF
-    (A2 => X) = (0.1222145, 0.189999);
+    (A2 => X) = (0.1222173, 0.1899956);
     // B1 -> X: input transition 0.12 ns, load 0.003 pF
-    (B1 => X) = (0.1001233, 0.1702877);
+    (B1 => X) = (0.1001244, 0.1702835);
   endspecify
 endmodule
 `endcelldefine
@@ -56,11 +56,11 @@ module AOI21_X1 (
   assign Y = ~((A1 & A2) | B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1254471, 0.06616939);
+    (A1 => Y) = (0.1254468, 0.06616692);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1467683, 0.06411644);
+    (A2 => Y) = (0.1467698, 0.06411573);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1254834, 0.04278462);
+    (B1 => Y) = (0.1254829, 0.04278517);
   endspecify
 endmodule
 `endcelldefine
@@ -75,15 +75,15 @@ module AOI221_X1 (
   assign Y = ~(((A1 & A2) | (B1 & B2)) | C1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.2706487, 0.07958261);
+    (A1 => Y) = (0.2706499, 0.0795829);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.2808788, 0.07587222);
+    (A2 => Y) = (0.2808807, 0.07587238);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.2239472, 0.07563557);
+    (B1 => Y) = (0.2239505, 0.07563637);
     // B2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B2 => Y) = (0.2486525, 0.07336322);
+    (B2 => Y) = (0.2486538, 0.07336501);
     // C1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (C1 => Y) = (0.2046619, 0.05007575);
+    (C1 => Y) = (0.2046601, 0.05007571);
   endspecify
 endmodule
 `endcelldefine
@@ -98,13 +98,13 @@ module AOI22_X1 (
   assign Y = ~((A1 & A2) | (B1 & B2));
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1575547, 0.07654222);
+    (A1 => Y) = (0.1575557, 0.07654009);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1749514, 0.07311256);
+    (A2 => Y) = (0.1749527, 0.07311276);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1273453, 0.05742793);
+    (B1 => Y) = (0.1273446, 0.05742861);
     // B2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B2 => Y) = (0.1436493, 0.05681984);
+    (B2 => Y) = (0.1436478, 0.05681982);
   endspecify
 endmodule
 `endcelldefine
@@ -119,17 +119,17 @@ module AOI321_X1 (
   assign Y = ~((((A1 & A2) & A3) | (B1 & B2)) | C1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.253039, 0.09549761);
+    (A1 => Y) = (0.2530404, 0.09549625);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.2877601, 0.09681178);
+    (A2 => Y) = (0.2877634, 0.09681224);
     // A3 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A3 => Y) = (0.3159422, 0.09400258);
+    (A3 => Y) = (0.3159457, 0.09400231);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.2540453, 0.07589536);
+    (B1 => Y) = (0.2540467, 0.07589572);
     // B2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B2 => Y) = (0.2847115, 0.07342911);
+    (B2 => Y) = (0.2847142, 0.07343047);
     // C1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (C1 => Y) = (0.2315392, 0.05084068);
+    (C1 => Y) = (0.2315381, 0.05084109);
   endspecify
 endmodule
 `endcelldefine
@@ -144,15 +144,15 @@ module AOI32_X1 (
   assign Y = ~(((A1 & A2) & A3) | (B1 & B2));
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1679596, 0.09429289);
+    (A1 => Y) = (0.1679619, 0.09429184);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1869576, 0.09635379);
+    (A2 => Y) = (0.1869583, 0.0963538);
     // A3 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A3 => Y) = (0.2029326, 0.09437338);
+    (A3 => Y) = (0.2029327, 0.09437458);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1491057, 0.05780427);
+    (B1 => Y) = (0.1491037, 0.05780379);
     // B2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B2 => Y) = (0.1703958, 0.05751236);
+    (B2 => Y) = (0.1703936, 0.05751371);
   endspecify
 endmodule
 `endcelldefine
@@ -167,7 +167,7 @@ module BUF_X1 (
   assign X = A;
   specify
     // A -> X: input transition 0.12 ns, load 0.003 pF
-    (A => X) = (0.09276744, 0.1436603);
+    (A => X) = (0.09276821, 0.1436629);
   endspecify
 endmodule
 `endcelldefine
@@ -209,7 +209,7 @@ module INV_X1 (
   assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.07288591, 0.03699248);
+    (A => Y) = (0.07288501, 0.03698991);
   endspecify
 endmodule
 `endcelldefine
@@ -224,7 +224,7 @@ module INV_X2 (
   assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.05626944, 0.02456416);
+    (A => Y) = (0.05626595, 0.02456226);
   endspecify
 endmodule
 `endcelldefine
@@ -239,7 +239,7 @@ module INV_X4 (
   assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.05172397, 0.02199933);
+    (A => Y) = (0.05172445, 0.02199766);
   endspecify
 endmodule
 `endcelldefine
@@ -254,9 +254,9 @@ module NAND2_X1 (
   assign Y = ~(A & B);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.07546109, 0.05089388);
+    (A => Y) = (0.07546044, 0.05089349);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.08464696, 0.05108126);
+    (B => Y) = (0.08464656, 0.05108237);
   endspecify
 endmodule
 `endcelldefine
@@ -271,11 +271,11 @@ module NAND3_X1 (
   assign Y = ~((A & B) & C);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.08377973, 0.06643354);
+    (A => Y) = (0.0837795, 0.0664325);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.09376603, 0.069497);
+    (B => Y) = (0.09376542, 0.06949807);
     // C -> Y: input transition 0.12 ns, load 0.003 pF
-    (C => Y) = (0.1030696, 0.06807823);
+    (C => Y) = (0.1030687, 0.06808123);
   endspecify
 endmodule
 `endcelldefine
@@ -290,13 +290,13 @@ module NAND4_X1 (
   assign Y = ~(((A & B) & C) & D);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0839875, 0.07931297);
+    (A => Y) = (0.08398635, 0.07931228);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.09682893, 0.08665944);
+    (B => Y) = (0.09682735, 0.08666078);
     // C -> Y: input transition 0.12 ns, load 0.003 pF
-    (C => Y) = (0.1036602, 0.08976057);
+    (C => Y) = (0.1036605, 0.08976272);
     // D -> Y: input transition 0.12 ns, load 0.003 pF
-    (D => Y) = (0.1121967, 0.09156489);
+    (D => Y) = (0.1121956, 0.09156751);
   endspecify
 endmodule
 `endcelldefine
@@ -311,9 +311,9 @@ module NOR2_X1 (
   assign Y = ~(A | B);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.112599, 0.04763254);
+    (A => Y) = (0.1126001, 0.04763182);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.1020246, 0.03969672);
+    (B => Y) = (0.1020239, 0.03969572);
   endspecify
 endmodule
 `endcelldefine
@@ -328,11 +328,11 @@ module NOR3_X1 (
   assign Y = ~((A | B) | C);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.16996, 0.05422623);
+    (A => Y) = (0.1699662, 0.05422518);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.1584792, 0.05282879);
+    (B => Y) = (0.1584855, 0.05282746);
     // C -> Y: input transition 0.12 ns, load 0.003 pF
-    (C => Y) = (0.1297132, 0.04421649);
+    (C => Y) = (0.1297106, 0.04421682);
   endspecify
 endmodule
 `endcelldefine
@@ -347,11 +347,11 @@ module OA21_X1 (
   assign X = ((A1 | A2) & B1);
   specify
     // A1 -> X: input transition 0.12 ns, load 0.003 pF
-    (A1 => X) = (0.1239757, 0.1749807);
+    (A1 => X) = (0.123977, 0.1749818);
     // A2 -> X: input transition 0.12 ns, load 0.003 pF
-    (A2 => X) = (0.1110465, 0.1629578);
+    (A2 => X) = (0.1110474, 0.1629586);
     // B1 -> X: input transition 0.12 ns, load 0.003 pF
-    (B1 => X) = (0.126081, 0.1186566);
+    (B1 => X) = (0.1260825, 0.1186556);
   endspecify
 endmodule
 `endcelldefine
@@ -366,11 +366,11 @@ module OAI21_X1 (
   assign Y = ~((A1 | A2) & B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1331155, 0.06605647);
+    (A1 => Y) = (0.1331166, 0.06605627);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1207997, 0.05585021);
+    (A2 => Y) = (0.1207987, 0.05584989);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.08188549, 0.06816582);
+    (B1 => Y) = (0.08188596, 0.06816534);
   endspecify
 endmodule
 `endcelldefine
@@ -385,15 +385,15 @@ module OAI32_X1 (
   assign Y = ~(((A1 | A2) | A3) & (B1 | B2));
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.2266652, 0.08984241);
+    (A1 => Y) = (0.2266655, 0.08984282);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.2136992, 0.0865567);
+    (A2 => Y) = (0.2136996, 0.08655624);
     // A3 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A3 => Y) = (0.1845195, 0.07743469);
+    (A3 => Y) = (0.184518, 0.07743622);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1185997, 0.08846444);
+    (B1 => Y) = (0.1186007, 0.0884613);
     // B2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B2 => Y) = (0.1067591, 0.07778079);
+    (B2 => Y) = (0.1067583, 0.07777929);
   endspecify
 endmodule
 `endcelldefine
@@ -408,9 +408,9 @@ module OR2_X1 (
   assign X = (A | B);
   specify
     // A -> X: input transition 0.12 ns, load 0.003 pF
-    (A => X) = (0.1094315, 0.2265552);
+    (A => X) = (0.1094319, 0.2265564);
     // B -> X: input transition 0.12 ns, load 0.003 pF
-    (B => X) = (0.104687, 0.2178666);
+    (B => X) = (0.1046869, 0.2178672);
   endspecify
 endmodule
 `endcelldefine
@@ -456,13 +456,13 @@ module XNOR2_X1 (
   assign Y = ~(A ^ B);
   specify
     // A -> Y when !B: input transition 0.12 ns, load 0.003 pF
-    if (~B) (A => Y) = (0.1437722, 0.07165184);
+    if (~B) (A => Y) = (0.1437731, 0.07165194);
     // A -> Y when B: input transition 0.12 ns, load 0.003 pF
-    if (B) (A => Y) = (0.1084784, 0.1377299);
+    if (B) (A => Y) = (0.1084793, 0.1377304);
     // B -> Y when !A: input transition 0.12 ns, load 0.003 pF
-    if (~A) (B => Y) = (0.1295742, 0.06354204);
+    if (~A) (B => Y) = (0.1295721, 0.06354308);
     // B -> Y when A: input transition 0.12 ns, load 0.003 pF
-    if (A) (B => Y) = (0.1077315, 0.1327188);
+    if (A) (B => Y) = (0.1077319, 0.1327184);
   endspecify
 endmodule
 `endcelldefine
@@ -477,13 +477,13 @@ module XOR2_X1 (
   assign X = (A ^ B);
   specify
     // A -> X when !B: input transition 0.12 ns, load 0.003 pF
-    if (~B) (A => X) = (0.1536179, 0.162296);
+    if (~B) (A => X) = (0.153616, 0.1622962);
     // A -> X when B: input transition 0.12 ns, load 0.003 pF
-    if (B) (A => X) = (0.1425478, 0.06787507);
+    if (B) (A => X) = (0.1425481, 0.06787364);
     // B -> X when !A: input transition 0.12 ns, load 0.003 pF
-    if (~A) (B => X) = (0.1335506, 0.1486184);
+    if (~A) (B => X) = (0.1335511, 0.1486188);
     // B -> X when A: input transition 0.12 ns, load 0.003 pF
-    if (A) (B => X) = (0.1604308, 0.06557568);
+    if (A) (B => X) = (0.1604347, 0.06557522);
   endspecify
 endmodule
 `endcelldefine

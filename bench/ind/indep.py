@@ -106,6 +106,13 @@ POWER_LO = ("VGND", "VNB")
 SIM_CACHE = ROOT / "build" / "indep" / "simcache"
 
 
+def sim_options(c, vdd):
+    """The simulator options of every deck at supply vdd (V): [sim] options, or below
+    low_vdd_v options_low_vdd (indep.toml)."""
+    s = c["sim"]
+    return s["options_low_vdd"] if vdd < float(s["low_vdd_v"]) else s["options"]
+
+
 def deck_key(deck):
     """The cache key of a deck: its text without comment lines (the title and the notes
     name the Liberty copy and the point), each .include line by the text of the file it
@@ -579,7 +586,7 @@ class Bench:
 
     def alters(self, waves, loads):
         lines = [f"alter @vin_{p}[pwl] = [ " +
-                 " ".join(f"{t:.6g} {v:.6g}" for t, v in waves[p]) + " ]" for p in self.inputs]
+                 " ".join(f"{t:.12g} {v:.6g}" for t, v in waves[p]) + " ]" for p in self.inputs]
         lines += [f"alter cl_{o} = {max(loads.get(o, 0.0), 1e-18):.6g}" for o in self.outputs]
         return "\n".join(lines)
 
@@ -717,7 +724,7 @@ def tie_checks(cell, tag_, ports, netlist, model, process, temp, vdd, c, u, work
             for p in ports}
     lines = [f"* independent bench: tie cell {cell.name}, DC level and supply ramp",
              f".lib {model} {process}", f".temp {temp:g}", ".option nomod",
-             f".option gmin={c['sim']['gmin']:g}", f".option {c['sim']['options']}",
+             f".option gmin={c['sim']['gmin']:g}", f".option {sim_options(c, vdd)}",
              f".include {netlist}",
              f"VDD vd 0 PWL(0 0 {ramp:.6g} {vdd:g} {ramp + hold:.6g} {vdd:g})",
              f"XDUT {' '.join(node[p] for p in ports)} {cell.name}"]
@@ -815,7 +822,7 @@ def bench_cell(lib, path, cell, netlist, model, corner_, th, u, c, work, rep, mo
         tie_checks(cell, tag, ports, netlist, model, process, temp, vdd, c, u, work, rep)
     gmin = c["sim"]["gmin"]
     bench = Bench(tag, cell.name, ports, netlist, model, process, temp, vdd,
-                  cell.inputs, cell.outputs, gmin, c["sim"]["options"])
+                  cell.inputs, cell.outputs, gmin, sim_options(c, vdd))
     span = {e: (th[f"hi_{e}"] - th[f"lo_{e}"]) for e in ("rise", "fall")}
     sdiv = c["points"].get("step_div", 20)
     settle_mult = c["points"].get("settle_mult", 12)

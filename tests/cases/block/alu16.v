@@ -7,7 +7,7 @@
 //   par            even parity of s (1 when s holds an odd number of ones)
 //   lead, nz       priority encoder on s: the index of its highest one (0 when s = 0),
 //                  nz = 1 when s is not zero
-//   r              a rotated left by b[3:0] (a barrel rotator, four stages of 2:1 selects)
+//   r              a rotated left by b[2:0] (a barrel rotator, three stages of 2:1 selects)
 //
 // Every output depends on the inputs (no constant output, no output wired to an input).
 module alu16 (a, b, sub, sgn, s, cout, ovf, eq, lt, gt, par, lead, nz, r);
@@ -54,9 +54,8 @@ module alu16 (a, b, sub, sgn, s, cout, ovf, eq, lt, gt, par, lead, nz, r);
   assign lead = hi;
   assign nz   = |s;
 
-  // rotator: a left by b[3:0], one stage per bit of the amount
+  // rotator: a left by b[2:0], one stage per bit of the amount
   wire [15:0] r1 = b[0] ? {a[14:0], a[15]}     : a;
   wire [15:0] r2 = b[1] ? {r1[13:0], r1[15:14]} : r1;
-  wire [15:0] r4 = b[2] ? {r2[11:0], r2[15:12]} : r2;
-  assign r       = b[3] ? {r4[7:0], r4[15:8]}   : r4;
+  assign r       = b[2] ? {r2[11:0], r2[15:12]} : r2;
 endmodule

@@ -26,8 +26,9 @@ stage at once. The lines one plan line stands for run side by side on the cores 
 (`os.sched_getaffinity`: `taskset -c 0,1` gives 2; `--jobs N` sets it), each in its cell's own
 folders, printed in plan order; the first failure in plan order stops the run. The library-wide
 loops over the cells use the same cores: `make mags` (one `bract cell` per cell) and `make pex`
-as `make -j$(JOBS)` (JOBS: the cores, `nproc`), the characterization one run per cell and corner (per part of its arcs for a cell of many, char/characterize.py ARCS_PER_JOB),
-funcsim and the library report's bench one ngspice run per corner at once, every ngspice run on
+as `make -j$(JOBS)` (JOBS: the cores, `nproc`), the characterization one run per cell and corner
+(per part of its arcs for a cell of many, char/characterize.py ARCS_PER_JOB), funcsim one ngspice
+run per corner at once, the library report's bench one per corner and cell, every ngspice run on
 one thread. Each cell is extracted once a run (build/pex, which the characterization, funcsim,
 the capacitance check, the library report and the width trade's chosen layouts read) and
 characterized once (build/char); the independent bench (`bench/ind`) extracts the layouts itself

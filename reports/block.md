@@ -12,58 +12,58 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 
 | figure | ours | hs | ratio |
 |---|---|---|---|
-| INV_X1 / inv_1 instances | 97 | 99 | 0.980 |
-| NAND2_X1 / nand2_1 instances | 24 | 32 | 0.750 |
-| AOI21_X1 / a21oi_1 instances | 72 | 77 | 0.935 |
-| OAI21_X1 / o21ai_1 instances | 18 | 15 | 1.200 |
+| INV_X1 / inv_1 instances | 87 | 79 | 1.101 |
+| NAND2_X1 / nand2_1 instances | 22 | 25 | 0.880 |
+| AOI21_X1 / a21oi_1 instances | 59 | 68 | 0.868 |
+| OAI21_X1 / o21ai_1 instances | 11 | 13 | 0.846 |
 | INV_X2 / inv_2 instances | 0 | 0 | - |
 | INV_X4 / inv_4 instances | 0 | 0 | - |
 | BUF_X1 / buf_1 instances | 0 | 0 | - |
-| NOR2_X1 / nor2_1 instances | 87 | 95 | 0.916 |
-| AND2_X1 / and2_1 instances | 20 | 19 | 1.053 |
-| NAND3_X1 / nand3_1 instances | 6 | 4 | 1.500 |
-| NOR3_X1 / nor3_1 instances | 8 | 4 | 2.000 |
-| OR2_X1 / or2_1 instances | 8 | 6 | 1.333 |
-| AO21_X1 / a21o_1 instances | 1 | 0 | - |
-| AOI22_X1 / a22oi_1 instances | 6 | 4 | 1.500 |
-| NAND4_X1 / nand4_1 instances | 2 | 1 | 2.000 |
-| OA21_X1 / o21a_1 instances | 5 | 7 | 0.714 |
-| AOI221_X1 / a221oi_1 instances | 3 | 5 | 0.600 |
+| NOR2_X1 / nor2_1 instances | 63 | 84 | 0.750 |
+| AND2_X1 / and2_1 instances | 29 | 23 | 1.261 |
+| NAND3_X1 / nand3_1 instances | 10 | 2 | 5.000 |
+| NOR3_X1 / nor3_1 instances | 5 | 5 | 1.000 |
+| OR2_X1 / or2_1 instances | 6 | 7 | 0.857 |
+| AO21_X1 / a21o_1 instances | 3 | 0 | - |
+| AOI22_X1 / a22oi_1 instances | 12 | 3 | 4.000 |
+| NAND4_X1 / nand4_1 instances | 2 | 3 | 0.667 |
+| OA21_X1 / o21a_1 instances | 3 | 6 | 0.500 |
+| AOI221_X1 / a221oi_1 instances | 2 | 2 | 1.000 |
 | AOI32_X1 / a32oi_1 instances | 0 | 0 | - |
 | OAI32_X1 / o32ai_1 instances | 0 | 0 | - |
-| XNOR2_X1 / xnor2_1 instances | 33 | 36 | 0.917 |
-| XOR2_X1 / xor2_1 instances | 20 | 17 | 1.176 |
-| AOI321_X1 / a311oi_1 instances | 1 | 0 | - |
-| cells used (kinds of 22) | 17: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NOR2_X1 AND2_X1 NAND3_X1 NOR3_X1 OR2_X1 AO21_X1 AOI22_X1 NAND4_X1 OA21_X1 AOI221_X1 XNOR2_X1 XOR2_X1 AOI321_X1 | 15: inv_1 nand2_1 a21oi_1 o21ai_1 nor2_1 and2_1 nand3_1 nor3_1 or2_1 a22oi_1 nand4_1 o21a_1 a221oi_1 xnor2_1 xor2_1 | - |
-| logic cells (of them fanout-repair inverters) | 411 (60) | 421 (66) | 0.976 |
-| cell area (logic cells) | 2520.68 um2 | 2752.44 um2 | 0.916 |
-| core area | 5001.39 um2 | 5380.21 um2 | 0.930 |
-| die | 78.60x78.60 um | 80.23x80.23 um | - |
-| utilization (cell area / core area) | 0.504 | 0.512 | 0.984 |
-| routed wirelength | 5807 um | 6367 um | 0.912 |
-| critical-path delay | 3.621 ns | 3.156 ns | 1.147 |
+| XNOR2_X1 / xnor2_1 instances | 31 | 37 | 0.838 |
+| XOR2_X1 / xor2_1 instances | 22 | 15 | 1.467 |
+| AOI321_X1 / a311oi_1 instances | 0 | 0 | - |
+| cells used (kinds of 22) | 16: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NOR2_X1 AND2_X1 NAND3_X1 NOR3_X1 OR2_X1 AO21_X1 AOI22_X1 NAND4_X1 OA21_X1 AOI221_X1 XNOR2_X1 XOR2_X1 | 15: inv_1 nand2_1 a21oi_1 o21ai_1 nor2_1 and2_1 nand3_1 nor3_1 or2_1 a22oi_1 nand4_1 o21a_1 a221oi_1 xnor2_1 xor2_1 | - |
+| logic cells (of them fanout-repair inverters) | 367 (46) | 372 (48) | 0.987 |
+| cell area (logic cells) | 2311.29 um2 | 2474.32 um2 | 0.934 |
+| core area | 4603.39 um2 | 4934.26 um2 | 0.933 |
+| die | 76.01x76.01 um | 77.28x77.28 um | - |
+| utilization (cell area / core area) | 0.502 | 0.501 | 1.002 |
+| routed wirelength | 5753 um | 5568 um | 1.033 |
+| critical-path delay | 3.610 ns | 3.162 ns | 1.142 |
 | critical path | sub to nz, 21 cells | sub to nz, 21 cells | - |
-| worst setup slack at 10 ns | 4.379 ns | 4.844 ns | - |
-| worst hold slack | 2.182 ns | 2.147 ns | - |
-| power, total | 264.12 uW | 408.75 uW | 0.646 |
-| power, internal | 109.81 uW | 252.34 uW | 0.435 |
-| power, switching | 154.18 uW | 156.37 uW | 0.986 |
-| power, leakage | 119.57 nW | 34.73 nW | 3.442 |
+| worst setup slack at 10 ns | 4.390 ns | 4.838 ns | - |
+| worst hold slack | 2.179 ns | 2.146 ns | - |
+| power, total | 254.73 uW | 382.17 uW | 0.667 |
+| power, internal | 106.45 uW | 237.67 uW | 0.448 |
+| power, switching | 148.17 uW | 144.46 uW | 1.026 |
+| power, leakage | 110.27 nW | 29.68 nW | 3.716 |
 | TIEHI_X1 + TIELO_X1 / conb_1 instances (tie) | 0 | 0 | - |
 
 ### alu16: ours at every corner
 
 | corner | mode, clock | critical-path delay | worst setup slack | worst hold slack | power | leakage |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.621 ns | 4.379 ns | 2.182 ns | 264.12 uW | 119.57 nW |
-| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.312 ns | 2.688 ns | 2.246 ns | 213.89 uW | 700.57 nW |
-| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 204.89 us | 115.11 us | 86.14 us | 538.30 pW | 383.56 pW |
+| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.610 ns | 4.390 ns | 2.179 ns | 254.73 uW | 110.27 nW |
+| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.289 ns | 2.711 ns | 2.241 ns | 206.47 uW | 644.67 nW |
+| tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 185.03 us | 134.97 us | 86.21 us | 503.82 pW | 354.14 pW |
 
 ### alu16: sign-off of ours
 
 - Magic full DRC on the merged GDS: 0; KLayout kit deck: 0
-- LVS (Magic extraction against the routed netlist, netgen): cells 411 (AND2_X1 20, AO21_X1 1, AOI21_X1 72, AOI221_X1 3, AOI22_X1 6, AOI321_X1 1, INV_X1 97, NAND2_X1 24, NAND3_X1 6, NAND4_X1 2, NOR2_X1 87, NOR3_X1 8, OA21_X1 5, OAI21_X1 18, OR2_X1 8, XNOR2_X1 33, XOR2_X1 20) in the layout, 411 (AND2_X1 20, AO21_X1 1, AOI21_X1 72, AOI221_X1 3, AOI22_X1 6, AOI321_X1 1, INV_X1 97, NAND2_X1 24, NAND3_X1 6, NAND4_X1 2, NOR2_X1 87, NOR3_X1 8, OA21_X1 5, OAI21_X1 18, OR2_X1 8, XNOR2_X1 33, XOR2_X1 20) in the netlist; nets 447 / 447; bad nets 0, bad elements 0
-- fanout repair: nets=8 inverter_pairs=30 (ours), nets=10 inverter_pairs=33 (hs)
+- LVS (Magic extraction against the routed netlist, netgen): cells 367 (AND2_X1 29, AO21_X1 3, AOI21_X1 59, AOI221_X1 2, AOI22_X1 12, INV_X1 87, NAND2_X1 22, NAND3_X1 10, NAND4_X1 2, NOR2_X1 63, NOR3_X1 5, OA21_X1 3, OAI21_X1 11, OR2_X1 6, XNOR2_X1 31, XOR2_X1 22) in the layout, 367 (AND2_X1 29, AO21_X1 3, AOI21_X1 59, AOI221_X1 2, AOI22_X1 12, INV_X1 87, NAND2_X1 22, NAND3_X1 10, NAND4_X1 2, NOR2_X1 63, NOR3_X1 5, OA21_X1 3, OAI21_X1 11, OR2_X1 6, XNOR2_X1 31, XOR2_X1 22) in the netlist; nets 403 / 403; bad nets 0, bad elements 0
+- fanout repair: nets=7 inverter_pairs=23 (ours), nets=7 inverter_pairs=24 (hs)
 
 ## The routed block crcchk (BRACT_BLOCK=crcchk)
 
@@ -104,7 +104,7 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 | die | 72.00x72.00 um | 75.19x75.19 um | - |
 | utilization (cell area / core area) | 0.482 | 0.493 | 0.978 |
 | routed wirelength | 5224 um | 5205 um | 1.004 |
-| critical-path delay | 3.448 ns | 2.813 ns | 1.225 |
+| critical-path delay | 3.448 ns | 2.813 ns | 1.226 |
 | critical path | hi to good, 21 cells | hi to good, 21 cells | - |
 | worst setup slack at 10 ns | 4.552 ns | 5.187 ns | - |
 | worst hold slack | 2.058 ns | 2.052 ns | - |
@@ -119,7 +119,7 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 | corner | mode, clock | critical-path delay | worst setup slack | worst hold slack | power | leakage |
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.448 ns | 4.552 ns | 2.058 ns | 129.28 uW | 99.01 nW |
-| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.162 ns | 2.838 ns | 2.081 ns | 105.03 uW | 572.23 nW |
+| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.162 ns | 2.838 ns | 2.081 ns | 105.02 uW | 572.23 nW |
 | tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 209.70 us | 110.30 us | 81.19 us | 381.04 pW | 304.93 pW |
 
 ### crcchk: sign-off of ours
@@ -132,12 +132,12 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 ## Run times
 
 - alu16:
-  - ours, `make block` steps: 45.7 s (drc 15.1 s, gds 4.0 s, lvs 2.0 s, route 23.3 s, sta__ss_100C_1v60 0.5 s, sta__tt_025C_0v30 0.4 s, sta__tt_025C_1v80 0.5 s)
-  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 23.8 s
-  - hs, `make block-kit`: 20.4 s (route 17.9 s, sta__tt_025C_1v80 2.5 s)
-  - route + STA at tt_025C_1v80, ours / hs: 1.16
+  - ours, `make block` steps: 36.9 s (drc 10.5 s, gds 2.9 s, lvs 1.5 s, route 20.4 s, sta__ss_100C_1v60 0.5 s, sta__tt_025C_0v30 0.6 s, sta__tt_025C_1v80 0.6 s)
+  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 21.0 s
+  - hs, `make block-kit`: 17.1 s (route 15.1 s, sta__tt_025C_1v80 2.0 s)
+  - route + STA at tt_025C_1v80, ours / hs: 1.23
 - crcchk:
-  - ours, `make block` steps: 46.5 s (drc 13.5 s, gds 2.7 s, lvs 1.8 s, route 26.7 s, sta__ss_100C_1v60 0.5 s, sta__tt_025C_0v30 0.6 s, sta__tt_025C_1v80 0.7 s)
-  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 27.4 s
-  - hs, `make block-kit`: 23.0 s (route 20.3 s, sta__tt_025C_1v80 2.7 s)
-  - route + STA at tt_025C_1v80, ours / hs: 1.19
+  - ours, `make block` steps: 33.4 s (drc 9.3 s, gds 2.6 s, lvs 1.2 s, route 18.7 s, sta__ss_100C_1v60 0.6 s, sta__tt_025C_0v30 0.4 s, sta__tt_025C_1v80 0.6 s)
+  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 19.3 s
+  - hs, `make block-kit`: 18.7 s (route 16.8 s, sta__tt_025C_1v80 1.9 s)
+  - route + STA at tt_025C_1v80, ours / hs: 1.03
