@@ -39,9 +39,13 @@ $(CHAR_OUT)/%.json: $(CHAR_SIM)
 # A cell of more arcs than characterize.py's ARCS_PER_JOB runs as N parts (parts(); CHAR_PARTS holds
 # CELL:N for every cell), each its own job (its arcs, the whole DC part), so no single job runs long;
 # `characterize.py --merge` makes the cell's record of them, checking that they agree.
-CHAR_PARTS  := $(shell $(PYTHON) $(CHAR)/characterize.py --parts $(CELLS) $(TIES))
-ifneq ($(words $(CHAR_PARTS)),$(words $(CELLS) $(TIES)))
-$(error char: no number of runs for every cell: $(PYTHON) char/characterize.py --parts $(CELLS) $(TIES))
+# Only the cells declared in cells/ are characterized: a run on a netlist of tests/cases/ (the
+# route proof's XOR2, signoff/route_signoff.sh, CELLS=XOR2) has no record to make, and asking
+# characterize.py for one fails there.
+CHAR_DECLARED := $(filter $(patsubst $(ROOT)/cells/%.spice,%,$(wildcard $(ROOT)/cells/*.spice)),$(CELLS) $(TIES))
+CHAR_PARTS  := $(if $(CHAR_DECLARED),$(shell $(PYTHON) $(CHAR)/characterize.py --parts $(CHAR_DECLARED)))
+ifneq ($(words $(CHAR_PARTS)),$(words $(CHAR_DECLARED)))
+$(error char: no number of runs for every cell: $(PYTHON) char/characterize.py --parts $(CHAR_DECLARED))
 endif
 CHAR_SPLIT  := $(foreach p,$(CHAR_PARTS),$(if $(filter-out 1,$(lastword $(subst :, ,$(p)))),$(p)))
 
