@@ -39,7 +39,8 @@ and pins of a cell it used (another drive of it: INV_X2, INV_X4 of INV_X1) takes
 instance of that cell with the largest fanout (then the first by name) not taken already
 (drive(); SYNTH_DRIVE lines); then each cell still unused replaces one cone of the netlist
 that computes its function (cover(); SYNTH_COVER lines: at most COVER_GATES cells whose inner
-outputs feed only the cone, as many inputs as the cell). A cell no cone fits stays unused, and
+outputs feed only the cone, as many inputs as the cell; failing that, a cone through cells
+whose outputs are read elsewhere too, which then stay). A cell no cone fits stays unused, and
 flow/every_cell.py (the block's gate) refuses the netlist.
 Deterministic: Yosys and ABC take no seed; flow/synth_damage.py determinism runs it twice.
 """
@@ -304,8 +305,10 @@ def cover(netlist, tname, info):
         return [vnet.norm(inst.pins[p]) for p in info[inst.cell]["pins"]
                 if info[inst.cell]["pins"][p] == "input"]
 
-    def cones(root):
-        """Cones rooted at root: (frozenset of instance names, leaf nets), growing one cell at a time."""
+    def cones(root, shared):
+        """Cones rooted at root: (frozenset of instance names, leaf nets), growing one cell at a
+        time; with shared, also through a cell whose output is read outside the cone (or is an
+        output port): that cell stays (kept())."""
         seen = set()
         todo = [(frozenset([root.name]), tuple(ins(root)))]
         while todo:
@@ -318,10 +321,26 @@ def cover(netlist, tname, info):
                 continue
             for net in dict.fromkeys(leaves):
                 d = driver.get(net)
-                if d is None or d.name in members or readers.get(net, 0) != 1 or net in outs:
+                if d is None or d.name in members:
+                    continue
+                if not shared and (readers.get(net, 0) != 1 or net in outs):
                     continue
                 rest = tuple(x for x in leaves if x != net) + tuple(ins(d))
                 todo.append((members | {d.name}, rest))
+
+    def kept(root, members):
+        """The members of a cone that stay when the cell takes the root's place: each whose
+        output is read by a cell that stays, or drives an output port."""
+        gone = set(members)
+        while True:
+            stay = {m for m in gone - {root.name}
+                    if vnet.norm(by_name[m].pins[info[by_name[m].cell]["output"]]) in outs
+                    or readers.get(vnet.norm(by_name[m].pins[info[by_name[m].cell]["output"]]), 0)
+                    != sum(1 for r in gone for q in ins(by_name[r])
+                           if q == vnet.norm(by_name[m].pins[info[by_name[m].cell]["output"]]))}
+            if not stay:
+                return set(members) - gone
+            gone -= stay
 
     by_name = {i.name: i for i in mod.instances}
 
@@ -346,18 +365,22 @@ def cover(netlist, tname, info):
         rows = list(itertools.product((0, 1), repeat=k))
         table = tuple(cells.evaluate(trees[name], dict(zip(pins_in, r))) for r in rows)
         found = None
-        for root in roots:
-            if root.name in taken:
-                continue
-            for members, leaves in cones(root):
-                if len(members) < 2 or len(leaves) != k or members & taken:
+        # cones whose every cell goes first; then cones through a cell read elsewhere, which stays
+        for shared in (False, True):
+            for root in roots:
+                if root.name in taken:
                     continue
-                if any(by_name[m].cell == name for m in members):
-                    continue
-                for perm in itertools.permutations(leaves):
-                    got = tuple(value(root.name, members, dict(zip(perm, r))) for r in rows)
-                    if got == table:
-                        found = (root, members, perm)
+                for members, leaves in cones(root, shared):
+                    if len(members) < 2 or len(leaves) != k or members & taken:
+                        continue
+                    if any(by_name[m].cell == name for m in members):
+                        continue
+                    for perm in itertools.permutations(leaves):
+                        got = tuple(value(root.name, members, dict(zip(perm, r))) for r in rows)
+                        if got == table:
+                            found = (root, members, perm)
+                            break
+                    if found:
                         break
                 if found:
                     break
@@ -367,7 +390,9 @@ def cover(netlist, tname, info):
             print(f"SYNTH_COVER {name}: no cone of at most {COVER_GATES} cells computes its function")
             continue
         root, members, perm = found
+        stays = kept(root, members)
         taken |= members
+        members = members - stays
         net_of = {}
         for inst in mod.instances:
             for p, net in inst.pins.items():
@@ -378,7 +403,9 @@ def cover(netlist, tname, info):
         for m in sorted(members):
             i = by_name[m]
             edits.append((i.start, i.end, new if m == root.name else ""))
-        print(f"SYNTH_COVER {name} replaces {' '.join(sorted(by_name[m].cell + ' ' + m for m in members))}")
+        print(f"SYNTH_COVER {name} replaces {' '.join(sorted(by_name[m].cell + ' ' + m for m in members))}"
+              + (f" (reads the output of {' '.join(sorted(by_name[m].cell + ' ' + m for m in stays))}, "
+                 "which stays)" if stays else ""))
     if edits:
         path.write_text(vnet.replace(text, edits))
 

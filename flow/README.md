@@ -55,8 +55,10 @@ its committed timing flow/timing_crcchk.toml (flow/flow.mk). How each cell gets 
   that cell's instance of the largest fanout, the larger cell the larger fanout (SYNTH_DRIVE);
   then each cell still unused replaces one cone of the netlist that computes its function (at
   most 4 cells whose inner outputs feed only the cone, as many inputs as the cell; SYNTH_COVER:
-  an OR2_X1 for an INV_X1 over a NOR2_X1). Today ABC itself chooses every cell but INV_X2 and
-  INV_X4, which the drive step places; no cover is needed;
+  an OR2_X1 for an INV_X1 over a NOR2_X1; failing that, a cone through cells read elsewhere
+  too, which stay: an AND2_X1 for an INV_X1 over a NAND2_X1 that another cell reads). Today ABC
+  itself chooses every one of the 22 logic cells but INV_X2 and INV_X4, which the drive step
+  places, and BUF_X1 (last_out, below); no cover is needed;
 - the constant outputs (id) through the tie cells (`hilomap`), the flag passed on (last_out =
   last) through the declared buffer (`insbuf`, after the purge: only port-to-port wires).
 
