@@ -62,22 +62,17 @@ Settings: `BRACT_TECH=FILE` makes `bract` and the Python checks read another tem
 
 ## Time
 
-`.ci/run` on 2 cores, in a clean clone of 70f7f32 (sixteen logic and tie cells, the
-block alu16) with an empty HOME on this machine (`git clone -q . /tmp/cX && cd /tmp/cX &&
-taskset -c 0,1 bash -c 'HOME=$(mktemp -d) CI=true bash .ci/run'`): 2115 s (35.3 minutes),
-386 checks, 386 passed. The largest steps of that run: the Liberty re-derived from the
-extracted cells (every cell at three corners) 447 s, the Rust tests with their build 135 s,
-the independent bench at each corner 69 to 75 s and its damage cases 44 and 48 s (INV_X1
-in full, NAND3_X1 on its sample at 1.8 V and 0.3 V), the nokit harness 67 s, funcsim over
-every cell 64 s, the characterization's convergence check 61 s, the exhaustive proof's
-planted skip 56 s, the figures check 51 s, the extraction of every cell 39 s, the route
-bench 29 s, XOR2's route proof 22 s. The routed block's plan lines (48-synth, 50-block:
-synthesis, placement and routing, merged GDS, both DRCs, LVS, STA at three corners, the
-hs run, their damage cases) take 250 s together. The independent bench compares the
-central cells in full and the further cells (stage 2 and later) on a fixed sample of
-table points (tests/GATES.md); every other check of the plan runs in full. The lines of one
-plan line run side by side on the two cores (`tests/run.py`), so the steps add up to more
-than the wall time (2265 s of lines).
+`.ci/run` on 2 cores, in a clean clone with an empty HOME on this machine (`git clone -q . /tmp/cX
+&& cd /tmp/cX && taskset -c 0,1 bash -c 'HOME=$(mktemp -d) CI=true bash .ci/run'`), started at
+edb86df and given 5c00ef5's change (flow/synth.py, flow/README.md, one plan line's name) before
+it reached the blocks (the tree of 5c00ef5; 24
+logic and tie cells, the blocks alu16 and crcchk), while the same tree's CI ran on the machine's
+other 6 cores: 6186 s (103 minutes), 459 checks, 459 passed. That is past the specification's 60 minutes:
+UNMET.md's row "CI wall time on 2 cores", judged by the figures check against bench/ci_time.toml,
+which holds this measurement. The largest steps of that run: the Liberty re-derived from the extracted cells (every cell at three corners) 1851 s, the figures check with the library bench (one deck per cell and corner) 602 s, funcsim over every cell 506 s, the independent bench at each corner 244 to 287 s, the characterization's convergence check (INV_X1 and AOI321_X1) 241 s, the Rust tests with their build 205 s, the nokit harness 134 s, the mixed abutment array 121 s. The lines of one plan line
+run side by side on the two cores (`tests/run.py`), and the library-wide steps use both
+(`make -j`, `--jobs`); the characterization alone is nearly a third of the run. The same command at
+70f7f32 (16 logic and tie cells, the block alu16) took 2115 s, its characterization 447 s.
 
 ## Adding a cell
 
