@@ -38,10 +38,13 @@ before it are waited for and counted, the ones after it are killed (their
 process groups) and neither printed nor counted, so the closing count is the
 one a serial run gives; a group that passes ends with `GROUP n lines on k
 workers: wall, sum of the lines' times`. Any other line runs alone, its output
-streamed.
+streamed. Each verdict gives the line's wall time and its CPU time (user + system of
+the line and every process it waited for), so that a run on more cores tells what
+a line costs on 2.
 """
 import argparse
 import os
+import resource
 import shutil
 import signal
 import subprocess
@@ -130,18 +133,32 @@ def plan(plan_dir, cells_dir, only=()):
     return groups
 
 
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def run_alone(name, cmd):
     print(f"=== {name}: {cmd}", flush=True)
-    t = time.monotonic()
+    t, c = time.monotonic(), cpu_children()
     r = subprocess.run(["bash", "-o", "pipefail", "-c", cmd], cwd=ROOT)
-    return r.returncode, time.monotonic() - t
+    return r.returncode, time.monotonic() - t, cpu_children() - c
 
 
-def verdict(name, rc, dt):
+def reap(p):
+    """A worker's exit code and CPU seconds once it has ended, else (None, 0.0)."""
+    pid, status, ru = os.wait4(p.pid, os.WNOHANG)
+    if pid == 0:
+        return None, 0.0
+    p.returncode = os.waitstatus_to_exitcode(status)
+    return p.returncode, ru.ru_utime + ru.ru_stime
+
+
+def verdict(name, rc, dt, cpu):
     if rc == 0:
-        print(f"PASS {name} ({dt:.1f} s)", flush=True)
+        print(f"PASS {name} ({dt:.1f} s, {cpu:.1f} s CPU)", flush=True)
         return True
-    print(f"FAIL {name} (exit {rc}, {dt:.1f} s)", flush=True)
+    print(f"FAIL {name} (exit {rc}, {dt:.1f} s, {cpu:.1f} s CPU)", flush=True)
     return False
 
 
@@ -151,16 +168,17 @@ def run_group(group, jobs):
     if jobs <= 1 or len(group) == 1:
         passed = 0
         for name, cmd in group:
-            rc, dt = run_alone(name, cmd)
-            if not verdict(name, rc, dt):
+            rc, dt, cpu = run_alone(name, cmd)
+            if not verdict(name, rc, dt, cpu):
                 return passed, 1
             passed += 1
         return passed, 0
     running = {}            # index -> (Popen, output file, tmp folder, start)
     result = {}             # index -> (returncode, seconds, output file, tmp folder)
+    used = {}               # index -> CPU seconds
     first_fail = None       # lowest index known to have failed
     start = report = passed = 0
-    t_group, busy = time.monotonic(), 0.0
+    t_group, busy, cpu = time.monotonic(), 0.0, 0.0
     try:
         while report < len(group):
             while (len(running) < jobs and start < len(group)
@@ -174,7 +192,7 @@ def run_group(group, jobs):
                 running[start] = (p, out, tmp, time.monotonic())
                 start += 1
             for i, (p, out, tmp, t0) in list(running.items()):
-                rc = p.poll()
+                rc, used[i] = reap(p)
                 if rc is not None:
                     result[i] = (rc, time.monotonic() - t0, out, tmp)
                     del running[i]
@@ -190,14 +208,15 @@ def run_group(group, jobs):
                 out.close()
                 shutil.rmtree(tmp, ignore_errors=True)
                 report += 1
-                if not verdict(name, rc, dt):
+                if not verdict(name, rc, dt, used[report - 1]):
                     return passed, 1
                 passed += 1
-                busy += dt
+                busy, cpu = busy + dt, cpu + used[report - 1]
             if report < len(group):
                 time.sleep(0.05)
         print(f"GROUP {len(group)} lines on {min(jobs, len(group))} workers: "
-              f"{time.monotonic() - t_group:.1f} s wall, {busy:.1f} s of lines", flush=True)
+              f"{time.monotonic() - t_group:.1f} s wall, {busy:.1f} s of lines, {cpu:.1f} s CPU",
+              flush=True)
         return passed, 0
     finally:
         for p, out, tmp, _ in running.values():
