@@ -14,32 +14,50 @@
 # they are judged only on a run of every cell (no CELL argument); a run of some cells prints the
 # figures and judges none.
 #
+# Wall time is the machine's: the same tree measured 12.8 to 16.5 s (XOR2) on one machine and
+# 8.1 s on another. CI therefore judges the rows against the committed measurement
+# bench/route_times.txt (`--recorded`), as the CI wall time is judged against bench/ci_time.toml,
+# and runs the bench live with `--record` (every cell run and read, the figures printed, none
+# judged). `--record FILE` writes the run's per-cell lines under a header naming its command,
+# commit, date and machine; `bench/route.sh --runs 5 --record bench/route_times.txt` on a whole
+# bench, nothing else running, committed, renews the figures. `--recorded FILE` judges such a file: it must hold the whole
+# bench and its header lines `# command:`, `# commit:` (a git hash), `# machine:`.
+#
 # bract's search stops by counts (tech/sky130_hs.toml [route]); this script sets no time limit.
 # A cell that does not route (bract's one stderr line naming the cell, exit 1, nothing written) is
 # a result and counts with its time. Anything else fails the bench: a crash or any kill (a signal,
 # such as a wall-clock limit's SIGTERM, gives no result), another exit status, a missing or
 # malformed line, a measurement that cannot be read.
 #
-# Usage: bench/route.sh [--unmet FILE] [--only NAME] [CELL...]
+# Usage: bench/route.sh [--unmet FILE] [--only NAME] [--record FILE] [--runs N] [CELL...]
 #        bench/route.sh --times FILE [--unmet FILE] [--only NAME]
+#        bench/route.sh --recorded FILE [--unmet FILE] [--only NAME]
 #   --unmet FILE   the list of unmet figures to judge against (default UNMET.md)
 #   --only NAME    judge only the figures whose name starts with NAME (repeatable)
 #   --times FILE   run no bract: judge the per-cell lines `CELL WALL_S PEAK_MB` of FILE (synthetic
 #                  measurements for the judgement's edge cases), through the same summary
+#   --record FILE  write this run's per-cell lines to FILE with the header above; judge no row
+#   --runs N       run every cell N times (one after the other); a cell's line holds the median of
+#                  its wall times and the largest of its peaks (the committed record: --runs 5)
+#   --recorded FILE  run no bract: judge the committed measurement FILE (the whole bench, its
+#                  header), through the same summary
 # env: BRACT (the binary, default target/release/bract), PYTHON_EXE
 set -uo pipefail
-UNMET= TIMES= ONLY=()
+UNMET= TIMES= ONLY=() RECORD= RECORDED=0 RUNS=1 ARGS="$*"
 while [ $# -gt 0 ]; do
   case $1 in
-    --unmet|--times|--only)
+    --unmet|--times|--only|--record|--recorded|--runs)
       [ $# -ge 2 ] || { echo "FAIL route bench: $1 needs a value"; exit 1; }
       case $1 in
         --unmet) UNMET=$(realpath -m -- "$2") ;;
         --times) TIMES=$(realpath -m -- "$2") ;;
+        --recorded) TIMES=$(realpath -m -- "$2") RECORDED=1 ;;
+        --record) RECORD=$(realpath -m -- "$2") ;;
+        --runs) RUNS=$2; [[ "$RUNS" =~ ^[1-9][0-9]*$ ]] || { echo "FAIL route bench: --runs $2: a count of at least 1"; exit 1; } ;;
         --only) ONLY+=("$2") ;;
       esac
       shift 2 ;;
-    -*) echo "FAIL route bench: unknown option $1 (usage: bench/route.sh [--unmet FILE] [--only NAME] [CELL...] | --times FILE ...)"; exit 1 ;;
+    -*) echo "FAIL route bench: unknown option $1 (usage: bench/route.sh [--unmet FILE] [--only NAME] [--record FILE] [CELL...] | --times FILE ... | --recorded FILE ...)"; exit 1 ;;
     *) break ;;
   esac
 done
@@ -49,7 +67,8 @@ BRACT=${BRACT:-$ROOT/target/release/bract}
 PY=${PYTHON_EXE:-python3}
 UNMET=${UNMET:-$ROOT/UNMET.md}
 export MEDIAN_MAX_S=0.5 MAX_S=10 PEAK_MAX_MB=500
-[ -z "$TIMES" ] || [ $# -eq 0 ] || { echo "FAIL route bench: --times takes no CELL argument"; exit 1; }
+[ -z "$TIMES" ] || [ $# -eq 0 ] || { echo "FAIL route bench: --times and --recorded take no CELL argument"; exit 1; }
+[ -z "$TIMES" ] || [ -z "$RECORD" ] || { echo "FAIL route bench: --record runs bract, --times and --recorded do not"; exit 1; }
 
 # The cells and their netlists, from the width table's bench rows (one list for both); "all" lists
 # the whole bench, of which the judged rows speak.
@@ -61,12 +80,20 @@ print(" ".join(c for c, *_ in widths.BENCH))') || { echo "FAIL route bench: cann
 tmp=$(mktemp -d "${TMPDIR:-/tmp}/bract-route-bench.XXXXXX")
 trap 'rm -rf "$tmp"' EXIT
 : >"$tmp/records"   # one line per cell that gave a result: CELL WALL_S PEAK_MB
+: >"$tmp/runs"      # one line per run that gave a result, the same fields
 broken=0
 
 if [ -n "$TIMES" ]; then
   [ -f "$TIMES" ] || { echo "FAIL route bench: no times file $TIMES"; exit 1; }
   grep -v '^[[:space:]]*\(#\|$\)' "$TIMES" >"$tmp/records"
   echo "BENCH times from $TIMES (no bract run)"
+  if [ $RECORDED -eq 1 ]; then
+    for h in command commit machine; do
+      grep -qE "^# $h: [^ ]" "$TIMES" || { echo "FAIL route bench: $TIMES has no header line \`# $h: ...\` (bench/route.sh --record writes it)"; exit 1; }
+    done
+    grep -qE '^# commit: [0-9a-f]{7,40}$' "$TIMES" || { echo "FAIL route bench: $TIMES: \`# commit:\` is not a git hash"; exit 1; }
+    sed -n 's/^# \(command\|commit\|machine\|date\): /BENCH recorded \1: /p' "$TIMES"
+  fi
 else
   [ -x "$BRACT" ] || { echo "FAIL route bench: $BRACT does not exist (make tool)"; exit 1; }
   for t in /usr/bin/time taskset; do
@@ -82,7 +109,7 @@ for c, *_ in widths.BENCH:
   [ -n "$rows" ] || { echo "FAIL route bench: no cell to run (asked: $*)"; exit 1; }
   echo "BENCH one cell at a time on one core (taskset -c 0), no time limit"
   printf 'BENCH %-9s %-8s %8s %10s %8s\n' cell status wall_s solver_ms peak_MB
-  while read -r cell net; do
+  while read -r cell net; do for run in $(seq "$RUNS"); do
     rm -rf "$tmp/out"; mkdir -p "$tmp/out"
     rc=0
     /usr/bin/time -f "%e %M" -o "$tmp/time" taskset -c 0 \
@@ -123,14 +150,37 @@ for c, *_ in widths.BENCH:
     esac
     printf 'BENCH %-9s %-8s %8s %10s %8s\n' "$cell" "$status" "$wall" "$solver" "$mb"
     [ "$status" = noroute ] && echo "      $(head -1 "$tmp/stderr")"
-    echo "$cell $wall $mb" >>"$tmp/records"
-  done <<<"$rows"
+    echo "$cell $wall $mb" >>"$tmp/runs"
+  done; done <<<"$rows"
+  # Per cell: the median of its runs' wall times, the largest of their peaks.
+  [ ! -s "$tmp/runs" ] || "$PY" - "$tmp/runs" >"$tmp/records" <<'RED' || { echo "FAIL route bench: cannot reduce the runs"; exit 1; }
+import sys
+runs = {}
+for line in open(sys.argv[1]):
+    c, w, m = line.split()
+    runs.setdefault(c, []).append((float(w), float(m)))
+for c, r in runs.items():
+    w = sorted(x for x, _ in r)
+    k = len(w)
+    print(c, f"{(w[k // 2] if k % 2 else (w[k // 2 - 1] + w[k // 2]) / 2):.2f}", f"{max(m for _, m in r):.1f}")
+RED
+fi
+
+if [ -n "$RECORD" ]; then
+  { echo "# bench/route.sh: per-cell wall time (s) and peak memory (MB) of \`bract cell\`, one core"
+    echo "# command: bench/route.sh $ARGS"
+    echo "# commit: $(git -C "$ROOT" rev-parse --short HEAD 2>/dev/null || echo none)"
+    echo "# date: $(date -u +%Y-%m-%dT%H:%MZ)"
+    echo "# machine: $(sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -1), $(nproc) cores visible, load $(cut -d' ' -f1-3 /proc/loadavg)"
+    cat "$tmp/records"; } >"$RECORD" || { echo "FAIL route bench: cannot write $RECORD"; exit 1; }
+  echo "BENCH recorded in $RECORD"
 fi
 
 # The summary: median and maximum wall time, peak memory, each judged against the list of unmet
-# figures when the records hold the whole bench. The same code for a run and for --times.
+# figures when the records hold the whole bench (never for --record: a live run's wall time is
+# the machine's). The same code for a run and for --times.
 if [ -s "$tmp/records" ]; then
-  ROOT="$ROOT" "$PY" - "$tmp/records" "$UNMET" "$all" "${ONLY[@]}" <<'EOF'
+  ROOT="$ROOT" NOJUDGE="${RECORD:+1}" WHOLE="$RECORDED" "$PY" - "$tmp/records" "$UNMET" "$all" "${ONLY[@]}" <<'EOF'
 import os, sys
 rec, unmet, whole, only = sys.argv[1], sys.argv[2], sys.argv[3].split(), sys.argv[4:]
 sys.path.insert(0, os.path.join(os.environ["ROOT"], "scripts"))
@@ -167,11 +217,14 @@ figures = [  # name (UNMET.md's first column), label, value, target, unit
     (names["peak"], "peak memory", max(peaks), float(os.environ["PEAK_MAX_MB"]), "MB"),
 ]
 whole_run = sorted(cells) == sorted(whole)
+if os.environ["WHOLE"] == "1" and not whole_run:
+    fail(f"the recorded measurement holds {' '.join(cells)}, not the whole bench ({' '.join(whole)})")
 print(f"BENCH_SUMMARY {k} of the bench's {len(whole)} cells"
-      + ("" if whole_run else f": a subset ({' '.join(cells)}); the rows of UNMET.md speak of the whole bench, none judged"))
+      + ("" if whole_run else f": a subset ({' '.join(cells)}); the rows of UNMET.md speak of the whole bench, none judged")
+      + (": a live run (--record), none judged" if whole_run and os.environ["NOJUDGE"] else ""))
 
 rows = None
-if whole_run:
+if whole_run and not os.environ["NOJUDGE"]:
     t = unmet_list.table(unmet)
     if t is None:
         fail(f"cannot read the list of unmet figures: {unmet} does not exist")

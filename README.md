@@ -49,7 +49,7 @@ prints `UNMET.md` and runs `make test`. Both commands need the kit in
 | `signoff/` | per-cell GDS, arrays, Magic and KLayout DRC, LVS (netgen JSON), LEF, damage suite, XOR against the kit, nokit harness; no transistor gate on a supply in any schematic or extraction (`supply_gates.py`) |
 | `extract/` | extraction with parasitics, functional simulation after extraction, the width trade of the router's objective (`trade.py`) |
 | `char/` | characterization (its decks read the kit's models pruned to the cell's devices, `models.py`), Liberty and Verilog writers, their checks; the internal-energy convention and its uncertainty (`POWER.md`); the tie cells' DC and supply-ramp tests (`tiecheck.py`, limits and load currents in `tie.toml`; `make tiecheck`) |
-| `bench/` | the independent re-simulation bench (`bench/ind`), the speed benchmark (`bench/bench.sh`) and the router benchmark (`bench/route.sh`: wall time, solver time and peak memory of `bract cell` per cell of the bench (the central cells, NAND3_X1, AOI22_X1 and the router's proof case XOR2), on one core; the median and maximum wall time and the peak memory judged against UNMET.md) |
+| `bench/` | the independent re-simulation bench (`bench/ind`), the speed benchmark (`bench/bench.sh`) and the router benchmark (`bench/route.sh`: wall time, solver time and peak memory of `bract cell` per cell of the bench (the central cells, NAND3_X1, AOI22_X1 and the router's proof case XOR2), on one core; the median and maximum wall time and the peak memory of the committed measurement `bench/route_times.txt` judged against UNMET.md, since wall time is the machine's; CI also runs the bench live and judges none) |
 | `flow/` | the routed block: synthesis of its RTL, spec file, OpenROAD, merged GDS, block DRC, LVS and STA, the hs comparison run |
 | `scripts/` | what the areas share: the kit guard (`kitcheck.sh`, `nokit`), the template reader, SPICE and LEF readers, the numeric gates and their case runner (`gates.py`) |
 | `lib/` | the committed views: `bract.lef`, `bract__<corner>.lib`, `bract.v` |

@@ -46,8 +46,8 @@ limit; they prove the check runs, not where it cuts.
 | library comparison bench worst arc (reports/library.md "worst arc"; reports/width_trade.md "worst delay", over edges) | the slowest arc: the largest mean of rise and fall delay (the width trade: the largest edge delay), the first in arc order among equals (`extract/compare.py` `worst_arc()`, which `extract/trade.py` calls) | 30-extract-sim `compare worst arc` (synthetic, unequal delays with the slowest first, last and between, and ties, `tests/cases/bench/compare_worst_cases.txt`) |
 | figures vs UNMET.md | width <= inv_1's LEF width, width <= 2 sites (`tech/sky130_hs.toml` `template.site`), delay <= inv_1's (`extract/figures.py`) | 90-figures `figures edge: ...` (5 nm over each width fails, equal passes, 5 nm over nand3_1 and listed passes (NAND3_X1); 0.01 ps slower fails, faster passes; listed-but-met fails; the tie cells against conb_1: `figures edge: TIEHI_X1 ...`, `TIELO_X1 ...`) |
 | router search limits (route proof) | counts, never time: per width route.tries 32 placements and route.checks 2000 z3 checks, route.extra_sites 3 widths past the row bound, route.rlimit 200000000 per placement, route.descents 8 and route.probe_rlimit 1000000 per objective level (`tech/sky130_hs.toml` `[route]`, read by bract-tech); their exhaustion is bract's answer "does not route within" them, which passes only while UNMET.md lists the case's width figure (`signoff/route.mk`, `extract/figures.py --only`); a bract killed by any signal (a crash, a wall-clock limit) is no result and fails (`signoff/widths.py run`) | `crates/bract-route/tests/route.rs` `each_count_at_its_edge` (NAND3_X1 at 4 sites: route.tries and route.checks one under the least that routes refused naming the count, the least routes; OAI21_X1: route.extra_sites 0 refused, 1 routes at 5 sites); `crates/bract/tests/cli.rs` `search_counts_are_read_from_the_template`; 27-route-proof `route proof gate: NAND3_X1 within tiny counts ... unlisted, must fail`, `the same, listed, passes`, `a bract killed by a wall-clock limit ... fails`; `widths run gate: a wall-clock kill ...` |
-| router benchmark figures vs UNMET.md | over the whole bench (the central cells, NAND3_X1, AOI22_X1 and the proof case XOR2: `signoff/widths.py` `BENCH`; one core): median wall time < 0.5 s, maximum wall time < 10 s, peak memory < 500 MB, each strict (`bench/route.sh` `MEDIAN_MAX_S`, `MAX_S`, `PEAK_MAX_MB`); a figure met but listed in UNMET.md, or unmet but not listed, fails; a subset of cells judges none | 27-route-proof `route bench row gate: ...` (each figure a hair inside, 0.49 s / 9.99 s / 499.9 MB, and at its target, 0.5 s / 10 s / 500 MB, each listed and not: `tests/cases/bench/route_times_inside.txt`, `route_times_past.txt`, `unmet_route_bench.md`), `route bench row gate end to end` (the stand-in bract on the whole bench); garbled: a times line without its peak, a missing list, a list without its table; a kill: `route bench gate: a wall-clock kill ...` |
-| router benchmark median and maximum | the median of the sorted wall times (the mean of the middle two for an even count), the greatest wall time, the greatest peak (`bench/route.sh`, one summary for a run and for `--times`) | 27-route-proof `route bench summary: median and maximum of unequal times ...` (the same seven unequal times ascending, descending and shuffled: median 0.47 s, max 9.8 s, peak 120 MB each time), `... the median of an even count ...` (six cells: 0.41 s) |
+| router benchmark figures vs UNMET.md | over the whole bench (the central cells, NAND3_X1, AOI22_X1 and the proof case XOR2: `signoff/widths.py` `BENCH`; one core): median wall time < 0.5 s, maximum wall time < 10 s, peak memory < 500 MB, each strict (`bench/route.sh` `MEDIAN_MAX_S`, `MAX_S`, `PEAK_MAX_MB`); a figure met but listed in UNMET.md, or unmet but not listed, fails; a subset of cells judges none; the rows are judged on the committed measurement `bench/route_times.txt` (`--recorded`: the whole bench and its header `# command:`, `# commit:` (a git hash), `# machine:`), since wall time is the machine's; the live run in CI (`--record`) reads every cell and judges none | 27-route-proof `route bench figures: the committed measurement ...`, `route bench recorded gate: ...` (without XOR2's line, without its commit line or with `HEAD` for it, synthetic times a hair inside with the header against the three rows listed, the same without the header), `route bench live run judges none ...`, `route bench row gate: ...` (each figure a hair inside, 0.49 s / 9.99 s / 499.9 MB, and at its target, 0.5 s / 10 s / 500 MB, each listed and not: `tests/cases/bench/route_times_inside.txt`, `route_times_past.txt`, `unmet_route_bench.md`), `route bench row gate end to end` (the stand-in bract on the whole bench); garbled: a times line without its peak, a missing list, a list without its table; a kill: `route bench gate: a wall-clock kill ...` |
+| router benchmark median and maximum | the median of the sorted wall times (the mean of the middle two for an even count), the greatest wall time, the greatest peak (`bench/route.sh`, one summary for a run, `--times` and `--recorded`); with `--runs N` a cell's line is the median of its N wall times and the greatest of its N peaks | 27-route-proof `route bench summary: median and maximum of unequal times ...` (the same seven unequal times ascending, descending and shuffled: median 0.47 s, max 9.8 s, peak 120 MB each time), `... the median of an even count ...` (six cells: 0.41 s), `route bench runs: a cell's line is the median ...` (three unequal runs of the stand-in, `FAKE_SEQ`, in two orders) |
 | every row of UNMET.md judged | each row names a figure of `extract/figures.py` (exact name) or one of `scripts/unmet.py` `ELSEWHERE` (the route bench's median and maximum wall time and peak memory, `ROUTE_BENCH`: `bench/route.sh`); the table is its header, separator and rows of three non-empty cells, each figure once (`scripts/unmet.py` `table()`, the one reader of UNMET.md, used by `extract/figures.py` `judge_rows()` and by `bench/route.sh`) | 90-figures `figures rows: ...` (a row no check judges fails, the three route bench rows pass; a row short of a cell, one without its leading pipe, one after the table's end fail); input missing: `figures rows: UNMET.md missing` |
 | the specification's cells vs UNMET.md | a row `cell <NAME> (release <r>)` for every cell of `cells/specification.toml` (the one list of the specification's cells) that `cells/` does not declare, none for one it does; the exhaustive proof's row while a release 1 logic cell of at most `exhaustive_max_inputs` (4, `cells/specification.toml`) inputs is not in `cells/` or not taken by `crates/bract-route/tests/exhaustive.rs` (read from the test's own listing, its test `library_cases_listed` run by cargo; the check fails when that listing and the declarations of `cells/` disagree: a logic cell of `cells/` within the limit not taken, a cell taken that is not one, another count of inputs, a listing missing, unparsed or miscounted); the every-cell block's row while a release 1 logic or tie cell is not in `cells/` or not in the block's netlist (`extract/figures.py` `spec_figures()`) | 90-figures `figures cells: ...` (NAND4_X1's row removed fails; INV_X1 listed fails; NAND4_X1 added to cells/ (set) while listed fails; each consistent side passes), `figures exhaustive: ...` (all held, listed, fails; all but NAND4_X1 held: listed passes, unlisted fails; one cell not in cells/, unlisted, fails; all met, unlisted, passes; the proof's own listing passes; a copy of exhaustive.rs whose cell filter skips NOR3_X1 (`tests/cases/route/damage/exhaustive_skip_nor3.patch`) fails naming it; no tree fails), `figures exhaustive listing: ...` (saved listing passes; TAP taken, NOR3_X1 with 2 inputs, count line removed or one over, a garbled line, the file missing: each fails), `figures block: ...` (the same for the netlist, TIELO_X1 the one missing; the every-cell block's routed netlist, build/flow_crcchk/crcchk_routed.v, read end to end) |
 | committed reports/library.md | exact text of every figure (all above the run times) (`extract/report.py` `--compare`, `bractkit.same_figures()`) | 90-figures `report gate: INV_X1's 1.8 V mean delay with a digit put in front` and `report gate: the last figure above the run times ...` fail, `report gate: only the run times differ` passes; input missing: `report gate: the committed report missing`, `report gate: the derived report missing` |
