@@ -248,7 +248,7 @@ def deck(cells, cname, process, temp, vdd, hold, c, work, gmin):
                 samples.append((ci, k, o, m, s, node[o], ts, ts - hold / 5))
         tstop = max(tstop, len(vecs) * hold)
     lines += [".control", "set num_threads=1",
-              f"tran {hold / 2000:.6g} {tstop:.6g}"]
+              f"tran {hold / 2000:.6g} {tstop:.6g} 0 {hold * c['max_step_frac']:.6g}"]
     for ci, k, o, m, s, nd, ts, tset in samples:
         lines.append(f"meas tran {m} FIND v({nd}) AT={ts:.6g}")
         lines.append(f"meas tran {s} FIND v({nd}) AT={tset:.6g}")
