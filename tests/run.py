@@ -28,7 +28,10 @@ or a per-cell line of a stage after that stage's slot stops the run before
 anything runs.
 
 Parallel workers: the lines one plan line expands to (its cells of one stage)
-are independent of each other; they run on N workers at once (N: --jobs, by
+are independent of each other, and so are the plain lines of a block that a plan
+file opens with a line `@together` and closes with `@end` (plain lines only, no
+per-cell line, no slot: each writes only its own paths, and each runs on one core,
+so that on 2 cores two single-threaded checks share the time); they run on N workers at once (N: --jobs, by
 default the cores this process may use, os.sched_getaffinity, so that
 `taskset -c 0,1` gives 2), each with OMP_NUM_THREADS=1 and a TMPDIR of its
 own, each writing only into its cell's own folders (the per-cell make targets
@@ -88,15 +91,36 @@ def plan(plan_dir, cells_dir, only=()):
     if not files:
         raise PlanError(f"{plan_dir}: no plan file (*.txt)")
     for f in files:
+        block = None        # the lines of an open `@together` block, and where it opened
         for n, raw in enumerate(f.read_text().splitlines(), 1):
             line = raw.strip()
             if not line or line.startswith("#"):
                 continue
             where = f"{f}:{n}"
+            if line == "@together":
+                if block is not None:
+                    raise PlanError(f"{where}: `@together` inside the block opened at {block[1]}")
+                block = ([], where)
+                continue
+            if line == "@end":
+                if block is None:
+                    raise PlanError(f"{where}: `@end` without `@together`")
+                if not block[0]:
+                    raise PlanError(f"{block[1]}: an empty `@together` block")
+                keep(block[0])
+                block = None
+                continue
+            if block is not None:
+                if line.startswith("@") or "::" not in line or any(k in line for k, _ in KEYS):
+                    raise PlanError(f"{where}: a `@together` block holds plain lines "
+                                    f"`name :: command` only, got {line!r}")
+                name, _, cmd = line.partition("::")
+                block[0].append((name.strip(), cmd.strip()))
+                continue
             if line.startswith("@"):
                 word, _, arg = line.partition(" ")
                 if word != "@stage" or not arg.strip().isdigit():
-                    raise PlanError(f"{where}: expected `@stage N`, got {line!r}")
+                    raise PlanError(f"{where}: expected `@stage N`, `@together` or `@end`, got {line!r}")
                 s = int(arg)
                 if s == 1:
                     raise PlanError(f"{where}: stage 1 (the central cells) runs in place, it has no slot")
@@ -126,6 +150,8 @@ def plan(plan_dir, cells_dir, only=()):
                     raise PlanError(f"{where}: a per-cell line after the slot `@stage {s}` of its cells")
                 else:
                     held[s].append(by_stage[s])
+        if block is not None:
+            raise PlanError(f"{block[1]}: `@together` without `@end` in {f}")
     missing = sorted(held)
     if missing:
         raise PlanError(f"{plan_dir}: no slot `@stage {missing[0]}` for the cells declared at stage "

@@ -24,7 +24,10 @@ cells), each in the plan's order. The library-wide lines (make pex, make liberty
 every cell, the LEF, the reports) stay in their files' places: they cover every cell of every
 stage at once. The lines one plan line stands for run side by side on the cores the run may use
 (`os.sched_getaffinity`: `taskset -c 0,1` gives 2; `--jobs N` sets it), each in its cell's own
-folders, printed in plan order; the first failure in plan order stops the run. The library-wide
+folders, printed in plan order; the first failure in plan order stops the run. So do the plain
+lines a plan file puts between `@together` and `@end`: checks on one core each that write only
+their own folders (the mixed abutment array beside its damage cases, the funcsim and library-bench
+damage cases, the Verilog, STA and tie-cell gate edges). The library-wide
 loops over the cells use the same cores: `make mags` (one `bract cell` per cell) and `make pex`
 as `make -j$(JOBS)` (JOBS: the cores, `nproc`), the characterization one run per cell and corner
 (per part of its arcs for a cell of many, char/characterize.py ARCS_PER_JOB), funcsim one ngspice

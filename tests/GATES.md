@@ -75,7 +75,7 @@ limit; they prove the check runs, not where it cuts.
 | mapped netlist against the RTL (equivalence) | every output bit proven equal by SAT (`flow/equiv.py`) | 48-synth `synth equivalence damage` (one gate changed: a NAND2 as an AOI21 wired !A, AOI21 A1/B1, OAI21 A2/B1, AOI22 A2/B1 swapped fail, the bits named inside the gate's fan-out cone; the same-function swaps AOI21 A1/A2, OAI21 A1/A2, NAND2 A/B pass) |
 | gate-level simulation against the RTL | every output bit equal on each of 2000 fixed-seed vectors; the trace holds vectors 0 .. N-1 once each; each output bit of the RTL seen at 0 and at 1, but an output bit the netlist drives straight from a tie cell (GATESIM_CONSTANT; still compared on every vector) (`flow/gatesim.py` `judge()`, `tie_bits()`, `VECTORS`, `SEED`) | 48-synth `synth gatesim damage` (the same gate changes; a trace one vector short or with a vector twice fails, N passes; each bit flipped on the last vector fails on that bit; each bit held at one value fails coverage, the other value on exactly one vector passes; an x fails) |
 | test patch first line (a planted bug is a patch applied to a copy) | the patch's first line matches `^# Deliberate test bug: \S`, and it applies with no fuzz and changes every file it names (`tests/patch_copy.py` `FIRST_LINE`, `apply()`) | 60-damage-signoff `damage patch first line` (first line gone, lower case, no `#`, words before, no colon, on the second line, a stale context line: each refused; the committed patch applies) |
-| test plan order and workers | the central cells' per-cell lines in place, then the block (48-synth, 50-block), then the held lines of stage 3 (sequential) and stage 2 (further) at their slots `@stage N` (52-stages), each stage's in plan order; one plan line's lines on the workers at once, printed in plan order; the first failure in plan order stops, the lines before it counted (`tests/run.py` `plan()`, `run_group()`) | 10-tool `run order` (synthetic plans and cells, `tests/cases/run/`: a further or sequential line starting before the block ends, a central one ending after it starts, groups overlapping, the printed order, the closing count, a line after the first failure started or not killed; the refusals: a stage without its slot, `@stage 1`, a per-cell line after its slot); `run order damage` (copies of run.py patched: every stage in place, one line at a time, the first failure stopping at once) |
+| test plan order and workers | the central cells' per-cell lines in place, then the block (48-synth, 50-block), then the held lines of stage 3 (sequential) and stage 2 (further) at their slots `@stage N` (52-stages), each stage's in plan order; one plan line's lines, and the plain lines of a `@together` ... `@end` block, on the workers at once, printed in plan order; the first failure in plan order stops, the lines before it counted (`tests/run.py` `plan()`, `run_group()`) | 10-tool `run order` (synthetic plans and cells, `tests/cases/run/`: a further or sequential line starting before the block ends, a central one ending after it starts, groups overlapping, the printed order, the closing count, a line after the first failure started or not killed; a block's lines not at once (`together`), the first failure in a block (`together_fail`); the refusals: a stage without its slot, `@stage 1`, a per-cell line after its slot, a block not closed, nested, empty, an `@end` without its block, a per-cell line or a slot inside a block); `run order damage` (copies of run.py patched: every stage in place, one line at a time, the first failure stopping at once, a block's lines one after the other) |
 
 Not gates: `bench/bench.sh` reports run times only.
 
