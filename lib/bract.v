@@ -20,9 +20,9 @@ module AND2_X1 (
   assign X = (A & B);
   specify
     // A -> X: input transition 0.12 ns, load 0.003 pF
-    (A => X) = (0.1220879, 0.1492457);
+    (A => X) = (0.1221029, 0.1492254);
     // B -> X: input transition 0.12 ns, load 0.003 pF
-    (B => X) = (0.1198436, 0.1618996);
+    (B => X) = (0.1198585, 0.1618855);
   endspecify
 endmodule
 `endcelldefine
@@ -37,11 +37,11 @@ module AO21_X1 (
   assign X = ((A1 & A2) | B1);
   specify
     // A1 -> X: input transition 0.12 ns, load 0.003 pF
-    (A1 => X) = (0.1252408, 0.1655586);
+    (A1 => X) = (0.1252561, 0.1655641);
     // A2 -> X: input transition 0.12 ns, load 0.003 pF
-    (A2 => X) = (0.1222173, 0.1899956);
+    (A2 => X) = (0.1222394, 0.189989);
     // B1 -> X: input transition 0.12 ns, load 0.003 pF
-    (B1 => X) = (0.1001244, 0.1702835);
+    (B1 => X) = (0.1001319, 0.1702737);
   endspecify
 endmodule
 `endcelldefine
@@ -56,11 +56,11 @@ module AOI21_X1 (
   assign Y = ~((A1 & A2) | B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1254468, 0.06616692);
+    (A1 => Y) = (0.1254757, 0.06615939);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1467698, 0.06411573);
+    (A2 => Y) = (0.1467819, 0.06411321);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1254829, 0.04278517);
+    (B1 => Y) = (0.125462, 0.04278602);
   endspecify
 endmodule
 `endcelldefine
@@ -75,15 +75,15 @@ module AOI221_X1 (
   assign Y = ~(((A1 & A2) | (B1 & B2)) | C1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.2706499, 0.0795829);
+    (A1 => Y) = (0.270664, 0.07956485);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.2808807, 0.07587238);
+    (A2 => Y) = (0.2808904, 0.07586677);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.2239505, 0.07563637);
+    (B1 => Y) = (0.2239732, 0.07563781);
     // B2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B2 => Y) = (0.2486538, 0.07336501);
+    (B2 => Y) = (0.2486559, 0.07337309);
     // C1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (C1 => Y) = (0.2046601, 0.05007571);
+    (C1 => Y) = (0.2046451, 0.05007514);
   endspecify
 endmodule
 `endcelldefine
@@ -98,13 +98,13 @@ module AOI22_X1 (
   assign Y = ~((A1 & A2) | (B1 & B2));
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1575557, 0.07654009);
+    (A1 => Y) = (0.1575635, 0.0765253);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1749527, 0.07311276);
+    (A2 => Y) = (0.1749548, 0.07311021);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1273446, 0.05742861);
+    (B1 => Y) = (0.127325, 0.05743245);
     // B2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B2 => Y) = (0.1436478, 0.05681982);
+    (B2 => Y) = (0.143633, 0.05682759);
   endspecify
 endmodule
 `endcelldefine
@@ -119,17 +119,17 @@ module AOI321_X1 (
   assign Y = ~((((A1 & A2) & A3) | (B1 & B2)) | C1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.2530404, 0.09549625);
+    (A1 => Y) = (0.2530727, 0.09548076);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.2877634, 0.09681224);
+    (A2 => Y) = (0.2877899, 0.09681192);
     // A3 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A3 => Y) = (0.3159457, 0.09400231);
+    (A3 => Y) = (0.3159741, 0.09400019);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.2540467, 0.07589572);
+    (B1 => Y) = (0.2540724, 0.07589673);
     // B2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B2 => Y) = (0.2847142, 0.07343047);
+    (B2 => Y) = (0.2847374, 0.07344048);
     // C1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (C1 => Y) = (0.2315381, 0.05084109);
+    (C1 => Y) = (0.2315369, 0.05084342);
   endspecify
 endmodule
 `endcelldefine
@@ -144,15 +144,15 @@ module AOI32_X1 (
   assign Y = ~(((A1 & A2) & A3) | (B1 & B2));
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1679619, 0.09429184);
+    (A1 => Y) = (0.1679657, 0.09427593);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1869583, 0.0963538);
+    (A2 => Y) = (0.1869641, 0.09634697);
     // A3 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A3 => Y) = (0.2029327, 0.09437458);
+    (A3 => Y) = (0.202931, 0.09437093);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1491037, 0.05780379);
+    (B1 => Y) = (0.1490897, 0.0578047);
     // B2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B2 => Y) = (0.1703936, 0.05751371);
+    (B2 => Y) = (0.1703735, 0.05751905);
   endspecify
 endmodule
 `endcelldefine
@@ -167,7 +167,7 @@ module BUF_X1 (
   assign X = A;
   specify
     // A -> X: input transition 0.12 ns, load 0.003 pF
-    (A => X) = (0.09276821, 0.1436629);
+    (A => X) = (0.09277519, 0.1436468);
   endspecify
 endmodule
 `endcelldefine
@@ -209,7 +209,7 @@ module INV_X1 (
   assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.07288501, 0.03698991);
+    (A => Y) = (0.07287058, 0.03696661);
   endspecify
 endmodule
 `endcelldefine
@@ -224,7 +224,7 @@ module INV_X2 (
   assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.05626595, 0.02456226);
+    (A => Y) = (0.0562608, 0.02455001);
   endspecify
 endmodule
 `endcelldefine
@@ -239,7 +239,7 @@ module INV_X4 (
   assign Y = ~A;
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.05172445, 0.02199766);
+    (A => Y) = (0.05173217, 0.02199328);
   endspecify
 endmodule
 `endcelldefine
@@ -254,9 +254,9 @@ module NAND2_X1 (
   assign Y = ~(A & B);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.07546044, 0.05089349);
+    (A => Y) = (0.0754548, 0.0508779);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.08464656, 0.05108237);
+    (B => Y) = (0.0846287, 0.0510815);
   endspecify
 endmodule
 `endcelldefine
@@ -271,11 +271,11 @@ module NAND3_X1 (
   assign Y = ~((A & B) & C);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.0837795, 0.0664325);
+    (A => Y) = (0.08376712, 0.06641203);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.09376542, 0.06949807);
+    (B => Y) = (0.09375639, 0.06949939);
     // C -> Y: input transition 0.12 ns, load 0.003 pF
-    (C => Y) = (0.1030687, 0.06808123);
+    (C => Y) = (0.1030529, 0.06809847);
   endspecify
 endmodule
 `endcelldefine
@@ -290,13 +290,13 @@ module NAND4_X1 (
   assign Y = ~(((A & B) & C) & D);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.08398635, 0.07931228);
+    (A => Y) = (0.08397816, 0.07930115);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.09682735, 0.08666078);
+    (B => Y) = (0.09681231, 0.08665887);
     // C -> Y: input transition 0.12 ns, load 0.003 pF
-    (C => Y) = (0.1036605, 0.08976272);
+    (C => Y) = (0.1036489, 0.08977378);
     // D -> Y: input transition 0.12 ns, load 0.003 pF
-    (D => Y) = (0.1121956, 0.09156751);
+    (D => Y) = (0.1121753, 0.09157771);
   endspecify
 endmodule
 `endcelldefine
@@ -311,9 +311,9 @@ module NOR2_X1 (
   assign Y = ~(A | B);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.1126001, 0.04763182);
+    (A => Y) = (0.1126023, 0.04761202);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.1020239, 0.03969572);
+    (B => Y) = (0.1020217, 0.03968531);
   endspecify
 endmodule
 `endcelldefine
@@ -328,11 +328,11 @@ module NOR3_X1 (
   assign Y = ~((A | B) | C);
   specify
     // A -> Y: input transition 0.12 ns, load 0.003 pF
-    (A => Y) = (0.1699662, 0.05422518);
+    (A => Y) = (0.1700054, 0.05420253);
     // B -> Y: input transition 0.12 ns, load 0.003 pF
-    (B => Y) = (0.1584855, 0.05282746);
+    (B => Y) = (0.1585034, 0.05280899);
     // C -> Y: input transition 0.12 ns, load 0.003 pF
-    (C => Y) = (0.1297106, 0.04421682);
+    (C => Y) = (0.1296949, 0.0441994);
   endspecify
 endmodule
 `endcelldefine
@@ -347,11 +347,11 @@ module OA21_X1 (
   assign X = ((A1 | A2) & B1);
   specify
     // A1 -> X: input transition 0.12 ns, load 0.003 pF
-    (A1 => X) = (0.123977, 0.1749818);
+    (A1 => X) = (0.1239928, 0.174989);
     // A2 -> X: input transition 0.12 ns, load 0.003 pF
-    (A2 => X) = (0.1110474, 0.1629586);
+    (A2 => X) = (0.111052, 0.1629522);
     // B1 -> X: input transition 0.12 ns, load 0.003 pF
-    (B1 => X) = (0.1260825, 0.1186556);
+    (B1 => X) = (0.1260896, 0.1186499);
   endspecify
 endmodule
 `endcelldefine
@@ -366,11 +366,11 @@ module OAI21_X1 (
   assign Y = ~((A1 | A2) & B1);
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.1331166, 0.06605627);
+    (A1 => Y) = (0.1331166, 0.06605246);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.1207987, 0.05584989);
+    (A2 => Y) = (0.1207792, 0.05584993);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.08188596, 0.06816534);
+    (B1 => Y) = (0.08188282, 0.06814805);
   endspecify
 endmodule
 `endcelldefine
@@ -385,15 +385,15 @@ module OAI32_X1 (
   assign Y = ~(((A1 | A2) | A3) & (B1 | B2));
   specify
     // A1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A1 => Y) = (0.2266655, 0.08984282);
+    (A1 => Y) = (0.2266698, 0.08984294);
     // A2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A2 => Y) = (0.2136996, 0.08655624);
+    (A2 => Y) = (0.2137007, 0.08655506);
     // A3 -> Y: input transition 0.12 ns, load 0.003 pF
-    (A3 => Y) = (0.184518, 0.07743622);
+    (A3 => Y) = (0.1845041, 0.07743285);
     // B1 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B1 => Y) = (0.1186007, 0.0884613);
+    (B1 => Y) = (0.1186066, 0.08843702);
     // B2 -> Y: input transition 0.12 ns, load 0.003 pF
-    (B2 => Y) = (0.1067583, 0.07777929);
+    (B2 => Y) = (0.1067514, 0.07776103);
   endspecify
 endmodule
 `endcelldefine
@@ -408,9 +408,9 @@ module OR2_X1 (
   assign X = (A | B);
   specify
     // A -> X: input transition 0.12 ns, load 0.003 pF
-    (A => X) = (0.1094319, 0.2265564);
+    (A => X) = (0.1094357, 0.22655);
     // B -> X: input transition 0.12 ns, load 0.003 pF
-    (B => X) = (0.1046869, 0.2178672);
+    (B => X) = (0.104686, 0.2178586);
   endspecify
 endmodule
 `endcelldefine
@@ -456,13 +456,13 @@ module XNOR2_X1 (
   assign Y = ~(A ^ B);
   specify
     // A -> Y when !B: input transition 0.12 ns, load 0.003 pF
-    if (~B) (A => Y) = (0.1437731, 0.07165194);
+    if (~B) (A => Y) = (0.1437709, 0.0716513);
     // A -> Y when B: input transition 0.12 ns, load 0.003 pF
-    if (B) (A => Y) = (0.1084793, 0.1377304);
+    if (B) (A => Y) = (0.1084837, 0.1377356);
     // B -> Y when !A: input transition 0.12 ns, load 0.003 pF
-    if (~A) (B => Y) = (0.1295721, 0.06354308);
+    if (~A) (B => Y) = (0.1295589, 0.06354559);
     // B -> Y when A: input transition 0.12 ns, load 0.003 pF
-    if (A) (B => Y) = (0.1077319, 0.1327184);
+    if (A) (B => Y) = (0.1077332, 0.1327188);
   endspecify
 endmodule
 `endcelldefine
@@ -477,13 +477,13 @@ module XOR2_X1 (
   assign X = (A ^ B);
   specify
     // A -> X when !B: input transition 0.12 ns, load 0.003 pF
-    if (~B) (A => X) = (0.153616, 0.1622962);
+    if (~B) (A => X) = (0.1536293, 0.1623007);
     // A -> X when B: input transition 0.12 ns, load 0.003 pF
-    if (B) (A => X) = (0.1425481, 0.06787364);
+    if (B) (A => X) = (0.1425476, 0.06785388);
     // B -> X when !A: input transition 0.12 ns, load 0.003 pF
-    if (~A) (B => X) = (0.1335511, 0.1486188);
+    if (~A) (B => X) = (0.1335568, 0.148616);
     // B -> X when A: input transition 0.12 ns, load 0.003 pF
-    if (A) (B => X) = (0.1604347, 0.06557522);
+    if (A) (B => X) = (0.1604556, 0.06556938);
   endspecify
 endmodule
 `endcelldefine

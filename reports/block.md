@@ -41,13 +41,13 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 | die | 76.01x76.01 um | 77.28x77.28 um | - |
 | utilization (cell area / core area) | 0.502 | 0.501 | 1.002 |
 | routed wirelength | 5753 um | 5568 um | 1.033 |
-| critical-path delay | 3.610 ns | 3.162 ns | 1.142 |
+| critical-path delay | 3.611 ns | 3.162 ns | 1.142 |
 | critical path | sub to nz, 21 cells | sub to nz, 21 cells | - |
-| worst setup slack at 10 ns | 4.390 ns | 4.838 ns | - |
+| worst setup slack at 10 ns | 4.389 ns | 4.838 ns | - |
 | worst hold slack | 2.179 ns | 2.146 ns | - |
-| power, total | 254.73 uW | 382.17 uW | 0.667 |
-| power, internal | 106.45 uW | 237.67 uW | 0.448 |
-| power, switching | 148.17 uW | 144.46 uW | 1.026 |
+| power, total | 254.69 uW | 382.17 uW | 0.666 |
+| power, internal | 106.42 uW | 237.67 uW | 0.448 |
+| power, switching | 148.16 uW | 144.46 uW | 1.026 |
 | power, leakage | 110.27 nW | 29.68 nW | 3.716 |
 | TIEHI_X1 + TIELO_X1 / conb_1 instances (tie) | 0 | 0 | - |
 
@@ -55,8 +55,8 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 
 | corner | mode, clock | critical-path delay | worst setup slack | worst hold slack | power | leakage |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.610 ns | 4.390 ns | 2.179 ns | 254.73 uW | 110.27 nW |
-| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.289 ns | 2.711 ns | 2.241 ns | 206.47 uW | 644.67 nW |
+| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.611 ns | 4.389 ns | 2.179 ns | 254.69 uW | 110.27 nW |
+| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.291 ns | 2.709 ns | 2.241 ns | 206.44 uW | 644.67 nW |
 | tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 185.03 us | 134.97 us | 86.21 us | 503.82 pW | 354.14 pW |
 
 ### alu16: sign-off of ours
@@ -104,13 +104,13 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 | die | 72.00x72.00 um | 75.19x75.19 um | - |
 | utilization (cell area / core area) | 0.482 | 0.493 | 0.978 |
 | routed wirelength | 5224 um | 5205 um | 1.004 |
-| critical-path delay | 3.448 ns | 2.813 ns | 1.226 |
+| critical-path delay | 3.449 ns | 2.813 ns | 1.226 |
 | critical path | hi to good, 21 cells | hi to good, 21 cells | - |
-| worst setup slack at 10 ns | 4.552 ns | 5.187 ns | - |
+| worst setup slack at 10 ns | 4.551 ns | 5.187 ns | - |
 | worst hold slack | 2.058 ns | 2.052 ns | - |
-| power, total | 129.28 uW | 201.17 uW | 0.643 |
-| power, internal | 51.61 uW | 122.15 uW | 0.423 |
-| power, switching | 77.57 uW | 78.99 uW | 0.982 |
+| power, total | 129.26 uW | 201.17 uW | 0.643 |
+| power, internal | 51.60 uW | 122.15 uW | 0.422 |
+| power, switching | 77.56 uW | 78.99 uW | 0.982 |
 | power, leakage | 99.01 nW | 25.53 nW | 3.878 |
 | TIEHI_X1 + TIELO_X1 / conb_1 instances (tie) | 4 | 4 | - |
 
@@ -118,8 +118,8 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 
 | corner | mode, clock | critical-path delay | worst setup slack | worst hold slack | power | leakage |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.448 ns | 4.552 ns | 2.058 ns | 129.28 uW | 99.01 nW |
-| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.162 ns | 2.838 ns | 2.081 ns | 105.02 uW | 572.23 nW |
+| tt_025C_1v80 (RC nom) | v1v8, 10 ns | 3.449 ns | 4.551 ns | 2.058 ns | 129.26 uW | 99.01 nW |
+| ss_100C_1v60 (RC max) | v1v8, 10 ns | 5.164 ns | 2.836 ns | 2.081 ns | 105.01 uW | 572.23 nW |
 | tt_025C_0v30 (RC nom) | v0v3, 400000 ns | 209.70 us | 110.30 us | 81.19 us | 381.04 pW | 304.93 pW |
 
 ### crcchk: sign-off of ours
@@ -132,12 +132,12 @@ Timing and power at tt_025C_1v80 (tt, 25 C, 1.80 V; RC nom), mode v1v8: virtual 
 ## Run times
 
 - alu16:
-  - ours, `make block` steps: 36.9 s (drc 10.5 s, gds 2.9 s, lvs 1.5 s, route 20.4 s, sta__ss_100C_1v60 0.5 s, sta__tt_025C_0v30 0.6 s, sta__tt_025C_1v80 0.6 s)
-  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 21.0 s
-  - hs, `make block-kit`: 17.1 s (route 15.1 s, sta__tt_025C_1v80 2.0 s)
-  - route + STA at tt_025C_1v80, ours / hs: 1.23
+  - ours, `make block` steps: 45.0 s (drc 12.9 s, gds 3.8 s, lvs 1.9 s, route 24.7 s, sta__ss_100C_1v60 0.7 s, sta__tt_025C_0v30 0.6 s, sta__tt_025C_1v80 0.6 s)
+  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 25.3 s
+  - hs, `make block-kit`: 20.4 s (route 18.1 s, sta__tt_025C_1v80 2.3 s)
+  - route + STA at tt_025C_1v80, ours / hs: 1.24
 - crcchk:
-  - ours, `make block` steps: 33.4 s (drc 9.3 s, gds 2.6 s, lvs 1.2 s, route 18.7 s, sta__ss_100C_1v60 0.6 s, sta__tt_025C_0v30 0.4 s, sta__tt_025C_1v80 0.6 s)
-  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 19.3 s
-  - hs, `make block-kit`: 18.7 s (route 16.8 s, sta__tt_025C_1v80 1.9 s)
-  - route + STA at tt_025C_1v80, ours / hs: 1.03
+  - ours, `make block` steps: 42.1 s (drc 13.3 s, gds 3.6 s, lvs 1.8 s, route 21.6 s, sta__ss_100C_1v60 0.6 s, sta__tt_025C_0v30 0.6 s, sta__tt_025C_1v80 0.6 s)
+  - ours, route + STA at tt_025C_1v80 (the hs run's steps): 22.2 s
+  - hs, `make block-kit`: 27.4 s (route 25.0 s, sta__tt_025C_1v80 2.4 s)
+  - route + STA at tt_025C_1v80, ours / hs: 0.81
