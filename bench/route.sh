@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Router benchmark: `bract cell` on the central cells, NAND3_X1, AOI22_X1 and the router's proof
 # case XOR2 (signoff/widths.py BENCH: INV_X1 NAND2_X1 AOI21_X1 OAI21_X1 NAND3_X1 AOI22_X1 XOR2),
-# one at a time, pinned to one core (taskset -c 0). Per cell: status (routed / noroute), wall
+# one at a time, pinned to one core (the first this process may use: taskset -c 0 when it may use
+# all, taskset -c 2 under `taskset -c 2-7`). Per cell: status (routed / noroute), wall
 # time, solver time (bract's solver_ms=), peak memory (GNU time's %M: the largest resident set of
 # the run). Then, over the whole bench, three figures against their targets (the router's speed
 # and memory targets, one core): median wall time < MEDIAN_MAX_S, maximum wall time < MAX_S, peak
@@ -107,12 +108,15 @@ for c, *_ in widths.BENCH:
         print(c, widths.netlist(c))
 ' "$@") || { echo "FAIL route bench: cannot read the cell list from signoff/widths.py"; exit 1; }
   [ -n "$rows" ] || { echo "FAIL route bench: no cell to run (asked: $*)"; exit 1; }
-  echo "BENCH one cell at a time on one core (taskset -c 0), no time limit"
+  # the first core this process may use (a run pinned elsewhere must not land on another's core)
+  core=$("$PY" -c 'import os; print(min(os.sched_getaffinity(0)))') \
+    || { echo "FAIL route bench: cannot read this process's cores"; exit 1; }
+  echo "BENCH one cell at a time on one core (taskset -c $core), no time limit"
   printf 'BENCH %-9s %-8s %8s %10s %8s\n' cell status wall_s solver_ms peak_MB
   while read -r cell net; do for run in $(seq "$RUNS"); do
     rm -rf "$tmp/out"; mkdir -p "$tmp/out"
     rc=0
-    /usr/bin/time -f "%e %M" -o "$tmp/time" taskset -c 0 \
+    /usr/bin/time -f "%e %M" -o "$tmp/time" taskset -c "$core" \
       "$BRACT" cell "$net" -o "$tmp/out" >"$tmp/stdout" 2>"$tmp/stderr" || rc=$?
     # Killed by a signal (a crash, or a wall-clock limit from outside): GNU time says so.
     sig=$(sed -n 's/^Command terminated by signal \([0-9][0-9]*\)$/\1/p' "$tmp/time")

@@ -16,8 +16,7 @@ res=$(mktemp -d /tmp/nokit_res.XXXXXX)
 trap 'rm -rf "$empty" "$res"' EXIT
 # Each command and mode runs in its own process, as many at once as this process may use cores
 # (nproc follows the affinity; OMP_NUM_THREADS, exported above for the commands, would make it 1),
-# each writing only its result file; the verdicts are printed in
-# the list's order.
+# each writing only its result file; the verdicts are printed in the list's order.
 jobs=$(env -u OMP_NUM_THREADS nproc)
 one() {  # index mode command
   local out rc

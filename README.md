@@ -26,8 +26,9 @@ stage at once. The lines one plan line stands for run side by side on the cores 
 (`os.sched_getaffinity`: `taskset -c 0,1` gives 2; `--jobs N` sets it), each in its cell's own
 folders, printed in plan order; the first failure in plan order stops the run. So do the plain
 lines a plan file puts between `@together` and `@end`: checks on one core each that write only
-their own folders (the mixed abutment array beside its damage cases, the funcsim and library-bench
-damage cases, the Verilog, STA and tie-cell gate edges). The library-wide
+their own folders (the mixed abutment array beside its damage cases, the route proofs, the
+damage and gate-edge cases of funcsim, the library bench, the Verilog, STA and tie-cell checks,
+the blocks and the sign-off). The library-wide
 loops over the cells use the same cores: `make mags` (one `bract cell` per cell) and `make pex`
 as `make -j$(JOBS)` (JOBS: the cores, `nproc`), the characterization one run per cell and corner
 (per part of its arcs for a cell of many, char/characterize.py ARCS_PER_JOB), funcsim one ngspice
