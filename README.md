@@ -67,16 +67,32 @@ Settings: `BRACT_TECH=FILE` makes `bract` and the Python checks read another tem
 ## Time
 
 `.ci/run` on 2 cores, in a clean clone with an empty HOME on this machine (`git clone -q . /tmp/cX
-&& cd /tmp/cX && taskset -c 0,1 bash -c 'HOME=$(mktemp -d) CI=true bash .ci/run'`), started at
-edb86df and given 5c00ef5's change (flow/synth.py, flow/README.md, one plan line's name) before
-it reached the blocks (the tree of 5c00ef5; 24
-logic and tie cells, the blocks alu16 and crcchk), while the same tree's CI ran on the machine's
-other 6 cores: 6186 s (103 minutes), 459 checks, 459 passed. That is past the specification's 60 minutes:
-UNMET.md's row "CI wall time on 2 cores", judged by the figures check against bench/ci_time.toml,
-which holds this measurement. The largest steps of that run: the Liberty re-derived from the extracted cells (every cell at three corners) 1851 s, the figures check with the library bench (one deck per cell and corner) 602 s, funcsim over every cell 506 s, the independent bench at each corner 244 to 287 s, the characterization's convergence check (INV_X1 and AOI321_X1) 241 s, the Rust tests with their build 205 s, the nokit harness 134 s, the mixed abutment array 121 s. The lines of one plan line
-run side by side on the two cores (`tests/run.py`), and the library-wide steps use both
-(`make -j`, `--jobs`); the characterization alone is nearly a third of the run. The same command at
-70f7f32 (16 logic and tie cells, the block alu16) took 2115 s, its characterization 447 s.
+&& cd /tmp/cX && taskset -c 0,1 bash -c 'HOME=$(mktemp -d) CI=true bash .ci/run'`), at 084aed9
+(24 logic and tie cells, the blocks alu16 and crcchk), while the same tree's CI ran on the
+machine's other 6 cores: 5915 s (99 minutes), 467 checks, 467 passed. The run stopped after
+4930 s at 62-damage-char, on a test patch whose context still held the old reltol (fixed in
+8c585f9); 62-damage-char to 90-figures then ran in the same clone with that patch, on the same
+2 cores (`tests/run.py --plan` over those four files), 997 s, of which 12 s repeat lines the
+first part had run. That is past the specification's 60 minutes: UNMET.md's row "CI wall time on
+2 cores", judged by the figures check against bench/ci_time.toml, which holds this measurement.
+
+What the time is made of (tests/run.py prints each line's CPU time beside its wall time): the
+lines took 10300 s of CPU in all, more than the 7200 s that 2 cores give in an hour, at 88 %
+of both cores busy. The largest: the Liberty re-derived from the extracted cells (every cell at
+three corners) 3189 s of CPU, 1608 s of the run; the independent bench 593 to 636 s of CPU per
+corner, 312 to 332 s each; the figures check with the library bench (one deck per cell and
+corner, ours and the hs cell's) 1257 s, 751 s; the Rust tests with their build 524 s, 271 s; the
+characterization's convergence check (INV_X1 and AOI321_X1) 311 s, 206 s; the mixed abutment
+array beside its damage cases 179 s; funcsim 126 s; the nokit harness 117 s. Taken since 6186 s
+at 5c00ef5: funcsim's largest step a fiftieth of the hold (extract/funcsim.toml), the
+characterization at reltol 1e-4 at 1.8 V and 1.6 V (char/corners.toml: 45 % less CPU a run,
+inside the convergence check's limits), the single-core checks in `@together` blocks, the nokit
+harness on both cores. The machine's speed moves between runs, and this figure with it:
+AOI21_X1's characterization deck at tt 1.8 V, 18.9 s of CPU when char/corners.toml's trtol note
+was measured, took 24.5 to 28.7 s on this machine on the day of this run. What is left is the
+checks themselves:
+no gate is eased, no corner or table point dropped, to meet the time. The same command at
+70f7f32 (16 logic and tie cells, the block alu16) took 2115 s.
 
 ## Adding a cell
 
